@@ -1,0 +1,166 @@
+"""Edge and loop measurements on simulated waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from its input."""
+
+
+def _check_wave(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase strictly")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times where value crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    time, value = _check_wave(time, value)
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pair_errors(ref_edges, fb_edges, period):
+    """Phase error of each feedback edge against its reference edge.
+
+    The k-th feedback edge after release meets the k-th reference edge, which
+    left the input one period later than the feedback edge's own input edge.
+    The error is t_fb - t_ref, positive when the line is slower than a period.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    count = min(ref_edges.size, fb_edges.size)
+    if count == 0:
+        raise MeasureError("no edge pairs")
+    errors = fb_edges[:count] - ref_edges[:count]
+    if np.any(np.abs(errors) > period / 2):
+        raise MeasureError("an edge pair lies more than half a period apart")
+    return errors
+
+
+def settled(values, count):
+    """The last count values, which must exist."""
+    values = np.asarray(values, dtype=float)
+    if count <= 0 or values.size < count:
+        raise MeasureError(f"need {count} settled values, have {values.size}")
+    return values[-count:]
+
+
+def peak_to_peak(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    return float(values.max() - values.min())
+
+
+def edge_delays(start_edges, end_edges, period):
+    """Delay from each end edge back to the latest start edge before it.
+
+    Delays are folded around their median into a window of one period, so a
+    delay near a whole period does not split into two groups.
+    """
+    start_edges = np.asarray(start_edges, dtype=float)
+    end_edges = np.asarray(end_edges, dtype=float)
+    if start_edges.size == 0 or end_edges.size == 0:
+        raise MeasureError("no edges")
+    index = np.searchsorted(start_edges, end_edges) - 1
+    valid = index >= 0
+    if not np.any(valid):
+        raise MeasureError("no end edge follows a start edge")
+    delays = end_edges[valid] - start_edges[index[valid]]
+    centre = np.median(delays)
+    return centre + (delays - centre + period / 2) % period - period / 2
+
+
+def spacings(phase_edges, period):
+    """Spacing of each phase to the next, with the wrap from the last to the first.
+
+    phase_edges[k] holds one rising edge time of phase k, all from one cycle.
+    """
+    edges = np.asarray(phase_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("need one edge of each of at least two phases")
+    steps = np.diff(edges)
+    wrap = edges[0] + period - edges[-1]
+    return np.append(steps, wrap)
+
+
+def spacing_error(phase_edges, period):
+    """Largest |spacing - period / phases| over all spacings, wrap included."""
+    space = spacings(phase_edges, period)
+    return float(np.max(np.abs(space - period / space.size)))
+
+
+def duty(rise_edges, fall_edges):
+    """High time over period for each full cycle that starts with a rising edge."""
+    rise_edges = np.asarray(rise_edges, dtype=float)
+    fall_edges = np.asarray(fall_edges, dtype=float)
+    if rise_edges.size < 2 or fall_edges.size == 0:
+        raise MeasureError("need two rising edges and a falling edge")
+    result = []
+    for first, second in zip(rise_edges[:-1], rise_edges[1:]):
+        falls = fall_edges[(fall_edges > first) & (fall_edges < second)]
+        if falls.size != 1:
+            raise MeasureError("a cycle has no single falling edge")
+        result.append((falls[0] - first) / (second - first))
+    return np.array(result)
+
+
+def mean_power(time, current, supply, start, stop):
+    """Mean of supply times the current drawn, over [start, stop].
+
+    current follows the SPICE sign of a source, negative when the circuit draws.
+    """
+    time, current = _check_wave(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("power window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    energy = np.trapezoid(values, grid) if hasattr(np, "trapezoid") else np.trapz(values, grid)
+    return float(-supply * energy / (stop - start))
+
+
+def settling_time(times, errors, release, step, share=0.1, tail=40):
+    """Time from release until the error stays within share of the step.
+
+    The band is centred on the mean of the last tail errors, so a static offset
+    does not move the answer. The crossing is interpolated between cycles.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.size < tail + 1:
+        raise MeasureError("need matching times and errors longer than the tail")
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the step must be finite and non-zero")
+    final = errors[-tail:].mean()
+    band = abs(share * step)
+    deviation = np.abs(errors - final)
+    outside = np.nonzero(deviation > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last >= times.size - tail:
+        raise MeasureError("the error has not settled before the tail")
+    t0, t1 = times[last], times[last + 1]
+    d0, d1 = deviation[last], deviation[last + 1]
+    crossing = t0 + (d0 - band) * (t1 - t0) / (d0 - d1)
+    return float(crossing - release)

@@ -1,0 +1,85 @@
+"""Readers for what ngspice writes: wrdata tables and echoed figures."""
+
+import math
+import pathlib
+import re
+
+import numpy as np
+
+
+class SpiceDataError(Exception):
+    """A simulator output that is missing, cut short or unreadable."""
+
+
+def read_wrdata(path, names):
+    """Read a table from `wrdata path v1 v2 ...` into {name: (time, value)}.
+
+    ngspice writes a time column before each vector. Every row must hold
+    2 * len(names) numbers, and every time column must be the same.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SpiceDataError(f"no waveform file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise SpiceDataError(f"{path.name}:{number}: not a row of numbers") from None
+        if len(row) != 2 * len(names):
+            raise SpiceDataError(
+                f"{path.name}:{number}: {len(row)} columns, expected {2 * len(names)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise SpiceDataError(f"{path.name}: fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise SpiceDataError(f"{path.name}: NaN or infinity in the table")
+    time = table[:, 0]
+    for column in range(2, table.shape[1], 2):
+        if not np.array_equal(table[:, column], time):
+            raise SpiceDataError(f"{path.name}: time columns differ")
+    return {name: (time, table[:, 2 * index + 1]) for index, name in enumerate(names)}
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(text, names):
+    """Pick `name = number` lines out of a log; every name must appear once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SpiceDataError(f"figure {match.group(1)} printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise SpiceDataError(f"figure {match.group(1)} is not a number") from None
+            if not math.isfinite(value):
+                raise SpiceDataError(f"figure {match.group(1)} is not finite")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceDataError("figures missing from the log: " + ", ".join(missing))
+    return found
+
+
+def check_log(text, stop_time):
+    """Fail on an ngspice error, or a transient that ended before stop_time."""
+    for line in text.splitlines():
+        lower = line.lower()
+        if lower.startswith("error") or " error:" in lower or "aborted" in lower:
+            raise SpiceDataError("ngspice reported: " + line.strip())
+        if "timestep too small" in lower or "singular matrix" in lower:
+            raise SpiceDataError("ngspice reported: " + line.strip())
+    if stop_time is not None:
+        reached = re.findall(r"^reached\s*=\s*(\S+)", text, re.MULTILINE)
+        if not reached:
+            raise SpiceDataError("the log does not say how far the transient ran")
+        # echo prints five significant digits
+        if float(reached[-1]) < stop_time * (1 - 1e-4):
+            raise SpiceDataError(f"the transient stopped at {reached[-1]} s, before {stop_time} s")

@@ -1,0 +1,197 @@
+* dactap charge pump
+.subckt dactap_cp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd vss
+
+* enable and code inverters
+Nie1 enb en vss vss nmos_lvt l=20n nfin=2
+Nie2 enb en vdd vdd pmos_lvt l=20n nfin=2
+Ni01 i0b i0 vss vss nmos_lvt l=20n nfin=1
+Ni02 i0b i0 vdd vdd pmos_lvt l=20n nfin=1
+Ni11 i1b i1 vss vss nmos_lvt l=20n nfin=1
+Ni12 i1b i1 vdd vdd pmos_lvt l=20n nfin=1
+
+* up to vctrl, nand of up and en
+* The gates on the up side pull down hard and those on the down side pull up hard,
+* so each switch pair makes before it breaks and sp and sn never float.
+Ngv1 gpv up xpv vss nmos_lvt l=20n nfin=3
+Ngv2 xpv en vss vss nmos_lvt l=20n nfin=6
+Ngv3 gpv up vdd vdd pmos_lvt l=20n nfin=1
+Ngv4 gpv en vdd vdd pmos_lvt l=20n nfin=1
+
+* up to dummy, nor of upb and enb
+Ngd1 gpd upb vss vss nmos_lvt l=20n nfin=3
+Ngd2 gpd enb vss vss nmos_lvt l=20n nfin=3
+Ngd3 gpd upb xpd vdd pmos_lvt l=20n nfin=1
+Ngd4 xpd enb vdd vdd pmos_lvt l=20n nfin=2
+
+* down from vctrl, nor of dnb and enb
+Nhv1 gnv dnb vss vss nmos_lvt l=20n nfin=1
+Nhv2 gnv enb vss vss nmos_lvt l=20n nfin=1
+Nhv3 gnv dnb xnv vdd pmos_lvt l=20n nfin=3
+Nhv4 xnv enb vdd vdd pmos_lvt l=20n nfin=6
+
+* down from dummy, nand of dn and en
+Nhd1 gnm dn xnm vss nmos_lvt l=20n nfin=1
+Nhd2 xnm en vss vss nmos_lvt l=20n nfin=2
+Nhd3 gnm dn vdd vdd pmos_lvt l=20n nfin=3
+Nhd4 gnm en vdd vdd pmos_lvt l=20n nfin=3
+
+* code gate switches, sink side
+Ncn1 gn0 i0 vbn vss nmos_lvt l=20n nfin=1
+Ncn2 gn0 i0b vbn vdd pmos_lvt l=20n nfin=1
+Ncn3 gn0 i0b vss vss nmos_lvt l=20n nfin=1
+Ncn4 gn1 i1 vbn vss nmos_lvt l=20n nfin=1
+Ncn5 gn1 i1b vbn vdd pmos_lvt l=20n nfin=1
+Ncn6 gn1 i1b vss vss nmos_lvt l=20n nfin=1
+
+* code gate switches, source side
+Ncp1 gp0 i0 vbp vss nmos_lvt l=20n nfin=1
+Ncp2 gp0 i0b vbp vdd pmos_lvt l=20n nfin=1
+Ncp3 gp0 i0 vdd vdd pmos_lvt l=20n nfin=1
+Ncp4 gp1 i1 vbp vss nmos_lvt l=20n nfin=1
+Ncp5 gp1 i1b vbp vdd pmos_lvt l=20n nfin=1
+Ncp6 gp1 i1 vdd vdd pmos_lvt l=20n nfin=1
+
+* up sources, twice the sink fins to keep headroom at the top of the range
+Nsp0 sp vbp vdd vdd pmos_lvt l=40n nfin=16
+Nsp1 sp gp0 vdd vdd pmos_lvt l=40n nfin=16
+Nsp2 sp gp1 vdd vdd pmos_lvt l=40n nfin=32
+
+* down sinks, 10 uA a pair of fins as in the bias
+Nsn0 sn vbn vss vss nmos_lvt l=40n nfin=8
+Nsn1 sn gn0 vss vss nmos_lvt l=40n nfin=8
+Nsn2 sn gn1 vss vss nmos_lvt l=40n nfin=16
+
+* steering switches
+Nwu1 vctrl gpv sp vdd pmos_lvt l=20n nfin=32
+Nwu2 dummy gpd sp vdd pmos_lvt l=20n nfin=32
+Nwd1 vctrl gnv sn vss nmos_lvt l=20n nfin=32
+Nwd2 dummy gnm sn vss nmos_lvt l=20n nfin=32
+
+* replica branch at a quarter scale
+* The amplifier below sets vbp so that this branch balances with rep at vctrl, so up matches down at any vctrl and code.
+Nrp0 rsp vbp vdd vdd pmos_lvt l=40n nfin=4
+Nrp1 rsp gp0 vdd vdd pmos_lvt l=40n nfin=4
+Nrp2 rsp gp1 vdd vdd pmos_lvt l=40n nfin=8
+Nrw1 rep vss rsp vdd pmos_lvt l=20n nfin=8
+Nrw2 rep vdd rsn vss nmos_lvt l=20n nfin=8
+Nrn0 rsn vbn vss vss nmos_lvt l=40n nfin=2
+Nrn1 rsn gn0 vss vss nmos_lvt l=40n nfin=2
+Nrn2 rsn gn1 vss vss nmos_lvt l=40n nfin=4
+
+* tail bias for the pmos pairs
+Ntb1 vbt vbn vss vss nmos_lvt l=40n nfin=1
+Ntb2 vbt vbt vdd vdd pmos_lvt l=40n nfin=1
+
+* level shift for the upper half of the range
+Nls1 vdd rep rls vss nmos_lvt l=40n nfin=2
+Nls2 vdd vctrl cls vss nmos_lvt l=40n nfin=2
+Nls3 rls vbn vss vss nmos_lvt l=40n nfin=1
+Nls4 cls vbn vss vss nmos_lvt l=40n nfin=1
+
+* replica amplifier input pairs, direct and shifted
+* A pmos pair cannot reach the top of the range and an nmos pair cannot pull vbp low there,
+* so a second pmos pair takes the inputs shifted down by a gate voltage and both feed one load.
+Nat1 at1 vbt vdd vdd pmos_lvt l=40n nfin=1
+Nad1 aml vctrl at1 vdd pmos_lvt l=40n nfin=4
+Nad2 amr rep at1 vdd pmos_lvt l=40n nfin=4
+Nat2 at2 vbt vdd vdd pmos_lvt l=40n nfin=1
+Nas1 aml cls at2 vdd pmos_lvt l=40n nfin=4
+Nas2 amr rls at2 vdd pmos_lvt l=40n nfin=4
+
+* replica amplifier mirrors and output
+Nam1 aml aml vss vss nmos_lvt l=160n nfin=8
+Nam2 amr amr vss vss nmos_lvt l=160n nfin=8
+Nam3 apl aml vss vss nmos_lvt l=160n nfin=8
+Nam4 apl apl vdd vdd pmos_lvt l=160n nfin=4
+Nam5 vbp apl vdd vdd pmos_lvt l=160n nfin=4
+Nam6 vbp amr vss vss nmos_lvt l=160n nfin=8
+
+* dummy buffer, nmos pair
+Nbn1 bnm vctrl bnt vss nmos_lvt l=40n nfin=4
+Nbn2 dummy dummy bnt vss nmos_lvt l=40n nfin=4
+Nbn3 bnm bnm vdd vdd pmos_lvt l=40n nfin=2
+Nbn4 dummy bnm vdd vdd pmos_lvt l=40n nfin=2
+Nbn5 bnt vbn vss vss nmos_lvt l=40n nfin=2
+
+* dummy buffer, pmos pair
+Nbp1 bpm vctrl bpt vdd pmos_lvt l=40n nfin=4
+Nbp2 dummy dummy bpt vdd pmos_lvt l=40n nfin=4
+Nbp3 bpm bpm vss vss nmos_lvt l=40n nfin=2
+Nbp4 dummy bpm vss vss nmos_lvt l=40n nfin=2
+Nbp5 bpt vbt vdd vdd pmos_lvt l=40n nfin=2
+
+* loop compensation and dummy hold
+Cvbp vbp vss {0.5p*cfac}
+Cdum dummy vss {0.1p*cfac}
+
+* park divider, half supply
+* Each switch is sized to about an eighth of its resistor, so the ratio holds as the switches move over corners.
+Nik1 parkb park vss vss nmos_lvt l=20n nfin=1
+Nik2 parkb park vdd vdd pmos_lvt l=20n nfin=1
+Nkp1 kpt parkb vdd vdd pmos_lvt l=20n nfin=4
+Rkp1 kpt vctrl {8.2k*rfac}
+Rkp2 vctrl kpb {8.2k*rfac}
+Nkp2 kpb park vss vss nmos_lvt l=20n nfin=3
+
+* fast divider
+Nif1 fastb fast vss vss nmos_lvt l=20n nfin=1
+Nif2 fastb fast vdd vdd pmos_lvt l=20n nfin=1
+Nkf1 kft fastb vdd vdd pmos_lvt l=20n nfin=10
+Rkf1 kft vctrl {5.68k*rfac}
+Rkf2 vctrl kfb {20.9k*rfac}
+Nkf2 kfb fast vss vss nmos_lvt l=20n nfin=2
+
+* slow divider
+Nis1 slowb slow vss vss nmos_lvt l=20n nfin=1
+Nis2 slowb slow vdd vdd pmos_lvt l=20n nfin=1
+Nks1 kst slowb vdd vdd pmos_lvt l=20n nfin=3
+Rks1 kst vctrl {21.1k*rfac}
+Rks2 vctrl ksb {5.74k*rfac}
+Nks2 ksb slow vss vss nmos_lvt l=20n nfin=8
+
+* wire load
+Cw01 vctrl vss {cwire}
+Cw02 enb vss {cwire}
+Cw03 i0b vss {cwire}
+Cw04 i1b vss {cwire}
+Cw05 gpv vss {cwire}
+Cw06 xpv vss {cwire}
+Cw07 gpd vss {cwire}
+Cw08 xpd vss {cwire}
+Cw09 gnv vss {cwire}
+Cw10 xnv vss {cwire}
+Cw11 gnm vss {cwire}
+Cw12 xnm vss {cwire}
+Cw13 gn0 vss {cwire}
+Cw14 gn1 vss {cwire}
+Cw15 gp0 vss {cwire}
+Cw16 gp1 vss {cwire}
+Cw17 vbp vss {cwire}
+Cw18 sp vss {cwire}
+Cw19 sn vss {cwire}
+Cw20 dummy vss {cwire}
+Cw21 rsp vss {cwire}
+Cw22 rep vss {cwire}
+Cw23 rsn vss {cwire}
+Cw24 vbt vss {cwire}
+Cw25 aml vss {cwire}
+Cw26 amr vss {cwire}
+Cw27 apl vss {cwire}
+Cw28 at1 vss {cwire}
+Cw44 at2 vss {cwire}
+Cw29 bnm vss {cwire}
+Cw30 bnt vss {cwire}
+Cw31 bpm vss {cwire}
+Cw32 bpt vss {cwire}
+Cw33 parkb vss {cwire}
+Cw34 kpt vss {cwire}
+Cw35 kpb vss {cwire}
+Cw36 fastb vss {cwire}
+Cw37 kft vss {cwire}
+Cw38 kfb vss {cwire}
+Cw39 slowb vss {cwire}
+Cw40 kst vss {cwire}
+Cw41 ksb vss {cwire}
+Cw42 rls vss {cwire}
+Cw43 cls vss {cwire}
+.ends dactap_cp

@@ -1,0 +1,94 @@
+* dactap MCBL delay element
+.subckt dactap_mcbl in out vpb b0 b1 b2 vdd vss
+
+* first stage source, pulls outb up
+* five degenerated units: 6k drops about 0.12 V at 20 uA, so a 20 mV draw moves the current by about 6%
+Rsa1 vdd sa1 {6k*rfac}
+Rsa2 vdd sa2 {6k*rfac}
+Rsa3 vdd sa3 {6k*rfac}
+Rsa4 vdd sa4 {6k*rfac}
+Rsa5 vdd sa5 {6k*rfac}
+Npa1 outb vpb sa1 vdd pmos_lvt l=20n nfin=2
+Npa2 outb vpb sa2 vdd pmos_lvt l=20n nfin=2
+Npa3 outb vpb sa3 vdd pmos_lvt l=20n nfin=2
+Npa4 outb vpb sa4 vdd pmos_lvt l=20n nfin=2
+Npa5 outb vpb sa5 vdd pmos_lvt l=20n nfin=2
+
+* first stage pull-down, 16 fins in eight instances to average their draws and hold VOL down
+Nna1 outb in vss vss nmos_lvt l=20n nfin=2
+Nna2 outb in vss vss nmos_lvt l=20n nfin=2
+Nna3 outb in vss vss nmos_lvt l=20n nfin=2
+Nna4 outb in vss vss nmos_lvt l=20n nfin=2
+Nna5 outb in vss vss nmos_lvt l=20n nfin=2
+Nna6 outb in vss vss nmos_lvt l=20n nfin=2
+Nna7 outb in vss vss nmos_lvt l=20n nfin=2
+Nna8 outb in vss vss nmos_lvt l=20n nfin=2
+
+* second stage source, pulls out up
+Rsb1 vdd sb1 {6k*rfac}
+Rsb2 vdd sb2 {6k*rfac}
+Rsb3 vdd sb3 {6k*rfac}
+Rsb4 vdd sb4 {6k*rfac}
+Rsb5 vdd sb5 {6k*rfac}
+Npb1 out vpb sb1 vdd pmos_lvt l=20n nfin=2
+Npb2 out vpb sb2 vdd pmos_lvt l=20n nfin=2
+Npb3 out vpb sb3 vdd pmos_lvt l=20n nfin=2
+Npb4 out vpb sb4 vdd pmos_lvt l=20n nfin=2
+Npb5 out vpb sb5 vdd pmos_lvt l=20n nfin=2
+
+* second stage pull-down
+Nnb1 out outb vss vss nmos_lvt l=20n nfin=2
+Nnb2 out outb vss vss nmos_lvt l=20n nfin=2
+Nnb3 out outb vss vss nmos_lvt l=20n nfin=2
+Nnb4 out outb vss vss nmos_lvt l=20n nfin=2
+Nnb5 out outb vss vss nmos_lvt l=20n nfin=2
+Nnb6 out outb vss vss nmos_lvt l=20n nfin=2
+Nnb7 out outb vss vss nmos_lvt l=20n nfin=2
+Nnb8 out outb vss vss nmos_lvt l=20n nfin=2
+
+* dummy inverter on outb, equal to the two phgen inputs that a tap drives
+* A gate with drain and source both on vss leaves the model's internal drain node singular at the operating point.
+Ndmn dmo outb vss vss nmos_lvt l=20n nfin=2
+Ndmp dmo outb vdd vdd pmos_lvt l=20n nfin=2
+
+* fixed load, sets the fastest band
+Cfa outb vss {2.2f*cfac}
+Cfb out vss {2.2f*cfac}
+
+* band capacitors on outb, switches sized for about 2 ps of RC
+Cba0 outb xa0 {1.2f*cfac}
+Cba1 outb xa1 {2.4f*cfac}
+Cba2 outb xa2 {4.8f*cfac}
+Nwa0 xa0 b0 vss vss nmos_lvt l=20n nfin=2
+Nwa1 xa1 b1 vss vss nmos_lvt l=20n nfin=4
+Nwa2 xa2 b2 vss vss nmos_lvt l=20n nfin=8
+
+* band capacitors on out
+Cbb0 out xb0 {1.2f*cfac}
+Cbb1 out xb1 {2.4f*cfac}
+Cbb2 out xb2 {4.8f*cfac}
+Nwb0 xb0 b0 vss vss nmos_lvt l=20n nfin=2
+Nwb1 xb1 b1 vss vss nmos_lvt l=20n nfin=4
+Nwb2 xb2 b2 vss vss nmos_lvt l=20n nfin=8
+
+* wire load on every local net
+Cwo outb vss {cwire}
+Cwu out vss {cwire}
+Cwd dmo vss {cwire}
+Cwsa1 sa1 vss {cwire}
+Cwsa2 sa2 vss {cwire}
+Cwsa3 sa3 vss {cwire}
+Cwsa4 sa4 vss {cwire}
+Cwsa5 sa5 vss {cwire}
+Cwsb1 sb1 vss {cwire}
+Cwsb2 sb2 vss {cwire}
+Cwsb3 sb3 vss {cwire}
+Cwsb4 sb4 vss {cwire}
+Cwsb5 sb5 vss {cwire}
+Cwxa0 xa0 vss {cwire}
+Cwxa1 xa1 vss {cwire}
+Cwxa2 xa2 vss {cwire}
+Cwxb0 xb0 vss {cwire}
+Cwxb1 xb1 vss {cwire}
+Cwxb2 xb2 vss {cwire}
+.ends dactap_mcbl

@@ -1,0 +1,30 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. The block notes in `doc/blocks/` give the figures around them.
+
+## Loop and benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The behavioural loop started 141 ps late instead of 20 ps | The operating point of the all-behavioural deck did not converge, so ngspice fell back to a transient operating point, which ignores `.ic` on `vctrl`. The loop still settled, to a 0.4 ps offset. | Recorded, not fixed: the behavioural variant is a design aid. The transistor deck converges, and its loop run prints the start error it actually had. |
+| The behavioural lock detector stopped the loop run with a singular matrix | Its clock-presence ramp was a current source into a capacitor, which has no DC path. | The ramp is charged through a resistor from vdd. |
+| The behavioural loop never showed `inwin` | The window delay (35 ps) was shorter than the behavioural PFD's own reset pulse (about 36 ps), so every cycle read out of window. | Window set to 50 ps, the pulse plus about 10 ps, as the transistor lock detector does. |
+| The transistor loop had no DC operating point | The PFD's flip-flops held their set state on a dynamic node with only a pull-up keeper, so with the clocks stopped that node floated. | A weak pull-down keeper (l=40n, one fin) on each flip-flop's output node makes both states static. The PFD bench still gives a gain of about 1 with no dead zone. |
+| MCBL runs printed "singular matrix" at the operating point | The dummy gate on `outb` was an NMOS with drain, source and body on vss, which leaves the model's internal drain node undefined. | The dummy is now a small inverter of two fins each way, which is also closer to the two phgen inputs that it stands for. |
+| The start bench stopped with "timestep too small" | Its ideal line delay was a transmission line driven by a controlled source straight into an MCBL gate. | The bench delay is a digital buffer between bridges with 20 ps output edges. |
+
+## Blocks
+
+| Block | Failure | Cause | Fix |
+|---|---|---|---|
+| dactap_vtoi | A replica diode-connected at `vpb` could not be fed | `vpb` reaches about 30 mV at the fast end, so a transconductor sinking from `vpb` sits in deep triode. | The replica drain moved to an internal node, and `vpb` is driven through a source follower. |
+| dactap_vtoi | No slope from 0.15 V to 0.3 V of `vctrl` | nmos_lvt is below threshold there (about 0.3 V at tt). | A degenerated PMOS driven by `vctrl` carries the slow end. |
+| dactap_bias | Not settled 30 ns after power-up | Ratio 4 with 0.5 pF on `vbn` gave a 9 ns time constant after the start-up detector released. | Ratio 8 and 120 fF. |
+| dactap_bias | Transients aborted with "timestep too small" while disabled | Newton chased nanoamp leakage at the default abstol. | The block bench sets abstol to 10 pA. |
+| dactap_cp | Up current 19% short at `vctrl` = 0.55 V | The replica amplifier's NMOS pair could not pull the source gate low enough. | PMOS pair through source followers into one symmetric load. |
+| dactap_cp | Up and down 6.1% apart at ss, `vctrl` = 0.55 V | 0.55 V lies 35 mV above the top of the control range at ss (0.515 V); the source has about 50 mV of headroom left. | Open. At the ss range end the mismatch is 4.6%. |
+| dactap_pfd | upb lagged up by 2.1 ps at tt | The transmission gate that matches the up path was too strong on its NMOS side. | One NMOS and two PMOS fins. |
+| dactap_pfd | Reset pulse 29.8 ps at tt and 39.8 ps at ss | Two-fin devices in the reset path. | Three fins on the main reset devices (24.5 ps at tt). |
+| dactap_phgen | `ph` never rose in the first cut | The edge pulse ended after about 10 ps, before `ph` crossed, and the keeper pulled it back. | 2 fF on each pulse-timing node. |
+| dactap_phgen | Duty moved by up to 0.4% with the input duty | An input device next to `ph` stayed on while its input was high and loaded the opposite edge. | `ph` is driven only through pulse-gated devices. |
+| dactap_inbuf | Skew sigma of 0.52 ps between `lin` and `ref` | Edge-setting devices were single instances. | Split into one-fin instances (0.29 ps). |
