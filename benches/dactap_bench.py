@@ -87,13 +87,13 @@ def swap_behavioural(cells, names):
     return (HERE / "behavioural" / "common.sp").read_text() + "\n" + cells
 
 
-def signoff_run(behavioural, name="loop"):
+def signoff_run(behavioural, name="loop", required=LEAVES):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(key):
             raise SystemExit(f"loop: {key} is not set; use --dev CORNER outside signoff")
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    missing = [name for name in LEAVES if name not in subckt_names(cells)]
+    missing = [cell for cell in required if cell not in subckt_names(cells)]
     if missing:
         raise SystemExit("loop: the netlist lacks " + ", ".join(missing))
     params = {"rfac": float(os.environ["SIGNOFF_RFAC"]), "cfac": float(os.environ["SIGNOFF_CFAC"]),
@@ -231,7 +231,43 @@ def preset_vctrl(grid, delays, band):
     raise measure.MeasureError("neither side of a 20 ps start error is in the band's reach")
 
 
-def loop_deck(band, vctrl, stop_time, start_time, vdd):
+def bias_point_deck(vctrl):
+    """Bias, V-to-I and pump alone, at the loop's preset, for the loop run's starting state."""
+    icp = [(PRESET_ICP >> bit) & 1 for bit in range(2)]
+    lines = ["dactap analog bias point", DECK_HEAD,
+             ".subckt dactap_biascore bias_en vctrl up upb dn dnb pump_en park fast slow i0 i1 vdd vss",
+             "Xbias bias_en vbn vdd vss dactap_bias",
+             "Xvtoi vctrl vbn vpb vdd vss dactap_vtoi",
+             "Xcp up upb dn dnb vbn i0 i1 pump_en park fast slow vctrl vdd vss dactap_cp",
+             ".ends dactap_biascore",
+             "Vdd vdd 0 {vdd}",
+             f"Vc vctrl 0 {vctrl:.5f}"]
+    statics = {"bias_en": 1, "pump_en": 1, "park": 0, "fast": 0, "slow": 0, "i0": icp[0],
+               "i1": icp[1], "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    for name, level in statics.items():
+        lines.append(f"V{name} {name} 0 {{{level}*vdd}}")
+    lines += ["Xcore bias_en vctrl up upb dn dnb pump_en park fast slow i0 i1 vdd 0 dactap_biascore",
+              ".control", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+INNER = re.compile(r"^(xcore\.x(?:bias|vtoi|cp)\.\S+|xcore\.vbn|xcore\.vpb)\s+=\s+(\S+)$")
+
+
+def bias_point(run, vctrl):
+    """Node voltages inside bias, V-to-I and pump, as .ic lines for the loop deck."""
+    text = run.simulate("bias", bias_point_deck(vctrl), None)
+    values = {}
+    for line in text.splitlines():
+        match = INNER.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "xcore.vbn" not in values or "xcore.vpb" not in values:
+        raise spicedata.SpiceDataError("the bias point printed no vbn or vpb")
+    return values
+
+
+def loop_deck(band, vctrl, stop_time, start_time, vdd, start_state):
     bits = [(band >> bit) & 1 for bit in range(3)]
     icp = [(PRESET_ICP >> bit) & 1 for bit in range(2)]
     phases = " ".join(f"ph{k}" for k in range(8))
@@ -252,9 +288,12 @@ def loop_deck(band, vctrl, stop_time, start_time, vdd):
               " ck4 late inwin ckok vctrl vdd 0 dactap_core",
               "Cck4 ck4 0 10f"]
     lines += [f"Xs{k} ph{k} vdd 0 dactap_sampler" for k in range(8)]
-    lines += [f".ic v(vctrl)={vctrl:.5f}",
-              ".control",
-              f"tran 1p {stop_time:.4e} 0 1p",
+    # Start from the bias point of the analog blocks with every other node at zero: the whole
+    # loop's own operating point does not converge at every corner.
+    lines += [f".ic v(vctrl)={vctrl:.5f}"]
+    lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
+    lines += [".control",
+              f"tran 1p {stop_time:.4e} 0 1p uic",
               "wrdata loop.txt v(ck) v(xcore.refd) v(xcore.fb) "
               + " ".join(f"v(ph{k})" for k in range(8)) + " v(inwin) v(vctrl) i(vdd)",
               "let reached = time[length(time)-1]",
@@ -294,8 +333,15 @@ def analyse(waves, vdd, start_time):
 
     figures["power_mw"] = measure.mean_power(*waves["ivdd"], vdd, *window) * 1e3
 
-    settle = measure.settling_time(ref_edges[:count], errors, ref_edges[0], errors[0])
-    figures["settle_ns"] = settle * 1e9
+    # Supply ripple can keep the error from settling; the figure is then left out, and so is
+    # anything that the model comparison builds on it.
+    try:
+        settle = measure.settling_time(ref_edges[:count], errors, ref_edges[0], errors[0])
+        figures["settled"] = 1
+        figures["settle_ns"] = settle * 1e9
+    except measure.MeasureError as error:
+        log(f"settling: {error}")
+        figures["settled"] = 0
 
     phase_edges = [measure.crossings(*waves[f"ph{k}"], level) for k in range(8)]
     first = phase_edges[0][phase_edges[0] >= window[0]][-2]
@@ -323,7 +369,9 @@ def loop(args):
 
     start_time = 1.0e-9
     stop_time = start_time + args.cycles * PERIOD
-    text = run.simulate("loop", loop_deck(band, vctrl, stop_time, start_time, vdd), stop_time)
+    start_state = bias_point(run, vctrl)
+    text = run.simulate("loop", loop_deck(band, vctrl, stop_time, start_time, vdd, start_state),
+                        stop_time)
     del text
     waves = spicedata.read_wrdata(run.folder / "loop.txt", WAVES)
     figures = analyse(waves, vdd, start_time)
@@ -345,7 +393,8 @@ def deck(args):
     """Run a plain ngspice deck on the corner's header and cells, and pass on its figures."""
     started = time.time()
     path = ROOT / args.deck
-    run = dev_run(args.dev, [], args.tag) if args.dev else signoff_run([], path.stem)
+    required = [leaf for leaf in LEAVES if re.search(rf"\b{leaf}\b", path.read_text())]
+    run = dev_run(args.dev, [], args.tag) if args.dev else signoff_run([], path.stem, required)
     text = run.simulate(path.stem, path.read_text(), None)
     figures = [line for line in text.splitlines() if ECHOED.match(line)]
     if not figures:

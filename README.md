@@ -61,4 +61,4 @@ CI runs `.ci/run`, which installs what the project uses, runs `make test`, runs 
 | dactap_lockdet | Window check on the PFD pulses, input-clock presence | ck, ref, up, dn, inwin, ckok |
 | dactap_div4 | Divide-by-four for the logic clock, with reset | ck, rst, ck4 |
 
-The PFD's `clr` and the lock detector's ungated `ck` were added after a second review of the plan: an edge that drains from the line after a flush must not leave `dn` set, and a flush must not look like a lost clock (`doc/design_review.rst`).
+The PFD's `clr` and the lock detector's ungated `ck` were added after a second review of the plan: an edge that drains from the line after a flush must not leave `dn` set, and a flush must not look like a lost clock (see Design review, cases S1 and S3).

@@ -13,6 +13,20 @@ Each entry is a failure met while the first cut was built, with its cause and th
 | MCBL runs printed "singular matrix" at the operating point | The dummy gate on `outb` was an NMOS with drain, source and body on vss, which leaves the model's internal drain node undefined. | The dummy is now a small inverter of two fins each way, which is also closer to the two phgen inputs that it stands for. |
 | The start bench stopped with "timestep too small" | Its ideal line delay was a transmission line driven by a controlled source straight into an MCBL gate. | The bench delay is a digital buffer between bridges with 20 ps output edges. |
 
+## Swapping blocks into the loop
+
+The loop was first closed with every leaf replaced by its behavioural stand-in (`benches/behavioural/`), then the leaves were swapped for their transistors one at a time at tt, in the order below, each step a loop bench run with the leaves after it still behavioural. The runs are `build/dev/loop-tt-swapN`, made by `benches/dactap_bench.py loop --dev tt --behavioural ...`.
+
+| Step | Leaves on transistors | Outcome |
+|---|---|---|
+| 0 | none | Settled to a 0.4 ps offset; started 141 ps late (see above) |
+| 1 | mcbl | Settled to 0.3 ps; `inwin` never high, from the behavioural window |
+| 2 to 4 | adding vtoi, bias, inbuf | Settled to 0.1 ps and locked |
+| 5 | adding tapbuf | Broke: no DC operating point with the behavioural phgen driving transistor buffers; passed over, since step 6 replaces that phgen |
+| 6 to 9 | adding phgen, pfd, cp, startctl | Started 27 ps late, settled within 4.4 ns to 0.24 to 0.44 ps; `inwin` from the behavioural detector stayed low |
+| 10 | adding lockdet | Broke: singular matrix at the operating point, from the lock detector's trim loads (gates tied across vss). Fixed by ideal capacitors |
+| 11 | every leaf | See the loop bench results in the README |
+
 ## Blocks
 
 | Block | Failure | Cause | Fix |

@@ -55,6 +55,8 @@ The figures below come from the transistor schematic on `benches/blocks/lockdet_
 | ckok_rise_ns_2g4 | 0.060 | 0.076 | 0.045 |
 | power_uw (2.4 GHz, 30 ps pulses) | 13.8 | 11.5 | 17.1 |
 
+The table above was made with the trim loads as gates tied across vss. Those gates left the model's internal node singular at the whole loop's operating point, so they were replaced by 0.1 fF capacitors. The block bench at tt after that change gives `window_up_ps` and `window_dn_ps` of 34.9 ps and `window_both_ps` of 32.0 ps, with every `inwin` case as in the tt column. The ss and ff columns were not run again.
+
 The 40 ps case reads in window at ss and the 30 ps case out of window at ff, because W follows the gate delay. The PFD's aligned width is expected to move the same way. For a 4 ps error to read in and a 10 ps error to read out, the aligned width must lie between `window_up_ps` minus 10 ps and `window_both_ps` minus 4 ps. That is 24 to 27 ps at tt, 37 to 39 ps at ss and 16 to 19 ps at ff. If the PFD is only 1.33 times slower at ss (33 ps), a 10 ps error still reads in at ss, and errors beyond about 14 ps read out.
 
 ## Device count

@@ -62,12 +62,15 @@ The figures come from the transistor schematic on this testbench, at 2.4 GHz.
 
 The gain from offset to width difference is 1.03 at every corner, and the ±5 ps points show no dead zone. The skew is the largest difference between the crossings of an output and its complement over every offset and cycle. Power is the mean supply power at zero offset.
 
-The block contains 40 transistors and 21 wire-load capacitors.
+The table above was made before the weak pull-down keepers on `uy` and `dy` were added (see Design notes). The block bench at tt after that change gives 26.8 ps of pulse width, a width difference of -20.38, -5.20, 0.02, 5.14 and 20.34 ps at the five offsets, skews of 1.23 and 1.24 ps, 12.9 uW, and `clr_hold_ok` and `first_edge_ok` of 1. The ss and ff columns were not run again.
+
+The block contains 42 transistors and 21 wire-load capacitors.
 
 ## Design notes
 
 - The first cut had a transmission gate of two nmos and two pmos fins. `upb` then lagged `up` by 2.1 ps at tt and 3.0 ps at ss, so the gate was resized to one nmos and two pmos fins.
 - With two fins throughout the reset path, the pulse was 29.8 ps at tt and 39.8 ps at ss. Three fins on the `rn` stack, the `rst` pull-up and the `ux`, `dx`, `uy` and `dy` drivers brought it to 24.5 ps at tt.
+- The whole loop had no DC operating point, because each flip-flop held its set state on `uy` or `dy` with only a pull-up keeper, which left that node floating with the clocks stopped. A weak pull-down keeper (l=40n, one fin) on each makes both states static.
 - At ff and -40 C, ngspice found the operating point only by gmin stepping and then failed the first time step. The testbench therefore ramps the supplies from zero in 30 ps with `clr` high.
 - In the leakage runs at ss, the transient stopped with "timestep too small" at the floating stack node `ua` when the maximum step was 10 ps or 100 ps, and it ran at 1 ps. Keep the maximum step at 1 ps or less.
 
