@@ -58,6 +58,7 @@ def prepare(run_dir, corner_name, cells, seed=1):
             raise SystemExit(f"simrun: no circuit {path}")
         netlist.append(path.read_text())
     (run_dir / "cells.spice").write_text("\n".join(netlist))
+    shutil.copy(ROOT / "benches" / "sampler.sp", run_dir / "sampler.sp")
 
 
 def main():

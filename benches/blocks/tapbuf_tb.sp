@@ -3,27 +3,13 @@ dactap tapbuf testbench
 .include cells.spice
 .options method=trap
 
-* sampler model: 32 fins of switch, 50 ohm to mid-supply, 20 fF hold, 10 fF routing
-.subckt sampler g vdd vss
-Vmid mid vss {vdd/2}
-Rsrc mid s 50
-Chold d vss {20f*cfac}
-Croute g vss {10f*cfac}
-Ns1 d g s vss nmos_lvt l=20n nfin=4
-Ns2 d g s vss nmos_lvt l=20n nfin=4
-Ns3 d g s vss nmos_lvt l=20n nfin=4
-Ns4 d g s vss nmos_lvt l=20n nfin=4
-Ns5 d g s vss nmos_lvt l=20n nfin=4
-Ns6 d g s vss nmos_lvt l=20n nfin=4
-Ns7 d g s vss nmos_lvt l=20n nfin=4
-Ns8 d g s vss nmos_lvt l=20n nfin=4
-.ends
+.include sampler.sp
 
 Vdd vdd 0 {vdd}
 Vin inr 0 pulse(0 {vdd} 50p 25p 25p 183.3p 416.7p)
 Rin inr in 200
 Xdut in out vdd 0 dactap_tapbuf
-Xs out vdd 0 sampler
+Xs out vdd 0 dactap_sampler
 
 .control
 tran 0.5p 3n
