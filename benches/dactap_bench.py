@@ -370,9 +370,7 @@ def loop(args):
     start_time = 1.0e-9
     stop_time = start_time + args.cycles * PERIOD
     start_state = bias_point(run, vctrl)
-    text = run.simulate("loop", loop_deck(band, vctrl, stop_time, start_time, vdd, start_state),
-                        stop_time)
-    del text
+    run.simulate("loop", loop_deck(band, vctrl, stop_time, start_time, vdd, start_state), stop_time)
     waves = spicedata.read_wrdata(run.folder / "loop.txt", WAVES)
     figures = analyse(waves, vdd, start_time)
 

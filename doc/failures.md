@@ -6,7 +6,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The behavioural loop started 141 ps late instead of 20 ps | The operating point of the all-behavioural deck did not converge, so ngspice fell back to a transient operating point, which ignores `.ic` on `vctrl`. The loop still settled, to a 0.4 ps offset. | Recorded, not fixed: the behavioural variant is a design aid. The transistor deck converges, and its loop run prints the start error it actually had. |
+| The behavioural loop started 141 ps late instead of 20 ps | The operating point of the all-behavioural deck did not converge, so ngspice fell back to a transient operating point, which ignores `.ic` on `vctrl`. The loop still settled, to a 0.4 ps offset. | Fixed with the next entry: the behavioural variant now starts 18.8 ps late and locks (`make bench-behavioural` at tt). |
+| The whole transistor loop had no DC operating point at ff, and at tt only with noopiter and a looser abstol | Newton, gmin stepping and source stepping all failed on the full deck at ff, while every block alone converged. | The loop run takes the operating point of bias, V-to-I and pump alone (which converges in a second), sets those nodes and `vctrl` with `.ic`, and starts the transient with `uic`; the logic nodes settle within the first cycle, before the start at 1 ns. |
 | The behavioural lock detector stopped the loop run with a singular matrix | Its clock-presence ramp was a current source into a capacitor, which has no DC path. | The ramp is charged through a resistor from vdd. |
 | The behavioural loop never showed `inwin` | The window delay (35 ps) was shorter than the behavioural PFD's own reset pulse (about 36 ps), so every cycle read out of window. | Window set to 50 ps, the pulse plus about 10 ps, as the transistor lock detector does. |
 | The transistor loop had no DC operating point | The PFD's flip-flops held their set state on a dynamic node with only a pull-up keeper, so with the clocks stopped that node floated. | A weak pull-down keeper (l=40n, one fin) on each flip-flop's output node makes both states static. The PFD bench still gives a gain of about 1 with no dead zone. |
