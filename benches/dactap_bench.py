@@ -17,6 +17,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
+import simrun  # noqa: E402
 import spicedata  # noqa: E402
 
 FREQUENCY = 2.4e9
@@ -38,15 +39,11 @@ def log(message):
 class Run:
     """One run folder with the corner's header, the leaf cells and the parents."""
 
-    def __init__(self, folder, header, cells, vdd, params, behavioural):
+    def __init__(self, folder, header, cells, vdd, behavioural):
         self.folder = folder
         self.vdd = vdd
-        self.params = params
         folder.mkdir(parents=True, exist_ok=True)
-        pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-            f"osdi {pdk / 'models' / 'osdi' / 'bsimcmg.osdi'}\n")
+        (folder / ".spiceinit").write_text(simrun.spiceinit_text())
         (folder / "header.spice").write_text(header)
         cells = swap_behavioural(cells, behavioural)
         (folder / "cells.spice").write_text(cells)
@@ -96,26 +93,22 @@ def signoff_run(behavioural, name="loop", required=LEAVES):
     missing = [cell for cell in required if cell not in subckt_names(cells)]
     if missing:
         raise SystemExit("loop: the netlist lacks " + ", ".join(missing))
-    params = {"rfac": float(os.environ["SIGNOFF_RFAC"]), "cfac": float(os.environ["SIGNOFF_CFAC"]),
-              "cwire": float(os.environ["SIGNOFF_CWIRE"]),
-              "vripple": float(os.environ.get("SIGNOFF_VRIPPLE", "0"))}
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
-    return Run(folder, header, cells, float(os.environ["SIGNOFF_VDD"]), params, behavioural)
+    return Run(folder, header, cells, float(os.environ["SIGNOFF_VDD"]), behavioural)
 
 
 def dev_run(corner, behavioural, tag):
-    import simrun
     corners = simrun.corner_table()
     if corner not in corners:
         raise SystemExit(f"loop: no corner {corner}")
     cells = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES)
     folder = ROOT / "build" / "dev" / f"loop-{corner}{tag}"
     return Run(folder, simrun.header_text(corners[corner]), cells, corners[corner]["vdd"],
-               dict(corners[corner]["params"]), behavioural)
+               behavioural)
 
 
-# Without noopiter the loop's operating point fails its first Newton pass and gmin stepping;
-# a looser abstol keeps Newton from chasing leakage in the off latches.
+# The whole loop's operating point converged at tt only with noopiter and a looser abstol,
+# which keeps Newton from chasing leakage in the off latches; every deck here keeps them.
 DECK_HEAD = """\
 .include header.spice
 .include cells.spice
