@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/dactap.toml
 BLOCKS = bias vtoi pfd cp startctl lockdet inbuf phgen tapbuf div4
 
-.PHONY: loop test signoff pending bench-loop bench-start bench-behavioural $(addprefix block-,$(BLOCKS))
+.PHONY: loop test signoff pending plots bench-loop bench-start bench-behavioural $(addprefix block-,$(BLOCKS))
 
 # Whole loop on transistors at one corner, through the sign-off netlist
 loop:
@@ -34,3 +34,8 @@ bench-behavioural:
 block-%:
 	$(PYTHON) tools/simrun.py benches/blocks/$*_tb.sp --dir build/dev/$* --corner $(CORNER) \
 	  --cells $$($(PYTHON) tools/bench_cells.py benches/blocks/$*_tb.sp)
+
+# Datasheet plots from a loop bench run folder (needs matplotlib)
+RUN ?= build/signoff/dactap.sim.loop/spec/loop/tt/loop
+plots:
+	$(PYTHON) tools/plots.py $(RUN)

@@ -43,6 +43,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
 | `make bench-start` | Start control, PFD and line ends against line delays from 0.3 T to 2.5 T. |
 | `make bench-behavioural` | The loop with every block replaced by its behavioural stand-in. |
+| `make plots` | Redraws the datasheet's plots from the tt loop run of `make loop` (needs matplotlib). |
 | `make block-NAME` | One block's own bench (`NAME` is bias, vtoi, pfd, cp, startctl, lockdet, inbuf, phgen, tapbuf or div4). |
 
 CI runs `.ci/run`, which installs what the project uses, runs `make test`, runs `signoff run` whole, and prints `signoff/pending`.
