@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
 import simrun  # noqa: E402
+from bench_cells import used_leaves  # noqa: E402
 import spicedata  # noqa: E402
 
 FREQUENCY = 2.4e9
@@ -224,9 +225,17 @@ def preset_vctrl(grid, delays, band):
     raise measure.MeasureError("neither side of a 20 ps start error is in the band's reach")
 
 
+def preset_levels(band=None):
+    """Static control inputs of the loop run, 0 or 1, with the preset pump code and band."""
+    levels = {"bias_en": 1, "pump_en": 1, "park": 0, "fast": 0, "slow": 0,
+              "i0": PRESET_ICP & 1, "i1": (PRESET_ICP >> 1) & 1}
+    if band is not None:
+        levels.update({f"b{bit}": (band >> bit) & 1 for bit in range(3)})
+    return levels
+
+
 def bias_point_deck(vctrl):
     """Bias, V-to-I and pump alone, at the loop's preset, for the loop run's starting state."""
-    icp = [(PRESET_ICP >> bit) & 1 for bit in range(2)]
     lines = ["dactap analog bias point", DECK_HEAD,
              ".subckt dactap_biascore bias_en vctrl up upb dn dnb pump_en park fast slow i0 i1 vdd vss",
              "Xbias bias_en vbn vdd vss dactap_bias",
@@ -235,8 +244,7 @@ def bias_point_deck(vctrl):
              ".ends dactap_biascore",
              "Vdd vdd 0 {vdd}",
              f"Vc vctrl 0 {vctrl:.5f}"]
-    statics = {"bias_en": 1, "pump_en": 1, "park": 0, "fast": 0, "slow": 0, "i0": icp[0],
-               "i1": icp[1], "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    statics = preset_levels() | {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
     for name, level in statics.items():
         lines.append(f"V{name} {name} 0 {{{level}*vdd}}")
     lines += ["Xcore bias_en vctrl up upb dn dnb pump_en park fast slow i0 i1 vdd 0 dactap_biascore",
@@ -261,8 +269,6 @@ def bias_point(run, vctrl):
 
 
 def loop_deck(band, vctrl, stop_time, start_time, vdd, start_state):
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    icp = [(PRESET_ICP >> bit) & 1 for bit in range(2)]
     phases = " ".join(f"ph{k}" for k in range(8))
     lines = ["dactap loop", DECK_HEAD,
              "Vdd vdd 0 dc {vdd} sin({vdd} {vripple} 100meg)",
@@ -272,9 +278,7 @@ def loop_deck(band, vctrl, stop_time, start_time, vdd, start_state):
              "Rstart startr start 1k",
              "Vdivrst divr 0 pwl(0 {vdd} 200p {vdd} 220p 0)",
              "Rdivrst divr div_rst 1k"]
-    statics = {"bias_en": 1, "pump_en": 1, "park": 0, "fast": 0, "slow": 0,
-               "i0": icp[0], "i1": icp[1], "b0": bits[0], "b1": bits[1], "b2": bits[2]}
-    for name, level in statics.items():
+    for name, level in preset_levels(band).items():
         lines.append(f"V{name} {name}r 0 {{{level}*vdd}}")
         lines.append(f"R{name} {name}r {name} 1k")
     lines += [f"Xcore ck start bias_en pump_en park fast slow i0 i1 b0 b1 b2 div_rst {phases}"
@@ -384,9 +388,10 @@ def deck(args):
     """Run a plain ngspice deck on the corner's header and cells, and pass on its figures."""
     started = time.time()
     path = ROOT / args.deck
-    required = [leaf for leaf in LEAVES if re.search(rf"\b{leaf}\b", path.read_text())]
+    source = path.read_text()
+    required = used_leaves(source, LEAVES)
     run = dev_run(args.dev, [], args.tag) if args.dev else signoff_run([], path.stem, required)
-    text = run.simulate(path.stem, path.read_text(), None)
+    text = run.simulate(path.stem, source, None)
     figures = [line for line in text.splitlines() if ECHOED.match(line)]
     if not figures:
         raise spicedata.SpiceDataError(f"{path.name} printed no figures")

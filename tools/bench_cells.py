@@ -6,11 +6,23 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEAVES = sorted(path.stem for path in (ROOT / "circuits").glob("dactap_*.sp")
-                if path.stem not in ("dactap_vcdl", "dactap_core"))
+PARENTS = ("dactap_vcdl", "dactap_core")
 
-text = pathlib.Path(sys.argv[1]).read_text()
-used = [leaf for leaf in LEAVES if re.search(rf"\b{leaf}\b", text)]
-if not used:
-    sys.exit(f"bench_cells: {sys.argv[1]} instantiates no leaf cell")
-print(",".join(used))
+
+def used_leaves(text, leaves=None):
+    """Leaf cells named in a deck's text, in the order of the leaf list."""
+    if leaves is None:
+        leaves = sorted(path.stem for path in (ROOT / "circuits").glob("dactap_*.sp")
+                        if path.stem not in PARENTS)
+    return [leaf for leaf in leaves if re.search(rf"\b{leaf}\b", text)]
+
+
+def main():
+    used = used_leaves(pathlib.Path(sys.argv[1]).read_text())
+    if not used:
+        sys.exit(f"bench_cells: {sys.argv[1]} instantiates no leaf cell")
+    print(",".join(used))
+
+
+if __name__ == "__main__":
+    main()
