@@ -120,6 +120,10 @@ DECK_HEAD = """\
 
 HOLD = 3 * PERIOD
 VCTRL_POINTS = 5
+# Largest time step of the line and loop runs. At tt, 2 ps against 1 ps moved the static
+# phase error by 0.05 ps and the ripple jitter by under 0.001 ps, and cut the run time by 40%;
+# 4 ps moved the jitter to 0.03 ps, and 8 ps stopped the run (timestep too small).
+MAX_STEP = 2e-12
 
 
 def line_deck(vdd, stop_time, band_wave, vctrl_wave):
@@ -147,7 +151,7 @@ def line_deck(vdd, stop_time, band_wave, vctrl_wave):
               "Xga t2 t4 pa vdd 0 dactap_phgen",
               "Xgb t4 t2 pb vdd 0 dactap_phgen",
               ".control",
-              f"tran 0.5p {stop_time:.4e} 0 1p",
+              f"tran 0.5p {stop_time:.4e} 0 {MAX_STEP:.0e}",
               "wrdata line.txt v(t0) v(t4)",
               "let reached = time[length(time)-1]",
               'echo "reached = $&reached"',
@@ -290,7 +294,7 @@ def loop_deck(band, vctrl, stop_time, start_time, vdd, start_state):
     lines += [f".ic v(vctrl)={vctrl:.5f}"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
     lines += [".control",
-              f"tran 1p {stop_time:.4e} 0 1p uic",
+              f"tran 1p {stop_time:.4e} 0 {MAX_STEP:.0e} uic",
               "wrdata loop.txt v(ck) v(xcore.refd) v(xcore.fb) "
               + " ".join(f"v(ph{k})" for k in range(8)) + " v(inwin) v(vctrl) i(vdd)",
               "let reached = time[length(time)-1]",

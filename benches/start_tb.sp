@@ -54,7 +54,8 @@ foreach k 1 2 3 4 5
   alterparam dline=$d
   reset
   echo "running line delay $d T"
-  tran 0.5p 13.5n
+  * 2 ps largest step: the compares here are decided by tens of picoseconds
+  tran 0.5p 13.5n 0 2p
   let tend = time[length(time)-1]
   if tend lt 13.49e-9
     echo "error: run stopped at $&tend s"

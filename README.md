@@ -19,16 +19,16 @@ Figures from the loop bench (`make loop`), run on the transistor schematics of e
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Band chosen (margin to T/16, ps) | | 2 (2.4) | 0 (1.9) | 4 (3.8) |
-| Start error (ps) | | +18.4 | +20.5 | +17.7 |
+| Start error (ps) | | +18.3 | +20.5 | +17.6 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.32 | 1.17 | 0.65 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.005 | 0.639 | 0.001 |
-| Power (mW) | at most 6 at tt | 3.07 | 2.20 | 3.90 |
-| Settling to 10% of the step (ns) | | 5.1 | 12.8 | 4.1 |
-| Worst spacing error in lock, no mismatch (ps) | | 0.82 | 0.54 | 0.28 |
-| Bench time (minutes) | | 8.5 | 8.6 | 9.3 |
+| Static phase error (ps) | at most 4 | 0.37 | 1.13 | 0.70 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.005 | 0.628 | 0.001 |
+| Power (mW) | at most 6 at tt | 3.08 | 2.20 | 3.91 |
+| Settling to 10% of the step (ns) | | 5.1 | 12.7 | 4.1 |
+| Worst spacing error in lock, no mismatch (ps) | | 0.86 | 0.52 | 0.30 |
+| Bench time (minutes) | | 4.8 | 4.6 | 21.7 |
 
-Runs: `signoff sim signoff/dactap.toml loop --corner tt` (and ss, ff), transistors. The start bench (`start_errors = 0` at tt, ss and ff) checks the first compare after release at line delays from 0.3 T to 2.5 T. With 20 mV of supply ripple at 100 MHz at ss (a stretch row, limit 3 ps) the ripple jitter is 20.5 ps, so that stretch row is missed. The dactap datasheet, in the doc folder, has the band ranges, the plots and the block figures.
+Runs: `signoff sim signoff/dactap.toml loop --corner tt` (and ss, ff), transistors, with time steps of up to 2 ps; tt and ss on the faster ngspice build of the design machine, ff on the stock build that CI runs (4 to 5 times as long). The start bench (`start_errors = 0` at tt with steps of up to 2 ps, and at ss and ff in earlier runs with steps of up to 0.5 ps) checks the first compare after release at line delays from 0.3 T to 2.5 T. With 20 mV of supply ripple at 100 MHz at ss (a stretch row, limit 3 ps) the ripple jitter is 20.4 ps, so that stretch row is missed. The dactap datasheet, in the doc folder, has the band ranges, the plots and the block figures.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet or not built.
 
@@ -38,7 +38,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the main job: the whole loop on transistors at the typical corner, and prints its figures (about 9 minutes, two runs in parallel: the nominal supply and the stretch row's supply ripple). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Runs the main job: the whole loop on transistors at the typical corner, and prints its figures (two runs in parallel, the nominal supply and the stretch row's supply ripple: about 5 minutes on the faster ngspice build of the design machine, about 22 on the stock build that CI runs). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make test` | Passes the tests of the project's own measurements (seconds). |
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
 | `make bench-start` | Start control, PFD and line ends against line delays from 0.3 T to 2.5 T. |

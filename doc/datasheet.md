@@ -19,18 +19,18 @@ The loop bench presets the band that holds T/16 with the most margin at its corn
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Band chosen (margin to T/16, ps) | | 2 (2.4) | 0 (1.9) | 4 (3.8) |
-| Start error (ps) | | +18.4 | +20.5 | +17.7 |
+| Start error (ps) | | +18.3 | +20.5 | +17.6 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.32 | 1.17 | 0.65 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.005 | 0.639 | 0.001 |
-| Power (mW) | at most 6 at tt | 3.07 | 2.20 | 3.90 |
-| Settling to 10% of the step (ns) | | 5.1 | 12.8 | 4.1 |
-| Worst spacing error in lock, no mismatch (ps) | | 0.82 | 0.54 | 0.28 |
-| Bench time (minutes) | | 8.5 | 8.6 | 9.3 |
+| Static phase error (ps) | at most 4 | 0.37 | 1.13 | 0.70 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.005 | 0.628 | 0.001 |
+| Power (mW) | at most 6 at tt | 3.08 | 2.20 | 3.91 |
+| Settling to 10% of the step (ns) | | 5.1 | 12.7 | 4.1 |
+| Worst spacing error in lock, no mismatch (ps) | | 0.86 | 0.52 | 0.30 |
+| Bench time (minutes) | | 4.8 | 4.6 | 21.7 |
 
-The figures come from the runs `signoff sim signoff/dactap.toml loop --corner tt` (and ss, ff), on transistors.
+The figures come from the runs `signoff sim signoff/dactap.toml loop --corner tt` (and ss, ff), on transistors, with time steps of up to 2 ps. The tt and ss runs used the faster ngspice build of the design machine; the ff run used the stock build that CI runs, which takes 4 to 5 times as long, so its bench time is the one that CI sees.
 
-The start error differs from 20 ps by up to 2.3 ps because the preset comes from a short line of four elements, which lacks part of the full line's loads. The spacings are those of one cycle in lock, on transistors without mismatch; the spacing row of the specification is judged under mismatch by a bench that is not built yet.
+The start error differs from 20 ps by up to 2.4 ps because the preset comes from a short line of four elements, which lacks part of the full line's loads. The spacings are those of one cycle in lock, on transistors without mismatch; the spacing row of the specification is judged under mismatch by a bench that is not built yet.
 
 ## Element delay
 
@@ -38,16 +38,16 @@ The loop bench measures a short line (dummy, four elements, dummy load, with the
 
 | Band | tt | ss | ff |
 |---|---|---|---|
-| 0 | 16.73 to 21.86 | 22.85 to 27.94 | 12.49 to 17.04 |
-| 1 | 19.80 to 26.19 | 27.51 to 33.92 | 14.46 to 20.02 |
-| 2 | 23.66 to 31.49 | 33.39 to 41.32 | 16.95 to 23.67 |
-| 3 | 27.21 to 36.35 | 38.88 to 48.21 | 19.18 to 26.92 |
-| 4 | 31.85 to 42.63 | 45.85 to 56.79 | 22.20 to 31.29 |
-| 5 | 35.55 to 47.65 | 51.52 to 63.81 | 24.51 to 34.65 |
-| 6 | 39.75 to 53.29 | 57.76 to 71.31 | 27.20 to 38.56 |
-| 7 | 43.47 to 58.31 | 63.39 to 78.13 | 29.56 to 41.96 |
+| 0 | 16.77 to 21.89 | 22.88 to 27.97 | 12.56 to 17.10 |
+| 1 | 19.83 to 26.22 | 27.53 to 33.94 | 14.51 to 20.08 |
+| 2 | 23.69 to 31.52 | 33.41 to 41.34 | 16.99 to 23.71 |
+| 3 | 27.23 to 36.37 | 38.90 to 48.22 | 19.21 to 26.96 |
+| 4 | 31.87 to 42.64 | 45.86 to 56.80 | 22.23 to 31.31 |
+| 5 | 35.57 to 47.66 | 51.53 to 63.82 | 24.54 to 34.67 |
+| 6 | 39.76 to 53.30 | 57.77 to 71.31 | 27.23 to 38.57 |
+| 7 | 43.49 to 58.32 | 63.40 to 78.13 | 29.59 to 41.98 |
 
-These come from the line sweeps of the same runs. The specification's range rows (26.0 ps or less at the fast end, 39.1 ps or more at the slow end, at every corner) are judged by the line bench, which is not built yet. On these short-line sweeps the ends would hold at the three corners (22.9 ps at the fast end at ss, 42.0 ps at the slow end at ff), but the least overlap of adjacent bands is 8.3% at ss (bands 1 and 2) against the 10% the specification asks, while it is 39.6% at tt and 55.2% at ff. The overlap row is therefore expected to miss at ss until the band steps are resized. The crossings of corners (slow and cold, fast and hot at low supply) have not been run.
+These come from the line sweeps of the same runs. The specification's range rows (26.0 ps or less at the fast end, 39.1 ps or more at the slow end, at every corner) are judged by the line bench, which is not built yet. On these short-line sweeps the ends would hold at the three corners (22.9 ps at the fast end at ss, 42.0 ps at the slow end at ff), but the least overlap of adjacent bands is 8.3% at ss (bands 1 and 2) against the 10% the specification asks, while it is 39.6% at tt and 55.5% at ff. The overlap row is therefore expected to miss at ss until the band steps are resized. The crossings of corners (slow and cold, fast and hot at low supply) have not been run.
 
 ![Element delay against vctrl at tt](img/tuning_curves.png)
 
@@ -55,7 +55,7 @@ The plot is made by `tools/plots.py` from the tt loop bench run and is committed
 
 ## Start control
 
-The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. At tt, ss and ff every `late` flag and every first pump pulse is right (`start_errors = 0`, runs `signoff sim ... start` at each corner, transistors).
+The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. Every `late` flag and every first pump pulse is right (`start_errors = 0`, transistors): at tt in the run `signoff sim signoff/dactap.toml start --corner tt` on the stock ngspice build with steps of up to 2 ps (4.6 minutes), and at ss and ff in the same runs made earlier with steps of up to 0.5 ps. CI runs it at all three corners.
 
 ![Lock from a 20 ps start error at tt](img/lock_transient.png)
 

@@ -12,6 +12,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 | The behavioural loop never showed `inwin` | The window delay (35 ps) was shorter than the behavioural PFD's own reset pulse (about 36 ps), so every cycle read out of window. | Window set to 50 ps, the pulse plus about 10 ps, as the transistor lock detector does. |
 | The transistor loop had no DC operating point | The PFD's flip-flops held their set state on a dynamic node with only a pull-up keeper, so with the clocks stopped that node floated. | A weak pull-down keeper (l=40n, one fin) on each flip-flop's output node makes both states static. The PFD bench still gives a gain of about 1 with no dead zone. |
 | MCBL runs printed "singular matrix" at the operating point | The dummy gate on `outb` was an NMOS with drain, source and body on vss, which leaves the model's internal drain node undefined. | The dummy is now a small inverter of two fins each way, which is also closer to the two phgen inputs that it stands for. |
+| CI failed: the loop run at ff passed its 40-minute time-out, and the other loop runs took 36 to 38 minutes, against the 30 minutes a corner that the specification allows a transistor loop run | CI runs the stock ngspice build, which ran the same loop deck at tt 4.2 times slower than the build used while designing (542 s against 128 s), and the loop and line runs were held to a 1 ps time step (the start bench to 0.5 ps). | The line and loop runs take steps of up to 2 ps and the start bench up to 2 ps. At tt the loop deck then ran 190 s against 315 s, with the static phase error 0.37 against 0.32 ps and the ripple jitter 0.005 ps both ways (`build/dev/speed`, the loop deck with only its largest step changed; 4 ps gave 0.03 ps of jitter, 8 ps stopped the run). Bench times are now timed on the stock build. |
 | The start bench stopped with "timestep too small" | Its ideal line delay was a transmission line driven by a controlled source straight into an MCBL gate. | The bench delay is a digital buffer between bridges with 20 ps output edges. |
 
 ## Swapping blocks into the loop
