@@ -164,3 +164,24 @@ def settling_time(times, errors, release, step, share=0.1, tail=40):
     d0, d1 = deviation[last], deviation[last + 1]
     crossing = t0 + (d0 - band) * (t1 - t0) / (d0 - d1)
     return float(crossing - release)
+
+
+def settled_index(errors, window=10, tolerance=0.05e-12):
+    """First cycle at which the mean of the last window errors has stopped moving.
+
+    The mean of cycles n-window to n is compared with that of the window before
+    it; the error has settled at the first n where they differ by less than
+    tolerance. Returns n, the count of cycles that the test took.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if window <= 0 or tolerance <= 0:
+        raise MeasureError("window and tolerance must be positive")
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasureError("errors must be a finite 1-D series")
+    for stop in range(2 * window, errors.size + 1):
+        latest = errors[stop - window:stop].mean()
+        before = errors[stop - 2 * window:stop - window].mean()
+        if abs(latest - before) < tolerance:
+            return stop
+    raise MeasureError(f"the {window}-cycle mean error never moved by less than "
+                       f"{tolerance * 1e12:.3f} ps in {errors.size} cycles")

@@ -94,12 +94,12 @@ Nnw inwin sb vss vss nmos_lvt l=20n nfin=1
 
 * clock presence
 * Each half of ck clears one node that a resistor charges. A node left to
-* charge for about 1.5 ns (2 ns time constant) drops ckok. At 1.6 GHz the
-* nodes stay below a fifth of vdd.
+* charge for about 1.1 ns (1.5 ns time constant) drops ckok, within five
+* periods at 2.4 GHz at ss. At 1.6 GHz the nodes stay below a quarter of vdd.
 Npk ckb ck vdd vdd pmos_lvt l=20n nfin=1
 Nnk ckb ck vss vss nmos_lvt l=20n nfin=1
-Rha vdd ha {200k*rfac}
-Rhb vdd hb {200k*rfac}
+Rha vdd ha {150k*rfac}
+Rhb vdd hb {150k*rfac}
 Cha ha vss {10f*cfac}
 Chb hb vss {10f*cfac}
 Nca ha ck vss vss nmos_lvt l=20n nfin=2

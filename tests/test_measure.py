@@ -227,3 +227,48 @@ def test_settling_rejects_a_zero_step_or_short_record():
         measure.settling_time(times, errors, 0.0, 0.0)
     with pytest.raises(MeasureError):
         measure.settling_time(times[:30], errors[:30], 0.0, 20 * PS)
+
+
+# settling test of the loop run
+def geometric(cycles, step, gain, offset=0.0):
+    return offset + step * (1 - gain) ** np.arange(cycles)
+
+
+def test_settled_index_of_a_known_geometric():
+    # 20 ps decaying by 0.2 a cycle: the 10-cycle means differ by under 0.05 ps
+    # once 20 * 0.8^(n-20) * (1 - 0.8^10) / (10 * 0.2) * (1 - 0.8^10) < 0.05e-12
+    errors = geometric(200, 20e-12, 0.2)
+    index = measure.settled_index(errors)
+    means = [errors[n - 10:n].mean() - errors[n - 20:n - 10].mean() for n in range(20, 200)]
+    expected = 20 + next(k for k, value in enumerate(means) if abs(value) < 0.05e-12)
+    assert index == expected
+    assert 35 < index < 45
+
+
+def test_settled_index_slower_decay_takes_longer():
+    assert measure.settled_index(geometric(300, 20e-12, 0.1)) > \
+        measure.settled_index(geometric(300, 20e-12, 0.2)) + 15
+
+
+def test_settled_index_ignores_offset_and_sign():
+    base = measure.settled_index(geometric(200, 20e-12, 0.2))
+    assert measure.settled_index(geometric(200, 20e-12, 0.2, offset=1.8e-12)) == base
+    assert measure.settled_index(geometric(200, -20e-12, 0.2, offset=-1.8e-12)) == base
+
+
+def test_settled_index_fails_when_never_settled():
+    ripple = 5e-12 * np.sin(2 * np.pi * np.arange(200) / 24)
+    with pytest.raises(MeasureError):
+        measure.settled_index(ripple)
+
+
+def test_settled_index_whole_ripple_periods_remove_the_ripple():
+    cycles = np.arange(300)
+    errors = geometric(300, 20e-12, 0.2) + 5e-12 * np.sin(2 * np.pi * cycles / 24)
+    assert measure.settled_index(errors, window=24) < 120
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12] * 15, [1e-12, float("nan")] * 20])
+def test_settled_index_rejects_short_or_garbled(errors):
+    with pytest.raises(MeasureError):
+        measure.settled_index(errors)

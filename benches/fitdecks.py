@@ -1,0 +1,615 @@
+"""Model fit decks: pump, and detector and start timing."""
+
+import argparse
+import re
+import resource
+
+import numpy as np
+
+import measure
+import runs
+import spicedata
+from measure import MeasureError
+from runs import DECK_HEAD, MAX_STEP
+
+FREQUENCY = 2.4e9
+PERIOD = 1 / FREQUENCY
+PS = 1e-12
+EDGE = 20e-12
+
+# pump deck
+VCTRL_POINTS = 5
+CODES = 4
+PRESET_CODE = 2
+PUMP_INPUTS = ["up", "upb", "dn", "dnb", "en", "park", "fast", "slow", "i0", "i1"]
+IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+STATES = [IDLE, {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, {"up": 0, "upb": 1, "dn": 1, "dnb": 0}]
+PULLS = {"park": 0.5, "fast": 0.786, "slow": 0.214}
+PULL_STEP = 0.025
+PULL_AGREEMENT = 0.01
+AC_FREQUENCY = 10e6
+BIAS_RISE = 1e-9
+BIAS_STOP = 25e-9
+BIAS_SHARE = 0.02
+BIAS_HOLD = 2e-9
+# vbn carries 4 fins of the V-to-I floor and 35 of the pump at code 2, all l=40n
+BIAS_LOAD_FINS = 39
+
+# timing deck
+# Each side steps by 2.5 ps from 2 to 16 ps and the two sides interleave, so a window that
+# lies 2 to 16 ps above the reset width is bracketed within 3 ps whatever the detector's offset.
+SKEWS = np.array([40, 20, 14.5, 12, 9.5, 7, 4.5, 2, 0,
+                  -3.25, -5.75, -8.25, -10.75, -13.25, -15.75, -20, -40]) * PS
+CYCLES_PER_SKEW = 2
+SECOND_SKEW = -20 * PS
+FIRST_EDGE = 0.3e-9
+SUPPLY_RAMP = 100e-12
+# The reference source trails ck by 60 ps, so that the first pulses after a release land well
+# after the start control's clear window, which ends about 25 ps after a rising ck edge at tt.
+REF_DELAY = 60e-12
+VPB = 0.1
+STOP_CYCLES = 12
+MIN_STOP = 5e-9
+WINDOW_BRACKET = 3e-12
+TIMING_WAVES = ["ck", "refd", "fb", "up", "dn", "inwin", "ckok", "en_line", "en_ref", "late", "ck4"]
+# gate loads as the core hangs them on each net: name, nmos fins, pmos fins
+TIMING_LOADS = [("up", 3, 1), ("upb", 3, 1), ("dn", 1, 3), ("dnb", 1, 3),
+                ("refd", 16, 0), ("fb", 18, 2), ("lin", 16, 0), ("refx", 16, 0),
+                ("inwin", 1, 1), ("ckok", 1, 1), ("late", 1, 1)]
+
+
+def vctrl_grid(vdd):
+    return np.linspace(0.15, vdd - 0.15, VCTRL_POINTS)
+
+
+def code_levels(code):
+    return {"i0": code & 1, "i1": (code >> 1) & 1}
+
+
+def set_levels(levels, vdd):
+    return [f"alter v{name} dc = {level * vdd:.6g}" for name, level in levels.items()]
+
+
+# pump deck and its figures
+CORE = runs.ROOT / "circuits" / "dactap_core.sp"
+CONTROL_CAPACITOR = re.compile(r"^Cctrl vctrl vss (\{[^}]*\})\s*$", re.MULTILINE)
+
+
+def control_capacitor(core_text):
+    """The control capacitor's value as the core netlist gives it."""
+    found = CONTROL_CAPACITOR.findall(core_text)
+    if len(found) != 1:
+        raise MeasureError("the core netlist has no single Cctrl on vctrl")
+    return found[0]
+
+
+def pump_deck(vdd):
+    grid = vctrl_grid(vdd)
+    step = grid[1] - grid[0]
+    sweep = f"dc vc {grid[0]:.6g} {grid[-1] + step / 100:.6g} {step:.6g}"
+    lines = ["dactap pump fit", DECK_HEAD,
+             "Vdd vdd 0 {vdd}",
+             "Vbias_en bias_enr 0 {vdd}",
+             "Rbias_en bias_enr bias_en 1k"]
+    for name in PUMP_INPUTS:
+        lines += [f"V{name} {name}r 0 0", f"R{name} {name}r {name} 1k"]
+    lines += ["Xbias bias_en vbn vdd 0 dactap_bias",
+              "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi",
+              "Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd 0 dactap_cp",
+              f"Cctrl vctrl 0 {control_capacitor(CORE.read_text())}",
+              "* vctrl held through 1 ohm, or left on 1 Tohm for the pulls",
+              f"Vc hold 0 dc {grid[2]:.6g} ac 1",
+              "Rhold hold vctrl 1",
+              "* a second bias alone for the start time, loaded like vbn in the core",
+              f"Vstep stepr 0 pwl(0 0 {BIAS_RISE:.4e} 0 {BIAS_RISE + EDGE:.4e} {vdd:.6g})",
+              "Rstep stepr step 1k",
+              "Xstep step vbs vdd 0 dactap_bias",
+              "Vload load 0 0.35",
+              f"Nload load vbs 0 0 nmos_lvt l=40n nfin={BIAS_LOAD_FINS}",
+              ".control",
+              "set appendwrite"]
+
+    # sweep idle, up and down at every code
+    lines += set_levels({"en": 1, "park": 0, "fast": 0, "slow": 0}, vdd)
+    for code in range(CODES):
+        lines += set_levels(code_levels(code), vdd)
+        for state in STATES:
+            lines += set_levels(state, vdd) + [sweep, "wrdata pump.txt i(vc)"]
+    lines += ["op", "let vbn_final = v(vbn)", 'echo "vbn_final = $&vbn_final"']
+
+    # hold each pull open, then at two points
+    lines += set_levels(IDLE | {"en": 0} | code_levels(PRESET_CODE), vdd)
+    # The two points straddle the open level itself, wherever the divider put it.
+    for name in PULLS:
+        lines += [f"alter v{name} dc = {vdd:.6g}", "alter rhold = 1e12", "op",
+                  f"let {name}_open = v(vctrl)", f'echo "{name}_open = $&{name}_open"',
+                  "alter rhold = 1",
+                  f"let {name}_vlow = {name}_open - {PULL_STEP:.6g}",
+                  f"let {name}_vhigh = {name}_open + {PULL_STEP:.6g}",
+                  f'echo "{name}_vlow = $&{name}_vlow"',
+                  f'echo "{name}_vhigh = $&{name}_vhigh"',
+                  # each op opens a new plot, so the levels travel as variables
+                  f"set {name}_vl = $&{name}_vlow",
+                  f"set {name}_vh = $&{name}_vhigh",
+                  f"alter vc dc = ${name}_vl", "op",
+                  f"let {name}_low = i(vc)", f'echo "{name}_low = $&{name}_low"',
+                  f"alter vc dc = ${name}_vh", "op",
+                  f"let {name}_high = i(vc)", f'echo "{name}_high = $&{name}_high"',
+                  f"alter v{name} dc = 0"]
+
+    # measure the capacitance, pump idle
+    lines += set_levels({"en": 1}, vdd)
+    for index, point in enumerate(grid):
+        lines += [f"alter vc dc = {point:.6g}",
+                  f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",
+                  f"let c_imag_{index} = imag(i(vc))",
+                  f'echo "c_imag_{index} = $&c_imag_{index}"']
+
+    # step the lone bias
+    lines += [f"tran 10p {BIAS_STOP:.4e} 0 50p",
+              "wrdata bias.txt v(step) v(vbs)",
+              "let reached = time[length(time)-1]",
+              'echo "reached = $&reached"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PUMP_FIGURES = (["vbn_final"]
+                + [f"{name}_{point}" for name in PULLS for point in ("open", "vlow", "low", "vhigh", "high")]
+                + [f"c_imag_{index}" for index in range(VCTRL_POINTS)])
+
+
+def pump_currents(sweep, current, grid):
+    """Up and down currents from the idle, up and down sweeps of every code, in that order."""
+    sweep = np.asarray(sweep, dtype=float)
+    current = np.asarray(current, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    expected = np.tile(grid, CODES * len(STATES))
+    if sweep.shape != expected.shape or current.shape != expected.shape:
+        raise MeasureError(f"expected {expected.size} sweep points, have {sweep.size}")
+    if not np.allclose(sweep, expected, rtol=0, atol=1e-6):
+        raise MeasureError("the sweep points are not the vctrl grid")
+    table = current.reshape(CODES, len(STATES), grid.size)
+    i_up = table[:, 1] - table[:, 0]
+    i_dn = table[:, 0] - table[:, 2]
+    if not (np.all(i_up > 0) and np.all(i_dn > 0)):
+        raise MeasureError("an up or down current is not positive")
+    return i_up, i_dn
+
+
+def thevenin(v_low, i_low, v_high, i_high):
+    """Open voltage and resistance of a pull from the currents it drives into two held points.
+
+    A current is positive into the holding source, so it falls as the held voltage rises.
+    """
+    values = np.array([v_low, i_low, v_high, i_high], dtype=float)
+    if not np.all(np.isfinite(values)) or v_high <= v_low:
+        raise MeasureError("a pull needs two finite points, the second one higher")
+    resistance = (v_high - v_low) / (i_low - i_high)
+    if not np.isfinite(resistance) or resistance <= 0:
+        raise MeasureError("the pull's current does not fall as vctrl rises")
+    return float(v_low + i_low * resistance), float(resistance)
+
+
+def capacitance(imaginary, frequency):
+    """Capacitance from the imaginary current into a 1 V AC source on the node."""
+    imaginary = np.asarray(imaginary, dtype=float)
+    if imaginary.size == 0 or not np.all(np.isfinite(imaginary)) or frequency <= 0:
+        raise MeasureError("no finite AC current")
+    value = -imaginary / (2 * np.pi * frequency)
+    if np.any(value <= 0):
+        raise MeasureError("the node shows no capacitance")
+    return value
+
+
+def settle_time(time, value, final, share=BIAS_SHARE, hold=BIAS_HOLD):
+    """Time at which value comes within share of final and stays there to the end."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.isfinite(final)):
+        raise MeasureError("waveform or final value is not finite")
+    if final == 0:
+        raise MeasureError("a final value of zero gives no band")
+    band = share * abs(final)
+    deviation = np.abs(value - final)
+    outside = np.nonzero(deviation > band)[0]
+    if outside.size == 0:
+        raise MeasureError("the value never leaves the band, so no start is seen")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError("the value has not settled by the end of the run")
+    t0, t1 = time[last], time[last + 1]
+    d0, d1 = deviation[last], deviation[last + 1]
+    crossing = t0 + (d0 - band) * (t1 - t0) / (d0 - d1)
+    if time[-1] - crossing < hold:
+        raise MeasureError("the value settles too close to the end of the run")
+    return float(crossing)
+
+
+def bias_start(time, enable, vbn, final, vdd):
+    """From en rising through half supply to vbn within 2% of its operating point."""
+    rises = measure.crossings(time, enable, vdd / 2, "rise")
+    if rises.size != 1:
+        raise MeasureError(f"en rises {rises.size} times, expected once")
+    settled = settle_time(time, vbn, final)
+    if settled <= rises[0]:
+        raise MeasureError("vbn settles before en rises")
+    return float(settled - rises[0])
+
+
+def pump_analysis(grid, sweep, current, printed, bias_waves, vdd):
+    """Every pump figure from the swept currents, the printed values and the bias start."""
+    i_up, i_dn = pump_currents(sweep, current, grid)
+    figures = {"grid": np.asarray(grid, dtype=float), "i_up": i_up, "i_dn": i_dn}
+    imaginary = [printed[f"c_imag_{index}"] for index in range(len(grid))]
+    figures["c_ctrl"] = float(np.mean(capacitance(imaginary, AC_FREQUENCY)))
+    for name in PULLS:
+        fitted, resistance = thevenin(printed[f"{name}_vlow"], printed[f"{name}_low"],
+                                      printed[f"{name}_vhigh"], printed[f"{name}_high"])
+        level = printed[f"{name}_open"]
+        if abs(fitted - level) > PULL_AGREEMENT:
+            raise MeasureError(f"{name}: open level {level:.4f} V, two-point fit {fitted:.4f} V")
+        figures[f"{name}_v"] = float(level)
+        figures[f"{name}_r"] = resistance
+    time, enable = bias_waves["step"]
+    figures["bias_on"] = bias_start(time, enable, bias_waves["vbs"][1], printed["vbn_final"], vdd)
+    return figures
+
+
+def pump(run):
+    """Pump currents, pulls and control capacitance from DC and AC runs, and the bias start."""
+    vdd = run.vdd
+    grid = vctrl_grid(vdd)
+    for name in ("pump.txt", "bias.txt"):
+        (run.folder / name).unlink(missing_ok=True)
+    run.log(f"pump: {CODES} codes x {VCTRL_POINTS} points, 3 pulls, AC at 10 MHz, "
+            f"bias start over {BIAS_STOP * 1e9:.0f} ns")
+    text = run.simulate("pump", pump_deck(vdd), BIAS_STOP)
+    sweep, current = spicedata.read_wrdata(run.folder / "pump.txt", ["i"])["i"]
+    printed = spicedata.read_figures(text, PUMP_FIGURES)
+    bias_waves = spicedata.read_wrdata(run.folder / "bias.txt", ["step", "vbs"])
+    figures = pump_analysis(grid, sweep, current, printed, bias_waves, vdd)
+    middle = VCTRL_POINTS // 2
+    up, down = figures["i_up"][PRESET_CODE, middle], figures["i_dn"][PRESET_CODE, middle]
+    run.log(f"pump: code {PRESET_CODE} at {grid[middle]:.3f} V, up {up * 1e6:.1f} uA, "
+            f"down {down * 1e6:.1f} uA")
+    run.log(f"pump: c_ctrl {figures['c_ctrl'] * 1e15:.1f} fF, park {figures['park_v']:.4f} V "
+            f"({figures['park_r'] / 1e3:.2f} kohm), bias on {figures['bias_on'] * 1e9:.2f} ns")
+    return figures
+
+
+# timing deck and its figures
+def cycle_time(cycle):
+    return FIRST_EDGE + np.asarray(cycle, dtype=float) * PERIOD
+
+
+def timing_plan():
+    """Edge times of every source, and where to measure, all from the ck cycle count."""
+    first_request = 3
+    sweep_cycles = np.arange(first_request + 2, first_request + 2 + SKEWS.size * CYCLES_PER_SKEW)
+    sweep_skews = np.repeat(SKEWS, CYCLES_PER_SKEW)
+    flush = sweep_cycles[-1] + 1
+    second_request = flush + 3
+    trial_cycles = np.arange(second_request + 2, second_request + 5)
+    last_run = trial_cycles[-1] + 2
+    restart = last_run + 1 + STOP_CYCLES
+    end = restart + 4
+    ck_cycles = np.concatenate([np.arange(last_run + 1), np.arange(restart, end)])
+    pulse_cycles = np.concatenate([sweep_cycles, trial_cycles])
+    pulse_skews = np.concatenate([sweep_skews, np.full(trial_cycles.size, SECOND_SKEW)])
+    ref_rises = cycle_time(pulse_cycles) + REF_DELAY
+    window_starts = cycle_time(sweep_cycles) - PERIOD / 4
+    return {"ck_rises": cycle_time(ck_cycles),
+            "ref_rises": ref_rises,
+            "fb_rises": ref_rises + pulse_skews,
+            "start": [(cycle_time(first_request + 0.1), 1), (cycle_time(flush + 0.1), 0),
+                      (cycle_time(second_request + 0.1), 1)],
+            "requests": cycle_time([first_request + 0.1, second_request + 0.1]),
+            "divider_release": float(cycle_time(1.75)),
+            "windows": np.column_stack([window_starts, window_starts + PERIOD]),
+            "skews": sweep_skews,
+            "late_samples": cycle_time([flush, last_run]),
+            "stop": float(cycle_time(end))}
+
+
+def pulse_text(rises, high, ramp, level):
+    """PWL points of pulses from rest at zero, each rising at one of rises."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + ramp, level), (rise + ramp + high, level),
+                   (rise + 2 * ramp + high, 0.0)]
+    times = np.array([time for time, _ in points])
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("pulses overlap or start at zero")
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def steps_text(steps, vdd):
+    """PWL points of a logic input that starts low and moves to each (time, level) with one ramp."""
+    points = [(0.0, 0.0)]
+    for time, level in steps:
+        points += [(time, points[-1][1]), (time + EDGE, level * vdd)]
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def gate_load(node, nmos, pmos):
+    """Gates with their drains across the supply, so they carry a channel and a Miller term."""
+    lines = [f"Nl{node}n vdd {node} 0 0 nmos_lvt l=20n nfin={nmos}"]
+    if pmos:
+        lines.append(f"Nl{node}p 0 {node} vdd vdd pmos_lvt l=20n nfin={pmos}")
+    return lines
+
+
+def timing_deck(vdd, plan):
+    release = plan["divider_release"]
+    lines = ["dactap detector and start timing fit", DECK_HEAD,
+             "* Ramp the supply from zero, because the detector finds its operating point at",
+             "* full supply only by gmin stepping at ff.",
+             f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd:.6g})",
+             f"Vck ckr 0 pwl({pulse_text(plan['ck_rises'], PERIOD / 2 - EDGE, EDGE, vdd)})",
+             "Rck ckr ck 50",
+             f"Vref refr 0 pwl({pulse_text(plan['ref_rises'], PERIOD / 2 - EDGE, EDGE, vdd)})",
+             "Rref refr refin 50",
+             f"Vfb fbr 0 pwl({pulse_text(plan['fb_rises'], PERIOD / 2 - EDGE, EDGE, vdd)})",
+             "Rfb fbr fbin 50",
+             f"Vstart startr 0 pwl({steps_text(plan['start'], vdd)})",
+             "Rstart startr start 1k",
+             f"Vdivrst divr 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd:.6g} {release:.6e} {vdd:.6g} "
+             f"{release + EDGE:.6e} 0)",
+             "Rdivrst divr div_rst 1k",
+             f"Vpb vpb 0 {VPB}",
+             "Xin ck en_line en_ref lin refx vdd 0 dactap_inbuf",
+             "Xdr refin refd vpb 0 0 0 vdd 0 dactap_mcbl",
+             "Xdf fbin fb vpb 0 0 0 vdd 0 dactap_mcbl",
+             "Xpfd refd fb clr up upb dn dnb vdd 0 dactap_pfd",
+             "Xsc ck start up dn en_line en_ref clr late vdd 0 dactap_startctl",
+             "Xld ck refd up dn inwin ckok vdd 0 dactap_lockdet",
+             "Xdiv ck div_rst ck4 vdd 0 dactap_div4",
+             "Cck4 ck4 0 10f",
+             "* load outputs as the pump, next elements, phase generators and logic do"]
+    for node, nmos, pmos in TIMING_LOADS:
+        lines += gate_load(node, nmos, pmos)
+    lines += [".control",
+              f"tran 1p {plan['stop']:.6e} 0 {MAX_STEP:.0e}",
+              "wrdata timing.txt " + " ".join(f"v({name})" for name in TIMING_WAVES),
+              "let reached = time[length(time)-1]",
+              'echo "reached = $&reached"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_cycles(windows, ref, fb, up_rise, up_fall, dn_rise, dn_fall):
+    """Input skew and output widths of each cycle, which must hold exactly one of every edge."""
+    edges = {"ref": ref, "fb": fb, "up rise": up_rise, "up fall": up_fall,
+             "dn rise": dn_rise, "dn fall": dn_fall}
+    edges = {name: np.asarray(value, dtype=float) for name, value in edges.items()}
+    windows = np.asarray(windows, dtype=float)
+    if windows.ndim != 2 or windows.shape[1] != 2 or windows.shape[0] == 0:
+        raise MeasureError("windows must be rows of start and stop")
+    picked = {name: [] for name in edges}
+    for start, stop in windows:
+        for name, times in edges.items():
+            inside = times[(times >= start) & (times < stop)]
+            if inside.size != 1:
+                raise MeasureError(f"{inside.size} {name} edges in the cycle from {start:.5e} s")
+            picked[name].append(inside[0])
+    picked = {name: np.array(values) for name, values in picked.items()}
+    up = picked["up fall"] - picked["up rise"]
+    dn = picked["dn fall"] - picked["dn rise"]
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasureError("an up or dn pulse falls before it rises")
+    union = (np.maximum(picked["up fall"], picked["dn fall"])
+             - np.minimum(picked["up rise"], picked["dn rise"]))
+    return {"skew": picked["fb"] - picked["ref"], "up": up, "dn": dn, "union": union}
+
+
+def pfd_reset(up, dn, zero):
+    """Mean of the up and dn widths over the cycles marked zero skew."""
+    zero = np.asarray(zero, dtype=bool)
+    up, dn = np.asarray(up, dtype=float), np.asarray(dn, dtype=float)
+    if zero.shape != up.shape or up.shape != dn.shape or not np.any(zero):
+        raise MeasureError("no cycle at zero skew")
+    return float(np.mean((up[zero] + dn[zero]) / 2))
+
+
+def pfd_fit(skew, up, dn):
+    """Gain and offset of the width difference up - dn against skew t(fb) - t(ref)."""
+    skew = np.asarray(skew, dtype=float)
+    difference = np.asarray(up, dtype=float) - np.asarray(dn, dtype=float)
+    if skew.shape != difference.shape or np.unique(skew).size < 2:
+        raise MeasureError("need widths at two or more skews")
+    gain, intercept = np.polyfit(skew, difference, 1)
+    if not gain > 0:
+        raise MeasureError(f"the width difference falls with skew (gain {gain:.3f})")
+    return float(-intercept / gain), float(gain)
+
+
+def lock_window(union, in_window, bracket=WINDOW_BRACKET):
+    """OR width at which inwin turns, between the widest pulse read in and the narrowest read out.
+
+    Up alone and both together give windows a few picoseconds apart, so the two sides may also
+    overlap; either way they must lie within bracket of each other.
+    """
+    union = np.asarray(union, dtype=float)
+    in_window = np.asarray(in_window)
+    if union.shape != in_window.shape:
+        raise MeasureError("one inwin reading is needed for each pulse")
+    inside, outside = union[in_window == 1], union[in_window == 0]
+    if inside.size == 0 or outside.size == 0:
+        raise MeasureError("the pulses do not reach both sides of the window")
+    widest, narrowest = inside.max(), outside.min()
+    if abs(narrowest - widest) > bracket:
+        raise MeasureError(f"window not bracketed: in up to {widest * 1e12:.2f} ps, "
+                           f"out from {narrowest * 1e12:.2f} ps")
+    return float((widest + narrowest) / 2)
+
+
+def sample_bits(time, value, at, vdd):
+    """Logic levels at the given times; a level between the rails fails."""
+    time = np.asarray(time, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if time.size < 2 or np.any(at < time[0]) or np.any(at > time[-1]):
+        raise MeasureError("a sample time lies outside the waveform")
+    level = np.interp(at, time, np.asarray(value, dtype=float))
+    if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
+        raise MeasureError("a logic level lies between the rails")
+    return (level >= 0.8 * vdd).astype(int)
+
+
+def enable_delays(ck_falls, enable_rises, requests, period):
+    """Delay from the ck fall that takes each request to the enable's rise, and the rise times."""
+    ck_falls = np.asarray(ck_falls, dtype=float)
+    enable_rises = np.asarray(enable_rises, dtype=float)
+    delays, times = [], []
+    for request in np.asarray(requests, dtype=float):
+        later = enable_rises[enable_rises > request]
+        if later.size == 0 or later[0] - request > 2 * period:
+            raise MeasureError(f"no enable rise within two periods of the request at "
+                               f"{request:.5e} s")
+        falls = ck_falls[(ck_falls > request) & (ck_falls < later[0])]
+        if falls.size == 0:
+            raise MeasureError("the enable rose before any ck fall after the request")
+        delay = later[0] - falls[-1]
+        if delay >= period / 2:
+            raise MeasureError(f"enable delay {delay:.3e} s follows a rising edge of ck")
+        delays.append(delay)
+        times.append(later[0])
+    return np.array(delays), np.array(times)
+
+
+def up_first(release, up_rises, dn_rises):
+    """True when the first pulse after release is up, False when it is dn."""
+    up = np.asarray(up_rises, dtype=float)
+    dn = np.asarray(dn_rises, dtype=float)
+    up, dn = up[up > release], dn[dn > release]
+    if up.size == 0 or dn.size == 0:
+        raise MeasureError("no up or no dn pulse after the release")
+    return bool(up[0] < dn[0])
+
+
+def ckok_delays(ck_edges, ckok_falls, ckok_rises, min_stop=MIN_STOP):
+    """ckok fall after the last ck edge before the stop, and rise after the first edge after it."""
+    edges = np.sort(np.asarray(ck_edges, dtype=float))
+    ckok_falls = np.asarray(ckok_falls, dtype=float)
+    ckok_rises = np.asarray(ckok_rises, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("too few ck edges")
+    gaps = np.nonzero(np.diff(edges) >= min_stop)[0]
+    if gaps.size != 1:
+        raise MeasureError(f"{gaps.size} ck stops of {min_stop:.1e} s or more, expected one")
+    last, first = edges[gaps[0]], edges[gaps[0] + 1]
+    falls = ckok_falls[(ckok_falls > last) & (ckok_falls < first)]
+    if falls.size != 1:
+        raise MeasureError(f"ckok falls {falls.size} times during the stop, expected once")
+    if np.any((ckok_rises > falls[0]) & (ckok_rises < first)):
+        raise MeasureError("ckok rises again before ck restarts")
+    rises = ckok_rises[ckok_rises > first]
+    if rises.size == 0:
+        raise MeasureError("ckok does not rise after ck restarts")
+    return float(falls[0] - last), float(rises[0] - first)
+
+
+def divider_delay(ck_rises, ck4_edges, period):
+    """Mean delay from a ck rise to the ck4 edge that follows it."""
+    delays = measure.edge_delays(ck_rises, ck4_edges, period)
+    if np.any(delays <= 0) or np.any(delays >= period / 2):
+        raise MeasureError("a ck4 edge does not follow a rising edge of ck")
+    return float(np.mean(delays))
+
+
+def timing_analysis(waves, vdd, plan):
+    """Every timing figure, and the table of detector cycles, from the waves and their plan."""
+    level = vdd / 2
+
+    def edges(name, edge="rise"):
+        return measure.crossings(*waves[name], level, edge)
+
+    # measure the detector and window
+    cycles = pfd_cycles(plan["windows"], edges("refd"), edges("fb"), edges("up"),
+                        edges("up", "fall"), edges("dn"), edges("dn", "fall"))
+    in_window = sample_bits(*waves["inwin"], plan["windows"][:, 1], vdd)
+    offset, gain = pfd_fit(cycles["skew"], cycles["up"], cycles["dn"])
+    figures = {"pfd_reset": pfd_reset(cycles["up"], cycles["dn"], plan["skews"] == 0),
+               "pfd_offset": offset, "up_gain": gain,
+               "window": lock_window(cycles["union"], in_window)}
+
+    # time the clock presence
+    ck_rises, ck_falls = edges("ck"), edges("ck", "fall")
+    ck_edges = np.concatenate([ck_rises, ck_falls])
+    figures["ckok_fall"], figures["ckok_rise"] = ckok_delays(
+        ck_edges, edges("ckok", "fall"), edges("ckok"))
+
+    # time release and arm, read the first compare
+    release, released = enable_delays(ck_falls, edges("en_line"), plan["requests"], PERIOD)
+    arm, _ = enable_delays(ck_falls, edges("en_ref"), plan["requests"], PERIOD)
+    figures["release_delay"] = float(np.mean(release))
+    figures["arm_delay"] = float(np.mean(arm))
+    late = sample_bits(*waves["late"], plan["late_samples"], vdd)
+    up_rises, dn_rises = edges("up"), edges("dn")
+    if not up_first(released[0], up_rises, dn_rises):
+        raise MeasureError("dn came first after the first release, which the bench sets up first")
+    if up_first(released[1], up_rises, dn_rises):
+        raise MeasureError("up came first after the second release, which the bench sets dn first")
+    figures["late_up_first"] = int(late[0])
+    figures["late_dn_first"] = int(late[1])
+
+    # time the logic clock
+    ck4 = np.sort(np.concatenate([edges("ck4"), edges("ck4", "fall")]))
+    ck4 = ck4[ck4 > plan["divider_release"]]
+    figures["div_delay"] = divider_delay(ck_rises, ck4, PERIOD)
+    return figures, cycles
+
+
+def timing(run):
+    """Detector widths and offset, lock window, clock presence, start control and divider delays."""
+    vdd = run.vdd
+    plan = timing_plan()
+    (run.folder / "timing.txt").unlink(missing_ok=True)
+    run.log(f"timing: {SKEWS.size} skews x {CYCLES_PER_SKEW} cycles, two releases and a "
+            f"{STOP_CYCLES}-cycle ck stop, {plan['stop'] * 1e9:.1f} ns at "
+            f"{FREQUENCY / 1e9:.1f} GHz")
+    run.simulate("timing", timing_deck(vdd, plan), plan["stop"])
+    waves = spicedata.read_wrdata(run.folder / "timing.txt", TIMING_WAVES)
+    figures, cycles = timing_analysis(waves, vdd, plan)
+    run.log("timing: skew at the pins from " + " ".join(
+        f"{value * 1e12:.1f}" for value in cycles["skew"][::CYCLES_PER_SKEW]) + " ps")
+    run.log(f"timing: reset {figures['pfd_reset'] * 1e12:.2f} ps, "
+            f"offset {figures['pfd_offset'] * 1e12:.2f} ps, gain {figures['up_gain']:.3f}, "
+            f"window {figures['window'] * 1e12:.2f} ps")
+    return figures
+
+
+# design runs
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def print_figure(name, value):
+    if np.ndim(value):
+        text = np.array2string(np.asarray(value), separator=" ",
+                               formatter={"float_kind": lambda number: f"{number:.5e}"})
+        print(f"{name} = {' '.join(text.split())}")
+    else:
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the model fit decks at one corner.")
+    parser.add_argument("--dev", metavar="CORNER", required=True, help="corner of the design run")
+    parser.add_argument("--tag", default="", help="suffix of the run folder")
+    args = parser.parse_args()
+    run = runs.dev_run("fit", args.dev, args.tag)
+    for name, deck in (("pump", pump), ("timing", timing)):
+        before = child_cpu()
+        figures = deck(run)
+        run.log(f"{name}: {child_cpu() - before:.1f} s of ngspice CPU")
+        for key, value in figures.items():
+            print_figure(key, value)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,119 @@
+"""Short-line sweep: element delay against band and vctrl, and the phase path."""
+
+import numpy as np
+
+import measure
+import spicedata
+from runs import DECK_HEAD, MAX_STEP
+
+FREQUENCY = 2.4e9
+PERIOD = 1 / FREQUENCY
+HOLD = 3 * PERIOD
+VCTRL_POINTS = 5
+INNER = 4
+# The supply ramps up from zero, so the operating point is trivial at every corner (the line
+# with its phase path had none at ff); the bias settles during these holds at the first point.
+SETTLE_HOLDS = 8
+
+
+def line_deck(stop_time, band_wave, vctrl_wave):
+    """A short line between real bias, V-to-I and receiver, with band and vctrl stepped in time."""
+    lines = ["dactap line sweep", DECK_HEAD,
+             "Vdd vdd 0 pwl(0 0 200p {vdd})",
+             f"Vck ckr 0 pulse(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
+             "Rck ckr ck 50",
+             "Ven en 0 pwl(0 0 200p {vdd})"]
+    for bit in range(3):
+        lines.append(f"Vb{bit} b{bit}r 0 pwl({band_wave[bit]})")
+        lines.append(f"Rb{bit} b{bit}r b{bit} 1k")
+    lines += [f"Vc vctrl 0 pwl({vctrl_wave})",
+              "Xbias en vbn vdd 0 dactap_bias",
+              "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi",
+              "Xin ck en en lin refx vdd 0 dactap_inbuf",
+              "Xdr refx refd vpb b0 b1 b2 vdd 0 dactap_mcbl",
+              "Xdl lin t0 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+              "Xe1 t0 t1 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+              "Xe2 t1 t2 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+              "Xe3 t2 t3 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+              "Xe4 t3 t4 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+              "Xdo t4 tdo vpb b0 b1 b2 vdd 0 dactap_mcbl",
+              "* tap loads as in the line, two phgen inputs on each even tap",
+              "Xga t2 t4 pa vdd 0 dactap_phgen",
+              "Xgb t4 t2 pb vdd 0 dactap_phgen",
+              "* one phase path with its buffer and sampler",
+              "Xba pa pha vdd 0 dactap_tapbuf",
+              "Xsa pha vdd 0 dactap_sampler",
+              ".control",
+              f"tran 0.5p {stop_time:.4e} 0 {MAX_STEP:.0e}",
+              "wrdata line.txt v(ck) v(lin) v(t0) v(t2) v(t4) v(pa) v(pha)",
+              "let reached = time[length(time)-1]",
+              'echo "reached = $&reached"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+LINE_WAVES = ["ck", "lin", "t0", "t2", "t4", "pa", "pha"]
+
+
+def stepped(values, edge=20e-12):
+    """PWL text that holds each value for one HOLD, with short ramps between."""
+    points = [(0.0, values[0])]
+    for index, value in enumerate(values):
+        start = index * HOLD
+        if index:
+            points.append((start + edge, value))
+        points.append((start + HOLD, value))
+    return " ".join(f"{time:.5e} {value:.5f}" for time, value in points)
+
+
+def hold_delays(first, last, holds, stages, skip=0):
+    """Delay per stage from the last edge that enters and leaves inside each hold after skip."""
+    delays = []
+    for index in range(skip, skip + holds):
+        start, stop = index * HOLD, (index + 1) * HOLD
+        leaving = last[(last > start + HOLD / 2) & (last < stop)]
+        if leaving.size == 0:
+            raise measure.MeasureError(f"no edge through the line in hold {index}")
+        entering = first[first < leaving[-1]]
+        if entering.size == 0:
+            raise measure.MeasureError(f"no edge into the line before hold {index} ends")
+        delay = (leaving[-1] - entering[-1]) / stages
+        if not 0 < delay < PERIOD / stages:
+            raise measure.MeasureError(f"delay {delay:.3e} s out of reason in hold {index}")
+        delays.append(delay)
+    return np.array(delays)
+
+
+def sweep(run, points):
+    """Element delay at each (band, vctrl) point, one hold each in one transient.
+
+    Also gives the receiver delay (ck to lin), the phgen delay (tap to its output) and the
+    tapbuf delay (to the sampler input), each as the median over the run.
+    """
+    vdd = run.vdd
+    bands = [band for band, _ in points]
+    bands = bands[:1] * SETTLE_HOLDS + bands
+    band_wave = [stepped([((band >> bit) & 1) * vdd for band in bands]) for bit in range(3)]
+    vctrl_wave = stepped([points[0][1]] * SETTLE_HOLDS + [vctrl for _, vctrl in points])
+    stop_time = (SETTLE_HOLDS + len(points)) * HOLD
+    run.simulate("line", line_deck(stop_time, band_wave, vctrl_wave), stop_time)
+    waves = spicedata.read_wrdata(run.folder / "line.txt", LINE_WAVES)
+    edges = {name: measure.crossings(*waves[name], vdd / 2) for name in LINE_WAVES}
+    delays = hold_delays(edges["t0"], edges["t4"], len(points), INNER, SETTLE_HOLDS)
+    settled = {name: times[times > SETTLE_HOLDS * HOLD] for name, times in edges.items()}
+    paths = {"receiver": ("ck", "lin"), "phgen": ("t2", "pa"), "tapbuf": ("pa", "pha")}
+    figures = {name: float(np.median(measure.edge_delays(settled[start], settled[end], PERIOD)))
+               for name, (start, end) in paths.items()}
+    return delays, figures
+
+
+def grid(vdd):
+    return np.linspace(0.15, vdd - 0.15, VCTRL_POINTS)
+
+
+def characterise(run):
+    """Delay of every band at VCTRL_POINTS over the control range."""
+    vctrl = grid(run.vdd)
+    points = [(band, value) for band in range(8) for value in vctrl]
+    delays, figures = sweep(run, points)
+    return {"vctrl": vctrl, "delay": delays.reshape(8, VCTRL_POINTS), **figures}

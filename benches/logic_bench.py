@@ -1,0 +1,245 @@
+"""Logic bench: dactap_ctrl closed around the real-number model, and the Icarus logic tests."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import icarus
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+TOP = HERE / "logic" / "dactap_logic_tb.sv"
+RESET_TOP = HERE / "logic" / "dactap_reset_tb.sv"
+UNIT_TOP = HERE / "logic" / "dactap_ctrl_unit_tb.sv"
+
+# Parameter set of each corner. The fitted sets of the model bench runs serve until
+# model/params/tt.sv, ss.sv and ff.sv are committed.
+PARAMETER_SETS = {corner: ROOT / "model" / "params" / f"{corner}.sv" for corner in ("tt", "ss", "ff")}
+
+# Frequencies below and above the band table's reach are this factor outside it.
+NO_BAND_MARGIN = 1.15
+EVERY_SET = tuple(PARAMETER_SETS)
+
+# Cases of the closed-loop bench: name, bench case, frequency, sets, extra plusargs.
+# The frequency of a no-band case is "low" or "high" of the set's reach.
+CASES = [
+    ("lock_1g6", "lock", 1.6e9, EVERY_SET, ()),
+    ("lock_2g0", "lock", 2.0e9, EVERY_SET, ()),
+    ("lock_2g4", "lock", 2.4e9, EVERY_SET, ()),
+    ("no_band_low", "no_band", "low", EVERY_SET, ()),
+    ("no_band_high", "no_band", "high", EVERY_SET, ()),
+    ("slow_end_1g6", "slow_end", 1.6e9, ("ss",), ()),
+    ("centre_2g4", "centre", 2.4e9, ("tt",), ()),
+    ("clock_stop_2g4", "clock_stop", 2.4e9, EVERY_SET, ()),
+    ("code_write_2g0", "code_write", 2.0e9, EVERY_SET, ()),
+    ("phase_step_2g0", "phase_step", 2.0e9, EVERY_SET, ()),
+    ("frequency_step_1g6", "frequency_step", 1.6e9, EVERY_SET, (f"step_period={1e12 / 2.4e9:.4f}",)),
+    ("start_timeout_2g4", "start_timeout", 2.4e9, EVERY_SET, ("band=7",)),
+]
+
+# Lines every run prints, and those of each case.
+COMMON_KEYS = ("releases", "ckok_falls", "pull_hazards", "failures")
+CASE_KEYS = {
+    "lock": ("locked",), "slow_end": ("locked",), "centre": ("locked",),
+    "no_band": ("no_band", "state", "lock_claims"), "clock_stop": ("locked",),
+    "code_write": ("locked",), "phase_step": ("locked", "step_held"),
+    "frequency_step": ("locked",), "start_timeout": (),
+    "sweep": ("locked", "no_band", "band", "icp"),
+    "reach": ("fastest_period_ps", "slowest_period_ps"),
+}
+# Cycle counts shown in the case lines
+CYCLE_KEYS = ("lock_cycles", "enable_relock_cycles", "return_relock_cycles",
+              "band_write_relock_cycles", "pump_write_relock_cycles", "loss_cycles",
+              "step_relock_cycles", "timeout_ck4_cycles")
+
+RESULT = re.compile(r"^logic: ([a-z_0-9]+) = (\S+)$")
+FAILED = re.compile(r"^logic: FAIL (.*)$")
+
+
+def log(message):
+    print(f"[logic] {message}", file=sys.stderr, flush=True)
+
+
+def work_folder():
+    """$SIGNOFF_DIR/logic under signoff, else build/dev/logic."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return pathlib.Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    return ROOT / "build" / "dev" / "logic"
+
+
+def compile_sets(folder, sets=EVERY_SET):
+    """One build of the closed-loop bench for each parameter set."""
+    binaries = {}
+    for corner in sets:
+        params = PARAMETER_SETS[corner]
+        if not params.is_file():
+            raise icarus.SimulationError(f"no parameter set for {corner} at {params}")
+        log(f"{corner}: compiling with {params.relative_to(ROOT)}")
+        binaries[corner] = icarus.compile_top(folder / corner, params, TOP, "logic")
+    return binaries
+
+
+def run_case(binary, folder, plusargs, log_name):
+    """Run one case; return its results and failed-check lines, after checking both."""
+    try:
+        icarus.run(binary, folder, plusargs, log_name)
+    except subprocess.TimeoutExpired as error:
+        raise icarus.SimulationError(f"{log_name}: time-out after {error.timeout} s") from error
+    values, failed = {}, []
+    for line in (folder / f"{log_name}.log").read_text().splitlines():
+        line = line.strip()
+        if not line.startswith("logic:"):
+            continue
+        match = RESULT.match(line)
+        if match:
+            if match.group(1) in values:
+                raise icarus.SimulationError(f"{log_name}: {match.group(1)} printed twice")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise icarus.SimulationError(f"{log_name}: unreadable line {line!r}") from error
+        elif FAILED.match(line):
+            failed.append(FAILED.match(line).group(1))
+        else:
+            raise icarus.SimulationError(f"{log_name}: unreadable line {line!r}")
+    return values, failed
+
+
+def checked_run(binary, folder, case, plusargs, log_name):
+    """Run a case and insist on the lines it must print."""
+    values, failed = run_case(binary, folder, [f"case={case}", *plusargs], log_name)
+    required = CASE_KEYS[case] + (COMMON_KEYS if case != "reach" else ())
+    missing = [key for key in required if key not in values]
+    if missing:
+        raise icarus.SimulationError(f"{log_name}: no " + ", ".join(missing))
+    if case != "reach" and int(values["failures"]) != len(failed):
+        raise icarus.SimulationError(f"{log_name}: {int(values['failures'])} failures counted, "
+                                     f"{len(failed)} printed")
+    return values, failed
+
+
+def reach_periods(binary, folder):
+    """Periods (ps) just outside the band table's reach, from the set's own equations."""
+    values, _ = checked_run(binary, folder, "reach", [], "reach")
+    return {"low": values["slowest_period_ps"] * NO_BAND_MARGIN,
+            "high": values["fastest_period_ps"] / NO_BAND_MARGIN}
+
+
+def case_line(name, corner, values, failed):
+    """One printed line of a case at a set."""
+    verdict = "pass" if not failed else "fail"
+    cycles = [f"{key.replace('_cycles', '')} {int(values[key])}" for key in CYCLE_KEYS
+              if key in values]
+    if "locked" in values and not values["locked"]:
+        cycles.append("no lock")
+    notes = ", ".join(cycles)
+    if failed:
+        notes += f"; {len(failed)} failed, first: {failed[0]}"
+    return f"{name:<18} {corner}  {verdict}  {notes}"
+
+
+def closed_loop(folder):
+    """Every case at every set; the failure count, the no-band verdict and the case lines."""
+    binaries = compile_sets(folder)
+    failures, flagged, lines = 0, True, []
+    for corner, binary in binaries.items():
+        run_folder = folder / corner
+        periods = reach_periods(binary, run_folder)
+        log(f"{corner}: no band below {1e3 / periods['low']:.3f} GHz "
+            f"and above {1e3 / periods['high']:.3f} GHz")
+        ckok_falls, pull_hazards, runs = 0, 0, 0
+        for name, case, frequency, sets, extra in CASES:
+            if corner not in sets:
+                continue
+            period = periods[frequency] if isinstance(frequency, str) else 1e12 / frequency
+            started = time.time()
+            values, failed = checked_run(binary, run_folder, case,
+                                         [f"period={period:.4f}", *extra], name)
+            failures += int(values["failures"])
+            ckok_falls += int(values["ckok_falls"])
+            pull_hazards += int(values["pull_hazards"])
+            runs += 1
+            if case == "no_band":
+                flagged = flagged and values["no_band"] == 1 and values["lock_claims"] == 0
+            line = case_line(name, corner, values, failed)
+            lines.append(line)
+            print(line, flush=True)
+            log(f"{corner} {name} at {1e3 / period:.3f} GHz took {time.time() - started:.1f} s")
+
+        # S3 and the pull checks ran in every case
+        for name, count in (("ckok_steady", ckok_falls), ("pulls_apart", pull_hazards)):
+            line = (f"{name:<18} {corner}  {'pass' if count == 0 else 'fail'}  "
+                    f"{count} failed over {runs} runs")
+            lines.append(line)
+            print(line, flush=True)
+    return failures, flagged, lines
+
+
+def logic_only(folder, top, name):
+    """Compile and run a bench of the logic alone; return its output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), *map(str, icarus.LOGIC_SOURCES), str(top)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=icarus.TIMEOUT)
+        (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise icarus.SimulationError(
+                f"iverilog failed on {name}: {result.stderr.strip()[:400]}")
+        result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True,
+                                text=True, timeout=icarus.TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise icarus.SimulationError(f"{name}: time-out after {error.timeout} s") from error
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    if result.returncode != 0 or "FATAL" in text:
+        raise icarus.SimulationError(f"{name}: vvp exited {result.returncode} or stopped")
+    return text
+
+
+def single_figure(text, name, bench):
+    """The one `name = N` line of a bench's output."""
+    found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise icarus.SimulationError(f"{bench}: {len(found)} lines of {name}")
+    return int(found[0])
+
+
+def unit_tests(folder):
+    """The logic's unit bench: its failure count, checked against its case lines."""
+    text = logic_only(folder, UNIT_TOP, "unit")
+    failures = single_figure(text, "failures", "unit")
+    cases = re.findall(r"^(\S+)\s+(pass|FAIL)\s", text, re.MULTILINE)
+    failed = [case for case, verdict in cases if verdict == "FAIL"]
+    if not cases or (failures == 0) != (not failed):
+        raise icarus.SimulationError(
+            f"unit: {failures} failures against {len(failed)} failed cases")
+    return failures, len(cases), failed
+
+
+def logic(dev_corner=None):
+    """Run the logic bench and print its figures. The sets of every corner run in either mode."""
+    folder = work_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    log(f"working in {folder}" + (f" (design run from --dev {dev_corner})" if dev_corner else ""))
+
+    # closed loop at each set
+    failures, flagged, _ = closed_loop(folder)
+
+    # logic alone
+    log("unit bench of the logic")
+    unit_failures, unit_cases, unit_failed = unit_tests(folder / "unit")
+    print(f"unit bench: {unit_cases} cases, {unit_failures} failures"
+          + (" (" + ", ".join(unit_failed) + ")" if unit_failed else ""), flush=True)
+    log("reset test")
+    reset_text = logic_only(folder / "reset", RESET_TOP, "reset")
+    unknowns = single_figure(reset_text, "reset_unknowns", "reset")
+    log(f"logic bench took {time.time() - started:.0f} s")
+
+    print(f"failures = {failures + unit_failures}")
+    print(f"no_band_flagged = {1 if flagged else 0}")
+    print(f"reset_unknowns = {unknowns}")

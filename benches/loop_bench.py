@@ -1,0 +1,261 @@
+"""Loop bench: the model bench, then the whole transistor loop and the comparison."""
+
+import math
+import re
+
+import numpy as np
+
+import icarus
+import line
+import measure
+import model_bench
+import runs
+import spicedata
+
+import fit as model_fit
+
+FREQUENCY = 2.4e9
+PERIOD = 1 / FREQUENCY
+ELEMENTS = 16
+START_ERROR = 20e-12
+SETTLED_CYCLES = 40
+START_TIME = 1.0e-9
+# The transistor run is the model's settling by the test, a slack for a transistor loop
+# that settles later, and the measuring window. The slack is a fifth of the decay part
+# of the test (the cycles past its first two windows), and at least SLACK_LEAST cycles.
+SLACK_SHARE = 0.2
+SLACK_LEAST = 6
+RIPPLE_FREQUENCY = 100e6
+MODEL_CYCLES = 400
+
+
+def settle_window(vripple):
+    """Cycles in the settling test's mean: 10, or whole ripple periods under supply ripple."""
+    if vripple == 0:
+        return 10
+    return max(10, round(FREQUENCY / RIPPLE_FREQUENCY))
+
+
+def preset_vctrl(fit, band):
+    """vctrl for a line delay of T + 20 ps, or T - 20 ps where that side is out of reach."""
+    grid = np.linspace(fit["vlo"], fit["vhi"], 401)
+    delay = ELEMENTS * model_fit.element_delay(band, grid, fit)
+    if np.any(np.diff(delay) >= 0):
+        raise measure.MeasureError("line delay does not fall with vctrl")
+    for error in (START_ERROR, -START_ERROR):
+        target = PERIOD + error
+        if delay[-1] <= target <= delay[0]:
+            return float(np.interp(target, delay[::-1], grid[::-1])), error
+    raise measure.MeasureError("neither side of a 20 ps start error is in the band's reach")
+
+
+def band_margin(line_figures, band):
+    """Margin of the band's measured range around T/16, transistors."""
+    delays = line_figures["delay"][band]
+    target = PERIOD / ELEMENTS
+    return float(min(target - delays[-1], delays[0] - target))
+
+
+def preset_levels(band, code):
+    return {"bias_en": 1, "pump_en": 1, "park": 0, "fast": 0, "slow": 0,
+            "i0": code & 1, "i1": (code >> 1) & 1,
+            **{f"b{bit}": (band >> bit) & 1 for bit in range(3)}}
+
+
+def bias_point_deck(vctrl, code):
+    """Bias, V-to-I and pump alone, at the loop's preset, for the loop run's starting state."""
+    lines = ["dactap analog bias point", runs.DECK_HEAD,
+             ".subckt dactap_biascore bias_en vctrl up upb dn dnb pump_en park fast slow i0 i1 vdd vss",
+             "Xbias bias_en vbn vdd vss dactap_bias",
+             "Xvtoi vctrl vbn vpb vdd vss dactap_vtoi",
+             "Xcp up upb dn dnb vbn i0 i1 pump_en park fast slow vctrl vdd vss dactap_cp",
+             ".ends dactap_biascore",
+             "Vdd vdd 0 {vdd}",
+             f"Vc vctrl 0 {vctrl:.5f}"]
+    statics = {key: value for key, value in preset_levels(0, code).items() if key[0] != "b"}
+    statics |= {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    for name, level in statics.items():
+        lines.append(f"V{name} {name} 0 {{{level}*vdd}}")
+    lines += ["Xcore bias_en vctrl up upb dn dnb pump_en park fast slow i0 i1 vdd 0 dactap_biascore",
+              ".control", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+INNER = re.compile(r"^(xcore\.x(?:bias|vtoi|cp)\.\S+|xcore\.vbn|xcore\.vpb)\s+=\s+(\S+)$")
+
+
+def bias_point(run, vctrl, code):
+    """Node voltages inside bias, V-to-I and pump, as .ic lines for the loop deck."""
+    text = run.simulate("bias", bias_point_deck(vctrl, code), None)
+    values = {}
+    for text_line in text.splitlines():
+        match = INNER.match(text_line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "xcore.vbn" not in values or "xcore.vpb" not in values:
+        raise spicedata.SpiceDataError("the bias point printed no vbn or vpb")
+    return values
+
+
+def loop_deck(band, code, vctrl, stop_time, start_state):
+    phases = " ".join(f"ph{k}" for k in range(8))
+    lines = ["dactap loop", runs.DECK_HEAD,
+             "Vdd vdd 0 dc {vdd} sin({vdd} {vripple} 100meg)",
+             f"Vck ckr 0 pulse(0 {{vdd}} 100p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
+             "Rck ckr ck 50",
+             f"Vstart startr 0 pwl(0 0 {START_TIME:.4e} 0 {START_TIME + 20e-12:.4e} {{vdd}})",
+             "Rstart startr start 1k",
+             "Vdivrst divr 0 pwl(0 {vdd} 200p {vdd} 220p 0)",
+             "Rdivrst divr div_rst 1k"]
+    for name, level in preset_levels(band, code).items():
+        lines.append(f"V{name} {name}r 0 {{{level}*vdd}}")
+        lines.append(f"R{name} {name}r {name} 1k")
+    lines += [f"Xcore ck start bias_en pump_en park fast slow i0 i1 b0 b1 b2 div_rst {phases}"
+              " ck4 late inwin ckok vctrl vdd 0 dactap_core",
+              "Cck4 ck4 0 10f"]
+    lines += [f"Xs{k} ph{k} vdd 0 dactap_sampler" for k in range(8)]
+    # Start from the bias point of the analog blocks with every other node at zero: the whole
+    # loop's own operating point does not converge at every corner.
+    lines += [f".ic v(vctrl)={vctrl:.5f}"]
+    lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
+    lines += [".control",
+              f"tran 1p {stop_time:.4e} 0 {runs.MAX_STEP:.0e} uic",
+              "wrdata loop.txt v(ck) v(xcore.refd) v(xcore.fb) "
+              + " ".join(f"v(ph{k})" for k in range(8)) + " v(inwin) v(vctrl) i(vdd)",
+              "let reached = time[length(time)-1]",
+              'echo "reached = $&reached"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+BAND_SOURCE = re.compile(r"^Vb(\d) b\dr 0 \{(\d)\*vdd\}$", re.MULTILINE)
+
+
+def deck_band(deck):
+    """The band that a loop deck's sources set, read back from its text."""
+    bits = {int(bit): int(level) for bit, level in BAND_SOURCE.findall(deck)}
+    if sorted(bits) != [0, 1, 2]:
+        raise measure.MeasureError("the loop deck does not set three band bits")
+    return sum(level << bit for bit, level in bits.items())
+
+
+WAVES = ["ck", "refd", "fb"] + [f"ph{k}" for k in range(8)] + ["inwin", "vctrl", "ivdd"]
+
+
+def phase_errors(ref_edges, fb_edges, release):
+    """Per-cycle error t(fb) - t(ref) of the PFD inputs after release, and the edge times."""
+    ref_edges = np.asarray(ref_edges)[np.asarray(ref_edges) > release]
+    fb_edges = np.asarray(fb_edges)[np.asarray(fb_edges) > release]
+    errors = measure.pair_errors(ref_edges, fb_edges, PERIOD)
+    return ref_edges[:errors.size], errors
+
+
+def analyse(waves, vdd, window_cycles):
+    level = vdd / 2
+    ck_edges = measure.crossings(*waves["ck"], level)
+    times, errors = phase_errors(measure.crossings(*waves["refd"], level),
+                                 measure.crossings(*waves["fb"], level), START_TIME)
+    count = errors.size
+    settled_at = measure.settled_index(errors, window_cycles)
+    if settled_at + SETTLED_CYCLES > count:
+        raise measure.MeasureError(f"settled at cycle {settled_at}, too late for a "
+                                   f"{SETTLED_CYCLES}-cycle window in {count} cycles")
+    tail = errors[settled_at:settled_at + SETTLED_CYCLES]
+    window = (times[settled_at - 1], times[settled_at + SETTLED_CYCLES - 1])
+    figures = {"cycles": count, "settled_cycle": settled_at, "settle_window": window_cycles,
+               "start_error_ps": errors[0] * 1e12,
+               "phase_offset_ps": tail.mean() * 1e12,
+               "phase_error_ps": abs(tail.mean()) * 1e12}
+
+    time_axis, inwin = waves["inwin"]
+    span = (time_axis >= window[0]) & (time_axis <= window[1])
+    inwin_high = bool(np.min(inwin[span]) > level)
+    figures["inwin_min_v"] = float(np.min(inwin[span]))
+    figures["locked"] = int(inwin_high and bool(np.all(np.abs(tail) <= 4e-12)))
+
+    ph3_edges = measure.crossings(*waves["ph3"], level)
+    ph3_edges = ph3_edges[(ph3_edges >= window[0]) & (ph3_edges <= window[1])]
+    delays = measure.edge_delays(ck_edges, ph3_edges, PERIOD)
+    figures["dj_tap8_ps"] = measure.peak_to_peak(delays) * 1e12
+
+    figures["power_mw"] = measure.mean_power(*waves["ivdd"], vdd, *window) * 1e3
+
+    phase_edges = [measure.crossings(*waves[f"ph{k}"], level) for k in range(8)]
+    first = phase_edges[0][phase_edges[0] >= window[0]][-2]
+    one_cycle = [first] + [edges[edges > first][0] for edges in phase_edges[1:]]
+    for k, value in enumerate(measure.spacings(one_cycle, PERIOD)):
+        figures[f"spacing_{k}_ps"] = value * 1e12
+    figures["loop_spacing_error_ps"] = measure.spacing_error(one_cycle, PERIOD) * 1e12
+    figures["vctrl_final_v"] = float(np.interp(window[1], *waves["vctrl"]))
+    return figures, times, errors
+
+
+def read_model_edges(path):
+    rising = {"r": [], "f": []}
+    for number, text_line in enumerate(path.read_text().splitlines(), 1):
+        fields = text_line.split()
+        if len(fields) != 2 or fields[0] not in rising:
+            raise measure.MeasureError(f"{path.name}:{number}: not an edge line")
+        rising[fields[0]].append(float(fields[1]) * 1e-12)
+    return np.array(rising["r"]), np.array(rising["f"])
+
+
+def model_step(run, params, band, code, vctrl):
+    """The model from the transistor run's start: preset codes and vctrl, release at 1 ns."""
+    folder = run.folder / "model"
+    binary = icarus.compile_top(folder, params, model_bench.TOP, "step")
+    icarus.run(binary, folder, [f"period={PERIOD * 1e12:.4f}", f"cycles={MODEL_CYCLES}", "preset",
+                                f"band={band}", f"icp={code}", f"vctrl={vctrl:.6f}",
+                                f"release={START_TIME * 1e12:.1f}"], "step")
+    ref_edges, fb_edges = read_model_edges(folder / "edges.txt")
+    return phase_errors(ref_edges, fb_edges, START_TIME)
+
+
+def settling(times, errors):
+    return measure.settling_time(times, errors, times[0], errors[0], tail=SETTLED_CYCLES)
+
+
+def loop(run):
+    fit, line_figures, params, results, model_figures = model_bench.model(run)
+    for name, value in model_figures.items():
+        print(f"model_{name} = {value:.6g}")
+    if not results["2g4"]["locked"]:
+        raise measure.MeasureError("the model's search found no lock at 2.4 GHz")
+    band, code = int(results["2g4"]["band"]), int(results["2g4"]["icp"])
+    vctrl, error = preset_vctrl(fit, band)
+    run.log(f"model chose band {band}, pump code {code}; vctrl {vctrl:.4f} V for "
+            f"{error * 1e12:+.0f} ps")
+
+    window_cycles = settle_window(run.params["vripple"])
+    model_times, model_errors = model_step(run, params, band, code, vctrl)
+    model_settled = measure.settled_index(model_errors, window_cycles)
+    slack = max(SLACK_LEAST, math.ceil(SLACK_SHARE * (model_settled - 2 * window_cycles)))
+    cycles = model_settled + slack + SETTLED_CYCLES + 2
+    run.log(f"model settles by the test at cycle {model_settled}; running {cycles} cycles")
+
+    stop_time = START_TIME + cycles * PERIOD
+    deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code))
+    check = int(deck_band(deck) == band and band_margin(line_figures, band) > 0)
+    print(f"preset_band_check = {check}")
+    if not check:
+        raise measure.MeasureError(f"the loop deck's band {deck_band(deck)} is not the model's "
+                                   f"{band}, or it does not hold T/16 on transistors")
+    run.simulate("loop", deck, stop_time)
+    waves = spicedata.read_wrdata(run.folder / "loop.txt", WAVES)
+    figures, times, errors = analyse(waves, run.vdd, window_cycles)
+
+    model_times, model_errors = model_times[:errors.size], model_errors[:errors.size]
+    transistor_settle = settling(times, errors)
+    model_settle = settling(model_times, model_errors)
+    figures["settle_ns"] = transistor_settle * 1e9
+    figures["model_settle_ns"] = model_settle * 1e9
+    figures["model_start_error_ps"] = model_errors[0] * 1e12
+    figures["model_settled_cycle"] = model_settled
+    figures["settle_error_pct"] = abs(model_settle - transistor_settle) / transistor_settle * 100
+
+    print(f"band = {band}")
+    print(f"band_margin_ps = {band_margin(line_figures, band) * 1e12:.3f}")
+    print(f"icp = {code}")
+    print(f"vctrl_start_v = {vctrl:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,0 +1,131 @@
+"""Run folders and decks shared by the dactap benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import simrun  # noqa: E402
+import spicedata  # noqa: E402
+
+LEAVES = ["dactap_bias", "dactap_vtoi", "dactap_mcbl", "dactap_phgen", "dactap_tapbuf",
+          "dactap_inbuf", "dactap_pfd", "dactap_cp", "dactap_startctl", "dactap_lockdet",
+          "dactap_div4"]
+PARENTS = ["dactap_vcdl", "dactap_core"]
+
+# The whole loop's operating point converged at tt only with noopiter and a looser abstol,
+# which keeps Newton from chasing leakage in the off latches; every deck here keeps them.
+DECK_HEAD = """\
+.include header.spice
+.include cells.spice
+.include parents.spice
+.options method=trap abstol=1e-10 noopiter
+"""
+
+# Largest time step of the line and loop runs. At tt, 2 ps against 1 ps moved the static
+# phase error by 0.05 ps and the ripple jitter by under 0.001 ps, and cut the run time by 40%;
+# 4 ps moved the jitter to 0.03 ps, and 8 ps stopped the run (timestep too small).
+MAX_STEP = 2e-12
+
+
+def log(bench, message):
+    print(f"[{bench}] {message}", file=sys.stderr, flush=True)
+
+
+class Run:
+    """One run folder with the corner's header, the leaf cells and the parents."""
+
+    def __init__(self, bench, folder, header, cells, vdd, params, behavioural=()):
+        self.bench = bench
+        self.folder = folder
+        self.vdd = vdd
+        self.params = params
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(simrun.spiceinit_text())
+        (folder / "header.spice").write_text(header)
+        cells = swap_behavioural(cells, behavioural)
+        (folder / "cells.spice").write_text(cells)
+        parents = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in PARENTS)
+        parents += "\n" + (HERE / "sampler.sp").read_text()
+        (folder / "parents.spice").write_text(parents)
+
+    def log(self, message):
+        log(self.bench, message)
+
+    def simulate(self, name, deck, stop_time):
+        (self.folder / f"{name}.sp").write_text(deck)
+        started = time.time()
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
+                                capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        self.log(f"{name}: ngspice took {time.time() - started:.0f} s")
+        if result.returncode != 0:
+            raise spicedata.SpiceDataError(f"ngspice exited {result.returncode} on {name}")
+        spicedata.check_log(text, stop_time)
+        return text
+
+
+def subckt_names(text):
+    return re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+
+
+def swap_behavioural(cells, names):
+    """Replace the named leaf subcircuits by their behavioural stand-ins."""
+    if not names:
+        return cells
+    for name in names:
+        if name not in LEAVES:
+            raise SystemExit(f"no leaf {name}")
+        pattern = re.compile(rf"^\s*\.subckt\s+{name}\b.*?^\s*\.ends\b[^\n]*\n", re.S | re.M | re.I)
+        cells, count = pattern.subn("", cells)
+        if count != 1:
+            raise SystemExit(f"{name} found {count} times in the netlist")
+        cells += "\n" + (HERE / "behavioural" / f"{name}.sp").read_text()
+    return (HERE / "behavioural" / "common.sp").read_text() + "\n" + cells
+
+
+def corner_params_from_env():
+    params = {}
+    for key in ("rfac", "cfac", "cwire", "vripple"):
+        value = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if value is None:
+            raise SystemExit(f"SIGNOFF_{key.upper()} is not set")
+        params[key] = float(value)
+    return params
+
+
+def signoff_run(bench, name, required=LEAVES, behavioural=()):
+    """A run folder under $SIGNOFF_DIR, from the header and netlist that signoff gives."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            raise SystemExit(f"{bench}: {key} is not set; use --dev CORNER outside signoff")
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    missing = [cell for cell in required if cell not in subckt_names(cells)]
+    if missing:
+        raise SystemExit(f"{bench}: the netlist lacks " + ", ".join(missing))
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
+    return Run(bench, folder, header, cells, float(os.environ["SIGNOFF_VDD"]),
+               corner_params_from_env(), behavioural)
+
+
+def dev_run(bench, corner, tag="", behavioural=()):
+    """A design run folder under build/dev, from the project's own corner table."""
+    corners = simrun.corner_table()
+    if corner not in corners:
+        raise SystemExit(f"{bench}: no corner {corner}")
+    cells = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES)
+    folder = ROOT / "build" / "dev" / f"{bench}-{corner}{tag}"
+    return Run(bench, folder, simrun.header_text(corners[corner]), cells, corners[corner]["vdd"],
+               dict(corners[corner]["params"]), behavioural)
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "dev")

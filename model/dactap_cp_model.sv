@@ -1,0 +1,97 @@
+// dactap charge pump and control capacitor, real-number model
+`timescale 1ps/1fs
+module dactap_cp_model import dactap_params::*; (
+  input  logic       up,
+  input  logic       dn,
+  input  logic       en,
+  input  logic       bias_ok,
+  input  logic       park,
+  input  logic       fast,
+  input  logic       slow,
+  input  logic [1:0] icp,
+  output real        vctrl
+);
+  // dv/dt = (Iup(v, icp) up - Idn(v, icp) dn) / C_CTRL   while en
+  //       + (Vpull - v) / (Rpull C_CTRL)                 while a pull is on
+  // Currents are quadratics in x = v - VMID fitted per code; both fall to zero
+  // at the rails, where the switches run out of headroom. vctrl is integrated
+  // exactly at every input change and in small steps between, finer while a
+  // pulse is on, so that the line reads a fresh value at each of its edges.
+  real level;
+  real last;
+  logic up_q, dn_q, en_q, ok_q, park_q, fast_q, slow_q;
+  logic [1:0] icp_q;
+
+  function automatic real pump_up(input real v, input logic [1:0] code);
+    real x;
+    x = v - VMID;
+    return rail_share(v) * (up_coef(code, 0) + up_coef(code, 1) * x + up_coef(code, 2) * x * x);
+  endfunction
+
+  function automatic real pump_dn(input real v, input logic [1:0] code);
+    real x;
+    x = v - VMID;
+    return rail_share(v) * (dn_coef(code, 0) + dn_coef(code, 1) * x + dn_coef(code, 2) * x * x);
+  endfunction
+
+  // Currents fall linearly to zero over the last RAIL_MARGIN next to each rail.
+  function automatic real rail_share(input real v);
+    if (v < RAIL_MARGIN) return v < 0.0 ? 0.0 : v / RAIL_MARGIN;
+    if (v > VDD - RAIL_MARGIN) return v > VDD ? 0.0 : (VDD - v) / RAIL_MARGIN;
+    return 1.0;
+  endfunction
+
+  task automatic advance(input real stop_at);
+    real step, dt, current, target, resistance;
+    // steps shorter than a femtosecond are dropped, so rounding cannot stall the loop
+    while (stop_at - last > 1.0e-3) begin
+      dt = stop_at - last;
+      step = (up_q || dn_q) ? 1.0 : 10.0;
+      if (dt > step) dt = step;
+      current = 0.0;
+      if (en_q && ok_q) begin
+        if (up_q) current += pump_up(level, icp_q);
+        if (dn_q) current -= pump_dn(level, icp_q);
+      end
+      level += current * dt * 1.0e-12 / C_CTRL;
+      resistance = 0.0;
+      if (park_q) begin target = PARK_V; resistance = PARK_R; end
+      if (fast_q) begin target = FAST_V; resistance = FAST_R; end
+      if (slow_q) begin target = SLOW_V; resistance = SLOW_R; end
+      if (resistance > 0.0)
+        level = target + (level - target) * $exp(-dt * 1.0e-12 / (resistance * C_CTRL));
+      if (level < 0.0) level = 0.0;
+      if (level > VDD) level = VDD;
+      last += dt;
+    end
+    if (stop_at > last) last = stop_at;
+    vctrl = level;
+  endtask
+
+  initial begin
+    level = 0.0;
+    vctrl = 0.0;
+    last = 0.0;
+    {up_q, dn_q, en_q, ok_q, park_q, fast_q, slow_q} = '0;
+    icp_q = 2'd0;
+  end
+
+  // integrate with the old inputs, then take the new ones
+  always @(up, dn, en, bias_ok, park, fast, slow, icp) begin
+    advance($realtime);
+    {up_q, dn_q, en_q, ok_q, park_q, fast_q, slow_q} = {up, dn, en, bias_ok, park, fast, slow};
+    icp_q = icp;
+  end
+
+  always begin
+    #((up_q || dn_q) ? 1.0 : 10.0);
+    advance($realtime);
+  end
+
+  // preset from a bench, as the transistor run's .ic
+  task automatic preset(input real value);
+    level = value;
+    last = $realtime;
+    vctrl = value;
+  endtask
+endmodule

@@ -1,0 +1,21 @@
+// dactap MCBL element, real-number model
+`timescale 1ps/1fs
+module dactap_mcbl_model import dactap_params::*; (
+  input  logic       in,
+  input  real        drive,
+  input  logic [2:0] band,
+  output logic       out
+);
+  // Rising and falling delays are equal by design:
+  //   d = T0 + Q(band) / n(vctrl)
+  // T0 is the intrinsic part, Q the band's charge over the mid-range current.
+  // Each edge takes the delay of the moment it enters, and is carried through
+  // (transport delay), so edges never overtake one another while drive is steady.
+  real delay;
+  initial out = 1'b0;
+  always @(in)
+    if (drive > 0.0) begin
+      delay = ELEMENT_T0 + band_charge(band) / drive;
+      out <= #(delay) in;
+    end
+endmodule

@@ -44,3 +44,17 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | dactap_phgen | `ph` never rose in the first cut | The edge pulse ended after about 10 ps, before `ph` crossed, and the keeper pulled it back. | 2 fF on each pulse-timing node. |
 | dactap_phgen | Duty moved by up to 0.4% with the input duty | An input device next to `ph` stayed on while its input was high and loaded the opposite edge. | `ph` is driven only through pulse-gated devices. |
 | dactap_inbuf | Skew sigma of 0.52 ps between `lin` and `ref` | Edge-setting devices were single instances. | Split into one-fin instances (0.29 ps). |
+
+## Control logic, model and benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model's delay fit left errors of up to 0.69 ps an element, with the same sign pattern in every band | The element current was fitted as a quadratic in `vctrl`, but the V-to-I stage hands over from its PMOS to its NMOS transconductor near mid-range, which a quadratic cannot follow. | The fit factors the delay table into a band term and a `vctrl` term by a singular value decomposition, with the intrinsic delay scanned, and the current is a quartic through the five points. The worst error is now 0.07 ps at tt and 0.15 ps at ss. |
+| The short-line sweep stopped at ff with no operating point once the phase path (phgen, tapbuf and a sampler) joined it | Newton, gmin and source stepping all failed on that deck at ff, as they do on the whole loop. | The supply and bias enable ramp up from zero, and the sweep holds its first point for eight extra holds (10 ns) while the bias settles; only the holds after those are measured. |
+| The model run hung at time zero | The clock process started before the period had been read from the plusargs, so it looped with zero delay; a release time earlier than the reset sequence also gave a negative delay. | The clock waits for a period above zero, the preset run skips the reset sequence, and a release time in the past is an error. |
+| The model's pump integration could stall | Rounding left the integration a fraction of a femtosecond short of the event time, and the loop never ended. | Steps below a femtosecond are dropped and the time is set to the event's. |
+| With pump code 2 everywhere, the loop gain at the 2.4 GHz lock point was 0.10 at ss and 0.13 at ff, so the loop run would need about 115 cycles to settle by its test, over 30 minutes on the stock ngspice | The control capacitor of 0.3 pF and a single pump code leave G low in the fast bands and near the fast end of the range, where the line's delay per volt is smallest. | The control capacitor is 0.2 pF and the pump code follows the band (`tools/pump_table.py`). G at the 2.4 GHz lock points is now 0.27, 0.20 and 0.20 at tt, ss and ff (model bench). |
+| The pump fit of a swapped slow divider stopped the bench instead of reporting the pull | The two DC points for each pull's resistance sat around the nominal level, so a pull that ended elsewhere gave a fit that disagreed with its own open level. | The two points now straddle the measured open level. |
+| The logic bench expected loss of lock after a quarter-period phase step of the input, and never saw it | In a delay-locked loop the line delays the input itself, so a phase step reaches the line and the reference alike and the error leaves the window for only one or two compares, fewer than the four logic cycles that declare loss. | The phase-step case now checks that lock holds, and a frequency step beyond the locked band's reach (1.6 to 2.4 GHz) checks the loss of lock, the sticky bit and the restart. |
+| `ckok` fell 5.2 periods after the clock stopped at ss and 2.4 GHz, against the five that the logic bench allows | The presence nodes' time constant (200 kohm and 10 fF) grows by rfac times cfac and with temperature. | 150 kohm: the nodes still stay below a quarter of vdd at 1.6 GHz. |
+| The loop gain at the model's lock point at ss and 1.6 GHz is 0.075 | The search keeps band 2 and the centring step moves to band 3, whose fast end is 0.11 ps below T/16, because the fast check level sits at the end of the control range with no guard. The lock point is at 0.498 V, where the V-to-I's slope is flat. | Open: the guarded check levels and the wider band overlap belong to the line's redesign, and the row `loop_gain_least` stays on the pending list. |
