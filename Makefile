@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
 .PHONY: venv loop model logic sweep test signoff pending plots params bench-loop bench-start \
-	bench-behavioural $(addprefix block-,$(BLOCKS))
+	$(addprefix block-,$(BLOCKS))
 
 # Project's Python packages, in a virtual environment of its own
 venv: $(VENV)/installed
@@ -57,16 +57,13 @@ bench-loop: loop
 bench-start: venv
 	signoff sim $(CONFIG) start --corner $(CORNER)
 
-# Behavioural stand-ins for every leaf, the loop's first closing
-bench-behavioural: venv
-	$(PYTHON) benches/dactap_bench.py loop --dev $(CORNER) --behavioural all --tag=-behavioural
-
 # Block benches, design runs outside sign-off
-block-%: venv
+$(addprefix block-,$(BLOCKS)): block-%: venv
 	$(PYTHON) tools/simrun.py benches/blocks/$*_tb.sp --dir build/dev/$* --corner $(CORNER) \
 	  --cells $$($(PYTHON) tools/bench_cells.py benches/blocks/$*_tb.sp)
 
-# Datasheet plots from a loop bench run folder (needs matplotlib)
+# Datasheet plots from a loop bench run folder; matplotlib goes into the same environment
 RUN ?= build/signoff/dactap.sim.loop/spec/loop/tt/loop
 plots: venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py $(RUN)

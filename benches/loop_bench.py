@@ -72,7 +72,8 @@ def bias_point_deck(vctrl, code):
              ".ends dactap_biascore",
              "Vdd vdd 0 {vdd}",
              f"Vc vctrl 0 {vctrl:.5f}"]
-    statics = {key: value for key, value in preset_levels(0, code).items() if key[0] != "b"}
+    statics = {key: value for key, value in preset_levels(0, code).items()
+               if key not in ("b0", "b1", "b2")}
     statics |= {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
     for name, level in statics.items():
         lines.append(f"V{name} {name} 0 {{{level}*vdd}}")

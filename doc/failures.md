@@ -58,3 +58,4 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The logic bench expected loss of lock after a quarter-period phase step of the input, and never saw it | In a delay-locked loop the line delays the input itself, so a phase step reaches the line and the reference alike and the error leaves the window for only one or two compares, fewer than the four logic cycles that declare loss. | The phase-step case now checks that lock holds, and a frequency step beyond the locked band's reach (1.6 to 2.4 GHz) checks the loss of lock, the sticky bit and the restart. |
 | `ckok` fell 5.2 periods after the clock stopped at ss and 2.4 GHz, against the five that the logic bench allows | The presence nodes' time constant (200 kohm and 10 fF) grows by rfac times cfac and with temperature. | 150 kohm: the nodes still stay below a quarter of vdd at 1.6 GHz. |
 | The loop gain at the model's lock point at ss and 1.6 GHz is 0.075 | The search keeps band 2 and the centring step moves to band 3, whose fast end is 0.11 ps below T/16, because the fast check level sits at the end of the control range with no guard. The lock point is at 0.498 V, where the V-to-I's slope is flat. | Open: the guarded check levels and the wider band overlap belong to the line's redesign, and the row `loop_gain_least` stays on the pending list. |
+| The loop run's bias-point deck had no operating point at ff | The filter that kept the band bits out of that deck matched every name beginning with b, so `bias_en` was dropped and left floating; tt and ss converged all the same. | The filter names b0, b1 and b2, and a test checks that the deck drives every static input. |

@@ -14,9 +14,9 @@ When up and dn rise within a few picoseconds of each other, the OR gate switches
 
 ## Clock presence
 
-Each half period of `ck` discharges one of two 10 fF nodes, and a 200 kohm resistor charges each node. While `ck` toggles at 1.6 GHz, neither node gets above a fifth of vdd (15% at tt, 19% at ff). If `ck` stops high or low, one node charges past the threshold of a NOR gate after about 1.5 ns (the time constant is 2 ns at tt), and `ckok` falls. The first edge of `ck` after a restart clears the node, so `ckok` returns within one edge. `ckok` is derived from `ck` alone, so gating `ref` during a flush has no effect on it.
+Each half period of `ck` discharges one of two 10 fF nodes, and a 150 kohm resistor charges each node. If `ck` stops high or low, one node charges past the threshold of a NOR gate after about 1.2 ns at tt (the time constant is 1.5 ns), and `ckok` falls. The first edge of `ck` after a restart clears the node, so `ckok` returns within one edge. `ckok` is derived from `ck` alone, so gating `ref` during a flush has no effect on it. The resistors were 200 kohm in the first cut, which let `ckok` fall only 5.2 periods after a stop at 2.4 GHz at ss; the logic bench allows five.
 
-Note that the fall time scales with `rfac` times `cfac`. A slow clock with half periods longer than the fall time (about 1.1 ns at ff) will also drop `ckok`. This is estimated from the fall times and was not simulated.
+Note that the fall time scales with `rfac` times `cfac`. A slow clock with half periods longer than the fall time (about 0.85 ns at ff with 150 kohm) will also drop `ckok`. This is estimated from the fall times and was not simulated.
 
 ## Ports
 
@@ -55,7 +55,9 @@ The figures below come from the transistor schematic on `benches/blocks/lockdet_
 | ckok_rise_ns_2g4 | 0.060 | 0.076 | 0.045 |
 | power_uw (2.4 GHz, 30 ps pulses) | 13.8 | 11.5 | 17.1 |
 
-The table above was made with the trim loads as gates tied across vss. Those gates left the model's internal node singular at the whole loop's operating point, so they were replaced by 0.1 fF capacitors. The block bench at tt after that change gives `window_up_ps` and `window_dn_ps` of 34.9 ps and `window_both_ps` of 32.0 ps, with every `inwin` case as in the tt column. The ss and ff columns were not run again.
+The table above was made with the trim loads as gates tied across vss and 200 kohm presence resistors. Those gates left the model's internal node singular at the whole loop's operating point, so they were replaced by 0.1 fF capacitors. The block bench at tt after that change gives `window_up_ps` and `window_dn_ps` of 34.9 ps and `window_both_ps` of 32.0 ps, with every `inwin` case as in the tt column. The ss and ff columns were not run again.
+
+With the presence resistors at 150 kohm, the block bench at tt (`make block-lockdet`) gives `ckok_fall_ns` of 1.19 ns stopped low and 1.14 ns stopped high, `ckok_rise_ns` of 0.066 ns, `ckok_min_running` of 1.000 at 1.6 and 2.4 GHz, every `inwin` case and window as in the line above, and 15.2 uW. At ss and ff the block bench was not run again; the model bench's timing deck (`signoff sim signoff/dactap.toml model --corner ss`, and ff) gives a fall of 1.63 ns at ss and 0.85 ns at ff after a stop at 2.4 GHz.
 
 The 40 ps case reads in window at ss and the 30 ps case out of window at ff, because W follows the gate delay. The PFD's aligned width is expected to move the same way. For a 4 ps error to read in and a 10 ps error to read out, the aligned width must lie between `window_up_ps` minus 10 ps and `window_both_ps` minus 4 ps. That is 24 to 27 ps at tt, 37 to 39 ps at ss and 16 to 19 ps at ff. If the PFD is only 1.33 times slower at ss (33 ps), a 10 ps error still reads in at ss, and errors beyond about 14 ps read out.
 
