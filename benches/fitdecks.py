@@ -277,7 +277,70 @@ def pump(run):
             f"down {down * 1e6:.1f} uA")
     run.log(f"pump: c_ctrl {figures['c_ctrl'] * 1e15:.1f} fF, park {figures['park_v']:.4f} V "
             f"({figures['park_r'] / 1e3:.2f} kohm), bias on {figures['bias_on'] * 1e9:.2f} ns")
+    figures["vtoi_tau"] = vtoi_step(run)
     return figures
+
+
+# V-to-I step with the whole line's gates on vpb
+LINE_LOADS = 20
+STEP_AT = 2e-9
+STEP_STOP = 5e-9
+STEP_SIZE = 0.01
+
+
+def vtoi_step_deck(vdd):
+    """vctrl steps by STEP_SIZE at mid-range; vpb carries every element of line and reference."""
+    middle = vdd / 2
+    lines = ["dactap V-to-I step", DECK_HEAD,
+             "Vdd vdd 0 {vdd}",
+             "Ven en 0 {vdd}",
+             "Xbias en vbn vdd 0 dactap_bias",
+             f"Vc vctrl 0 pwl(0 {middle:.5f} {STEP_AT:.4e} {middle:.5f} "
+             f"{STEP_AT + 5e-12:.4e} {middle + STEP_SIZE:.5f})",
+             "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi"]
+    lines += [f"Xload{index} 0 idle{index} vpb 0 0 0 vdd 0 dactap_mcbl"
+              for index in range(LINE_LOADS)]
+    lines += [".control",
+              f"tran 1p {STEP_STOP:.4e} 0 5p",
+              "wrdata vtoi_step.txt v(vpb)",
+              "let reached = time[length(time)-1]",
+              'echo "reached = $&reached"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_time_constant(time, value, start):
+    """First-order equivalent time constant of a step: the area above the normalised response.
+
+    The response must have settled within 2% of its change over the last tenth of the record.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 10 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise MeasureError("the step record is short or garbled")
+    if not time[0] < start < time[-1]:
+        raise MeasureError("the step lies outside the record")
+    before = value[time < start][-1]
+    final = value[-1]
+    change = final - before
+    if change == 0:
+        raise MeasureError("the step moved nothing")
+    tail = value[time > time[-1] - 0.1 * (time[-1] - start)]
+    if np.max(np.abs(tail - final)) > 0.02 * abs(change):
+        raise MeasureError("the step response has not settled within the record")
+    after = time >= start
+    remaining = (final - value[after]) / change
+    return float(np.trapezoid(remaining, time[after]))
+
+
+def vtoi_step(run):
+    """Time constant from vctrl to vpb with the line's load."""
+    (run.folder / "vtoi_step.txt").unlink(missing_ok=True)
+    run.simulate("vtoi_step", vtoi_step_deck(run.vdd), STEP_STOP)
+    time, vpb = spicedata.read_wrdata(run.folder / "vtoi_step.txt", ["vpb"])["vpb"]
+    tau = step_time_constant(time, vpb, STEP_AT)
+    run.log(f"vtoi step: vpb time constant {tau * 1e12:.1f} ps with {LINE_LOADS} elements")
+    return tau
 
 
 # timing deck and its figures

@@ -9,6 +9,7 @@ MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
 MODEL_SOURCES = sorted(MODEL.glob("dactap_*_model.sv"))
 LOGIC_SOURCES = [RTL / "dactap_ctrl.sv"]
+INCLUDE = ["-I", str(ROOT / "benches" / "logic")]
 TIMEOUT = 600
 
 
@@ -20,7 +21,7 @@ def compile_top(folder, params, top_file, name):
     """Build one simulation of the model and the logic with a parameter package."""
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), str(params), *map(str, MODEL_SOURCES),
+    command = ["iverilog", "-g2012", *INCLUDE, "-o", str(binary), str(params), *map(str, MODEL_SOURCES),
                *map(str, LOGIC_SOURCES), str(top_file)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
     (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)

@@ -182,7 +182,8 @@ def logic_only(folder, top, name):
     """Compile and run a bench of the logic alone; return its output."""
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), *map(str, icarus.LOGIC_SOURCES), str(top)]
+    command = ["iverilog", "-g2012", *icarus.INCLUDE, "-o", str(binary),
+               *map(str, icarus.LOGIC_SOURCES), str(top)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=icarus.TIMEOUT)
         (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)

@@ -107,18 +107,22 @@ Nam5 vbp apl vdd vdd pmos_lvt l=160n nfin=4
 Nam6 vbp amr vss vss nmos_lvt l=160n nfin=8
 
 * dummy buffer, nmos pair
-Nbn1 bnm vctrl bnt vss nmos_lvt l=40n nfin=4
-Nbn2 dummy dummy bnt vss nmos_lvt l=40n nfin=4
-Nbn3 bnm bnm vdd vdd pmos_lvt l=40n nfin=2
-Nbn4 dummy bnm vdd vdd pmos_lvt l=40n nfin=2
-Nbn5 bnt vbn vss vss nmos_lvt l=40n nfin=2
+* Each buffer's tail carries about 120 uA, so the dummy node stays within about 15 mV of
+* vctrl while the sources and sinks dump the loop's whole correction into it during
+* acquisition. With 10 uA tails it sagged 50 mV below vctrl at ss, and the switches'
+* charge sharing then ate three quarters of every correction.
+Nbn1 bnm vctrl bnt vss nmos_lvt l=40n nfin=24
+Nbn2 dummy dummy bnt vss nmos_lvt l=40n nfin=24
+Nbn3 bnm bnm vdd vdd pmos_lvt l=40n nfin=12
+Nbn4 dummy bnm vdd vdd pmos_lvt l=40n nfin=12
+Nbn5 bnt vbn vss vss nmos_lvt l=40n nfin=24
 
 * dummy buffer, pmos pair
-Nbp1 bpm vctrl bpt vdd pmos_lvt l=40n nfin=4
-Nbp2 dummy dummy bpt vdd pmos_lvt l=40n nfin=4
-Nbp3 bpm bpm vss vss nmos_lvt l=40n nfin=2
-Nbp4 dummy bpm vss vss nmos_lvt l=40n nfin=2
-Nbp5 bpt vbt vdd vdd pmos_lvt l=40n nfin=2
+Nbp1 bpm vctrl bpt vdd pmos_lvt l=40n nfin=24
+Nbp2 dummy dummy bpt vdd pmos_lvt l=40n nfin=24
+Nbp3 bpm bpm vss vss nmos_lvt l=40n nfin=12
+Nbp4 dummy bpm vss vss nmos_lvt l=40n nfin=12
+Nbp5 bpt vbt vdd vdd pmos_lvt l=40n nfin=24
 
 * loop compensation and dummy hold
 Cvbp vbp vss {0.5p*cfac}

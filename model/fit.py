@@ -115,13 +115,15 @@ def fit_all(vdd, line, pump, timing):
     fit["dn"] = [fit_quadratic(pump["grid"], pump["i_dn"][code], vmid) for code in range(4)]
     for key in ("receiver", "phgen", "tapbuf"):
         fit[key] = float(line[key])
+    fit["vtoi_tau"] = float(pump["vtoi_tau"])
     offset = float(timing["pfd_offset"])
     fit["pfd_up"] = PFD_DELAY + offset / 2
     fit["pfd_dn"] = PFD_DELAY - offset / 2
     fit["pfd_reset"] = float(timing["pfd_reset"]) - abs(offset) / 2
     for key in ("window", "ckok_fall", "ckok_rise", "release_delay", "arm_delay", "div_delay"):
         fit[key] = float(timing[key])
-    for key in ("pfd_reset", "window", "ckok_fall", "ckok_rise", "receiver", "phgen", "tapbuf"):
+    for key in ("pfd_reset", "window", "ckok_fall", "ckok_rise", "receiver", "phgen", "tapbuf",
+                "vtoi_tau"):
         if not fit[key] > 0:
             raise FitError(f"{key} is {fit[key]}")
     return fit
@@ -147,6 +149,7 @@ def render(fit, source):
     lines += [f"  localparam real DRIVE_K{power} = {real(value)};"
               for power, value in enumerate(fit["k"], 1)]
     lines += [
+             f"  localparam real VTOI_TAU = {real(fit['vtoi_tau'] * PS)};",
              f"  localparam real ELEMENT_T0 = {real(fit['t0'] * PS)};",
              "  function automatic real band_charge(input logic [2:0] band);",
              "    case (band)"]

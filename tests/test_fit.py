@@ -87,7 +87,7 @@ def inputs():
     pump = {"grid": GRID, "i_up": np.outer(np.arange(1, 5), np.full(5, 40e-6)),
             "i_dn": np.outer(np.arange(1, 5), np.full(5, 40e-6)), "c_ctrl": 0.2e-12,
             "park_v": 0.35, "fast_v": 0.55, "slow_v": 0.15, "park_r": 5e3, "fast_r": 5e3,
-            "slow_r": 5e3, "bias_on": 6e-9}
+            "slow_r": 5e3, "bias_on": 6e-9, "vtoi_tau": 120e-12}
     timing = {"pfd_reset": 27 * PS, "pfd_offset": -0.8 * PS, "window": 35 * PS,
               "ckok_fall": 1.2e-9, "ckok_rise": 70 * PS, "release_delay": 22 * PS,
               "arm_delay": 21 * PS, "div_delay": 60 * PS}
@@ -103,6 +103,7 @@ def test_fit_all_splits_the_pfd_offset_and_renders_every_parameter():
                  "PFD_RESET_DELAY", "DIV_DELAY", "band_charge", "up_coef", "dn_coef"):
         assert name in text
     assert "RELEASE_DELAY = 2.200000e+01" in text
+    assert "VTOI_TAU = 1.200000e+02" in text
 
 
 def test_fit_all_rejects_a_missing_or_bad_figure():
@@ -146,9 +147,9 @@ def test_deck_band_reads_the_band_back():
         loop_bench.deck_band(deck.replace("Vb2 ", "Vx2 "))
 
 
-def test_settle_window_is_whole_ripple_periods_under_ripple():
-    assert loop_bench.settle_window(0.0) == 10
-    assert loop_bench.settle_window(0.02) == 24
+def test_ripple_free_only_without_supply_ripple():
+    assert loop_bench.ripple_free({"vripple": 0.0})
+    assert not loop_bench.ripple_free({"vripple": 0.02})
 
 
 def test_read_model_edges(tmp_path):

@@ -501,3 +501,35 @@ def test_control_capacitor_is_read_from_the_core():
 def test_control_capacitor_missing_or_twice_fails(core):
     with pytest.raises(MeasureError):
         fitdecks.control_capacitor(core)
+
+
+# V-to-I step
+def exponential_step(tau, start=2e-9, stop=5e-9, change=-4e-3):
+    time = np.linspace(0, stop, 5001)
+    value = 0.1 + np.where(time < start, 0.0, change * (1 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+def test_step_time_constant_of_a_known_exponential():
+    for tau in (60e-12, 120e-12):
+        time, value = exponential_step(tau)
+        assert fitdecks.step_time_constant(time, value, 2e-9) == pytest.approx(tau, rel=0.01)
+
+
+def test_step_time_constant_takes_either_sign():
+    time, value = exponential_step(120e-12, change=+4e-3)
+    assert fitdecks.step_time_constant(time, value, 2e-9) == pytest.approx(120e-12, rel=0.01)
+
+
+def test_step_time_constant_rejects_unsettled_and_garbled():
+    time, value = exponential_step(2e-9)
+    with pytest.raises(MeasureError):
+        fitdecks.step_time_constant(time, value, 2e-9)
+    time, value = exponential_step(120e-12)
+    with pytest.raises(MeasureError):
+        fitdecks.step_time_constant(time, value, 6e-9)
+    with pytest.raises(MeasureError):
+        fitdecks.step_time_constant(time, np.full_like(value, 0.1), 2e-9)
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        fitdecks.step_time_constant(time, value, 2e-9)

@@ -200,24 +200,8 @@ module dactap_ctrl_unit_tb;
   endtask
 
   // register access
-  task automatic write_register(input logic [1:0] address, input logic [7:0] value);
-    @(negedge ck4);
-    addr  = address;
-    wdata = value;
-    we    = 1'b1;
-    @(negedge ck4);
-    we    = 1'b0;
-    addr  = ADDR_STATUS;
-    #0.05;
-  endtask
-
-  task automatic read_register(input logic [1:0] address, output logic [7:0] value);
-    addr = address;
-    #0.05;
-    value = rdata;
-    addr = ADDR_STATUS;
-    #0.05;
-  endtask
+  localparam real REGISTER_SETTLE = 0.05;
+  `include "dactap_register_tasks.svh"
 
   function automatic logic [2:0] state_now();
     return rdata[7:5];

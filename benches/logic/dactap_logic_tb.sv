@@ -152,24 +152,8 @@ module dactap_logic_tb;
   end
 
   // register access
-  task automatic write_register(input logic [1:0] address, input logic [7:0] value);
-    @(negedge ck4);
-    addr  = address;
-    wdata = value;
-    we    = 1'b1;
-    @(negedge ck4);
-    we    = 1'b0;
-    addr  = ADDR_STATUS;
-    #1;
-  endtask
-
-  task automatic read_register(input logic [1:0] address, output logic [7:0] value);
-    addr = address;
-    #1;
-    value = rdata;
-    addr = ADDR_STATUS;
-    #1;
-  endtask
+  localparam real REGISTER_SETTLE = 1.0;
+  `include "dactap_register_tasks.svh"
 
   // evaluate the line equations of the parameter set
   function automatic real drive_at(input real v);

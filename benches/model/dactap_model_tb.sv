@@ -74,7 +74,10 @@ module dactap_model_tb;
     // the transistor run starts from the bias point, so the bias is on at once
     if (!with_logic) force core.bias_ok = 1'b1;
     #1.0;
-    if (!with_logic) core.pump.preset(vctrl_p);
+    if (!with_logic) begin
+      core.pump.preset(vctrl_p);
+      #0.01 core.vtoi.settle();
+    end
     #(period / 2) div_rst = 1'b0;
     if (with_logic) begin
       #(2 * period) rst_n = 1'b1;

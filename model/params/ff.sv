@@ -11,6 +11,7 @@ package dactap_params;
   localparam real DRIVE_K2 = -9.401193e-01;
   localparam real DRIVE_K3 = -5.964035e+00;
   localparam real DRIVE_K4 = 8.790350e+00;
+  localparam real VTOI_TAU = 7.818875e+01;
   localparam real ELEMENT_T0 = 2.436821e+00;
   function automatic real band_charge(input logic [2:0] band);
     case (band)
@@ -27,29 +28,29 @@ package dactap_params;
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 1.745958e-13;
+  localparam real C_CTRL = 1.758939e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.693670e-01;
-  localparam real PARK_R = 4.187850e+03;
+  localparam real PARK_R = 4.187854e+03;
   localparam real FAST_V = 5.792690e-01;
   localparam real FAST_R = 4.209016e+03;
   localparam real SLOW_V = 1.579720e-01;
   localparam real SLOW_R = 4.228133e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.892255e-05 : power == 1 ? 1.099003e-05 : -3.303263e-05;
-      2'd1: return power == 0 ? 7.762116e-05 : power == 1 ? 2.174681e-05 : -7.051016e-05;
-      2'd2: return power == 0 ? 1.161232e-04 : power == 1 ? 3.276641e-05 : -1.114545e-04;
-      2'd3: return power == 0 ? 1.544417e-04 : power == 1 ? 4.421855e-05 : -1.562410e-04;
+      2'd0: return power == 0 ? 3.892231e-05 : power == 1 ? 1.098926e-05 : -3.302776e-05;
+      2'd1: return power == 0 ? 7.762056e-05 : power == 1 ? 2.174509e-05 : -7.049800e-05;
+      2'd2: return power == 0 ? 1.161233e-04 : power == 1 ? 3.276643e-05 : -1.114548e-04;
+      2'd3: return power == 0 ? 1.544418e-04 : power == 1 ? 4.421864e-05 : -1.562412e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.891627e-05 : power == 1 ? 1.121146e-05 : -3.369432e-05;
-      2'd1: return power == 0 ? 7.760872e-05 : power == 1 ? 2.223738e-05 : -7.194820e-05;
-      2'd2: return power == 0 ? 1.161045e-04 : power == 1 ? 3.357869e-05 : -1.138360e-04;
-      2'd3: return power == 0 ? 1.544164e-04 : power == 1 ? 4.541340e-05 : -1.597609e-04;
+      2'd0: return power == 0 ? 3.891591e-05 : power == 1 ? 1.121379e-05 : -3.367081e-05;
+      2'd1: return power == 0 ? 7.760812e-05 : power == 1 ? 2.223575e-05 : -7.193672e-05;
+      2'd2: return power == 0 ? 1.161039e-04 : power == 1 ? 3.357539e-05 : -1.138340e-04;
+      2'd3: return power == 0 ? 1.544164e-04 : power == 1 ? 4.541333e-05 : -1.597607e-04;
       default: return 0.0;
     endcase
   endfunction

@@ -11,6 +11,7 @@ package dactap_params;
   localparam real DRIVE_K2 = -8.080851e-01;
   localparam real DRIVE_K3 = -4.809948e+00;
   localparam real DRIVE_K4 = 7.189828e+00;
+  localparam real VTOI_TAU = 1.765747e+02;
   localparam real ELEMENT_T0 = 4.347890e-01;
   function automatic real band_charge(input logic [2:0] band);
     case (band)
@@ -27,29 +28,29 @@ package dactap_params;
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 2.345683e-13;
+  localparam real C_CTRL = 2.359045e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.278900e-01;
-  localparam real PARK_R = 6.256507e+03;
-  localparam real FAST_V = 5.222170e-01;
-  localparam real FAST_R = 6.045021e+03;
-  localparam real SLOW_V = 1.405810e-01;
-  localparam real SLOW_R = 5.965000e+03;
+  localparam real PARK_R = 6.256499e+03;
+  localparam real FAST_V = 5.222020e-01;
+  localparam real FAST_R = 6.042464e+03;
+  localparam real SLOW_V = 1.405830e-01;
+  localparam real SLOW_R = 5.964644e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.886594e-05 : power == 1 ? 1.640766e-05 : -7.397427e-05;
-      2'd1: return power == 0 ? 7.708380e-05 : power == 1 ? 3.371585e-05 : -1.669773e-04;
-      2'd2: return power == 0 ? 1.146718e-04 : power == 1 ? 5.252348e-05 : -2.785958e-04;
-      2'd3: return power == 0 ? 1.515593e-04 : power == 1 ? 7.272585e-05 : -4.107104e-04;
+      2'd0: return power == 0 ? 3.888455e-05 : power == 1 ? 1.637542e-05 : -7.391769e-05;
+      2'd1: return power == 0 ? 7.711747e-05 : power == 1 ? 3.371887e-05 : -1.669855e-04;
+      2'd2: return power == 0 ? 1.147115e-04 : power == 1 ? 5.255436e-05 : -2.786431e-04;
+      2'd3: return power == 0 ? 1.516010e-04 : power == 1 ? 7.277796e-05 : -4.107641e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.879466e-05 : power == 1 ? 1.958949e-05 : -8.312401e-05;
-      2'd1: return power == 0 ? 7.693859e-05 : power == 1 ? 4.126228e-05 : -1.845071e-04;
-      2'd2: return power == 0 ? 1.144531e-04 : power == 1 ? 6.571538e-05 : -3.022298e-04;
-      2'd3: return power == 0 ? 1.512491e-04 : power == 1 ? 9.326558e-05 : -4.351069e-04;
+      2'd0: return power == 0 ? 3.883847e-05 : power == 1 ? 1.969205e-05 : -8.310898e-05;
+      2'd1: return power == 0 ? 7.702326e-05 : power == 1 ? 4.127823e-05 : -1.847225e-04;
+      2'd2: return power == 0 ? 1.145554e-04 : power == 1 ? 6.565632e-05 : -3.026175e-04;
+      2'd3: return power == 0 ? 1.513587e-04 : power == 1 ? 9.314295e-05 : -4.356099e-04;
       default: return 0.0;
     endcase
   endfunction

@@ -11,6 +11,7 @@ package dactap_params;
   localparam real DRIVE_K2 = -8.111496e-01;
   localparam real DRIVE_K3 = -5.698981e+00;
   localparam real DRIVE_K4 = 6.372122e+00;
+  localparam real VTOI_TAU = 1.201133e+02;
   localparam real ELEMENT_T0 = 2.196715e+00;
   function automatic real band_charge(input logic [2:0] band);
     case (band)
@@ -27,29 +28,29 @@ package dactap_params;
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 2.043912e-13;
+  localparam real C_CTRL = 2.057638e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.494270e-01;
-  localparam real PARK_R = 5.098508e+03;
+  localparam real PARK_R = 5.098503e+03;
   localparam real FAST_V = 5.509980e-01;
-  localparam real FAST_R = 5.051388e+03;
-  localparam real SLOW_V = 1.494750e-01;
-  localparam real SLOW_R = 5.044981e+03;
+  localparam real FAST_R = 5.051372e+03;
+  localparam real SLOW_V = 1.494760e-01;
+  localparam real SLOW_R = 5.044971e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.021394e-05 : power == 1 ? 1.350847e-05 : -5.061851e-05;
-      2'd1: return power == 0 ? 8.007059e-05 : power == 1 ? 2.734606e-05 : -1.107521e-04;
-      2'd2: return power == 0 ? 1.196003e-04 : power == 1 ? 4.219289e-05 : -1.798563e-04;
-      2'd3: return power == 0 ? 1.588052e-04 : power == 1 ? 5.834060e-05 : -2.588905e-04;
+      2'd0: return power == 0 ? 4.021468e-05 : power == 1 ? 1.350643e-05 : -5.061519e-05;
+      2'd1: return power == 0 ? 8.007216e-05 : power == 1 ? 2.734405e-05 : -1.107574e-04;
+      2'd2: return power == 0 ? 1.196024e-04 : power == 1 ? 4.219352e-05 : -1.798608e-04;
+      2'd3: return power == 0 ? 1.588073e-04 : power == 1 ? 5.834193e-05 : -2.588920e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.019811e-05 : power == 1 ? 1.433507e-05 : -5.314640e-05;
-      2'd1: return power == 0 ? 8.004150e-05 : power == 1 ? 2.919755e-05 : -1.162889e-04;
-      2'd2: return power == 0 ? 1.195571e-04 : power == 1 ? 4.532362e-05 : -1.887332e-04;
-      2'd3: return power == 0 ? 1.587450e-04 : power == 1 ? 6.305977e-05 : -2.712711e-04;
+      2'd0: return power == 0 ? 4.019906e-05 : power == 1 ? 1.433702e-05 : -5.314633e-05;
+      2'd1: return power == 0 ? 8.004341e-05 : power == 1 ? 2.919728e-05 : -1.162895e-04;
+      2'd2: return power == 0 ? 1.195595e-04 : power == 1 ? 4.532180e-05 : -1.887360e-04;
+      2'd3: return power == 0 ? 1.587477e-04 : power == 1 ? 6.305685e-05 : -2.712768e-04;
       default: return 0.0;
     endcase
   endfunction

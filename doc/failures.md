@@ -59,3 +59,6 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | `ckok` fell 5.2 periods after the clock stopped at ss and 2.4 GHz, against the five that the logic bench allows | The presence nodes' time constant (200 kohm and 10 fF) grows by rfac times cfac and with temperature. | 150 kohm: the nodes still stay below a quarter of vdd at 1.6 GHz. |
 | The loop gain at the model's lock point at ss and 1.6 GHz is 0.075 | The search keeps band 2 and the centring step moves to band 3, whose fast end is 0.11 ps below T/16, because the fast check level sits at the end of the control range with no guard. The lock point is at 0.498 V, where the V-to-I's slope is flat. | Open: the guarded check levels and the wider band overlap belong to the line's redesign, and the row `loop_gain_least` stays on the pending list. |
 | The loop run's bias-point deck had no operating point at ff | The filter that kept the band bits out of that deck matched every name beginning with b, so `bias_en` was dropped and left floating; tt and ss converged all the same. | The filter names b0, b1 and b2, and a test checks that the deck drives every static input. |
+| The transistor loop at ss settled four times slower than the model: the error fell by about 0.05 of itself a cycle against the model's 0.2, and the loop run did not settle within its length | The pump steers its idle current into a dummy node that a unity-gain buffer holds at `vctrl`. With 10 uA tails the buffer could not follow at ss in the lower half of the range, the dummy node sagged 50 mV below `vctrl`, and each switch to `vctrl` shared the drain nodes' charge, which ate most of every correction (a short loop deck at ss, `build/dev/loopdbg`, and a DC drive check of the buffer, `build/dev/cpdyn`). | Buffer tails of 24 fins (about 120 uA), with the pairs and mirrors scaled; the dummy node then stays within about 15 mV, and the first cycles fall by about 0.13 of the error a cycle. The loop run's slack was raised to the decay part of the model's settling, so a loop that settles up to twice as slowly is still measured. |
+| The model settled up to 19% slower than the transistor loop at tt and 23% at ff | The model's element delay followed `vctrl` at once, but `vpb` carries the gates of all 20 elements and settles with a time constant of 80 to 180 ps, so each correction reaches the line spread over the next two edges (step of `vctrl` at tt with the line's load, `build/dev/vtoistep`). | The V-to-I model has one pole, fitted from a step of `vctrl` with 20 elements on `vpb` (the pump deck's `vtoi_step`). With it the model is 8% from the transistors at tt and 19% at ff, from the same loop runs. |
+| The model settles 29% faster than the transistors at ss (4.07 against 5.77 ns) | After the first cycles the transistor loop's error falls by only 0.81 to 0.86 of itself a cycle against the model's 0.80, and more slowly as the error shrinks, which the pump's DC currents in the model do not show. Three attempts are recorded: dummy-buffer tails of 8 fins, then 24 fins (the ss loop no longer stalls, but still trails), and 48 fins in a short ss loop deck (ratios 0.85 to 0.93 against 0.87 to 0.92 with 24 fins, too little to keep). | Open: the row `model_agreement` stays on the pending list at ss with its figure. The next step is a pump fit from a PFD-driven transient at the loop's own pulse widths, or a pump whose steering does not depend on the dummy node. |

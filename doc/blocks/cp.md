@@ -29,7 +29,7 @@ The steering switches are driven by gates that combine `up`, `upb`, `dn` and `dn
 
 `vbn` carries the gates of 15 fins of l=40n directly, and up to 30 more through the code switches (35 fins at code 2, 45 at code 3). The block draws no DC current from `vbn`. Each of `up`, `upb`, `dn` and `dnb` loads the PFD with exactly 4 gate fins. The pump's effective up and down windows match only if the PFD delivers `up` with `upb` and `dn` with `dnb` as aligned complements.
 
-The dummy buffer can source or sink up to about 20 uA. During long one-sided pulses in acquisition the dummy node therefore drifts, and it recovers within a few nanoseconds once the pulses align. The replica loop has a 0.5 pF capacitor on `vbp` and follows `vctrl` slowly, so allow some tens of nanoseconds after a pull or a code change before you rely on matched currents.
+The dummy buffer's two pairs run on tails of 24 fins (about 120 uA each). In the first cut the tails were 2 fins, the buffer could source only about 6 uA for a 20 mV error at ss and 0.25 V, and in the loop at ss the dummy node sagged 50 mV below `vctrl` during acquisition, so each switch to `vctrl` shared the drain nodes' charge and the loop settled four times slower than its pump current predicts. With the wider tails a DC check at ss (`build/dev/cpdyn/buf_new.sp`) gives 22 uA of source and 12 uA of sink for a 20 mV error at 0.25 V, and a short loop deck at ss keeps the dummy node within about 15 mV. Above 0.45 V at ss the source capability falls to a few microamperes, because the PMOS pair runs out of headroom. During long one-sided pulses the dummy node still drifts, and it recovers within a few nanoseconds once the pulses align. The replica loop has a 0.5 pF capacitor on `vbp` and follows `vctrl` slowly, so allow some tens of nanoseconds after a pull or a code change before you rely on matched currents.
 
 ## Results
 
@@ -78,4 +78,4 @@ The block contains 92 transistors, 6 resistors, 2 design capacitors and 44 wire 
 
 ## Not run
 
-Mismatch (`delvtrand`) was not run, so the figures above carry no random offset of the replica amplifier, the followers or the mirrors. The crossing corners (slow and cold, fast and hot at low supply) were not run. No AC or step analysis of the replica loop or the dummy buffer was made, and no one-sided pulse or code-change transient was simulated. Noise was not run.
+Mismatch (`delvtrand`) was not run, so the figures above carry no random offset of the replica amplifier, the followers or the mirrors. The crossing corners (slow and cold, fast and hot at low supply) were not run. No AC or step analysis of the replica loop or the dummy buffer was made, and no one-sided pulse or code-change transient was simulated in this block's bench. The results above were made with the first cut's 2-fin buffer tails; the block bench was not run again after the tails were widened, and the pump figures of the model bench (`signoff sim signoff/dactap.toml model`, printed in its log) are the ones that hold now. Noise was not run.
