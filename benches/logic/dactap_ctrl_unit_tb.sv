@@ -6,19 +6,7 @@ module dactap_ctrl_unit_tb;
 
   localparam real HALF_PERIOD = 0.8335;
 
-  // register addresses and state codes
-  localparam logic [1:0] ADDR_CTRL   = 2'd0;
-  localparam logic [1:0] ADDR_BAND   = 2'd1;
-  localparam logic [1:0] ADDR_PUMP   = 2'd2;
-  localparam logic [1:0] ADDR_STATUS = 2'd3;
-
-  localparam logic [2:0] IDLE    = 3'd0;
-  localparam logic [2:0] PARK    = 3'd1;
-  localparam logic [2:0] SEARCH  = 3'd2;
-  localparam logic [2:0] START   = 3'd4;
-  localparam logic [2:0] TRACK   = 3'd5;
-  localparam logic [2:0] LOCKED  = 3'd6;
-  localparam logic [2:0] NO_BAND = 3'd7;
+  `include "dactap_registers.svh"
 
   // drift triggers
   localparam int DRIFT_NONE      = 0;

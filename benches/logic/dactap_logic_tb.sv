@@ -6,22 +6,7 @@ module dactap_logic_tb;
 
   import dactap_params::*;
 
-  // register addresses, states and STATUS bits
-  localparam logic [1:0] ADDR_CTRL   = 2'd0;
-  localparam logic [1:0] ADDR_BAND   = 2'd1;
-  localparam logic [1:0] ADDR_PUMP   = 2'd2;
-  localparam logic [1:0] ADDR_STATUS = 2'd3;
-
-  localparam logic [2:0] IDLE    = 3'd0;
-  localparam logic [2:0] PARK    = 3'd1;
-  localparam logic [2:0] LOCKED  = 3'd6;
-  localparam logic [2:0] NO_BAND = 3'd7;
-
-  localparam int LOCKED_BIT     = 0;
-  localparam int LOSS_BIT       = 1;
-  localparam int CLOCK_LOST_BIT = 2;
-  localparam int NO_BAND_BIT    = 3;
-  localparam int DONE_BIT       = 4;
+  `include "dactap_registers.svh"
 
   // limits in input cycles unless named otherwise
   localparam int  LOCK_LIMIT     = 2000;
