@@ -57,7 +57,7 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The pump fit of a swapped slow divider stopped the bench instead of reporting the pull | The two DC points for each pull's resistance sat around the nominal level, so a pull that ended elsewhere gave a fit that disagreed with its own open level. | The two points now straddle the measured open level. |
 | The logic bench expected loss of lock after a quarter-period phase step of the input, and never saw it | In a delay-locked loop the line delays the input itself, so a phase step reaches the line and the reference alike and the error leaves the window for only one or two compares, fewer than the four logic cycles that declare loss. | The phase-step case now checks that lock holds, and a frequency step beyond the locked band's reach (1.6 to 2.4 GHz) checks the loss of lock, the sticky bit and the restart. |
 | `ckok` fell 5.2 periods after the clock stopped at ss and 2.4 GHz, against the five that the logic bench allows | The presence nodes' time constant (200 kohm and 10 fF) grows by rfac times cfac and with temperature. | 150 kohm: the nodes still stay below a quarter of vdd at 1.6 GHz. |
-| The loop gain at the model's lock point at ss and 1.6 GHz is 0.075 | The search keeps band 2 and the centring step moves to band 3, whose fast end is 0.11 ps below T/16, because the fast check level sits at the end of the control range with no guard. The lock point is at 0.498 V, where the V-to-I's slope is flat. | Open: the guarded check levels and the wider band overlap belong to the line's redesign, and the row `loop_gain_least` stays on the pending list. |
+| The loop gain at the model's lock point at ss and 1.6 GHz is 0.074 | The search keeps band 2 and the centring step moves to band 3, whose fast end is 0.11 ps below T/16, because the fast check level sits at the end of the control range with no guard. The lock point is at 0.498 V, where the V-to-I's slope is flat. | Open: the guarded check levels and the wider band overlap belong to the line's redesign, and the row `loop_gain_least` stays on the pending list. |
 | The loop run's bias-point deck had no operating point at ff | The filter that kept the band bits out of that deck matched every name beginning with b, so `bias_en` was dropped and left floating; tt and ss converged all the same. | The filter names b0, b1 and b2, and a test checks that the deck drives every static input. |
 | The transistor loop at ss settled four times slower than the model: the error fell by about 0.05 of itself a cycle against the model's 0.2, and the loop run did not settle within its length | The pump steers its idle current into a dummy node that a unity-gain buffer holds at `vctrl`. With 10 uA tails the buffer could not follow at ss in the lower half of the range, the dummy node sagged 50 mV below `vctrl`, and each switch to `vctrl` shared the drain nodes' charge, which ate most of every correction (a short loop deck at ss, `build/dev/loopdbg`, and a DC drive check of the buffer, `build/dev/cpdyn`). | Buffer tails of 24 fins (about 120 uA), with the pairs and mirrors scaled; the dummy node then stays within about 15 mV, and the first cycles fall by about 0.13 of the error a cycle. The loop run's slack was raised to the decay part of the model's settling, so a loop that settles up to twice as slowly is still measured. |
 | The model settled up to 19% slower than the transistor loop at tt and 23% at ff | The model's element delay followed `vctrl` at once, but `vpb` carries the gates of all 20 elements and settles with a time constant of 80 to 180 ps, so each correction reaches the line spread over the next two edges (step of `vctrl` at tt with the line's load, `build/dev/vtoistep`). | The V-to-I model has one pole, fitted from a step of `vctrl` with 20 elements on `vpb` (the pump deck's `vtoi_step`). With it the model is 8% from the transistors at tt and 19% at ff, from the same loop runs. |
