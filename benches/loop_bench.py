@@ -6,7 +6,6 @@ import re
 import numpy as np
 
 import icarus
-import line
 import measure
 import model_bench
 import runs
@@ -26,7 +25,6 @@ START_TIME = 1.0e-9
 # part of the test (the cycles past its first two windows), and at least SLACK_LEAST cycles.
 SLACK_SHARE = 1.0
 SLACK_LEAST = 6
-RIPPLE_FREQUENCY = 100e6
 MODEL_CYCLES = 400
 
 
@@ -245,16 +243,13 @@ def loop(run):
     waves = spicedata.read_wrdata(run.folder / "loop.txt", WAVES)
     # Under supply ripple the mean error keeps drifting by tenths of a picosecond a ripple
     # period for over a hundred cycles, so the test cannot hold within a run; the window
-    # then starts where the ripple-free model settles, with the same slack.
-    if ripple_free(run.params):
-        figures, times, errors = analyse(waves, run.vdd)
-    else:
+    # then starts where the ripple-free model settles, with the same slack, and the
+    # settling comparison, which ripple never lets stay within 10% of the step, is left out.
+    if not ripple_free(run.params):
         run.log("supply ripple: the window starts at the model's settling and slack, untested")
-        figures, times, errors = analyse(waves, run.vdd, model_settled + slack)
-
-    # The settling comparison is made without supply ripple, which never stays within 10%
-    # of the step.
-    if ripple_free(run.params):
+        figures, _, _ = analyse(waves, run.vdd, model_settled + slack)
+    else:
+        figures, times, errors = analyse(waves, run.vdd)
         model_times, model_errors = model_times[:errors.size], model_errors[:errors.size]
         transistor_settle = settling(times, errors)
         model_settle = settling(model_times, model_errors)
