@@ -31,7 +31,7 @@ The loop bench runs the model bench first at its corner, presets the band and pu
 | Worst spacing error in lock, no mismatch (ps) |  | 0.84 | 0.45 | 1.45 |
 | Bench time, stock ngspice (minutes) |  | 14.5 | 15.7 | 16.0 |
 
-Run: `signoff run signoff/dactap.toml` on a clean clone of commit 6707ca9 (its circuits, model and benches are unchanged since), loop bench at tt, ss and ff, transistors, stock ngspice, time steps of up to 2 ps, with the other benches sharing the eight cores. Rows marked model come from the model run from the same start inside the same bench. The model's settling is 8% from the transistors' at tt and 19% at ff, and 29% at ss, where the transistor loop's error falls more slowly as it shrinks than the model's pump predicts; that miss stands on the pending list. With 20 mV of supply ripple at 100 MHz at ss (a stretch row, limit 3 ps) the ripple jitter at the 8th tap is 18.0 ps, so that stretch row is missed (the first cut gave 20.4 ps).
+Run: `signoff run signoff/dactap.toml` on a clean clone of commit 7809ef3, loop bench at tt, ss and ff, transistors, stock ngspice, time steps of up to 2 ps, with the other benches sharing the eight cores. Rows marked model come from the model run from the same start inside the same bench. The model's settling is 8% from the transistors' at tt and 19% at ff, and 29% at ss, where the transistor loop's error falls more slowly as it shrinks than the model's pump predicts; that miss stands on the pending list. With 20 mV of supply ripple at 100 MHz at ss (a stretch row, limit 3 ps) the ripple jitter at the 8th tap is 18.0 ps, so that stretch row is missed (the first cut gave 20.4 ps).
 
 The model bench (`make model`) fits the real-number model to short block simulations at its corner and runs it with the control logic from reset, with the preset codes (band 4, pump code 2). Figures from the model, with the logic:
 

@@ -98,7 +98,7 @@ The loop bench presets the band and pump code that the model's search chose at i
 | Worst spacing error in lock, no mismatch (ps) |  | 0.84 | 0.45 | 1.45 |
 | Bench time, stock ngspice (minutes) |  | 14.5 | 15.7 | 16.0 |
 
-Run: `signoff run signoff/dactap.toml` on a clean clone of commit 6707ca9, loop bench at tt, ss and ff, transistors, stock ngspice, time steps of up to 2 ps, with the other benches sharing the eight cores; the model rows come from the model run from the same start inside the same bench. The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The model's static offset differs from the transistors' because the model's PFD has one offset fitted at its pins and no path skew, which the settling figure does not see. With 20 mV of supply ripple at 100 MHz at ss (the stretch row, limit 3 ps), the same run gives 18.0 ps of ripple jitter at the 8th tap (the first cut gave 20.4 ps), so that stretch row is missed until the V-to-I no longer follows the supply (C3).
+Run: `signoff run signoff/dactap.toml` on a clean clone of commit 7809ef3, loop bench at tt, ss and ff, transistors, stock ngspice, time steps of up to 2 ps, with the other benches sharing the eight cores; the model rows come from the model run from the same start inside the same bench. The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The model's static offset differs from the transistors' because the model's PFD has one offset fitted at its pins and no path skew, which the settling figure does not see. With 20 mV of supply ripple at 100 MHz at ss (the stretch row, limit 3 ps), the same run gives 18.0 ps of ripple jitter at the 8th tap (the first cut gave 20.4 ps), so that stretch row is missed until the V-to-I no longer follows the supply (C3).
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
@@ -200,7 +200,7 @@ Block figures come from each block's own bench on its transistor schematic; the 
 | dactap_bias | 10.07 uA reference, 15.0 uW, starts in 9.0 ns | bias bench |
 | dactap_vtoi | element current 96.4 uA at 0.15 V to 141.4 uA at 0.55 V, 599 uW | V-to-I bench |
 | dactap_pfd | gain 1.03, pulse 26.8 ps, no dead zone at +-5 ps, 12.9 uW | PFD bench |
-| dactap_cp | 117.9 uA up and 117.8 uA down at 0.35 V (code 2), worst mismatch 1.2%, 134.5 uW | pump bench |
+| dactap_cp | 117.9 uA up and 117.8 uA down at 0.35 V (code 2), worst mismatch 1.2%, 134.5 uW | pump bench, run before the dummy buffer's tails were widened and not run again; the loop's power at tt rose from 3.11 to 3.18 mW with them (loop bench runs) |
 | dactap_startctl | enables within 21 ps of the falling clock edge, 1.7 uW | start-control bench |
 | dactap_lockdet | window 34.9 ps, `ckok` falls 1.19 ns after the clock stops (150 kohm presence resistors) | lock-detector bench, rerun at tt only |
 | dactap_inbuf | 18.98 ps on both paths, 0.00 ps skew, 7.2 uW | receiver bench |
