@@ -17,17 +17,24 @@ class SimulationError(Exception):
     """A model or logic simulation that did not run to its end."""
 
 
-def compile_top(folder, params, top_file, name):
-    """Build one simulation of the model and the logic with a parameter package."""
+def build(folder, sources, name):
+    """Compile sources into folder/name.vvp, keeping the compiler's log beside it."""
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", *INCLUDE, "-o", str(binary), str(params), *map(str, MODEL_SOURCES),
-               *map(str, LOGIC_SOURCES), str(top_file)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    command = ["iverilog", "-g2012", *INCLUDE, "-o", str(binary), *map(str, sources)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"iverilog on {name}: time-out after {error.timeout} s") from error
     (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"iverilog failed on {name}: {result.stderr.strip()[:400]}")
     return binary
+
+
+def compile_top(folder, params, top_file, name):
+    """Build one simulation of the model and the logic with a parameter package."""
+    return build(folder, [params, *MODEL_SOURCES, *LOGIC_SOURCES, top_file], name)
 
 
 LINE = re.compile(r"^model: ([a-z_0-9]+) = (\S+)$")

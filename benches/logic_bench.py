@@ -180,16 +180,8 @@ def closed_loop(folder):
 
 def logic_only(folder, top, name):
     """Compile and run a bench of the logic alone; return its output."""
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", *icarus.INCLUDE, "-o", str(binary),
-               *map(str, icarus.LOGIC_SOURCES), str(top)]
+    binary = icarus.build(folder, [*icarus.LOGIC_SOURCES, top], name)
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=icarus.TIMEOUT)
-        (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise icarus.SimulationError(
-                f"iverilog failed on {name}: {result.stderr.strip()[:400]}")
         result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True,
                                 text=True, timeout=icarus.TIMEOUT)
     except subprocess.TimeoutExpired as error:
