@@ -5,7 +5,8 @@ BLOCKS = bias vtoi pfd cp startctl lockdet inbuf phgen tapbuf div4
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
-.PHONY: venv loop model logic sweep test signoff pending plots params bench-loop bench-start \
+.PHONY: venv loop model line mismatch logic sweep drift classes elements wire test signoff pending \
+	plots params bench-loop bench-start \
 	$(addprefix block-,$(BLOCKS))
 
 # Project's Python packages, in a virtual environment of its own
@@ -23,6 +24,33 @@ loop: venv
 # Block fits and the model with the logic at one corner
 model: venv
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Every band over the control range, search margins and supply step at one corner
+line: venv
+	signoff sim $(CONFIG) line --corner $(CORNER)
+
+# Spacing and duty over ten seeds at one corner
+mismatch: venv
+	signoff sim $(CONFIG) mismatch --corner $(CORNER)
+
+# Drift of the line with supply and temperature at every corner, for the check levels' guard
+drift: venv
+	$(PYTHON) benches/drift.py
+
+# One device class randomised at a time over ten seeds, at one corner
+classes: venv
+	$(PYTHON) benches/dactap_bench.py mismatch --dev $(CORNER) --classes 10 --tag=-classes
+
+# Rising and falling delay spread of one element over ten seeds, at one corner
+elements: venv
+	$(PYTHON) benches/dactap_bench.py mismatch --dev $(CORNER) --elements 10 --tag=-elements
+
+# Every wire load doubled: line, mismatch and loop benches at one corner
+wire: venv
+	for bench in line mismatch loop; do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --at cwire=3e-16 \
+	    --out build/signoff/wire-$$bench-$(CORNER) || exit 1; \
+	done
 
 # Logic bench around the committed parameter sets, and the reset test
 logic: venv
@@ -43,10 +71,11 @@ signoff: venv
 pending:
 	@cat signoff/pending
 
-# Committed parameter sets of the logic bench, from model bench runs at each corner
+# Committed parameter sets of the logic bench, from model bench runs at each corner. The sim's
+# verdict is not the point here (rows such as random jitter stay open); the fit reads its inputs.
 params: venv
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/params-$$corner || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/params-$$corner; \
 	  $(PYTHON) model/fit.py build/signoff/params-$$corner/spec/model/$$corner/model/fit_inputs.json \
 	    --out model/params/$$corner.sv \
 	    --source "signoff sim $(CONFIG) model --corner $$corner" || exit 1; \

@@ -12,6 +12,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 
+import draws  # noqa: E402
 import icarus  # noqa: E402
 import measure  # noqa: E402
 import runs  # noqa: E402
@@ -43,6 +44,31 @@ def loop(args):
     loop_bench.loop(open_run(args, "loop", "loop"))
 
 
+def line(args):
+    import line_bench
+    run = open_run(args, "line", "line")
+    figures, missing = line_bench.line_bench(run)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # the range figures stand, but a frequency with no band fails the bench
+    if missing:
+        raise measure.MeasureError("the search finds no band at " + ", ".join(missing))
+
+
+def mismatch(args):
+    import mismatch as bench
+    run = open_run(args, "mismatch", "mismatch")
+    # the committed parameter set of the run's process corner centres the lock search
+    corner = args.dev or runs.process_name()
+    if args.elements:
+        bench.element_sigma(run, corner, bench.SEEDS[:args.elements])
+    elif args.classes:
+        only = [name for name in (args.only or "").split(",") if name]
+        bench.classes(run, corner, bench.SEEDS[:args.classes], only)
+    else:
+        bench.mismatch(run, corner)
+
+
 def logic(args):
     import logic_bench
     logic_bench.logic(args.dev)
@@ -66,7 +92,7 @@ def deck(args):
     print("\n".join(figures))
 
 
-BENCHES = {"model": model, "loop": loop, "logic": logic, "deck": deck}
+BENCHES = {"model": model, "loop": loop, "line": line, "mismatch": mismatch, "logic": logic, "deck": deck}
 
 
 def main():
@@ -77,6 +103,12 @@ def main():
     parser.add_argument("--behavioural", metavar="LEAVES",
                         help="comma-separated leaves replaced by behavioural stand-ins")
     parser.add_argument("--tag", default="", help="suffix of the design run folder")
+    parser.add_argument("--classes", type=int, metavar="SEEDS",
+                        help="with mismatch: one device class randomised at a time, over SEEDS seeds")
+    parser.add_argument("--elements", type=int, metavar="SEEDS",
+                        help="with mismatch: rise and fall spread of one element over SEEDS seeds")
+    parser.add_argument("--only", metavar="CLASSES",
+                        help="with --classes: comma-separated classes (receiver, mcbl, phgen, tapbuf)")
     args = parser.parse_args()
     if args.bench == "deck" and not args.deck:
         parser.error("deck needs the path of a deck")
@@ -84,7 +116,7 @@ def main():
     try:
         BENCHES[args.bench](args)
     except (measure.MeasureError, spicedata.SpiceDataError, icarus.SimulationError,
-            model_fit.FitError) as error:
+            model_fit.FitError, draws.DrawError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")

@@ -14,12 +14,14 @@ INNER = 4
 # The supply ramps up from zero, so the operating point is trivial at every corner (the line
 # with its phase path had none at ff); the bias settles during these holds at the first point.
 SETTLE_HOLDS = 8
+# Holds of the supply step: the bias and V-to-I settle within two after the step at ss.
+SUPPLY_HOLDS = 6
 
 
-def line_deck(stop_time, band_wave, vctrl_wave):
+def line_deck(stop_time, band_wave, vctrl_wave, supply_wave="0 0 200p {vdd}"):
     """A short line between real bias, V-to-I and receiver, with band and vctrl stepped in time."""
     lines = ["dactap line sweep", DECK_HEAD,
-             "Vdd vdd 0 pwl(0 0 200p {vdd})",
+             f"Vdd vdd 0 pwl({supply_wave})",
              f"Vck ckr 0 pulse(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
              "Rck ckr ck 50",
              "Ven en 0 pwl(0 0 200p {vdd})"]
@@ -84,20 +86,35 @@ def hold_delays(first, last, holds, stages, skip=0):
     return np.array(delays)
 
 
-def sweep(run, points):
+def sweep(run, points, supply=None):
     """Element delay at each (band, vctrl) point, one hold each in one transient.
 
     Also gives the receiver delay (ck to lin), the phgen delay (tap to its output) and the
-    tapbuf delay (to the sampler input), each as the median over the run.
+    tapbuf delay (to the sampler input), each as the median over the run. With supply =
+    (band, vctrl, step), SUPPLY_HOLDS follow at that point, the supply stepped by step after
+    the first half of them, and the delays of those holds come back too.
     """
     vdd = run.vdd
+    points = list(points)
+    supply_levels = [0.0] * len(points)
+    if supply is not None:
+        band, vctrl, step = supply
+        half = SUPPLY_HOLDS // 2
+        points += [(band, vctrl)] * SUPPLY_HOLDS
+        supply_levels += [0.0] * half + [step] * (SUPPLY_HOLDS - half)
     bands = [band for band, _ in points]
     bands = bands[:1] * SETTLE_HOLDS + bands
     band_wave = [stepped([((band >> bit) & 1) * vdd for band in bands]) for bit in range(3)]
     vctrl_wave = stepped([points[0][1]] * SETTLE_HOLDS + [vctrl for _, vctrl in points])
+    supply_wave = "0 0 200p {vdd}"
+    if supply is not None:
+        # ramp from zero as before, then the held levels from the end of the first hold
+        held = stepped([vdd] * SETTLE_HOLDS + [vdd + level for level in supply_levels])
+        supply_wave = "0 0 200p {vdd} " + held.split(" ", 2)[2]
     stop_time = (SETTLE_HOLDS + len(points)) * HOLD
-    run.simulate("line", line_deck(stop_time, band_wave, vctrl_wave), stop_time)
+    run.simulate("line", line_deck(stop_time, band_wave, vctrl_wave, supply_wave), stop_time)
     waves = spicedata.read_wrdata(run.folder / "line.txt", LINE_WAVES)
+    # Both ends of the line swing alike, so half the nominal supply serves the stepped holds.
     edges = {name: measure.crossings(*waves[name], vdd / 2) for name in LINE_WAVES}
     delays = hold_delays(edges["t0"], edges["t4"], len(points), INNER, SETTLE_HOLDS)
     settled = {name: times[times > SETTLE_HOLDS * HOLD] for name, times in edges.items()}

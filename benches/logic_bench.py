@@ -40,15 +40,27 @@ CASES = [
     ("start_timeout_2g4", "start_timeout", 2.4e9, EVERY_SET, ("band=7",)),
 ]
 
+# Drift cases: the input period a share beyond each band's delay at its fast and slow check
+# levels, so that the search can leave the lock point next to a check level, and then the line
+# drifted after lock toward the nearer end of the control range by the drift that the check
+# levels are set to cover at that corner: slower for a lock point at the fast level, faster
+# at the slow level. The shares are those of the drift study (make drift): the supply's 5%
+# either way at a fixed temperature and a 30 C step, at the ends of the control range. Only
+# periods from 1.6 to 2.4 GHz run.
+DRIFT_SHARES = {"tt": (0.0494, 0.0236), "ss": (0.0303, 0.0235), "ff": (0.0308, 0.0182)}
+EDGE_SHARE = 0.005
+PERIOD_RANGE = (1e12 / 2.4e9, 1e12 / 1.6e9)
+
 # Lines every run prints, and those of each case.
 COMMON_KEYS = ("releases", "ckok_falls", "pull_hazards", "failures")
 CASE_KEYS = {
     "lock": ("locked",), "slow_end": ("locked",), "centre": ("locked",),
     "no_band": ("no_band", "state", "lock_claims"), "clock_stop": ("locked",),
     "code_write": ("locked",), "phase_step": ("locked", "step_held"),
-    "frequency_step": ("locked",), "start_timeout": (),
+    "frequency_step": ("locked",), "start_timeout": (), "drift": ("locked",),
     "sweep": ("locked", "no_band", "band", "icp"),
-    "reach": ("fastest_period_ps", "slowest_period_ps"),
+    "reach": ("fastest_period_ps", "slowest_period_ps",
+              *[f"{side}_check_{band}_ps" for band in range(8) for side in ("fast", "slow")]),
 }
 # Cycle counts shown in the case lines
 CYCLE_KEYS = ("lock_cycles", "enable_relock_cycles", "return_relock_cycles",
@@ -121,11 +133,20 @@ def checked_run(binary, folder, case, plusargs, log_name):
     return values, failed
 
 
-def reach_periods(binary, folder):
-    """Periods (ps) just outside the band table's reach, from the set's own equations."""
+def reach_periods(binary, folder, corner):
+    """Periods (ps) just outside the band table's reach, and the drift cases, from the set's
+    own equations."""
     values, _ = checked_run(binary, folder, "reach", [], "reach")
-    return {"low": values["slowest_period_ps"] * NO_BAND_MARGIN,
-            "high": values["fastest_period_ps"] / NO_BAND_MARGIN}
+    periods = {"low": values["slowest_period_ps"] * NO_BAND_MARGIN,
+               "high": values["fastest_period_ps"] / NO_BAND_MARGIN}
+    drifts = []
+    for band in range(8):
+        for side, sign in (("fast", 1), ("slow", -1)):
+            period = values[f"{side}_check_{band}_ps"] * (1 + sign * EDGE_SHARE)
+            if PERIOD_RANGE[0] <= period <= PERIOD_RANGE[1]:
+                share = DRIFT_SHARES[corner][0 if side == "fast" else 1]
+                drifts.append((f"drift_{side}_b{band}", period, sign * share))
+    return periods, drifts
 
 
 def case_line(name, corner, values, failed):
@@ -147,14 +168,14 @@ def closed_loop(folder):
     failures, flagged, lines = 0, True, []
     for corner, binary in binaries.items():
         run_folder = folder / corner
-        periods = reach_periods(binary, run_folder)
+        periods, drifts = reach_periods(binary, run_folder, corner)
         log(f"{corner}: no band below {1e3 / periods['low']:.3f} GHz "
             f"and above {1e3 / periods['high']:.3f} GHz")
         ckok_falls, pull_hazards, runs = 0, 0, 0
-        for name, case, frequency, sets, extra in CASES:
-            if corner not in sets:
-                continue
-            period = periods[frequency] if isinstance(frequency, str) else 1e12 / frequency
+        cases = [(name, case, periods[frequency] if isinstance(frequency, str) else 1e12 / frequency,
+                  extra) for name, case, frequency, sets, extra in CASES if corner in sets]
+        cases += [(name, "drift", period, (f"drift={share:.4f}",)) for name, period, share in drifts]
+        for name, case, period, extra in cases:
             started = time.time()
             values, failed = checked_run(binary, run_folder, case,
                                          [f"period={period:.4f}", *extra], name)

@@ -58,6 +58,16 @@ class Run:
     def log(self, message):
         log(self.bench, message)
 
+    def child(self, name):
+        """A run folder inside this one, with the same header, cells and parents."""
+        child = Run.__new__(Run)
+        child.bench, child.vdd, child.params = self.bench, self.vdd, self.params
+        child.folder = self.folder / name
+        child.folder.mkdir(exist_ok=True)
+        for include in (".spiceinit", "header.spice", "cells.spice", "parents.spice"):
+            (child.folder / include).write_text((self.folder / include).read_text())
+        return child
+
     def simulate(self, name, deck, stop_time):
         (self.folder / f"{name}.sp").write_text(deck)
         started = time.time()
@@ -116,16 +126,28 @@ def signoff_run(bench, name, required=LEAVES, behavioural=()):
                corner_params_from_env(), behavioural)
 
 
+def table_run(bench, table, folder, behavioural=()):
+    """A design run folder from a corner table, with the project's own leaf cells."""
+    cells = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES)
+    return Run(bench, folder, simrun.header_text(table), cells, table["vdd"],
+               dict(table["params"]), behavioural)
+
+
 def dev_run(bench, corner, tag="", behavioural=()):
     """A design run folder under build/dev, from the project's own corner table."""
     corners = simrun.corner_table()
     if corner not in corners:
         raise SystemExit(f"{bench}: no corner {corner}")
-    cells = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES)
-    folder = ROOT / "build" / "dev" / f"{bench}-{corner}{tag}"
-    return Run(bench, folder, simrun.header_text(corners[corner]), cells, corners[corner]["vdd"],
-               dict(corners[corner]["params"]), behavioural)
+    return table_run(bench, corners[corner], ROOT / "build" / "dev" / f"{bench}-{corner}{tag}",
+                     behavioural)
 
 
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "dev")
+
+
+def process_name():
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise SystemExit("SIGNOFF_PROCESS is not set; use --dev CORNER outside signoff")
+    return process

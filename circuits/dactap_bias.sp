@@ -29,8 +29,9 @@ Npoff vpg en vdd vdd pmos_lvt l=20n nfin=2
 * start-up detector, x = en and not vbn
 * The long single-fin pmos puts the trip at 0.26 to 0.30 V, about 50 mV below the running vbn at ff
 * and more at tt and ss, and limits the standing current of the detector to about 1 uA.
-Npxa xp enb vdd vdd pmos_lvt l=20n nfin=1
-Npxb x vbn xp vdd pmos_lvt l=100n nfin=1
+* The long device sits at vdd, so that the node between the two stays defined when disabled.
+Npxb xp vbn vdd vdd pmos_lvt l=100n nfin=1
+Npxa x enb xp vdd pmos_lvt l=20n nfin=1
 Nnx x vbn vss vss nmos_lvt l=40n nfin=2
 Nnxoff x enb vss vss nmos_lvt l=20n nfin=1
 

@@ -39,6 +39,12 @@ Xg5 t12 t4 pg5 vdd vss dactap_phgen
 Xg6 t14 t6 pg6 vdd vss dactap_phgen
 Xg7 t16 t8 pg7 vdd vss dactap_phgen
 
+* phase generator loads on t0 and refd
+* tap 0 and the reference dummy's output carry a set and a reset input as every phase tap does,
+* so element 1 and the reference path see the loads of the line and the wrap spacing holds T/8.
+Xgd0 t0 refd pgd0 vdd vss dactap_phgen
+Xgd1 refd t0 pgd1 vdd vss dactap_phgen
+
 * phase buffers
 Xb0 pg0 ph0 vdd vss dactap_tapbuf
 Xb1 pg1 ph1 vdd vss dactap_tapbuf

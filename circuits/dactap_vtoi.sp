@@ -54,49 +54,206 @@ Npr24 rep vpb sr24 vdd pmos_lvt l=20n nfin=2
 Npr25 rep vpb sr25 vdd pmos_lvt l=20n nfin=2
 
 * shift the replica drain up to vpb
-* The replica is diode-connected through this follower, so its drain sits about 0.25 V above vpb and
-* the sinks below it keep their headroom when vpb falls to 30 mV at the fast end.
+* The replica is diode-connected through this follower, so its drain sits about 0.2 V above vpb and
+* the sinks below it keep their headroom when vpb falls to 20 mV at the fast end at ss.
 Nfo vdd rep vpb vss nmos_lvt l=20n nfin=60
 Rfo vpb vss {1.5k*rfac}
 
+* return part of the follower current to rep
+* The follower's current goes as vpb, so a supply step changes its Vgs, lifts rep by more than vdd
+* and pulls the replica's drain toward triode. This copy feeds back a current that tracks vpb while
+* Nk2 is still in triode (the fast half) and saturates above about 0.1 V (the slow half).
+Nfo2 fd rep vp2 vss nmos_lvt l=20n nfin=30
+Nk2 vp2 vrt vss vss nmos_lvt l=20n nfin=40
+Npfd fd fd vdd vdd pmos_lvt l=40n nfin=20
+Npfc rep fd vdd vdd pmos_lvt l=40n nfin=20
+
 * set the dominant pole on rep
-Ccr rep vdd {200f*cfac}
+Ccr rep vdd {100f*cfac}
 
-* derive the fixed share
-Rd1 vdd vfx {18k*rfac}
-Rd2 vfx vss {8k*rfac}
-Rsf vdd sf {1.45k*rfac}
-Nfp nf vfx sf vdd pmos_lvt l=20n nfin=30
-Nnd nf nf vss vss nmos_lvt l=40n nfin=12
+* make the reference, Vgs of a wide diode
+* Every device that sets the line's current is split into instances, so that their draws
+* average and a die's current stays near the band table the search was sized for.
+* nfin=16 runs the diode in weak inversion, where its Vgs falls with temperature, so every share
+* drops about 20% from tt to ss as the old divider share did. Its current is a copy from pg, so
+* vref does not follow the bias's supply drift.
+Npd1 xd pg vdd vdd pmos_lvt l=40n nfin=2
+Npd2 xd pg vdd vdd pmos_lvt l=40n nfin=2
+Rxd xd vref {22k*rfac}
+Nrd1 vref vref vss vss nmos_lvt l=40n nfin=2
+Nrd2 vref vref vss vss nmos_lvt l=40n nfin=2
+Nrd3 vref vref vss vss nmos_lvt l=40n nfin=2
+Nrd4 vref vref vss vss nmos_lvt l=40n nfin=2
+Nrd5 vref vref vss vss nmos_lvt l=40n nfin=2
+Nrd6 vref vref vss vss nmos_lvt l=40n nfin=2
+Nrd7 vref vref vss vss nmos_lvt l=40n nfin=2
+Nrd8 vref vref vss vss nmos_lvt l=40n nfin=2
 
-* mirror it six times into rep
-Nno1 rep nf vss vss nmos_lvt l=40n nfin=12
-Nno2 rep nf vss vss nmos_lvt l=40n nfin=12
-Nno3 rep nf vss vss nmos_lvt l=40n nfin=12
-Nno4 rep nf vss vss nmos_lvt l=40n nfin=12
-Nno5 rep nf vss vss nmos_lvt l=40n nfin=12
-Nno6 rep nf vss vss nmos_lvt l=40n nfin=12
+* force vref across the string, about 40 uA at tt
+Npm1 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Npm2 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Npm3 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Npm4 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Npm5 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Npm6 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Npm7 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Npm8 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Rxm xm vrt {5.4k*rfac}
+Rra vrt vtap {1k*rfac}
+Rrb vtap vss {5.5k*rfac}
 
-* subtract the slow-end share
-* The PMOS transconductor carries the slope from 0.15 V to 0.35 V, where the NMOS one is still below threshold.
-Rtp vdd tp {0.9k*rfac}
-Ntp rep vctrl tp vdd pmos_lvt l=20n nfin=40
+* hold vrt at vref
+* Rxd and Rxm put the drains of Npd and Npm near the copies' drains, so a supply step moves every
+* copy on pg alike and the loop cancels it. Ccp to vdd holds their Vsg through fast steps.
+Nia1 pg vref ot vss nmos_lvt l=40n nfin=2
+Nia2 pg vref ot vss nmos_lvt l=40n nfin=2
+Nia3 pg vref ot vss nmos_lvt l=40n nfin=2
+Nia4 pg vref ot vss nmos_lvt l=40n nfin=2
+Nia5 pg vref ot vss nmos_lvt l=40n nfin=2
+Nia6 pg vref ot vss nmos_lvt l=40n nfin=2
+Nia7 pg vref ot vss nmos_lvt l=40n nfin=2
+Nia8 pg vref ot vss nmos_lvt l=40n nfin=2
+Nib1 ob vrt ot vss nmos_lvt l=40n nfin=2
+Nib2 ob vrt ot vss nmos_lvt l=40n nfin=2
+Nib3 ob vrt ot vss nmos_lvt l=40n nfin=2
+Nib4 ob vrt ot vss nmos_lvt l=40n nfin=2
+Nib5 ob vrt ot vss nmos_lvt l=40n nfin=2
+Nib6 ob vrt ot vss nmos_lvt l=40n nfin=2
+Nib7 ob vrt ot vss nmos_lvt l=40n nfin=2
+Nib8 ob vrt ot vss nmos_lvt l=40n nfin=2
+Rot ot vss {6k*rfac}
+Npoa1 pg ob vdd vdd pmos_lvt l=40n nfin=1
+Npoa2 pg ob vdd vdd pmos_lvt l=40n nfin=1
+Npob1 ob ob vdd vdd pmos_lvt l=40n nfin=1
+Npob2 ob ob vdd vdd pmos_lvt l=40n nfin=1
+Ccp pg vdd {100f*cfac}
+
+* start the reference
+* The loop can also rest with no current. While vrt is low, su pulls pg down, and once vrt passes
+* about 0.15 V the wide Nnsu holds su near vss against the weak pull-up.
+Npsu su vrt vdd vdd pmos_lvt l=200n nfin=1
+Nnsu su vrt vss vss nmos_lvt l=20n nfin=8
+Nsu pg su vss vss nmos_lvt l=20n nfin=2
+
+* copy the fixed share, five times into rep
+Npf1 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Npf2 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Npf3 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Npf4 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Npf5 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Npf6 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Npf7 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Npf8 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Npf9 nf pg vdd vdd pmos_lvt l=40n nfin=3
+Nnd1 nf nf snd vss nmos_lvt l=40n nfin=6
+Nnd2 nf nf snd vss nmos_lvt l=40n nfin=6
+Nnd3 nf nf snd vss nmos_lvt l=40n nfin=6
+Nnd4 nf nf snd vss nmos_lvt l=40n nfin=6
+Nnd5 nf nf snd vss nmos_lvt l=40n nfin=6
+Nnd6 nf nf snd vss nmos_lvt l=40n nfin=6
+Nnd7 nf nf snd vss nmos_lvt l=40n nfin=6
+Nnd8 nf nf snd vss nmos_lvt l=40n nfin=6
+Rnd snd vss {1k*rfac}
+
+* steer the slow-end share against vtap
+* The vtap side (Npra) takes the tail as vctrl rises past vtap (about 0.2 V), so this share
+* carries the slope from 0 V to about 0.35 V, where nmos_lvt is still off. Its current is set by
+* the tail, not by vdd.
+Npt1 tl pg vdd vdd pmos_lvt l=40n nfin=3
+Npt2 tl pg vdd vdd pmos_lvt l=40n nfin=3
+Npt3 tl pg vdd vdd pmos_lvt l=40n nfin=3
+Npt4 tl pg vdd vdd pmos_lvt l=40n nfin=3
+Npt5 tl pg vdd vdd pmos_lvt l=40n nfin=3
+Npt6 tl pg vdd vdd pmos_lvt l=40n nfin=3
+Rpl tl spl {0.5k*rfac}
+Rpr tl spr {0.5k*rfac}
+Npla1 vss vctrl spl vdd pmos_lvt l=20n nfin=8
+Npla2 vss vctrl spl vdd pmos_lvt l=20n nfin=8
+Npla3 vss vctrl spl vdd pmos_lvt l=20n nfin=8
+Npla4 vss vctrl spl vdd pmos_lvt l=20n nfin=8
+Npla5 vss vctrl spl vdd pmos_lvt l=20n nfin=8
+Npla6 vss vctrl spl vdd pmos_lvt l=20n nfin=8
+Npla7 vss vctrl spl vdd pmos_lvt l=20n nfin=8
+Npla8 vss vctrl spl vdd pmos_lvt l=20n nfin=8
+Npra1 ns vtap spr vdd pmos_lvt l=20n nfin=8
+Npra2 ns vtap spr vdd pmos_lvt l=20n nfin=8
+Npra3 ns vtap spr vdd pmos_lvt l=20n nfin=8
+Npra4 ns vtap spr vdd pmos_lvt l=20n nfin=8
+Npra5 ns vtap spr vdd pmos_lvt l=20n nfin=8
+Npra6 ns vtap spr vdd pmos_lvt l=20n nfin=8
+Npra7 ns vtap spr vdd pmos_lvt l=20n nfin=8
+Npra8 ns vtap spr vdd pmos_lvt l=20n nfin=8
+Nns1 ns ns sns vss nmos_lvt l=40n nfin=4
+Nns2 ns ns sns vss nmos_lvt l=40n nfin=4
+Nns3 ns ns sns vss nmos_lvt l=40n nfin=4
+Nns4 ns ns sns vss nmos_lvt l=40n nfin=4
+Nns5 ns ns sns vss nmos_lvt l=40n nfin=4
+Nns6 ns ns sns vss nmos_lvt l=40n nfin=4
+Nns7 ns ns sns vss nmos_lvt l=40n nfin=4
+Nns8 ns ns sns vss nmos_lvt l=40n nfin=4
+Rns sns vss {1k*rfac}
+
+* sink both shares from rep
+* rep follows vdd. Wide, degenerated mirrors keep that from pulling their currents.
+Nno1 rep nf sno1 vss nmos_lvt l=40n nfin=48
+Rno1 sno1 vss {1k*rfac}
+Nno2 rep nf sno2 vss nmos_lvt l=40n nfin=48
+Rno2 sno2 vss {1k*rfac}
+Nno3 rep nf sno3 vss nmos_lvt l=40n nfin=48
+Rno3 sno3 vss {1k*rfac}
+Nno4 rep nf sno4 vss nmos_lvt l=40n nfin=48
+Rno4 sno4 vss {1k*rfac}
+Nno5 rep nf sno5 vss nmos_lvt l=40n nfin=48
+Rno5 sno5 vss {1k*rfac}
+Nms1 rep ns sms1 vss nmos_lvt l=40n nfin=32
+Rms1 sms1 vss {1k*rfac}
+Nms2 rep ns sms2 vss nmos_lvt l=40n nfin=32
+Rms2 sms2 vss {1k*rfac}
+Nms3 rep ns sms3 vss nmos_lvt l=40n nfin=32
+Rms3 sms3 vss {1k*rfac}
+Nms4 rep ns sms4 vss nmos_lvt l=40n nfin=32
+Rms4 sms4 vss {1k*rfac}
+Nms5 rep ns sms5 vss nmos_lvt l=40n nfin=32
+Rms5 sms5 vss {1k*rfac}
 
 * add the fast-end share
-Nta rep vctrl ta vss nmos_lvt l=20n nfin=20
+Nta1 rep vctrl ta vss nmos_lvt l=20n nfin=7
+Nta2 rep vctrl ta vss nmos_lvt l=20n nfin=7
+Nta3 rep vctrl ta vss nmos_lvt l=20n nfin=7
+Nta4 rep vctrl ta vss nmos_lvt l=20n nfin=7
 Rta ta vss {1k*rfac}
-
-* keep a floor from vbn
-Nfl1 rep vbn vss vss nmos_lvt l=40n nfin=2
-Nfl2 rep vbn vss vss nmos_lvt l=40n nfin=2
 
 * load every local net
 Cwvpb vpb vss {cwire}
 Cwrep rep vss {cwire}
-Cwvfx vfx vss {cwire}
-Cwsf sf vss {cwire}
+Cwfd fd vss {cwire}
+Cwvp2 vp2 vss {cwire}
+Cwxd xd vss {cwire}
+Cwvref vref vss {cwire}
+Cwxm xm vss {cwire}
+Cwvrt vrt vss {cwire}
+Cwvtap vtap vss {cwire}
+Cwpg pg vss {cwire}
+Cwot ot vss {cwire}
+Cwob ob vss {cwire}
+Cwsu su vss {cwire}
 Cwnf nf vss {cwire}
-Cwtp tp vss {cwire}
+Cwsnd snd vss {cwire}
+Cwtl tl vss {cwire}
+Cwspl spl vss {cwire}
+Cwspr spr vss {cwire}
+Cwns ns vss {cwire}
+Cwsns sns vss {cwire}
+Cwsno1 sno1 vss {cwire}
+Cwsno2 sno2 vss {cwire}
+Cwsno3 sno3 vss {cwire}
+Cwsno4 sno4 vss {cwire}
+Cwsno5 sno5 vss {cwire}
+Cwsms1 sms1 vss {cwire}
+Cwsms2 sms2 vss {cwire}
+Cwsms3 sms3 vss {cwire}
+Cwsms4 sms4 vss {cwire}
+Cwsms5 sms5 vss {cwire}
 Cwta ta vss {cwire}
 Cwsr1 sr1 vss {cwire}
 Cwsr2 sr2 vss {cwire}

@@ -4,6 +4,7 @@ module dactap_mcbl_model import dactap_params::*; (
   input  logic       in,
   input  real        drive,
   input  logic [2:0] band,
+  input  real        scale,
   output logic       out
 );
   // Rising and falling delays are equal by design:
@@ -11,11 +12,12 @@ module dactap_mcbl_model import dactap_params::*; (
   // T0 is the intrinsic part, Q the band's charge over the mid-range current.
   // Each edge takes the delay of the moment it enters, and is carried through
   // (transport delay), so edges never overtake one another while drive is steady.
+  // scale stands for a drift of supply or temperature after lock, 1.0 otherwise.
   real delay;
   initial out = 1'b0;
   always @(in)
     if (drive > 0.0) begin
-      delay = ELEMENT_T0 + band_charge(band) / drive;
+      delay = (ELEMENT_T0 + band_charge(band) / drive) * scale;
       out <= #(delay) in;
     end
 endmodule

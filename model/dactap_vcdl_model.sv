@@ -11,15 +11,20 @@ module dactap_vcdl_model (
 );
   logic [16:0] tap;
 
+  // Delay scale of every element, which a bench may move to drift the line.
+  real scale = 1.0;
+
   // dummy element, then sixteen
-  dactap_mcbl_model dummy (.in(lin), .drive(drive), .band(band), .out(tap[0]));
+  dactap_mcbl_model dummy (.in(lin), .drive(drive), .band(band), .scale(scale), .out(tap[0]));
   for (genvar k = 1; k <= 16; k++) begin : element
-    dactap_mcbl_model element (.in(tap[k-1]), .drive(drive), .band(band), .out(tap[k]));
+    dactap_mcbl_model element (.in(tap[k-1]), .drive(drive), .band(band), .scale(scale),
+                               .out(tap[k]));
   end
   assign t16 = tap[16];
 
   // reference path
-  dactap_mcbl_model reference (.in(ref_in), .drive(drive), .band(band), .out(refd));
+  dactap_mcbl_model reference (.in(ref_in), .drive(drive), .band(band), .scale(scale),
+                               .out(refd));
 
   // phase k set by tap 2k+2, reset eight elements later
   for (genvar k = 0; k < 8; k++) begin : phase

@@ -36,12 +36,12 @@ module dactap_ctrl (
   localparam int LATE_VOTES = 2;
 
   // Pump code per band, from tools/pump_table.py over the model fits of every corner:
-  // the code with the highest least gain at park, and no gain above 0.4 near park.
-  // Icarus takes no array parameter, so the table is one vector with band 0 in the
+  // the code with the highest least gain between the check levels, and no gain above 0.5
+  // there. Icarus takes no array parameter, so the table is one vector with band 0 in the
   // lowest bits.
   localparam logic [15:0] ICP_OF_BAND = {
-    2'd1, 2'd1, 2'd2, 2'd2,   // bands 7 to 4
-    2'd3, 2'd3, 2'd3, 2'd3    // bands 3 to 0
+    2'd0, 2'd0, 2'd1, 2'd1,   // bands 7 to 4
+    2'd1, 2'd1, 2'd2, 2'd2    // bands 3 to 0
   };
 
   // preset codes

@@ -162,7 +162,7 @@ def test_pump_figures_from_synthetic_runs():
                                     {"step": (time, enable), "vbs": (time, vbn)}, VDD)
     assert np.allclose(figures["i_up"], up) and np.allclose(figures["i_dn"], down)
     assert figures["c_ctrl"] == pytest.approx(304e-15, rel=1e-9)
-    assert figures["fast_v"] == pytest.approx(0.786 * VDD + 0.001)
+    assert figures["fast_v"] == pytest.approx(fitdecks.PULLS["fast"] * VDD + 0.001)
     assert figures["slow_r"] == pytest.approx(5000, rel=1e-6)
     assert figures["bias_on"] == pytest.approx(1.5 * NS * np.log(50), rel=2e-3)
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from one loop bench run folder."""
+"""Datasheet plots from loop, line and mismatch bench run folders."""
 
 import argparse
+import json
 import pathlib
 import sys
 
@@ -72,16 +73,75 @@ def lock_transient(folder, out):
     figure.savefig(out)
 
 
+def corner_curves(folders, out):
+    """Element delay of every band at each corner, from line bench runs, transistors."""
+    figure, panels = plt.subplots(1, len(folders), figsize=(8.5, 3.4), dpi=100, sharey=True)
+    for axes, (corner, folder) in zip(np.atleast_1d(panels), folders.items()):
+        data = json.loads((folder / "bands.json").read_text())
+        vctrl = np.array(data["vctrl"])
+        for band, row in enumerate(data["delay"]):
+            axes.plot(vctrl, np.array(row) * 1e12, "o-", markersize=2.5, linewidth=0.9,
+                      label=f"{band}")
+        for frequency in (1.6e9, 2.4e9):
+            axes.axhline(1e12 / frequency / 16, color="black", linestyle="--", linewidth=0.7)
+        for name in ("fast", "slow"):
+            axes.axvline(data["levels"][name], color="grey", linestyle=":", linewidth=0.8)
+        axes.set_title(corner, fontsize=10)
+        axes.set_xlabel("vctrl (V)")
+        axes.grid(alpha=0.3)
+    np.atleast_1d(panels)[0].set_ylabel("element delay (ps)")
+    np.atleast_1d(panels)[-1].legend(title="band", fontsize=6, title_fontsize=7, ncol=2)
+    figure.suptitle("Line bench: every band, T/16 at 1.6 and 2.4 GHz (dashed), check levels "
+                    "(dotted)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def seed_phases(folder, out):
+    """Spacing and duty error of every phase in each seed, from a mismatch bench run."""
+    data = json.loads((folder / "seeds.json").read_text())
+    period = 1 / 2.4e9
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=100, sharex=True)
+    for seed, values in data.items():
+        style = {"color": "black", "linewidth": 1.6} if seed == "0" else {"linewidth": 0.8}
+        label = "no draws" if seed == "0" else None
+        top.plot(range(8), (np.array(values["spacing"]) - period / 8) * 1e12, ".-",
+                 label=label, **style)
+        bottom.plot(range(8), (np.array(values["duty"]) - 0.5) * 100, ".-", **style)
+    top.axhspan(-4, 4, color="green", alpha=0.12)
+    bottom.axhspan(-2, 2, color="green", alpha=0.12)
+    top.set_ylabel("spacing error (ps)")
+    bottom.set_ylabel("duty error (%)")
+    bottom.set_xlabel("phase (spacing k is ph k to ph k+1, 7 the wrap)")
+    top.set_title("Ten seeds of 20 mV threshold draws, 2.4 GHz, in lock", fontsize=10)
+    top.legend(fontsize=8)
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="a loop bench run folder with fit_inputs.json and loop.txt")
+    parser.add_argument("folder", nargs="?",
+                        help="a loop bench run folder with fit_inputs.json and loop.txt")
+    parser.add_argument("--line", nargs="+", metavar="CORNER=FOLDER",
+                        help="line bench run folders, each with bands.json")
+    parser.add_argument("--mismatch", metavar="FOLDER", help="a mismatch bench run folder")
     parser.add_argument("--out", default=str(ROOT / "doc" / "img"))
     args = parser.parse_args()
-    folder = pathlib.Path(args.folder)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    tuning_curves(folder, out / "tuning_curves.png")
-    lock_transient(folder, out / "lock_transient.png")
+    if args.folder:
+        folder = pathlib.Path(args.folder)
+        tuning_curves(folder, out / "tuning_curves.png")
+        lock_transient(folder, out / "lock_transient.png")
+    if args.line:
+        folders = dict(item.split("=", 1) for item in args.line)
+        corner_curves({name: pathlib.Path(path) for name, path in folders.items()},
+                      out / "tuning_corners.png")
+    if args.mismatch:
+        seed_phases(pathlib.Path(args.mismatch), out / "mismatch_seeds.png")
     print(f"plots written to {out}")
 
 

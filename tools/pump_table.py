@@ -13,31 +13,27 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit as model_fit  # noqa: E402
 
 G_LEAST = 0.12
-# Ceiling of the gain anywhere near park, well inside the first-order loop's limit of 1.
-# It stands above the 0.2 to 0.3 that most lock points see, so that the slowest corners
-# settle within the run length that the transistor loop run can afford.
-G_MOST = 0.4
-# Lock points lie within this share of the control range either side of park, the
-# centring rule's reach; the ceiling is judged over it.
-CENTRE_SHARE = 0.35
+# Ceiling of the gain between the check levels, well inside the first-order loop's limit of 1.
+# The line's slope changes about fourfold over that span, so a ceiling near the plan's 0.3
+# would leave the fast end of the span below 0.06.
+G_MOST = 0.5
 
 
 def gains(fit, band, code, points=15):
-    half = CENTRE_SHARE * (fit["vhi"] - fit["vlo"])
-    vctrl = np.linspace(fit["vmid"] - half, fit["vmid"] + half, points)
+    """G from the slow to the fast check level, where the edge checks hold the lock points."""
+    vctrl = np.linspace(fit["slow_v"], fit["fast_v"], points)
     return np.array([model_fit.loop_gain(band, value, code, fit) for value in vctrl])
 
 
 def choose(fits):
-    """Per band, the code whose least gain at park over corners is highest, with no gain
-    above G_MOST within CENTRE_SHARE of park at any corner."""
+    """Per band, the code whose least gain between the check levels over corners is highest,
+    with no gain above G_MOST there at any corner."""
     table = []
     for band in range(8):
         rows = []
         for code in range(4):
-            at_park = [model_fit.loop_gain(band, fit["vmid"], code, fit) for fit in fits.values()]
             values = np.concatenate([gains(fit, band, code) for fit in fits.values()])
-            rows.append((code, float(min(at_park)), float(values.max())))
+            rows.append((code, float(values.min()), float(values.max())))
         allowed = [row for row in rows if row[2] <= G_MOST] or rows[:1]
         table.append(max(allowed, key=lambda row: row[1]))
     return table
@@ -62,8 +58,8 @@ def main():
     table = choose(fits)
     for band, (code, least, most) in enumerate(table):
         flag = "" if least >= G_LEAST else f"  below {G_LEAST}"
-        print(f"band {band}: code {code}, least G at park {least:.3f}, "
-              f"most near park {most:.3f}{flag}")
+        print(f"band {band}: code {code}, least G between the check levels {least:.3f}, "
+              f"most {most:.3f}{flag}")
     return 0
 
 

@@ -32,8 +32,8 @@ Nset5 0 set 0 0 nmos_lvt l=20n nfin=2
 Nset6 0 set 0 0 nmos_lvt l=20n nfin=2
 Nset7 0 set 0 0 nmos_lvt l=20n nfin=2
 Nset8 0 set 0 0 nmos_lvt l=20n nfin=2
-Nset9 0 set 0 0 nmos_lvt l=20n nfin=1
-Nset10 vline set vline vline pmos_lvt l=20n nfin=1
+Nset9 0 set 0 0 nmos_lvt l=20n nfin=2
+Nset10 vline set vline vline pmos_lvt l=20n nfin=2
 Cset set 0 {cwire}
 Nrst1 0 rst 0 0 nmos_lvt l=20n nfin=2
 Nrst2 0 rst 0 0 nmos_lvt l=20n nfin=2
@@ -43,16 +43,16 @@ Nrst5 0 rst 0 0 nmos_lvt l=20n nfin=2
 Nrst6 0 rst 0 0 nmos_lvt l=20n nfin=2
 Nrst7 0 rst 0 0 nmos_lvt l=20n nfin=2
 Nrst8 0 rst 0 0 nmos_lvt l=20n nfin=2
-Nrst9 0 rst 0 0 nmos_lvt l=20n nfin=1
-Nrst10 vline rst vline vline pmos_lvt l=20n nfin=1
+Nrst9 0 rst 0 0 nmos_lvt l=20n nfin=2
+Nrst10 vline rst vline vline pmos_lvt l=20n nfin=2
 Crst rst 0 {cwire}
 
 * block under test
 Xphgen set rst ph vph 0 dactap_phgen
 
 * load ph with the tapbuf input stage
-Nload1 buf ph 0 0 nmos_lvt l=20n nfin=2
-Nload2 buf ph vload vload pmos_lvt l=20n nfin=3
+Nload1 buf ph 0 0 nmos_lvt l=20n nfin=6
+Nload2 buf ph vload vload pmos_lvt l=20n nfin=6
 Cload buf 0 {3f*cfac}
 
 .options method=trap

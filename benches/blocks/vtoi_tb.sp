@@ -77,6 +77,9 @@ foreach point 15 25 35 45 55
   if $point = 15
     set dlow = "$&delay_ps"
   end
+  if $point = 35
+    set dmid = "$&delay_ps"
+  end
   if $point = 55
     set dhigh = "$&delay_ps"
   end
@@ -95,6 +98,22 @@ meas tran vpbmax max v(vpb) from=2.37n to=3.2n
 meas tran vpbmin min v(vpb) from=2.37n to=3.2n
 let ripple_mv = (vpbmax - vpbmin) * 1e3
 echo "vpb_ripple_mv = $&ripple_mv"
+
+* raise both supplies by 20 mV at mid-range and compare the delay
+echo "vtoi: running the supply step"
+let vnom = mean(v(vdds))
+set vnominal = "$&vnom"
+let vhigh = vnom + 0.02
+alter Vsup dc = $&vhigh
+alter Vline dc = $&vhigh
+tran 0.5p 3.2n 0 1p
+let half = 0.5 * mean(v(vdds))
+meas tran drise trig v(o1) val=$&half rise=5 targ v(o2) val=$&half rise=5
+meas tran dfall trig v(o1) val=$&half fall=5 targ v(o2) val=$&half fall=5
+let dstep = 0.5 * (drise + dfall) * 1e12 - $dmid
+echo "delay_supply_ps = $&dstep"
+alter Vsup dc = $vnominal
+alter Vline dc = $vnominal
 
 * step vctrl by 50 mV with the clock held low
 * The clock is stopped here because its kickback on vpb is larger than the 5% band.

@@ -21,6 +21,7 @@ module dactap_logic_tb;
   localparam int  TIMEOUT_CK4    = 375;
   localparam int  RESTART_CK4    = 100;
   localparam real NOMINAL_PERIOD = 500.0;
+  localparam int  DRIFT_CYCLES   = 1000;
 
   // After lock vctrl must lie within this share of VLO to VHI either side of VMID.
   localparam real CENTRE_SHARE = 0.35;
@@ -391,6 +392,26 @@ module dactap_logic_tb;
     result("window_misses", window_misses);
   endtask
 
+  // Drift the line's delay by a share after lock, as slowly as supply or temperature would
+  // move it: lock must hold with vctrl inside the control range.
+  task automatic case_drift(input real share);
+    int cycles;
+    bit held;
+    lock_from_reset(cycles);
+    if (cycles < 0) return;
+    lock_point();
+    for (int step = 1; step <= DRIFT_CYCLES; step++) begin
+      @(posedge ck);
+      core.line.scale = 1.0 + share * step / DRIFT_CYCLES;
+    end
+    hold_lock(HOLD_CYCLES, held);
+    check(held, $sformatf("lock lost with the line %+.1f%% slower", 100.0 * share));
+    check(vctrl >= VLO && vctrl <= VHI,
+          $sformatf("vctrl %.4f V outside the control range after the drift", vctrl));
+    result("drift_held", held);
+    result("drift_vctrl", vctrl);
+  endtask
+
   // Step the input frequency beyond the reach of the locked band: the phase error stays
   // outside the window, so loss of lock is declared, the sticky bit set, and the logic
   // restarts from park and locks at the new frequency.
@@ -482,12 +503,16 @@ module dactap_logic_tb;
   initial begin
     string name;
     int limit, code;
-    real finish_after, new_period;
+    real finish_after, new_period, share;
 
     if (!$value$plusargs("case=%s", name)) $fatal(1, "logic: no +case");
     if (name == "reach") begin
       result("fastest_period_ps", line_delay(3'd0, VHI));
       result("slowest_period_ps", line_delay(3'd7, VLO));
+      for (int code = 0; code < 8; code++) begin
+        result($sformatf("fast_check_%0d_ps", code), line_delay(code[2:0], FAST_V));
+        result($sformatf("slow_check_%0d_ps", code), line_delay(code[2:0], SLOW_V));
+      end
       $finish;
     end
     if (!$value$plusargs("period=%f", period) || period <= 0.0) $fatal(1, "logic: no +period");
@@ -508,6 +533,10 @@ module dactap_logic_tb;
     else if (name == "clock_stop") case_clock_stop();
     else if (name == "code_write") case_code_write();
     else if (name == "phase_step") case_phase_step();
+    else if (name == "drift") begin
+      if (!$value$plusargs("drift=%f", share)) $fatal(1, "logic: no +drift");
+      case_drift(share);
+    end
     else if (name == "frequency_step") begin
       if (!$value$plusargs("step_period=%f", new_period)) $fatal(1, "logic: no +step_period");
       case_frequency_step(new_period);

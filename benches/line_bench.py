@@ -1,0 +1,164 @@
+"""Line bench: band ranges, overlap, search margins and the supply sensitivity of the line."""
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import fitdecks
+import line
+import measure
+import spicedata
+from runs import DECK_HEAD
+
+ELEMENTS = 16
+BANDS = 8
+FREQUENCIES = {"1g6": 1.6e9, "2g0": 2.0e9, "2g4": 2.4e9}
+# The supply step sits in band 2 at mid-range, inside the range at every corner.
+SUPPLY_BAND = 2
+SUPPLY_STEP = 0.02
+
+
+def pull_deck(vdd):
+    """Bias, V-to-I and pump with each pull on in turn and vctrl left open."""
+    lines = ["dactap pull levels", DECK_HEAD,
+             "Vdd vdd 0 {vdd}",
+             "Xbias vdd vbn vdd 0 dactap_bias",
+             "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi",
+             "Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd 0 dactap_cp"]
+    for name in fitdecks.PUMP_INPUTS:
+        level = fitdecks.IDLE.get(name, 0)
+        lines += [f"V{name} {name}r 0 {{{level}*vdd}}", f"R{name} {name}r {name} 1k"]
+    lines += [".control"]
+    for name in fitdecks.PULLS:
+        lines += [f"alter v{name} dc = {vdd:.6g}", "op",
+                  f"let {name}_open = v(vctrl)", f'echo "{name}_open = $&{name}_open"',
+                  f"alter v{name} dc = 0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pull_levels(run):
+    """Open-circuit vctrl of the park, fast and slow pulls (V)."""
+    text = run.simulate("pulls", pull_deck(run.vdd), None)
+    names = [f"{name}_open" for name in fitdecks.PULLS]
+    printed = spicedata.read_figures(text, names)
+    return {name: printed[f"{name}_open"] for name in fitdecks.PULLS}
+
+
+def band_curves(vctrl, delay):
+    """Element delay of each band against vctrl, the quartic through its five points."""
+    return [np.polynomial.Polynomial.fit(vctrl, row, 4) for row in delay]
+
+
+def overlaps(fast, slow):
+    """Overlap of bands k and k+1 over the narrower span, for each k."""
+    fast, slow = np.asarray(fast, dtype=float), np.asarray(slow, dtype=float)
+    span = slow - fast
+    if np.any(span <= 0):
+        raise measure.MeasureError("a band is no slower at the slow end than at the fast end")
+    return (slow[:-1] - fast[1:]) / np.minimum(span[:-1], span[1:])
+
+
+def search_band(late):
+    """The band that the logic's search keeps, or None where it sets no band.
+
+    late(band, pull) tells whether the line is slower than a period in that band with vctrl
+    at the named pull (park, fast or slow), as one decision of the logic does.
+    """
+    kept = 0
+    for bit in (4, 2, 1):
+        if not late(kept | bit, "park"):
+            kept |= bit
+    if kept != BANDS - 1 and not late(kept + 1, "fast"):
+        kept += 1
+    moved_up = moved_down = False
+    while True:
+        if not late(kept, "slow"):
+            if kept == BANDS - 1 or moved_down:
+                return None
+            kept, moved_up = kept + 1, True
+            continue
+        if not late(kept, "fast"):
+            return kept
+        if kept == 0 or moved_up:
+            return None
+        kept, moved_down = kept - 1, True
+
+
+def chosen_band(curves, levels, period):
+    """The search's band at one input period, from the element delay curves."""
+    def late(band, pull):
+        return ELEMENTS * curves[band](levels[pull]) >= period
+    return search_band(late)
+
+
+def rooms(curves, levels, fast, slow):
+    """Least drift of the line, as a share of its delay, that a lock point at a check level
+    can follow before vctrl leaves the control range: slower at the fast level, faster at the
+    slow level, over every band."""
+    fast_room = min(curves[band](levels["fast"]) / fast[band] - 1 for band in range(BANDS))
+    slow_room = min(1 - curves[band](levels["slow"]) / slow[band] for band in range(BANDS))
+    return fast_room, slow_room
+
+
+def margin(band, fast, slow, period):
+    """Distance of T/16 from the nearer end of the band's range (s)."""
+    target = period / ELEMENTS
+    return min(target - fast[band], slow[band] - target)
+
+
+def characterise(run):
+    """Every band over the control range, then the supply step, in one transient."""
+    vctrl = line.grid(run.vdd)
+    points = [(band, value) for band in range(BANDS) for value in vctrl]
+    middle = vctrl[len(vctrl) // 2]
+    delays, _ = line.sweep(run, points, (SUPPLY_BAND, middle, SUPPLY_STEP))
+    table = delays[:len(points)].reshape(BANDS, len(vctrl))
+    stepped = delays[len(points):]
+    half = line.SUPPLY_HOLDS // 2
+    before, after = stepped[half - 1], stepped[-1]
+    return vctrl, table, (after - before) * ELEMENTS / (SUPPLY_STEP * 1e3)
+
+
+def report(vctrl, table, supply, levels):
+    figures = {}
+    fast, slow = table[:, -1], table[:, 0]
+    for band in range(BANDS):
+        figures[f"band{band}_fast_ps"] = fast[band] * 1e12
+        figures[f"band{band}_slow_ps"] = slow[band] * 1e12
+    overlap = overlaps(fast, slow)
+    for band, value in enumerate(overlap):
+        figures[f"overlap_{band}{band + 1}_pct"] = value * 100
+    figures["delay_fast_ps"] = float(fast.min()) * 1e12
+    figures["delay_slow_ps"] = float(slow.max()) * 1e12
+    figures["overlap_pct"] = float(overlap.min()) * 100
+    for name, value in levels.items():
+        figures[f"{name}_level_v"] = value
+    figures["supply_ps_per_mv"] = supply * 1e12
+    curves = band_curves(vctrl, table)
+    fast_room, slow_room = rooms(curves, levels, fast, slow)
+    figures["fast_room_pct"] = fast_room * 100
+    figures["slow_room_pct"] = slow_room * 100
+    missing = []
+    for name, frequency in FREQUENCIES.items():
+        band = chosen_band(curves, levels, 1 / frequency)
+        if band is None:
+            missing.append(f"{frequency / 1e9:.1f} GHz")
+            continue
+        figures[f"band_{name}"] = band
+        figures[f"margin_{name}_ps"] = margin(band, fast, slow, 1 / frequency) * 1e12
+    return figures, missing
+
+
+def line_bench(run):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        run.log("every band over the control range, then a supply step of "
+                f"{SUPPLY_STEP * 1e3:.0f} mV in band {SUPPLY_BAND}")
+        sweep = pool.submit(characterise, run)
+        levels = pool.submit(pull_levels, run).result()
+        vctrl, table, supply = sweep.result()
+    # keep the table beside the run for the datasheet's plots
+    (run.folder / "bands.json").write_text(json.dumps(
+        {"vdd": run.vdd, "vctrl": list(vctrl), "delay": table.tolist(), "levels": levels}))
+    return report(vctrl, table, supply, levels)

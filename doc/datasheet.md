@@ -164,27 +164,26 @@ The logic bench (`make logic`, bench `logic` in CI) closes the logic around the 
 
 Run `make logic` on the committed sets: `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`. A planted fault that sets the clock-lost bit through the `ck4` synchroniser raises `failures` to 12.
 
-## Element delay
+## Element delay and band search
 
-The model bench (and so the loop bench) measures a short line (dummy, four elements, dummy load, with the tap loads of two phase combiners) with `vctrl` at five points from 0.15 V to vdd - 0.15 V in every band. Element delay in ps, fast end to slow end, transistors:
+The line bench (`make line CORNER=...`) sweeps a short line (dummy, four elements, dummy load, with the tap loads of two phase generators) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V, then steps the supply by 20 mV in band 2 at mid-range. It applies the band search's decisions to the table with the check levels that the pump's dividers give, and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz. The figures below come from design runs of that bench on the transistor schematic (`benches/dactap_bench.py line --dev CORNER`, runs `build/dev/line-CORNER-d`), with the slow check level at 0.26 vdd; it is 0.27 vdd now, which moves only the level and room figures. The bench has not yet run under sign-off on this netlist.
 
-| Band | tt | ss | ff |
-|---|---|---|---|
-| 0 | 16.77 to 21.89 | 22.88 to 27.97 | 12.56 to 17.10 |
-| 1 | 19.83 to 26.22 | 27.53 to 33.94 | 14.51 to 20.08 |
-| 2 | 23.69 to 31.52 | 33.41 to 41.34 | 16.99 to 23.71 |
-| 3 | 27.23 to 36.37 | 38.90 to 48.22 | 19.21 to 26.96 |
-| 4 | 31.87 to 42.64 | 45.86 to 56.80 | 22.23 to 31.31 |
-| 5 | 35.57 to 47.66 | 51.53 to 63.82 | 24.54 to 34.67 |
-| 6 | 39.76 to 53.30 | 57.77 to 71.31 | 27.23 to 38.57 |
-| 7 | 43.49 to 58.32 | 63.40 to 78.13 | 29.59 to 41.98 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Fast end, least over bands (ps) | at most 26.0 | 18.51 | 24.93 | 14.32 |
+| Slow end, greatest over bands (ps) | at least 39.1 | 59.82 | 76.51 | 46.39 |
+| Least overlap of adjacent bands (%) | at least 10 | 65.2 | 43.0 | 76.5 |
+| Band and margin around T/16 at 2.4 GHz (ps) | | 1, 4.73 | 0, 1.11 | 4, 3.87 |
+| Band and margin at 2.0 GHz (ps) | | 3, 3.58 | 1, 2.04 | 7, 2.77 |
+| Band and margin at 1.6 GHz (ps) | | 5, 5.44 | 2, 4.83 | 7, 7.33 |
+| Line delay against supply (ps/mV, 16 elements) | | +0.047 | -0.024 | +0.043 |
+| Room at the fast check level (%) | | 6.07 | 4.27 | 7.66 |
 
-These come from the short-line sweeps of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff). The specification's range rows (26.0 ps or less at the fast end, 39.1 ps or more at the slow end, at every corner) are judged by the line bench, which is not built yet. On these short-line sweeps the ends would hold at the three corners (22.9 ps at the fast end at ss, 42.0 ps at the slow end at ff), but the least overlap of adjacent bands is 8.3% at ss (bands 1 and 2) against the 10% the specification asks, while it is 39.6% at tt and 55.5% at ff. The overlap row is therefore expected to miss at ss until the band steps are resized. The crossings of corners (slow and cold, fast and hot at low supply) have not been run.
+The first cut's line moved by -0.53 ps/mV at tt. The check levels sit at 0.55 vdd (fast, also the start level) and 0.27 vdd (slow), inside the control range by a drift guard: a lock point next to a level must be able to follow the drift of the supply's 5% at a fixed temperature together with a 30 C temperature step without leaving the range. The drift study (`make drift`, short-line sweeps of bands 0, 3 and 7 at every corner) gives, as the slowing of the line at the fast end and its speeding at the slow end, 4.94% and 2.36% at tt, 3.03% and 2.35% at ss, and 3.08% and 1.82% at ff. The logic bench's drift cases lock next to each band's check levels and drift the model's line by these figures: lock holds at every parameter set.
 
 ![Element delay against vctrl at tt](img/tuning_curves.png)
 
-The plot is made by `tools/plots.py` (`make plots RUN=...`) from the tt loop bench run of the `signoff run` named above (its short-line sweep), with the fitted model's curves drawn through the transistor points, and is committed with its generator.
-
+The plot above is the first cut's line. The plot of the three corners from the line bench (`tools/plots.py --line`) has not been made yet.
 
 ## Start control
 
@@ -210,4 +209,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-The line bench over every corner, the mismatch bench, the jitter budget from device noise, the logic's flow through the stock OpenROAD flow, the missing-pulse guard, the drift guard of the check levels, the crossings of corners and the wire-load study are not built yet. Their rows stand on the pending list, `signoff/pending`, which CI prints.
+The line has changed since the loop, model and pump-table figures of the sections above were made: a V-to-I stage with its own reference, smaller band steps, the phase path and the element split for matching, tap loads on tap 0 and the reference dummy, check levels inside the range and a new pump code table (bands 0 and 1 code 2, bands 2 to 5 code 1, bands 6 and 7 code 0). Those sections still quote the runs they name, on the first cut's line; the loop, model and mismatch benches have not yet run under sign-off on the new netlist. The mismatch bench (ten seeds, 20 mV sigma on every device instance, `vctrl` found for lock in each seed), the jitter budget from device noise, the logic's flow through the stock OpenROAD flow, the missing-pulse guard, the crossings of corners and the wire-load study are on the pending list, `signoff/pending`, which CI prints.

@@ -62,3 +62,22 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The transistor loop at ss settled four times slower than the model: the error fell by about 0.05 of itself a cycle against the model's 0.2, and the loop run did not settle within its length | The pump steers its idle current into a dummy node that a unity-gain buffer holds at `vctrl`. With 10 uA tails the buffer could not follow at ss in the lower half of the range, the dummy node sagged 50 mV below `vctrl`, and each switch to `vctrl` shared the drain nodes' charge, which ate most of every correction (a short loop deck at ss, `build/dev/loopdbg`, and a DC drive check of the buffer, `build/dev/cpdyn`). | Buffer tails of 24 fins (about 120 uA), with the pairs and mirrors scaled; the dummy node then stays within about 15 mV, and the first cycles fall by about 0.13 of the error a cycle. The loop run's slack was raised to the decay part of the model's settling, so a loop that settles up to twice as slowly is still measured. |
 | The model settled up to 19% slower than the transistor loop at tt and 23% at ff | The model's element delay followed `vctrl` at once, but `vpb` carries the gates of all 20 elements and settles with a time constant of 80 to 180 ps, so each correction reaches the line spread over the next two edges (step of `vctrl` at tt with the line's load, `build/dev/vtoistep`). | The V-to-I model has one pole, fitted from a step of `vctrl` with 20 elements on `vpb` (the pump deck's `vtoi_step`). With it the model is 8% from the transistors at tt and 19% at ff, from the same loop runs. |
 | The model settles 29% faster than the transistors at ss (4.07 against 5.77 ns) | After the first cycles the transistor loop's error falls by only 0.81 to 0.86 of itself a cycle against the model's 0.80, and more slowly as the error shrinks, which the pump's DC currents in the model do not show. Three attempts are recorded: dummy-buffer tails of 8 fins, then 24 fins (the ss loop no longer stalls, but still trails), and 48 fins in a short ss loop deck (ratios 0.85 to 0.93 against 0.87 to 0.92 with 24 fins, too little to keep). | Open: the row `model_agreement` stays on the pending list at ss with its figure. The next step is a pump fit from a PFD-driven transient at the loop's own pulse widths, or a pump whose steering does not depend on the dummy node. |
+
+## Line over corners and phases under mismatch
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The line delay followed the supply: a 20 mV step moved the element delay by -0.99 ps at ss | The V-to-I's fixed share came from a resistor divider of vdd, and its slow-end PMOS transconductor saw vdd - `vctrl` with `vctrl` held to vss. | The V-to-I makes its own reference (the Vgs of a wide diode held across a resistor string by a small amplifier, so the shares follow 1/R), the slow end is a PMOS pair steered against a tap of that string with its current set by a tail, and a half-size follower copy returns current to the replica. The line bench now gives -0.024 ps/mV for the 16-element line at ss (the first cut -0.53 ps/mV at tt). |
+| A fixed share mirrored from the beta multiplier's `vbn` still moved 4.4% per 20 mV of supply | The beta multiplier's degenerated device sits near triode. | The reference is built inside the V-to-I, with its diode current copied from its own loop; `vbn` is no longer used there. |
+| An error amplifier with a PMOS input let the string voltage move 12 mV per 20 mV of supply | Its output had to follow vdd through a finite gain. | NMOS input pair with a PMOS mirror load. |
+| The reference took 12 to 16 ns to start at ss | The start pull and the amplifier's tail waited on `vbn`, and a 300 kohm start resistor was too weak. | A detector on the string pulls the gate line down until the string passes about 0.15 V, and the tail is a resistor. |
+| A supply step read -0.24 ps while the replica current moved by less than 1% | The follower's Vgs moves with `vpb` and pushed the replica toward triode. | A half-size follower copy returns a current that tracks `vpb` to the replica node. |
+| `vpb` took 735 ps to settle at ss | The wider sinks loaded the replica node. | The replica's pole capacitor went from 200 to 100 fF (414 ps at ss). |
+| The bands overlapped by 8.3% at ss (bands 1 and 2) | Binary band steps of 1.2, 2.4 and 4.8 fF against a fine range of about plus or minus 10% at ss. | Smaller band steps (1.05, 2.05 and 3.75 fF) and the wider fine range of the new V-to-I: the least overlap at ss is 43% (line bench). |
+| With the check levels at the ends of the control range a lock point could sit where no drift can be followed; the logic bench's drift case lost lock at tt and ss with the line 4% slower | No guard: the fast check level was the fast end of the range. | The check levels moved to 0.55 vdd and 0.26 vdd, where the delay has room for the drift of the supply's 5% and a 30 C step at every corner (drift study and line bench). |
+| The phases missed both mismatch rows in the first cut (5.8 ps and 2.04% at tt over ten seeds) | The phgen's single-fin input devices sat on the tap's slow ramp, where a 20 mV draw moves an edge by about 1.4 ps; the tapbuf was single instances; the MCBL's rising edge spread was 0.94 ps an element (0.63 ps from the pull-down that receives the ramp and 0.63 ps from the source that makes it). | The phgen's input nmos is split into eight one-fin instances, its later edge devices into four, and its reset path matched to its set path by a dummy inverter; the tapbuf is split into three and four instances; the MCBL's pull-down receiving the ramp is sixteen one-fin instances and its second source ten one-fin units of 12 kohm (0.63 ps an element in the element run). |
+| The reset edge of the phgen ran 3.3 ps ahead of its set edge after the split, then 1.9 ps behind at ss with a 0.5 fF capacitor on the reset pulse node | The four-instance reset stack was much faster than the old single-fin stack, and a capacitor scales with cfac while the gates do not. | A dummy inverter (4 nmos, 5 pmos fins) on the reset pulse node, which tracks the set path's extra stage over the corners. |
+| The wrap spacing carried a fixed -0.78 ps | Tap 16 drives two phgen inputs and the reference dummy's output none, so the loop locks a slower tap 16 to a faster reference; tap 0 was unloaded likewise. | Two phgen instances in `dactap_vcdl` put a set and a reset input on tap 0 and on the reference dummy's output, as on every phase tap. |
+| The heavier taps made the line 9% slower, 27.2 ps at the fast end at ss against 26.0 ps | The phgen inputs and the MCBL's dummy grew from 4 to 20 fins. | The fixed capacitors went from 2.55 to 2.15 fF, so the node capacitance is as before (24.9 ps at the fast end at ss); a first cut to 1.40 fF overshot to 20.7 ps and lowered the node capacitance that the random jitter rests on. |
+| The mismatch bench lost its first phase edges: the phases became periodic only three periods after the start | With `uic` every element's outb started at vss, so every out rose at once and the line took about three periods to shed that edge. | The bench starts every element with outb at vdd, its quiescent state with the input low. |
+| A seed's lock lay outside its two `vctrl` levels | Draws on the bias and V-to-I move the whole line at once, by tens of millivolts of `vctrl`. | The bracket first moves by the seed's own shift of `vpb` at its bias point, and a seed whose lock still lies outside runs again around the straight line's zero, at most twice. |

@@ -1,54 +1,83 @@
 # V-to-I stage (dactap_vtoi)
 
-`dactap_vtoi` turns the control voltage `vctrl` into the gate voltage `vpb` of every MCBL current source in the line. A replica of five MCBL sources (25 units of 6 kohm and pmos_lvt l=20n nfin=2) carries five times the element current. Its drain (node `rep`) drives an NMOS source follower whose output is `vpb`, so the replica is diode-connected through a level shift of about 0.25 V. This is needed because `vpb` falls to about 30 mV at the fast end at tt, which leaves no headroom for a current sink on `vpb` itself. The sinks sit on `rep` instead.
+`dactap_vtoi` turns the control voltage `vctrl` into the gate voltage `vpb` of every MCBL current source in the line. A replica of five MCBL sources (25 units of 6 kohm and pmos_lvt l=20n nfin=2) carries five times the element current. Its drain (node `rep`) drives an NMOS source follower whose output is `vpb`, so the replica is diode-connected through a level shift of about 0.2 V. This is needed because `vpb` falls to about 20 mV at the fast end at ss, which leaves no headroom for a current sink on `vpb` itself. The sinks sit on `rep` instead, and the element current is a fifth of the net current drawn from `rep`.
+
+## Design
+
+No share of the current follows vdd. Every sink on `rep` is set either by `vctrl`, which the control capacitor holds against vss, or by a reference made inside the stage. The bias block is not used, so the stage starts within 1.3 ns of the supply at ss, well ahead of `dactap_bias`.
+
+The reference is the Vgs of a wide diode (nmos_lvt l=40n nfin=16) forced across a string of resistors of the same kind as the rest (6.5 kohm), so its current of about 40 uA at tt follows 1/R. An NMOS-input amplifier with a PMOS mirror load holds the top of the string (`vrt`) at the diode voltage (`vref`) by driving the gate `pg` of a set of PMOS copies. The diode's own current is one of these copies, so `vref` does not follow any supply-dependent bias. The amplifier's load is a PMOS mirror, so its output sits a PMOS Vsg below vdd and follows a supply step with no change at its inputs, and `pg` is decoupled to vdd for fast steps. The drains of the reference branch (`Npd`, `Npm`) are lifted by series resistors to the level of the copies' drains, so a supply step changes every copy alike and the loop cancels it. A start-up detector pulls `pg` down while `vrt` is below about 0.15 V.
+
+The diode runs in weak inversion, where its Vgs falls with temperature. With the resistor spread, every share therefore drops about 20% from tt to ss and rises about 20% from tt to ff, as the divider share of the first cut did.
 
 Three shares set the replica current:
 
-- A fixed share. A degenerated PMOS, with its gate on a resistor divider of vdd, feeds an NMOS diode (l=40n) that is mirrored six times into `rep`. It follows 1/R.
-- A share that rises with `vctrl` at both ends of the range. A degenerated PMOS driven by `vctrl` injects current into `rep` and so subtracts from the replica. It carries the slope from 0.15 V to about 0.35 V. A degenerated NMOS driven by `vctrl` sinks from `rep` and carries the slope above 0.3 V. Both follow 1/R.
-- A floor of 20 uA from two 10 uA units mirrored from `vbn`.
+- A fixed share. A copy of the reference feeds a degenerated NMOS diode (l=40n nfin=48), mirrored five times into `rep`.
+- A slow-end share. A copy of the reference is the tail of a degenerated PMOS pair that compares `vctrl` with a tap of the string (`vtap`, about 0.2 V). The side on `vtap` takes the tail as `vctrl` rises, and its current is mirrored five times into `rep`. It carries the slope from 0 V to about 0.35 V, where nmos_lvt is still off, and its current is bounded by the tail.
+- A fast-end share. A degenerated NMOS driven by `vctrl` sinks from `rep` and carries the slope above about 0.3 V.
 
-A 200 fF capacitor from `rep` to vdd sets the dominant pole of the replica loop. No capacitor is placed on `vpb`, because it would call for a larger one on `rep` and push the `vctrl`-to-`vpb` pole toward 500 MHz.
+The follower's current is `vpb` over 1.5 kohm. When vdd steps, `vpb` follows and the follower's current, and so its Vgs, change by a share that grows as `vpb` falls. `rep` then rises by more than vdd and the replica's drain moves toward triode, which would raise the element current. A half-size copy of the follower, loaded by an NMOS that is in triode at low `vpb` and saturates above about 0.1 V, returns a current to `rep` through a PMOS mirror that cancels this.
+
+A 100 fF capacitor from `rep` to vdd sets the dominant pole of the replica loop. No capacitor is placed on `vpb`, because it would call for a larger one on `rep` and slow the `vctrl`-to-`vpb` response.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| vctrl | input | Control voltage, 0.15 V (slow) to vdd - 0.15 V (fast). Gate load only: pmos_lvt nfin=40 and nmos_lvt nfin=20, both l=20n |
-| vbn | input | Bias from `dactap_bias`. Gate load of two nmos_lvt l=40n nfin=2 |
+| vctrl | input | Control voltage, 0.15 V (slow) to vdd - 0.15 V (fast). Gate load only: pmos_lvt l=20n nfin=64 and nmos_lvt l=20n nfin=28 |
+| vbn | input | Not connected inside the stage. The port stays so that the core's netlist is unchanged |
 | vpb | output | Gate voltage of every MCBL source, 180 units in the line |
 | vdd, vss | supply | |
 
-The circuit contains 38 transistors (25 of them in the replica), 31 resistors, the `rep` capacitor and a wire load on every local net and on `vpb`.
+The circuit contains 57 transistors (25 of them in the replica), 46 resistors, two capacitors and a wire load on every local net and on `vpb`.
 
 ## Results
 
-The figures below come from the transistor schematic on the block testbench `benches/blocks/vtoi_tb.sp`. The testbench stands in for `dactap_bias` with 10 uA into a diode-connected nmos_lvt l=40n nfin=2. It loads `vpb` with three MCBL elements in band 1 (b0 = vdd), clocked at 2.4 GHz through 150 ohm with 17 ps edges, and with one lumped PMOS of nfin=348 for the other 174 units. The element current is read on a separate 5-unit source with its drain held at 0.25 V. The element delay is that of the second element of the chain, the mean of its rising and falling delays. Power is the largest over the five points.
+The figures below come from the transistor schematic. The first table is from the block testbench `benches/blocks/vtoi_tb.sp`, run with `make block-vtoi CORNER=tt` (and ss, ff). The testbench stands in for `dactap_bias` with 10 uA into a diode-connected nmos_lvt l=40n nfin=2. It loads `vpb` with three MCBL elements in band 1 (b0 = vdd), clocked at 2.4 GHz through 150 ohm with 17 ps edges, and with one lumped PMOS of nfin=348 for the other 174 units. The element current is read on a separate 5-unit source with its drain held at 0.25 V. The element delay is that of the second element of the chain, the mean of its rising and falling delays. Power is the largest over the five points.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| i_elem_ua_0p15 | 96.4 | 77.2 | 120.7 |
-| i_elem_ua_0p25 | 106.7 | 84.4 | 133.8 |
-| i_elem_ua_0p35 | 121.4 | 93.4 | 154.8 |
-| i_elem_ua_0p45 | 134.5 | 100.3 | 174.9 |
-| i_elem_ua_0p55 | 141.4 | 103.1 | 187.7 |
-| delay_ps_0p15 | 25.97 | 33.65 | 19.80 |
-| delay_ps_0p25 | 24.03 | 31.46 | 18.30 |
-| delay_ps_0p35 | 21.84 | 29.16 | 16.44 |
-| delay_ps_0p45 | 20.30 | 27.69 | 15.10 |
-| delay_ps_0p55 | 19.60 | 27.15 | 14.40 |
-| delay_slope_ps_per_v | 15.9 | 16.3 | 13.5 |
-| power_uw | 599 | 444 | 817 |
-| vpb_ripple_mv | 7.9 | 7.0 | 8.5 |
-| vpb_settle_ps | 342 | 488 | 221 |
+| i_elem_ua_0p15 | 84.4 | 70.6 | 98.9 |
+| i_elem_ua_0p25 | 104.9 | 83.9 | 125.9 |
+| i_elem_ua_0p35 | 124.6 | 95.3 | 155.8 |
+| i_elem_ua_0p45 | 135.5 | 101.3 | 170.2 |
+| i_elem_ua_0p55 | 142.2 | 103.2 | 183.3 |
+| delay_ps_0p15 | 30.34 | 38.14 | 24.27 |
+| delay_ps_0p25 | 25.66 | 33.45 | 20.11 |
+| delay_ps_0p35 | 22.60 | 30.44 | 17.17 |
+| delay_ps_0p45 | 21.28 | 29.13 | 16.14 |
+| delay_ps_0p55 | 20.57 | 28.72 | 15.34 |
+| delay_slope_ps_per_v | 24.4 | 23.6 | 22.3 |
+| power_uw | 654 | 469 | 897 |
+| vpb_ripple_mv | 8.2 | 7.3 | 8.5 |
+| delay_supply_ps | 0.075 | 0.019 | 0.062 |
+| vpb_settle_ps | 267 | 414 | 155 |
 
-The corners are those of the project: ss is 0.665 V, 125 C with rfac = cfac = 1.15, and ff is 0.735 V, -40 C with rfac = cfac = 0.85. The element current is monotonic at every corner, and a DC sweep of `vctrl` from 0 V to 0.7 V stays monotonic with the line alive at both rails. At tt `vpb` runs from 0.15 V at the slow end to 0.03 V at the fast end.
+The corners are those of the project: ss is 0.665 V, 125 C with rfac = cfac = 1.15, and ff is 0.735 V, -40 C with rfac = cfac = 0.85. `delay_supply_ps` is the change of the element delay at 0.35 V when both supplies of the testbench are raised by 20 mV. The settling time is measured on `vpb` for a 50 mV step of `vctrl` from 0.35 V, to 5% of the step, with the clock held low because the kickback of the clocked chain (`vpb_ripple_mv`, peak to peak) is larger than the 5% band. The response shows no overshoot at any corner.
 
-The settling time is measured on `vpb` for a 50 mV step of `vctrl` from 0.35 V, to 5% of the step. The clock is held low during this run, because the kickback of the clocked chain (`vpb_ripple_mv`, peak to peak) is larger than the 5% band. The response shows no overshoot.
+Two scratch decks in `build/dev/vtoi-ss-tune` (the stage with the real bias and the same current probe) give the following. A DC sweep of `vctrl` from 0 V to vdd in 5 mV steps is monotonic at all three corners, and the line stays alive at both rails (62.6 to 103.9 uA at ss, 78.2 to 144.5 uA at tt, 95.1 to 192.5 uA at ff). From a supply ramp of 200 ps, `vpb` is within 5 mV of its final value after 1.3 ns at ss, 0.75 ns at tt and 0.5 ns at ff (`vctrl` at 0.33 V, 60 fF on `vpb`).
+
+The supply step was run on the short line of `benches/line.py` (dummy, four elements, dummy load, with receiver, bias, V-to-I and tap loads), with the band and `vctrl` held and vdd raised by 20 mV in 20 ps after 10 ns of settling. The delay change is the mean over the last 2.5 ns of a 7.5 ns hold against the 2.5 ns before the step. Runs are in `build/dev/line-CORNER-stepTAG`.
+
+| Case | Element delay change for +20 mV | `vpb` moves |
+|---|---|---|
+| ss, band 2, 0.33 V, first cut (V-to-I and MCBL capacitors) | -0.986 ps | 5.3 mV |
+| ss, band 2, 0.33 V, `vpb` held 0.597 V below vdd | +0.108 ps | 20.0 mV |
+| ss, band 2, 0.33 V | -0.016 ps | 18.4 mV |
+| ss, band 0, 0.36 V (lock point at 2.4 GHz) | +0.004 ps | 18.2 mV |
+| ss, band 2, 0.42 V | -0.149 ps | 16.5 mV |
+| tt, band 2, 0.37 V (lock point at 2.4 GHz) | +0.063 ps | 19.4 mV |
+| ff, band 5, 0.37 V (lock point at 2.4 GHz) | +0.063 ps | 18.8 mV |
+
+The lock points are those that the search rules give on the short-line band table of `doc/blocks/mcbl.md`, not model runs.
+
+Right after a fast step the delay dips by 0.29 ps at ss (band 2, 0.33 V) in the first cycle and comes within 0.05 ps of its final value in about 1.5 ns. A slower step, a 20 mV ramp over 2.5 ns as in half a period of 100 MHz ripple, moves the delay by at most 0.11 ps during the ramp and -0.018 ps after it, where the first cut followed the ramp to -0.97 ps.
 
 ## Limits you should know
 
-At ss the MCBL source saturates near 104 uA even with `vpb` at 0 V, so the element current rises by only 3 uA from 0.45 V to 0.55 V there. This limit is set by the 6 kohm degeneration of the source and not by this stage, and the line gain near the fast end is small at ss.
+At ss the MCBL source saturates near 104 uA with `vpb` close to 0 V. Above about 0.42 V of `vctrl` at ss the replica loop runs out of drive, `vpb` sits at 20 to 30 mV, and the element current is then set by the sources and the supply. The supply sensitivity there rises to -0.15 ps an element for 20 mV at 0.42 V (step run) and about -0.5 ps at 0.515 V (from the DC change of vdd - `vpb`, calibrated by the step runs). Lock points at ss should therefore stay below about 0.42 V. By the search rules applied to the short-line table, the 2.4 and 2.0 GHz lock points at ss lie at 0.36 and 0.32 V. At 1.6 GHz the centring step keeps band 3 at about 0.46 V when the fast check level is 50 mV or less inside the range, and band 2 at about 0.26 V when it is 70 mV inside, so the drift guard should be set toward 70 mV.
+
+The fine range is wider than the first cut's, so the line's delay per volt is about twice as large (21 to 51 ps/V an element at ss over the bands, against 14 to 40 for the first cut). The pump codes of `tools/pump_table.py` were chosen for the old slope and must be chosen again from new model fits.
 
 The ripple on `vpb` was measured with three switching elements. The full line has 18, so you should expect a larger ripple in the line and loop runs.
 
@@ -57,9 +86,17 @@ The ripple on `vpb` was measured with three switching elements. The full line ha
 | Failure | Cause and fix |
 |---|---|
 | A replica diode-connected at `vpb` could not be fed | `vpb` reaches about 30 mV at the fast end, so a transconductor sinking from `vpb` sits in deep triode. The replica drain was moved to `rep` and `vpb` is driven through a source follower. |
-| No slope from 0.15 V to 0.3 V | nmos_lvt is below threshold there (about 0.3 V at tt). A degenerated PMOS driven by `vctrl` was added to carry the slow end. |
-| The fixed share fell by about 80 uA at the fast end | A degenerated NMOS sinking straight from `rep` went into triode as `rep` fell to 0.24 V. The fixed share is now made in a separate branch and mirrored into `rep` by l=40n devices. |
+| No slope from 0.15 V to 0.3 V | nmos_lvt is below threshold there (about 0.3 V at tt). A PMOS stage driven by `vctrl` carries the slow end, now a pair whose tail is a reference copy. |
+| The line delay followed the supply (-0.99 ps an element for a 20 mV step at ss, band 2, 0.33 V) | The fixed share came from a divider of vdd into a PMOS, and the slow-end PMOS saw vdd - `vctrl`. Both now come from a reference inside the stage and from a pair bounded by its tail. |
+| A fixed share mirrored from `vbn` would still follow the supply | The beta multiplier's current moves 4.4% for 20 mV at ss, because its degenerated device sits near triode. A wider PMOS mirror did not help. The stage makes its own reference, whose diode current is a copy from its own loop. |
+| `vrt` moved by 12 mV for a 20 mV step with a PMOS-input amplifier | That amplifier's output had to follow vdd through its finite gain. An NMOS-input amplifier with a PMOS mirror load puts its output a Vsg below vdd by itself. |
+| The reference took 12 to 16 ns to start at ss | Its start-up pull and amplifier tail came from `vbn`, which waits for the bias, and a 300 kohm start resistor into the diode was too weak. A detector on `vrt` now pulls `pg` down, and the amplifier tail is a resistor. |
+| The line sweep's first point at ss moved after it was taken | A 10 uA floor from `vbn` arrived with the bias, about 12 ns after the supply, after the sweep's first hold. The floor was removed, since the reference starts on its own. |
+| The copies on `pg` moved by up to 1.7% for 20 mV | Their drains sat up to 0.3 V above those of the reference branch, and the tail copy was near triode at ss. Series resistors lift the reference drains, and the pair was widened to bring its tail node down. |
+| The supply step read -0.24 ps while the replica current moved by under 1% | The follower's Vgs changes with `vpb`, so the replica's drain moved and the element current rose more than the replica's. The follower copy now returns a current to `rep`, and supply sensitivity is judged on vdd - `vpb`, calibrated by a step with `vpb` held a fixed voltage below vdd. |
+| Returning the main follower's current over-corrected the slow end | The follower's drain then moved with the mirror diode. A separate half-size follower with a saturating load carries the correction. |
+| `vpb` settled in 735 ps at ss | The wider sinks added capacitance to `rep`. The pole capacitor was cut from 200 fF to 100 fF, with no overshoot at ff. |
 
 ## What was not run
 
-No mismatch run, `.noise` analysis, supply-ripple run, crossing corners (slow and cold, fast and hot at low supply) or run with the full line was done for this block. The transconductors use l=20n, and their flicker noise has not been estimated.
+No mismatch run, `.noise` analysis, loop run, crossing corners (slow and cold, fast and hot at low supply, passives against transistors) or run with the full line was done for this block. The supply step was run on the short line, not as a 100 MHz ripple in the loop. The amplifier and the transconductors use l=20n to l=40n, and their flicker noise has not been estimated. The jitter budget of the model bench was not run again with the new element current profile.
