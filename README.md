@@ -14,6 +14,8 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
+The tables below are those of the first cut's line. The line has since been redesigned (V-to-I, bands, phase path, check levels, pump codes); the line bench's design runs on the new netlist are in the dactap datasheet, and the loop, model and mismatch benches have not yet run under sign-off on it.
+
 The loop bench runs the model bench first at its corner, presets the band and pump code that the model's band search chose at 2.4 GHz, sets `vctrl` for a line 20 ps slower than a period, and runs the whole loop on the transistor schematics of every block until the phase error has settled by its test (the mean of the last 10 cycles differs from that of the 10 before by less than 0.05 ps), then measures the 40 cycles after that point. The model runs from the same start, and the two settling times are compared.
 
 | Figure | Limit | tt | ss | ff |
