@@ -47,10 +47,10 @@ elements: venv
 
 # Every wire load doubled: line, mismatch and loop benches at one corner
 wire: venv
-	for bench in line mismatch loop; do \
+	failed=0; for bench in line mismatch loop; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --at cwire=3e-16 \
-	    --out build/signoff/wire-$$bench-$(CORNER) || exit 1; \
-	done
+	    --out build/signoff/wire-$$bench-$(CORNER) || failed=1; \
+	done; exit $$failed
 
 # Logic bench around the committed parameter sets, and the reset test
 logic: venv

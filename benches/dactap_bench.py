@@ -2,6 +2,7 @@
 """dactap benches: model, loop, logic and plain decks."""
 
 import argparse
+import os
 import pathlib
 import re
 import sys
@@ -74,6 +75,12 @@ def logic(args):
     logic_bench.logic(args.dev)
 
 
+def cpu_seconds():
+    """User and system time of this process and of its finished children."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 ECHOED = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$")
 
 
@@ -113,13 +120,17 @@ def main():
     if args.bench == "deck" and not args.deck:
         parser.error("deck needs the path of a deck")
     started = time.time()
+    cpu_started = cpu_seconds()
     try:
         BENCHES[args.bench](args)
     except (measure.MeasureError, spicedata.SpiceDataError, icarus.SimulationError,
             model_fit.FitError, draws.DrawError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    # CPU minutes of the bench and every simulator it waited for, which is what the CI budget
+    # counts; the wall minutes depend on how many runs share the machine
+    print(f"bench_minutes = {(cpu_seconds() - cpu_started) / 60:.2f}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 
 

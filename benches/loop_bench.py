@@ -17,12 +17,16 @@ FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
 ELEMENTS = 16
 START_ERROR = 20e-12
-SETTLED_CYCLES = 40
+# The measuring window is one period of the 100 MHz supply ripple at 2.4 GHz, so the ripple run
+# sees the whole ripple and the mean is over whole ripple periods; 40 cycles cost 16 more a run.
+SETTLED_CYCLES = 24
 SETTLE_WINDOW = 10
 START_TIME = 1.0e-9
 # The transistor run is the model's settling by the test, a slack for a transistor loop
-# that settles later, and the measuring window. The slack is as long again as the decay
-# part of the test (the cycles past its first two windows), and at least SLACK_LEAST cycles.
+# that settles later, and the measuring window. The slack is as long again as the model's
+# settling, so a transistor loop that takes up to twice as long is still measured, and at least
+# SLACK_LEAST cycles. A slack of the decay part of the test alone (the cycles past its first two
+# windows) ended the ss run four cycles short once the pump code of band 0 went to 3.
 SLACK_SHARE = 1.0
 SLACK_LEAST = 6
 MODEL_CYCLES = 400
@@ -94,7 +98,7 @@ def bias_point(run, vctrl, code):
     return values
 
 
-def loop_deck(band, code, vctrl, stop_time, start_state):
+def loop_deck(band, code, vctrl, stop_time, start_state, vdd=0.7):
     phases = " ".join(f"ph{k}" for k in range(8))
     lines = ["dactap loop", runs.DECK_HEAD,
              "Vdd vdd 0 dc {vdd} sin({vdd} {vripple} 100meg)",
@@ -112,8 +116,11 @@ def loop_deck(band, code, vctrl, stop_time, start_state):
               "Cck4 ck4 0 10f"]
     lines += [f"Xs{k} ph{k} vdd 0 dactap_sampler" for k in range(8)]
     # Start from the bias point of the analog blocks with every other node at zero: the whole
-    # loop's own operating point does not converge at every corner.
-    lines += [f".ic v(vctrl)={vctrl:.5f}"]
+    # loop's own operating point does not converge at every corner. The supply takes an initial
+    # condition too: without it uic starts every capacitor to vdd as if vdd were at zero, so the
+    # V-to-I's reference began about vdd above its bias point, fell to its zero-current state and
+    # restarted through its start-up path, over 1.5 ns at ss.
+    lines += [f".ic v(vdd)={vdd:.4f}", f".ic v(vctrl)={vctrl:.5f}"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
     lines += [".control",
               f"tran 1p {stop_time:.4e} 0 {runs.MAX_STEP:.0e} uic",
@@ -148,7 +155,7 @@ def phase_errors(ref_edges, fb_edges, release):
 
 
 def analyse(waves, vdd, settled_at=None):
-    """Loop figures over the 40 cycles after the settling test holds, or after settled_at."""
+    """Loop figures over the SETTLED_CYCLES cycles after the settling test holds, or after settled_at."""
     level = vdd / 2
     ck_edges = measure.crossings(*waves["ck"], level)
     times, errors = phase_errors(measure.crossings(*waves["refd"], level),
@@ -228,12 +235,12 @@ def loop(run):
 
     model_times, model_errors = model_step(run, params, band, code, vctrl)
     model_settled = measure.settled_index(model_errors, SETTLE_WINDOW)
-    slack = max(SLACK_LEAST, math.ceil(SLACK_SHARE * (model_settled - 2 * SETTLE_WINDOW)))
+    slack = max(SLACK_LEAST, math.ceil(SLACK_SHARE * model_settled))
     cycles = model_settled + slack + SETTLED_CYCLES + 2
     run.log(f"model settles by the test at cycle {model_settled}; running {cycles} cycles")
 
     stop_time = START_TIME + cycles * PERIOD
-    deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code))
+    deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code), run.vdd)
     check = int(deck_band(deck) == band and band_margin(line_figures, band) > 0)
     print(f"preset_band_check = {check}")
     if not check:

@@ -8,6 +8,7 @@ import numpy as np
 
 import draws
 import icarus
+import line_bench
 import measure
 import model_bench
 import runs
@@ -37,11 +38,21 @@ MEASURE_CYCLE = 2.5
 NOMINAL_SPAN = 0.05
 SEED_SPAN = 0.02
 WORKERS = 2
+# A level whose line edge lies further than this from the reference has no lock error that can
+# be trusted, since the nearest reference edge may belong to the next period.
+FARTHEST_ERROR = 0.4 * PERIOD
+# The control range of vctrl; a lock beyond it is one the pump cannot hold.
+CONTROL_MARGIN = 0.15
 # Levels a seed may take before two of them bracket its lock; past the first two, each new level
 # sits where the straight line through the two nearest the lock crosses zero.
 MOST_LEVELS = 5
 # A new level lies at most this far from the nearest one so far.
 LARGEST_STEP = 0.12
+# A level whose lock error is this small is the lock itself: the phases move by an eighth of it.
+LOCK_TOLERANCE = 0.05e-12
+# Each new level goes this far past the straight line's zero, away from the levels so far, so
+# that a curve bent toward its zero is bracketed rather than approached from one side.
+OVERSHOOT = 1e-3
 
 TAPS = [f"t{k}" for k in range(16)]
 WAVES = ["t16", "refd"] + [f"ph{k}" for k in range(PHASES)] + TAPS
@@ -74,10 +85,10 @@ def instances(drawer, band):
              drawer.instance("Xbias", ["vdd", "vbn", "vdd", "0"], "dactap_bias"),
              drawer.instance("Xvtoi", ["vctrl", "vbn", "vpb", "vdd", "0"], "dactap_vtoi")]
     mapping = {"lin": "lin", "ref": "ref", "vpb": "vpb", "b0": "b0", "b1": "b1", "b2": "b2",
-               "t16": "t16", "refd": "refd", "vdd": "vdd", "vss": "0",
+               "fb": "fb", "fbr": "fbr", "vdd": "vdd", "vss": "0",
                **{f"ph{k}": f"ph{k}" for k in range(PHASES)}}
     lines += drawer.expand("dactap_vcdl", mapping)
-    lines.append(drawer.instance("Xpfd", ["refd", "t16", "0", "up", "upb", "dn", "dnb", "vdd", "0"],
+    lines.append(drawer.instance("Xpfd", ["fbr", "fb", "0", "up", "upb", "dn", "dnb", "vdd", "0"],
                                  "dactap_pfd"))
     lines += [drawer.instance(f"Xs{k}", [f"ph{k}", "vdd", "0"], "dactap_sampler")
               for k in range(PHASES)]
@@ -114,6 +125,9 @@ def transient_deck(drawer, band, vctrl, start_state, vdd):
              "Rck ckr ck 50",
              f"Vc vctrl 0 {vctrl:.5f}",
              *body]
+    # the supply's own initial condition keeps uic from starting every capacitor to vdd as if vdd
+    # were at zero, which threw the V-to-I's reference into its zero-current state
+    lines += [f".ic v(vdd)={vdd:.4f}"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
     lines += quiescent_line(body, vdd)
     lines += [".control",
@@ -125,41 +139,57 @@ def transient_deck(drawer, band, vctrl, start_state, vdd):
     return "\n".join(lines) + "\n", stop
 
 
+class PhasesUnread(measure.MeasureError):
+    """The phases of a level could not be read in order; the level still has its lock error."""
+
+
 def window_figures(edges, falls, start, stop):
     """Lock error, spacings and duty of one vctrl level held from start to stop."""
-    line_edges = edges["t16"][(edges["t16"] > start) & (edges["t16"] < stop)]
-    if line_edges.size == 0:
-        raise measure.MeasureError(f"no line edge in the hold from {start:.3e} s")
-    nearest = edges["refd"][np.argmin(np.abs(edges["refd"] - line_edges[-1]))]
-    error = line_edges[-1] - nearest
+    error = lock_error(edges, start, stop)
     if abs(error) > PERIOD / 4:
-        raise measure.MeasureError(f"line edge {error * 1e12:.1f} ps from the reference")
+        raise PhasesUnread(f"line edge {error * 1e12:.1f} ps from the reference")
     rises = []
     for k in range(PHASES):
         later = edges[f"ph{k}"][edges[f"ph{k}"] > (rises[-1] if rises else
                                                    start + MEASURE_CYCLE * PERIOD)]
         if later.size == 0 or (rises and later[0] >= rises[0] + PERIOD):
-            raise measure.MeasureError(f"no rising edge of ph{k} in the cycle")
+            raise PhasesUnread(f"no rising edge of ph{k} in the cycle")
         rises.append(later[0])
     # The input is periodic and the level steady, so high time over the input period is the duty.
     duty = []
     for k in range(PHASES):
         fall = falls[f"ph{k}"][falls[f"ph{k}"] > rises[k]]
         if fall.size == 0 or fall[0] > min(rises[k] + PERIOD, stop):
-            raise measure.MeasureError(f"ph{k} does not fall within its period in the hold")
+            raise PhasesUnread(f"ph{k} does not fall within its period in the hold")
         duty.append((fall[0] - rises[k]) / PERIOD)
     return error, measure.spacings(rises, PERIOD), np.array(duty)
 
 
+def lock_error(edges, start, stop):
+    """Time of the last line edge in the hold less the nearest reference edge."""
+    line_edges = edges["t16"][(edges["t16"] > start) & (edges["t16"] < stop)]
+    if line_edges.size == 0:
+        raise measure.MeasureError(f"no line edge in the hold from {start:.3e} s")
+    return line_edges[-1] - edges["refd"][np.argmin(np.abs(edges["refd"] - line_edges[-1]))]
+
+
 def analyse(waves, vdd):
-    """Lock error, spacings and duty of one level's transient."""
+    """Lock error, spacings and duty of one level's transient; spacing and duty are None
+    where a level far from lock leaves its phases out of order."""
     edges = {name: measure.crossings(*waves[name], vdd / 2) for name in WAVES}
     falls = {f"ph{k}": measure.crossings(*waves[f"ph{k}"], vdd / 2, "fall") for k in range(PHASES)}
-    return window_figures(edges, falls, 0.0, HOLD_CYCLES * PERIOD)
+    try:
+        return window_figures(edges, falls, 0.0, HOLD_CYCLES * PERIOD)
+    except PhasesUnread:
+        error = lock_error(edges, 0.0, HOLD_CYCLES * PERIOD)
+        # past about half a period the nearest reference edge may be the wrong one
+        if abs(error) > FARTHEST_ERROR:
+            raise measure.MeasureError(f"line edge {error * 1e12:.1f} ps from the reference")
+        return error, None, None
 
 
 class OutsideLevels(measure.MeasureError):
-    """No lock between the rails in this band; estimate is the straight line's zero."""
+    """No lock in the control range in this band; estimate is the straight line's zero."""
 
     def __init__(self, message, estimate):
         super().__init__(message)
@@ -212,21 +242,46 @@ def lock_search(measure_at, first, second, vdd):
     """
     points = [(first, measure_at(first)), (second, measure_at(second))]
     while True:
+        closest_level, closest = min(points, key=lambda point: abs(point[1][0]))
+        if abs(closest[0]) <= LOCK_TOLERANCE and closest[1] is not None:
+            return closest_level, closest[1], closest[2]
         found = bracket(points)
         if found:
             (v_a, figures_a), (v_b, figures_b) = found
-            return interpolate((v_a, v_b), [figures_a, figures_b])
+            if figures_a[1] is not None and figures_b[1] is not None:
+                return interpolate((v_a, v_b), [figures_a, figures_b])
+            # A side far from lock has no phases: a new level inside the bracket, at the zero of
+            # the straight line through the two levels nearest the lock, and OVERSHOOT past it
+            # toward the side without phases, so that the next bracket has phases on both sides.
+            if len(points) >= MOST_LEVELS:
+                raise measure.MeasureError(f"no two of {len(points)} levels with phases "
+                                           "bracket the lock")
+            (v_c, figures_c), (v_d, figures_d) = sorted(
+                points, key=lambda point: abs(point[1][0]))[:2]
+            estimate = v_c - figures_c[0] * (v_d - v_c) / (figures_d[0] - figures_c[0])
+            unread = v_a if figures_a[1] is None else v_b
+            estimate += OVERSHOOT if unread > estimate else -OVERSHOOT
+            low, high = sorted((v_a, v_b))
+            estimate = float(np.clip(estimate, low + 0.1 * (high - low), high - 0.1 * (high - low)))
+            points.append((estimate, measure_at(estimate)))
+            continue
         (v_a, figures_a), (v_b, figures_b) = sorted(points, key=lambda point: abs(point[1][0]))[:2]
         if figures_a[0] == figures_b[0]:
             raise measure.MeasureError("two levels give the same line delay")
         estimate = v_a - figures_a[0] * (v_b - v_a) / (figures_b[0] - figures_a[0])
-        if not 0 < estimate < vdd:
-            raise OutsideLevels(f"no lock between the rails: the line's zero lies at "
-                                f"{estimate:.3f} V", estimate)
+        low, high = CONTROL_MARGIN, vdd - CONTROL_MARGIN
+        if not low < estimate < high:
+            # the end of the control range is measured once before the lock is called outside
+            end = low if estimate <= low else high
+            if any(abs(level - end) < 1e-6 for level, _ in points):
+                raise OutsideLevels(f"no lock in the control range: the line's zero lies at "
+                                    f"{estimate:.3f} V", estimate)
         if len(points) >= MOST_LEVELS:
             raise measure.MeasureError(f"no two of {len(points)} levels bracket the lock")
         nearest = min(points, key=lambda point: abs(point[0] - estimate))[0]
+        estimate += OVERSHOOT if estimate > nearest else -OVERSHOOT
         estimate = float(np.clip(estimate, nearest - LARGEST_STEP, nearest + LARGEST_STEP))
+        estimate = float(np.clip(estimate, low, high))
         points.append((estimate, measure_at(estimate)))
 
 
@@ -292,31 +347,75 @@ def errors(result):
     return spacing_error, duty_error
 
 
-def seed_in_band(run, library, seed, cells, band, centre, shift):
+def edge_check_move(vctrl, levels, band):
+    """The band the edge checks move to from a lock at vctrl, or None where they keep it.
+
+    Below the slow check level the line is early there, so the check moves the band up one
+    (slower); above the fast check level it is late there and the check moves the band down.
+    """
+    if vctrl < levels["slow"]:
+        other = band + 1
+    elif vctrl > levels["fast"]:
+        other = band - 1
+    else:
+        return None
+    return other if 0 <= other <= 7 else None
+
+
+def seed_in_band(run, library, seed, cells, band, centre, shift, levels):
     """A seed's figures in the model's band, or in the next band where its lock lies beyond the
-    rails, as the search would choose for that die."""
+    rails or past a check level, as the search's edge checks would choose for that die."""
     try:
-        return band, seed_run(run, library, seed, cells, band, centre, SEED_SPAN, shift)
+        result = seed_run(run, library, seed, cells, band, centre, SEED_SPAN, shift)
     except OutsideLevels as outside:
-        # faster than the band reaches: a slower band, from park with the nominal's span
-        other = band + 1 if outside.estimate <= 0 else band - 1
+        # faster than the band reaches: a slower band, and the other way round
+        other = band + 1 if outside.estimate <= CONTROL_MARGIN else band - 1
         if not 0 <= other <= 7:
             raise
-        run.log(f"seed {seed}: no lock in band {band}; band {other} from park")
-        return other, seed_run(run, library, seed, cells, other, run.vdd / 2, NOMINAL_SPAN)
+        reason = "no lock in the control range"
+    else:
+        other = edge_check_move(result["vctrl"], levels, band)
+        if other is None:
+            return band, result
+        reason = f"lock at {result['vctrl']:.4f} V, past a check level"
+        run.log(f"seed {seed}: {reason} in band {band}; band {other} from park")
+        try:
+            return other, seed_run(run, library, seed, cells, other, run.vdd / 2, NOMINAL_SPAN)
+        except OutsideLevels:
+            # The search would set no band for this die: the band it leaves locks past a check
+            # level and the next one not at all. Its lock in the first band is inside the control
+            # range, so the phases there are kept, and the die is counted as one with no band.
+            run.log(f"seed {seed}: no lock in band {other} either; the search sets no band, "
+                    f"phases kept from band {band}")
+            result["no_band"] = True
+            return band, result
+    run.log(f"seed {seed}: {reason} in band {band}; band {other} from park")
+    return other, seed_run(run, library, seed, cells, other, run.vdd / 2, NOMINAL_SPAN)
 
 
 def seeds_of(run, band, centre, cells, seeds=SEEDS):
     """Nominal lock, then every seed bracketed around it."""
     library = netlist_library(run)
+    # the pump is not drawn, so its check levels are the nominal ones
+    levels = line_bench.pull_levels(run.child("nominal"))
+    run.log(f"check levels: slow {levels['slow']:.4f} V, fast {levels['fast']:.4f} V")
     nominal = seed_run(run, library, None, cells, band, centre, NOMINAL_SPAN)
-    run.log(f"nominal: lock at {nominal['vctrl']:.4f} V, spacing error "
+    # the whole line may lock past a check level where the model's short line did not
+    moved = edge_check_move(nominal["vctrl"], levels, band)
+    if moved is not None:
+        run.log(f"nominal: lock at {nominal['vctrl']:.4f} V in band {band}, past a check level; "
+                f"band {moved} from park")
+        band = moved
+        nominal = seed_run(run, library, None, cells, band, run.vdd / 2, NOMINAL_SPAN)
+    nominal["band"] = band
+    run.log(f"nominal: band {band}, lock at {nominal['vctrl']:.4f} V, spacing error "
             f"{errors(nominal)[0] * 1e12:.3f} ps, duty error {errors(nominal)[1] * 100:.3f}%")
     centre = nominal["vctrl"]
     shift = vpb_slope(run, library, centre)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(
-            lambda seed: seed_in_band(run, library, seed, cells, band, centre, shift), seeds))
+            lambda seed: seed_in_band(run, library, seed, cells, band, centre, shift, levels),
+            seeds))
     results = []
     for seed, (seed_band, result) in zip(seeds, found):
         spacing_error, duty_error = errors(result)
@@ -341,6 +440,7 @@ def mismatch(run, corner):
     run.log(f"model lock at 2.4 GHz: band {band}, vctrl {centre:.4f} V; "
             f"seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand sigma {draws.SIGMA * 1e3:.0f} mV")
     nominal, results = seeds_of(run, band, centre, DRAWN)
+    band = nominal["band"]
     spacing_error, duty_error = worst(results)
     # keep each seed's phases beside the run for the datasheet's plots
     (run.folder / "seeds.json").write_text(json.dumps(
@@ -350,12 +450,15 @@ def mismatch(run, corner):
     print(f"band = {band}")
     print(f"sigma_mv = {draws.SIGMA * 1e3:.1f}")
     print(f"seeds = {len(results)}")
+    # dies whose band the search would not find; their phases are still in the worst figures
+    print(f"seeds_no_band = {sum(1 for result in results if result.get('no_band'))}")
     print(f"nominal_vctrl_v = {nominal['vctrl']:.4f}")
     print(f"nominal_spacing_error_ps = {errors(nominal)[0] * 1e12:.3f}")
     print(f"nominal_duty_error_pct = {errors(nominal)[1] * 100:.3f}")
     for seed, result in zip(SEEDS, results):
         seed_spacing, seed_duty = errors(result)
         print(f"seed{seed:02d}_band = {result['band']}")
+        print(f"seed{seed:02d}_no_band = {int(bool(result.get('no_band')))}")
         print(f"seed{seed:02d}_vctrl_v = {result['vctrl']:.4f}")
         print(f"seed{seed:02d}_spacing_error_ps = {seed_spacing * 1e12:.3f}")
         print(f"seed{seed:02d}_duty_error_pct = {seed_duty * 100:.3f}")

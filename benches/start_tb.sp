@@ -17,7 +17,8 @@ Rck ckr ck 50
 Vstart startr 0 pwl(0 0 1.03n 0 1.05n {vdd} 3.53n {vdd} 3.55n 0 8.53n 0 8.55n {vdd} 11.03n {vdd} 11.05n 0)
 Rstart startr start 1k
 
-* receiver, dummy elements and element 16 as in the core
+* receiver, dummy elements and element 16 as in the core; the detector takes the outputs of
+* the two load dummies
 Vpb vpb 0 0.1
 Xin ck en_line en_ref lin ref vdd 0 dactap_inbuf
 Xdl lin l0 vpb 0 0 0 vdd 0 dactap_mcbl
@@ -36,7 +37,7 @@ Aout [d1] [l15x] line_out
 Rout l15x l15 100
 
 * phase detector, start control and pump input loads
-Xpfd refd fb clr up upb dn dnb vdd 0 dactap_pfd
+Xpfd tdro tdo clr up upb dn dnb vdd 0 dactap_pfd
 Xsc ck start up dn en_line en_ref clr late vdd 0 dactap_startctl
 Cup up 0 0.4f
 Cupb upb 0 0.4f

@@ -1,5 +1,5 @@
 * dactap delay line with phase outputs
-.subckt dactap_vcdl lin ref vpb b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 t16 refd vdd vss
+.subckt dactap_vcdl lin ref vpb b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb fbr vdd vss
 
 * dummy element, gives element 1 an MCBL edge
 Xdl lin t0 vpb b0 b1 b2 vdd vss dactap_mcbl
@@ -23,11 +23,15 @@ Xe15 t14 t15 vpb b0 b1 b2 vdd vss dactap_mcbl
 Xe16 t15 t16 vpb b0 b1 b2 vdd vss dactap_mcbl
 
 * dummy load after element 16
-Xdo t16 tdo vpb b0 b1 b2 vdd vss dactap_mcbl
+* The phase detector takes its feedback from this dummy's output and its reference from the
+* reference dummy's load, so t16 and refd carry no detector input: with the detector on t16,
+* element 16 drove one more load than the elements before it and the wrap spacing read
+* -0.93 ps with no mismatch at tt (mismatch bench).
+Xdo t16 fb vpb b0 b1 b2 vdd vss dactap_mcbl
 
 * reference path, an identical element with the same load
 Xdr ref refd vpb b0 b1 b2 vdd vss dactap_mcbl
-Xdro refd tdro vpb b0 b1 b2 vdd vss dactap_mcbl
+Xdro refd fbr vpb b0 b1 b2 vdd vss dactap_mcbl
 
 * phase k set by tap 2k+2 and reset by the rising edge eight elements later
 Xg0 t2 t10 pg0 vdd vss dactap_phgen

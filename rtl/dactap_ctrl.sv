@@ -41,7 +41,7 @@ module dactap_ctrl (
   // lowest bits.
   localparam logic [15:0] ICP_OF_BAND = {
     2'd0, 2'd0, 2'd1, 2'd1,   // bands 7 to 4
-    2'd1, 2'd1, 2'd2, 2'd2    // bands 3 to 0
+    2'd1, 2'd2, 2'd2, 2'd3    // bands 3 to 0
   };
 
   // preset codes

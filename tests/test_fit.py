@@ -147,6 +147,12 @@ def test_deck_band_reads_the_band_back():
         loop_bench.deck_band(deck.replace("Vb2 ", "Vx2 "))
 
 
+def test_loop_deck_starts_the_supply_at_its_level():
+    # uic without it starts every capacitor to vdd as if vdd were at zero
+    deck = loop_bench.loop_deck(5, 2, 0.3, 10e-9, {"xcore.vbn": 0.37}, 0.665)
+    assert ".ic v(vdd)=0.6650" in deck.splitlines()
+
+
 def test_ripple_free_only_without_supply_ripple():
     assert loop_bench.ripple_free({"vripple": 0.0})
     assert not loop_bench.ripple_free({"vripple": 0.02})

@@ -186,3 +186,99 @@ def test_quiescent_line_sets_outb_of_every_element_only():
             "Xdo t16 tdo vpb b0 b1 b2 vdd 0 dactap_mcbl", "Vb0 b0 0 {0*vdd}"]
     assert mismatch.quiescent_line(body, 0.7) == [".ic v(xe1.outb)=0.7000",
                                                   ".ic v(xdo.outb)=0.7000"]
+
+
+def test_lock_search_takes_a_level_at_the_lock_without_a_bracket():
+    # a curve met from one side: the second level lands on the zero itself
+    calls = []
+
+    def measure_at(vctrl):
+        calls.append(vctrl)
+        return (-300e-12 * (vctrl - 0.3) if vctrl != 0.3 else 0.01 * PS,
+                np.full(8, SPACE), np.full(8, 0.5))
+    assert mismatch.lock_search(measure_at, 0.28, 0.3, 0.7)[0] == 0.3
+    assert calls == [0.28, 0.3]
+
+
+def test_lock_search_brackets_a_curve_bent_toward_its_zero():
+    # the secant from two levels on one side stops short of the zero; the overshoot crosses it
+    measure_at, calls = curve(0.181, slope=-450e-12, bend=-4e-9)
+    vctrl = mismatch.lock_search(measure_at, 0.1846, 0.2246, 0.7)[0]
+    assert vctrl == pytest.approx(0.181, abs=5e-4)
+    assert len(calls) <= mismatch.MOST_LEVELS
+
+
+# the band the edge checks keep
+LEVELS = {"slow": 0.19, "fast": 0.385, "park": 0.35}
+
+
+@pytest.mark.parametrize("vctrl, band, moved", [
+    (0.18, 1, 2), (0.40, 1, 0), (0.30, 1, None), (0.18, 7, None), (0.40, 0, None)])
+def test_edge_checks_move_a_lock_past_a_level_to_the_next_band(vctrl, band, moved):
+    assert mismatch.edge_check_move(vctrl, LEVELS, band) == moved
+
+
+def test_lock_search_adds_a_level_where_a_bracketing_side_has_no_phases():
+    # far from lock the phases cannot be read: the error alone still places the next level
+    calls = []
+
+    def measure_at(vctrl):
+        calls.append(vctrl)
+        error = -300e-12 * (vctrl - 0.3)
+        if abs(error) > 10 * PS:
+            return error, None, None
+        return error, np.full(8, SPACE + error / 8), np.full(8, 0.5)
+    vctrl, spacing, duty = mismatch.lock_search(measure_at, 0.2, 0.45, 0.7)
+    assert vctrl == pytest.approx(0.3, abs=1e-3)
+    assert spacing == pytest.approx(np.full(8, SPACE), abs=0.05 * PS)
+    assert len(calls) <= mismatch.MOST_LEVELS
+
+
+def test_a_level_out_of_phase_order_keeps_its_lock_error():
+    edges = {"t16": np.array([1.0e-9]), "refd": np.array([0.99e-9, 1.4e-9])}
+    edges |= {f"ph{k}": np.array([]) for k in range(8)}
+    falls = {f"ph{k}": np.array([]) for k in range(8)}
+    with pytest.raises(mismatch.PhasesUnread):
+        mismatch.window_figures(edges, falls, 0.0, 2e-9)
+    assert mismatch.lock_error(edges, 0.0, 2e-9) == pytest.approx(10e-12)
+
+
+class Log:
+    def log(self, text):
+        pass
+    vdd = 0.665
+
+
+def test_a_die_with_no_band_keeps_its_first_lock_and_is_counted(monkeypatch):
+    # band 0 locks below the slow check level, band 1 has no lock in the control range
+    def seed_run(run, library, seed, cells, band, centre, span, shift=None):
+        if band == 0:
+            return {"vctrl": 0.17}
+        raise mismatch.OutsideLevels("none", 0.86)
+    monkeypatch.setattr(mismatch, "seed_run", seed_run)
+    band, result = mismatch.seed_in_band(Log(), None, 7, (), 0, 0.25, None, LEVELS)
+    assert band == 0 and result["vctrl"] == 0.17 and result["no_band"]
+
+
+def test_a_die_past_a_level_moves_to_the_band_the_checks_choose(monkeypatch):
+    def seed_run(run, library, seed, cells, band, centre, span, shift=None):
+        return {"vctrl": 0.17 if band == 1 else 0.30}
+    monkeypatch.setattr(mismatch, "seed_run", seed_run)
+    band, result = mismatch.seed_in_band(Log(), None, 7, (), 1, 0.25, None, LEVELS)
+    assert band == 2 and result["vctrl"] == 0.30 and "no_band" not in result
+
+
+def test_a_bracket_with_one_side_far_from_lock_is_closed_from_the_near_side():
+    # the levels after the far one land on the near side of the zero: the overshoot crosses it
+    calls = []
+
+    def measure_at(vctrl):
+        calls.append(vctrl)
+        x = vctrl - 0.3127
+        error = -920e-12 * x - 1e-9 * x * abs(x)
+        if error > 50 * PS:
+            return error, None, None
+        return error, np.full(8, SPACE), np.full(8, 0.5)
+    vctrl = mismatch.lock_search(measure_at, 0.2056, 0.2456, 0.735)[0]
+    assert vctrl == pytest.approx(0.3127, abs=5e-4)
+    assert len(calls) <= mismatch.MOST_LEVELS

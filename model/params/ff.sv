@@ -7,22 +7,22 @@ package dactap_params;
   localparam real VHI = 5.850000e-01;
 
   // element delay, d = T0 + Q(band) / (1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4)
-  localparam real DRIVE_K1 = 1.066669e+00;
-  localparam real DRIVE_K2 = -4.074285e+00;
-  localparam real DRIVE_K3 = 1.950122e-01;
-  localparam real DRIVE_K4 = 4.240924e+01;
-  localparam real VTOI_TAU = 5.411984e+01;
-  localparam real ELEMENT_T0 = 2.878130e+00;
+  localparam real DRIVE_K1 = 1.063817e+00;
+  localparam real DRIVE_K2 = -4.074388e+00;
+  localparam real DRIVE_K3 = 2.180708e-01;
+  localparam real DRIVE_K4 = 4.228269e+01;
+  localparam real VTOI_TAU = 5.411866e+01;
+  localparam real ELEMENT_T0 = 2.738591e+00;
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.296175e+01;
-      3'd1: return 1.509965e+01;
-      3'd2: return 1.756765e+01;
-      3'd3: return 1.981063e+01;
-      3'd4: return 2.192118e+01;
-      3'd5: return 2.420632e+01;
-      3'd6: return 2.676446e+01;
-      3'd7: return 2.908911e+01;
+      3'd0: return 1.169930e+01;
+      3'd1: return 1.397061e+01;
+      3'd2: return 1.659557e+01;
+      3'd3: return 1.901222e+01;
+      3'd4: return 2.126819e+01;
+      3'd5: return 2.373068e+01;
+      3'd6: return 2.647571e+01;
+      3'd7: return 2.898247e+01;
       default: return 0.0;
     endcase
   endfunction
@@ -38,32 +38,32 @@ package dactap_params;
   localparam real SLOW_R = 4.166254e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.892244e-05 : power == 1 ? 1.098653e-05 : -3.304581e-05;
-      2'd1: return power == 0 ? 7.762122e-05 : power == 1 ? 2.174683e-05 : -7.050995e-05;
-      2'd2: return power == 0 ? 1.161233e-04 : power == 1 ? 3.276651e-05 : -1.114543e-04;
-      2'd3: return power == 0 ? 1.544418e-04 : power == 1 ? 4.421871e-05 : -1.562408e-04;
+      2'd0: return power == 0 ? 3.892244e-05 : power == 1 ? 1.098654e-05 : -3.304570e-05;
+      2'd1: return power == 0 ? 7.762056e-05 : power == 1 ? 2.174514e-05 : -7.049775e-05;
+      2'd2: return power == 0 ? 1.161233e-04 : power == 1 ? 3.276652e-05 : -1.114544e-04;
+      2'd3: return power == 0 ? 1.544418e-04 : power == 1 ? 4.421875e-05 : -1.562408e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.891615e-05 : power == 1 ? 1.121445e-05 : -3.367509e-05;
-      2'd1: return power == 0 ? 7.760813e-05 : power == 1 ? 2.223577e-05 : -7.193682e-05;
-      2'd2: return power == 0 ? 1.161039e-04 : power == 1 ? 3.357541e-05 : -1.138341e-04;
-      2'd3: return power == 0 ? 1.544164e-04 : power == 1 ? 4.541332e-05 : -1.597609e-04;
+      2'd0: return power == 0 ? 3.891605e-05 : power == 1 ? 1.121092e-05 : -3.368970e-05;
+      2'd1: return power == 0 ? 7.760814e-05 : power == 1 ? 2.223577e-05 : -7.193676e-05;
+      2'd2: return power == 0 ? 1.161039e-04 : power == 1 ? 3.357541e-05 : -1.138344e-04;
+      2'd3: return power == 0 ? 1.544165e-04 : power == 1 ? 4.541332e-05 : -1.597609e-04;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
-  localparam real BIAS_ON = 2.695465e+03;
-  localparam real INBUF_DELAY = 1.501859e+01;
-  localparam real PHGEN_DELAY = 8.420200e+00;
-  localparam real TAPBUF_DELAY = 1.057879e+01;
-  localparam real PFD_DELAY_UP = 9.618258e+00;
-  localparam real PFD_DELAY_DN = 1.038174e+01;
-  localparam real PFD_RESET_DELAY = 2.077881e+01;
-  localparam real WINDOW = 2.698417e+01;
+  localparam real BIAS_ON = 2.137366e+03;
+  localparam real INBUF_DELAY = 1.501965e+01;
+  localparam real PHGEN_DELAY = 8.459233e+00;
+  localparam real TAPBUF_DELAY = 1.058404e+01;
+  localparam real PFD_DELAY_UP = 9.619263e+00;
+  localparam real PFD_DELAY_DN = 1.038074e+01;
+  localparam real PFD_RESET_DELAY = 2.070028e+01;
+  localparam real WINDOW = 2.696597e+01;
   localparam real CKOK_FALL = 8.493138e+02;
   localparam real CKOK_RISE = 4.845952e+01;
   localparam real RELEASE_DELAY = 1.816461e+01;

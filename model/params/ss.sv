@@ -7,22 +7,22 @@ package dactap_params;
   localparam real VHI = 5.150000e-01;
 
   // element delay, d = T0 + Q(band) / (1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4)
-  localparam real DRIVE_K1 = 7.908543e-01;
-  localparam real DRIVE_K2 = -2.583969e+00;
-  localparam real DRIVE_K3 = -1.886225e+00;
-  localparam real DRIVE_K4 = 2.207900e+01;
-  localparam real VTOI_TAU = 1.487868e+02;
-  localparam real ELEMENT_T0 = 1.496082e+00;
+  localparam real DRIVE_K1 = 7.937371e-01;
+  localparam real DRIVE_K2 = -2.597141e+00;
+  localparam real DRIVE_K3 = -1.873382e+00;
+  localparam real DRIVE_K4 = 2.214699e+01;
+  localparam real VTOI_TAU = 1.487874e+02;
+  localparam real ELEMENT_T0 = 1.636071e+00;
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 2.501228e+01;
-      3'd1: return 2.967285e+01;
-      3'd2: return 3.508713e+01;
-      3'd3: return 4.019870e+01;
-      3'd4: return 4.470000e+01;
-      3'd5: return 4.988536e+01;
-      3'd6: return 5.542477e+01;
-      3'd7: return 6.054722e+01;
+      3'd0: return 2.182878e+01;
+      3'd1: return 2.668188e+01;
+      3'd2: return 3.245150e+01;
+      3'd3: return 3.795203e+01;
+      3'd4: return 4.279221e+01;
+      3'd5: return 4.837297e+01;
+      3'd6: return 5.433471e+01;
+      3'd7: return 5.983819e+01;
       default: return 0.0;
     endcase
   endfunction
@@ -57,13 +57,13 @@ package dactap_params;
 
   // timing, ps
   localparam real BIAS_ON = 9.082923e+03;
-  localparam real INBUF_DELAY = 2.361890e+01;
-  localparam real PHGEN_DELAY = 1.298624e+01;
-  localparam real TAPBUF_DELAY = 2.395286e+01;
-  localparam real PFD_DELAY_UP = 9.616906e+00;
-  localparam real PFD_DELAY_DN = 1.038309e+01;
-  localparam real PFD_RESET_DELAY = 3.631234e+01;
-  localparam real WINDOW = 4.993808e+01;
+  localparam real INBUF_DELAY = 2.362123e+01;
+  localparam real PHGEN_DELAY = 1.311966e+01;
+  localparam real TAPBUF_DELAY = 2.395069e+01;
+  localparam real PFD_DELAY_UP = 9.616456e+00;
+  localparam real PFD_DELAY_DN = 1.038354e+01;
+  localparam real PFD_RESET_DELAY = 3.628691e+01;
+  localparam real WINDOW = 5.067744e+01;
   localparam real CKOK_FALL = 1.629077e+03;
   localparam real CKOK_RISE = 9.540468e+01;
   localparam real RELEASE_DELAY = 2.746556e+01;

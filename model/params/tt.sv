@@ -7,22 +7,22 @@ package dactap_params;
   localparam real VHI = 5.500000e-01;
 
   // element delay, d = T0 + Q(band) / (1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4)
-  localparam real DRIVE_K1 = 9.942419e-01;
-  localparam real DRIVE_K2 = -3.424429e+00;
-  localparam real DRIVE_K3 = -1.044733e+00;
-  localparam real DRIVE_K4 = 3.390822e+01;
-  localparam real VTOI_TAU = 9.277834e+01;
-  localparam real ELEMENT_T0 = 2.813058e+00;
+  localparam real DRIVE_K1 = 9.957731e-01;
+  localparam real DRIVE_K2 = -3.438905e+00;
+  localparam real DRIVE_K3 = -1.043503e+00;
+  localparam real DRIVE_K4 = 3.402033e+01;
+  localparam real VTOI_TAU = 9.277959e+01;
+  localparam real ELEMENT_T0 = 2.782441e+00;
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.731941e+01;
-      3'd1: return 2.048820e+01;
-      3'd2: return 2.415960e+01;
-      3'd3: return 2.756947e+01;
-      3'd4: return 3.066824e+01;
-      3'd5: return 3.414988e+01;
-      3'd6: return 3.796128e+01;
-      3'd7: return 4.147600e+01;
+      3'd0: return 1.528870e+01;
+      3'd1: return 1.861592e+01;
+      3'd2: return 2.252468e+01;
+      3'd3: return 2.618691e+01;
+      3'd4: return 2.950578e+01;
+      3'd5: return 3.325611e+01;
+      3'd6: return 3.735005e+01;
+      3'd7: return 4.113304e+01;
       default: return 0.0;
     endcase
   endfunction
@@ -31,39 +31,39 @@ package dactap_params;
   localparam real C_CTRL = 2.060487e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.494250e-01;
-  localparam real PARK_R = 5.098503e+03;
+  localparam real PARK_R = 5.098508e+03;
   localparam real FAST_V = 3.861620e-01;
   localparam real FAST_R = 5.081409e+03;
   localparam real SLOW_V = 1.881890e-01;
   localparam real SLOW_R = 4.969957e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.021467e-05 : power == 1 ? 1.350642e-05 : -5.061512e-05;
-      2'd1: return power == 0 ? 8.007216e-05 : power == 1 ? 2.734405e-05 : -1.107576e-04;
-      2'd2: return power == 0 ? 1.196024e-04 : power == 1 ? 4.219350e-05 : -1.798609e-04;
-      2'd3: return power == 0 ? 1.588073e-04 : power == 1 ? 5.834195e-05 : -2.588917e-04;
+      2'd0: return power == 0 ? 4.021470e-05 : power == 1 ? 1.350644e-05 : -5.061514e-05;
+      2'd1: return power == 0 ? 8.007220e-05 : power == 1 ? 2.734392e-05 : -1.107566e-04;
+      2'd2: return power == 0 ? 1.196025e-04 : power == 1 ? 4.219356e-05 : -1.798608e-04;
+      2'd3: return power == 0 ? 1.588074e-04 : power == 1 ? 5.834196e-05 : -2.588921e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.019906e-05 : power == 1 ? 1.433699e-05 : -5.314636e-05;
-      2'd1: return power == 0 ? 8.004340e-05 : power == 1 ? 2.919729e-05 : -1.162896e-04;
-      2'd2: return power == 0 ? 1.195595e-04 : power == 1 ? 4.532184e-05 : -1.887360e-04;
-      2'd3: return power == 0 ? 1.587477e-04 : power == 1 ? 6.305678e-05 : -2.712770e-04;
+      2'd0: return power == 0 ? 4.019908e-05 : power == 1 ? 1.433701e-05 : -5.314639e-05;
+      2'd1: return power == 0 ? 8.004345e-05 : power == 1 ? 2.919731e-05 : -1.162896e-04;
+      2'd2: return power == 0 ? 1.195596e-04 : power == 1 ? 4.532187e-05 : -1.887363e-04;
+      2'd3: return power == 0 ? 1.587478e-04 : power == 1 ? 6.305688e-05 : -2.712769e-04;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
-  localparam real BIAS_ON = 6.113780e+03;
-  localparam real INBUF_DELAY = 1.860151e+01;
-  localparam real PHGEN_DELAY = 1.081089e+01;
-  localparam real TAPBUF_DELAY = 1.559999e+01;
-  localparam real PFD_DELAY_UP = 9.619469e+00;
-  localparam real PFD_DELAY_DN = 1.038053e+01;
-  localparam real PFD_RESET_DELAY = 2.681711e+01;
-  localparam real WINDOW = 3.525576e+01;
+  localparam real BIAS_ON = 5.779732e+03;
+  localparam real INBUF_DELAY = 1.860280e+01;
+  localparam real PHGEN_DELAY = 1.081477e+01;
+  localparam real TAPBUF_DELAY = 1.559964e+01;
+  localparam real PFD_DELAY_UP = 9.619018e+00;
+  localparam real PFD_DELAY_DN = 1.038098e+01;
+  localparam real PFD_RESET_DELAY = 2.680342e+01;
+  localparam real WINDOW = 3.524438e+01;
   localparam real CKOK_FALL = 1.190839e+03;
   localparam real CKOK_RISE = 6.960360e+01;
   localparam real RELEASE_DELAY = 2.204382e+01;

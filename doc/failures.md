@@ -57,11 +57,11 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The pump fit of a swapped slow divider stopped the bench instead of reporting the pull | The two DC points for each pull's resistance sat around the nominal level, so a pull that ended elsewhere gave a fit that disagreed with its own open level. | The two points now straddle the measured open level. |
 | The logic bench expected loss of lock after a quarter-period phase step of the input, and never saw it | In a delay-locked loop the line delays the input itself, so a phase step reaches the line and the reference alike and the error leaves the window for only one or two compares, fewer than the four logic cycles that declare loss. | The phase-step case now checks that lock holds, and a frequency step beyond the locked band's reach (1.6 to 2.4 GHz) checks the loss of lock, the sticky bit and the restart. |
 | `ckok` fell 5.2 periods after the clock stopped at ss and 2.4 GHz, against the five that the logic bench allows | The presence nodes' time constant (200 kohm and 10 fF) grows by rfac times cfac and with temperature. | 150 kohm: the nodes still stay below a quarter of vdd at 1.6 GHz. |
-| The loop gain at the model's lock point at ss and 1.6 GHz is 0.074 | The search keeps band 2 and the centring step moves to band 3, whose fast end is 0.11 ps below T/16, because the fast check level sits at the end of the control range with no guard. The lock point is at 0.498 V, where the V-to-I's slope is flat. | Open: the guarded check levels and the wider band overlap belong to the line's redesign, and the row `loop_gain_least` stays on the pending list. |
+| The loop gain at the model's lock point at ss and 1.6 GHz is 0.074 | The search keeps band 2 and the centring step moves to band 3, whose fast end is 0.11 ps below T/16, because the fast check level sits at the end of the control range with no guard. The lock point is at 0.498 V, where the V-to-I's slope is flat. | The guarded check levels (0.55 and 0.27 vdd) and the wider overlap put the lock at ss and 1.6 GHz at 0.353 V in band 3 with G = 0.133 (model bench, `build/signoff/params-ss`); the least G between the check levels over all bands stays on the pending list (`loop_gain_least`). |
 | The loop run's bias-point deck had no operating point at ff | The filter that kept the band bits out of that deck matched every name beginning with b, so `bias_en` was dropped and left floating; tt and ss converged all the same. | The filter names b0, b1 and b2, and a test checks that the deck drives every static input. |
 | The transistor loop at ss settled four times slower than the model: the error fell by about 0.05 of itself a cycle against the model's 0.2, and the loop run did not settle within its length | The pump steers its idle current into a dummy node that a unity-gain buffer holds at `vctrl`. With 10 uA tails the buffer could not follow at ss in the lower half of the range, the dummy node sagged 50 mV below `vctrl`, and each switch to `vctrl` shared the drain nodes' charge, which ate most of every correction (a short loop deck at ss, `build/dev/loopdbg`, and a DC drive check of the buffer, `build/dev/cpdyn`). | Buffer tails of 24 fins (about 120 uA), with the pairs and mirrors scaled; the dummy node then stays within about 15 mV, and the first cycles fall by about 0.13 of the error a cycle. The loop run's slack was raised to the decay part of the model's settling, so a loop that settles up to twice as slowly is still measured. |
 | The model settled up to 19% slower than the transistor loop at tt and 23% at ff | The model's element delay followed `vctrl` at once, but `vpb` carries the gates of all 20 elements and settles with a time constant of 80 to 180 ps, so each correction reaches the line spread over the next two edges (step of `vctrl` at tt with the line's load, `build/dev/vtoistep`). | The V-to-I model has one pole, fitted from a step of `vctrl` with 20 elements on `vpb` (the pump deck's `vtoi_step`). With it the model is 8% from the transistors at tt and 19% at ff, from the same loop runs. |
-| The model settles 29% faster than the transistors at ss (4.07 against 5.77 ns) | After the first cycles the transistor loop's error falls by only 0.81 to 0.86 of itself a cycle against the model's 0.80, and more slowly as the error shrinks, which the pump's DC currents in the model do not show. Three attempts are recorded: dummy-buffer tails of 8 fins, then 24 fins (the ss loop no longer stalls, but still trails), and 48 fins in a short ss loop deck (ratios 0.85 to 0.93 against 0.87 to 0.92 with 24 fins, too little to keep). | Open: the row `model_agreement` stays on the pending list at ss with its figure. The next step is a pump fit from a PFD-driven transient at the loop's own pulse widths, or a pump whose steering does not depend on the dummy node. |
+| The model settles 29% faster than the transistors at ss (4.07 against 5.77 ns) | After the first cycles the transistor loop's error falls by only 0.81 to 0.86 of itself a cycle against the model's 0.80, and more slowly as the error shrinks, which the pump's DC currents in the model do not show. Three attempts are recorded: dummy-buffer tails of 8 fins, then 24 fins (the ss loop no longer stalls, but still trails), and 48 fins in a short ss loop deck (ratios 0.85 to 0.93 against 0.87 to 0.92 with 24 fins, too little to keep). | The row was left open with its figure then; it is met on the line of this release (18.96% at ss; see the section on the line over corners below). The next step is a pump fit from a PFD-driven transient at the loop's own pulse widths, or a pump whose steering does not depend on the dummy node. |
 
 ## Line over corners and phases under mismatch
 
@@ -81,3 +81,11 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The heavier taps made the line 9% slower, 27.2 ps at the fast end at ss against 26.0 ps | The phgen inputs and the MCBL's dummy grew from 4 to 20 fins. | The fixed capacitors went from 2.55 to 2.15 fF, so the node capacitance is as before (24.9 ps at the fast end at ss); a first cut to 1.40 fF overshot to 20.7 ps and lowered the node capacitance that the random jitter rests on. |
 | The mismatch bench lost its first phase edges: the phases became periodic only three periods after the start | With `uic` every element's outb started at vss, so every out rose at once and the line took about three periods to shed that edge. | The bench starts every element with outb at vdd, its quiescent state with the input low. |
 | A seed's lock lay outside its two `vctrl` levels | Draws on the bias and V-to-I move the whole line at once, by tens of millivolts of `vctrl`. | The bracket first moves by the seed's own shift of `vpb` at its bias point, and a seed whose lock still lies outside runs again around the straight line's zero, at most twice. |
+| At tt one seed's lock search took five levels and never bracketed the lock (errors of -1.71, -20.1, -0.12, -0.01 and -0.00 ps) | The lock error bends toward its zero near the slow end, so the straight line through the two nearest levels lands just short of the zero each time and the levels approach it from one side. | A level within 0.02 ps of the lock is taken as the lock, and each new level goes 1 mV past the straight line's zero (`build/dev/mismatch-tt-s11`, seed 7). |
+| That seed locked at 0.181 V, below the slow check level of 0.188 V, in a band the search would not keep for that die | Draws on the bias and V-to-I move the lock of the whole line by tens of millivolts. | A seed whose lock lies past a check level is run again in the band that the edge checks would move to, as the search does. |
+| With no mismatch the wrap spacing read -0.93 ps and spacing 6 +0.76 ps at tt | The phase detector's feedback input hung on tap 16, so element 16 drove one more load than the elements before it, and tap 0 had no such load against the reference dummy's output. | The detector takes its inputs from the outputs of the two load dummies (after element 16 and after the reference dummy), so every tap and the reference dummy's output carry the same loads; the nominal spacing error fell from 0.93 to 0.37 ps at tt (`build/dev/mismatch-tt-s11` and `-s12`). |
+| At ss the mismatch bench's nominal run lost phase edges in its hold, and the transistor loop's first compare read +41 ps against the +20 ps that the bench set | Both decks start with `uic` from the bias point of bias and V-to-I, but without an initial condition on vdd, so every capacitor to vdd started as if vdd were at zero: the V-to-I's reference nodes began about vdd above their bias point, the reference fell to its zero-current state and restarted through its start-up path, and `vpb` reached its level only after about 1.5 ns at ss (a probe of `vpb`, `pg` and `vrt` in the ss nominal deck, `/tmp` run not kept). At tt the restart was shorter and left the lock error still moving by 1 to 4 ps a cycle in the measured periods. | Both decks set `.ic v(vdd)`; with it `vpb` holds its bias point from the first picosecond. |
+| At ss the whole line, with no mismatch, locked band 0 at 0.41 V, past the fast check level of 0.365 V, and three of ten mismatch dies needed 0.47 to 0.61 V; the search would have set no band at 2.4 GHz | The fixed load of 2.15 fF left band 0 at ss exactly at T/16 at the fast check level on the short line (26.00 ps), with no room for the whole line's 2.2% or the dies' spread (`build/dev/mismatch-ss-s13`). | Fixed load 1.65 fF and band steps 7% larger (1.12, 2.19, 4.01 fF): band 0 at ss is 23.04 ps at the fast check level and band 7 at ff 41.80 ps at the slow one (`build/dev/line-CORNER-s14`); the nominal ss lock moved to 0.248 V. One die of ten at ss now locks below the slow check level with no band beyond it (pending row `band_search_die_spread`). |
+| The loop run at ss stopped with the loop settled at cycle 60, too late for its 24-cycle window in 64 cycles | With band 0 on pump code 3 the model settled sooner, and the slack, as long as the decay part of the model's test, left the transistor loop too few cycles; the transistor loop at ss settles more slowly than the model (row `model_agreement`). | The slack is as long again as the model's settling, so a transistor loop twice as slow is still measured. |
+| With every wire load doubled the line bench at ss finds no band at 2.4 GHz | Band 0 slows by about 13% with 0.3 fF on every local net (`build/signoff/wire-line-tt`: 18.90 against 16.66 ps at the fast end at tt), and at ss band 0 had 9.6% in hand at the fast check level. | Open: the wire-load study in the datasheet; a drawn layout would have to hold the wire load near 0.15 fF a net or the fixed load come down further. |
+| The model's settling at ss stayed 26% from the transistors' on the new line (`build/dev/loop-ss-s11`) | Part of it was the loop deck's start: without an initial condition on vdd the V-to-I's reference restarted during the first nanoseconds, so the first compares saw a line still settling (start error +41 ps against +20 ps). | With `.ic v(vdd)` and the pump code of band 0 at 3, the ss loop gives 18.96% against the 20% allowed (`build/dev/loop-ss-s15`), a narrow margin; the transistor loop still settles at cycle 60 against the model's 30, so the pump fit from DC currents remains the first suspect. |

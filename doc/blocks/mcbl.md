@@ -4,15 +4,15 @@
 
 ## Matching
 
-The phases are built from rising edges of the taps, so the devices that time a rising `out` weigh most: the pull-down that receives the incoming ramp (sixteen one-fin instances) and the second source that ramps `out` up (ten one-fin units of 12 kohm, the same current as the first source's five two-fin units of 6 kohm). With only the elements drawn, the rising delay of one element spreads by 0.63 ps at tt against 0.94 ps with eight two-fin pull-downs and five source units (design runs of the mismatch bench's element spread at tt over seeds 1 to 3, on the first cut's line with each version of the element). The dummy inverter on `outb` (16 nmos and 4 pmos fins) equals the two phgen inputs of an even tap.
+The phases are built from rising edges of the taps, so the devices that time a rising `out` weigh most: the pull-down that receives the incoming ramp (sixteen one-fin instances) and the second source that ramps `out` up (ten one-fin units of 12 kohm, the same current as the first source's five two-fin units of 6 kohm). With only the elements drawn, the rising delay of one element spread by 0.63 ps at tt against 0.94 ps with eight two-fin pull-downs and five source units (design runs of the mismatch bench's element spread at tt over seeds 1 to 3, on the first cut's line with each version of the element); on this release `make elements` over ten seeds gives 0.76 ps rising and 1.02 ps falling (`build/dev/mismatch-tt-elements14`). The dummy inverter on `outb` (16 nmos and 4 pmos fins) equals the two phgen inputs of an even tap.
 
-The band tables below were made before the phgen inputs grew from 4 to 20 fins a tap. With the heavier taps the fixed capacitors were cut from 2.55 to 2.15 fF, which brings the fast end of band 0 at ss back to 24.9 ps; the line bench at tt, ss and ff on that netlist (`benches/dactap_bench.py line --dev CORNER`, runs `build/dev/line-CORNER-d`) gives 18.5 ps at the fast end at tt, 24.9 at ss and 14.3 at ff, 59.8, 76.5 and 46.4 ps at the slow end, and a least overlap of 65%, 43% and 77%.
+The band tables below were made before the phgen inputs grew from 4 to 20 fins a tap, with a fixed capacitor of 2.55 fF and band capacitors of 1.05, 2.05 and 3.75 fF; they were not made again. With the heavier taps the fixed capacitors went to 2.15 fF, and then, because the whole line at ss locked band 0 past the fast check level (mismatch bench), to 1.65 fF, with the band capacitors 7% larger (1.12, 2.19 and 4.01 fF). The line bench at tt, ss and ff on this release (`benches/dactap_bench.py line --dev CORNER --tag=-s14`, runs `build/dev/line-CORNER-s14`) gives 16.66, 22.11 and 13.10 ps at the fast end, 59.36, 75.84 and 46.08 ps at the slow end, and a least overlap of 58.8%, 32.0% and 72.8%; the datasheet holds each band's range.
 
 ## Band and fixed capacitors
 
-Each of the two internal nodes (`outb` and `out`) carries a fixed capacitor (2.55 fF when the tables below were made, 2.15 fF now) and three band capacitors of 1.05, 2.05 and 3.75 fF, each switched to vss by an NMOS driven by `b0`, `b1` or `b2` (nfin 2, 4 and 8). All values are multiplied by `cfac`. Both nodes carry equal load, so the rising and falling delays stay equal in every band.
+Each of the two internal nodes (`outb` and `out`) carries a fixed capacitor (2.55 fF when the tables below were made, 1.65 fF now) and three band capacitors (1.05, 2.05 and 3.75 fF when the tables were made, 1.12, 2.19 and 4.01 fF now), each switched to vss by an NMOS driven by `b0`, `b1` or `b2` (nfin 2, 4 and 8). All values are multiplied by `cfac`. Both nodes carry equal load, so the rising and falling delays stay equal in every band.
 
-The bits are not binary. The wider switches of bits 1 and 2 add load of their own, so the 2.05 and 3.75 fF bits give about 2.2 and 4.3 times the delay step of bit 0 at ss. Bit 0 is a little short of an equal step so that bands 0 and 1 still tile between check levels 70 mV inside the control range at ss. The fixed capacitor sets the fast end of band 0 at ss to 24.8 ps, inside the design target of 25.4 ps.
+The bits are not binary. The wider switches of bits 1 and 2 add load of their own, so the 2.05 and 3.75 fF bits give about 2.2 and 4.3 times the delay step of bit 0 at ss. Bit 0 is a little short of an equal step so that bands 0 and 1 still tile between check levels 70 mV inside the control range at ss. The fixed capacitor set the fast end of band 0 at ss to 24.8 ps in the tables below; it is 22.1 ps now.
 
 Against the first cut (2.2 fF fixed, 1.2, 2.4 and 4.8 fF bits) the band steps are about 20% smaller and the fixed load is larger. With the wider fine range of the V-to-I stage this raises the least overlap at ss from 8% to 46%. By the search rules applied to this table, band 2 holds T/16 at 2.4 GHz and tt, as in the first cut, and its nodes carry 4.6 fF of capacitors behind the same switch as before. The lock point moves from 0.370 V to about 0.368 V, so the node capacitance and the element current there (about 126 uA on the V-to-I testbench) stay where the random jitter budget assumed them.
 
