@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it; all are design runs on the transistor schematics of this release on the stock ngspice, except where a row says model. The CI run of the same commit prints every bench's figures again in its log.
+Every figure below names the run that made it; all are design runs on the transistor schematics of this release on the stock ngspice, except where a row says model. The CI run on a clean clone of commit 09f15a3 (`.ci/run`, 59 minutes on eight cores, SIGNOFF OPEN) printed the same line and mismatch figures and the same loop figures, except the settling comparison at tt and ff (3.28 and 9.78%), whose runs were longer there under the present slack; its model run at ss, with band 0 on pump code 3, locks at 2.4 GHz in 1,268 cycles. It also gave 8.78 ps of ripple jitter at ss for the stretch row, against 3 ps.
 
 **Loop at 2.4 GHz.** The loop bench runs the model bench first at its corner, presets the band and pump code that the model's band search chose at 2.4 GHz, sets `vctrl` for a line 20 ps slower than a period, and runs the whole loop on the transistor schematics of every block until the phase error has settled by its test (the mean of the last 10 cycles differs from that of the 10 before by less than 0.05 ps), then measures the 24 cycles after that point, one period of the stretch row's 100 MHz supply ripple. The model runs from the same start, and the two settling times are compared.
 

@@ -102,7 +102,7 @@ The loop bench presets the band and pump code that the model's search chose at i
 | Lock `vctrl` (V) |  | 0.330 | 0.243 | 0.403 |
 | Bench time, stock ngspice (CPU minutes) |  | 23.3 | 24.2 | 31.5 |
 
-Runs: `benches/dactap_bench.py loop --dev CORNER` on the transistor schematics of this release, `build/dev/loop-tt-s14`, `loop-ss-s15` and `loop-ff-s14`, stock ngspice, time steps of up to 2 ps, with other runs sharing the eight cores; the model rows come from the model run from the same start inside the same bench. The tt and ff runs were made with the slack of the earlier rule (the decay part of the model's test), which their transistor loops did not need; the ss run has the slack of the model's whole settling. The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI) the ripple jitter at the 8th tap is printed by CI's ripple run; a design run with every wire load doubled at tt gave 8.61 ps (`build/signoff/wire-loop-tt`, the wire-load study below), against 18.0 ps at ss on the first cut, so that stretch row is still missed.
+Runs: `benches/dactap_bench.py loop --dev CORNER` on the transistor schematics of this release, `build/dev/loop-tt-s14`, `loop-ss-s15` and `loop-ff-s14`, stock ngspice, time steps of up to 2 ps, with other runs sharing the eight cores; the model rows come from the model run from the same start inside the same bench. The tt and ff runs were made with the slack of the earlier rule (the decay part of the model's test), which their transistor loops did not need; the ss run has the slack of the model's whole settling. The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI) the ripple jitter at the 8th tap is 8.78 ps in the CI run on a clean clone of 09f15a3; a design run with every wire load doubled at tt gave 8.61 ps (`build/signoff/wire-loop-tt`, the wire-load study below), against 18.0 ps at ss on the first cut, so that stretch row is still missed.
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
