@@ -98,7 +98,7 @@ def bias_point(run, vctrl, code):
     return values
 
 
-def loop_deck(band, code, vctrl, stop_time, start_state, vdd=0.7):
+def loop_deck(band, code, vctrl, stop_time, start_state, vdd):
     phases = " ".join(f"ph{k}" for k in range(8))
     lines = ["dactap loop", runs.DECK_HEAD,
              "Vdd vdd 0 dc {vdd} sin({vdd} {vripple} 100meg)",
@@ -155,7 +155,8 @@ def phase_errors(ref_edges, fb_edges, release):
 
 
 def analyse(waves, vdd, settled_at=None):
-    """Loop figures over the SETTLED_CYCLES cycles after the settling test holds, or after settled_at."""
+    """Loop figures over the SETTLED_CYCLES cycles after the settling test holds, or after
+    settled_at."""
     level = vdd / 2
     ck_edges = measure.crossings(*waves["ck"], level)
     times, errors = phase_errors(measure.crossings(*waves["refd"], level),

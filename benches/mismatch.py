@@ -235,6 +235,14 @@ def bracket(points):
     return None
 
 
+def secant_zero(points):
+    """Zero of the straight line through the two levels whose lock errors are smallest."""
+    (v_a, figures_a), (v_b, figures_b) = sorted(points, key=lambda point: abs(point[1][0]))[:2]
+    if figures_a[0] == figures_b[0]:
+        raise measure.MeasureError("two levels give the same line delay")
+    return v_a - figures_a[0] * (v_b - v_a) / (figures_b[0] - figures_a[0])
+
+
 def lock_search(measure_at, first, second, vdd):
     """Levels of vctrl until two bracket the lock; the figures there, interpolated.
 
@@ -256,19 +264,14 @@ def lock_search(measure_at, first, second, vdd):
             if len(points) >= MOST_LEVELS:
                 raise measure.MeasureError(f"no two of {len(points)} levels with phases "
                                            "bracket the lock")
-            (v_c, figures_c), (v_d, figures_d) = sorted(
-                points, key=lambda point: abs(point[1][0]))[:2]
-            estimate = v_c - figures_c[0] * (v_d - v_c) / (figures_d[0] - figures_c[0])
+            estimate = secant_zero(points)
             unread = v_a if figures_a[1] is None else v_b
             estimate += OVERSHOOT if unread > estimate else -OVERSHOOT
             low, high = sorted((v_a, v_b))
             estimate = float(np.clip(estimate, low + 0.1 * (high - low), high - 0.1 * (high - low)))
             points.append((estimate, measure_at(estimate)))
             continue
-        (v_a, figures_a), (v_b, figures_b) = sorted(points, key=lambda point: abs(point[1][0]))[:2]
-        if figures_a[0] == figures_b[0]:
-            raise measure.MeasureError("two levels give the same line delay")
-        estimate = v_a - figures_a[0] * (v_b - v_a) / (figures_b[0] - figures_a[0])
+        estimate = secant_zero(points)
         low, high = CONTROL_MARGIN, vdd - CONTROL_MARGIN
         if not low < estimate < high:
             # the end of the control range is measured once before the lock is called outside
@@ -365,6 +368,7 @@ def edge_check_move(vctrl, levels, band):
 def seed_in_band(run, library, seed, cells, band, centre, shift, levels):
     """A seed's figures in the model's band, or in the next band where its lock lies beyond the
     rails or past a check level, as the search's edge checks would choose for that die."""
+    result = None
     try:
         result = seed_run(run, library, seed, cells, band, centre, SEED_SPAN, shift)
     except OutsideLevels as outside:
@@ -378,19 +382,19 @@ def seed_in_band(run, library, seed, cells, band, centre, shift, levels):
         if other is None:
             return band, result
         reason = f"lock at {result['vctrl']:.4f} V, past a check level"
-        run.log(f"seed {seed}: {reason} in band {band}; band {other} from park")
-        try:
-            return other, seed_run(run, library, seed, cells, other, run.vdd / 2, NOMINAL_SPAN)
-        except OutsideLevels:
-            # The search would set no band for this die: the band it leaves locks past a check
-            # level and the next one not at all. Its lock in the first band is inside the control
-            # range, so the phases there are kept, and the die is counted as one with no band.
-            run.log(f"seed {seed}: no lock in band {other} either; the search sets no band, "
-                    f"phases kept from band {band}")
-            result["no_band"] = True
-            return band, result
     run.log(f"seed {seed}: {reason} in band {band}; band {other} from park")
-    return other, seed_run(run, library, seed, cells, other, run.vdd / 2, NOMINAL_SPAN)
+    try:
+        return other, seed_run(run, library, seed, cells, other, run.vdd / 2, NOMINAL_SPAN)
+    except OutsideLevels:
+        if result is None:
+            raise
+        # The search would set no band for this die: the band it leaves locks past a check
+        # level and the next one not at all. Its lock in the first band is inside the control
+        # range, so the phases there are kept, and the die is counted as one with no band.
+        run.log(f"seed {seed}: no lock in band {other} either; the search sets no band, "
+                f"phases kept from band {band}")
+        result["no_band"] = True
+        return band, result
 
 
 def seeds_of(run, band, centre, cells, seeds=SEEDS):

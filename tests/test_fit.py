@@ -140,9 +140,9 @@ def test_preset_vctrl_fails_out_of_reach():
 
 
 def test_deck_band_reads_the_band_back():
-    deck = loop_bench.loop_deck(5, 2, 0.3, 10e-9, {"xcore.vbn": 0.37})
+    deck = loop_bench.loop_deck(5, 2, 0.3, 10e-9, {"xcore.vbn": 0.37}, 0.7)
     assert loop_bench.deck_band(deck) == 5
-    assert loop_bench.deck_band(loop_bench.loop_deck(6, 1, 0.3, 10e-9, {})) == 6
+    assert loop_bench.deck_band(loop_bench.loop_deck(6, 1, 0.3, 10e-9, {}, 0.7)) == 6
     with pytest.raises(MeasureError):
         loop_bench.deck_band(deck.replace("Vb2 ", "Vx2 "))
 

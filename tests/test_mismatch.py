@@ -282,3 +282,12 @@ def test_a_bracket_with_one_side_far_from_lock_is_closed_from_the_near_side():
     vctrl = mismatch.lock_search(measure_at, 0.2056, 0.2456, 0.735)[0]
     assert vctrl == pytest.approx(0.3127, abs=5e-4)
     assert len(calls) <= mismatch.MOST_LEVELS
+
+
+def test_a_die_with_no_lock_in_either_band_fails(monkeypatch):
+    # no lock in its band and none in the next: nothing to keep, so the bench stops
+    def seed_run(run, library, seed, cells, band, centre, span, shift=None):
+        raise mismatch.OutsideLevels("none", 0.86)
+    monkeypatch.setattr(mismatch, "seed_run", seed_run)
+    with pytest.raises(mismatch.OutsideLevels):
+        mismatch.seed_in_band(Log(), None, 7, (), 1, 0.25, None, LEVELS)
