@@ -281,7 +281,7 @@ With every wire load doubled the line slows by about 13% at its fast end (band 0
 
 ## Start control
 
-The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. Every `late` flag and every first pump pulse is right (`start_errors = 0`, transistors): at tt in the run `signoff sim signoff/dactap.toml start --corner tt` on the stock ngspice build with steps of up to 2 ps (4.6 minutes), and at ss and ff in the same runs made earlier with steps of up to 0.5 ps. CI runs it at all three corners.
+The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. The phase detector takes the outputs of the two load dummies, as in the core. Every `late` flag and every first pump pulse is right (`start_errors = 0`, transistors) at tt, ss and ff in the CI run on a clean clone of 09f15a3 (3.0, 3.0 and 3.6 CPU minutes, steps of up to 2 ps). The planted start-control fault (the reference enabled on the release) gives `start_errors = 8` at tt on a patched copy, and CI catches it.
 
 
 ## Blocks
