@@ -51,16 +51,28 @@ DRIFT_SHARES = {"tt": (0.0494, 0.0236), "ss": (0.0303, 0.0235), "ff": (0.0308, 0
 EDGE_SHARE = 0.005
 PERIOD_RANGE = (1e12 / 2.4e9, 1e12 / 1.6e9)
 
+# Cases between two bands: the test hook slows every band above band k so that band k + 1
+# reads late by LATE_SHARE at its fast level, with the period either halfway from band k's
+# slow level to the end of the control range (a lock outside the guard) or BEYOND_SHARE past
+# that end (no lock). Band k is the one whose first period lies nearest the middle of the
+# range.
+BETWEEN_SHARE = 0.5
+BEYOND_SHARE = 0.03
+LATE_SHARE = 0.03
+
 # Lines every run prints, and those of each case.
 COMMON_KEYS = ("releases", "ckok_falls", "pull_hazards", "failures")
 CASE_KEYS = {
     "lock": ("locked",), "slow_end": ("locked",), "centre": ("locked",),
     "no_band": ("no_band", "state", "lock_claims"), "clock_stop": ("locked",),
+    "between": ("locked", "outside_guard", "no_band"),
+    "beyond": ("no_band", "state", "outside_guard", "lock_claims"),
     "code_write": ("locked",), "phase_step": ("locked", "step_held"),
     "frequency_step": ("locked",), "start_timeout": (), "drift": ("locked",),
-    "sweep": ("locked", "no_band", "band", "icp"),
+    "sweep": ("locked", "no_band", "outside_guard", "band", "icp"),
     "reach": ("fastest_period_ps", "slowest_period_ps",
-              *[f"{side}_check_{band}_ps" for band in range(8) for side in ("fast", "slow")]),
+              *[f"{side}_{band}_ps" for band in range(8)
+                for side in ("fast_check", "slow_check", "slowest")]),
 }
 # Cycle counts shown in the case lines
 CYCLE_KEYS = ("lock_cycles", "enable_relock_cycles", "return_relock_cycles",
@@ -133,9 +145,30 @@ def checked_run(binary, folder, case, plusargs, log_name):
     return values, failed
 
 
+def between_cases(values):
+    """The two cases between band k and k + 1: name, case, period (ps) and plusargs."""
+    middle = (PERIOD_RANGE[0] * PERIOD_RANGE[1]) ** 0.5
+    choices = []
+    for band in range(7):
+        slow, slowest = values[f"slow_check_{band}_ps"], values[f"slowest_{band}_ps"]
+        between = slow + BETWEEN_SHARE * (slowest - slow)
+        beyond = slowest * (1 + BEYOND_SHARE)
+        if PERIOD_RANGE[0] <= between and beyond <= PERIOD_RANGE[1]:
+            choices.append((abs(between - middle), band, between, beyond))
+    if not choices:
+        raise icarus.SimulationError("no band pair between 1.6 and 2.4 GHz for the between cases")
+    _, band, between, beyond = min(choices)
+    cases = []
+    for name, case, period in (("between", "between", between), ("beyond_range", "beyond", beyond)):
+        scale = period * (1 + LATE_SHARE) / values[f"fast_check_{band + 1}_ps"]
+        cases.append((f"{name}_b{band}", case, period,
+                      (f"slow_above={band}", f"slow_scale={scale:.6f}")))
+    return cases
+
+
 def reach_periods(binary, folder, corner):
-    """Periods (ps) just outside the band table's reach, and the drift cases, from the set's
-    own equations."""
+    """Periods (ps) just outside the band table's reach, the drift cases and the cases between
+    two bands, from the set's own equations."""
     values, _ = checked_run(binary, folder, "reach", [], "reach")
     periods = {"low": values["slowest_period_ps"] * NO_BAND_MARGIN,
                "high": values["fastest_period_ps"] / NO_BAND_MARGIN}
@@ -146,7 +179,7 @@ def reach_periods(binary, folder, corner):
             if PERIOD_RANGE[0] <= period <= PERIOD_RANGE[1]:
                 share = DRIFT_SHARES[corner][0 if side == "fast" else 1]
                 drifts.append((f"drift_{side}_b{band}", period, sign * share))
-    return periods, drifts
+    return periods, drifts, between_cases(values)
 
 
 def case_line(name, corner, values, failed):
@@ -168,13 +201,14 @@ def closed_loop(folder):
     failures, flagged, lines = 0, True, []
     for corner, binary in binaries.items():
         run_folder = folder / corner
-        periods, drifts = reach_periods(binary, run_folder, corner)
+        periods, drifts, betweens = reach_periods(binary, run_folder, corner)
         log(f"{corner}: no band below {1e3 / periods['low']:.3f} GHz "
             f"and above {1e3 / periods['high']:.3f} GHz")
         ckok_falls, pull_hazards, runs = 0, 0, 0
         cases = [(name, case, periods[frequency] if isinstance(frequency, str) else 1e12 / frequency,
                   extra) for name, case, frequency, sets, extra in CASES if corner in sets]
         cases += [(name, "drift", period, (f"drift={share:.4f}",)) for name, period, share in drifts]
+        cases += betweens
         for name, case, period, extra in cases:
             started = time.time()
             values, failed = checked_run(binary, run_folder, case,
@@ -183,7 +217,7 @@ def closed_loop(folder):
             ckok_falls += int(values["ckok_falls"])
             pull_hazards += int(values["pull_hazards"])
             runs += 1
-            if case == "no_band":
+            if case in ("no_band", "beyond"):
                 flagged = flagged and values["no_band"] == 1 and values["lock_claims"] == 0
             line = case_line(name, corner, values, failed)
             lines.append(line)

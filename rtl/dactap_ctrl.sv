@@ -179,8 +179,8 @@ module dactap_ctrl (
   logic                    moved_up;
   logic                    moved_down;
   logic [COUNT_BITS-1:0]   count;
-  logic                    search_done;
   logic                    no_band;
+  logic                    outside_guard;
 
   state_t                  state_next;
   step_t                   step_next;
@@ -193,8 +193,8 @@ module dactap_ctrl (
   logic                    moved_up_next;
   logic                    moved_down_next;
   logic [COUNT_BITS-1:0]   count_next;
-  logic                    search_done_next;
   logic                    no_band_next;
+  logic                    outside_guard_next;
   logic                    loss_event;
 
   // count votes of the trial that ends
@@ -221,24 +221,24 @@ module dactap_ctrl (
     logic enter_park;
     logic enter_start;
 
-    state_next       = state;
-    step_next        = step;
-    check_next       = check;
-    timer_next       = timer;
-    trial_next       = trial;
-    votes_next       = votes;
-    search_bit_next  = search_bit;
-    kept_band_next   = kept_band;
-    moved_up_next    = moved_up;
-    moved_down_next  = moved_down;
-    count_next       = count;
-    search_done_next = search_done;
-    no_band_next     = no_band;
-    loss_event       = 1'b0;
-    begin_decision   = 1'b0;
-    settle_first     = 1'b0;
-    enter_park       = 1'b0;
-    enter_start      = 1'b0;
+    state_next         = state;
+    step_next          = step;
+    check_next         = check;
+    timer_next         = timer;
+    trial_next         = trial;
+    votes_next         = votes;
+    search_bit_next    = search_bit;
+    kept_band_next     = kept_band;
+    moved_up_next      = moved_up;
+    moved_down_next    = moved_down;
+    count_next         = count;
+    no_band_next       = no_band;
+    outside_guard_next = outside_guard;
+    loss_event         = 1'b0;
+    begin_decision     = 1'b0;
+    settle_first       = 1'b0;
+    enter_park         = 1'b0;
+    enter_start        = 1'b0;
 
     case (state)
       STATE_IDLE:
@@ -314,7 +314,12 @@ module dactap_ctrl (
                 check_next     = CHECK_FAST;
                 begin_decision = 1'b1;
                 settle_first   = 1'b1;
-              end else if (kept_band == 3'd7 || moved_down) begin
+              end else if (moved_down) begin
+                // The band above was late at its fast level, so the die lies between
+                // the two bands. Start in this band, which locks below its slow level.
+                enter_start        = 1'b1;
+                outside_guard_next = 1'b1;
+              end else if (kept_band == 3'd7) begin
                 state_next = STATE_NO_BAND;
               end else begin
                 // move up, the slow pull stays on with no settle
@@ -325,8 +330,14 @@ module dactap_ctrl (
             default:
               if (!decision_late) begin
                 enter_start = 1'b1;
-              end else if (kept_band == 3'd0 || moved_up) begin
+              end else if (kept_band == 3'd0) begin
                 state_next = STATE_NO_BAND;
+              end else if (moved_up) begin
+                // The band below was early at its slow level, so the die lies between
+                // the two bands. Start in the band below.
+                kept_band_next     = kept_band - 1'b1;
+                enter_start        = 1'b1;
+                outside_guard_next = 1'b1;
               end else begin
                 kept_band_next  = kept_band - 1'b1;
                 moved_down_next = 1'b1;
@@ -355,8 +366,13 @@ module dactap_ctrl (
           state_next = STATE_LOCKED;
           count_next = '0;
         end else if (timer == TIMER_BITS'(START_TIMEOUT - 1)) begin
-          loss_event = 1'b1;
-          enter_park = auto_restart;
+          // A start between two bands that times out has no band, not a loss of lock.
+          if (outside_guard) begin
+            state_next = STATE_NO_BAND;
+          end else begin
+            loss_event = 1'b1;
+            enter_park = auto_restart;
+          end
         end
       end
 
@@ -377,10 +393,7 @@ module dactap_ctrl (
       default: ;
     endcase
 
-    if (state_next == STATE_NO_BAND) begin
-      search_done_next = 1'b1;
-      no_band_next     = 1'b1;
-    end
+    if (state_next == STATE_NO_BAND) no_band_next = 1'b1;
 
     if (begin_decision) begin
       step_next  = STEP_FLUSH;
@@ -391,18 +404,17 @@ module dactap_ctrl (
     end
 
     if (enter_start) begin
-      state_next       = STATE_START;
-      timer_next       = '0;
-      search_done_next = 1'b1;
+      state_next = STATE_START;
+      timer_next = '0;
     end
 
     if (enter_park || restart_write) begin
-      state_next       = STATE_PARK;
-      timer_next       = '0;
-      moved_up_next    = 1'b0;
-      moved_down_next  = 1'b0;
-      search_done_next = 1'b0;
-      no_band_next     = 1'b0;
+      state_next         = STATE_PARK;
+      timer_next         = '0;
+      moved_up_next      = 1'b0;
+      moved_down_next    = 1'b0;
+      no_band_next       = 1'b0;
+      outside_guard_next = 1'b0;
     end
 
     if (!enable) begin
@@ -464,45 +476,45 @@ module dactap_ctrl (
   // register the sequencer
   always_ff @(posedge ck4 or negedge restart_n)
     if (!restart_n) begin
-      state       <= STATE_IDLE;
-      step        <= STEP_FLUSH;
-      check       <= CHECK_CENTRE;
-      timer       <= '0;
-      trial       <= 2'd0;
-      votes       <= 3'd0;
-      search_bit  <= 2'd2;
-      kept_band   <= 3'd0;
-      moved_up    <= 1'b0;
-      moved_down  <= 1'b0;
-      count       <= '0;
-      search_done <= 1'b0;
-      no_band     <= 1'b0;
-      park        <= 1'b0;
-      fast        <= 1'b0;
-      slow        <= 1'b0;
-      start       <= 1'b0;
-      pump_en     <= 1'b0;
-      locked      <= 1'b0;
+      state         <= STATE_IDLE;
+      step          <= STEP_FLUSH;
+      check         <= CHECK_CENTRE;
+      timer         <= '0;
+      trial         <= 2'd0;
+      votes         <= 3'd0;
+      search_bit    <= 2'd2;
+      kept_band     <= 3'd0;
+      moved_up      <= 1'b0;
+      moved_down    <= 1'b0;
+      count         <= '0;
+      no_band       <= 1'b0;
+      outside_guard <= 1'b0;
+      park          <= 1'b0;
+      fast          <= 1'b0;
+      slow          <= 1'b0;
+      start         <= 1'b0;
+      pump_en       <= 1'b0;
+      locked        <= 1'b0;
     end else begin
-      state       <= state_next;
-      step        <= step_next;
-      check       <= check_next;
-      timer       <= timer_next;
-      trial       <= trial_next;
-      votes       <= votes_next;
-      search_bit  <= search_bit_next;
-      kept_band   <= kept_band_next;
-      moved_up    <= moved_up_next;
-      moved_down  <= moved_down_next;
-      count       <= count_next;
-      search_done <= search_done_next;
-      no_band     <= no_band_next;
-      park        <= park_next;
-      fast        <= fast_next;
-      slow        <= slow_next;
-      start       <= start_next;
-      pump_en     <= pump_en_next;
-      locked      <= state_next == STATE_LOCKED;
+      state         <= state_next;
+      step          <= step_next;
+      check         <= check_next;
+      timer         <= timer_next;
+      trial         <= trial_next;
+      votes         <= votes_next;
+      search_bit    <= search_bit_next;
+      kept_band     <= kept_band_next;
+      moved_up      <= moved_up_next;
+      moved_down    <= moved_down_next;
+      count         <= count_next;
+      no_band       <= no_band_next;
+      outside_guard <= outside_guard_next;
+      park          <= park_next;
+      fast          <= fast_next;
+      slow          <= slow_next;
+      start         <= start_next;
+      pump_en       <= pump_en_next;
+      locked        <= state_next == STATE_LOCKED;
     end
 
   // Band and pump codes keep their values through a clock loss, so they are
@@ -546,7 +558,7 @@ module dactap_ctrl (
       ADDR_CTRL:   rdata = {4'b0000, manual_pump, auto_restart, manual_band, enable};
       ADDR_BAND:   rdata = {5'b00000, band};
       ADDR_PUMP:   rdata = {6'b000000, icp};
-      default:     rdata = {state, search_done, no_band, clock_lost, lock_lost, locked};
+      default:     rdata = {state, outside_guard, no_band, clock_lost, lock_lost, locked};
     endcase
 
 endmodule

@@ -248,7 +248,7 @@ module dactap_ctrl_unit_tb;
                              input real slow_scale, input int trigger, input real step,
                              input int expect_band, input string expect_trail,
                              input int noisy = -1, input logic [3:0] pattern = 4'b0000,
-                             input string expect_widths = "");
+                             input string expect_widths = "", input bit expect_guard = 1'b0);
     int         cycles;
     logic [7:0] status;
     begin_case();
@@ -269,13 +269,16 @@ module dactap_ctrl_unit_tb;
       expect_true(band == expect_band[2:0], $sformatf("band %0d", band));
       expect_true(icp == dut.ICP_OF_BAND[{band, 1'b0} +: 2], $sformatf("icp %0d", icp));
       read_register(ADDR_STATUS, status);
-      expect_true(status[4] && !status[3], "search done without no band");
+      expect_true(status[GUARD_BIT] == expect_guard && !status[NO_BAND_BIT],
+                  $sformatf("outside guard %b, no band %b", status[GUARD_BIT],
+                            status[NO_BAND_BIT]));
     end else begin
       wait_state(NO_BAND, 2000, cycles);
       expect_true(cycles > 0, "no band not reached");
       repeat (20) @(negedge ck4);
       read_register(ADDR_STATUS, status);
-      expect_true(status[7:5] == NO_BAND && status[4:3] == 2'b11 && !status[0],
+      expect_true(status[7:5] == NO_BAND && status[NO_BAND_BIT] && !status[GUARD_BIT]
+                  && !status[LOCKED_BIT],
                   $sformatf("status %b", status));
       expect_true(park && !fast && !slow && !pump_en && !start && !locked, "no band outputs");
     end
@@ -313,10 +316,55 @@ module dactap_ctrl_unit_tb;
                 "4p 6p 5p 5f 4s 4f 3s 3f", 4, 4'b0001);
     search_case("no_band_top", 400.0, 0.9, 1.15, DRIFT_NONE, 0.0, -1, "4p 6p 7p 7s");
     search_case("no_band_bottom", 80.0, 0.9, 1.15, DRIFT_NONE, 0.0, -1, "4p 2p 1p 1f 0s 0f");
-    search_case("no_band_reversal", 190.0, 0.99, 1.01, DRIFT_NONE, 0.0, -1,
-                "4p 2p 3p 4f 3s 4s 4f");
-    search_case("no_band_down_up", 195.0, 0.9, 1.02, DRIFT_SLOW_OFF, 15.75, -1,
-                "4p 2p 3p 4f 4s 4f 3s");
+
+    // A die between two bands starts in the lower one with outside guard set, reached
+    // after a move up (band 4 late at its fast level) or after a move down (band 3 early
+    // at its slow level).
+    search_case("between_after_up", 190.0, 0.99, 1.01, DRIFT_NONE, 0.0, 3,
+                "4p 2p 3p 4f 3s 4s 4f", -1, 4'b0000, "", 1'b1);
+
+    // lock in the lower band and keep the bit until a new search
+    begin_case();
+    lock_now(cycles);
+    expect_true(cycles > 0 && band == 3'd3, "locked in band 3");
+    read_register(ADDR_STATUS, value);
+    expect_true(value[7:5] == LOCKED && value[LOCKED_BIT] && value[GUARD_BIT]
+                && !value[NO_BAND_BIT], $sformatf("status %b when locked", value));
+    write_register(ADDR_CTRL, 8'h04);
+    write_register(ADDR_CTRL, 8'h05);
+    wait_state(PARK, 4, cycles);
+    read_register(ADDR_STATUS, value);
+    expect_true(cycles >= 0 && !value[GUARD_BIT], $sformatf("status %b at park", value));
+    wait_state(SEARCH, 20, cycles);
+    read_register(ADDR_STATUS, value);
+    expect_true(cycles >= 0 && !value[GUARD_BIT], $sformatf("status %b in the search", value));
+    end_case("between_locks", $sformatf("status %b in the new search", value));
+
+    search_case("between_after_down", 195.0, 0.9, 1.02, DRIFT_SLOW_OFF, 15.75, 3,
+                "4p 2p 3p 4f 4s 4f 3s", -1, 4'b0000, "", 1'b1);
+
+    // time out the start between bands into no band, with no lock and no loss of lock
+    begin_case();
+    wait_state(NO_BAND, 1000, cycles);
+    expect_true(cycles == 375, "375 cycles from release");
+    read_register(ADDR_STATUS, value);
+    expect_true(value[NO_BAND_BIT] && value[GUARD_BIT] && !value[LOSS_BIT] && !value[LOCKED_BIT],
+                $sformatf("status %b after the time-out", value));
+    repeat (400) @(negedge ck4);
+    expect_true(state_now() == NO_BAND && !locked, "no band held");
+    expect_true(park && !fast && !slow && !pump_en && !start, "no band outputs");
+    end_case("between_timeout", $sformatf("no band %0d cycles after release", cycles));
+
+    // the same time-out with auto restart off
+    search_case("between_repeat", 190.0, 0.99, 1.01, DRIFT_NONE, 0.0, 3,
+                "4p 2p 3p 4f 3s 4s 4f", -1, 4'b0000, "", 1'b1);
+    begin_case();
+    write_register(ADDR_CTRL, 8'h01);
+    wait_state(NO_BAND, 1000, cycles);
+    read_register(ADDR_STATUS, value);
+    expect_true(cycles > 0 && value[NO_BAND_BIT] && value[GUARD_BIT] && !value[LOSS_BIT],
+                $sformatf("status %b after the time-out", value));
+    end_case("between_no_restart", $sformatf("no band %0d cycles later", cycles));
 
     // leave no band through enable
     begin_case();

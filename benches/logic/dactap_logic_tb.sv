@@ -74,6 +74,14 @@ module dactap_logic_tb;
     end
   end
 
+  // Test hook, off unless +slow_above is given: every band above slow_above runs slower by
+  // slow_scale, which places the line between two bands.
+  int  slow_above = -1;
+  real slow_scale = 1.0;
+
+  always @(band or slow_above)
+    if (slow_above >= 0) core.line.scale = band > slow_above ? slow_scale : 1.0;
+
   // count and print failed checks
   int failures = 0;
   int ckok_falls = 0;
@@ -207,7 +215,7 @@ module dactap_logic_tb;
   endtask
 
   // lock from reset, with the STATUS checks
-  task automatic lock_from_reset(output int cycles);
+  task automatic lock_from_reset(output int cycles, input bit expect_guard = 1'b0);
     logic [7:0] value;
     release_reset();
     wait_locked(1'b1, released_cycle, LOCK_LIMIT, cycles);
@@ -217,8 +225,8 @@ module dactap_logic_tb;
     result("lock_cycles", cycles);
     read_register(ADDR_STATUS, value);
     check(value[7:5] == LOCKED && value[LOCKED_BIT], $sformatf("STATUS %b after lock", value));
-    check(value[DONE_BIT] && !value[NO_BAND_BIT], $sformatf("search done %b, no band %b",
-                                                           value[DONE_BIT], value[NO_BAND_BIT]));
+    check(value[GUARD_BIT] == expect_guard && !value[NO_BAND_BIT],
+          $sformatf("outside guard %b, no band %b", value[GUARD_BIT], value[NO_BAND_BIT]));
   endtask
 
   // relock after an event, through park
@@ -275,7 +283,7 @@ module dactap_logic_tb;
     release_reset();
     run_cycles(NO_BAND_CYCLES);
     read_register(ADDR_STATUS, value);
-    check(value[7:5] == NO_BAND && value[NO_BAND_BIT] && value[DONE_BIT] && !value[LOCKED_BIT],
+    check(value[7:5] == NO_BAND && value[NO_BAND_BIT] && !value[GUARD_BIT] && !value[LOCKED_BIT],
           $sformatf("STATUS %b after %0d cycles", value, NO_BAND_CYCLES));
     check(lock_claims == 0 && locked === 1'b0, $sformatf("%0d lock claims", lock_claims));
     check(park && !pump_en && !start, "outputs in no band");
@@ -479,6 +487,88 @@ module dactap_logic_tb;
     result("lock_claims", lock_claims - lock_claims_before);
   endtask
 
+  // check that the hook places the line between band code and the next one
+  task automatic check_between(input logic [2:0] code, input bit beyond);
+    check(line_delay(code, SLOW_V) < period, $sformatf("band %0d late at its slow level", code));
+    check(line_delay(code + 3'd1, FAST_V) * slow_scale > period,
+          $sformatf("band %0d early at its fast level", code + 1));
+    if (beyond)
+      check(line_delay(code, VLO) < period, $sformatf("band %0d reaches T", code));
+    else
+      check(line_delay(code, VLO) > period, $sformatf("band %0d does not reach T", code));
+  endtask
+
+  // A line between two bands locks in the lower one, below its slow level, with outside
+  // guard set.
+  task automatic case_between(input logic [2:0] code);
+    int cycles;
+    bit held;
+    logic [7:0] value;
+    check_between(code, 1'b0);
+    lock_from_reset(cycles, 1'b1);
+    if (cycles >= 0) begin
+      hold_lock(HOLD_CYCLES, held);
+      check(held, $sformatf("lock not held for %0d cycles", HOLD_CYCLES));
+      result("held", held);
+      lock_point();
+      check(band == code, $sformatf("locked in band %0d", band));
+      check(vctrl >= VLO && vctrl < SLOW_V,
+            $sformatf("vctrl %.4f V not between the control range and the slow level", vctrl));
+    end
+    read_register(ADDR_STATUS, value);
+    check(value[7:5] == LOCKED && value[GUARD_BIT] && !value[NO_BAND_BIT],
+          $sformatf("STATUS %b after the hold", value));
+    result("outside_guard", value[GUARD_BIT]);
+    result("no_band", value[NO_BAND_BIT]);
+  endtask
+
+  // A line between two bands whose lock lies past the control range: the start in the
+  // lower band times out into no band, which holds with no lock until a new enable.
+  task automatic case_beyond(input logic [2:0] code);
+    int count;
+    logic [7:0] value;
+    check_between(code, 1'b1);
+    release_reset();
+
+    // count ck4 cycles from the release to no band
+    wait (pump_en === 1'b1 || cycle - released_cycle >= LOCK_LIMIT);
+    check(pump_en === 1'b1 && band == code, $sformatf("no release in band %0d", code));
+    if (pump_en === 1'b1) begin
+      count = 0;
+      do begin
+        @(posedge ck4);
+        #1;
+        count++;
+      end while (rdata[7:5] != NO_BAND && count < 2 * TIMEOUT_CK4);
+      check(count == TIMEOUT_CK4, $sformatf("no band %0d ck4 cycles after release", count));
+      result("timeout_ck4_cycles", count);
+    end
+
+    // hold no band
+    hold_no_band = 1'b1;
+    run_cycles(STAY_CYCLES);
+    hold_no_band = 1'b0;
+    read_register(ADDR_STATUS, value);
+    check(value[7:5] == NO_BAND && value[NO_BAND_BIT] && value[GUARD_BIT] && !value[LOSS_BIT]
+          && !value[LOCKED_BIT], $sformatf("STATUS %b in no band", value));
+    check(no_band_exits == 0, $sformatf("left no band %0d times with enable high", no_band_exits));
+    check(lock_claims == 0 && locked === 1'b0, $sformatf("%0d lock claims", lock_claims));
+    check(park && !pump_en && !start, "outputs in no band");
+    result("no_band", value[NO_BAND_BIT]);
+    result("state", value[7:5]);
+    result("outside_guard", value[GUARD_BIT]);
+    result("lock_claims", lock_claims);
+
+    // clear the bit with a new search
+    write_register(ADDR_CTRL, 8'h04);
+    write_register(ADDR_CTRL, 8'h05);
+    @(negedge ck4);
+    read_register(ADDR_STATUS, value);
+    check(value[7:5] == PARK && !value[GUARD_BIT] && !value[NO_BAND_BIT],
+          $sformatf("STATUS %b after a new enable", value));
+    result("guard_cleared", !value[GUARD_BIT]);
+  endtask
+
   // lock from reset and report, judged by the sweep
   task automatic case_sweep(input int limit);
     int cycles;
@@ -490,6 +580,7 @@ module dactap_logic_tb;
     if (rdata[7:5] == NO_BAND) run_cycles(SETTLE_CYCLES);
     result("locked", locked === 1'b1);
     result("no_band", rdata[NO_BAND_BIT]);
+    result("outside_guard", rdata[GUARD_BIT]);
     result("band", band);
     result("icp", icp);
     if (locked !== 1'b1) return;
@@ -512,10 +603,16 @@ module dactap_logic_tb;
       for (int code = 0; code < 8; code++) begin
         result($sformatf("fast_check_%0d_ps", code), line_delay(code[2:0], FAST_V));
         result($sformatf("slow_check_%0d_ps", code), line_delay(code[2:0], SLOW_V));
+        result($sformatf("slowest_%0d_ps", code), line_delay(code[2:0], VLO));
       end
       $finish;
     end
     if (!$value$plusargs("period=%f", period) || period <= 0.0) $fatal(1, "logic: no +period");
+    if ($value$plusargs("slow_above=%d", slow_above)) begin
+      if (!$value$plusargs("slow_scale=%f", slow_scale) || slow_scale <= 0.0)
+        $fatal(1, "logic: no +slow_scale");
+      if (slow_above < 0 || slow_above > 6) $fatal(1, "logic: slow_above %0d", slow_above);
+    end
 
     // stop a hung run
     finish_after = 20.0 * LOCK_LIMIT * (period > NOMINAL_PERIOD ? period : NOMINAL_PERIOD);
@@ -530,6 +627,11 @@ module dactap_logic_tb;
     else if (name == "slow_end") case_lock(1'b1, 1'b0);
     else if (name == "centre") case_lock(1'b0, 1'b1);
     else if (name == "no_band") case_no_band();
+    else if (name == "between" || name == "beyond") begin
+      if (slow_above < 0) $fatal(1, "logic: no +slow_above");
+      if (name == "between") case_between(slow_above[2:0]);
+      else case_beyond(slow_above[2:0]);
+    end
     else if (name == "clock_stop") case_clock_stop();
     else if (name == "code_write") case_code_write();
     else if (name == "phase_step") case_phase_step();

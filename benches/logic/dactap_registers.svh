@@ -21,4 +21,4 @@
   localparam int LOSS_BIT       = 1;
   localparam int CLOCK_LOST_BIT = 2;
   localparam int NO_BAND_BIT    = 3;
-  localparam int DONE_BIT       = 4;
+  localparam int GUARD_BIT      = 4;

@@ -20,8 +20,9 @@ module dactap_model_tb;
   real vctrl;
   integer edges;
 
+  // the register port stays on STATUS
   dactap_ctrl ctrl (.ck4(ck4), .rst_n(rst_n), .late(late), .inwin(inwin), .ckok(ckok),
-                    .addr(2'd0), .we(1'b0), .wdata(8'd0), .rdata(rdata), .bias_en(bias_en),
+                    .addr(2'd3), .we(1'b0), .wdata(8'd0), .rdata(rdata), .bias_en(bias_en),
                     .pump_en(pump_en), .park(park), .fast(fast), .slow(slow), .start(start),
                     .icp(icp), .band(band), .locked(locked));
 
@@ -95,6 +96,7 @@ module dactap_model_tb;
     if (!locked) begin
       $display("model: locked = 0");
       $display("model: no_band = %0d", rdata[3]);
+      $display("model: outside_guard = %0d", rdata[4]);
       $display("model: band = %0d", band);
       $display("model: lock_cycles = %0d", limit);
       return;
@@ -106,6 +108,7 @@ module dactap_model_tb;
     $display("model: band = %0d", band);
     $display("model: icp = %0d", icp);
     $display("model: vctrl = %.6f", vctrl);
+    $display("model: outside_guard = %0d", rdata[4]);
     $display("model: still_locked = %0d", locked);
   endtask
 
