@@ -59,6 +59,11 @@ def line(args):
 def mismatch(args):
     import mismatch as bench
     run = open_run(args, "mismatch", "mismatch")
+    if args.spread_only:
+        groups = [name for name in (args.spread_group or "").split(",") if name]
+        for name, value in bench.spread(run, bench.SPREAD_SEEDS, groups).items():
+            print(f"{name} = {value:.6g}")
+        return
     # the committed parameter set of the run's process corner centres the lock search
     corner = args.dev or runs.process_name()
     if args.elements:
@@ -68,6 +73,13 @@ def mismatch(args):
         bench.classes(run, corner, bench.SEEDS[:args.classes], only)
     else:
         bench.mismatch(run, corner)
+
+
+def jitter(args):
+    import jitter as bench
+    run = open_run(args, "jitter", "jitter")
+    # the committed parameter set of the run's process corner gives the lock point and the loop
+    bench.jitter(run, args.dev or runs.process_name())
 
 
 def logic(args):
@@ -99,7 +111,8 @@ def deck(args):
     print("\n".join(figures))
 
 
-BENCHES = {"model": model, "loop": loop, "line": line, "mismatch": mismatch, "logic": logic, "deck": deck}
+BENCHES = {"model": model, "loop": loop, "line": line, "mismatch": mismatch, "jitter": jitter,
+           "logic": logic, "deck": deck}
 
 
 def main():
@@ -116,9 +129,16 @@ def main():
                         help="with mismatch: rise and fall spread of one element over SEEDS seeds")
     parser.add_argument("--only", metavar="CLASSES",
                         help="with --classes: comma-separated classes (receiver, mcbl, phgen, tapbuf)")
+    parser.add_argument("--spread-only", action="store_true",
+                        help="with mismatch: only the element current's spread over the dies")
+    parser.add_argument("--spread-group", metavar="GROUPS",
+                        help="with --spread-only: comma-separated device groups drawn one at a "
+                             "time (xbias, xvtoi.npr, xvtoi.np*), or stems for every device stem")
     args = parser.parse_args()
     if args.bench == "deck" and not args.deck:
         parser.error("deck needs the path of a deck")
+    if args.spread_group and not args.spread_only:
+        parser.error("--spread-group goes with --spread-only")
     started = time.time()
     cpu_started = cpu_seconds()
     try:

@@ -48,6 +48,12 @@ def pull_levels(run):
 
 def band_curves(vctrl, delay):
     """Element delay of each band against vctrl, the quartic through its five points."""
+    delay = np.asarray(delay, dtype=float)
+    if delay.ndim != 2 or delay.shape != (BANDS, len(vctrl)):
+        raise measure.MeasureError(f"a band table of shape {delay.shape}, not {BANDS} bands "
+                                   f"by {len(vctrl)} points")
+    if not np.all(np.isfinite(delay)) or np.any(delay <= 0):
+        raise measure.MeasureError("a band table with a delay that is not a positive number")
     return [np.polynomial.Polynomial.fit(vctrl, row, 4) for row in delay]
 
 
@@ -60,8 +66,8 @@ def overlaps(fast, slow):
     return (slow[:-1] - fast[1:]) / np.minimum(span[:-1], span[1:])
 
 
-def search_band(late):
-    """The band that the logic's search keeps, or None where it sets no band.
+def binary_search(late):
+    """The band that the binary search and the centring keep, the start of the edge checks.
 
     late(band, pull) tells whether the line is slower than a period in that band with vctrl
     at the named pull (park, fast or slow), as one decision of the logic does.
@@ -72,25 +78,71 @@ def search_band(late):
             kept |= bit
     if kept != BANDS - 1 and not late(kept + 1, "fast"):
         kept += 1
+    return kept
+
+
+def edge_checks(band, late):
+    """(band, outside_guard) after the edge checks from band, or None where they set no band.
+
+    A band early at its slow level moves up one and a band late at its fast level moves down
+    one, and both checks repeat after a move. A move back, in either order, means that the die
+    falls between two bands: the lower one is kept and flagged outside its guard. Whether it
+    locks at all in the control range is for the caller to judge.
+    """
     moved_up = moved_down = False
     while True:
-        if not late(kept, "slow"):
-            if kept == BANDS - 1 or moved_down:
+        if not late(band, "slow"):
+            if moved_down:
+                return band, True
+            if band == BANDS - 1:
                 return None
-            kept, moved_up = kept + 1, True
+            band, moved_up = band + 1, True
             continue
-        if not late(kept, "fast"):
-            return kept
-        if kept == 0 or moved_up:
+        if not late(band, "fast"):
+            return band, False
+        if moved_up:
+            return band - 1, True
+        if band == 0:
             return None
-        kept, moved_down = kept - 1, True
+        band, moved_down = band - 1, True
 
 
-def chosen_band(curves, levels, period):
-    """The search's band at one input period, from the element delay curves."""
+def search_band(late):
+    """(band, outside_guard) that the logic's whole search gives, or None for no band."""
+    return edge_checks(binary_search(late), late)
+
+
+def chosen_band(curves, levels, period, fast, slow):
+    """The search's band and its outside_guard flag at one input period, from the element
+    delay curves and each band's ends over the control range; None where the search sets no
+    band, or where it starts outside the guard in a band that has no lock in the control range."""
     def late(band, pull):
         return ELEMENTS * curves[band](levels[pull]) >= period
-    return search_band(late)
+    found = search_band(late)
+    if found is not None and found[1] and margin(found[0], fast, slow, period) < 0:
+        return None
+    return found
+
+
+def guard_overlaps(curves, levels):
+    """Delay of band k at its slow check level over that of band k+1 at its fast check level,
+    less one, for each k."""
+    for pull in ("slow", "fast"):
+        delays = np.array([curves[band](levels[pull]) for band in range(BANDS)])
+        if np.any(np.diff(delays) <= 0):
+            raise measure.MeasureError(f"the bands are out of order at the {pull} check level")
+    return np.array([curves[band](levels["slow"]) / curves[band + 1](levels["fast"]) - 1
+                     for band in range(BANDS - 1)])
+
+
+def guard_ratios(curves, levels):
+    """Each band's delay at its slow check level over that at its fast check level."""
+    ratios = np.array([curves[band](levels["slow"]) / curves[band](levels["fast"])
+                       for band in range(BANDS)])
+    if np.any(ratios <= 1):
+        raise measure.MeasureError("a band is no slower at its slow check level than at its "
+                                   "fast one")
+    return ratios
 
 
 def rooms(curves, levels, fast, slow):
@@ -140,14 +192,28 @@ def report(vctrl, table, supply, levels):
     fast_room, slow_room = rooms(curves, levels, fast, slow)
     figures["fast_room_pct"] = fast_room * 100
     figures["slow_room_pct"] = slow_room * 100
+
+    # tiling between the check levels
+    guarded = guard_overlaps(curves, levels)
+    for band, value in enumerate(guarded):
+        figures[f"guard_overlap_{band}{band + 1}_pct"] = value * 100
+    figures["guard_overlap_pct"] = float(guarded.min()) * 100
+    for band, ratio in enumerate(guard_ratios(curves, levels)):
+        figures[f"band{band}_guard_ratio"] = ratio
+    figures["band0_fast_check_ps"] = curves[0](levels["fast"]) * 1e12
+    figures[f"band{BANDS - 1}_slow_check_ps"] = curves[BANDS - 1](levels["slow"]) * 1e12
+
+    # the search at each frequency
     missing = []
     for name, frequency in FREQUENCIES.items():
-        band = chosen_band(curves, levels, 1 / frequency)
-        if band is None:
+        found = chosen_band(curves, levels, 1 / frequency, fast, slow)
+        if found is None:
             missing.append(f"{frequency / 1e9:.1f} GHz")
             continue
+        band, outside = found
         figures[f"band_{name}"] = band
         figures[f"margin_{name}_ps"] = margin(band, fast, slow, 1 / frequency) * 1e12
+        figures[f"fallback_{name}"] = int(outside)
     return figures, missing
 
 

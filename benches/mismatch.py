@@ -8,6 +8,7 @@ import numpy as np
 
 import draws
 import icarus
+import line
 import line_bench
 import measure
 import model_bench
@@ -53,6 +54,12 @@ LOCK_TOLERANCE = 0.05e-12
 # Each new level goes this far past the straight line's zero, away from the levels so far, so
 # that a curve bent toward its zero is bracketed rather than approached from one side.
 OVERSHOOT = 1e-3
+
+# The element current's die-to-die spread: bias and V-to-I drawn for SPREAD_SEEDS dies, each
+# feeding an undrawn copy of one element's first-stage source with its drain at vdd/2.
+SPREAD_SEEDS = tuple(range(1, 25))
+SPREAD_CELLS = ("dactap_bias", "dactap_vtoi")
+SPREAD_INSTANCES = {"dactap_bias": "Xbias", "dactap_vtoi": "Xvtoi"}
 
 TAPS = [f"t{k}" for k in range(16)]
 WAVES = ["t16", "refd"] + [f"ph{k}" for k in range(PHASES)] + TAPS
@@ -295,7 +302,7 @@ def seed_run(run, library, seed, cells, band, centre, span, nominal_vpb=None):
     move by the seed's own shift of vpb, because the draws of bias and V-to-I move the whole
     line at once.
     """
-    sub = run.child("nominal" if seed is None else f"seed{seed:02d}")
+    sub = run.child(("nominal" if seed is None else f"seed{seed:02d}") + f"-band{band}")
     drawer = draws.Drawer(library, seed, cells)
     if nominal_vpb is not None:
         vpb, slope = nominal_vpb
@@ -350,85 +357,145 @@ def errors(result):
     return spacing_error, duty_error
 
 
-def edge_check_move(vctrl, levels, band):
-    """The band the edge checks move to from a lock at vctrl, or None where they keep it.
+def die_locks(run, library, seed, cells, first):
+    """A die's lock in a band, run once when first asked; OutsideLevels where it has none in
+    the control range. first = (band, centre, span, shift) starts the lock search in that band;
+    any other band starts from park with the nominal span."""
+    first_band, centre, span, shift = first
+    found = {}
 
-    Below the slow check level the line is early there, so the check moves the band up one
-    (slower); above the fast check level it is late there and the check moves the band down.
+    def lock(band):
+        if band not in found:
+            try:
+                if band == first_band:
+                    found[band] = seed_run(run, library, seed, cells, band, centre, span, shift)
+                else:
+                    found[band] = seed_run(run, library, seed, cells, band, run.vdd / 2,
+                                           NOMINAL_SPAN)
+            except OutsideLevels as outside:
+                run.log(f"{die_name(seed)}: no lock in band {band} in the control range "
+                        f"({outside})")
+                found[band] = outside
+        return found[band]
+    return lock
+
+
+def die_name(seed):
+    return "nominal" if seed is None else f"seed {seed}"
+
+
+def locked(found):
+    return not isinstance(found, OutsideLevels)
+
+
+def judge(lock, start, levels):
+    """The search's verdict on one die, from its lock in each band that the edge checks ask
+    about, with the lock whose phases are kept.
+
+    At a check level the line is late when its lock lies above that level, since a higher
+    vctrl gives less delay. Where a band has no lock in the control range, the straight line's
+    zero stands for the lock, which puts it on the right side of either level.
     """
-    if vctrl < levels["slow"]:
-        other = band + 1
-    elif vctrl > levels["fast"]:
-        other = band - 1
+    asked = []
+
+    def late(band, pull):
+        if pull not in ("slow", "fast"):
+            raise measure.MeasureError(f"the edge checks ask for no {pull} pull")
+        if band not in asked:
+            asked.append(band)
+        found = lock(band)
+        vctrl = found["vctrl"] if locked(found) else found.estimate
+        return vctrl > levels[pull]
+
+    found = line_bench.edge_checks(start, late)
+    if found is not None and locked(lock(found[0])):
+        band, outside = found
+        return {"band": band, "outside_guard": outside, "no_band": False,
+                "kept": lock(band), "kept_band": band,
+                "locks": {asked_band: lock(asked_band) for asked_band in asked}}
+    # No band, or a start outside the guard in a band with no lock, which times out. A die with
+    # no band has its lock inside no band's check levels, so it counts outside the guard too.
+    # Its phases are kept from the first band asked where it locks, if any.
+    kept_band = next((band for band in asked if locked(lock(band))), None)
+    return {"band": None, "outside_guard": True, "no_band": True,
+            "kept": None if kept_band is None else lock(kept_band), "kept_band": kept_band,
+            "locks": {asked_band: lock(asked_band) for asked_band in asked}}
+
+
+def describe(seed, verdict):
+    if verdict["no_band"]:
+        text = f"{die_name(seed)}: no band"
     else:
-        return None
-    return other if 0 <= other <= 7 else None
+        text = f"{die_name(seed)}: band {verdict['band']}"
+        if verdict["outside_guard"]:
+            text += ", outside its guard"
+    if verdict["kept"] is None:
+        return text + ", no lock in any band asked"
+    spacing_error, duty_error = errors(verdict["kept"])
+    return (text + f", lock at {verdict['kept']['vctrl']:.4f} V in band {verdict['kept_band']}, "
+            f"spacing error {spacing_error * 1e12:.3f} ps, duty error {duty_error * 100:.3f}%")
 
 
-def seed_in_band(run, library, seed, cells, band, centre, shift, levels):
-    """A seed's figures in the model's band, or in the next band where its lock lies beyond the
-    rails or past a check level, as the search's edge checks would choose for that die."""
-    result = None
-    try:
-        result = seed_run(run, library, seed, cells, band, centre, SEED_SPAN, shift)
-    except OutsideLevels as outside:
-        # faster than the band reaches: a slower band, and the other way round
-        other = band + 1 if outside.estimate <= CONTROL_MARGIN else band - 1
-        if not 0 <= other <= 7:
-            raise
-        reason = "no lock in the control range"
-    else:
-        other = edge_check_move(result["vctrl"], levels, band)
-        if other is None:
-            return band, result
-        reason = f"lock at {result['vctrl']:.4f} V, past a check level"
-    run.log(f"seed {seed}: {reason} in band {band}; band {other} from park")
-    try:
-        return other, seed_run(run, library, seed, cells, other, run.vdd / 2, NOMINAL_SPAN)
-    except OutsideLevels:
-        if result is None:
-            raise
-        # The search would set no band for this die: the band it leaves locks past a check
-        # level and the next one not at all. Its lock in the first band is inside the control
-        # range, so the phases there are kept, and the die is counted as one with no band.
-        run.log(f"seed {seed}: no lock in band {other} either; the search sets no band, "
-                f"phases kept from band {band}")
-        result["no_band"] = True
-        return band, result
+def seeds_of(run, band, centre, cells, seeds=SEEDS, beside=None):
+    """Nominal line judged by the search from the model's band, then every seed from the band
+    the nominal line gets (the model's band where it gets none).
 
-
-def seeds_of(run, band, centre, cells, seeds=SEEDS):
-    """Nominal lock, then every seed bracketed around it."""
+    beside(), where given, runs next to the nominal line and ends before the seeds start, so
+    that no more than WORKERS simulators run at once.
+    """
     library = netlist_library(run)
-    # the pump is not drawn, so its check levels are the nominal ones
-    levels = line_bench.pull_levels(run.child("nominal"))
-    run.log(f"check levels: slow {levels['slow']:.4f} V, fast {levels['fast']:.4f} V")
-    nominal = seed_run(run, library, None, cells, band, centre, NOMINAL_SPAN)
-    # the whole line may lock past a check level where the model's short line did not
-    moved = edge_check_move(nominal["vctrl"], levels, band)
-    if moved is not None:
-        run.log(f"nominal: lock at {nominal['vctrl']:.4f} V in band {band}, past a check level; "
-                f"band {moved} from park")
-        band = moved
-        nominal = seed_run(run, library, None, cells, band, run.vdd / 2, NOMINAL_SPAN)
-    nominal["band"] = band
-    run.log(f"nominal: band {band}, lock at {nominal['vctrl']:.4f} V, spacing error "
-            f"{errors(nominal)[0] * 1e12:.3f} ps, duty error {errors(nominal)[1] * 100:.3f}%")
-    centre = nominal["vctrl"]
-    shift = vpb_slope(run, library, centre)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        other = pool.submit(beside) if beside else None
+        # the pump is not drawn, so its check levels are the nominal ones
+        levels = line_bench.pull_levels(run.child("nominal"))
+        run.log(f"check levels: slow {levels['slow']:.4f} V, fast {levels['fast']:.4f} V")
+        nominal_lock = die_locks(run, library, None, cells, (band, centre, NOMINAL_SPAN, None))
+        nominal = judge(nominal_lock, band, levels)
+        run.log(describe(None, nominal))
+        beside_result = other.result() if other else None
+    start = band if nominal["band"] is None else nominal["band"]
+    first = (start, centre, NOMINAL_SPAN, None)
+    if locked(nominal_lock(start)):
+        start_lock = nominal_lock(start)["vctrl"]
+        first = (start, start_lock, SEED_SPAN, vpb_slope(run, library, start_lock))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = list(pool.map(
-            lambda seed: seed_in_band(run, library, seed, cells, band, centre, shift, levels),
-            seeds))
-    results = []
-    for seed, (seed_band, result) in zip(seeds, found):
-        spacing_error, duty_error = errors(result)
-        result["band"] = seed_band
-        results.append(result)
-        run.log(f"seed {seed}: {result['devices']} draws, band {seed_band}, lock at "
-                f"{result['vctrl']:.4f} V, spacing error {spacing_error * 1e12:.3f} ps, "
-                f"duty error {duty_error * 100:.3f}%")
-    return nominal, results
+        verdicts = list(pool.map(
+            lambda seed: judge(die_locks(run, library, seed, cells, first), start, levels), seeds))
+    for seed, verdict in zip(seeds, verdicts):
+        run.log(describe(seed, verdict))
+    return {"levels": levels, "start": start, "nominal": nominal, "verdicts": verdicts,
+            "beside": beside_result}
+
+
+def start_locks(verdicts, start):
+    """Lock vctrl of every die in the start band, where it has one there; the edge checks ask
+    about the start band first, so every die has run in it."""
+    found = [verdict["locks"][start] for verdict in verdicts]
+    return np.array([lock["vctrl"] for lock in found if locked(lock)])
+
+
+def tally(verdicts):
+    """Dies with no band, and dies outside their guard, those with no band among them."""
+    return (sum(bool(verdict["no_band"]) for verdict in verdicts),
+            sum(bool(verdict["outside_guard"]) for verdict in verdicts))
+
+
+def lock_spread(locks):
+    """Least, greatest and sample sigma of the dies' lock vctrl, where there are enough."""
+    locks = np.asarray(locks, dtype=float)
+    if not np.all(np.isfinite(locks)):
+        raise measure.MeasureError("a lock vctrl that is not a number")
+    figures = {"lock_vctrl_dies": locks.size}
+    if locks.size:
+        figures["lock_vctrl_min_v"] = float(locks.min())
+        figures["lock_vctrl_max_v"] = float(locks.max())
+    if locks.size > 1:
+        figures["lock_vctrl_sigma_mv"] = float(np.std(locks, ddof=1)) * 1e3
+    return figures
+
+
+def kept_results(verdicts):
+    return [verdict["kept"] for verdict in verdicts if verdict["kept"] is not None]
 
 
 def worst(results):
@@ -439,37 +506,264 @@ def worst(results):
     return max(pair[0] for pair in pairs), max(pair[1] for pair in pairs)
 
 
+def element_source(library):
+    """Subcircuit of one element's first-stage source, read from the element's own text, with
+    its drain (outb in the element) as a port."""
+    cells = draws.subcircuits(library)
+    if "dactap_mcbl" not in cells:
+        raise draws.DrawError("no subcircuit dactap_mcbl")
+    body = cells["dactap_mcbl"][1]
+    sources = [text_line.split() for text_line in body if draws.is_device(text_line)]
+    sources = [words for words in sources
+               if len(words) > 5 and words[1].lower() == "outb" and words[2].lower() == "vpb"]
+    if not sources:
+        raise measure.MeasureError("dactap_mcbl has no source from vpb to outb")
+    resistors = [text_line.split() for text_line in body if text_line[:1] in ("R", "r")]
+    lines = [".subckt element_source vpb drain vdd"]
+    for words in sources:
+        node, bulk = words[3].lower(), words[4].lower()
+        degeneration = [resistor for resistor in resistors if len(resistor) >= 4
+                        and sorted(end.lower() for end in resistor[1:3]) == sorted([node, "vdd"])]
+        if len(degeneration) != 1 or bulk != "vdd":
+            raise measure.MeasureError(f"dactap_mcbl: the source {words[0]} is not one device "
+                                       "degenerated to vdd")
+        lines += [" ".join(degeneration[0]), " ".join([words[0], "drain", *words[2:]])]
+    lines.append(".ends element_source")
+    return "\n".join(lines) + "\n"
+
+
+def kept_draws(text, instance, keep):
+    """A drawn copy's text with the draws of the devices that keep() refuses taken out."""
+    lines = []
+    for text_line in text.splitlines():
+        if draws.is_device(text_line) and not keep(f"{instance}.{text_line.split()[0]}".lower()):
+            text_line = re.sub(r"\s+delvtrand=\S+", "", text_line)
+        lines.append(text_line)
+    return "\n".join(lines) + "\n"
+
+
+def die_lines(library, seed, tag, keep=None):
+    """Copies and instances of one die's bias and V-to-I, renamed by tag.
+
+    The instances are drawn under the names of the mismatch bench (Xbias, Xvtoi), so a seed's
+    draws here are those of the same seed's die there. keep(name) picks the devices that keep
+    their draws, by hierarchical name such as xvtoi.npr1.
+    """
+    drawer = draws.Drawer(library, seed, SPREAD_CELLS)
+    body = [drawer.instance("Xbias", ["vdd", f"vbn_{tag}", "vdd", "0"], "dactap_bias"),
+            drawer.instance("Xvtoi", ["vctrl", f"vbn_{tag}", f"vpb_{tag}", "vdd", "0"],
+                            "dactap_vtoi")]
+    renamed = {}
+    definitions = []
+    for instance, (copy, text, _) in drawer.copies.items():
+        if keep is not None:
+            text = kept_draws(text, instance, keep)
+        renamed[copy] = f"{copy}_{tag}"
+        definitions.append(re.sub(rf"\b{copy}\b", renamed[copy], text))
+    lines = []
+    for text_line in body:
+        name, *nodes, cell = text_line.split()
+        lines.append(" ".join([f"{name}_{tag}", *nodes, renamed.get(cell, cell)]))
+    return "".join(definitions), lines
+
+
+def spread_deck(library, seeds, points, start_state, keep=None):
+    """Undrawn die and every seed's die side by side, the element current of each at every
+    vctrl point, in one run. start_state holds the undrawn die's node voltages at the first
+    point (bias_point's names)."""
+    tags = [("nominal", None)] + [(f"s{seed:02d}", seed) for seed in seeds]
+    definitions, body, nodesets = [], [], []
+    for tag, seed in tags:
+        text, lines = die_lines(library, seed, tag, keep)
+        definitions.append(text)
+        body += lines
+        body += [f"Xsrc_{tag} vpb_{tag} drain_{tag} vdd element_source",
+                 f"Vd_{tag} drain_{tag} 0 {{vdd/2}}"]
+        for node, value in sorted(start_state.items()):
+            instance, dot, inner = node.partition(".")
+            name = f"{instance}_{tag}.{inner}" if dot else f"{node}_{tag}"
+            nodesets.append(f".nodeset v({name})={value:.6f}")
+    # Every die starts from the undrawn die's solution. From all nodes at zero, the gmin
+    # stepping of 25 dies at once met a passing singular matrix in some decks.
+    lines = ["dactap element current spread", runs.DECK_HEAD, *definitions,
+             element_source(library), "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {points[0]:.5f}", *body,
+             *nodesets, ".control"]
+    # The stop lies half a step past the last point, so that rounding can neither add nor drop
+    # one.
+    step = (points[-1] - points[0]) / (len(points) - 1)
+    lines += [f"dc vc {points[0]:.6f} {points[-1] + step / 2:.6f} {step:.6f}",
+              "let swept = v(vctrl)"]
+    for index in range(len(points)):
+        lines += [f"let vctrl_{index} = swept[{index}]", f'echo "vctrl_{index} = $&vctrl_{index}"']
+    for tag, _ in tags:
+        for index in range(len(points)):
+            lines += [f"let c{index}_{tag} = i(vd_{tag})[{index}]",
+                      f'echo "current_{index}_{tag} = $&c{index}_{tag}"']
+    lines += ["let points = length(swept)", 'echo "points = $&points"', ".endc", ".end"]
+    return "\n".join(lines) + "\n", [tag for tag, _ in tags]
+
+
+def element_currents(run, library, seeds, name, keep=None):
+    """Element current of the undrawn die and of every seed's die at each vctrl point (A)."""
+    points = line.grid(run.vdd)
+    start_state = bias_point(run, draws.Drawer(library, None, ()), points[0], f"{name}_start")
+    deck, tags = spread_deck(library, seeds, points, start_state, keep)
+    text = run.simulate(name, deck, None)
+    names = [f"current_{index}_{tag}" for index in range(len(points)) for tag in tags]
+    names += [f"vctrl_{index}" for index in range(len(points))] + ["points"]
+    printed = spicedata.read_figures(text, names)
+    swept = np.array([printed[f"vctrl_{index}"] for index in range(len(points))])
+    if printed["points"] != len(points) or np.max(np.abs(swept - points)) > 1e-6:
+        raise spicedata.SpiceDataError(f"{name}: the sweep did not run at the grid's points")
+    table = np.array([[printed[f"current_{index}_{tag}"] for index in range(len(points))]
+                      for tag in tags])
+    return points, table[0], table[1:]
+
+
+def current_spread(currents, nominal):
+    """Sample standard deviation over dies of each point's current against the undrawn one."""
+    currents = np.asarray(currents, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if currents.ndim != 2 or currents.shape[0] < 2 or currents.shape[1] != nominal.size:
+        raise measure.MeasureError("the spread needs two or more dies at every point")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(nominal))):
+        raise measure.MeasureError("a current that is not a number")
+    if np.any(currents <= 0) or np.any(nominal <= 0):
+        raise measure.MeasureError("an element current that does not flow into the drain")
+    return np.std(currents / nominal - 1, axis=0, ddof=1)
+
+
+def spread_figures(points, nominal, currents):
+    spread = current_spread(currents, nominal)
+    figures = {"current_spread_pct": float(spread.max()) * 100}
+    for index, vctrl in enumerate(points):
+        figures[f"current_{index}_vctrl_v"] = float(vctrl)
+        figures[f"current_{index}_ua"] = float(nominal[index]) * 1e6
+        figures[f"current_spread_{index}_pct"] = float(spread[index]) * 100
+    return figures, spread
+
+
+def stems(library):
+    """Device groups of bias and V-to-I by name with the unit number taken off (xvtoi.npr)."""
+    cells = draws.subcircuits(library)
+    found = []
+    for cell in SPREAD_CELLS:
+        for text_line in cells[cell][1]:
+            if draws.is_device(text_line):
+                stem = f"{SPREAD_INSTANCES[cell]}.{re.sub(r'[0-9]+$', '', text_line.split()[0])}"
+                if stem.lower() not in found:
+                    found.append(stem.lower())
+    return found
+
+
+def spread_groups(library, names):
+    """A keep() for each group of devices in bias and V-to-I, by hierarchical name.
+
+    A group is a whole instance (xvtoi), a device stem with its units (xvtoi.npr takes npr1 to
+    npr25 but not npra1), or a prefix ending in * (xvtoi.np*); "stems" gives every stem.
+    """
+    if names == ["stems"]:
+        names = stems(library)
+    groups = {}
+    for group in names:
+        group = group.lower()
+        match = re.fullmatch(r"(xbias|xvtoi)(?:\.([a-z][a-z0-9_]*)(\*?))?", group)
+        if not match:
+            raise measure.MeasureError(f"no device group {group}: give xbias or xvtoi, "
+                                       "optionally with a device stem (xvtoi.npr) or prefix "
+                                       "(xvtoi.np*)")
+        if match.group(2) is None:
+            groups[group] = lambda name, group=group: name.startswith(group + ".")
+        elif match.group(3):
+            groups[group] = lambda name, head=group[:-1]: name.startswith(head)
+        else:
+            groups[group] = lambda name, group=group: re.sub(r"[0-9]+$", "", name) == group
+    return groups
+
+
+def spread(run, seeds=SPREAD_SEEDS, group_names=()):
+    """The element current's spread over the dies, then that of each device group alone."""
+    library = netlist_library(run)
+    run.log(f"element current over {len(seeds)} dies, bias and V-to-I drawn at "
+            f"{draws.SIGMA * 1e3:.0f} mV sigma")
+    points, nominal, currents = element_currents(run, library, seeds, "spread")
+    figures, whole = spread_figures(points, nominal, currents)
+    groups = spread_groups(library, list(group_names)) if group_names else {}
+    worst_point = int(np.argmax(whole))
+
+    def group_spread(item):
+        name, keep = item
+        run.log(f"group {name} drawn alone")
+        tag = re.sub(r"[^a-z0-9]+", "_", name).strip("_")
+        _, group_nominal, group_currents = element_currents(run, library, seeds,
+                                                           f"spread_{tag}", keep)
+        return tag, current_spread(group_currents, group_nominal)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for tag, alone in pool.map(group_spread, groups.items()):
+            figures[f"group_{tag}_spread_pct"] = float(alone.max()) * 100
+            # share of the whole die's variance at the point where the whole spread is worst
+            share = (alone[worst_point] / whole[worst_point]) ** 2
+            figures[f"group_{tag}_share_pct"] = float(share) * 100
+    return figures
+
+
 def mismatch(run, corner):
     band, centre = model_lock(run, corner)
     run.log(f"model lock at 2.4 GHz: band {band}, vctrl {centre:.4f} V; "
             f"seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand sigma {draws.SIGMA * 1e3:.0f} mV")
-    nominal, results = seeds_of(run, band, centre, DRAWN)
-    band = nominal["band"]
-    spacing_error, duty_error = worst(results)
+    found = seeds_of(run, band, centre, DRAWN, beside=lambda: spread(run.child("spread")))
+    current_figures = found["beside"]
+    nominal, verdicts, start = found["nominal"], found["verdicts"], found["start"]
+    kept = kept_results(verdicts)
+
     # keep each seed's phases beside the run for the datasheet's plots
     (run.folder / "seeds.json").write_text(json.dumps(
-        {str(seed): {"vctrl": result["vctrl"], "spacing": list(result["spacing"]),
-                     "duty": list(result["duty"])}
-         for seed, result in zip((0,) + SEEDS, [nominal, *results])}))
-    print(f"band = {band}")
+        {str(seed): {"vctrl": verdict["kept"]["vctrl"], "spacing": list(verdict["kept"]["spacing"]),
+                     "duty": list(verdict["kept"]["duty"])}
+         for seed, verdict in zip((0,) + SEEDS, [nominal, *verdicts])
+         if verdict["kept"] is not None}))
+
+    # the search's verdicts
+    if nominal["band"] is not None:
+        print(f"band = {nominal['band']}")
+    print(f"start_band = {start}")
+    print(f"nominal_no_band = {int(nominal['no_band'])}")
+    print(f"nominal_outside_guard = {int(nominal['outside_guard'])}")
     print(f"sigma_mv = {draws.SIGMA * 1e3:.1f}")
-    print(f"seeds = {len(results)}")
-    # dies whose band the search would not find; their phases are still in the worst figures
-    print(f"seeds_no_band = {sum(1 for result in results if result.get('no_band'))}")
-    print(f"nominal_vctrl_v = {nominal['vctrl']:.4f}")
-    print(f"nominal_spacing_error_ps = {errors(nominal)[0] * 1e12:.3f}")
-    print(f"nominal_duty_error_pct = {errors(nominal)[1] * 100:.3f}")
-    for seed, result in zip(SEEDS, results):
-        seed_spacing, seed_duty = errors(result)
-        print(f"seed{seed:02d}_band = {result['band']}")
-        print(f"seed{seed:02d}_no_band = {int(bool(result.get('no_band')))}")
-        print(f"seed{seed:02d}_vctrl_v = {result['vctrl']:.4f}")
-        print(f"seed{seed:02d}_spacing_error_ps = {seed_spacing * 1e12:.3f}")
-        print(f"seed{seed:02d}_duty_error_pct = {seed_duty * 100:.3f}")
+    print(f"seeds = {len(verdicts)}")
+    no_band, outside_guard = tally(verdicts)
+    print(f"seeds_no_band = {no_band}")
+    print(f"seeds_outside_guard = {outside_guard}")
+
+    # spread of the lock and of the element current
+    print(f"lock_vctrl_band = {start}")
+    for name, value in {**lock_spread(start_locks(verdicts, start)), **current_figures}.items():
+        print(f"{name} = {value:.6g}")
+
+    # phases where they were measured
+    if nominal["kept"] is not None:
+        print(f"nominal_vctrl_v = {nominal['kept']['vctrl']:.4f}")
+        print(f"nominal_spacing_error_ps = {errors(nominal['kept'])[0] * 1e12:.3f}")
+        print(f"nominal_duty_error_pct = {errors(nominal['kept'])[1] * 100:.3f}")
+    for seed, verdict in zip(SEEDS, verdicts):
+        if verdict["band"] is not None:
+            print(f"seed{seed:02d}_band = {verdict['band']}")
+        print(f"seed{seed:02d}_outside_guard = {int(verdict['outside_guard'])}")
+        print(f"seed{seed:02d}_no_band = {int(verdict['no_band'])}")
+        if verdict["kept"] is not None:
+            seed_spacing, seed_duty = errors(verdict["kept"])
+            print(f"seed{seed:02d}_vctrl_v = {verdict['kept']['vctrl']:.4f}")
+            print(f"seed{seed:02d}_spacing_error_ps = {seed_spacing * 1e12:.3f}")
+            print(f"seed{seed:02d}_duty_error_pct = {seed_duty * 100:.3f}")
+    if not kept:
+        run.log("no die locks in a band the search asked about: no spacing or duty")
+        return
     for k in range(PHASES):
         print(f"worst_spacing_{k}_ps = "
-              f"{max(abs(r['spacing'][k] - PERIOD / PHASES) for r in results) * 1e12:.3f}")
-        print(f"worst_duty_{k}_pct = {max(abs(r['duty'][k] - 0.5) for r in results) * 100:.3f}")
+              f"{max(abs(r['spacing'][k] - PERIOD / PHASES) for r in kept) * 1e12:.3f}")
+        print(f"worst_duty_{k}_pct = {max(abs(r['duty'][k] - 0.5) for r in kept) * 100:.3f}")
+    spacing_error, duty_error = worst(kept)
     print(f"spacing_error_ps = {spacing_error * 1e12:.3f}")
     print(f"duty_error_pct = {duty_error * 100:.3f}")
 
@@ -477,7 +771,9 @@ def mismatch(run, corner):
 def element_sigma(run, corner, seeds):
     """Spread of one element's rising and falling delays with only the elements drawn (R6)."""
     band, centre = model_lock(run, corner)
-    _, results = seeds_of(run, band, centre, ("dactap_mcbl",), seeds)
+    results = kept_results(seeds_of(run, band, centre, ("dactap_mcbl",), seeds)["verdicts"])
+    if not results:
+        raise measure.MeasureError("no die locks in a band the search asked about")
     rise = np.concatenate([result["rise"] for result in results])
     fall = np.concatenate([result["fall"] for result in results])
     print(f"elements = {rise.size}")
@@ -496,7 +792,7 @@ def classes(run, corner, seeds, names=None):
     for name, cells in CLASSES.items():
         if names and name not in names:
             continue
-        _, results = seeds_of(run, band, centre, cells, seeds)
+        results = kept_results(seeds_of(run, band, centre, cells, seeds)["verdicts"])
         spacing_error, duty_error = worst(results)
         print(f"{name}_spacing_error_ps = {spacing_error * 1e12:.3f}")
         print(f"{name}_duty_error_pct = {duty_error * 100:.3f}")

@@ -40,30 +40,109 @@ def test_a_band_with_no_span_fails():
         line_bench.overlaps([20 * PS, 25 * PS], [20 * PS, 30 * PS])
 
 
-# band search
+# band search on the delay table
 def test_search_keeps_the_band_that_holds_the_period():
     curves = line_bench.band_curves(VCTRL, BANDS)
+    fast, slow = BANDS[:, -1], BANDS[:, 0]
     # band 3 runs 35 to 41 ps; 38 ps is 608 ps a line
-    assert line_bench.chosen_band(curves, LEVELS, 16 * 38 * PS) == 3
+    assert line_bench.chosen_band(curves, LEVELS, 16 * 38 * PS, fast, slow) == (3, False)
     # band 0 runs 20 to 26 ps; band 1 from 25 ps
-    assert line_bench.chosen_band(curves, LEVELS, 16 * 21 * PS) == 0
-    assert line_bench.chosen_band(curves, LEVELS, 16 * 58 * PS) == 7
+    assert line_bench.chosen_band(curves, LEVELS, 16 * 21 * PS, fast, slow) == (0, False)
+    assert line_bench.chosen_band(curves, LEVELS, 16 * 58 * PS, fast, slow) == (7, False)
 
 
 def test_search_centres_on_the_next_band_where_it_reaches():
     curves = line_bench.band_curves(VCTRL, BANDS)
     # 40.5 ps: band 3 at park is 38 ps, so the binary search keeps 3, and band 4 (40 to 46 ps)
     # is early at the fast level, so the centring keeps 4
-    assert line_bench.chosen_band(curves, LEVELS, 16 * 40.5 * PS) == 4
+    found = line_bench.chosen_band(curves, LEVELS, 16 * 40.5 * PS, BANDS[:, -1], BANDS[:, 0])
+    assert found == (4, False)
 
 
 def test_search_sets_no_band_beyond_either_end():
     curves = line_bench.band_curves(VCTRL, BANDS)
-    assert line_bench.chosen_band(curves, LEVELS, 16 * 19 * PS) is None
-    assert line_bench.chosen_band(curves, LEVELS, 16 * 62 * PS) is None
+    fast, slow = BANDS[:, -1], BANDS[:, 0]
+    assert line_bench.chosen_band(curves, LEVELS, 16 * 19 * PS, fast, slow) is None
+    assert line_bench.chosen_band(curves, LEVELS, 16 * 62 * PS, fast, slow) is None
 
 
-def test_edge_checks_move_the_band_when_the_search_lands_outside_it():
+INNER = {"park": 0.35, "fast": 0.45, "slow": 0.25}
+
+
+def test_a_period_between_guards_starts_in_the_lower_band_outside_its_guard():
+    # check levels 0.1 V inside the range: band k at the slow level is fast_k + 4.5 ps, band
+    # k+1 at the fast level fast_k + 6.5 ps, so 25.5 ps lies between bands 0 and 1
+    curves = line_bench.band_curves(VCTRL, BANDS)
+    fast, slow = BANDS[:, -1], BANDS[:, 0]
+    assert line_bench.chosen_band(curves, INNER, 16 * 25.5 * PS, fast, slow) == (0, True)
+    assert line_bench.chosen_band(curves, INNER, 16 * 45.5 * PS, fast, slow) == (4, True)
+
+
+def test_a_start_outside_the_guard_with_no_lock_in_the_range_sets_no_band():
+    # a gap: band 0 ends at 26 ps and band 1 starts at 29 ps, so 27 ps has no lock in band 0
+    bands = table(np.array([20, 29, 34, 39, 44, 49, 54, 59]) * PS)
+    curves = line_bench.band_curves(VCTRL, bands)
+    fast, slow = bands[:, -1], bands[:, 0]
+    assert line_bench.chosen_band(curves, INNER, 16 * 27 * PS, fast, slow) is None
+    assert line_bench.chosen_band(curves, INNER, 16 * 25.8 * PS, fast, slow) == (0, True)
+
+
+# edge checks on scripted answers
+def scripted(answers):
+    """late() from a table of (band, pull): late, which fails on a question it does not hold,
+    and the questions asked."""
+    calls = []
+
+    def late(band, pull):
+        calls.append((band, pull))
+        if (band, pull) not in answers:
+            raise AssertionError(f"asked about band {band} at {pull}")
+        return answers[(band, pull)]
+    return late, calls
+
+
+def test_a_guarded_band_is_kept():
+    late, calls = scripted({(3, "slow"): True, (3, "fast"): False})
+    assert line_bench.edge_checks(3, late) == (3, False)
+    assert calls == [(3, "slow"), (3, "fast")]
+
+
+def test_early_at_the_slow_level_moves_up_and_checks_again():
+    late, calls = scripted({(3, "slow"): False, (4, "slow"): False,
+                            (5, "slow"): True, (5, "fast"): False})
+    assert line_bench.edge_checks(3, late) == (5, False)
+    assert calls[-1] == (5, "fast")
+
+
+def test_late_at_the_fast_level_moves_down_and_checks_again():
+    late, calls = scripted({(3, "slow"): True, (3, "fast"): True,
+                            (2, "slow"): True, (2, "fast"): False})
+    assert line_bench.edge_checks(3, late) == (2, False)
+    assert calls == [(3, "slow"), (3, "fast"), (2, "slow"), (2, "fast")]
+
+
+def test_between_two_bands_keeps_the_lower_one_in_either_order():
+    # up first: band 2 early at its slow level, band 3 late at its fast level
+    late, _ = scripted({(2, "slow"): False, (3, "slow"): True, (3, "fast"): True})
+    assert line_bench.edge_checks(2, late) == (2, True)
+    # down first: band 3 late at its fast level, band 2 early at its slow level
+    late, _ = scripted({(3, "slow"): True, (3, "fast"): True, (2, "slow"): False})
+    assert line_bench.edge_checks(3, late) == (2, True)
+
+
+def test_a_move_past_either_end_sets_no_band():
+    late, _ = scripted({(7, "slow"): False})
+    assert line_bench.edge_checks(7, late) is None
+    late, _ = scripted({(6, "slow"): False, (7, "slow"): False})
+    assert line_bench.edge_checks(6, late) is None
+    late, _ = scripted({(0, "slow"): True, (0, "fast"): True})
+    assert line_bench.edge_checks(0, late) is None
+    late, _ = scripted({(1, "slow"): True, (1, "fast"): True, (0, "slow"): True,
+                        (0, "fast"): True})
+    assert line_bench.edge_checks(1, late) is None
+
+
+def test_the_search_falls_back_across_a_gap_between_bands():
     # a gap: band 2's slow end is short of band 3's reach at park
     calls = []
 
@@ -72,8 +151,70 @@ def test_edge_checks_move_the_band_when_the_search_lands_outside_it():
         delay = {0: 20, 1: 25, 2: 30, 3: 45, 4: 50, 5: 55, 6: 60, 7: 65}[band]
         delay += {"park": 3, "fast": 0, "slow": 6}[pull]
         return delay >= 37
-    assert line_bench.search_band(late) is None
-    assert calls[-1] == (3, "fast")
+    assert line_bench.search_band(late) == (2, True)
+    assert calls[-2:] == [(3, "slow"), (3, "fast")]
+
+
+# tiling between the check levels
+def test_guard_overlap_is_band_k_slow_over_band_k_plus_one_fast():
+    curves = line_bench.band_curves(VCTRL, BANDS)
+    # at the range ends band k is 26 + 5k ps at the slow level and band k+1 25 + 5k at the fast
+    expected = [1 / (25 + 5 * band) for band in range(7)]
+    assert line_bench.guard_overlaps(curves, LEVELS) == pytest.approx(expected)
+    # 0.1 V inside: 24.5 + 5k against 26.5 + 5k, least (most negative) at bands 0 and 1
+    expected = [(24.5 + 5 * band) / (26.5 + 5 * band) - 1 for band in range(7)]
+    assert line_bench.guard_overlaps(curves, INNER) == pytest.approx(expected)
+    assert line_bench.guard_ratios(curves, LEVELS) == pytest.approx(
+        [(26 + 5 * band) / (20 + 5 * band) for band in range(8)])
+
+
+def test_guard_figures_take_the_least_pair_in_either_order():
+    for levels, least in ((LEVELS, 1 / 55), (INNER, 24.5 / 26.5 - 1)):
+        figures, missing = line_bench.report(VCTRL, BANDS, 0.0, levels)
+        assert figures["guard_overlap_pct"] == pytest.approx(least * 100)
+    figures, _ = line_bench.report(VCTRL, BANDS, 0.0, LEVELS)
+    assert figures["guard_overlap_01_pct"] == pytest.approx(4.0)
+    assert figures["band0_guard_ratio"] == pytest.approx(1.3)
+    assert figures["band0_fast_check_ps"] == pytest.approx(20.0)
+    assert figures["band7_slow_check_ps"] == pytest.approx(61.0)
+
+
+def test_swapped_bands_fail():
+    swapped = BANDS.copy()
+    swapped[[3, 4]] = swapped[[4, 3]]
+    curves = line_bench.band_curves(VCTRL, swapped)
+    with pytest.raises(MeasureError):
+        line_bench.guard_overlaps(curves, LEVELS)
+    inverted = BANDS[:, ::-1].copy()
+    with pytest.raises(MeasureError):
+        line_bench.guard_ratios(line_bench.band_curves(VCTRL, inverted), LEVELS)
+
+
+def test_a_garbled_band_table_fails():
+    garbled = BANDS.copy()
+    garbled[2, 3] = np.nan
+    with pytest.raises(MeasureError):
+        line_bench.band_curves(VCTRL, garbled)
+    with pytest.raises(MeasureError):
+        line_bench.band_curves(VCTRL, BANDS[:7])
+    with pytest.raises(MeasureError):
+        line_bench.band_curves(VCTRL, -BANDS)
+
+
+def test_the_report_gives_band_margin_and_fallback_at_each_frequency():
+    bands = BANDS + 0.5 * PS
+    figures, missing = line_bench.report(VCTRL, bands, 0.0, INNER)
+    # 2.4 GHz is 26.04 ps an element, past band 0's 25 ps at the slow level, short of band 1's
+    # 27 ps at the fast level, and inside band 0's 26.5 ps at the slow end of the range
+    assert figures["band_2g4"] == 0 and figures["fallback_2g4"] == 1
+    assert figures["margin_2g4_ps"] == pytest.approx(26.5 - 1e12 / 2.4e9 / 16)
+    # 2.0 GHz (31.25 ps) falls between bands 1 and 2 as well; 1.6 GHz (39.06 ps) is inside band 3
+    assert (figures["band_2g0"], figures["fallback_2g0"]) == (1, 1)
+    assert (figures["band_1g6"], figures["fallback_1g6"]) == (3, 0)
+    assert missing == []
+    # with band 0 ending at 26 ps and band 1 at 31 ps neither period has a lock, so no band
+    figures, missing = line_bench.report(VCTRL, BANDS, 0.0, INNER)
+    assert "band_2g4" not in figures and missing == ["2.0 GHz", "2.4 GHz"]
 
 
 # margins

@@ -9,8 +9,12 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model"), str(ROOT / "tools")]
 
+import draws  # noqa: E402
 import mismatch  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from spicedata import SpiceDataError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 PS = 1e-12
 PERIOD = mismatch.PERIOD
@@ -208,16 +212,6 @@ def test_lock_search_brackets_a_curve_bent_toward_its_zero():
     assert len(calls) <= mismatch.MOST_LEVELS
 
 
-# the band the edge checks keep
-LEVELS = {"slow": 0.19, "fast": 0.385, "park": 0.35}
-
-
-@pytest.mark.parametrize("vctrl, band, moved", [
-    (0.18, 1, 2), (0.40, 1, 0), (0.30, 1, None), (0.18, 7, None), (0.40, 0, None)])
-def test_edge_checks_move_a_lock_past_a_level_to_the_next_band(vctrl, band, moved):
-    assert mismatch.edge_check_move(vctrl, LEVELS, band) == moved
-
-
 def test_lock_search_adds_a_level_where_a_bracketing_side_has_no_phases():
     # far from lock the phases cannot be read: the error alone still places the next level
     calls = []
@@ -243,31 +237,6 @@ def test_a_level_out_of_phase_order_keeps_its_lock_error():
     assert mismatch.lock_error(edges, 0.0, 2e-9) == pytest.approx(10e-12)
 
 
-class Log:
-    def log(self, text):
-        pass
-    vdd = 0.665
-
-
-def test_a_die_with_no_band_keeps_its_first_lock_and_is_counted(monkeypatch):
-    # band 0 locks below the slow check level, band 1 has no lock in the control range
-    def seed_run(run, library, seed, cells, band, centre, span, shift=None):
-        if band == 0:
-            return {"vctrl": 0.17}
-        raise mismatch.OutsideLevels("none", 0.86)
-    monkeypatch.setattr(mismatch, "seed_run", seed_run)
-    band, result = mismatch.seed_in_band(Log(), None, 7, (), 0, 0.25, None, LEVELS)
-    assert band == 0 and result["vctrl"] == 0.17 and result["no_band"]
-
-
-def test_a_die_past_a_level_moves_to_the_band_the_checks_choose(monkeypatch):
-    def seed_run(run, library, seed, cells, band, centre, span, shift=None):
-        return {"vctrl": 0.17 if band == 1 else 0.30}
-    monkeypatch.setattr(mismatch, "seed_run", seed_run)
-    band, result = mismatch.seed_in_band(Log(), None, 7, (), 1, 0.25, None, LEVELS)
-    assert band == 2 and result["vctrl"] == 0.30 and "no_band" not in result
-
-
 def test_a_bracket_with_one_side_far_from_lock_is_closed_from_the_near_side():
     # the levels after the far one land on the near side of the zero: the overshoot crosses it
     calls = []
@@ -284,10 +253,290 @@ def test_a_bracket_with_one_side_far_from_lock_is_closed_from_the_near_side():
     assert len(calls) <= mismatch.MOST_LEVELS
 
 
-def test_a_die_with_no_lock_in_either_band_fails(monkeypatch):
-    # no lock in its band and none in the next: nothing to keep, so the bench stops
+# the search's verdict on one die
+LEVELS = {"slow": 0.19, "fast": 0.385, "park": 0.35}
+
+
+def die(locks):
+    """lock(band) from a table of lock vctrl by band (a number, or ("none", estimate) for no
+    lock in the control range), which fails on a band it does not hold, and the bands run."""
+    runs = []
+
+    def lock(band):
+        runs.append(band)
+        if band not in locks:
+            raise AssertionError(f"band {band} run")
+        value = locks[band]
+        if isinstance(value, tuple):
+            return mismatch.OutsideLevels("none", value[1])
+        return {"vctrl": value, "band": band}
+    return lock, runs
+
+
+def verdict_of(locks, start):
+    lock, _ = die(locks)
+    verdict = mismatch.judge(lock, start, LEVELS)
+    kept = verdict["kept"]
+    return (verdict["band"], verdict["outside_guard"], verdict["no_band"],
+            None if kept is None else (kept["band"], kept["vctrl"]))
+
+
+def test_a_lock_between_the_check_levels_keeps_its_band():
+    assert verdict_of({2: 0.30}, 2) == (2, False, False, (2, 0.30))
+
+
+def test_a_lock_below_the_slow_level_moves_up_and_one_above_the_fast_level_down():
+    assert verdict_of({1: 0.18, 2: 0.30}, 1) == (2, False, False, (2, 0.30))
+    assert verdict_of({1: 0.40, 0: 0.25}, 1) == (0, False, False, (0, 0.25))
+    # no lock in the range: the straight line's zero says which side
+    assert verdict_of({1: ("none", 0.05), 2: 0.30}, 1) == (2, False, False, (2, 0.30))
+    assert verdict_of({1: ("none", 0.70), 0: 0.25}, 1) == (0, False, False, (0, 0.25))
+
+
+def test_a_die_between_two_bands_starts_in_the_lower_one_outside_its_guard():
+    # up first: band 0 locks below its slow level, band 1 has no lock (too slow at the top)
+    assert verdict_of({0: 0.17, 1: ("none", 0.86)}, 0) == (0, True, False, (0, 0.17))
+    # down first: band 1 locks above its fast level, band 0 below its slow level
+    assert verdict_of({1: 0.45, 0: 0.17}, 1) == (0, True, False, (0, 0.17))
+
+
+def test_a_die_between_two_bands_with_no_lock_in_the_lower_one_has_no_band():
+    # band 0's lock lies below the range, band 1's above the fast level: the start times out
+    assert verdict_of({0: ("none", 0.10), 1: 0.40}, 0) == (None, True, True, (1, 0.40))
+    assert verdict_of({0: ("none", 0.10), 1: ("none", 0.86)}, 0) == (None, True, True, None)
+
+
+def test_a_move_past_either_end_has_no_band_and_keeps_the_first_lock():
+    assert verdict_of({7: 0.17}, 7) == (None, True, True, (7, 0.17))
+    assert verdict_of({0: 0.40}, 0) == (None, True, True, (0, 0.40))
+    assert verdict_of({1: 0.40, 0: 0.45}, 1) == (None, True, True, (1, 0.40))
+
+
+def test_the_checks_run_only_the_bands_they_ask_about():
+    lock, runs = die({3: 0.30, 4: 0.10, 2: 0.50})
+    mismatch.judge(lock, 3, LEVELS)
+    assert set(runs) == {3}
+
+
+def test_die_locks_runs_a_band_once_and_keeps_no_lock_as_an_answer(monkeypatch):
+    calls = []
+
     def seed_run(run, library, seed, cells, band, centre, span, shift=None):
-        raise mismatch.OutsideLevels("none", 0.86)
+        calls.append((band, centre, span, shift))
+        if band == 1:
+            raise mismatch.OutsideLevels("none", 0.86)
+        return {"vctrl": 0.17}
     monkeypatch.setattr(mismatch, "seed_run", seed_run)
-    with pytest.raises(mismatch.OutsideLevels):
-        mismatch.seed_in_band(Log(), None, 7, (), 1, 0.25, None, LEVELS)
+    lock = mismatch.die_locks(Quiet(), None, 7, (), (0, 0.25, 0.02, "shift"))
+    assert mismatch.judge(lock, 0, LEVELS)["outside_guard"]
+    assert lock(0) == {"vctrl": 0.17} and lock(1).estimate == 0.86
+    # the first band from the die's own start, the next from park
+    assert calls == [(0, 0.25, 0.02, "shift"), (1, 0.7 / 2, mismatch.NOMINAL_SPAN, None)]
+
+
+class Quiet:
+    vdd = 0.7
+
+    def log(self, text):
+        pass
+
+
+# counting
+def test_dies_with_no_band_count_outside_the_guard_too():
+    verdicts = [{"no_band": False, "outside_guard": False},
+                {"no_band": False, "outside_guard": True},
+                {"no_band": True, "outside_guard": True},
+                {"no_band": False, "outside_guard": False}]
+    assert mismatch.tally(verdicts) == (1, 2)
+    assert mismatch.tally(verdicts[::-1]) == (1, 2)
+    assert mismatch.tally([]) == (0, 0)
+
+
+def test_a_die_that_no_band_takes_is_counted_in_both_rows():
+    lock, _ = die({0: 0.40})
+    assert mismatch.tally([mismatch.judge(lock, 0, LEVELS)]) == (1, 1)
+
+
+def test_the_lock_spread_takes_the_dies_in_the_start_band():
+    verdicts = []
+    for locks in ({2: 0.30}, {2: 0.18, 3: 0.30}, {2: ("none", 0.05), 3: 0.25}, {2: 0.36}):
+        lock, _ = die(locks)
+        verdicts.append(mismatch.judge(lock, 2, LEVELS))
+    locks = mismatch.start_locks(verdicts, 2)
+    assert locks == pytest.approx([0.30, 0.18, 0.36])
+    figures = mismatch.lock_spread(locks)
+    assert figures["lock_vctrl_min_v"] == pytest.approx(0.18)
+    assert figures["lock_vctrl_max_v"] == pytest.approx(0.36)
+    assert figures["lock_vctrl_sigma_mv"] == pytest.approx(np.std([0.30, 0.18, 0.36], ddof=1) * 1e3)
+    assert figures["lock_vctrl_sigma_mv"] == pytest.approx(91.65, abs=0.01)
+    assert mismatch.lock_spread([0.3]) == {"lock_vctrl_dies": 1, "lock_vctrl_min_v": 0.3,
+                                           "lock_vctrl_max_v": 0.3}
+    with pytest.raises(MeasureError):
+        mismatch.lock_spread([0.3, np.nan])
+
+
+# element current spread
+def test_the_spread_is_the_sample_sigma_of_the_ratio_less_one():
+    nominal = np.array([80e-6, 120e-6])
+    # errors of +-1% and +-3% at the first point, half that at the second
+    errors = np.array([[0.01, 0.005], [-0.01, -0.005], [0.03, 0.015], [-0.03, -0.015]])
+    spread = mismatch.current_spread(nominal * (1 + errors), nominal)
+    # (2 x 0.01^2 + 2 x 0.03^2) / 3
+    assert spread == pytest.approx([np.sqrt(0.002 / 3), np.sqrt(0.0005 / 3)], rel=1e-9)
+    assert spread[0] == pytest.approx(0.025820, rel=1e-4)
+
+
+def test_the_spread_figures_take_the_worst_point_in_either_order():
+    nominal = np.array([80e-6, 100e-6, 120e-6])
+    errors = np.array([[0.02, 0.01, 0.005], [-0.02, -0.01, -0.005]])
+    points = np.array([0.15, 0.35, 0.55])
+    figures, _ = mismatch.spread_figures(points, nominal, nominal * (1 + errors))
+    assert figures["current_spread_pct"] == pytest.approx(np.sqrt(2) * 2)
+    assert figures["current_spread_2_pct"] == pytest.approx(np.sqrt(2) * 0.5)
+    assert figures["current_0_ua"] == pytest.approx(80)
+    figures, _ = mismatch.spread_figures(points, nominal, nominal * (1 + errors[:, ::-1]))
+    assert figures["current_spread_pct"] == pytest.approx(np.sqrt(2) * 2)
+    assert figures["current_spread_0_pct"] == pytest.approx(np.sqrt(2) * 0.5)
+
+
+def test_garbled_currents_fail():
+    nominal = np.array([80e-6, 120e-6])
+    good = np.array([[81e-6, 121e-6], [79e-6, 119e-6]])
+    for currents, reference in ((good[:1], nominal), (good, nominal[:1]),
+                                (np.array([[81e-6, np.nan], [79e-6, 119e-6]]), nominal),
+                                (-good, -nominal), (good, np.array([0.0, 120e-6]))):
+        with pytest.raises(MeasureError):
+            mismatch.current_spread(currents, reference)
+
+
+ELEMENT = (ROOT / "circuits" / "dactap_mcbl.sp").read_text()
+
+
+def test_the_element_source_is_read_from_the_element():
+    text = mismatch.element_source(ELEMENT)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt element_source vpb drain vdd"
+    devices = [line for line in lines if line.startswith("N")]
+    resistors = [line for line in lines if line.startswith("R")]
+    assert len(devices) == len(resistors) == 5
+    assert all(line.split()[1:3] == ["drain", "vpb"] for line in devices)
+    assert all(line.split()[1] == "vdd" for line in resistors)
+
+
+def test_an_element_whose_source_is_cut_fails():
+    for case in ("mcbl_source_undegenerated.sp", "mcbl_no_source.sp"):
+        with pytest.raises(MeasureError):
+            mismatch.element_source((CASES / case).read_text())
+
+
+def test_a_group_keeps_only_its_own_draws_and_their_values():
+    library = ELEMENT + "\n" + (ROOT / "circuits" / "dactap_bias.sp").read_text() + "\n" + \
+        (ROOT / "circuits" / "dactap_vtoi.sp").read_text()
+    whole, _ = mismatch.die_lines(library, 5, "s05")
+    keep = mismatch.spread_groups(library, ["xvtoi.npr"])["xvtoi.npr"]
+    alone, lines = mismatch.die_lines(library, 5, "s05", keep)
+    assert lines[1].split()[0] == "Xvtoi_s05" and lines[1].split()[-1] == "dactap_vtoi__xvtoi_s05"
+    drawn = [line for line in alone.splitlines() if "delvtrand" in line]
+    assert len(drawn) == 25 and all(line.startswith("Npr") for line in drawn)
+    assert set(drawn) <= set(whole.splitlines())
+    # the draws are those of the same seed's die in the mismatch bench
+    drawer = draws.Drawer(library, 5, ("dactap_vtoi",))
+    drawer.instance("Xvtoi", ["vctrl", "vbn", "vpb", "vdd", "0"], "dactap_vtoi")
+    assert drawn[0].split("delvtrand=")[1] == f"{drawer.draws()['Xvtoi'][0]:.6f}"
+
+
+def test_groups_take_a_stem_with_its_units_a_prefix_or_a_whole_instance():
+    groups = mismatch.spread_groups("", ["xvtoi.npr", "xvtoi.np*", "xbias"])
+    assert groups["xvtoi.npr"]("xvtoi.npr12") and not groups["xvtoi.npr"]("xvtoi.npra1")
+    assert groups["xvtoi.np*"]("xvtoi.npra1") and not groups["xvtoi.np*"]("xvtoi.nno1")
+    assert groups["xbias"]("xbias.nref") and not groups["xbias"]("xvtoi.npr1")
+
+
+def test_an_unknown_group_fails():
+    for name in ("xpump.n", "xvtoi.", "nokit"):
+        with pytest.raises(MeasureError):
+            mismatch.spread_groups("", [name])
+
+
+class Spice(Quiet):
+    def __init__(self, log):
+        self.text = (CASES / log).read_text()
+
+    def simulate(self, name, deck, stop_time):
+        return self.text
+
+
+def test_a_spread_log_with_a_figure_missing_or_off_the_grid_fails(monkeypatch):
+    monkeypatch.setattr(mismatch, "spread_deck",
+                        lambda library, seeds, points, state, keep=None: ("", ["nominal", "s01"]))
+    monkeypatch.setattr(mismatch, "bias_point", lambda run, drawer, vctrl, name: {})
+    points, nominal, currents = mismatch.element_currents(Spice("spread_good.txt"), "", (1,), "x")
+    assert nominal == pytest.approx([80e-6, 90e-6, 100e-6, 110e-6, 120e-6])
+    assert currents[0] == pytest.approx([81e-6, 91e-6, 101e-6, 111e-6, 121e-6])
+    for case in ("spread_missing.txt", "spread_off_grid.txt"):
+        with pytest.raises(SpiceDataError):
+            mismatch.element_currents(Spice(case), "", (1,), "x")
+
+
+def test_the_spread_deck_holds_every_die_started_from_the_undrawn_one():
+    library = ELEMENT + "\n" + (ROOT / "circuits" / "dactap_bias.sp").read_text() + "\n" + \
+        (ROOT / "circuits" / "dactap_vtoi.sp").read_text()
+    points = np.linspace(0.15, 0.55, 5)
+    deck, tags = mismatch.spread_deck(library, (1, 2), points, {"vbn": 0.3, "xbias.vpg": 0.4})
+    assert tags == ["nominal", "s01", "s02"]
+    lines = deck.splitlines()
+    assert ".nodeset v(vbn_nominal)=0.300000" in lines
+    assert ".nodeset v(xbias_s02.vpg)=0.400000" in lines
+    assert sum(line.startswith("Xsrc_") for line in lines) == 3
+    assert "Xvtoi_nominal vctrl vbn_nominal vpb_nominal vdd 0 dactap_vtoi" in lines
+    assert "Xvtoi_s01 vctrl vbn_s01 vpb_s01 vdd 0 dactap_vtoi__xvtoi_s01" in lines
+    # five points exactly, the stop half a step past the last
+    assert "dc vc 0.150000 0.600000 0.100000" in lines
+
+
+class Folder(Quiet):
+    def child(self, name):
+        return self
+
+
+def fake_bench(monkeypatch, locks):
+    """seeds_of on scripted locks: locks[seed][band] as in die(), seed None the nominal line."""
+    calls = []
+
+    def seed_run(run, library, seed, cells, band, centre, span, shift=None):
+        calls.append((seed, band, centre, span, shift))
+        value = locks[seed][band]
+        if isinstance(value, tuple):
+            raise mismatch.OutsideLevels("none", value[1])
+        return {"vctrl": value, "spacing": np.full(8, SPACE), "duty": np.full(8, 0.5)}
+    monkeypatch.setattr(mismatch, "seed_run", seed_run)
+    monkeypatch.setattr(mismatch, "netlist_library", lambda run: "")
+    monkeypatch.setattr(mismatch, "vpb_slope", lambda run, library, centre: ("shift", centre))
+    monkeypatch.setattr(mismatch.line_bench, "pull_levels", lambda run: LEVELS)
+    return calls
+
+
+def test_a_nominal_line_with_no_band_still_has_every_die_judged(monkeypatch):
+    # the nominal line locks above band 0's fast level; one die fits band 0, one does not
+    calls = fake_bench(monkeypatch, {None: {0: 0.42}, 1: {0: 0.30}, 2: {0: 0.45}})
+    found = mismatch.seeds_of(Folder(), 0, 0.25, (), seeds=(1, 2))
+    assert found["nominal"]["no_band"] and found["start"] == 0
+    assert [verdict["band"] for verdict in found["verdicts"]] == [0, None]
+    assert mismatch.tally(found["verdicts"]) == (1, 1)
+    # the dies start from the nominal line's lock in band 0, shifted by their own vpb
+    assert (1, 0, 0.42, mismatch.SEED_SPAN, ("shift", 0.42)) in calls
+
+
+def test_with_no_nominal_lock_the_dies_start_from_the_model(monkeypatch):
+    calls = fake_bench(monkeypatch, {None: {0: ("none", 0.70)}, 1: {0: 0.30}})
+    found = mismatch.seeds_of(Folder(), 0, 0.25, (), seeds=(1,))
+    assert found["nominal"]["kept"] is None and found["verdicts"][0]["band"] == 0
+    assert (1, 0, 0.25, mismatch.NOMINAL_SPAN, None) in calls
+
+
+def test_the_dies_start_in_the_band_the_nominal_line_moves_to(monkeypatch):
+    calls = fake_bench(monkeypatch, {None: {2: 0.18, 3: 0.28}, 1: {3: 0.20}})
+    found = mismatch.seeds_of(Folder(), 2, 0.25, (), seeds=(1,))
+    assert found["nominal"]["band"] == 3 and found["start"] == 3
+    assert found["verdicts"][0]["band"] == 3
+    assert calls[-1] == (1, 3, 0.28, mismatch.SEED_SPAN, ("shift", 0.28))

@@ -28,10 +28,10 @@ def rooms(corner, fast_share, slow_share):
 
 
 def tiling(corner, fast_share, slow_share):
-    """Least step from band k's delay at the slow level to band k+1's at the fast level (s)."""
+    """Least overlap of band k at the slow level over band k+1 at the fast level (share)."""
     vdd, _, _, curves = corner
-    return min(curves[band](slow_share * vdd) - curves[band + 1](fast_share * vdd)
-               for band in range(line_bench.BANDS - 1))
+    levels = {"fast": fast_share * vdd, "slow": slow_share * vdd, "park": vdd / 2}
+    return float(line_bench.guard_overlaps(curves, levels).min())
 
 
 def main():
@@ -60,7 +60,7 @@ def main():
         fast_room, slow_room = rooms(corner, fast_share, slow_share)
         print(f"{name}: fast {fast_share * corner[0]:.3f} V room {fast_room * 100:.2f}%, "
               f"slow {slow_share * corner[0]:.3f} V room {slow_room * 100:.2f}%, "
-              f"least tiling step {tiling(corner, fast_share, slow_share) * 1e12:+.2f} ps")
+              f"least guard overlap {tiling(corner, fast_share, slow_share) * 100:+.2f}%")
     return 0
 
 
