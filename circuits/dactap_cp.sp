@@ -137,23 +137,23 @@ Rkp1 kpt vctrl {8.2k*rfac}
 Rkp2 vctrl kpb {8.2k*rfac}
 Nkp2 kpb park vss vss nmos_lvt l=20n nfin=3
 
-* fast divider, the fast check level and the start level at 0.55 vdd
+* fast divider, the fast check level and the start level at 0.57 vdd
 * The check levels sit inside the control range so that a lock point next to either of them can
 * follow the drift of supply (5%) and temperature (30 C) without leaving the range; the fast end
 * of the range is flat where the MCBL sources run out of headroom, so this level is near park.
 Nif1 fastb fast vss vss nmos_lvt l=20n nfin=1
 Nif2 fastb fast vdd vdd pmos_lvt l=20n nfin=1
 Nkf1 kft fastb vdd vdd pmos_lvt l=20n nfin=7
-Rkf1 kft vctrl {8.13k*rfac}
-Rkf2 vctrl kfb {9.93k*rfac}
+Rkf1 kft vctrl {7.77k*rfac}
+Rkf2 vctrl kfb {10.29k*rfac}
 Nkf2 kfb fast vss vss nmos_lvt l=20n nfin=4
 
-* slow divider, the slow check level at 0.27 vdd
+* slow divider, the slow check level at 0.25 vdd
 Nis1 slowb slow vss vss nmos_lvt l=20n nfin=1
 Nis2 slowb slow vdd vdd pmos_lvt l=20n nfin=1
 Nks1 kst slowb vdd vdd pmos_lvt l=20n nfin=4
-Rks1 kst vctrl {16.6k*rfac}
-Rks2 vctrl ksb {6.12k*rfac}
+Rks1 kst vctrl {17.04k*rfac}
+Rks2 vctrl ksb {5.68k*rfac}
 Nks2 ksb slow vss vss nmos_lvt l=20n nfin=8
 
 * wire load

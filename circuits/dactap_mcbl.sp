@@ -73,27 +73,26 @@ Ndmn dmo outb vss vss nmos_lvt l=20n nfin=16
 Ndmp dmo outb vdd vdd pmos_lvt l=20n nfin=4
 
 * fixed load, sets the fastest band
-* 1.65 fF: the whole line at ss runs about 2% slower than the short line, and the dies of the
-* mismatch bench spread its lock over 0.28 to 0.61 V in band 0, so band 0 needs about 10% in hand
-* at the fast check level; 2.15 fF left the nominal lock at 0.41 V, past that level.
-Cfa outb vss {1.65f*cfac}
-Cfb out vss {1.65f*cfac}
+* 1.10 fF puts band 0 at ss at its fast check level 9% faster than T/16 at 2.4 GHz with every
+* wire load doubled (0.3 fF), which holds the slowest dies of the mismatch bench there.
+Cfa outb vss {1.10f*cfac}
+Cfb out vss {1.10f*cfac}
 
 * band capacitors on outb, switches sized for about 2 ps of RC
 * The bits are trimmed from binary. The wider switches of bits 1 and 2 add load of their own, and
-* bit 0 is a little short so that bands 0 and 1 still tile between check levels 70 mV inside the range at ss.
-* The steps are 7% above their first values, so band 7 keeps its slow end at ff with the smaller fixed load.
-Cba0 outb xa0 {1.12f*cfac}
-Cba1 outb xa1 {2.19f*cfac}
-Cba2 outb xa2 {4.01f*cfac}
+* bit 0 is a little short, so that bands 0 and 1 tile between the check levels at ss. Band 7 at
+* ff at its slow check level still lies 10% above T/16 at 1.6 GHz.
+Cba0 outb xa0 {1.01f*cfac}
+Cba1 outb xa1 {1.97f*cfac}
+Cba2 outb xa2 {3.61f*cfac}
 Nwa0 xa0 b0 vss vss nmos_lvt l=20n nfin=2
 Nwa1 xa1 b1 vss vss nmos_lvt l=20n nfin=4
 Nwa2 xa2 b2 vss vss nmos_lvt l=20n nfin=8
 
 * band capacitors on out
-Cbb0 out xb0 {1.12f*cfac}
-Cbb1 out xb1 {2.19f*cfac}
-Cbb2 out xb2 {4.01f*cfac}
+Cbb0 out xb0 {1.01f*cfac}
+Cbb1 out xb1 {1.97f*cfac}
+Cbb2 out xb2 {3.61f*cfac}
 Nwb0 xb0 b0 vss vss nmos_lvt l=20n nfin=2
 Nwb1 xb1 b1 vss vss nmos_lvt l=20n nfin=4
 Nwb2 xb2 b2 vss vss nmos_lvt l=20n nfin=8

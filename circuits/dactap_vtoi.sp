@@ -56,29 +56,60 @@ Npr25 rep vpb sr25 vdd pmos_lvt l=20n nfin=2
 * shift the replica drain up to vpb
 * The replica is diode-connected through this follower, so its drain sits about 0.2 V above vpb and
 * the sinks below it keep their headroom when vpb falls to 20 mV at the fast end at ss.
-Nfo vdd rep vpb vss nmos_lvt l=20n nfin=60
+* Six instances, because a draw here moves the replica's drain and so, a little, its current.
+Nfo1 vdd rep vpb vss nmos_lvt l=20n nfin=10
+Nfo2 vdd rep vpb vss nmos_lvt l=20n nfin=10
+Nfo3 vdd rep vpb vss nmos_lvt l=20n nfin=10
+Nfo4 vdd rep vpb vss nmos_lvt l=20n nfin=10
+Nfo5 vdd rep vpb vss nmos_lvt l=20n nfin=10
+Nfo6 vdd rep vpb vss nmos_lvt l=20n nfin=10
 Rfo vpb vss {1.5k*rfac}
 
 * return part of the follower current to rep
 * The follower's current goes as vpb, so a supply step changes its Vgs, lifts rep by more than vdd
 * and pulls the replica's drain toward triode. This copy feeds back a current that tracks vpb while
-* Nk2 is still in triode (the fast half) and saturates above about 0.1 V (the slow half).
-Nfo2 fd rep vp2 vss nmos_lvt l=20n nfin=30
-Nk2 vp2 vrt vss vss nmos_lvt l=20n nfin=40
-Npfd fd fd vdd vdd pmos_lvt l=40n nfin=20
-Npfc rep fd vdd vdd pmos_lvt l=40n nfin=20
+* Nk is still in triode (the fast half) and saturates above about 0.1 V (the slow half).
+* This current adds to the replica's, so every device of the copy is split into instances; as
+* single devices, Nk and Nfc alone spread the element current by about 4% from die to die.
+Nfc1 fd rep vp2 vss nmos_lvt l=20n nfin=5
+Nfc2 fd rep vp2 vss nmos_lvt l=20n nfin=5
+Nfc3 fd rep vp2 vss nmos_lvt l=20n nfin=5
+Nfc4 fd rep vp2 vss nmos_lvt l=20n nfin=5
+Nfc5 fd rep vp2 vss nmos_lvt l=20n nfin=5
+Nfc6 fd rep vp2 vss nmos_lvt l=20n nfin=5
+Nk1 vp2 vrt vss vss nmos_lvt l=20n nfin=5
+Nk2 vp2 vrt vss vss nmos_lvt l=20n nfin=5
+Nk3 vp2 vrt vss vss nmos_lvt l=20n nfin=5
+Nk4 vp2 vrt vss vss nmos_lvt l=20n nfin=5
+Nk5 vp2 vrt vss vss nmos_lvt l=20n nfin=5
+Nk6 vp2 vrt vss vss nmos_lvt l=20n nfin=5
+Nk7 vp2 vrt vss vss nmos_lvt l=20n nfin=5
+Nk8 vp2 vrt vss vss nmos_lvt l=20n nfin=5
+Npfd1 fd fd vdd vdd pmos_lvt l=40n nfin=5
+Npfd2 fd fd vdd vdd pmos_lvt l=40n nfin=5
+Npfd3 fd fd vdd vdd pmos_lvt l=40n nfin=5
+Npfd4 fd fd vdd vdd pmos_lvt l=40n nfin=5
+Npfc1 rep fd vdd vdd pmos_lvt l=40n nfin=5
+Npfc2 rep fd vdd vdd pmos_lvt l=40n nfin=5
+Npfc3 rep fd vdd vdd pmos_lvt l=40n nfin=5
+Npfc4 rep fd vdd vdd pmos_lvt l=40n nfin=5
 
 * set the dominant pole on rep
 Ccr rep vdd {100f*cfac}
 
 * make the reference, Vgs of a wide diode
+* Every copy on pg has a source resistor of 40 kohm a fin (about 100 mV at tt). Undegenerated
+* copies in weak inversion turned each 20 mV draw into about 15% of their current, and the copy
+* ratios spread the element current by about 7% from die to die (spread run of the mismatch bench).
 * Every device that sets the line's current is split into instances, so that their draws
 * average and a die's current stays near the band table the search was sized for.
 * nfin=16 runs the diode in weak inversion, where its Vgs falls with temperature, so every share
 * drops about 20% from tt to ss as the old divider share did. Its current is a copy from pg, so
 * vref does not follow the bias's supply drift.
-Npd1 xd pg vdd vdd pmos_lvt l=40n nfin=2
-Npd2 xd pg vdd vdd pmos_lvt l=40n nfin=2
+Rpd1 vdd sd1 {20k*rfac}
+Npd1 xd pg sd1 vdd pmos_lvt l=40n nfin=2
+Rpd2 vdd sd2 {20k*rfac}
+Npd2 xd pg sd2 vdd pmos_lvt l=40n nfin=2
 Rxd xd vref {22k*rfac}
 Nrd1 vref vref vss vss nmos_lvt l=40n nfin=2
 Nrd2 vref vref vss vss nmos_lvt l=40n nfin=2
@@ -90,14 +121,22 @@ Nrd7 vref vref vss vss nmos_lvt l=40n nfin=2
 Nrd8 vref vref vss vss nmos_lvt l=40n nfin=2
 
 * force vref across the string, about 40 uA at tt
-Npm1 xm pg vdd vdd pmos_lvt l=40n nfin=2
-Npm2 xm pg vdd vdd pmos_lvt l=40n nfin=2
-Npm3 xm pg vdd vdd pmos_lvt l=40n nfin=2
-Npm4 xm pg vdd vdd pmos_lvt l=40n nfin=2
-Npm5 xm pg vdd vdd pmos_lvt l=40n nfin=2
-Npm6 xm pg vdd vdd pmos_lvt l=40n nfin=2
-Npm7 xm pg vdd vdd pmos_lvt l=40n nfin=2
-Npm8 xm pg vdd vdd pmos_lvt l=40n nfin=2
+Rpm1 vdd sm1 {20k*rfac}
+Npm1 xm pg sm1 vdd pmos_lvt l=40n nfin=2
+Rpm2 vdd sm2 {20k*rfac}
+Npm2 xm pg sm2 vdd pmos_lvt l=40n nfin=2
+Rpm3 vdd sm3 {20k*rfac}
+Npm3 xm pg sm3 vdd pmos_lvt l=40n nfin=2
+Rpm4 vdd sm4 {20k*rfac}
+Npm4 xm pg sm4 vdd pmos_lvt l=40n nfin=2
+Rpm5 vdd sm5 {20k*rfac}
+Npm5 xm pg sm5 vdd pmos_lvt l=40n nfin=2
+Rpm6 vdd sm6 {20k*rfac}
+Npm6 xm pg sm6 vdd pmos_lvt l=40n nfin=2
+Rpm7 vdd sm7 {20k*rfac}
+Npm7 xm pg sm7 vdd pmos_lvt l=40n nfin=2
+Rpm8 vdd sm8 {20k*rfac}
+Npm8 xm pg sm8 vdd pmos_lvt l=40n nfin=2
 Rxm xm vrt {5.4k*rfac}
 Rra vrt vtap {1k*rfac}
 Rrb vtap vss {5.5k*rfac}
@@ -136,15 +175,21 @@ Nnsu su vrt vss vss nmos_lvt l=20n nfin=8
 Nsu pg su vss vss nmos_lvt l=20n nfin=2
 
 * copy the fixed share, five times into rep
-Npf1 nf pg vdd vdd pmos_lvt l=40n nfin=3
-Npf2 nf pg vdd vdd pmos_lvt l=40n nfin=3
-Npf3 nf pg vdd vdd pmos_lvt l=40n nfin=3
-Npf4 nf pg vdd vdd pmos_lvt l=40n nfin=3
-Npf5 nf pg vdd vdd pmos_lvt l=40n nfin=3
-Npf6 nf pg vdd vdd pmos_lvt l=40n nfin=3
-Npf7 nf pg vdd vdd pmos_lvt l=40n nfin=3
-Npf8 nf pg vdd vdd pmos_lvt l=40n nfin=3
-Npf9 nf pg vdd vdd pmos_lvt l=40n nfin=3
+* Six copies for the fixed share and nine for the steered tail. With more of the current steered
+* by vctrl, band 0 at ss spans about 1.30 to 1 in delay between the check levels (1.20 with nine
+* fixed and six steered copies), so that adjacent bands tile there by more than the dies spread.
+Rpf1 vdd sf1 {13.33k*rfac}
+Npf1 nf pg sf1 vdd pmos_lvt l=40n nfin=3
+Rpf2 vdd sf2 {13.33k*rfac}
+Npf2 nf pg sf2 vdd pmos_lvt l=40n nfin=3
+Rpf3 vdd sf3 {13.33k*rfac}
+Npf3 nf pg sf3 vdd pmos_lvt l=40n nfin=3
+Rpf4 vdd sf4 {13.33k*rfac}
+Npf4 nf pg sf4 vdd pmos_lvt l=40n nfin=3
+Rpf5 vdd sf5 {13.33k*rfac}
+Npf5 nf pg sf5 vdd pmos_lvt l=40n nfin=3
+Rpf6 vdd sf6 {13.33k*rfac}
+Npf6 nf pg sf6 vdd pmos_lvt l=40n nfin=3
 Nnd1 nf nf snd vss nmos_lvt l=40n nfin=6
 Nnd2 nf nf snd vss nmos_lvt l=40n nfin=6
 Nnd3 nf nf snd vss nmos_lvt l=40n nfin=6
@@ -153,18 +198,30 @@ Nnd5 nf nf snd vss nmos_lvt l=40n nfin=6
 Nnd6 nf nf snd vss nmos_lvt l=40n nfin=6
 Nnd7 nf nf snd vss nmos_lvt l=40n nfin=6
 Nnd8 nf nf snd vss nmos_lvt l=40n nfin=6
-Rnd snd vss {1k*rfac}
+Rnd snd vss {1.5k*rfac}
 
 * steer the slow-end share against vtap
 * The vtap side (Npra) takes the tail as vctrl rises past vtap (about 0.2 V), so this share
 * carries the slope from 0 V to about 0.35 V, where nmos_lvt is still off. Its current is set by
 * the tail, not by vdd.
-Npt1 tl pg vdd vdd pmos_lvt l=40n nfin=3
-Npt2 tl pg vdd vdd pmos_lvt l=40n nfin=3
-Npt3 tl pg vdd vdd pmos_lvt l=40n nfin=3
-Npt4 tl pg vdd vdd pmos_lvt l=40n nfin=3
-Npt5 tl pg vdd vdd pmos_lvt l=40n nfin=3
-Npt6 tl pg vdd vdd pmos_lvt l=40n nfin=3
+Rpt1 vdd st1 {13.33k*rfac}
+Npt1 tl pg st1 vdd pmos_lvt l=40n nfin=3
+Rpt2 vdd st2 {13.33k*rfac}
+Npt2 tl pg st2 vdd pmos_lvt l=40n nfin=3
+Rpt3 vdd st3 {13.33k*rfac}
+Npt3 tl pg st3 vdd pmos_lvt l=40n nfin=3
+Rpt4 vdd st4 {13.33k*rfac}
+Npt4 tl pg st4 vdd pmos_lvt l=40n nfin=3
+Rpt5 vdd st5 {13.33k*rfac}
+Npt5 tl pg st5 vdd pmos_lvt l=40n nfin=3
+Rpt6 vdd st6 {13.33k*rfac}
+Npt6 tl pg st6 vdd pmos_lvt l=40n nfin=3
+Rpt7 vdd st7 {13.33k*rfac}
+Npt7 tl pg st7 vdd pmos_lvt l=40n nfin=3
+Rpt8 vdd st8 {13.33k*rfac}
+Npt8 tl pg st8 vdd pmos_lvt l=40n nfin=3
+Rpt9 vdd st9 {13.33k*rfac}
+Npt9 tl pg st9 vdd pmos_lvt l=40n nfin=3
 Rpl tl spl {0.5k*rfac}
 Rpr tl spr {0.5k*rfac}
 Npla1 vss vctrl spl vdd pmos_lvt l=20n nfin=8
@@ -191,30 +248,31 @@ Nns5 ns ns sns vss nmos_lvt l=40n nfin=4
 Nns6 ns ns sns vss nmos_lvt l=40n nfin=4
 Nns7 ns ns sns vss nmos_lvt l=40n nfin=4
 Nns8 ns ns sns vss nmos_lvt l=40n nfin=4
-Rns sns vss {1k*rfac}
+Rns sns vss {1.5k*rfac}
 
 * sink both shares from rep
 * rep follows vdd. Wide, degenerated mirrors keep that from pulling their currents.
+* 1.5 kohm drops about 90 mV at tt and still leaves the sinks saturated at the fast end at ss.
 Nno1 rep nf sno1 vss nmos_lvt l=40n nfin=48
-Rno1 sno1 vss {1k*rfac}
+Rno1 sno1 vss {1.5k*rfac}
 Nno2 rep nf sno2 vss nmos_lvt l=40n nfin=48
-Rno2 sno2 vss {1k*rfac}
+Rno2 sno2 vss {1.5k*rfac}
 Nno3 rep nf sno3 vss nmos_lvt l=40n nfin=48
-Rno3 sno3 vss {1k*rfac}
+Rno3 sno3 vss {1.5k*rfac}
 Nno4 rep nf sno4 vss nmos_lvt l=40n nfin=48
-Rno4 sno4 vss {1k*rfac}
+Rno4 sno4 vss {1.5k*rfac}
 Nno5 rep nf sno5 vss nmos_lvt l=40n nfin=48
-Rno5 sno5 vss {1k*rfac}
+Rno5 sno5 vss {1.5k*rfac}
 Nms1 rep ns sms1 vss nmos_lvt l=40n nfin=32
-Rms1 sms1 vss {1k*rfac}
+Rms1 sms1 vss {1.5k*rfac}
 Nms2 rep ns sms2 vss nmos_lvt l=40n nfin=32
-Rms2 sms2 vss {1k*rfac}
+Rms2 sms2 vss {1.5k*rfac}
 Nms3 rep ns sms3 vss nmos_lvt l=40n nfin=32
-Rms3 sms3 vss {1k*rfac}
+Rms3 sms3 vss {1.5k*rfac}
 Nms4 rep ns sms4 vss nmos_lvt l=40n nfin=32
-Rms4 sms4 vss {1k*rfac}
+Rms4 sms4 vss {1.5k*rfac}
 Nms5 rep ns sms5 vss nmos_lvt l=40n nfin=32
-Rms5 sms5 vss {1k*rfac}
+Rms5 sms5 vss {1.5k*rfac}
 
 * add the fast-end share
 Nta1 rep vctrl ta vss nmos_lvt l=20n nfin=7
@@ -280,4 +338,29 @@ Cwsr22 sr22 vss {cwire}
 Cwsr23 sr23 vss {cwire}
 Cwsr24 sr24 vss {cwire}
 Cwsr25 sr25 vss {cwire}
+Cwsd1 sd1 vss {cwire}
+Cwsd2 sd2 vss {cwire}
+Cwsm1 sm1 vss {cwire}
+Cwsm2 sm2 vss {cwire}
+Cwsm3 sm3 vss {cwire}
+Cwsm4 sm4 vss {cwire}
+Cwsm5 sm5 vss {cwire}
+Cwsm6 sm6 vss {cwire}
+Cwsm7 sm7 vss {cwire}
+Cwsm8 sm8 vss {cwire}
+Cwsf1 sf1 vss {cwire}
+Cwsf2 sf2 vss {cwire}
+Cwsf3 sf3 vss {cwire}
+Cwsf4 sf4 vss {cwire}
+Cwsf5 sf5 vss {cwire}
+Cwsf6 sf6 vss {cwire}
+Cwst1 st1 vss {cwire}
+Cwst2 st2 vss {cwire}
+Cwst3 st3 vss {cwire}
+Cwst4 st4 vss {cwire}
+Cwst5 st5 vss {cwire}
+Cwst6 st6 vss {cwire}
+Cwst7 st7 vss {cwire}
+Cwst8 st8 vss {cwire}
+Cwst9 st9 vss {cwire}
 .ends dactap_vtoi
