@@ -100,12 +100,6 @@ def pump_deck(vdd):
               "* vctrl held through 1 ohm, or left on 1 Tohm for the pulls",
               f"Vc hold 0 dc {grid[2]:.6g} ac 1",
               "Rhold hold vctrl 1",
-              "* a second bias alone for the start time, loaded like vbn in the core",
-              f"Vstep stepr 0 pwl(0 0 {BIAS_RISE:.4e} 0 {BIAS_RISE + EDGE:.4e} {vdd:.6g})",
-              "Rstep stepr step 1k",
-              "Xstep step vbs vdd 0 dactap_bias",
-              "Vload load 0 0.35",
-              f"Nload load vbs 0 0 nmos_lvt l=40n nfin={BIAS_LOAD_FINS}",
               ".control",
               "set appendwrite"]
 
@@ -145,12 +139,29 @@ def pump_deck(vdd):
                   f"let c_imag_{index} = imag(i(vc))",
                   f'echo "c_imag_{index} = $&c_imag_{index}"']
 
-    # step the lone bias
-    lines += [f"tran 10p {BIAS_STOP:.4e} 0 50p",
-              "wrdata bias.txt v(step) v(vbs)",
-              "let reached = time[length(time)-1]",
-              'echo "reached = $&reached"',
-              ".endc", ".end"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_step_deck(vdd):
+    """A bias alone, loaded like vbn in the core, enabled after BIAS_RISE.
+
+    It runs in a deck of its own: disabled beside the V-to-I and pump, its start detector left
+    a singular matrix in the pump's DC sweeps at ff.
+    """
+    lines = ["dactap bias start", DECK_HEAD,
+             "Vdd vdd 0 {vdd}",
+             f"Vstep stepr 0 pwl(0 0 {BIAS_RISE:.4e} 0 {BIAS_RISE + EDGE:.4e} {vdd:.6g})",
+             "Rstep stepr step 1k",
+             "Xstep step vbs vdd 0 dactap_bias",
+             "Vload load 0 0.35",
+             f"Nload load vbs 0 0 nmos_lvt l=40n nfin={BIAS_LOAD_FINS}",
+             ".control",
+             f"tran 10p {BIAS_STOP:.4e} 0 50p",
+             "wrdata bias.txt v(step) v(vbs)",
+             "let reached = time[length(time)-1]",
+             'echo "reached = $&reached"',
+             ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -266,7 +277,8 @@ def pump(run):
         (run.folder / name).unlink(missing_ok=True)
     run.log(f"pump: {CODES} codes x {VCTRL_POINTS} points, 3 pulls, AC at 10 MHz, "
             f"bias start over {BIAS_STOP * 1e9:.0f} ns")
-    text = run.simulate("pump", pump_deck(vdd), BIAS_STOP)
+    text = run.simulate("pump", pump_deck(vdd), None)
+    run.simulate("bias", bias_step_deck(vdd), BIAS_STOP)
     sweep, current = spicedata.read_wrdata(run.folder / "pump.txt", ["i"])["i"]
     printed = spicedata.read_figures(text, PUMP_FIGURES)
     bias_waves = spicedata.read_wrdata(run.folder / "bias.txt", ["step", "vbs"])

@@ -380,9 +380,16 @@ def test_timing_plan_fits_the_budget_and_brackets_the_window():
 
 
 def test_decks_echo_how_far_they_ran():
-    for deck in (fitdecks.pump_deck(VDD), fitdecks.timing_deck(VDD, fitdecks.timing_plan())):
+    for deck in (fitdecks.bias_step_deck(VDD), fitdecks.timing_deck(VDD, fitdecks.timing_plan())):
         assert 'echo "reached = $&reached"' in deck
         assert deck.rstrip().endswith(".end")
+
+
+def test_pump_deck_holds_no_lone_bias_and_no_transient():
+    deck = fitdecks.pump_deck(VDD)
+    assert "Xstep" not in deck and "\ntran " not in deck
+    assert deck.rstrip().endswith(".end")
+    assert "Xstep step vbs vdd 0 dactap_bias" in fitdecks.bias_step_deck(VDD)
 
 
 # whole timing analysis
