@@ -5,7 +5,7 @@ BLOCKS = bias vtoi pfd cp startctl lockdet inbuf phgen tapbuf div4
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
-.PHONY: venv loop model line mismatch logic sweep drift classes elements wire test signoff pending \
+.PHONY: venv loop model line jitter mismatch logic sweep drift classes elements wire test signoff pending \
 	plots params bench-loop bench-start \
 	$(addprefix block-,$(BLOCKS))
 
@@ -28,6 +28,10 @@ model: venv
 # Every band over the control range, search margins and supply step at one corner
 line: venv
 	signoff sim $(CONFIG) line --corner $(CORNER)
+
+# Estimated random jitter at 2.4 GHz at one corner
+jitter: venv
+	signoff sim $(CONFIG) jitter --corner $(CORNER)
 
 # Spacing and duty over ten seeds at one corner
 mismatch: venv

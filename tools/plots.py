@@ -121,6 +121,48 @@ def seed_phases(folder, out):
     figure.savefig(out)
 
 
+JITTER_LABELS = {"line_thermal": "line, thermal", "line_flicker": "line, flicker",
+                 "vtoi_bias": "V-to-I and bias (vpb)", "pump": "pump (vctrl)",
+                 "input_path": "receiver and reference path"}
+
+
+def phase_noise(folder, out):
+    """Phase noise by source, input to tap 16, from a jitter bench run (an estimate).
+
+    A one-sided jitter density S (s^2/Hz) on a carrier f0 is L = S (2 pi f0)^2 / 2.
+    """
+    data = json.loads((folder / "spectra.json").read_text())
+    frequency = np.array(data["frequency"])
+    missing = set(JITTER_LABELS) - set(data["density"])
+    if missing:
+        raise SystemExit(f"{folder}: spectra.json lacks " + ", ".join(sorted(missing)))
+    figures = data["figures"]
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    carrier = 2 * np.pi * 2.4e9
+
+    def dbc(density):
+        return 10 * np.log10(np.maximum(density, 1e-60) * carrier ** 2 / 2)
+
+    total = np.zeros(frequency.size)
+    for name, label in JITTER_LABELS.items():
+        density = np.array(data["density"][name])
+        total += density
+        axes.semilogx(frequency, dbc(density), linewidth=1.0,
+                      label=f"{label}, {figures[f'rj_{name}_fs']:.0f} fs")
+    axes.semilogx(frequency, dbc(total), color="black", linewidth=1.6,
+                  label=f"sum, {figures['rj_fs']:.0f} fs rms")
+    axes.set_ylim(dbc(total).max() - 60, dbc(total).max() + 5)
+    axes.axvline(figures["loop_bandwidth_mhz"] * 1e6, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Estimated random jitter by source, {data['corner']}, 2.4 GHz "
+                   "(sensitivities and .noise)", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?",
@@ -128,6 +170,7 @@ def main():
     parser.add_argument("--line", nargs="+", metavar="CORNER=FOLDER",
                         help="line bench run folders, each with bands.json")
     parser.add_argument("--mismatch", metavar="FOLDER", help="a mismatch bench run folder")
+    parser.add_argument("--jitter", metavar="FOLDER", help="a jitter bench run folder")
     parser.add_argument("--out", default=str(ROOT / "doc" / "img"))
     args = parser.parse_args()
     out = pathlib.Path(args.out)
@@ -142,6 +185,8 @@ def main():
                       out / "tuning_corners.png")
     if args.mismatch:
         seed_phases(pathlib.Path(args.mismatch), out / "mismatch_seeds.png")
+    if args.jitter:
+        phase_noise(pathlib.Path(args.jitter), out / "phase_noise.png")
     print(f"plots written to {out}")
 
 

@@ -78,6 +78,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make test` | Passes the tests of the project's own measurements and fits (seconds). |
 | `make model` | Block fits and the model with the logic at one corner (about 8 CPU minutes). |
 | `make line` | The line bench at one corner: every band over the control range, the search's band and margin at 1.6, 2.0 and 2.4 GHz, and a supply step (about 6 CPU minutes). |
+| `make jitter` | The jitter bench at one corner: charge kicks and `vpb` steps on a short line at the model's 2.4 GHz lock point, `.noise` of its nodes, of `vpb` under the line's gates and of the pump, and the estimated random jitter by source (about 3 CPU minutes). |
 | `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 22 CPU minutes). |
 | `make classes` | The mismatch bench with one device class drawn at a time (receiver, MCBL, phgen, tapbuf), ten seeds each, at one corner (about 70 CPU minutes). |
 | `make elements` | The rising and falling delay spread of one element over ten seeds, at one corner (about 17 CPU minutes). |
