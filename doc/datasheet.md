@@ -21,13 +21,15 @@ After reset the logic parks `vctrl` at mid-range, searches the band with `vctrl`
 | Park | 1 | `park` on, pump off, start low | 64 |
 | Band search | 2 | bits 2, 1 and 0 in turn; each decision is four trials of a flush (3 logic cycles) and a release (5), and reads late on two or more | 384 |
 | Centring | 3 | tries band k+1 with `fast` on and keeps it where the line is early | 160 |
-| Edge checks | 3 | `slow` on: early moves the band up one; `fast` on: late moves it down one; after a move both repeat; a move past band 0 or 7, or back, sets no band | 320 |
+| Edge checks | 3 | `slow` on: early moves the band up one; `fast` on: late moves it down one; after a move both repeat; a move past band 0 or 7 sets no band, and a move back starts in the lower band with outside guard set | 320 |
 | Start | 4 | pump code from the table, `fast` on with the line flushed, then release with the pump on | 64 |
 | Tracking | 5 | counts in-window logic cycles after two synchroniser stages | about 280 |
 | Locked | 6 | 64 in-window logic cycles; 4 out-of-window ones clear it | |
 | No band | 7 | `park` on, lock never claimed, until enable is written 0 then 1 | |
 
 Each change of pull waits 8 logic cycles before its trials. A start that has not locked 375 logic cycles (1,500 input cycles) after the release counts as a loss of lock. A loss of lock sets the sticky bit and, with auto restart, starts again at park. A write to BAND or PUMP during start, tracking or lock starts again at park, so the loop never resumes at an unchecked delay. When `ckok` falls, `locked` clears, the pump is disabled and the clock-lost bit is set with no clock, and the state machine is held at idle until two `ck4` edges after the clock returns.
+
+A line can fall between two bands, with band k early at its slow level and band k+1 late at its fast level. The edge checks see this as a move up followed by a late read at the fast level, or as a move down followed by an early read at the slow level. Band k still locks below its slow level while the control range lasts, so the logic starts in band k and sets the STATUS bit outside guard. If that start has not locked 375 logic cycles after the release, the logic sets no band instead of a loss of lock. Outside guard clears when a new search starts.
 
 ## Registers
 
@@ -38,7 +40,7 @@ Registers are 8 bits wide, written on the rising edge of `ck4` with `we` high an
 | 0 | CTRL | 0 enable, 1 manual band, 2 auto restart, 3 manual pump | 0x05 |
 | 1 | BAND | 2:0 band in use; the band used in manual-band mode when written | 4 |
 | 2 | PUMP | 1:0 pump code in use; the code used in manual-pump mode when written | 2 |
-| 3 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 clock lost (sticky, write 1 to clear), 3 no band, 4 search done, 7:5 state | |
+| 3 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 clock lost (sticky, write 1 to clear), 3 no band, 4 outside guard (the lock lies outside its band's check levels), 7:5 state | |
 
 ## Pump code table
 
@@ -152,12 +154,14 @@ Fitted parameters, model bench runs `signoff sim signoff/dactap.toml model --cor
 
 ## Logic bench
 
-The logic bench (`make logic`, bench `logic` in CI) closes the logic around the model at each committed parameter set and checks every case below with assertions; it also runs the logic's unit bench (19 cases with scripted stand-ins) and the reset test in Icarus. Every case checks that `ckok` never falls while the input clock runs, through every flush, and that the pump is never on while a pull is, nor two pulls together.
+The logic bench (`make logic`, bench `logic` in CI) closes the logic around the model at each committed parameter set and checks every case below with assertions; it also runs the logic's unit bench (23 cases with scripted stand-ins) and the reset test in Icarus. Every case checks that `ckok` never falls while the input clock runs, through every flush, and that the pump is never on while a pull is, nor two pulls together.
 
 | Case | Sets | What passes |
 |---|---|---|
-| Lock from reset at 1.6, 2.0 and 2.4 GHz | tt, ss, ff | lock within 2,000 cycles, search done, lock held 500 cycles |
+| Lock from reset at 1.6, 2.0 and 2.4 GHz | tt, ss, ff | lock within 2,000 cycles, outside guard and no band 0, lock held 500 cycles |
 | No band below and above the range | tt, ss, ff | 15% beyond the slowest and fastest band's reach: no band flagged, state 7, lock never claimed in 4,000 cycles, lock after enable is written 0 then 1 |
+| Line between two bands | tt, ss, ff | every band above band k slowed until band k+1 reads 3% late at its fast level, and the period halfway from band k's slow level to the end of the control range: lock in band k within 2,000 cycles with `vctrl` between 0.15 V and the slow level, outside guard 1, no band 0, lock held 500 cycles |
+| Line between two bands, lock past the control range | tt, ss, ff | as above with the period 3% beyond band k's reach: no band and state 7 375 logic cycles after the release, outside guard 1, no loss of lock, lock never claimed over the next 1,000 cycles, outside guard cleared by a new enable |
 | Slow end at 1.6 GHz | ss | the edge checks leave a band that holds T/16, and it locks |
 | Centring at 2.4 GHz | tt | lock `vctrl` within 35% of the range either side of park |
 | Clock stop of 50 ns while locked | tt, ss, ff | `ckok` falls within 5 periods, `locked` and `pump_en` low with `ck4` stopped, clock lost reads 1 while stopped and after the return, write 1 clears it, restart from park and lock again |
@@ -166,7 +170,9 @@ The logic bench (`make logic`, bench `logic` in CI) closes the logic around the 
 | Frequency step from 1.6 to 2.4 GHz while locked | tt, ss, ff | loss of lock, sticky bit, restart from park and lock at 2.4 GHz |
 | Start timeout in manual band 7 at 2.4 GHz | tt, ss, ff | loss of lock 375 logic cycles after the release, and a restart |
 
-Run `make logic` on the committed sets: `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`. A planted fault that sets the clock-lost bit through the `ck4` synchroniser raises `failures` to 12.
+The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.906 and 1.795 GHz), band 1 at ss (1.827 and 1.744 GHz) and band 4 at ff (1.890 and 1.756 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. In every set the line between two bands locks in 1,400 cycles, at 0.171 V at tt, 0.166 V at ss and 0.176 V at ff.
+
+Run `make logic` on the committed sets (model, folder `build/dev/logic`, 2.61 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree, raises `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case).
 
 ## Element delay and band search
 
