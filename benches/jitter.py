@@ -11,6 +11,7 @@ import draws
 import icarus
 import measure
 import model_bench
+from model_bench import model_fit
 import runs
 import spicedata
 
@@ -60,9 +61,13 @@ def read_params(path):
         raise measure.MeasureError(f"no committed parameter set {path.name}")
     text = path.read_text()
     reals = {name.lower(): float(value) for name, value in
-             re.findall(r"localparam real (\w+) = (\S+);", text)}
-    charges = [float(value) for value in
-               re.findall(r"3'd\d: return (\S+);", text)]
+             re.findall(r"localparam (?:real|int) (\w+) = (\S+);", text)}
+    tables = {name: [float(value) for value in re.findall(
+                  r"(?:\d+|3'd\d): return (\S+);", block.group(1))]
+              for name, block in ((name, re.search(
+                  rf"function automatic real {name}\(.*?\n(.*?)endfunction", text, re.S))
+                  for name in ("drive_knot", "drive_level", "drive_slope", "band_intrinsic",
+                               "band_charge", "band_quadratic")) if block}
     pumps = {}
     for direction in ("up", "dn"):
         block = re.search(rf"function automatic real {direction}_coef.*?endfunction", text, re.S)
@@ -71,23 +76,30 @@ def read_params(path):
         rows = re.findall(r"2'd(\d): return power == 0 \? (\S+) : power == 1 \? (\S+) : (\S+);",
                           block.group(0))
         pumps[direction] = [[float(a), float(b), float(c)] for _, a, b, c in rows]
-    needed = ("vmid", "vlo", "vhi", "element_t0", "c_ctrl", "pfd_reset_delay", "drive_k1")
+    needed = ("vmid", "vlo", "vhi", "c_ctrl", "pfd_reset_delay", "drive_knots")
     missing = [name for name in needed if name not in reals]
-    if missing or len(charges) != 8 or any(len(rows) != 4 for rows in pumps.values()):
+    knots = int(reals.get("drive_knots", 0))
+    shapes = {"drive_knot": knots, "drive_level": knots, "drive_slope": knots,
+              "band_intrinsic": 8, "band_charge": 8, "band_quadratic": 8}
+    missing += [name for name, size in shapes.items()
+                if len(tables.get(name, ())) != size or size < 2]
+    if missing or any(len(rows) != 4 for rows in pumps.values()):
         raise measure.MeasureError(f"{path.name}: incomplete parameter set "
                                    + ", ".join(missing))
-    return {"vmid": reals["vmid"], "vlo": reals["vlo"], "vhi": reals["vhi"],
-            "k": [reals[f"drive_k{power}"] for power in range(1, 5)],
-            "t0": reals["element_t0"] * 1e-12, "q": [value * 1e-12 for value in charges],
+    # the line's delay terms as the model's fit holds them, in seconds
+    line = {"knots": tables["drive_knot"], "levels": tables["drive_level"],
+            "slopes": tables["drive_slope"],
+            "t0": [value * 1e-12 for value in tables["band_intrinsic"]],
+            "q": [value * 1e-12 for value in tables["band_charge"]],
+            "p": [value * 1e-12 for value in tables["band_quadratic"]]}
+    return {"vmid": reals["vmid"], "vlo": reals["vlo"], "vhi": reals["vhi"], "line": line,
             "c_ctrl": reals["c_ctrl"], "up": pumps["up"], "dn": pumps["dn"],
             "pfd_reset": reals["pfd_reset_delay"] * 1e-12,
             "receiver": reals.get("inbuf_delay", 0.0) * 1e-12}
 
 
 def element_delay(band, vctrl, params):
-    x = vctrl - params["vmid"]
-    drive = 1.0 + sum(k * x ** power for power, k in enumerate(params["k"], 1))
-    return params["t0"] + params["q"][band] / drive
+    return float(model_fit.element_delay(band, vctrl, params["line"]))
 
 
 def line_slope(band, vctrl, params, step=1e-3):

@@ -10,6 +10,11 @@ FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
 HOLD = 3 * PERIOD
 VCTRL_POINTS = 5
+# The shape band is also held between the coarse points, and sets the shape of delay against
+# vctrl that every band shares. The other bands give only their own terms, so they keep the
+# coarse grid: 4 holds more, not 32.
+SHAPE_BAND = 4
+SHAPE_POINTS = 2 * VCTRL_POINTS - 1
 INNER = 4
 # The supply ramps up from zero, so the operating point is trivial at every corner (the line
 # with its phase path had none at ff); the bias settles during these holds at the first point.
@@ -132,9 +137,33 @@ def grid(vdd):
     return np.linspace(0.15, vdd - 0.15, VCTRL_POINTS)
 
 
+def shape_grid(vdd):
+    return np.linspace(0.15, vdd - 0.15, SHAPE_POINTS)
+
+
+def sweep_points(vdd):
+    """(band, vctrl) of every hold of the characterisation, band by band."""
+    return [(band, value) for band in range(8)
+            for value in (shape_grid(vdd) if band == SHAPE_BAND else grid(vdd))]
+
+
+def split_delays(vdd, delays):
+    """The band by grid table and the shape band's own sweep from the delays of sweep_points."""
+    delays = np.asarray(delays, dtype=float)
+    count = len(sweep_points(vdd))
+    if delays.shape != (count,):
+        raise measure.MeasureError(f"{delays.size} delays for the {count} points of the sweep")
+    start = SHAPE_BAND * VCTRL_POINTS
+    shape = delays[start:start + SHAPE_POINTS]
+    rest = np.concatenate([delays[:start], delays[start + SHAPE_POINTS:]])
+    table = np.insert(rest.reshape(7, VCTRL_POINTS), SHAPE_BAND, shape[::2], axis=0)
+    return table, shape
+
+
 def characterise(run):
-    """Delay of every band at VCTRL_POINTS over the control range."""
-    vctrl = grid(run.vdd)
-    points = [(band, value) for band in range(8) for value in vctrl]
-    delays, figures = sweep(run, points)
-    return {"vctrl": vctrl, "delay": delays.reshape(8, VCTRL_POINTS), **figures}
+    """Delay of every band at VCTRL_POINTS over the control range, and of the shape band at
+    SHAPE_POINTS."""
+    delays, figures = sweep(run, sweep_points(run.vdd))
+    table, shape = split_delays(run.vdd, delays)
+    return {"vctrl": grid(run.vdd), "delay": table, "shape_band": SHAPE_BAND,
+            "shape_vctrl": shape_grid(run.vdd), "shape_delay": shape, **figures}

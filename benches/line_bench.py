@@ -1,6 +1,7 @@
 """Line bench: band ranges, overlap, search margins and the supply sensitivity of the line."""
 
 import json
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -8,8 +9,13 @@ import numpy as np
 import fitdecks
 import line
 import measure
+import runs
 import spicedata
 from runs import DECK_HEAD
+
+sys.path.insert(0, str(runs.ROOT / "model"))
+
+import fit as model_fit  # noqa: E402
 
 ELEMENTS = 16
 BANDS = 8
@@ -46,15 +52,24 @@ def pull_levels(run):
     return {name: printed[f"{name}_open"] for name in fitdecks.PULLS}
 
 
-def band_curves(vctrl, delay):
-    """Element delay of each band against vctrl, the quartic through its five points."""
+def band_curves(vctrl, delay, shape=None):
+    """Element delay of each band against vctrl, the model's delay fitted to the table and to
+    the shape band's own sweep, shape = (band, vctrl, delay). Without that sweep the shape
+    band's row of the table stands for it."""
     delay = np.asarray(delay, dtype=float)
     if delay.ndim != 2 or delay.shape != (BANDS, len(vctrl)):
         raise measure.MeasureError(f"a band table of shape {delay.shape}, not {BANDS} bands "
                                    f"by {len(vctrl)} points")
     if not np.all(np.isfinite(delay)) or np.any(delay <= 0):
         raise measure.MeasureError("a band table with a delay that is not a positive number")
-    return [np.polynomial.Polynomial.fit(vctrl, row, 4) for row in delay]
+    if shape is None:
+        shape = (line.SHAPE_BAND, vctrl, delay[line.SHAPE_BAND])
+    try:
+        fitted = model_fit.fit_delay(vctrl, delay, (vctrl[0] + vctrl[-1]) / 2, shape)
+    except model_fit.FitError as error:
+        raise measure.MeasureError(f"band curves: {error}") from error
+    return [lambda value, band=band: model_fit.element_delay(band, value, fitted)
+            for band in range(BANDS)]
 
 
 def overlaps(fast, slow):
@@ -163,17 +178,18 @@ def margin(band, fast, slow, period):
 def characterise(run):
     """Every band over the control range, then the supply step, in one transient."""
     vctrl = line.grid(run.vdd)
-    points = [(band, value) for band in range(BANDS) for value in vctrl]
+    points = line.sweep_points(run.vdd)
     middle = vctrl[len(vctrl) // 2]
     delays, _ = line.sweep(run, points, (SUPPLY_BAND, middle, SUPPLY_STEP))
-    table = delays[:len(points)].reshape(BANDS, len(vctrl))
+    table, shape_delay = line.split_delays(run.vdd, delays[:len(points)])
     stepped = delays[len(points):]
     half = line.SUPPLY_HOLDS // 2
     before, after = stepped[half - 1], stepped[-1]
-    return vctrl, table, (after - before) * ELEMENTS / (SUPPLY_STEP * 1e3)
+    shape = (line.SHAPE_BAND, line.shape_grid(run.vdd), shape_delay)
+    return vctrl, table, shape, (after - before) * ELEMENTS / (SUPPLY_STEP * 1e3)
 
 
-def report(vctrl, table, supply, levels):
+def report(vctrl, table, supply, levels, shape=None):
     figures = {}
     fast, slow = table[:, -1], table[:, 0]
     for band in range(BANDS):
@@ -188,7 +204,7 @@ def report(vctrl, table, supply, levels):
     for name, value in levels.items():
         figures[f"{name}_level_v"] = value
     figures["supply_ps_per_mv"] = supply * 1e12
-    curves = band_curves(vctrl, table)
+    curves = band_curves(vctrl, table, shape)
     fast_room, slow_room = rooms(curves, levels, fast, slow)
     figures["fast_room_pct"] = fast_room * 100
     figures["slow_room_pct"] = slow_room * 100
@@ -223,8 +239,11 @@ def line_bench(run):
                 f"{SUPPLY_STEP * 1e3:.0f} mV in band {SUPPLY_BAND}")
         sweep = pool.submit(characterise, run)
         levels = pool.submit(pull_levels, run).result()
-        vctrl, table, supply = sweep.result()
+        vctrl, table, shape, supply = sweep.result()
     # keep the table beside the run for the datasheet's plots
+    band, shape_vctrl, shape_delay = shape
     (run.folder / "bands.json").write_text(json.dumps(
-        {"vdd": run.vdd, "vctrl": list(vctrl), "delay": table.tolist(), "levels": levels}))
-    return report(vctrl, table, supply, levels)
+        {"vdd": run.vdd, "vctrl": list(vctrl), "delay": table.tolist(), "levels": levels,
+         "shape_band": band, "shape_vctrl": list(shape_vctrl),
+         "shape_delay": list(shape_delay)}))
+    return report(vctrl, table, supply, levels, shape)

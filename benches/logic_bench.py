@@ -47,7 +47,7 @@ CASES = [
 # at the slow level. The shares are those of the drift study (make drift): the supply's 5%
 # either way at a fixed temperature and a 30 C step, at the ends of the control range. Only
 # periods from 1.6 to 2.4 GHz run.
-DRIFT_SHARES = {"tt": (0.0494, 0.0236), "ss": (0.0303, 0.0235), "ff": (0.0308, 0.0182)}
+DRIFT_SHARES = {"tt": (0.0404, 0.0482), "ss": (0.0281, 0.0248), "ff": (0.0318, 0.0586)}
 EDGE_SHARE = 0.005
 PERIOD_RANGE = (1e12 / 2.4e9, 1e12 / 1.6e9)
 

@@ -8,8 +8,9 @@ module dactap_mcbl_model import dactap_params::*; (
   output logic       out
 );
   // Rising and falling delays are equal by design:
-  //   d = T0 + Q(band) / n(vctrl)
-  // T0 is the intrinsic part, Q the band's charge over the mid-range current.
+  //   d = T0(band) + Q(band) / n + P(band) / n^2,  n = n(vctrl)
+  // T0 is the intrinsic part, Q the band's charge over the mid-range current, and
+  // P the small bend by which a band's curve departs from the shared n(v).
   // Each edge takes the delay of the moment it enters, and is carried through
   // (transport delay), so edges never overtake one another while drive is steady.
   // scale stands for a drift of supply or temperature after lock, 1.0 otherwise.
@@ -17,7 +18,8 @@ module dactap_mcbl_model import dactap_params::*; (
   initial out = 1'b0;
   always @(in)
     if (drive > 0.0) begin
-      delay = (ELEMENT_T0 + band_charge(band) / drive) * scale;
+      delay = (band_intrinsic(band) + band_charge(band) / drive
+               + band_quadratic(band) / (drive * drive)) * scale;
       out <= #(delay) in;
     end
 endmodule

@@ -14,22 +14,69 @@ ELEMENTS = 16
 RAIL_MARGIN = 0.1
 # Absolute PFD delay; only the difference of the two paths is fitted.
 PFD_DELAY = 10e-12
+# Points a band's delay is checked on for falling with vctrl between the knots
+MONOTONE_POINTS = 401
 
 
 class FitError(Exception):
     """Block figures that the model cannot be fitted to."""
 
 
-def drive(vctrl, vmid, coefficients):
-    """n(v) = 1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4, x = v - vmid."""
-    x = np.asarray(vctrl, dtype=float) - vmid
-    return 1.0 + sum(k * x ** power for power, k in enumerate(coefficients, 1))
+def monotone_slopes(knots, levels):
+    """Slopes at the knots of a monotone piecewise cubic through them: those of the not-a-knot
+    cubic spline, cut back where they would overshoot (Fritsch and Carlson)."""
+    knots = np.asarray(knots, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    count = knots.size
+    widths = np.diff(knots)
+    secants = np.diff(levels) / widths
+
+    # spline slopes
+    matrix = np.zeros((count, count))
+    right = np.zeros(count)
+    for k in range(1, count - 1):
+        matrix[k, k - 1:k + 2] = widths[k], 2 * (widths[k - 1] + widths[k]), widths[k - 1]
+        right[k] = 3 * (widths[k] * secants[k - 1] + widths[k - 1] * secants[k])
+    for end, near, far, sign in ((0, 0, 1, 1), (count - 1, -1, -2, -1)):
+        whole = widths[near] + widths[far]
+        matrix[end, end] = widths[far]
+        matrix[end, end + sign] = whole
+        right[end] = ((widths[near] + 2 * whole) * widths[far] * secants[near]
+                      + widths[near] ** 2 * secants[far]) / whole
+    slopes = np.linalg.solve(matrix, right)
+
+    # cut back to keep each interval monotone
+    for k, secant in enumerate(secants):
+        if secant == 0:
+            slopes[k] = slopes[k + 1] = 0.0
+            continue
+        for index in (k, k + 1):
+            if slopes[index] / secant < 0:
+                slopes[index] = 0.0
+        ratios = np.hypot(slopes[k] / secant, slopes[k + 1] / secant)
+        if ratios > 3:
+            slopes[k] *= 3 / ratios
+            slopes[k + 1] *= 3 / ratios
+    return slopes
+
+
+def drive(vctrl, fit):
+    """n(v), the cubic Hermite through (knot, level, slope), held at the end knots outside."""
+    knots = np.asarray(fit["knots"], dtype=float)
+    levels = np.asarray(fit["levels"], dtype=float)
+    slopes = np.asarray(fit["slopes"], dtype=float)
+    v = np.clip(np.asarray(vctrl, dtype=float), knots[0], knots[-1])
+    k = np.clip(np.searchsorted(knots, v) - 1, 0, knots.size - 2)
+    width = knots[k + 1] - knots[k]
+    t = (v - knots[k]) / width
+    return ((1 + 2 * t) * (1 - t) ** 2 * levels[k] + t * (1 - t) ** 2 * width * slopes[k]
+            + t * t * (3 - 2 * t) * levels[k + 1] - t * t * (1 - t) * width * slopes[k + 1])
 
 
 def element_delay(band, vctrl, fit):
-    """d = T0 + Q(band) / n(vctrl), clamped to the fit range as the model does."""
-    v = np.clip(vctrl, fit["vlo"], fit["vhi"])
-    return fit["t0"] + np.asarray(fit["q"])[band] / drive(v, fit["vmid"], fit["k"])
+    """d = T0(band) + Q(band) / n + P(band) / n^2, n = n(vctrl) held to the knots."""
+    level = drive(vctrl, fit)
+    return fit["t0"][band] + fit["q"][band] / level + fit["p"][band] / level ** 2
 
 
 def _rank_one(delay, t0):
@@ -39,38 +86,74 @@ def _rank_one(delay, t0):
     return left[:, 0] * values[0], right[0], delay - t0 - product
 
 
-def fit_delay(vctrl, delay, vmid):
-    """Fit d = T0 + Q(band) / n(vctrl) to a band by vctrl table of delays (s).
+def intrinsic_delay(delay):
+    """The T0 common to every band that leaves delay - T0 closest to a band term times a
+    vctrl term."""
+    scan = np.linspace(-0.5, 0.5, 1001) * delay.min()
+    costs = [float(np.sum(_rank_one(delay, t0)[2] ** 2)) for t0 in scan]
+    return float(scan[int(np.argmin(costs))])
 
-    For each trial T0 the rest of the table is a product of a band term and a
-    vctrl term, found by a singular value decomposition; T0 is scanned for the
-    least residual. n(v) is then the quartic through the vctrl term's points,
-    normalised to 1 at vmid, which must be one of them.
+
+def fit_delay(vctrl, delay, vmid, shape):
+    """Fit d = T0(band) + Q(band) / n(v) + P(band) / n(v)^2 to a band by vctrl table of delays
+    (s) and one band swept on more points.
+
+    shape = (band, vctrl, delay) of that band, on points that hold the table's. Its delay less
+    the common intrinsic delay sets n(v) at its points, normalised to 1 at vmid, which must be
+    one of them; each band's own points then give its three terms by least squares.
     """
     vctrl = np.asarray(vctrl, dtype=float)
     delay = np.asarray(delay, dtype=float)
-    if delay.ndim != 2 or delay.shape[1] != vctrl.size or vctrl.size != 5 or delay.shape[0] < 2:
-        raise FitError("delay table must be bands x 5 vctrl points")
+    if delay.ndim != 2 or delay.shape[1] != vctrl.size or vctrl.size < 5 or delay.shape[0] < 2:
+        raise FitError("delay table must be bands x at least 5 vctrl points")
     if not np.all(np.isfinite(delay)) or np.any(delay <= 0):
         raise FitError("delay table holds a non-positive or non-finite value")
-    middle = np.nonzero(np.isclose(vctrl, vmid, atol=1e-6))[0]
+    band, knots, curve = shape
+    knots = np.asarray(knots, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if not 0 <= band < delay.shape[0] or curve.shape != knots.shape or knots.size < vctrl.size:
+        raise FitError("the shape band needs a delay at each of at least as many points")
+    if not np.all(np.isfinite(curve)) or np.any(curve <= 0):
+        raise FitError("the shape band holds a non-positive or non-finite delay")
+    if np.any(np.diff(knots) <= 0):
+        raise FitError("the shape band's vctrl points do not rise")
+    shared = [np.flatnonzero(np.isclose(knots, value, atol=1e-6)) for value in vctrl]
+    if any(found.size != 1 for found in shared):
+        raise FitError("the shape band's points do not hold the table's")
+    shared = np.concatenate(shared)
+    if not np.allclose(curve[shared], delay[band], rtol=1e-9, atol=0):
+        raise FitError("the shape band's delays differ from its row of the table")
+    middle = np.flatnonzero(np.isclose(knots, vmid, atol=1e-6))
     if middle.size != 1:
         raise FitError("the vctrl points must include mid-range")
-    scan = np.linspace(-0.5, 0.5, 1001) * delay.min()
-    costs = [float(np.sum(_rank_one(delay, t0)[2] ** 2)) for t0 in scan]
-    t0 = float(scan[int(np.argmin(costs))])
-    band_term, vctrl_term, residual = _rank_one(delay, t0)
-    scale = vctrl_term[middle[0]]
-    charge = band_term * scale
-    level = scale / vctrl_term
-    if np.any(charge <= 0) or np.any(level <= 0):
-        raise FitError("the delay table does not factor into band and vctrl terms")
-    coefficients = np.polyfit(vctrl - vmid, level, 4)[::-1]
-    return {"t0": t0, "q": [float(value) for value in charge],
-            "k": [float(value) for value in coefficients[1:]], "vmid": float(vmid),
-            "vlo": float(vctrl[0]), "vhi": float(vctrl[-1]),
-            "rms": float(np.sqrt(np.mean(residual ** 2))),
-            "worst": float(np.max(np.abs(residual)))}
+
+    # common intrinsic delay, then n(v) from the shape band
+    t0 = intrinsic_delay(delay)
+    if np.any(curve <= t0):
+        raise FitError("the shape band is no slower than the intrinsic delay")
+    levels = (curve[middle[0]] - t0) / (curve - t0)
+    if np.any(np.diff(levels) <= 0):
+        raise FitError("the shape band's delay does not fall with vctrl")
+    fit = {"knots": [float(value) for value in knots], "levels": [float(value) for value in levels],
+           "slopes": [float(value) for value in monotone_slopes(knots, levels)],
+           "vmid": float(vmid), "vlo": float(knots[0]), "vhi": float(knots[-1])}
+
+    # each band's terms on its own points
+    inverse = 1 / levels[shared]
+    basis = np.column_stack([np.ones_like(inverse), inverse, inverse ** 2])
+    terms = np.array([np.linalg.lstsq(basis, row, rcond=None)[0] for row in delay])
+    fit.update({"t0": [float(value) for value in terms[:, 0]],
+                "q": [float(value) for value in terms[:, 1]],
+                "p": [float(value) for value in terms[:, 2]]})
+    residual = np.concatenate([(delay - terms @ basis.T).ravel(),
+                               curve - element_delay(band, knots, fit)])
+    fine = np.linspace(knots[0], knots[-1], MONOTONE_POINTS)
+    for row in range(delay.shape[0]):
+        if np.any(np.diff(element_delay(row, fine, fit)) >= 0):
+            raise FitError(f"band {row}'s fitted delay does not fall with vctrl everywhere")
+    fit["rms"] = float(np.sqrt(np.mean(residual ** 2)))
+    fit["worst"] = float(np.max(np.abs(residual)))
+    return fit
 
 
 def fit_quadratic(grid, values, vmid):
@@ -104,7 +187,8 @@ def loop_gain(band, vctrl, code, fit):
 def fit_all(vdd, line, pump, timing):
     """The model's parameters from the three block simulations, in SI units."""
     vmid = vdd / 2
-    fit = fit_delay(line["vctrl"], line["delay"], vmid)
+    fit = fit_delay(line["vctrl"], line["delay"], vmid,
+                    (int(line["shape_band"]), line["shape_vctrl"], line["shape_delay"]))
     fit["vdd"] = float(vdd)
     for key in ("c_ctrl", "park_v", "fast_v", "slow_v", "park_r", "fast_r", "slow_r", "bias_on"):
         value = float(pump[key])
@@ -145,16 +229,21 @@ def render(fit, source):
              f"  localparam real VLO = {real(fit['vlo'])};",
              f"  localparam real VHI = {real(fit['vhi'])};",
              "",
-             "  // element delay, d = T0 + Q(band) / (1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4)"]
-    lines += [f"  localparam real DRIVE_K{power} = {real(value)};"
-              for power, value in enumerate(fit["k"], 1)]
-    lines += [
-             f"  localparam real VTOI_TAU = {real(fit['vtoi_tau'] * PS)};",
-             f"  localparam real ELEMENT_T0 = {real(fit['t0'] * PS)};",
-             "  function automatic real band_charge(input logic [2:0] band);",
-             "    case (band)"]
-    lines += [f"      3'd{band}: return {real(value * PS)};" for band, value in enumerate(fit["q"])]
-    lines += ["      default: return 0.0;", "    endcase", "  endfunction", "",
+             "  // element current n(v) at the knots of its monotone cubic, slopes in 1/V"]
+    lines.append(f"  localparam int DRIVE_KNOTS = {len(fit['knots'])};")
+    for name, key in (("drive_knot", "knots"), ("drive_level", "levels"),
+                      ("drive_slope", "slopes")):
+        lines += [f"  function automatic real {name}(input int knot);", "    case (knot)"]
+        lines += [f"      {knot}: return {real(value)};" for knot, value in enumerate(fit[key])]
+        lines += ["      default: return 0.0;", "    endcase", "  endfunction"]
+    lines += ["", f"  localparam real VTOI_TAU = {real(fit['vtoi_tau'] * PS)};", "",
+              "  // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps"]
+    for name, key in (("band_intrinsic", "t0"), ("band_charge", "q"), ("band_quadratic", "p")):
+        lines += [f"  function automatic real {name}(input logic [2:0] band);", "    case (band)"]
+        lines += [f"      3'd{band}: return {real(value * PS)};"
+                  for band, value in enumerate(fit[key])]
+        lines += ["      default: return 0.0;", "    endcase", "  endfunction"]
+    lines += ["",
               "  // pump and control node",
               f"  localparam real C_CTRL = {real(fit['c_ctrl'])};",
               f"  localparam real RAIL_MARGIN = {real(RAIL_MARGIN)};"]
@@ -211,7 +300,9 @@ def load_inputs(path):
         if key not in data:
             raise FitError(f"{path} has no {key}")
     line = dict(data["line"])
-    line["delay"] = np.array(line["delay"])
+    for key in ("vctrl", "delay", "shape_vctrl", "shape_delay"):
+        if key in line:
+            line[key] = np.array(line[key])
     pump = dict(data["pump"])
     pump["i_up"] = np.array(pump["i_up"])
     pump["i_dn"] = np.array(pump["i_dn"])

@@ -18,33 +18,92 @@ PS = 1e-12
 VDD = 0.7
 VMID = VDD / 2
 GRID = np.linspace(0.15, VDD - 0.15, 5)
-TRUE = {"t0": 2.0 * PS, "q": [(15 + 4 * band) * PS for band in range(8)],
-        "k": [1.0, -0.8, -5.0, 6.0], "vmid": VMID, "vlo": GRID[0], "vhi": GRID[-1]}
+SHAPE_GRID = np.linspace(0.15, VDD - 0.15, 9)
+FINE = np.linspace(0.15, VDD - 0.15, 401)
+K = [1.0, -0.8, -5.0, 6.0]
 
 
-def table(truth=TRUE):
-    return np.array([fit.element_delay(band, GRID, truth) for band in range(8)])
+def true_level(v):
+    return 1.0 + sum(k * (np.asarray(v) - VMID) ** power for power, k in enumerate(K, 1))
+
+
+def true_slope(v):
+    return sum(power * k * (np.asarray(v) - VMID) ** (power - 1) for power, k in enumerate(K, 1))
+
+
+# The truth's n(v) is the quartic K on 33 knots with its own slopes (within 1e-7 of it).
+KNOTS = np.linspace(0.15, VDD - 0.15, 33)
+TRUE = {"t0": [2.0 * PS] * 8, "q": [(15 + 4 * band) * PS for band in range(8)], "p": [0.0] * 8,
+        "knots": KNOTS, "levels": true_level(KNOTS), "slopes": true_slope(KNOTS),
+        "vmid": VMID, "vlo": GRID[0], "vhi": GRID[-1]}
+
+
+def table(truth=TRUE, grid=GRID):
+    return np.array([fit.element_delay(band, grid, truth) for band in range(8)])
+
+
+def shape(truth=TRUE, band=3):
+    return band, SHAPE_GRID, fit.element_delay(band, SHAPE_GRID, truth)
+
+
+def worst_error(result, truth=TRUE):
+    """Largest relative error of the fit over every band and the whole range."""
+    return max(float(np.max(np.abs(fit.element_delay(band, FINE, result)
+                                   / fit.element_delay(band, FINE, truth) - 1)))
+               for band in range(8))
 
 
 # delay fit
 def test_fit_delay_recovers_a_known_table():
-    result = fit.fit_delay(GRID, table(), VMID)
-    assert result["t0"] == pytest.approx(2.0 * PS, abs=0.01 * PS)
+    print("fitting a table made from a known n(v)")
+    result = fit.fit_delay(GRID, table(), VMID, shape())
+    assert result["t0"] == pytest.approx([2.0 * PS] * 8, abs=0.01 * PS)
     assert np.allclose(result["q"], TRUE["q"], rtol=2e-3)
     assert result["worst"] < 0.01 * PS
     for band in (0, 7):
         assert np.allclose(fit.element_delay(band, GRID, result), table()[band], rtol=1e-4)
+    # between the knots too: the largest error is 0.003% on this curve
+    assert worst_error(result) < 1e-4
+
+
+def test_fit_delay_follows_each_band_own_terms():
+    print("fitting bands with their own intrinsic delay and bend")
+    truth = dict(TRUE, t0=[(2.0 + 0.2 * band) * PS for band in range(8)],
+                 p=[(-0.1 * band + 0.3) * PS for band in range(8)])
+    result = fit.fit_delay(GRID, table(truth), VMID, shape(truth))
+    assert worst_error(result, truth) < 1e-3
+    assert result["worst"] < 0.01 * PS
+
+
+def test_fit_delay_takes_the_shape_between_the_coarse_points_from_the_shape_band():
+    print("the shape band's extra points against the coarse grid alone")
+    dense = fit.fit_delay(GRID, table(), VMID, shape())
+    coarse = fit.fit_delay(GRID, table(), VMID, (3, GRID, table()[3]))
+    # 0.003% against 0.04%
+    assert worst_error(dense) < 1e-4 < worst_error(coarse)
+
+
+def test_fit_delay_follows_a_band_twice_as_slow():
+    print("doubling band 5")
+    doubled = table()
+    doubled[5] *= 2
+    result = fit.fit_delay(GRID, doubled, VMID, shape())
+    assert np.allclose(fit.element_delay(5, SHAPE_GRID, result),
+                       2 * fit.element_delay(5, SHAPE_GRID, TRUE), rtol=1e-3)
+    assert np.allclose(fit.element_delay(4, SHAPE_GRID, result),
+                       fit.element_delay(4, SHAPE_GRID, TRUE), rtol=1e-3)
 
 
 def test_fit_delay_keeps_the_band_order():
-    result = fit.fit_delay(GRID, table(), VMID)
+    result = fit.fit_delay(GRID, table(), VMID, shape())
     assert np.all(np.diff(result["q"]) > 0)
     swapped = table()[[1, 0, 2, 3, 4, 5, 6, 7]]
-    assert fit.fit_delay(GRID, swapped, VMID)["q"][0] > fit.fit_delay(GRID, swapped, VMID)["q"][1]
+    swapped_fit = fit.fit_delay(GRID, swapped, VMID, shape())
+    assert swapped_fit["q"][0] > swapped_fit["q"][1]
 
 
 def test_fit_delay_slope_sign_and_size():
-    result = fit.fit_delay(GRID, table(), VMID)
+    result = fit.fit_delay(GRID, table(), VMID, shape())
     slow, fast = fit.element_delay(4, [0.34, 0.36], result)
     # d = T0 + Q / n with n' = K1 at mid-range: dd/dv = -Q K1
     assert (fast - slow) / 0.02 == pytest.approx(-TRUE["q"][4] * 1.0, rel=0.02)
@@ -53,19 +112,58 @@ def test_fit_delay_slope_sign_and_size():
 @pytest.mark.parametrize("delay", [np.zeros((8, 5)), np.full((8, 5), np.nan), np.ones((8, 4)) * PS])
 def test_fit_delay_rejects_garbled_tables(delay):
     with pytest.raises(fit.FitError):
-        fit.fit_delay(GRID, delay, VMID)
+        fit.fit_delay(GRID, delay, VMID, shape())
 
 
 def test_fit_delay_needs_mid_range_among_the_points():
     with pytest.raises(fit.FitError):
-        fit.fit_delay(GRID + 0.01, table(), VMID)
+        fit.fit_delay(GRID + 0.01, table(), VMID, (3, SHAPE_GRID + 0.01, shape()[2]))
+
+
+def garbled_shapes():
+    band, vctrl, delay = shape()
+    with_nan = delay.copy()
+    with_nan[3] = np.nan
+    other_row = delay.copy()
+    other_row[4] *= 1.01
+    return {"a missing delay": (band, vctrl, with_nan),
+            "too few points": (band, vctrl[::2][:4], delay[::2][:4]),
+            "points off the grid": (band, vctrl + 0.01, delay),
+            "a row unlike the table's": (band, vctrl, other_row),
+            "a delay that rises with vctrl": (band, vctrl, delay[::-1]),
+            "no such band": (8, vctrl, delay),
+            "points out of order": (band, vctrl[::-1], delay[::-1])}
+
+
+@pytest.mark.parametrize("case", sorted(garbled_shapes()))
+def test_fit_delay_rejects_a_garbled_shape_band(case):
+    print(f"shape band with {case}")
+    with pytest.raises(fit.FitError):
+        fit.fit_delay(GRID, table(), VMID, garbled_shapes()[case])
+
+
+# monotone cubic
+def test_monotone_slopes_of_a_straight_line_are_its_slope():
+    assert fit.monotone_slopes(GRID, 2.0 * GRID + 1) == pytest.approx([2.0] * 5)
+
+
+def test_monotone_slopes_keep_the_curve_between_its_points():
+    print("a step-like curve stays monotone and overshoots nowhere")
+    levels = np.array([0.5, 0.52, 0.55, 1.4, 1.45])
+    result = {"knots": GRID, "levels": levels, "slopes": fit.monotone_slopes(GRID, levels)}
+    values = fit.drive(FINE, result)
+    assert np.all(np.diff(values) >= 0)
+    assert values.min() == pytest.approx(0.5) and values.max() == pytest.approx(1.45)
+    assert fit.drive(GRID, result) == pytest.approx(levels)
+    # falling data gives falling slopes, not mirrored ones
+    assert np.all(fit.monotone_slopes(GRID, levels[::-1]) <= 0)
 
 
 # loop gain
 def test_loop_gain_known_answer():
     result = dict(TRUE, up=[[40e-6 * (code + 1), 0, 0] for code in range(4)],
                   dn=[[40e-6 * (code + 1), 0, 0] for code in range(4)], c_ctrl=0.2e-12)
-    # G = 16 Q K1 I / C at mid-range
+    # G = 16 Q K1 I / C at mid-range, where the truth's slope is K1 exactly
     expected = 16 * TRUE["q"][2] * 1.0 * 120e-6 / 0.2e-12
     assert fit.loop_gain(2, VMID, 2, result) == pytest.approx(expected, rel=1e-3)
     assert fit.loop_gain(2, VMID, 0, result) == pytest.approx(expected / 3, rel=1e-3)
@@ -81,9 +179,10 @@ def test_fit_quadratic_known_answer_and_bad_input():
         fit.fit_quadratic(GRID, np.append(values[:4], np.nan), VMID)
 
 
-def inputs():
-    line = {"vctrl": GRID, "delay": table(), "receiver": 18 * PS, "phgen": 25 * PS,
-            "tapbuf": 19 * PS}
+def inputs(truth=TRUE):
+    band, vctrl, delay = shape(truth)
+    line = {"vctrl": GRID, "delay": table(truth), "shape_band": band, "shape_vctrl": vctrl,
+            "shape_delay": delay, "receiver": 18 * PS, "phgen": 25 * PS, "tapbuf": 19 * PS}
     pump = {"grid": GRID, "i_up": np.outer(np.arange(1, 5), np.full(5, 40e-6)),
             "i_dn": np.outer(np.arange(1, 5), np.full(5, 40e-6)), "c_ctrl": 0.2e-12,
             "park_v": 0.35, "fast_v": 0.55, "slow_v": 0.15, "park_r": 5e3, "fast_r": 5e3,
@@ -99,7 +198,8 @@ def test_fit_all_splits_the_pfd_offset_and_renders_every_parameter():
     assert result["pfd_up"] - result["pfd_dn"] == pytest.approx(-0.8 * PS)
     assert result["pfd_reset"] == pytest.approx(26.6 * PS)
     text = fit.render(result, "a test")
-    for name in ("DRIVE_K4", "ELEMENT_T0", "C_CTRL", "SLOW_R", "WINDOW", "CKOK_FALL",
+    for name in ("DRIVE_KNOTS", "drive_level", "drive_slope", "band_intrinsic", "band_quadratic",
+                 "C_CTRL", "SLOW_R", "WINDOW", "CKOK_FALL",
                  "PFD_RESET_DELAY", "DIV_DELAY", "band_charge", "up_coef", "dn_coef"):
         assert name in text
     assert "RELEASE_DELAY = 2.200000e+01" in text
@@ -122,6 +222,19 @@ def test_fit_inputs_round_trip(tmp_path):
     (tmp_path / "cut.json").write_text('{"vdd": 0.7}')
     with pytest.raises(fit.FitError):
         fit.load_inputs(tmp_path / "cut.json")
+
+
+def test_fit_inputs_without_the_shape_band_fail(tmp_path, monkeypatch):
+    print("fit inputs of a sweep with no shape band")
+    line, pump, timing = inputs()
+    cut = {key: value for key, value in line.items() if not key.startswith("shape_")}
+    with pytest.raises(KeyError):
+        fit.fit_all(VDD, cut, pump, timing)
+    path = tmp_path / "fit_inputs.json"
+    fit.save_inputs(path, VDD, cut, pump, timing)
+    monkeypatch.setattr(sys, "argv", ["fit.py", str(path), "--out", str(tmp_path / "params.sv")])
+    assert fit.main() == 1
+    assert not (tmp_path / "params.sv").exists()
 
 
 # loop bench helpers
@@ -182,3 +295,22 @@ def test_bias_point_deck_drives_every_static_input():
     for name in ("bias_en", "pump_en", "park", "fast", "slow", "i0", "i1", "up", "dn"):
         assert f"V{name} {name} 0 " in deck
     assert "Vi1 i1 0 {1*vdd}" in deck and "Vi0 i0 0 {0*vdd}" in deck
+
+
+# the model's equations against the fit's
+@pytest.mark.parametrize("band, vctrl", [(0, 0.15), (2, 0.2125), (5, 0.35), (7, 0.5), (3, 0.55)])
+def test_model_element_matches_the_fit(tmp_path, band, vctrl):
+    print(f"model element at band {band}, {vctrl} V against the fit")
+    import icarus
+    truth = dict(TRUE, t0=[(2.0 + 0.2 * row) * PS for row in range(8)],
+                 p=[(0.3 - 0.1 * row) * PS for row in range(8)])
+    result = fit.fit_all(VDD, *inputs(truth))
+    params = tmp_path / "params.sv"
+    params.write_text(fit.render(result, "a test"))
+    sources = [params, ROOT / "model" / "dactap_vtoi_model.sv",
+               ROOT / "model" / "dactap_mcbl_model.sv", ROOT / "tests" / "cases" / "fit_element_tb.sv"]
+    binary = icarus.build(tmp_path, sources, "element")
+    values = icarus.run(binary, tmp_path, [f"vctrl={vctrl}", f"band={band}"], "element")
+    assert values["level"] == pytest.approx(float(fit.drive(vctrl, result)), rel=1e-6)
+    assert values["delay"] * PS == pytest.approx(float(fit.element_delay(band, vctrl, result)),
+                                                 abs=1e-3 * PS)

@@ -283,10 +283,13 @@ def test_cycle_delays():
 def test_read_params():
     print("parameters: the loop's figures from a parameter set")
     params = jitter.read_params(CASES / "jitter_params_good.sv")
-    assert close(params["c_ctrl"], 2.060487e-13, 1e-9)
-    assert close(params["pfd_reset"], 26.80342e-12, 1e-9)
+    assert close(params["c_ctrl"], 2.060550e-13, 1e-9)
+    assert close(params["pfd_reset"], 26.80298e-12, 1e-9)
     up, down = jitter.pump_current(params["vmid"], 2, params)
     assert close(up, 1.196025e-4, 1e-9) and close(down, 1.195596e-4, 1e-9)
+    # at the knot at 0.35 V the drive is 1, so band 3 is T0 + Q + P of its row
+    assert close(jitter.element_delay(3, 0.35, params), (3.037612 + 23.58187 + 0.2217921) * 1e-12, 1e-6)
+    assert jitter.element_delay(3, 0.30, params) > jitter.element_delay(3, 0.40, params)
     slope = jitter.line_slope(2, 0.32, params)
     assert -1e-9 < slope < -1e-10
 

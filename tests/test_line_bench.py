@@ -237,3 +237,46 @@ def test_rooms_take_the_least_share_at_each_level():
     assert slow_room == pytest.approx(1.5 / 61)
     levels = {"park": 0.35, "fast": 0.55, "slow": 0.15}
     assert line_bench.rooms(curves, levels, fast, slow) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+# curves that follow the shape band between the coarse points
+SHAPE_VCTRL = np.linspace(0.15, 0.55, 9)
+FINE = np.linspace(0.15, 0.55, 81)
+
+
+def bent(vctrl, band):
+    """A band whose delay bends near 0.3 V, as the line's does: 2 ps and a charge term over a
+    current that rises fast below 0.3 V and slowly above."""
+    current = 1 + 0.4 * np.tanh((np.asarray(vctrl) - 0.3) / 0.15)
+    return (2 + (12 + 4 * band) / current) * PS
+
+
+def test_band_curves_follow_the_shape_band_between_the_coarse_points():
+    print("curves of bent bands with and without the shape band's sweep")
+    table = np.array([bent(VCTRL, band) for band in range(8)])
+    shape = (3, SHAPE_VCTRL, bent(SHAPE_VCTRL, 3))
+    with_shape = line_bench.band_curves(VCTRL, table, shape)
+    without = line_bench.band_curves(VCTRL, table)
+    errors = [max(abs(curves[band](FINE) / bent(FINE, band) - 1)) for band in range(8)
+              for curves in (with_shape, without)]
+    # 0.06% against 0.8% at the bend
+    assert max(errors[0::2]) < 1e-3 and min(errors[1::2]) > 5e-3
+    for band in (0, 7):
+        assert with_shape[band](VCTRL) == pytest.approx(table[band], rel=1e-6)
+
+
+def test_band_curves_with_a_garbled_shape_band_fail():
+    table = np.array([bent(VCTRL, band) for band in range(8)])
+    for shape in ((3, SHAPE_VCTRL, -bent(SHAPE_VCTRL, 3)),
+                  (3, SHAPE_VCTRL[:-1], bent(SHAPE_VCTRL[:-1], 3)),
+                  (3, SHAPE_VCTRL, bent(SHAPE_VCTRL, 4))):
+        with pytest.raises(MeasureError):
+            line_bench.band_curves(VCTRL, table, shape)
+
+
+def test_the_report_reads_the_check_levels_on_the_shape_band_curves():
+    table = np.array([bent(VCTRL, band) for band in range(8)])
+    levels = {"park": 0.35, "fast": 0.475, "slow": 0.225}
+    figures, _ = line_bench.report(VCTRL, table, 0.0, levels, (3, SHAPE_VCTRL, bent(SHAPE_VCTRL, 3)))
+    assert figures["band0_fast_check_ps"] == pytest.approx(bent(0.475, 0) * 1e12, rel=1e-3)
+    assert figures["band7_slow_check_ps"] == pytest.approx(bent(0.225, 7) * 1e12, rel=1e-3)

@@ -17,7 +17,8 @@ import line_bench  # noqa: E402
 def load(folder):
     data = json.loads((pathlib.Path(folder) / "bands.json").read_text())
     vctrl, delay = np.array(data["vctrl"]), np.array(data["delay"])
-    return data["vdd"], vctrl, delay, line_bench.band_curves(vctrl, delay)
+    shape = (data["shape_band"], data["shape_vctrl"], data["shape_delay"])
+    return data["vdd"], vctrl, delay, line_bench.band_curves(vctrl, delay, shape)
 
 
 def rooms(corner, fast_share, slow_share):

@@ -150,14 +150,10 @@ module dactap_logic_tb;
   `include "dactap_register_tasks.svh"
 
   // evaluate the line equations of the parameter set
-  function automatic real drive_at(input real v);
-    real x;
-    x = v - VMID;
-    return 1.0 + x * (DRIVE_K1 + x * (DRIVE_K2 + x * (DRIVE_K3 + x * DRIVE_K4)));
-  endfunction
-
   function automatic real line_delay(input logic [2:0] code, input real v);
-    return ELEMENTS * (ELEMENT_T0 + band_charge(code) / drive_at(v));
+    real n;
+    n = core.vtoi.level(v);
+    return ELEMENTS * (band_intrinsic(code) + band_charge(code) / n + band_quadratic(code) / (n * n));
   endfunction
 
   // find the band the search alone keeps at park
