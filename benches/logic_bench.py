@@ -37,8 +37,16 @@ CASES = [
     ("code_write_2g0", "code_write", 2.0e9, EVERY_SET, ()),
     ("phase_step_2g0", "phase_step", 2.0e9, EVERY_SET, ()),
     ("frequency_step_1g6", "frequency_step", 1.6e9, EVERY_SET, (f"step_period={1e12 / 2.4e9:.4f}",)),
-    ("start_timeout_2g4", "start_timeout", 2.4e9, EVERY_SET, ("band=7",)),
 ]
+
+# Start time-out: a start at 1.6 GHz in manual band 0, whose slow end lies short of the period
+# at every set by more than the lock window, so the start can only time out. Manual band 7 at
+# 2.4 GHz served before the line's second pass; now its fast end lies within the lock window
+# of one period at ff (418.6 ps), and manual band 6 at ss, whose fast end is 1.81 T, claimed
+# lock in the model, so a slow manual band no longer makes a start that cannot lock.
+TIMEOUT_PERIOD = 1e12 / 1.6e9
+TIMEOUT_BAND = 0
+TIMEOUT_CLEARANCE_PS = 5.0
 
 # Drift cases: the input period a share beyond each band's delay at its fast and slow check
 # levels, so that the search can leave the lock point next to a check level, and then the line
@@ -70,9 +78,9 @@ CASE_KEYS = {
     "code_write": ("locked",), "phase_step": ("locked", "step_held"),
     "frequency_step": ("locked",), "start_timeout": (), "drift": ("locked",),
     "sweep": ("locked", "no_band", "outside_guard", "band", "icp"),
-    "reach": ("fastest_period_ps", "slowest_period_ps",
+    "reach": ("fastest_period_ps", "slowest_period_ps", "window_ps",
               *[f"{side}_{band}_ps" for band in range(8)
-                for side in ("fast_check", "slow_check", "slowest")]),
+                for side in ("fast_check", "slow_check", "slowest", "fastest")]),
 }
 # Cycle counts shown in the case lines
 CYCLE_KEYS = ("lock_cycles", "enable_relock_cycles", "return_relock_cycles",
@@ -179,7 +187,15 @@ def reach_periods(binary, folder, corner):
             if PERIOD_RANGE[0] <= period <= PERIOD_RANGE[1]:
                 share = DRIFT_SHARES[corner][0 if side == "fast" else 1]
                 drifts.append((f"drift_{side}_b{band}", period, sign * share))
-    return periods, drifts, between_cases(values)
+    return periods, drifts, between_cases(values) + [timeout_case(values)]
+
+
+def timeout_case(values, period=TIMEOUT_PERIOD, band=TIMEOUT_BAND):
+    """The start time-out case, insisting that the band's slow end lies short of the period."""
+    if values[f"slowest_{band}_ps"] >= period - values["window_ps"] - TIMEOUT_CLEARANCE_PS:
+        raise icarus.SimulationError(f"band {band} reaches within the lock window of "
+                                     f"{period:.1f} ps")
+    return ("start_timeout_1g6", "start_timeout", period, (f"band={band}",))
 
 
 def case_line(name, corner, values, failed):

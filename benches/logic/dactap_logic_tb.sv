@@ -596,10 +596,12 @@ module dactap_logic_tb;
     if (name == "reach") begin
       result("fastest_period_ps", line_delay(3'd0, VHI));
       result("slowest_period_ps", line_delay(3'd7, VLO));
+      result("window_ps", WINDOW);
       for (int code = 0; code < 8; code++) begin
         result($sformatf("fast_check_%0d_ps", code), line_delay(code[2:0], FAST_V));
         result($sformatf("slow_check_%0d_ps", code), line_delay(code[2:0], SLOW_V));
         result($sformatf("slowest_%0d_ps", code), line_delay(code[2:0], VLO));
+        result($sformatf("fastest_%0d_ps", code), line_delay(code[2:0], VHI));
       end
       $finish;
     end

@@ -6,64 +6,131 @@ package dactap_params;
   localparam real VLO = 1.500000e-01;
   localparam real VHI = 5.850000e-01;
 
-  // element delay, d = T0 + Q(band) / (1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4)
-  localparam real DRIVE_K1 = 1.063817e+00;
-  localparam real DRIVE_K2 = -4.074388e+00;
-  localparam real DRIVE_K3 = 2.180708e-01;
-  localparam real DRIVE_K4 = 4.228269e+01;
-  localparam real VTOI_TAU = 5.411866e+01;
-  localparam real ELEMENT_T0 = 2.738591e+00;
+  // element current n(v) at the knots of its monotone cubic, slopes in 1/V
+  localparam int DRIVE_KNOTS = 9;
+  function automatic real drive_knot(input int knot);
+    case (knot)
+      0: return 1.500000e-01;
+      1: return 2.043750e-01;
+      2: return 2.587500e-01;
+      3: return 3.131250e-01;
+      4: return 3.675000e-01;
+      5: return 4.218750e-01;
+      6: return 4.762500e-01;
+      7: return 5.306250e-01;
+      8: return 5.850000e-01;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real drive_level(input int knot);
+    case (knot)
+      0: return 5.563367e-01;
+      1: return 6.622425e-01;
+      2: return 7.944001e-01;
+      3: return 9.183757e-01;
+      4: return 1.000000e+00;
+      5: return 1.046444e+00;
+      6: return 1.084577e+00;
+      7: return 1.121526e+00;
+      8: return 1.153826e+00;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real drive_slope(input int knot);
+    case (knot)
+      0: return 1.510111e+00;
+      1: return 2.287182e+00;
+      2: return 2.475694e+00;
+      3: return 1.941532e+00;
+      4: return 1.101620e+00;
+      5: return 7.178407e-01;
+      6: return 6.933368e-01;
+      7: return 6.512321e-01;
+      8: return 5.223605e-01;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  localparam real VTOI_TAU = 5.824053e+01;
+
+  // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
+  function automatic real band_intrinsic(input logic [2:0] band);
+    case (band)
+      3'd0: return 3.130927e+00;
+      3'd1: return 3.078652e+00;
+      3'd2: return 2.690121e+00;
+      3'd3: return 2.895472e+00;
+      3'd4: return 2.816087e+00;
+      3'd5: return 2.705291e+00;
+      3'd6: return 2.592786e+00;
+      3'd7: return 2.338853e+00;
+      default: return 0.0;
+    endcase
+  endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.169930e+01;
-      3'd1: return 1.397061e+01;
-      3'd2: return 1.659557e+01;
-      3'd3: return 1.901222e+01;
-      3'd4: return 2.126819e+01;
-      3'd5: return 2.373068e+01;
-      3'd6: return 2.647571e+01;
-      3'd7: return 2.898247e+01;
+      3'd0: return 1.046489e+01;
+      3'd1: return 1.254226e+01;
+      3'd2: return 1.553134e+01;
+      3'd3: return 1.741403e+01;
+      3'd4: return 1.978902e+01;
+      3'd5: return 2.225884e+01;
+      3'd6: return 2.502844e+01;
+      3'd7: return 2.780922e+01;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real band_quadratic(input logic [2:0] band);
+    case (band)
+      3'd0: return 7.866099e-02;
+      3'd1: return 1.428497e-01;
+      3'd2: return -1.518386e-02;
+      3'd3: return 1.278770e-01;
+      3'd4: return -2.261822e-14;
+      3'd5: return -8.130389e-02;
+      3'd6: return -1.660843e-01;
+      3'd7: return -3.690930e-01;
       default: return 0.0;
     endcase
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 1.761110e-13;
+  localparam real C_CTRL = 1.761247e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.693670e-01;
   localparam real PARK_R = 4.187854e+03;
-  localparam real FAST_V = 4.066860e-01;
-  localparam real FAST_R = 4.236078e+03;
-  localparam real SLOW_V = 1.987200e-01;
-  localparam real SLOW_R = 4.166254e+03;
+  localparam real FAST_V = 4.198470e-01;
+  localparam real FAST_R = 4.197712e+03;
+  localparam real SLOW_V = 1.856850e-01;
+  localparam real SLOW_R = 3.987565e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.892244e-05 : power == 1 ? 1.098654e-05 : -3.304570e-05;
-      2'd1: return power == 0 ? 7.762056e-05 : power == 1 ? 2.174514e-05 : -7.049775e-05;
-      2'd2: return power == 0 ? 1.161233e-04 : power == 1 ? 3.276652e-05 : -1.114544e-04;
-      2'd3: return power == 0 ? 1.544418e-04 : power == 1 ? 4.421875e-05 : -1.562408e-04;
+      2'd0: return power == 0 ? 3.892245e-05 : power == 1 ? 1.098653e-05 : -3.304586e-05;
+      2'd1: return power == 0 ? 7.762057e-05 : power == 1 ? 2.174510e-05 : -7.049792e-05;
+      2'd2: return power == 0 ? 1.161234e-04 : power == 1 ? 3.276648e-05 : -1.114546e-04;
+      2'd3: return power == 0 ? 1.544418e-04 : power == 1 ? 4.421869e-05 : -1.562411e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.891605e-05 : power == 1 ? 1.121092e-05 : -3.368970e-05;
-      2'd1: return power == 0 ? 7.760814e-05 : power == 1 ? 2.223577e-05 : -7.193676e-05;
-      2'd2: return power == 0 ? 1.161039e-04 : power == 1 ? 3.357541e-05 : -1.138344e-04;
-      2'd3: return power == 0 ? 1.544165e-04 : power == 1 ? 4.541332e-05 : -1.597609e-04;
+      2'd0: return power == 0 ? 3.891605e-05 : power == 1 ? 1.121092e-05 : -3.368976e-05;
+      2'd1: return power == 0 ? 7.760814e-05 : power == 1 ? 2.223578e-05 : -7.193705e-05;
+      2'd2: return power == 0 ? 1.161039e-04 : power == 1 ? 3.357541e-05 : -1.138343e-04;
+      2'd3: return power == 0 ? 1.544165e-04 : power == 1 ? 4.541335e-05 : -1.597606e-04;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
   localparam real BIAS_ON = 2.137366e+03;
-  localparam real INBUF_DELAY = 1.501965e+01;
-  localparam real PHGEN_DELAY = 8.459233e+00;
-  localparam real TAPBUF_DELAY = 1.058404e+01;
-  localparam real PFD_DELAY_UP = 9.619263e+00;
-  localparam real PFD_DELAY_DN = 1.038074e+01;
-  localparam real PFD_RESET_DELAY = 2.070028e+01;
-  localparam real WINDOW = 2.696597e+01;
+  localparam real INBUF_DELAY = 1.502111e+01;
+  localparam real PHGEN_DELAY = 8.481360e+00;
+  localparam real TAPBUF_DELAY = 1.059010e+01;
+  localparam real PFD_DELAY_UP = 9.592382e+00;
+  localparam real PFD_DELAY_DN = 1.040762e+01;
+  localparam real PFD_RESET_DELAY = 2.063361e+01;
+  localparam real WINDOW = 2.681770e+01;
   localparam real CKOK_FALL = 8.493138e+02;
   localparam real CKOK_RISE = 4.845952e+01;
   localparam real RELEASE_DELAY = 1.816461e+01;

@@ -6,64 +6,131 @@ package dactap_params;
   localparam real VLO = 1.500000e-01;
   localparam real VHI = 5.150000e-01;
 
-  // element delay, d = T0 + Q(band) / (1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4)
-  localparam real DRIVE_K1 = 7.937371e-01;
-  localparam real DRIVE_K2 = -2.597141e+00;
-  localparam real DRIVE_K3 = -1.873382e+00;
-  localparam real DRIVE_K4 = 2.214699e+01;
-  localparam real VTOI_TAU = 1.487874e+02;
-  localparam real ELEMENT_T0 = 1.636071e+00;
+  // element current n(v) at the knots of its monotone cubic, slopes in 1/V
+  localparam int DRIVE_KNOTS = 9;
+  function automatic real drive_knot(input int knot);
+    case (knot)
+      0: return 1.500000e-01;
+      1: return 1.956250e-01;
+      2: return 2.412500e-01;
+      3: return 2.868750e-01;
+      4: return 3.325000e-01;
+      5: return 3.781250e-01;
+      6: return 4.237500e-01;
+      7: return 4.693750e-01;
+      8: return 5.150000e-01;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real drive_level(input int knot);
+    case (knot)
+      0: return 7.471927e-01;
+      1: return 8.136442e-01;
+      2: return 8.826617e-01;
+      3: return 9.466736e-01;
+      4: return 1.000000e+00;
+      5: return 1.040849e+00;
+      6: return 1.070123e+00;
+      7: return 1.090023e+00;
+      8: return 1.101686e+00;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real drive_slope(input int knot);
+    case (knot)
+      0: return 1.371043e+00;
+      1: return 1.513244e+00;
+      2: return 1.483532e+00;
+      3: return 1.299770e+00;
+      4: return 1.032781e+00;
+      5: return 7.614494e-01;
+      6: return 5.322337e-01;
+      7: return 3.430061e-01;
+      8: return 1.711065e-01;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  localparam real VTOI_TAU = 1.418485e+02;
+
+  // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
+  function automatic real band_intrinsic(input logic [2:0] band);
+    case (band)
+      3'd0: return 3.771087e+00;
+      3'd1: return 3.891977e+00;
+      3'd2: return 3.435436e+00;
+      3'd3: return 3.654034e+00;
+      3'd4: return 2.299845e+00;
+      3'd5: return 1.880910e+00;
+      3'd6: return 2.178789e+00;
+      3'd7: return -3.668043e-01;
+      default: return 0.0;
+    endcase
+  endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 2.182878e+01;
-      3'd1: return 2.668188e+01;
-      3'd2: return 3.245150e+01;
-      3'd3: return 3.795203e+01;
-      3'd4: return 4.279221e+01;
-      3'd5: return 4.837297e+01;
-      3'd6: return 5.433471e+01;
-      3'd7: return 5.983819e+01;
+      3'd0: return 1.704558e+01;
+      3'd1: return 2.072848e+01;
+      3'd2: return 2.668509e+01;
+      3'd3: return 3.118654e+01;
+      3'd4: return 3.854700e+01;
+      3'd5: return 4.451030e+01;
+      3'd6: return 4.995432e+01;
+      3'd7: return 6.022962e+01;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real band_quadratic(input logic [2:0] band);
+    case (band)
+      3'd0: return 5.123488e-01;
+      3'd1: return 1.146022e+00;
+      3'd2: return 9.998238e-01;
+      3'd3: return 1.358973e+00;
+      3'd4: return -3.618915e-13;
+      3'd5: return -3.506793e-01;
+      3'd6: return -4.419490e-01;
+      3'd7: return -2.937670e+00;
       default: return 0.0;
     endcase
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 2.361512e-13;
+  localparam real C_CTRL = 2.361379e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.278080e-01;
   localparam real PARK_R = 6.256718e+03;
-  localparam real FAST_V = 3.647760e-01;
-  localparam real FAST_R = 6.070540e+03;
-  localparam real SLOW_V = 1.770520e-01;
-  localparam real SLOW_R = 5.874067e+03;
+  localparam real FAST_V = 3.760900e-01;
+  localparam real FAST_R = 6.023117e+03;
+  localparam real SLOW_V = 1.658220e-01;
+  localparam real SLOW_R = 5.627069e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.888471e-05 : power == 1 ? 1.637550e-05 : -7.391820e-05;
-      2'd1: return power == 0 ? 7.711777e-05 : power == 1 ? 3.371907e-05 : -1.669866e-04;
-      2'd2: return power == 0 ? 1.147120e-04 : power == 1 ? 5.255471e-05 : -2.786451e-04;
-      2'd3: return power == 0 ? 1.516016e-04 : power == 1 ? 7.277835e-05 : -4.107674e-04;
+      2'd0: return power == 0 ? 3.888471e-05 : power == 1 ? 1.637550e-05 : -7.391829e-05;
+      2'd1: return power == 0 ? 7.711778e-05 : power == 1 ? 3.371908e-05 : -1.669867e-04;
+      2'd2: return power == 0 ? 1.147120e-04 : power == 1 ? 5.255470e-05 : -2.786450e-04;
+      2'd3: return power == 0 ? 1.516016e-04 : power == 1 ? 7.277831e-05 : -4.107675e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.883863e-05 : power == 1 ? 1.969220e-05 : -8.310945e-05;
-      2'd1: return power == 0 ? 7.702357e-05 : power == 1 ? 4.127852e-05 : -1.847237e-04;
-      2'd2: return power == 0 ? 1.145559e-04 : power == 1 ? 6.565677e-05 : -3.026198e-04;
-      2'd3: return power == 0 ? 1.513593e-04 : power == 1 ? 9.314367e-05 : -4.356131e-04;
+      2'd0: return power == 0 ? 3.883863e-05 : power == 1 ? 1.969219e-05 : -8.310950e-05;
+      2'd1: return power == 0 ? 7.702357e-05 : power == 1 ? 4.127853e-05 : -1.847237e-04;
+      2'd2: return power == 0 ? 1.145559e-04 : power == 1 ? 6.565678e-05 : -3.026197e-04;
+      2'd3: return power == 0 ? 1.513593e-04 : power == 1 ? 9.314364e-05 : -4.356132e-04;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
-  localparam real BIAS_ON = 9.082923e+03;
-  localparam real INBUF_DELAY = 2.362123e+01;
-  localparam real PHGEN_DELAY = 1.311966e+01;
-  localparam real TAPBUF_DELAY = 2.395069e+01;
-  localparam real PFD_DELAY_UP = 9.616456e+00;
-  localparam real PFD_DELAY_DN = 1.038354e+01;
-  localparam real PFD_RESET_DELAY = 3.628691e+01;
-  localparam real WINDOW = 5.067744e+01;
+  localparam real BIAS_ON = 9.082723e+03;
+  localparam real INBUF_DELAY = 2.362508e+01;
+  localparam real PHGEN_DELAY = 1.332683e+01;
+  localparam real TAPBUF_DELAY = 2.395280e+01;
+  localparam real PFD_DELAY_UP = 9.594912e+00;
+  localparam real PFD_DELAY_DN = 1.040509e+01;
+  localparam real PFD_RESET_DELAY = 3.624973e+01;
+  localparam real WINDOW = 5.066277e+01;
   localparam real CKOK_FALL = 1.629077e+03;
   localparam real CKOK_RISE = 9.540468e+01;
   localparam real RELEASE_DELAY = 2.746556e+01;

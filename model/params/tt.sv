@@ -6,67 +6,134 @@ package dactap_params;
   localparam real VLO = 1.500000e-01;
   localparam real VHI = 5.500000e-01;
 
-  // element delay, d = T0 + Q(band) / (1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4)
-  localparam real DRIVE_K1 = 9.957731e-01;
-  localparam real DRIVE_K2 = -3.438905e+00;
-  localparam real DRIVE_K3 = -1.043503e+00;
-  localparam real DRIVE_K4 = 3.402033e+01;
-  localparam real VTOI_TAU = 9.277959e+01;
-  localparam real ELEMENT_T0 = 2.782441e+00;
+  // element current n(v) at the knots of its monotone cubic, slopes in 1/V
+  localparam int DRIVE_KNOTS = 9;
+  function automatic real drive_knot(input int knot);
+    case (knot)
+      0: return 1.500000e-01;
+      1: return 2.000000e-01;
+      2: return 2.500000e-01;
+      3: return 3.000000e-01;
+      4: return 3.500000e-01;
+      5: return 4.000000e-01;
+      6: return 4.500000e-01;
+      7: return 5.000000e-01;
+      8: return 5.500000e-01;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real drive_level(input int knot);
+    case (knot)
+      0: return 6.427276e-01;
+      1: return 7.341135e-01;
+      2: return 8.364295e-01;
+      3: return 9.302461e-01;
+      4: return 1.000000e+00;
+      5: return 1.045701e+00;
+      6: return 1.080256e+00;
+      7: return 1.110322e+00;
+      8: return 1.131724e+00;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real drive_slope(input int knot);
+    case (knot)
+      0: return 1.587657e+00;
+      1: return 2.002398e+00;
+      2: return 2.024864e+00;
+      3: return 1.666102e+00;
+      4: return 1.124955e+00;
+      5: return 7.613633e-01;
+      6: return 6.449274e-01;
+      7: return 5.362146e-01;
+      8: return 2.983349e-01;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  localparam real VTOI_TAU = 9.270470e+01;
+
+  // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
+  function automatic real band_intrinsic(input logic [2:0] band);
+    case (band)
+      3'd0: return 3.613372e+00;
+      3'd1: return 3.435560e+00;
+      3'd2: return 3.280188e+00;
+      3'd3: return 3.037612e+00;
+      3'd4: return 2.874852e+00;
+      3'd5: return 2.545469e+00;
+      3'd6: return 2.121290e+00;
+      3'd7: return 1.758290e+00;
+      default: return 0.0;
+    endcase
+  endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.528870e+01;
-      3'd1: return 1.861592e+01;
-      3'd2: return 2.252468e+01;
-      3'd3: return 2.618691e+01;
-      3'd4: return 2.950578e+01;
-      3'd5: return 3.325611e+01;
-      3'd6: return 3.735005e+01;
-      3'd7: return 4.113304e+01;
+      3'd0: return 1.291005e+01;
+      3'd1: return 1.601336e+01;
+      3'd2: return 1.983811e+01;
+      3'd3: return 2.358187e+01;
+      3'd4: return 2.713729e+01;
+      3'd5: return 3.118949e+01;
+      3'd6: return 3.591560e+01;
+      3'd7: return 4.013682e+01;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real band_quadratic(input logic [2:0] band);
+    case (band)
+      3'd0: return 2.429007e-01;
+      3'd1: return 3.695446e-01;
+      3'd2: return 3.390558e-01;
+      3'd3: return 2.217921e-01;
+      3'd4: return 4.523644e-14;
+      3'd5: return -2.467219e-01;
+      3'd6: return -6.972515e-01;
+      3'd7: return -1.014394e+00;
       default: return 0.0;
     endcase
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 2.060487e-13;
+  localparam real C_CTRL = 2.060550e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.494250e-01;
   localparam real PARK_R = 5.098508e+03;
-  localparam real FAST_V = 3.861620e-01;
-  localparam real FAST_R = 5.081409e+03;
-  localparam real SLOW_V = 1.881890e-01;
-  localparam real SLOW_R = 4.969957e+03;
+  localparam real FAST_V = 3.984840e-01;
+  localparam real FAST_R = 5.037535e+03;
+  localparam real SLOW_V = 1.759790e-01;
+  localparam real SLOW_R = 4.758198e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.021470e-05 : power == 1 ? 1.350644e-05 : -5.061514e-05;
-      2'd1: return power == 0 ? 8.007220e-05 : power == 1 ? 2.734392e-05 : -1.107566e-04;
-      2'd2: return power == 0 ? 1.196025e-04 : power == 1 ? 4.219356e-05 : -1.798608e-04;
-      2'd3: return power == 0 ? 1.588074e-04 : power == 1 ? 5.834196e-05 : -2.588921e-04;
+      2'd0: return power == 0 ? 4.021470e-05 : power == 1 ? 1.350645e-05 : -5.061509e-05;
+      2'd1: return power == 0 ? 8.007221e-05 : power == 1 ? 2.734406e-05 : -1.107577e-04;
+      2'd2: return power == 0 ? 1.196025e-04 : power == 1 ? 4.219351e-05 : -1.798607e-04;
+      2'd3: return power == 0 ? 1.588074e-04 : power == 1 ? 5.834203e-05 : -2.588920e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.019908e-05 : power == 1 ? 1.433701e-05 : -5.314639e-05;
-      2'd1: return power == 0 ? 8.004345e-05 : power == 1 ? 2.919731e-05 : -1.162896e-04;
-      2'd2: return power == 0 ? 1.195596e-04 : power == 1 ? 4.532187e-05 : -1.887363e-04;
-      2'd3: return power == 0 ? 1.587478e-04 : power == 1 ? 6.305688e-05 : -2.712769e-04;
+      2'd0: return power == 0 ? 4.019908e-05 : power == 1 ? 1.433702e-05 : -5.314633e-05;
+      2'd1: return power == 0 ? 8.004346e-05 : power == 1 ? 2.919731e-05 : -1.162896e-04;
+      2'd2: return power == 0 ? 1.195596e-04 : power == 1 ? 4.532187e-05 : -1.887361e-04;
+      2'd3: return power == 0 ? 1.587478e-04 : power == 1 ? 6.305689e-05 : -2.712771e-04;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
   localparam real BIAS_ON = 5.779732e+03;
-  localparam real INBUF_DELAY = 1.860280e+01;
-  localparam real PHGEN_DELAY = 1.081477e+01;
-  localparam real TAPBUF_DELAY = 1.559964e+01;
-  localparam real PFD_DELAY_UP = 9.619018e+00;
-  localparam real PFD_DELAY_DN = 1.038098e+01;
-  localparam real PFD_RESET_DELAY = 2.680342e+01;
-  localparam real WINDOW = 3.524438e+01;
+  localparam real INBUF_DELAY = 1.860441e+01;
+  localparam real PHGEN_DELAY = 1.093225e+01;
+  localparam real TAPBUF_DELAY = 1.558969e+01;
+  localparam real PFD_DELAY_UP = 9.620692e+00;
+  localparam real PFD_DELAY_DN = 1.037931e+01;
+  localparam real PFD_RESET_DELAY = 2.680298e+01;
+  localparam real WINDOW = 3.525751e+01;
   localparam real CKOK_FALL = 1.190839e+03;
   localparam real CKOK_RISE = 6.960360e+01;
   localparam real RELEASE_DELAY = 2.204382e+01;
   localparam real ARM_DELAY = 2.063218e+01;
-  localparam real DIV_DELAY = 6.273826e+01;
+  localparam real DIV_DELAY = 6.273825e+01;
 endpackage

@@ -89,3 +89,16 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The loop run at ss stopped with the loop settled at cycle 60, too late for its 24-cycle window in 64 cycles | With band 0 on pump code 3 the model settled sooner, and the slack, as long as the decay part of the model's test, left the transistor loop too few cycles; the transistor loop at ss settles more slowly than the model (row `model_agreement`). | The slack is as long again as the model's settling, so a transistor loop twice as slow is still measured. |
 | With every wire load doubled the line bench at ss finds no band at 2.4 GHz | Band 0 slows by about 13% with 0.3 fF on every local net (`build/signoff/wire-line-tt`: 18.90 against 16.66 ps at the fast end at tt), and at ss band 0 had 9.6% in hand at the fast check level. | Open: the wire-load study in the datasheet; a drawn layout would have to hold the wire load near 0.15 fF a net or the fixed load come down further. |
 | The model's settling at ss stayed 26% from the transistors' on the new line (`build/dev/loop-ss-s11`) | Part of it was the loop deck's start: without an initial condition on vdd the V-to-I's reference restarted during the first nanoseconds, so the first compares saw a line still settling (start error +41 ps against +20 ps). | With `.ic v(vdd)` and the pump code of band 0 at 3, the ss loop gives 18.96% against the 20% allowed (`build/dev/loop-ss-s15`), a narrow margin; the transistor loop still settles at cycle 60 against the model's 30, so the pump fit from DC currents remains the first suspect. |
+
+## Second pass of the line
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Between their check levels adjacent bands only touched at ss (bands 0 and 1 by -0.05%, `build/dev/line-ss-h3`), so a die could fall between two guards wherever two bands meet | Band 0 at ss spanned only 1.20 to 1 in delay between the check levels: the fast end at ss is bound by the sources' headroom, and the V-to-I's steered share was a third of its current. | Six copies of the fixed share and nine of the steered tail instead of nine and six, the check levels at 0.25 and 0.57 vdd instead of 0.27 and 0.55, and band steps of 1.01, 1.97 and 3.61 fF. Band 0 at ss spans 1.30 to 1, and the least overlap between the check levels is 19.9%, 7.6% and 32.7% at tt, ss and ff (22.8%, 10.3% and 36.0% with 0.3 fF; line bench runs `build/signoff/line2-CORNER` and `wire2-line-CORNER`, transistors). |
+| With every wire load doubled the line found no band at 2.4 GHz at ss | Band 0 at ss was 26.0 ps at its fast check level with 0.3 fF, against 26.04 ps of T/16. | Fixed load 1.10 fF instead of 1.65 fF: band 0 at ss with 0.3 fF is 23.68 ps at its fast check level, 9% faster than T/16 (`build/signoff/wire2-line-ss`). Band 7 at ff keeps 46.1 ps at its slow check level against the 41.4 ps aimed at (`build/signoff/line2-ff`). |
+| Wider sources (three fins in the first stage and two in the second, replica to match), tried for the coverage at ss, cut band 0's range between the check levels at ss from 1.28 to 1.24 to 1 (`build/dev/vtoi-me/ls`, short-line sweeps) | The fast end gained 9% of current at ss, but the slow end gained as much, and the drain capacitance of the wider devices took back part of the speed. | Not kept: the fixed load came down instead (previous entry). |
+| The element current spread from die to die by 11.6%, 8.5% and 15.6% (one sigma over 24 dies) at tt, ss and ff, against the 2% aimed at | Every copy of the V-to-I's reference current is a current mirror. The copies on the gate line `pg` were undegenerated PMOS in weak inversion, where a 20 mV draw moves a device's current by about 15%, and the NMOS sinks carry only about 60 mV on their resistors (spread run of the mismatch bench with each device group drawn alone, `build/dev/mismatch-CORNER-h3-stems`: the reference copy `Npm` 40% of the variance at tt, the fixed-share copy `Npf` 33%, the sinks `Nno` 28%). | Attempt 1, kept: a source resistor of 40 kohm a fin on every `pg` copy, and the single devices of the follower and its copy split into instances; 10.4% to 8.9% at tt and 7.3% to 6.8% at ss on 24 dies (`build/dev/vtoi-me/sp`). Attempt 2, not kept: the NMOS mirrors in twice the instances gave 9.6% and 7.4%, no change that 24 dies can show. Open: with about 100 mV of degeneration at this supply a mirror keeps a tenth of each draw, so 2% needs either some twenty times the instances of every mirror or a V-to-I whose current a single amplifier sets as a voltage across a resistor. Between the check levels the spread is mostly a scale common to both ends (correlation 0.96 at ss, shape sigma 2.0%), which the tiling holds. |
+| The short line that the line bench and the model use ran about 2.2% faster than the whole line | Tap 0 of the short line drove no phase generator input, where the whole line hangs a set and a reset input on it, so element 1 ran 1.3 ps fast at tt (`build/dev/shortline-h4`, per-element delays). | The short line carries the same pair on tap 0; it now runs within 0.17% of the whole line at tt, ss and ff. |
+| The model's delay was off the short line by up to 0.8% at tt and 1.3% at ff between its five `vctrl` points, about 3 ps on the 16-element line | A quartic n(v) through five points, with one T0 for every band. | A monotone cubic n(v) through nine points of band 4, and T0, Q and P a band; within 0.11% at tt and ss and 0.30% at ff (`build/dev/fit-h6`, against 9- and 17-point sweeps). |
+| The model bench stopped at ff with a singular matrix in the pump deck | The lone bias of the start-time run sat disabled beside the V-to-I and pump during their DC sweeps, and its start detector's device left the matrix singular at ff once the V-to-I changed. | The lone bias runs in a deck of its own. |
+| Estimated random jitter of 679 fs at tt on the line before this pass (`build/dev/jitter-tt-h1`), against 500 fs | The V-to-I's noise reaches all 32 sources through `vpb` (534 fs), then the line's own thermal noise (318 fs). | Open, see the jitter section of the datasheet. The new V-to-I brought the `vpb` term to 337 fs at tt. Attempt, not kept: 1 pF on `pg`, on the fixed share's gate line and on the steering pair's reference cut the `vpb` term to 210 fs at tt (`build/dev/vtoi-me/jt`), but the reference then took about 19 ns to start instead of 0.9 ns, because its amplifier slews about 5 uA into the filter. |
