@@ -44,16 +44,16 @@ Registers are 8 bits wide, written on the rising edge of `ck4` with `we` high an
 
 ## Pump code table
 
-The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point. Kdl grows with the band's capacitance and falls toward the fast end of the control range, where the V-to-I's slope flattens. The logic sets the pump code from the band. The table was chosen by `tools/pump_table.py` over the model fits of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; run folders `build/signoff/params-CORNER`, which also made the committed parameter sets). For each band it takes the code with the highest least G between the slow and fast check levels over the three corners, with no G above 0.5 there at any corner. The ceiling of 0.5 is well inside the first-order loop's limit of 1. The line's slope changes about fourfold between the check levels, so a lower ceiling would leave the fast end with still less gain. The control capacitor is 0.2 pF times cfac.
+The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point. Kdl grows with the band's capacitance and falls toward the fast end of the control range, where the V-to-I's slope flattens. The logic sets the pump code from the band. The control capacitor is 0.2 pF times cfac.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Pump code | 3 | 2 | 2 | 1 | 1 | 1 | 0 | 0 |
 | Pump current (uA) | 160 | 120 | 120 | 80 | 80 | 80 | 40 | 40 |
-| Least G between the check levels over corners | 0.117 | 0.105 | 0.125 | 0.095 | 0.107 | 0.119 | 0.067 | 0.073 |
-| Most G there | 0.457 | 0.412 | 0.489 | 0.375 | 0.420 | 0.468 | 0.262 | 0.287 |
+| Least G between the check levels over corners | 0.099 | 0.090 | 0.109 | 0.083 | 0.093 | 0.104 | 0.058 | 0.064 |
+| Most G there | 0.742 | 0.679 | 0.809 | 0.624 | 0.693 | 0.770 | 0.431 | 0.468 |
 
-The least G falls below the aim of 0.12 in six bands, at the fast check level, where the line's slope is flattest; that stands on the pending list (`loop_gain_least`).
+The G figures come from `tools/pump_table.py` over the model fits of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`, which also made the committed parameter sets), on the line of this release. With more of the V-to-I's current steered by `vctrl`, the line's slope now changes five- to sevenfold between the check levels, against about fourfold before. The tool's own rule, the code with the highest least G while no G exceeds 0.5 between the check levels, would now give codes 1, 1, 0, 0, 0, 0, 0 and 0, and G of 0.057 at the 2.4 GHz lock point at tt. The table above was therefore kept from the line before this release. Its G at the nine lock points of the model bench lies between 0.11 and 0.40 (below), and its largest G between the check levels, 0.81, is inside the first-order loop's limit of 1. A table that holds the bandwidth near 50 MHz at every lock point is later work (pending row `loop_gain_least`).
 
 ## Lock from reset, model with the logic
 
@@ -61,28 +61,16 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,256 | 1,256 | 1,116 |
-| Lock from reset at 2.0 GHz (input cycles) |  | 1,272 | 1,272 | 1,268 |
-| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,272 | 1,272 | 1,256 |
-| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 6, 0, 0.385, 0.084 | 3, 1, 0.353, 0.133 | 7, 0, 0.234, 0.268 |
-| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 3, 1, 0.285, 0.259 | 1, 2, 0.237, 0.274 | 7, 0, 0.386, 0.091 |
-| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 2, 1, 0.323, 0.173 | 0, 2, 0.231, 0.227 | 5, 1, 0.388, 0.145 |
-| Delay fit, rms / worst error an element (ps) | | 0.033 / 0.080 | 0.056 / 0.164 | 0.019 / 0.062 |
-| Bench time, stock ngspice (CPU minutes) | | 7.8 | 7.0 | 7.8 |
+| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,280 | 1,272 | 1,116 |
+| Lock from reset at 2.0 GHz (input cycles) |  | 1,272 | 1,268 | 1,120 |
+| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,256 | 1,268 | 1,272 |
+| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 6, 0, 0.315, 0.176 | 3, 1, 0.270, 0.277 | 7, 0, 0.239, 0.401 |
+| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.318, 0.267 | 2, 2, 0.330, 0.235 | 7, 0, 0.331, 0.172 |
+| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 1, 0.388, 0.114 | 1, 2, 0.324, 0.197 | 5, 1, 0.332, 0.275 |
+| Delay fit, rms / worst error an element (ps) | | 0.003 / 0.011 | 0.008 / 0.025 | 0.008 / 0.031 |
+| Bench time, stock ngspice (CPU minutes) | | 11.9 | 10.9 | 11.8 |
 
-Runs: `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff), folders `build/signoff/params-CORNER`, model, the three run side by side. These runs were made before band 0's pump code went from 2 to 3 (the table above), so the ss line at 2.4 GHz shows code 2; the other bands' codes are those of the table. The lock time is about 1,270 cycles at every corner and frequency, close to the plan's budget of about 1,230. The model's search chooses from the short line, which runs about 2% faster than the whole line (pending row `short_line_fidelity`): at ff and 2.4 GHz the whole line locks band 5 past the fast check level (mismatch bench), where the edge checks would move to band 4.
-
-### Frequency sweep
-
-`make sweep` runs the model with the logic from reset at every frequency from 1.5 to 2.5 GHz in 1% steps (52 frequencies) at each committed parameter set, and holds lock for 500 cycles after it is claimed.
-
-| Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) |
-|---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,256 to 1,272 | 2 to 6 | 0.267 to 0.384 |
-| ss | 52 of 52 | none | 1,256 to 1,272 | 0 to 3 | 0.183 to 0.361 |
-| ff | 52 of 52 | none | 1,116 to 1,280 | 4 to 7 | 0.203 to 0.400 |
-
-Run: `make sweep` (`benches/sweep.py`, 4.8 minutes), model, on the committed parameter sets of this release and the pump code table above. Every lock point lies between the check levels of its corner. The model stands on the short line, so these bands are about 2% optimistic at the fast end (pending row `short_line_fidelity`).
+Runs: `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff), folders `build/signoff/params-CORNER`, model, the three run side by side with other runs sharing the eight cores, which inflates their CPU minutes. The lock time is about 1,270 cycles at every corner and frequency, close to the plan's budget of about 1,230. G lies between 0.11 and 0.40 at these lock points, a loop bandwidth of 44 to 150 MHz at 2.4 GHz, not the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
 
 ## Loop at 2.4 GHz, transistors
 
@@ -117,8 +105,8 @@ The model has one SystemVerilog module a block in `model/`, wired as the transis
 | Module | Equation or rule |
 |---|---|
 | dactap_bias_model | `ok` rises BIAS_ON after enable |
-| dactap_vtoi_model | n(v) = 1 + K1 x + K2 x^2 + K3 x^3 + K4 x^4, x = v - VMID, v held to VLO..VHI, reached through one pole of time constant VTOI_TAU |
-| dactap_mcbl_model | d = T0 + Q(band) / n(v), the same for both edges, taken at the edge's entry (transport delay) |
+| dactap_vtoi_model | n(v), the monotone cubic through nine knots from VLO to VHI with their levels and slopes, v held to VLO..VHI, reached through one pole of time constant VTOI_TAU |
+| dactap_mcbl_model | d = T0(band) + Q(band) / n + P(band) / n^2, the same for both edges, taken at the edge's entry (transport delay) |
 | dactap_inbuf_model | lin = ck and en_line, ref = ck and en_ref, each after INBUF_DELAY |
 | dactap_phgen_model, dactap_tapbuf_model | rising set and reset after PHGEN_DELAY, then TAPBUF_DELAY |
 | dactap_pfd_model | up rises PFD_DELAY_UP after ref and dn PFD_DELAY_DN after fb; both fall PFD_RESET_DELAY after the later one; clr holds both reset |
@@ -127,30 +115,33 @@ The model has one SystemVerilog module a block in `model/`, wired as the transis
 | dactap_lockdet_model | inwin samples the OR of up and dn WINDOW after its leading edge; ckok falls CKOK_FALL after the last ck edge and rises CKOK_RISE after a returning one |
 | dactap_div4_model | ck4 = ck / 4, DIV_DELAY after the ck edge |
 
-The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, the bias start, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). The V-to-I's time constant is the area above its normalised step response. The delay table is factored into a band term and a `vctrl` term by a singular value decomposition, with T0 scanned for the least error, and n(v) is the quartic through the five points. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
+The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
 
-Fitted parameters, model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`), which also made the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv` (`make params`), on the netlist of this release; the currents and the delays of the phase path are read back from the committed sets:
+Fitted parameters, model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`), which also made the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, on the netlist of this release:
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| T0 (ps) | 2.78 | 1.64 | 2.74 |
-| Q, band 0 / band 7 (ps) | 15.29 / 41.13 | 21.83 / 59.84 | 11.70 / 28.98 |
-| K1 / K2 / K3 / K4 | 1.00 / -3.44 / -1.04 / 34.02 | 0.79 / -2.60 / -1.87 / 22.15 | 1.06 / -4.07 / 0.22 / 42.28 |
-| Delay fit, rms / worst error (ps) | 0.033 / 0.080 | 0.056 / 0.164 | 0.019 / 0.062 |
-| VTOI_TAU (ps) | 92.8 | 148.8 | 54.1 |
-| C_CTRL (fF) | 206.0 | 236.2 | 176.1 |
-| Up current at park, codes 0 to 3 (uA) | 40.2 / 80.1 / 119.6 / 158.8 | 38.8 / 77.0 / 114.5 / 151.3 | 38.9 / 77.7 / 116.2 / 154.5 |
-| Down current at park, code 2 (uA) | 119.5 | 114.2 | 116.2 |
-| Park / fast / slow level (V) | 0.3494 / 0.3862 / 0.1882 | 0.3278 / 0.3648 / 0.1771 | 0.3694 / 0.4067 / 0.1987 |
-| Park / fast / slow resistance (kohm) | 5.10 / 5.08 / 4.97 | 6.26 / 6.07 / 5.87 | 4.19 / 4.24 / 4.17 |
+| T0, band 0 / band 7 (ps) | 3.61 / 1.76 | 3.77 / -0.37 | 3.13 / 2.34 |
+| Q, band 0 / band 7 (ps) | 12.91 / 40.14 | 17.05 / 60.23 | 10.46 / 27.81 |
+| P, band 0 / band 7 (ps) | 0.24 / -1.01 | 0.51 / -2.94 | 0.08 / -0.37 |
+| n at 0.15 V / at vdd - 0.15 V | 0.643 / 1.132 | 0.747 / 1.102 | 0.556 / 1.154 |
+| Delay fit, rms / worst error (ps) | 0.003 / 0.011 | 0.008 / 0.025 | 0.008 / 0.031 |
+| VTOI_TAU (ps) | 92.7 | 141.8 | 58.2 |
+| C_CTRL (fF) | 206.1 | 236.1 | 176.1 |
+| Up current at park, codes 0 to 3 (uA) | 40.2 / 80.1 / 119.6 / 158.8 | 38.9 / 77.1 / 114.7 / 151.6 | 38.9 / 77.6 / 116.1 / 154.4 |
+| Down current at park, code 2 (uA) | 119.6 | 114.6 | 116.1 |
+| Park / fast / slow level (V) | 0.3494 / 0.3985 / 0.1760 | 0.3278 / 0.3761 / 0.1658 | 0.3694 / 0.4198 / 0.1857 |
+| Park / fast / slow resistance (kohm) | 5.10 / 5.04 / 4.76 | 6.26 / 6.02 / 5.63 | 4.19 / 4.20 / 3.99 |
 | BIAS_ON (ns) | 5.78 | 9.08 | 2.14 |
-| INBUF_DELAY (ps) | 18.60 | 23.62 | 15.02 |
-| PHGEN_DELAY / TAPBUF_DELAY (ps) | 10.81 / 15.60 | 13.12 / 23.95 | 8.46 / 10.58 |
-| PFD_RESET_DELAY / up minus down delay (ps) | 26.80 / -0.76 | 36.29 / -0.77 | 20.70 / -0.76 |
-| WINDOW (ps) | 35.24 | 50.68 | 26.97 |
+| INBUF_DELAY (ps) | 18.60 | 23.63 | 15.02 |
+| PHGEN_DELAY / TAPBUF_DELAY (ps) | 10.93 / 15.59 | 13.33 / 23.95 | 8.48 / 10.59 |
+| PFD_RESET_DELAY (ps) | 26.80 | 36.25 | 20.63 |
+| WINDOW (ps) | 35.26 | 50.66 | 26.82 |
 | CKOK_FALL / CKOK_RISE (ps) | 1191 / 70 | 1629 / 95 | 849 / 48 |
 | RELEASE_DELAY / ARM_DELAY (ps) | 22.0 / 20.6 | 27.5 / 25.8 | 18.2 / 17.0 |
 | DIV_DELAY (ps) | 62.7 | 85.7 | 47.3 |
+
+The negative T0 of band 7 at ss is a fitted term that carries part of the band's curve together with its negative P; the element delay itself is positive everywhere in the range.
 
 ## Logic bench
 
@@ -168,43 +159,57 @@ The logic bench (`make logic`, bench `logic` in CI) closes the logic around the 
 | Band write and pump write while locked | tt, ss, ff | restart from park and lock again |
 | Quarter-period phase step of the input | tt, ss, ff | lock held and the error back in the window |
 | Frequency step from 1.6 to 2.4 GHz while locked | tt, ss, ff | loss of lock, sticky bit, restart from park and lock at 2.4 GHz |
-| Start timeout in manual band 7 at 2.4 GHz | tt, ss, ff | loss of lock 375 logic cycles after the release, and a restart |
+| Start timeout in manual band 0 at 1.6 GHz | tt, ss, ff | loss of lock 375 logic cycles after the release, and a restart |
 
-The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.906 and 1.795 GHz), band 1 at ss (1.827 and 1.744 GHz) and band 4 at ff (1.890 and 1.756 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. In every set the line between two bands locks in 1,400 cycles, at 0.171 V at tt, 0.166 V at ss and 0.176 V at ff.
+The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.843 and 1.735 GHz), band 1 at ss (1.881 and 1.801 GHz) and band 3 at ff (1.898 and 1.753 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. In every set the line between two bands locks in 1,396 to 1,400 cycles, at 0.164 V at tt, 0.160 V at ss and 0.169 V at ff.
 
-Run `make logic` on the committed sets (model, folder `build/dev/logic`, 2.61 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree, raises `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case).
+The start time-out ran in manual band 7 at 2.4 GHz on the line before this release. On the line of this release band 7's fast end at ff lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, claimed lock in the model, so the case now starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period at every set. A manual band whose reach comes near two periods can lock there; the band search never chooses one, because its band's fast end lies between 0.7 and 1 period.
+
+Run `make logic` on the committed sets of this release (model, folder `build/dev/logic`, 7.3 bench minutes with other runs sharing the cores): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree on the parameter sets before this release, raised `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case); CI runs it again.
 
 ## Element delay and band search
 
-The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line (dummy, four elements, dummy load, with the tap loads of two phase generators) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V, then steps the supply by 20 mV in band 2 at mid-range. It applies the band search's decisions to the table with the check levels that the pump's dividers give (an operating point of the pump), and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz. The figures below come from design runs of that bench on the transistor schematic, `benches/dactap_bench.py line --dev CORNER --tag=-s14` (runs `build/dev/line-CORNER-s14`), on the netlist of this release.
+The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line (dummy, four elements, dummy load, with the tap loads of the phase generators on taps 0, 2 and 4 as in the whole line) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V and band 4 at nine, then steps the supply by 20 mV in band 2 at mid-range. It fits the model's delay terms to the table, applies the band search's decisions with its fallback to the curves at the check levels that the pump's dividers give (an operating point of the pump), and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz, each band's range between the check levels and the overlap of adjacent bands there. The figures below come from design runs of that bench on the transistor schematics of this release, `signoff sim signoff/dactap.toml line --corner CORNER --out build/signoff/line2-CORNER`, with other runs sharing the cores.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Fast end, least over bands (ps) | at most 26.0 | 16.66 | 22.11 | 13.10 |
-| Slow end, greatest over bands (ps) | at least 39.1 | 59.36 | 75.84 | 46.08 |
-| Least overlap of adjacent bands (%) | at least 10 | 58.8 | 32.0 | 72.8 |
-| Band and margin around T/16 at 2.4 GHz (ps) | | 2, 2.94 | 0, 2.59 | 5, 2.41 |
-| Band and margin at 2.0 GHz (ps) | | 3, 4.86 | 1, 3.57 | 7, 2.99 |
-| Band and margin at 1.6 GHz (ps) | | 6, 2.55 | 3, 2.06 | 7, 7.02 |
-| Check levels, slow / park / fast (V) | | 0.188 / 0.349 / 0.386 | 0.177 / 0.328 / 0.365 | 0.199 / 0.369 / 0.407 |
-| Band 0 at the fast check level / band 7 at the slow check level (ps) | | 17.63 / 55.58 | 23.04 / 73.25 | 14.04 / 41.80 |
-| Line delay against supply (ps/mV, 16 elements) | | +0.036 | -0.035 | +0.037 |
-| Room at the fast check level (%) | | 5.84 | 4.19 | 7.16 |
-| Room at the slow check level (%) | | 5.97 | 3.36 | 8.60 |
-| Drift to hold, slowing at the fast end / speeding at the slow end (%) | | 4.94 / 2.36 | 3.03 / 2.35 | 3.08 / 1.82 |
-| Bench time, stock ngspice (CPU minutes) | | 6.6 | 6.1 | 6.5 |
+| Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.66 | 12.24 |
+| Slow end, greatest over bands (ps) | at least 39.1 | 61.75 | 74.98 | 51.13 |
+| Least overlap of adjacent bands (%) | at least 10 | 70.7 | 49.2 | 81.8 |
+| Least overlap between the check levels (%) | at least 6, the design target | 19.9 | 7.6 | 32.7 |
+| Band 0's range between the check levels | | 1.41 to 1 | 1.30 to 1 | 1.53 to 1 |
+| Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.99 | 1, 2.40 | 5, 4.10 |
+| Band and margin at 2.0 GHz (ps) | | 4, 4.40 | 2, 2.77 | 7, 5.08 |
+| Band and margin at 1.6 GHz (ps) | | 6, 5.76 | 3, 5.99 | 7, 12.07 |
+| Check levels, slow / park / fast (V) | | 0.176 / 0.349 / 0.398 | 0.166 / 0.328 / 0.376 | 0.186 / 0.369 / 0.420 |
+| Band 0 at the fast check level / band 7 at the slow check level (ps) | | 16.20 / 57.98 | 20.65 / 72.95 | 13.22 / 46.15 |
+| Line delay against supply (ps/mV, 16 elements) | | -0.016 | -0.063 | -0.044 |
+| Room at the fast check level (%) | | 6.47 | 5.04 | 7.95 |
+| Room at the slow check level (%) | | 5.71 | 2.60 | 9.08 |
+| Drift to hold, slowing at the fast end / speeding at the slow end (%) | | 4.04 / 4.82 | 2.81 / 2.48 | 3.18 / 5.86 |
+| Bench time, stock ngspice (CPU minutes) | | 9.5 | 8.5 | 9.4 |
 
-Each band's range, fast and slow end of the control range (ps, line bench runs above):
+No frequency of 1.6, 2.0 or 2.4 GHz takes the fallback at any corner. Each band's range, fast and slow end of the control range (ps, line bench runs above):
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16.7-23.8 | 19.6-28.4 | 23.1-33.9 | 26.4-38.9 | 29.4-43.4 | 32.8-48.6 | 36.5-54.2 | 39.9-59.4 |
-| ss | 22.1-28.6 | 26.5-34.8 | 31.9-42.0 | 37.0-48.9 | 41.5-54.9 | 46.8-61.8 | 52.4-69.2 | 57.5-75.8 |
-| ff | 13.1-20.2 | 15.0-23.7 | 17.3-27.6 | 19.5-31.2 | 21.5-34.6 | 23.6-38.3 | 26.1-42.3 | 28.3-46.1 |
+| tt | 15.2-24.3 | 17.9-29.2 | 21.1-35.0 | 24.0-40.3 | 26.9-45.1 | 29.9-50.5 | 33.3-56.3 | 36.4-61.7 |
+| ss | 19.7-27.5 | 23.6-33.7 | 28.5-40.9 | 33.1-47.8 | 37.3-53.9 | 42.0-60.8 | 47.1-68.2 | 51.9-75.0 |
+| ff | 12.2-22.2 | 14.1-26.1 | 16.1-30.6 | 18.1-34.6 | 20.0-38.4 | 21.9-42.5 | 24.2-47.0 | 26.2-51.1 |
 
-The whole line runs about 2.2% slower than the short line: with no mismatch, the mismatch bench's sixteen elements lock where the short line's delay is 25.47 ps at tt and 25.51 ps at ss against the 26.04 ps of T/16 (runs `build/dev/mismatch-tt-s13` and `-ss-s13`, on the fixed load of 2.15 fF before this release). The cause is not yet found; the short line carries the same tap loads, so the suspects are the states of the phase generators' inputs, which differ when the reset edge comes two elements rather than half a period after the set edge. The model and the line bench stand on the short line, so their band ends and margins are about 2% optimistic at the fast end; the pending row `short_line_fidelity` holds it. The fixed load of 1.65 fF keeps band 0 at ss 9.6% below T/16 at 2.4 GHz at the fast check level, counting the 2.2%, which holds the drift of 3.0% and the spread of the dies in the mismatch bench.
+Overlap of each adjacent pair between the check levels, band k at its slow level against band k+1 at its fast level (%, line bench runs above):
 
-The first cut's line moved by -0.53 ps/mV at tt. The check levels sit at 0.55 vdd (fast, also the start level) and 0.27 vdd (slow), inside the control range by a drift guard: a lock point next to a level must be able to follow the drift of the supply's 5% at a fixed temperature together with a 30 C temperature step without leaving the range. The room at a level is the least over bands of how far the delay can still move from that level to the end of the range. The drift row comes from the drift study (`make drift`, short-line sweeps of bands 0, 3 and 7 at every corner with the supply 5% up and down and the temperature 30 C up and down, design runs made while the slow level was 0.26 vdd, not run again since it moved to 0.27 vdd, which changes no device of the line): every room is larger than the drift it must hold. The logic bench's drift cases lock next to each band's check levels and drift the model's line by these figures: lock holds at every parameter set.
+| Pair | 0-1 | 1-2 | 2-3 | 3-4 | 4-5 | 5-6 | 6-7 |
+|---|---|---|---|---|---|---|---|
+| tt | 19.9 | 21.8 | 27.2 | 31.0 | 31.6 | 32.1 | 34.7 |
+| ss | 7.6 | 9.1 | 14.0 | 18.0 | 18.1 | 18.7 | 20.9 |
+| ff | 32.7 | 34.8 | 40.5 | 43.7 | 44.9 | 45.2 | 48.4 |
+
+The line is laid out against the range, the spread of the dies and the layout together. Coverage asks band 0 at ss with every wire load doubled to sit at least 6% faster than T/16 at 2.4 GHz at its fast check level (at most 24.5 ps) and band 7 at ff at least 6% slower than T/16 at 1.6 GHz at its slow check level (at least 41.4 ps): they are 23.68 ps (Every wire load doubled, below) and 46.15 ps. Tiling asks each band at its slow check level to be at least 6% slower than the next band at its fast check level, at every corner and with 0.15 and 0.3 fF. With binary band capacitors the two fastest bands overlap least, so band 0's range between the check levels sets the design. The V-to-I steers more of its current with `vctrl` than before (six copies of its fixed share and nine of the steered tail, against nine and six), the check levels moved out to 0.25 and 0.57 vdd, and the band steps are 1.01, 1.97 and 3.61 fF on a fixed load of 1.10 fF, which takes band 0 at ss from 1.20 to 1.30 to 1.
+
+The short line now carries a set and a reset input on tap 0, against the reference dummy's output, as the whole line does. Without that pair element 1 ran 1.3 ps fast at tt, and the short line 2.2% faster than the whole line; with it the short line runs within 0.17% of the whole line at tt, ss and ff (per-element delays of a held whole line against the short line, `build/dev/shortline-h4`, transistors).
+
+The check levels sit inside the control range by a drift guard: a lock point next to a level must be able to follow the drift of the supply's 5% at a fixed temperature together with a 30 C temperature step without leaving the range. The room at a level is the least over bands of how far the delay can still move from that level to the end of the range. The drift row comes from the drift study on the line of this release (`make drift`, short-line sweeps of bands 0, 3 and 7 at every corner with the supply 5% up and down and the temperature 30 C up and down, transistors, folders `build/drift/CORNER-CONDITION`): every room is larger than the drift it must hold, with the least margin at the slow level at ss (2.60% against 2.48%). The logic bench's drift cases lock next to each band's check levels and drift the model's line by these figures: lock holds at every parameter set.
 
 ![Element delay against vctrl at every corner, line bench](img/tuning_corners.png)
 
@@ -284,6 +289,27 @@ No analog block is drawn on ASAP7, so this study stands in for layout: the line,
 | Power (mW) | 3.26 / 3.05 | 2.34 / no band | 4.35 / 4.25 |
 
 With every wire load doubled the line slows by about 13% at its fast end (band 0 at tt, 18.90 against 16.66 ps), and the slow end hardly moves, because the band capacitors dwarf the wire there. At tt and ff the search then takes one band lower and the margins grow; spacing and duty move by less than 0.2 ps and 0.1%, while the static phase error grows from 0.02 to 0.97 ps at tt and falls from 0.96 to 0.31 ps at ff; neither change was traced to its cause. At ss the line no longer reaches 2.4 GHz at the fast check level: the line bench finds no band at 2.4 GHz (band 0 is 25.06 ps at the range's fast end, against 26.04 ps of T/16, but slower than T/16 at the fast check level), the mismatch bench's line with no draws was still 0.85 ps from lock at 0.409 V in band 0 after five levels, past the fast check level of 0.365 V, where its search of that run stopped, and the loop bench stops at the model's search, which finds no lock at 2.4 GHz. A layout must therefore hold the wire of the line's nets near 0.15 fF, or the fixed load come down further at the cost of the node capacitance that the random jitter rests on; this stands in `signoff/pending` as `wire_load_ss`. The ripple run at tt with the doubled wire gave 8.61 ps of ripple jitter at the 8th tap (stretch row, limit 3 ps).
+
+## Random jitter, estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter is an estimate from simulated sensitivities and device noise, not a noise simulation. The jitter bench (`make jitter CORNER=...`, bench `jitter` in CI) sets a short line (bias, V-to-I, receiver, dummy, four elements and the phase generators' tap loads) at the band and `vctrl` where the model locks at 2.4 GHz. One transient of 66 cycles carries 40 charge kicks of 0.1 fC on both nodes of element 2 and on the receiver's nodes, in groups of three after one clean cycle, and four 4 mV steps of `vpb` on elements 1 to 3, together and one at a time. The shift of a later tap's edge over the charge gives the impulse sensitivity of each node through the cycle. At each kick's bias point, `.noise` (with the direct solver) of the element with its input and node held gives the node's noise current, split into its white and 1/f parts; `.noise` of `vpb`, with the 20 elements that load it in the line, gives the common node's noise, and `.noise` of the pump with both currents on gives its noise while the detector's pulses last. The budget adds, from input to the 16th tap and from 10 kHz to 1 GHz: the line's white noise, 16 elements of independent edges; its flicker through the sensitivity averaged over the cycle; `vpb` through the line's sensitivity to it as one node (the common step and the sum of single steps agree within 1%); all three under the loop's high-pass at the bandwidth G fin / 2 pi; the pump through the loop's low-pass; and the receiver and reference path with no filter, counted pessimistically as the receiver, a copy of the line's gate for the reference and four dummy elements.
+
+| Source | Budget (fs) | tt (fs) | ss (fs) | ff (fs) |
+|---|---|---|---|---|
+| Line, thermal | 300 | 326 (39%) | 441 (45%) | 250 (23%) |
+| Line, flicker | 150 | 6 (0%) | 7 (0%) | 4 (0%) |
+| V-to-I and bias (`vpb`) | 200 | 335 (41%) | 318 (23%) | 392 (56%) |
+| Pump (`vctrl`) | 150 | 127 (6%) | 234 (13%) | 182 (12%) |
+| Receiver and reference path | 150 | 200 (15%) | 286 (19%) | 152 (9%) |
+| Total, summed in squares (limit 500) | 440 | 524 | 657 | 522 |
+| Loop gain G and bandwidth (MHz) at the lock point | | 0.114, 44 | 0.197, 75 | 0.275, 105 |
+| Bench time, stock ngspice (CPU minutes) | | 3.2 | 3.1 | 3.3 |
+
+Runs: `signoff sim signoff/dactap.toml jitter --corner CORNER --out build/signoff/d2-jitter-CORNER`, transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance. The figure misses the specification's 500 fs at every corner, and stands on the pending list. The line before this release gave 679 fs at tt (`build/dev/jitter-tt-h1`, the first pass of the bench, with 534 fs from `vpb`), so the second pass of the line took it down by a quarter, mostly in the V-to-I, whose copies on the reference's gate line are now degenerated. The largest terms are the V-to-I's noise on `vpb` and the line's own thermal noise. A 1 pF filter on the V-to-I's reference nodes cut the `vpb` term to 210 fs at tt (design run `build/dev/vtoi-me/jt`) but slowed the reference's start from 0.9 to about 19 ns, and was not kept. The pump's share falls as the loop's bandwidth comes down to about 50 MHz.
+
+![Estimated phase noise by source at tt](img/phase_noise.png)
+
+The plot above is made by `tools/plots.py --jitter` from the tt run named above.
 
 ## Start control
 
