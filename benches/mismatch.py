@@ -106,8 +106,10 @@ def instances(drawer, band):
 def bias_deck(drawer, vctrl):
     body = [drawer.instance("Xbias", ["vdd", "vbn", "vdd", "0"], "dactap_bias"),
             drawer.instance("Xvtoi", ["vctrl", "vbn", "vpb", "vdd", "0"], "dactap_vtoi")]
-    lines = ["dactap mismatch bias point", runs.DECK_HEAD, drawer.definitions(),
-             "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vctrl:.5f}", *body,
+    # A 10 Tohm shunt on every node keeps gmin stepping from a singular matrix at a device that
+    # carries no current in some dies (seed 5 at ss in band 0 at 0.3825 V); it leaks under 0.1 pA.
+    lines = ["dactap mismatch bias point", runs.DECK_HEAD, ".options rshunt=1e13",
+             drawer.definitions(), "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vctrl:.5f}", *body,
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
