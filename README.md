@@ -14,57 +14,46 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it; all are design runs on the transistor schematics of this release on the stock ngspice, except where a row says model. The CI run on a clean clone of commit 09f15a3 (`.ci/run`, 59 minutes on eight cores, SIGNOFF OPEN) printed the same line and mismatch figures and the same loop figures, except the settling comparison at tt and ff (3.28 and 9.78%), whose runs were longer there under the present slack; its model run at ss, with band 0 on pump code 3, locks at 2.4 GHz in 1,268 cycles. It also gave 8.78 ps of ripple jitter at ss for the stretch row, against 3 ps.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 7e81bb9 (`.ci/run`, 66 minutes on eight cores) ended in SIGNOFF FAIL: its mismatch run at ss stopped on a singular matrix in one die's bias point (mended since, with a 10 Tohm shunt in that deck, and run again as a design run), and the rows `model_agreement` at tt and `double_wire_banded` and `double_wire_guarded` at ss were missed and now stand on the pending list. Its three planted faults were all caught.
 
-**Loop at 2.4 GHz.** The loop bench runs the model bench first at its corner, presets the band and pump code that the model's band search chose at 2.4 GHz, sets `vctrl` for a line 20 ps slower than a period, and runs the whole loop on the transistor schematics of every block until the phase error has settled by its test (the mean of the last 10 cycles differs from that of the 10 before by less than 0.05 ps), then measures the 24 cycles after that point, one period of the stretch row's 100 MHz supply ripple. The model runs from the same start, and the two settling times are compared.
+**Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band and pump code, the model's choice |  | 2, 2 | 0, 3 | 5, 1 |
-| Band margin around T/16, short line (ps) |  | 2.94 | 2.59 | 2.41 |
-| Start error, transistors / model (ps) |  | +23.3 / +20.0 | +25.0 / +20.0 | +20.9 / +20.0 |
-| Cycles run; settled by the test at cycle |  | 72; 33 | 84; 60 | 102; 48 |
+| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 1 |
+| Start error, transistors / model (ps) |  | +20.3 / +20.0 | +20.2 / +20.0 | +18.6 / +20.0 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.02 | 1.49 | 0.96 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.001 | 0.009 | 0.003 |
-| Power (mW) | at most 6 at tt | 3.26 | 2.34 | 4.35 |
-| Settling to 10% of the step, transistors / model (ns) |  | 2.50 / 2.58 | 2.81 / 2.27 | 5.36 / 4.83 |
-| Model against transistors, settling (%) | at most 20 | 3.3 | 19.0 | 9.8 |
-| Worst spacing error in lock, no mismatch (ps) |  | 0.33 | 1.49 | 0.56 |
-| Lock `vctrl` (V) |  | 0.330 | 0.243 | 0.403 |
-| Bench time, stock ngspice (CPU minutes) |  | 23.3 | 24.2 | 31.5 |
+| Static phase error (ps) | at most 4 | 1.08 | 0.24 | 0.69 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.001 | 0.003 | 0.001 |
+| Power (mW) | at most 6 at tt | 3.24 | 2.40 | 3.89 |
+| Model against transistors, settling (%) | at most 20 | 37.3 (missed) | 14.9 | 14.0 |
 
-Runs: `benches/dactap_bench.py loop --dev CORNER` on the transistor schematics of this release, `build/dev/loop-tt-s14`, `loop-ss-s15` and `loop-ff-s14`, stock ngspice, time steps of up to 2 ps, with other runs sharing the eight cores; the model rows come from the model run from the same start inside the same bench. The tt and ff runs were made with the slack of the earlier rule (the decay part of the model's test), which their transistor loops did not need; the ss run has the slack of the model's whole settling. The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies.
-
-**Line and bands** (`make line`, runs `build/dev/line-CORNER-s14`):
+**Line and bands** (line bench of that CI run; `build/signoff/wire2-line-CORNER` with every wire load doubled, design runs):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Fast end, least over bands (ps) | at most 26.0 | 16.66 | 22.11 | 13.10 |
-| Slow end, greatest over bands (ps) | at least 39.1 | 59.36 | 75.84 | 46.08 |
-| Least overlap of adjacent bands (%) | at least 10 | 58.8 | 32.0 | 72.8 |
-| Band and margin around T/16 at 2.4 GHz (ps) | | 2, 2.94 | 0, 2.59 | 5, 2.41 |
-| Line delay against supply (ps/mV, 16 elements) | | +0.036 | -0.035 | +0.037 |
+| Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.66 | 12.24 |
+| Slow end, greatest over bands (ps) | at least 39.1 | 61.75 | 74.98 | 51.13 |
+| Least overlap of adjacent bands (%) | at least 10 | 70.7 | 49.2 | 81.8 |
+| Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 19.9 / 22.8 | 7.6 / 10.3 | 32.7 / 36.0 |
+| Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.99 | 1, 2.40 | 5, 4.10 |
 
-**Phases under mismatch** (`make mismatch`, ten seeds of 20 mV threshold draws on all 1,904 device instances, runs `build/dev/mismatch-CORNER-s14`):
+**Phases and dies under mismatch** (mismatch bench, ten seeds of 20 mV threshold draws on every device instance; tt, ff and ss with 0.3 fF from that CI run, ss from the design run `build/signoff/d3-mismatch-ss` after the mend):
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.51 | 3.40 | 3.27 |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.91 | 1.23 | 0.96 |
-| Dies for which the search would set no band | | 0 | 1 | 0 |
+| Figure | Limit | tt | ss | ff | ss, 0.3 fF |
+|---|---|---|---|---|---|
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.48 | 3.55 | 3.41 | 3.55 (stretch) |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.92 | 1.21 | 0.94 | 1.33 (stretch) |
+| Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 1 (missed) |
+| Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
 
-**Model with the logic** (`make model`, model runs `signoff sim signoff/dactap.toml model --corner CORNER`, folders `build/signoff/params-CORNER`, which made the committed parameter sets; figures from the model):
+**Model with the logic** (model bench runs `build/signoff/params-CORNER`, which made the committed parameter sets; model): lock from reset in 1,280, 1,272 and 1,116 input cycles at 1.6 GHz and 1,256, 1,268 and 1,272 at 2.4 GHz at tt, ss and ff, against 2,000. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set. The logic bench (`make logic`) passes every case at every set, the die between two bands included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,256 | 1,256 | 1,116 |
-| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,272 | 1,272 | 1,256 |
-| Delay fit, rms / worst error an element (ps) | | 0.033 / 0.080 | 0.056 / 0.164 | 0.019 / 0.062 |
+**Random jitter, estimate** (jitter bench of that CI run, from simulated sensitivities and device noise): 524, 657 and 522 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
 
-The logic bench (`make logic`) passes every case at the tt, ss and ff parameter sets (`failures = 0`, `no_band_flagged = 1`), and the reset test in Icarus finds no unknown output (`reset_unknowns = 0`). The start bench (`start_errors = 0` at tt, `build/dev/start_tb-tt-s12`) checks the first compare after release at line delays from 0.3 T to 2.5 T. The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges, the study with every wire load doubled, the plots and the block figures, and says what was not run again.
+The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the random jitter and the logic's flow are not built, one mismatch die at ss finds no band at 2.4 GHz, the short line that the model is fitted on runs about 2% faster than the whole line, with every wire load doubled the line does not reach 2.4 GHz at ss, and the benches of CI take more than the plan's 200 CPU minutes.
+What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the model's agreement at tt, one die of ten with no band at ss with every wire load doubled, the logic's flow, the missing-pulse guard, the loop's bandwidth, and the benches of CI, which take more than the plan's 200 CPU minutes.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet or not built.
 

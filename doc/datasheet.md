@@ -72,31 +72,43 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 
 Runs: `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff), folders `build/signoff/params-CORNER`, model, the three run side by side with other runs sharing the eight cores, which inflates their CPU minutes. The lock time is about 1,270 cycles at every corner and frequency, close to the plan's budget of about 1,230. G lies between 0.11 and 0.40 at these lock points, a loop bandwidth of 44 to 150 MHz at 2.4 GHz, not the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
 
+### Frequency sweep
+
+`make sweep` runs the model with the logic from reset at every frequency from 1.5 to 2.5 GHz in 1% steps (52 frequencies) at each committed parameter set, and holds lock for 500 cycles after it is claimed.
+
+| Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) |
+|---|---|---|---|---|---|
+| tt | 52 of 52 | none | 1,256 to 1,280 | 2 to 7 | 0.282 to 0.387 |
+| ss | 52 of 52 | none | 1,256 to 1,272 | 1 to 4 | 0.219 to 0.369 |
+| ff | 52 of 52 | none | 1,116 to 1,284 | 5 to 7 | 0.218 to 0.411 |
+
+Run: `make sweep` (`benches/sweep.py`, 29 minutes with other runs loading the machine), model, on the committed parameter sets of this release and the pump code table above. Every lock point lies between the check levels of its corner, so none of them came from the fallback, whose lock lies below the slow level.
+
 ## Loop at 2.4 GHz, transistors
 
 The loop bench presets the band and pump code that the model's search chose at its corner, asserts that the loop deck sets that band and that the band holds T/16 on the short line (`preset_band_check`), sets `vctrl` for a line 20 ps slower than a period, and runs the whole loop on transistors. The model's settling sets the run length: the cycles at which the model settles by the test, a slack as long again as the model's settling (at least 6 cycles), so a transistor loop that settles up to twice as slowly is still measured, and the 24-cycle measuring window (one period of the 100 MHz ripple). The bench fails if the transistor loop has not settled by then. Under supply ripple the mean error keeps drifting by tenths of a picosecond each ripple period for over a hundred cycles, so the settling test cannot hold within a run; the ripple run therefore measures the 24 cycles after the ripple-free model's settling and slack, prints `settle_test = 0`, and leaves out the settling comparison.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band and pump code, the model's choice |  | 2, 2 | 0, 3 | 5, 1 |
-| Band margin around T/16, short line (ps) |  | 2.94 | 2.59 | 2.41 |
-| Start error, transistors / model (ps) |  | +23.3 / +20.0 | +25.0 / +20.0 | +20.9 / +20.0 |
-| Cycles run; settled by the test at cycle |  | 72; 33 | 84; 60 | 102; 48 |
+| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 1 |
+| Band margin around T/16, short line (ps) |  | 1.99 | 2.40 | 4.10 |
+| Start error, transistors / model (ps) |  | +20.3 / +20.0 | +20.2 / +20.0 | +18.6 / +20.0 |
+| Cycles run; settled by the test at cycle |  | 138; 45 | 102; 43 | 90; 29 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.02 | 1.49 | 0.96 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.001 | 0.009 | 0.003 |
-| Power (mW) | at most 6 at tt | 3.26 | 2.34 | 4.35 |
-| Settling to 10% of the step, transistors / model (ns) |  | 2.50 / 2.58 | 2.81 / 2.27 | 5.36 / 4.83 |
-| Model against transistors, settling (%) | at most 20 | 3.3 | 19.0 | 9.8 |
-| Worst spacing error in lock, no mismatch (ps) |  | 0.33 | 1.49 | 0.56 |
-| Lock `vctrl` (V) |  | 0.330 | 0.243 | 0.403 |
-| Bench time, stock ngspice (CPU minutes) |  | 23.3 | 24.2 | 31.5 |
+| Static phase error (ps) | at most 4 | 1.08 | 0.24 | 0.69 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.001 | 0.003 | 0.001 |
+| Power (mW) | at most 6 at tt | 3.24 | 2.40 | 3.89 |
+| Settling to 10% of the step, transistors / model (ns) |  | 4.46 / 6.12 | 3.05 / 3.50 | 2.05 / 2.34 |
+| Model against transistors, settling (%) | at most 20 | 37.3 | 14.9 | 14.0 |
+| Worst spacing error in lock, no mismatch (ps) |  | 0.78 | 0.25 | 0.77 |
+| Lock `vctrl` (V) |  | 0.380 | 0.319 | 0.331 |
+| Bench time, stock ngspice (CPU minutes) |  | 36.9 | 28.9 | 28.8 |
 
-Runs: `benches/dactap_bench.py loop --dev CORNER` on the transistor schematics of this release, `build/dev/loop-tt-s14`, `loop-ss-s15` and `loop-ff-s14`, stock ngspice, time steps of up to 2 ps, with other runs sharing the eight cores; the model rows come from the model run from the same start inside the same bench. The tt and ff runs were made with the slack of the earlier rule (the decay part of the model's test), which their transistor loops did not need; the ss run has the slack of the model's whole settling. The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI) the ripple jitter at the 8th tap is 8.78 ps in the CI run on a clean clone of 09f15a3; a design run with every wire load doubled at tt gave 8.61 ps (`build/signoff/wire-loop-tt`, the wire-load study below), against 18.0 ps at ss on the first cut, so that stretch row is still missed.
+Runs: the loop bench inside the CI run on a clean clone of commit 7e81bb9 (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run from the same start inside the same bench. The first compare now lands within 0.3 ps of the +20 ps aimed at at tt and ss and 1.4 ps short at ff, against +23.3, +25.0 and +20.9 ps on the line before this release, since the short line and the model's fit stand on what the whole line sees (Element delay and band search, Real-number model). The model's settling at tt is 37% slower than the transistors', where the line before this release gave 3.3%: the row `model_agreement` is missed at tt on this release and stands on the pending list. With the steeper V-to-I the loop's G at the tt lock point fell to 0.11, so the tt run takes 138 cycles against 72 before. The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI) the ripple jitter at the 8th tap is 8.68 ps in the same CI run, so that stretch row is still missed.
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
-The plot above is made by `tools/plots.py` from the tt loop bench run `build/dev/loop-tt-s14`.
+The plot above is made by `tools/plots.py` from the tt loop bench run `build/dev/loop-tt-s14` on the line before this release, and was not drawn again.
 
 ## Real-number model
 
@@ -217,47 +229,48 @@ The plot above is made by `tools/plots.py --line` from the three line bench runs
 
 ![Element delay by band at tt, short line on transistors and the fitted model](img/tuning_curves.png)
 
-The plot above is made by `tools/plots.py` from the short-line sweep and the model fit inside the tt loop bench run `build/dev/loop-tt-s14`.
+The plot above is made by `tools/plots.py` from the short-line sweep and the model fit inside the tt loop bench run `build/dev/loop-tt-s14` on the line before this release, and was not drawn again.
 
 ## Phases under mismatch
 
-The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the receiver, bias, V-to-I, the whole delay line with its phase generators and buffers, the phase detector's inputs and the eight sampler models at 2.4 GHz, with the band the model's search chooses. Each of ten fixed seeds (1 to 10) draws `delvtrand` on every device instance (1,904 draws) from a seeded generator with 20 mV sigma. `vctrl` is held at one level a transient for five periods from the bias point of bias and V-to-I at that level, the phases are read in the period that starts with the first rise of ph0 after 2.5 periods, and the lock error is that of the last line edge of the hold against the reference dummy's output. The levels are bracketed and the phases interpolated where tap 16 rises with the reference dummy's output. A die whose lock lies past a check level is run again in the band that the edge checks move it to, as the search would; where that band has no lock either, the search would set no band for that die, its phases at its lock in the first band are kept, and it is counted in `seeds_no_band`. Runs: `benches/dactap_bench.py mismatch --dev CORNER --tag=-s14` (`build/dev/mismatch-CORNER-s14`), transistors.
+The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the receiver, bias, V-to-I, the whole delay line with its phase generators and buffers, the phase detector's inputs and the eight sampler models at 2.4 GHz, starting in the band that the model's search chooses. Each of ten fixed seeds (1 to 10) draws `delvtrand` on every device instance from a seeded generator with 20 mV sigma. `vctrl` is held at one level a transient for five periods from the bias point of bias and V-to-I at that level, the phases are read in the period that starts with the first rise of ph0 after 2.5 periods, and the lock error is that of the last line edge of the hold against the reference dummy's output; the levels are bracketed and the phases interpolated where tap 16 rises with the reference dummy's output. Each die is then judged as the band search with its fallback would judge it: a lock below the slow check level reads early there and moves the die up one band, a lock above the fast level reads late and moves it down, and the checks repeat in the new band, whose own lock is searched only when a check asks for it. A die whose next band reads the other way lies between two bands: the search starts it in the lower band, whose lock lies below its slow level, and it counts as outside its guard. A move past band 0 or band 7, or a fallback band with no lock in the control range, gives no band. The phases are those at each die's lock in its band. The bench also draws bias and V-to-I alone for 24 dies (seeds 1 to 24) and reads the element current, one element's first-stage sources into vdd/2, at five `vctrl` points (`current_spread_pct`, the worst over the points of the standard deviation over dies).
 
-| Figure | Limit | tt | ss | ff |
+| Figure | Limit | tt | ss | ff | ss, 0.3 fF |
+|---|---|---|---|---|---|
+| Start band / nominal line's band and lock `vctrl` (V) | | 3 / 3, 0.398 | 1 / 1, 0.333 | 5 / 5, 0.346 | 0 / 0, 0.273 |
+| Spacing and duty error with no draws (ps, %) | | 0.23, 0.08 | 0.18, 0.26 | 0.20, 0.21 | 0.22, 0.33 |
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.48 | 3.55 | 3.40 | 3.55 |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.92 | 1.21 | 0.94 | 1.33 |
+| Dies with no band | 0 | 0 | 0 | 0 | 1 |
+| Dies outside their band's guard | 0 | 0 | 0 | 0 | 1 |
+| Dies' lock `vctrl` in the start band, least to most (V); sigma (mV) | | 0.331 to 0.522; 64 | 0.280 to 0.477; 62 | 0.306 to 0.481; 62 | 0.234 to 0.380; 46 |
+| Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
+| Bench time, stock ngspice (CPU minutes) | | 32.2 | 21.7 | 30.2 | 24.0 |
+
+Runs: tt, ff and ss with 0.3 fF from the CI run on a clean clone of 7e81bb9 (`build/signoff/dactap/spec/mismatch/CORNER` in that clone), ss from the design run `signoff sim signoff/dactap.toml mismatch --corner ss --out build/signoff/d3-mismatch-ss` made after the mend of the bias-point deck (the CI run's ss bench stopped on a singular matrix in one die's bias point), transistors. Each seed's band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%):
+
+| Seed | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|
-| Band, model's choice / nominal line's band | | 2 / 2 | 0 / 0 | 5 / 4 |
-| Lock `vctrl` with no draws (V) | | 0.343 | 0.248 | 0.303 |
-| Spacing error with no draws (ps) | | 0.27 | 0.23 | 0.28 |
-| Duty error with no draws (%) | | 0.10 | 0.26 | 0.22 |
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.51 | 3.40 | 3.27 |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.91 | 1.23 | 0.96 |
-| Seeds run in the next band / with no band | | 2 / 0 | 0 / 1 | 0 / 0 |
-| Bench time, stock ngspice (CPU minutes) | | 23.1 | 20.7 | 21.4 |
+| 1 | 2, 0.338, 2.69, 0.61 | 1, 0.371, 3.38, 0.86 | 4, 0.355, 2.27, 0.75 | 0, 0.316, 3.23, 0.88 |
+| 2 | 3, 0.356, 1.53, 0.77 | 1, 0.303, 1.95, 1.21 | 5, 0.328, 1.65, 0.55 | 0, 0.257, 2.09, 1.33 |
+| 3 | 3, 0.357, 2.08, 0.66 | 1, 0.304, 2.39, 1.05 | 5, 0.306, 1.80, 0.50 | 0, 0.255, 2.43, 1.15 |
+| 4 | 3, 0.331, 3.48, 0.67 | 1, 0.282, 3.55, 1.00 | 5, 0.306, 3.40, 0.76 | 0, 0.237, 3.55, 1.05 |
+| 5 | 2, 0.378, 2.39, 0.59 | 0, 0.257, 2.40, 1.07 | 4, 0.375, 2.25, 0.55 | none (no band), 0.380, 2.31, 1.09 |
+| 6 | 2, 0.273, 1.74, 0.54 | 1, 0.340, 2.29, 0.52 | 5, 0.324, 1.43, 0.54 | 0, 0.278, 2.34, 0.48 |
+| 7 | 3, 0.392, 2.59, 0.92 | 1, 0.329, 2.94, 1.19 | 5, 0.330, 2.34, 0.94 | 0, 0.277, 2.92, 1.26 |
+| 8 | 2, 0.291, 2.11, 0.57 | 1, 0.335, 2.04, 0.60 | 5, 0.354, 2.15, 0.61 | 0, 0.284, 2.22, 0.65 |
+| 9 | 2, 0.348, 2.03, 0.45 | 0, 0.230, 2.48, 0.52 | 4, 0.346, 1.69, 0.44 | 0, 0.338, 2.53, 0.52 |
+| 10 | 3, 0.335, 1.44, 0.50 | 1, 0.280, 1.66, 0.40 | 5, 0.315, 1.60, 0.54 | 0, 0.234, 1.70, 0.39 |
 
-Each seed's band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%):
+On the line of this release the nominal line at tt locks in band 3 at 0.398 V, just inside its fast check level of 0.399 V, so half of the dies there read late at the fast level and move down to band 2, where they lock inside its guard; at ff three dies move to band 4 likewise. Every die at tt, ss and ff finds a band and locks inside its guard. With every wire load doubled at ss, seed 5 locks in band 0 at 0.380 V, 3.7 mV past the fast check level, so the search moves past band 0 and sets no band for it; the rows `double_wire_banded` and `double_wire_guarded` stand on the pending list. The dies' lock `vctrl` spreads by 46 to 64 mV (one sigma) in the start band, because the element current spreads by 7 to 10% from die to die against the 2% aimed at; the bands' overlap between the check levels holds that spread where it is a scale common to the whole range.
 
-| Seed | tt | ss | ff |
-|---|---|---|---|
-| 1 | 2, 0.370, 2.91, 0.53 | 0, 0.238, 3.12, 0.80 | 4, 0.328, 2.38, 0.67 |
-| 2 | 2, 0.284, 1.63, 0.81 | 0, 0.205, 1.96, 1.23 | 4, 0.288, 1.52, 0.58 |
-| 3 | 2, 0.294, 2.12, 0.66 | 0, 0.223, 2.29, 1.01 | 4, 0.266, 2.39, 0.96 |
-| 4 | 1, 0.270, 3.51, 0.76 | 0, 0.276, 3.40, 0.96 | 4, 0.402, 3.27, 0.77 |
-| 5 | 2, 0.352, 2.28, 0.56 | 0, 0.273, 2.30, 1.01 | 4, 0.288, 2.06, 0.53 |
-| 6 | 2, 0.273, 1.73, 0.57 | 0, 0.195, 2.13, 0.49 | 4, 0.248, 1.27, 0.53 |
-| 7 | 2, 0.258, 2.60, 0.91 | 0 (no band), 0.171, 2.85, 1.15 | 4, 0.227, 2.37, 0.95 |
-| 8 | 1, 0.263, 2.06, 0.54 | 0, 0.290, 2.09, 0.59 | 4, 0.355, 2.00, 0.64 |
-| 9 | 2, 0.293, 1.86, 0.49 | 0, 0.205, 2.37, 0.47 | 4, 0.292, 1.64, 0.44 |
-| 10 | 2, 0.276, 1.49, 0.52 | 0, 0.206, 1.64, 0.38 | 4, 0.239, 1.48, 0.53 |
-
-At ss seed 7's line is about 8% faster than the nominal one: in band 0 it locks at 0.171 V, below the slow check level of 0.177 V, and band 1 does not reach 2.4 GHz at ss (its fast end is 26.55 ps on the short line against T/16 of 26.04 ps). The search would set no band for that die at 2.4 GHz and ss; this stands on the pending list (`band_search_die_spread`). At ff the whole line locks band 5 past the fast check level where the model's short line does not (the 2.2% above), so the bench runs the nominal line and every seed in band 4, as the edge checks would.
-
-The lock error still moves by 0.5 to 0.75 ps a period at the end of a hold (the nominal levels of `build/dev/mismatch-tt-s13` and `-ss-s13`), so the wrap spacing, which takes the whole lock error, carries up to about that much of the settling; a longer hold would cost a period's simulation a level.
+On the line before this release the lock error still moved by 0.5 to 0.75 ps a period at the end of a hold (the nominal levels of `build/dev/mismatch-tt-s13` and `-ss-s13`); this was not measured again, so the wrap spacing, which takes the whole lock error, carries up to about that much of the settling; a longer hold would cost a period's simulation a level.
 
 ![Spacing and duty error of every phase over ten seeds at ss](img/mismatch_seeds.png)
 
-The plot above is made by `tools/plots.py --mismatch` from the ss run named above; the black line is the run with no draws.
+The plot above is made by `tools/plots.py --mismatch` from the ss design run `build/signoff/d3-mismatch-ss`; the black line is the run with no draws.
 
-One device class drawn at a time (`make classes`, ten seeds, the other classes without draws, run `build/dev/mismatch-tt-classes` at tt, transistors, 81.5 CPU minutes):
+One device class drawn at a time (`make classes`, ten seeds, the other classes without draws, run `build/dev/mismatch-tt-classes` at tt on the line before this release, transistors, 81.5 CPU minutes, not run again):
 
 | Class drawn | Spacing error, worst (ps) | Duty error, worst (%) | First cut, spacing (ps) |
 |---|---|---|---|
@@ -268,27 +281,24 @@ One device class drawn at a time (`make classes`, ten seeds, the other classes w
 
 The first cut's figures are those of the design review (C9). The phase generators still lead, then the elements; their sum in quadrature, 3.0 ps, lies near the 3.5 ps worst of the run with every class drawn.
 
-The rising and falling delay of one element, with only the elements drawn (`make elements`, ten seeds, 160 elements, run `build/dev/mismatch-tt-elements14` at tt, transistors): rising sigma 0.76 ps, falling sigma 1.02 ps, sigma of their difference 1.15 ps, mean difference -1.43 ps (17.4 CPU minutes). Every phase is set and reset by rising edges, so the falling spread does not reach the duty cycle (R6).
+The rising and falling delay of one element, with only the elements drawn (`make elements`, ten seeds, 160 elements, run `build/dev/mismatch-tt-elements14` at tt on the line before this release, transistors, not run again): rising sigma 0.76 ps, falling sigma 1.02 ps, sigma of their difference 1.15 ps, mean difference -1.43 ps (17.4 CPU minutes). Every phase is set and reset by rising edges, so the falling spread does not reach the duty cycle (R6).
 
 ## Every wire load doubled
 
-No analog block is drawn on ASAP7, so this study stands in for layout: the line, mismatch and loop benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`, runs `build/signoff/wire-BENCH-CORNER`), transistors, outside CI except the stretch row `double_wire_spacing`, which CI runs at ss. The nominal column of each pair is the design run named in the sections above.
+No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the line of this release the line bench ran at tt, ss and ff (`build/signoff/wire2-line-CORNER`, design runs) and the mismatch bench runs at ss in CI, for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`). The nominal column of each pair is the design run named in the sections above.
 
 | Figure | tt, 0.15 / 0.3 fF | ss, 0.15 / 0.3 fF | ff, 0.15 / 0.3 fF |
 |---|---|---|---|
-| Fast end, least over bands (ps) | 16.66 / 18.90 | 22.11 / 25.06 | 13.10 / 14.80 |
-| Slow end, greatest over bands (ps) | 59.36 / 60.37 | 75.84 / 76.98 | 46.08 / 46.92 |
-| Least overlap of adjacent bands (%) | 58.8 / 63.1 | 32.0 / 39.3 | 72.8 / 75.3 |
-| Band and margin around T/16 at 2.4 GHz (ps) | 2, 2.94 / 1, 4.50 | 0, 2.59 / no band | 5, 2.41 / 4, 3.17 |
-| Band and margin at 1.6 GHz (ps) | 6, 2.55 / 5, 4.80 | 3, 2.06 / 2, 4.70 | 7, 7.02 / 7, 7.86 |
-| Room at the fast / slow check level (%) | 5.84, 5.97 / 5.63, 5.91 | 4.19, 3.36 / 4.00, 3.32 | 7.16, 8.60 / 7.03, 8.63 |
-| Spacing error, worst over ten seeds (ps) | 3.51 / 3.46 | 3.40 / no lock | 3.27 / 3.43 |
-| Duty error, worst over ten seeds (%) | 0.91 / 0.89 | 1.23 / no lock | 0.96 / 0.92 |
-| Static phase error in the loop (ps) | 0.02 / 0.97 | 1.49 / no band | 0.96 / 0.31 |
-| Settling, transistors (ns); cycles to settle by the test | 2.50; 33 / 2.11; 30 | 2.81; 60 / no band | 5.36; 48 / 3.79; 42 |
-| Power (mW) | 3.26 / 3.05 | 2.34 / no band | 4.35 / 4.25 |
+| Fast end, least over bands (ps) | 15.21 / 17.44 | 19.66 / 22.58 | 12.24 / 13.97 |
+| Slow end, greatest over bands (ps) | 61.75 / 62.90 | 74.98 / 76.23 | 51.13 / 52.12 |
+| Least overlap of adjacent bands (%) | 70.7 / 74.2 | 49.2 / 55.6 | 81.8 / 84.0 |
+| Least overlap between the check levels (%) | 19.9 / 22.8 | 7.6 / 10.3 | 32.7 / 36.0 |
+| Band 0 at its fast check level (ps) | 16.20 / 18.52 | 20.65 / 23.68 | 13.22 / 15.01 |
+| Band and margin around T/16 at 2.4 GHz (ps) | 3, 1.99 / 2, 3.09 | 1, 2.40 / 0, 3.46 | 5, 4.10 / 5, 2.98 |
+| Band and margin at 1.6 GHz (ps) | 6, 5.76 / 6, 4.35 | 3, 5.99 / 3, 4.05 | 7, 12.07 / 7, 12.10 |
+| Room at the fast / slow check level (%) | 6.47, 5.71 / 6.19, 5.76 | 5.04, 2.60 / 4.83, 2.61 | 7.95, 9.08 / 7.39, 9.10 |
 
-With every wire load doubled the line slows by about 13% at its fast end (band 0 at tt, 18.90 against 16.66 ps), and the slow end hardly moves, because the band capacitors dwarf the wire there. At tt and ff the search then takes one band lower and the margins grow; spacing and duty move by less than 0.2 ps and 0.1%, while the static phase error grows from 0.02 to 0.97 ps at tt and falls from 0.96 to 0.31 ps at ff; neither change was traced to its cause. At ss the line no longer reaches 2.4 GHz at the fast check level: the line bench finds no band at 2.4 GHz (band 0 is 25.06 ps at the range's fast end, against 26.04 ps of T/16, but slower than T/16 at the fast check level), the mismatch bench's line with no draws was still 0.85 ps from lock at 0.409 V in band 0 after five levels, past the fast check level of 0.365 V, where its search of that run stopped, and the loop bench stops at the model's search, which finds no lock at 2.4 GHz. A layout must therefore hold the wire of the line's nets near 0.15 fF, or the fixed load come down further at the cost of the node capacitance that the random jitter rests on; this stands in `signoff/pending` as `wire_load_ss`. The ripple run at tt with the doubled wire gave 8.61 ps of ripple jitter at the 8th tap (stretch row, limit 3 ps).
+With every wire load doubled the line slows by about 15% at its fast end (band 0 at ss, 22.58 against 19.66 ps), and the slow end hardly moves, because the band capacitors dwarf the wire there. The bands still tile between the check levels by 10% or more at every corner, and band 0 at ss reaches 23.68 ps at its fast check level, 9% faster than T/16 at 2.4 GHz. The mismatch bench at ss with 0.3 fF is in the section on the phases under mismatch: nine of its ten dies lock in band 0 inside their guard, and one does not.
 
 ## Random jitter, estimate
 
@@ -335,4 +345,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-The jitter budget from device noise (and so the random jitter row and the plot of phase noise by source), the logic's flow through the stock OpenROAD flow, the missing-pulse guard and the crossings of corners are not built. At ss and 2.4 GHz one die of ten in the mismatch bench would find no band, and with every wire load doubled no band reaches 2.4 GHz at ss. The short line that the line bench and the model's fit use runs about 2% faster than the whole line, and the drift study was not run again on the line of this release. The benches of CI take more than the plan's 200 CPU minutes. Each of these stands on the pending list, `signoff/pending`, which CI prints.
+The logic's flow through the stock OpenROAD flow, the missing-pulse guard and the crossings of corners are not built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the model's settling at tt misses its agreement with the transistors on this release, one die of ten at ss with every wire load doubled finds no band at 2.4 GHz, the loop's bandwidth departs from about 50 MHz, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the benches of CI take more than the plan's 200 CPU minutes. Each of these stands on the pending list, `signoff/pending`, which CI prints. The block table above comes from block benches of earlier versions of the V-to-I, phgen and tapbuf, and the one-class-at-a-time and element-spread runs of the mismatch section from the line before this release; none of them was run again on this release.

@@ -102,3 +102,8 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The model's delay was off the short line by up to 0.8% at tt and 1.3% at ff between its five `vctrl` points, about 3 ps on the 16-element line | A quartic n(v) through five points, with one T0 for every band. | A monotone cubic n(v) through nine points of band 4, and T0, Q and P a band; within 0.11% at tt and ss and 0.30% at ff (`build/dev/fit-h6`, against 9- and 17-point sweeps). |
 | The model bench stopped at ff with a singular matrix in the pump deck | The lone bias of the start-time run sat disabled beside the V-to-I and pump during their DC sweeps, and its start detector's device left the matrix singular at ff once the V-to-I changed. | The lone bias runs in a deck of its own. |
 | Estimated random jitter of 679 fs at tt on the line before this pass (`build/dev/jitter-tt-h1`), against 500 fs | The V-to-I's noise reaches all 32 sources through `vpb` (534 fs), then the line's own thermal noise (318 fs). | Open, see the jitter section of the datasheet. The new V-to-I brought the `vpb` term to 337 fs at tt. Attempt, not kept: 1 pF on `pg`, on the fixed share's gate line and on the steering pair's reference cut the `vpb` term to 210 fs at tt (`build/dev/vtoi-me/jt`), but the reference then took about 19 ns to start instead of 0.9 ns, because its amplifier slews about 5 uA into the filter. |
+| The logic bench's start time-out case in manual band 7 at 2.4 GHz claimed lock at ss and ff on the new parameter sets | Band 7's fast end at ff now lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, locked in the model, so a slow manual band no longer gives a start that cannot lock. | The case starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period by more than the lock window at every set, and the bench insists on that margin. |
+| The mismatch bench at ss stopped in the CI run on a clean clone of 7e81bb9 | One die's bias point (seed 5 in band 0 at 0.3825 V) raised a singular matrix at a split device of the V-to-I's follower copy during gmin stepping. | A 10 Tohm shunt on every node of the mismatch bench's bias-point deck, which leaks under 0.1 pA; that deck then converges with no warning. |
+| The model's settling at tt came out 37% slower than the transistors' in the same CI run, where the line before gave 3.3% | Not found in this release. The loop's G at the tt lock point fell to 0.11 with the steeper V-to-I, so the model's pump and delay slopes along the path from 0.335 to 0.380 V now weigh on more cycles; they were not compared with the transistors'. | Open, on the pending list (`model_agreement`). |
+| With every wire load doubled at ss one die of ten (seed 5) found no band at 2.4 GHz | It locks in band 0 at 0.3798 V, 3.7 mV past the fast check level, where the nominal line locks at 0.2727 V: the die's line is that much slower, and band 0 sits only 9% faster than T/16 at its fast check level on the nominal line. | Open, on the pending list (`double_wire_banded`, `double_wire_guarded`). |
+| The CI run's loop bench at tt, the mismatch bench and the line bench came close to or past their wall time-outs | The tt loop runs 138 cycles at G = 0.11 against 72 before, the mismatch bench judges every die's band as the search does, and the line bench sweeps two more phase generators and four more holds. | Wall time-outs of 90 minutes for the loop and mismatch benches and 25 for the line and model benches; the CPU minutes stand on the pending list (`ci_budget`). |
