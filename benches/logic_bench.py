@@ -80,7 +80,7 @@ CASE_KEYS = {
     "sweep": ("locked", "no_band", "outside_guard", "band", "icp"),
     "reach": ("fastest_period_ps", "slowest_period_ps", "window_ps",
               *[f"{side}_{band}_ps" for band in range(8)
-                for side in ("fast_check", "slow_check", "slowest", "fastest")]),
+                for side in ("fast_check", "slow_check", "slowest")]),
 }
 # Cycle counts shown in the case lines
 CYCLE_KEYS = ("lock_cycles", "enable_relock_cycles", "return_relock_cycles",

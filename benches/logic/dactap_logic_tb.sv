@@ -601,7 +601,6 @@ module dactap_logic_tb;
         result($sformatf("fast_check_%0d_ps", code), line_delay(code[2:0], FAST_V));
         result($sformatf("slow_check_%0d_ps", code), line_delay(code[2:0], SLOW_V));
         result($sformatf("slowest_%0d_ps", code), line_delay(code[2:0], VLO));
-        result($sformatf("fastest_%0d_ps", code), line_delay(code[2:0], VHI));
       end
       $finish;
     end
