@@ -289,8 +289,121 @@ def pump(run):
             f"down {down * 1e6:.1f} uA")
     run.log(f"pump: c_ctrl {figures['c_ctrl'] * 1e15:.1f} fF, park {figures['park_v']:.4f} V "
             f"({figures['park_r'] / 1e3:.2f} kohm), bias on {figures['bias_on'] * 1e9:.2f} ns")
+    figures["pulse_skew"], figures["pulse_charge"] = pump_pulses(run)
     figures["vtoi_tau"] = vtoi_step(run)
     return figures
+
+
+# pump charge per compare, driven by the detector
+# Each code and grid point runs from its own operating point, because the replica amplifier on
+# vbp takes many periods to follow a step of vctrl; the first compare of each run is discarded.
+PULSE_SKEWS = np.array([0, 10, -10, 0]) * PS
+PULSE_WARM = 1
+PULSE_WAVES = ["i", "refd", "fb"]
+# The detector's latches at rest with both inputs low, as a share of vdd. At ff its operating
+# point at full supply fails by every stepping method unless they are held for it; .ic without
+# uic holds them for the operating point alone.
+PFD_REST = {"uy": 1, "dy": 1, "uz": 0, "dz": 0, "rst": 0}
+
+
+def pulse_rises():
+    return FIRST_EDGE + PERIOD * np.arange(PULSE_SKEWS.size)
+
+
+def pulse_stop():
+    return float(pulse_rises()[-1] + 0.75 * PERIOD)
+
+
+def pulse_name(code, index):
+    return f"pulse_{code}_{index}.txt"
+
+
+def pulse_deck(vdd):
+    """Detector and pump with vctrl held at each grid point, at each code, over a few compares.
+
+    The detector's inputs come through line elements as in the timing deck, and its outputs
+    drive only the pump.
+    """
+    grid = vctrl_grid(vdd)
+    rises = pulse_rises()
+    high = PERIOD / 2 - EDGE
+    lines = ["dactap pump charge per compare", DECK_HEAD,
+             "Vdd vdd 0 {vdd}",
+             "Xbias vdd vbn vdd 0 dactap_bias",
+             f"Vref refr 0 pwl({pulse_text(rises, high, EDGE, vdd)})",
+             "Rref refr refin 50",
+             f"Vfb fbr 0 pwl({pulse_text(rises + PULSE_SKEWS, high, EDGE, vdd)})",
+             "Rfb fbr fbin 50",
+             f"Vpb vpb 0 {VPB}",
+             "Xdr refin refd vpb 0 0 0 vdd 0 dactap_mcbl",
+             "Xdf fbin fb vpb 0 0 0 vdd 0 dactap_mcbl",
+             "Vclr clr 0 0",
+             "Xpfd refd fb clr up upb dn dnb vdd 0 dactap_pfd",
+             "Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd 0 dactap_cp",
+             f"Cctrl vctrl 0 {control_capacitor(CORE.read_text())}",
+             f"Vc hold 0 dc {grid[0]:.6g}",
+             "Rhold hold vctrl 1"]
+    lines += [f"V{name} {name} 0 dc {level * vdd:.6g}"
+              for name, level in {"en": 1, "park": 0, "fast": 0, "slow": 0, "i0": 0, "i1": 0}.items()]
+    lines += [f".ic v(xpfd.{node})={share * vdd:.6g}" for node, share in PFD_REST.items()]
+    lines.append(".control")
+    for code in range(CODES):
+        lines += set_levels(code_levels(code), vdd)
+        for index, point in enumerate(grid):
+            lines += [f"alter vc dc = {point:.6g}",
+                      f"tran 1p {pulse_stop():.6e} 0 {MAX_STEP:.0e}",
+                      f"wrdata {pulse_name(code, index)} i(vc) v(refd) v(fb)"]
+    lines += ["let reached = time[length(time)-1]",
+              'echo "reached = $&reached"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def compare_charges(waves, vdd):
+    """Pin skew t(fb) - t(ref) and charge into vctrl of every compare after the warm-up.
+
+    Each compare's window runs a quarter period ahead of its reference edge to three quarters
+    after it, so the windows tile the run and take the pump's idle current as well.
+    """
+    time, current = (np.asarray(values, dtype=float) for values in waves["i"])
+    ref = measure.crossings(*waves["refd"], vdd / 2)
+    fb = measure.crossings(*waves["fb"], vdd / 2)
+    skews, charges = [], []
+    for rise in pulse_rises()[PULSE_WARM:]:
+        start, stop = rise - PERIOD / 4, rise + 0.75 * PERIOD
+        if time[0] > start or time[-1] < stop - 1e-15:
+            raise MeasureError(f"the run does not cover the compare at {rise:.4e} s")
+        ref_edge = ref[(ref >= start) & (ref < stop)]
+        fb_edge = fb[(fb >= start) & (fb < stop)]
+        if ref_edge.size != 1 or fb_edge.size != 1:
+            raise MeasureError(f"{ref_edge.size} ref and {fb_edge.size} fb edges in the compare "
+                               f"at {rise:.4e} s")
+        inside = (time >= start) & (time <= stop)
+        skews.append(fb_edge[0] - ref_edge[0])
+        # i(vc) runs from vctrl into the holding source, so it is the charge the pump delivers
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return np.array(skews), np.array(charges)
+
+
+def pump_pulses(run):
+    """Pin skews and charges of every compare, by code and grid point."""
+    vdd = run.vdd
+    grid = vctrl_grid(vdd)
+    for code in range(CODES):
+        for index in range(grid.size):
+            (run.folder / pulse_name(code, index)).unlink(missing_ok=True)
+    run.log(f"pulses: {CODES} codes x {grid.size} points, skews "
+            + " ".join(f"{value * 1e12:+.0f}" for value in PULSE_SKEWS[PULSE_WARM:]) + " ps")
+    # With the latches held, gmin stepping passes a singular matrix at a latch device of the
+    # detector in some runs and then completes; the stepping must complete every time.
+    run.simulate("pulses", pulse_deck(vdd), pulse_stop(), stepped_singular=True)
+    skews = np.zeros((CODES, grid.size, PULSE_SKEWS.size - PULSE_WARM))
+    charges = np.zeros_like(skews)
+    for code in range(CODES):
+        for index in range(grid.size):
+            waves = spicedata.read_wrdata(run.folder / pulse_name(code, index), PULSE_WAVES)
+            skews[code, index], charges[code, index] = compare_charges(waves, vdd)
+    return skews, charges
 
 
 # V-to-I step with the whole line's gates on vpb

@@ -256,7 +256,7 @@ def kick_deck(band, vctrl, state, kicks, charge, vdd, cycles=None, step=VPB_STEP
     return "\n".join(lines) + "\n", stop
 
 
-BIAS_NODES = re.compile(r"^((?:xbias|xvtoi)\.\S+|vbn|vpb)\s+=\s+(\S+)$")
+BIAS_NODES = r"(?:xbias|xvtoi)\.\S+|vbn|vpb"
 
 
 def bias_deck(vctrl):
@@ -270,14 +270,7 @@ def bias_deck(vctrl):
 
 def bias_point(run, vctrl, name="bias"):
     text = run.simulate(name, bias_deck(vctrl), None)
-    state = {}
-    for text_line in text.splitlines():
-        match = BIAS_NODES.match(text_line.strip())
-        if match:
-            state[match.group(1)] = float(match.group(2))
-    if "vpb" not in state or "vbn" not in state:
-        raise spicedata.SpiceDataError(f"{name}: the bias point printed no vbn or vpb")
-    return state
+    return spicedata.read_node_voltages(text, BIAS_NODES, ("vbn", "vpb"))
 
 
 def cycle_delays(clock, tap, cycles):

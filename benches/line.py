@@ -1,5 +1,6 @@
 """Short-line sweep: element delay against band and vctrl, and the phase path."""
 
+
 import numpy as np
 
 import measure
@@ -16,47 +17,99 @@ VCTRL_POINTS = 5
 SHAPE_BAND = 4
 SHAPE_POINTS = 2 * VCTRL_POINTS - 1
 INNER = 4
-# The supply ramps up from zero, so the operating point is trivial at every corner (the line
-# with its phase path had none at ff); the bias settles during these holds at the first point.
-SETTLE_HOLDS = 8
 # Holds of the supply step: the bias and V-to-I settle within two after the step at ss.
 SUPPLY_HOLDS = 6
 
+BIAS = ["Xbias en vbn vdd 0 dactap_bias",
+        "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi"]
+INSTANCES = BIAS + [
+    "Xin ck en en lin refx vdd 0 dactap_inbuf",
+    "Xdr refx refd vpb b0 b1 b2 vdd 0 dactap_mcbl",
+    "Xdl lin t0 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+    "Xe1 t0 t1 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+    "Xe2 t1 t2 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+    "Xe3 t2 t3 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+    "Xe4 t3 t4 vpb b0 b1 b2 vdd 0 dactap_mcbl",
+    "Xdo t4 tdo vpb b0 b1 b2 vdd 0 dactap_mcbl",
+    "* tap loads as in the line, two phgen inputs on each even tap",
+    "* Tap 0 takes its pair against the reference dummy as in the line. Without it",
+    "* element 1 ran 1.3 ps fast at tt and the short line 1.2% faster than the whole line.",
+    "Xgc t0 refd pc vdd 0 dactap_phgen",
+    "Xgd refd t0 pd vdd 0 dactap_phgen",
+    "Xga t2 t4 pa vdd 0 dactap_phgen",
+    "Xgb t4 t2 pb vdd 0 dactap_phgen",
+    "* one phase path with its buffer and sampler",
+    "Xba pa pha vdd 0 dactap_tapbuf",
+    "Xsa pha vdd 0 dactap_sampler"]
 
-def line_deck(stop_time, band_wave, vctrl_wave, supply_wave="0 0 200p {vdd}"):
-    """A short line between real bias, V-to-I and receiver, with band and vctrl stepped in time."""
+# Nodes held for the operating point at their level with every input low, as a share of vdd.
+# They pin the phase generators' latches. Each sits at a rail or at the sampler's mid-supply,
+# where the cell rests.
+QUIESCENT = {"dactap_inbuf": {"ckb": 1, "lin_b": 1, "ref_b": 1},
+             "dactap_mcbl": {"outb": 1, **{f"sa{unit}": 1 for unit in range(1, 6)}},
+             "dactap_phgen": {"sa": 1, "sw": 1, "sp": 1, "ra": 1, "rn": 1, "rx": 1, "kb": 1},
+             "dactap_tapbuf": {"mid": 1},
+             "dactap_sampler": {"mid": 0.5, "s": 0.5, "d": 0.5}}
+
+BIAS_NODES = r"(?:xbias|xvtoi)\.\S+|vbn|vpb"
+
+
+def bias_deck(vctrl):
+    """Bias and V-to-I alone, enabled, at one vctrl."""
+    lines = ["dactap line bias point", DECK_HEAD,
+             "Vdd vdd 0 {vdd}",
+             "Ven en 0 {vdd}",
+             f"Vc vctrl 0 {vctrl:.5f}",
+             *BIAS,
+             ".control", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_point(run, vctrl):
+    """Node voltages of bias and V-to-I at vctrl, by their names in the line deck."""
+    text = run.simulate("line_bias", bias_deck(vctrl), None)
+    return spicedata.read_node_voltages(text, BIAS_NODES, ("vbn", "vpb"))
+
+
+def quiescent_cells(vdd):
+    """Levels of the cells' internal nodes with every input low."""
+    levels = {}
+    for text_line in INSTANCES:
+        words = text_line.split()
+        for node, share in QUIESCENT.get(words[-1], {}).items():
+            levels[f"{words[0].lower()}.{node}"] = share * vdd
+    return levels
+
+
+def line_deck(stop_time, band_wave, vctrl_wave, start_state, vdd, supply_wave=None):
+    """A short line between real bias, V-to-I and receiver, with band and vctrl stepped in time.
+
+    The operating point is solved with the nodes of start_state (bias and V-to-I at their own
+    operating point) and of every cell's quiescent state held, so the run starts settled with
+    the supply at its level.
+    """
+    supply = f"pwl({supply_wave})" if supply_wave else "{vdd}"
     lines = ["dactap line sweep", DECK_HEAD,
-             f"Vdd vdd 0 pwl({supply_wave})",
+             f"Vdd vdd 0 {supply}",
              f"Vck ckr 0 pulse(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
              "Rck ckr ck 50",
-             "Ven en 0 pwl(0 0 200p {vdd})"]
+             "Ven en 0 {vdd}"]
     for bit in range(3):
         lines.append(f"Vb{bit} b{bit}r 0 pwl({band_wave[bit]})")
         lines.append(f"Rb{bit} b{bit}r b{bit} 1k")
-    lines += [f"Vc vctrl 0 pwl({vctrl_wave})",
-              "Xbias en vbn vdd 0 dactap_bias",
-              "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi",
-              "Xin ck en en lin refx vdd 0 dactap_inbuf",
-              "Xdr refx refd vpb b0 b1 b2 vdd 0 dactap_mcbl",
-              "Xdl lin t0 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-              "Xe1 t0 t1 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-              "Xe2 t1 t2 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-              "Xe3 t2 t3 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-              "Xe4 t3 t4 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-              "Xdo t4 tdo vpb b0 b1 b2 vdd 0 dactap_mcbl",
-              "* tap loads as in the line, two phgen inputs on each even tap",
-              "* Tap 0 takes its pair against the reference dummy as in the line. Without it",
-              "* element 1 ran 1.3 ps fast at tt and the short line 1.2% faster than the whole line.",
-              "Xgc t0 refd pc vdd 0 dactap_phgen",
-              "Xgd refd t0 pd vdd 0 dactap_phgen",
-              "Xga t2 t4 pa vdd 0 dactap_phgen",
-              "Xgb t4 t2 pb vdd 0 dactap_phgen",
-              "* one phase path with its buffer and sampler",
-              "Xba pa pha vdd 0 dactap_tapbuf",
-              "Xsa pha vdd 0 dactap_sampler",
-              ".control",
+    lines += [f"Vc vctrl 0 pwl({vctrl_wave})", *INSTANCES]
+
+    # Hold the start for the operating point rather than use uic. Under uic every device's
+    # internal nodes, which .ic cannot name, start at zero and kick the bias and V-to-I, and
+    # band 0 at ss still ran 0.007 ps slow in its seventh hold.
+    start = quiescent_cells(vdd) | start_state
+    lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start.items())]
+
+    # keep only the nodes that are read
+    lines += [".control",
+              "save " + " ".join(LINE_WAVES),
               f"tran 0.5p {stop_time:.4e} 0 {MAX_STEP:.0e}",
-              "wrdata line.txt v(ck) v(lin) v(t0) v(t2) v(t4) v(pa) v(pha)",
+              "wrdata line.txt " + " ".join(f"v({name})" for name in LINE_WAVES),
               "let reached = time[length(time)-1]",
               'echo "reached = $&reached"',
               ".endc", ".end"]
@@ -77,10 +130,10 @@ def stepped(values, edge=20e-12):
     return " ".join(f"{time:.5e} {value:.5f}" for time, value in points)
 
 
-def hold_delays(first, last, holds, stages, skip=0):
-    """Delay per stage from the last edge that enters and leaves inside each hold after skip."""
+def hold_delays(first, last, holds, stages):
+    """Delay per stage from the last edge that enters and leaves inside each hold."""
     delays = []
-    for index in range(skip, skip + holds):
+    for index in range(holds):
         start, stop = index * HOLD, (index + 1) * HOLD
         leaving = last[(last > start + HOLD / 2) & (last < stop)]
         if leaving.size == 0:
@@ -111,24 +164,21 @@ def sweep(run, points, supply=None):
         half = SUPPLY_HOLDS // 2
         points += [(band, vctrl)] * SUPPLY_HOLDS
         supply_levels += [0.0] * half + [step] * (SUPPLY_HOLDS - half)
-    bands = [band for band, _ in points]
-    bands = bands[:1] * SETTLE_HOLDS + bands
-    band_wave = [stepped([((band >> bit) & 1) * vdd for band in bands]) for bit in range(3)]
-    vctrl_wave = stepped([points[0][1]] * SETTLE_HOLDS + [vctrl for _, vctrl in points])
-    supply_wave = "0 0 200p {vdd}"
+    band_wave = [stepped([((band >> bit) & 1) * vdd for band, _ in points]) for bit in range(3)]
+    vctrl_wave = stepped([vctrl for _, vctrl in points])
+    supply_wave = None
     if supply is not None:
-        # ramp from zero as before, then the held levels from the end of the first hold
-        held = stepped([vdd] * SETTLE_HOLDS + [vdd + level for level in supply_levels])
-        supply_wave = "0 0 200p {vdd} " + held.split(" ", 2)[2]
-    stop_time = (SETTLE_HOLDS + len(points)) * HOLD
-    run.simulate("line", line_deck(stop_time, band_wave, vctrl_wave, supply_wave), stop_time)
+        supply_wave = stepped([vdd + level for level in supply_levels])
+    stop_time = len(points) * HOLD
+    start_state = bias_point(run, points[0][1])
+    run.simulate("line", line_deck(stop_time, band_wave, vctrl_wave, start_state, vdd,
+                                   supply_wave), stop_time)
     waves = spicedata.read_wrdata(run.folder / "line.txt", LINE_WAVES)
     # Both ends of the line swing alike, so half the nominal supply serves the stepped holds.
     edges = {name: measure.crossings(*waves[name], vdd / 2) for name in LINE_WAVES}
-    delays = hold_delays(edges["t0"], edges["t4"], len(points), INNER, SETTLE_HOLDS)
-    settled = {name: times[times > SETTLE_HOLDS * HOLD] for name, times in edges.items()}
+    delays = hold_delays(edges["t0"], edges["t4"], len(points), INNER)
     paths = {"receiver": ("ck", "lin"), "phgen": ("t2", "pa"), "tapbuf": ("pa", "pha")}
-    figures = {name: float(np.median(measure.edge_delays(settled[start], settled[end], PERIOD)))
+    figures = {name: float(np.median(measure.edge_delays(edges[start], edges[end], PERIOD)))
                for name, (start, end) in paths.items()}
     return delays, figures
 

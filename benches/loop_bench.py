@@ -29,6 +29,10 @@ START_TIME = 1.0e-9
 # windows) ended the ss run four cycles short once the pump code of band 0 went to 3.
 SLACK_SHARE = 1.0
 SLACK_LEAST = 6
+# The ripple run starts at the model's lock, which lies about 1 ps from the transistors' in
+# static error. At ss, where the row is judged, G is near 0.3 at the lock, so that difference
+# has fallen a hundredfold within these cycles.
+RIPPLE_LEAD = 16
 MODEL_CYCLES = 400
 
 
@@ -36,17 +40,19 @@ def ripple_free(params):
     return params["vripple"] == 0
 
 
-def preset_vctrl(fit, band):
-    """vctrl for a line delay of T + 20 ps, or T - 20 ps where that side is out of reach."""
+def preset_vctrl(fit, band, errors=(START_ERROR, -START_ERROR)):
+    """vctrl for a line delay of T plus the first of errors that the band can reach, and that
+    error."""
     grid = np.linspace(fit["vlo"], fit["vhi"], 401)
     delay = ELEMENTS * model_fit.element_delay(band, grid, fit)
     if np.any(np.diff(delay) >= 0):
         raise measure.MeasureError("line delay does not fall with vctrl")
-    for error in (START_ERROR, -START_ERROR):
+    for error in errors:
         target = PERIOD + error
         if delay[-1] <= target <= delay[0]:
             return float(np.interp(target, delay[::-1], grid[::-1])), error
-    raise measure.MeasureError("neither side of a 20 ps start error is in the band's reach")
+    raise measure.MeasureError("no start error of " + ", ".join(
+        f"{error * 1e12:+.2f}" for error in errors) + " ps is in the band's reach")
 
 
 def band_margin(line_figures, band):
@@ -82,20 +88,13 @@ def bias_point_deck(vctrl, code):
     return "\n".join(lines) + "\n"
 
 
-INNER = re.compile(r"^(xcore\.x(?:bias|vtoi|cp)\.\S+|xcore\.vbn|xcore\.vpb)\s+=\s+(\S+)$")
+INNER = r"xcore\.x(?:bias|vtoi|cp)\.\S+|xcore\.vbn|xcore\.vpb"
 
 
 def bias_point(run, vctrl, code):
     """Node voltages inside bias, V-to-I and pump, as .ic lines for the loop deck."""
     text = run.simulate("bias", bias_point_deck(vctrl, code), None)
-    values = {}
-    for text_line in text.splitlines():
-        match = INNER.match(text_line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    if "xcore.vbn" not in values or "xcore.vpb" not in values:
-        raise spicedata.SpiceDataError("the bias point printed no vbn or vpb")
-    return values
+    return spicedata.read_node_voltages(text, INNER, ("xcore.vbn", "xcore.vpb"))
 
 
 def loop_deck(band, code, vctrl, stop_time, start_state, vdd):
@@ -230,15 +229,23 @@ def loop(run):
     if not results["2g4"]["locked"]:
         raise measure.MeasureError("the model's search found no lock at 2.4 GHz")
     band, code = int(results["2g4"]["band"]), int(results["2g4"]["icp"])
-    vctrl, error = preset_vctrl(fit, band)
-    run.log(f"model chose band {band}, pump code {code}; vctrl {vctrl:.4f} V for "
-            f"{error * 1e12:+.0f} ps")
 
-    model_times, model_errors = model_step(run, params, band, code, vctrl)
-    model_settled = measure.settled_index(model_errors, SETTLE_WINDOW)
-    slack = max(SLACK_LEAST, math.ceil(SLACK_SHARE * model_settled))
-    cycles = model_settled + slack + SETTLED_CYCLES + 2
-    run.log(f"model settles by the test at cycle {model_settled}; running {cycles} cycles")
+    # The ripple run needs no step: it starts at the model's lock and is measured once the
+    # small difference between the model's lock and the transistors' has settled.
+    if ripple_free(run.params):
+        vctrl, error = preset_vctrl(fit, band)
+        run.log(f"model chose band {band}, pump code {code}; vctrl {vctrl:.4f} V for "
+                f"{error * 1e12:+.0f} ps")
+        model_times, model_errors = model_step(run, params, band, code, vctrl)
+        model_settled = measure.settled_index(model_errors, SETTLE_WINDOW)
+        slack = max(SLACK_LEAST, math.ceil(SLACK_SHARE * model_settled))
+        cycles = model_settled + slack + SETTLED_CYCLES + 2
+        run.log(f"model settles by the test at cycle {model_settled}; running {cycles} cycles")
+    else:
+        vctrl = float(results["2g4"]["vctrl"])
+        cycles = RIPPLE_LEAD + SETTLED_CYCLES + 2
+        run.log(f"supply ripple: band {band}, pump code {code}, from the model's lock at "
+                f"{vctrl:.4f} V; running {cycles} cycles")
 
     stop_time = START_TIME + cycles * PERIOD
     deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code), run.vdd)
@@ -250,20 +257,24 @@ def loop(run):
     run.simulate("loop", deck, stop_time)
     waves = spicedata.read_wrdata(run.folder / "loop.txt", WAVES)
     # Under supply ripple the mean error keeps drifting by tenths of a picosecond a ripple
-    # period for over a hundred cycles, so the test cannot hold within a run; the window
-    # then starts where the ripple-free model settles, with the same slack, and the
-    # settling comparison, which ripple never lets stay within 10% of the step, is left out.
+    # period for over a hundred cycles, so the settling test cannot hold within a run; the
+    # window then starts RIPPLE_LEAD cycles after the release, untested, and the settling
+    # comparison, which ripple never lets stay within 10% of a step, is left out.
     if not ripple_free(run.params):
-        run.log("supply ripple: the window starts at the model's settling and slack, untested")
-        figures, _, _ = analyse(waves, run.vdd, model_settled + slack)
+        figures, _, _ = analyse(waves, run.vdd, RIPPLE_LEAD)
     else:
         figures, times, errors = analyse(waves, run.vdd)
+        # The model runs again from the transistors' first compare, so both settle from the
+        # same error.
+        model_vctrl, _ = preset_vctrl(fit, band, (float(errors[0]),))
+        model_times, model_errors = model_step(run, params, band, code, model_vctrl)
         model_times, model_errors = model_times[:errors.size], model_errors[:errors.size]
         transistor_settle = settling(times, errors)
         model_settle = settling(model_times, model_errors)
         figures["settle_ns"] = transistor_settle * 1e9
         figures["model_settle_ns"] = model_settle * 1e9
         figures["model_start_error_ps"] = model_errors[0] * 1e12
+        figures["model_phase_offset_ps"] = model_errors[-SETTLED_CYCLES:].mean() * 1e12
         figures["model_settled_cycle"] = model_settled
         figures["settle_error_pct"] = abs(model_settle - transistor_settle) / transistor_settle * 100
 

@@ -2,6 +2,7 @@
 
 import json
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -27,25 +28,37 @@ DRAWN = ("dactap_inbuf", "dactap_mcbl", "dactap_phgen", "dactap_tapbuf", "dactap
 CLASSES = {"receiver": ("dactap_inbuf",), "mcbl": ("dactap_mcbl",),
            "phgen": ("dactap_phgen",), "tapbuf": ("dactap_tapbuf",)}
 
-# One vctrl level a transient, started from its own bias point and held for HOLD_CYCLES. The
-# phases are measured from the first rise of ph0 after MEASURE_CYCLE, once the bias and the line
-# have shed their start (about two periods at tt), and the lock error on the last line edge of
-# the hold. A step of vctrl inside
-# one transient was tried first, but near the slow end the V-to-I took longer than a few
-# periods to settle, so a level read after the step still carried part of the one before.
-HOLD_CYCLES = 5.0
-MEASURE_CYCLE = 2.5
-# The nominal run brackets the model's lock point widely; each seed brackets the nominal one.
+# One vctrl level a transient, started from its own bias point and held for HOLD_CYCLES. A step
+# of vctrl inside one transient was tried first, but near the slow end the V-to-I took longer
+# than a few periods to settle, so a level read after the step still carried part of the one
+# before.
+# Every bias node is held at its bias point until RELEASE, just before the first clock edge at
+# 50 ps. Under uic the models' internal nodes start at zero, since an .ic cannot name them, and
+# their first picoseconds threw the V-to-I's slow loop off its point: at tt the lock error still
+# moved by 0.3 to 0.65 ps a period after five periods and took about twelve to move by less
+# than 0.05 ps. With the hold it moved by under 0.01 ps from the second line edge on, and a
+# full operating point of the same deck gave the same lock error to 0.001 ps.
+# The hold is shortened from five periods to 4.5: the phases are read in the last whole cycle
+# that starts after MEASURE_CYCLE (at tt the one from 2.4 periods, whose falls end near 3.8),
+# and the settling test takes the period after it. In the tt design run the lock error of all
+# 30 levels moved by at most 0.0014 ps from 3.3 to 4.3 periods, but by up to 0.038 ps from 2.3
+# to 3.3 on the levels furthest from lock, so four periods would not do.
+HOLD_CYCLES = 4.5
+MEASURE_CYCLE = 2.0
+RELEASE = 40e-12
+# A level has settled when its lock error moved by at most this over the last period. From a
+# cold start the movement shrank by 0.77 a period, so a level still moving by m would go on by
+# about 3.3 m: 0.02 ps leaves under 0.07 ps of lock error, 0.3 mV of vctrl on the flattest die.
+SETTLED_MOVEMENT = 0.02e-12
+# The nominal run brackets the model's lock point widely.
 NOMINAL_SPAN = 0.05
-SEED_SPAN = 0.02
 WORKERS = 2
 # A level whose line edge lies further than this from the reference has no lock error that can
 # be trusted, since the nearest reference edge may belong to the next period.
 FARTHEST_ERROR = 0.4 * PERIOD
 # The control range of vctrl; a lock beyond it is one the pump cannot hold.
 CONTROL_MARGIN = 0.15
-# Levels a seed may take before two of them bracket its lock; past the first two, each new level
-# sits where the straight line through the two nearest the lock crosses zero.
+# Levels a die may take in one band before its lock is found.
 MOST_LEVELS = 5
 # A new level lies at most this far from the nearest one so far.
 LARGEST_STEP = 0.12
@@ -54,6 +67,21 @@ LOCK_TOLERANCE = 0.05e-12
 # Each new level goes this far past the straight line's zero, away from the levels so far, so
 # that a curve bent toward its zero is bracketed rather than approached from one side.
 OVERSHOOT = 1e-3
+# A new level this close to an end of the control range goes to the end. With every wire load
+# doubled at ss the nominal line in band 1 read +69.8, +24.1, +11.6, +4.6 and +1.8 ps at levels
+# that crept to 0.509 V, short of the end at 0.515 V, and the search ran out of levels.
+END_SNAP = 0.02
+# A level this close to lock is corrected to it with the nominal line's sensitivities. In the
+# tt design run the three seeds whose first level lay 2.06 to 2.15 ps off took a second one
+# within 0.06 ps; the first alone, corrected, gave vctrl within 0.22 mV, spacings within
+# 0.15 ps and duties within 0.034% of it. Two runs a millivolt apart already differ by up to
+# 0.08 ps in one spacing, so a smaller size would buy little.
+CORRECTABLE = 2e-12
+# vpb is solved for by bias points from a first step of VPB_STEP to within VPB_TOLERANCE, about
+# 0.01 ps of lock error; vctrl goes into the decks with 10 uV steps.
+VPB_STEP = 5e-3
+VPB_TOLERANCE = 10e-6
+VPB_POINTS = 8
 
 # The element current's die-to-die spread: bias and V-to-I drawn for SPREAD_SEEDS dies, each
 # feeding an undrawn copy of one element's first-stage source with its drain at vdd/2.
@@ -63,7 +91,7 @@ SPREAD_INSTANCES = {"dactap_bias": "Xbias", "dactap_vtoi": "Xvtoi"}
 
 TAPS = [f"t{k}" for k in range(16)]
 WAVES = ["t16", "refd"] + [f"ph{k}" for k in range(PHASES)] + TAPS
-BIAS_NODES = re.compile(r"^((?:xbias|xvtoi)\.\S+|vbn|vpb)\s+=\s+(\S+)$")
+BIAS_NODES = r"(?:xbias|xvtoi)\.\S+|vbn|vpb"
 
 
 def model_lock(run, corner):
@@ -125,6 +153,17 @@ def quiescent_line(body, vdd):
     return [f".ic v({element}.outb)={vdd:.4f}" for element in elements]
 
 
+def held_bias(start_state):
+    """A switch from every bias node to a source at its bias point, open from RELEASE on."""
+    # roff leaks under 0.1 pA at the largest node voltage
+    lines = [f"Vhold hold 0 pwl(0 1 {RELEASE:.4e} 1 {RELEASE + 1e-12:.4e} 0)",
+             ".model dactap_hold sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+    for index, (node, value) in enumerate(sorted(start_state.items())):
+        lines += [f"Vheld{index} held{index} 0 {value:.6f}",
+                  f"Sheld{index} {node} held{index} hold 0 dactap_hold"]
+    return lines
+
+
 def transient_deck(drawer, band, vctrl, start_state, vdd):
     stop = HOLD_CYCLES * PERIOD
     body = instances(drawer, band)
@@ -139,6 +178,7 @@ def transient_deck(drawer, band, vctrl, start_state, vdd):
     lines += [f".ic v(vdd)={vdd:.4f}"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
     lines += quiescent_line(body, vdd)
+    lines += held_bias(start_state)
     lines += [".control",
               f"tran 1p {stop:.5e} 0 {runs.MAX_STEP:.0e} uic",
               "wrdata mismatch.txt " + " ".join(f"v({name})" for name in WAVES),
@@ -152,49 +192,91 @@ class PhasesUnread(measure.MeasureError):
     """The phases of a level could not be read in order; the level still has its lock error."""
 
 
-def window_figures(edges, falls, start, stop):
-    """Lock error, spacings and duty of one vctrl level held from start to stop."""
-    error = lock_error(edges, start, stop)
-    if abs(error) > PERIOD / 4:
-        raise PhasesUnread(f"line edge {error * 1e12:.1f} ps from the reference")
-    rises = []
-    for k in range(PHASES):
-        later = edges[f"ph{k}"][edges[f"ph{k}"] > (rises[-1] if rises else
-                                                   start + MEASURE_CYCLE * PERIOD)]
-        if later.size == 0 or (rises and later[0] >= rises[0] + PERIOD):
-            raise PhasesUnread(f"no rising edge of ph{k} in the cycle")
+class Unsettled(measure.MeasureError):
+    """A level whose lock error still moved at the end of its hold."""
+
+
+def phase_cycle(edges, falls, first, stop):
+    """Rises of the eight phases from ph0's rise at first, and their duties, or None where the
+    cycle is not whole inside the hold."""
+    rises = [first]
+    for k in range(1, PHASES):
+        later = edges[f"ph{k}"][edges[f"ph{k}"] > rises[-1]]
+        if later.size == 0 or later[0] >= first + PERIOD:
+            return None
         rises.append(later[0])
     # The input is periodic and the level steady, so high time over the input period is the duty.
     duty = []
     for k in range(PHASES):
         fall = falls[f"ph{k}"][falls[f"ph{k}"] > rises[k]]
         if fall.size == 0 or fall[0] > min(rises[k] + PERIOD, stop):
-            raise PhasesUnread(f"ph{k} does not fall within its period in the hold")
+            return None
         duty.append((fall[0] - rises[k]) / PERIOD)
-    return error, measure.spacings(rises, PERIOD), np.array(duty)
+    return rises, np.array(duty)
+
+
+def window_figures(edges, falls, start, stop):
+    """Lock error, spacings and duty of one vctrl level held from start to stop, the phases
+    from the last whole cycle that starts after MEASURE_CYCLE."""
+    error = lock_error(edges, start, stop)
+    if abs(error) > PERIOD / 4:
+        raise PhasesUnread(f"line edge {error * 1e12:.1f} ps from the reference")
+    firsts = edges["ph0"][(edges["ph0"] > start + MEASURE_CYCLE * PERIOD) & (edges["ph0"] < stop)]
+    for first in firsts[::-1]:
+        cycle = phase_cycle(edges, falls, first, stop)
+        if cycle is not None:
+            rises, duty = cycle
+            return error, measure.spacings(rises, PERIOD), duty
+    raise PhasesUnread("no whole cycle of the eight phases in order in the hold")
+
+
+def lock_errors(edges, start, stop):
+    """Each line edge in the hold less the reference edge nearest it."""
+    line_edges = edges["t16"][(edges["t16"] > start) & (edges["t16"] < stop)]
+    if line_edges.size == 0:
+        raise measure.MeasureError(f"no line edge in the hold from {start:.3e} s")
+    if edges["refd"].size == 0:
+        raise measure.MeasureError("no reference edge in the hold")
+    nearest = np.argmin(np.abs(edges["refd"][None, :] - line_edges[:, None]), axis=1)
+    return line_edges - edges["refd"][nearest]
 
 
 def lock_error(edges, start, stop):
     """Time of the last line edge in the hold less the nearest reference edge."""
-    line_edges = edges["t16"][(edges["t16"] > start) & (edges["t16"] < stop)]
-    if line_edges.size == 0:
-        raise measure.MeasureError(f"no line edge in the hold from {start:.3e} s")
-    return line_edges[-1] - edges["refd"][np.argmin(np.abs(edges["refd"] - line_edges[-1]))]
+    return lock_errors(edges, start, stop)[-1]
 
 
-def analyse(waves, vdd):
-    """Lock error, spacings and duty of one level's transient; spacing and duty are None
-    where a level far from lock leaves its phases out of order."""
-    edges = {name: measure.crossings(*waves[name], vdd / 2) for name in WAVES}
-    falls = {f"ph{k}": measure.crossings(*waves[f"ph{k}"], vdd / 2, "fall") for k in range(PHASES)}
+def movement(errors):
+    """How far the lock error moved over the last period of the hold."""
+    if len(errors) < 2:
+        raise measure.MeasureError("fewer than two line edges in the hold: no settling test")
+    return float(abs(errors[-1] - errors[-2]))
+
+
+def level_figures(edges, falls, start, stop):
+    """Lock error, spacings, duty and last-period movement of one level. Spacing and duty are
+    None where a level far from lock leaves its phases out of order; a level whose phases are
+    read must have settled."""
+    moved = movement(lock_errors(edges, start, stop))
     try:
-        return window_figures(edges, falls, 0.0, HOLD_CYCLES * PERIOD)
+        error, spacing, duty = window_figures(edges, falls, start, stop)
     except PhasesUnread:
-        error = lock_error(edges, 0.0, HOLD_CYCLES * PERIOD)
+        error = lock_error(edges, start, stop)
         # past about half a period the nearest reference edge may be the wrong one
         if abs(error) > FARTHEST_ERROR:
             raise measure.MeasureError(f"line edge {error * 1e12:.1f} ps from the reference")
-        return error, None, None
+        return error, None, None, moved
+    if moved > SETTLED_MOVEMENT:
+        raise Unsettled(f"the lock error still moved by {moved * 1e12:.3f} ps over the last "
+                        f"period of the hold, more than {SETTLED_MOVEMENT * 1e12:.3f} ps")
+    return error, spacing, duty, moved
+
+
+def analyse(waves, vdd):
+    """Lock error, spacings, duty and last-period movement of one level's transient."""
+    edges = {name: measure.crossings(*waves[name], vdd / 2) for name in WAVES}
+    falls = {f"ph{k}": measure.crossings(*waves[f"ph{k}"], vdd / 2, "fall") for k in range(PHASES)}
+    return level_figures(edges, falls, 0.0, HOLD_CYCLES * PERIOD)
 
 
 class OutsideLevels(measure.MeasureError):
@@ -203,6 +285,8 @@ class OutsideLevels(measure.MeasureError):
     def __init__(self, message, estimate):
         super().__init__(message)
         self.estimate = estimate
+        self.levels = 0
+        self.movement = None
 
 
 def interpolate(levels, figures):
@@ -225,14 +309,52 @@ def interpolate(levels, figures):
 def bias_point(run, drawer, vctrl, name):
     """Node voltages of bias and V-to-I at vctrl, as .ic values for the transient."""
     text = run.simulate(name, bias_deck(drawer, vctrl), None)
-    state = {}
-    for text_line in text.splitlines():
-        match = BIAS_NODES.match(text_line.strip())
-        if match:
-            state[match.group(1)] = float(match.group(2))
-    if "vpb" not in state or "vbn" not in state:
-        raise spicedata.SpiceDataError(f"{run.folder.name}: the bias point printed no vbn or vpb")
-    return state
+    return spicedata.read_node_voltages(text, BIAS_NODES, ("vbn", "vpb"))
+
+
+class BiasCurve:
+    """Bias points of one die's bias and V-to-I, each vctrl run once."""
+
+    def __init__(self, run, drawer):
+        self.run, self.drawer, self.points = run, drawer, {}
+
+    def state(self, vctrl):
+        key = round(vctrl, 5)
+        if key not in self.points:
+            self.points[key] = bias_point(self.run, self.drawer, key, f"bias{len(self.points) + 1}")
+        return self.points[key]
+
+    def vpb(self, vctrl):
+        return self.state(vctrl)["vpb"]
+
+
+def vctrl_for_vpb(vpb_at, target, start, vdd):
+    """vctrl at which vpb_at(vctrl) gives vpb = target, by secant steps from start.
+
+    Where the target lies beyond vctrl of 0 to vdd, the end nearest it is returned.
+    """
+    start = round(start, 5)
+    second = start + VPB_STEP if start + VPB_STEP <= vdd else start - VPB_STEP
+    points = [(start, vpb_at(start)), (second, vpb_at(second))]
+    for _ in range(VPB_POINTS):
+        points.sort(key=lambda point: abs(point[1] - target))
+        (v_a, vpb_a), (v_b, vpb_b) = points[:2]
+        if abs(vpb_a - target) <= VPB_TOLERANCE:
+            return v_a
+        if vpb_a == vpb_b:
+            raise measure.MeasureError(f"vpb stays at {vpb_a * 1e3:.3f} mV from {v_a:.5f} to "
+                                       f"{v_b:.5f} V")
+        slope = (vpb_b - vpb_a) / (v_b - v_a)
+        if slope >= 0:
+            raise measure.MeasureError(f"vpb does not fall as vctrl rises from "
+                                       f"{min(v_a, v_b):.5f} V")
+        step = round(float(np.clip(v_a + (target - vpb_a) / slope, 0.0, vdd)), 5)
+        if any(abs(step - level) < 5e-6 for level, _ in points):
+            # an end already run: the target lies beyond it
+            return step
+        points.append((step, vpb_at(step)))
+    raise measure.MeasureError(f"no vctrl gives vpb = {target * 1e3:.3f} mV within "
+                               f"{VPB_POINTS} bias points")
 
 
 def bracket(points):
@@ -252,10 +374,11 @@ def secant_zero(points):
     return v_a - figures_a[0] * (v_b - v_a) / (figures_b[0] - figures_a[0])
 
 
-def lock_search(measure_at, first, second, vdd):
-    """Levels of vctrl until two bracket the lock; the figures there, interpolated.
+def lock_search(measure_at, first, second, vdd, locate=interpolate):
+    """Levels of vctrl until two bracket the lock; the figures there, by locate.
 
-    measure_at(vctrl) gives (error, spacing, duty) at one level.
+    measure_at(vctrl) gives (error, spacing, duty) at one level; locate takes the two levels
+    and their figures, as interpolate does.
     """
     points = [(first, measure_at(first)), (second, measure_at(second))]
     while True:
@@ -266,7 +389,7 @@ def lock_search(measure_at, first, second, vdd):
         if found:
             (v_a, figures_a), (v_b, figures_b) = found
             if figures_a[1] is not None and figures_b[1] is not None:
-                return interpolate((v_a, v_b), [figures_a, figures_b])
+                return locate((v_a, v_b), [figures_a, figures_b])
             # A side far from lock has no phases: a new level inside the bracket, at the zero of
             # the straight line through the two levels nearest the lock, and OVERSHOOT past it
             # toward the side without phases, so that the next bracket has phases on both sides.
@@ -294,39 +417,166 @@ def lock_search(measure_at, first, second, vdd):
         estimate += OVERSHOOT if estimate > nearest else -OVERSHOOT
         estimate = float(np.clip(estimate, nearest - LARGEST_STEP, nearest + LARGEST_STEP))
         estimate = float(np.clip(estimate, low, high))
+        # The curve flattens toward an end of the range, where the straight line creeps up on a
+        # zero beyond it, so the end itself is measured.
+        for end in (low, high):
+            if abs(estimate - end) < END_SNAP:
+                estimate = end
         points.append((estimate, measure_at(estimate)))
 
 
-def seed_run(run, library, seed, cells, band, centre, span, nominal_vpb=None):
-    """Levels of vctrl for one seed (None: no draws) until its lock is bracketed; figures there.
+def sensitivities(levels):
+    """The line's sensitivities at its lock: d(error)/d(vpb) and d(error)/d(vctrl), and
+    d(spacing)/d(error) and d(duty)/d(error) of each phase. levels holds (vctrl, vpb, (error,
+    spacing, duty)).
 
-    With nominal_vpb = (vpb at centre, dvpb/dvctrl) of the undrawn V-to-I, the first levels
-    move by the seed's own shift of vpb, because the draws of bias and V-to-I move the whole
-    line at once.
+    Each is the slope at zero error of the parabola through the three levels with phases
+    nearest the lock, or of the straight line through two where only two have phases. On the
+    nominal line at tt the straight line through the two levels nearest the lock, both on one
+    side of it, gave 0.824 ps/mV of vpb where the parabola gave 0.872, and the seeds' own
+    levels beside their locks 0.882 to 0.897.
     """
-    sub = run.child(("nominal" if seed is None else f"seed{seed:02d}") + f"-band{band}")
+    read = sorted((level for level in levels if level[2][1] is not None),
+                  key=lambda level: abs(level[2][0]))[:3]
+    if len(read) < 2:
+        raise measure.MeasureError("fewer than two levels with phases: no sensitivities")
+    error = np.array([level[2][0] for level in read]) * 1e12
+    if np.unique(error).size < error.size:
+        raise measure.MeasureError("two levels give the same line delay")
+    columns = np.column_stack([[level[1] for level in read], [level[0] for level in read],
+                               [level[2][1] for level in read], [level[2][2] for level in read]])
+    slope = np.polyfit(error, columns, len(read) - 1)[-2] * 1e12
+    # a higher vpb starves the elements, so the line slows
+    if slope[0] <= 0 or slope[1] >= 0:
+        raise measure.MeasureError("the lock error does not grow with vpb and fall with vctrl")
+    return {"vpb": 1 / slope[0], "vctrl": 1 / slope[1], "spacing": slope[2:2 + PHASES],
+            "duty": slope[2 + PHASES:]}
+
+
+def next_vpb(levels, slope):
+    """vpb of the next level: Newton with the measured slope from one level, the secant of the
+    two nearest the lock from two or more."""
+    nearest = sorted(levels, key=lambda level: abs(level[2][0]))
+    _, vpb_a, (error_a, *_) = nearest[0]
+    if len(nearest) > 1:
+        _, vpb_b, (error_b, *_) = nearest[1]
+        if error_a != error_b and vpb_a != vpb_b and (error_b - error_a) / (vpb_b - vpb_a) > 0:
+            slope = (error_b - error_a) / (vpb_b - vpb_a)
+    return vpb_a - error_a / slope
+
+
+def corrected_lock(levels, slopes, vpb_at, vdd):
+    """vctrl, spacing and duty at lock from the level with phases nearest it, corrected to zero
+    error with slopes, or None where no level lies within CORRECTABLE."""
+    read = [level for level in levels if level[2][1] is not None]
+    if not read:
+        return None
+    level, level_vpb, (error, spacing, duty) = min(read, key=lambda item: abs(item[2][0]))
+    if abs(error) > CORRECTABLE:
+        return None
+    vctrl = vctrl_for_vpb(vpb_at, level_vpb - error / slopes["vpb"], level, vdd)
+    if not CONTROL_MARGIN <= vctrl <= vdd - CONTROL_MARGIN:
+        raise OutsideLevels(f"no lock in the control range: the lock lies at {vctrl:.3f} V",
+                            vctrl)
+    return vctrl, spacing - error * slopes["spacing"], duty - error * slopes["duty"]
+
+
+def single_level_lock(measure_at, vpb_at, reference, vdd):
+    """Lock of one die from levels placed by the nominal line's lock in the same band.
+
+    The line sees vctrl only through vpb, so the first level sits where this die's vpb is the
+    nominal one at lock, and the level nearest the lock, once within CORRECTABLE, is corrected
+    to zero error with the nominal's sensitivities. In the bracket run at tt the sensitivity to
+    vpb held within 4% over the dies while that to vctrl went from 0.20 to 0.63 ps/mV with
+    their V-to-I, so each die's own bias points carry vpb back to vctrl.
+
+    measure_at(vctrl) gives (error, spacing, duty); vpb_at(vctrl) this die's vpb. Returns
+    vctrl, spacing and duty at lock and the levels run as (vctrl, vpb, figures).
+    """
+    slopes = reference["slopes"]
+    low, high = CONTROL_MARGIN, vdd - CONTROL_MARGIN
+    levels = []
+    target, start = reference["vpb"], reference["vctrl"]
+    while True:
+        vctrl = vctrl_for_vpb(vpb_at, target, start, vdd)
+        if not low <= vctrl <= high:
+            # the end of the control range is measured once before the lock is called outside
+            end = low if vctrl < low else high
+            if any(abs(level[0] - end) < 1e-6 for level in levels):
+                raise OutsideLevels(f"no lock in the control range: the line's zero lies at "
+                                    f"{vctrl:.3f} V", vctrl)
+            vctrl = end
+        if levels:
+            nearest = min(levels, key=lambda level: abs(level[0] - vctrl))[0]
+            vctrl = round(float(np.clip(vctrl, nearest - LARGEST_STEP, nearest + LARGEST_STEP)), 5)
+        levels.append((vctrl, vpb_at(vctrl), measure_at(vctrl)))
+
+        lock = corrected_lock(levels, slopes, vpb_at, vdd)
+        if lock is not None:
+            return (*lock, levels)
+        if len(levels) >= MOST_LEVELS:
+            raise measure.MeasureError(f"no level of {len(levels)} lies within "
+                                       f"{CORRECTABLE * 1e12:.1f} ps of the lock")
+        target, start = next_vpb(levels, slopes["vpb"]), levels[-1][0]
+
+
+def seed_run(run, library, seed, cells, band, centre, span, reference=None):
+    """Lock of one seed (None: no draws) in one band, with its figures there.
+
+    With reference, the nominal line's lock in this band, the die takes single levels placed
+    and corrected by it. Without, levels from centre - span and centre + span until two bracket
+    the lock, then one more where vpb meets the straight line between them, corrected with the
+    bracket's own sensitivities. At tt that straight line alone missed the lock by 0.9 to 2.6 ps
+    (up to 3.8 mV of vctrl) over the wide brackets from the model's lock and from park.
+    """
+    name = ("nominal" if seed is None else f"seed{seed:02d}") + f"-band{band}"
+    sub = run.child(name)
     drawer = draws.Drawer(library, seed, cells)
-    if nominal_vpb is not None:
-        vpb, slope = nominal_vpb
-        centre -= (bias_point(sub, drawer, centre, "centre")["vpb"] - vpb) / slope
-    level_waves = []
+    curve = BiasCurve(sub, drawer)
+    level_waves, movements, levels = [], [], []
 
     def measure_at(vctrl):
         index = len(level_waves) + 1
-        state = bias_point(sub, drawer, vctrl, f"bias{index}")
-        deck, stop = transient_deck(drawer, band, vctrl, state, run.vdd)
+        deck, stop = transient_deck(drawer, band, vctrl, curve.state(vctrl), run.vdd)
         sub.simulate(f"level{index}", deck, stop)
         (sub.folder / "mismatch.txt").rename(sub.folder / f"level{index}.txt")
         waves = spicedata.read_wrdata(sub.folder / f"level{index}.txt", WAVES)
         level_waves.append(waves)
-        return analyse(waves, run.vdd)
+        try:
+            error, spacing, duty, moved = analyse(waves, run.vdd)
+        except Unsettled as unsettled:
+            raise Unsettled(f"{name} level{index} at {vctrl:.5f} V: {unsettled}") from None
+        if spacing is not None:
+            movements.append(moved)
+        figures = (error, spacing, duty)
+        levels.append((round(vctrl, 5), curve.vpb(vctrl), figures))
+        return figures
 
-    vctrl, spacing, duty = lock_search(measure_at, centre - span, centre + span, run.vdd)
-    if len(level_waves) > 2:
-        sub.log(f"{sub.folder.name}: {len(level_waves)} levels to bracket the lock")
+    def vpb_located(pair, figures):
+        lock_vpb, spacing, duty = interpolate((curve.vpb(pair[0]), curve.vpb(pair[1])), figures)
+        return vctrl_for_vpb(curve.vpb, lock_vpb, pair[0], run.vdd), spacing, duty
+
+    try:
+        if reference is not None:
+            vctrl, spacing, duty, _ = single_level_lock(measure_at, curve.vpb, reference, run.vdd)
+        else:
+            vctrl, spacing, duty = lock_search(measure_at, centre - span, centre + span, run.vdd,
+                                               vpb_located)
+            own = {"vctrl": vctrl, "vpb": curve.vpb(vctrl), "slopes": sensitivities(levels)}
+            lock = corrected_lock(levels, own["slopes"], curve.vpb, run.vdd)
+            if lock is None:
+                lock = single_level_lock(measure_at, curve.vpb, own, run.vdd)[:3]
+            vctrl, spacing, duty = lock
+    except OutsideLevels as outside:
+        outside.levels, outside.movement = len(level_waves), max(movements, default=None)
+        raise
+    if len(level_waves) > (1 if reference is not None else 3):
+        sub.log(f"{name}: {len(level_waves)} levels to the lock")
+    slopes = sensitivities(levels) if sum(level[2][1] is not None for level in levels) > 1 else None
     rise, fall = element_delays(level_waves[0], run.vdd)
-    return {"vctrl": vctrl, "spacing": spacing, "duty": duty, "devices": drawer.count(),
-            "rise": rise, "fall": fall, "levels": len(level_waves)}
+    return {"vctrl": vctrl, "vpb": curve.vpb(vctrl), "spacing": spacing, "duty": duty,
+            "slopes": slopes, "devices": drawer.count(), "rise": rise, "fall": fall,
+            "levels": len(level_waves), "movement": max(movements)}
 
 
 def element_delays(waves, vdd):
@@ -343,43 +593,55 @@ def element_delays(waves, vdd):
     return np.array(rise), np.array(fall)
 
 
-def vpb_slope(run, library, centre):
-    """vpb of the undrawn V-to-I at centre, and its slope against vctrl."""
-    sub = run.child("nominal")
-    drawer = draws.Drawer(library, None, ())
-    low = bias_point(sub, drawer, centre - SEED_SPAN, "slope_low")["vpb"]
-    high = bias_point(sub, drawer, centre + SEED_SPAN, "slope_high")["vpb"]
-    middle = bias_point(sub, drawer, centre, "slope_centre")["vpb"]
-    return middle, (high - low) / (2 * SEED_SPAN)
-
-
 def errors(result):
     spacing_error = float(np.max(np.abs(result["spacing"] - PERIOD / PHASES)))
     duty_error = float(np.max(np.abs(result["duty"] - 0.5)))
     return spacing_error, duty_error
 
 
-def die_locks(run, library, seed, cells, first):
+def die_locks(run, library, seed, cells, first, reference_for=None):
     """A die's lock in a band, run once when first asked; OutsideLevels where it has none in
-    the control range. first = (band, centre, span, shift) starts the lock search in that band;
-    any other band starts from park with the nominal span."""
-    first_band, centre, span, shift = first
+    the control range. first = (band, centre, span, reference) starts the die in that band,
+    from the nominal line's lock there where reference holds it. Any other band starts from
+    the nominal line's lock in that band where reference_for(band) gives one, and otherwise as
+    a bracket from park with the nominal span."""
+    first_band, centre, span, reference = first
     found = {}
 
     def lock(band):
         if band not in found:
             try:
                 if band == first_band:
-                    found[band] = seed_run(run, library, seed, cells, band, centre, span, shift)
+                    found[band] = seed_run(run, library, seed, cells, band, centre, span,
+                                           reference)
                 else:
-                    found[band] = seed_run(run, library, seed, cells, band, run.vdd / 2,
-                                           NOMINAL_SPAN)
+                    other = reference_for(band) if reference_for else None
+                    if other is not None:
+                        found[band] = seed_run(run, library, seed, cells, band, other["vctrl"],
+                                               None, other)
+                    else:
+                        found[band] = seed_run(run, library, seed, cells, band, run.vdd / 2,
+                                               NOMINAL_SPAN)
             except OutsideLevels as outside:
                 run.log(f"{die_name(seed)}: no lock in band {band} in the control range "
                         f"({outside})")
                 found[band] = outside
         return found[band]
     return lock
+
+
+def nominal_references(nominal_lock):
+    """The nominal line's lock in a band as a start for the dies, run once for all of them, or
+    None where it has no lock there or too few levels for sensitivities."""
+    guard = threading.Lock()
+
+    def reference_for(band):
+        with guard:
+            found = nominal_lock(band)
+        if not locked(found) or found["slopes"] is None:
+            return None
+        return found
+    return reference_for
 
 
 def die_name(seed):
@@ -458,11 +720,23 @@ def seeds_of(run, band, centre, cells, seeds=SEEDS, beside=None):
     start = band if nominal["band"] is None else nominal["band"]
     first = (start, centre, NOMINAL_SPAN, None)
     if locked(nominal_lock(start)):
-        start_lock = nominal_lock(start)["vctrl"]
-        first = (start, start_lock, SEED_SPAN, vpb_slope(run, library, start_lock))
+        reference = nominal_lock(start)
+        if reference["slopes"] is None:
+            raise measure.MeasureError("the nominal line's lock has fewer than two levels with "
+                                       "phases, so no sensitivities for the seeds")
+        slopes = reference["slopes"]
+        run.log(f"nominal sensitivities at lock in band {start}: "
+                f"{slopes['vctrl'] * 1e9:+.3f} ps/mV of vctrl, {slopes['vpb'] * 1e9:+.3f} ps/mV "
+                f"of vpb, wrap spacing {slopes['spacing'][-1]:+.3f} ps/ps, "
+                f"duty of ph7 {slopes['duty'][-1] * 1e-10:+.4f} %/ps")
+        first = (start, reference["vctrl"], None, reference)
+    # A die that the edge checks move to another band starts there from the nominal line's lock
+    # in that band. From park a bracket took three or four levels a die at tt.
+    reference_for = nominal_references(nominal_lock)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         verdicts = list(pool.map(
-            lambda seed: judge(die_locks(run, library, seed, cells, first), start, levels), seeds))
+            lambda seed: judge(die_locks(run, library, seed, cells, first, reference_for), start,
+                               levels), seeds))
     for seed, verdict in zip(seeds, verdicts):
         run.log(describe(seed, verdict))
     return {"levels": levels, "start": start, "nominal": nominal, "verdicts": verdicts,
@@ -494,6 +768,22 @@ def lock_spread(locks):
     if locks.size > 1:
         figures["lock_vctrl_sigma_mv"] = float(np.std(locks, ddof=1)) * 1e3
     return figures
+
+
+def level_tally(verdicts):
+    """Levels run over every die and band, and the largest last-period movement of a level
+    whose phases were read (None where there is none)."""
+    total, moved = 0, []
+    for verdict in verdicts:
+        for found in verdict["locks"].values():
+            if locked(found):
+                total += found["levels"]
+                moved.append(found["movement"])
+            else:
+                total += found.levels
+                if found.movement is not None:
+                    moved.append(found.movement)
+    return total, max(moved, default=None)
 
 
 def kept_results(verdicts):
@@ -737,6 +1027,10 @@ def mismatch(run, corner):
     no_band, outside_guard = tally(verdicts)
     print(f"seeds_no_band = {no_band}")
     print(f"seeds_outside_guard = {outside_guard}")
+    levels_total, residual = level_tally([nominal, *verdicts])
+    print(f"levels_total = {levels_total}")
+    if residual is not None:
+        print(f"residual_movement_ps = {residual * 1e12:.4f}")
 
     # spread of the lock and of the element current
     print(f"lock_vctrl_band = {start}")

@@ -35,6 +35,10 @@ def fit_corner(run):
     params = run.folder / "dactap_params.sv"
     params.write_text(model_fit.render(fit, f"the model bench run in {run.folder.name}"))
     run.log(f"delay fit: rms {fit['rms'] * 1e12:.3f} ps, worst {fit['worst'] * 1e12:.3f} ps")
+    code, middle = fitdecks.PRESET_CODE, len(pump["grid"]) // 2
+    run.log(f"pump at code {code}, {pump['grid'][middle]:.3f} V: up {fit['i_up'][code, middle] * 1e6:.1f} "
+            f"uA and down {fit['i_dn'][code, middle] * 1e6:.1f} uA from the charge of each compare, "
+            f"{pump['i_up'][code, middle] * 1e6:.1f} and {pump['i_dn'][code, middle] * 1e6:.1f} uA DC")
     return fit, line_figures, params
 
 

@@ -68,7 +68,7 @@ class Run:
             (child.folder / include).write_text((self.folder / include).read_text())
         return child
 
-    def simulate(self, name, deck, stop_time):
+    def simulate(self, name, deck, stop_time, stepped_singular=False):
         (self.folder / f"{name}.sp").write_text(deck)
         started = time.time()
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
@@ -78,7 +78,7 @@ class Run:
         self.log(f"{name}: ngspice took {time.time() - started:.0f} s")
         if result.returncode != 0:
             raise spicedata.SpiceDataError(f"ngspice exited {result.returncode} on {name}")
-        spicedata.check_log(text, stop_time)
+        spicedata.check_log(text, stop_time, stepped_singular)
         return text
 
 

@@ -68,14 +68,55 @@ def read_figures(text, names):
     return found
 
 
-def check_log(text, stop_time):
-    """Fail on an ngspice error, or a transient that ended before stop_time."""
+def read_node_voltages(text, pattern, required):
+    """Node voltages from the `print all` of an operating point, those whose names pattern
+    matches in full; every name in required must be among them."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or not re.fullmatch(pattern, words[0]):
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise SpiceDataError(f"node {words[0]} reads {words[2]}, not a number") from None
+        if not math.isfinite(value):
+            raise SpiceDataError(f"node {words[0]} is not finite")
+        found[words[0]] = value
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise SpiceDataError("the operating point printed no " + ", ".join(missing))
+    return found
+
+
+def check_log(text, stop_time, stepped_singular=False):
+    """Fail on an ngspice error, or a transient that ended before stop_time.
+
+    With stepped_singular, a singular matrix that gmin stepping passes through is let by, but
+    only where the same stepping then reports itself completed.
+    """
+    stepping = False
+    passed = []
     for line in text.splitlines():
         lower = line.lower()
         if lower.startswith("error") or " error:" in lower or "aborted" in lower:
             raise SpiceDataError("ngspice reported: " + line.strip())
-        if "timestep too small" in lower or "singular matrix" in lower:
+        if "gmin stepping" in lower and "starting" in lower:
+            stepping = True
+        elif "gmin stepping completed" in lower:
+            stepping = False
+            passed.clear()
+        elif "gmin stepping failed" in lower:
+            stepping = False
+        if "singular matrix" in lower:
+            if not (stepped_singular and stepping):
+                raise SpiceDataError("ngspice reported: " + line.strip())
+            passed.append(line.strip())
+        if "timestep too small" in lower:
             raise SpiceDataError("ngspice reported: " + line.strip())
+    if passed:
+        raise SpiceDataError("ngspice reported: " + passed[0] + ", in a gmin stepping that "
+                             "did not complete")
     if stop_time is not None:
         reached = re.findall(r"^reached\s*=\s*(\S+)", text, re.MULTILINE)
         if not reached:

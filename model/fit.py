@@ -171,6 +171,39 @@ def pump_current(vctrl, coefficients, vmid):
     return coefficients[0] + coefficients[1] * x + coefficients[2] * x * x
 
 
+def detector_widths(skew, offset, reset):
+    """up and dn widths that the model's detector gives at skew t(fb) - t(ref): dn rises
+    skew - offset after up, and both fall reset after the later one."""
+    lag = np.asarray(skew, dtype=float) - offset
+    return reset + np.maximum(lag, 0), reset + np.maximum(-lag, 0)
+
+
+def charge_currents(skew, charge, offset, reset):
+    """Up and down currents that give the measured charge of three compares at the model
+    detector's widths, charge = i_up w_up - i_dn w_dn: exactly the charge of the compare nearest
+    zero skew, which sets where the loop balances, and the change between the outer two, which
+    sets its gain.
+
+    The pump's own switching moves charge that its DC currents do not show, so the loop's gain
+    and balance follow these currents and not the DC ones.
+    """
+    skew = np.asarray(skew, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if skew.shape != (3,) or charge.shape != (3,) or not (np.all(np.isfinite(skew))
+                                                         and np.all(np.isfinite(charge))):
+        raise FitError("need three finite compares, each with its skew and charge")
+    order = np.argsort(skew)
+    skew, charge = skew[order], charge[order]
+    if not (skew[0] - offset < 0 < skew[2] - offset):
+        raise FitError("the outer compares must lead and trail the detector's offset")
+    up, dn = detector_widths(skew, offset, reset)
+    rows = np.array([[up[2] - up[0], dn[0] - dn[2]], [up[1], -dn[1]]])
+    i_up, i_dn = np.linalg.solve(rows, [charge[2] - charge[0], charge[1]])
+    if not (i_up > 0 and i_dn > 0):
+        raise FitError(f"charge currents up {i_up:.3e} A, down {i_dn:.3e} A are not positive")
+    return float(i_up), float(i_dn)
+
+
 def loop_gain(band, vctrl, code, fit):
     """Loop gain per reference cycle, G = Icp Kdl / C, at a lock point.
 
@@ -195,8 +228,6 @@ def fit_all(vdd, line, pump, timing):
         if not np.isfinite(value) or value <= 0:
             raise FitError(f"pump figure {key} is {value}")
         fit[key] = value
-    fit["up"] = [fit_quadratic(pump["grid"], pump["i_up"][code], vmid) for code in range(4)]
-    fit["dn"] = [fit_quadratic(pump["grid"], pump["i_dn"][code], vmid) for code in range(4)]
     for key in ("receiver", "phgen", "tapbuf"):
         fit[key] = float(line[key])
     fit["vtoi_tau"] = float(pump["vtoi_tau"])
@@ -204,6 +235,17 @@ def fit_all(vdd, line, pump, timing):
     fit["pfd_up"] = PFD_DELAY + offset / 2
     fit["pfd_dn"] = PFD_DELAY - offset / 2
     fit["pfd_reset"] = float(timing["pfd_reset"]) - abs(offset) / 2
+    skews = np.asarray(pump["pulse_skew"], dtype=float)
+    charges = np.asarray(pump["pulse_charge"], dtype=float)
+    grid = np.asarray(pump["grid"], dtype=float)
+    if skews.shape != charges.shape or skews.shape[:2] != (4, grid.size):
+        raise FitError(f"pulse figures of shape {skews.shape} for 4 codes and {grid.size} points")
+    currents = np.array([[charge_currents(skews[code, index], charges[code, index], offset,
+                                          fit["pfd_reset"]) for index in range(grid.size)]
+                         for code in range(4)])
+    fit["i_up"], fit["i_dn"] = currents[:, :, 0], currents[:, :, 1]
+    fit["up"] = [fit_quadratic(grid, fit["i_up"][code], vmid) for code in range(4)]
+    fit["dn"] = [fit_quadratic(grid, fit["i_dn"][code], vmid) for code in range(4)]
     for key in ("window", "ckok_fall", "ckok_rise", "release_delay", "arm_delay", "div_delay"):
         fit[key] = float(timing[key])
     for key in ("pfd_reset", "window", "ckok_fall", "ckok_rise", "receiver", "phgen", "tapbuf",
@@ -304,8 +346,10 @@ def load_inputs(path):
         if key in line:
             line[key] = np.array(line[key])
     pump = dict(data["pump"])
-    pump["i_up"] = np.array(pump["i_up"])
-    pump["i_dn"] = np.array(pump["i_dn"])
+    for key in ("grid", "i_up", "i_dn", "pulse_skew", "pulse_charge"):
+        if key not in pump:
+            raise FitError(f"{path} has no pump {key}")
+        pump[key] = np.array(pump[key])
     return data["vdd"], line, pump, data["timing"]
 
 

@@ -179,6 +179,53 @@ def test_fit_quadratic_known_answer_and_bad_input():
         fit.fit_quadratic(GRID, np.append(values[:4], np.nan), VMID)
 
 
+# charge-equivalent pump currents
+OFFSET = -0.8 * PS
+RESET = 26.6 * PS
+SKEWS = np.array([10, -10, 0.3]) * PS
+
+
+def charges(i_up, i_dn, skews=SKEWS, offset=OFFSET, reset=RESET):
+    up, dn = fit.detector_widths(skews, offset, reset)
+    return i_up * up - i_dn * dn
+
+
+def test_detector_widths_follow_the_later_input():
+    up, dn = fit.detector_widths(np.array([10, -10, -0.8]) * PS, OFFSET, RESET)
+    assert up == pytest.approx(np.array([37.4, 26.6, 26.6]) * PS)
+    assert dn == pytest.approx(np.array([26.6, 35.8, 26.6]) * PS)
+
+
+def test_charge_currents_known_answer_in_any_order():
+    measured = charges(90e-6, 95e-6)
+    assert fit.charge_currents(SKEWS, measured, OFFSET, RESET) == pytest.approx((90e-6, 95e-6))
+    order = [2, 0, 1]
+    assert fit.charge_currents(SKEWS[order], measured[order], OFFSET, RESET) == pytest.approx(
+        (90e-6, 95e-6))
+
+
+def test_charge_currents_take_the_balance_from_the_middle_compare():
+    print("a charge at zero skew that the outer two do not show moves the down current")
+    measured = charges(90e-6, 95e-6)
+    measured[2] -= 0.1e-15
+    i_up, i_dn = fit.charge_currents(SKEWS, measured, OFFSET, RESET)
+    assert i_up * fit.detector_widths(SKEWS[2], OFFSET, RESET)[0] \
+        - i_dn * fit.detector_widths(SKEWS[2], OFFSET, RESET)[1] == pytest.approx(measured[2])
+    assert i_dn > 95e-6
+
+
+def test_charge_currents_swapped_skews_or_bad_compares_fail():
+    measured = charges(90e-6, 95e-6)
+    with pytest.raises(fit.FitError):
+        fit.charge_currents(-SKEWS, measured, OFFSET, RESET)
+    with pytest.raises(fit.FitError):
+        fit.charge_currents(np.array([10, 5, 0.3]) * PS, measured, OFFSET, RESET)
+    with pytest.raises(fit.FitError):
+        fit.charge_currents(SKEWS[:2], measured[:2], OFFSET, RESET)
+    with pytest.raises(fit.FitError):
+        fit.charge_currents(SKEWS, np.array([measured[0], np.nan, measured[2]]), OFFSET, RESET)
+
+
 def inputs(truth=TRUE):
     band, vctrl, delay = shape(truth)
     line = {"vctrl": GRID, "delay": table(truth), "shape_band": band, "shape_vctrl": vctrl,
@@ -186,7 +233,10 @@ def inputs(truth=TRUE):
     pump = {"grid": GRID, "i_up": np.outer(np.arange(1, 5), np.full(5, 40e-6)),
             "i_dn": np.outer(np.arange(1, 5), np.full(5, 40e-6)), "c_ctrl": 0.2e-12,
             "park_v": 0.35, "fast_v": 0.55, "slow_v": 0.15, "park_r": 5e3, "fast_r": 5e3,
-            "slow_r": 5e3, "bias_on": 6e-9, "vtoi_tau": 120e-12}
+            "slow_r": 5e3, "bias_on": 6e-9, "vtoi_tau": 120e-12,
+            "pulse_skew": np.tile(SKEWS, (4, 5, 1)),
+            "pulse_charge": np.array([[charges(40e-6 * code, 42e-6 * code)] * 5
+                                      for code in range(1, 5)])}
     timing = {"pfd_reset": 27 * PS, "pfd_offset": -0.8 * PS, "window": 35 * PS,
               "ckok_fall": 1.2e-9, "ckok_rise": 70 * PS, "release_delay": 22 * PS,
               "arm_delay": 21 * PS, "div_delay": 60 * PS}
@@ -197,6 +247,8 @@ def test_fit_all_splits_the_pfd_offset_and_renders_every_parameter():
     result = fit.fit_all(VDD, *inputs())
     assert result["pfd_up"] - result["pfd_dn"] == pytest.approx(-0.8 * PS)
     assert result["pfd_reset"] == pytest.approx(26.6 * PS)
+    assert result["up"][1] == pytest.approx([80e-6, 0, 0], abs=1e-12)
+    assert result["dn"][3] == pytest.approx([168e-6, 0, 0], abs=1e-12)
     text = fit.render(result, "a test")
     for name in ("DRIVE_KNOTS", "drive_level", "drive_slope", "band_intrinsic", "band_quadratic",
                  "C_CTRL", "SLOW_R", "WINDOW", "CKOK_FALL",
@@ -244,6 +296,15 @@ def test_preset_vctrl_gives_twenty_ps_on_the_reachable_side():
     assert error == pytest.approx(20 * PS)
     line = 16 * fit.element_delay(2, vctrl, result)
     assert line == pytest.approx(loop_bench.PERIOD + 20 * PS, abs=0.05 * PS)
+
+
+def test_preset_vctrl_takes_a_given_start_error():
+    result = fit.fit_all(VDD, *inputs())
+    vctrl, error = loop_bench.preset_vctrl(result, 2, (3.5 * PS,))
+    assert error == pytest.approx(3.5 * PS)
+    line = 16 * fit.element_delay(2, vctrl, result)
+    assert line == pytest.approx(loop_bench.PERIOD + 3.5 * PS, abs=0.05 * PS)
+    assert loop_bench.preset_vctrl(result, 2, (-3.5 * PS,))[0] > vctrl
 
 
 def test_preset_vctrl_fails_out_of_reach():

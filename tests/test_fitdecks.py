@@ -540,3 +540,59 @@ def test_step_time_constant_rejects_unsettled_and_garbled():
     value[100] = np.nan
     with pytest.raises(MeasureError):
         fitdecks.step_time_constant(time, value, 2e-9)
+
+
+# pump charge per compare
+def pulse_waves(skews, charges, cut=None):
+    """Held-source current with one square pulse of the given charge after each reference edge,
+    and reference and detector inputs with the given skews."""
+    time = np.arange(0, fitdecks.pulse_stop() + 1 * PS, 0.25 * PS)
+    rises = fitdecks.pulse_rises()
+    current = np.zeros_like(time)
+    for rise, charge in zip(rises, charges):
+        inside = (time >= rise + 10 * PS) & (time < rise + 30 * PS)
+        current[inside] = charge / (20 * PS)
+    ref = logic_wave(time, rises, rises + PERIOD / 2)
+    fb = logic_wave(time, rises + skews, rises + skews + PERIOD / 2)
+    if cut is not None:
+        keep = time < cut
+        return {"i": (time[keep], current[keep]), "refd": (ref[0][keep], ref[1][keep]),
+                "fb": (fb[0][keep], fb[1][keep])}
+    return {"i": (time, current), "refd": ref, "fb": fb}
+
+
+def test_compare_charges_known_answer_after_the_warm_up():
+    skews = np.array([0, 10, -10, 0]) * PS
+    charges = np.array([5, 0.9, -0.9, -0.03]) * 1e-15
+    found_skews, found_charges = fitdecks.compare_charges(pulse_waves(skews, charges), VDD)
+    assert found_skews == pytest.approx(skews[1:], abs=0.01 * PS)
+    assert found_charges == pytest.approx(charges[1:], rel=1e-3, abs=1e-19)
+
+
+def test_compare_charges_swapped_inputs_read_the_skew_negative():
+    skews = np.array([0, 10, -10, 0]) * PS
+    waves = pulse_waves(skews, np.zeros(4))
+    waves["refd"], waves["fb"] = waves["fb"], waves["refd"]
+    found_skews, _ = fitdecks.compare_charges(waves, VDD)
+    assert found_skews == pytest.approx(-skews[1:], abs=0.01 * PS)
+
+
+def test_compare_charges_cut_run_or_missing_edge_fails():
+    skews = np.array([0, 10, -10, 0]) * PS
+    with pytest.raises(MeasureError):
+        fitdecks.compare_charges(pulse_waves(skews, np.zeros(4), cut=fitdecks.pulse_rises()[-1]), VDD)
+    waves = pulse_waves(skews, np.zeros(4))
+    time, value = waves["fb"]
+    waves["fb"] = (time, np.where(time > fitdecks.pulse_rises()[2] - PERIOD / 8, 0.0, value))
+    with pytest.raises(MeasureError):
+        fitdecks.compare_charges(waves, VDD)
+
+
+def test_pulse_deck_runs_every_code_and_point_from_its_own_operating_point():
+    deck = fitdecks.pulse_deck(VDD)
+    assert deck.count("\ntran ") == fitdecks.CODES * fitdecks.VCTRL_POINTS
+    assert "uic" not in deck
+    assert ".ic v(xpfd.uy)=0.7" in deck and ".ic v(xpfd.rst)=0" in deck
+    assert all(fitdecks.pulse_name(code, index) in deck for code in range(fitdecks.CODES)
+               for index in range(fitdecks.VCTRL_POINTS))
+    assert 'echo "reached = $&reached"' in deck and deck.rstrip().endswith(".end")

@@ -22,7 +22,8 @@ SPACE = PERIOD / 8
 
 
 def hold_edges(start, error=0.0, shift=None, duty=0.5, stop=None):
-    """Rising and falling edges of one steady hold, phases T/8 apart from ph0 at start + 0.6 T."""
+    """Rising and falling edges of one steady hold, phases T/8 apart from ph0 at 0.1 T into
+    each period."""
     shift = shift or {}
     stop = stop if stop is not None else start + mismatch.HOLD_CYCLES * PERIOD
     cycles = np.arange(-2, 8) * PERIOD
@@ -508,12 +509,21 @@ def fake_bench(monkeypatch, locks):
         value = locks[seed][band]
         if isinstance(value, tuple):
             raise mismatch.OutsideLevels("none", value[1])
-        return {"vctrl": value, "spacing": np.full(8, SPACE), "duty": np.full(8, 0.5)}
+        return {"vctrl": value, "vpb": 0.08, "spacing": np.full(8, SPACE),
+                "duty": np.full(8, 0.5), "slopes": SLOPES}
     monkeypatch.setattr(mismatch, "seed_run", seed_run)
     monkeypatch.setattr(mismatch, "netlist_library", lambda run: "")
-    monkeypatch.setattr(mismatch, "vpb_slope", lambda run, library, centre: ("shift", centre))
     monkeypatch.setattr(mismatch.line_bench, "pull_levels", lambda run: LEVELS)
     return calls
+
+
+SLOPES = {"vpb": 0.86e-9, "vctrl": -0.3e-9, "spacing": np.full(8, 0.125), "duty": np.zeros(8)}
+
+
+def started_from(calls, seed, band, vctrl):
+    """Whether the seed started in band from the nominal line's lock at vctrl."""
+    return any(call[:4] == (seed, band, vctrl, None) and call[4]["vctrl"] == vctrl
+               for call in calls)
 
 
 def test_a_nominal_line_with_no_band_still_has_every_die_judged(monkeypatch):
@@ -523,8 +533,8 @@ def test_a_nominal_line_with_no_band_still_has_every_die_judged(monkeypatch):
     assert found["nominal"]["no_band"] and found["start"] == 0
     assert [verdict["band"] for verdict in found["verdicts"]] == [0, None]
     assert mismatch.tally(found["verdicts"]) == (1, 1)
-    # the dies start from the nominal line's lock in band 0, shifted by their own vpb
-    assert (1, 0, 0.42, mismatch.SEED_SPAN, ("shift", 0.42)) in calls
+    # the dies start from the nominal line's lock in band 0
+    assert started_from(calls, 1, 0, 0.42)
 
 
 def test_with_no_nominal_lock_the_dies_start_from_the_model(monkeypatch):
@@ -539,4 +549,326 @@ def test_the_dies_start_in_the_band_the_nominal_line_moves_to(monkeypatch):
     found = mismatch.seeds_of(Folder(), 2, 0.25, (), seeds=(1,))
     assert found["nominal"]["band"] == 3 and found["start"] == 3
     assert found["verdicts"][0]["band"] == 3
-    assert calls[-1] == (1, 3, 0.28, mismatch.SEED_SPAN, ("shift", 0.28))
+    assert started_from(calls[-1:], 1, 3, 0.28)
+
+
+# settling of one level
+def drifted(edges, error, drift):
+    """Line edges whose lock error moves by drift a period and ends at error."""
+    count = edges["refd"].size
+    return edges["refd"] + error - drift * np.arange(count - 1, -1, -1)
+
+
+def test_a_settled_level_reports_its_last_period_movement():
+    edges, falls = hold_edges(0.0)
+    edges["t16"] = drifted(edges, 1 * PS, 0.01 * PS)
+    error, spacing, duty, moved = mismatch.level_figures(edges, falls, 0.0, 4.5 * PERIOD)
+    assert error == pytest.approx(1 * PS)
+    assert moved == pytest.approx(0.01 * PS)
+    assert spacing == pytest.approx(np.full(8, SPACE), abs=1e-16)
+    edges["t16"] = drifted(edges, -1 * PS, -0.015 * PS)
+    assert mismatch.level_figures(edges, falls, 0.0, 4.5 * PERIOD)[3] == pytest.approx(0.015 * PS)
+
+
+def test_a_level_still_moving_fails():
+    edges, falls = hold_edges(0.0)
+    for drift in (0.03 * PS, -0.03 * PS, 0.5 * PS):
+        edges["t16"] = drifted(edges, 1 * PS, drift)
+        with pytest.raises(mismatch.Unsettled):
+            mismatch.level_figures(edges, falls, 0.0, 4.5 * PERIOD)
+
+
+def test_a_level_without_phases_keeps_its_error_and_movement_unjudged():
+    edges, falls = hold_edges(0.0)
+    edges["t16"] = drifted(edges, 30 * PS, 2 * PS)
+    edges["ph4"] = np.array([])
+    error, spacing, duty, moved = mismatch.level_figures(edges, falls, 0.0, 4.5 * PERIOD)
+    assert (error, spacing, duty) == (pytest.approx(30 * PS), None, None)
+    assert moved == pytest.approx(2 * PS)
+
+
+def test_garbled_or_missing_line_edges_fail():
+    edges, falls = hold_edges(0.0)
+    edges["refd"] = np.array([])
+    with pytest.raises(MeasureError):
+        mismatch.level_figures(edges, falls, 0.0, 4.5 * PERIOD)
+    # one line edge leaves nothing to test the settling on
+    edges, falls = hold_edges(0.0)
+    edges["t16"] = edges["t16"][-1:]
+    with pytest.raises(MeasureError):
+        mismatch.level_figures(edges, falls, 0.0, 4.5 * PERIOD)
+    edges["t16"] = np.array([])
+    with pytest.raises(MeasureError):
+        mismatch.level_figures(edges, falls, 0.0, 4.5 * PERIOD)
+    # a line edge half a period off has no lock error to trust
+    edges, falls = hold_edges(0.0)
+    edges["t16"] = edges["refd"] + 0.45 * PERIOD
+    with pytest.raises(MeasureError):
+        mismatch.level_figures(edges, falls, 0.0, 4.5 * PERIOD)
+
+
+def test_the_phases_come_from_the_last_whole_cycle():
+    edges, falls = hold_edges(0.0)
+    stop = 4.5 * PERIOD
+    whole = edges["ph0"][edges["ph0"] + 7 * SPACE + 0.5 * PERIOD < stop]
+    last = whole[-1]
+    assert last > mismatch.MEASURE_CYCLE * PERIOD
+    # ph3 late in that cycle alone; the cycle after it is cut by the hold's end
+    late = np.isclose(edges["ph3"], last + 3 * SPACE, rtol=0, atol=1e-15)
+    assert late.sum() == 1
+    edges["ph3"] = np.where(late, edges["ph3"] + 2 * PS, edges["ph3"])
+    falls["ph3"] = edges["ph3"] + 0.5 * PERIOD
+    _, spacing, _ = mismatch.window_figures(edges, falls, 0.0, stop)
+    assert spacing[2] - SPACE == pytest.approx(2 * PS)
+    _, spacing, _ = mismatch.window_figures(edges, falls, 0.0, stop + PERIOD)
+    assert spacing[2] - SPACE == pytest.approx(0.0, abs=1e-16)
+
+
+def test_every_bias_node_is_held_until_before_the_first_clock_edge():
+    lines = mismatch.held_bias({"vpb": 0.0765, "xvtoi.rep": 0.3218})
+    assert "Vheld0 held0 0 0.076500" in lines and "Sheld0 vpb held0 hold 0 dactap_hold" in lines
+    assert "Sheld1 xvtoi.rep held1 hold 0 dactap_hold" in lines
+    assert sum(line.startswith("Sheld") for line in lines) == 2
+    release = float(lines[0].split()[5])
+    assert release == pytest.approx(mismatch.RELEASE) and release < 50e-12
+
+
+# vpb of a die's V-to-I
+def v_to_i(calls=None):
+    """A bent, falling vpb against vctrl, and the bias points run."""
+    def vpb_at(vctrl):
+        if calls is not None:
+            calls.append(vctrl)
+        return 0.21 - 0.35 * vctrl + 0.12 * (vctrl - 0.4) ** 2
+    return vpb_at
+
+
+@pytest.mark.parametrize("target", [0.0765, 0.1402, 0.05])
+def test_vctrl_for_vpb_solves_the_v_to_i(target):
+    calls = []
+    vpb_at = v_to_i(calls)
+    vctrl = mismatch.vctrl_for_vpb(vpb_at, target, 0.40, 0.7)
+    assert vpb_at(vctrl) == pytest.approx(target, abs=mismatch.VPB_TOLERANCE)
+    assert len(calls) <= mismatch.VPB_POINTS + 2
+
+
+def test_vctrl_for_vpb_stops_at_the_end_the_target_lies_beyond():
+    assert mismatch.vctrl_for_vpb(v_to_i(), 0.3, 0.40, 0.7) == 0.0
+    assert mismatch.vctrl_for_vpb(v_to_i(), -0.1, 0.40, 0.7) == 0.7
+
+
+def test_a_v_to_i_that_is_flat_or_rises_fails():
+    with pytest.raises(MeasureError):
+        mismatch.vctrl_for_vpb(lambda vctrl: 0.08, 0.07, 0.40, 0.7)
+    with pytest.raises(MeasureError):
+        mismatch.vctrl_for_vpb(lambda vctrl: 0.35 * vctrl, 0.07, 0.40, 0.7)
+
+
+# one settled level a seed
+SENSITIVITY = 0.86e-9
+SPACING_SLOPE = np.array([0.125] * 7 + [-0.875])
+DUTY_SLOPE = np.array([1.2e9, -1.2e9] * 4)
+LOCK_SPACING = SPACE + np.array([0.3, -0.2, 0.1, 0.0, -0.4, 0.2, 0.1, -0.1]) * PS
+LOCK_DUTY = 0.5 + np.array([0.2, -0.1, 0.3, 0.0, -0.2, 0.1, 0.4, -0.3]) / 100
+
+
+def linear_die(lock, vpb_at=None):
+    """A die whose lock error, spacings and duty are straight lines in vctrl (through a
+    straight V-to-I) with its lock at lock, and the levels run."""
+    vpb_at = vpb_at or (lambda vctrl: 0.21 - 0.35 * vctrl)
+    calls = []
+
+    def measure_at(vctrl):
+        calls.append(vctrl)
+        error = SENSITIVITY * (vpb_at(vctrl) - vpb_at(lock))
+        return error, LOCK_SPACING + error * SPACING_SLOPE, LOCK_DUTY + error * DUTY_SLOPE
+    return measure_at, vpb_at, calls
+
+
+def reference(vctrl=0.40, **changes):
+    slopes = {"vpb": SENSITIVITY, "vctrl": -0.35 * SENSITIVITY, "spacing": SPACING_SLOPE,
+              "duty": DUTY_SLOPE}
+    slopes.update(changes)
+    return {"vctrl": vctrl, "vpb": 0.21 - 0.35 * vctrl, "slopes": slopes}
+
+
+def at_lock(found, lock):
+    """The found lock and figures are the die's own, to 20 uV, 0.001 ps and 0.0001%."""
+    vctrl, spacing, duty, _ = found
+    return (abs(vctrl - lock) <= 20e-6 and np.all(np.abs(spacing - LOCK_SPACING) <= 1e-15)
+            and np.all(np.abs(duty - LOCK_DUTY) <= 1e-6))
+
+
+def test_a_level_near_lock_is_corrected_to_the_exact_lock():
+    measure_at, vpb_at, calls = linear_die(0.40412)
+    found = mismatch.single_level_lock(measure_at, vpb_at, reference(), 0.7)
+    assert calls == [0.40]
+    assert abs(found[3][0][2][0]) == pytest.approx(SENSITIVITY * 0.35 * 0.00412)
+    assert abs(found[3][0][2][0]) < mismatch.CORRECTABLE
+    assert at_lock(found, 0.40412)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+@pytest.mark.parametrize("name", ["vpb", "spacing", "duty"])
+def test_a_sensitivity_off_by_two_or_of_the_wrong_sign_misses_the_lock(name, factor):
+    measure_at, vpb_at, _ = linear_die(0.40412)
+    wrong = reference(**{name: reference()["slopes"][name] * factor})
+    assert not at_lock(mismatch.single_level_lock(measure_at, vpb_at, wrong, 0.7), 0.40412)
+
+
+def test_a_level_beyond_the_correctable_size_takes_a_second_one():
+    measure_at, vpb_at, calls = linear_die(0.42)
+    found = mismatch.single_level_lock(measure_at, vpb_at, reference(), 0.7)
+    assert abs(found[3][0][2][0]) > mismatch.CORRECTABLE
+    assert len(calls) == 2 and calls[1] == pytest.approx(0.42, abs=20e-6)
+    assert at_lock(found, 0.42)
+    # the other side of the prediction, through a bent V-to-I
+    measure_at, vpb_at, calls = linear_die(0.37, v_to_i())
+    found = mismatch.single_level_lock(measure_at, vpb_at, reference(), 0.7)
+    assert 2 <= len(calls) <= mismatch.MOST_LEVELS
+    assert at_lock(found, 0.37)
+
+
+def test_a_curved_die_takes_levels_until_one_is_close_enough():
+    calls = []
+
+    def measure_at(vctrl):
+        calls.append(vctrl)
+        x = 0.35 * (0.45 - vctrl)
+        error = SENSITIVITY * x + 4e-9 * x * abs(x)
+        return error, LOCK_SPACING + error * SPACING_SLOPE, LOCK_DUTY + error * DUTY_SLOPE
+    found = mismatch.single_level_lock(measure_at, lambda vctrl: 0.21 - 0.35 * vctrl,
+                                       reference(), 0.7)
+    assert len(calls) <= mismatch.MOST_LEVELS
+    assert min(abs(level[2][0]) for level in found[3]) <= mismatch.CORRECTABLE
+    assert found[0] == pytest.approx(0.45, abs=0.5e-3)
+
+
+def test_a_single_level_lock_beyond_the_range_fails_with_its_estimate():
+    measure_at, vpb_at, calls = linear_die(0.60)
+    with pytest.raises(mismatch.OutsideLevels) as raised:
+        mismatch.single_level_lock(measure_at, vpb_at, reference(), 0.7)
+    assert raised.value.estimate == pytest.approx(0.60, abs=20e-6)
+    assert calls.count(0.55) == 1 and len(calls) <= mismatch.MOST_LEVELS
+
+
+def test_a_die_that_never_comes_close_fails():
+    # the error jumps by 10 ps across the lock, so no level comes within the correctable size
+    calls = []
+
+    def measure_at(vctrl):
+        calls.append(vctrl)
+        x = 0.35 * (0.42 - vctrl)
+        return 5 * PS * np.sign(x) + SENSITIVITY * x, LOCK_SPACING, LOCK_DUTY
+    with pytest.raises(MeasureError) as raised:
+        mismatch.single_level_lock(measure_at, lambda vctrl: 0.21 - 0.35 * vctrl,
+                                   reference(), 0.7)
+    assert not isinstance(raised.value, mismatch.OutsideLevels)
+    assert len(calls) == mismatch.MOST_LEVELS
+
+
+def levels_of(die, vctrls):
+    measure_at, vpb_at, _ = die
+    return [(vctrl, vpb_at(vctrl), measure_at(vctrl)) for vctrl in vctrls]
+
+
+def test_the_nearest_level_is_corrected_in_either_order():
+    die = linear_die(0.40412)
+    slopes = reference()["slopes"]
+    for order in ([0.38, 0.405], [0.405, 0.38]):
+        found = mismatch.corrected_lock(levels_of(die, order), slopes, die[1], 0.7)
+        assert at_lock((*found, None), 0.40412)
+    assert mismatch.corrected_lock(levels_of(die, [0.38, 0.44]), slopes, die[1], 0.7) is None
+
+
+def test_sensitivities_come_from_the_levels_nearest_lock_in_either_order():
+    die = linear_die(0.40)
+    # the level at 0.2 V lies far from lock on a different slope: it must not be taken
+    levels = levels_of(die, [0.39, 0.415, 0.43])
+    far = (0.2, 0.14, (50 * PS, LOCK_SPACING, LOCK_DUTY))
+    for order in ([*levels, far], [far, *levels[::-1]], levels[:2], levels[1::-1]):
+        slopes = mismatch.sensitivities(order)
+        assert slopes["vpb"] == pytest.approx(SENSITIVITY)
+        assert slopes["vctrl"] == pytest.approx(-0.35 * SENSITIVITY)
+        assert slopes["spacing"] == pytest.approx(SPACING_SLOPE)
+        assert slopes["duty"] == pytest.approx(DUTY_SLOPE)
+
+
+def test_sensitivities_take_the_slope_at_lock_of_a_bent_line():
+    # vpb, spacing and duty bent in the lock error: the slope at zero error, not a chord's
+    errors = np.array([17.0, -14.0, -1.0]) * PS
+    levels = []
+    for error in errors:
+        x = error / PS
+        vpb = 0.0815 + x / 0.88e3 - 3e-6 * x * x
+        spacing = LOCK_SPACING + SPACING_SLOPE * error + 1e9 * error ** 2
+        levels.append((0.383 - x / 0.29e3, vpb, (error, spacing, LOCK_DUTY + DUTY_SLOPE * error)))
+    for order in (levels, levels[::-1]):
+        slopes = mismatch.sensitivities(order)
+        assert slopes["vpb"] == pytest.approx(0.88e-9, rel=1e-9)
+        assert slopes["vctrl"] == pytest.approx(-0.29e-9, rel=1e-9)
+        assert slopes["spacing"] == pytest.approx(SPACING_SLOPE, abs=1e-9)
+    # the two nearest alone give a chord 4% off
+    assert mismatch.sensitivities(levels[1:])["vpb"] == pytest.approx(0.88e-9, rel=0.1)
+    assert mismatch.sensitivities(levels[1:])["vpb"] != pytest.approx(0.88e-9, rel=0.02)
+
+
+def test_sensitivities_need_two_levels_with_phases_and_a_line_that_slows_with_vpb():
+    die = linear_die(0.40)
+    levels = levels_of(die, [0.39, 0.415])
+    with pytest.raises(MeasureError):
+        mismatch.sensitivities(levels[:1])
+    with pytest.raises(MeasureError):
+        mismatch.sensitivities([levels[0], (0.415, levels[1][1], (levels[1][2][0], None, None))])
+    rising = [(vctrl, vpb, (-error, spacing, duty)) for vctrl, vpb, (error, spacing, duty)
+              in levels]
+    with pytest.raises(MeasureError):
+        mismatch.sensitivities(rising)
+
+
+def test_the_tally_counts_every_level_and_takes_the_largest_movement_in_either_order():
+    outside = mismatch.OutsideLevels("none", 0.6)
+    outside.levels, outside.movement = 3, 0.004 * PS
+    far = mismatch.OutsideLevels("none", 0.1)
+    far.levels = 2
+    dies = [{"locks": {3: {"levels": 1, "movement": 0.002 * PS}, 2: outside}},
+            {"locks": {3: {"levels": 2, "movement": 0.009 * PS}, 4: far}}]
+    for order in (dies, dies[::-1]):
+        total, moved = mismatch.level_tally(order)
+        assert total == 8
+        assert moved == pytest.approx(0.009 * PS)
+    assert mismatch.level_tally([{"locks": {2: far}}]) == (2, None)
+
+
+def test_dies_moved_to_another_band_start_from_the_nominal_lock_there(monkeypatch):
+    print("two dies early in band 0 move up to band 1, where the nominal line runs once")
+    calls = fake_bench(monkeypatch, {None: {0: 0.30, 1: 0.33}, 1: {0: 0.15, 1: 0.25},
+                                     2: {0: 0.17, 1: 0.27}})
+    found = mismatch.seeds_of(Folder(), 0, 0.25, (), seeds=(1, 2))
+    assert [verdict["band"] for verdict in found["verdicts"]] == [1, 1]
+    assert [call[:2] for call in calls].count((None, 1)) == 1
+    assert (None, 1, 0.7 / 2, mismatch.NOMINAL_SPAN, None) in calls
+    assert started_from(calls, 1, 1, 0.33) and started_from(calls, 2, 1, 0.33)
+
+
+def test_with_no_nominal_lock_in_the_other_band_the_dies_bracket_from_park(monkeypatch):
+    calls = fake_bench(monkeypatch, {None: {0: 0.30, 1: ("none", 0.05)}, 1: {0: 0.15, 1: 0.25}})
+    found = mismatch.seeds_of(Folder(), 0, 0.25, (), seeds=(1,))
+    assert found["verdicts"][0]["band"] == 1
+    assert (1, 1, 0.7 / 2, mismatch.NOMINAL_SPAN, None) in calls
+
+
+def test_lock_search_measures_the_end_where_a_flat_curve_creeps_toward_it():
+    print("a convex curve whose zero lies past the top of the range")
+    seen = []
+
+    def measure_at(vctrl):
+        seen.append(vctrl)
+        # the nominal line in band 1 at ss with every wire load doubled
+        error = np.interp(vctrl, [0.27, 0.37, 0.424, 0.475, 0.509, 0.515],
+                          [69.8e-12, 24.1e-12, 11.6e-12, 4.6e-12, 1.8e-12, 1.5e-12])
+        return error, np.full(8, SPACE), np.full(8, 0.5)
+    with pytest.raises(mismatch.OutsideLevels):
+        mismatch.lock_search(measure_at, 0.27, 0.37, 0.665)
+    assert any(abs(level - (0.665 - mismatch.CONTROL_MARGIN)) < 1e-9 for level in seen)
+    assert len(seen) <= mismatch.MOST_LEVELS

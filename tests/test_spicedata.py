@@ -61,3 +61,53 @@ def test_log_that_reached_its_stop_passes():
 def test_log_with_an_error_or_an_early_stop_fails(name):
     with pytest.raises(SpiceDataError):
         spicedata.check_log((CASES / name).read_text(), 4.7e-8)
+
+
+OPERATING_POINT = """\
+No. of Data Rows : 1
+xbias.n1 = 3.512000e-01
+vbn = 3.690000e-01
+vpb = 1.010000e-01
+xcp.sp = 6.500000e-01
+"""
+
+
+def test_node_voltages_pick_the_matching_names():
+    found = spicedata.read_node_voltages(OPERATING_POINT, r"(?:xbias)\.\S+|vbn|vpb", ("vbn", "vpb"))
+    assert found == {"xbias.n1": 0.3512, "vbn": 0.369, "vpb": 0.101}
+
+
+def test_node_voltages_missing_or_garbled_fail():
+    with pytest.raises(spicedata.SpiceDataError):
+        spicedata.read_node_voltages(OPERATING_POINT, r"vbn", ("vbn", "vpb"))
+    with pytest.raises(spicedata.SpiceDataError):
+        spicedata.read_node_voltages(OPERATING_POINT.replace("1.010000e-01", "nan"), r"vpb", ("vpb",))
+    with pytest.raises(spicedata.SpiceDataError):
+        spicedata.read_node_voltages(OPERATING_POINT.replace("1.010000e-01", "1.0x"), r"vpb", ("vpb",))
+
+
+STEPPED = """\
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xpfd.nupc#t
+
+Note: Dynamic gmin stepping completed
+reached = 1.8625E-09
+"""
+
+
+def test_a_singular_matrix_that_gmin_stepping_passes_is_let_by_only_when_asked():
+    spicedata.check_log(STEPPED, 1.8625e-9, stepped_singular=True)
+    with pytest.raises(spicedata.SpiceDataError):
+        spicedata.check_log(STEPPED, 1.8625e-9)
+
+
+def test_a_singular_matrix_in_a_stepping_that_fails_or_outside_one_fails():
+    failed = STEPPED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+    with pytest.raises(spicedata.SpiceDataError):
+        spicedata.check_log(failed, 1.8625e-9, stepped_singular=True)
+    outside = "Warning: singular matrix:  check node x\nreached = 1.8625E-09\n"
+    with pytest.raises(spicedata.SpiceDataError):
+        spicedata.check_log(outside, 1.8625e-9, stepped_singular=True)
+    unfinished = STEPPED.replace("Note: Dynamic gmin stepping completed\n", "")
+    with pytest.raises(spicedata.SpiceDataError):
+        spicedata.check_log(unfinished, 1.8625e-9, stepped_singular=True)

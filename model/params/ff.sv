@@ -46,7 +46,7 @@ package dactap_params;
       5: return 7.178407e-01;
       6: return 6.933368e-01;
       7: return 6.512321e-01;
-      8: return 5.223605e-01;
+      8: return 5.223603e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -56,46 +56,46 @@ package dactap_params;
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.130927e+00;
-      3'd1: return 3.078652e+00;
-      3'd2: return 2.690121e+00;
-      3'd3: return 2.895472e+00;
+      3'd0: return 3.130413e+00;
+      3'd1: return 3.078640e+00;
+      3'd2: return 2.690125e+00;
+      3'd3: return 2.895428e+00;
       3'd4: return 2.816087e+00;
-      3'd5: return 2.705291e+00;
-      3'd6: return 2.592786e+00;
-      3'd7: return 2.338853e+00;
+      3'd5: return 2.705294e+00;
+      3'd6: return 2.592790e+00;
+      3'd7: return 2.338855e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.046489e+01;
-      3'd1: return 1.254226e+01;
-      3'd2: return 1.553134e+01;
-      3'd3: return 1.741403e+01;
+      3'd0: return 1.046590e+01;
+      3'd1: return 1.254229e+01;
+      3'd2: return 1.553133e+01;
+      3'd3: return 1.741413e+01;
       3'd4: return 1.978902e+01;
-      3'd5: return 2.225884e+01;
+      3'd5: return 2.225883e+01;
       3'd6: return 2.502844e+01;
-      3'd7: return 2.780922e+01;
+      3'd7: return 2.780921e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 7.866099e-02;
-      3'd1: return 1.428497e-01;
-      3'd2: return -1.518386e-02;
-      3'd3: return 1.278770e-01;
-      3'd4: return -2.261822e-14;
-      3'd5: return -8.130389e-02;
-      3'd6: return -1.660843e-01;
-      3'd7: return -3.690930e-01;
+      3'd0: return 7.816993e-02;
+      3'd1: return 1.428288e-01;
+      3'd2: return -1.518692e-02;
+      3'd3: return 1.278343e-01;
+      3'd4: return -5.492996e-14;
+      3'd5: return -8.130101e-02;
+      3'd6: return -1.660811e-01;
+      3'd7: return -3.690900e-01;
       default: return 0.0;
     endcase
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 1.761247e-13;
+  localparam real C_CTRL = 1.761396e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.693670e-01;
   localparam real PARK_R = 4.187854e+03;
@@ -105,19 +105,19 @@ package dactap_params;
   localparam real SLOW_R = 3.987565e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.892245e-05 : power == 1 ? 1.098653e-05 : -3.304586e-05;
-      2'd1: return power == 0 ? 7.762057e-05 : power == 1 ? 2.174510e-05 : -7.049792e-05;
-      2'd2: return power == 0 ? 1.161234e-04 : power == 1 ? 3.276648e-05 : -1.114546e-04;
-      2'd3: return power == 0 ? 1.544418e-04 : power == 1 ? 4.421869e-05 : -1.562411e-04;
+      2'd0: return power == 0 ? 4.612651e-05 : power == 1 ? 2.030158e-05 : -4.498284e-04;
+      2'd1: return power == 0 ? 8.948897e-05 : power == 1 ? 4.062299e-05 : -6.405050e-04;
+      2'd2: return power == 0 ? 1.333803e-04 : power == 1 ? 7.407514e-05 : -9.292285e-04;
+      2'd3: return power == 0 ? 1.767032e-04 : power == 1 ? 9.453397e-05 : -1.174778e-03;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.891605e-05 : power == 1 ? 1.121092e-05 : -3.368976e-05;
-      2'd1: return power == 0 ? 7.760814e-05 : power == 1 ? 2.223578e-05 : -7.193705e-05;
-      2'd2: return power == 0 ? 1.161039e-04 : power == 1 ? 3.357541e-05 : -1.138343e-04;
-      2'd3: return power == 0 ? 1.544165e-04 : power == 1 ? 4.541335e-05 : -1.597606e-04;
+      2'd0: return power == 0 ? 4.488282e-05 : power == 1 ? 1.927833e-07 : -3.371395e-04;
+      2'd1: return power == 0 ? 9.083079e-05 : power == 1 ? -1.800008e-06 : -5.479764e-04;
+      2'd2: return power == 0 ? 1.377047e-04 : power == 1 ? 7.187346e-06 : -8.901741e-04;
+      2'd3: return power == 0 ? 1.832460e-04 : power == 1 ? 1.828178e-05 : -1.168710e-03;
       default: return 0.0;
     endcase
   endfunction
@@ -126,7 +126,7 @@ package dactap_params;
   localparam real BIAS_ON = 2.137366e+03;
   localparam real INBUF_DELAY = 1.502111e+01;
   localparam real PHGEN_DELAY = 8.481360e+00;
-  localparam real TAPBUF_DELAY = 1.059010e+01;
+  localparam real TAPBUF_DELAY = 1.058680e+01;
   localparam real PFD_DELAY_UP = 9.592382e+00;
   localparam real PFD_DELAY_DN = 1.040762e+01;
   localparam real PFD_RESET_DELAY = 2.063361e+01;

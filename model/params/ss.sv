@@ -24,29 +24,29 @@ package dactap_params;
   endfunction
   function automatic real drive_level(input int knot);
     case (knot)
-      0: return 7.471927e-01;
-      1: return 8.136442e-01;
-      2: return 8.826617e-01;
-      3: return 9.466736e-01;
+      0: return 7.470972e-01;
+      1: return 8.135676e-01;
+      2: return 8.826095e-01;
+      3: return 9.466481e-01;
       4: return 1.000000e+00;
-      5: return 1.040849e+00;
-      6: return 1.070123e+00;
-      7: return 1.090023e+00;
-      8: return 1.101686e+00;
+      5: return 1.040870e+00;
+      6: return 1.070161e+00;
+      7: return 1.090073e+00;
+      8: return 1.101742e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real drive_slope(input int knot);
     case (knot)
-      0: return 1.371043e+00;
-      1: return 1.513244e+00;
-      2: return 1.483532e+00;
-      3: return 1.299770e+00;
-      4: return 1.032781e+00;
-      5: return 7.614494e-01;
-      6: return 5.322337e-01;
-      7: return 3.430061e-01;
-      8: return 1.711065e-01;
+      0: return 1.371382e+00;
+      1: return 1.513727e+00;
+      2: return 1.484104e+00;
+      3: return 1.300356e+00;
+      4: return 1.033302e+00;
+      5: return 7.618649e-01;
+      6: return 5.325400e-01;
+      7: return 3.432106e-01;
+      8: return 1.712093e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -56,68 +56,68 @@ package dactap_params;
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.771087e+00;
-      3'd1: return 3.891977e+00;
-      3'd2: return 3.435436e+00;
-      3'd3: return 3.654034e+00;
-      3'd4: return 2.299845e+00;
-      3'd5: return 1.880910e+00;
-      3'd6: return 2.178789e+00;
-      3'd7: return -3.668043e-01;
+      3'd0: return 3.828600e+00;
+      3'd1: return 3.906378e+00;
+      3'd2: return 3.449674e+00;
+      3'd3: return 3.669594e+00;
+      3'd4: return 2.319289e+00;
+      3'd5: return 1.903204e+00;
+      3'd6: return 2.203811e+00;
+      3'd7: return -3.366144e-01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.704558e+01;
-      3'd1: return 2.072848e+01;
-      3'd2: return 2.668509e+01;
-      3'd3: return 3.118654e+01;
-      3'd4: return 3.854700e+01;
-      3'd5: return 4.451030e+01;
-      3'd6: return 4.995432e+01;
-      3'd7: return 6.022962e+01;
+      3'd0: return 1.696776e+01;
+      3'd1: return 2.071506e+01;
+      3'd2: return 2.667165e+01;
+      3'd3: return 3.117263e+01;
+      3'd4: return 3.852755e+01;
+      3'd5: return 4.448780e+01;
+      3'd6: return 4.992902e+01;
+      3'd7: return 6.019665e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 5.123488e-01;
-      3'd1: return 1.146022e+00;
-      3'd2: return 9.998238e-01;
-      3'd3: return 1.358973e+00;
-      3'd4: return -3.618915e-13;
-      3'd5: return -3.506793e-01;
-      3'd6: return -4.419490e-01;
-      3'd7: return -2.937670e+00;
+      3'd0: return 5.258015e-01;
+      3'd1: return 1.144144e+00;
+      3'd2: return 9.988987e-01;
+      3'd3: return 1.357297e+00;
+      3'd4: return -8.077936e-14;
+      3'd5: return -3.504748e-01;
+      3'd6: return -4.416687e-01;
+      3'd7: return -2.934886e+00;
       default: return 0.0;
     endcase
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 2.361379e-13;
+  localparam real C_CTRL = 2.361436e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.278080e-01;
-  localparam real PARK_R = 6.256718e+03;
-  localparam real FAST_V = 3.760900e-01;
-  localparam real FAST_R = 6.023117e+03;
-  localparam real SLOW_V = 1.658220e-01;
-  localparam real SLOW_R = 5.627069e+03;
+  localparam real PARK_R = 6.256679e+03;
+  localparam real FAST_V = 3.760890e-01;
+  localparam real FAST_R = 6.023066e+03;
+  localparam real SLOW_V = 1.658230e-01;
+  localparam real SLOW_R = 5.627031e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.888471e-05 : power == 1 ? 1.637550e-05 : -7.391829e-05;
-      2'd1: return power == 0 ? 7.711778e-05 : power == 1 ? 3.371908e-05 : -1.669867e-04;
-      2'd2: return power == 0 ? 1.147120e-04 : power == 1 ? 5.255470e-05 : -2.786450e-04;
-      2'd3: return power == 0 ? 1.516016e-04 : power == 1 ? 7.277831e-05 : -4.107675e-04;
+      2'd0: return power == 0 ? 4.959191e-05 : power == 1 ? -3.167224e-05 : -4.149582e-04;
+      2'd1: return power == 0 ? 9.908080e-05 : power == 1 ? -3.613530e-07 : -5.897545e-04;
+      2'd2: return power == 0 ? 1.490494e-04 : power == 1 ? 5.385152e-05 : -7.688448e-04;
+      2'd3: return power == 0 ? 1.980347e-04 : power == 1 ? 1.116865e-04 : -8.679905e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 3.883863e-05 : power == 1 ? 1.969219e-05 : -8.310950e-05;
-      2'd1: return power == 0 ? 7.702357e-05 : power == 1 ? 4.127853e-05 : -1.847237e-04;
-      2'd2: return power == 0 ? 1.145559e-04 : power == 1 ? 6.565678e-05 : -3.026197e-04;
-      2'd3: return power == 0 ? 1.513593e-04 : power == 1 ? 9.314364e-05 : -4.356132e-04;
+      2'd0: return power == 0 ? 4.728823e-05 : power == 1 ? 3.271868e-05 : -3.426097e-04;
+      2'd1: return power == 0 ? 9.510741e-05 : power == 1 ? 3.809484e-05 : -6.998830e-04;
+      2'd2: return power == 0 ? 1.418638e-04 : power == 1 ? 4.402333e-05 : -1.055599e-03;
+      2'd3: return power == 0 ? 1.864223e-04 : power == 1 ? 5.635148e-05 : -1.325586e-03;
       default: return 0.0;
     endcase
   endfunction

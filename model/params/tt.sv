@@ -24,7 +24,7 @@ package dactap_params;
   endfunction
   function automatic real drive_level(input int knot);
     case (knot)
-      0: return 6.427276e-01;
+      0: return 6.427277e-01;
       1: return 7.341135e-01;
       2: return 8.364295e-01;
       3: return 9.302461e-01;
@@ -43,10 +43,10 @@ package dactap_params;
       2: return 2.024864e+00;
       3: return 1.666102e+00;
       4: return 1.124955e+00;
-      5: return 7.613633e-01;
-      6: return 6.449274e-01;
+      5: return 7.613632e-01;
+      6: return 6.449273e-01;
       7: return 5.362146e-01;
-      8: return 2.983349e-01;
+      8: return 2.983348e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -56,46 +56,46 @@ package dactap_params;
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.613372e+00;
-      3'd1: return 3.435560e+00;
-      3'd2: return 3.280188e+00;
-      3'd3: return 3.037612e+00;
-      3'd4: return 2.874852e+00;
-      3'd5: return 2.545469e+00;
-      3'd6: return 2.121290e+00;
-      3'd7: return 1.758290e+00;
+      3'd0: return 3.612720e+00;
+      3'd1: return 3.435181e+00;
+      3'd2: return 3.280156e+00;
+      3'd3: return 3.037650e+00;
+      3'd4: return 2.874851e+00;
+      3'd5: return 2.545464e+00;
+      3'd6: return 2.121286e+00;
+      3'd7: return 1.758283e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.291005e+01;
-      3'd1: return 1.601336e+01;
-      3'd2: return 1.983811e+01;
-      3'd3: return 2.358187e+01;
+      3'd0: return 1.291153e+01;
+      3'd1: return 1.601414e+01;
+      3'd2: return 1.983819e+01;
+      3'd3: return 2.358181e+01;
       3'd4: return 2.713729e+01;
-      3'd5: return 3.118949e+01;
-      3'd6: return 3.591560e+01;
-      3'd7: return 4.013682e+01;
+      3'd5: return 3.118950e+01;
+      3'd6: return 3.591561e+01;
+      3'd7: return 4.013683e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 2.429007e-01;
-      3'd1: return 3.695446e-01;
-      3'd2: return 3.390558e-01;
-      3'd3: return 2.217921e-01;
-      3'd4: return 4.523644e-14;
-      3'd5: return -2.467219e-01;
-      3'd6: return -6.972515e-01;
+      3'd0: return 2.420408e-01;
+      3'd1: return 3.691407e-01;
+      3'd2: return 3.390014e-01;
+      3'd3: return 2.218040e-01;
+      3'd4: return -6.462349e-14;
+      3'd5: return -2.467243e-01;
+      3'd6: return -6.972517e-01;
       3'd7: return -1.014394e+00;
       default: return 0.0;
     endcase
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 2.060550e-13;
+  localparam real C_CTRL = 2.060681e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
   localparam real PARK_V = 3.494250e-01;
   localparam real PARK_R = 5.098508e+03;
@@ -105,19 +105,19 @@ package dactap_params;
   localparam real SLOW_R = 4.758198e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.021470e-05 : power == 1 ? 1.350645e-05 : -5.061509e-05;
-      2'd1: return power == 0 ? 8.007221e-05 : power == 1 ? 2.734406e-05 : -1.107577e-04;
-      2'd2: return power == 0 ? 1.196025e-04 : power == 1 ? 4.219351e-05 : -1.798607e-04;
-      2'd3: return power == 0 ? 1.588074e-04 : power == 1 ? 5.834203e-05 : -2.588920e-04;
+      2'd0: return power == 0 ? 4.873547e-05 : power == 1 ? -1.228024e-05 : -3.455659e-04;
+      2'd1: return power == 0 ? 9.652477e-05 : power == 1 ? 6.880798e-06 : -5.701493e-04;
+      2'd2: return power == 0 ? 1.447978e-04 : power == 1 ? 4.703930e-05 : -8.134045e-04;
+      2'd3: return power == 0 ? 1.921942e-04 : power == 1 ? 8.062067e-05 : -9.851996e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.019908e-05 : power == 1 ? 1.433702e-05 : -5.314633e-05;
-      2'd1: return power == 0 ? 8.004346e-05 : power == 1 ? 2.919731e-05 : -1.162896e-04;
-      2'd2: return power == 0 ? 1.195596e-04 : power == 1 ? 4.532187e-05 : -1.887361e-04;
-      2'd3: return power == 0 ? 1.587478e-04 : power == 1 ? 6.305689e-05 : -2.712771e-04;
+      2'd0: return power == 0 ? 4.712946e-05 : power == 1 ? 1.712704e-05 : -2.146968e-04;
+      2'd1: return power == 0 ? 9.598170e-05 : power == 1 ? 2.819146e-05 : -5.277111e-04;
+      2'd2: return power == 0 ? 1.447769e-04 : power == 1 ? 3.645644e-05 : -8.733524e-04;
+      2'd3: return power == 0 ? 1.919686e-04 : power == 1 ? 4.540183e-05 : -1.153236e-03;
       default: return 0.0;
     endcase
   endfunction
@@ -126,7 +126,7 @@ package dactap_params;
   localparam real BIAS_ON = 5.779732e+03;
   localparam real INBUF_DELAY = 1.860441e+01;
   localparam real PHGEN_DELAY = 1.093225e+01;
-  localparam real TAPBUF_DELAY = 1.558969e+01;
+  localparam real TAPBUF_DELAY = 1.558887e+01;
   localparam real PFD_DELAY_UP = 9.620692e+00;
   localparam real PFD_DELAY_DN = 1.037931e+01;
   localparam real PFD_RESET_DELAY = 2.680298e+01;

@@ -122,12 +122,12 @@ The model has one SystemVerilog module a block in `model/`, wired as the transis
 | dactap_inbuf_model | lin = ck and en_line, ref = ck and en_ref, each after INBUF_DELAY |
 | dactap_phgen_model, dactap_tapbuf_model | rising set and reset after PHGEN_DELAY, then TAPBUF_DELAY |
 | dactap_pfd_model | up rises PFD_DELAY_UP after ref and dn PFD_DELAY_DN after fb; both fall PFD_RESET_DELAY after the later one; clr holds both reset |
-| dactap_cp_model | C dv/dt = Iup(v, code) up - Idn(v, code) dn while enabled, each a quadratic in x per code that falls to zero over 0.1 V at the rails; a pull takes v to its level with time constant R C |
+| dactap_cp_model | C dv/dt = Iup(v, code) up - Idn(v, code) dn while enabled, each a quadratic in x per code that falls to zero over 0.1 V at the rails, fitted to the charge the transistor pump delivers per compare; a pull takes v to its level with time constant R C |
 | dactap_startctl_model | line opens RELEASE_DELAY after the first falling ck edge with start high, reference ARM_DELAY after the next; the first PFD pulse after the first rising ck edge sets late when it is up |
 | dactap_lockdet_model | inwin samples the OR of up and dn WINDOW after its leading edge; ckok falls CKOK_FALL after the last ck edge and rises CKOK_RISE after a returning one |
 | dactap_div4_model | ck4 = ck / 4, DIV_DELAY after the ck edge |
 
-The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
+The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, three compares at +10, -10 and 0 ps of skew, each run from its own operating point), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump delivers 9 to 15% more charge per picosecond of skew than its DC currents at tt, and it balances a picosecond or two off zero skew, which the DC currents do not show. Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
 
 Fitted parameters, model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`), which also made the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, on the netlist of this release:
 

@@ -104,6 +104,10 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | Estimated random jitter of 679 fs at tt on the line before this pass (`build/dev/jitter-tt-h1`), against 500 fs | The V-to-I's noise reaches all 32 sources through `vpb` (534 fs), then the line's own thermal noise (318 fs). | Open, see the jitter section of the datasheet. The new V-to-I brought the `vpb` term to 337 fs at tt. Attempt, not kept: 1 pF on `pg`, on the fixed share's gate line and on the steering pair's reference cut the `vpb` term to 210 fs at tt (`build/dev/vtoi-me/jt`), but the reference then took about 19 ns to start instead of 0.9 ns, because its amplifier slews about 5 uA into the filter. |
 | The logic bench's start time-out case in manual band 7 at 2.4 GHz claimed lock at ss and ff on the new parameter sets | Band 7's fast end at ff now lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, locked in the model, so a slow manual band no longer gives a start that cannot lock. | The case starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period by more than the lock window at every set, and the bench insists on that margin. |
 | The mismatch bench at ss stopped in the CI run on a clean clone of 7e81bb9 | One die's bias point (seed 5 in band 0 at 0.3825 V) raised a singular matrix at a split device of the V-to-I's follower copy during gmin stepping. | A 10 Tohm shunt on every node of the mismatch bench's bias-point deck, which leaks under 0.1 pA; that deck then converges with no warning. |
-| The model's settling at tt came out 37% slower than the transistors' in the same CI run, where the line before gave 3.3% | Not found in this release. The loop's G at the tt lock point fell to 0.11 with the steeper V-to-I, so the model's pump and delay slopes along the path from 0.335 to 0.380 V now weigh on more cycles; they were not compared with the transistors'. | Open, on the pending list (`model_agreement`). |
+| The model's settling at tt came out 37% slower than the transistors' in the CI run on a clean clone of 7e81bb9, where the line before gave 3.3% | The pump's charge per compare is not what its DC currents give. Driven by the detector, the pump at tt delivers 11 to 15% more charge per picosecond of skew than its DC currents, and it balances at +1.1 ps of skew at 0.38 V, where the model's detector and DC currents balance at -0.76 ps (pump charge runs `build/dev/qoff-*` and `pulses-tt-a2`, transistors). The transistor loop at tt settled to +1.08 ps and the model to -0.7 ps; at G = 0.11 the 10% band around each final value is crossed about four cycles apart. The two trajectories were otherwise alike in their first ten cycles (the tt loop run `build/signoff/a1-loop-tt`). | The pump deck now also drives the pump from the detector at every code and grid point (skews of +10, -10 and 0 ps, each run from its own operating point), and the model's pump currents are those that give the measured charge of each compare at the model detector's widths. With that fit, the model run from the transistors' first compare (+20.29 ps) settles in 4.456 ns against the transistors' 4.455 ns at tt (the same tt loop run's waves, a scratch model run with the new pump fit on that run's other fit inputs). |
+| The mismatch bench's levels were not settled when it read them, and its nominal lock at tt sat 14.5 mV above the lock that a level run there reads | Under `uic` the models' internal nodes, which `.ic` cannot name, start at 0 V and knock the V-to-I off its bias point; it then relaxes by a factor of about 0.77 a period, so after five periods each level read 1.3 to 1.9 ps high. The lock was also the straight line between two levels up to 100 mV apart, on a curve whose slope changes severalfold (`build/dev/mismatch-tt-h1/explore`, transistors). | Every bias and V-to-I node is held at its bias point through a switch until 40 ps, before the first clock edge; the lock error then moves by under 0.01 ps a period from the second line edge on, and a level that still moves by more than 0.02 ps over its last period fails the bench. Each die's lock is the level nearest it corrected in `vpb` with the nominal line's sensitivities at its lock, whose spread over the dies is 4% where the sensitivity to `vctrl` spreads threefold. A level run at each reported lock reads within 0.08 ps (`build/dev/mismatch-tt-h1b/verify`). |
+| The short-line sweep spent eight of its 52 holds waiting for the bias to start, and band 0 at ss was still 0.02 ps slow at the first point after them | The supply ramped from zero so that the whole short line had an operating point at ff. | The bias and V-to-I take their own operating point, and that point and the cells' quiescent latches are held for the whole deck's operating point (`.ic` without `uic`); the sweep starts settled, 15 to 19% cheaper, with the delays unchanged within 0.002 ps at tt (`build/dev/sweep-CORNER-h2accept` against `-h2oldru`). |
+| With the pump fitted from its charge per compare, the logic bench lost lock in its tt drift case (band 6, code 0, the line drifted 4% slower from a lock at the fast check level) and its ss case between bands 1 and 2 locked 1 mV above the slow level | The pump's balance moved from -18 to +25 ps of skew across the control range at code 0 (tt): at 0.457 V, where the drift case ends, the model balanced about 11 ps off, so the OR of up and dn outlasted the 35 ps lock window. At idle each source's steering node follows the dummy through a single switch, which cannot pass a low voltage (PMOS) or a high one (NMOS): sp sat 129 mV above `vctrl` at 0.15 V and sn 124 mV below it at 0.55 V, and every pulse began by dumping that step into `vctrl` (operating points of the charge deck, `build/signoff/params-tt`). Dummy switches of the vctrl-side devices made it worse (`build/dev/cpx-tt-dum16`). | A complementary device across each dummy-side switch (32 fins each, gated by the other switch's gate): the balance at code 0 stays within 4.1 ps from 0.15 to 0.45 V and within 2.1 ps at the higher codes (`build/dev/cpx-tt-dumonly32`, charge deck on transistors); it is still 8 ps at code 0 at 0.55 V. |
+| The pump's charge deck found no operating point at ff | The detector at full supply at ff fails every stepping method, as its timing deck notes. | Its latches are held at rest (`.ic` without `uic`) for the operating point alone. |
 | With every wire load doubled at ss one die of ten (seed 5) found no band at 2.4 GHz | It locks in band 0 at 0.3798 V, 3.7 mV past the fast check level, where the nominal line locks at 0.2727 V: the die's line is that much slower, and band 0 sits only 9% faster than T/16 at its fast check level on the nominal line. | Open, on the pending list (`double_wire_banded`, `double_wire_guarded`). |
 | The CI run's loop bench at tt, the mismatch bench and the line bench came close to or past their wall time-outs | The tt loop runs 138 cycles at G = 0.11 against 72 before, the mismatch bench judges every die's band as the search does, and the line bench sweeps two more phase generators and four more holds. | Wall time-outs of 90 minutes for the loop and mismatch benches and 25 for the line and model benches; the CPU minutes stand on the pending list (`ci_budget`). |
