@@ -260,7 +260,9 @@ BIAS_NODES = r"(?:xbias|xvtoi)\.\S+|vbn|vpb"
 
 
 def bias_deck(vctrl):
-    lines = ["dactap jitter bias point", runs.DECK_HEAD,
+    # A 10 Tohm shunt on every node keeps gmin stepping from a singular matrix at the V-to-I's
+    # tap node, which it met at tt 10 mV above the lock point; it leaks under 0.1 pA.
+    lines = ["dactap jitter bias point", runs.DECK_HEAD, ".options rshunt=1e13",
              "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vctrl:.6f}",
              "Xbias vdd vbn vdd 0 dactap_bias",
              "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi",

@@ -407,3 +407,9 @@ def test_vpb_sensitivity_and_check():
         jitter.vpb_sensitivity({**kicks, "vpb_all": -3.3e-10}, -1.6e-9, -0.5)
     with pytest.raises(MeasureError):
         jitter.vpb_sensitivity({"vpb_all": 3.3e-10}, -1.6e-9, -0.5)
+
+
+def test_the_bias_point_deck_shunts_every_node():
+    print("the V-to-I's tap node met a singular matrix at tt without the shunt")
+    deck = jitter.bias_deck(0.398)
+    assert ".options rshunt=1e13" in deck and "Vc vctrl 0 0.398000" in deck

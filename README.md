@@ -14,46 +14,46 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 7e81bb9 (`.ci/run`, 66 minutes on eight cores) ended in SIGNOFF FAIL: its mismatch run at ss stopped on a singular matrix in one die's bias point (mended since, with a 10 Tohm shunt in that deck, and run again as a design run), and the rows `model_agreement` at tt and `double_wire_banded` and `double_wire_guarded` at ss were missed and now stand on the pending list. Its three planted faults were all caught.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 32d1e97 (`.ci/run`, 60 minutes on eight cores) ended in SIGNOFF OPEN: every row that is not on the pending list was met, and its three planted faults were all caught. Its jitter bench at tt stopped on a singular matrix in a bias-point deck, mended since with a 10 Tohm shunt and run again as a design run.
 
-**Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured):
+**Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 1 |
-| Start error, transistors / model (ps) |  | +20.3 / +20.0 | +20.2 / +20.0 | +18.6 / +20.0 |
+| Start error, transistors (ps) |  | +20.29 | +20.19 | +18.58 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 1.08 | 0.24 | 0.69 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.001 | 0.003 | 0.001 |
-| Power (mW) | at most 6 at tt | 3.24 | 2.40 | 3.89 |
-| Model against transistors, settling (%) | at most 20 | 37.3 (missed) | 14.9 | 14.0 |
+| Static phase error (ps) | at most 4 | 0.29 | 1.93 | 0.01 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.002 | 0.003 | 0.001 |
+| Power (mW) | at most 6 at tt | 3.24 | 2.42 | 3.89 |
+| Model against transistors, settling from the same start (%) | at most 20 | 9.4 | 8.2 | 0.3 |
 
-**Line and bands** (line bench of that CI run; `build/signoff/wire2-line-CORNER` with every wire load doubled, design runs):
+**Line and bands** (line bench of that CI run; `build/signoff/wire2-line-CORNER` with every wire load doubled, design runs on the line before the settled start of the sweep):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.66 | 12.24 |
 | Slow end, greatest over bands (ps) | at least 39.1 | 61.75 | 74.98 | 51.13 |
-| Least overlap of adjacent bands (%) | at least 10 | 70.7 | 49.2 | 81.8 |
-| Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 19.9 / 22.8 | 7.6 / 10.3 | 32.7 / 36.0 |
+| Least overlap of adjacent bands (%) | at least 10 | 70.7 | 49.0 | 81.8 |
+| Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 19.9 / 22.8 | 7.5 / 10.3 | 32.7 / 36.0 |
 | Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.99 | 1, 2.40 | 5, 4.10 |
 
-**Phases and dies under mismatch** (mismatch bench, ten seeds of 20 mV threshold draws on every device instance; tt, ff and ss with 0.3 fF from that CI run, ss from the design run `build/signoff/d3-mismatch-ss` after the mend):
+**Phases and dies under mismatch** (mismatch bench of that CI run, ten seeds of 20 mV threshold draws on every device instance, each die's lock from a settled level corrected in `vpb`):
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.48 | 3.55 | 3.41 | 3.55 (stretch) |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.92 | 1.21 | 0.94 | 1.33 (stretch) |
-| Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 1 (missed) |
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.48 | 3.58 | 3.28 | 3.49 (stretch) |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.94 | 1.20 | 0.95 | 1.32 (stretch) |
+| Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
 
-**Model with the logic** (model bench runs `build/signoff/params-CORNER`, which made the committed parameter sets; model): lock from reset in 1,280, 1,272 and 1,116 input cycles at 1.6 GHz and 1,256, 1,268 and 1,272 at 2.4 GHz at tt, ss and ff, against 2,000. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set. The logic bench (`make logic`) passes every case at every set, the die between two bands included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
+**Model with the logic** (model bench runs `build/signoff/params-CORNER`, which made the committed parameter sets; model): lock from reset in 1,276, 1,272 and 1,112 input cycles at 1.6 GHz and 1,256, 1,268 and 1,272 at 2.4 GHz at tt, ss and ff, against 2,000. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set (`build/sweep-a3.log` of the design run). The logic bench (`make logic`, and the logic bench of that CI run) passes every case at every set, the die between two bands included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 
-**Random jitter, estimate** (jitter bench of that CI run, from simulated sensitivities and device noise): 524, 657 and 522 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
+**Random jitter, estimate** (jitter bench, from simulated sensitivities and device noise; ss and ff from that CI run, tt from the design run `build/signoff/a4-jitter-tt`): 518, 639 and 519 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the model's agreement at tt, one die of ten with no band at ss with every wire load doubled, the logic's flow, the missing-pulse guard, the loop's bandwidth, and the benches of CI, which take more than the plan's 200 CPU minutes.
+What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the pump's balance near the ends of the control range, the logic's flow, the missing-pulse guard, the loop's bandwidth, and the benches of CI, which take more than the plan's 200 CPU minutes.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet or not built.
 
@@ -68,13 +68,13 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make model` | Block fits and the model with the logic at one corner (about 8 CPU minutes). |
 | `make line` | The line bench at one corner: every band over the control range, the search's band and margin at 1.6, 2.0 and 2.4 GHz, and a supply step (about 6 CPU minutes). |
 | `make jitter` | The jitter bench at one corner: charge kicks and `vpb` steps on a short line at the model's 2.4 GHz lock point, `.noise` of its nodes, of `vpb` under the line's gates and of the pump, and the estimated random jitter by source (about 3 CPU minutes). |
-| `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 22 CPU minutes). |
+| `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 20 to 27 CPU minutes). |
 | `make classes` | The mismatch bench with one device class drawn at a time (receiver, MCBL, phgen, tapbuf), ten seeds each, at one corner (about 70 CPU minutes). |
 | `make elements` | The rising and falling delay spread of one element over ten seeds, at one corner (about 17 CPU minutes). |
 | `make drift` | The short line with the supply 5% up and down and a 30 C step at every corner, for the check levels' guard. |
 | `make wire` | The line, mismatch and loop benches with every wire load doubled, at one corner. |
-| `make logic` | The logic bench around the committed parameter sets and the reset test (1 minute). |
-| `make sweep` | The model from reset at 1.5 to 2.5 GHz in 1% steps at every parameter set (6 minutes). |
+| `make logic` | The logic bench around the committed parameter sets and the reset test (about 9 minutes). |
+| `make sweep` | The model from reset at 1.5 to 2.5 GHz in 1% steps at every parameter set (about 23 minutes). |
 | `make params` | Remakes the committed parameter sets `model/params/*.sv` from model bench runs at tt, ss and ff. |
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
 | `make bench-start` | Start control, PFD and line ends against line delays from 0.3 T to 2.5 T. |

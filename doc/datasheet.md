@@ -49,11 +49,23 @@ The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per v
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Pump code | 3 | 2 | 2 | 1 | 1 | 1 | 0 | 0 |
-| Pump current (uA) | 160 | 120 | 120 | 80 | 80 | 80 | 40 | 40 |
-| Least G between the check levels over corners | 0.099 | 0.090 | 0.109 | 0.083 | 0.093 | 0.104 | 0.058 | 0.064 |
-| Most G there | 0.742 | 0.679 | 0.809 | 0.624 | 0.693 | 0.770 | 0.431 | 0.468 |
+| Pump current, DC (uA) | 160 | 120 | 120 | 80 | 80 | 80 | 40 | 40 |
+| Least G between the check levels over corners | 0.114 | 0.104 | 0.126 | 0.095 | 0.106 | 0.119 | 0.067 | 0.073 |
+| Most G there | 0.707 | 0.643 | 0.768 | 0.600 | 0.667 | 0.742 | 0.407 | 0.447 |
 
-The G figures come from `tools/pump_table.py` over the model fits of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`, which also made the committed parameter sets), on the line of this release. With more of the V-to-I's current steered by `vctrl`, the line's slope now changes five- to sevenfold between the check levels, against about fourfold before. The tool's own rule, the code with the highest least G while no G exceeds 0.5 between the check levels, would now give codes 1, 1, 0, 0, 0, 0, 0 and 0, and G of 0.057 at the 2.4 GHz lock point at tt. The table above was therefore kept from the line before this release. Its G at the nine lock points of the model bench lies between 0.11 and 0.40 (below), and its largest G between the check levels, 0.81, is inside the first-order loop's limit of 1. A table that holds the bandwidth near 50 MHz at every lock point is later work (pending row `loop_gain_least`).
+The G figures come from `tools/pump_table.py` over the model fits of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`, which also made the committed parameter sets), on the line and pump of this release. Icp in G is the pump's charge per compare per picosecond of skew, which runs 15 to 30% above its DC current at park (Real-number model). With more of the V-to-I's current steered by `vctrl`, the line's slope changes five- to sevenfold between the check levels. The tool's own rule, the code with the highest least G while no G exceeds 0.5 between the check levels, would give codes 1, 1, 0, 0, 0, 0, 0 and 0, and about half of today's G at every lock point (0.067 at the 2.4 GHz lock point at tt). The table above was therefore kept from the line before this release. Its G at the nine lock points of the model bench lies between 0.14 and 0.41 (below), and its largest G between the check levels, 0.77, is inside the first-order loop's limit of 1. A table that holds the bandwidth near 50 MHz at every lock point is later work (pending row `loop_gain_least`).
+
+### Pump balance
+
+Driven by the detector, the pump delivers no net charge at a small skew that depends on `vctrl`, and the loop locks at that skew: it is the static phase error that the pump adds. The table gives it in ps (t(fb) - t(ref)) at the five points of the control range from 0.15 V to vdd - 0.15 V, from the model's charge-fitted currents of the same model bench runs. The complements on the pump's dummy-side switches brought code 0 at tt from -18 to +25 ps down to the row below (Design failures).
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 |
+|---|---|---|---|---|
+| tt | -2.5 / -2.8 / -1.7 / +0.8 / +7.1 | -2.0 / -1.4 / -0.9 / -0.2 / +1.2 | -0.8 / -0.7 / -0.8 / -1.1 / -1.8 | -0.7 / -0.5 / -0.8 / -1.5 / -3.2 |
+| ss | -14.9 / -7.4 / -2.6 / +2.7 / +13.5 | -9.0 / -4.4 / -2.3 / -1.4 / -1.1 | -6.3 / -3.2 / -2.6 / -3.6 / -6.7 | -5.4 / -3.0 / -3.1 / -4.9 / -9.6 |
+| ff | +7.7 / +0.4 / -1.4 / -1.9 / -1.0 | +5.3 / +1.1 / -0.5 / -1.3 / -1.9 | +5.0 / +1.4 / -0.1 / -1.2 / -2.6 | +4.0 / +1.2 / -0.1 / -1.0 / -2.3 |
+
+The static phase error row (at most 4 ps) is judged at the 2.4 GHz lock points, which lie near the middle of the range. Near the ends of the range at ss the pump alone would exceed it, so a lock point there, at another frequency or on a die far from nominal, is not yet covered (pending row `pump_balance_range_ends`).
 
 ## Lock from reset, model with the logic
 
@@ -61,16 +73,16 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,280 | 1,272 | 1,116 |
+| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,276 | 1,272 | 1,112 |
 | Lock from reset at 2.0 GHz (input cycles) |  | 1,272 | 1,268 | 1,120 |
 | Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,256 | 1,268 | 1,272 |
-| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 6, 0, 0.315, 0.176 | 3, 1, 0.270, 0.277 | 7, 0, 0.239, 0.401 |
-| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.318, 0.267 | 2, 2, 0.330, 0.235 | 7, 0, 0.331, 0.172 |
-| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 1, 0.388, 0.114 | 1, 2, 0.324, 0.197 | 5, 1, 0.332, 0.275 |
+| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 6, 0, 0.316, 0.207 | 3, 1, 0.273, 0.345 | 7, 0, 0.238, 0.410 |
+| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.318, 0.320 | 2, 2, 0.334, 0.289 | 7, 0, 0.331, 0.198 |
+| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 1, 0.388, 0.136 | 1, 2, 0.328, 0.243 | 5, 1, 0.331, 0.323 |
 | Delay fit, rms / worst error an element (ps) | | 0.003 / 0.011 | 0.008 / 0.025 | 0.008 / 0.031 |
-| Bench time, stock ngspice (CPU minutes) | | 11.9 | 10.9 | 11.8 |
+| Bench time, stock ngspice (CPU minutes) | | 10.7 | 10.0 | 10.4 |
 
-Runs: `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff), folders `build/signoff/params-CORNER`, model, the three run side by side with other runs sharing the eight cores, which inflates their CPU minutes. The lock time is about 1,270 cycles at every corner and frequency, close to the plan's budget of about 1,230. G lies between 0.11 and 0.40 at these lock points, a loop bandwidth of 44 to 150 MHz at 2.4 GHz, not the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
+Runs: `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff), folders `build/signoff/params-CORNER`, model, the three run side by side with other runs sharing the eight cores, which inflates their CPU minutes. The lock time is about 1,270 cycles at every corner and frequency, close to the plan's budget of about 1,230. G lies between 0.14 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 52 to 123 MHz, not the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
 
 ### Frequency sweep
 
@@ -78,37 +90,38 @@ Runs: `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff), folders 
 
 | Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) |
 |---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,256 to 1,280 | 2 to 7 | 0.282 to 0.387 |
-| ss | 52 of 52 | none | 1,256 to 1,272 | 1 to 4 | 0.219 to 0.369 |
-| ff | 52 of 52 | none | 1,116 to 1,284 | 5 to 7 | 0.218 to 0.411 |
+| tt | 52 of 52 | none | 1,256 to 1,276 | 2 to 7 | 0.281 to 0.387 |
+| ss | 52 of 52 | none | 1,256 to 1,272 | 1 to 4 | 0.221 to 0.376 |
+| ff | 52 of 52 | none | 1,112 to 1,280 | 5 to 7 | 0.217 to 0.414 |
 
-Run: `make sweep` (`benches/sweep.py`, 29 minutes with other runs loading the machine), model, on the committed parameter sets of this release and the pump code table above. Every lock point lies between the check levels of its corner, so none of them came from the fallback, whose lock lies below the slow level.
+Run: `make sweep` (`benches/sweep.py`, 23 minutes with other runs loading the machine, log `build/sweep-a3.log`), model, on the committed parameter sets of this release and the pump code table above. Every lock point lies between the check levels of its corner, so none of them came from the fallback, whose lock lies below the slow level.
 
 ## Loop at 2.4 GHz, transistors
 
-The loop bench presets the band and pump code that the model's search chose at its corner, asserts that the loop deck sets that band and that the band holds T/16 on the short line (`preset_band_check`), sets `vctrl` for a line 20 ps slower than a period, and runs the whole loop on transistors. The model's settling sets the run length: the cycles at which the model settles by the test, a slack as long again as the model's settling (at least 6 cycles), so a transistor loop that settles up to twice as slowly is still measured, and the 24-cycle measuring window (one period of the 100 MHz ripple). The bench fails if the transistor loop has not settled by then. Under supply ripple the mean error keeps drifting by tenths of a picosecond each ripple period for over a hundred cycles, so the settling test cannot hold within a run; the ripple run therefore measures the 24 cycles after the ripple-free model's settling and slack, prints `settle_test = 0`, and leaves out the settling comparison.
+The loop bench presets the band and pump code that the model's search chose at its corner, asserts that the loop deck sets that band and that the band holds T/16 on the short line (`preset_band_check`), sets `vctrl` for a line 20 ps slower than a period, and runs the whole loop on transistors. The model's settling sets the run length: the cycles at which the model settles by the test, a slack as long again as the model's settling (at least 6 cycles), so a transistor loop that settles up to twice as slowly is still measured, and the 24-cycle measuring window (one period of the 100 MHz ripple). The bench fails if the transistor loop has not settled by then. After the transistor run the model runs again from the transistors' own first compare, so that both settle from the same error (`start_error_ps`, `model_start_error_ps`). Under supply ripple the mean error keeps drifting by tenths of a picosecond each ripple period, so the settling test cannot hold within a run. The ripple run therefore needs no step: it starts at the model's lock point, runs 42 cycles, measures the 24 cycles after the first 16, prints `settle_test = 0`, and leaves out the settling comparison.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 1 |
 | Band margin around T/16, short line (ps) |  | 1.99 | 2.40 | 4.10 |
-| Start error, transistors / model (ps) |  | +20.3 / +20.0 | +20.2 / +20.0 | +18.6 / +20.0 |
-| Cycles run; settled by the test at cycle |  | 138; 45 | 102; 43 | 90; 29 |
+| Start error, transistors / model run from it (ps) |  | +20.29 / +20.29 | +20.19 / +20.18 | +18.58 / +18.58 |
+| Cycles run; settled by the test at cycle |  | 124; 45 | 92; 42 | 84; 29 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 1.08 | 0.24 | 0.69 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.001 | 0.003 | 0.001 |
-| Power (mW) | at most 6 at tt | 3.24 | 2.40 | 3.89 |
-| Settling to 10% of the step, transistors / model (ns) |  | 4.46 / 6.12 | 3.05 / 3.50 | 2.05 / 2.34 |
-| Model against transistors, settling (%) | at most 20 | 37.3 | 14.9 | 14.0 |
-| Worst spacing error in lock, no mismatch (ps) |  | 0.78 | 0.25 | 0.77 |
-| Lock `vctrl` (V) |  | 0.380 | 0.319 | 0.331 |
-| Bench time, stock ngspice (CPU minutes) |  | 36.9 | 28.9 | 28.8 |
+| Static phase error (ps) | at most 4 | 0.29 | 1.93 | 0.01 |
+| Static phase error, model (ps) |  | -0.67 | -2.64 | -0.11 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.002 | 0.003 | 0.001 |
+| Power (mW) | at most 6 at tt | 3.24 | 2.42 | 3.89 |
+| Settling to 10% of the step, transistors / model (ns) |  | 4.44 / 4.86 | 2.89 / 2.66 | 1.97 / 1.98 |
+| Model against transistors, settling (%) | at most 20 | 9.4 | 8.2 | 0.3 |
+| Worst spacing error in lock, no mismatch (ps) |  | 0.29 | 1.83 | 0.25 |
+| Lock `vctrl` (V) |  | 0.382 | 0.325 | 0.330 |
+| Bench time, stock ngspice (CPU minutes) |  | 38.0 | 30.0 | 30.7 |
 
-Runs: the loop bench inside the CI run on a clean clone of commit 7e81bb9 (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run from the same start inside the same bench. The first compare now lands within 0.3 ps of the +20 ps aimed at at tt and ss and 1.4 ps short at ff, against +23.3, +25.0 and +20.9 ps on the line before this release, since the short line and the model's fit stand on what the whole line sees (Element delay and band search, Real-number model). The model's settling at tt is 37% slower than the transistors', where the line before this release gave 3.3%: the row `model_agreement` is missed at tt on this release and stands on the pending list. With the steeper V-to-I the loop's G at the tt lock point fell to 0.11, so the tt run takes 138 cycles against 72 before. The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI) the ripple jitter at the 8th tap is 8.68 ps in the same CI run, so that stretch row is still missed.
+Runs: the loop bench inside the CI run on a clean clone of commit 32d1e97 (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench. The model now settles within 10% of the transistors at every corner from the same start, where the CI run of 7e81bb9 gave 37.3% at tt with the model's pump fitted on DC currents (Real-number model). The complements on the pump's dummy-side switches brought the tt static phase error from 1.08 to 0.29 ps. At ss the model's static error (-2.64 ps) and the transistors' (-1.93 ps) are both the pump's balance at code 2 near 0.33 V (Pump balance). The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.08 ps in the same CI run (18.5 CPU minutes, against 26.6 for the run from a 20 ps step before), so that stretch row is still missed.
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
-The plot above is made by `tools/plots.py` from the tt loop bench run `build/dev/loop-tt-s14` on the line before this release, and was not drawn again.
+The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 32d1e97, with the model run from the transistors' first compare.
 
 ## Real-number model
 
@@ -127,21 +140,21 @@ The model has one SystemVerilog module a block in `model/`, wired as the transis
 | dactap_lockdet_model | inwin samples the OR of up and dn WINDOW after its leading edge; ckok falls CKOK_FALL after the last ck edge and rises CKOK_RISE after a returning one |
 | dactap_div4_model | ck4 = ck / 4, DIV_DELAY after the ck edge |
 
-The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, three compares at +10, -10 and 0 ps of skew, each run from its own operating point), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump delivers 9 to 15% more charge per picosecond of skew than its DC currents at tt, and it balances a picosecond or two off zero skew, which the DC currents do not show. Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
+The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, three compares at +10, -10 and 0 ps of skew, each run from its own operating point), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump at code 2 and park delivers 15 to 30% more charge per picosecond of skew than its DC currents over the corners, and it balances a picosecond or two off zero skew near mid-range, which the DC currents do not show (Pump balance). Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
 
-Fitted parameters, model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`), which also made the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, on the netlist of this release:
+Fitted parameters, model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`), which also made the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, on the netlist of this release (commit 32d1e97's circuits and benches):
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| T0, band 0 / band 7 (ps) | 3.61 / 1.76 | 3.77 / -0.37 | 3.13 / 2.34 |
-| Q, band 0 / band 7 (ps) | 12.91 / 40.14 | 17.05 / 60.23 | 10.46 / 27.81 |
-| P, band 0 / band 7 (ps) | 0.24 / -1.01 | 0.51 / -2.94 | 0.08 / -0.37 |
+| T0, band 0 / band 7 (ps) | 3.61 / 1.76 | 3.83 / -0.34 | 3.13 / 2.34 |
+| Q, band 0 / band 7 (ps) | 12.91 / 40.14 | 16.97 / 60.20 | 10.47 / 27.81 |
+| P, band 0 / band 7 (ps) | 0.24 / -1.01 | 0.53 / -2.93 | 0.08 / -0.37 |
 | n at 0.15 V / at vdd - 0.15 V | 0.643 / 1.132 | 0.747 / 1.102 | 0.556 / 1.154 |
 | Delay fit, rms / worst error (ps) | 0.003 / 0.011 | 0.008 / 0.025 | 0.008 / 0.031 |
 | VTOI_TAU (ps) | 92.7 | 141.8 | 58.2 |
 | C_CTRL (fF) | 206.1 | 236.1 | 176.1 |
-| Up current at park, codes 0 to 3 (uA) | 40.2 / 80.1 / 119.6 / 158.8 | 38.9 / 77.1 / 114.7 / 151.6 | 38.9 / 77.6 / 116.1 / 154.4 |
-| Down current at park, code 2 (uA) | 119.6 | 114.6 | 116.1 |
+| Up current at park from the charge per compare, codes 0 to 3 (uA) | 48.7 / 96.5 / 144.8 / 192.1 | 49.7 / 99.1 / 148.8 / 197.5 | 46.2 / 89.6 / 133.5 / 176.9 |
+| Down current at park from the charge per compare, code 2 (uA) | 144.8 | 141.6 | 137.7 |
 | Park / fast / slow level (V) | 0.3494 / 0.3985 / 0.1760 | 0.3278 / 0.3761 / 0.1658 | 0.3694 / 0.4198 / 0.1857 |
 | Park / fast / slow resistance (kohm) | 5.10 / 5.04 / 4.76 | 6.26 / 6.02 / 5.63 | 4.19 / 4.20 / 3.99 |
 | BIAS_ON (ns) | 5.78 | 9.08 | 2.14 |
@@ -173,33 +186,33 @@ The logic bench (`make logic`, bench `logic` in CI) closes the logic around the 
 | Frequency step from 1.6 to 2.4 GHz while locked | tt, ss, ff | loss of lock, sticky bit, restart from park and lock at 2.4 GHz |
 | Start timeout in manual band 0 at 1.6 GHz | tt, ss, ff | loss of lock 375 logic cycles after the release, and a restart |
 
-The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.843 and 1.735 GHz), band 1 at ss (1.881 and 1.801 GHz) and band 3 at ff (1.898 and 1.753 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. In every set the line between two bands locks in 1,396 to 1,400 cycles, at 0.164 V at tt, 0.160 V at ss and 0.169 V at ff.
+The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.843 and 1.735 GHz), band 1 at ss (1.881 and 1.801 GHz) and band 3 at ff (1.898 and 1.753 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. In every set the line between two bands locks in 1,396 cycles, at 0.164 V at tt and ss and 0.165 V at ff.
 
 The start time-out ran in manual band 7 at 2.4 GHz on the line before this release. On the line of this release band 7's fast end at ff lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, claimed lock in the model, so the case now starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period at every set. A manual band whose reach comes near two periods can lock there; the band search never chooses one, because its band's fast end lies between 0.7 and 1 period.
 
-Run `make logic` on the committed sets of this release (model, folder `build/dev/logic`, 7.3 bench minutes with other runs sharing the cores): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree on the parameter sets before this release, raised `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case); CI runs it again.
+Run `make logic` on the committed sets of this release (model, folder `build/dev/logic`, 8.7 bench minutes with other runs sharing the cores, and the logic bench of the CI run on a clean clone of 32d1e97): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree on the parameter sets before this release, raised `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case); CI runs it again.
 
 ## Element delay and band search
 
-The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line (dummy, four elements, dummy load, with the tap loads of the phase generators on taps 0, 2 and 4 as in the whole line) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V and band 4 at nine, then steps the supply by 20 mV in band 2 at mid-range. It fits the model's delay terms to the table, applies the band search's decisions with its fallback to the curves at the check levels that the pump's dividers give (an operating point of the pump), and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz, each band's range between the check levels and the overlap of adjacent bands there. The figures below come from design runs of that bench on the transistor schematics of this release, `signoff sim signoff/dactap.toml line --corner CORNER --out build/signoff/line2-CORNER`, with other runs sharing the cores.
+The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line (dummy, four elements, dummy load, with the tap loads of the phase generators on taps 0, 2 and 4 as in the whole line) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V and band 4 at nine, then steps the supply by 20 mV in band 2 at mid-range. It fits the model's delay terms to the table, applies the band search's decisions with its fallback to the curves at the check levels that the pump's dividers give (an operating point of the pump), and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz, each band's range between the check levels and the overlap of adjacent bands there. The sweep starts settled: the operating point of bias and V-to-I and the cells' quiescent latches are held for the whole deck's operating point, so no hold is spent on the bias's start. The figures below come from the line bench of the CI run on a clean clone of 32d1e97 (`build/signoff/dactap/spec/line/CORNER` in that clone), on the transistor schematics of this release, with other runs sharing the cores; they agree with the design runs `build/signoff/line2-CORNER` of the sweep that waited eight holds, apart from band 0 at ss, which that sweep read before it had settled (7.6% overlap between the check levels then).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.66 | 12.24 |
 | Slow end, greatest over bands (ps) | at least 39.1 | 61.75 | 74.98 | 51.13 |
-| Least overlap of adjacent bands (%) | at least 10 | 70.7 | 49.2 | 81.8 |
-| Least overlap between the check levels (%) | at least 6, the design target | 19.9 | 7.6 | 32.7 |
+| Least overlap of adjacent bands (%) | at least 10 | 70.7 | 49.0 | 81.8 |
+| Least overlap between the check levels (%) | at least 6, the design target | 19.9 | 7.5 | 32.7 |
 | Band 0's range between the check levels | | 1.41 to 1 | 1.30 to 1 | 1.53 to 1 |
 | Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.99 | 1, 2.40 | 5, 4.10 |
 | Band and margin at 2.0 GHz (ps) | | 4, 4.40 | 2, 2.77 | 7, 5.08 |
 | Band and margin at 1.6 GHz (ps) | | 6, 5.76 | 3, 5.99 | 7, 12.07 |
 | Check levels, slow / park / fast (V) | | 0.176 / 0.349 / 0.398 | 0.166 / 0.328 / 0.376 | 0.186 / 0.369 / 0.420 |
-| Band 0 at the fast check level / band 7 at the slow check level (ps) | | 16.20 / 57.98 | 20.65 / 72.95 | 13.22 / 46.15 |
+| Band 0 at the fast check level / band 7 at the slow check level (ps) | | 16.20 / 57.98 | 20.64 / 72.95 | 13.22 / 46.15 |
 | Line delay against supply (ps/mV, 16 elements) | | -0.016 | -0.063 | -0.044 |
-| Room at the fast check level (%) | | 6.47 | 5.04 | 7.95 |
-| Room at the slow check level (%) | | 5.71 | 2.60 | 9.08 |
+| Room at the fast check level (%) | | 6.47 | 5.02 | 7.95 |
+| Room at the slow check level (%) | | 5.71 | 2.59 | 9.08 |
 | Drift to hold, slowing at the fast end / speeding at the slow end (%) | | 4.04 / 4.82 | 2.81 / 2.48 | 3.18 / 5.86 |
-| Bench time, stock ngspice (CPU minutes) | | 9.5 | 8.5 | 9.4 |
+| Bench time, stock ngspice (CPU minutes) | | 9.3 | 8.9 | 9.5 |
 
 No frequency of 1.6, 2.0 or 2.4 GHz takes the fallback at any corner. Each band's range, fast and slow end of the control range (ps, line bench runs above):
 
@@ -229,46 +242,45 @@ The plot above is made by `tools/plots.py --line` from the three line bench runs
 
 ![Element delay by band at tt, short line on transistors and the fitted model](img/tuning_curves.png)
 
-The plot above is made by `tools/plots.py` from the short-line sweep and the model fit inside the tt loop bench run `build/dev/loop-tt-s14` on the line before this release, and was not drawn again.
+The plot above is made by `tools/plots.py` from the short-line sweep and the model fit inside the tt loop bench of the CI run on a clean clone of 32d1e97.
 
 ## Phases under mismatch
 
-The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the receiver, bias, V-to-I, the whole delay line with its phase generators and buffers, the phase detector's inputs and the eight sampler models at 2.4 GHz, starting in the band that the model's search chooses. Each of ten fixed seeds (1 to 10) draws `delvtrand` on every device instance from a seeded generator with 20 mV sigma. `vctrl` is held at one level a transient for five periods from the bias point of bias and V-to-I at that level, the phases are read in the period that starts with the first rise of ph0 after 2.5 periods, and the lock error is that of the last line edge of the hold against the reference dummy's output; the levels are bracketed and the phases interpolated where tap 16 rises with the reference dummy's output. Each die is then judged as the band search with its fallback would judge it: a lock below the slow check level reads early there and moves the die up one band, a lock above the fast level reads late and moves it down, and the checks repeat in the new band, whose own lock is searched only when a check asks for it. A die whose next band reads the other way lies between two bands: the search starts it in the lower band, whose lock lies below its slow level, and it counts as outside its guard. A move past band 0 or band 7, or a fallback band with no lock in the control range, gives no band. The phases are those at each die's lock in its band. The bench also draws bias and V-to-I alone for 24 dies (seeds 1 to 24) and reads the element current, one element's first-stage sources into vdd/2, at five `vctrl` points (`current_spread_pct`, the worst over the points of the standard deviation over dies).
+The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the receiver, bias, V-to-I, the whole delay line with its phase generators and buffers, the phase detector's inputs and the eight sampler models at 2.4 GHz, starting in the band that the model's search chooses. Each of ten fixed seeds (1 to 10) draws `delvtrand` on every device instance from a seeded generator with 20 mV sigma. `vctrl` is held at one level a transient for 4.5 periods. Every node of bias and V-to-I is held at its bias point at that level through a switch until 40 ps, before the first clock edge, because under `uic` the models' internal nodes start at 0 V and would knock the V-to-I off its point for about twelve periods. The lock error is read at every line edge of the hold (tap 16 against the reference dummy's output), and a level whose lock error still moves by more than 0.02 ps over its last period fails the bench; the largest movement of the levels used is printed as `residual_movement_ps`. The phases are read in the last whole cycle after two periods. The nominal line brackets its lock, then takes one more level where `vpb` meets the straight line between the bracket, and its sensitivities at lock (d(error)/d(`vpb`) and the change of each spacing and duty per picosecond of error) are the slopes at zero error of the parabola through its three levels nearest the lock. Each die starts where its own `vpb` equals the nominal line's `vpb` at lock, and the level nearest its lock, once within 2 ps, is corrected to zero error with those sensitivities; the line sees `vctrl` only through `vpb`, whose sensitivity spreads by 4% over the dies while that to `vctrl` spreads threefold with their V-to-I. A die that the search moves to another band starts there from the nominal line's lock in that band. Each die is then judged as the band search with its fallback would judge it: a lock below the slow check level reads early there and moves the die up one band, a lock above the fast level reads late and moves it down, and the checks repeat in the new band, whose own lock is searched only when a check asks for it. A die whose next band reads the other way lies between two bands: the search starts it in the lower band, whose lock lies below its slow level, and it counts as outside its guard. A move past band 0 or band 7, or a fallback band with no lock in the control range, gives no band. The phases are those at each die's lock in its band. The bench also draws bias and V-to-I alone for 24 dies (seeds 1 to 24) and reads the element current, one element's first-stage sources into vdd/2, at five `vctrl` points (`current_spread_pct`, the worst over the points of the standard deviation over dies).
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Start band / nominal line's band and lock `vctrl` (V) | | 3 / 3, 0.398 | 1 / 1, 0.333 | 5 / 5, 0.346 | 0 / 0, 0.273 |
-| Spacing and duty error with no draws (ps, %) | | 0.23, 0.08 | 0.18, 0.26 | 0.20, 0.21 | 0.22, 0.33 |
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.48 | 3.55 | 3.40 | 3.55 |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.92 | 1.21 | 0.94 | 1.33 |
-| Dies with no band | 0 | 0 | 0 | 0 | 1 |
-| Dies outside their band's guard | 0 | 0 | 0 | 0 | 1 |
-| Dies' lock `vctrl` in the start band, least to most (V); sigma (mV) | | 0.331 to 0.522; 64 | 0.280 to 0.477; 62 | 0.306 to 0.481; 62 | 0.234 to 0.380; 46 |
+| Start band / nominal line's band and lock `vctrl` (V) | | 3 / 3, 0.383 | 1 / 1, 0.320 | 5 / 5, 0.330 | 0 / 0, 0.270 |
+| Spacing and duty error with no draws (ps, %) | | 0.23, 0.10 | 0.30, 0.26 | 0.26, 0.21 | 0.24, 0.32 |
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.48 | 3.58 | 3.28 | 3.49 |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.94 | 1.20 | 0.95 | 1.32 |
+| Dies with no band | 0 | 0 | 0 | 0 | 0 |
+| Dies outside their band's guard | 0 | 0 | 0 | 0 | 0 |
+| Dies' lock `vctrl` in the start band, least to most (V); sigma (mV) | | 0.328 to 0.517; 62 | 0.275 to 0.468; 61 | 0.304 to 0.479; 62 | 0.230 to 0.373; 46 |
 | Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
-| Bench time, stock ngspice (CPU minutes) | | 32.2 | 21.7 | 30.2 | 24.0 |
+| Levels run; last-period movement of the levels used (ps) | | 24; 0.0018 | 20; 0.0040 | 22; 0.0006 | 23; 0.0040 |
+| Bench time, stock ngspice (CPU minutes) | | 25.9 | 21.4 | 26.8 | 19.6 |
 
-Runs: tt, ff and ss with 0.3 fF from the CI run on a clean clone of 7e81bb9 (`build/signoff/dactap/spec/mismatch/CORNER` in that clone), ss from the design run `signoff sim signoff/dactap.toml mismatch --corner ss --out build/signoff/d3-mismatch-ss` made after the mend of the bias-point deck (the CI run's ss bench stopped on a singular matrix in one die's bias point), transistors. Each seed's band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%):
+Runs: the mismatch bench inside the CI run on a clean clone of commit 32d1e97 (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors. Each seed's band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%):
 
 | Seed | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|
-| 1 | 2, 0.338, 2.69, 0.61 | 1, 0.371, 3.38, 0.86 | 4, 0.355, 2.27, 0.75 | 0, 0.316, 3.23, 0.88 |
-| 2 | 3, 0.356, 1.53, 0.77 | 1, 0.303, 1.95, 1.21 | 5, 0.328, 1.65, 0.55 | 0, 0.257, 2.09, 1.33 |
-| 3 | 3, 0.357, 2.08, 0.66 | 1, 0.304, 2.39, 1.05 | 5, 0.306, 1.80, 0.50 | 0, 0.255, 2.43, 1.15 |
-| 4 | 3, 0.331, 3.48, 0.67 | 1, 0.282, 3.55, 1.00 | 5, 0.306, 3.40, 0.76 | 0, 0.237, 3.55, 1.05 |
-| 5 | 2, 0.378, 2.39, 0.59 | 0, 0.257, 2.40, 1.07 | 4, 0.375, 2.25, 0.55 | none (no band), 0.380, 2.31, 1.09 |
-| 6 | 2, 0.273, 1.74, 0.54 | 1, 0.340, 2.29, 0.52 | 5, 0.324, 1.43, 0.54 | 0, 0.278, 2.34, 0.48 |
-| 7 | 3, 0.392, 2.59, 0.92 | 1, 0.329, 2.94, 1.19 | 5, 0.330, 2.34, 0.94 | 0, 0.277, 2.92, 1.26 |
-| 8 | 2, 0.291, 2.11, 0.57 | 1, 0.335, 2.04, 0.60 | 5, 0.354, 2.15, 0.61 | 0, 0.284, 2.22, 0.65 |
-| 9 | 2, 0.348, 2.03, 0.45 | 0, 0.230, 2.48, 0.52 | 4, 0.346, 1.69, 0.44 | 0, 0.338, 2.53, 0.52 |
-| 10 | 3, 0.335, 1.44, 0.50 | 1, 0.280, 1.66, 0.40 | 5, 0.315, 1.60, 0.54 | 0, 0.234, 1.70, 0.39 |
+| 1 | 2, 0.324, 2.66, 0.59 | 1, 0.363, 3.35, 0.86 | 5, 0.418, 2.32, 0.69 | 0, 0.311, 3.29, 0.89 |
+| 2 | 3, 0.353, 1.53, 0.77 | 1, 0.298, 1.93, 1.20 | 5, 0.327, 1.39, 0.55 | 0, 0.254, 2.09, 1.32 |
+| 3 | 3, 0.353, 2.27, 0.70 | 1, 0.300, 2.49, 1.07 | 5, 0.305, 1.68, 0.52 | 0, 0.252, 2.43, 1.14 |
+| 4 | 3, 0.328, 3.48, 0.67 | 1, 0.277, 3.58, 0.99 | 5, 0.304, 3.28, 0.79 | 0, 0.234, 3.49, 1.02 |
+| 5 | 2, 0.364, 2.24, 0.58 | 0, 0.253, 2.35, 1.02 | 4, 0.361, 2.10, 0.53 | 0, 0.373, 2.30, 1.08 |
+| 6 | 2, 0.269, 1.88, 0.54 | 1, 0.333, 2.29, 0.52 | 5, 0.324, 1.26, 0.53 | 0, 0.273, 2.31, 0.49 |
+| 7 | 3, 0.389, 2.57, 0.94 | 1, 0.325, 2.89, 1.18 | 5, 0.330, 2.38, 0.95 | 0, 0.274, 2.89, 1.23 |
+| 8 | 3, 0.396, 2.08, 0.60 | 1, 0.329, 2.05, 0.60 | 5, 0.354, 2.18, 0.62 | 0, 0.280, 2.19, 0.65 |
+| 9 | 2, 0.335, 1.95, 0.48 | 0, 0.226, 2.48, 0.51 | 4, 0.336, 1.73, 0.48 | 0, 0.333, 2.53, 0.53 |
+| 10 | 3, 0.331, 1.43, 0.49 | 1, 0.275, 1.69, 0.39 | 5, 0.313, 1.53, 0.53 | 0, 0.230, 1.75, 0.39 |
 
-On the line of this release the nominal line at tt locks in band 3 at 0.398 V, just inside its fast check level of 0.399 V, so half of the dies there read late at the fast level and move down to band 2, where they lock inside its guard; at ff three dies move to band 4 likewise. Every die at tt, ss and ff finds a band and locks inside its guard. With every wire load doubled at ss, seed 5 locks in band 0 at 0.380 V, 3.7 mV past the fast check level, so the search moves past band 0 and sets no band for it; the rows `double_wire_banded` and `double_wire_guarded` stand on the pending list. The dies' lock `vctrl` spreads by 46 to 64 mV (one sigma) in the start band, because the element current spreads by 7 to 10% from die to die against the 2% aimed at; the bands' overlap between the check levels holds that spread where it is a scale common to the whole range.
-
-On the line before this release the lock error still moved by 0.5 to 0.75 ps a period at the end of a hold (the nominal levels of `build/dev/mismatch-tt-s13` and `-ss-s13`); this was not measured again, so the wrap spacing, which takes the whole lock error, carries up to about that much of the settling; a longer hold would cost a period's simulation a level.
+The nominal line at tt locks in band 3 at 0.383 V, inside its fast check level of 0.399 V, and four of ten dies there read late at the fast level and move down to band 2, where they lock inside its guard; at ss two dies move to band 0 and at ff two to band 4 likewise. Every die at tt, ss and ff, and with every wire load doubled at ss, finds a band and locks inside its guard, so the rows `every_die_banded`, `every_die_guarded`, `double_wire_banded` and `double_wire_guarded` are met. With every wire load doubled seed 5 now locks in band 0 at 0.373 V, 3 mV inside the fast check level of 0.376 V; the CI run of 7e81bb9 had put it 3.7 mV past that level, from a straight line between two unsettled levels 40 mV apart (Design failures). The dies' lock `vctrl` spreads by 46 to 62 mV (one sigma) in the start band, because the element current spreads by 7 to 10% from die to die against the 2% aimed at; the bands' overlap between the check levels holds that spread where it is a scale common to the whole range. Levels run at each reported lock of the tt design run `build/dev/mismatch-tt-h1b` read within 0.08 ps of zero lock error (`verify` there).
 
 ![Spacing and duty error of every phase over ten seeds at ss](img/mismatch_seeds.png)
 
-The plot above is made by `tools/plots.py --mismatch` from the ss design run `build/signoff/d3-mismatch-ss`; the black line is the run with no draws.
+The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 32d1e97; the black line is the run with no draws.
 
 One device class drawn at a time (`make classes`, ten seeds, the other classes without draws, run `build/dev/mismatch-tt-classes` at tt on the line before this release, transistors, 81.5 CPU minutes, not run again):
 
@@ -285,7 +297,7 @@ The rising and falling delay of one element, with only the elements drawn (`make
 
 ## Every wire load doubled
 
-No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the line of this release the line bench ran at tt, ss and ff (`build/signoff/wire2-line-CORNER`, design runs) and the mismatch bench runs at ss in CI, for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`). The nominal column of each pair is the design run named in the sections above.
+No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the line of this release the line bench ran at tt, ss and ff (`build/signoff/wire2-line-CORNER`, design runs) and the mismatch bench runs at ss in CI (CI run on a clean clone of 32d1e97), for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`). The nominal column of each pair is the design run named in the sections above.
 
 | Figure | tt, 0.15 / 0.3 fF | ss, 0.15 / 0.3 fF | ff, 0.15 / 0.3 fF |
 |---|---|---|---|
@@ -298,7 +310,7 @@ No analog block is drawn on ASAP7, so this study stands in for layout: the bench
 | Band and margin at 1.6 GHz (ps) | 6, 5.76 / 6, 4.35 | 3, 5.99 / 3, 4.05 | 7, 12.07 / 7, 12.10 |
 | Room at the fast / slow check level (%) | 6.47, 5.71 / 6.19, 5.76 | 5.04, 2.60 / 4.83, 2.61 | 7.95, 9.08 / 7.39, 9.10 |
 
-With every wire load doubled the line slows by about 15% at its fast end (band 0 at ss, 22.58 against 19.66 ps), and the slow end hardly moves, because the band capacitors dwarf the wire there. The bands still tile between the check levels by 10% or more at every corner, and band 0 at ss reaches 23.68 ps at its fast check level, 9% faster than T/16 at 2.4 GHz. The mismatch bench at ss with 0.3 fF is in the section on the phases under mismatch: nine of its ten dies lock in band 0 inside their guard, and one does not.
+With every wire load doubled the line slows by about 15% at its fast end (band 0 at ss, 22.58 against 19.66 ps), and the slow end hardly moves, because the band capacitors dwarf the wire there. The bands still tile between the check levels by 10% or more at every corner, and band 0 at ss reaches 23.68 ps at its fast check level, 9% faster than T/16 at 2.4 GHz. The mismatch bench at ss with 0.3 fF is in the section on the phases under mismatch: all ten dies lock in band 0 inside their guard.
 
 ## Random jitter, estimate
 
@@ -306,20 +318,20 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 | Source | Budget (fs) | tt (fs) | ss (fs) | ff (fs) |
 |---|---|---|---|---|
-| Line, thermal | 300 | 326 (39%) | 441 (45%) | 250 (23%) |
-| Line, flicker | 150 | 6 (0%) | 7 (0%) | 4 (0%) |
-| V-to-I and bias (`vpb`) | 200 | 335 (41%) | 318 (23%) | 392 (56%) |
-| Pump (`vctrl`) | 150 | 127 (6%) | 234 (13%) | 182 (12%) |
-| Receiver and reference path | 150 | 200 (15%) | 286 (19%) | 152 (9%) |
-| Total, summed in squares (limit 500) | 440 | 524 | 657 | 522 |
-| Loop gain G and bandwidth (MHz) at the lock point | | 0.114, 44 | 0.197, 75 | 0.275, 105 |
-| Bench time, stock ngspice (CPU minutes) | | 3.2 | 3.1 | 3.3 |
+| Line, thermal | 300 | 324 (39%) | 435 (46%) | 247 (23%) |
+| Line, flicker | 150 | 6 (0%) | 6 (0%) | 4 (0%) |
+| V-to-I and bias (`vpb`) | 200 | 331 (41%) | 311 (24%) | 394 (58%) |
+| Pump (`vctrl`) | 150 | 117 (5%) | 202 (10%) | 172 (11%) |
+| Receiver and reference path | 150 | 200 (15%) | 286 (20%) | 152 (9%) |
+| Total, summed in squares (limit 500) | 440 | 518 | 639 | 518 |
+| Loop gain G and bandwidth (MHz) at the lock point | | 0.136, 52 | 0.243, 93 | 0.323, 123 |
+| Bench time, stock ngspice (CPU minutes) | | 2.9 | 3.3 | 3.4 |
 
-Runs: `signoff sim signoff/dactap.toml jitter --corner CORNER --out build/signoff/d2-jitter-CORNER`, transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance. The figure misses the specification's 500 fs at every corner, and stands on the pending list. The line before this release gave 679 fs at tt (`build/dev/jitter-tt-h1`, the first pass of the bench, with 534 fs from `vpb`), so the second pass of the line took it down by a quarter, mostly in the V-to-I, whose copies on the reference's gate line are now degenerated. The largest terms are the V-to-I's noise on `vpb` and the line's own thermal noise. A 1 pF filter on the V-to-I's reference nodes cut the `vpb` term to 210 fs at tt (design run `build/dev/vtoi-me/jt`) but slowed the reference's start from 0.9 to about 19 ns, and was not kept. The pump's share falls as the loop's bandwidth comes down to about 50 MHz.
+Runs: ss and ff from the jitter bench of the CI run on a clean clone of 32d1e97 (`build/signoff/dactap/spec/jitter/CORNER` in that clone), tt from `signoff sim signoff/dactap.toml jitter --corner tt --out build/signoff/a4-jitter-tt` after the mend of its bias-point deck (in that CI run the tt bench stopped on a singular matrix at the V-to-I's tap node in the bias point 10 mV above the lock, now shunted as in the mismatch bench's), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance. The figure misses the specification's 500 fs at every corner (by 18 fs at tt and ff), and stands on the pending list. The line before this release gave 679 fs at tt (`build/dev/jitter-tt-h1`, the first pass of the bench, with 534 fs from `vpb`), so the second pass of the line took it down by a quarter, mostly in the V-to-I, whose copies on the reference's gate line are now degenerated. The largest terms are the V-to-I's noise on `vpb` and the line's own thermal noise. A 1 pF filter on the V-to-I's reference nodes cut the `vpb` term to 210 fs at tt (design run `build/dev/vtoi-me/jt`) but slowed the reference's start from 0.9 to about 19 ns, and was not kept. The pump's share falls as the loop's bandwidth comes down to about 50 MHz.
 
 ![Estimated phase noise by source at tt](img/phase_noise.png)
 
-The plot above is made by `tools/plots.py --jitter` from the tt run named above.
+The plot above is made by `tools/plots.py --jitter` from the tt run `build/signoff/a4-jitter-tt` named above.
 
 ## Start control
 

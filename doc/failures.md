@@ -108,6 +108,9 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The mismatch bench's levels were not settled when it read them, and its nominal lock at tt sat 14.5 mV above the lock that a level run there reads | Under `uic` the models' internal nodes, which `.ic` cannot name, start at 0 V and knock the V-to-I off its bias point; it then relaxes by a factor of about 0.77 a period, so after five periods each level read 1.3 to 1.9 ps high. The lock was also the straight line between two levels up to 100 mV apart, on a curve whose slope changes severalfold (`build/dev/mismatch-tt-h1/explore`, transistors). | Every bias and V-to-I node is held at its bias point through a switch until 40 ps, before the first clock edge; the lock error then moves by under 0.01 ps a period from the second line edge on, and a level that still moves by more than 0.02 ps over its last period fails the bench. Each die's lock is the level nearest it corrected in `vpb` with the nominal line's sensitivities at its lock, whose spread over the dies is 4% where the sensitivity to `vctrl` spreads threefold. A level run at each reported lock reads within 0.08 ps (`build/dev/mismatch-tt-h1b/verify`). |
 | The short-line sweep spent eight of its 52 holds waiting for the bias to start, and band 0 at ss was still 0.02 ps slow at the first point after them | The supply ramped from zero so that the whole short line had an operating point at ff. | The bias and V-to-I take their own operating point, and that point and the cells' quiescent latches are held for the whole deck's operating point (`.ic` without `uic`); the sweep starts settled, 15 to 19% cheaper, with the delays unchanged within 0.002 ps at tt (`build/dev/sweep-CORNER-h2accept` against `-h2oldru`). |
 | With the pump fitted from its charge per compare, the logic bench lost lock in its tt drift case (band 6, code 0, the line drifted 4% slower from a lock at the fast check level) and its ss case between bands 1 and 2 locked 1 mV above the slow level | The pump's balance moved from -18 to +25 ps of skew across the control range at code 0 (tt): at 0.457 V, where the drift case ends, the model balanced about 11 ps off, so the OR of up and dn outlasted the 35 ps lock window. At idle each source's steering node follows the dummy through a single switch, which cannot pass a low voltage (PMOS) or a high one (NMOS): sp sat 129 mV above `vctrl` at 0.15 V and sn 124 mV below it at 0.55 V, and every pulse began by dumping that step into `vctrl` (operating points of the charge deck, `build/signoff/params-tt`). Dummy switches of the vctrl-side devices made it worse (`build/dev/cpx-tt-dum16`). | A complementary device across each dummy-side switch (32 fins each, gated by the other switch's gate): the balance at code 0 stays within 4.1 ps from 0.15 to 0.45 V and within 2.1 ps at the higher codes (`build/dev/cpx-tt-dumonly32`, charge deck on transistors); it is still 8 ps at code 0 at 0.55 V. |
+| With every wire load doubled at ss the settled mismatch bench ran out of levels on the nominal line in band 1 (`build/signoff/a2-mismatch-ss`) | Its lock lies past the top of the control range, where the curve flattens, and the straight line through the nearest levels crept toward it from one side: +69.8, +24.1, +11.6, +4.6 and +1.8 ps at levels up to 0.509 V, short of the end at 0.515 V. | A new level within 20 mV of an end of the range goes to the end, so such a band is measured there once and called out of reach. |
+| The line bench's supply sensitivity is read while the line still moves after the step | Three holds follow the step, and the third still moves by 0.009 ps at tt (23.3988, 23.4207 and 23.4297 ps, short-line sweep runs `build/dev/sweep-tt-h2*`). | Open: `supply_ps_per_mv` is a datasheet figure with no row; more holds after the step, or a settled test on them, is later work. |
+| The jitter bench at tt stopped in the CI run on a clean clone of 32d1e97 | Its bias-point deck 10 mV above the new lock point (0.398 V) met a singular matrix at the V-to-I's tap node during gmin stepping. | A 10 Tohm shunt on every node of that deck, as in the mismatch bench's; the tt bench then gives 518 fs (`build/signoff/a4-jitter-tt`). |
 | The pump's charge deck found no operating point at ff | The detector at full supply at ff fails every stepping method, as its timing deck notes. | Its latches are held at rest (`.ic` without `uic`) for the operating point alone. |
-| With every wire load doubled at ss one die of ten (seed 5) found no band at 2.4 GHz | It locks in band 0 at 0.3798 V, 3.7 mV past the fast check level, where the nominal line locks at 0.2727 V: the die's line is that much slower, and band 0 sits only 9% faster than T/16 at its fast check level on the nominal line. | Open, on the pending list (`double_wire_banded`, `double_wire_guarded`). |
+| With every wire load doubled at ss one die of ten (seed 5) found no band at 2.4 GHz | It locks in band 0 at 0.3798 V, 3.7 mV past the fast check level, where the nominal line locks at 0.2727 V: the die's line is that much slower, and band 0 sits only 9% faster than T/16 at its fast check level on the nominal line. | The settled mismatch bench (D8, entry below) puts it in band 0 at 0.373 V, 3 mV inside the fast check level: its lock had come from a straight line between two unsettled levels 40 mV apart. Every die at ss with 0.3 fF now has a band inside its guard (CI run on a clean clone of 32d1e97). |
 | The CI run's loop bench at tt, the mismatch bench and the line bench came close to or past their wall time-outs | The tt loop runs 138 cycles at G = 0.11 against 72 before, the mismatch bench judges every die's band as the search does, and the line bench sweeps two more phase generators and four more holds. | Wall time-outs of 90 minutes for the loop and mismatch benches and 25 for the line and model benches; the CPU minutes stand on the pending list (`ci_budget`). |
