@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 32d1e97 (`.ci/run`, 60 minutes on eight cores) ended in SIGNOFF OPEN: every row that is not on the pending list was met, and its three planted faults were all caught. Its jitter bench at tt stopped on a singular matrix in a bias-point deck, mended since with a 10 Tohm shunt and run again as a design run.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 32d1e97 (`.ci/run`, 60 minutes on eight cores) ended in SIGNOFF OPEN: every row that is not on the pending list was met, and its three planted faults were all caught. Its jitter bench at tt stopped on a singular matrix in a bias-point deck. The mend, a 10 Tohm shunt, is in da576f0, whose CI run on a clean clone (49 minutes) also ended in SIGNOFF OPEN with the same figures, 518 fs at tt, and all three faults caught.
 
 **Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
@@ -49,7 +49,7 @@ Every figure below names the run that made it, and all come from the transistor 
 
 **Model with the logic** (model bench runs `build/signoff/params-CORNER`, which made the committed parameter sets; model): lock from reset in 1,276, 1,272 and 1,112 input cycles at 1.6 GHz and 1,256, 1,268 and 1,272 at 2.4 GHz at tt, ss and ff, against 2,000. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set (`build/sweep-a3.log` of the design run). The logic bench (`make logic`, and the logic bench of that CI run) passes every case at every set, the die between two bands included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 
-**Random jitter, estimate** (jitter bench, from simulated sensitivities and device noise; ss and ff from that CI run, tt from the design run `build/signoff/a4-jitter-tt`): 518, 639 and 519 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
+**Random jitter, estimate** (jitter bench, from simulated sensitivities and device noise; ss and ff from that CI run, tt from the CI run of da576f0): 518, 639 and 519 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 

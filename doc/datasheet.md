@@ -327,7 +327,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 | Loop gain G and bandwidth (MHz) at the lock point | | 0.136, 52 | 0.243, 93 | 0.323, 123 |
 | Bench time, stock ngspice (CPU minutes) | | 2.9 | 3.3 | 3.4 |
 
-Runs: ss and ff from the jitter bench of the CI run on a clean clone of 32d1e97 (`build/signoff/dactap/spec/jitter/CORNER` in that clone), tt from `signoff sim signoff/dactap.toml jitter --corner tt --out build/signoff/a4-jitter-tt` after the mend of its bias-point deck (in that CI run the tt bench stopped on a singular matrix at the V-to-I's tap node in the bias point 10 mV above the lock, now shunted as in the mismatch bench's), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance. The figure misses the specification's 500 fs at every corner (by 18 fs at tt and ff), and stands on the pending list. The line before this release gave 679 fs at tt (`build/dev/jitter-tt-h1`, the first pass of the bench, with 534 fs from `vpb`), so the second pass of the line took it down by a quarter, mostly in the V-to-I, whose copies on the reference's gate line are now degenerated. The largest terms are the V-to-I's noise on `vpb` and the line's own thermal noise. A 1 pF filter on the V-to-I's reference nodes cut the `vpb` term to 210 fs at tt (design run `build/dev/vtoi-me/jt`) but slowed the reference's start from 0.9 to about 19 ns, and was not kept. The pump's share falls as the loop's bandwidth comes down to about 50 MHz.
+Runs: ss and ff from the jitter bench of the CI run on a clean clone of 32d1e97 (`build/signoff/dactap/spec/jitter/CORNER` in that clone), tt from the CI run on a clean clone of da576f0 and the design run `signoff sim signoff/dactap.toml jitter --corner tt --out build/signoff/a4-jitter-tt`, both after the mend of its bias-point deck (518.2 fs in each) (in that CI run the tt bench stopped on a singular matrix at the V-to-I's tap node in the bias point 10 mV above the lock, now shunted as in the mismatch bench's), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance. The figure misses the specification's 500 fs at every corner (by 18 fs at tt and ff), and stands on the pending list. The line before this release gave 679 fs at tt (`build/dev/jitter-tt-h1`, the first pass of the bench, with 534 fs from `vpb`), so the second pass of the line took it down by a quarter, mostly in the V-to-I, whose copies on the reference's gate line are now degenerated. The largest terms are the V-to-I's noise on `vpb` and the line's own thermal noise. A 1 pF filter on the V-to-I's reference nodes cut the `vpb` term to 210 fs at tt (design run `build/dev/vtoi-me/jt`) but slowed the reference's start from 0.9 to about 19 ns, and was not kept. The pump's share falls as the loop's bandwidth comes down to about 50 MHz.
 
 ![Estimated phase noise by source at tt](img/phase_noise.png)
 

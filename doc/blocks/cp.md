@@ -4,7 +4,7 @@
 
 The sinks mirror `vbn` in units of nmos_lvt l=40n nfin=2 (10 uA each), and the code bits switch the gates of two extra groups, so the pump gives 40 uA times (code + 1), with code = 2 i1 + i0. The sources are set by a quarter-scale replica of one steered branch. An amplifier drives the source gate (`vbp`) until the replica's middle node sits at `vctrl`, so the up current equals the down current at whatever `vctrl` and code you use. One of the amplifier's two PMOS pairs sees its inputs directly and the other sees them shifted down by a source follower, which keeps the loop working across the whole control range at 0.7 V.
 
-The steering switches are driven by gates that combine `up`, `upb`, `dn` and `dnb` with `en`. With `en` low, both currents go to the dummy node and `vctrl` holds. The switch drivers are skewed so that each switch pair makes before it breaks.
+The steering switches are driven by gates that combine `up`, `upb`, `dn` and `dnb` with `en`. With `en` low, both currents go to the dummy node and `vctrl` holds. The switch drivers are skewed so that each switch pair makes before it breaks. Each dummy-side switch has a complementary device across it (an NMOS beside the source's PMOS switch and a PMOS beside the sink's NMOS switch, 32 fins each, gated by the other switch's gate), so that the source's and sink's drain nodes follow the dummy at either end of the range. Without them the source's drain node sat 129 mV above `vctrl` at 0.15 V and the sink's 124 mV below it at 0.55 V (tt), and every pulse began by dumping that step into `vctrl`: driven by the detector, the pump at code 0 balanced anywhere from -18 to +25 ps of skew over the range, against -2.8 to +7.1 ps with them (charge deck of the model bench, `build/dev/cpx-tt-*` and `build/signoff/params-tt`).
 
 `park`, `fast` and `slow` each connect a resistor divider to `vctrl` through a PMOS switch at `vdd` and an NMOS switch at `vss`. The ratios are 0.5, 0.786 and 0.214 of the supply. With all three low, the dividers draw no current. You must hold `en` low while any of them is high, and you must never assert two of them at once.
 
@@ -78,4 +78,4 @@ The block contains 92 transistors, 6 resistors, 2 design capacitors and 44 wire 
 
 ## Not run
 
-Mismatch (`delvtrand`) was not run, so the figures above carry no random offset of the replica amplifier, the followers or the mirrors. The crossing corners (slow and cold, fast and hot at low supply) were not run. No AC or step analysis of the replica loop or the dummy buffer was made, and no one-sided pulse or code-change transient was simulated in this block's bench. The results above were made with the first cut's 2-fin buffer tails; the block bench was not run again after the tails were widened, and the pump figures of the model bench (`signoff sim signoff/dactap.toml model`, printed in its log) are the ones that hold now. Noise was not run.
+Mismatch (`delvtrand`) was not run, so the figures above carry no random offset of the replica amplifier, the followers or the mirrors. The crossing corners (slow and cold, fast and hot at low supply) were not run. No AC or step analysis of the replica loop or the dummy buffer was made, and no one-sided pulse or code-change transient was simulated in this block's bench. The results above were made with the first cut's 2-fin buffer tails; the block bench was not run again after the tails were widened or the complementary switches were added, and the pump figures of the model bench (`signoff sim signoff/dactap.toml model`, printed in its log) are the ones that hold now. Noise was not run.
