@@ -29,9 +29,9 @@ START_TIME = 1.0e-9
 # windows) ended the ss run four cycles short once the pump code of band 0 went to 3.
 SLACK_SHARE = 1.0
 SLACK_LEAST = 6
-# The ripple run starts at the model's lock, which lies about 1 ps from the transistors' in
-# static error. At ss, where the row is judged, G is near 0.3 at the lock, so that difference
-# has fallen a hundredfold within these cycles.
+# The ripple run starts at the model's lock, a few picoseconds from the transistors' (its first
+# compare read -3.7 ps at ss in CI). At ss, where the row is judged, G is about 0.24 at the
+# lock, so that difference falls to about 0.04 ps within these cycles.
 RIPPLE_LEAD = 16
 MODEL_CYCLES = 400
 
