@@ -42,7 +42,7 @@ def model(args):
 
 def loop(args):
     import loop_bench
-    loop_bench.loop(open_run(args, "loop", "loop"))
+    loop_bench.loop(open_run(args, "loop", "loop"), missing=args.missing)
 
 
 def line(args):
@@ -123,6 +123,8 @@ def main():
     parser.add_argument("--behavioural", metavar="LEAVES",
                         help="comma-separated leaves replaced by behavioural stand-ins")
     parser.add_argument("--tag", default="", help="suffix of the design run folder")
+    parser.add_argument("--missing", action="store_true",
+                        help="loop: the missing-pulse events at any corner")
     parser.add_argument("--classes", type=int, metavar="SEEDS",
                         help="with mismatch: one device class randomised at a time, over SEEDS seeds")
     parser.add_argument("--elements", type=int, metavar="SEEDS",

@@ -53,7 +53,7 @@ MIN_STOP = 5e-9
 WINDOW_BRACKET = 3e-12
 TIMING_WAVES = ["ck", "refd", "fb", "up", "dn", "inwin", "ckok", "en_line", "en_ref", "late", "ck4"]
 # gate loads as the core hangs them on each net: name, nmos fins, pmos fins
-TIMING_LOADS = [("up", 3, 1), ("upb", 3, 1), ("dn", 1, 3), ("dnb", 1, 3),
+TIMING_LOADS = [("up", 4, 2), ("upb", 4, 2), ("dn", 2, 4), ("dnb", 2, 4),
                 ("refd", 16, 0), ("fb", 18, 2), ("lin", 16, 0), ("refx", 16, 0),
                 ("inwin", 1, 1), ("ckok", 1, 1), ("late", 1, 1)]
 
@@ -83,6 +83,12 @@ def control_capacitor(core_text):
     return found[0]
 
 
+# The pump's cap cuts any pulse held at DC, so the ends of its delay chains are held at their
+# idle levels through 1 ohm: the DC decks read the currents that the cap lets through.
+CAP_IDLE = ["Vcapu capu 0 0", "Rcapu capu xcp.upd 1",
+            "Vcapd capd 0 {vdd}", "Rcapd capd xcp.dnbd 1"]
+
+
 def pump_deck(vdd):
     grid = vctrl_grid(vdd)
     step = grid[1] - grid[0]
@@ -96,6 +102,7 @@ def pump_deck(vdd):
     lines += ["Xbias bias_en vbn vdd 0 dactap_bias",
               "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi",
               "Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd 0 dactap_cp",
+              *CAP_IDLE,
               f"Cctrl vctrl 0 {control_capacitor(CORE.read_text())}",
               "* vctrl held through 1 ohm, or left on 1 Tohm for the pulls",
               f"Vc hold 0 dc {grid[2]:.6g} ac 1",
@@ -290,6 +297,7 @@ def pump(run):
     run.log(f"pump: c_ctrl {figures['c_ctrl'] * 1e15:.1f} fF, park {figures['park_v']:.4f} V "
             f"({figures['park_r'] / 1e3:.2f} kohm), bias on {figures['bias_on'] * 1e9:.2f} ns")
     figures["pulse_skew"], figures["pulse_charge"] = pump_pulses(run)
+    figures["cap_skew"], figures["cap_charge"] = pump_caps(run)
     figures["vtoi_tau"] = vtoi_step(run)
     return figures
 
@@ -304,6 +312,9 @@ PULSE_WAVES = ["i", "refd", "fb"]
 # point at full supply fails by every stepping method unless they are held for it; .ic without
 # uic holds them for the operating point alone.
 PFD_REST = {"uy": 1, "dy": 1, "uz": 0, "dz": 0, "rst": 0}
+# The ends of the pump's cap chains at rest, held for the operating point too: at ff, code 3
+# and 0.15 V the operating point failed by every stepping method without them.
+PUMP_REST = {"upd": 0, "dnbd": 1}
 
 
 def pulse_rises():
@@ -318,21 +329,26 @@ def pulse_name(code, index):
     return f"pulse_{code}_{index}.txt"
 
 
-def pulse_deck(vdd):
-    """Detector and pump with vctrl held at each grid point, at each code, over a few compares.
+def pulse_deck(vdd, rises=None, skews=PULSE_SKEWS, runs_at=None, stop=None,
+               title="dactap pump charge per compare"):
+    """Detector and pump with vctrl held at each grid point, at each code, over a few compares,
+    or at the (code, vctrl, file) of runs_at.
 
     The detector's inputs come through line elements as in the timing deck, and its outputs
     drive only the pump.
     """
     grid = vctrl_grid(vdd)
-    rises = pulse_rises()
+    rises = pulse_rises() if rises is None else rises
+    if runs_at is None:
+        runs_at = [(code, point, pulse_name(code, index)) for code in range(CODES)
+                   for index, point in enumerate(grid)]
     high = PERIOD / 2 - EDGE
-    lines = ["dactap pump charge per compare", DECK_HEAD,
+    lines = [title, DECK_HEAD,
              "Vdd vdd 0 {vdd}",
              "Xbias vdd vbn vdd 0 dactap_bias",
              f"Vref refr 0 pwl({pulse_text(rises, high, EDGE, vdd)})",
              "Rref refr refin 50",
-             f"Vfb fbr 0 pwl({pulse_text(rises + PULSE_SKEWS, high, EDGE, vdd)})",
+             f"Vfb fbr 0 pwl({pulse_text(rises + skews, high, EDGE, vdd)})",
              "Rfb fbr fbin 50",
              f"Vpb vpb 0 {VPB}",
              "Xdr refin refd vpb 0 0 0 vdd 0 dactap_mcbl",
@@ -341,36 +357,41 @@ def pulse_deck(vdd):
              "Xpfd refd fb clr up upb dn dnb vdd 0 dactap_pfd",
              "Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd 0 dactap_cp",
              f"Cctrl vctrl 0 {control_capacitor(CORE.read_text())}",
-             f"Vc hold 0 dc {grid[0]:.6g}",
+             f"Vc hold 0 dc {runs_at[0][1]:.6g}",
              "Rhold hold vctrl 1"]
     lines += [f"V{name} {name} 0 dc {level * vdd:.6g}"
               for name, level in {"en": 1, "park": 0, "fast": 0, "slow": 0, "i0": 0, "i1": 0}.items()]
     lines += [f".ic v(xpfd.{node})={share * vdd:.6g}" for node, share in PFD_REST.items()]
-    lines.append(".control")
-    for code in range(CODES):
-        lines += set_levels(code_levels(code), vdd)
-        for index, point in enumerate(grid):
-            lines += [f"alter vc dc = {point:.6g}",
-                      f"tran 1p {pulse_stop():.6e} 0 {MAX_STEP:.0e}",
-                      f"wrdata {pulse_name(code, index)} i(vc) v(refd) v(fb)"]
+    lines += [f".ic v(xcp.{node})={share * vdd:.6g}" for node, share in PUMP_REST.items()]
+    lines += [".control", "save vc#branch refd fb"]
+    stop = pulse_stop() if stop is None else stop
+    code_now = None
+    for code, point, name in runs_at:
+        if code != code_now:
+            lines += set_levels(code_levels(code), vdd)
+            code_now = code
+        lines += [f"alter vc dc = {point:.6g}",
+                  f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
+                  f"wrdata {name} i(vc) v(refd) v(fb)"]
     lines += ["let reached = time[length(time)-1]",
               'echo "reached = $&reached"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def compare_charges(waves, vdd):
+def compare_charges(waves, vdd, rises=None, spacing=PERIOD, lead=0.25):
     """Pin skew t(fb) - t(ref) and charge into vctrl of every compare after the warm-up.
 
-    Each compare's window runs a quarter period ahead of its reference edge to three quarters
-    after it, so the windows tile the run and take the pump's idle current as well.
+    Each compare's window runs lead of a spacing ahead of its reference edge to the rest of
+    the spacing after it, so the windows tile the run and take the pump's idle current as well.
     """
+    rises = pulse_rises() if rises is None else rises
     time, current = (np.asarray(values, dtype=float) for values in waves["i"])
     ref = measure.crossings(*waves["refd"], vdd / 2)
     fb = measure.crossings(*waves["fb"], vdd / 2)
     skews, charges = [], []
-    for rise in pulse_rises()[PULSE_WARM:]:
-        start, stop = rise - PERIOD / 4, rise + 0.75 * PERIOD
+    for rise in rises[PULSE_WARM:]:
+        start, stop = rise - lead * spacing, rise + (1 - lead) * spacing
         if time[0] > start or time[-1] < stop - 1e-15:
             raise MeasureError(f"the run does not cover the compare at {rise:.4e} s")
         ref_edge = ref[(ref >= start) & (ref < stop)]
@@ -383,6 +404,35 @@ def compare_charges(waves, vdd):
         # i(vc) runs from vctrl into the holding source, so it is the charge the pump delivers
         charges.append(np.trapezoid(current[inside], time[inside]))
     return np.array(skews), np.array(charges)
+
+
+# Long compares for the pump's pulse caps, at the preset code and mid-range, two periods apart
+# so that a down pulse 250 ps long does not reach back into the compare before it
+CAP_SKEWS = np.array([0, 250, -250]) * PS
+CAP_SPACING = 2 * PERIOD
+CAP_FILE = "pulse_cap.txt"
+
+
+def cap_rises():
+    return FIRST_EDGE + CAP_SPACING * np.arange(CAP_SKEWS.size)
+
+
+def cap_stop():
+    return float(cap_rises()[-1] + 0.5 * CAP_SPACING)
+
+
+def pump_caps(run):
+    """Pin skews and charges of a long up compare and a long down compare."""
+    vdd = run.vdd
+    (run.folder / CAP_FILE).unlink(missing_ok=True)
+    middle = vctrl_grid(vdd)[VCTRL_POINTS // 2]
+    run.log(f"caps: code {PRESET_CODE} at {middle:.3f} V, skews "
+            + " ".join(f"{value * 1e12:+.0f}" for value in CAP_SKEWS[PULSE_WARM:]) + " ps")
+    deck = pulse_deck(vdd, cap_rises(), CAP_SKEWS, [(PRESET_CODE, middle, CAP_FILE)],
+                      cap_stop(), "dactap pump long compares")
+    run.simulate("caps", deck, cap_stop(), stepped_singular=True)
+    waves = spicedata.read_wrdata(run.folder / CAP_FILE, PULSE_WAVES)
+    return compare_charges(waves, vdd, cap_rises(), CAP_SPACING, lead=0.5)
 
 
 def pump_pulses(run):
@@ -560,6 +610,7 @@ def timing_deck(vdd, plan):
     for node, nmos, pmos in TIMING_LOADS:
         lines += gate_load(node, nmos, pmos)
     lines += [".control",
+              "save " + " ".join(TIMING_WAVES),
               f"tran 1p {plan['stop']:.6e} 0 {MAX_STEP:.0e}",
               "wrdata timing.txt " + " ".join(f"v({name})" for name in TIMING_WAVES),
               "let reached = time[length(time)-1]",

@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import draws
+import fitdecks
 import icarus
 import measure
 import model_bench
@@ -634,7 +635,8 @@ def pump_noise_deck(code, vctrl):
     """Both pump currents on into vctrl, held at the lock point, as in the detector's reset."""
     body = ["Vdd vdd 0 {vdd}", "Xbias vdd vbn vdd 0 dactap_bias",
             f"Vi0 i0 0 dc {{{code & 1}*vdd}} ac 1", f"Vi1 i1 0 {{{(code >> 1) & 1}*vdd}}",
-            "Xcp vdd 0 vdd 0 vbn i0 i1 vdd 0 0 0 vctrl vdd 0 dactap_cp"]
+            "Xcp vdd 0 vdd 0 vbn i0 i1 vdd 0 0 0 vctrl vdd 0 dactap_cp",
+            *fitdecks.CAP_IDLE]
     return noise_deck("pump noise", body, ["vctrl"], "vi0", [("vctrl", {"vhvctrl": vctrl})],
                       "pump", probes=False)
 

@@ -1,15 +1,16 @@
 """Short-line sweep: element delay against band and vctrl, and the phase path."""
 
+import re
 
 import numpy as np
 
 import measure
+import runs
 import spicedata
-from runs import DECK_HEAD, MAX_STEP
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
-HOLD = 3 * PERIOD
+EDGE = 20e-12
 VCTRL_POINTS = 5
 # The shape band is also held between the coarse points, and sets the shape of delay against
 # vctrl that every band shares. The other bands give only their own terms, so they keep the
@@ -17,50 +18,34 @@ VCTRL_POINTS = 5
 SHAPE_BAND = 4
 SHAPE_POINTS = 2 * VCTRL_POINTS - 1
 INNER = 4
-# Holds of the supply step: the bias and V-to-I settle within two after the step at ss.
-SUPPLY_HOLDS = 6
 
-BIAS = ["Xbias en vbn vdd 0 dactap_bias",
-        "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi"]
-INSTANCES = BIAS + [
-    "Xin ck en en lin refx vdd 0 dactap_inbuf",
-    "Xdr refx refd vpb b0 b1 b2 vdd 0 dactap_mcbl",
-    "Xdl lin t0 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-    "Xe1 t0 t1 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-    "Xe2 t1 t2 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-    "Xe3 t2 t3 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-    "Xe4 t3 t4 vpb b0 b1 b2 vdd 0 dactap_mcbl",
-    "Xdo t4 tdo vpb b0 b1 b2 vdd 0 dactap_mcbl",
-    "* tap loads as in the line, two phgen inputs on each even tap",
-    "* Tap 0 takes its pair against the reference dummy as in the line. Without it",
-    "* element 1 ran 1.3 ps fast at tt and the short line 1.2% faster than the whole line.",
-    "Xgc t0 refd pc vdd 0 dactap_phgen",
-    "Xgd refd t0 pd vdd 0 dactap_phgen",
-    "Xga t2 t4 pa vdd 0 dactap_phgen",
-    "Xgb t4 t2 pb vdd 0 dactap_phgen",
-    "* one phase path with its buffer and sampler",
-    "Xba pa pha vdd 0 dactap_tapbuf",
-    "Xsa pha vdd 0 dactap_sampler"]
+# Each vctrl runs on its own from its operating point and steps through its bands. After a
+# band change the first edge ran up to 0.19 ps slow at tt while the floating nodes of the
+# switched-off band capacitors found their swing, and the second edge stood within 0.001 ps
+# of the third, so each band holds two periods and the second is read.
+BAND_PERIODS = 2
+SLOT = BAND_PERIODS * PERIOD
+# Bands change 80 ps into a period, after the read edge of the slower bands has left the
+# line at ss and before that of the faster bands at ff arrives.
+SWITCH = 80e-12
+# Periods of the supply step: the bias and V-to-I settle within six after the step at ss.
+SUPPLY_PERIODS = 9
 
-# Nodes held for the operating point at their level with every input low, as a share of vdd.
-# They pin the phase generators' latches. Each sits at a rail or at the sampler's mid-supply,
-# where the cell rests.
-QUIESCENT = {"dactap_inbuf": {"ckb": 1, "lin_b": 1, "ref_b": 1},
-             "dactap_mcbl": {"outb": 1, **{f"sa{unit}": 1 for unit in range(1, 6)}},
-             "dactap_phgen": {"sa": 1, "sw": 1, "sp": 1, "ra": 1, "rn": 1, "rx": 1, "kb": 1},
-             "dactap_tapbuf": {"mid": 1},
-             "dactap_sampler": {"mid": 0.5, "s": 0.5, "d": 0.5}}
-
+DECK = runs.HERE / "line_tb.sp"
+LINE_WAVES = ["ck", "lin", "t0", "t2", "t4", "pa", "pha"]
 BIAS_NODES = r"(?:xbias|xvtoi)\.\S+|vbn|vpb"
+BIAS_HOLD = re.compile(rf"^\.ic v\(({BIAS_NODES})\)=\S+$", re.IGNORECASE)
+PARAMETERS = ("vctrl", "stop", "step_at", "step")
 
 
 def bias_deck(vctrl):
     """Bias and V-to-I alone, enabled, at one vctrl."""
-    lines = ["dactap line bias point", DECK_HEAD,
+    lines = ["dactap line bias point", runs.DECK_HEAD,
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
              f"Vc vctrl 0 {vctrl:.5f}",
-             *BIAS,
+             "Xbias en vbn vdd 0 dactap_bias",
+             "Xvtoi vctrl vbn vpb vdd 0 dactap_vtoi",
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -71,115 +56,136 @@ def bias_point(run, vctrl):
     return spicedata.read_node_voltages(text, BIAS_NODES, ("vbn", "vpb"))
 
 
-def quiescent_cells(vdd):
-    """Levels of the cells' internal nodes with every input low."""
-    levels = {}
-    for text_line in INSTANCES:
-        words = text_line.split()
-        for node, share in QUIESCENT.get(words[-1], {}).items():
-            levels[f"{words[0].lower()}.{node}"] = share * vdd
-    return levels
-
-
-def line_deck(stop_time, band_wave, vctrl_wave, start_state, vdd, supply_wave=None):
-    """A short line between real bias, V-to-I and receiver, with band and vctrl stepped in time.
-
-    The operating point is solved with the nodes of start_state (bias and V-to-I at their own
-    operating point) and of every cell's quiescent state held, so the run starts settled with
-    the supply at its level.
-    """
-    supply = f"pwl({supply_wave})" if supply_wave else "{vdd}"
-    lines = ["dactap line sweep", DECK_HEAD,
-             f"Vdd vdd 0 {supply}",
-             f"Vck ckr 0 pulse(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
-             "Rck ckr ck 50",
-             "Ven en 0 {vdd}"]
+def band_waves(bands, vdd):
+    """PWL text of the three band bits: one slot per band, each change SWITCH into a period."""
+    waves = []
     for bit in range(3):
-        lines.append(f"Vb{bit} b{bit}r 0 pwl({band_wave[bit]})")
-        lines.append(f"Rb{bit} b{bit}r b{bit} 1k")
-    lines += [f"Vc vctrl 0 pwl({vctrl_wave})", *INSTANCES]
-
-    # Hold the start for the operating point rather than use uic. Under uic every device's
-    # internal nodes, which .ic cannot name, start at zero and kick the bias and V-to-I, and
-    # band 0 at ss still ran 0.007 ps slow in its seventh hold.
-    start = quiescent_cells(vdd) | start_state
-    lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start.items())]
-
-    # keep only the nodes that are read
-    lines += [".control",
-              "save " + " ".join(LINE_WAVES),
-              f"tran 0.5p {stop_time:.4e} 0 {MAX_STEP:.0e}",
-              "wrdata line.txt " + " ".join(f"v({name})" for name in LINE_WAVES),
-              "let reached = time[length(time)-1]",
-              'echo "reached = $&reached"',
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        levels = [((band >> bit) & 1) * vdd for band in bands]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(levels)):
+            change = index * SLOT + SWITCH
+            points += [(change, levels[index - 1]), (change + EDGE, levels[index])]
+        points.append((len(levels) * SLOT + SWITCH, levels[-1]))
+        waves.append(" ".join(f"{time:.5e} {level:.5f}" for time, level in points))
+    return waves
 
 
-LINE_WAVES = ["ck", "lin", "t0", "t2", "t4", "pa", "pha"]
+def set_parameter(text, name, value):
+    """The deck with one value of its .param line replaced; the name must be there once."""
+    pattern = re.compile(rf"^(\.param\b.*?\s{name}=)\S+", re.MULTILINE)
+    text, count = pattern.subn(lambda match: match.group(1) + f"{value:.6g}", text)
+    if count != 1:
+        raise measure.MeasureError(f"the line deck sets {name} {count} times, not once")
+    return text
 
 
-def stepped(values, edge=20e-12):
-    """PWL text that holds each value for one HOLD, with short ramps between."""
-    points = [(0.0, values[0])]
-    for index, value in enumerate(values):
-        start = index * HOLD
-        if index:
-            points.append((start + edge, value))
-        points.append((start + HOLD, value))
-    return " ".join(f"{time:.5e} {value:.5f}" for time, value in points)
+def column_deck(template, vctrl, bands, start_state, vdd, supply_step=0.0):
+    """The line deck at one vctrl through bands, held at start_state for the operating point.
+
+    With a supply step, the last band holds SUPPLY_PERIODS more with the supply stepped.
+    """
+    stop = len(bands) * SLOT + SWITCH
+    step_at = stop
+    if supply_step:
+        stop += SUPPLY_PERIODS * PERIOD
+    text = template
+    for name, value in zip(PARAMETERS, (vctrl, stop, step_at, supply_step)):
+        text = set_parameter(text, name, value)
+
+    # band bits in place of the deck's own
+    for bit, wave in enumerate(band_waves(bands, vdd)):
+        pattern = re.compile(rf"^Vb{bit} b{bit}r 0 pwl\(.*\)$", re.MULTILINE)
+        text, count = pattern.subn(f"Vb{bit} b{bit}r 0 pwl({wave})", text)
+        if count != 1:
+            raise measure.MeasureError(f"the line deck has {count} sources of band bit {bit}")
+
+    # bias point of this vctrl in place of the deck's own
+    lines = text.splitlines()
+    held = [index for index, text_line in enumerate(lines) if BIAS_HOLD.match(text_line)]
+    if not held:
+        raise measure.MeasureError("the line deck holds no bias node")
+    start = [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
+    lines = lines[:held[0]] + start + [text_line for index, text_line in enumerate(lines)
+                                        if index > held[0] and index not in held]
+    return "\n".join(lines) + "\n", stop
 
 
-def hold_delays(first, last, holds, stages):
-    """Delay per stage from the last edge that enters and leaves inside each hold."""
+def slot_delays(first, last, windows, stages):
+    """Delay per stage of the last edge that leaves in the second half of each window."""
     delays = []
-    for index in range(holds):
-        start, stop = index * HOLD, (index + 1) * HOLD
-        leaving = last[(last > start + HOLD / 2) & (last < stop)]
+    for index, (start, stop) in enumerate(windows):
+        leaving = last[(last > (start + stop) / 2) & (last < stop)]
         if leaving.size == 0:
-            raise measure.MeasureError(f"no edge through the line in hold {index}")
+            raise measure.MeasureError(f"no edge through the line in slot {index}")
         entering = first[first < leaving[-1]]
         if entering.size == 0:
-            raise measure.MeasureError(f"no edge into the line before hold {index} ends")
+            raise measure.MeasureError(f"no edge into the line before slot {index} ends")
         delay = (leaving[-1] - entering[-1]) / stages
         if not 0 < delay < PERIOD / stages:
-            raise measure.MeasureError(f"delay {delay:.3e} s out of reason in hold {index}")
+            raise measure.MeasureError(f"delay {delay:.3e} s out of reason in slot {index}")
         delays.append(delay)
     return np.array(delays)
 
 
+def slot_windows(count, supply_step=0.0):
+    """(start, stop) of each band's slot, and of the stepped supply's hold after them."""
+    starts = np.arange(count) * SLOT + SWITCH
+    windows = [(start, start + SLOT) for start in starts]
+    if supply_step:
+        windows.append((windows[-1][1], windows[-1][1] + SUPPLY_PERIODS * PERIOD))
+    return windows
+
+
+def columns(points):
+    """The points grouped by vctrl, in order of first appearance, each with its bands."""
+    found = {}
+    for band, vctrl in points:
+        bands = found.setdefault(round(float(vctrl), 9), [])
+        if band in bands:
+            raise measure.MeasureError(f"band {band} at {vctrl:.4f} V twice in the sweep")
+        bands.append(band)
+    return list(found.items())
+
+
+def run_column(run, template, vctrl, bands, supply_step=0.0):
+    """Delays of the bands at vctrl, then that of the stepped supply, and the column's edges."""
+    vdd = run.vdd
+    deck, stop = column_deck(template, vctrl, bands, bias_point(run, vctrl), vdd, supply_step)
+    (run.folder / "line.txt").unlink(missing_ok=True)
+    run.simulate("line", deck, stop)
+    waves = spicedata.read_wrdata(run.folder / "line.txt", LINE_WAVES)
+    # Both ends of the line swing alike, so half the nominal supply serves the stepped hold.
+    edges = {name: measure.crossings(*waves[name], vdd / 2) for name in LINE_WAVES}
+    delays = slot_delays(edges["t0"], edges["t4"], slot_windows(len(bands), supply_step), INNER)
+    return delays, edges
+
+
 def sweep(run, points, supply=None):
-    """Element delay at each (band, vctrl) point, one hold each in one transient.
+    """Element delay at each (band, vctrl) point, one run for each vctrl.
 
     Also gives the receiver delay (ck to lin), the phgen delay (tap to its output) and the
-    tapbuf delay (to the sampler input), each as the median over the run. With supply =
-    (band, vctrl, step), SUPPLY_HOLDS follow at that point, the supply stepped by step after
-    the first half of them, and the delays of those holds come back too.
+    tapbuf delay (to the sampler input), each as the median over every run. With supply =
+    (band, vctrl, step), one more run holds that point and steps the supply by step, and the
+    delays before and after the step come back too.
     """
-    vdd = run.vdd
-    points = list(points)
-    supply_levels = [0.0] * len(points)
+    template = DECK.read_text()
+    points = [(int(band), float(vctrl)) for band, vctrl in points]
+    found, paths = {}, {"receiver": ("ck", "lin"), "phgen": ("t2", "pa"), "tapbuf": ("pa", "pha")}
+    spread = {name: [] for name in paths}
+    for vctrl, bands in columns(points):
+        run.log(f"line at {vctrl:.4f} V: bands " + " ".join(map(str, bands)))
+        delays, edges = run_column(run, template, vctrl, bands)
+        found.update({(band, vctrl): delay for band, delay in zip(bands, delays)})
+        for name, (start, end) in paths.items():
+            spread[name].append(measure.edge_delays(edges[start], edges[end], PERIOD))
+    delays = np.array([found[(band, round(vctrl, 9))] for band, vctrl in points])
+    figures = {name: float(np.median(np.concatenate(values))) for name, values in spread.items()}
     if supply is not None:
         band, vctrl, step = supply
-        half = SUPPLY_HOLDS // 2
-        points += [(band, vctrl)] * SUPPLY_HOLDS
-        supply_levels += [0.0] * half + [step] * (SUPPLY_HOLDS - half)
-    band_wave = [stepped([((band >> bit) & 1) * vdd for band, _ in points]) for bit in range(3)]
-    vctrl_wave = stepped([vctrl for _, vctrl in points])
-    supply_wave = None
-    if supply is not None:
-        supply_wave = stepped([vdd + level for level in supply_levels])
-    stop_time = len(points) * HOLD
-    start_state = bias_point(run, points[0][1])
-    run.simulate("line", line_deck(stop_time, band_wave, vctrl_wave, start_state, vdd,
-                                   supply_wave), stop_time)
-    waves = spicedata.read_wrdata(run.folder / "line.txt", LINE_WAVES)
-    # Both ends of the line swing alike, so half the nominal supply serves the stepped holds.
-    edges = {name: measure.crossings(*waves[name], vdd / 2) for name in LINE_WAVES}
-    delays = hold_delays(edges["t0"], edges["t4"], len(points), INNER)
-    paths = {"receiver": ("ck", "lin"), "phgen": ("t2", "pa"), "tapbuf": ("pa", "pha")}
-    figures = {name: float(np.median(measure.edge_delays(edges[start], edges[end], PERIOD)))
-               for name, (start, end) in paths.items()}
+        run.log(f"line at {vctrl:.4f} V: band {band}, then the supply stepped by "
+                f"{step * 1e3:.0f} mV")
+        stepped, _ = run_column(run, template, vctrl, [band], step)
+        delays = np.concatenate([delays, stepped])
     return delays, figures
 
 
@@ -192,7 +198,7 @@ def shape_grid(vdd):
 
 
 def sweep_points(vdd):
-    """(band, vctrl) of every hold of the characterisation, band by band."""
+    """(band, vctrl) of every point of the characterisation, band by band."""
     return [(band, value) for band in range(8)
             for value in (shape_grid(vdd) if band == SHAPE_BAND else grid(vdd))]
 

@@ -182,9 +182,7 @@ def characterise(run):
     middle = vctrl[len(vctrl) // 2]
     delays, _ = line.sweep(run, points, (SUPPLY_BAND, middle, SUPPLY_STEP))
     table, shape_delay = line.split_delays(run.vdd, delays[:len(points)])
-    stepped = delays[len(points):]
-    half = line.SUPPLY_HOLDS // 2
-    before, after = stepped[half - 1], stepped[-1]
+    before, after = delays[len(points):]
     shape = (line.SHAPE_BAND, line.shape_grid(run.vdd), shape_delay)
     return vctrl, table, shape, (after - before) * ELEMENTS / (SUPPLY_STEP * 1e3)
 

@@ -37,6 +37,9 @@ CASES = [
     ("code_write_2g0", "code_write", 2.0e9, EVERY_SET, ()),
     ("phase_step_2g0", "phase_step", 2.0e9, EVERY_SET, ()),
     ("frequency_step_1g6", "frequency_step", 1.6e9, EVERY_SET, (f"step_period={1e12 / 2.4e9:.4f}",)),
+    ("missing_1g6", "missing_pulses", 1.6e9, EVERY_SET, ()),
+    ("missing_2g0", "missing_pulses", 2.0e9, EVERY_SET, ()),
+    ("missing_2g4", "missing_pulses", 2.4e9, EVERY_SET, ()),
 ]
 
 # Start time-out: a start at 1.6 GHz in manual band 0, whose slow end lies short of the period
@@ -68,6 +71,9 @@ BETWEEN_SHARE = 0.5
 BEYOND_SHARE = 0.03
 LATE_SHARE = 0.03
 
+# Figures of each missing-pulse event
+MISSING_KEYS = ("excursion_ps", "least_wrap_ps", "inwin_fell", "ckok_fell", "back_cycles")
+
 # Lines every run prints, and those of each case.
 COMMON_KEYS = ("releases", "ckok_falls", "pull_hazards", "failures")
 CASE_KEYS = {
@@ -77,6 +83,7 @@ CASE_KEYS = {
     "beyond": ("no_band", "state", "outside_guard", "lock_claims"),
     "code_write": ("locked",), "phase_step": ("locked", "step_held"),
     "frequency_step": ("locked",), "start_timeout": (), "drift": ("locked",),
+    "missing_pulses": ("locked", *[f"one_{key}" for key in MISSING_KEYS]),
     "sweep": ("locked", "no_band", "outside_guard", "band", "icp"),
     "reach": ("fastest_period_ps", "slowest_period_ps", "window_ps",
               *[f"{side}_{band}_ps" for band in range(8)
@@ -205,6 +212,12 @@ def case_line(name, corner, values, failed):
               if key in values]
     if "locked" in values and not values["locked"]:
         cycles.append("no lock")
+    for event in ("one", "two"):
+        if f"{event}_excursion_ps" in values:
+            cycles.append(f"{event} missing: tap 16 {values[f'{event}_excursion_ps']:.1f} ps, "
+                          f"wrap {values[f'{event}_least_wrap_ps']:.1f} ps"
+                          + (", ckok fell" if values[f"{event}_ckok_fell"] else
+                             f", back in {int(values[f'{event}_back_cycles'])}"))
     notes = ", ".join(cycles)
     if failed:
         notes += f"; {len(failed)} failed, first: {failed[0]}"

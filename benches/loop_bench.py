@@ -34,6 +34,15 @@ SLACK_LEAST = 6
 # lock, so that difference falls to about 0.04 ps within these cycles.
 RIPPLE_LEAD = 16
 MODEL_CYCLES = 400
+# Missing input pulses, after the measuring window: one pulse, then two in a row, each watched
+# for MISSING_WATCH cycles. The events run at the typical corner, where their rows are judged,
+# and in a design run that asks for them.
+MISSING_CORNERS = ("tt",)
+MISSING_LEAD = 2
+MISSING_WATCH = 14
+MISSING_COUNTS = (1, 2)
+CLOCK_START = 100e-12
+CLOCK_EDGE = 20e-12
 
 
 def ripple_free(params):
@@ -97,11 +106,36 @@ def bias_point(run, vctrl, code):
     return spicedata.read_node_voltages(text, INNER, ("xcore.vbn", "xcore.vpb"))
 
 
-def loop_deck(band, code, vctrl, stop_time, start_state, vdd):
+def clock_source(stop_time, skipped=()):
+    """The input clock's source: a pulse train, or a PWL with the cycles in skipped held low."""
+    if not skipped:
+        return (f"pulse(0 {{vdd}} {CLOCK_START * 1e12:.0f}p {CLOCK_EDGE * 1e12:.0f}p "
+                f"{CLOCK_EDGE * 1e12:.0f}p {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})")
+    points = ["0 0"]
+    for cycle in range(math.ceil((stop_time - CLOCK_START) / PERIOD)):
+        if cycle in skipped:
+            continue
+        rise = CLOCK_START + cycle * PERIOD
+        points += [f"{rise:.6e} 0", f"{rise + CLOCK_EDGE:.6e} {{vdd}}",
+                   f"{rise + PERIOD / 2:.6e} {{vdd}}", f"{rise + PERIOD / 2 + CLOCK_EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def skipped_cycles(first, counts=MISSING_COUNTS, watch=MISSING_WATCH):
+    """Input cycles held low, from cycle first, and the first cycle of each event."""
+    skipped, starts, cycle = [], [], first
+    for count in counts:
+        starts.append(cycle)
+        skipped += range(cycle, cycle + count)
+        cycle += count + watch
+    return skipped, starts
+
+
+def loop_deck(band, code, vctrl, stop_time, start_state, vdd, skipped=()):
     phases = " ".join(f"ph{k}" for k in range(8))
     lines = ["dactap loop", runs.DECK_HEAD,
              "Vdd vdd 0 dc {vdd} sin({vdd} {vripple} 100meg)",
-             f"Vck ckr 0 pulse(0 {{vdd}} 100p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
+             f"Vck ckr 0 {clock_source(stop_time, skipped)}",
              "Rck ckr ck 50",
              f"Vstart startr 0 pwl(0 0 {START_TIME:.4e} 0 {START_TIME + 20e-12:.4e} {{vdd}})",
              "Rstart startr start 1k",
@@ -124,7 +158,7 @@ def loop_deck(band, code, vctrl, stop_time, start_state, vdd):
     lines += [".control",
               f"tran 1p {stop_time:.4e} 0 {runs.MAX_STEP:.0e} uic",
               "wrdata loop.txt v(ck) v(xcore.refd) v(xcore.fb) "
-              + " ".join(f"v(ph{k})" for k in range(8)) + " v(inwin) v(vctrl) i(vdd)",
+              + " ".join(f"v(ph{k})" for k in range(8)) + " v(inwin) v(ckok) v(vctrl) i(vdd)",
               "let reached = time[length(time)-1]",
               'echo "reached = $&reached"',
               ".endc", ".end"]
@@ -142,7 +176,7 @@ def deck_band(deck):
     return sum(level << bit for bit, level in bits.items())
 
 
-WAVES = ["ck", "refd", "fb"] + [f"ph{k}" for k in range(8)] + ["inwin", "vctrl", "ivdd"]
+WAVES = ["ck", "refd", "fb"] + [f"ph{k}" for k in range(8)] + ["inwin", "ckok", "vctrl", "ivdd"]
 
 
 def phase_errors(ref_edges, fb_edges, release):
@@ -153,13 +187,15 @@ def phase_errors(ref_edges, fb_edges, release):
     return ref_edges[:errors.size], errors
 
 
-def analyse(waves, vdd, settled_at=None):
+def analyse(waves, vdd, settled_at=None, stop=math.inf):
     """Loop figures over the SETTLED_CYCLES cycles after the settling test holds, or after
-    settled_at."""
+    settled_at, from the compares before stop."""
     level = vdd / 2
     ck_edges = measure.crossings(*waves["ck"], level)
-    times, errors = phase_errors(measure.crossings(*waves["refd"], level),
-                                 measure.crossings(*waves["fb"], level), START_TIME)
+    ref_edges = measure.crossings(*waves["refd"], level)
+    fb_edges = measure.crossings(*waves["fb"], level)
+    times, errors = phase_errors(ref_edges[ref_edges < stop], fb_edges[fb_edges < stop],
+                                 START_TIME)
     count = errors.size
     settle_test = int(settled_at is None)
     if settle_test:
@@ -188,13 +224,56 @@ def analyse(waves, vdd, settled_at=None):
     figures["power_mw"] = measure.mean_power(*waves["ivdd"], vdd, *window) * 1e3
 
     phase_edges = [measure.crossings(*waves[f"ph{k}"], level) for k in range(8)]
-    first = phase_edges[0][phase_edges[0] >= window[0]][-2]
+    first = phase_edges[0][(phase_edges[0] >= window[0]) & (phase_edges[0] <= window[1])][-2]
     one_cycle = [first] + [edges[edges > first][0] for edges in phase_edges[1:]]
     for k, value in enumerate(measure.spacings(one_cycle, PERIOD)):
         figures[f"spacing_{k}_ps"] = value * 1e12
     figures["loop_spacing_error_ps"] = measure.spacing_error(one_cycle, PERIOD) * 1e12
     figures["vctrl_final_v"] = float(np.interp(window[1], *waves["vctrl"]))
     return figures, times, errors
+
+
+def missing_events(waves, vdd, starts, counts=MISSING_COUNTS, watch=MISSING_WATCH):
+    """Figures of each missing-pulse event: the excursion of tap 16 from its error before the
+    event, the least wrap spacing, whether inwin and ckok fell, and the cycles until inwin
+    holds again. starts are the input cycles of the first missing pulse of each event."""
+    level = vdd / 2
+    ref_edges = measure.crossings(*waves["refd"], level)
+    fb_edges = measure.crossings(*waves["fb"], level)
+    ph0 = measure.crossings(*waves["ph0"], level)
+    ph7 = measure.crossings(*waves["ph7"], level)
+    figures = {}
+    for name, start, count in zip(("one", "two"), starts, counts):
+        begin = CLOCK_START + start * PERIOD
+        end = begin + (count + watch) * PERIOD
+        times, errors = measure.nearest_errors(ref_edges[(ref_edges > begin - 4 * PERIOD)
+                                                         & (ref_edges < end)],
+                                               fb_edges, PERIOD)
+        before, after = errors[times < begin], errors[times >= begin]
+        if before.size < 2 or after.size < watch // 2:
+            raise measure.MeasureError(f"{before.size} compares before and {after.size} after "
+                                       f"the {name}-pulse event")
+        figures[f"{name}_excursion_ps"] = float(np.max(np.abs(after - before.mean()))) * 1e12
+        figures[f"{name}_least_wrap_ps"] = measure.least_wrap(ph0, ph7, begin - 2 * PERIOD,
+                                                              end) * 1e12
+        for signal in ("inwin", "ckok"):
+            time_axis, value = waves[signal]
+            span = (time_axis >= begin) & (time_axis <= end)
+            figures[f"{name}_{signal}_fell"] = int(np.min(value[span]) < level)
+        inwin_time, inwin = waves["inwin"]
+        if np.interp(end, inwin_time, inwin) < level:
+            raise measure.MeasureError(f"inwin is low {watch} cycles after the {name}-pulse "
+                                       "event")
+        rises = measure.crossings(inwin_time, inwin, level)
+        rises = rises[(rises > begin) & (rises < end)]
+        figures[f"{name}_back_cycles"] = (math.ceil((rises[-1] - begin) / PERIOD)
+                                          if rises.size else 0)
+    figures["missing_excursion_ps"] = max(figures["one_excursion_ps"],
+                                          figures["two_excursion_ps"])
+    figures["missing_least_wrap_ps"] = min(figures["one_least_wrap_ps"],
+                                           figures["two_least_wrap_ps"])
+    figures["missing_back_cycles"] = max(figures["one_back_cycles"], figures["two_back_cycles"])
+    return figures
 
 
 def read_model_edges(path):
@@ -222,7 +301,7 @@ def settling(times, errors):
     return measure.settling_time(times, errors, times[0], errors[0], tail=SETTLED_CYCLES)
 
 
-def loop(run):
+def loop(run, missing=False):
     fit, line_figures, params, results, model_figures = model_bench.model(run)
     for name, value in model_figures.items():
         print(f"model_{name} = {value:.6g}")
@@ -248,7 +327,17 @@ def loop(run):
                 f"{vctrl:.4f} V; running {cycles} cycles")
 
     stop_time = START_TIME + cycles * PERIOD
-    deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code), run.vdd)
+    skipped, starts = (), ()
+    events_from = math.inf
+    if ripple_free(run.params) and (missing or runs.corner_name() in MISSING_CORNERS):
+        first = math.ceil((stop_time - CLOCK_START) / PERIOD) + MISSING_LEAD
+        skipped, starts = skipped_cycles(first)
+        events_from = CLOCK_START + first * PERIOD
+        stop_time = CLOCK_START + (first + sum(MISSING_COUNTS) + len(MISSING_COUNTS)
+                                   * MISSING_WATCH) * PERIOD
+        run.log(f"missing pulses: input cycles {' '.join(map(str, skipped))} held low, "
+                f"{MISSING_WATCH} cycles watched after each event")
+    deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code), run.vdd, skipped)
     check = int(deck_band(deck) == band and band_margin(line_figures, band) > 0)
     print(f"preset_band_check = {check}")
     if not check:
@@ -263,7 +352,7 @@ def loop(run):
     if not ripple_free(run.params):
         figures, _, _ = analyse(waves, run.vdd, RIPPLE_LEAD)
     else:
-        figures, times, errors = analyse(waves, run.vdd)
+        figures, times, errors = analyse(waves, run.vdd, stop=events_from)
         # The model runs again from the transistors' first compare, so both settle from the
         # same error.
         model_vctrl, _ = preset_vctrl(fit, band, (float(errors[0]),))
@@ -277,6 +366,12 @@ def loop(run):
         figures["model_phase_offset_ps"] = model_errors[-SETTLED_CYCLES:].mean() * 1e12
         figures["model_settled_cycle"] = model_settled
         figures["settle_error_pct"] = abs(model_settle - transistor_settle) / transistor_settle * 100
+        # time constant of the tail after the first tenth of the step, to show a slow pole
+        for prefix, series in (("", errors), ("model_", model_errors)):
+            final = float(series[-SETTLED_CYCLES:].mean())
+            figures[f"{prefix}tail_cycles"] = measure.tail_cycles(series, series[0] - final, final)
+    if starts:
+        figures |= missing_events(waves, run.vdd, starts)
 
     print(f"band = {band}")
     print(f"band_margin_ps = {band_margin(line_figures, band) * 1e12:.3f}")

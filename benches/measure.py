@@ -185,3 +185,79 @@ def settled_index(errors, window=10, tolerance=0.05e-12):
             return stop
     raise MeasureError(f"the {window}-cycle mean error never moved by less than "
                        f"{tolerance * 1e12:.3f} ps in {errors.size} cycles")
+
+
+def nearest_errors(ref_edges, fb_edges, period):
+    """t_fb - t_ref of every reference edge that has a feedback edge within half a period, and
+    that reference edge's time; compares with an edge missing give none."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no edges to pair")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise MeasureError("edge times do not rise")
+    index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+    if fb_edges.size == 1:
+        index = np.zeros(ref_edges.size, dtype=int)
+    else:
+        earlier = fb_edges[index - 1]
+        later = fb_edges[index]
+        index = np.where(np.abs(earlier - ref_edges) <= np.abs(later - ref_edges), index - 1, index)
+    errors = fb_edges[index] - ref_edges
+    kept = np.abs(errors) < period / 2
+    if not np.any(kept):
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return ref_edges[kept], errors[kept]
+
+
+def least_wrap(first_edges, last_edges, start, stop):
+    """Least t(ph0) - t(ph7) of a ph7 edge and the ph0 edge after it, from start to stop.
+
+    ph0 and ph7 alternate while the phases keep their order; where ph7 fires after the next
+    ph0 instead, that spacing is negative.
+    """
+    first_edges = np.asarray(first_edges, dtype=float)
+    last_edges = np.asarray(last_edges, dtype=float)
+    events = sorted([(time, 0) for time in first_edges if start <= time <= stop]
+                    + [(time, 7) for time in last_edges if start <= time <= stop])
+    if len(events) < 3:
+        raise MeasureError("fewer than three ph0 and ph7 edges in the span")
+    least = None
+    for (time, phase), (next_time, next_phase) in zip(events, events[1:]):
+        if phase == 7 and next_phase == 0:
+            spacing = next_time - time
+        elif phase == next_phase == 0:
+            # the ph7 between them comes late: pair it with the second ph0
+            later = last_edges[last_edges > next_time]
+            if later.size == 0:
+                raise MeasureError("two ph0 edges in a row with no ph7 after them")
+            spacing = next_time - later[0]
+        else:
+            continue
+        least = spacing if least is None else min(least, spacing)
+    if least is None:
+        raise MeasureError("no ph7 edge is followed by a ph0 edge in the span")
+    return float(least)
+
+
+def tail_cycles(errors, step, final, upper=0.1, floor=0.1e-12):
+    """Time constant in cycles of the error's tail: a least-squares line through log|e - final|
+    over the cycles after it first comes within upper of the step, down to floor."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)) or not math.isfinite(final):
+        raise MeasureError("errors must be a finite 1-D series with a finite final value")
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the step must be finite and non-zero")
+    deviation = np.abs(errors - final)
+    inside = np.nonzero(deviation < upper * abs(step))[0]
+    if inside.size == 0:
+        raise MeasureError("the error never comes within the tail's upper bound")
+    below = np.nonzero(deviation[inside[0]:] < floor)[0]
+    stop = inside[0] + (below[0] if below.size else deviation.size - inside[0])
+    cycles = np.arange(inside[0], stop)
+    if cycles.size < 3:
+        raise MeasureError(f"{cycles.size} cycles between the tail's bounds, too few to fit")
+    slope = np.polyfit(cycles, np.log(deviation[cycles]), 1)[0]
+    if not slope < 0:
+        raise MeasureError("the error's tail does not decay")
+    return float(-1 / slope)

@@ -9,11 +9,13 @@ import numpy as np
 
 import draws
 import icarus
+import jitter
 import line
 import line_bench
 import measure
 import model_bench
 import runs
+from model_bench import model_fit
 import spicedata
 
 FREQUENCY = 2.4e9
@@ -46,12 +48,45 @@ CLASSES = {"receiver": ("dactap_inbuf",), "mcbl": ("dactap_mcbl",),
 HOLD_CYCLES = 4.5
 MEASURE_CYCLE = 2.0
 RELEASE = 40e-12
+
+
+class Hold:
+    """The length of one level's transient, where its measured cycle may start and when its
+    state is kept for a later level (a clock fall begins there)."""
+
+    def __init__(self, name, stop, measure_from, kept_at):
+        self.name, self.stop, self.measure_from, self.kept_at = name, stop, measure_from, kept_at
+
+
+# A band's first level starts cold. Every later level starts from the nets of a settled level,
+# kept where a clock fall begins and all held by .ic for the operating point, so that the fall
+# before its first rise passes every element at the level's own timing. Bias and V-to-I start
+# from the level's own bias point plus the offset that the kept level read from its own.
+# In the tt design run a die 2.3 ps from its kept level moved by 0.004 ps from its first rise to
+# its second, against 0.010 ps with the state kept where a rise begins and 0.009 ps with it kept
+# 100 ps into the fall. Levels 13 ps faster and 18 ps slower than their kept level moved by 0.013
+# and 0.023 ps, and the third rise by under 0.001 ps in each.
+# A short hold measures the first rise and tests it against the second. A long hold measures the
+# second and tests it against the third. It serves the second level of a wide bracket (one 39 ps
+# faster than its kept level moved by 0.098 ps in band 2 at tt) and a short level that did not
+# settle. The ends leave room for a line edge 25 ps (short) or 65 ps (long) late at ss with
+# doubled wires, where the reference edge comes 61 ps after the clock edge.
+COLD = Hold("cold", HOLD_CYCLES * PERIOD, MEASURE_CYCLE * PERIOD, 50e-12 + 3.5 * PERIOD)
+SHORT = Hold("short", 2.5 * PERIOD + 90e-12, 0.5 * PERIOD, 2 * PERIOD)
+LONG = Hold("long", 3.5 * PERIOD + 130e-12, 1.5 * PERIOD, 3 * PERIOD)
 # A level has settled when its lock error moved by at most this over the last period. From a
 # cold start the movement shrank by 0.77 a period, so a level still moving by m would go on by
 # about 3.3 m: 0.02 ps leaves under 0.07 ps of lock error, 0.3 mV of vctrl on the flattest die.
 SETTLED_MOVEMENT = 0.02e-12
 # The nominal run brackets the model's lock point widely.
 NOMINAL_SPAN = 0.05
+# In a band other than the start band the nominal line takes a narrow bracket around the lock
+# that the model's element delay puts there, scaled to the nominal line's own lock in the start
+# band. From the locks of the design runs this put band 2 at tt, band 0 at ss and band 4 at ff
+# 0.2, 0.2 and 0.8 mV from the locks that brackets from park found in four or five levels.
+OTHER_SPAN = 0.002
+# A bracket wider than this takes a long hold for its second level.
+WIDE_BRACKET = 0.02
 WORKERS = 2
 # A level whose line edge lies further than this from the reference has no lock error that can
 # be trusted, since the nearest reference edge may belong to the next period.
@@ -164,28 +199,112 @@ def held_bias(start_state):
     return lines
 
 
-def transient_deck(drawer, band, vctrl, start_state, vdd):
-    stop = HOLD_CYCLES * PERIOD
+def deck_nodes(library, lines):
+    """Nets of a deck that an .ic can set, by ngspice's names: every net but ground and those a
+    voltage source drives, a subcircuit's own nets named through its instance (xe1.outb)."""
+    nets, driven = set(), set()
+
+    def walk(body, ports, prefix):
+        for text_line in body:
+            words = [word for word in text_line.split() if "=" not in word]
+            if not words or words[0][0] in "*.+":
+                continue
+            kind = words[0][0].upper()
+            if kind == "X":
+                ends, cell = words[1:-1], words[-1].lower()
+            elif kind in "NS":
+                ends = words[1:5]
+            elif kind in "RCVI":
+                ends = words[1:3]
+            else:
+                raise measure.MeasureError(f"no nets known for the device {words[0]}")
+            ends = [ports.get(end.lower(), prefix + end.lower()) for end in ends]
+            if kind == "X":
+                if cell not in library:
+                    raise measure.MeasureError(f"no subcircuit {cell}")
+                inner_ports, inner_body = library[cell]
+                if len(inner_ports) != len(ends):
+                    raise measure.MeasureError(f"{words[0]}: {len(ends)} nets for "
+                                               f"{len(inner_ports)} ports")
+                walk(inner_body, dict(zip((port.lower() for port in inner_ports), ends)),
+                     f"{prefix}{words[0].lower()}.")
+                continue
+            nets.update(ends)
+            if kind == "V":
+                driven.update(ends)
+    walk(lines, {"0": "0"}, "")
+    return sorted(nets - driven - {"0"})
+
+
+def drawn_library(drawer):
+    """Subcircuits of the netlist and of the drawer's drawn copies, by name."""
+    library = dict(drawer.library)
+    for _, text, _ in drawer.copies.values():
+        library.update(draws.subcircuits(text))
+    return library
+
+
+def transient_deck(drawer, band, vctrl, start_state, vdd, hold=COLD, kept=None):
+    """One level's deck, cold or from a kept state, and the nets whose state it keeps."""
     body = instances(drawer, band)
-    lines = ["dactap mismatch", runs.DECK_HEAD, drawer.definitions(),
-             "Vdd vdd 0 {vdd}",
-             f"Vck ckr 0 pulse(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
-             "Rck ckr ck 50",
-             f"Vc vctrl 0 {vctrl:.5f}",
-             *body]
-    # the supply's own initial condition keeps uic from starting every capacitor to vdd as if vdd
-    # were at zero, which threw the V-to-I's reference into its zero-current state
-    lines += [f".ic v(vdd)={vdd:.4f}"]
-    lines += [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
-    lines += quiescent_line(body, vdd)
-    lines += held_bias(start_state)
-    lines += [".control",
-              f"tran 1p {stop:.5e} 0 {runs.MAX_STEP:.0e} uic",
-              "wrdata mismatch.txt " + " ".join(f"v({name})" for name in WAVES),
-              "let reached = time[length(time)-1]",
+    if kept is None:
+        clock = f"Vck ckr 0 pulse(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})"
+    else:
+        clock = f"Vck ckr 0 pulse({{vdd}} 0 0 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})"
+    sources = ["Vdd vdd 0 {vdd}", clock, "Rck ckr ck 50", f"Vc vctrl 0 {vctrl:.5f}"]
+    nets = deck_nodes(drawn_library(drawer), sources + body)
+    head = runs.DECK_HEAD
+    if kept is None:
+        # the supply's own initial condition keeps uic from starting every capacitor to vdd as
+        # if vdd were at zero, which threw the V-to-I's reference into its zero-current state
+        start = [f".ic v(vdd)={vdd:.4f}"]
+        start += [f".ic v({node})={value:.6f}" for node, value in sorted(start_state.items())]
+        start += quiescent_line(body, vdd)
+        start += held_bias(start_state)
+        analysis = f"tran 1p {hold.stop:.5e} 0 {runs.MAX_STEP:.0e} uic"
+    else:
+        missing = sorted((set(nets) - set(kept.nets) - set(start_state))
+                         | (set(start_state) ^ set(kept.shift)))
+        if missing:
+            raise measure.MeasureError("the kept state does not match the deck at "
+                                       + ", ".join(missing[:5]))
+        # With every net held by .ic the operating point converges without gmin stepping, in
+        # 1.5 s where the stepping took 4.0 s.
+        head = head.replace(" noopiter", "")
+        start = [f".ic v({node})={value:.6f}" for node, value in sorted(kept.nets.items())]
+        start += [f".ic v({node})={value + kept.shift[node]:.6f}"
+                  for node, value in sorted(start_state.items())]
+        analysis = f"tran 1p {hold.stop:.5e} 0 {runs.MAX_STEP:.0e}"
+    saved = [f"v({name})" for name in WAVES] + [f"v({net})" for net in nets]
+    lines = ["dactap mismatch", head, drawer.definitions(), *sources, *body, *start]
+    lines += [".save " + " ".join(saved[index:index + 10]) for index in range(0, len(saved), 10)]
+    lines += [".control", analysis,
+              "wrdata mismatch.txt " + " ".join(f"v({name})" for name in WAVES)]
+    lines += [f"meas tran kept{index} find v({net}) at={hold.kept_at:.6e}"
+              for index, net in enumerate(nets)]
+    lines += ["let reached = time[length(time)-1]",
               'echo "reached = $&reached"',
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
+    return "\n".join(lines) + "\n", nets
+
+
+class KeptState:
+    """A settled level's nets at the start of a clock fall: the line's as read, the bias's as an
+    offset from that level's own bias point."""
+
+    def __init__(self, values, bias_point, error):
+        missing = sorted(set(bias_point) - set(values))
+        if missing:
+            raise measure.MeasureError("the kept state lacks the bias nodes " + ", ".join(missing))
+        self.error = error
+        self.nets = {net: value for net, value in values.items() if net not in bias_point}
+        self.shift = {net: values[net] - value for net, value in bias_point.items()}
+
+
+def kept_values(text, nets):
+    """The nets' voltages that a level's log printed at its kept instant."""
+    printed = spicedata.read_figures(text, [f"kept{index}" for index in range(len(nets))])
+    return {net: printed[f"kept{index}"] for index, net in enumerate(nets)}
 
 
 class PhasesUnread(measure.MeasureError):
@@ -215,13 +334,14 @@ def phase_cycle(edges, falls, first, stop):
     return rises, np.array(duty)
 
 
-def window_figures(edges, falls, start, stop):
+def window_figures(edges, falls, start, stop, first=None):
     """Lock error, spacings and duty of one vctrl level held from start to stop, the phases
-    from the last whole cycle that starts after MEASURE_CYCLE."""
+    from the last whole cycle that starts after first (MEASURE_CYCLE into the hold)."""
     error = lock_error(edges, start, stop)
     if abs(error) > PERIOD / 4:
         raise PhasesUnread(f"line edge {error * 1e12:.1f} ps from the reference")
-    firsts = edges["ph0"][(edges["ph0"] > start + MEASURE_CYCLE * PERIOD) & (edges["ph0"] < stop)]
+    first = start + MEASURE_CYCLE * PERIOD if first is None else first
+    firsts = edges["ph0"][(edges["ph0"] > first) & (edges["ph0"] < stop)]
     for first in firsts[::-1]:
         cycle = phase_cycle(edges, falls, first, stop)
         if cycle is not None:
@@ -253,13 +373,13 @@ def movement(errors):
     return float(abs(errors[-1] - errors[-2]))
 
 
-def level_figures(edges, falls, start, stop):
+def level_figures(edges, falls, start, stop, first=None):
     """Lock error, spacings, duty and last-period movement of one level. Spacing and duty are
     None where a level far from lock leaves its phases out of order; a level whose phases are
     read must have settled."""
     moved = movement(lock_errors(edges, start, stop))
     try:
-        error, spacing, duty = window_figures(edges, falls, start, stop)
+        error, spacing, duty = window_figures(edges, falls, start, stop, first)
     except PhasesUnread:
         error = lock_error(edges, start, stop)
         # past about half a period the nearest reference edge may be the wrong one
@@ -272,11 +392,11 @@ def level_figures(edges, falls, start, stop):
     return error, spacing, duty, moved
 
 
-def analyse(waves, vdd):
+def analyse(waves, vdd, hold=COLD):
     """Lock error, spacings, duty and last-period movement of one level's transient."""
     edges = {name: measure.crossings(*waves[name], vdd / 2) for name in WAVES}
     falls = {f"ph{k}": measure.crossings(*waves[f"ph{k}"], vdd / 2, "fall") for k in range(PHASES)}
-    return level_figures(edges, falls, 0.0, HOLD_CYCLES * PERIOD)
+    return level_figures(edges, falls, 0.0, hold.stop, hold.measure_from)
 
 
 class OutsideLevels(measure.MeasureError):
@@ -520,6 +640,26 @@ def single_level_lock(measure_at, vpb_at, reference, vdd):
         target, start = next_vpb(levels, slopes["vpb"]), levels[-1][0]
 
 
+def level_start(kept, reference):
+    """The kept state a level starts from: the die's own settled level nearest its lock, else the
+    nominal line's in the band, else none (a cold start)."""
+    own = [state for state in kept if state is not None]
+    if own:
+        return min(own, key=lambda state: abs(state.error))
+    return None if reference is None else reference.get("state")
+
+
+def settled_level(run_level, vctrl, hold, start, log):
+    """run_level(vctrl, hold, start), again in a long hold where a short one did not settle."""
+    try:
+        return run_level(vctrl, hold, start)
+    except Unsettled as unsettled:
+        if hold is not SHORT or start is None:
+            raise
+        log(f"{unsettled}; the level runs again in a long hold")
+        return run_level(vctrl, LONG, start)
+
+
 def seed_run(run, library, seed, cells, band, centre, span, reference=None):
     """Lock of one seed (None: no draws) in one band, with its figures there.
 
@@ -533,19 +673,33 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None):
     sub = run.child(name)
     drawer = draws.Drawer(library, seed, cells)
     curve = BiasCurve(sub, drawer)
-    level_waves, movements, levels = [], [], []
+    first_waves, movements, levels, kept = [], [], [], []
 
-    def measure_at(vctrl):
-        index = len(level_waves) + 1
-        deck, stop = transient_deck(drawer, band, vctrl, curve.state(vctrl), run.vdd)
-        sub.simulate(f"level{index}", deck, stop)
+    def run_level(vctrl, hold, start):
+        index = len(kept) + 1
+        hold = COLD if start is None else hold
+        deck, nets = transient_deck(drawer, band, vctrl, curve.state(vctrl), run.vdd, hold, start)
+        text = sub.simulate(f"level{index}", deck, hold.stop)
         (sub.folder / "mismatch.txt").rename(sub.folder / f"level{index}.txt")
         waves = spicedata.read_wrdata(sub.folder / f"level{index}.txt", WAVES)
-        level_waves.append(waves)
+        # a level that did not settle is counted but keeps no state
+        kept.append(None)
         try:
-            error, spacing, duty, moved = analyse(waves, run.vdd)
+            error, spacing, duty, moved = analyse(waves, run.vdd, hold)
         except Unsettled as unsettled:
-            raise Unsettled(f"{name} level{index} at {vctrl:.5f} V: {unsettled}") from None
+            raise Unsettled(f"{name} level{index} at {vctrl:.5f} V, {hold.name} hold: "
+                            f"{unsettled}") from None
+        kept[-1] = KeptState(kept_values(text, nets), curve.state(vctrl), error)
+        if not first_waves:
+            first_waves.append((waves, hold))
+        return error, spacing, duty, moved
+
+    def measure_at(vctrl):
+        # a wide bracket's second level lies far from the first, whose state it starts from
+        wide = reference is None and len(levels) < 2 and 2 * span > WIDE_BRACKET
+        hold = LONG if wide else SHORT
+        error, spacing, duty, moved = settled_level(run_level, vctrl, hold,
+                                                    level_start(kept, reference), sub.log)
         if spacing is not None:
             movements.append(moved)
         figures = (error, spacing, duty)
@@ -568,21 +722,22 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None):
                 lock = single_level_lock(measure_at, curve.vpb, own, run.vdd)[:3]
             vctrl, spacing, duty = lock
     except OutsideLevels as outside:
-        outside.levels, outside.movement = len(level_waves), max(movements, default=None)
+        outside.levels, outside.movement = len(kept), max(movements, default=None)
         raise
-    if len(level_waves) > (1 if reference is not None else 3):
-        sub.log(f"{name}: {len(level_waves)} levels to the lock")
+    if len(kept) > (1 if reference is not None else 3):
+        sub.log(f"{name}: {len(kept)} levels to the lock")
     slopes = sensitivities(levels) if sum(level[2][1] is not None for level in levels) > 1 else None
-    rise, fall = element_delays(level_waves[0], run.vdd)
+    waves, hold = first_waves[0]
+    rise, fall = element_delays(waves, run.vdd, hold)
     return {"vctrl": vctrl, "vpb": curve.vpb(vctrl), "spacing": spacing, "duty": duty,
             "slopes": slopes, "devices": drawer.count(), "rise": rise, "fall": fall,
-            "levels": len(level_waves), "movement": max(movements)}
+            "levels": len(kept), "movement": max(movements), "state": level_start(kept, None)}
 
 
-def element_delays(waves, vdd):
+def element_delays(waves, vdd, hold=COLD):
     """Rising and falling delay of each of the 16 elements in one level's hold."""
-    switch = HOLD_CYCLES * PERIOD
-    start = MEASURE_CYCLE * PERIOD
+    switch = hold.stop
+    start = hold.measure_from
     names = TAPS + ["t16"]
     rise, fall = [], []
     for edge, found in (("rise", rise), ("fall", fall)):
@@ -599,12 +754,13 @@ def errors(result):
     return spacing_error, duty_error
 
 
-def die_locks(run, library, seed, cells, first, reference_for=None):
+def die_locks(run, library, seed, cells, first, reference_for=None, bracket_for=None):
     """A die's lock in a band, run once when first asked; OutsideLevels where it has none in
     the control range. first = (band, centre, span, reference) starts the die in that band,
     from the nominal line's lock there where reference holds it. Any other band starts from
-    the nominal line's lock in that band where reference_for(band) gives one, and otherwise as
-    a bracket from park with the nominal span."""
+    the nominal line's lock in that band where reference_for(band) gives one, else as a bracket
+    around bracket_for(first band, its lock vctrl, band) where the first band has a lock, and
+    otherwise as a bracket from park with the nominal span."""
     first_band, centre, span, reference = first
     found = {}
 
@@ -620,14 +776,37 @@ def die_locks(run, library, seed, cells, first, reference_for=None):
                         found[band] = seed_run(run, library, seed, cells, band, other["vctrl"],
                                                None, other)
                     else:
-                        found[band] = seed_run(run, library, seed, cells, band, run.vdd / 2,
-                                               NOMINAL_SPAN)
+                        other_centre, other_span = run.vdd / 2, NOMINAL_SPAN
+                        if (bracket_for is not None and first_band in found
+                                and locked(found[first_band])):
+                            other_centre, other_span = bracket_for(
+                                first_band, found[first_band]["vctrl"], band)
+                        found[band] = seed_run(run, library, seed, cells, band, other_centre,
+                                               other_span)
             except OutsideLevels as outside:
                 run.log(f"{die_name(seed)}: no lock in band {band} in the control range "
                         f"({outside})")
                 found[band] = outside
         return found[band]
     return lock
+
+
+def model_bracket(line_model, vdd):
+    """bracket_for(first band, its lock vctrl, band): the centre and span of a bracket around
+    the vctrl where line_model's element delay in band equals its delay at the lock in the first
+    band, held inside the control range."""
+    low, high = CONTROL_MARGIN, min(vdd - CONTROL_MARGIN, line_model["knots"][-1])
+    grid = np.linspace(low, high, 2001)
+
+    def bracket_for(first_band, first_lock, band):
+        target = model_fit.element_delay(first_band, first_lock, line_model)
+        delays = model_fit.element_delay(band, grid, line_model)
+        if np.any(np.diff(delays) >= 0):
+            raise measure.MeasureError(f"the model's delay in band {band} does not fall as "
+                                       "vctrl rises")
+        centre = float(np.interp(target, delays[::-1], grid[::-1]))
+        return float(np.clip(centre, low + OTHER_SPAN, high - OTHER_SPAN)), OTHER_SPAN
+    return bracket_for
 
 
 def nominal_references(nominal_lock):
@@ -700,12 +879,13 @@ def describe(seed, verdict):
             f"spacing error {spacing_error * 1e12:.3f} ps, duty error {duty_error * 100:.3f}%")
 
 
-def seeds_of(run, band, centre, cells, seeds=SEEDS, beside=None):
+def seeds_of(run, band, centre, cells, seeds=SEEDS, beside=None, bracket_for=None):
     """Nominal line judged by the search from the model's band, then every seed from the band
     the nominal line gets (the model's band where it gets none).
 
     beside(), where given, runs next to the nominal line and ends before the seeds start, so
-    that no more than WORKERS simulators run at once.
+    that no more than WORKERS simulators run at once. bracket_for, where given, centres the
+    nominal line's brackets in other bands (die_locks).
     """
     library = netlist_library(run)
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -713,7 +893,8 @@ def seeds_of(run, band, centre, cells, seeds=SEEDS, beside=None):
         # the pump is not drawn, so its check levels are the nominal ones
         levels = line_bench.pull_levels(run.child("nominal"))
         run.log(f"check levels: slow {levels['slow']:.4f} V, fast {levels['fast']:.4f} V")
-        nominal_lock = die_locks(run, library, None, cells, (band, centre, NOMINAL_SPAN, None))
+        nominal_lock = die_locks(run, library, None, cells, (band, centre, NOMINAL_SPAN, None),
+                                 bracket_for=bracket_for)
         nominal = judge(nominal_lock, band, levels)
         run.log(describe(None, nominal))
         beside_result = other.result() if other else None
@@ -1004,7 +1185,9 @@ def mismatch(run, corner):
     band, centre = model_lock(run, corner)
     run.log(f"model lock at 2.4 GHz: band {band}, vctrl {centre:.4f} V; "
             f"seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand sigma {draws.SIGMA * 1e3:.0f} mV")
-    found = seeds_of(run, band, centre, DRAWN, beside=lambda: spread(run.child("spread")))
+    line_model = jitter.read_params(runs.ROOT / "model" / "params" / f"{corner}.sv")["line"]
+    found = seeds_of(run, band, centre, DRAWN, beside=lambda: spread(run.child("spread")),
+                     bracket_for=model_bracket(line_model, run.vdd))
     current_figures = found["beside"]
     nominal, verdicts, start = found["nominal"], found["verdicts"], found["start"]
     kept = kept_results(verdicts)

@@ -72,6 +72,7 @@ def report(fit, results):
             figures[f"icp_{name}"] = int(values["icp"])
             figures[f"vctrl_{name}"] = values["vctrl"]
             figures[f"g_{name}"] = values["gain"]
+            figures[f"bandwidth_{name}_mhz"] = values["gain"] * FREQUENCIES[name] / (2 * np.pi) / 1e6
     gains = [values["gain"] for values in results.values() if values["locked"]]
     if gains:
         figures["g_least"] = float(np.min(gains))

@@ -9,31 +9,132 @@ Ni02 i0b i0 vdd vdd pmos_lvt l=20n nfin=1
 Ni11 i1b i1 vss vss nmos_lvt l=20n nfin=1
 Ni12 i1b i1 vdd vdd pmos_lvt l=20n nfin=1
 
-* up to vctrl, nand of up and en
+* up to vctrl, nand of up and upen
 * The gates on the up side pull down hard and those on the down side pull up hard,
 * so each switch pair makes before it breaks and sp and sn never float.
 Ngv1 gpv up xpv vss nmos_lvt l=20n nfin=3
-Ngv2 xpv en vss vss nmos_lvt l=20n nfin=6
+Ngv2 xpv upen vss vss nmos_lvt l=20n nfin=6
 Ngv3 gpv up vdd vdd pmos_lvt l=20n nfin=1
-Ngv4 gpv en vdd vdd pmos_lvt l=20n nfin=1
+Ngv4 gpv upen vdd vdd pmos_lvt l=20n nfin=1
 
-* up to dummy, nor of upb and enb
+* up to dummy, nor of upb and upenb
 Ngd1 gpd upb vss vss nmos_lvt l=20n nfin=3
-Ngd2 gpd enb vss vss nmos_lvt l=20n nfin=3
+Ngd2 gpd upenb vss vss nmos_lvt l=20n nfin=3
 Ngd3 gpd upb xpd vdd pmos_lvt l=20n nfin=1
-Ngd4 xpd enb vdd vdd pmos_lvt l=20n nfin=2
+Ngd4 xpd upenb vdd vdd pmos_lvt l=20n nfin=2
 
-* down from vctrl, nor of dnb and enb
+* down from vctrl, nor of dnb and dnenb
 Nhv1 gnv dnb vss vss nmos_lvt l=20n nfin=1
-Nhv2 gnv enb vss vss nmos_lvt l=20n nfin=1
+Nhv2 gnv dnenb vss vss nmos_lvt l=20n nfin=1
 Nhv3 gnv dnb xnv vdd pmos_lvt l=20n nfin=3
-Nhv4 xnv enb vdd vdd pmos_lvt l=20n nfin=6
+Nhv4 xnv dnenb vdd vdd pmos_lvt l=20n nfin=6
 
-* down from dummy, nand of dn and en
+* down from dummy, nand of dn and dnen
 Nhd1 gnm dn xnm vss nmos_lvt l=20n nfin=1
-Nhd2 xnm en vss vss nmos_lvt l=20n nfin=2
+Nhd2 xnm dnen vss vss nmos_lvt l=20n nfin=2
 Nhd3 gnm dn vdd vdd pmos_lvt l=20n nfin=3
-Nhd4 gnm en vdd vdd pmos_lvt l=20n nfin=3
+Nhd4 gnm dnen vdd vdd pmos_lvt l=20n nfin=3
+
+* up cap, input buffers
+* One fin each holds every pulse input at 6 gate fins. upc is high while up is.
+Nuin upi up vss vss nmos_lvt l=20n nfin=1
+Nuip upi up vdd vdd pmos_lvt l=20n nfin=1
+Nucn upc upb vss vss nmos_lvt l=20n nfin=1
+Nucp upc upb vdd vdd pmos_lvt l=20n nfin=1
+
+* up cap, delay chain
+* Each l=20n stage drives an l=160n inverter, so most of its delay is gate charge. The cap then
+* grows 1.29 times from tt to ss, close to the PFD's reset pulse, where plain l=40n stages gave
+* 1.38. The last load is l=80n, which trims the cap to 65 ps at tt, the least that still passes
+* a 60 ps pulse within 0.5%.
+Nuc1n uc1 upi vss vss nmos_lvt l=20n nfin=1
+Nuc1p uc1 upi vdd vdd pmos_lvt l=20n nfin=1
+Nuc1m ucl1 uc1 vss vss nmos_lvt l=160n nfin=1
+Nuc1q ucl1 uc1 vdd vdd pmos_lvt l=160n nfin=1
+Nuc2n uc2 uc1 vss vss nmos_lvt l=20n nfin=1
+Nuc2p uc2 uc1 vdd vdd pmos_lvt l=20n nfin=1
+Nuc2m ucl2 uc2 vss vss nmos_lvt l=160n nfin=1
+Nuc2q ucl2 uc2 vdd vdd pmos_lvt l=160n nfin=1
+Nuc3n uc3 uc2 vss vss nmos_lvt l=20n nfin=1
+Nuc3p uc3 uc2 vdd vdd pmos_lvt l=20n nfin=1
+Nuc3m ucl3 uc3 vss vss nmos_lvt l=160n nfin=1
+Nuc3q ucl3 uc3 vdd vdd pmos_lvt l=160n nfin=1
+Nuc4n uc4 uc3 vss vss nmos_lvt l=20n nfin=1
+Nuc4p uc4 uc3 vdd vdd pmos_lvt l=20n nfin=1
+Nuc4m ucl4 uc4 vss vss nmos_lvt l=160n nfin=1
+Nuc4q ucl4 uc4 vdd vdd pmos_lvt l=160n nfin=1
+Nuc5n upd uc4 vss vss nmos_lvt l=20n nfin=1
+Nuc5p upd uc4 vdd vdd pmos_lvt l=20n nfin=1
+Nuc5m ucl5 upd vss vss nmos_lvt l=80n nfin=1
+Nuc5q ucl5 upd vdd vdd pmos_lvt l=80n nfin=1
+
+* up cut, only while up is still high
+* upc in the stack stops the chain's delayed copy from touching a pulse that has already ended,
+* so pulses shorter than the cap pass as before. Two fins keep the cut's edges sharp.
+Nuk1 upkb upd xuk vss nmos_lvt l=20n nfin=2
+Nuk2 xuk upc vss vss nmos_lvt l=20n nfin=2
+Nuk3 upkb upd vdd vdd pmos_lvt l=20n nfin=2
+Nuk4 upkb upc vdd vdd pmos_lvt l=20n nfin=2
+Nuk5 upk upkb vss vss nmos_lvt l=20n nfin=1
+Nuk6 upk upkb vdd vdd pmos_lvt l=20n nfin=1
+
+* up enables, dummy side first
+* upenb turns the dummy switch on one inverter before upen turns the vctrl switch off, so the
+* pair still makes before it breaks when the cap acts. en and enb move only with the enable.
+Nue1 upenb en xue vss nmos_lvt l=20n nfin=2
+Nue2 xue upkb vss vss nmos_lvt l=20n nfin=2
+Nue3 upenb en vdd vdd pmos_lvt l=20n nfin=1
+Nue4 upenb upkb vdd vdd pmos_lvt l=20n nfin=2
+Nue5 upen enb vss vss nmos_lvt l=20n nfin=1
+Nue6 upen upk vss vss nmos_lvt l=20n nfin=2
+Nue7 upen enb yue vdd pmos_lvt l=20n nfin=2
+Nue8 yue upk vdd vdd pmos_lvt l=20n nfin=2
+
+* down cap, input buffers
+Ndin dni dnb vss vss nmos_lvt l=20n nfin=1
+Ndip dni dnb vdd vdd pmos_lvt l=20n nfin=1
+Ndcn dnc dn vss vss nmos_lvt l=20n nfin=1
+Ndcp dnc dn vdd vdd pmos_lvt l=20n nfin=1
+
+* down cap, delay chain
+Ndc1n dc1 dni vss vss nmos_lvt l=20n nfin=1
+Ndc1p dc1 dni vdd vdd pmos_lvt l=20n nfin=1
+Ndc1m dcl1 dc1 vss vss nmos_lvt l=160n nfin=1
+Ndc1q dcl1 dc1 vdd vdd pmos_lvt l=160n nfin=1
+Ndc2n dc2 dc1 vss vss nmos_lvt l=20n nfin=1
+Ndc2p dc2 dc1 vdd vdd pmos_lvt l=20n nfin=1
+Ndc2m dcl2 dc2 vss vss nmos_lvt l=160n nfin=1
+Ndc2q dcl2 dc2 vdd vdd pmos_lvt l=160n nfin=1
+Ndc3n dc3 dc2 vss vss nmos_lvt l=20n nfin=1
+Ndc3p dc3 dc2 vdd vdd pmos_lvt l=20n nfin=1
+Ndc3m dcl3 dc3 vss vss nmos_lvt l=160n nfin=1
+Ndc3q dcl3 dc3 vdd vdd pmos_lvt l=160n nfin=1
+Ndc4n dc4 dc3 vss vss nmos_lvt l=20n nfin=1
+Ndc4p dc4 dc3 vdd vdd pmos_lvt l=20n nfin=1
+Ndc4m dcl4 dc4 vss vss nmos_lvt l=160n nfin=1
+Ndc4q dcl4 dc4 vdd vdd pmos_lvt l=160n nfin=1
+Ndc5n dnbd dc4 vss vss nmos_lvt l=20n nfin=1
+Ndc5p dnbd dc4 vdd vdd pmos_lvt l=20n nfin=1
+Ndc5m dcl5 dnbd vss vss nmos_lvt l=80n nfin=1
+Ndc5q dcl5 dnbd vdd vdd pmos_lvt l=80n nfin=1
+
+* down cut, only while dn is still high
+Ndk1 dnk dnbd xdk vdd pmos_lvt l=20n nfin=2
+Ndk2 xdk dnc vdd vdd pmos_lvt l=20n nfin=2
+Ndk3 dnk dnbd vss vss nmos_lvt l=20n nfin=2
+Ndk4 dnk dnc vss vss nmos_lvt l=20n nfin=2
+Ndk5 dnkb dnk vdd vdd pmos_lvt l=20n nfin=1
+Ndk6 dnkb dnk vss vss nmos_lvt l=20n nfin=1
+
+* down enables, dummy side first
+Nde1 dnen enb xde vdd pmos_lvt l=20n nfin=2
+Nde2 xde dnk vdd vdd pmos_lvt l=20n nfin=2
+Nde3 dnen enb vss vss nmos_lvt l=20n nfin=1
+Nde4 dnen dnk vss vss nmos_lvt l=20n nfin=2
+Nde5 dnenb en vdd vdd pmos_lvt l=20n nfin=1
+Nde6 dnenb dnkb vdd vdd pmos_lvt l=20n nfin=2
+Nde7 dnenb en yde vss nmos_lvt l=20n nfin=2
+Nde8 yde dnkb vss vss nmos_lvt l=20n nfin=2
 
 * code gate switches, sink side
 Ncn1 gn0 i0 vbn vss nmos_lvt l=20n nfin=1
@@ -210,4 +311,42 @@ Cw40 kst vss {cwire}
 Cw41 ksb vss {cwire}
 Cw42 rls vss {cwire}
 Cw43 cls vss {cwire}
+Cw45 upi vss {cwire}
+Cw46 upc vss {cwire}
+Cw47 uc1 vss {cwire}
+Cw48 uc2 vss {cwire}
+Cw49 uc3 vss {cwire}
+Cw50 uc4 vss {cwire}
+Cw51 ucl1 vss {cwire}
+Cw52 ucl2 vss {cwire}
+Cw53 ucl3 vss {cwire}
+Cw54 ucl4 vss {cwire}
+Cw55 ucl5 vss {cwire}
+Cw56 upd vss {cwire}
+Cw57 upkb vss {cwire}
+Cw58 upk vss {cwire}
+Cw59 xuk vss {cwire}
+Cw60 upenb vss {cwire}
+Cw61 upen vss {cwire}
+Cw62 xue vss {cwire}
+Cw63 yue vss {cwire}
+Cw64 dni vss {cwire}
+Cw65 dnc vss {cwire}
+Cw66 dc1 vss {cwire}
+Cw67 dc2 vss {cwire}
+Cw68 dc3 vss {cwire}
+Cw69 dc4 vss {cwire}
+Cw70 dcl1 vss {cwire}
+Cw71 dcl2 vss {cwire}
+Cw72 dcl3 vss {cwire}
+Cw73 dcl4 vss {cwire}
+Cw74 dcl5 vss {cwire}
+Cw75 dnbd vss {cwire}
+Cw76 dnk vss {cwire}
+Cw77 dnkb vss {cwire}
+Cw78 xdk vss {cwire}
+Cw79 dnen vss {cwire}
+Cw80 dnenb vss {cwire}
+Cw81 xde vss {cwire}
+Cw82 yde vss {cwire}
 .ends dactap_cp

@@ -13,12 +13,15 @@ module dactap_cp_model import dactap_params::*; (
 );
   // dv/dt = (Iup(v, icp) up - Idn(v, icp) dn) / C_CTRL   while en
   //       + (Vpull - v) / (Rpull C_CTRL)                 while a pull is on
+  // A pulse delivers its current for at most PUMP_CAP_UP (PUMP_CAP_DN) after it
+  // rises, as the pump's own cap steers it back to the dummy node.
   // Currents are quadratics in x = v - VMID fitted per code; both fall to zero
   // at the rails, where the switches run out of headroom. vctrl is integrated
   // exactly at every input change and in small steps between, finer while a
   // pulse is on, so that the line reads a fresh value at each of its edges.
   real level;
   real last;
+  real up_since, dn_since;
   logic up_q, dn_q, en_q, ok_q, park_q, fast_q, slow_q;
   logic [1:0] icp_q;
 
@@ -41,6 +44,15 @@ module dactap_cp_model import dactap_params::*; (
     return 1.0;
   endfunction
 
+  // time within [from, from + span) that a pulse risen at since still drives
+  function automatic real capped(input real from, input real span, input real since,
+                                 input real cap);
+    real stop;
+    stop = since + cap - from;
+    if (stop <= 0.0) return 0.0;
+    return stop < span ? stop : span;
+  endfunction
+
   task automatic advance(input real stop_at);
     real step, dt, current, target, resistance;
     // steps shorter than a femtosecond are dropped, so rounding cannot stall the loop
@@ -50,8 +62,8 @@ module dactap_cp_model import dactap_params::*; (
       if (dt > step) dt = step;
       current = 0.0;
       if (en_q && ok_q) begin
-        if (up_q) current += pump_up(level, icp_q);
-        if (dn_q) current -= pump_dn(level, icp_q);
+        if (up_q) current += pump_up(level, icp_q) * capped(last, dt, up_since, PUMP_CAP_UP) / dt;
+        if (dn_q) current -= pump_dn(level, icp_q) * capped(last, dt, dn_since, PUMP_CAP_DN) / dt;
       end
       level += current * dt * 1.0e-12 / C_CTRL;
       resistance = 0.0;
@@ -72,6 +84,8 @@ module dactap_cp_model import dactap_params::*; (
     level = 0.0;
     vctrl = 0.0;
     last = 0.0;
+    up_since = 0.0;
+    dn_since = 0.0;
     {up_q, dn_q, en_q, ok_q, park_q, fast_q, slow_q} = '0;
     icp_q = 2'd0;
   end
@@ -79,6 +93,8 @@ module dactap_cp_model import dactap_params::*; (
   // integrate with the old inputs, then take the new ones
   always @(up, dn, en, bias_ok, park, fast, slow, icp) begin
     advance($realtime);
+    if (up && !up_q) up_since = $realtime;
+    if (dn && !dn_q) dn_since = $realtime;
     {up_q, dn_q, en_q, ok_q, park_q, fast_q, slow_q} = {up, dn, en, bias_ok, park, fast, slow};
     icp_q = icp;
   end

@@ -14,6 +14,8 @@ ELEMENTS = 16
 RAIL_MARGIN = 0.1
 # Absolute PFD delay; only the difference of the two paths is fitted.
 PFD_DELAY = 10e-12
+# pump code of the long compares that measure the pulse caps
+PRESET_CODE = 2
 # Points a band's delay is checked on for falling with vctrl between the knots
 MONOTONE_POINTS = 401
 
@@ -204,6 +206,35 @@ def charge_currents(skew, charge, offset, reset):
     return float(i_up), float(i_dn)
 
 
+def pulse_caps(skew, charge, offset, reset, i_up, i_dn):
+    """Up and down caps of the pump, as the model's pulse times that give the measured charge
+    of one long up compare (skew > 0) and one long down compare (skew < 0) at currents i_up and
+    i_dn: charge = i_up min(w_up, cap_up) - i_dn min(w_dn, cap_dn).
+
+    A cap that comes out within a tenth of its pulse's width means that the pump did not stop
+    the pulse, and fails.
+    """
+    skew = np.asarray(skew, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if skew.shape != (2,) or charge.shape != (2,) or not (np.all(np.isfinite(skew))
+                                                         and np.all(np.isfinite(charge))):
+        raise FitError("need two finite long compares, each with its skew and charge")
+    if not (i_up > 0 and i_dn > 0):
+        raise FitError("the caps need positive pump currents")
+    order = np.argsort(skew)[::-1]
+    skew, charge = skew[order], charge[order]
+    if not (skew[0] - offset > 0 > skew[1] - offset):
+        raise FitError("one long compare must lead and the other trail the detector's offset")
+    up, dn = detector_widths(skew, offset, reset)
+    cap_up = (charge[0] + i_dn * dn[0]) / i_up
+    cap_dn = (i_up * up[1] - charge[1]) / i_dn
+    for name, cap, width in (("up", cap_up, up[0]), ("down", cap_dn, dn[1])):
+        if not reset < cap < 0.9 * width:
+            raise FitError(f"{name} cap {cap * 1e12:.1f} ps for a {width * 1e12:.1f} ps pulse "
+                           f"and a {reset * 1e12:.1f} ps reset: the pulse was not stopped")
+    return float(cap_up), float(cap_dn)
+
+
 def loop_gain(band, vctrl, code, fit):
     """Loop gain per reference cycle, G = Icp Kdl / C, at a lock point.
 
@@ -244,6 +275,10 @@ def fit_all(vdd, line, pump, timing):
                                           fit["pfd_reset"]) for index in range(grid.size)]
                          for code in range(4)])
     fit["i_up"], fit["i_dn"] = currents[:, :, 0], currents[:, :, 1]
+    middle = grid.size // 2
+    fit["cap_up"], fit["cap_dn"] = pulse_caps(
+        pump["cap_skew"], pump["cap_charge"], offset, fit["pfd_reset"],
+        fit["i_up"][PRESET_CODE, middle], fit["i_dn"][PRESET_CODE, middle])
     fit["up"] = [fit_quadratic(grid, fit["i_up"][code], vmid) for code in range(4)]
     fit["dn"] = [fit_quadratic(grid, fit["i_dn"][code], vmid) for code in range(4)]
     for key in ("window", "ckok_fall", "ckok_rise", "release_delay", "arm_delay", "div_delay"):
@@ -288,7 +323,9 @@ def render(fit, source):
     lines += ["",
               "  // pump and control node",
               f"  localparam real C_CTRL = {real(fit['c_ctrl'])};",
-              f"  localparam real RAIL_MARGIN = {real(RAIL_MARGIN)};"]
+              f"  localparam real RAIL_MARGIN = {real(RAIL_MARGIN)};",
+              f"  localparam real PUMP_CAP_UP = {real(fit['cap_up'] * PS)};",
+              f"  localparam real PUMP_CAP_DN = {real(fit['cap_dn'] * PS)};"]
     for name in ("park", "fast", "slow"):
         lines.append(f"  localparam real {name.upper()}_V = {real(fit[name + '_v'])};")
         lines.append(f"  localparam real {name.upper()}_R = {real(fit[name + '_r'])};")
@@ -346,7 +383,7 @@ def load_inputs(path):
         if key in line:
             line[key] = np.array(line[key])
     pump = dict(data["pump"])
-    for key in ("grid", "i_up", "i_dn", "pulse_skew", "pulse_charge"):
+    for key in ("grid", "i_up", "i_dn", "pulse_skew", "pulse_charge", "cap_skew", "cap_charge"):
         if key not in pump:
             raise FitError(f"{path} has no pump {key}")
         pump[key] = np.array(pump[key])

@@ -226,6 +226,42 @@ def test_charge_currents_swapped_skews_or_bad_compares_fail():
         fit.charge_currents(SKEWS, np.array([measured[0], np.nan, measured[2]]), OFFSET, RESET)
 
 
+CAP_SKEWS = np.array([250, -250]) * PS
+
+
+def capped_charges(i_up, i_dn, cap_up, cap_dn, skews=CAP_SKEWS, offset=OFFSET, reset=RESET):
+    up, dn = fit.detector_widths(skews, offset, reset)
+    return i_up * np.minimum(up, cap_up) - i_dn * np.minimum(dn, cap_dn)
+
+
+def test_pulse_caps_known_answer_in_either_order():
+    measured = capped_charges(90e-6, 95e-6, 55 * PS, 60 * PS)
+    caps = fit.pulse_caps(CAP_SKEWS, measured, OFFSET, RESET, 90e-6, 95e-6)
+    assert caps == pytest.approx((55 * PS, 60 * PS), abs=1e-3 * PS)
+    caps = fit.pulse_caps(CAP_SKEWS[::-1], measured[::-1], OFFSET, RESET, 90e-6, 95e-6)
+    assert caps == pytest.approx((55 * PS, 60 * PS), abs=1e-3 * PS)
+
+
+def test_pulse_caps_follow_the_current():
+    print("twice the up current in the fit halves the up cap that the same charge gives")
+    measured = capped_charges(90e-6, 95e-6, 55 * PS, 60 * PS)
+    cap_up, _ = fit.pulse_caps(CAP_SKEWS, measured, OFFSET, RESET, 180e-6, 95e-6)
+    assert cap_up < 0.6 * 55 * PS
+
+
+def test_pulse_caps_fail_on_an_uncapped_pump_or_bad_compares():
+    uncapped = capped_charges(90e-6, 95e-6, 1e-9, 1e-9)
+    with pytest.raises(fit.FitError):
+        fit.pulse_caps(CAP_SKEWS, uncapped, OFFSET, RESET, 90e-6, 95e-6)
+    measured = capped_charges(90e-6, 95e-6, 55 * PS, 60 * PS)
+    with pytest.raises(fit.FitError):
+        fit.pulse_caps(np.array([250, 200]) * PS, measured, OFFSET, RESET, 90e-6, 95e-6)
+    with pytest.raises(fit.FitError):
+        fit.pulse_caps(CAP_SKEWS, np.array([measured[0], np.nan]), OFFSET, RESET, 90e-6, 95e-6)
+    with pytest.raises(fit.FitError):
+        fit.pulse_caps(CAP_SKEWS[:1], measured[:1], OFFSET, RESET, 90e-6, 95e-6)
+
+
 def inputs(truth=TRUE):
     band, vctrl, delay = shape(truth)
     line = {"vctrl": GRID, "delay": table(truth), "shape_band": band, "shape_vctrl": vctrl,
@@ -236,7 +272,8 @@ def inputs(truth=TRUE):
             "slow_r": 5e3, "bias_on": 6e-9, "vtoi_tau": 120e-12,
             "pulse_skew": np.tile(SKEWS, (4, 5, 1)),
             "pulse_charge": np.array([[charges(40e-6 * code, 42e-6 * code)] * 5
-                                      for code in range(1, 5)])}
+                                      for code in range(1, 5)]),
+            "cap_skew": CAP_SKEWS, "cap_charge": capped_charges(120e-6, 126e-6, 55 * PS, 60 * PS)}
     timing = {"pfd_reset": 27 * PS, "pfd_offset": -0.8 * PS, "window": 35 * PS,
               "ckok_fall": 1.2e-9, "ckok_rise": 70 * PS, "release_delay": 22 * PS,
               "arm_delay": 21 * PS, "div_delay": 60 * PS}
@@ -256,6 +293,8 @@ def test_fit_all_splits_the_pfd_offset_and_renders_every_parameter():
         assert name in text
     assert "RELEASE_DELAY = 2.200000e+01" in text
     assert "VTOI_TAU = 1.200000e+02" in text
+    assert "PUMP_CAP_UP = 5.500000e+01" in text
+    assert "PUMP_CAP_DN = 6.000000e+01" in text
 
 
 def test_fit_all_rejects_a_missing_or_bad_figure():
@@ -325,6 +364,89 @@ def test_loop_deck_starts_the_supply_at_its_level():
     # uic without it starts every capacitor to vdd as if vdd were at zero
     deck = loop_bench.loop_deck(5, 2, 0.3, 10e-9, {"xcore.vbn": 0.37}, 0.665)
     assert ".ic v(vdd)=0.6650" in deck.splitlines()
+
+
+def clock_rises(source, vdd=0.7):
+    """Rising crossings of a deck's clock source text."""
+    import measure
+    body = source[source.index("(") + 1:source.rindex(")")].replace("{vdd}", str(vdd)).split()
+    values = np.array(body, dtype=float).reshape(-1, 2)
+    time = np.arange(0, values[-1, 0], 1e-12)
+    return measure.crossings(time, np.interp(time, values[:, 0], values[:, 1]), vdd / 2)
+
+
+def test_clock_source_holds_the_skipped_cycles_low():
+    period = loop_bench.PERIOD
+    stop = loop_bench.CLOCK_START + 12 * period
+    rises = clock_rises(loop_bench.clock_source(stop, (3, 7, 8)))
+    expected = loop_bench.CLOCK_START + loop_bench.CLOCK_EDGE / 2 + np.delete(np.arange(12), [3, 7, 8]) * period
+    assert rises == pytest.approx(expected, abs=0.01 * PS)
+    assert loop_bench.clock_source(stop).startswith("pulse(")
+
+
+def test_skipped_cycles_one_then_two():
+    skipped, starts = loop_bench.skipped_cycles(50, (1, 2), 14)
+    assert skipped == [50, 65, 66] and starts == [50, 65]
+
+
+def event_waves(errors_by_cycle, skipped, cycles=60, vdd=0.7, inwin_low=(), ckok_low=()):
+    """Waves of a locked loop with the given error by cycle and input cycles missing."""
+    period = loop_bench.PERIOD
+    time = np.arange(0, (cycles + 2) * period, 0.1e-12)
+
+    def square(rises, width=100e-12):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value[(time >= rise) & (time < rise + width)] = vdd
+        return time, value
+    kept = [cycle for cycle in range(cycles) if cycle not in skipped]
+    ref = [loop_bench.CLOCK_START + cycle * period for cycle in kept]
+    fb = [loop_bench.CLOCK_START + cycle * period + errors_by_cycle.get(cycle, 1e-12) for cycle in kept]
+    ph0 = [rise + period / 8 for rise in ref]
+    ph7 = [rise + period for rise in fb]
+    inwin = np.full_like(time, vdd)
+    for start, stop in inwin_low:
+        inwin[(time >= start) & (time < stop)] = 0
+    ckok = np.full_like(time, vdd)
+    for start, stop in ckok_low:
+        ckok[(time >= start) & (time < stop)] = 0
+    return {"refd": square(ref), "fb": square(fb), "ph0": square(ph0), "ph7": square(ph7),
+            "inwin": (time, inwin), "ckok": (time, ckok)}
+
+
+def test_missing_events_known_excursion_and_recovery():
+    period = loop_bench.PERIOD
+    errors = {21: 9e-12, 22: 6e-12, 23: 3e-12, 40: -5e-12, 41: -2e-12}
+    begin = loop_bench.CLOCK_START + 20 * period
+    waves = event_waves(errors, (20, 37, 38), inwin_low=((begin + 10e-12, begin + 2.2 * period),))
+    figures = loop_bench.missing_events(waves, 0.7, (20, 37), (1, 2), 14)
+    assert figures["one_excursion_ps"] == pytest.approx(8.0, abs=0.01)
+    assert figures["two_excursion_ps"] == pytest.approx(6.0, abs=0.01)
+    assert figures["missing_excursion_ps"] == pytest.approx(8.0, abs=0.01)
+    assert figures["one_back_cycles"] == 3 and figures["two_back_cycles"] == 0
+    assert figures["one_inwin_fell"] == 1 and figures["two_inwin_fell"] == 0
+    assert figures["one_ckok_fell"] == 0
+    assert figures["missing_least_wrap_ps"] == pytest.approx(period / 8 * 1e12 - 9.0, abs=0.15)
+
+
+def test_missing_events_pick_the_worst_event_in_either_order():
+    errors = {39: -9e-12, 21: 4e-12}
+    figures = loop_bench.missing_events(event_waves(errors, (20, 37, 38)), 0.7, (20, 37), (1, 2), 14)
+    assert figures["missing_excursion_ps"] == pytest.approx(10.0, abs=0.01)
+    errors = {39: 4e-12, 21: -9e-12}
+    figures = loop_bench.missing_events(event_waves(errors, (20, 37, 38)), 0.7, (20, 37), (1, 2), 14)
+    assert figures["missing_excursion_ps"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_missing_events_fail_when_inwin_stays_low_or_edges_are_missing():
+    period = loop_bench.PERIOD
+    begin = loop_bench.CLOCK_START + 20 * period
+    waves = event_waves({}, (20, 37, 38), inwin_low=((begin, begin + 30 * period),))
+    with pytest.raises(MeasureError):
+        loop_bench.missing_events(waves, 0.7, (20, 37), (1, 2), 14)
+    waves = event_waves({}, (20, 37, 38), cycles=25)
+    with pytest.raises(MeasureError):
+        loop_bench.missing_events(waves, 0.7, (20, 37), (1, 2), 14)
 
 
 def test_ripple_free_only_without_supply_ripple():

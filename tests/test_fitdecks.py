@@ -385,6 +385,21 @@ def test_decks_echo_how_far_they_ran():
         assert deck.rstrip().endswith(".end")
 
 
+def test_transient_decks_keep_exactly_the_vectors_they_write():
+    print("reading the save and wrdata lines of the timing and pulse decks")
+    for deck, saved in ((fitdecks.timing_deck(VDD, fitdecks.timing_plan()), fitdecks.TIMING_WAVES),
+                        (fitdecks.pulse_deck(VDD), ["vc#branch", "refd", "fb"])):
+        lines = deck.splitlines()
+        saves = [index for index, text_line in enumerate(lines) if text_line.startswith("save ")]
+        assert len(saves) == 1 and lines[saves[0]].split()[1:] == saved
+        assert saves[0] < min(index for index, text_line in enumerate(lines)
+                              if text_line.startswith("tran "))
+        written = {word for text_line in lines if text_line.startswith("wrdata ")
+                   for word in text_line.split()[2:]}
+        kept = {f"v({name})" for name in saved} | {"i(vc)"}
+        assert written and written <= kept
+
+
 def test_pump_deck_holds_no_lone_bias_and_no_transient():
     deck = fitdecks.pump_deck(VDD)
     assert "Xstep" not in deck and "\ntran " not in deck
@@ -543,11 +558,12 @@ def test_step_time_constant_rejects_unsettled_and_garbled():
 
 
 # pump charge per compare
-def pulse_waves(skews, charges, cut=None):
+def pulse_waves(skews, charges, cut=None, rises=None, stop=None):
     """Held-source current with one square pulse of the given charge after each reference edge,
     and reference and detector inputs with the given skews."""
-    time = np.arange(0, fitdecks.pulse_stop() + 1 * PS, 0.25 * PS)
-    rises = fitdecks.pulse_rises()
+    rises = fitdecks.pulse_rises() if rises is None else rises
+    stop = fitdecks.pulse_stop() if stop is None else stop
+    time = np.arange(0, stop + 1 * PS, 0.25 * PS)
     current = np.zeros_like(time)
     for rise, charge in zip(rises, charges):
         inside = (time >= rise + 10 * PS) & (time < rise + 30 * PS)
@@ -588,11 +604,42 @@ def test_compare_charges_cut_run_or_missing_edge_fails():
         fitdecks.compare_charges(waves, VDD)
 
 
+def test_long_compares_read_both_signs_in_their_wide_windows():
+    skews = fitdecks.CAP_SKEWS
+    charges = np.array([0.1, 6.0, -6.5]) * 1e-15
+    waves = pulse_waves(skews, charges, rises=fitdecks.cap_rises(), stop=fitdecks.cap_stop())
+    found_skews, found_charges = fitdecks.compare_charges(waves, VDD, fitdecks.cap_rises(),
+                                                          fitdecks.CAP_SPACING, lead=0.5)
+    assert found_skews == pytest.approx(skews[1:], abs=0.01 * PS)
+    assert found_charges == pytest.approx(charges[1:], rel=1e-3)
+    print("the compare windows of the short skews cannot hold a down edge 250 ps early")
+    with pytest.raises(MeasureError):
+        fitdecks.compare_charges(waves, VDD, fitdecks.cap_rises())
+
+
+def test_cap_deck_runs_once_at_the_preset_code_with_the_long_skews():
+    middle = fitdecks.vctrl_grid(VDD)[fitdecks.VCTRL_POINTS // 2]
+    deck = fitdecks.pulse_deck(VDD, fitdecks.cap_rises(), fitdecks.CAP_SKEWS,
+                               [(fitdecks.PRESET_CODE, middle, fitdecks.CAP_FILE)],
+                               fitdecks.cap_stop(), "dactap pump long compares")
+    assert deck.count("\ntran ") == 1 and fitdecks.CAP_FILE in deck
+    assert f"tran 1p {fitdecks.cap_stop():.6e}" in deck
+    assert deck.startswith("dactap pump long compares")
+
+
 def test_pulse_deck_runs_every_code_and_point_from_its_own_operating_point():
     deck = fitdecks.pulse_deck(VDD)
     assert deck.count("\ntran ") == fitdecks.CODES * fitdecks.VCTRL_POINTS
     assert "uic" not in deck
     assert ".ic v(xpfd.uy)=0.7" in deck and ".ic v(xpfd.rst)=0" in deck
+    assert ".ic v(xcp.upd)=0" in deck and ".ic v(xcp.dnbd)=0.7" in deck
     assert all(fitdecks.pulse_name(code, index) in deck for code in range(fitdecks.CODES)
                for index in range(fitdecks.VCTRL_POINTS))
     assert 'echo "reached = $&reached"' in deck and deck.rstrip().endswith(".end")
+
+
+def test_pump_deck_holds_the_cap_chains_idle():
+    print("a pulse held at DC would be cut by the cap, so the DC deck holds its chains idle")
+    deck = fitdecks.pump_deck(VDD).splitlines()
+    assert "Rcapu capu xcp.upd 1" in deck and "Vcapu capu 0 0" in deck
+    assert "Rcapd capd xcp.dnbd 1" in deck and "Vcapd capd 0 {vdd}" in deck

@@ -272,3 +272,93 @@ def test_settled_index_whole_ripple_periods_remove_the_ripple():
 def test_settled_index_rejects_short_or_garbled(errors):
     with pytest.raises(MeasureError):
         measure.settled_index(errors)
+
+
+# missing-pulse events
+def test_nearest_errors_skip_compares_with_an_edge_missing():
+    period = 400e-12
+    ref = np.arange(10) * period
+    fb = ref + 3e-12
+    fb[4] += 20e-12
+    ref_cut = np.delete(ref, 6)
+    fb_cut = np.delete(fb, 2)
+    times, errors = measure.nearest_errors(ref_cut, fb_cut, period)
+    assert list(times) == pytest.approx(list(np.delete(ref, [2, 6])))
+    assert errors[3] == pytest.approx(23e-12)
+    assert np.delete(errors, 3) == pytest.approx(np.full(7, 3e-12))
+
+
+def test_nearest_errors_sign_follows_the_later_edge():
+    period = 400e-12
+    ref = np.arange(5) * period
+    _, late = measure.nearest_errors(ref, ref + 7e-12, period)
+    _, early = measure.nearest_errors(ref, ref - 7e-12, period)
+    assert late == pytest.approx(np.full(5, 7e-12))
+    assert early == pytest.approx(np.full(5, -7e-12))
+
+
+def test_nearest_errors_fail_on_missing_or_garbled_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_errors([], [1e-9], 400e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_errors([1e-9, 0.5e-9], [1e-9, 1.4e-9], 400e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_errors([0.0, 400e-12], [5e-9, 5.4e-9], 400e-12)
+
+
+def test_least_wrap_reads_the_smallest_spacing_in_either_order():
+    period = 400e-12
+    ph7 = np.arange(8) * period + 350e-12
+    ph0 = np.arange(9) * period + 50e-12
+    ph7[3] += 20e-12
+    ph7[5] -= 10e-12
+    assert measure.least_wrap(ph0, ph7, 0, 4e-9) == pytest.approx(80e-12)
+    ph7 = np.arange(8) * period + 350e-12
+    ph7[5] += 20e-12
+    ph7[3] -= 10e-12
+    assert measure.least_wrap(ph0, ph7, 0, 4e-9) == pytest.approx(80e-12)
+
+
+def test_least_wrap_is_negative_when_ph7_fires_after_the_next_ph0():
+    period = 400e-12
+    ph0 = np.arange(9) * period + 50e-12
+    ph7 = np.arange(8) * period + 350e-12
+    ph7[3] += 130e-12
+    assert measure.least_wrap(ph0, ph7, 0, 4e-9) == pytest.approx(-30e-12)
+
+
+def test_least_wrap_passes_over_a_missing_cycle_and_fails_without_edges():
+    period = 400e-12
+    ph0 = np.delete(np.arange(9) * period + 50e-12, 4)
+    ph7 = np.delete(np.arange(8) * period + 350e-12, 3)
+    assert measure.least_wrap(ph0, ph7, 0, 4e-9) == pytest.approx(100e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.least_wrap(ph0, ph7, 5e-9, 6e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.least_wrap(ph0, [], 0, 4e-9)
+
+
+def test_tail_cycles_of_one_pole():
+    errors = 0.5e-12 + 20e-12 * np.exp(-np.arange(60) / 4.0)
+    assert measure.tail_cycles(errors, 20e-12, 0.5e-12) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_tail_cycles_find_a_slow_pole_under_a_fast_one():
+    print("a fast first-order fall with a small slow drift after it reads the slow pole")
+    cycles = np.arange(120)
+    errors = 20e-12 * np.exp(-cycles / 1.5) - 1.5e-12 * (1 - np.exp(-cycles / 20.0))
+    tail = measure.tail_cycles(errors, 20e-12, -1.5e-12)
+    assert 17 < tail < 23
+    fast = measure.tail_cycles(20e-12 * np.exp(-cycles / 1.5) - 1.5e-12, 20e-12, -1.5e-12)
+    assert fast < 2
+
+
+def test_tail_cycles_fail_on_no_decay_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.tail_cycles(np.full(30, 1e-12), 20e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_cycles(np.array([20e-12, np.nan, 1e-12]), 20e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_cycles(np.array([20e-12, 1e-12, 0.01e-12]), 20e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_cycles(0.5e-12 + np.linspace(0, 1e-12, 30), 20e-12, 0.5e-12)

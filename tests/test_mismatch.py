@@ -872,3 +872,236 @@ def test_lock_search_measures_the_end_where_a_flat_curve_creeps_toward_it():
         mismatch.lock_search(measure_at, 0.27, 0.37, 0.665)
     assert any(abs(level - (0.665 - mismatch.CONTROL_MARGIN)) < 1e-9 for level in seen)
     assert len(seen) <= mismatch.MOST_LEVELS
+
+
+# levels started from a kept state
+LIBRARY = """
+.subckt cell in out vdd vss
+Vref mid vss {vdd/2}
+Rload in mid 1k
+N1 inner in vss vss nmos_lvt l=20n nfin=2 delvtrand=0.001
+C1 out vss {1f*cfac}
+Xinner inner out vdd vss leaf
+.ends cell
+.subckt leaf a y vdd vss
+N2 y a deep vss nmos_lvt l=20n nfin=1
+R2 deep vss 5k
+.ends leaf
+"""
+
+
+def test_deck_nodes_name_every_net_through_its_instances():
+    print("nets of a two-level deck, ground and source-driven nets left out")
+    library = draws.subcircuits(LIBRARY)
+    nets = mismatch.deck_nodes(library, ["Vdd vdd 0 {vdd}", "Rck ckr ck 50",
+                                         "Vck ckr 0 pulse(0 1 0 1p 1p 1n 2n)", "Xa ck q vdd 0 cell"])
+    assert nets == ["ck", "q", "xa.inner", "xa.xinner.deep"]
+
+
+def test_deck_nodes_fail_on_an_unknown_cell_device_or_port_count():
+    library = draws.subcircuits(LIBRARY)
+    for lines in (["Xa ck q vdd 0 other"], ["Xa ck q vdd cell"], ["Ea q 0 ck 0 2"]):
+        with pytest.raises(MeasureError):
+            mismatch.deck_nodes(library, lines)
+
+
+def test_a_kept_state_reads_the_bias_as_an_offset_from_its_own_point():
+    values = {"vpb": 0.0816, "xvtoi.rep": 0.3580, "xe1.outb": 0.61, "t3": 0.02}
+    state = mismatch.KeptState(values, {"vpb": 0.0804, "xvtoi.rep": 0.3560}, -0.9 * PS)
+    assert state.nets == {"xe1.outb": 0.61, "t3": 0.02}
+    assert state.shift["vpb"] == pytest.approx(0.0012)
+    assert state.shift["xvtoi.rep"] == pytest.approx(0.0020)
+    assert state.error == pytest.approx(-0.9 * PS)
+    with pytest.raises(MeasureError):
+        mismatch.KeptState({"t3": 0.02}, {"vpb": 0.0804}, 0.0)
+
+
+def test_kept_values_come_from_the_log_and_fail_when_one_is_missing():
+    text = "kept0               =  6.999995e-01\nkept1 = 1.2e-05\nreached = 1.1e-09\n"
+    assert mismatch.kept_values(text, ["xe1.outb", "t3"]) == {"xe1.outb": pytest.approx(0.6999995),
+                                                             "t3": pytest.approx(1.2e-05)}
+    with pytest.raises(SpiceDataError):
+        mismatch.kept_values(text, ["xe1.outb", "t3", "t4"])
+    with pytest.raises(SpiceDataError):
+        mismatch.kept_values("kept0 = nan\nkept1 = 0.1\n", ["xe1.outb", "t3"])
+
+
+class Die:
+    """A drawer's stand-in over the test library: one cell instance, no draws."""
+    library = draws.subcircuits(LIBRARY)
+    copies = {}
+
+    def definitions(self):
+        return ""
+
+
+def test_a_kept_deck_starts_every_net_from_the_state_and_the_bias_shifted(monkeypatch):
+    print("a deck from a kept state: no uic, every net held, the clock falling at once")
+    monkeypatch.setattr(mismatch, "instances",
+                        lambda drawer, band: ["Xa ck vpb vdd 0 cell", "Xb ck t3 vdd 0 cell"])
+    bias = {"vpb": 0.0800}
+    cold, nets = mismatch.transient_deck(Die(), 3, 0.38, bias, 0.7)
+    assert nets == ["ck", "t3", "vpb", "xa.inner", "xa.xinner.deep", "xb.inner",
+                    "xb.xinner.deep"]
+    assert " uic" in cold and "Sheld0 vpb held0 hold 0 dactap_hold" in cold
+    assert f"tran 1p {mismatch.COLD.stop:.5e} 0 2e-12 uic" in cold
+    state = mismatch.KeptState({net: 0.1 * index for index, net in enumerate(nets)},
+                               {"vpb": 0.0790}, 0.0)
+    warm, _ = mismatch.transient_deck(Die(), 3, 0.38, bias, 0.7, mismatch.SHORT, state)
+    lines = warm.splitlines()
+    assert " uic" not in warm and "Sheld" not in warm and "noopiter" not in warm
+    assert f"tran 1p {mismatch.SHORT.stop:.5e} 0 2e-12" in lines
+    assert any(line.startswith("Vck ckr 0 pulse({vdd} 0 0 20p 20p") for line in lines)
+    # vpb read 0.2 V at its kept instant, 0.121 V above that level's own bias point
+    assert ".ic v(vpb)=0.201000" in lines
+    assert ".ic v(xb.inner)=0.500000" in lines
+    assert sum(line.startswith(".ic ") for line in lines) == len(nets)
+    measured = [line for line in lines if line.startswith("meas tran kept")]
+    assert len(measured) == len(nets)
+    assert measured[1] == f"meas tran kept1 find v(t3) at={mismatch.SHORT.kept_at:.6e}"
+    saved = " ".join(line for line in lines if line.startswith(".save"))
+    assert all(f"v({name})" in saved.split() for name in mismatch.WAVES + nets)
+    # a state that lacks a net of the deck cannot start it
+    short = mismatch.KeptState({net: 0.1 for net in nets[1:]}, {"vpb": 0.0790}, 0.0)
+    with pytest.raises(MeasureError):
+        mismatch.transient_deck(Die(), 3, 0.38, bias, 0.7, mismatch.SHORT, short)
+
+
+def kept_hold_edges(hold, error, moves):
+    """Edges of a level started from a kept state: the clock falls at 0 and rises at T/2, and the
+    line edge k after the first rise lies error + moves[k] from its reference edge (k = 0 for
+    the rise under way at the start)."""
+    rise = 0.5 * PERIOD + np.arange(-1, 4) * PERIOD
+    refd = rise + 55 * PS
+    edges = {"refd": refd[refd > 0], "t16": refd[:len(moves)] + PERIOD + error + np.array(moves)}
+    edges["t16"] = edges["t16"][(edges["t16"] > 0) & (edges["t16"] < hold.stop)]
+    falls = {}
+    for k in range(8):
+        edges[f"ph{k}"] = refd + 80 * PS + k * SPACE
+        falls[f"ph{k}"] = edges[f"ph{k}"] + PERIOD / 2
+    return edges, falls
+
+
+def test_a_short_hold_measures_the_first_whole_rise_and_tests_it_on_the_next():
+    print("short hold: the rise under way at the start is left out of the test")
+    hold = mismatch.SHORT
+    edges, falls = kept_hold_edges(hold, 1 * PS, [0.9 * PS, 0.01 * PS, 0.0])
+    first = (edges["ph3"] > PERIOD) & (edges["ph3"] < 1.5 * PERIOD)
+    assert first.sum() == 1
+    edges["ph3"] = np.where(first, edges["ph3"] + 0.5 * PS, edges["ph3"])
+    error, spacing, duty, moved = mismatch.level_figures(edges, falls, 0.0, hold.stop,
+                                                         hold.measure_from)
+    assert moved == pytest.approx(0.01 * PS)
+    assert error == pytest.approx(1 * PS)
+    # the cycle read is the first whole one, whose ph3 alone rises 0.5 ps late
+    assert spacing[2] - SPACE == pytest.approx(0.5 * PS)
+    assert spacing[3] - SPACE == pytest.approx(-0.5 * PS)
+    edges, falls = kept_hold_edges(hold, 1 * PS, [0.9 * PS, 0.03 * PS, 0.0])
+    with pytest.raises(mismatch.Unsettled):
+        mismatch.level_figures(edges, falls, 0.0, hold.stop, hold.measure_from)
+
+
+def test_a_line_edge_too_late_for_the_short_hold_fails_its_test():
+    # 40 ps late, the second rise's line edge falls after the short hold ends
+    edges, falls = kept_hold_edges(mismatch.SHORT, 40 * PS, [0.9 * PS, 0.0, 0.0])
+    assert edges["t16"].size == 2
+    with pytest.raises(mismatch.Unsettled):
+        mismatch.level_figures(edges, falls, 0.0, mismatch.SHORT.stop, mismatch.SHORT.measure_from)
+    edges, falls = kept_hold_edges(mismatch.LONG, 40 * PS, [0.9 * PS, 0.0, 0.0, 0.0])
+    assert mismatch.level_figures(edges, falls, 0.0, mismatch.LONG.stop,
+                                  mismatch.LONG.measure_from)[3] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_the_holds_leave_room_for_their_edges_and_keep_a_clock_fall():
+    # the line edge that the settling test needs, 25 ps late (short) or 65 ps (long) with the
+    # reference 61 ps after its clock edge, lies inside the hold
+    assert 2.5 * PERIOD + 61 * PS + 25 * PS < mismatch.SHORT.stop
+    assert 3.5 * PERIOD + 61 * PS + 65 * PS < mismatch.LONG.stop
+    # the first measured rise comes after measure_from, its phases before the next rise
+    assert mismatch.SHORT.measure_from < 0.5 * PERIOD + 61 * PS
+    assert 1.5 * PERIOD < mismatch.LONG.measure_from + PERIOD / 2
+    for hold in (mismatch.SHORT, mismatch.LONG):
+        assert hold.kept_at < hold.stop and hold.kept_at % PERIOD == pytest.approx(0, abs=1e-15)
+    assert mismatch.COLD.kept_at == pytest.approx(50 * PS + 3.5 * PERIOD)
+
+
+def test_a_short_level_that_does_not_settle_runs_again_long():
+    calls, logged = [], []
+
+    def run_level(vctrl, hold, start):
+        calls.append(hold.name)
+        if hold is mismatch.SHORT:
+            raise mismatch.Unsettled("moved by 0.030 ps")
+        return (1 * PS, None, None, 0.0)
+    found = mismatch.settled_level(run_level, 0.38, mismatch.SHORT, "state", logged.append)
+    assert found[0] == 1 * PS and calls == ["short", "long"] and len(logged) == 1
+    # a long or cold level that does not settle fails
+    for hold, start in ((mismatch.LONG, "state"), (mismatch.SHORT, None)):
+        with pytest.raises(mismatch.Unsettled):
+            mismatch.settled_level(lambda vctrl, hold, start: run_level(vctrl, mismatch.SHORT,
+                                                                        start),
+                                   0.38, hold, start, logged.append)
+
+
+def state_with(error):
+    return mismatch.KeptState({"vpb": 0.08}, {"vpb": 0.08}, error)
+
+
+def test_a_level_starts_from_the_die_s_own_state_nearest_lock_in_either_order():
+    near, far = state_with(-0.4 * PS), state_with(2.5 * PS)
+    reference = {"state": state_with(0.0)}
+    for kept in ([far, None, near], [near, far]):
+        assert mismatch.level_start(kept, reference) is near
+    assert mismatch.level_start([None], reference) is reference["state"]
+    assert mismatch.level_start([], None) is None
+    assert mismatch.level_start([], {"vctrl": 0.3}) is None
+
+
+# the nominal line's bracket in another band
+LINE_MODEL = {"knots": [0.15, 0.35, 0.55], "levels": [0.6, 1.0, 1.4], "slopes": [2.0, 2.0, 2.0],
+              "t0": [0.0] * 8, "q": [10e-12 * (band + 1) for band in range(8)], "p": [0.0] * 8}
+
+
+def test_the_model_bracket_finds_the_same_delay_in_the_other_band():
+    print("element delay q(band)/n(v), n = 1 + 2 (v - 0.35): band 3 at 0.35 V reads 40 ps")
+    bracket_for = mismatch.model_bracket(LINE_MODEL, 0.7)
+    # 30 ps / n = 40 ps at n = 0.75, 50 ps / n = 40 ps at n = 1.25
+    assert bracket_for(3, 0.35, 2) == (pytest.approx(0.225, abs=1e-4), mismatch.OTHER_SPAN)
+    assert bracket_for(3, 0.35, 4)[0] == pytest.approx(0.475, abs=1e-4)
+    assert bracket_for(2, 0.225, 3)[0] == pytest.approx(0.35, abs=1e-4)
+    # band 7 would need n = 2, beyond the knots: the bracket stays inside the range
+    assert bracket_for(3, 0.35, 7)[0] == pytest.approx(0.55 - mismatch.OTHER_SPAN)
+    assert bracket_for(3, 0.35, 0)[0] == pytest.approx(0.15 + mismatch.OTHER_SPAN)
+
+
+def test_a_model_whose_delay_does_not_fall_with_vctrl_fails():
+    rising = dict(LINE_MODEL, levels=[1.4, 1.0, 0.6], slopes=[-2.0, -2.0, -2.0])
+    with pytest.raises(MeasureError):
+        mismatch.model_bracket(rising, 0.7)(3, 0.35, 2)
+
+
+def test_the_nominal_line_brackets_another_band_around_the_model_s_lock(monkeypatch):
+    calls, asked = [], []
+
+    def seed_run(run, library, seed, cells, band, centre, span, reference=None):
+        calls.append((band, centre, span, reference))
+        if band == 5:
+            raise mismatch.OutsideLevels("none", 0.9)
+        return {"vctrl": 0.30 + band / 100}
+
+    def bracket_for(first_band, first_lock, band):
+        asked.append((first_band, first_lock, band))
+        return 0.27, 0.003
+    monkeypatch.setattr(mismatch, "seed_run", seed_run)
+    lock = mismatch.die_locks(Quiet(), None, None, (), (3, 0.39, 0.05, None),
+                              bracket_for=bracket_for)
+    lock(3)
+    lock(2)
+    assert asked == [(3, pytest.approx(0.33), 2)]
+    assert calls[-1] == (2, 0.27, 0.003, None)
+    # with no lock in the first band the bracket starts from park
+    lock = mismatch.die_locks(Quiet(), None, None, (), (5, 0.39, 0.05, None),
+                              bracket_for=bracket_for)
+    lock(5)
+    lock(4)
+    assert calls[-1] == (4, 0.35, mismatch.NOMINAL_SPAN, None) and len(asked) == 1

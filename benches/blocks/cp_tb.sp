@@ -3,8 +3,8 @@ dactap charge pump testbench
 .include cells.spice
 
 * test settings, changed by alterparam in the control block
-.param code=2 holdmv=350 upon=0 dnon=0 pulsing=0 enable=1 parkon=0 faston=0 slowon=0
-.param period=416.667p tpulse=2n
+.param code=2 holdmv=350 upon=0 dnon=0 uppulse=0 dnpulse=0 enable=1 parkon=0 faston=0 slowon=0
+.param period=416.667p tpulse=2n upflat=15p dnflat=15p trelease=1n ical=0 rcut=1e12
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -15,10 +15,10 @@ Ibias 0 vbn 10u
 Nbias vbn vbn vss vss nmos_lvt l=40n nfin=2
 
 * pfd stand-in, aligned 30 ps pulses through 150 ohm
-Vup upsrc 0 pulse({vdd*upon} {vdd*(upon+pulsing)} {tpulse} 15p 15p 15p {period})
-Vupb upbsrc 0 pulse({vdd*(1-upon)} {vdd*(1-upon-pulsing)} {tpulse} 15p 15p 15p {period})
-Vdn dnsrc 0 pulse({vdd*dnon} {vdd*(dnon+pulsing)} {tpulse} 15p 15p 15p {period})
-Vdnb dnbsrc 0 pulse({vdd*(1-dnon)} {vdd*(1-dnon-pulsing)} {tpulse} 15p 15p 15p {period})
+Vup upsrc 0 pulse({vdd*upon} {vdd*(upon+uppulse)} {tpulse} 15p 15p {upflat} {period})
+Vupb upbsrc 0 pulse({vdd*(1-upon)} {vdd*(1-upon-uppulse)} {tpulse} 15p 15p {upflat} {period})
+Vdn dnsrc 0 pulse({vdd*dnon} {vdd*(dnon+dnpulse)} {tpulse} 15p 15p {dnflat} {period})
+Vdnb dnbsrc 0 pulse({vdd*(1-dnon)} {vdd*(1-dnon-dnpulse)} {tpulse} 15p 15p {dnflat} {period})
 Rup upsrc up 150
 Rupb upbsrc upb 150
 Rdn dnsrc dn 150
@@ -38,17 +38,28 @@ Rpark parksrc park 150
 Rfast fastsrc fast 150
 Rslow slowsrc slow 150
 
-* vctrl held until 1 ns, then left on the control capacitor
+* vctrl held until trelease, then left on the control capacitor
 Vhold holdsrc 0 {holdmv*1m}
 Shold holdsrc vctrl holdctl 0 holdswitch
-Vholdctl holdctl 0 pulse(1 0 1n 10p 10p 1 2)
+Vholdctl holdctl 0 pulse(1 0 {trelease} 10p 10p 1 2)
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * control capacitor and v-to-i input
 Cctrl vctrl 0 {0.3p*cfac}
 Cvtoi vctrl 0 {1f*cfac}
 
+* known 40 ps charge into vctrl, to check the charge measurement
+Ical 0 vctrl pulse(0 {ical} {tpulse} 15p 15p 25p 10n)
+
 Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd vss dactap_cp
+
+* pulse cap held off for the static currents
+* The cap cuts a held up or dn, so for the DC points the ends of its delay chains are forced
+* to their idle levels through rcut (1 ohm there, 1 Tohm elsewhere).
+Vcutup cutupsrc 0 0
+Rcutup cutupsrc xcp.upd {rcut}
+Vcutdn cutdnsrc 0 {vdd}
+Rcutdn cutdnsrc xcp.dnbd {rcut}
 
 .options method=trap
 
@@ -56,6 +67,7 @@ Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd vss dactap_cp
 set worst = 0
 
 * measure static currents at each code and vctrl
+alterparam rcut = 1
 foreach code 0 1 2 3
   foreach mv 150 350 550
     alterparam code = $code
@@ -83,14 +95,25 @@ foreach code 0 1 2 3
     if mismatch > $worst
       set worst = "$&mismatch"
     end
+    if $code = 2
+      if $mv = 350
+        set upstatic = "$&iup"
+        set dnstatic = "$&idn"
+      end
+    end
   end
 end
 echo "mismatch_pct = $worst"
 alterparam dnon = 0
+alterparam rcut = 1e12
+if $upstatic < 50 | $dnstatic < 50
+  echo "error: static currents at code 2 and 0.35 V of $upstatic and $dnstatic uA"
+end
 
 * run locked-like pulses at code 2 and three vctrl values
 alterparam code = 2
-alterparam pulsing = 1
+alterparam uppulse = 1
+alterparam dnpulse = 1
 foreach mv 150 350 550
   alterparam holdmv = $mv
   reset
@@ -108,7 +131,85 @@ foreach mv 150 350 550
   let tstop = time[length(time) - 1] * 1e9
   echo "lock_{$mv}mv_stop_ns = $&tstop"
 end
-alterparam pulsing = 0
+alterparam uppulse = 0
+alterparam dnpulse = 0
+
+* single pulses with vctrl held at 0.35 V
+* Each pulse's charge is the held source's current less its idle level before the pulse,
+* integrated until 1.6 ns after the longest pulse ends. Divided by the static current, it
+* gives the pulse's equivalent width, and a 400 ps pulse gives the cap.
+alterparam holdmv = 350
+alterparam trelease = 1
+alterparam period = 10n
+
+* check the charge measurement on a known 40 ps current pulse, both signs
+echo "checking the charge measurement"
+alterparam enable = 0
+foreach sign 1 -1
+  let icheck = $sign * 100e-6
+  alterparam ical = $&icheck
+  if $sign > 0
+    set side = up
+  else
+    set side = dn
+  end
+  reset
+  tran 1p 4n 0 1p
+  let tend = time[length(time) - 1]
+  if tend < 3.99e-9
+    echo "error: check run stopped at $&tend s"
+  end
+  meas tran qbase avg i(vhold) from=1.4n to=1.9n
+  meas tran qtotal integ i(vhold) from=1.9n to=4n
+  let qcheck = $sign * (qtotal - qbase * 2.1e-9) / 100e-6 * 1e12
+  echo "check_{$side}_ps = $&qcheck"
+  if abs(qcheck - 40) > 0.4
+    echo "error: the charge check read $&qcheck ps for a 40 ps pulse"
+  end
+end
+alterparam ical = 0
+alterparam enable = 1
+
+* run single up and dn pulses from 20 to 60 ps, then one of 400 ps
+echo "running single pulses"
+foreach sign 1 -1
+  foreach width 20 30 40 50 60 400
+    let flat = ($width - 15) * 1e-12
+    if $sign > 0
+      alterparam uppulse = 1
+      alterparam dnpulse = 0
+      alterparam upflat = $&flat
+      set side = up
+      set static = $upstatic
+    else
+      alterparam uppulse = 0
+      alterparam dnpulse = 1
+      alterparam dnflat = $&flat
+      set side = dn
+      set static = $dnstatic
+    end
+    reset
+    tran 1p 4n 0 1p
+    let tend = time[length(time) - 1]
+    if tend < 3.99e-9
+      echo "error: $side pulse run stopped at $&tend s"
+    end
+    meas tran qbase avg i(vhold) from=1.4n to=1.9n
+    meas tran qtotal integ i(vhold) from=1.9n to=4n
+    let equivalent = $sign * (qtotal - qbase * 2.1e-9) / ($static * 1e-6) * 1e12
+    if $width = 400
+      echo "cap_{$side}_ps = $&equivalent"
+    else
+      echo "pass_{$side}_{$width}ps_ps = $&equivalent"
+    end
+  end
+end
+alterparam uppulse = 0
+alterparam dnpulse = 0
+alterparam upflat = 15p
+alterparam dnflat = 15p
+alterparam trelease = 1n
+alterparam period = 416.667p
 
 * pull vctrl with each divider, pump disabled
 alterparam enable = 0

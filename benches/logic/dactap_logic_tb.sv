@@ -22,6 +22,7 @@ module dactap_logic_tb;
   localparam int  RESTART_CK4    = 100;
   localparam real NOMINAL_PERIOD = 500.0;
   localparam int  DRIFT_CYCLES   = 1000;
+  localparam int  MISS_WATCH     = 150;
 
   // After lock vctrl must lie within this share of VLO to VHI either side of VMID.
   localparam real CENTRE_SHARE = 0.35;
@@ -31,6 +32,7 @@ module dactap_logic_tb;
   // input clock
   real         period = 0.0;
   real         stretch = 0.0;
+  int          skips = 0;
   bit          running = 1'b0;
   int unsigned cycle = 0;
   logic        ck = 1'b0;
@@ -60,14 +62,21 @@ module dactap_logic_tb;
                           .ckok(ckok), .vctrl(vctrl));
 
   // Run the input clock, held low while stopped. A stretch lengthens one high
-  // half, so every later edge moves by that much.
+  // half, so every later edge moves by that much. A skip holds one pulse low and
+  // still counts its cycle.
   initial begin
     real extra;
     wait (period > 0.0);
     forever begin
       if (!running) wait (running);
-      #(period / 2) ck = 1'b1;
+      #(period / 2);
       cycle++;
+      if (skips > 0) begin
+        skips--;
+        #(period / 2);
+        continue;
+      end
+      ck = 1'b1;
       extra = stretch;
       stretch = 0.0;
       #(period / 2 + extra) ck = 1'b0;
@@ -144,6 +153,74 @@ module dactap_logic_tb;
     #(WINDOW + 1.0);
     if (!inwin) window_misses++;
   end
+
+  // Phase error at each compare, t(16th tap) - t(reference), pairing edges within half a
+  // period; compares with an edge missing give none.
+  real  refd_at = -1.0e9;
+  real  fb_at = -1.0e9;
+  bit   refd_paired = 1'b1;
+  bit   fb_paired = 1'b1;
+  real  last_error = 0.0;
+  bit   watching = 1'b0;
+  bit   inwin_fell, ckok_fell;
+  real  base_error = 0.0;
+  real  excursion = 0.0;
+  int unsigned out_cycle = 0;
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  task automatic note_error(input real error);
+    last_error = error;
+    if (!watching || ckok_fell) return;
+    if (magnitude(error - base_error) > excursion) excursion = magnitude(error - base_error);
+    if (magnitude(error) > WINDOW - PFD_RESET_DELAY) out_cycle = cycle;
+  endtask
+
+  always @(posedge core.refd) begin
+    refd_at = $realtime;
+    refd_paired = 1'b0;
+    if (!fb_paired && refd_at - fb_at < period / 2) begin
+      note_error(fb_at - refd_at);
+      {refd_paired, fb_paired} = 2'b11;
+    end
+  end
+
+  always @(posedge core.fb) begin
+    fb_at = $realtime;
+    fb_paired = 1'b0;
+    if (!refd_paired && fb_at - refd_at < period / 2) begin
+      note_error(fb_at - refd_at);
+      {refd_paired, fb_paired} = 2'b11;
+    end
+  end
+
+  // A clock loss ends the watch: the logic then parks, which is flagged.
+  always @(negedge inwin) if (watching) inwin_fell = 1'b1;
+  always @(negedge ckok) if (watching) ckok_fell = 1'b1;
+
+  // Wrap spacing t(ph0) - t(ph7) while watching. ph0 and ph7 alternate while the
+  // phases keep their order; two ph0 edges in a row mean ph7 fired after the next
+  // ph0, and the wrap spacing is then negative.
+  real ph0_at, ph7_at;
+  int  last_phase = -1;
+  real least_wrap = 1.0e9;
+
+  always @(posedge ph[0])
+    if (watching && !ckok_fell) begin
+      if (last_phase == 7 && $realtime - ph7_at < least_wrap) least_wrap = $realtime - ph7_at;
+      if (last_phase == 0) least_wrap = -1.0;
+      ph0_at = $realtime;
+      last_phase = 0;
+    end
+
+  always @(posedge ph[7])
+    if (watching && !ckok_fell) begin
+      if (last_phase == 7 && ph0_at - $realtime < least_wrap) least_wrap = ph0_at - $realtime;
+      ph7_at = $realtime;
+      last_phase = 7;
+    end
 
   // register access
   localparam real REGISTER_SETTLE = 1.0;
@@ -396,6 +473,63 @@ module dactap_logic_tb;
     result("window_misses", window_misses);
   endtask
 
+  // Delete input pulses in lock. The pump's cap must keep tap 16 within T/16 of its place,
+  // so the phases keep their order, and the error must come back to its window, unless the
+  // gap outlasts the clock-presence detector: then the loss is flagged and the loop relocks.
+  task automatic missing_pulses(input int count, input string name);
+    int unsigned event_cycle;
+    logic [7:0] value;
+    base_error = last_error;
+    excursion = 0.0;
+    least_wrap = 1.0e9;
+    last_phase = -1;
+    out_cycle = 0;
+    inwin_fell = 1'b0;
+    ckok_fell = 1'b0;
+    watching = 1'b1;
+    run_cycles(4);
+
+    // The ckok check (S3) is off over the gap, whose fall is a result here.
+    clock_steady = 1'b0;
+    @(negedge ck);
+    skips = count;
+    event_cycle = cycle;
+    run_cycles(MISS_WATCH);
+    watching = 1'b0;
+    clock_steady = ckok;
+
+    check(excursion < period / ELEMENTS, $sformatf("tap 16 moved %.2f ps after %0d missing pulses, more than T/16",
+                                                   excursion, count));
+    check(least_wrap > 0.0, $sformatf("ph7 fired after the next ph0 after %0d missing pulses", count));
+    if (ckok_fell) begin
+      read_register(ADDR_STATUS, value);
+      check(value[CLOCK_LOST_BIT], $sformatf("ckok fell after %0d missing pulses with STATUS %b",
+                                             count, value));
+      if (!locked) relock({name, "_loss"}, cycle);
+      write_register(ADDR_STATUS, 8'h04);
+    end else
+      check(out_cycle < event_cycle + MISS_WATCH / 2,
+            $sformatf("error outside the window %0d cycles after %0d missing pulses",
+                      out_cycle - event_cycle, count));
+    result({name, "_excursion_ps"}, excursion);
+    result({name, "_least_wrap_ps"}, least_wrap);
+    result({name, "_inwin_fell"}, inwin_fell);
+    result({name, "_ckok_fell"}, ckok_fell);
+    result({name, "_back_cycles"}, out_cycle > event_cycle ? out_cycle - event_cycle : 0);
+    result({name, "_locked"}, locked);
+  endtask
+
+  task automatic case_missing_pulses();
+    int cycles;
+    lock_from_reset(cycles);
+    if (cycles < 0) return;
+    run_cycles(SETTLE_CYCLES);
+    missing_pulses(1, "one");
+    if (!locked) return;
+    run_cycles(SETTLE_CYCLES);
+    missing_pulses(2, "two");
+  endtask
+
   // Drift the line's delay by a share after lock, as slowly as supply or temperature would
   // move it: lock must hold with vctrl inside the control range.
   task automatic case_drift(input real share);
@@ -632,6 +766,7 @@ module dactap_logic_tb;
     else if (name == "clock_stop") case_clock_stop();
     else if (name == "code_write") case_code_write();
     else if (name == "phase_step") case_phase_step();
+    else if (name == "missing_pulses") case_missing_pulses();
     else if (name == "drift") begin
       if (!$value$plusargs("drift=%f", share)) $fatal(1, "logic: no +drift");
       case_drift(share);

@@ -24,29 +24,29 @@ package dactap_params;
   endfunction
   function automatic real drive_level(input int knot);
     case (knot)
-      0: return 5.563367e-01;
-      1: return 6.622425e-01;
-      2: return 7.944001e-01;
-      3: return 9.183757e-01;
+      0: return 5.566570e-01;
+      1: return 6.622837e-01;
+      2: return 7.943616e-01;
+      3: return 9.183649e-01;
       4: return 1.000000e+00;
-      5: return 1.046444e+00;
-      6: return 1.084577e+00;
-      7: return 1.121526e+00;
-      8: return 1.153826e+00;
+      5: return 1.046392e+00;
+      6: return 1.084485e+00;
+      7: return 1.121407e+00;
+      8: return 1.153673e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real drive_slope(input int knot);
     case (knot)
-      0: return 1.510111e+00;
-      1: return 2.287182e+00;
-      2: return 2.475694e+00;
-      3: return 1.941532e+00;
-      4: return 1.101620e+00;
-      5: return 7.178407e-01;
-      6: return 6.933368e-01;
-      7: return 6.512321e-01;
-      8: return 5.223603e-01;
+      0: return 1.502653e+00;
+      1: return 2.284129e+00;
+      2: return 2.475568e+00;
+      3: return 1.942217e+00;
+      4: return 1.101132e+00;
+      5: return 7.168313e-01;
+      6: return 6.927967e-01;
+      7: return 6.507285e-01;
+      8: return 5.215554e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -56,40 +56,40 @@ package dactap_params;
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.130413e+00;
-      3'd1: return 3.078640e+00;
-      3'd2: return 2.690125e+00;
-      3'd3: return 2.895428e+00;
-      3'd4: return 2.816087e+00;
-      3'd5: return 2.705294e+00;
-      3'd6: return 2.592790e+00;
-      3'd7: return 2.338855e+00;
+      3'd0: return 3.114532e+00;
+      3'd1: return 3.066000e+00;
+      3'd2: return 2.660490e+00;
+      3'd3: return 2.863839e+00;
+      3'd4: return 2.803878e+00;
+      3'd5: return 2.676263e+00;
+      3'd6: return 2.556522e+00;
+      3'd7: return 2.300590e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.046590e+01;
-      3'd1: return 1.254229e+01;
-      3'd2: return 1.553133e+01;
-      3'd3: return 1.741413e+01;
-      3'd4: return 1.978902e+01;
-      3'd5: return 2.225883e+01;
-      3'd6: return 2.502844e+01;
-      3'd7: return 2.780921e+01;
+      3'd0: return 1.048340e+01;
+      3'd1: return 1.255698e+01;
+      3'd2: return 1.557297e+01;
+      3'd3: return 1.745820e+01;
+      3'd4: return 1.980077e+01;
+      3'd5: return 2.229648e+01;
+      3'd6: return 2.507735e+01;
+      3'd7: return 2.785948e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 7.816993e-02;
-      3'd1: return 1.428288e-01;
-      3'd2: return -1.518692e-02;
-      3'd3: return 1.278343e-01;
-      3'd4: return -5.492996e-14;
-      3'd5: return -8.130101e-02;
-      3'd6: return -1.660811e-01;
-      3'd7: return -3.690900e-01;
+      3'd0: return 7.676615e-02;
+      3'd1: return 1.405339e-01;
+      3'd2: return -2.689323e-02;
+      3'd3: return 1.157308e-01;
+      3'd4: return 1.615587e-14;
+      3'd5: return -8.986455e-02;
+      3'd6: return -1.785483e-01;
+      3'd7: return -3.808651e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -97,6 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 1.761396e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
+  localparam real PUMP_CAP_UP = 5.522915e+01;
+  localparam real PUMP_CAP_DN = 5.397263e+01;
   localparam real PARK_V = 3.693670e-01;
   localparam real PARK_R = 4.187854e+03;
   localparam real FAST_V = 4.198470e-01;
@@ -105,32 +107,32 @@ package dactap_params;
   localparam real SLOW_R = 3.987565e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.612651e-05 : power == 1 ? 2.030158e-05 : -4.498284e-04;
-      2'd1: return power == 0 ? 8.948897e-05 : power == 1 ? 4.062299e-05 : -6.405050e-04;
-      2'd2: return power == 0 ? 1.333803e-04 : power == 1 ? 7.407514e-05 : -9.292285e-04;
-      2'd3: return power == 0 ? 1.767032e-04 : power == 1 ? 9.453397e-05 : -1.174778e-03;
+      2'd0: return power == 0 ? 4.586468e-05 : power == 1 ? 2.272476e-05 : -4.279144e-04;
+      2'd1: return power == 0 ? 8.895876e-05 : power == 1 ? 4.085722e-05 : -6.312389e-04;
+      2'd2: return power == 0 ? 1.323791e-04 : power == 1 ? 7.451665e-05 : -9.183170e-04;
+      2'd3: return power == 0 ? 1.753251e-04 : power == 1 ? 9.539934e-05 : -1.162935e-03;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.488282e-05 : power == 1 ? 1.927833e-07 : -3.371395e-04;
-      2'd1: return power == 0 ? 9.083079e-05 : power == 1 ? -1.800008e-06 : -5.479764e-04;
-      2'd2: return power == 0 ? 1.377047e-04 : power == 1 ? 7.187346e-06 : -8.901741e-04;
-      2'd3: return power == 0 ? 1.832460e-04 : power == 1 ? 1.828178e-05 : -1.168710e-03;
+      2'd0: return power == 0 ? 4.483718e-05 : power == 1 ? 2.139666e-06 : -3.216821e-04;
+      2'd1: return power == 0 ? 9.037772e-05 : power == 1 ? 6.849654e-07 : -5.332991e-04;
+      2'd2: return power == 0 ? 1.369030e-04 : power == 1 ? 1.036996e-05 : -8.690500e-04;
+      2'd3: return power == 0 ? 1.821715e-04 : power == 1 ? 2.282750e-05 : -1.142782e-03;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
   localparam real BIAS_ON = 2.137366e+03;
-  localparam real INBUF_DELAY = 1.502111e+01;
-  localparam real PHGEN_DELAY = 8.481360e+00;
-  localparam real TAPBUF_DELAY = 1.058680e+01;
-  localparam real PFD_DELAY_UP = 9.592382e+00;
-  localparam real PFD_DELAY_DN = 1.040762e+01;
-  localparam real PFD_RESET_DELAY = 2.063361e+01;
-  localparam real WINDOW = 2.681770e+01;
+  localparam real INBUF_DELAY = 1.502112e+01;
+  localparam real PHGEN_DELAY = 8.480333e+00;
+  localparam real TAPBUF_DELAY = 1.058754e+01;
+  localparam real PFD_DELAY_UP = 9.604730e+00;
+  localparam real PFD_DELAY_DN = 1.039527e+01;
+  localparam real PFD_RESET_DELAY = 2.102564e+01;
+  localparam real WINDOW = 2.715514e+01;
   localparam real CKOK_FALL = 8.493138e+02;
   localparam real CKOK_RISE = 4.845952e+01;
   localparam real RELEASE_DELAY = 1.816461e+01;

@@ -24,29 +24,29 @@ package dactap_params;
   endfunction
   function automatic real drive_level(input int knot);
     case (knot)
-      0: return 7.470972e-01;
-      1: return 8.135676e-01;
-      2: return 8.826095e-01;
-      3: return 9.466481e-01;
+      0: return 7.466987e-01;
+      1: return 8.132839e-01;
+      2: return 8.826361e-01;
+      3: return 9.465893e-01;
       4: return 1.000000e+00;
-      5: return 1.040870e+00;
-      6: return 1.070161e+00;
-      7: return 1.090073e+00;
-      8: return 1.101742e+00;
+      5: return 1.040826e+00;
+      6: return 1.070080e+00;
+      7: return 1.089869e+00;
+      8: return 1.101505e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real drive_slope(input int knot);
     case (knot)
-      0: return 1.371382e+00;
-      1: return 1.513727e+00;
-      2: return 1.484104e+00;
-      3: return 1.300356e+00;
-      4: return 1.033302e+00;
-      5: return 7.618649e-01;
-      6: return 5.325400e-01;
-      7: return 3.432106e-01;
-      8: return 1.712093e-01;
+      0: return 1.364747e+00;
+      1: return 1.521891e+00;
+      2: return 1.486041e+00;
+      3: return 1.299238e+00;
+      4: return 1.034088e+00;
+      5: return 7.607622e-01;
+      6: return 5.308860e-01;
+      7: return 3.404691e-01;
+      8: return 1.735007e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -56,40 +56,40 @@ package dactap_params;
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.828600e+00;
-      3'd1: return 3.906378e+00;
-      3'd2: return 3.449674e+00;
-      3'd3: return 3.669594e+00;
-      3'd4: return 2.319289e+00;
-      3'd5: return 1.903204e+00;
-      3'd6: return 2.203811e+00;
-      3'd7: return -3.366144e-01;
+      3'd0: return 3.764098e+00;
+      3'd1: return 3.816355e+00;
+      3'd2: return 3.324380e+00;
+      3'd3: return 3.485712e+00;
+      3'd4: return 2.299287e+00;
+      3'd5: return 1.654220e+00;
+      3'd6: return 1.927628e+00;
+      3'd7: return -8.873182e-01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.696776e+01;
-      3'd1: return 2.071506e+01;
-      3'd2: return 2.667165e+01;
-      3'd3: return 3.117263e+01;
-      3'd4: return 3.852755e+01;
-      3'd5: return 4.448780e+01;
-      3'd6: return 4.992902e+01;
-      3'd7: return 6.019665e+01;
+      3'd0: return 1.707913e+01;
+      3'd1: return 2.085521e+01;
+      3'd2: return 2.686798e+01;
+      3'd3: return 3.147526e+01;
+      3'd4: return 3.854068e+01;
+      3'd5: return 4.490954e+01;
+      3'd6: return 5.039289e+01;
+      3'd7: return 6.119034e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 5.258015e-01;
-      3'd1: return 1.144144e+00;
-      3'd2: return 9.988987e-01;
-      3'd3: return 1.357297e+00;
-      3'd4: return -8.077936e-14;
-      3'd5: return -3.504748e-01;
-      3'd6: return -4.416687e-01;
-      3'd7: return -2.934886e+00;
+      3'd0: return 4.711303e-01;
+      3'd1: return 1.089037e+00;
+      3'd2: return 9.225502e-01;
+      3'd3: return 1.233073e+00;
+      3'd4: return 8.724171e-14;
+      3'd5: return -5.295300e-01;
+      3'd6: return -6.393195e-01;
+      3'd7: return -3.384804e+00;
       default: return 0.0;
     endcase
   endfunction
@@ -97,6 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 2.361436e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
+  localparam real PUMP_CAP_UP = 8.209349e+01;
+  localparam real PUMP_CAP_DN = 8.742133e+01;
   localparam real PARK_V = 3.278080e-01;
   localparam real PARK_R = 6.256679e+03;
   localparam real FAST_V = 3.760890e-01;
@@ -105,32 +107,32 @@ package dactap_params;
   localparam real SLOW_R = 5.627031e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.959191e-05 : power == 1 ? -3.167224e-05 : -4.149582e-04;
-      2'd1: return power == 0 ? 9.908080e-05 : power == 1 ? -3.613530e-07 : -5.897545e-04;
-      2'd2: return power == 0 ? 1.490494e-04 : power == 1 ? 5.385152e-05 : -7.688448e-04;
-      2'd3: return power == 0 ? 1.980347e-04 : power == 1 ? 1.116865e-04 : -8.679905e-04;
+      2'd0: return power == 0 ? 4.915264e-05 : power == 1 ? -3.071477e-05 : -4.024409e-04;
+      2'd1: return power == 0 ? 9.810863e-05 : power == 1 ? 2.599150e-07 : -5.792682e-04;
+      2'd2: return power == 0 ? 1.475092e-04 : power == 1 ? 5.417001e-05 : -7.572864e-04;
+      2'd3: return power == 0 ? 1.959178e-04 : power == 1 ? 1.112350e-04 : -8.601108e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.728823e-05 : power == 1 ? 3.271868e-05 : -3.426097e-04;
-      2'd1: return power == 0 ? 9.510741e-05 : power == 1 ? 3.809484e-05 : -6.998830e-04;
-      2'd2: return power == 0 ? 1.418638e-04 : power == 1 ? 4.402333e-05 : -1.055599e-03;
-      2'd3: return power == 0 ? 1.864223e-04 : power == 1 ? 5.635148e-05 : -1.325586e-03;
+      2'd0: return power == 0 ? 4.705305e-05 : power == 1 ? 3.551268e-05 : -3.312411e-04;
+      2'd1: return power == 0 ? 9.454652e-05 : power == 1 ? 4.186195e-05 : -6.821999e-04;
+      2'd2: return power == 0 ? 1.411195e-04 : power == 1 ? 4.912838e-05 : -1.032359e-03;
+      2'd3: return power == 0 ? 1.854874e-04 : power == 1 ? 6.251932e-05 : -1.301155e-03;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
   localparam real BIAS_ON = 9.082723e+03;
-  localparam real INBUF_DELAY = 2.362508e+01;
-  localparam real PHGEN_DELAY = 1.332683e+01;
-  localparam real TAPBUF_DELAY = 2.395280e+01;
-  localparam real PFD_DELAY_UP = 9.594912e+00;
-  localparam real PFD_DELAY_DN = 1.040509e+01;
-  localparam real PFD_RESET_DELAY = 3.624973e+01;
-  localparam real WINDOW = 5.066277e+01;
+  localparam real INBUF_DELAY = 2.362280e+01;
+  localparam real PHGEN_DELAY = 1.333391e+01;
+  localparam real TAPBUF_DELAY = 2.394986e+01;
+  localparam real PFD_DELAY_UP = 9.608379e+00;
+  localparam real PFD_DELAY_DN = 1.039162e+01;
+  localparam real PFD_RESET_DELAY = 3.686628e+01;
+  localparam real WINDOW = 4.985259e+01;
   localparam real CKOK_FALL = 1.629077e+03;
   localparam real CKOK_RISE = 9.540468e+01;
   localparam real RELEASE_DELAY = 2.746556e+01;

@@ -24,29 +24,29 @@ package dactap_params;
   endfunction
   function automatic real drive_level(input int knot);
     case (knot)
-      0: return 6.427277e-01;
-      1: return 7.341135e-01;
-      2: return 8.364295e-01;
-      3: return 9.302461e-01;
+      0: return 6.424463e-01;
+      1: return 7.339916e-01;
+      2: return 8.363577e-01;
+      3: return 9.302105e-01;
       4: return 1.000000e+00;
-      5: return 1.045701e+00;
-      6: return 1.080256e+00;
-      7: return 1.110322e+00;
-      8: return 1.131724e+00;
+      5: return 1.045647e+00;
+      6: return 1.080134e+00;
+      7: return 1.110134e+00;
+      8: return 1.131534e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real drive_slope(input int knot);
     case (knot)
-      0: return 1.587657e+00;
-      1: return 2.002398e+00;
-      2: return 2.024864e+00;
-      3: return 1.666102e+00;
-      4: return 1.124955e+00;
-      5: return 7.613632e-01;
-      6: return 6.449273e-01;
-      7: return 5.362146e-01;
-      8: return 2.983348e-01;
+      0: return 1.592650e+00;
+      1: return 2.004138e+00;
+      2: return 2.025484e+00;
+      3: return 1.667064e+00;
+      4: return 1.124799e+00;
+      5: return 7.599398e-01;
+      6: return 6.435097e-01;
+      7: return 5.352352e-01;
+      8: return 2.995264e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -56,40 +56,40 @@ package dactap_params;
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.612720e+00;
-      3'd1: return 3.435181e+00;
-      3'd2: return 3.280156e+00;
-      3'd3: return 3.037650e+00;
-      3'd4: return 2.874851e+00;
-      3'd5: return 2.545464e+00;
-      3'd6: return 2.121286e+00;
-      3'd7: return 1.758283e+00;
+      3'd0: return 3.594044e+00;
+      3'd1: return 3.429179e+00;
+      3'd2: return 3.275162e+00;
+      3'd3: return 3.030480e+00;
+      3'd4: return 2.874599e+00;
+      3'd5: return 2.533171e+00;
+      3'd6: return 2.101740e+00;
+      3'd7: return 1.743621e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.291153e+01;
-      3'd1: return 1.601414e+01;
-      3'd2: return 1.983819e+01;
-      3'd3: return 2.358181e+01;
-      3'd4: return 2.713729e+01;
-      3'd5: return 3.118950e+01;
-      3'd6: return 3.591561e+01;
-      3'd7: return 4.013683e+01;
+      3'd0: return 1.294157e+01;
+      3'd1: return 1.601837e+01;
+      3'd2: return 1.983846e+01;
+      3'd3: return 2.358528e+01;
+      3'd4: return 2.713330e+01;
+      3'd5: return 3.119892e+01;
+      3'd6: return 3.593727e+01;
+      3'd7: return 4.014753e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 2.420408e-01;
-      3'd1: return 3.691407e-01;
-      3'd2: return 3.390014e-01;
-      3'd3: return 2.218040e-01;
-      3'd4: return -6.462349e-14;
-      3'd5: return -2.467243e-01;
-      3'd6: return -6.972517e-01;
-      3'd7: return -1.014394e+00;
+      3'd0: return 2.264955e-01;
+      3'd1: return 3.674263e-01;
+      3'd2: return 3.392831e-01;
+      3'd3: return 2.204872e-01;
+      3'd4: return 0.000000e+00;
+      3'd5: return -2.501591e-01;
+      3'd6: return -7.062159e-01;
+      3'd7: return -1.018165e+00;
       default: return 0.0;
     endcase
   endfunction
@@ -97,6 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 2.060681e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
+  localparam real PUMP_CAP_UP = 6.559760e+01;
+  localparam real PUMP_CAP_DN = 6.663868e+01;
   localparam real PARK_V = 3.494250e-01;
   localparam real PARK_R = 5.098508e+03;
   localparam real FAST_V = 3.984840e-01;
@@ -105,32 +107,32 @@ package dactap_params;
   localparam real SLOW_R = 4.758198e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.873547e-05 : power == 1 ? -1.228024e-05 : -3.455659e-04;
-      2'd1: return power == 0 ? 9.652477e-05 : power == 1 ? 6.880798e-06 : -5.701493e-04;
-      2'd2: return power == 0 ? 1.447978e-04 : power == 1 ? 4.703930e-05 : -8.134045e-04;
-      2'd3: return power == 0 ? 1.921942e-04 : power == 1 ? 8.062067e-05 : -9.851996e-04;
+      2'd0: return power == 0 ? 4.850146e-05 : power == 1 ? -1.091930e-05 : -3.371888e-04;
+      2'd1: return power == 0 ? 9.610201e-05 : power == 1 ? 8.582649e-06 : -5.706565e-04;
+      2'd2: return power == 0 ? 1.441140e-04 : power == 1 ? 4.911132e-05 : -8.156705e-04;
+      2'd3: return power == 0 ? 1.912085e-04 : power == 1 ? 8.291960e-05 : -9.910017e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.712946e-05 : power == 1 ? 1.712704e-05 : -2.146968e-04;
-      2'd1: return power == 0 ? 9.598170e-05 : power == 1 ? 2.819146e-05 : -5.277111e-04;
-      2'd2: return power == 0 ? 1.447769e-04 : power == 1 ? 3.645644e-05 : -8.733524e-04;
-      2'd3: return power == 0 ? 1.919686e-04 : power == 1 ? 4.540183e-05 : -1.153236e-03;
+      2'd0: return power == 0 ? 4.713625e-05 : power == 1 ? 1.968234e-05 : -2.096439e-04;
+      2'd1: return power == 0 ? 9.580800e-05 : power == 1 ? 3.160099e-05 : -5.221883e-04;
+      2'd2: return power == 0 ? 1.445026e-04 : power == 1 ? 4.106168e-05 : -8.623419e-04;
+      2'd3: return power == 0 ? 1.914996e-04 : power == 1 ? 5.115776e-05 : -1.138148e-03;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
   localparam real BIAS_ON = 5.779732e+03;
-  localparam real INBUF_DELAY = 1.860441e+01;
-  localparam real PHGEN_DELAY = 1.093225e+01;
-  localparam real TAPBUF_DELAY = 1.558887e+01;
-  localparam real PFD_DELAY_UP = 9.620692e+00;
-  localparam real PFD_DELAY_DN = 1.037931e+01;
-  localparam real PFD_RESET_DELAY = 2.680298e+01;
-  localparam real WINDOW = 3.525751e+01;
+  localparam real INBUF_DELAY = 1.860446e+01;
+  localparam real PHGEN_DELAY = 1.092499e+01;
+  localparam real TAPBUF_DELAY = 1.558870e+01;
+  localparam real PFD_DELAY_UP = 9.628833e+00;
+  localparam real PFD_DELAY_DN = 1.037117e+01;
+  localparam real PFD_RESET_DELAY = 2.728073e+01;
+  localparam real WINDOW = 3.565983e+01;
   localparam real CKOK_FALL = 1.190839e+03;
   localparam real CKOK_RISE = 6.960360e+01;
   localparam real RELEASE_DELAY = 2.204382e+01;

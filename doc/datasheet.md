@@ -44,26 +44,69 @@ Registers are 8 bits wide, written on the rising edge of `ck4` with `we` high an
 
 ## Pump code table
 
-The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point. Kdl grows with the band's capacitance and falls toward the fast end of the control range, where the V-to-I's slope flattens. The logic sets the pump code from the band. The control capacitor is 0.2 pF times cfac.
+The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point, and the loop's bandwidth is about G fin / 2 pi. The logic sets the pump code from the band. The control capacitor is 0.2 pF times cfac.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Pump code | 3 | 2 | 2 | 1 | 1 | 1 | 0 | 0 |
-| Pump current, DC (uA) | 160 | 120 | 120 | 80 | 80 | 80 | 40 | 40 |
-| Least G between the check levels over corners | 0.114 | 0.104 | 0.126 | 0.095 | 0.106 | 0.119 | 0.067 | 0.073 |
-| Most G there | 0.707 | 0.643 | 0.768 | 0.600 | 0.667 | 0.742 | 0.407 | 0.447 |
+| Pump code | 2 | 2 | 1 | 1 | 0 | 0 | 0 | 0 |
+| Pump current, DC (uA) | 120 | 120 | 80 | 80 | 40 | 40 | 40 | 40 |
 
-The G figures come from `tools/pump_table.py` over the model fits of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`, which also made the committed parameter sets), on the line and pump of this release. Icp in G is the pump's charge per compare per picosecond of skew, which runs 15 to 30% above its DC current at park (Real-number model). With more of the V-to-I's current steered by `vctrl`, the line's slope changes five- to sevenfold between the check levels. The tool's own rule, the code with the highest least G while no G exceeds 0.5 between the check levels, would give codes 1, 1, 0, 0, 0, 0, 0 and 0, and about half of today's G at every lock point (0.067 at the 2.4 GHz lock point at tt). The table above was therefore kept from the line before this release. Its G at the nine lock points of the model bench lies between 0.14 and 0.41 (below), and its largest G between the check levels, 0.77, is inside the first-order loop's limit of 1. A table that holds the bandwidth near 50 MHz at every lock point is later work (pending row `loop_gain_least`).
+The codes come from `tools/pump_table.py --locks --fix 1=2`, which takes for each band the code that puts most of its lock points at 1.6, 2.0 and 2.4 GHz over the three corners inside 35 to 70 MHz, and a band with no lock point the code of its nearest neighbour. Band 1 keeps code 2 by hand. At code 1 the pump balances 10 ps off at ss near the slow end of the range (Pump balance), and the logic bench's die between bands 1 and 2 at ss then locked 0.8 mV past the slow level, inside the guard it should lie outside of (`make logic`, model). The lock points and fits are those of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/p6-CORNER`, which also made the committed parameter sets), model. Icp in G is the pump's charge per compare per picosecond of skew (Real-number model).
+
+| Lock point | tt | ss | ff |
+|---|---|---|---|
+| 1.6 GHz: band, code, G, bandwidth | 6, 0, 0.207, 53 MHz | 3, 1, 0.341, 87 MHz | 7, 0, 0.409, 104 MHz |
+| 2.0 GHz: band, code, G, bandwidth | 4, 0, 0.158, 50 MHz | 2, 1, 0.194, 62 MHz | 7, 0, 0.198, 63 MHz |
+| 2.4 GHz: band, code, G, bandwidth | 3, 1, 0.136, 52 MHz | 1, 2, 0.243, 93 MHz | 5, 0, 0.159, 61 MHz |
+
+Six of the nine lock points lie inside 35 to 70 MHz. The 2.4 GHz lock point at ss lies at 93 MHz because band 1 keeps code 2. The two at 1.6 GHz at ss and ff lie at 87 and 104 MHz. Their lock points lie near the slow check level (0.273 V and 0.238 V), where the line's slope is two to three times that at mid-range. Band 7 at ff is already on the lowest code, whose 40 uA is the pump's unit current. Band 3 at ss would need code 0, which would put the 2.4 GHz lock point at tt, also in band 3, at 26 MHz. A smaller unit current or a pump current that follows the line's slope would be needed to hold both (pending row `loop_gain_least`). Against the table before, only bands 2, 4 and 5 changed code (2 to 1, 1 to 0 and 1 to 0), and band 0 went from 3 to 2; G at the 2.4 GHz lock points is 0.136, 0.243 and 0.159 at tt, ss and ff, against 0.136, 0.243 and 0.323.
+
+Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the same fits, `tools/pump_table.py --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
+
+| Band | Code | tt (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|---|
+| 0 | 0 | 70 to 21 | 42 to 20 | 80 to 22 |
+| 0 | 1 | 137 to 43 | 85 to 40 | 173 to 43 |
+| 0 | 2 | 200 to 65 | 124 to 61 | 252 to 64 |
+| 0 | 3 | 266 to 86 | 164 to 81 | 336 to 86 |
+| 1 | 0 | 73 to 22 | 45 to 21 | 82 to 23 |
+| 1 | 1 | 143 to 45 | 89 to 43 | 179 to 45 |
+| 1 | 2 | 209 to 69 | 132 to 64 | 261 to 67 |
+| 1 | 3 | 278 to 91 | 174 to 86 | 348 to 90 |
+| 2 | 0 | 75 to 23 | 45 to 22 | 84 to 24 |
+| 2 | 1 | 146 to 47 | 91 to 44 | 182 to 47 |
+| 2 | 2 | 213 to 71 | 134 to 67 | 266 to 71 |
+| 2 | 3 | 283 to 95 | 176 to 88 | 354 to 94 |
+| 3 | 0 | 75 to 24 | 46 to 22 | 85 to 24 |
+| 3 | 1 | 147 to 48 | 92 to 45 | 185 to 48 |
+| 3 | 2 | 216 to 73 | 136 to 68 | 271 to 72 |
+| 3 | 3 | 286 to 97 | 179 to 90 | 361 to 96 |
+| 4 | 0 | 75 to 24 | 45 to 22 | 85 to 24 |
+| 4 | 1 | 147 to 49 | 91 to 45 | 185 to 48 |
+| 4 | 2 | 216 to 74 | 134 to 68 | 271 to 73 |
+| 4 | 3 | 286 to 98 | 177 to 91 | 361 to 97 |
+| 5 | 0 | 76 to 25 | 45 to 23 | 86 to 25 |
+| 5 | 1 | 148 to 50 | 91 to 46 | 186 to 49 |
+| 5 | 2 | 216 to 75 | 134 to 69 | 272 to 74 |
+| 5 | 3 | 287 to 99 | 177 to 92 | 363 to 98 |
+| 6 | 0 | 75 to 25 | 45 to 23 | 86 to 25 |
+| 6 | 1 | 147 to 50 | 91 to 46 | 187 to 50 |
+| 6 | 2 | 216 to 76 | 134 to 69 | 274 to 75 |
+| 6 | 3 | 286 to 100 | 176 to 92 | 365 to 100 |
+| 7 | 0 | 75 to 25 | 44 to 23 | 86 to 25 |
+| 7 | 1 | 148 to 50 | 89 to 46 | 187 to 50 |
+| 7 | 2 | 216 to 76 | 131 to 70 | 274 to 76 |
+| 7 | 3 | 287 to 101 | 172 to 92 | 365 to 101 |
 
 ### Pump balance
 
-Driven by the detector, the pump delivers no net charge at a small skew that depends on `vctrl`, and the loop locks at that skew: it is the static phase error that the pump adds. The table gives it in ps (t(fb) - t(ref)) at the five points of the control range from 0.15 V to vdd - 0.15 V, from the model's charge-fitted currents of the same model bench runs. The complements on the pump's dummy-side switches brought code 0 at tt from -18 to +25 ps down to the row below (Design failures).
+Driven by the detector, the pump delivers no net charge at a small skew that depends on `vctrl`, and the loop locks at that skew: it is the static phase error that the pump adds. The table gives it in ps (t(fb) - t(ref)) at the five points of the control range from 0.15 V to vdd - 0.15 V, from the model's charge-fitted currents and detector of the same model bench runs (`tools/pump_table.py --balance`).
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 |
 |---|---|---|---|---|
-| tt | -2.5 / -2.8 / -1.7 / +0.8 / +7.1 | -2.0 / -1.4 / -0.9 / -0.2 / +1.2 | -0.8 / -0.7 / -0.8 / -1.1 / -1.8 | -0.7 / -0.5 / -0.8 / -1.5 / -3.2 |
-| ss | -14.9 / -7.4 / -2.6 / +2.7 / +13.5 | -9.0 / -4.4 / -2.3 / -1.4 / -1.1 | -6.3 / -3.2 / -2.6 / -3.6 / -6.7 | -5.4 / -3.0 / -3.1 / -4.9 / -9.6 |
-| ff | +7.7 / +0.4 / -1.4 / -1.9 / -1.0 | +5.3 / +1.1 / -0.5 / -1.3 / -1.9 | +5.0 / +1.4 / -0.1 / -1.2 / -2.6 | +4.0 / +1.2 / -0.1 / -1.0 / -2.3 |
+| tt | -4.5 / -0.2 / -0.9 / -2.4 / +10.0 | -2.1 / -1.3 / -0.4 / -0.7 / +1.9 | -0.6 / -0.9 / -0.4 / -1.0 / -1.5 | -0.3 / -0.9 / -0.6 / -1.1 / -3.0 |
+| ss | -18.8 / -3.9 / -1.7 / -1.3 / +18.1 | -10.0 / -3.4 / -1.9 / -2.3 / +0.2 | -6.6 / -2.8 / -2.4 / -3.7 / -5.8 | -5.4 / -2.9 / -2.8 / -4.6 / -8.9 |
+| ff | +4.9 / +3.7 / -1.2 / -5.1 / +0.9 | +5.2 / +1.3 / -0.3 / -1.7 / -1.4 | +5.5 / +1.0 / +0.0 / -0.9 / -2.5 | +4.9 / +0.5 / +0.1 / -0.2 / -2.5 |
 
 The static phase error row (at most 4 ps) is judged at the 2.4 GHz lock points, which lie near the middle of the range. Near the ends of the range at ss the pump alone would exceed it, so a lock point there, at another frequency or on a die far from nominal, is not yet covered (pending row `pump_balance_range_ends`).
 
@@ -122,6 +165,22 @@ Runs: the loop bench inside the CI run on a clean clone of commit 32d1e97 (`.ci/
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
 The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 32d1e97, with the model run from the transistors' first compare.
+
+## Missing input pulses
+
+When an input pulse is missing, the detector holds `dn` from the feedback edge that has no reference edge until the next reference edge, a whole period. The pump stops any pulse that outlasts its cap (65 ps at tt, 84 ps at ss and 53 ps at ff, block bench, transistors), so one missing edge moves tap 16 by about G times the cap, and the phases keep their order. A normal compare, the detector's reset pulse plus the tracking error, is shorter than the cap and passes unchanged. Where the gap outlasts the clock-presence detector (1.5 periods at 1.6 GHz at ff, and 2.5 periods for two missing pulses at 2.0 GHz and below at tt and ff, and at 2.4 GHz at ff), `ckok` falls, STATUS reports the clock loss, and the loop relocks through park.
+
+| Case (model) | tt | ss | ff |
+|---|---|---|---|
+| One missing pulse at 1.6 GHz: tap 16 move / least wrap spacing (ps) | 9.8 / 71.1 | 21.3 / 61.9 | clock loss flagged |
+| One missing pulse at 2.0 GHz | 7.7 / 57.4 | 13.3 / 52.3 | 8.1 / 56.0 |
+| One missing pulse at 2.4 GHz | 7.5 / 45.8 | 17.5 / 38.4 | 6.6 / 46.9 |
+| Two missing pulses at 2.4 GHz | 7.6 / 45.7 | 18.3 / 37.6 | clock loss flagged |
+| Cycles until the error is back in the lock window, worst | 0 | 4 | 3 |
+
+Run: `make logic` (case `missing_pulses` at every committed parameter set, `build/logic-p7.log`), model. The limit on the tap 16 move is T/16: 26.0, 31.3 and 39.1 ps at 2.4, 2.0 and 1.6 GHz. Without the cap the same cases moved tap 16 by 113 to 161 ps at 2.4 GHz and ph7 fired after the next ph0 at every set (Design failures).
+
+On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the design run `signoff sim signoff/dactap.toml loop --corner tt` (folder `build/signoff/p6-loop-tt`, transistors) one missing pulse moved tap 16 by 7.30 ps and two by 7.07 ps, the least wrap spacing was 45.65 and 45.13 ps, `inwin` fell for one compare and `ckok` stayed high, and `inwin` held again 3 and 5 cycles after the event. The model gives 7.5 ps at the same lock point. SS_MISSING
 
 ## Real-number model
 
@@ -347,7 +406,7 @@ Block figures come from each block's own bench on its transistor schematic; the 
 | dactap_bias | 10.07 uA reference, 15.0 uW, starts in 9.0 ns | bias bench |
 | dactap_vtoi | element current 96.4 uA at 0.15 V to 141.4 uA at 0.55 V, 599 uW | V-to-I bench |
 | dactap_pfd | gain 1.03, pulse 26.8 ps, no dead zone at +-5 ps, 12.9 uW | PFD bench |
-| dactap_cp | 117.9 uA up and 117.8 uA down at 0.35 V (code 2), worst mismatch 1.2%, 134.5 uW | pump bench, run before the dummy buffer's tails were widened and not run again; the loop's power at tt rose from 3.11 to 3.18 mW with them (loop bench runs) |
+| dactap_cp | 117.9 uA up and down at 0.35 V (code 2); pulse cap 64.9 ps up and 66.0 ps down (83.5 and 53.6 ps up at ss and ff); 223 uW pulsing at 2.4 GHz | pump bench, `build/dev/cp-c1-CORNER` |
 | dactap_startctl | enables within 21 ps of the falling clock edge, 1.7 uW | start-control bench |
 | dactap_lockdet | window 34.9 ps, `ckok` falls 1.19 ns after the clock stops (150 kohm presence resistors) | lock-detector bench, rerun at tt only |
 | dactap_inbuf | 18.98 ps on both paths, 0.00 ps skew, 7.2 uW | receiver bench |
@@ -357,4 +416,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-The logic's flow through the stock OpenROAD flow, the missing-pulse guard and the crossings of corners are not built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the model's settling at tt misses its agreement with the transistors on this release, one die of ten at ss with every wire load doubled finds no band at 2.4 GHz, the loop's bandwidth departs from about 50 MHz, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the benches of CI take more than the plan's 200 CPU minutes. Each of these stands on the pending list, `signoff/pending`, which CI prints. The block table above comes from block benches of earlier versions of the V-to-I, phgen and tapbuf, and the one-class-at-a-time and element-spread runs of the mismatch section from the line before this release; none of them was run again on this release.
+The logic's flow through the stock OpenROAD flow and the crossings of corners are not built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the benches of CI take more than the plan's 200 CPU minutes. Each of these stands on the pending list, `signoff/pending`, which CI prints. The block table above comes from block benches of earlier versions of the V-to-I, phgen and tapbuf, and the one-class-at-a-time and element-spread runs of the mismatch section from the line before the second pass; none of them was run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is.

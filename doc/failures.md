@@ -114,3 +114,12 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The pump's charge deck found no operating point at ff | The detector at full supply at ff fails every stepping method, as its timing deck notes. | Its latches are held at rest (`.ic` without `uic`) for the operating point alone. |
 | With every wire load doubled at ss one die of ten (seed 5) found no band at 2.4 GHz | It locks in band 0 at 0.3798 V, 3.7 mV past the fast check level, where the nominal line locks at 0.2727 V: the die's line is that much slower, and band 0 sits only 9% faster than T/16 at its fast check level on the nominal line. | The settled mismatch bench (D8, entry below) puts it in band 0 at 0.373 V, 3 mV inside the fast check level: its lock had come from a straight line between two unsettled levels 40 mV apart. Every die at ss with 0.3 fF now has a band inside its guard (CI run on a clean clone of 32d1e97). |
 | The CI run's loop bench at tt, the mismatch bench and the line bench came close to or past their wall time-outs | The tt loop runs 138 cycles at G = 0.11 against 72 before, the mismatch bench judges every die's band as the search does, and the line bench sweeps two more phase generators and four more holds. | Wall time-outs of 90 minutes for the loop and mismatch benches and 25 for the line and model benches; the CPU minutes stand on the pending list (`ci_budget`). |
+
+## Loop bandwidth, missing pulses and simulation cost
+
+| Failure | Cause | Fix |
+|---|---|---|
+| One missing input pulse moved tap 16 by 113 to 161 ps at 2.4 GHz and ph7 fired after the next ph0 at every parameter set, with the error back in its window within 6 to 9 cycles and no loss flagged (logic bench case `missing_pulses` on the parameter sets of the release before, the pump uncapped, `build/dev/miss`, model) | The detector holds `dn` for a whole period when a reference edge is missing, and the pump delivered all of it: G times 417 ps. | A cap in the pump on each path: a delayed copy of the pulse steers the source or sink back to the dummy node once the pulse has lasted 65 ps at tt, 84 ps at ss and 53 ps at ff (block bench `benches/blocks/cp_tb.sp`, transistors). The model carries the cap fitted from two long compares of the charge deck. |
+| With the cap in the pump, the model bench stopped at every corner: the fitted up and down currents were not positive | The pump deck reads its static currents with `up` or `dn` held high at DC, which the cap cuts; the jitter bench's pump noise deck holds both high in the same way. | Both decks hold the ends of the cap's delay chains at their idle levels through 1 ohm, so they read the currents that the cap lets through. |
+| The short-line sweep read band 7 at 0.15 V 0.018 ps fast, and a band's first edge after a `vctrl` step 0.05% short of its settled delay | The V-to-I keeps about 0.05% of a `vctrl` step with a time constant near 1 ns, and the sweep stepped `vctrl` every three periods. | Each `vctrl` runs on its own from its operating point and steps only the bands, two periods each with the second edge read (`benches/line_tb.sp`); the line table moves by at most 0.018 ps and the model's lock points by 0.2 mV at tt, and the model bench's line decks take 277 s at tt against 436 s. |
+| The mismatch bench spent most of each level warming up: the first line edge was 6 ps off at tt and 16 ps at ss, and only the third was settled | Every level started cold, from the bias point alone, for 4.5 periods. | A band's later levels start from the saved state of a settled level in the same band, at a clock fall, and hold 2.7 periods (3.8 for the second level of a wide bracket, or a rerun of a level that fails the settled test); the nominal line brackets another band's lock around where the committed model puts it. The bench takes 11.6 CPU minutes at tt against 18.3 on the same machine, with every die's lock within 0.1 mV, spacing within 0.009 ps and duty within 0.004% (`build/dev/mismatch-tt-b4` against `-b0`, transistors). |
