@@ -23,13 +23,15 @@ from bench_cells import used_leaves  # noqa: E402
 import fit as model_fit  # noqa: E402
 
 
-def open_run(args, bench, name, required=runs.LEAVES):
+def open_run(args, bench, name, required=runs.LEAVES, merged=True):
+    """The bench's run folder; merged, identical parallel fins run as one instance (benches
+    without draws or device noise)."""
     behavioural = [leaf for leaf in (args.behavioural or "").split(",") if leaf]
     if behavioural == ["all"]:
         behavioural = list(runs.LEAVES)
     if args.dev:
-        return runs.dev_run(bench, args.dev, args.tag, behavioural)
-    return runs.signoff_run(bench, name, required, behavioural)
+        return runs.dev_run(bench, args.dev, args.tag, behavioural, merged)
+    return runs.signoff_run(bench, name, required, behavioural, merged)
 
 
 def model(args):
@@ -58,7 +60,7 @@ def line(args):
 
 def mismatch(args):
     import mismatch as bench
-    run = open_run(args, "mismatch", "mismatch")
+    run = open_run(args, "mismatch", "mismatch", merged=False)
     if args.spread_only:
         groups = [name for name in (args.spread_group or "").split(",") if name]
         for name, value in bench.spread(run, bench.SPREAD_SEEDS, groups).items():
@@ -77,7 +79,7 @@ def mismatch(args):
 
 def jitter(args):
     import jitter as bench
-    run = open_run(args, "jitter", "jitter")
+    run = open_run(args, "jitter", "jitter", merged=False)
     # the committed parameter set of the run's process corner gives the lock point and the loop
     bench.jitter(run, args.dev or runs.process_name())
 

@@ -11,6 +11,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import parallel  # noqa: E402
 import simrun  # noqa: E402
 import spicedata  # noqa: E402
 
@@ -41,7 +42,7 @@ def log(bench, message):
 class Run:
     """One run folder with the corner's header, the leaf cells and the parents."""
 
-    def __init__(self, bench, folder, header, cells, vdd, params, behavioural=()):
+    def __init__(self, bench, folder, header, cells, vdd, params, behavioural=(), merged=False):
         self.bench = bench
         self.folder = folder
         self.vdd = vdd
@@ -50,9 +51,12 @@ class Run:
         (folder / ".spiceinit").write_text(simrun.spiceinit_text())
         (folder / "header.spice").write_text(header)
         cells = swap_behavioural(cells, behavioural)
-        (folder / "cells.spice").write_text(cells)
         parents = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in PARENTS)
         parents += "\n" + (HERE / "sampler.sp").read_text()
+        # Runs without draws simulate each group of identical parallel fins as one instance.
+        if merged:
+            cells, parents = parallel.merge(cells), parallel.merge(parents)
+        (folder / "cells.spice").write_text(cells)
         (folder / "parents.spice").write_text(parents)
 
     def log(self, message):
@@ -111,7 +115,7 @@ def corner_params_from_env():
     return params
 
 
-def signoff_run(bench, name, required=LEAVES, behavioural=()):
+def signoff_run(bench, name, required=LEAVES, behavioural=(), merged=False):
     """A run folder under $SIGNOFF_DIR, from the header and netlist that signoff gives."""
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(key):
@@ -123,23 +127,23 @@ def signoff_run(bench, name, required=LEAVES, behavioural=()):
         raise SystemExit(f"{bench}: the netlist lacks " + ", ".join(missing))
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
     return Run(bench, folder, header, cells, float(os.environ["SIGNOFF_VDD"]),
-               corner_params_from_env(), behavioural)
+               corner_params_from_env(), behavioural, merged)
 
 
-def table_run(bench, table, folder, behavioural=()):
+def table_run(bench, table, folder, behavioural=(), merged=False):
     """A design run folder from a corner table, with the project's own leaf cells."""
     cells = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES)
     return Run(bench, folder, simrun.header_text(table), cells, table["vdd"],
-               dict(table["params"]), behavioural)
+               dict(table["params"]), behavioural, merged)
 
 
-def dev_run(bench, corner, tag="", behavioural=()):
+def dev_run(bench, corner, tag="", behavioural=(), merged=False):
     """A design run folder under build/dev, from the project's own corner table."""
     corners = simrun.corner_table()
     if corner not in corners:
         raise SystemExit(f"{bench}: no corner {corner}")
     return table_run(bench, corners[corner], ROOT / "build" / "dev" / f"{bench}-{corner}{tag}",
-                     behavioural)
+                     behavioural, merged)
 
 
 def corner_name():

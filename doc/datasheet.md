@@ -180,7 +180,7 @@ When an input pulse is missing, the detector holds `dn` from the feedback edge t
 
 Run: `make logic` (case `missing_pulses` at every committed parameter set, `build/logic-p7.log`), model. The limit on the tap 16 move is T/16: 26.0, 31.3 and 39.1 ps at 2.4, 2.0 and 1.6 GHz. Without the cap the same cases moved tap 16 by 113 to 161 ps at 2.4 GHz and ph7 fired after the next ph0 at every set (Design failures).
 
-On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the design run `signoff sim signoff/dactap.toml loop --corner tt` (folder `build/signoff/p6-loop-tt`, transistors) one missing pulse moved tap 16 by 7.30 ps and two by 7.07 ps, the least wrap spacing was 45.65 and 45.13 ps, `inwin` fell for one compare and `ckok` stayed high, and `inwin` held again 3 and 5 cycles after the event. The model gives 7.5 ps at the same lock point. SS_MISSING
+On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the design run `signoff sim signoff/dactap.toml loop --corner tt` (folder `build/signoff/p6-loop-tt`, transistors) one missing pulse moved tap 16 by 7.30 ps and two by 7.07 ps, the least wrap spacing was 45.65 and 45.13 ps, `inwin` fell for one compare and `ckok` stayed high, and `inwin` held again 3 and 5 cycles after the event. The model gives 7.5 ps at the same lock point. At ss the same events in the design run `benches/dactap_bench.py loop --dev ss --missing` (folder `build/dev/loop-ss-p7`, transistors, band 1 at code 2) moved tap 16 by 14.62 and 15.07 ps, with least wrap spacings of 40.90 and 40.20 ps, `ckok` high, and `inwin` held again after 4 and 5 cycles; the model gives 17.5 and 18.3 ps there.
 
 ## Real-number model
 
