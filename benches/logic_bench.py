@@ -304,10 +304,8 @@ def logic(dev_corner=None):
     started = time.time()
     log(f"working in {folder}" + (f" (design run from --dev {dev_corner})" if dev_corner else ""))
 
-    # closed loop at each set
-    failures, flagged, _ = closed_loop(folder)
-
-    # logic alone
+    # The logic alone first, in seconds: a logic that fails its own unit bench is not run
+    # around the model, whose cases take minutes; the bench then prints no no-band verdict.
     log("unit bench of the logic")
     unit_failures, unit_cases, unit_failed = unit_tests(folder / "unit")
     print(f"unit bench: {unit_cases} cases, {unit_failures} failures"
@@ -315,6 +313,15 @@ def logic(dev_corner=None):
     log("reset test")
     reset_text = logic_only(folder / "reset", RESET_TOP, "reset")
     unknowns = single_figure(reset_text, "reset_unknowns", "reset")
+    if unit_failures:
+        print("closed-loop cases not run: the unit bench failed", flush=True)
+        log(f"logic bench took {time.time() - started:.0f} s")
+        print(f"failures = {unit_failures}")
+        print(f"reset_unknowns = {unknowns}")
+        return
+
+    # closed loop at each set
+    failures, flagged, _ = closed_loop(folder)
     log(f"logic bench took {time.time() - started:.0f} s")
 
     print(f"failures = {failures + unit_failures}")

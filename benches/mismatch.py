@@ -14,6 +14,7 @@ import line
 import line_bench
 import measure
 import model_bench
+import parallel
 import runs
 from model_bench import model_fit
 import spicedata
@@ -671,6 +672,12 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None):
     """
     name = ("nominal" if seed is None else f"seed{seed:02d}") + f"-band{band}"
     sub = run.child(name)
+    if seed is None:
+        # With no draws, identical parallel fins run as one instance with a multiplier, as in
+        # the nominal benches; the nets, and so the kept states, are the same.
+        for include in ("cells.spice", "parents.spice"):
+            path = sub.folder / include
+            path.write_text(parallel.merge(path.read_text()))
     drawer = draws.Drawer(library, seed, cells)
     curve = BiasCurve(sub, drawer)
     first_waves, movements, levels, kept = [], [], [], []

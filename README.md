@@ -14,28 +14,30 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 32d1e97 (`.ci/run`, 60 minutes on eight cores) ended in SIGNOFF OPEN: every row that is not on the pending list was met, and its three planted faults were all caught. Its jitter bench at tt stopped on a singular matrix in a bias-point deck. The mend, a 10 Tohm shunt, is in da576f0, whose CI run on a clean clone (49 minutes) also ended in SIGNOFF OPEN with the same figures, 518 fs at tt, and all three faults caught.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit d4093d1 (`.ci/run`, 38 minutes on eight cores) ended in SIGNOFF OPEN: every row that is not on the pending list was met, and its three planted faults were all caught. Its benches took 182.4 CPU minutes and every child, faults included, 214.6 CPU minutes. The commit after it stops two planted faults early, within seconds (the logic's unit bench and the pump's fit run first); no bench figure changes with that.
 
 **Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 1 |
-| Start error, transistors (ps) |  | +20.29 | +20.19 | +18.58 |
+| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 0 |
+| Loop bandwidth at that lock point, model (MHz) | about 50 | 52.1 | 92.6 | 60.8 |
+| Start error, transistors / model run from it (ps) |  | +20.36 / +20.36 | +20.23 / +20.23 | +18.55 / +18.55 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.29 | 1.93 | 0.01 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.002 | 0.003 | 0.001 |
-| Power (mW) | at most 6 at tt | 3.24 | 2.42 | 3.89 |
-| Model against transistors, settling from the same start (%) | at most 20 | 9.4 | 8.2 | 0.3 |
+| Static phase error (ps) | at most 4 | 0.32 | 1.83 | 1.69 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.002 | 0.002 | 0.001 |
+| Power (mW) | at most 6 at tt | 3.26 | 2.43 | 3.85 |
+| Model against transistors, settling from the same start (%) | at most 20 | 8.5 | 8.9 | 0.2 |
+| One and two missing input pulses: largest move of tap 16 (ps) / least wrap spacing (ps) / cycles until back in the window | at most 26 / at least 0 / at most 10 | 7.30 / 45.13 / 5 | | |
 
 **Line and bands** (line bench of that CI run; `build/signoff/wire2-line-CORNER` with every wire load doubled, design runs on the line before the settled start of the sweep):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.66 | 12.24 |
-| Slow end, greatest over bands (ps) | at least 39.1 | 61.75 | 74.98 | 51.13 |
-| Least overlap of adjacent bands (%) | at least 10 | 70.7 | 49.0 | 81.8 |
-| Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 19.9 / 22.8 | 7.5 / 10.3 | 32.7 / 36.0 |
+| Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.65 | 12.24 |
+| Slow end, greatest over bands (ps) | at least 39.1 | 61.77 | 74.99 | 51.12 |
+| Least overlap of adjacent bands (%) | at least 10 | 70.6 | 49.0 | 81.8 |
+| Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 19.9 / 22.8 | 7.6 / 10.3 | 32.7 / 36.0 |
 | Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.99 | 1, 2.40 | 5, 4.10 |
 
 **Phases and dies under mismatch** (mismatch bench of that CI run, ten seeds of 20 mV threshold draws on every device instance, each die's lock from a settled level corrected in `vpb`):
@@ -47,13 +49,13 @@ Every figure below names the run that made it, and all come from the transistor 
 | Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
 
-**Model with the logic** (model bench runs `build/signoff/params-CORNER`, which made the committed parameter sets; model): lock from reset in 1,276, 1,272 and 1,112 input cycles at 1.6 GHz and 1,256, 1,268 and 1,272 at 2.4 GHz at tt, ss and ff, against 2,000. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set (`build/sweep-a3.log` of the design run). The logic bench (`make logic`, and the logic bench of that CI run) passes every case at every set, the die between two bands included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
+**Model with the logic** (model bench of that CI run; model): lock from reset in 1,276, 1,272 and 1,128 input cycles at 1.6 GHz and 1,256, 1,268 and 1,280 at 2.4 GHz at tt, ss and ff, against 2,000. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 52.7, 50.2 and 52.1 MHz at tt, 86.9, 61.7 and 92.6 MHz at ss, and 104.2, 63.1 and 60.8 MHz at ff: six of nine inside 35 to 70 MHz, the other three on the pending list with their reasons. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set (`build/sweep-d1.log` of the design run on the committed sets). The logic bench (`make logic`, and the logic bench of that CI run) passes every case at every set, the die between two bands and the missing input pulses included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 
-**Random jitter, estimate** (jitter bench, from simulated sensitivities and device noise; ss and ff from that CI run, tt from the CI run of da576f0): 518, 639 and 519 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
+**Random jitter, estimate** (jitter bench of that CI run, from simulated sensitivities and device noise): 519, 640 and 533 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the pump's balance near the ends of the control range, the logic's flow, the missing-pulse guard, the loop's bandwidth, and the benches of CI, which take more than the plan's 200 CPU minutes.
+What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the pump's balance near the ends of the control range, the logic's flow, the loop's bandwidth at three of nine lock points, and the CI budget until a run of this release shows it.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet or not built.
 
@@ -63,18 +65,18 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the main job at the typical corner: the model bench, then the whole loop on transistors until settled, and prints its figures (two runs in parallel, the nominal supply and the stretch row's supply ripple; about 15 minutes on the stock ngspice). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Runs the main job at the typical corner: the model bench, then the whole loop on transistors until settled, and prints its figures (two runs in parallel, the nominal supply and the stretch row's supply ripple; about 25 and 9 CPU minutes at tt on the stock ngspice). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make test` | Passes the tests of the project's own measurements and fits (seconds). |
-| `make model` | Block fits and the model with the logic at one corner (about 8 CPU minutes). |
-| `make line` | The line bench at one corner: every band over the control range, the search's band and margin at 1.6, 2.0 and 2.4 GHz, and a supply step (about 6 CPU minutes). |
+| `make model` | Block fits and the model with the logic at one corner (about 5 CPU minutes). |
+| `make line` | The line bench at one corner: every band over the control range, the search's band and margin at 1.6, 2.0 and 2.4 GHz, and a supply step (about 3 CPU minutes). |
 | `make jitter` | The jitter bench at one corner: charge kicks and `vpb` steps on a short line at the model's 2.4 GHz lock point, `.noise` of its nodes, of `vpb` under the line's gates and of the pump, and the estimated random jitter by source (about 3 CPU minutes). |
-| `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 20 to 27 CPU minutes). |
+| `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 13 to 18 CPU minutes). |
 | `make classes` | The mismatch bench with one device class drawn at a time (receiver, MCBL, phgen, tapbuf), ten seeds each, at one corner (about 70 CPU minutes). |
 | `make elements` | The rising and falling delay spread of one element over ten seeds, at one corner (about 17 CPU minutes). |
 | `make drift` | The short line with the supply 5% up and down and a 30 C step at every corner, for the check levels' guard. |
 | `make wire` | The line, mismatch and loop benches with every wire load doubled, at one corner. |
-| `make logic` | The logic bench around the committed parameter sets and the reset test (about 9 minutes). |
-| `make sweep` | The model from reset at 1.5 to 2.5 GHz in 1% steps at every parameter set (about 23 minutes). |
+| `make logic` | The logic's unit bench and reset test, then, if the unit bench passes, the logic around the committed parameter sets (about 9 minutes). |
+| `make sweep` | The model from reset at 1.5 to 2.5 GHz in 1% steps at every parameter set (about 14 minutes). |
 | `make params` | Remakes the committed parameter sets `model/params/*.sv` from model bench runs at tt, ss and ff. |
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
 | `make bench-start` | Start control, PFD and line ends against line delays from 0.3 T to 2.5 T. |

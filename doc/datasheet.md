@@ -116,16 +116,17 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,276 | 1,272 | 1,112 |
-| Lock from reset at 2.0 GHz (input cycles) |  | 1,272 | 1,268 | 1,120 |
-| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,256 | 1,268 | 1,272 |
-| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 6, 0, 0.316, 0.207 | 3, 1, 0.273, 0.345 | 7, 0, 0.238, 0.410 |
-| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.318, 0.320 | 2, 2, 0.334, 0.289 | 7, 0, 0.331, 0.198 |
-| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 1, 0.388, 0.136 | 1, 2, 0.328, 0.243 | 5, 1, 0.331, 0.323 |
-| Delay fit, rms / worst error an element (ps) | | 0.003 / 0.011 | 0.008 / 0.025 | 0.008 / 0.031 |
-| Bench time, stock ngspice (CPU minutes) | | 10.7 | 10.0 | 10.4 |
+| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,276 | 1,272 | 1,128 |
+| Lock from reset at 2.0 GHz (input cycles) |  | 1,280 | 1,268 | 1,120 |
+| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,256 | 1,268 | 1,280 |
+| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 6, 0, 0.316, 0.207 | 3, 1, 0.273, 0.341 | 7, 0, 0.238, 0.409 |
+| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 0, 0.319, 0.158 | 2, 1, 0.333, 0.194 | 7, 0, 0.331, 0.198 |
+| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 1, 0.387, 0.136 | 1, 2, 0.327, 0.243 | 5, 0, 0.332, 0.159 |
+| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 52.7, 50.2, 52.1 | 86.9, 61.7, 92.6 | 104.2, 63.1, 60.8 |
+| Delay fit, rms / worst error an element (ps) | | 0.003 / 0.010 | 0.007 / 0.022 | 0.008 / 0.030 |
+| Bench time, stock ngspice (CPU minutes) | | 5.02 | 4.87 | 5.23 |
 
-Runs: `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff), folders `build/signoff/params-CORNER`, model, the three run side by side with other runs sharing the eight cores, which inflates their CPU minutes. The lock time is about 1,270 cycles at every corner and frequency, close to the plan's budget of about 1,230. G lies between 0.14 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 52 to 123 MHz, not the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
+Runs: the model bench inside the CI run on a clean clone of commit d4093d1 (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks. Every lock point has the band, code and G of the model bench runs that made the committed parameter sets and the pump code table (`build/signoff/p6-CORNER`, Pump code table). The lock time is about 1,270 cycles at every corner and frequency but 1.6 and 2.0 GHz at ff, close to the plan's budget of about 1,230. G lies between 0.14 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 50 to 104 MHz; three of the nine lie outside the 35 to 70 MHz aimed at (pending row `loop_gain_least`). The bench's fits run the pump's DC and AC deck first, alone: a pump whose slow level is not below park, or whose fast level is not above it, stops the bench within seconds, before the other decks.
 
 ### Frequency sweep
 
@@ -133,11 +134,11 @@ Runs: `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff), folders 
 
 | Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) |
 |---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,256 to 1,276 | 2 to 7 | 0.281 to 0.387 |
-| ss | 52 of 52 | none | 1,256 to 1,272 | 1 to 4 | 0.221 to 0.376 |
-| ff | 52 of 52 | none | 1,112 to 1,280 | 5 to 7 | 0.217 to 0.414 |
+| tt | 52 of 52 | none | 1,256 to 1,280 | 2 to 7 | 0.282 to 0.387 |
+| ss | 52 of 52 | none | 1,256 to 1,272 | 1 to 4 | 0.221 to 0.374 |
+| ff | 52 of 52 | none | 1,120 to 1,280 | 5 to 7 | 0.217 to 0.413 |
 
-Run: `make sweep` (`benches/sweep.py`, 23 minutes with other runs loading the machine, log `build/sweep-a3.log`), model, on the committed parameter sets of this release and the pump code table above. Every lock point lies between the check levels of its corner, so none of them came from the fallback, whose lock lies below the slow level.
+Run: `make sweep` (`benches/sweep.py`, 13.7 minutes beside one other run, log `build/sweep-d1.log`), model, on the committed parameter sets of this release and the pump code table above. Every lock point lies between the check levels of its corner, so none of them came from the fallback, whose lock lies below the slow level.
 
 ## Loop at 2.4 GHz, transistors
 
@@ -145,26 +146,28 @@ The loop bench presets the band and pump code that the model's search chose at i
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 1 |
+| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 0 |
+| Loop bandwidth at the lock point, model (MHz) |  | 52.1 | 92.6 | 60.8 |
 | Band margin around T/16, short line (ps) |  | 1.99 | 2.40 | 4.10 |
-| Start error, transistors / model run from it (ps) |  | +20.29 / +20.29 | +20.19 / +20.18 | +18.58 / +18.58 |
-| Cycles run; settled by the test at cycle |  | 124; 45 | 92; 42 | 84; 29 |
+| Start error, transistors / model run from it (ps) |  | +20.36 / +20.36 | +20.23 / +20.23 | +18.55 / +18.55 |
+| Cycles run; settled by the test at cycle, transistors / model |  | 127; 44 / 50 | 92; 43 / 34 | 120; 46 / 48 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.29 | 1.93 | 0.01 |
-| Static phase error, model (ps) |  | -0.67 | -2.64 | -0.11 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.002 | 0.003 | 0.001 |
-| Power (mW) | at most 6 at tt | 3.24 | 2.42 | 3.89 |
-| Settling to 10% of the step, transistors / model (ns) |  | 4.44 / 4.86 | 2.89 / 2.66 | 1.97 / 1.98 |
-| Model against transistors, settling (%) | at most 20 | 9.4 | 8.2 | 0.3 |
-| Worst spacing error in lock, no mismatch (ps) |  | 0.29 | 1.83 | 0.25 |
-| Lock `vctrl` (V) |  | 0.382 | 0.325 | 0.330 |
-| Bench time, stock ngspice (CPU minutes) |  | 38.0 | 30.0 | 30.7 |
+| Static phase error (ps) | at most 4 | 0.32 | 1.83 | 1.69 |
+| Static phase error, model (ps) |  | -0.56 | -2.45 | -0.87 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.002 | 0.002 | 0.001 |
+| Power (mW) | at most 6 at tt | 3.26 | 2.43 | 3.85 |
+| Settling to 10% of the step, transistors / model (ns) |  | 4.46 / 4.84 | 2.91 / 2.66 | 4.81 / 4.82 |
+| Model against transistors, settling (%) | at most 20 | 8.5 | 8.9 | 0.2 |
+| Time constant of the last tenth, transistors / model (cycles) |  | 4.78 / 6.18 | 5.51 / 2.96 | 5.55 / 5.50 |
+| Worst spacing error in lock, no mismatch (ps) |  | 0.29 | 1.74 | 1.19 |
+| Lock `vctrl` (V) |  | 0.382 | 0.324 | 0.328 |
+| Bench time, stock ngspice (CPU minutes) |  | 24.79 | 17.30 | 21.77 |
 
-Runs: the loop bench inside the CI run on a clean clone of commit 32d1e97 (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench. The model now settles within 10% of the transistors at every corner from the same start, where the CI run of 7e81bb9 gave 37.3% at tt with the model's pump fitted on DC currents (Real-number model). The complements on the pump's dummy-side switches brought the tt static phase error from 1.08 to 0.29 ps. At ss the model's static error (-2.64 ps) and the transistors' (-1.93 ps) are both the pump's balance at code 2 near 0.33 V (Pump balance). The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.08 ps in the same CI run (18.5 CPU minutes, against 26.6 for the run from a 20 ps step before), so that stretch row is still missed.
+Runs: the loop bench inside the CI run on a clean clone of commit d4093d1 (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier; on the line's bench deck at tt the delays came out the same to the femtosecond in 22 s against 45 s, and the merged tt loop run gave the figures of the unmerged one (design runs `build/dev/loop-tt-m1` against `build/signoff/p6-loop-tt`). The model settles within 10% of the transistors at every corner from the same start. The tail's time constant is counted from the first cycle within a tenth of the step; at ss the transistors' is about twice the model's, from the pump's replica bias (Design review, D5). The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies; at ss and ff it is the pump's balance at the lock point's code (Pump balance). With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.21 ps in the same CI run (9.35 CPU minutes), so that stretch row is still missed.
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
-The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 32d1e97, with the model run from the transistors' first compare.
+The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 32d1e97 (band 3, code 1, as now), with the model run from the transistors' first compare; it was not drawn again from the run of d4093d1.
 
 ## Missing input pulses
 
@@ -180,7 +183,7 @@ When an input pulse is missing, the detector holds `dn` from the feedback edge t
 
 Run: `make logic` (case `missing_pulses` at every committed parameter set, `build/logic-p7.log`), model. The limit on the tap 16 move is T/16: 26.0, 31.3 and 39.1 ps at 2.4, 2.0 and 1.6 GHz. Without the cap the same cases moved tap 16 by 113 to 161 ps at 2.4 GHz and ph7 fired after the next ph0 at every set (Design failures).
 
-On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the design run `signoff sim signoff/dactap.toml loop --corner tt` (folder `build/signoff/p6-loop-tt`, transistors) one missing pulse moved tap 16 by 7.30 ps and two by 7.07 ps, the least wrap spacing was 45.65 and 45.13 ps, `inwin` fell for one compare and `ckok` stayed high, and `inwin` held again 3 and 5 cycles after the event. The model gives 7.5 ps at the same lock point. At ss the same events in the design run `benches/dactap_bench.py loop --dev ss --missing` (folder `build/dev/loop-ss-p7`, transistors, band 1 at code 2) moved tap 16 by 14.62 and 15.07 ps, with least wrap spacings of 40.90 and 40.20 ps, `ckok` high, and `inwin` held again after 4 and 5 cycles; the model gives 17.5 and 18.3 ps there.
+On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the design run `signoff sim signoff/dactap.toml loop --corner tt` (folder `build/signoff/p6-loop-tt`, transistors) one missing pulse moved tap 16 by 7.30 ps and two by 7.07 ps, the least wrap spacing was 45.65 and 45.13 ps, `inwin` fell for one compare and `ckok` stayed high, and `inwin` held again 3 and 5 cycles after the event. The loop bench of the CI run on a clean clone of d4093d1, on the netlist with merged fins, printed the same rows: 7.30 ps, 45.13 ps and 5 cycles. The model gives 7.5 ps at the same lock point. At ss the same events in the design run `benches/dactap_bench.py loop --dev ss --missing` (folder `build/dev/loop-ss-p7`, transistors, band 1 at code 2) moved tap 16 by 14.62 and 15.07 ps, with least wrap spacings of 40.90 and 40.20 ps, `ckok` high, and `inwin` held again after 4 and 5 cycles; the model gives 17.5 and 18.3 ps there.
 
 ## Real-number model
 
@@ -245,33 +248,33 @@ The logic bench (`make logic`, bench `logic` in CI) closes the logic around the 
 | Frequency step from 1.6 to 2.4 GHz while locked | tt, ss, ff | loss of lock, sticky bit, restart from park and lock at 2.4 GHz |
 | Start timeout in manual band 0 at 1.6 GHz | tt, ss, ff | loss of lock 375 logic cycles after the release, and a restart |
 
-The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.843 and 1.735 GHz), band 1 at ss (1.881 and 1.801 GHz) and band 3 at ff (1.898 and 1.753 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. In every set the line between two bands locks in 1,396 cycles, at 0.164 V at tt and ss and 0.165 V at ff.
+The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.843 and 1.735 GHz), band 1 at ss (1.880 and 1.801 GHz) and band 3 at ff (1.898 and 1.754 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. The line between two bands locks in 1,408, 1,400 and 1,408 cycles at tt, ss and ff, at 0.164 V at tt and ss and 0.165 V at ff (logic bench of the CI run on a clean clone of d4093d1).
 
 The start time-out ran in manual band 7 at 2.4 GHz on the line before this release. On the line of this release band 7's fast end at ff lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, claimed lock in the model, so the case now starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period at every set. A manual band whose reach comes near two periods can lock there; the band search never chooses one, because its band's fast end lies between 0.7 and 1 period.
 
-Run `make logic` on the committed sets of this release (model, folder `build/dev/logic`, 8.7 bench minutes with other runs sharing the cores, and the logic bench of the CI run on a clean clone of 32d1e97): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree on the parameter sets before this release, raised `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case); CI runs it again.
+Run: the logic bench of the CI run on a clean clone of d4093d1 on the committed sets of this release (model, 8.26 bench minutes with other runs sharing the cores): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree on the parameter sets before this release, raised `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case), and in the CI run of d4093d1 to 14 (the missing-pulse cases as well). The bench now runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes: on a patched copy of this release the fault stops the bench after the unit bench, in under a second, with `failures = 2` and no `no_band_flagged`, and CI runs it again.
 
 ## Element delay and band search
 
-The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line (dummy, four elements, dummy load, with the tap loads of the phase generators on taps 0, 2 and 4 as in the whole line) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V and band 4 at nine, then steps the supply by 20 mV in band 2 at mid-range. It fits the model's delay terms to the table, applies the band search's decisions with its fallback to the curves at the check levels that the pump's dividers give (an operating point of the pump), and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz, each band's range between the check levels and the overlap of adjacent bands there. The sweep starts settled: the operating point of bias and V-to-I and the cells' quiescent latches are held for the whole deck's operating point, so no hold is spent on the bias's start. The figures below come from the line bench of the CI run on a clean clone of 32d1e97 (`build/signoff/dactap/spec/line/CORNER` in that clone), on the transistor schematics of this release, with other runs sharing the cores; they agree with the design runs `build/signoff/line2-CORNER` of the sweep that waited eight holds, apart from band 0 at ss, which that sweep read before it had settled (7.6% overlap between the check levels then).
+The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line (dummy, four elements, dummy load, with the tap loads of the phase generators on taps 0, 2 and 4 as in the whole line) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V and band 4 at nine, then steps the supply by 20 mV in band 2 at mid-range. It fits the model's delay terms to the table, applies the band search's decisions with its fallback to the curves at the check levels that the pump's dividers give (an operating point of the pump), and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz, each band's range between the check levels and the overlap of adjacent bands there. The sweep starts settled: the operating point of bias and V-to-I and the cells' quiescent latches are held for the whole deck's operating point, so no hold is spent on the bias's start. Each `vctrl` point runs on its own from its operating point and steps only the bands, two periods each with the second edge read. The figures below come from the line bench of the CI run on a clean clone of d4093d1 (`build/signoff/dactap/spec/line/CORNER` in that clone), on the transistor schematics of this release with identical parallel fins merged, with other runs sharing the cores; the drift row comes from the drift study named below.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.66 | 12.24 |
-| Slow end, greatest over bands (ps) | at least 39.1 | 61.75 | 74.98 | 51.13 |
-| Least overlap of adjacent bands (%) | at least 10 | 70.7 | 49.0 | 81.8 |
-| Least overlap between the check levels (%) | at least 6, the design target | 19.9 | 7.5 | 32.7 |
+| Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.65 | 12.24 |
+| Slow end, greatest over bands (ps) | at least 39.1 | 61.77 | 74.99 | 51.12 |
+| Least overlap of adjacent bands (%) | at least 10 | 70.6 | 49.0 | 81.8 |
+| Least overlap between the check levels (%) | at least 6, the design target | 19.9 | 7.6 | 32.7 |
 | Band 0's range between the check levels | | 1.41 to 1 | 1.30 to 1 | 1.53 to 1 |
 | Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.99 | 1, 2.40 | 5, 4.10 |
 | Band and margin at 2.0 GHz (ps) | | 4, 4.40 | 2, 2.77 | 7, 5.08 |
-| Band and margin at 1.6 GHz (ps) | | 6, 5.76 | 3, 5.99 | 7, 12.07 |
+| Band and margin at 1.6 GHz (ps) | | 6, 5.76 | 3, 5.99 | 7, 12.06 |
 | Check levels, slow / park / fast (V) | | 0.176 / 0.349 / 0.398 | 0.166 / 0.328 / 0.376 | 0.186 / 0.369 / 0.420 |
-| Band 0 at the fast check level / band 7 at the slow check level (ps) | | 16.20 / 57.98 | 20.64 / 72.95 | 13.22 / 46.15 |
-| Line delay against supply (ps/mV, 16 elements) | | -0.016 | -0.063 | -0.044 |
-| Room at the fast check level (%) | | 6.47 | 5.02 | 7.95 |
-| Room at the slow check level (%) | | 5.71 | 2.59 | 9.08 |
+| Band 0 at the fast check level / band 7 at the slow check level (ps) | | 16.19 / 57.99 | 20.63 / 72.97 | 13.22 / 46.15 |
+| Line delay against supply (ps/mV, 16 elements) | | -0.016 | -0.066 | -0.044 |
+| Room at the fast check level (%) | | 6.46 | 5.00 | 7.95 |
+| Room at the slow check level (%) | | 5.72 | 2.58 | 9.06 |
 | Drift to hold, slowing at the fast end / speeding at the slow end (%) | | 4.04 / 4.82 | 2.81 / 2.48 | 3.18 / 5.86 |
-| Bench time, stock ngspice (CPU minutes) | | 9.3 | 8.9 | 9.5 |
+| Bench time, stock ngspice (CPU minutes) | | 3.03 | 3.00 | 3.19 |
 
 No frequency of 1.6, 2.0 or 2.4 GHz takes the fallback at any corner. Each band's range, fast and slow end of the control range (ps, line bench runs above):
 
@@ -293,7 +296,7 @@ The line is laid out against the range, the spread of the dies and the layout to
 
 The short line now carries a set and a reset input on tap 0, against the reference dummy's output, as the whole line does. Without that pair element 1 ran 1.3 ps fast at tt, and the short line 2.2% faster than the whole line; with it the short line runs within 0.17% of the whole line at tt, ss and ff (per-element delays of a held whole line against the short line, `build/dev/shortline-h4`, transistors).
 
-The check levels sit inside the control range by a drift guard: a lock point next to a level must be able to follow the drift of the supply's 5% at a fixed temperature together with a 30 C temperature step without leaving the range. The room at a level is the least over bands of how far the delay can still move from that level to the end of the range. The drift row comes from the drift study on the line of this release (`make drift`, short-line sweeps of bands 0, 3 and 7 at every corner with the supply 5% up and down and the temperature 30 C up and down, transistors, folders `build/drift/CORNER-CONDITION`): every room is larger than the drift it must hold, with the least margin at the slow level at ss (2.60% against 2.48%). The logic bench's drift cases lock next to each band's check levels and drift the model's line by these figures: lock holds at every parameter set.
+The check levels sit inside the control range by a drift guard: a lock point next to a level must be able to follow the drift of the supply's 5% at a fixed temperature together with a 30 C temperature step without leaving the range. The room at a level is the least over bands of how far the delay can still move from that level to the end of the range. The drift row comes from the drift study on the line of this release (`make drift`, short-line sweeps of bands 0, 3 and 7 at every corner with the supply 5% up and down and the temperature 30 C up and down, transistors, folders `build/drift/CORNER-CONDITION`): every room is larger than the drift it must hold, with the least margin at the slow level at ss (2.58% of room in the line bench above against 2.48% of drift). The logic bench's drift cases lock next to each band's check levels and drift the model's line by these figures: lock holds at every parameter set.
 
 ![Element delay against vctrl at every corner, line bench](img/tuning_corners.png)
 
@@ -317,29 +320,29 @@ The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the
 | Dies outside their band's guard | 0 | 0 | 0 | 0 | 0 |
 | Dies' lock `vctrl` in the start band, least to most (V); sigma (mV) | | 0.328 to 0.517; 62 | 0.275 to 0.468; 61 | 0.304 to 0.479; 62 | 0.230 to 0.373; 46 |
 | Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
-| Levels run; last-period movement of the levels used (ps) | | 24; 0.0018 | 20; 0.0040 | 22; 0.0006 | 23; 0.0040 |
-| Bench time, stock ngspice (CPU minutes) | | 25.9 | 21.4 | 26.8 | 19.6 |
+| Levels run; last-period movement of the levels used (ps) | | 24; 0.0179 | 20; 0.0095 | 24; 0.0178 | 23; 0.0169 |
+| Bench time, stock ngspice (CPU minutes) | | 16.60 | 13.58 | 17.66 | 13.30 |
 
-Runs: the mismatch bench inside the CI run on a clean clone of commit 32d1e97 (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors. Each seed's band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%):
+Runs: the mismatch bench inside the CI run on a clean clone of commit d4093d1 (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors, with a band's later levels started from the saved state of a settled level (Design review, D8); the last-period movement stays under the 0.02 ps that the bench allows a level. Each seed's band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%):
 
 | Seed | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|
-| 1 | 2, 0.324, 2.66, 0.59 | 1, 0.363, 3.35, 0.86 | 5, 0.418, 2.32, 0.69 | 0, 0.311, 3.29, 0.89 |
-| 2 | 3, 0.353, 1.53, 0.77 | 1, 0.298, 1.93, 1.20 | 5, 0.327, 1.39, 0.55 | 0, 0.254, 2.09, 1.32 |
-| 3 | 3, 0.353, 2.27, 0.70 | 1, 0.300, 2.49, 1.07 | 5, 0.305, 1.68, 0.52 | 0, 0.252, 2.43, 1.14 |
+| 1 | 2, 0.324, 2.67, 0.59 | 1, 0.363, 3.35, 0.86 | 5, 0.418, 2.32, 0.69 | 0, 0.311, 3.28, 0.88 |
+| 2 | 3, 0.353, 1.53, 0.77 | 1, 0.298, 1.93, 1.20 | 5, 0.327, 1.39, 0.56 | 0, 0.254, 2.09, 1.32 |
+| 3 | 3, 0.353, 2.27, 0.70 | 1, 0.300, 2.49, 1.07 | 5, 0.305, 1.69, 0.52 | 0, 0.252, 2.43, 1.14 |
 | 4 | 3, 0.328, 3.48, 0.67 | 1, 0.277, 3.58, 0.99 | 5, 0.304, 3.28, 0.79 | 0, 0.234, 3.49, 1.02 |
-| 5 | 2, 0.364, 2.24, 0.58 | 0, 0.253, 2.35, 1.02 | 4, 0.361, 2.10, 0.53 | 0, 0.373, 2.30, 1.08 |
-| 6 | 2, 0.269, 1.88, 0.54 | 1, 0.333, 2.29, 0.52 | 5, 0.324, 1.26, 0.53 | 0, 0.273, 2.31, 0.49 |
+| 5 | 2, 0.364, 2.25, 0.58 | 0, 0.253, 2.35, 1.02 | 4, 0.361, 2.11, 0.54 | 0, 0.373, 2.31, 1.08 |
+| 6 | 2, 0.269, 1.89, 0.54 | 1, 0.333, 2.29, 0.52 | 5, 0.324, 1.27, 0.53 | 0, 0.273, 2.31, 0.48 |
 | 7 | 3, 0.389, 2.57, 0.94 | 1, 0.325, 2.89, 1.18 | 5, 0.330, 2.38, 0.95 | 0, 0.274, 2.89, 1.23 |
-| 8 | 3, 0.396, 2.08, 0.60 | 1, 0.329, 2.05, 0.60 | 5, 0.354, 2.18, 0.62 | 0, 0.280, 2.19, 0.65 |
+| 8 | 3, 0.396, 2.08, 0.60 | 1, 0.329, 2.05, 0.60 | 5, 0.354, 2.17, 0.62 | 0, 0.280, 2.19, 0.65 |
 | 9 | 2, 0.335, 1.95, 0.48 | 0, 0.226, 2.48, 0.51 | 4, 0.336, 1.73, 0.48 | 0, 0.333, 2.53, 0.53 |
-| 10 | 3, 0.331, 1.43, 0.49 | 1, 0.275, 1.69, 0.39 | 5, 0.313, 1.53, 0.53 | 0, 0.230, 1.75, 0.39 |
+| 10 | 3, 0.331, 1.42, 0.49 | 1, 0.275, 1.69, 0.40 | 5, 0.313, 1.52, 0.53 | 0, 0.230, 1.75, 0.39 |
 
 The nominal line at tt locks in band 3 at 0.383 V, inside its fast check level of 0.399 V, and four of ten dies there read late at the fast level and move down to band 2, where they lock inside its guard; at ss two dies move to band 0 and at ff two to band 4 likewise. Every die at tt, ss and ff, and with every wire load doubled at ss, finds a band and locks inside its guard, so the rows `every_die_banded`, `every_die_guarded`, `double_wire_banded` and `double_wire_guarded` are met. With every wire load doubled seed 5 now locks in band 0 at 0.373 V, 3 mV inside the fast check level of 0.376 V; the CI run of 7e81bb9 had put it 3.7 mV past that level, from a straight line between two unsettled levels 40 mV apart (Design failures). The dies' lock `vctrl` spreads by 46 to 62 mV (one sigma) in the start band, because the element current spreads by 7 to 10% from die to die against the 2% aimed at; the bands' overlap between the check levels holds that spread where it is a scale common to the whole range. Levels run at each reported lock of the tt design run `build/dev/mismatch-tt-h1b` read within 0.08 ps of zero lock error (`verify` there).
 
 ![Spacing and duty error of every phase over ten seeds at ss](img/mismatch_seeds.png)
 
-The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 32d1e97; the black line is the run with no draws.
+The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 32d1e97, whose every seed's band and worst spacing and duty errors are those of the run of d4093d1 within 0.01 ps and 0.01%; the black line is the run with no draws. It was not drawn again.
 
 One device class drawn at a time (`make classes`, ten seeds, the other classes without draws, run `build/dev/mismatch-tt-classes` at tt on the line before this release, transistors, 81.5 CPU minutes, not run again):
 
@@ -356,7 +359,7 @@ The rising and falling delay of one element, with only the elements drawn (`make
 
 ## Every wire load doubled
 
-No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the line of this release the line bench ran at tt, ss and ff (`build/signoff/wire2-line-CORNER`, design runs) and the mismatch bench runs at ss in CI (CI run on a clean clone of 32d1e97), for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`). The nominal column of each pair is the design run named in the sections above.
+No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the line of this release the line bench ran at tt, ss and ff (`build/signoff/wire2-line-CORNER`, design runs) and the mismatch bench runs at ss in CI (CI run on a clean clone of d4093d1), for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`). The nominal column of each pair is the design run named in the sections above.
 
 | Figure | tt, 0.15 / 0.3 fF | ss, 0.15 / 0.3 fF | ff, 0.15 / 0.3 fF |
 |---|---|---|---|
@@ -377,24 +380,24 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 | Source | Budget (fs) | tt (fs) | ss (fs) | ff (fs) |
 |---|---|---|---|---|
-| Line, thermal | 300 | 324 (39%) | 435 (46%) | 247 (23%) |
+| Line, thermal | 300 | 324 (39%) | 435 (46%) | 259 (24%) |
 | Line, flicker | 150 | 6 (0%) | 6 (0%) | 4 (0%) |
-| V-to-I and bias (`vpb`) | 200 | 331 (41%) | 311 (24%) | 394 (58%) |
-| Pump (`vctrl`) | 150 | 117 (5%) | 202 (10%) | 172 (11%) |
-| Receiver and reference path | 150 | 200 (15%) | 286 (20%) | 152 (9%) |
-| Total, summed in squares (limit 500) | 440 | 518 | 639 | 518 |
-| Loop gain G and bandwidth (MHz) at the lock point | | 0.136, 52 | 0.243, 93 | 0.323, 123 |
-| Bench time, stock ngspice (CPU minutes) | | 2.9 | 3.3 | 3.4 |
+| V-to-I and bias (`vpb`) | 200 | 333 (41%) | 311 (24%) | 407 (58%) |
+| Pump (`vctrl`) | 150 | 118 (5%) | 206 (10%) | 169 (10%) |
+| Receiver and reference path | 150 | 200 (15%) | 286 (20%) | 152 (8%) |
+| Total, summed in squares (limit 500) | 440 | 519 | 640 | 533 |
+| Loop gain G and bandwidth (MHz) at the lock point | | 0.136, 52 | 0.243, 93 | 0.159, 61 |
+| Bench time, stock ngspice (CPU minutes) | | 3.84 | 3.19 | 3.14 |
 
-Runs: ss and ff from the jitter bench of the CI run on a clean clone of 32d1e97 (`build/signoff/dactap/spec/jitter/CORNER` in that clone), tt from the CI run on a clean clone of da576f0 and the design run `signoff sim signoff/dactap.toml jitter --corner tt --out build/signoff/a4-jitter-tt`, both after the mend of its bias-point deck (518.2 fs in each) (in that CI run the tt bench stopped on a singular matrix at the V-to-I's tap node in the bias point 10 mV above the lock, now shunted as in the mismatch bench's), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance. The figure misses the specification's 500 fs at every corner (by 18 fs at tt and ff), and stands on the pending list. The line before this release gave 679 fs at tt (`build/dev/jitter-tt-h1`, the first pass of the bench, with 534 fs from `vpb`), so the second pass of the line took it down by a quarter, mostly in the V-to-I, whose copies on the reference's gate line are now degenerated. The largest terms are the V-to-I's noise on `vpb` and the line's own thermal noise. A 1 pF filter on the V-to-I's reference nodes cut the `vpb` term to 210 fs at tt (design run `build/dev/vtoi-me/jt`) but slowed the reference's start from 0.9 to about 19 ns, and was not kept. The pump's share falls as the loop's bandwidth comes down to about 50 MHz.
+Runs: the jitter bench of the CI run on a clean clone of d4093d1 (`build/signoff/dactap/spec/jitter/CORNER` in that clone), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance. The same bench at tt alone on the machine, as a design run (`build/dev/jitter-tt-u`), gave the same figures in 2.50 CPU minutes: the CI run's minutes are inflated by the eight benches that share the machine. The jitter bench keeps every device instance, since its noise sources are the instances; with identical parallel fins merged its noise deck stopped on a singular matrix (design run `build/dev/jitter-tt-m`). The figure misses the specification's 500 fs at every corner (by 19 fs at tt and 33 fs at ff, where the loop's bandwidth at the lock point came down from 123 to 61 MHz with the pump code table by bandwidth, so the loop's high-pass takes less of the line's own noise: 519 fs there in the release before), and stands on the pending list. The line before the second pass gave 679 fs at tt (`build/dev/jitter-tt-h1`, the first pass of the bench, with 534 fs from `vpb`), so the second pass of the line took it down by a quarter, mostly in the V-to-I, whose copies on the reference's gate line are now degenerated. The largest terms are the V-to-I's noise on `vpb` and the line's own thermal noise. A 1 pF filter on the V-to-I's reference nodes cut the `vpb` term to 210 fs at tt (design run `build/dev/vtoi-me/jt`) but slowed the reference's start from 0.9 to about 19 ns, and was not kept.
 
 ![Estimated phase noise by source at tt](img/phase_noise.png)
 
-The plot above is made by `tools/plots.py --jitter` from the tt run `build/signoff/a4-jitter-tt` named above.
+The plot above is made by `tools/plots.py --jitter` from the tt design run `build/signoff/a4-jitter-tt` of the release before (518.2 fs in all, against 519.4 fs now); it was not drawn again.
 
 ## Start control
 
-The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. The phase detector takes the outputs of the two load dummies, as in the core. Every `late` flag and every first pump pulse is right (`start_errors = 0`, transistors) at tt, ss and ff in the CI run on a clean clone of 09f15a3 (3.0, 3.0 and 3.6 CPU minutes, steps of up to 2 ps). The planted start-control fault (the reference enabled on the release) gives `start_errors = 8` at tt on a patched copy, and CI catches it.
+The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. The phase detector takes the outputs of the two load dummies, as in the core. Every `late` flag and every first pump pulse is right (`start_errors = 0`, transistors) at tt, ss and ff in the CI run on a clean clone of d4093d1 (1.75, 1.75 and 1.77 CPU minutes with merged fins, steps of up to 2 ps). The planted start-control fault (the reference enabled on the release) gives `start_errors = 8` at tt on a patched copy, and CI catches it.
 
 
 ## Blocks
