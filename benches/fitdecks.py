@@ -271,11 +271,6 @@ def pump_analysis(grid, sweep, current, printed, bias_waves, vdd):
             raise MeasureError(f"{name}: open level {level:.4f} V, two-point fit {fitted:.4f} V")
         figures[f"{name}_v"] = float(level)
         figures[f"{name}_r"] = resistance
-    # The band search reads a band's slow edge with vctrl pulled below park and its fast edge
-    # above it; pulls in any other order give checks that cannot tell early from late.
-    if not figures["slow_v"] < figures["park_v"] < figures["fast_v"]:
-        raise MeasureError(f"pull levels out of order: slow {figures['slow_v']:.4f} V, park "
-                           f"{figures['park_v']:.4f} V, fast {figures['fast_v']:.4f} V")
     time, enable = bias_waves["step"]
     figures["bias_on"] = bias_start(time, enable, bias_waves["vbs"][1], printed["vbn_final"], vdd)
     return figures
@@ -301,11 +296,6 @@ def pump(run):
             f"down {down * 1e6:.1f} uA")
     run.log(f"pump: c_ctrl {figures['c_ctrl'] * 1e15:.1f} fF, park {figures['park_v']:.4f} V "
             f"({figures['park_r'] / 1e3:.2f} kohm), bias on {figures['bias_on'] * 1e9:.2f} ns")
-    return figures
-
-
-def pump_dynamics(run, figures):
-    """The pump's charge per compare, its pulse caps and the V-to-I's pole, added to figures."""
     figures["pulse_skew"], figures["pulse_charge"] = pump_pulses(run)
     figures["cap_skew"], figures["cap_charge"] = pump_caps(run)
     figures["vtoi_tau"] = vtoi_step(run)

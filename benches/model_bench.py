@@ -18,17 +18,13 @@ TOP = runs.HERE / "model" / "dactap_model_tb.sv"
 
 def fit_corner(run):
     """Short block simulations at the run's corner, fitted; the parameter package is written."""
-    # The pump's DC and AC run first, alone and in seconds: a pump whose levels cannot serve
-    # the search stops the bench before the minutes of the other decks.
-    run.log("pump currents, levels and control capacitance")
-    pump = fitdecks.pump(run)
-
     def blocks():
-        fitdecks.pump_dynamics(run, pump)
+        run.log("pump currents, levels and control capacitance")
+        pump = fitdecks.pump(run)
         run.log("PFD, lock detector, start control and divider timing")
         return pump, fitdecks.timing(run)
 
-    # The line sweep is the longest; the other decks run beside it, one thread each.
+    # The line sweep is the longest; the other two decks run beside it, one thread each.
     with ThreadPoolExecutor(max_workers=2) as pool:
         run.log("short-line sweep of every band")
         sweep = pool.submit(line.characterise, run)

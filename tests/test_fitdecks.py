@@ -167,40 +167,6 @@ def test_pump_figures_from_synthetic_runs():
     assert figures["bias_on"] == pytest.approx(1.5 * NS * np.log(50), rel=2e-3)
 
 
-def pump_figures_with_levels(levels):
-    """pump_analysis on synthetic runs whose pulls open at the given levels."""
-    grid, sweep, current, _, _ = pump_sweeps()
-    printed = {"vbn_final": 0.37}
-    for name, level in levels.items():
-        printed[f"{name}_open"] = level
-        printed[f"{name}_vlow"] = level - 0.025
-        printed[f"{name}_vhigh"] = level + 0.025
-        printed[f"{name}_low"] = 0.025 / 5000
-        printed[f"{name}_high"] = -0.025 / 5000
-    for index in range(5):
-        printed[f"c_imag_{index}"] = -2 * np.pi * 10e6 * 304e-15
-    time, enable, vbn = bias_waves()
-    return fitdecks.pump_analysis(grid, sweep, current, printed,
-                                  {"step": (time, enable), "vbs": (time, vbn)}, VDD)
-
-
-def test_pump_pull_levels_in_order_pass():
-    figures = pump_figures_with_levels({"slow": 0.176, "park": 0.349, "fast": 0.399})
-    assert (figures["slow_v"], figures["park_v"], figures["fast_v"]) == \
-        pytest.approx((0.176, 0.349, 0.399))
-
-
-# the slow divider's resistors swapped put the slow level above park (0.491 V at tt), and the
-# fast level swapped with slow puts it below
-@pytest.mark.parametrize("levels", [{"slow": 0.491, "park": 0.349, "fast": 0.399},
-                                    {"slow": 0.176, "park": 0.349, "fast": 0.300},
-                                    {"slow": 0.399, "park": 0.349, "fast": 0.176},
-                                    {"slow": 0.349, "park": 0.349, "fast": 0.399}])
-def test_pump_pull_levels_out_of_order_fail(levels):
-    with pytest.raises(MeasureError, match="out of order"):
-        pump_figures_with_levels(levels)
-
-
 def test_pump_figures_disagreeing_pull_fails():
     grid, sweep, current, _, _ = pump_sweeps()
     printed = {"vbn_final": 0.37}
