@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit d4093d1 (`.ci/run`, 38 minutes on eight cores) ended in SIGNOFF OPEN: every row that is not on the pending list was met, and its three planted faults were all caught. Its benches took 182.4 CPU minutes and every child, faults included, 214.6 CPU minutes. The commit after it stops two planted faults early, within seconds (the logic's unit bench and the pump's fit run first); no bench figure changes with that.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit d4093d1 (`.ci/run`, 38 minutes on eight cores) ended in SIGNOFF OPEN: every row that is not on the pending list was met, and its three planted faults were all caught. Its benches took 182.4 CPU minutes and every child, faults included, 214.6 CPU minutes. Since that run the logic bench runs the logic's unit bench first, and the cases around the model only when it passes, so the planted logic fault stops it within a second, and the mismatch bench's nominal line runs with merged fins. The CI run on a clean clone of f754d87, with those changes (33 minutes), ended in SIGNOFF OPEN with every figure below unchanged and all three faults caught; its benches took 174.6 CPU minutes and every child, faults included, 197.1, inside the plan's 200. The same bench's minutes move by up to a tenth from run to run with the load of the eight cores, so that margin is thin.
 
 **Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
@@ -55,7 +55,7 @@ Every figure below names the run that made it, and all come from the transistor 
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the pump's balance near the ends of the control range, the logic's flow, the loop's bandwidth at three of nine lock points, and the CI budget until a run of this release shows it.
+What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the pump's balance near the ends of the control range, the loop's bandwidth at three of nine lock points, the study with every wire load doubled not run again at tt and ff, the stretch row on supply ripple, and the parts of the specification not built yet: the logic's flow with its layout fault, and the crossings of the corners.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet or not built.
 

@@ -126,7 +126,7 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 | Delay fit, rms / worst error an element (ps) | | 0.003 / 0.010 | 0.007 / 0.022 | 0.008 / 0.030 |
 | Bench time, stock ngspice (CPU minutes) | | 5.02 | 4.87 | 5.23 |
 
-Runs: the model bench inside the CI run on a clean clone of commit d4093d1 (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks. Every lock point has the band, code and G of the model bench runs that made the committed parameter sets and the pump code table (`build/signoff/p6-CORNER`, Pump code table). The lock time is about 1,270 cycles at every corner and frequency but 1.6 and 2.0 GHz at ff, close to the plan's budget of about 1,230. G lies between 0.14 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 50 to 104 MHz; three of the nine lie outside the 35 to 70 MHz aimed at (pending row `loop_gain_least`). The bench's fits run the pump's DC and AC deck first, alone: a pump whose slow level is not below park, or whose fast level is not above it, stops the bench within seconds, before the other decks.
+Runs: the model bench inside the CI run on a clean clone of commit d4093d1 (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks. Every lock point has the band, code and G of the model bench runs that made the committed parameter sets and the pump code table (`build/signoff/p6-CORNER`, Pump code table). The lock time is about 1,270 cycles at every corner and frequency but 1.6 and 2.0 GHz at ff, close to the plan's budget of about 1,230. G lies between 0.14 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 50 to 104 MHz; three of the nine lie outside the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
 
 ### Frequency sweep
 
@@ -419,4 +419,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-The logic's flow through the stock OpenROAD flow and the crossings of corners are not built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the benches of CI take more than the plan's 200 CPU minutes. Each of these stands on the pending list, `signoff/pending`, which CI prints. The block table above comes from block benches of earlier versions of the V-to-I, phgen and tapbuf, and the one-class-at-a-time and element-spread runs of the mismatch section from the line before the second pass; none of them was run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is.
+The logic's flow through the stock OpenROAD flow and the crossings of corners are not built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, and the mismatch and loop benches were not run again with every wire load doubled at tt and ff. The CI run on a clean clone of f754d87 took 197.1 CPU minutes for every child, faults included, inside the plan's 200 by less than the tenth that a bench's minutes move between runs with the load of the machine. Each of these stands on the pending list, `signoff/pending`, which CI prints. The block table above comes from block benches of earlier versions of the V-to-I, phgen and tapbuf, and the one-class-at-a-time and element-spread runs of the mismatch section from the line before the second pass; none of them was run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is.

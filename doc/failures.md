@@ -124,5 +124,6 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The short-line sweep read band 7 at 0.15 V 0.018 ps fast, and a band's first edge after a `vctrl` step 0.05% short of its settled delay | The V-to-I keeps about 0.05% of a `vctrl` step with a time constant near 1 ns, and the sweep stepped `vctrl` every three periods. | Each `vctrl` runs on its own from its operating point and steps only the bands, two periods each with the second edge read (`benches/line_tb.sp`); the line table moves by at most 0.018 ps and the model's lock points by 0.2 mV at tt, and the model bench's line decks take 277 s at tt against 436 s. |
 | The mismatch bench spent most of each level warming up: the first line edge was 6 ps off at tt and 16 ps at ss, and only the third was settled | Every level started cold, from the bias point alone, for 4.5 periods. | A band's later levels start from the saved state of a settled level in the same band, at a clock fall, and hold 2.7 periods (3.8 for the second level of a wide bracket, or a rerun of a level that fails the settled test); the nominal line brackets another band's lock around where the committed model puts it. The bench takes 11.6 CPU minutes at tt against 18.3 on the same machine, with every die's lock within 0.1 mV, spacing within 0.009 ps and duty within 0.004% (`build/dev/mismatch-tt-b4` against `-b0`, transistors). |
 | At ss the loop's error settled its last tenth with a time constant of 5.5 cycles on transistors against 3.0 in the model, drifting from -1.0 to -1.84 ps after the step had been taken up (loop bench design runs `build/dev/loop-ss-p7` and `loop-ss-d5`, transistors) | The pump's replica bias is slow: its amplifier sets `vbp` on 0.5 pF through 160 nm devices so that the replica node `rep` follows `vctrl`, and while it catches up (18 mV behind at cycle 10, time constant near 6.5 cycles) the pump's balance, and with it the static error, moves. The V-to-I's nodes (`vpb`, `rep`, `vp2`, `fd`) and the pump's dummy node settle within ten cycles (`build/dev/loop-ss-d5`, the same deck with those nodes written). | Open: the model's settling still agrees within 8.9% at ss in the same run, since the tail moves the error by under 1 ps; a faster replica amplifier, or a fitted pole on the model's pump balance, is later work (design review, D5). |
-| CI took 214.6 CPU minutes for every child, faults included, against 200 (CI run on a clean clone of d4093d1, 182.4 of them in the benches) | The three planted faults took 31.5: the pump fault ran the whole model bench at three corners (17.0) and the logic fault every case around the model at every parameter set (8.9), though the pump's pull levels and the logic's own unit bench show each slip in seconds. | The model bench's fits run the pump's DC and AC deck first, alone, and stop on pull levels out of order (slow below park below fast, with unit tests in both orders); the logic bench runs its unit bench and reset test first and the cases around the model only when the unit bench passes. On patched copies the pump fault stops the model bench at tt after 17 s and the logic fault stops the logic bench in under a second; the model bench's figures at tt are unchanged (`build/dev/model-tt-o1`). |
+| CI took 214.6 CPU minutes for every child, faults included, against 200 (CI run on a clean clone of d4093d1, 182.4 of them in the benches) | The three planted faults took 31.5: the pump fault ran the whole model bench at three corners (17.0) and the logic fault every case around the model at every parameter set (8.9), though the logic's own unit bench shows its slip in seconds. | The logic bench runs its unit bench and reset test first and the cases around the model only when the unit bench passes; on a patched copy the logic fault stops it in under a second with `failures = 2`. A first try also ran the pump's DC and AC deck first in the model bench's fits and stopped on pull levels out of order, which stopped the pump fault after 17 s at tt; the CI run on a clean clone of b3c8104 showed that signoff counts a fault as caught only where the row's value goes from pass to fail, and a bench that stops gives no value, so that check was taken out again and the pump fault runs the whole model bench. The CI run on a clean clone of f754d87 took 197.1 CPU minutes for every child, 21.9 of them in the faults. |
+| In the CI run on a clean clone of b3c8104 the logic bench passed its wall time-out of 10 minutes, and its rows gave no value | It had taken 9.8 wall minutes in the run before, with the other benches sharing the eight cores. | The time-out is 25 minutes, as for the line and model benches; the bench's figures are unchanged. |
 | The jitter bench with identical parallel fins merged stopped on a singular matrix at an internal node of a receiver device in its noise deck (design run `build/dev/jitter-tt-m`) | Not looked into: merging was tried on it only for run time. | The jitter bench keeps every device instance, since its noise sources are the instances; it takes 2.50 CPU minutes at tt alone on the machine (`build/dev/jitter-tt-u`). |
