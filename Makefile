@@ -5,7 +5,7 @@ BLOCKS = bias vtoi pfd cp startctl lockdet inbuf phgen tapbuf div4
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
-.PHONY: venv loop model line jitter mismatch logic sweep drift classes elements wire test signoff pending \
+.PHONY: venv loop model line jitter mismatch logic flow crossings sweep drift classes elements wire test signoff pending \
 	plots params bench-loop bench-start \
 	$(addprefix block-,$(BLOCKS))
 
@@ -59,6 +59,16 @@ wire: venv
 # Logic bench around the committed parameter sets, and the reset test
 logic: venv
 	$(PYTHON) benches/dactap_bench.py logic --dev tt
+
+# The logic through the stock OpenROAD flow and its timing at the slow and fast libraries
+flow: venv
+	$(PYTHON) benches/dactap_bench.py flow
+
+# Corner crossings outside CI: block benches, start, line, model and loop benches at slow and
+# cold, fast and hot at low supply, and the passives against the transistors (build/crossings)
+JOBS ?= 4
+crossings: venv
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # Model from reset, 1.5 to 2.5 GHz in 1% steps, at every committed parameter set
 sweep: venv

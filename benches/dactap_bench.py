@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dactap benches: model, loop, logic and plain decks."""
+"""dactap benches: model, loop, logic, flow and plain decks."""
 
 import argparse
 import os
@@ -14,6 +14,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 
 import draws  # noqa: E402
+import flow_bench  # noqa: E402
 import icarus  # noqa: E402
 import measure  # noqa: E402
 import runs  # noqa: E402
@@ -89,6 +90,10 @@ def logic(args):
     logic_bench.logic(args.dev)
 
 
+def flow(args):
+    flow_bench.flow()
+
+
 def cpu_seconds():
     """User and system time of this process and of its finished children."""
     times = os.times()
@@ -114,7 +119,7 @@ def deck(args):
 
 
 BENCHES = {"model": model, "loop": loop, "line": line, "mismatch": mismatch, "jitter": jitter,
-           "logic": logic, "deck": deck}
+           "logic": logic, "flow": flow, "deck": deck}
 
 
 def main():
@@ -148,7 +153,7 @@ def main():
     try:
         BENCHES[args.bench](args)
     except (measure.MeasureError, spicedata.SpiceDataError, icarus.SimulationError,
-            model_fit.FitError, draws.DrawError) as error:
+            model_fit.FitError, draws.DrawError, flow_bench.FlowError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     # CPU minutes of the bench and every simulator it waited for, which is what the CI budget

@@ -538,21 +538,27 @@ module dactap_ctrl (
     else if (loss_event)                lock_lost <= 1'b1;
     else if (write_status && wdata[1])  lock_lost <= 1'b0;
 
-  // Clock loss comes with ck4 stopped, so a low ckok loads the bit directly.
-  // The load is released unsynchronised, which is safe because the bit then
-  // holds its value. read_slang takes no flip-flop with both a set and a
-  // reset, so one load takes 0 from reset_n in reset and 1 on clock loss,
-  // which Verilator flags as reset_n used both ways.
+  // Clock loss comes with ck4 stopped, so a low ckok sets the bit directly.
+  // The set is released unsynchronised, which is safe because the bit then
+  // holds its value. The kit's flip-flops have no asynchronous load and
+  // read_slang takes no flip-flop with both a set and a reset, so the bit is
+  // cleared on the ck4 edges that release reset_n (reset_n stays low for two
+  // of them) and reads 0 while reset_n is low.
+  logic clock_lost_flag;
+  logic clock_lost_set_n;
   logic clock_lost;
-  logic clock_lost_load_n;
 
-  assign clock_lost_load_n = reset_n & ckok;
+  assign clock_lost_set_n = ckok | ~reset_n;
 
+  // reset_n also clears this bit on clock edges, which Verilator flags as a net used both ways
   /* verilator lint_off SYNCASYNCNET */
-  always_ff @(posedge ck4 or negedge clock_lost_load_n)
-    if (!clock_lost_load_n)             clock_lost <= reset_n;
-    else if (write_status && wdata[2])  clock_lost <= 1'b0;
+  always_ff @(posedge ck4 or negedge clock_lost_set_n)
+    if (!clock_lost_set_n)              clock_lost_flag <= 1'b1;
+    else if (!reset_n)                  clock_lost_flag <= 1'b0;
+    else if (write_status && wdata[2])  clock_lost_flag <= 1'b0;
   /* verilator lint_on SYNCASYNCNET */
+
+  assign clock_lost = clock_lost_flag & reset_n;
 
   // read the registers
   always_comb

@@ -163,6 +163,19 @@ def phase_noise(folder, out):
     figure.savefig(out)
 
 
+def routed_logic(folder, out):
+    """The stock flow's picture of the routed logic, made small for the datasheet."""
+    source = folder / "reports" / "asap7" / "dactap_ctrl" / "base" / "final_routing.webp.png"
+    image = plt.imread(source)
+    figure, axes = plt.subplots(figsize=(3.6, 3.6), dpi=100)
+    axes.imshow(image)
+    axes.set_axis_off()
+    axes.set_title("dactap_ctrl routed, stock flow on asap7", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?",
@@ -171,6 +184,7 @@ def main():
                         help="line bench run folders, each with bands.json")
     parser.add_argument("--mismatch", metavar="FOLDER", help="a mismatch bench run folder")
     parser.add_argument("--jitter", metavar="FOLDER", help="a jitter bench run folder")
+    parser.add_argument("--flow", metavar="FOLDER", help="a flow bench run folder (its WORK_HOME)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "img"))
     args = parser.parse_args()
     out = pathlib.Path(args.out)
@@ -187,6 +201,8 @@ def main():
         seed_phases(pathlib.Path(args.mismatch), out / "mismatch_seeds.png")
     if args.jitter:
         phase_noise(pathlib.Path(args.jitter), out / "phase_noise.png")
+    if args.flow:
+        routed_logic(pathlib.Path(args.flow), out / "routed_logic.png")
     print(f"plots written to {out}")
 
 

@@ -44,12 +44,30 @@ def spiceinit_text():
     )
 
 
-def prepare(run_dir, corner_name, cells, seed=1):
+def shifted(corner, at=()):
+    """The corner with vdd, temp or parameters set from NAME=VALUE pairs (a crossing)."""
+    corner = dict(corner, params=dict(corner["params"]))
+    for pair in at:
+        name, sep, value = pair.partition("=")
+        if not sep:
+            raise SystemExit(f"simrun: --at takes NAME=VALUE, not {pair}")
+        if name in ("vdd", "temp"):
+            corner[name] = float(value)
+        elif name in corner["params"]:
+            corner["params"][name] = float(value)
+        else:
+            raise SystemExit(f"simrun: the corner has no {name}")
+    if at:
+        corner["name"] += " " + " ".join(at)
+    return corner
+
+
+def prepare(run_dir, corner_name, cells, seed=1, at=()):
     corners = corner_table()
     if corner_name not in corners:
         raise SystemExit(f"simrun: no corner {corner_name}")
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "header.spice").write_text(header_text(corners[corner_name], seed))
+    (run_dir / "header.spice").write_text(header_text(shifted(corners[corner_name], at), seed))
     (run_dir / ".spiceinit").write_text(spiceinit_text())
     netlist = []
     for cell in cells:
@@ -68,11 +86,13 @@ def main():
     parser.add_argument("--dir", required=True, help="run folder, one a worker")
     parser.add_argument("--cells", default="", help="comma-separated leaf cells")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="set vdd, temp or a corner parameter (repeatable), for a crossing")
     args = parser.parse_args()
 
     run_dir = pathlib.Path(args.dir).resolve()
     cells = [cell for cell in args.cells.split(",") if cell]
-    prepare(run_dir, args.corner, cells, args.seed)
+    prepare(run_dir, args.corner, cells, args.seed, args.at)
     deck = pathlib.Path(args.deck).resolve()
     if deck.parent != run_dir:
         shutil.copy(deck, run_dir / deck.name)
