@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit d4093d1 (`.ci/run`, 38 minutes on eight cores) ended in SIGNOFF OPEN: every row that is not on the pending list was met, and its three planted faults were all caught. Its benches took 182.4 CPU minutes and every child, faults included, 214.6 CPU minutes. Since that run the logic bench runs the logic's unit bench first, and the cases around the model only when it passes, so the planted logic fault stops it within a second, and the mismatch bench's nominal line runs with merged fins. The CI run on a clean clone of f754d87, with those changes (33 minutes), ended in SIGNOFF OPEN with every figure below unchanged and all three faults caught; its benches took 174.6 CPU minutes and every child, faults included, 197.1, inside the plan's 200. The same bench's minutes move by up to a tenth from run to run with the load of the eight cores, so that margin is thin.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 2c8553e (`.ci/run`, 37 minutes on eight cores) ended in SIGNOFF OPEN: 29 of the specification's 31 rows were met, the other two (the estimated random jitter and the element current's spread) are on the pending list, and its four planted faults were all caught. Its benches took 192.0 CPU minutes and every child, faults included, 218.8 CPU minutes, over the plan's 200 (the pending row `ci_budget` gives the breakdown). Every analog figure below is the same as in the CI run on a clean clone of f754d87, whose circuits are those of this release; the CI run of 2c8553e printed the same values.
 
 **Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
@@ -51,17 +51,21 @@ Every figure below names the run that made it, and all come from the transistor 
 
 **Model with the logic** (model bench of that CI run; model): lock from reset in 1,276, 1,272 and 1,128 input cycles at 1.6 GHz and 1,256, 1,268 and 1,280 at 2.4 GHz at tt, ss and ff, against 2,000. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 52.7, 50.2 and 52.1 MHz at tt, 86.9, 61.7 and 92.6 MHz at ss, and 104.2, 63.1 and 60.8 MHz at ff: six of nine inside 35 to 70 MHz, the other three on the pending list with their reasons. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set (`build/sweep-d1.log` of the design run on the committed sets). The logic bench (`make logic`, and the logic bench of that CI run) passes every case at every set, the die between two bands and the missing input pulses included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 
+**Logic through the stock flow** (flow bench of the CI run on a clean clone of 2c8553e; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.328 ns (slow library), worst hold slack 0.015 ns (fast library); 799 cells, 83.1 um2.
+
+**Corner crossings** (`make crossings`, outside CI, transistors and the model fitted at each crossing): at fast and hot at 0.665 V the start, line, model and loop benches meet every row (static phase error 0.69 ps, model against transistors 2.3%), and so do they at ss with the passives at -15% except the line's overlap between the check levels (4.79% against its 6% design target); at slow and cold (-40 C) several decks find no operating point, and at ff with the passives at +15% the fits' pulse deck finds none, so the model and loop benches stop there. The datasheet has the table; the misses are on the pending list.
+
 **Random jitter, estimate** (jitter bench of that CI run, from simulated sensitivities and device noise): 519, 640 and 533 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the pump's balance near the ends of the control range, the loop's bandwidth at three of nine lock points, the study with every wire load doubled not run again at tt and ff, the stretch row on supply ripple, and the parts of the specification not built yet: the logic's flow with its layout fault, and the crossings of the corners.
+What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss), the pump's balance near the ends of the control range, the loop's bandwidth at three of nine lock points, the study with every wire load doubled not run again at tt and ff, the stretch row on supply ripple, and the CI run's CPU minutes. Every part of the specification is built.
 
-Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet or not built.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet.
 
 ## Set-up and use
 
-You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK_ROOT/asap7`, Icarus Verilog 13, Python 3 with its `venv` module, GNU make, and `signoff`, the project's sign-off command. `signoff` is a tool the project needs: it builds nothing, but runs every bench at the typical, slow and fast corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. The Makefile installs the project's Python packages (`requirements.txt`) into a virtual environment under `build/venv` on first use, so a fresh clone needs no other step.
+You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK_ROOT/asap7`, Icarus Verilog 13, the stock OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Python 3 with its `venv` module, GNU make, and `signoff`, the project's sign-off command. `signoff` is a tool the project needs: it builds nothing, but runs every bench at the typical, slow and fast corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. The Makefile installs the project's Python packages (`requirements.txt`) into a virtual environment under `build/venv` on first use, so a fresh clone needs no other step.
 
 | Command | What it does |
 |---|---|
@@ -76,6 +80,8 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make drift` | The short line with the supply 5% up and down and a 30 C step at every corner, for the check levels' guard. |
 | `make wire` | The line, mismatch and loop benches with every wire load doubled, at one corner. |
 | `make logic` | The logic's unit bench and reset test, then, if the unit bench passes, the logic around the committed parameter sets (about 9 minutes). |
+| `make flow` | The logic through the stock OpenROAD flow on asap7 (`flow/config.mk`, `flow/constraint.sdc`), then the routed design timed at the slow and fast libraries with a 5% derate (about 4.5 CPU minutes). |
+| `make crossings` | Outside CI: every block bench and the start, line, model and loop benches at slow and cold, fast and hot at low supply, and the passives at -15% at ss and +15% at ff (`JOBS=4` runs at once; about 150 CPU minutes); summary in `build/crossings/summary.md`. |
 | `make sweep` | The model from reset at 1.5 to 2.5 GHz in 1% steps at every parameter set (about 14 minutes). |
 | `make params` | Remakes the committed parameter sets `model/params/*.sv` from model bench runs at tt, ss and ff. |
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
@@ -91,11 +97,12 @@ CI runs `.ci/run`, which installs what the project uses, runs `make test`, runs 
 |---|---|
 | `circuits/` | One subcircuit a block: eleven leaves, and the parents `dactap_vcdl` and `dactap_core`, which only instance leaves |
 | `rtl/` | The control logic `dactap_ctrl`, synthesisable SystemVerilog |
+| `flow/` | The stock OpenROAD flow's configuration and constraints for `dactap_ctrl` on asap7, and the timing script of the routed design |
 | `model/` | The real-number model, one SystemVerilog module a block, its fit script and the committed parameter sets |
 | `benches/` | The bench script (`dactap_bench.py` with one module a bench), the fit decks, the model and logic testbenches, the start bench, the sampler model, block benches and behavioural stand-ins |
 | `signoff/` | The specification's locked limits, the configuration and the pending list |
 | `tests/` | Tests of the measurements and fits, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `tools/` | The design-time runner, the pump code table and the plots |
+| `tools/` | The design-time runner, the crossings runner, the pump code table and the plots |
 | `doc/` | The datasheet, block notes, the design review table and the design failures |
 
 ## Blocks

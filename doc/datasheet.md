@@ -252,7 +252,26 @@ The bench picks band k from each set's own equations, as the band whose lock cas
 
 The start time-out ran in manual band 7 at 2.4 GHz on the line before this release. On the line of this release band 7's fast end at ff lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, claimed lock in the model, so the case now starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period at every set. A manual band whose reach comes near two periods can lock there; the band search never chooses one, because its band's fast end lies between 0.7 and 1 period.
 
-Run: the logic bench of the CI run on a clean clone of d4093d1 on the committed sets of this release (model, 8.26 bench minutes with other runs sharing the cores): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree on the parameter sets before this release, raised `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case), and in the CI run of d4093d1 to 14 (the missing-pulse cases as well). The bench now runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes: on a patched copy of this release the fault stops the bench after the unit bench, in under a second, with `failures = 2` and no `no_band_flagged`, and CI runs it again.
+Run: the logic bench of the CI run on a clean clone of d4093d1 on the committed sets of this release (model, 8.26 bench minutes with other runs sharing the cores): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree on the parameter sets before this release, raised `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case), and in the CI run of d4093d1 to 14 (the missing-pulse cases as well). The bench now runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes: on a patched copy of this release the fault stops the bench after the unit bench, in under a second, with `failures = 2` and no `no_band_flagged`, and CI runs it again. The clock-lost bit became a flip-flop with an asynchronous set in this release, so that the kit's cells can map it (see Logic through the stock flow); the logic bench of the CI run on a clean clone of 2c8553e ran on it with the same result (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, 9.11 bench minutes).
+
+## Logic through the stock flow
+
+`dactap_ctrl` goes through the kit's stock OpenROAD flow on the asap7 platform (`flow/config.mk`, `flow/constraint.sdc`; `make flow`, bench `flow` in CI). The flow synthesises at the slow library (`CORNER = WC`), repairs at the slow and fast libraries together (`CORNERS = slow fast` from the WC and BC NLDM libraries) with 20 ps of hold margin and 50 ps of setup margin, and routes. The bench then times the routed design with its extracted parasitics at the slow and the fast library, each alone in its own session, with a 5% derate (late paths 5% slower, early paths 5% faster, on cells and wires; `flow/time_routed.tcl`), and prints the worst of the two.
+
+The constraints are in ps and fF: `ck4` at 600 MHz (1,667 ps, the input's 2.4 GHz divided by four) with 20 ps of uncertainty; the register port and the controls to the analog blocks with 30% of the period outside the block on each side; `late`, `inwin`, `ckok` and `rst_n` false paths into their synchronisers. The clock-lost bit's asynchronous set from `ckok` is timed as a recovery and removal check against `ck4`.
+
+| Figure | Limit | Flow design run (`build/signoff/flow-dev`) | CI run on a clean clone of 2c8553e |
+|---|---|---|---|
+| Violations after detailed routing (shorts, spacing, antenna nets) | 0 | 0 | 0 |
+| Worst setup slack, slow / fast library, 5% derate (ns) | at least 0 | 0.328 / 0.498 | 0.328 / 0.498 |
+| Worst hold slack, slow / fast library, 5% derate (ns) | at least 0 | 0.053 / 0.015 | 0.053 / 0.015 |
+| Slew, capacitance and fanout violators, slow / fast | | 0 / 0 | |
+
+The routed block (flow design run `build/dev/flow`): 799 cells of 83.1 um2 in a 17.3 by 17.3 um die at 48% use, 68 flip-flops, 92 repair buffers (56 of them for hold at the fast library), a clock tree of 16 cells with 27.7 ps of setup skew, 104 uW at the flow's slow corner. The bench takes 4.5 CPU minutes, most of it in detailed routing (one core). The figure below is the flow's own picture of the routed design, made small by `tools/plots.py --flow build/dev/flow`.
+
+![dactap_ctrl routed](img/routed_logic.png)
+
+The planted layout fault (`tests/faults/flow_fast_corner_slow_library.patch`) gives the flow's fast repair corner the slow library's files, a slip of copying the line above: the flow then repairs hold against the slow library alone, and the routed logic misses hold at the fast one by 7.7 ps (`hold_slack_ns = -0.0077` on a patched copy, by hand and in the CI run on a clean clone of 2c8553e), which CI catches on `logic_hold_slack`.
 
 ## Element delay and band search
 
@@ -400,23 +419,48 @@ The plot above is made by `tools/plots.py --jitter` from the tt design run `buil
 The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. The phase detector takes the outputs of the two load dummies, as in the core. Every `late` flag and every first pump pulse is right (`start_errors = 0`, transistors) at tt, ss and ff in the CI run on a clean clone of d4093d1 (1.75, 1.75 and 1.77 CPU minutes with merged fins, steps of up to 2 ps). The planted start-control fault (the reference enabled on the release) gives `start_errors = 8` at tt on a patched copy, and CI catches it.
 
 
+## Corner crossings
+
+Outside CI, `make crossings` (`tools/crossings.py`) runs every block bench and the start, line, model and loop benches at four crossings of the sign-off corners: slow and cold (ss, 0.665 V, -40 C, passives +15%), fast and hot at low supply (ff, 0.665 V, 125 C, passives -15%), and the passives against the transistors (ss with resistors and capacitors at -15%, ff at +15%). Run on commit 2c8553e's circuits (`build/crossings/CROSSING/BENCH`, transistors; the model's figures from fits at the crossing); the block benches at tt, ss and ff from the same tool (`--only tt,ss,ff`) stand beside them.
+
+| Figure | tt | ss | ff | ss cold | ff hot, 0.665 V | ss, passives -15% | ff, passives +15% |
+|---|---|---|---|---|---|---|---|
+| Bias: reference current (uA) | 10.07 | 9.81 | 9.69 | 7.04 | 14.03 | 11.89 | 6.38 |
+| V-to-I: element current at 0.15 V (uA) | 69.5 | 61.4 | 76.0 | 72.3 | 79.9 | 84.8 | 54.0 |
+| PFD: reset pulse (ps) | 26.8 | 36.3 | 20.7 | 31.0 | 26.7 | 36.3 | 20.7 |
+| Pump: up current, code 1, 0.35 V (uA) | 78.9 | 78.0 | 79.5 | 77.9 | 79.8 | 78.0 | 79.5 |
+| Start control: line enable after the clock's fall (ps) | 21.0 | 26.4 | 17.3 | no operating point | 20.6 | 26.4 | 17.3 |
+| Lock detector: largest skew on both inputs still in the window, of 20, 30, 40, 60 ps | 30 | 40 | 20 | 30 | 20 | 40 | 20 |
+| Receiver | runs | runs | runs | no operating point | runs | runs | runs |
+| Phgen: duty at 2.4 GHz (%) | 50.22 | 50.27 | 50.19 | no operating point | 50.22 | 50.30 | 50.18 |
+| Tapbuf: rising delay (ps) | 18.1 | 26.1 | 12.9 | 23.0 | 15.8 | 22.3 | 14.6 |
+| Divider: duty at 2.4 GHz (%) | 49.92 | 49.52 | 50.12 | 49.69 | 49.80 | 49.52 | 50.12 |
+| Start bench: wrong compares (0) | | | | no operating point | 0 | 0 | 0 |
+| Line: fast end / slow end (ps) | | | | pull deck fails | 14.17 / 45.82 | 15.67 / 46.53 | 16.12 / 83.45 |
+| Line: least overlap between the check levels (%, at least 6) | | | | | 13.7 | **4.79** | 34.7 |
+| Model: lock cycles at 1.6 / 2.4 GHz (at most 2,000) | | | | fits stop | 1,124 / 1,276 | 1,116 / 1,272 | fits stop |
+| Loop: static phase error (ps, at most 4) | | | | | 0.69 | 2.18 | |
+| Loop: power (mW) / model against transistors (%) | | | | | 3.07 / 2.3 | 2.81 / 9.0 | |
+
+The sign-off corners' own line, model and loop figures are in the sections above. Where a crossing shows no figure the bench stopped. Slow and cold: the operating points of the start control, the receiver and the phgen, of the start bench, of the line bench's pull deck and of the model fits' pump deck fail by every stepping method, so the model and loop benches stop in their fits. Passives at +15% at ff: the fits' pulse deck fails its operating point at code 0, so the model and loop benches stop. Passives at -15% at ss: every row is met except the line's overlap between the check levels, 4.79% against the 6% design target. Each is on the pending list with what was tried (`crossing_ss_cold`, `crossing_ff_passives_high`, `crossing_ss_passives_low_guard`), and `doc/failures.md` keeps them. The loop bench's missing-pulse events run only at tt, so those three rows give no value at the crossings, by design of the bench.
+
 ## Blocks
 
-Block figures come from each block's own bench on its transistor schematic; the block notes in `doc/blocks/` hold the full tables and what was not run. The rows of the V-to-I, the phgen and the tapbuf come from their block benches on earlier versions of those cells (the first cut's V-to-I, the phgen and tapbuf before their split) and were not run again on this release; the line, mismatch and loop benches above run them as they are now.
+Block figures come from each block's own bench on its transistor schematic; the block notes in `doc/blocks/` hold the full tables and what was not run. The rows of the V-to-I, the phgen and the tapbuf come from their block benches run again on this release's cells at tt (`make crossings` with `--only tt,ss,ff`, `build/crossings/tt/BLOCK`); the other rows come from their benches on earlier runs and agree with that run's figures where it prints the same ones (PFD pulse 26.8 ps, pump 223 uW, `ckok` falling 1.19 ns after the clock stops, receiver 18.98 ps, divider 6.36 uW).
 
 | Block | Figure at tt | Source |
 |---|---|---|
 | dactap_bias | 10.07 uA reference, 15.0 uW, starts in 9.0 ns | bias bench |
-| dactap_vtoi | element current 96.4 uA at 0.15 V to 141.4 uA at 0.55 V, 599 uW | V-to-I bench |
+| dactap_vtoi | element current 69.5 uA at 0.15 V to 138.1 uA at 0.55 V, 641 uW | V-to-I bench |
 | dactap_pfd | gain 1.03, pulse 26.8 ps, no dead zone at +-5 ps, 12.9 uW | PFD bench |
 | dactap_cp | 117.9 uA up and down at 0.35 V (code 2); pulse cap 64.9 ps up and 66.0 ps down (83.5 and 53.6 ps up at ss and ff); 223 uW pulsing at 2.4 GHz | pump bench, `build/dev/cp-c1-CORNER` |
 | dactap_startctl | enables within 21 ps of the falling clock edge, 1.7 uW | start-control bench |
 | dactap_lockdet | window 34.9 ps, `ckok` falls 1.19 ns after the clock stops (150 kohm presence resistors) | lock-detector bench, rerun at tt only |
 | dactap_inbuf | 18.98 ps on both paths, 0.00 ps skew, 7.2 uW | receiver bench |
-| dactap_phgen | 23.5 ps set and reset delays, duty 50.02%, 10.4 uW | phase-combiner bench |
-| dactap_tapbuf | 21.8 ps delay, 22.3 ps rise on the sampler, 15.8 uW | buffer bench |
+| dactap_phgen | 10.95 ps set and 11.85 ps reset delays, duty 50.22% at 2.4 GHz, 15.4 uW | phase-combiner bench |
+| dactap_tapbuf | 18.07 ps rising and 18.27 ps falling delay, 21.7 ps rise on the sampler | buffer bench |
 | dactap_div4 | divides by 4 at 1.6, 2.4 and 3.0 GHz, 49.9% duty, 6.4 uW | divider bench |
 
 ## Not yet covered
 
-The logic's flow through the stock OpenROAD flow and the crossings of corners are not built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, and the mismatch and loop benches were not run again with every wire load doubled at tt and ff. The CI run on a clean clone of f754d87 took 197.1 CPU minutes for every child, faults included, inside the plan's 200 by less than the tenth that a bench's minutes move between runs with the load of the machine. Each of these stands on the pending list, `signoff/pending`, which CI prints. The block table above comes from block benches of earlier versions of the V-to-I, phgen and tapbuf, and the one-class-at-a-time and element-spread runs of the mismatch section from the line before the second pass; none of them was run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is.
+Every part of the specification is built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, and the mismatch and loop benches were not run again with every wire load doubled at tt and ff. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target. The CI run on a clean clone of 2c8553e took 218.8 CPU minutes for every child, faults included, against the plan's 200; the flow and its fault added 7.8 of them. Each of these stands on the pending list, `signoff/pending`, which CI prints. The one-class-at-a-time and element-spread runs of the mismatch section come from the line before the second pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.

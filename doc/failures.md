@@ -127,3 +127,12 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | CI took 214.6 CPU minutes for every child, faults included, against 200 (CI run on a clean clone of d4093d1, 182.4 of them in the benches) | The three planted faults took 31.5: the pump fault ran the whole model bench at three corners (17.0) and the logic fault every case around the model at every parameter set (8.9), though the logic's own unit bench shows its slip in seconds. | The logic bench runs its unit bench and reset test first and the cases around the model only when the unit bench passes; on a patched copy the logic fault stops it in under a second with `failures = 2`. A first try also ran the pump's DC and AC deck first in the model bench's fits and stopped on pull levels out of order, which stopped the pump fault after 17 s at tt; the CI run on a clean clone of b3c8104 showed that signoff counts a fault as caught only where the row's value goes from pass to fail, and a bench that stops gives no value, so that check was taken out again and the pump fault runs the whole model bench. The CI run on a clean clone of f754d87 took 197.1 CPU minutes for every child, 21.9 of them in the faults. |
 | In the CI run on a clean clone of b3c8104 the logic bench passed its wall time-out of 10 minutes, and its rows gave no value | It had taken 9.8 wall minutes in the run before, with the other benches sharing the eight cores. | The time-out is 25 minutes, as for the line and model benches; the bench's figures are unchanged. |
 | The jitter bench with identical parallel fins merged stopped on a singular matrix at an internal node of a receiver device in its noise deck (design run `build/dev/jitter-tt-m`) | Not looked into: merging was tried on it only for run time. | The jitter bench keeps every device instance, since its noise sources are the instances; it takes 2.50 CPU minutes at tt alone on the machine (`build/dev/jitter-tt-u`). |
+
+## Logic flow and corner crossings
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The stock flow stopped in synthesis on the clock-lost bit: an unmapped `$_ALDFFE_PNP_` cell (flow design run `build/dev/flow1`) | The bit was a flip-flop with an asynchronous load (0 from `reset_n` in reset, 1 on clock loss); the kit's cells have no such flip-flop. | The bit is a flip-flop with an asynchronous set from a low `ckok`, cleared on the `ck4` edges that release `reset_n` and masked to 0 while `reset_n` is low. The logic's unit bench (23 cases, no failure), the reset test (no unknown output) and every case around the model at every set (`make logic`, no failure) pass on it; the planted logic fault was made again on the new code and its unit bench still fails it (2 failures). |
+| At slow and cold (ss, 0.665 V, -40 C) the operating points failed by every stepping method in the block benches of the phgen, the receiver and the start control, in the start bench, in the line bench's pull deck and in the model fits' pump deck (`make crossings`, `build/crossings/ss_cold`) | Not found; the failing nodes are latch and clock nodes (`setin`, `ck`) and the pump's bias, where the leakage that sets a floating node is smallest at -40 C on slow models. | Not mended; on the pending list as `crossing_ss_cold`. Tried: a 100 Gohm shunt on every node lets the phgen and receiver benches converge but not the start control's; the pump deck without `noopiter` converges its first sweep and fails the next (design run `build/crossings/ss_cold/model-mended`), so that change was taken back. |
+| At ff with resistors and capacitors at +15% the model fits' pulse deck failed its operating point at code 0 near the fast end, so the model and loop benches gave no figure (`build/crossings/ff_passives_high`) | The operating point of the detector and pump with the latches held; the failing node is in the bias. | Not applied; on the pending list as `crossing_ff_passives_high`. The deck alone converges there without `noopiter` or with a 100 Gohm shunt (design runs of the deck), which changes the deck at every corner and needs the fits compared at tt, ss and ff first. |
+| At ss with resistors and capacitors at -15% the least overlap between the check levels fell to 4.79% against the 6% design target (`build/crossings/ss_passives_low/line`) | The band steps are capacitors: at -15% each band spans less of the delay, while the V-to-I's range stays. | Not mended; on the pending list as `crossing_ss_passives_low_guard`. |
