@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 2c8553e (`.ci/run`, 37 minutes on eight cores) ended in SIGNOFF OPEN: 29 of the specification's 31 rows were met, the other two (the estimated random jitter and the element current's spread) are on the pending list, and its four planted faults were all caught. Its benches took 192.0 CPU minutes and every child, faults included, 218.8 CPU minutes, over the plan's 200 (the pending row `ci_budget` gives the breakdown). Every analog figure below is the same as in the CI run on a clean clone of f754d87, whose circuits are those of this release; the CI run of 2c8553e printed the same values.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 8d98b8c (`.ci/run`, 33 minutes on eight cores, nothing else running) ended in SIGNOFF OPEN: 29 of the specification's 31 rows were met, the other two (the estimated random jitter and the element current's spread) are on the pending list, and its four planted faults were all caught. Its benches took 176.8 CPU minutes and every child, faults included, 204.4 CPU minutes, 4.4 over the plan's 200 (the pending row `ci_budget` gives the breakdown; the run on a clean clone of 2c8553e, with crossing runs sharing the cores, took 218.8). Every analog figure below is the same as in the CI run on a clean clone of f754d87, whose circuits are those of this release; the CI runs of 2c8553e and 8d98b8c printed the same values.
 
 **Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
@@ -51,7 +51,7 @@ Every figure below names the run that made it, and all come from the transistor 
 
 **Model with the logic** (model bench of that CI run; model): lock from reset in 1,276, 1,272 and 1,128 input cycles at 1.6 GHz and 1,256, 1,268 and 1,280 at 2.4 GHz at tt, ss and ff, against 2,000. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 52.7, 50.2 and 52.1 MHz at tt, 86.9, 61.7 and 92.6 MHz at ss, and 104.2, 63.1 and 60.8 MHz at ff: six of nine inside 35 to 70 MHz, the other three on the pending list with their reasons. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set (`build/sweep-d1.log` of the design run on the committed sets). The logic bench (`make logic`, and the logic bench of that CI run) passes every case at every set, the die between two bands and the missing input pulses included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 
-**Logic through the stock flow** (flow bench of the CI run on a clean clone of 2c8553e; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.328 ns (slow library), worst hold slack 0.015 ns (fast library); 799 cells, 83.1 um2.
+**Logic through the stock flow** (flow bench of the CI runs on clean clones of 2c8553e and 8d98b8c, the same figures; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.328 ns (slow library), worst hold slack 0.015 ns (fast library); 799 cells, 83.1 um2.
 
 **Corner crossings** (`make crossings`, outside CI, transistors and the model fitted at each crossing): at fast and hot at 0.665 V the start, line, model and loop benches meet every row (static phase error 0.69 ps, model against transistors 2.3%), and so do they at ss with the passives at -15% except the line's overlap between the check levels (4.79% against its 6% design target); at slow and cold (-40 C) several decks find no operating point, and at ff with the passives at +15% the fits' pulse deck finds none, so the model and loop benches stop there. The datasheet has the table; the misses are on the pending list.
 

@@ -260,18 +260,18 @@ Run: the logic bench of the CI run on a clean clone of d4093d1 on the committed 
 
 The constraints are in ps and fF: `ck4` at 600 MHz (1,667 ps, the input's 2.4 GHz divided by four) with 20 ps of uncertainty; the register port and the controls to the analog blocks with 30% of the period outside the block on each side; `late`, `inwin`, `ckok` and `rst_n` false paths into their synchronisers. The clock-lost bit's asynchronous set from `ckok` is timed as a recovery and removal check against `ck4`.
 
-| Figure | Limit | Flow design run (`build/signoff/flow-dev`) | CI run on a clean clone of 2c8553e |
+| Figure | Limit | Flow design run (`build/signoff/flow-dev`) | CI runs on clean clones of 2c8553e and 8d98b8c |
 |---|---|---|---|
 | Violations after detailed routing (shorts, spacing, antenna nets) | 0 | 0 | 0 |
 | Worst setup slack, slow / fast library, 5% derate (ns) | at least 0 | 0.328 / 0.498 | 0.328 / 0.498 |
 | Worst hold slack, slow / fast library, 5% derate (ns) | at least 0 | 0.053 / 0.015 | 0.053 / 0.015 |
 | Slew, capacitance and fanout violators, slow / fast | | 0 / 0 | |
 
-The routed block (flow design run `build/dev/flow`): 799 cells of 83.1 um2 in a 17.3 by 17.3 um die at 48% use, 68 flip-flops, 92 repair buffers (56 of them for hold at the fast library), a clock tree of 16 cells with 27.7 ps of setup skew, 104 uW at the flow's slow corner. The bench takes 4.5 CPU minutes, most of it in detailed routing (one core). The figure below is the flow's own picture of the routed design, made small by `tools/plots.py --flow build/dev/flow`.
+The routed block (flow design run `build/dev/flow`): 799 cells of 83.1 um2 in a 17.3 by 17.3 um die at 48% use, 68 flip-flops, 92 repair buffers (56 of them for hold at the fast library), a clock tree of 16 cells with 27.7 ps of setup skew, 104 uW at the flow's slow corner. The bench took 4.1 CPU minutes in the CI run on a clean clone of 8d98b8c, most of it in detailed routing (one core), and its planted fault 3.9. The figure below is the flow's own picture of the routed design, made small by `tools/plots.py --flow build/dev/flow`.
 
 ![dactap_ctrl routed](img/routed_logic.png)
 
-The planted layout fault (`tests/faults/flow_fast_corner_slow_library.patch`) gives the flow's fast repair corner the slow library's files, a slip of copying the line above: the flow then repairs hold against the slow library alone, and the routed logic misses hold at the fast one by 7.7 ps (`hold_slack_ns = -0.0077` on a patched copy, by hand and in the CI run on a clean clone of 2c8553e), which CI catches on `logic_hold_slack`.
+The planted layout fault (`tests/faults/flow_fast_corner_slow_library.patch`) gives the flow's fast repair corner the slow library's files, a slip of copying the line above: the flow then repairs hold against the slow library alone, and the routed logic misses hold at the fast one by 7.7 ps (`hold_slack_ns = -0.0077` on a patched copy, by hand and in the CI runs on clean clones of 2c8553e and 8d98b8c), which CI catches on `logic_hold_slack`.
 
 ## Element delay and band search
 
@@ -463,4 +463,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-Every part of the specification is built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, and the mismatch and loop benches were not run again with every wire load doubled at tt and ff. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target. The CI run on a clean clone of 2c8553e took 218.8 CPU minutes for every child, faults included, against the plan's 200; the flow and its fault added 7.8 of them. Each of these stands on the pending list, `signoff/pending`, which CI prints. The one-class-at-a-time and element-spread runs of the mismatch section come from the line before the second pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
+Every part of the specification is built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, and the mismatch and loop benches were not run again with every wire load doubled at tt and ff. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target. The CI run on a clean clone of 8d98b8c, with nothing else running, took 204.4 CPU minutes for every child, faults included, against the plan's 200; the flow and its fault added 8.0 of them. Each of these stands on the pending list, `signoff/pending`, which CI prints. The one-class-at-a-time and element-spread runs of the mismatch section come from the line before the second pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
