@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 8d98b8c (`.ci/run`, 33 minutes on eight cores, nothing else running) ended in SIGNOFF OPEN: 29 of the specification's 31 rows were met, the other two (the estimated random jitter and the element current's spread) are on the pending list, and its four planted faults were all caught. Its benches took 176.8 CPU minutes and every child, faults included, 204.4 CPU minutes, 4.4 over the plan's 200 (the pending row `ci_budget` gives the breakdown; the run on a clean clone of 2c8553e, with crossing runs sharing the cores, took 218.8). Every analog figure below is the same as in the CI run on a clean clone of f754d87, whose circuits are those of this release; the CI runs of 2c8553e and 8d98b8c printed the same values.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 8d98b8c (`.ci/run`, 33 minutes on eight cores, nothing else running) ended in SIGNOFF OPEN: 29 of the specification's 31 rows were met, the other two (the estimated random jitter and the element current's spread) are on the pending list, and its four planted faults were all caught. Its benches took 176.8 CPU minutes and every child, faults included, 204.4 CPU minutes, 4.4 over the plan's 200 (the pending row `ci_budget` gives the breakdown). The CI run on a clean clone of 59aa0e3, which changes only documents, ended the same way in 37 minutes with 222.4 CPU minutes for every child, with nothing else running either time; the run on a clean clone of 2c8553e, with crossing runs sharing the cores, took 218.8. Every analog figure below is the same as in the CI run on a clean clone of f754d87, whose circuits are those of this release; the CI runs of 2c8553e and 8d98b8c printed the same values.
 
 **Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 

@@ -463,4 +463,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-Every part of the specification is built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, and the mismatch and loop benches were not run again with every wire load doubled at tt and ff. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target. The CI run on a clean clone of 8d98b8c, with nothing else running, took 204.4 CPU minutes for every child, faults included, against the plan's 200; the flow and its fault added 8.0 of them. Each of these stands on the pending list, `signoff/pending`, which CI prints. The one-class-at-a-time and element-spread runs of the mismatch section come from the line before the second pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
+Every part of the specification is built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, and the mismatch and loop benches were not run again with every wire load doubled at tt and ff. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target. The CI run on a clean clone of 8d98b8c, with nothing else running, took 204.4 CPU minutes for every child, faults included, against the plan's 200, and the run on a clean clone of 59aa0e3 (documents only changed) 222.4; the flow and its fault added 8.0 of them. Each of these stands on the pending list, `signoff/pending`, which CI prints. The one-class-at-a-time and element-spread runs of the mismatch section come from the line before the second pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.

@@ -136,4 +136,4 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | At slow and cold (ss, 0.665 V, -40 C) the operating points failed by every stepping method in the block benches of the phgen, the receiver and the start control, in the start bench, in the line bench's pull deck and in the model fits' pump deck (`make crossings`, `build/crossings/ss_cold`) | Not found; the failing nodes are latch and clock nodes (`setin`, `ck`) and the pump's bias, where the leakage that sets a floating node is smallest at -40 C on slow models. | Not mended; on the pending list as `crossing_ss_cold`. Tried: a 100 Gohm shunt on every node lets the phgen and receiver benches converge but not the start control's; the pump deck without `noopiter` converges its first sweep and fails the next (design run `build/crossings/ss_cold/model-mended`), so that change was taken back. |
 | At ff with resistors and capacitors at +15% the model fits' pulse deck failed its operating point at code 0 near the fast end, so the model and loop benches gave no figure (`build/crossings/ff_passives_high`) | The operating point of the detector and pump with the latches held; the failing node is in the bias. | Not applied; on the pending list as `crossing_ff_passives_high`. The deck alone converges there without `noopiter` or with a 100 Gohm shunt (design runs of the deck), which changes the deck at every corner and needs the fits compared at tt, ss and ff first. |
 | At ss with resistors and capacitors at -15% the least overlap between the check levels fell to 4.79% against the 6% design target (`build/crossings/ss_passives_low/line`) | The band steps are capacitors: at -15% each band spans less of the delay, while the V-to-I's range stays. | Not mended; on the pending list as `crossing_ss_passives_low_guard`. |
-| With the flow and its planted fault, every child of CI took 204.4 CPU minutes against 200 (CI run on a clean clone of 8d98b8c, nothing else running; 218.8 on 2c8553e with crossing runs sharing the cores) | The flow costs 4.1 CPU minutes and its fault 3.9, most of each in detailed routing, on top of the 197.1 of the release before; the fits run ten times and are the largest share. | Not mended; on the pending list as `ci_budget`. Tried: a sparser (30%) or denser (55%) floorplan and routing below M6 made the flow no cheaper (264 to 293 CPU seconds against 256 for the configuration kept, flow design runs `build/dev/fv-A` to `fv-C` and `flow1`, sharing the cores), and the charge deck without `noopiter` was no faster. |
+| With the flow and its planted fault, every child of CI took 204.4 CPU minutes against 200 (CI run on a clean clone of 8d98b8c, nothing else running; 222.4 on 59aa0e3, also alone; 218.8 on 2c8553e with crossing runs sharing the cores) | The flow costs 4.1 CPU minutes and its fault 3.9, most of each in detailed routing, on top of the 197.1 of the release before; the fits run ten times and are the largest share. | Not mended; on the pending list as `ci_budget`. Tried: a sparser (30%) or denser (55%) floorplan and routing below M6 made the flow no cheaper (264 to 293 CPU seconds against 256 for the configuration kept, flow design runs `build/dev/fv-A` to `fv-C` and `flow1`, sharing the cores), and the charge deck without `noopiter` was no faster. |
