@@ -2,13 +2,15 @@
 routed design timed at the slow and the fast library corner, each alone in its own session,
 with a 5% derate (flow/time_routed.tcl)."""
 
+import functools
 import json
 import math
 import os
 import pathlib
 import re
 import subprocess
-import sys
+
+import runs
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -35,15 +37,7 @@ class FlowError(Exception):
     """A flow or timing run that did not finish, or a report that can't be read."""
 
 
-def log(message):
-    print(f"[flow] {message}", file=sys.stderr, flush=True)
-
-
-def work_folder():
-    """$SIGNOFF_DIR/flow under signoff, else build/dev/flow."""
-    if os.environ.get("SIGNOFF_DIR"):
-        return pathlib.Path(os.environ["SIGNOFF_DIR"]) / "flow"
-    return ROOT / "build" / "dev" / "flow"
+log = functools.partial(runs.log, "flow")
 
 
 def flow_home():
@@ -159,7 +153,7 @@ def time_corner(work, results, corner, libraries):
 
 def flow():
     """Run the flow and the timing; print the bench's figures."""
-    work = work_folder()
+    work = runs.work_folder("flow")
     work.mkdir(parents=True, exist_ok=True)
     log(f"working in {work}")
     orfs(work, [], work / "flow.log")

@@ -1,13 +1,13 @@
 """Logic bench: dactap_ctrl closed around the real-number model, and the Icarus logic tests."""
 
-import os
+import functools
 import pathlib
 import re
 import subprocess
-import sys
 import time
 
 import icarus
+import runs
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -98,15 +98,7 @@ RESULT = re.compile(r"^logic: ([a-z_0-9]+) = (\S+)$")
 FAILED = re.compile(r"^logic: FAIL (.*)$")
 
 
-def log(message):
-    print(f"[logic] {message}", file=sys.stderr, flush=True)
-
-
-def work_folder():
-    """$SIGNOFF_DIR/logic under signoff, else build/dev/logic."""
-    if os.environ.get("SIGNOFF_DIR"):
-        return pathlib.Path(os.environ["SIGNOFF_DIR"]) / "logic"
-    return ROOT / "build" / "dev" / "logic"
+log = functools.partial(runs.log, "logic")
 
 
 def compile_sets(folder, sets=EVERY_SET):
@@ -299,7 +291,7 @@ def unit_tests(folder):
 
 def logic(dev_corner=None):
     """Run the logic bench and print its figures. The sets of every corner run in either mode."""
-    folder = work_folder()
+    folder = runs.work_folder("logic")
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     log(f"working in {folder}" + (f" (design run from --dev {dev_corner})" if dev_corner else ""))

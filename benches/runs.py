@@ -39,6 +39,13 @@ def log(bench, message):
     print(f"[{bench}] {message}", file=sys.stderr, flush=True)
 
 
+def work_folder(bench):
+    """A command bench's own folder: $SIGNOFF_DIR/BENCH under signoff, else build/dev/BENCH."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return pathlib.Path(os.environ["SIGNOFF_DIR"]) / bench
+    return ROOT / "build" / "dev" / bench
+
+
 class Run:
     """One run folder with the corner's header, the leaf cells and the parents."""
 
