@@ -1,5 +1,6 @@
 # dactap_ctrl through the stock OpenROAD flow on the asap7 platform
-#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk   (flow/run.sh runs it and the timing)
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk   (the flow bench, benches/flow_bench.py,
+#   runs it and then the timing of flow/time_routed.tcl)
 
 export PLATFORM    = asap7
 export DESIGN_NAME = dactap_ctrl
@@ -25,7 +26,7 @@ export HOLD_SLACK_MARGIN  = 20
 # path at the slow library
 export SETUP_SLACK_MARGIN = 50
 
-# About 200 cells: a small square core at moderate use leaves the router room
+# About 550 cells after synthesis: a small square core at moderate use leaves the router room
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2

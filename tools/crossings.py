@@ -29,6 +29,7 @@ CROSSINGS = {
 }
 # The sign-off corners themselves, for the block benches' figures beside the crossings'
 CORNERS = {name: (name, ()) for name in ("tt", "ss", "ff")}
+SETTINGS = {**CROSSINGS, **CORNERS}
 BLOCKS = ("bias", "vtoi", "pfd", "cp", "startctl", "lockdet", "inbuf", "phgen", "tapbuf", "div4")
 SIGNOFF_BENCHES = ("start", "line", "model", "loop")
 # wall time-outs of one run, minutes
@@ -38,7 +39,7 @@ MEASURED = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
 def block_job(crossing, block):
-    corner, at = {**CROSSINGS, **CORNERS}[crossing]
+    corner, at = SETTINGS[crossing]
     deck = f"benches/blocks/{block}_tb.sp"
     cells = subprocess.run([str(PYTHON), "tools/bench_cells.py", deck], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
@@ -49,7 +50,7 @@ def block_job(crossing, block):
 
 
 def signoff_job(crossing, bench):
-    corner, at = {**CROSSINGS, **CORNERS}[crossing]
+    corner, at = SETTINGS[crossing]
     folder = OUT / crossing / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder),
                *[arg for pair in at for arg in ("--at", pair)]]
@@ -128,7 +129,7 @@ def main():
     (OUT / name).write_text(summary(results))
     failed = [f"{crossing} {bench}" for crossing, bench, _, code, *_ in results if code != 0]
     print(f"[crossings] {len(results) - len(failed)} of {len(results)} runs finished; "
-          f"summary in {OUT / 'summary.md'}")
+          f"summary in {OUT / name}")
     return 1 if failed else 0
 
 

@@ -267,7 +267,7 @@ The constraints are in ps and fF: `ck4` at 600 MHz (1,667 ps, the input's 2.4 GH
 | Worst hold slack, slow / fast library, 5% derate (ns) | at least 0 | 0.053 / 0.015 | 0.053 / 0.015 |
 | Slew, capacitance and fanout violators, slow / fast | | 0 / 0 | |
 
-The routed block (flow design run `build/dev/flow`): 799 cells of 83.1 um2 in a 17.3 by 17.3 um die at 48% use, 68 flip-flops, 92 repair buffers (56 of them for hold at the fast library), a clock tree of 16 cells with 27.7 ps of setup skew, 104 uW at the flow's slow corner. The bench took 4.1 CPU minutes in the CI run on a clean clone of 8d98b8c, most of it in detailed routing (one core), and its planted fault 3.9. The figure below is the flow's own picture of the routed design, made small by `tools/plots.py --flow build/dev/flow`.
+The routed block (flow design run `build/dev/flow`): 799 cells of 83.1 um2 in a 17.3 by 17.3 um die at 48% use, 68 flip-flops, 92 repair buffers (56 of them inserted for hold), a clock tree of 16 cells with 27.7 ps of setup skew, 104 uW at the flow's slow corner. The bench took 4.1 CPU minutes in the CI run on a clean clone of 8d98b8c, most of it in detailed routing (one core), and its planted fault 3.9. The figure below is the flow's own picture of the routed design, made small by `tools/plots.py --flow build/dev/flow`.
 
 ![dactap_ctrl routed](img/routed_logic.png)
 
