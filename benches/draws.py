@@ -60,36 +60,55 @@ def instance_stream(seed, instance):
     return np.random.default_rng([seed, zlib.crc32(instance.lower().encode())])
 
 
-def drawn_copy(name, ports, body, seed, instance, sigma=SIGMA):
-    """Text of a copy of one subcircuit with a threshold draw on each device, and the draws."""
+def drawn_copy(name, ports, body, seed, instance, sigma=SIGMA, merged=False):
+    """Text of a copy of one subcircuit with a threshold draw on each device, and the draws.
+
+    With merged, each group of devices on the same nodes, model and sizes runs as one instance
+    with m = the group's size and the mean of the group's draws. The draws are taken in the same
+    order either way, so a merged die is the same die.
+    """
     if any(line[:1] in ("X", "x") for line in body):
         raise DrawError(f"{name} instances subcircuits; only leaves take draws")
     stream = instance_stream(seed, instance)
     copy_name = f"{name}__{instance.lower()}"
     out = [f".subckt {copy_name} {' '.join(ports)}"]
-    draws = []
+    draws, groups = [], {}
     for line in body:
         if is_device(line):
             if re.search(r"\bdelvtrand\s*=", line, re.IGNORECASE):
                 raise DrawError(f"{name}: a device already sets delvtrand: {line}")
+            if re.search(r"\bm\s*=", line, re.IGNORECASE):
+                raise DrawError(f"{name}: a device sets m: {line}")
             draw = float(stream.normal(0.0, sigma))
             draws.append(draw)
-            line = f"{line} delvtrand={draw:.6f}"
+            words = line.split()
+            key = tuple(word.lower() for word in words[1:]) if merged else len(out)
+            if key in groups:
+                groups[key][1].append(draw)
+                continue
+            groups[key] = [len(out), [draw]]
+            out.append(words)
+            continue
         out.append(line)
     if not draws:
         raise DrawError(f"{name} holds no device to draw on")
+    for place, group in groups.values():
+        size = f" m={len(group)}" if len(group) > 1 else ""
+        out[place] = f"{' '.join(out[place])}{size} delvtrand={np.mean(group):.6f}"
     out.append(f".ends {copy_name}")
     return copy_name, "\n".join(out) + "\n", draws
 
 
 class Drawer:
-    """Instances of leaf subcircuits, drawn for one seed when their cell is in `cells`.
+    """Instances of leaf subcircuits, drawn for one seed when their cell is in `cells`; the
+    copies of cells in `merged` run each group of identical parallel fins as one instance.
 
     An instance name met again reuses its copy, so two decks of one seed share their draws.
     """
 
-    def __init__(self, netlist, seed, cells, sigma=SIGMA):
+    def __init__(self, netlist, seed, cells, sigma=SIGMA, merged=()):
         self.library = subcircuits(netlist)
+        self.merged = {cell.lower() for cell in merged}
         self.seed = seed
         self.cells = {cell.lower() for cell in cells}
         unknown = self.cells - set(self.library)
@@ -109,7 +128,7 @@ class Drawer:
         if cell in self.cells and self.seed is not None:
             if name not in self.copies:
                 self.copies[name] = drawn_copy(cell, ports, self.library[cell][1], self.seed,
-                                               name, self.sigma)
+                                               name, self.sigma, cell in self.merged)
             cell = self.copies[name][0]
         return f"{name} {' '.join(nodes)} {cell}"
 

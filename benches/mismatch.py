@@ -125,6 +125,14 @@ SPREAD_SEEDS = tuple(range(1, 25))
 SPREAD_CELLS = ("dactap_bias", "dactap_vtoi")
 SPREAD_INSTANCES = {"dactap_bias": "Xbias", "dactap_vtoi": "Xvtoi"}
 
+# A die's identical parallel fins in the edge path run as one instance with the mean of their
+# draws, to first order the same die. At ss on ten seeds this matched the split netlist within
+# 0.5 mV of lock, 0.13 ps of each die's worst spacing and 0.03% of its duty, at two thirds of the
+# run time. The bias, V-to-I and detector keep every instance: with the V-to-I merged too, its
+# weak-inversion groups lost the second-order share of their draws, eight locks moved by 4.6 to
+# 22.4 mV and two dies went to another band.
+MERGED_CELLS = ("dactap_inbuf", "dactap_mcbl", "dactap_phgen", "dactap_tapbuf")
+
 TAPS = [f"t{k}" for k in range(16)]
 WAVES = ["t16", "refd"] + [f"ph{k}" for k in range(PHASES)] + TAPS
 BIAS_NODES = r"(?:xbias|xvtoi)\.\S+|vbn|vpb"
@@ -678,7 +686,7 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None):
         for include in ("cells.spice", "parents.spice"):
             path = sub.folder / include
             path.write_text(parallel.merge(path.read_text()))
-    drawer = draws.Drawer(library, seed, cells)
+    drawer = draws.Drawer(library, seed, cells, merged=MERGED_CELLS)
     curve = BiasCurve(sub, drawer)
     first_waves, movements, levels, kept = [], [], [], []
 

@@ -120,3 +120,58 @@ def test_expand_maps_ports_and_prefixes_inner_nets():
         drawer.expand("top", {"in": "a"})
     with pytest.raises(DrawError):
         drawer.expand("pair", {"a": "a", "y": "y", "vdd": "vdd", "vss": "0"})
+
+
+# merged groups of identical parallel fins
+SPLIT = """\
+.subckt split a y vdd vss
+Nn1 y a vss vss nmos_lvt l=20n nfin=1
+Nn2 y a vss vss nmos_lvt l=20n nfin=1
+Np1 y a vdd vdd pmos_lvt l=20n nfin=1
+Nn3 y a vss vss nmos_lvt l=20n nfin=1
+Nn4 y a vss vss nmos_lvt l=20n nfin=2
+.ends split
+"""
+
+
+def test_merged_group_takes_the_mean_of_its_draws():
+    ports, body = draws.subcircuits(SPLIT)["split"]
+    _, split_text, split_values = draws.drawn_copy("split", ports, body, 7, "Xs")
+    _, text, values = draws.drawn_copy("split", ports, body, 7, "Xs", merged=True)
+    assert values == split_values
+    devices = [line for line in text.splitlines() if draws.is_device(line)]
+    assert len(devices) == 3
+    assert devices[0].startswith("Nn1 y a vss vss nmos_lvt l=20n nfin=1 m=3 ")
+    group = np.mean([values[0], values[1], values[3]])
+    assert delvt(devices[0])[0] == pytest.approx(group, abs=1e-6)
+    assert delvt(devices[1])[0] == pytest.approx(values[2], abs=1e-6)
+    # another size stays apart
+    assert " m=" not in devices[2] and delvt(devices[2])[0] == pytest.approx(values[4], abs=1e-6)
+    # the unmerged copy keeps one line a device, each with its own draw
+    assert delvt(split_text) == pytest.approx(split_values, abs=1e-6)
+
+
+def test_merged_group_order_does_not_matter():
+    ports, body = draws.subcircuits(SPLIT)["split"]
+    swapped = [body[1], body[0], *body[2:]]
+    _, first, _ = draws.drawn_copy("split", ports, body, 7, "Xs", merged=True)
+    _, second, _ = draws.drawn_copy("split", ports, swapped, 7, "Xs", merged=True)
+    assert delvt(first)[0] == pytest.approx(delvt(second)[0], abs=1e-6)
+
+
+def test_a_device_with_its_own_multiplier_fails():
+    text = ".subckt a y vss\nN1 y y vss vss nmos_lvt l=20n nfin=1 m=2\n.ends a\n"
+    ports, body = draws.subcircuits(text)["a"]
+    with pytest.raises(DrawError):
+        draws.drawn_copy("a", ports, body, 1, "Xa", merged=True)
+
+
+def test_drawer_merges_only_the_cells_it_is_given():
+    text = SPLIT + SPLIT.replace("split", "other")
+    drawer = draws.Drawer(text, 5, ["split", "other"], merged=["split"])
+    drawer.instance("Xa", ["a", "y", "vdd", "vss"], "split")
+    drawer.instance("Xb", ["a", "y", "vdd", "vss"], "other")
+    merged, split = (drawer.copies[name][1] for name in ("Xa", "Xb"))
+    assert sum(draws.is_device(line) for line in merged.splitlines()) == 3
+    assert sum(draws.is_device(line) for line in split.splitlines()) == 5
+    assert drawer.count() == 10
