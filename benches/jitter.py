@@ -514,29 +514,76 @@ def loop_bandwidth(current, slope, capacitance):
     return gain, gain * FREQUENCY / (2 * math.pi)
 
 
+# Terms of the random jitter row and their budgets in fs; the total sums them in squares.
+BUDGET_FS = {"line_thermal": 310, "line_flicker": 50, "vtoi_bias": 150, "pump": 150,
+             "input_path": 120}
+BUDGET_TOTAL_FS = 397
+TARGET_TOTAL_FS = 440
+INPUT_PARTS = ("input_shared", "input_line", "input_reference")
+SOURCE_KEYS = ("line_white", "line_flicker", "vpb", "vpb_slope", "pump", "pump_duty",
+               "pump_current", "shared_white", "shared_flicker", "gate_white", "gate_flicker",
+               "line_dummies", "reference_dummies")
+
+
+def edge_density(white, flicker, frequency):
+    """One-sided density of an edge's jitter from its white variance and its flicker gain^2."""
+    return sampled_white(white, frequency) + flicker / np.asarray(frequency, dtype=float)
+
+
 def budget(sources, bandwidth, frequency=None):
     """Jitter densities of each source on the grid, filtered by the loop, and their rms.
 
     sources holds line_white (variance of one element's edge), line_flicker (sum over the
     element's nodes of gain^2), vpb (density of vpb as the edges see it, V^2/Hz, on the grid),
-    vpb_slope (s/V of the path to tap 16 for a static shift), pump (density of the pump's current while on, A^2/Hz, on the grid),
-    pump_duty, pump_current, input_white and input_flicker (receiver, reference path and the
-    four dummies, as the line's terms).
+    vpb_slope (s/V of the path to tap 16 for a static shift), pump (density of the pump's
+    current while on, A^2/Hz, on the grid), pump_duty, pump_current, shared_white and
+    shared_flicker (the receiver's shared buffer), gate_white and gate_flicker (one receiver
+    gate), and line_dummies and reference_dummies (dummy elements in the line's path and on
+    the detector's inputs). input_path is the sum of its three parts; the total sums the terms
+    of BUDGET_FS in squares.
     """
+    missing = [key for key in SOURCE_KEYS if key not in sources]
+    if missing:
+        raise measure.MeasureError("no jitter source " + ", ".join(missing))
     frequency = grid() if frequency is None else np.asarray(frequency, dtype=float)
     shaping = high_pass(frequency, bandwidth)
+    tracking = low_pass(frequency, bandwidth)
+    gate = edge_density(sources["gate_white"], sources["gate_flicker"], frequency)
+    dummy = edge_density(sources["line_white"], sources["line_flicker"], frequency)
     densities = {
         "line_thermal": ELEMENTS * sampled_white(sources["line_white"], frequency) * shaping,
         "line_flicker": ELEMENTS * sources["line_flicker"] / frequency * shaping,
         "vtoi_bias": sources["vpb_slope"] ** 2 * np.asarray(sources["vpb"]) * shaping,
         "pump": (pump_density(sources["pump"], sources["pump_duty"], sources["pump_current"])
-                 * low_pass(frequency, bandwidth)),
-        "input_path": (sampled_white(sources["input_white"], frequency)
-                       + sources["input_flicker"] / frequency),
+                 * tracking),
+        # the shared buffer moves lin and ref alike, so the detector never sees it
+        "input_shared": edge_density(sources["shared_white"], sources["shared_flicker"],
+                                     frequency),
+        # the line gate and the line's own dummies, corrected by the loop like the elements
+        "input_line": (gate + sources["line_dummies"] * dummy) * shaping,
+        # the reference gate and the detector's input dummies, which the line follows
+        "input_reference": (gate + sources["reference_dummies"] * dummy) * tracking,
+        "input_receiver": edge_density(sources["shared_white"], sources["shared_flicker"],
+                                       frequency) + gate * (shaping + tracking),
+        "input_dummies": dummy * (sources["line_dummies"] * shaping
+                                  + sources["reference_dummies"] * tracking),
     }
+    densities["input_path"] = sum(densities[name] for name in INPUT_PARTS)
     shares = {name: rms(frequency, density) for name, density in densities.items()}
-    total = math.sqrt(sum(value ** 2 for value in shares.values()))
+    total = math.sqrt(sum(shares[name] ** 2 for name in BUDGET_FS))
     return total, shares, frequency, densities
+
+
+def budget_table(figures):
+    """Log lines of each term beside its budget, and the total beside the budget's total."""
+    lines = ["term                 estimate (fs)  budget (fs)"]
+    for name, allowed in BUDGET_FS.items():
+        lines.append(f"{name:<20} {figures[f'rj_{name}_fs']:>13.0f}  {allowed:>11}")
+    for name in INPUT_PARTS:
+        lines.append(f"  {name:<18} {figures[f'rj_{name}_fs']:>13.0f}")
+    lines.append(f"{'total, in squares':<20} {figures['rj_fs']:>13.0f}  {BUDGET_TOTAL_FS:>11}"
+                 f"  (design target {TARGET_TOTAL_FS})")
+    return lines
 
 
 # Kick offsets in ps: the element's after its input crossing, the receiver's after the clock
@@ -585,7 +632,9 @@ def element_noise_deck(band, points):
 
 
 def receiver_noise_deck(points):
-    body = ["Vdd vdd 0 {vdd}", "Vck ck 0 dc 0 ac 1",
+    # The 10 Tohm shunt keeps gmin stepping off a singular matrix at the unloaded reference
+    # gate (ref_b and an output pmos drain, at ss). Its noise is ten decades below the devices'.
+    body = [".options rshunt=1e13", "Vdd vdd 0 {vdd}", "Vck ck 0 dc 0 ac 1",
             "Xin ck vdd vdd lin refx vdd 0 ckb ckbuf lin_b dactap_inbuf_probe"]
     return noise_deck("receiver noise", body, list(RECEIVER_NODES), "vck", points, "receiver")
 
@@ -730,8 +779,12 @@ def measure_sources(run, corner):
     state = bias_point(run, vctrl)
     receiver_delay, element_start, element_delay = element_input(run, band, vctrl, state)
     kicks = kick_plan(receiver_delay, element_start, element_delay)
-    loads = vpb_loads((run.folder / "cells.spice").read_text(),
-                      (run.folder / "parents.spice").read_text())
+    cells, parents = ((run.folder / name).read_text() for name in ("cells.spice", "parents.spice"))
+    loads = vpb_loads(cells, parents)
+    dummies = path_dummies(cells, parents)
+    reference_gate_is_copy(cells)
+    run.log(f"dummy elements: {dummies['line']} in the line's path, {dummies['reference']} on the "
+            f"detector's reference and {dummies['feedback']} on its feedback")
     run.log(f"{len(kicks) - len(VPB_KICKS)} kicks of {KICK_CHARGE * 1e15:.2f} fC and "
             f"{len(VPB_KICKS)} vpb steps of {VPB_STEP * 1e3:.0f} mV in "
             f"{cycles_needed(len(kicks))} cycles; lin and element 2's input cross "
@@ -773,33 +826,121 @@ def measure_sources(run, corner):
         gamma, receiver_offsets)
     return {"band": band, "code": code, "vctrl": vctrl, "params": params, "element": element,
             "receiver": receiver, "common": common, "spread": spread,
-            "element_delay": element_delay,
+            "element_delay": element_delay, "dummies": dummies,
             "vpb_kicks": {node: float(gamma[node][0]) for node in VPB_KICKS}}
 
 
-# Elements of the receiver's outputs and the detector's inputs: the line's dummy, the
-# reference path's two and the load dummy after element 16.
-DUMMIES = 4
 # Elements between the receiver and tap 16, the line's dummy and the sixteen, all on vpb
 PATH_ELEMENTS = ELEMENTS + 1
-# The reference gate is a copy of the line gate with the same load.
-REFERENCE_COPY = ("lin_b", "lin")
+# The receiver's shared buffer, and the line gate whose copy drives ref
+SHARED_NODES = ("ckb", "ckbuf")
+GATE_NODES = ("lin_b", "lin")
+TAP = f"t{ELEMENTS}"
+
+
+def instances_of(body, cell, ports):
+    """(name, {port: net}) of every instance of cell in a subcircuit body."""
+    found = []
+    for text_line in body:
+        fields = text_line.split()
+        if (fields and fields[0][:1].lower() == "x" and fields[-1].lower() == cell
+                and len(fields) == len(ports) + 2):
+            found.append((fields[0], {port.lower(): net.lower()
+                                      for port, net in zip(ports, fields[1:-1])}))
+    return found
+
+
+def library_of(cells, parents, names):
+    library = {**draws.subcircuits(cells), **draws.subcircuits(parents)}
+    missing = [name for name in names if name not in library]
+    if missing:
+        raise spicedata.SpiceDataError("the netlist lacks " + ", ".join(missing))
+    return library
+
+
+def chain_length(elements, start, stop):
+    """Elements on the one path of element inputs to outputs from net start to net stop."""
+    paths = [(start, 0)]
+    found = []
+    while paths:
+        net, count = paths.pop()
+        if net == stop and count:
+            found.append(count)
+            continue
+        if count > len(elements):
+            raise spicedata.SpiceDataError(f"the elements from {start} loop")
+        paths += [(ports["out"], count + 1) for _, ports in elements if ports["in"] == net]
+    if len(found) != 1:
+        raise spicedata.SpiceDataError(f"{len(found)} element paths from {start} to {stop}")
+    return found[0]
+
+
+def path_dummies(cells, parents):
+    """Dummy elements by the transfer that they see, traced from the netlists.
+
+    The line's dummies lie between lin and tap 16 beyond the sixteen elements. The detector's
+    reference dummies lie from ref to its ref input, and its feedback dummies from tap 16 to its
+    fb input.
+    """
+    library = library_of(cells, parents, ("dactap_mcbl", "dactap_pfd", "dactap_vcdl",
+                                          "dactap_core"))
+    vcdl_ports = [port.lower() for port in library["dactap_vcdl"][0]]
+    elements = instances_of(library["dactap_vcdl"][1], "dactap_mcbl",
+                            library["dactap_mcbl"][0])
+    lines = instances_of(library["dactap_core"][1], "dactap_vcdl", vcdl_ports)
+    detectors = instances_of(library["dactap_core"][1], "dactap_pfd", library["dactap_pfd"][0])
+    if len(lines) != 1 or len(detectors) != 1:
+        raise spicedata.SpiceDataError("dactap_core needs one line and one detector")
+    line, detector = lines[0][1], detectors[0][1]
+    # the line's ports that reach the detector's inputs
+    inputs = {}
+    for port in ("ref", "fb"):
+        reached = [name for name, net in line.items() if net == detector[port]]
+        if len(reached) != 1:
+            raise spicedata.SpiceDataError(f"the detector's {port} is not one port of the line")
+        inputs[port] = reached[0]
+    in_line = chain_length(elements, "lin", TAP)
+    if in_line < ELEMENTS:
+        raise spicedata.SpiceDataError(f"{in_line} elements from lin to {TAP}")
+    return {"line": in_line - ELEMENTS,
+            "reference": chain_length(elements, "ref", inputs["ref"]),
+            "feedback": chain_length(elements, TAP, inputs["fb"])}
+
+
+def reference_gate_is_copy(cells):
+    """Fails unless the receiver's reference gate is its line gate with ref for lin."""
+    library = library_of(cells, "", ("dactap_inbuf",))
+    renamed = {"ref": "lin", "ref_b": "lin_b", "ref_s": "lin_s", "en_ref": "en_line"}
+    gates = {"line": [], "reference": []}
+    for text_line in library["dactap_inbuf"][1]:
+        fields = text_line.lower().split()
+        if not fields or not draws.is_device(fields[0]):
+            continue
+        nets = fields[1:5]
+        if any(net in renamed for net in nets):
+            gates["reference"].append(" ".join([renamed.get(net, net) for net in nets]
+                                               + fields[5:]))
+        elif any(net in renamed.values() for net in nets):
+            gates["line"].append(" ".join(fields[1:]))
+    if not gates["line"] or sorted(gates["line"]) != sorted(gates["reference"]):
+        raise spicedata.SpiceDataError("the reference gate is not a copy of the line gate")
+    return len(gates["line"])
 
 
 def estimate(found):
     """The budget from measured sources: each source's rms and the total, with the loop."""
     band, code, vctrl, params = (found[key] for key in ("band", "code", "vctrl", "params"))
     element, receiver, common = found["element"], found["receiver"], found["common"]
+    dummies = found["dummies"]
     frequency = grid()
     slope = line_slope(band, vctrl, params)
     current = float(np.mean(pump_current(vctrl, code, params)))
     gain, bandwidth = loop_bandwidth(current, slope, params["c_ctrl"])
     line_white = sum(node["variance"] for node in element.values())
     line_flicker = sum(node["gain"] ** 2 for node in element.values())
-    receiver_white = (sum(node["variance"] for node in receiver.values())
-                      + sum(receiver[node]["variance"] for node in REFERENCE_COPY))
-    receiver_flicker = (sum(node["gain"] ** 2 for node in receiver.values())
-                        + sum(receiver[node]["gain"] ** 2 for node in REFERENCE_COPY))
+    missing = [node for node in SHARED_NODES + GATE_NODES if node not in receiver]
+    if missing:
+        raise measure.MeasureError("no receiver noise on " + ", ".join(missing))
     element_vpb, sum_ratio, kdl_ratio = vpb_sensitivity(found["vpb_kicks"], slope,
                                                          common["vpb_per_vctrl"])
     if abs(sum_ratio - 1) > VPB_SUM_TOLERANCE:
@@ -811,15 +952,27 @@ def estimate(found):
                "vpb_slope": PATH_ELEMENTS * element_vpb,
                "pump": on_grid(common["pump_frequency"], frequency, common["pump"]),
                "pump_duty": params["pfd_reset"] / PERIOD, "pump_current": current,
-               "input_white": receiver_white + DUMMIES * line_white,
-               "input_flicker": receiver_flicker + DUMMIES * line_flicker}
+               "shared_white": sum(receiver[node]["variance"] for node in SHARED_NODES),
+               "shared_flicker": sum(receiver[node]["gain"] ** 2 for node in SHARED_NODES),
+               # the reference gate takes the line gate's noise, since it is a copy
+               "gate_white": sum(receiver[node]["variance"] for node in GATE_NODES),
+               "gate_flicker": sum(receiver[node]["gain"] ** 2 for node in GATE_NODES),
+               # dummy counts traced through dactap_vcdl and dactap_core by path_dummies
+               "line_dummies": dummies["line"],
+               "reference_dummies": dummies["reference"] + dummies["feedback"]}
     total, shares, frequency, densities = budget(sources, bandwidth, frequency)
     figures = {"rj_fs": total * 1e15,
                **{f"rj_{name}_fs": value * 1e15 for name, value in shares.items()},
+               **{f"budget_{name}_fs": float(value) for name, value in BUDGET_FS.items()},
+               "budget_total_fs": float(BUDGET_TOTAL_FS),
+               "target_total_fs": float(TARGET_TOTAL_FS),
                "loop_gain": gain, "loop_bandwidth_mhz": bandwidth / 1e6,
                "line_kdl_ps_per_v": abs(slope) * 1e12,
                "element_white_fs": math.sqrt(line_white) * 1e15,
-               "receiver_white_fs": math.sqrt(receiver_white) * 1e15,
+               "receiver_white_fs": math.sqrt(sources["shared_white"]
+                                              + 2 * sources["gate_white"]) * 1e15,
+               "shared_white_fs": math.sqrt(sources["shared_white"]) * 1e15,
+               "gate_white_fs": math.sqrt(sources["gate_white"]) * 1e15,
                "white_share_kept": (BAND_HIGH - BAND_LOW) / (FREQUENCY / 2),
                "vpb_per_vctrl": common["vpb_per_vctrl"],
                "vpb_sensitivity_ps_per_mv": PATH_ELEMENTS * element_vpb * 1e9,
@@ -852,3 +1005,7 @@ def jitter(run, corner):
     print(f"kick_cycles = {cycles_needed(sum(map(len, OFFSETS.values())) + len(VPB_KICKS))}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+
+    # log each term beside its budget last
+    for text_line in budget_table(figures):
+        run.log(text_line)

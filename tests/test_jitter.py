@@ -126,32 +126,127 @@ def sources(**changes):
     base = {"line_white": (50 * FS) ** 2, "line_flicker": 0.0,
             "vpb": np.zeros(frequency.size), "vpb_slope": 1e-9,
             "pump": np.zeros(frequency.size), "pump_duty": 0.06, "pump_current": 1e-4,
-            "input_white": 0.0, "input_flicker": 0.0}
+            "shared_white": 0.0, "shared_flicker": 0.0, "gate_white": 0.0,
+            "gate_flicker": 0.0, "line_dummies": 0, "reference_dummies": 0}
     base.update(changes)
     return base
+
+
+def white_through(variance, frequency, bandwidth, shape):
+    """Analytic integral of a sampled white edge variance through a first-order high or
+    low-pass over the grid."""
+    high, low = frequency[-1], frequency[0]
+    arc = bandwidth * (math.atan(high / bandwidth) - math.atan(low / bandwidth))
+    kept = arc if shape == "low" else high - low - arc
+    return variance / (jitter.FREQUENCY / 2) * kept
 
 
 def test_budget_line_white_is_high_passed():
     print("budget: sixteen elements of white jitter, high-passed by the loop")
     total, shares, frequency, _ = jitter.budget(sources(), 100e6)
-    variance = 16 * (50 * FS) ** 2 / (jitter.FREQUENCY / 2)
-    high, low = frequency[-1], frequency[0]
-    expected = variance * (high - low - 100e6 * (math.atan(high / 100e6) - math.atan(low / 100e6)))
+    expected = white_through(16 * (50 * FS) ** 2, frequency, 100e6, "high")
     assert close(shares["line_thermal"] ** 2, expected, 1e-3)
     assert close(total, shares["line_thermal"], 1e-12)
 
 
+def test_budget_line_gate_is_high_passed():
+    print("budget: the line gate and the line's dummy, high-passed like the elements")
+    variance = (60 * FS) ** 2
+    _, shares, frequency, _ = jitter.budget(
+        sources(line_white=0.0, gate_white=variance), 80e6)
+    assert close(shares["input_line"] ** 2,
+                 white_through(variance, frequency, 80e6, "high"), 1e-3)
+    assert close(shares["input_path"] ** 2,
+                 shares["input_line"] ** 2 + shares["input_reference"] ** 2, 1e-9)
+    # one dummy element of the same variance doubles the line's part
+    _, dummy, *_ = jitter.budget(sources(line_white=variance, gate_white=variance,
+                                         line_dummies=1), 80e6)
+    assert close(dummy["input_line"] ** 2, 2 * shares["input_line"] ** 2, 1e-9)
+
+
+def test_budget_reference_is_low_passed():
+    print("budget: the reference gate and the detector's dummies, low-passed by the loop")
+    variance = (60 * FS) ** 2
+    _, shares, frequency, _ = jitter.budget(
+        sources(line_white=variance, reference_dummies=3), 80e6)
+    assert close(shares["input_reference"] ** 2,
+                 white_through(3 * variance, frequency, 80e6, "low"), 1e-3)
+    assert close(shares["input_dummies"], shares["input_reference"], 1e-12)
+    assert shares["input_line"] == 0.0 and shares["input_shared"] == 0.0
+    # the same source under the high-pass carries far more at this bandwidth
+    _, line, *_ = jitter.budget(sources(line_white=variance, line_dummies=3), 80e6)
+    assert line["input_line"] > 2 * shares["input_reference"]
+    # and the low-pass keeps more as the bandwidth grows
+    _, wide, *_ = jitter.budget(sources(line_white=variance, reference_dummies=3), 160e6)
+    assert close(wide["input_reference"] ** 2,
+                 white_through(3 * variance, frequency, 160e6, "low"), 1e-3)
+    assert wide["input_reference"] > 1.3 * shares["input_reference"]
+
+
+def test_budget_shared_buffer_passes_everything():
+    print("budget: the shared buffer reaches tap 16 at every frequency")
+    variance = (60 * FS) ** 2
+    _, shares, frequency, _ = jitter.budget(
+        sources(line_white=0.0, shared_white=variance, shared_flicker=1e-30), 80e6)
+    expected = variance / (jitter.FREQUENCY / 2) * (frequency[-1] - frequency[0])
+    assert close(shares["input_shared"] ** 2, expected + 1e-30 * math.log(1e5), 1e-3)
+    assert close(shares["input_receiver"], shares["input_shared"], 1e-12)
+    # a gate's noise splits between the two paths and comes back whole
+    _, gate, *_ = jitter.budget(sources(line_white=0.0, gate_white=variance), 80e6)
+    assert close(gate["input_receiver"] ** 2, expected, 1e-3)
+
+
 def test_budget_sums_in_squares_either_way():
     print("budget: line and input path swapped give the same total, shares swapped")
-    one = jitter.budget(sources(line_white=0.0, line_flicker=1e-30, input_white=(80 * FS) ** 2),
-                        50e6)
+    one = jitter.budget(sources(line_white=0.0, line_flicker=1e-30,
+                                shared_white=(80 * FS) ** 2), 50e6)
     two = jitter.budget(sources(line_white=0.0, line_flicker=1e-30 / 4,
-                                input_white=(40 * FS) ** 2), 50e6)
+                                shared_white=(40 * FS) ** 2), 50e6)
     assert one[1]["input_path"] > one[1]["line_flicker"] / 100
     assert close(one[1]["input_path"], 2 * two[1]["input_path"], 1e-9)
     assert close(one[1]["line_flicker"], 2 * two[1]["line_flicker"], 1e-9)
     for total, shares, *_ in (one, two):
-        assert close(total, math.sqrt(sum(value ** 2 for value in shares.values())), 1e-12)
+        assert close(total, math.sqrt(sum(shares[name] ** 2 for name in jitter.BUDGET_FS)),
+                     1e-12)
+
+
+def test_input_parts_sum_in_squares_either_way():
+    print("budget: the input path's parts in either order give one input path")
+    variance = (70 * FS) ** 2
+    one = jitter.budget(sources(line_white=(30 * FS) ** 2, shared_white=variance,
+                                gate_white=variance / 4, line_dummies=1,
+                                reference_dummies=3), 60e6)[1]
+    two = jitter.budget(sources(line_white=(30 * FS) ** 2, shared_white=variance / 4,
+                                gate_white=variance, line_dummies=1,
+                                reference_dummies=3), 60e6)[1]
+    for shares in (one, two):
+        parts = sum(shares[name] ** 2 for name in jitter.INPUT_PARTS)
+        assert close(shares["input_path"] ** 2, parts, 1e-9)
+        assert close(shares["input_path"] ** 2,
+                     shares["input_receiver"] ** 2 + shares["input_dummies"] ** 2, 1e-9)
+    assert one["input_shared"] > 1.9 * two["input_shared"]
+    assert two["input_line"] > one["input_line"] and two["input_reference"] > one["input_reference"]
+
+
+def test_budget_refuses_a_missing_source():
+    print("budget: a missing receiver source fails")
+    incomplete = sources()
+    del incomplete["gate_white"]
+    with pytest.raises(MeasureError):
+        jitter.budget(incomplete, 50e6)
+
+
+def test_budget_table_lists_every_term():
+    print("budget: the log carries each term beside its budget and the total")
+    figures = {f"rj_{name}_fs": 100.0 for name in list(jitter.BUDGET_FS) + list(jitter.INPUT_PARTS)}
+    figures["rj_fs"] = 250.0
+    lines = jitter.budget_table(figures)
+    assert any("line_thermal" in line and line.split()[-1] == "310" for line in lines)
+    assert "397" in lines[-1] and "440" in lines[-1] and "250" in lines[-1]
+    assert math.isclose(math.sqrt(sum(value ** 2 for value in jitter.BUDGET_FS.values())),
+                        jitter.BUDGET_TOTAL_FS, abs_tol=1)
+    with pytest.raises(KeyError):
+        jitter.budget_table({"rj_fs": 250.0})
 
 
 def test_budget_pump_is_low_passed():
@@ -413,3 +508,55 @@ def test_the_bias_point_deck_shunts_every_node():
     print("the V-to-I's tap node met a singular matrix at tt without the shunt")
     deck = jitter.bias_deck(0.398)
     assert ".options rshunt=1e13" in deck and "Vc vctrl 0 0.398000" in deck
+
+
+# dummy elements and the receiver's gates, from the netlists
+def netlists():
+    cells = "".join((ROOT / "circuits" / f"{name}.sp").read_text()
+                    for name in ("dactap_mcbl", "dactap_pfd", "dactap_inbuf"))
+    parents = "".join((ROOT / "circuits" / f"{name}.sp").read_text()
+                      for name in ("dactap_vcdl", "dactap_core"))
+    return cells, parents
+
+
+def test_path_dummies_of_the_line():
+    print("dummies: one in the line's path, two on the reference, one on the feedback")
+    assert jitter.path_dummies(*netlists()) == {"line": 1, "reference": 2, "feedback": 1}
+
+
+def test_path_dummies_refuse_swapped_detector_inputs():
+    print("dummies: a detector with its inputs swapped finds no reference path and fails")
+    cells, parents = netlists()
+    swapped = parents.replace("Xpfd refd fb", "Xpfd fb refd")
+    assert swapped != parents
+    with pytest.raises(SpiceDataError):
+        jitter.path_dummies(cells, swapped)
+
+
+def test_path_dummies_refuse_a_broken_reference():
+    print("dummies: a line whose reference path ends nowhere fails")
+    cells, _ = netlists()
+    parents = (CASES / "jitter_vcdl_open_reference.sp").read_text()
+    with pytest.raises(SpiceDataError):
+        jitter.path_dummies(cells, parents)
+    with pytest.raises(SpiceDataError):
+        jitter.path_dummies(cells, "")
+
+
+def test_reference_gate_is_a_copy():
+    print("receiver: the reference gate is the line gate device for device")
+    cells, _ = netlists()
+    assert jitter.reference_gate_is_copy(cells) > 0
+    changed = cells.replace("Nnro1 ref ref_b vss vss nmos_lvt l=20n nfin=2",
+                            "Nnro1 ref ref_b vss vss nmos_lvt l=20n nfin=1")
+    assert changed != cells
+    with pytest.raises(SpiceDataError):
+        jitter.reference_gate_is_copy(changed)
+    with pytest.raises(SpiceDataError):
+        jitter.reference_gate_is_copy("")
+
+
+def test_the_receiver_noise_deck_shunts_every_node():
+    print("the unloaded reference gate met a singular matrix at ss without the shunt")
+    deck = jitter.receiver_noise_deck([("ckb", {"vck": 0.1, "vhckb": 0.5})])
+    assert ".options rshunt=1e13" in deck and "alter @vck[dc] = 0.100000" in deck

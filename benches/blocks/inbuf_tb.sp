@@ -33,15 +33,24 @@ Renl16 ensl16 enl16 200
 X24 ck24 enl24 enr24 lin24 ref24 vdd24 0 dactap_inbuf
 X16 ck16 enl16 enr16 lin16 ref16 vdd16 0 dactap_inbuf
 
-* load each output with one MCBL element in band 0
-Xml24 lin24 mlo24 vpb 0 0 0 vload 0 dactap_mcbl
-Xmr24 ref24 mro24 vpb 0 0 0 vload 0 dactap_mcbl
-Xml16 lin16 mlo16 vpb 0 0 0 vload 0 dactap_mcbl
-Xmr16 ref16 mro16 vpb 0 0 0 vload 0 dactap_mcbl
-Cml24 mlo24 0 {6f*cfac}
-Cmr24 mro24 0 {6f*cfac}
-Cml16 mlo16 0 {6f*cfac}
-Cmr16 mro16 0 {6f*cfac}
+* load each output with two MCBL elements in band 0
+* The line's elements are doubled, so each output drives two element inputs (32 nmos fins).
+Xml24a lin24 mlo24a vpb 0 0 0 vload 0 dactap_mcbl
+Xml24b lin24 mlo24b vpb 0 0 0 vload 0 dactap_mcbl
+Xmr24a ref24 mro24a vpb 0 0 0 vload 0 dactap_mcbl
+Xmr24b ref24 mro24b vpb 0 0 0 vload 0 dactap_mcbl
+Xml16a lin16 mlo16a vpb 0 0 0 vload 0 dactap_mcbl
+Xml16b lin16 mlo16b vpb 0 0 0 vload 0 dactap_mcbl
+Xmr16a ref16 mro16a vpb 0 0 0 vload 0 dactap_mcbl
+Xmr16b ref16 mro16b vpb 0 0 0 vload 0 dactap_mcbl
+Cml24a mlo24a 0 {6f*cfac}
+Cml24b mlo24b 0 {6f*cfac}
+Cmr24a mro24a 0 {6f*cfac}
+Cmr24b mro24b 0 {6f*cfac}
+Cml16a mlo16a 0 {6f*cfac}
+Cml16b mlo16b 0 {6f*cfac}
+Cmr16a mro16a 0 {6f*cfac}
+Cmr16b mro16b 0 {6f*cfac}
 
 .options method=trap
 
