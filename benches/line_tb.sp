@@ -55,42 +55,77 @@ Xsa pha vdd 0 dactap_sampler
 .ic v(xdl.sa3)={vdd}
 .ic v(xdl.sa4)={vdd}
 .ic v(xdl.sa5)={vdd}
+.ic v(xdl.sa6)={vdd}
+.ic v(xdl.sa7)={vdd}
+.ic v(xdl.sa8)={vdd}
+.ic v(xdl.sa9)={vdd}
+.ic v(xdl.sa10)={vdd}
 .ic v(xdo.outb)={vdd}
 .ic v(xdo.sa1)={vdd}
 .ic v(xdo.sa2)={vdd}
 .ic v(xdo.sa3)={vdd}
 .ic v(xdo.sa4)={vdd}
 .ic v(xdo.sa5)={vdd}
+.ic v(xdo.sa6)={vdd}
+.ic v(xdo.sa7)={vdd}
+.ic v(xdo.sa8)={vdd}
+.ic v(xdo.sa9)={vdd}
+.ic v(xdo.sa10)={vdd}
 .ic v(xdr.outb)={vdd}
 .ic v(xdr.sa1)={vdd}
 .ic v(xdr.sa2)={vdd}
 .ic v(xdr.sa3)={vdd}
 .ic v(xdr.sa4)={vdd}
 .ic v(xdr.sa5)={vdd}
+.ic v(xdr.sa6)={vdd}
+.ic v(xdr.sa7)={vdd}
+.ic v(xdr.sa8)={vdd}
+.ic v(xdr.sa9)={vdd}
+.ic v(xdr.sa10)={vdd}
 .ic v(xe1.outb)={vdd}
 .ic v(xe1.sa1)={vdd}
 .ic v(xe1.sa2)={vdd}
 .ic v(xe1.sa3)={vdd}
 .ic v(xe1.sa4)={vdd}
 .ic v(xe1.sa5)={vdd}
+.ic v(xe1.sa6)={vdd}
+.ic v(xe1.sa7)={vdd}
+.ic v(xe1.sa8)={vdd}
+.ic v(xe1.sa9)={vdd}
+.ic v(xe1.sa10)={vdd}
 .ic v(xe2.outb)={vdd}
 .ic v(xe2.sa1)={vdd}
 .ic v(xe2.sa2)={vdd}
 .ic v(xe2.sa3)={vdd}
 .ic v(xe2.sa4)={vdd}
 .ic v(xe2.sa5)={vdd}
+.ic v(xe2.sa6)={vdd}
+.ic v(xe2.sa7)={vdd}
+.ic v(xe2.sa8)={vdd}
+.ic v(xe2.sa9)={vdd}
+.ic v(xe2.sa10)={vdd}
 .ic v(xe3.outb)={vdd}
 .ic v(xe3.sa1)={vdd}
 .ic v(xe3.sa2)={vdd}
 .ic v(xe3.sa3)={vdd}
 .ic v(xe3.sa4)={vdd}
 .ic v(xe3.sa5)={vdd}
+.ic v(xe3.sa6)={vdd}
+.ic v(xe3.sa7)={vdd}
+.ic v(xe3.sa8)={vdd}
+.ic v(xe3.sa9)={vdd}
+.ic v(xe3.sa10)={vdd}
 .ic v(xe4.outb)={vdd}
 .ic v(xe4.sa1)={vdd}
 .ic v(xe4.sa2)={vdd}
 .ic v(xe4.sa3)={vdd}
 .ic v(xe4.sa4)={vdd}
 .ic v(xe4.sa5)={vdd}
+.ic v(xe4.sa6)={vdd}
+.ic v(xe4.sa7)={vdd}
+.ic v(xe4.sa8)={vdd}
+.ic v(xe4.sa9)={vdd}
+.ic v(xe4.sa10)={vdd}
 .ic v(xga.kb)={vdd}
 .ic v(xga.ra)={vdd}
 .ic v(xga.rn)={vdd}

@@ -419,7 +419,7 @@ def test_the_element_source_is_read_from_the_element():
     assert lines[0] == ".subckt element_source vpb drain vdd"
     devices = [line for line in lines if line.startswith("N")]
     resistors = [line for line in lines if line.startswith("R")]
-    assert len(devices) == len(resistors) == 5
+    assert len(devices) == len(resistors) == 10
     assert all(line.split()[1:3] == ["drain", "vpb"] for line in devices)
     assert all(line.split()[1] == "vdd" for line in resistors)
 
