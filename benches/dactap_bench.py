@@ -26,7 +26,7 @@ import fit as model_fit  # noqa: E402
 
 def open_run(args, bench, name, required=runs.LEAVES, merged=True):
     """The bench's run folder; merged, identical parallel fins run as one instance (benches
-    without draws or device noise)."""
+    without draws), or only in the cells that merged names."""
     behavioural = [leaf for leaf in (args.behavioural or "").split(",") if leaf]
     if behavioural == ["all"]:
         behavioural = list(runs.LEAVES)
@@ -80,7 +80,7 @@ def mismatch(args):
 
 def jitter(args):
     import jitter as bench
-    run = open_run(args, "jitter", "jitter", merged=False)
+    run = open_run(args, "jitter", "jitter", merged=bench.MERGED_CELLS)
     # the committed parameter set of the run's process corner gives the lock point and the loop
     bench.jitter(run, args.dev or runs.process_name())
 

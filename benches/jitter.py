@@ -21,6 +21,10 @@ PERIOD = 1 / FREQUENCY
 ELEMENTS = 16
 BAND_LOW, BAND_HIGH = 10e3, 1e9
 
+# The line's identical parallel fins run as one instance with m, whose noise ngspice scales by
+# m as it would sum the instances'. The receiver and V-to-I keep every instance.
+MERGED_CELLS = ("dactap_mcbl", "dactap_phgen", "dactap_tapbuf")
+
 # kick transient
 SETTLE_CYCLES = 6
 TIMING_CYCLES = 3

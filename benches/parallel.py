@@ -4,8 +4,10 @@ The cells split a wide transistor into instances of one or two fins, so that a m
 draws each fin on its own. Without draws the instances of one group carry the same current, and
 one instance with m = N stamps the same matrix: the short line's delays at tt agreed to the
 femtosecond with the split netlist, at half the run time, since the kit's transistor model is
-evaluated once a group rather than once a fin. Benches with draws (mismatch) and the jitter bench,
-whose noise sources are the instances themselves, keep the split netlist.
+evaluated once a group rather than once a fin. The mismatch bench's dies take a draw on every
+instance. The jitter bench merges the line's cells alone: ngspice scales a device's noise by m as it
+would add the instances' noise, and at ss every figure it prints agreed to four digits with the
+split netlist at a little over half the run time.
 """
 
 import re
@@ -52,10 +54,13 @@ def multiplier(words):
     return value, words[:found[0]] + words[found[0] + 1:]
 
 
-def merge(text):
+def merge(text, names=None):
     """The netlist with each group of devices on the same nodes, model and sizes as one
-    instance, named as the group's first, with m = the group's total; all else unchanged."""
+    instance, named as the group's first, with m = the group's total; all else unchanged.
+    With names, only the subcircuits of those names are merged."""
     out, groups, order = [], {}, []
+    kept = None if names is None else {name.lower() for name in names}
+    merging = kept is None
 
     def flush():
         for key in order:
@@ -67,7 +72,7 @@ def merge(text):
     inside = False
     for line in joined(text):
         words = line.split()
-        if words and DEVICE.match(words[0]):
+        if words and DEVICE.match(words[0]) and merging:
             if len(words) < FIELDS:
                 raise ParallelError(f"device line with {len(words)} fields: {line.strip()}")
             count, words = multiplier(words)
@@ -83,11 +88,13 @@ def merge(text):
                 raise ParallelError("a subcircuit opens inside another")
             flush()
             inside = True
+            merging = kept is None or (len(words) > 1 and words[1].lower() in kept)
         elif ENDS.match(line):
             if not inside:
                 raise ParallelError(".ends outside a subcircuit")
             flush()
             inside = False
+            merging = kept is None
         out.append(line)
     if inside:
         raise ParallelError("the netlist ends inside a subcircuit")

@@ -60,9 +60,11 @@ class Run:
         cells = swap_behavioural(cells, behavioural)
         parents = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in PARENTS)
         parents += "\n" + (HERE / "sampler.sp").read_text()
-        # Runs without draws simulate each group of identical parallel fins as one instance.
+        # Runs without draws simulate each group of identical parallel fins as one instance;
+        # merged may also name the only cells to merge.
         if merged:
-            cells, parents = parallel.merge(cells), parallel.merge(parents)
+            names = None if merged is True else merged
+            cells, parents = parallel.merge(cells, names), parallel.merge(parents, names)
         (folder / "cells.spice").write_text(cells)
         (folder / "parents.spice").write_text(parents)
 

@@ -87,3 +87,16 @@ def test_project_cells_keep_their_totals():
 def test_garbled_netlists_fail(text):
     with pytest.raises(ParallelError):
         parallel.merge(text)
+
+
+def test_merges_only_the_named_cells():
+    text = CELL.replace(".subckt other in out vdd vss\n", ".subckt other in out vdd vss\n"
+                        "Nn0 out in vss vss nmos_lvt l=20n nfin=1\n")
+    assert parallel.count(text) == (9, 11)
+    only_other = parallel.merge(text, ["OTHER"])
+    stage, other = only_other.split(".ends stage")
+    assert stage.count("\nNn") == 3 and "Nk2 out in vss vss nmos_lvt l=20n nfin=2 m=3" in stage
+    assert "Nn0 out in vss vss nmos_lvt l=20n nfin=1 m=2" in other
+    assert parallel.count(only_other) == (8, 11)
+    assert parallel.count(parallel.merge(text, ["stage"])) == (6, 11)
+    assert parallel.count(parallel.merge(text, ["nothing"])) == (9, 11)
