@@ -5,7 +5,7 @@ BLOCKS = bias vtoi pfd cp startctl lockdet inbuf phgen tapbuf div4
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
-.PHONY: venv loop model line jitter mismatch logic flow crossings sweep drift classes elements wire test signoff pending \
+.PHONY: venv loop model line jitter mismatch mismatch-seeds logic flow crossings sweep drift classes elements wire test signoff pending \
 	plots params bench-loop bench-start \
 	$(addprefix block-,$(BLOCKS))
 
@@ -36,6 +36,10 @@ jitter: venv
 # Spacing and duty over ten seeds at one corner
 mismatch: venv
 	signoff sim $(CONFIG) mismatch --corner $(CORNER)
+
+# The mismatch bench on a second set of ten seeds (11 to 20) at one corner, outside sign-off
+mismatch-seeds: venv
+	$(PYTHON) benches/dactap_bench.py mismatch --dev $(CORNER) --seeds 11-20 --tag=-seeds
 
 # Drift of the line with supply and temperature at every corner, for the check levels' guard
 drift: venv

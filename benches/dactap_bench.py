@@ -69,13 +69,29 @@ def mismatch(args):
         return
     # the committed parameter set of the run's process corner centres the lock search
     corner = args.dev or runs.process_name()
+    seeds = args.seeds or bench.SEEDS
     if args.elements:
-        bench.element_sigma(run, corner, bench.SEEDS[:args.elements])
+        bench.element_sigma(run, corner, seeds[:args.elements])
     elif args.classes:
         only = [name for name in (args.only or "").split(",") if name]
-        bench.classes(run, corner, bench.SEEDS[:args.classes], only)
+        bench.classes(run, corner, seeds[:args.classes], only)
     else:
-        bench.mismatch(run, corner)
+        bench.mismatch(run, corner, seeds)
+
+
+def seed_list(text):
+    """Seeds from a range (11-20) or a comma-separated list (11,14,15)."""
+    try:
+        if "-" in text:
+            first, last = (int(end) for end in text.split("-"))
+            seeds = tuple(range(first, last + 1))
+        else:
+            seeds = tuple(int(seed) for seed in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"no seeds in {text!r}: give 11-20 or 11,12") from None
+    if not seeds or min(seeds) < 1 or len(set(seeds)) != len(seeds):
+        raise argparse.ArgumentTypeError(f"{text!r} gives no distinct positive seeds")
+    return seeds
 
 
 def jitter(args):
@@ -138,6 +154,9 @@ def main():
                         help="with mismatch: rise and fall spread of one element over SEEDS seeds")
     parser.add_argument("--only", metavar="CLASSES",
                         help="with --classes: comma-separated classes (receiver, mcbl, phgen, tapbuf)")
+    parser.add_argument("--seeds", type=seed_list, metavar="SEEDS",
+                        help="with mismatch: the dies' seeds instead of 1-10 (11-20 or 11,12); "
+                             "the element current's spread keeps its own")
     parser.add_argument("--spread-only", action="store_true",
                         help="with mismatch: only the element current's spread over the dies")
     parser.add_argument("--spread-group", metavar="GROUPS",
@@ -148,6 +167,8 @@ def main():
         parser.error("deck needs the path of a deck")
     if args.spread_group and not args.spread_only:
         parser.error("--spread-group goes with --spread-only")
+    if args.seeds and (args.bench != "mismatch" or args.spread_only):
+        parser.error("--seeds goes with mismatch, and not with --spread-only")
     started = time.time()
     cpu_started = cpu_seconds()
     try:

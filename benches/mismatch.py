@@ -175,14 +175,33 @@ def instances(drawer, band):
     return bands + lines
 
 
-def bias_deck(drawer, vctrl):
+def bias_deck(drawer, vctrl, start=None):
+    """Operating point of bias and V-to-I at vctrl, from start (bias_point's names) where given.
+
+    With a start every node is set to it by .nodeset. Without one the deck goes straight to
+    gmin stepping, as every deck here does.
+    """
     body = [drawer.instance("Xbias", ["vdd", "vbn", "vdd", "0"], "dactap_bias"),
             drawer.instance("Xvtoi", ["vctrl", "vbn", "vpb", "vdd", "0"], "dactap_vtoi")]
+    head = runs.DECK_HEAD
+    nodesets = []
+    if start is not None:
+        # Drop noopiter so that Newton runs from the start before any stepping. At ss the
+        # stepping from zero passed a singular matrix at the V-to-I's nfc5 in one of 1,800
+        # points of seeds 11 to 20, while Newton from the undrawn die's point at 0.32 V converged
+        # at every one of 550 points from 0 V to vdd. At tt and ff two dies of fifteen still
+        # stepped from the undrawn point (seed 5 at tt holds the bias's start-up node x at
+        # 0.27 V, 7 mV undrawn), and at tt none stepped from a point of its own.
+        head = head.replace(" noopiter", "")
+        nodesets = [f".nodeset v({node})={value:.6f}" for node, value in sorted(start.items())]
     # A 10 Tohm shunt on every node keeps gmin stepping from a singular matrix at a device that
     # carries no current in some dies (seed 5 at ss in band 0 at 0.3825 V); it leaks under 0.1 pA.
-    lines = ["dactap mismatch bias point", runs.DECK_HEAD, ".options rshunt=1e13",
+    # With the head's tolerances Newton from a nearby point stopped up to 39 uV of vpb away from
+    # the stepped solution, four times VPB_TOLERANCE, and the vpb solve took extra points. With
+    # these, points from three starts agreed within 1 uV.
+    lines = ["dactap mismatch bias point", head, ".options rshunt=1e13 reltol=1e-5 abstol=1e-12",
              drawer.definitions(), "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vctrl:.5f}", *body,
-             ".control", "op", "print all", ".endc", ".end"]
+             *nodesets, ".control", "op", "print all", 'echo "printed = 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -435,23 +454,75 @@ def interpolate(levels, figures):
     return vctrl, spacing, duty
 
 
-def bias_point(run, drawer, vctrl, name):
+class Steppings:
+    """Decks run, those that took a stepping, and the hazards reported."""
+
+    def __init__(self):
+        self.guard = threading.Lock()
+        self.decks, self.stepped, self.hazards = 0, 0, []
+
+    def add(self, run, name, found):
+        with self.guard:
+            self.decks += 1
+            self.stepped += found.started > 0
+            self.hazards += [f"{run.folder.name}/{name}: {hazard}" for hazard in found.hazards]
+        for hazard in found.hazards:
+            run.log(f"{name}: hazard, {hazard}")
+
+    def figures(self):
+        return {"decks_run": self.decks, "decks_stepped": self.stepped,
+                "stepping_hazards": len(self.hazards)}
+
+
+STEPPINGS = Steppings()
+
+
+def simulate(run, name, deck, stop_time):
+    """run.simulate, where a stepping that completes is counted and its hazards logged, and one
+    that fails still fails the deck."""
+    text = run.simulate(name, deck, stop_time, stepped_singular=True)
+    STEPPINGS.add(run, name, spicedata.read_steppings(text, stepped_singular=True))
+    return text
+
+
+def bias_point(run, drawer, vctrl, name, start=None):
     """Node voltages of bias and V-to-I at vctrl, as .ic values for the transient."""
-    text = run.simulate(name, bias_deck(drawer, vctrl), None)
+    text = simulate(run, name, bias_deck(drawer, vctrl, start), None)
+    spicedata.read_figures(text, ["printed"])
     return spicedata.read_node_voltages(text, BIAS_NODES, ("vbn", "vpb"))
 
 
 class BiasCurve:
-    """Bias points of one die's bias and V-to-I, each vctrl run once."""
+    """Bias points of one die's bias and V-to-I, each vctrl run once.
 
-    def __init__(self, run, drawer):
-        self.run, self.drawer, self.points = run, drawer, {}
+    Each point starts from the die's own point nearest it, or, before the die has one, from the
+    undrawn die's nearest point, where an undrawn curve is given.
+    """
+
+    def __init__(self, run, drawer, undrawn=None):
+        self.run, self.drawer, self.undrawn, self.points = run, drawer, undrawn, {}
+        self.guard = threading.Lock()
+
+    def _nearest(self, vctrl):
+        if not self.points:
+            return None
+        return self.points[min(self.points, key=lambda level: abs(level - vctrl))]
+
+    def nearest(self, vctrl):
+        """The solved point nearest vctrl, or None before the first."""
+        with self.guard:
+            return self._nearest(vctrl)
 
     def state(self, vctrl):
         key = round(vctrl, 5)
-        if key not in self.points:
-            self.points[key] = bias_point(self.run, self.drawer, key, f"bias{len(self.points) + 1}")
-        return self.points[key]
+        with self.guard:
+            if key not in self.points:
+                start = self._nearest(key)
+                if start is None and self.undrawn is not None:
+                    start = self.undrawn.nearest(key)
+                self.points[key] = bias_point(self.run, self.drawer, key,
+                                              f"bias{len(self.points) + 1}", start)
+            return self.points[key]
 
     def vpb(self, vctrl):
         return self.state(vctrl)["vpb"]
@@ -669,8 +740,10 @@ def settled_level(run_level, vctrl, hold, start, log):
         return run_level(vctrl, LONG, start)
 
 
-def seed_run(run, library, seed, cells, band, centre, span, reference=None):
+def seed_run(run, library, seed, cells, band, centre, span, reference=None, curve=None):
     """Lock of one seed (None: no draws) in one band, with its figures there.
+
+    curve holds the die's bias points, shared by its bands; without it the band takes its own.
 
     With reference, the nominal line's lock in this band, the die takes single levels placed
     and corrected by it. Without, levels from centre - span and centre + span until two bracket
@@ -687,14 +760,14 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None):
             path = sub.folder / include
             path.write_text(parallel.merge(path.read_text()))
     drawer = draws.Drawer(library, seed, cells, merged=MERGED_CELLS)
-    curve = BiasCurve(sub, drawer)
+    curve = BiasCurve(sub, drawer) if curve is None else curve
     first_waves, movements, levels, kept = [], [], [], []
 
     def run_level(vctrl, hold, start):
         index = len(kept) + 1
         hold = COLD if start is None else hold
         deck, nets = transient_deck(drawer, band, vctrl, curve.state(vctrl), run.vdd, hold, start)
-        text = sub.simulate(f"level{index}", deck, hold.stop)
+        text = simulate(sub, f"level{index}", deck, hold.stop)
         (sub.folder / "mismatch.txt").rename(sub.folder / f"level{index}.txt")
         waves = spicedata.read_wrdata(sub.folder / f"level{index}.txt", WAVES)
         # a level that did not settle is counted but keeps no state
@@ -769,27 +842,34 @@ def errors(result):
     return spacing_error, duty_error
 
 
-def die_locks(run, library, seed, cells, first, reference_for=None, bracket_for=None):
+def die_locks(run, library, seed, cells, first, reference_for=None, bracket_for=None,
+              undrawn=None):
     """A die's lock in a band, run once when first asked; OutsideLevels where it has none in
     the control range. first = (band, centre, span, reference) starts the die in that band,
     from the nominal line's lock there where reference holds it. Any other band starts from
     the nominal line's lock in that band where reference_for(band) gives one, else as a bracket
     around bracket_for(first band, its lock vctrl, band) where the first band has a lock, and
-    otherwise as a bracket from park with the nominal span."""
+    otherwise as a bracket from park with the nominal span. With undrawn, the undrawn die's bias
+    curve, the die's bias points are shared by its bands and start from that curve (the nominal
+    line takes it as its own)."""
     first_band, centre, span, reference = first
     found = {}
+    curve = undrawn
+    if undrawn is not None and seed is not None:
+        curve = BiasCurve(run.child(f"seed{seed:02d}-bias"), draws.Drawer(library, seed, cells),
+                          undrawn)
 
     def lock(band):
         if band not in found:
             try:
                 if band == first_band:
                     found[band] = seed_run(run, library, seed, cells, band, centre, span,
-                                           reference)
+                                           reference, curve)
                 else:
                     other = reference_for(band) if reference_for else None
                     if other is not None:
                         found[band] = seed_run(run, library, seed, cells, band, other["vctrl"],
-                                               None, other)
+                                               None, other, curve)
                     else:
                         other_centre, other_span = run.vdd / 2, NOMINAL_SPAN
                         if (bracket_for is not None and first_band in found
@@ -797,7 +877,7 @@ def die_locks(run, library, seed, cells, first, reference_for=None, bracket_for=
                             other_centre, other_span = bracket_for(
                                 first_band, found[first_band]["vctrl"], band)
                         found[band] = seed_run(run, library, seed, cells, band, other_centre,
-                                               other_span)
+                                               other_span, None, curve)
             except OutsideLevels as outside:
                 run.log(f"{die_name(seed)}: no lock in band {band} in the control range "
                         f"({outside})")
@@ -898,18 +978,20 @@ def seeds_of(run, band, centre, cells, seeds=SEEDS, beside=None, bracket_for=Non
     """Nominal line judged by the search from the model's band, then every seed from the band
     the nominal line gets (the model's band where it gets none).
 
-    beside(), where given, runs next to the nominal line and ends before the seeds start, so
-    that no more than WORKERS simulators run at once. bracket_for, where given, centres the
-    nominal line's brackets in other bands (die_locks).
+    beside(undrawn), where given, runs next to the nominal line and ends before the seeds start,
+    so that no more than WORKERS simulators run at once; it takes the undrawn die's bias curve,
+    from which every die's bias points start. bracket_for, where given, centres the nominal
+    line's brackets in other bands (die_locks).
     """
     library = netlist_library(run)
+    undrawn = BiasCurve(run.child("undrawn"), draws.Drawer(library, None, ()))
     with ThreadPoolExecutor(max_workers=1) as pool:
-        other = pool.submit(beside) if beside else None
+        other = pool.submit(beside, undrawn) if beside else None
         # the pump is not drawn, so its check levels are the nominal ones
         levels = line_bench.pull_levels(run.child("nominal"))
         run.log(f"check levels: slow {levels['slow']:.4f} V, fast {levels['fast']:.4f} V")
         nominal_lock = die_locks(run, library, None, cells, (band, centre, NOMINAL_SPAN, None),
-                                 bracket_for=bracket_for)
+                                 bracket_for=bracket_for, undrawn=undrawn)
         nominal = judge(nominal_lock, band, levels)
         run.log(describe(None, nominal))
         beside_result = other.result() if other else None
@@ -931,8 +1013,8 @@ def seeds_of(run, band, centre, cells, seeds=SEEDS, beside=None, bracket_for=Non
     reference_for = nominal_references(nominal_lock)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         verdicts = list(pool.map(
-            lambda seed: judge(die_locks(run, library, seed, cells, first, reference_for), start,
-                               levels), seeds))
+            lambda seed: judge(die_locks(run, library, seed, cells, first, reference_for,
+                                         undrawn=undrawn), start, levels), seeds))
     for seed, verdict in zip(seeds, verdicts):
         run.log(describe(seed, verdict))
     return {"levels": levels, "start": start, "nominal": nominal, "verdicts": verdicts,
@@ -1091,12 +1173,15 @@ def spread_deck(library, seeds, points, start_state, keep=None):
     return "\n".join(lines) + "\n", [tag for tag, _ in tags]
 
 
-def element_currents(run, library, seeds, name, keep=None):
-    """Element current of the undrawn die and of every seed's die at each vctrl point (A)."""
+def element_currents(run, library, seeds, name, keep=None, undrawn=None):
+    """Element current of the undrawn die and of every seed's die at each vctrl point (A), the
+    dies started from undrawn's bias point at the first point (a curve of its own if None)."""
     points = line.grid(run.vdd)
-    start_state = bias_point(run, draws.Drawer(library, None, ()), points[0], f"{name}_start")
+    if undrawn is None:
+        undrawn = BiasCurve(run, draws.Drawer(library, None, ()))
+    start_state = undrawn.state(points[0])
     deck, tags = spread_deck(library, seeds, points, start_state, keep)
-    text = run.simulate(name, deck, None)
+    text = simulate(run, name, deck, None)
     names = [f"current_{index}_{tag}" for index in range(len(points)) for tag in tags]
     names += [f"vctrl_{index}" for index in range(len(points))] + ["points"]
     printed = spicedata.read_figures(text, names)
@@ -1169,12 +1254,15 @@ def spread_groups(library, names):
     return groups
 
 
-def spread(run, seeds=SPREAD_SEEDS, group_names=()):
-    """The element current's spread over the dies, then that of each device group alone."""
+def spread(run, seeds=SPREAD_SEEDS, group_names=(), undrawn=None):
+    """The element current's spread over the dies, then that of each device group alone; the
+    dies start from undrawn, the undrawn die's bias curve, or from a curve of their own."""
     library = netlist_library(run)
     run.log(f"element current over {len(seeds)} dies, bias and V-to-I drawn at "
             f"{draws.SIGMA * 1e3:.0f} mV sigma")
-    points, nominal, currents = element_currents(run, library, seeds, "spread")
+    if undrawn is None:
+        undrawn = BiasCurve(run, draws.Drawer(library, None, ()))
+    points, nominal, currents = element_currents(run, library, seeds, "spread", None, undrawn)
     figures, whole = spread_figures(points, nominal, currents)
     groups = spread_groups(library, list(group_names)) if group_names else {}
     worst_point = int(np.argmax(whole))
@@ -1184,7 +1272,7 @@ def spread(run, seeds=SPREAD_SEEDS, group_names=()):
         run.log(f"group {name} drawn alone")
         tag = re.sub(r"[^a-z0-9]+", "_", name).strip("_")
         _, group_nominal, group_currents = element_currents(run, library, seeds,
-                                                           f"spread_{tag}", keep)
+                                                           f"spread_{tag}", keep, undrawn)
         return tag, current_spread(group_currents, group_nominal)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -1196,12 +1284,22 @@ def spread(run, seeds=SPREAD_SEEDS, group_names=()):
     return figures
 
 
-def mismatch(run, corner):
+def print_steppings():
+    """How many operating points took a stepping, and the hazards that any of them passed."""
+    for hazard in STEPPINGS.hazards:
+        runs.log("mismatch", f"stepping hazard: {hazard}")
+    for name, value in STEPPINGS.figures().items():
+        print(f"{name} = {value}")
+
+
+def mismatch(run, corner, seeds=SEEDS):
     band, centre = model_lock(run, corner)
     run.log(f"model lock at 2.4 GHz: band {band}, vctrl {centre:.4f} V; "
-            f"seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand sigma {draws.SIGMA * 1e3:.0f} mV")
+            f"seeds {', '.join(str(seed) for seed in seeds)}, "
+            f"delvtrand sigma {draws.SIGMA * 1e3:.0f} mV")
     line_model = jitter.read_params(runs.ROOT / "model" / "params" / f"{corner}.sv")["line"]
-    found = seeds_of(run, band, centre, DRAWN, beside=lambda: spread(run.child("spread")),
+    found = seeds_of(run, band, centre, DRAWN, seeds,
+                     beside=lambda undrawn: spread(run.child("spread"), undrawn=undrawn),
                      bracket_for=model_bracket(line_model, run.vdd))
     current_figures = found["beside"]
     nominal, verdicts, start = found["nominal"], found["verdicts"], found["start"]
@@ -1211,7 +1309,7 @@ def mismatch(run, corner):
     (run.folder / "seeds.json").write_text(json.dumps(
         {str(seed): {"vctrl": verdict["kept"]["vctrl"], "spacing": list(verdict["kept"]["spacing"]),
                      "duty": list(verdict["kept"]["duty"])}
-         for seed, verdict in zip((0,) + SEEDS, [nominal, *verdicts])
+         for seed, verdict in zip((0,) + tuple(seeds), [nominal, *verdicts])
          if verdict["kept"] is not None}))
 
     # the search's verdicts
@@ -1229,6 +1327,7 @@ def mismatch(run, corner):
     print(f"levels_total = {levels_total}")
     if residual is not None:
         print(f"residual_movement_ps = {residual * 1e12:.4f}")
+    print_steppings()
 
     # spread of the lock and of the element current
     print(f"lock_vctrl_band = {start}")
@@ -1240,7 +1339,7 @@ def mismatch(run, corner):
         print(f"nominal_vctrl_v = {nominal['kept']['vctrl']:.4f}")
         print(f"nominal_spacing_error_ps = {errors(nominal['kept'])[0] * 1e12:.3f}")
         print(f"nominal_duty_error_pct = {errors(nominal['kept'])[1] * 100:.3f}")
-    for seed, verdict in zip(SEEDS, verdicts):
+    for seed, verdict in zip(seeds, verdicts):
         if verdict["band"] is not None:
             print(f"seed{seed:02d}_band = {verdict['band']}")
         print(f"seed{seed:02d}_outside_guard = {int(verdict['outside_guard'])}")
@@ -1275,6 +1374,7 @@ def element_sigma(run, corner, seeds):
     print(f"fall_sigma_ps = {np.std(fall, ddof=1) * 1e12:.3f}")
     print(f"rise_fall_sigma_ps = {np.std(rise - fall, ddof=1) * 1e12:.3f}")
     print(f"rise_fall_mean_ps = {np.mean(rise - fall) * 1e12:.3f}")
+    print_steppings()
 
 
 def classes(run, corner, seeds, names=None):
@@ -1290,3 +1390,4 @@ def classes(run, corner, seeds, names=None):
         spacing_error, duty_error = worst(results)
         print(f"{name}_spacing_error_ps = {spacing_error * 1e12:.3f}")
         print(f"{name}_duty_error_pct = {duty_error * 100:.3f}")
+    print_steppings()

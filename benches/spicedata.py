@@ -89,34 +89,62 @@ def read_node_voltages(text, pattern, required):
     return found
 
 
-def check_log(text, stop_time, stepped_singular=False):
-    """Fail on an ngspice error, or a transient that ended before stop_time.
+class Steppings:
+    """What the operating point searches of one log went through: the steppings started, and
+    the hazards among them, each as a line to report."""
 
-    With stepped_singular, a singular matrix that gmin stepping passes through is let by, but
-    only where the same stepping then reports itself completed.
+    def __init__(self, started, hazards):
+        self.started, self.hazards = started, hazards
+
+
+def read_steppings(text, stepped_singular=False):
+    """The gmin and source steppings of a log; fail on one that the log does not complete.
+
+    A stepping that completes is fine. With stepped_singular, a singular matrix inside a gmin
+    stepping that then completes is a hazard, and so is a gmin stepping that fails where a
+    later stepping completes the same point. A singular matrix anywhere else, a stepping that
+    fails with none completed after it, and a log that ends inside a stepping all fail.
     """
-    stepping = False
-    passed = []
+    started, hazards = 0, []
+    kind, singular, failed = None, [], None
+    for line in text.splitlines():
+        lower = line.lower()
+        if "stepping" in lower and "starting" in lower:
+            kind = "gmin" if "gmin" in lower else "source"
+            started += 1
+        elif "stepping completed" in lower:
+            if kind is None:
+                raise SpiceDataError("ngspice completed a stepping it never started")
+            hazards += [f"{kind} stepping passed '{matrix}' and completed" for matrix in singular]
+            if failed is not None:
+                hazards.append(f"'{failed}', then {kind} stepping completed")
+            kind, singular, failed = None, [], None
+        elif "stepping failed" in lower:
+            if singular:
+                raise SpiceDataError("ngspice reported: " + singular[0] + ", in a gmin stepping "
+                                     "that did not complete")
+            kind, failed = None, line.strip()
+        if "singular matrix" in lower:
+            if not (stepped_singular and kind == "gmin"):
+                raise SpiceDataError("ngspice reported: " + line.strip())
+            singular.append(line.strip())
+    if kind is not None:
+        raise SpiceDataError(f"the log ends inside a {kind} stepping")
+    if failed is not None:
+        raise SpiceDataError(f"ngspice reported: {failed}, and no later stepping completed")
+    return Steppings(started, hazards)
+
+
+def check_log(text, stop_time, stepped_singular=False):
+    """Fail on an ngspice error, an operating point search that did not complete, or a
+    transient that ended before stop_time; the steppings of the log (read_steppings)."""
     for line in text.splitlines():
         lower = line.lower()
         if lower.startswith("error") or " error:" in lower or "aborted" in lower:
             raise SpiceDataError("ngspice reported: " + line.strip())
-        if "gmin stepping" in lower and "starting" in lower:
-            stepping = True
-        elif "gmin stepping completed" in lower:
-            stepping = False
-            passed.clear()
-        elif "gmin stepping failed" in lower:
-            stepping = False
-        if "singular matrix" in lower:
-            if not (stepped_singular and stepping):
-                raise SpiceDataError("ngspice reported: " + line.strip())
-            passed.append(line.strip())
         if "timestep too small" in lower:
             raise SpiceDataError("ngspice reported: " + line.strip())
-    if passed:
-        raise SpiceDataError("ngspice reported: " + passed[0] + ", in a gmin stepping that "
-                             "did not complete")
+    steppings = read_steppings(text, stepped_singular)
     if stop_time is not None:
         reached = re.findall(r"^reached\s*=\s*(\S+)", text, re.MULTILINE)
         if not reached:
@@ -124,3 +152,4 @@ def check_log(text, stop_time, stepped_singular=False):
         # echo prints five significant digits
         if float(reached[-1]) < stop_time * (1 - 1e-4):
             raise SpiceDataError(f"the transient stopped at {reached[-1]} s, before {stop_time} s")
+    return steppings

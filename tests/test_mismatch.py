@@ -12,6 +12,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model"), str(ROOT / "tools")]
 import draws  # noqa: E402
 import mismatch  # noqa: E402
 from measure import MeasureError  # noqa: E402
+import spicedata  # noqa: E402
 from spicedata import SpiceDataError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -322,7 +323,7 @@ def test_the_checks_run_only_the_bands_they_ask_about():
 def test_die_locks_runs_a_band_once_and_keeps_no_lock_as_an_answer(monkeypatch):
     calls = []
 
-    def seed_run(run, library, seed, cells, band, centre, span, shift=None):
+    def seed_run(run, library, seed, cells, band, centre, span, shift=None, curve=None):
         calls.append((band, centre, span, shift))
         if band == 1:
             raise mismatch.OutsideLevels("none", 0.86)
@@ -463,14 +464,14 @@ class Spice(Quiet):
     def __init__(self, log):
         self.text = (CASES / log).read_text()
 
-    def simulate(self, name, deck, stop_time):
+    def simulate(self, name, deck, stop_time, stepped_singular=False):
         return self.text
 
 
 def test_a_spread_log_with_a_figure_missing_or_off_the_grid_fails(monkeypatch):
     monkeypatch.setattr(mismatch, "spread_deck",
                         lambda library, seeds, points, state, keep=None: ("", ["nominal", "s01"]))
-    monkeypatch.setattr(mismatch, "bias_point", lambda run, drawer, vctrl, name: {})
+    monkeypatch.setattr(mismatch, "bias_point", lambda run, drawer, vctrl, name, start: {})
     points, nominal, currents = mismatch.element_currents(Spice("spread_good.txt"), "", (1,), "x")
     assert nominal == pytest.approx([80e-6, 90e-6, 100e-6, 110e-6, 120e-6])
     assert currents[0] == pytest.approx([81e-6, 91e-6, 101e-6, 111e-6, 121e-6])
@@ -504,7 +505,7 @@ def fake_bench(monkeypatch, locks):
     """seeds_of on scripted locks: locks[seed][band] as in die(), seed None the nominal line."""
     calls = []
 
-    def seed_run(run, library, seed, cells, band, centre, span, shift=None):
+    def seed_run(run, library, seed, cells, band, centre, span, shift=None, curve=None):
         calls.append((seed, band, centre, span, shift))
         value = locks[seed][band]
         if isinstance(value, tuple):
@@ -1083,7 +1084,8 @@ def test_a_model_whose_delay_does_not_fall_with_vctrl_fails():
 def test_the_nominal_line_brackets_another_band_around_the_model_s_lock(monkeypatch):
     calls, asked = [], []
 
-    def seed_run(run, library, seed, cells, band, centre, span, reference=None):
+    def seed_run(run, library, seed, cells, band, centre, span, reference=None,
+                 curve=None):
         calls.append((band, centre, span, reference))
         if band == 5:
             raise mismatch.OutsideLevels("none", 0.9)
@@ -1105,3 +1107,87 @@ def test_the_nominal_line_brackets_another_band_around_the_model_s_lock(monkeypa
     lock(5)
     lock(4)
     assert calls[-1] == (4, 0.35, mismatch.NOMINAL_SPAN, None) and len(asked) == 1
+
+
+# bias points started from the undrawn die
+BIAS_LIBRARY = ((ROOT / "circuits" / "dactap_bias.sp").read_text() + "\n"
+                + (ROOT / "circuits" / "dactap_vtoi.sp").read_text())
+
+
+def test_a_bias_deck_with_a_start_sets_every_node_and_runs_newton_first():
+    drawer = draws.Drawer(BIAS_LIBRARY, 15, ("dactap_bias", "dactap_vtoi"))
+    cold = mismatch.bias_deck(drawer, 0.60844).splitlines()
+    assert any("noopiter" in line for line in cold)
+    assert not any(line.startswith(".nodeset") for line in cold)
+    warm = mismatch.bias_deck(drawer, 0.60844, {"vpb": 0.0269, "xvtoi.rep": 0.359}).splitlines()
+    assert not any("noopiter" in line for line in warm)
+    assert [line for line in warm if line.startswith(".nodeset")] == [
+        ".nodeset v(vpb)=0.026900", ".nodeset v(xvtoi.rep)=0.359000"]
+    assert warm.index(".nodeset v(vpb)=0.026900") < warm.index(".control")
+    assert "Vc vctrl 0 0.60844" in warm and 'echo "printed = 1"' in warm
+
+
+def test_a_die_s_bias_points_start_from_the_undrawn_die_then_from_its_own(monkeypatch):
+    calls = []
+
+    def bias_point(run, drawer, vctrl, name, start):
+        calls.append((drawer, vctrl, None if start is None else start["at"]))
+        return {"vpb": 0.3 - vctrl / 2, "at": vctrl}
+    monkeypatch.setattr(mismatch, "bias_point", bias_point)
+    undrawn = mismatch.BiasCurve(Quiet(), "undrawn")
+    die = mismatch.BiasCurve(Quiet(), "die", undrawn)
+    assert die.state(0.3)["at"] == 0.3 and calls[-1] == ("die", 0.3, None)
+    undrawn.state(0.2)
+    undrawn.state(0.5)
+    assert calls[-2:] == [("undrawn", 0.2, None), ("undrawn", 0.5, 0.2)]
+    # a die with a point of its own takes that, however far, else the undrawn one nearest
+    fresh = mismatch.BiasCurve(Quiet(), "fresh", undrawn)
+    fresh.state(0.45)
+    assert calls[-1] == ("fresh", 0.45, 0.5)
+    fresh.state(0.21)
+    assert calls[-1] == ("fresh", 0.21, 0.45)
+    fresh.state(0.62)
+    assert calls[-1] == ("fresh", 0.62, 0.45)
+    # each vctrl runs once
+    count = len(calls)
+    assert fresh.vpb(0.210001) == pytest.approx(0.195) and len(calls) == count
+
+
+class Logged(Quiet):
+    folder = pathlib.Path("die")
+
+    def __init__(self, log):
+        self.text = (CASES / log).read_text()
+
+    def simulate(self, name, deck, stop_time, stepped_singular=False):
+        spicedata.check_log(self.text, stop_time, stepped_singular)
+        return self.text
+
+
+def test_a_bias_point_through_a_stepping_that_completes_is_counted_and_kept(monkeypatch):
+    monkeypatch.setattr(mismatch, "STEPPINGS", mismatch.Steppings())
+    drawer = draws.Drawer(BIAS_LIBRARY, None, ())
+    state = mismatch.bias_point(Logged("log_stepped_singular.txt"), drawer, 0.6, "bias1")
+    assert state["vpb"] == pytest.approx(0.026902991502) and state["xvtoi.rep"] > 0.35
+    assert mismatch.STEPPINGS.figures() == {"decks_run": 1, "decks_stepped": 1,
+                                            "stepping_hazards": 1}
+    assert mismatch.STEPPINGS.hazards[0].startswith("die/bias1: ")
+
+
+@pytest.mark.parametrize("log", ["log_stepping_failed.txt", "log_stepping_cut.txt",
+                                 "log_bias_cut.txt"])
+def test_a_bias_point_whose_stepping_fails_or_whose_log_is_cut_fails(monkeypatch, log):
+    monkeypatch.setattr(mismatch, "STEPPINGS", mismatch.Steppings())
+    drawer = draws.Drawer(BIAS_LIBRARY, None, ())
+    with pytest.raises(SpiceDataError):
+        mismatch.bias_point(Logged(log), drawer, 0.6, "bias1")
+
+
+def test_the_seed_option_takes_a_range_or_a_list_and_fails_on_anything_else():
+    import argparse
+    import dactap_bench
+    assert dactap_bench.seed_list("11-20") == tuple(range(11, 21))
+    assert dactap_bench.seed_list("14,11") == (14, 11)
+    for text in ("11-", "eleven", "20-11", "0-3", "3,3", "11-20-30", ""):
+        with pytest.raises(argparse.ArgumentTypeError):
+            dactap_bench.seed_list(text)

@@ -111,3 +111,41 @@ def test_a_singular_matrix_in_a_stepping_that_fails_or_outside_one_fails():
     unfinished = STEPPED.replace("Note: Dynamic gmin stepping completed\n", "")
     with pytest.raises(spicedata.SpiceDataError):
         spicedata.check_log(unfinished, 1.8625e-9, stepped_singular=True)
+
+
+# steppings of an operating point
+def test_a_stepping_that_passes_a_singular_matrix_and_completes_is_a_reported_hazard():
+    text = (CASES / "log_stepped_singular.txt").read_text()
+    found = spicedata.check_log(text, None, stepped_singular=True)
+    assert found.started == 1
+    assert len(found.hazards) == 1 and "n.xvtoi.nfc3#di" in found.hazards[0]
+    with pytest.raises(SpiceDataError):
+        spicedata.check_log(text, None)
+
+
+def test_a_gmin_stepping_that_fails_before_a_source_stepping_completes_is_a_hazard():
+    found = spicedata.read_steppings((CASES / "log_stepping_rescued.txt").read_text(), True)
+    assert found.started == 2
+    assert len(found.hazards) == 1 and "gmin stepping failed" in found.hazards[0].lower()
+
+
+@pytest.mark.parametrize("name", ["log_stepping_failed.txt", "log_stepping_cut.txt"])
+def test_a_stepping_that_fails_or_is_cut_short_fails(name):
+    with pytest.raises(SpiceDataError):
+        spicedata.check_log((CASES / name).read_text(), None, stepped_singular=True)
+
+
+def test_a_failed_stepping_with_nothing_completed_after_it_fails():
+    failed = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    with pytest.raises(SpiceDataError):
+        spicedata.read_steppings(failed, stepped_singular=True)
+    with pytest.raises(SpiceDataError):
+        spicedata.read_steppings(failed + "Note: Starting source stepping\n", True)
+
+
+def test_a_clean_stepping_or_none_has_no_hazard():
+    clean = spicedata.read_steppings(STEPPED.replace("Warning: singular matrix:  check node "
+                                                     "n.xpfd.nupc#t\n", ""))
+    assert clean.started == 1 and clean.hazards == []
+    direct = spicedata.check_log((CASES / "log_good.txt").read_text(), 4.7e-8)
+    assert direct.started == 0 and direct.hazards == []
