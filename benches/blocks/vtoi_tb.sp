@@ -3,15 +3,15 @@ dactap V-to-I stage testbench
 .include cells.spice
 
 * supply the stage on its own source to read its power
-Vsup vdds 0 {vdd}
-Vline vddl 0 {vdd}
+Vsup vdds 0 {vdd} ac 0
+Vline vddl 0 {vdd} ac 0
 
 * stand in for dactap_bias
 Ibias vddl vbn 10u
 Nbias vbn vbn 0 0 nmos_lvt l=40n nfin=2
 
 * drive vctrl, with a 50 mV step for the settling run
-Vctl vc0 0 dc 0.35
+Vctl vc0 0 dc 0.35 ac 0
 Vstep vc vc0 pwl(0 0 3.5n 0 3.515n 0.05)
 Rctl vc vctrl 200
 
@@ -29,10 +29,10 @@ Nnx1 0 o3 0 0 nmos_lvt l=20n nfin=8
 Nnx2 0 o3 0 0 nmos_lvt l=20n nfin=8
 Cnx o3 0 {cwire}
 
-* load vpb with the other 174 units
+* load vpb with the other 348 units of the doubled line
 Vlump dlump 0 0.3
-Rlump vddl slump {34.48*rfac}
-Nlump dlump vpb slump vddl pmos_lvt l=20n nfin=348
+Rlump vddl slump {17.24*rfac}
+Nlump dlump vpb slump vddl pmos_lvt l=20n nfin=696
 
 * read the element current on one 5-unit source
 Vprobe dprobe 0 0.25
@@ -131,5 +131,31 @@ let settle_ps = (tsettle - 3.5n) * 1e12
 echo "vtoi: vpb moves from $&vbefore V to $&vafter V"
 echo "vpb_settle_ps = $&settle_ps"
 wrdata vpb_step.txt v(vpb) v(vctrl) v(xdut.rep)
+
+* drive vctrl with AC at mid-range and read the probe current
+* The response is taken against v(vctrl), so that Rctl and the gate load of vctrl do not count.
+echo "vtoi: running the vctrl AC sweep"
+alter @Vctl[acmag] = 1
+ac dec 40 1e6 2e10
+let gain = abs(i(Vprobe) / v(vctrl))
+let gain_low = gain[0]
+let relative = gain / gain_low
+meas ac fpole when relative=0.70710678 fall=1
+let pole_mhz = fpole / 1e6
+let peaking_db = vecmax(db(relative))
+echo "vctrl_pole_mhz = $&pole_mhz"
+echo "vctrl_peaking_db = $&peaking_db"
+alter @Vctl[acmag] = 0
+
+* put AC on both supplies and read how closely vpb follows
+echo "vtoi: running the supply AC sweep"
+alter @Vsup[acmag] = 1
+alter @Vline[acmag] = 1
+ac dec 40 1e6 2e10
+let follow = abs(v(vdds) - v(vpb)) / abs(v(vdds))
+meas ac ratio find follow at=1e8
+echo "vpb_supply_ratio_100meg = $&ratio"
+alter @Vsup[acmag] = 0
+alter @Vline[acmag] = 0
 .endc
 .end

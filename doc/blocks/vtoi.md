@@ -26,32 +26,39 @@ A 100 fF capacitor from `rep` to vdd sets the dominant pole of the replica loop.
 |---|---|---|
 | vctrl | input | Control voltage, 0.15 V (slow) to vdd - 0.15 V (fast). Gate load only: pmos_lvt l=20n nfin=64 and nmos_lvt l=20n nfin=28 |
 | vbn | input | Not connected inside the stage. The port stays so that the core's netlist is unchanged |
-| vpb | output | Gate voltage of every MCBL source, 180 units in the line |
+| vpb | output | Gate voltage of every MCBL source, 180 units in the line and 400 in the doubled line |
 | vdd, vss | supply | |
 
 The circuit contains 57 transistors (25 of them in the replica), 46 resistors, two capacitors and a wire load on every local net and on `vpb`.
 
 ## Results
 
-The figures below come from the transistor schematic. The first table is from the block testbench `benches/blocks/vtoi_tb.sp`, run with `make block-vtoi CORNER=tt` (and ss, ff). The testbench stands in for `dactap_bias` with 10 uA into a diode-connected nmos_lvt l=40n nfin=2. It loads `vpb` with three MCBL elements in band 1 (b0 = vdd), clocked at 2.4 GHz through 150 ohm with 17 ps edges, and with one lumped PMOS of nfin=348 for the other 174 units. The element current is read on a separate 5-unit source with its drain held at 0.25 V. The element delay is that of the second element of the chain, the mean of its rising and falling delays. Power is the largest over the five points.
+The figures below come from the transistor schematic. The first table is from the block testbench `benches/blocks/vtoi_tb.sp`, run with `make block-vtoi CORNER=tt` (and ss, ff). The testbench stands in for `dactap_bias` with 10 uA into a diode-connected nmos_lvt l=40n nfin=2. It loads `vpb` with three MCBL elements in band 1 (b0 = vdd), clocked at 2.4 GHz through 150 ohm with 17 ps edges, and with one lumped PMOS of nfin=696 for the other 348 units of the doubled line (20 elements of 20 units). The element current is read on a separate 5-unit source with its drain held at 0.25 V. The element delay is that of the second element of the chain, the mean of its rising and falling delays. Power is the largest over the five points. The runs are in `build/dev/vtoi-tb2-CORNER`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| i_elem_ua_0p15 | 84.4 | 70.6 | 98.9 |
-| i_elem_ua_0p25 | 104.9 | 83.9 | 125.9 |
-| i_elem_ua_0p35 | 124.6 | 95.3 | 155.8 |
-| i_elem_ua_0p45 | 135.5 | 101.3 | 170.2 |
-| i_elem_ua_0p55 | 142.2 | 103.2 | 183.3 |
-| delay_ps_0p15 | 30.34 | 38.14 | 24.27 |
-| delay_ps_0p25 | 25.66 | 33.45 | 20.11 |
-| delay_ps_0p35 | 22.60 | 30.44 | 17.17 |
-| delay_ps_0p45 | 21.28 | 29.13 | 16.14 |
-| delay_ps_0p55 | 20.57 | 28.72 | 15.34 |
-| delay_slope_ps_per_v | 24.4 | 23.6 | 22.3 |
-| power_uw | 654 | 469 | 897 |
-| vpb_ripple_mv | 8.2 | 7.3 | 8.5 |
-| delay_supply_ps | 0.075 | 0.019 | 0.062 |
-| vpb_settle_ps | 267 | 414 | 155 |
+| i_elem_ua_0p15 | 69.5 | 61.4 | 76.0 |
+| i_elem_ua_0p25 | 94.7 | 77.0 | 110.6 |
+| i_elem_ua_0p35 | 117.8 | 90.6 | 146.3 |
+| i_elem_ua_0p45 | 130.0 | 98.4 | 162.7 |
+| i_elem_ua_0p55 | 138.1 | 101.3 | 176.0 |
+| delay_ps_0p15 | 28.55 | 32.85 | 25.43 |
+| delay_ps_0p25 | 22.46 | 27.65 | 18.97 |
+| delay_ps_0p35 | 19.16 | 24.58 | 15.45 |
+| delay_ps_0p45 | 17.93 | 23.21 | 14.36 |
+| delay_ps_0p55 | 17.22 | 22.75 | 13.66 |
+| delay_slope_ps_per_v | 28.3 | 25.2 | 29.4 |
+| power_uw | 641 | 461 | 871 |
+| vpb_ripple_mv | 6.1 | 5.2 | 6.6 |
+| vctrl_pole_mhz | 2085 | 1314 | 3180 |
+| vctrl_peaking_db | 0 | 0 | 0 |
+| vpb_supply_ratio_100meg | 0.174 | 0.242 | 0.176 |
+| delay_supply_ps | 0.011 | -0.020 | -0.019 |
+| vpb_settle_ps | 248 | 391 | 156 |
+
+`vctrl_pole_mhz` is the -3 dB frequency of the probe current against `v(vctrl)` in an AC run at 0.35 V, and `vctrl_peaking_db` is the largest rise of that response above its low-frequency value. `vpb_supply_ratio_100meg` is abs(v(vdd) - v(vpb)) / abs(v(vdd)) at 100 MHz with an AC source of 1 on both supplies of the testbench, so a small value means that the sources' gate-source voltage stays put. The design targets are a pole of at least 500 MHz with at most 2 dB of peaking and a ratio of at most 0.35.
+
+With the lumped load of the first line (nfin=348) the same testbench gives the same element currents and a `delay_supply_ps` of 0.012 ps at tt (`build/dev/vtoi-tbold-tt`), so doubling the load leaves the stage's supply rejection where it was.
 
 The corners are those of the project: ss is 0.665 V, 125 C with rfac = cfac = 1.15, and ff is 0.735 V, -40 C with rfac = cfac = 0.85. `delay_supply_ps` is the change of the element delay at 0.35 V when both supplies of the testbench are raised by 20 mV. The settling time is measured on `vpb` for a 50 mV step of `vctrl` from 0.35 V, to 5% of the step, with the clock held low because the kickback of the clocked chain (`vpb_ripple_mv`, peak to peak) is larger than the 5% band. The response shows no overshoot at any corner.
 
@@ -99,4 +106,6 @@ The ripple on `vpb` was measured with three switching elements. The full line ha
 
 ## What was not run
 
-No mismatch run, `.noise` analysis, loop run, crossing corners (slow and cold, fast and hot at low supply, passives against transistors) or run with the full line was done for this block. The supply step was run on the short line, not as a 100 MHz ripple in the loop. The amplifier and the transconductors use l=20n to l=40n, and their flicker noise has not been estimated. The jitter budget of the model bench was not run again with the new element current profile.
+No mismatch run, `.noise` analysis, loop run, crossing corners (slow and cold, fast and hot at low supply, passives against transistors) or run with the full line was done for this block. The supply step was run on the short line, not as a 100 MHz ripple in the loop. The amplifier and the transconductors use l=20n to l=40n, and their flicker noise has not been estimated. The jitter budget of the model bench was not run again with the new element current profile. The design targets of the review for this stage (element current spread at most 2%, `vpb` noise term at most 150 fs) are not met by this stage, which gives 6.8 to 10.4% and 311 to 407 fs in the mismatch and jitter benches.
+
+The operating points of the testbench pass singular-matrix warnings inside gmin stepping at the gate-only next-element load (`Nnx1`, `Nnx2`, whose drain, source and bulk all sit on vss) and at `vbn`, at every corner, and then complete.
