@@ -101,9 +101,10 @@ def read_steppings(text, stepped_singular=False):
     """The gmin and source steppings of a log; fail on one that the log does not complete.
 
     A stepping that completes is fine. With stepped_singular, a singular matrix inside a gmin
-    stepping that then completes is a hazard, and so is a gmin stepping that fails where a
-    later stepping completes the same point. A singular matrix anywhere else, a stepping that
-    fails with none completed after it, and a log that ends inside a stepping all fail.
+    stepping is a hazard where that stepping, or a later one for the same point, completes,
+    and so is a gmin stepping that fails where a later stepping completes the same point. A
+    singular matrix anywhere else, a stepping that fails with none completed after it, and a
+    log that ends inside a stepping all fail.
     """
     started, hazards = 0, []
     kind, singular, failed = None, [], None
@@ -120,10 +121,10 @@ def read_steppings(text, stepped_singular=False):
                 hazards.append(f"'{failed}', then {kind} stepping completed")
             kind, singular, failed = None, [], None
         elif "stepping failed" in lower:
-            if singular:
-                raise SpiceDataError("ngspice reported: " + singular[0] + ", in a gmin stepping "
-                                     "that did not complete")
-            kind, failed = None, line.strip()
+            # the singular matrix stays with the point until a later stepping completes it
+            this = line.strip() if not singular else f"{singular[0]}, {line.strip()}"
+            failed = this if failed is None else f"{failed}; {this}"
+            kind, singular = None, []
         if "singular matrix" in lower:
             if not (stepped_singular and kind == "gmin"):
                 raise SpiceDataError("ngspice reported: " + line.strip())

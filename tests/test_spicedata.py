@@ -129,6 +129,20 @@ def test_a_gmin_stepping_that_fails_before_a_source_stepping_completes_is_a_haza
     assert len(found.hazards) == 1 and "gmin stepping failed" in found.hazards[0].lower()
 
 
+def test_a_singular_matrix_in_a_failed_gmin_stepping_that_source_stepping_rescues_is_a_hazard():
+    text = (CASES / "log_singular_rescued.txt").read_text()
+    found = spicedata.check_log(text, None, stepped_singular=True)
+    assert found.started == 3
+    assert len(found.hazards) == 1
+    assert "n.xcp.nuc5n#t" in found.hazards[0] and "source stepping completed" in found.hazards[0]
+    with pytest.raises(SpiceDataError):
+        spicedata.check_log(text, None)
+    # the same point with no stepping completed after it fails
+    cut = text.replace("Note: Source stepping completed\n", "Warning: Source stepping failed\n")
+    with pytest.raises(SpiceDataError):
+        spicedata.check_log(cut, None, stepped_singular=True)
+
+
 @pytest.mark.parametrize("name", ["log_stepping_failed.txt", "log_stepping_cut.txt"])
 def test_a_stepping_that_fails_or_is_cut_short_fails(name):
     with pytest.raises(SpiceDataError):
