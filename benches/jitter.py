@@ -33,6 +33,10 @@ TIMING_CYCLES = 3
 KICK_CHARGE = 0.1e-15
 KICK_RISE = 0.2e-12
 KICK_FLAT = 0.6e-12
+# Largest time step of the kick run. At ff, with the doubled line and the wider receiver, 2 ps
+# stopped on "timestep too small" at ck with trap, with xmu = 0.45 and with gear alike; 1 ps
+# runs through.
+KICK_STEP = 1e-12
 # Kicks run in groups of three after one clean cycle. Every cycle of a group carries the corners
 # of all its kicks as time-step breakpoints, so the clean cycle takes the same steps as each
 # kicked one; without them the shifted step grid moved the edge by up to 90 fs where the kick
@@ -253,7 +257,7 @@ def kick_deck(band, vctrl, state, kicks, charge, vdd, cycles=None, step=VPB_STEP
     lines += [f".ic v({node})={vdd:.4f}"
               for node in ("xdl.outb", "xe1.outb", "e2outb", "xe3.outb", "xe4.outb")]
     lines += [".control",
-              f"tran 1p {stop:.5e} 0 {runs.MAX_STEP:.0e} uic",
+              f"tran 1p {stop:.5e} 0 {KICK_STEP:.0e} uic",
               "wrdata kicks.txt " + " ".join(f"v({name})" for name in WAVES),
               "let reached = time[length(time)-1]",
               'echo "reached = $&reached"',

@@ -167,6 +167,15 @@ Npob1 ob ob vdd vdd pmos_lvt l=40n nfin=1
 Npob2 ob ob vdd vdd pmos_lvt l=40n nfin=1
 Ccp pg vdd {100f*cfac}
 
+* filter the reference's gate lines
+* Every share copies pg, nf or vtap, so their noise reached all 400 line units through vpb. 0.5 pF
+* on each took the vpb term of the jitter estimate at ss from 326 to 218 fs. The reference amplifier
+* slews these a few microamperes at a time, so the stage now starts in about 46 ns at ss instead of
+* 3.6 ns, inside the logic's park of 64 logic cycles (107 ns at 2.4 GHz).
+Cfpg pg vdd {0.5p*cfac}
+Cfnf nf vss {0.5p*cfac}
+Cfvtap vtap vss {0.5p*cfac}
+
 * start the reference
 * The loop can also rest with no current. While vrt is low, su pulls pg down, and once vrt passes
 * about 0.15 V the wide Nnsu holds su near vss against the weak pull-up.

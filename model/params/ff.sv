@@ -24,72 +24,72 @@ package dactap_params;
   endfunction
   function automatic real drive_level(input int knot);
     case (knot)
-      0: return 5.566570e-01;
-      1: return 6.622837e-01;
-      2: return 7.943616e-01;
-      3: return 9.183649e-01;
+      0: return 5.574359e-01;
+      1: return 6.629789e-01;
+      2: return 7.940729e-01;
+      3: return 9.178402e-01;
       4: return 1.000000e+00;
-      5: return 1.046392e+00;
-      6: return 1.084485e+00;
-      7: return 1.121407e+00;
-      8: return 1.153673e+00;
+      5: return 1.045602e+00;
+      6: return 1.085042e+00;
+      7: return 1.121263e+00;
+      8: return 1.152976e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real drive_slope(input int knot);
     case (knot)
-      0: return 1.502653e+00;
-      1: return 2.284129e+00;
-      2: return 2.475568e+00;
-      3: return 1.942217e+00;
-      4: return 1.101132e+00;
-      5: return 7.168313e-01;
-      6: return 6.927967e-01;
-      7: return 6.507285e-01;
-      8: return 5.215554e-01;
+      0: return 1.520318e+00;
+      1: return 2.268847e+00;
+      2: return 2.460124e+00;
+      3: return 1.951970e+00;
+      4: return 1.093493e+00;
+      5: return 7.229800e-01;
+      6: return 7.065508e-01;
+      7: return 6.251931e-01;
+      8: return 5.407694e-01;
       default: return 0.0;
     endcase
   endfunction
 
-  localparam real VTOI_TAU = 5.824053e+01;
+  localparam real VTOI_TAU = 5.947411e+01;
 
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.114532e+00;
-      3'd1: return 3.066000e+00;
-      3'd2: return 2.660490e+00;
-      3'd3: return 2.863839e+00;
-      3'd4: return 2.803878e+00;
-      3'd5: return 2.676263e+00;
-      3'd6: return 2.556522e+00;
-      3'd7: return 2.300590e+00;
+      3'd0: return 2.701892e+00;
+      3'd1: return 2.891444e+00;
+      3'd2: return 2.584212e+00;
+      3'd3: return 2.644555e+00;
+      3'd4: return 2.570051e+00;
+      3'd5: return 2.533054e+00;
+      3'd6: return 2.447179e+00;
+      3'd7: return 2.348634e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.048340e+01;
-      3'd1: return 1.255698e+01;
-      3'd2: return 1.557297e+01;
-      3'd3: return 1.745820e+01;
-      3'd4: return 1.980077e+01;
-      3'd5: return 2.229648e+01;
-      3'd6: return 2.507735e+01;
-      3'd7: return 2.785948e+01;
+      3'd0: return 1.074958e+01;
+      3'd1: return 1.245164e+01;
+      3'd2: return 1.521872e+01;
+      3'd3: return 1.730059e+01;
+      3'd4: return 1.929978e+01;
+      3'd5: return 2.163600e+01;
+      3'd6: return 2.419506e+01;
+      3'd7: return 2.668368e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 7.676615e-02;
-      3'd1: return 1.405339e-01;
-      3'd2: return -2.689323e-02;
-      3'd3: return 1.157308e-01;
-      3'd4: return 1.615587e-14;
-      3'd5: return -8.986455e-02;
-      3'd6: return -1.785483e-01;
-      3'd7: return -3.808651e-01;
+      3'd0: return -7.678246e-03;
+      3'd1: return 1.863506e-01;
+      3'd2: return 2.997980e-02;
+      3'd3: return 1.009052e-01;
+      3'd4: return -1.615587e-14;
+      3'd5: return -3.711230e-02;
+      3'd6: return -1.154885e-01;
+      3'd7: return -1.972615e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -97,8 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 1.761396e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 5.522915e+01;
-  localparam real PUMP_CAP_DN = 5.397263e+01;
+  localparam real PUMP_CAP_UP = 5.517295e+01;
+  localparam real PUMP_CAP_DN = 5.434491e+01;
   localparam real PARK_V = 3.693670e-01;
   localparam real PARK_R = 4.187854e+03;
   localparam real FAST_V = 4.198470e-01;
@@ -107,35 +107,35 @@ package dactap_params;
   localparam real SLOW_R = 3.987565e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.586468e-05 : power == 1 ? 2.272476e-05 : -4.279144e-04;
-      2'd1: return power == 0 ? 8.895876e-05 : power == 1 ? 4.085722e-05 : -6.312389e-04;
-      2'd2: return power == 0 ? 1.323791e-04 : power == 1 ? 7.451665e-05 : -9.183170e-04;
-      2'd3: return power == 0 ? 1.753251e-04 : power == 1 ? 9.539934e-05 : -1.162935e-03;
+      2'd0: return power == 0 ? 4.623326e-05 : power == 1 ? 2.296616e-05 : -4.262134e-04;
+      2'd1: return power == 0 ? 8.953309e-05 : power == 1 ? 4.191474e-05 : -6.346085e-04;
+      2'd2: return power == 0 ? 1.331146e-04 : power == 1 ? 7.584395e-05 : -9.245771e-04;
+      2'd3: return power == 0 ? 1.761294e-04 : power == 1 ? 9.644241e-05 : -1.171857e-03;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.483718e-05 : power == 1 ? 2.139666e-06 : -3.216821e-04;
-      2'd1: return power == 0 ? 9.037772e-05 : power == 1 ? 6.849654e-07 : -5.332991e-04;
-      2'd2: return power == 0 ? 1.369030e-04 : power == 1 ? 1.036996e-05 : -8.690500e-04;
-      2'd3: return power == 0 ? 1.821715e-04 : power == 1 ? 2.282750e-05 : -1.142782e-03;
+      2'd0: return power == 0 ? 4.466363e-05 : power == 1 ? 2.028870e-06 : -3.159098e-04;
+      2'd1: return power == 0 ? 9.008938e-05 : power == 1 ? 8.280002e-07 : -5.333955e-04;
+      2'd2: return power == 0 ? 1.363118e-04 : power == 1 ? 1.021091e-05 : -8.675631e-04;
+      2'd3: return power == 0 ? 1.812036e-04 : power == 1 ? 2.174632e-05 : -1.140125e-03;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
   localparam real BIAS_ON = 2.137366e+03;
-  localparam real INBUF_DELAY = 1.502112e+01;
-  localparam real PHGEN_DELAY = 8.480333e+00;
-  localparam real TAPBUF_DELAY = 1.058754e+01;
-  localparam real PFD_DELAY_UP = 9.604730e+00;
-  localparam real PFD_DELAY_DN = 1.039527e+01;
-  localparam real PFD_RESET_DELAY = 2.102564e+01;
-  localparam real WINDOW = 2.715514e+01;
-  localparam real CKOK_FALL = 8.493138e+02;
-  localparam real CKOK_RISE = 4.845952e+01;
-  localparam real RELEASE_DELAY = 1.816461e+01;
-  localparam real ARM_DELAY = 1.697827e+01;
-  localparam real DIV_DELAY = 4.727587e+01;
+  localparam real INBUF_DELAY = 1.233096e+01;
+  localparam real PHGEN_DELAY = 8.583285e+00;
+  localparam real TAPBUF_DELAY = 1.058954e+01;
+  localparam real PFD_DELAY_UP = 9.663928e+00;
+  localparam real PFD_DELAY_DN = 1.033607e+01;
+  localparam real PFD_RESET_DELAY = 2.111289e+01;
+  localparam real WINDOW = 2.709984e+01;
+  localparam real CKOK_FALL = 8.493070e+02;
+  localparam real CKOK_RISE = 4.845104e+01;
+  localparam real RELEASE_DELAY = 2.273733e+01;
+  localparam real ARM_DELAY = 2.219608e+01;
+  localparam real DIV_DELAY = 4.728351e+01;
 endpackage

@@ -24,72 +24,72 @@ package dactap_params;
   endfunction
   function automatic real drive_level(input int knot);
     case (knot)
-      0: return 7.466987e-01;
-      1: return 8.132839e-01;
-      2: return 8.826361e-01;
-      3: return 9.465893e-01;
+      0: return 7.478547e-01;
+      1: return 8.136070e-01;
+      2: return 8.830693e-01;
+      3: return 9.468448e-01;
       4: return 1.000000e+00;
-      5: return 1.040826e+00;
-      6: return 1.070080e+00;
-      7: return 1.089869e+00;
-      8: return 1.101505e+00;
+      5: return 1.040615e+00;
+      6: return 1.070239e+00;
+      7: return 1.089826e+00;
+      8: return 1.101459e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real drive_slope(input int knot);
     case (knot)
-      0: return 1.364747e+00;
-      1: return 1.521891e+00;
-      2: return 1.486041e+00;
-      3: return 1.299238e+00;
-      4: return 1.034088e+00;
-      5: return 7.607622e-01;
-      6: return 5.308860e-01;
-      7: return 3.404691e-01;
-      8: return 1.735007e-01;
+      0: return 1.324160e+00;
+      1: return 1.519969e+00;
+      2: return 1.486789e+00;
+      3: return 1.293713e+00;
+      4: return 1.026951e+00;
+      5: return 7.642144e-01;
+      6: return 5.346235e-01;
+      7: return 3.330751e-01;
+      8: return 1.859396e-01;
       default: return 0.0;
     endcase
   endfunction
 
-  localparam real VTOI_TAU = 1.418485e+02;
+  localparam real VTOI_TAU = 1.370441e+02;
 
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.764098e+00;
-      3'd1: return 3.816355e+00;
-      3'd2: return 3.324380e+00;
-      3'd3: return 3.485712e+00;
-      3'd4: return 2.299287e+00;
-      3'd5: return 1.654220e+00;
-      3'd6: return 1.927628e+00;
-      3'd7: return -8.873182e-01;
+      3'd0: return 3.046593e+00;
+      3'd1: return 3.223578e+00;
+      3'd2: return 2.404365e+00;
+      3'd3: return 3.303129e+00;
+      3'd4: return 1.960119e+00;
+      3'd5: return 6.360137e-01;
+      3'd6: return 2.764642e+00;
+      3'd7: return 6.409923e-01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.707913e+01;
-      3'd1: return 2.085521e+01;
-      3'd2: return 2.686798e+01;
-      3'd3: return 3.147526e+01;
-      3'd4: return 3.854068e+01;
-      3'd5: return 4.490954e+01;
-      3'd6: return 5.039289e+01;
-      3'd7: return 6.119034e+01;
+      3'd0: return 1.912719e+01;
+      3'd1: return 2.275013e+01;
+      3'd2: return 2.906581e+01;
+      3'd3: return 3.224609e+01;
+      3'd4: return 3.891377e+01;
+      3'd5: return 4.641117e+01;
+      3'd6: return 4.800016e+01;
+      3'd7: return 5.741080e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 4.711303e-01;
-      3'd1: return 1.089037e+00;
-      3'd2: return 9.225502e-01;
-      3'd3: return 1.233073e+00;
-      3'd4: return 8.724171e-14;
-      3'd5: return -5.295300e-01;
-      3'd6: return -6.393195e-01;
-      3'd7: return -3.384804e+00;
+      3'd0: return 2.802876e-01;
+      3'd1: return 9.471018e-01;
+      3'd2: return 4.500913e-01;
+      3'd3: return 1.362710e+00;
+      3'd4: return -1.357093e-13;
+      3'd5: return -1.077756e+00;
+      3'd6: return 4.373924e-01;
+      3'd7: return -1.716234e+00;
       default: return 0.0;
     endcase
   endfunction
@@ -97,8 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 2.361436e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 8.209349e+01;
-  localparam real PUMP_CAP_DN = 8.742133e+01;
+  localparam real PUMP_CAP_UP = 8.200527e+01;
+  localparam real PUMP_CAP_DN = 8.773909e+01;
   localparam real PARK_V = 3.278080e-01;
   localparam real PARK_R = 6.256679e+03;
   localparam real FAST_V = 3.760890e-01;
@@ -107,35 +107,35 @@ package dactap_params;
   localparam real SLOW_R = 5.627031e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.915264e-05 : power == 1 ? -3.071477e-05 : -4.024409e-04;
-      2'd1: return power == 0 ? 9.810863e-05 : power == 1 ? 2.599150e-07 : -5.792682e-04;
-      2'd2: return power == 0 ? 1.475092e-04 : power == 1 ? 5.417001e-05 : -7.572864e-04;
-      2'd3: return power == 0 ? 1.959178e-04 : power == 1 ? 1.112350e-04 : -8.601108e-04;
+      2'd0: return power == 0 ? 4.918818e-05 : power == 1 ? -3.111277e-05 : -4.031142e-04;
+      2'd1: return power == 0 ? 9.817829e-05 : power == 1 ? 3.619796e-08 : -5.789535e-04;
+      2'd2: return power == 0 ? 1.476231e-04 : power == 1 ? 5.422327e-05 : -7.562620e-04;
+      2'd3: return power == 0 ? 1.960804e-04 : power == 1 ? 1.115670e-04 : -8.580799e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.705305e-05 : power == 1 ? 3.551268e-05 : -3.312411e-04;
-      2'd1: return power == 0 ? 9.454652e-05 : power == 1 ? 4.186195e-05 : -6.821999e-04;
-      2'd2: return power == 0 ? 1.411195e-04 : power == 1 ? 4.912838e-05 : -1.032359e-03;
-      2'd3: return power == 0 ? 1.854874e-04 : power == 1 ? 6.251932e-05 : -1.301155e-03;
+      2'd0: return power == 0 ? 4.693370e-05 : power == 1 ? 3.509803e-05 : -3.306818e-04;
+      2'd1: return power == 0 ? 9.430646e-05 : power == 1 ? 4.153876e-05 : -6.798668e-04;
+      2'd2: return power == 0 ? 1.407696e-04 : power == 1 ? 4.896540e-05 : -1.028600e-03;
+      2'd3: return power == 0 ? 1.850343e-04 : power == 1 ? 6.252695e-05 : -1.295723e-03;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
-  localparam real BIAS_ON = 9.082723e+03;
-  localparam real INBUF_DELAY = 2.362280e+01;
-  localparam real PHGEN_DELAY = 1.333391e+01;
-  localparam real TAPBUF_DELAY = 2.394986e+01;
-  localparam real PFD_DELAY_UP = 9.608379e+00;
-  localparam real PFD_DELAY_DN = 1.039162e+01;
-  localparam real PFD_RESET_DELAY = 3.686628e+01;
-  localparam real WINDOW = 4.985259e+01;
-  localparam real CKOK_FALL = 1.629077e+03;
-  localparam real CKOK_RISE = 9.540468e+01;
-  localparam real RELEASE_DELAY = 2.746556e+01;
-  localparam real ARM_DELAY = 2.582797e+01;
-  localparam real DIV_DELAY = 8.567563e+01;
+  localparam real BIAS_ON = 9.082722e+03;
+  localparam real INBUF_DELAY = 1.869421e+01;
+  localparam real PHGEN_DELAY = 1.348277e+01;
+  localparam real TAPBUF_DELAY = 2.395085e+01;
+  localparam real PFD_DELAY_UP = 9.666797e+00;
+  localparam real PFD_DELAY_DN = 1.033320e+01;
+  localparam real PFD_RESET_DELAY = 3.691771e+01;
+  localparam real WINDOW = 4.983412e+01;
+  localparam real CKOK_FALL = 1.629063e+03;
+  localparam real CKOK_RISE = 9.541470e+01;
+  localparam real RELEASE_DELAY = 3.568404e+01;
+  localparam real ARM_DELAY = 3.530120e+01;
+  localparam real DIV_DELAY = 8.568360e+01;
 endpackage

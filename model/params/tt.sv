@@ -24,72 +24,72 @@ package dactap_params;
   endfunction
   function automatic real drive_level(input int knot);
     case (knot)
-      0: return 6.424463e-01;
-      1: return 7.339916e-01;
-      2: return 8.363577e-01;
-      3: return 9.302105e-01;
+      0: return 6.446121e-01;
+      1: return 7.351976e-01;
+      2: return 8.371359e-01;
+      3: return 9.305187e-01;
       4: return 1.000000e+00;
-      5: return 1.045647e+00;
-      6: return 1.080134e+00;
-      7: return 1.110134e+00;
-      8: return 1.131534e+00;
+      5: return 1.045576e+00;
+      6: return 1.079891e+00;
+      7: return 1.109789e+00;
+      8: return 1.131573e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real drive_slope(input int knot);
     case (knot)
-      0: return 1.592650e+00;
-      1: return 2.004138e+00;
-      2: return 2.025484e+00;
-      3: return 1.667064e+00;
-      4: return 1.124799e+00;
-      5: return 7.599398e-01;
-      6: return 6.435097e-01;
-      7: return 5.352352e-01;
-      8: return 2.995264e-01;
+      0: return 1.562921e+00;
+      1: return 1.992868e+00;
+      2: return 2.017035e+00;
+      3: return 1.658254e+00;
+      4: return 1.121793e+00;
+      5: return 7.580337e-01;
+      6: return 6.395316e-01;
+      7: return 5.366029e-01;
+      8: return 3.149534e-01;
       default: return 0.0;
     endcase
   endfunction
 
-  localparam real VTOI_TAU = 9.270470e+01;
+  localparam real VTOI_TAU = 9.133523e+01;
 
   // element delay, d = T0(band) + Q(band) / n + P(band) / n^2, ps
   function automatic real band_intrinsic(input logic [2:0] band);
     case (band)
-      3'd0: return 3.594044e+00;
-      3'd1: return 3.429179e+00;
-      3'd2: return 3.275162e+00;
-      3'd3: return 3.030480e+00;
-      3'd4: return 2.874599e+00;
-      3'd5: return 2.533171e+00;
-      3'd6: return 2.101740e+00;
-      3'd7: return 1.743621e+00;
+      3'd0: return 2.991876e+00;
+      3'd1: return 2.815342e+00;
+      3'd2: return 2.807506e+00;
+      3'd3: return 2.757792e+00;
+      3'd4: return 2.519512e+00;
+      3'd5: return 2.436777e+00;
+      3'd6: return 2.086313e+00;
+      3'd7: return 1.589969e+00;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_charge(input logic [2:0] band);
     case (band)
-      3'd0: return 1.294157e+01;
-      3'd1: return 1.601837e+01;
-      3'd2: return 1.983846e+01;
-      3'd3: return 2.358528e+01;
-      3'd4: return 2.713330e+01;
-      3'd5: return 3.119892e+01;
-      3'd6: return 3.593727e+01;
-      3'd7: return 4.014753e+01;
+      3'd0: return 1.403054e+01;
+      3'd1: return 1.718149e+01;
+      3'd2: return 2.049419e+01;
+      3'd3: return 2.388177e+01;
+      3'd4: return 2.708130e+01;
+      3'd5: return 3.061087e+01;
+      3'd6: return 3.499588e+01;
+      3'd7: return 3.939878e+01;
       default: return 0.0;
     endcase
   endfunction
   function automatic real band_quadratic(input logic [2:0] band);
     case (band)
-      3'd0: return 2.264955e-01;
-      3'd1: return 3.674263e-01;
-      3'd2: return 3.392831e-01;
-      3'd3: return 2.204872e-01;
-      3'd4: return 0.000000e+00;
-      3'd5: return -2.501591e-01;
-      3'd6: return -7.062159e-01;
-      3'd7: return -1.018165e+00;
+      3'd0: return 7.780567e-02;
+      3'd1: return 1.712324e-01;
+      3'd2: return 2.538801e-01;
+      3'd3: return 2.646630e-01;
+      3'd4: return -9.370405e-14;
+      3'd5: return -1.725091e-02;
+      3'd6: return -4.721492e-01;
+      3'd7: return -8.796113e-01;
       default: return 0.0;
     endcase
   endfunction
@@ -97,8 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 2.060681e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 6.559760e+01;
-  localparam real PUMP_CAP_DN = 6.663868e+01;
+  localparam real PUMP_CAP_UP = 6.555683e+01;
+  localparam real PUMP_CAP_DN = 6.701039e+01;
   localparam real PARK_V = 3.494250e-01;
   localparam real PARK_R = 5.098508e+03;
   localparam real FAST_V = 3.984840e-01;
@@ -107,35 +107,35 @@ package dactap_params;
   localparam real SLOW_R = 4.758198e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.850146e-05 : power == 1 ? -1.091930e-05 : -3.371888e-04;
-      2'd1: return power == 0 ? 9.610201e-05 : power == 1 ? 8.582649e-06 : -5.706565e-04;
-      2'd2: return power == 0 ? 1.441140e-04 : power == 1 ? 4.911132e-05 : -8.156705e-04;
-      2'd3: return power == 0 ? 1.912085e-04 : power == 1 ? 8.291960e-05 : -9.910017e-04;
+      2'd0: return power == 0 ? 4.854464e-05 : power == 1 ? -1.114521e-05 : -3.390819e-04;
+      2'd1: return power == 0 ? 9.618236e-05 : power == 1 ? 8.410161e-06 : -5.710000e-04;
+      2'd2: return power == 0 ? 1.441787e-04 : power == 1 ? 4.897841e-05 : -8.141329e-04;
+      2'd3: return power == 0 ? 1.912252e-04 : power == 1 ? 8.244236e-05 : -9.881210e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.713625e-05 : power == 1 ? 1.968234e-05 : -2.096439e-04;
-      2'd1: return power == 0 ? 9.580800e-05 : power == 1 ? 3.160099e-05 : -5.221883e-04;
-      2'd2: return power == 0 ? 1.445026e-04 : power == 1 ? 4.106168e-05 : -8.623419e-04;
-      2'd3: return power == 0 ? 1.914996e-04 : power == 1 ? 5.115776e-05 : -1.138148e-03;
+      2'd0: return power == 0 ? 4.698364e-05 : power == 1 ? 1.935855e-05 : -2.106210e-04;
+      2'd1: return power == 0 ? 9.547387e-05 : power == 1 ? 3.137966e-05 : -5.197131e-04;
+      2'd2: return power == 0 ? 1.439373e-04 : power == 1 ? 4.063471e-05 : -8.563844e-04;
+      2'd3: return power == 0 ? 1.906919e-04 : power == 1 ? 5.012052e-05 : -1.129508e-03;
       default: return 0.0;
     endcase
   endfunction
 
   // timing, ps
   localparam real BIAS_ON = 5.779732e+03;
-  localparam real INBUF_DELAY = 1.860446e+01;
-  localparam real PHGEN_DELAY = 1.092499e+01;
-  localparam real TAPBUF_DELAY = 1.558870e+01;
-  localparam real PFD_DELAY_UP = 9.628833e+00;
-  localparam real PFD_DELAY_DN = 1.037117e+01;
-  localparam real PFD_RESET_DELAY = 2.728073e+01;
-  localparam real WINDOW = 3.565983e+01;
-  localparam real CKOK_FALL = 1.190839e+03;
-  localparam real CKOK_RISE = 6.960360e+01;
-  localparam real RELEASE_DELAY = 2.204382e+01;
-  localparam real ARM_DELAY = 2.063218e+01;
-  localparam real DIV_DELAY = 6.273825e+01;
+  localparam real INBUF_DELAY = 1.495204e+01;
+  localparam real PHGEN_DELAY = 1.100599e+01;
+  localparam real TAPBUF_DELAY = 1.559077e+01;
+  localparam real PFD_DELAY_UP = 9.680828e+00;
+  localparam real PFD_DELAY_DN = 1.031917e+01;
+  localparam real PFD_RESET_DELAY = 2.731603e+01;
+  localparam real WINDOW = 3.565324e+01;
+  localparam real CKOK_FALL = 1.190840e+03;
+  localparam real CKOK_RISE = 6.960822e+01;
+  localparam real RELEASE_DELAY = 2.783860e+01;
+  localparam real ARM_DELAY = 2.726694e+01;
+  localparam real DIV_DELAY = 6.274415e+01;
 endpackage

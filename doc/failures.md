@@ -137,3 +137,19 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | At ff with resistors and capacitors at +15% the model fits' pulse deck failed its operating point at code 0 near the fast end, so the model and loop benches gave no figure (`build/crossings/ff_passives_high`) | The operating point of the detector and pump with the latches held; the failing node is in the bias. | Not applied; on the pending list as `crossing_ff_passives_high`. The deck alone converges there without `noopiter` or with a 100 Gohm shunt (design runs of the deck), which changes the deck at every corner and needs the fits compared at tt, ss and ff first. |
 | At ss with resistors and capacitors at -15% the least overlap between the check levels fell to 4.79% against the 6% design target (`build/crossings/ss_passives_low/line`) | The band steps are capacitors: at -15% each band spans less of the delay, while the V-to-I's range stays. | Not mended; on the pending list as `crossing_ss_passives_low_guard`. |
 | With the flow and its planted fault, every child of CI took 204.4 CPU minutes against 200 (CI run on a clean clone of 8d98b8c, nothing else running; 222.4 on 59aa0e3, also alone; 218.8 on 2c8553e with crossing runs sharing the cores) | The flow costs 4.1 CPU minutes and its fault 3.9, most of each in detailed routing, on top of the 197.1 of the release before; the fits run ten times and are the largest share. | Not mended; on the pending list as `ci_budget`. Tried: a sparser (30%) or denser (55%) floorplan and routing below M6 made the flow no cheaper (264 to 293 CPU seconds against 256 for the configuration kept, flow design runs `build/dev/fv-A` to `fv-C` and `flow1`, sharing the cores), and the charge deck without `noopiter` was no faster. |
+
+## Noise pass on the line side
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Doubling every capacitor with the element broke the tiling at ss: bands 0 and 1 overlapped by 3.5% between the check levels (`build/dev/line-ss-lineB1`), and the fast end at ss ran 15% faster (16.69 against 19.65 ps) | The wire loads, the dummy inverter on `outb` and the tap loads do not scale with the element, so the node capacitance that the doubled current drives grew by less than two, while the bit 0 step kept its size in picoseconds. | Fixed capacitor 3.57 fF instead of twice 1.10, band capacitors 1.87, 3.65 and 6.68 fF (7% under twice the old ones): 9.1% at ss and 10.7% with every wire load doubled (`build/dev/line-ss-lineB2`, `line-ss-lineB-wire`). |
+| The receiver found no operating point at ff in its block bench with each gate's enable NMOS split into two- or four-fin instances | The node between each gate's two off NMOS stacks floats with the clock and enables low, and many parallel off instances on it left every stepping method at NaN; a 100 Gohm shunt on it did not help (scratch decks `build/dev/inbuf-opff`). | One 16-fin enable NMOS in each gate. Its gate sits still while the clock runs, so it does not time the edge. |
+| The jitter bench stopped at ss on a singular matrix at the receiver's `ref_b` once the gates were widened (`build/dev/jitter-ss-rxC2`) | In the receiver's noise deck the reference gate's output has no load; the warning came inside a gmin stepping that completed. | A 10 Tohm shunt on every node of that deck; the receiver spectra moved by at most 3e-10 relative. |
+| Counted through the loop's transfers, the four dummy elements alone gave 130.6 fs at ss on the line before this pass, more than the 120 fs of the receiver and reference path | The dummies are line elements and carry the line's own thermal noise. | Open until the line was doubled, which halved their variance: the receiver and reference path then read 108.7 fs at ss (`build/dev/jitter-ss-split`). |
+| The model bench stopped at ss on the doubled line, in the fits' pulse deck | Its operating point met a singular matrix at the pump's `Nuc5n` thermal node inside a dynamic gmin stepping that failed, and then completed by source stepping; the stricter stepping check of this pass failed any singular matrix outside a gmin stepping that completes (`build/signoff/params-ss` of a design run). | A singular matrix inside a failed gmin stepping is a hazard where a later stepping completes the same point, and still fails where none does (tests with the log of that deck). |
+| A bias point of the mismatch bench on seeds 11 to 20 at ss (seed 15 at 0.608 V) passed a singular matrix at the V-to-I's `nfc5#di` during gmin stepping, and the bench stopped with no figure (the case of finding E14) | Every bias deck went straight to gmin stepping from zero (`noopiter`). | Each die's bias points start from its own or the undrawn die's nearest solution by `.nodeset` and run Newton first, with `reltol=1e-5` and `abstol=1e-12` so that a point lands within 1 uV of `vpb` from any start; a stepping that completes is logged as a hazard, and one that fails stops the bench. The spread deck keeps `noopiter`, since Newton from the undrawn start failed for two of its 25 dies at tt and the deck took 390 s instead of 45 s. |
+| The mismatch bench took 26.4 CPU minutes at ss on the doubled line against 15.5 on the line before | Every instance of the doubled line takes a draw and a model evaluation. | A die's identical parallel fins in the receiver, line, phase generators and buffers run as one instance with the mean of their draws: 17.4 CPU minutes, locks within 0.5 mV, each die's worst spacing within 0.13 ps (`build/dev/mismatch-ss-merge2` against `mismatch-ss-lineB1`). With the V-to-I merged too, its weak-inversion groups lost the second-order share of their draws, eight locks moved 4.6 to 22.4 mV and two dies went to another band, so bias, V-to-I and detector keep every instance. |
+| The jitter bench at ff stopped on "timestep too small" at `ck` in its kick run, with the doubled line and the wider receiver (`build/dev/jitter-ff-base`, `jitter-ff-split`) | Not found: trap, trap with `xmu=0.45` and gear all stopped at 2 ps steps, at different times. | The kick run takes steps of at most 1 ps, which runs through (`build/dev/kdbg-b`). |
+| One amplifier forcing a shifted copy of `vctrl` across a resistor, first attempt: the operating point with the loop closed ended in NaN at tt and ff by every stepping method | A PMOS follower, a divider over a stack of 32 NMOS diodes, a two-stage amplifier with a 128-instance pair and an NMOS sink into diode-connected half-units on `vpb` made several high-gain nodes; at ss it met its current (70.4 to 98.9 uA from 0.175 to 0.40 V), its pole (1.18 GHz) and its supply ratio (0.161). | Not kept; the second attempt below made a single stage. |
+| One amplifier, second attempt: the element current spread by 3.70, 3.04 and 2.73% at ss, tt and ff against 2%, and a clocked transient took about 20 Newton iterations a time point against under 3 for the stage in use, so no bench could afford it | A single stage (follower of 32 one-fin devices, divider, replica of 24 units on 0.625 kohm, PMOS pair of 64 instances a side with an NMOS mirror load driving `vpb`) left 57% of the spread's variance in the mirror load (2.78% alone at ss); the iteration count traces to devices with nearly zero drain-source voltage and was not resolved (`build/dev/mismatch-CORNER-vtoiB1`, `vtoi-tbss-final` of that design run). | Not kept. A different load for the amplifier or a larger voltage on the resistor is the next step. |
+| The `vpb` term of the jitter estimate stayed at 326 fs at ss with the doubled line | The V-to-I's reference current reaches every share through the gate lines `pg`, `nf` and `vtap`; a capacitor on `vpb` itself (100 to 500 fF to vdd) cut the term by at most 7% (`build/dev/jitter-ss-cap`). | 0.5 pF on each of the three gate lines: 218 fs at ss (`build/dev/jitter-ss-half`), 212 fs with 1 pF. The stage then starts in about 46 ns at ss against 3.6 ns (87 ns with 1 pF), inside the logic's park. |
