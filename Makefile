@@ -1,7 +1,7 @@
 # dactap make targets
 CORNER ?= tt
 CONFIG = signoff/dactap.toml
-BLOCKS = bias vtoi pfd cp startctl lockdet inbuf phgen tapbuf div4
+BLOCKS = bias vtoi vtoi_start pfd cp startctl lockdet inbuf phgen tapbuf div4
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 

@@ -36,7 +36,9 @@ CASES = [
     ("clock_stop_2g4", "clock_stop", 2.4e9, EVERY_SET, ()),
     ("code_write_2g0", "code_write", 2.0e9, EVERY_SET, ()),
     ("phase_step_2g0", "phase_step", 2.0e9, EVERY_SET, ()),
-    ("frequency_step_1g6", "frequency_step", 1.6e9, EVERY_SET, (f"step_period={1e12 / 2.4e9:.4f}",)),
+    # The step goes to 2.5 GHz, past the reach of band 7 at every set: on the doubled line band 7
+    # at ff reaches 2.4 GHz at the top of the control range.
+    ("frequency_step_1g6", "frequency_step", 1.6e9, EVERY_SET, (f"step_period={1e12 / 2.5e9:.4f}",)),
     ("missing_1g6", "missing_pulses", 1.6e9, EVERY_SET, ()),
     ("missing_2g0", "missing_pulses", 2.0e9, EVERY_SET, ()),
     ("missing_2g4", "missing_pulses", 2.4e9, EVERY_SET, ()),

@@ -35,14 +35,15 @@ module dactap_ctrl (
   localparam int TRIALS     = 4;
   localparam int LATE_VOTES = 2;
 
-  // Pump code per band, from tools/pump_table.py --locks --fix 1=2 over the model bench runs of
-  // every corner: the code that puts most of the band's lock points at 1.6, 2.0 and 2.4 GHz
+  // Pump code per band, from tools/pump_table.py --locks --fix 1=2 7=0 over the model bench runs
+  // of every corner: the code that puts most of the band's lock points at 1.6, 2.0 and 2.4 GHz
   // inside 35 to 70 MHz of bandwidth. Band 1 keeps code 2: at code 1 the pump balances 10 ps
   // off at ss near the slow end of the range, and a die between bands 1 and 2 then locked past
-  // the slow level. Icarus takes no array parameter, so the table is one vector with band 0 in
-  // the lowest bits.
+  // the slow level. Band 7 keeps code 0, where tt at 1.6 GHz wants code 1 and ff at 1.6 GHz
+  // would then run at G = 0.84. Icarus takes no array parameter, so the table is one vector
+  // with band 0 in the lowest bits.
   localparam logic [15:0] ICP_OF_BAND = {
-    2'd0, 2'd0, 2'd0, 2'd0,   // bands 7 to 4
+    2'd0, 2'd1, 2'd0, 2'd0,   // bands 7 to 4
     2'd1, 2'd1, 2'd2, 2'd2    // bands 3 to 0
   };
 

@@ -75,6 +75,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make line` | The line bench at one corner: every band over the control range, the search's band and margin at 1.6, 2.0 and 2.4 GHz, and a supply step (about 3 CPU minutes). |
 | `make jitter` | The jitter bench at one corner: charge kicks and `vpb` steps on a short line at the model's 2.4 GHz lock point, `.noise` of its nodes, of `vpb` under the line's gates and of the pump, and the estimated random jitter by source (about 3 CPU minutes). |
 | `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 13 to 18 CPU minutes). |
+| `make mismatch-seeds` | The mismatch bench on ten other seeds (11 to 20) at one corner, into `build/dev/mismatch-CORNER-seeds` (about 17 CPU minutes at ss). |
 | `make classes` | The mismatch bench with one device class drawn at a time (receiver, MCBL, phgen, tapbuf), ten seeds each, at one corner (about 70 CPU minutes). |
 | `make elements` | The rising and falling delay spread of one element over ten seeds, at one corner (about 17 CPU minutes). |
 | `make drift` | The short line with the supply 5% up and down and a 30 C step at every corner, for the check levels' guard. |
@@ -87,7 +88,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
 | `make bench-start` | Start control, PFD and line ends against line delays from 0.3 T to 2.5 T. |
 | `make plots` | Redraws the datasheet's plots from the tt loop run of `make loop` (installs matplotlib into the environment). |
-| `make block-NAME` | One block's own bench (`NAME` is bias, vtoi, pfd, cp, startctl, lockdet, inbuf, phgen, tapbuf or div4). |
+| `make block-NAME` | One block's own bench (`NAME` is bias, vtoi, vtoi_start, pfd, cp, startctl, lockdet, inbuf, phgen, tapbuf or div4). |
 
 CI runs `.ci/run`, which installs what the project uses, runs `make test`, runs `signoff run` whole, prints each bench run's CPU minutes (its own and those of the simulators it waited for) with their sum, and prints `signoff/pending`.
 

@@ -395,7 +395,7 @@ With every wire load doubled the line slows by about 15% at its fast end (band 0
 
 ## Random jitter, estimate
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter is an estimate from simulated sensitivities and device noise, not a noise simulation. The jitter bench (`make jitter CORNER=...`, bench `jitter` in CI) sets a short line (bias, V-to-I, receiver, dummy, four elements and the phase generators' tap loads) at the band and `vctrl` where the model locks at 2.4 GHz. One transient of 66 cycles carries 40 charge kicks of 0.1 fC on both nodes of element 2 and on the receiver's nodes, in groups of three after one clean cycle, and four 4 mV steps of `vpb` on elements 1 to 3, together and one at a time. The shift of a later tap's edge over the charge gives the impulse sensitivity of each node through the cycle. At each kick's bias point, `.noise` (with the direct solver) of the element with its input and node held gives the node's noise current, split into its white and 1/f parts; `.noise` of `vpb`, with the 20 elements that load it in the line, gives the common node's noise, and `.noise` of the pump with both currents on gives its noise while the detector's pulses last. The budget adds, from input to the 16th tap and from 10 kHz to 1 GHz: the line's white noise, 16 elements of independent edges; its flicker through the sensitivity averaged over the cycle; `vpb` through the line's sensitivity to it as one node (the common step and the sum of single steps agree within 1%); all three under the loop's high-pass at the bandwidth G fin / 2 pi; the pump through the loop's low-pass; and the receiver and reference path with no filter, counted pessimistically as the receiver, a copy of the line's gate for the reference and four dummy elements.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter is an estimate from simulated sensitivities and device noise, not a noise simulation. The jitter bench (`make jitter CORNER=...`, bench `jitter` in CI) sets a short line (bias, V-to-I, receiver, dummy, four elements and the phase generators' tap loads) at the band and `vctrl` where the model locks at 2.4 GHz. One transient of 66 cycles carries 40 charge kicks of 0.1 fC on both nodes of element 2 and on the receiver's nodes, in groups of three after one clean cycle, and four 4 mV steps of `vpb` on elements 1 to 3, together and one at a time. The shift of a later tap's edge over the charge gives the impulse sensitivity of each node through the cycle. At each kick's bias point, `.noise` (with the direct solver) of the element with its input and node held gives the node's noise current, split into its white and 1/f parts; `.noise` of `vpb`, with the 20 elements that load it in the line, gives the common node's noise, and `.noise` of the pump with both currents on gives its noise while the detector's pulses last. The budget adds, from input to the 16th tap and from 10 kHz to 1 GHz: the line's white noise, 16 elements of independent edges; its flicker through the sensitivity averaged over the cycle; `vpb` through the line's sensitivity to it as one node (the common step and the sum of single steps agree within 1%); all three under the loop's high-pass at the bandwidth G fin / 2 pi; and the pump through the loop's low-pass. Each source of the receiver and the reference path is counted through the transfer that it sees to tap 16. The receiver's shared stages (`ckb`, `ckbuf`) move the input of both paths, so the detector never sees them and they reach tap 16 at every frequency. The line gate (`lin_b`, `lin`) and the line's own input dummy are in the line's path and pass the loop's high-pass like the elements. The reference gate, a copy of the line gate, and the dummies on the detector's inputs (the reference dummy and its load, and the load dummy after element 16) move the detector's inputs, so the line follows them under the loop's low-pass. The bench traces these counts from `dactap_vcdl` and `dactap_core` (1 dummy in the line's path, 2 on the reference and 1 on the feedback) and fails unless the reference gate is a device-for-device copy of the line gate. The line's cells run each group of identical parallel fins as one instance with a multiplier, whose noise ngspice scales as the sum of the instances'; at ss every printed figure agreed to four digits with the split netlist (`build/dev/jitter-ss-merged2` against `jitter-ss-split`). The kick run takes steps of at most 1 ps, because at ff 2 ps stopped on a time step too small at `ck`.
 
 | Source | Budget (fs) | tt (fs) | ss (fs) | ff (fs) |
 |---|---|---|---|---|

@@ -20,6 +20,8 @@ The follower's current is `vpb` over 1.5 kohm. When vdd steps, `vpb` follows and
 
 A 100 fF capacitor from `rep` to vdd sets the dominant pole of the replica loop. No capacitor is placed on `vpb`, because it would call for a larger one on `rep` and slow the `vctrl`-to-`vpb` response.
 
+Each share copies the reference through one of three gate lines: `pg` for every PMOS copy, `nf` for the fixed share's sinks and `vtap` for the steering pair's reference side. Their noise reaches all 400 units of the line at once through `vpb`, so each line carries 0.5 pF (times `cfac`), `pg` to vdd and the other two to vss. In the jitter bench at ss this took the `vpb` term from 326 to 218 fs (design runs `build/dev/jitter-ss-split` and `jitter-ss-half`, transistors, the doubled line). A capacitor on `vpb` itself did little, 7% with 500 fF, because the follower holds `vpb` at a low impedance. The `vctrl` path does not pass these nodes, so the pole from `vctrl` to the element current is unchanged. The reference amplifier slews the filter a few microamperes at a time, so the stage starts more slowly than before, well inside the 64 logic cycles of park (107 ns at 2.4 GHz, 160 ns at 1.6 GHz), as the table below shows.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -104,8 +106,19 @@ The ripple on `vpb` was measured with three switching elements. The full line ha
 | Returning the main follower's current over-corrected the slow end | The follower's drain then moved with the mirror diode. A separate half-size follower with a saturating load carries the correction. |
 | `vpb` settled in 735 ps at ss | The wider sinks added capacitance to `rep`. The pole capacitor was cut from 200 fF to 100 fF, with no overshoot at ff. |
 
+## Start
+
+`benches/blocks/vtoi_start_tb.sp` (`make block-vtoi_start CORNER=...`) ramps both supplies from 0 V in 200 ps with `uic`, with the real bias block, `vctrl` at 0.35 V and the doubled line's lumped load, and reads when the probe current last enters 2% of its value at 280 to 300 ns.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Start to 2% (ns), with the filter | 34.3 | 45.7 | 18.0 |
+| Start to 2% (ns), without it | 0.90 | 3.6 | 0.69 |
+
+The runs are `build/dev/vtoi_start-CORNER` (transistors); those without the filter are design runs of the same deck on the stage before the filter (`build/dev/vtoi-start-CORNER` of that run). With 1 pF on each gate line the start at ss was 87 ns (`build/dev/vtoi-start-ss2`).
+
 ## What was not run
 
-No mismatch run, `.noise` analysis, loop run, crossing corners (slow and cold, fast and hot at low supply, passives against transistors) or run with the full line was done for this block. The supply step was run on the short line, not as a 100 MHz ripple in the loop. The amplifier and the transconductors use l=20n to l=40n, and their flicker noise has not been estimated. The jitter budget of the model bench was not run again with the new element current profile. The design targets of the review for this stage (element current spread at most 2%, `vpb` noise term at most 150 fs) are not met by this stage, which gives 6.8 to 10.4% and 311 to 407 fs in the mismatch and jitter benches.
+No mismatch run, `.noise` analysis, loop run, crossing corners (slow and cold, fast and hot at low supply, passives against transistors) or run with the full line was done for this block. The supply step was run on the short line, not as a 100 MHz ripple in the loop. The amplifier and the transconductors use l=20n to l=40n, and their flicker noise has not been estimated. The jitter budget of the model bench was not run again with the new element current profile. The design targets of the review for this stage (element current spread at most 2%, `vpb` noise term at most 150 fs) are not met by this stage: the spread is 6.8 to 10.4% in the mismatch bench, and the `vpb` term 218 fs at ss in the jitter bench with the filter. Two designs with one amplifier forcing a shifted copy of `vctrl` across a resistor were tried and not kept; the design failures record them.
 
 The operating points of the testbench pass singular-matrix warnings inside gmin stepping at the gate-only next-element load (`Nnx1`, `Nnx2`, whose drain, source and bulk all sit on vss) and at `vbn`, at every corner, and then complete.
