@@ -30,24 +30,26 @@ Every figure below names the run that made it, and all come from the transistor 
 | Model against transistors, settling from the same start (%) | at most 20 | 8.5 | 8.9 | 0.2 |
 | One and two missing input pulses: largest move of tap 16 (ps) / least wrap spacing (ps) / cycles until back in the window | at most 26 / at least 0 / at most 10 | 7.30 / 45.13 / 5 | | |
 
-**Line and bands** (line bench of that CI run; `build/signoff/wire2-line-CORNER` with every wire load doubled, design runs on the line before the settled start of the sweep):
+**Line and bands** (line bench of the CI run on a clean clone of 85424cb; with every wire load doubled, design runs `build/dev/line-CORNER-lineB-w2`):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.65 | 12.24 |
-| Slow end, greatest over bands (ps) | at least 39.1 | 61.77 | 74.99 | 51.12 |
-| Least overlap of adjacent bands (%) | at least 10 | 70.6 | 49.0 | 81.8 |
-| Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 19.9 / 22.8 | 7.6 / 10.3 | 32.7 / 36.0 |
-| Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.99 | 1, 2.40 | 5, 4.10 |
+| Fast end, least over bands (ps) | at most 26.0 | 15.46 | 20.63 | 12.01 |
+| Slow end, greatest over bands (ps) | at least 39.1 | 60.59 | 74.34 | 49.58 |
+| Least overlap of adjacent bands (%) | at least 10 | 71.8 | 52.7 | 81.7 |
+| Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 21.1 / 22.6 | 9.1 / 10.7 | 33.2 / 35.0 |
+| Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.97 | 1, 1.39 | 6, 2.71 |
 
-**Phases and dies under mismatch** (mismatch bench of that CI run, ten seeds of 20 mV threshold draws on every device instance, each die's lock from a settled level corrected in `vpb`):
+**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of 85424cb, ten seeds of 20 mV threshold draws on every device instance, each die's lock from a settled level corrected in `vpb`):
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.48 | 3.58 | 3.28 | 3.49 (stretch) |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.94 | 1.20 | 0.95 | 1.32 (stretch) |
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.57 | 2.89 | 2.52 | 2.86 (stretch) |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.81 | 1.21 | 0.80 | 1.25 (stretch) |
 | Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
+
+On ten other seeds (`make mismatch-seeds CORNER=ss`, `build/dev/mismatch-ss-seeds`) the ss figures are 3.02 ps and 0.89%, every die banded and guarded, with no stepping hazard.
 
 **Model with the logic** (model bench of that CI run; model): lock from reset in 1,276, 1,272 and 1,128 input cycles at 1.6 GHz and 1,256, 1,268 and 1,280 at 2.4 GHz at tt, ss and ff, against 2,000. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 52.7, 50.2 and 52.1 MHz at tt, 86.9, 61.7 and 92.6 MHz at ss, and 104.2, 63.1 and 60.8 MHz at ff: six of nine inside 35 to 70 MHz, the other three on the pending list with their reasons. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set (`build/sweep-d1.log` of the design run on the committed sets). The logic bench (`make logic`, and the logic bench of that CI run) passes every case at every set, the die between two bands and the missing input pulses included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 

@@ -48,55 +48,55 @@ The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per v
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Pump code | 2 | 2 | 1 | 1 | 0 | 0 | 0 | 0 |
-| Pump current, DC (uA) | 120 | 120 | 80 | 80 | 40 | 40 | 40 | 40 |
+| Pump code | 2 | 2 | 1 | 1 | 0 | 0 | 1 | 0 |
+| Pump current, DC (uA) | 120 | 120 | 80 | 80 | 40 | 40 | 80 | 40 |
 
-The codes come from `tools/pump_table.py --locks --fix 1=2`, which takes for each band the code that puts most of its lock points at 1.6, 2.0 and 2.4 GHz over the three corners inside 35 to 70 MHz, and a band with no lock point the code of its nearest neighbour. Band 1 keeps code 2 by hand. At code 1 the pump balances 10 ps off at ss near the slow end of the range (Pump balance), and the logic bench's die between bands 1 and 2 at ss then locked 0.8 mV past the slow level, inside the guard it should lie outside of (`make logic`, model). The lock points and fits are those of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/p6-CORNER`, which also made the committed parameter sets), model. Icp in G is the pump's charge per compare per picosecond of skew (Real-number model).
+The codes come from `tools/pump_table.py --locks --fix 1=2 7=0`, which takes for each band the code that puts most of its lock points at 1.6, 2.0 and 2.4 GHz over the three corners inside 35 to 70 MHz, and a band with no lock point the code of its nearest neighbour. Band 1 keeps code 2 by hand, and band 7 keeps code 0: tt at 1.6 GHz would take code 1 there, which would put ff at 1.6 GHz at G = 0.84. At code 1 the pump balances 10 ps off at ss near the slow end of the range (Pump balance), and the logic bench's die between bands 1 and 2 at ss then locked 0.8 mV past the slow level, inside the guard it should lie outside of (`make logic`, model). The lock points and fits are those of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`, which also made the committed parameter sets of the doubled line), model. Icp in G is the pump's charge per compare per picosecond of skew (Real-number model).
 
 | Lock point | tt | ss | ff |
 |---|---|---|---|
-| 1.6 GHz: band, code, G, bandwidth | 6, 0, 0.207, 53 MHz | 3, 1, 0.341, 87 MHz | 7, 0, 0.409, 104 MHz |
-| 2.0 GHz: band, code, G, bandwidth | 4, 0, 0.158, 50 MHz | 2, 1, 0.194, 62 MHz | 7, 0, 0.198, 63 MHz |
-| 2.4 GHz: band, code, G, bandwidth | 3, 1, 0.136, 52 MHz | 1, 2, 0.243, 93 MHz | 5, 0, 0.159, 61 MHz |
+| 1.6 GHz: band, code, G, bandwidth | 7, 0, 0.113, 29 MHz | 3, 1, 0.322, 82 MHz | 7, 0, 0.406, 103 MHz |
+| 2.0 GHz: band, code, G, bandwidth | 4, 0, 0.171, 54 MHz | 2, 1, 0.159, 50 MHz | 7, 0, 0.242, 77 MHz |
+| 2.4 GHz: band, code, G, bandwidth | 3, 1, 0.135, 51 MHz | 1, 2, 0.163, 62 MHz | 6, 1, 0.150, 57 MHz |
 
-Six of the nine lock points lie inside 35 to 70 MHz. The 2.4 GHz lock point at ss lies at 93 MHz because band 1 keeps code 2. The two at 1.6 GHz at ss and ff lie at 87 and 104 MHz. Their lock points lie near the slow check level (0.273 V and 0.238 V), where the line's slope is two to three times that at mid-range. Band 7 at ff is already on the lowest code, whose 40 uA is the pump's unit current. Band 3 at ss would need code 0, which would put the 2.4 GHz lock point at tt, also in band 3, at 26 MHz. A smaller unit current or a pump current that follows the line's slope would be needed to hold both (pending row `loop_gain_least`). Against the table before, only bands 2, 4 and 5 changed code (2 to 1, 1 to 0 and 1 to 0), and band 0 went from 3 to 2; G at the 2.4 GHz lock points is 0.136, 0.243 and 0.159 at tt, ss and ff, against 0.136, 0.243 and 0.323.
+Five of the nine lock points lie inside 35 to 70 MHz. The 1.6 GHz lock points lie near the slow check level of the slowest bands, where the line's slope is two to three times that at mid-range, so at ss and ff they run at 82 and 103 MHz, while band 7 at tt, on the same code 0 as at ff, runs at 29 MHz; ff at 2.0 GHz in band 7 runs at 77 MHz. A code kept by band cannot hold all of them, and a pump current that follows the lock point is the next step (pending row `loop_gain_least`).
 
 Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the same fits, `tools/pump_table.py --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
 
 | Band | Code | tt (MHz) | ss (MHz) | ff (MHz) |
 |---|---|---|---|---|
-| 0 | 0 | 70 to 21 | 42 to 20 | 80 to 22 |
-| 0 | 1 | 137 to 43 | 85 to 40 | 173 to 43 |
-| 0 | 2 | 200 to 65 | 124 to 61 | 252 to 64 |
-| 0 | 3 | 266 to 86 | 164 to 81 | 336 to 86 |
-| 1 | 0 | 73 to 22 | 45 to 21 | 82 to 23 |
-| 1 | 1 | 143 to 45 | 89 to 43 | 179 to 45 |
-| 1 | 2 | 209 to 69 | 132 to 64 | 261 to 67 |
-| 1 | 3 | 278 to 91 | 174 to 86 | 348 to 90 |
-| 2 | 0 | 75 to 23 | 45 to 22 | 84 to 24 |
-| 2 | 1 | 146 to 47 | 91 to 44 | 182 to 47 |
-| 2 | 2 | 213 to 71 | 134 to 67 | 266 to 71 |
-| 2 | 3 | 283 to 95 | 176 to 88 | 354 to 94 |
-| 3 | 0 | 75 to 24 | 46 to 22 | 85 to 24 |
-| 3 | 1 | 147 to 48 | 92 to 45 | 185 to 48 |
-| 3 | 2 | 216 to 73 | 136 to 68 | 271 to 72 |
-| 3 | 3 | 286 to 97 | 179 to 90 | 361 to 96 |
-| 4 | 0 | 75 to 24 | 45 to 22 | 85 to 24 |
-| 4 | 1 | 147 to 49 | 91 to 45 | 185 to 48 |
-| 4 | 2 | 216 to 74 | 134 to 68 | 271 to 73 |
-| 4 | 3 | 286 to 98 | 177 to 91 | 361 to 97 |
-| 5 | 0 | 76 to 25 | 45 to 23 | 86 to 25 |
-| 5 | 1 | 148 to 50 | 91 to 46 | 186 to 49 |
-| 5 | 2 | 216 to 75 | 134 to 69 | 272 to 74 |
-| 5 | 3 | 287 to 99 | 177 to 92 | 363 to 98 |
-| 6 | 0 | 75 to 25 | 45 to 23 | 86 to 25 |
+| 0 | 0 | 70 to 22 | 42 to 21 | 80 to 22 |
+| 0 | 1 | 137 to 44 | 85 to 42 | 173 to 44 |
+| 0 | 2 | 201 to 67 | 125 to 63 | 253 to 67 |
+| 0 | 3 | 267 to 89 | 165 to 84 | 337 to 88 |
+| 1 | 0 | 73 to 23 | 44 to 22 | 84 to 23 |
+| 1 | 1 | 143 to 47 | 89 to 44 | 180 to 46 |
+| 1 | 2 | 209 to 70 | 131 to 66 | 263 to 69 |
+| 1 | 3 | 277 to 93 | 173 to 88 | 350 to 91 |
+| 2 | 0 | 74 to 24 | 45 to 22 | 84 to 24 |
+| 2 | 1 | 145 to 48 | 90 to 45 | 182 to 48 |
+| 2 | 2 | 213 to 72 | 132 to 68 | 266 to 72 |
+| 2 | 3 | 283 to 96 | 174 to 90 | 355 to 95 |
+| 3 | 0 | 75 to 24 | 46 to 22 | 86 to 24 |
+| 3 | 1 | 147 to 49 | 92 to 45 | 185 to 48 |
+| 3 | 2 | 215 to 74 | 135 to 69 | 270 to 73 |
+| 3 | 3 | 286 to 98 | 178 to 91 | 360 to 97 |
+| 4 | 0 | 75 to 24 | 45 to 23 | 86 to 25 |
+| 4 | 1 | 147 to 49 | 90 to 46 | 185 to 49 |
+| 4 | 2 | 215 to 74 | 132 to 69 | 271 to 74 |
+| 4 | 3 | 285 to 99 | 175 to 92 | 361 to 98 |
+| 5 | 0 | 76 to 25 | 45 to 23 | 87 to 25 |
+| 5 | 1 | 148 to 50 | 90 to 46 | 186 to 50 |
+| 5 | 2 | 216 to 75 | 132 to 70 | 272 to 75 |
+| 5 | 3 | 287 to 100 | 174 to 93 | 363 to 99 |
+| 6 | 0 | 75 to 25 | 45 to 23 | 87 to 25 |
 | 6 | 1 | 147 to 50 | 91 to 46 | 187 to 50 |
-| 6 | 2 | 216 to 76 | 134 to 69 | 274 to 75 |
-| 6 | 3 | 286 to 100 | 176 to 92 | 365 to 100 |
-| 7 | 0 | 75 to 25 | 44 to 23 | 86 to 25 |
-| 7 | 1 | 148 to 50 | 89 to 46 | 187 to 50 |
-| 7 | 2 | 216 to 76 | 131 to 70 | 274 to 76 |
-| 7 | 3 | 287 to 101 | 172 to 92 | 365 to 101 |
+| 6 | 2 | 215 to 76 | 133 to 69 | 273 to 76 |
+| 6 | 3 | 285 to 101 | 176 to 92 | 365 to 100 |
+| 7 | 0 | 75 to 25 | 44 to 23 | 87 to 26 |
+| 7 | 1 | 147 to 51 | 89 to 46 | 188 to 51 |
+| 7 | 2 | 215 to 76 | 131 to 70 | 274 to 76 |
+| 7 | 3 | 285 to 102 | 173 to 93 | 366 to 101 |
 
 ### Pump balance
 
@@ -279,39 +279,38 @@ The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line 
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Fast end, least over bands (ps) | at most 26.0 | 15.21 | 19.65 | 12.24 |
-| Slow end, greatest over bands (ps) | at least 39.1 | 61.77 | 74.99 | 51.12 |
-| Least overlap of adjacent bands (%) | at least 10 | 70.6 | 49.0 | 81.8 |
-| Least overlap between the check levels (%) | at least 6, the design target | 19.9 | 7.6 | 32.7 |
-| Band 0's range between the check levels | | 1.41 to 1 | 1.30 to 1 | 1.53 to 1 |
-| Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.99 | 1, 2.40 | 5, 4.10 |
-| Band and margin at 2.0 GHz (ps) | | 4, 4.40 | 2, 2.77 | 7, 5.08 |
-| Band and margin at 1.6 GHz (ps) | | 6, 5.76 | 3, 5.99 | 7, 12.06 |
-| Check levels, slow / park / fast (V) | | 0.176 / 0.349 / 0.398 | 0.166 / 0.328 / 0.376 | 0.186 / 0.369 / 0.420 |
-| Band 0 at the fast check level / band 7 at the slow check level (ps) | | 16.19 / 57.99 | 20.63 / 72.97 | 13.22 / 46.15 |
-| Line delay against supply (ps/mV, 16 elements) | | -0.016 | -0.066 | -0.044 |
-| Room at the fast check level (%) | | 6.46 | 5.00 | 7.95 |
-| Room at the slow check level (%) | | 5.72 | 2.58 | 9.06 |
-| Drift to hold, slowing at the fast end / speeding at the slow end (%) | | 4.04 / 4.82 | 2.81 / 2.48 | 3.18 / 5.86 |
-| Bench time, stock ngspice (CPU minutes) | | 3.03 | 3.00 | 3.19 |
+| Fast end, least over bands (ps) | at most 26.0 | 15.46 | 20.63 | 12.01 |
+| Slow end, greatest over bands (ps) | at least 39.1 | 60.59 | 74.34 | 49.58 |
+| Least overlap of adjacent bands (%) | at least 10 | 71.8 | 52.7 | 81.7 |
+| Least overlap between the check levels (%) | at least 6, the design target | 21.1 | 9.1 | 33.2 |
+| Band 0's range between the check levels |  | 1.43 to 1 | 1.31 to 1 | 1.54 to 1 |
+| Band and margin around T/16 at 2.4 GHz (ps) |  | 3, 1.97 | 1, 1.39 | 6, 2.71 |
+| Band and margin at 2.0 GHz (ps) |  | 4, 4.80 | 2, 2.09 | 7, 5.92 |
+| Band and margin at 1.6 GHz (ps) |  | 7, 3.34 | 3, 5.37 | 7, 10.52 |
+| Check levels, slow / park / fast (V) |  | 0.176 / 0.349 / 0.398 | 0.166 / 0.328 / 0.376 | 0.186 / 0.369 / 0.420 |
+| Band 0 at the fast check level / band 7 at the slow check level (ps) |  | 16.50 / 56.92 | 21.71 / 72.34 | 12.99 / 44.72 |
+| Line delay against supply (ps/mV, 16 elements) |  | -0.085 | -0.164 | -0.047 |
+| Room at the fast check level (%) |  | 6.73 | 5.24 | 8.16 |
+| Room at the slow check level (%) |  | 5.71 | 2.58 | 9.13 |
+| Bench time, stock ngspice (CPU minutes) |  | 6.73 | 6.50 | 6.96 |
 
-No frequency of 1.6, 2.0 or 2.4 GHz takes the fallback at any corner. Each band's range, fast and slow end of the control range (ps, line bench runs above):
+The figures come from the line bench of the CI run on a clean clone of 85424cb (transistors, the doubled element). The drift study of the check levels' guard (`make drift`) was made on the line before the noise pass and was not run again; its rooms above stand. No frequency of 1.6, 2.0 or 2.4 GHz takes the fallback at any corner. Each band's range, fast and slow end of the control range (ps, line bench runs above):
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.2-24.3 | 17.9-29.2 | 21.1-35.0 | 24.0-40.3 | 26.9-45.1 | 29.9-50.5 | 33.3-56.3 | 36.4-61.7 |
-| ss | 19.7-27.5 | 23.6-33.7 | 28.5-40.9 | 33.1-47.8 | 37.3-53.9 | 42.0-60.8 | 47.1-68.2 | 51.9-75.0 |
-| ff | 12.2-22.2 | 14.1-26.1 | 16.1-30.6 | 18.1-34.6 | 20.0-38.4 | 21.9-42.5 | 24.2-47.0 | 26.2-51.1 |
+| tt | 15.5-24.9 | 18.1-29.9 | 21.1-35.2 | 24.1-40.4 | 26.5-44.5 | 29.5-49.9 | 32.6-55.2 | 35.7-60.6 |
+| ss | 20.6-29.1 | 24.7-35.3 | 29.2-42.1 | 33.7-48.9 | 37.3-54.0 | 41.9-60.8 | 46.7-67.7 | 51.4-74.3 |
+| ff | 12.0-22.0 | 13.8-25.8 | 15.8-30.0 | 17.7-34.0 | 19.3-37.2 | 21.3-41.2 | 23.3-45.5 | 25.3-49.6 |
 
 Overlap of each adjacent pair between the check levels, band k at its slow level against band k+1 at its fast level (%, line bench runs above):
 
 | Pair | 0-1 | 1-2 | 2-3 | 3-4 | 4-5 | 5-6 | 6-7 |
 |---|---|---|---|---|---|---|---|
-| tt | 19.9 | 21.8 | 27.2 | 31.0 | 31.6 | 32.1 | 34.7 |
-| ss | 7.6 | 9.1 | 14.0 | 18.0 | 18.1 | 18.7 | 20.9 |
-| ff | 32.7 | 34.8 | 40.5 | 43.7 | 44.9 | 45.2 | 48.4 |
+| tt | 21.1 | 24.0 | 27.9 | 33.5 | 31.8 | 33.2 | 34.7 |
+| ss | 9.1 | 11.7 | 15.0 | 20.5 | 18.6 | 19.8 | 21.3 |
+| ff | 33.2 | 36.0 | 40.5 | 45.8 | 44.6 | 45.8 | 48.0 |
 
-The line is laid out against the range, the spread of the dies and the layout together. Coverage asks band 0 at ss with every wire load doubled to sit at least 6% faster than T/16 at 2.4 GHz at its fast check level (at most 24.5 ps) and band 7 at ff at least 6% slower than T/16 at 1.6 GHz at its slow check level (at least 41.4 ps): they are 23.68 ps (Every wire load doubled, below) and 46.15 ps. Tiling asks each band at its slow check level to be at least 6% slower than the next band at its fast check level, at every corner and with 0.15 and 0.3 fF. With binary band capacitors the two fastest bands overlap least, so band 0's range between the check levels sets the design. The V-to-I steers more of its current with `vctrl` than before (six copies of its fixed share and nine of the steered tail, against nine and six), the check levels moved out to 0.25 and 0.57 vdd, and the band steps are 1.01, 1.97 and 3.61 fF on a fixed load of 1.10 fF, which takes band 0 at ss from 1.20 to 1.30 to 1.
+The line is laid out against the range, the spread of the dies and the layout together. Coverage asks band 0 at ss with every wire load doubled to sit at least 6% faster than T/16 at 2.4 GHz at its fast check level (at most 24.5 ps) and band 7 at ff at least 6% slower than T/16 at 1.6 GHz at its slow check level (at least 41.4 ps): they are 23.49 ps (design run `build/dev/line-ss-lineB-wire`, the line bench at ss with 0.3 fF) and 44.72 ps (CI run on a clean clone of 85424cb), transistors. Tiling asks each band at its slow check level to be at least 6% slower than the next band at its fast check level, at every corner and with 0.15 and 0.3 fF. With binary band capacitors the two fastest bands overlap least, so band 0's range between the check levels sets the design. The V-to-I steers more of its current with `vctrl` than before (six copies of its fixed share and nine of the steered tail, against nine and six), the check levels moved out to 0.25 and 0.57 vdd, and the band steps are 1.01, 1.97 and 3.61 fF on a fixed load of 1.10 fF, which takes band 0 at ss from 1.20 to 1.30 to 1.
 
 The short line now carries a set and a reset input on tap 0, against the reference dummy's output, as the whole line does. Without that pair element 1 ran 1.3 ps fast at tt, and the short line 2.2% faster than the whole line; with it the short line runs within 0.17% of the whole line at tt, ss and ff (per-element delays of a held whole line against the short line, `build/dev/shortline-h4`, transistors).
 
@@ -327,37 +326,38 @@ The plot above is made by `tools/plots.py` from the short-line sweep and the mod
 
 ## Phases under mismatch
 
-The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the receiver, bias, V-to-I, the whole delay line with its phase generators and buffers, the phase detector's inputs and the eight sampler models at 2.4 GHz, starting in the band that the model's search chooses. Each of ten fixed seeds (1 to 10) draws `delvtrand` on every device instance from a seeded generator with 20 mV sigma. `vctrl` is held at one level a transient for 4.5 periods. Every node of bias and V-to-I is held at its bias point at that level through a switch until 40 ps, before the first clock edge, because under `uic` the models' internal nodes start at 0 V and would knock the V-to-I off its point for about twelve periods. The lock error is read at every line edge of the hold (tap 16 against the reference dummy's output), and a level whose lock error still moves by more than 0.02 ps over its last period fails the bench; the largest movement of the levels used is printed as `residual_movement_ps`. The phases are read in the last whole cycle after two periods. The nominal line brackets its lock, then takes one more level where `vpb` meets the straight line between the bracket, and its sensitivities at lock (d(error)/d(`vpb`) and the change of each spacing and duty per picosecond of error) are the slopes at zero error of the parabola through its three levels nearest the lock. Each die starts where its own `vpb` equals the nominal line's `vpb` at lock, and the level nearest its lock, once within 2 ps, is corrected to zero error with those sensitivities; the line sees `vctrl` only through `vpb`, whose sensitivity spreads by 4% over the dies while that to `vctrl` spreads threefold with their V-to-I. A die that the search moves to another band starts there from the nominal line's lock in that band. Each die is then judged as the band search with its fallback would judge it: a lock below the slow check level reads early there and moves the die up one band, a lock above the fast level reads late and moves it down, and the checks repeat in the new band, whose own lock is searched only when a check asks for it. A die whose next band reads the other way lies between two bands: the search starts it in the lower band, whose lock lies below its slow level, and it counts as outside its guard. A move past band 0 or band 7, or a fallback band with no lock in the control range, gives no band. The phases are those at each die's lock in its band. The bench also draws bias and V-to-I alone for 24 dies (seeds 1 to 24) and reads the element current, one element's first-stage sources into vdd/2, at five `vctrl` points (`current_spread_pct`, the worst over the points of the standard deviation over dies).
+The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the receiver, bias, V-to-I, the whole delay line with its phase generators and buffers, the phase detector's inputs and the eight sampler models at 2.4 GHz, starting in the band that the model's search chooses. Each of ten fixed seeds (1 to 10) draws `delvtrand` on every device instance from a seeded generator with 20 mV sigma. In the receiver, the line, the phase generators and the buffers, each group of identical parallel fins runs as one instance with a multiplier and the mean of its instances' draws, which to first order is the same die: at ss on the doubled line it matched the split netlist within 0.5 mV of each die's lock, 0.13 ps of its worst spacing and 0.03% of its duty, at 17.4 against 26.4 CPU minutes (`build/dev/mismatch-ss-merge2` against `mismatch-ss-lineB1`, transistors). Bias, V-to-I and detector keep every instance, because the V-to-I's groups run in weak inversion, where the mean of the draws drops a second-order share of them (merged, eight locks moved by up to 22 mV). Each die's bias points start from its own or the undrawn die's nearest solution by `.nodeset` and run Newton before any stepping. A gmin stepping that passes a singular matrix and completes is counted as a hazard (`stepping_hazards`, with `decks_stepped` and `decks_run`), and one that fails stops the bench. `make mismatch-seeds CORNER=ss` runs the same bench on seeds 11 to 20: on this release at ss it gives a spacing error of 3.02 ps, a duty error of 0.89%, every die banded and inside its guard, 3 of 159 decks stepped with no hazard (`build/dev/mismatch-ss-seeds`, transistors, 13.4 CPU minutes). `vctrl` is held at one level a transient for 4.5 periods. Every node of bias and V-to-I is held at its bias point at that level through a switch until 40 ps, before the first clock edge, because under `uic` the models' internal nodes start at 0 V and would knock the V-to-I off its point for about twelve periods. The lock error is read at every line edge of the hold (tap 16 against the reference dummy's output), and a level whose lock error still moves by more than 0.02 ps over its last period fails the bench; the largest movement of the levels used is printed as `residual_movement_ps`. The phases are read in the last whole cycle after two periods. The nominal line brackets its lock, then takes one more level where `vpb` meets the straight line between the bracket, and its sensitivities at lock (d(error)/d(`vpb`) and the change of each spacing and duty per picosecond of error) are the slopes at zero error of the parabola through its three levels nearest the lock. Each die starts where its own `vpb` equals the nominal line's `vpb` at lock, and the level nearest its lock, once within 2 ps, is corrected to zero error with those sensitivities; the line sees `vctrl` only through `vpb`, whose sensitivity spreads by 4% over the dies while that to `vctrl` spreads threefold with their V-to-I. A die that the search moves to another band starts there from the nominal line's lock in that band. Each die is then judged as the band search with its fallback would judge it: a lock below the slow check level reads early there and moves the die up one band, a lock above the fast level reads late and moves it down, and the checks repeat in the new band, whose own lock is searched only when a check asks for it. A die whose next band reads the other way lies between two bands: the search starts it in the lower band, whose lock lies below its slow level, and it counts as outside its guard. A move past band 0 or band 7, or a fallback band with no lock in the control range, gives no band. The phases are those at each die's lock in its band. The bench also draws bias and V-to-I alone for 24 dies (seeds 1 to 24) and reads the element current, one element's first-stage sources into vdd/2, at five `vctrl` points (`current_spread_pct`, the worst over the points of the standard deviation over dies).
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Start band / nominal line's band and lock `vctrl` (V) | | 3 / 3, 0.383 | 1 / 1, 0.320 | 5 / 5, 0.330 | 0 / 0, 0.270 |
-| Spacing and duty error with no draws (ps, %) | | 0.23, 0.10 | 0.30, 0.26 | 0.26, 0.21 | 0.24, 0.32 |
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 3.48 | 3.58 | 3.28 | 3.49 |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.94 | 1.20 | 0.95 | 1.32 |
+| Start band / nominal line's band and lock `vctrl` (V) |  | 3 / 3, 0.384 | 1 / 1, 0.370 | 6 / 6, 0.385 | 0 / 0, 0.265 |
+| Spacing and duty error with no draws (ps, %) |  | 0.45, 0.17 | 0.39, 0.29 | 0.42, 0.23 | 0.42, 0.35 |
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.57 | 2.89 | 2.52 | 2.86 |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.81 | 1.21 | 0.80 | 1.25 |
 | Dies with no band | 0 | 0 | 0 | 0 | 0 |
 | Dies outside their band's guard | 0 | 0 | 0 | 0 | 0 |
-| Dies' lock `vctrl` in the start band, least to most (V); sigma (mV) | | 0.328 to 0.517; 62 | 0.275 to 0.468; 61 | 0.304 to 0.479; 62 | 0.230 to 0.373; 46 |
+| Dies' lock `vctrl` in the start band, least to most (V); sigma (mV) |  | 0.331 to 0.523; 63 | 0.311 to 0.496; 58 | 0.340 to 0.569; 81 | 0.225 to 0.361; 44 |
 | Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
-| Levels run; last-period movement of the levels used (ps) | | 24; 0.0179 | 20; 0.0095 | 24; 0.0178 | 23; 0.0169 |
-| Bench time, stock ngspice (CPU minutes) | | 16.60 | 13.58 | 17.66 | 13.30 |
+| Levels run; last-period movement of the levels used (ps) |  | 22; 0.0191 | 22; 0.0104 | 24; 0.0191 | 22; 0.0111 |
+| Decks run / decks that took a stepping / hazards |  | 162 / 6 / 0 | 156 / 3 / 0 | 173 / 6 / 0 | 108 / 3 / 0 |
+| Bench time, stock ngspice (CPU minutes) |  | 17.34 | 16.00 | 22.12 | 14.31 |
 
-Runs: the mismatch bench inside the CI run on a clean clone of commit d4093d1 (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors, with a band's later levels started from the saved state of a settled level (Design review, D8); the last-period movement stays under the 0.02 ps that the bench allows a level. Each seed's band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%):
+Runs: the mismatch bench inside the CI run on a clean clone of commit 85424cb (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors, the doubled element, the new receiver and the filtered V-to-I, with a band's later levels started from the saved state of a settled level (Design review, D8); every level used moved by under 0.02 ps over its last period. Each seed's row gives its band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%). Against the line before the noise pass (3.48, 3.58 and 3.28 ps at tt, ss and ff, CI run on a clean clone of d4093d1) the worst spacing error fell by a fifth, from the elements' doubled instances and the wider receiver, while the spacing with no draws rose to about 0.4 ps.
 
 | Seed | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|
-| 1 | 2, 0.324, 2.67, 0.59 | 1, 0.363, 3.35, 0.86 | 5, 0.418, 2.32, 0.69 | 0, 0.311, 3.28, 0.88 |
-| 2 | 3, 0.353, 1.53, 0.77 | 1, 0.298, 1.93, 1.20 | 5, 0.327, 1.39, 0.56 | 0, 0.254, 2.09, 1.32 |
-| 3 | 3, 0.353, 2.27, 0.70 | 1, 0.300, 2.49, 1.07 | 5, 0.305, 1.69, 0.52 | 0, 0.252, 2.43, 1.14 |
-| 4 | 3, 0.328, 3.48, 0.67 | 1, 0.277, 3.58, 0.99 | 5, 0.304, 3.28, 0.79 | 0, 0.234, 3.49, 1.02 |
-| 5 | 2, 0.364, 2.25, 0.58 | 0, 0.253, 2.35, 1.02 | 4, 0.361, 2.11, 0.54 | 0, 0.373, 2.31, 1.08 |
-| 6 | 2, 0.269, 1.89, 0.54 | 1, 0.333, 2.29, 0.52 | 5, 0.324, 1.27, 0.53 | 0, 0.273, 2.31, 0.48 |
-| 7 | 3, 0.389, 2.57, 0.94 | 1, 0.325, 2.89, 1.18 | 5, 0.330, 2.38, 0.95 | 0, 0.274, 2.89, 1.23 |
-| 8 | 3, 0.396, 2.08, 0.60 | 1, 0.329, 2.05, 0.60 | 5, 0.354, 2.17, 0.62 | 0, 0.280, 2.19, 0.65 |
-| 9 | 2, 0.335, 1.95, 0.48 | 0, 0.226, 2.48, 0.51 | 4, 0.336, 1.73, 0.48 | 0, 0.333, 2.53, 0.53 |
-| 10 | 3, 0.331, 1.42, 0.49 | 1, 0.275, 1.69, 0.40 | 5, 0.313, 1.52, 0.53 | 0, 0.230, 1.75, 0.39 |
+| 1 | 2, 0.325, 1.85, 0.81 | 0, 0.252, 2.03, 1.21 | 5, 0.384, 1.81, 0.63 | 0, 0.303, 2.00, 1.25 |
+| 2 | 3, 0.350, 0.66, 0.38 | 1, 0.333, 1.40, 0.70 | 6, 0.364, 0.80, 0.51 | 0, 0.245, 1.27, 0.80 |
+| 3 | 3, 0.345, 1.65, 0.53 | 1, 0.336, 2.10, 0.96 | 6, 0.340, 1.57, 0.48 | 0, 0.240, 2.13, 1.02 |
+| 4 | 3, 0.339, 2.04, 0.54 | 1, 0.329, 2.30, 0.74 | 6, 0.351, 1.95, 0.51 | 0, 0.240, 2.33, 0.80 |
+| 5 | 2, 0.366, 2.50, 0.52 | 0, 0.290, 2.89, 0.95 | 4, 0.333, 2.20, 0.59 | 0, 0.361, 2.86, 1.05 |
+| 6 | 2, 0.274, 1.22, 0.53 | 0, 0.213, 1.28, 0.51 | 6, 0.400, 1.03, 0.50 | 0, 0.271, 1.41, 0.53 |
+| 7 | 2, 0.287, 1.32, 0.43 | 0, 0.223, 1.75, 0.87 | 6, 0.399, 1.16, 0.47 | 0, 0.276, 1.78, 0.97 |
+| 8 | 3, 0.389, 1.67, 0.66 | 1, 0.365, 2.19, 0.53 | 6, 0.410, 1.57, 0.75 | 0, 0.269, 2.32, 0.59 |
+| 9 | 2, 0.340, 2.57, 0.78 | 0, 0.267, 2.65, 0.68 | 5, 0.392, 2.52, 0.80 | 0, 0.330, 2.83, 0.60 |
+| 10 | 3, 0.331, 1.01, 0.46 | 1, 0.311, 1.27, 0.57 | 6, 0.354, 1.08, 0.47 | 0, 0.225, 1.07, 0.58 |
 
-The nominal line at tt locks in band 3 at 0.383 V, inside its fast check level of 0.399 V, and four of ten dies there read late at the fast level and move down to band 2, where they lock inside its guard; at ss two dies move to band 0 and at ff two to band 4 likewise. Every die at tt, ss and ff, and with every wire load doubled at ss, finds a band and locks inside its guard, so the rows `every_die_banded`, `every_die_guarded`, `double_wire_banded` and `double_wire_guarded` are met. With every wire load doubled seed 5 now locks in band 0 at 0.373 V, 3 mV inside the fast check level of 0.376 V; the CI run of 7e81bb9 had put it 3.7 mV past that level, from a straight line between two unsettled levels 40 mV apart (Design failures). The dies' lock `vctrl` spreads by 46 to 62 mV (one sigma) in the start band, because the element current spreads by 7 to 10% from die to die against the 2% aimed at; the bands' overlap between the check levels holds that spread where it is a scale common to the whole range. Levels run at each reported lock of the tt design run `build/dev/mismatch-tt-h1b` read within 0.08 ps of zero lock error (`verify` there).
+The nominal line locks in band 3 at tt, 1 at ss and 6 at ff; dies that read late at their band's fast level or early at its slow level move to the next band as the search would, and every die at tt, ss and ff, and at ss with 0.3 fF, has a band and locks inside its guard.
 
 ![Spacing and duty error of every phase over ten seeds at ss](img/mismatch_seeds.png)
 
@@ -378,20 +378,18 @@ The rising and falling delay of one element, with only the elements drawn (`make
 
 ## Every wire load doubled
 
-No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the line of this release the line bench ran at tt, ss and ff (`build/signoff/wire2-line-CORNER`, design runs) and the mismatch bench runs at ss in CI (CI run on a clean clone of d4093d1), for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`). The nominal column of each pair is the design run named in the sections above.
+No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the doubled element the line bench ran at tt, ss and ff (design runs named below) and the mismatch bench runs at ss in CI (CI run on a clean clone of 85424cb), for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`).
 
 | Figure | tt, 0.15 / 0.3 fF | ss, 0.15 / 0.3 fF | ff, 0.15 / 0.3 fF |
 |---|---|---|---|
-| Fast end, least over bands (ps) | 15.21 / 17.44 | 19.66 / 22.58 | 12.24 / 13.97 |
-| Slow end, greatest over bands (ps) | 61.75 / 62.90 | 74.98 / 76.23 | 51.13 / 52.12 |
-| Least overlap of adjacent bands (%) | 70.7 / 74.2 | 49.2 / 55.6 | 81.8 / 84.0 |
-| Least overlap between the check levels (%) | 19.9 / 22.8 | 7.6 / 10.3 | 32.7 / 36.0 |
-| Band 0 at its fast check level (ps) | 16.20 / 18.52 | 20.65 / 23.68 | 13.22 / 15.01 |
-| Band and margin around T/16 at 2.4 GHz (ps) | 3, 1.99 / 2, 3.09 | 1, 2.40 / 0, 3.46 | 5, 4.10 / 5, 2.98 |
-| Band and margin at 1.6 GHz (ps) | 6, 5.76 / 6, 4.35 | 3, 5.99 / 3, 4.05 | 7, 12.07 / 7, 12.10 |
-| Room at the fast / slow check level (%) | 6.47, 5.71 / 6.19, 5.76 | 5.04, 2.60 / 4.83, 2.61 | 7.95, 9.08 / 7.39, 9.10 |
+| Fast end, least over bands (ps) | 15.46 / 16.82 | 20.63 / 22.40 | 12.01 / 13.12 |
+| Slow end, greatest over bands (ps) | 60.59 / 61.28 | 74.34 / 75.16 | 49.58 / 50.16 |
+| Least overlap of adjacent bands (%) | 71.8 / 74.8 | 52.7 / 57.3 | 81.7 / 84.2 |
+| Least overlap between the check levels (%) | 21.1 / 22.6 | 9.1 / 10.7 | 33.2 / 35.0 |
+| Band 0 at its fast check level (ps) | 16.50 / 17.89 | 21.71 / 23.49 | 12.99 / 14.08 |
+| Band and margin around T/16 at 2.4 GHz (ps) | 3, 1.97 / 2, 3.72 | 1, 1.39 / 0, 3.65 | 6, 2.71 / 5, 4.03 |
 
-With every wire load doubled the line slows by about 15% at its fast end (band 0 at ss, 22.58 against 19.66 ps), and the slow end hardly moves, because the band capacitors dwarf the wire there. The bands still tile between the check levels by 10% or more at every corner, and band 0 at ss reaches 23.68 ps at its fast check level, 9% faster than T/16 at 2.4 GHz. The mismatch bench at ss with 0.3 fF is in the section on the phases under mismatch: all ten dies lock in band 0 inside their guard.
+On the doubled element the 0.15 fF figures are the line bench's of the CI run on a clean clone of 85424cb, and the 0.3 fF figures are design runs of the same bench (`build/dev/line-CORNER-lineB-w2`, and `line-ss-lineB-wire` through `signoff sim`, which gave the same figures at ss), transistors. With every wire load doubled the fast end slows by about 9% at ss, less than on the single element, because the doubled element's own capacitance outweighs the wire more. The bands tile between the check levels by 10.7% or more with 0.3 fF, and band 0 at ss reaches 23.49 ps at its fast check level, 9.8% faster than T/16 at 2.4 GHz. The mismatch bench at ss with 0.3 fF is in the section on the phases under mismatch: all ten dies lock in band 0 inside their guard.
 
 ## Random jitter, estimate
 
@@ -451,12 +449,12 @@ Block figures come from each block's own bench on its transistor schematic; the 
 | Block | Figure at tt | Source |
 |---|---|---|
 | dactap_bias | 10.07 uA reference, 15.0 uW, starts in 9.0 ns | bias bench |
-| dactap_vtoi | element current 69.5 uA at 0.15 V to 138.1 uA at 0.55 V, 641 uW | V-to-I bench |
+| dactap_vtoi | element current 69.5 uA at 0.15 V to 138.1 uA at 0.55 V, 641 uW, with the doubled line's load | V-to-I bench, `build/dev/vtoi-tb2-tt` (before the reference filter, which leaves the DC current as it is) |
 | dactap_pfd | gain 1.03, pulse 26.8 ps, no dead zone at +-5 ps, 12.9 uW | PFD bench |
 | dactap_cp | 117.9 uA up and down at 0.35 V (code 2); pulse cap 64.9 ps up and 66.0 ps down (83.5 and 53.6 ps up at ss and ff); 223 uW pulsing at 2.4 GHz | pump bench, `build/dev/cp-c1-CORNER` |
 | dactap_startctl | enables within 21 ps of the falling clock edge, 1.7 uW | start-control bench |
 | dactap_lockdet | window 34.9 ps, `ckok` falls 1.19 ns after the clock stops (150 kohm presence resistors) | lock-detector bench, rerun at tt only |
-| dactap_inbuf | 18.98 ps on both paths, 0.00 ps skew, 7.2 uW | receiver bench |
+| dactap_inbuf | 15.28 ps on both paths, 0.00 ps skew, 21.9 uW, each output loaded by two element inputs | receiver bench, `build/dev/inbuf-tt3` (19.19 and 12.41 ps at ss and ff) |
 | dactap_phgen | 10.95 ps set and 11.85 ps reset delays, duty 50.22% at 2.4 GHz, 15.4 uW | phase-combiner bench |
 | dactap_tapbuf | 18.07 ps rising and 18.27 ps falling delay, 21.7 ps rise on the sampler | buffer bench |
 | dactap_div4 | divides by 4 at 1.6, 2.4 and 3.0 GHz, 49.9% duty, 6.4 uW | divider bench |
