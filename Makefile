@@ -106,7 +106,7 @@ bench-start: venv
 
 # Block benches, design runs outside sign-off
 $(addprefix block-,$(BLOCKS)): block-%: venv
-	$(PYTHON) tools/simrun.py benches/blocks/$*_tb.sp --dir build/dev/$* --corner $(CORNER) \
+	$(PYTHON) tools/simrun.py benches/blocks/$*_tb.sp --dir build/dev/$*-$(CORNER) --corner $(CORNER) \
 	  --cells $$($(PYTHON) tools/bench_cells.py benches/blocks/$*_tb.sp)
 
 # Datasheet plots from a loop bench run folder; matplotlib goes into the same environment

@@ -35,7 +35,7 @@ The circuit contains 57 transistors (25 of them in the replica), 46 resistors, t
 
 ## Results
 
-The figures below come from the transistor schematic. The first table is from the block testbench `benches/blocks/vtoi_tb.sp`, run with `make block-vtoi CORNER=tt` (and ss, ff). The testbench stands in for `dactap_bias` with 10 uA into a diode-connected nmos_lvt l=40n nfin=2. It loads `vpb` with three MCBL elements in band 1 (b0 = vdd), clocked at 2.4 GHz through 150 ohm with 17 ps edges, and with one lumped PMOS of nfin=696 for the other 348 units of the doubled line (20 elements of 20 units). The element current is read on a separate 5-unit source with its drain held at 0.25 V. The element delay is that of the second element of the chain, the mean of its rising and falling delays. Power is the largest over the five points. The runs are in `build/dev/vtoi-tb2-CORNER`.
+The figures below come from the transistor schematic. The first table is from the block testbench `benches/blocks/vtoi_tb.sp`, run with `make block-vtoi CORNER=tt` (and ss, ff). The testbench stands in for `dactap_bias` with 10 uA into a diode-connected nmos_lvt l=40n nfin=2. It loads `vpb` with three MCBL elements in band 1 (b0 = vdd), clocked at 2.4 GHz through 150 ohm with 17 ps edges, and with one lumped PMOS of nfin=696 for the other 348 units of the doubled line (20 elements of 20 units). The element current is read on a separate 5-unit source with its drain held at 0.25 V. The element delay is that of the second element of the chain, the mean of its rising and falling delays. Power is the largest over the five points. The runs are in `build/dev/vtoi-CORNER`, on the stage as committed, with 0.5 pF on each of the reference's gate lines and the doubled element in the chain. Before the filter, a design run of the same bench (`build/dev/vtoi-tb2-CORNER`, that of the commit that added the AC runs) gave the same element currents, a pole of 2085, 1314 and 3180 MHz, a supply ratio of 0.174, 0.242 and 0.176 and a `vpb` ripple of 6.1, 5.2 and 6.6 mV at tt, ss and ff. With the filter the ratio is 0.30, 0.29 and 0.26, inside the 0.35 aimed at, since the filter holds the gate lines to their rails at 100 MHz. Which tree the earlier run's chain elements came from is not recorded, so the change of ripple and pole between the two runs is not assigned to the filter.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -44,19 +44,19 @@ The figures below come from the transistor schematic. The first table is from th
 | i_elem_ua_0p35 | 117.8 | 90.6 | 146.3 |
 | i_elem_ua_0p45 | 130.0 | 98.4 | 162.7 |
 | i_elem_ua_0p55 | 138.1 | 101.3 | 176.0 |
-| delay_ps_0p15 | 28.55 | 32.85 | 25.43 |
-| delay_ps_0p25 | 22.46 | 27.65 | 18.97 |
-| delay_ps_0p35 | 19.16 | 24.58 | 15.45 |
-| delay_ps_0p45 | 17.93 | 23.21 | 14.36 |
-| delay_ps_0p55 | 17.22 | 22.75 | 13.66 |
-| delay_slope_ps_per_v | 28.3 | 25.2 | 29.4 |
+| delay_ps_0p15 | 29.47 | 34.80 | 25.46 |
+| delay_ps_0p25 | 23.16 | 29.29 | 18.97 |
+| delay_ps_0p35 | 19.74 | 26.02 | 15.43 |
+| delay_ps_0p45 | 18.45 | 24.55 | 14.34 |
+| delay_ps_0p55 | 17.71 | 24.06 | 13.63 |
+| delay_slope_ps_per_v | 29.4 | 26.9 | 29.6 |
 | power_uw | 641 | 461 | 871 |
-| vpb_ripple_mv | 6.1 | 5.2 | 6.6 |
-| vctrl_pole_mhz | 2085 | 1314 | 3180 |
+| vpb_ripple_mv | 11.9 | 10.0 | 13.1 |
+| vctrl_pole_mhz | 2375 | 1470 | 3739 |
 | vctrl_peaking_db | 0 | 0 | 0 |
-| vpb_supply_ratio_100meg | 0.174 | 0.242 | 0.176 |
-| delay_supply_ps | 0.011 | -0.020 | -0.019 |
-| vpb_settle_ps | 248 | 391 | 156 |
+| vpb_supply_ratio_100meg | 0.302 | 0.287 | 0.264 |
+| delay_supply_ps | 0.004 | -0.031 | -0.027 |
+| vpb_settle_ps | 224 | 355 | 140 |
 
 `vctrl_pole_mhz` is the -3 dB frequency of the probe current against `v(vctrl)` in an AC run at 0.35 V, and `vctrl_peaking_db` is the largest rise of that response above its low-frequency value. `vpb_supply_ratio_100meg` is abs(v(vdd) - v(vpb)) / abs(v(vdd)) at 100 MHz with an AC source of 1 on both supplies of the testbench, so a small value means that the sources' gate-source voltage stays put. The design targets are a pole of at least 500 MHz with at most 2 dB of peaking and a ratio of at most 0.35.
 
