@@ -22,7 +22,9 @@ module dactap_ctrl (
 );
 
   // sequence lengths in ck4 cycles
-  localparam int PARK_CYCLES   = 16;
+  // the park covers the start of the bias and the filtered V-to-I: the element current is within
+  // 2% 45.7 ns after enable at ss, and 32 cycles last 53.3 ns at 2.4 GHz (16 lasted 26.7 ns)
+  localparam int PARK_CYCLES   = 32;
   localparam int FLUSH_CYCLES  = 3;
   localparam int WAIT_CYCLES   = 5;
   localparam int SETTLE_CYCLES = 8;

@@ -257,7 +257,7 @@ module dactap_ctrl_unit_tb;
     noisy_pattern = pattern;
     wait_state(PARK, 10, cycles);
     wait_state(SEARCH, 100, cycles);
-    expect_true(cycles == 16, $sformatf("park for %0d cycles", cycles));
+    expect_true(cycles == 32, $sformatf("park for %0d cycles", cycles));
     if (expect_band >= 0) begin
       wait_state(START, 2000, cycles);
       expect_true(cycles > 0, "start not reached");
@@ -335,7 +335,7 @@ module dactap_ctrl_unit_tb;
     wait_state(PARK, 4, cycles);
     read_register(ADDR_STATUS, value);
     expect_true(cycles >= 0 && !value[GUARD_BIT], $sformatf("status %b at park", value));
-    wait_state(SEARCH, 20, cycles);
+    wait_state(SEARCH, 40, cycles);
     read_register(ADDR_STATUS, value);
     expect_true(cycles >= 0 && !value[GUARD_BIT], $sformatf("status %b in the search", value));
     end_case("between_locks", $sformatf("status %b in the new search", value));

@@ -30,7 +30,7 @@ Every figure below names the run that made it, and all come from the transistor 
 | Model against transistors, settling from the same start (%) | at most 20 | 8.5 | 8.9 | 0.2 |
 | One and two missing input pulses: largest move of tap 16 (ps) / least wrap spacing (ps) / cycles until back in the window | at most 26 / at least 0 / at most 10 | 7.30 / 45.13 / 5 | | |
 
-**Line and bands** (line bench of the CI run on a clean clone of 85424cb; with every wire load doubled, design runs `build/dev/line-CORNER-lineB-w2`):
+**Line and bands** (line bench of the CI run on a clean clone of f533a67; with every wire load doubled, design runs `build/dev/line-CORNER-lineB-w2`):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below names the run that made it, and all come from the transistor 
 | Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 21.1 / 22.6 | 9.1 / 10.7 | 33.2 / 35.0 |
 | Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.97 | 1, 1.39 | 6, 2.71 |
 
-**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of 85424cb, ten seeds of 20 mV threshold draws on every device instance, each die's lock from a settled level corrected in `vpb`):
+**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of f533a67, ten seeds of 20 mV threshold draws on every device instance, each die's lock from a settled level corrected in `vpb`):
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|

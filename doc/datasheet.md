@@ -18,7 +18,7 @@ After reset the logic parks `vctrl` at mid-range, searches the band with `vctrl`
 
 | Step | State | What the logic does | Input cycles |
 |---|---|---|---|
-| Park | 1 | `park` on, pump off, start low | 64 |
+| Park | 1 | `park` on, pump off, start low, 32 logic cycles, which cover the start of the bias and the V-to-I (within 2% of its current 45.7 ns after enable at ss, V-to-I start bench) | 128 |
 | Band search | 2 | bits 2, 1 and 0 in turn; each decision is four trials of a flush (3 logic cycles) and a release (5), and reads late on two or more | 384 |
 | Centring | 3 | tries band k+1 with `fast` on and keeps it where the line is early | 160 |
 | Edge checks | 3 | `slow` on: early moves the band up one; `fast` on: late moves it down one; after a move both repeat; a move past band 0 or 7 sets no band, and a move back starts in the lower band with outside guard set | 320 |
@@ -134,11 +134,11 @@ Runs: the model bench inside the CI run on a clean clone of commit d4093d1 (`.ci
 
 | Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) |
 |---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,256 to 1,280 | 2 to 7 | 0.282 to 0.387 |
-| ss | 52 of 52 | none | 1,256 to 1,272 | 1 to 4 | 0.221 to 0.374 |
-| ff | 52 of 52 | none | 1,120 to 1,280 | 5 to 7 | 0.217 to 0.413 |
+| tt | 52 of 52 | none | 1,320 to 1,344 | 2 to 7 | 0.285 to 0.395 |
+| ss | 52 of 52 | none | 1,320 to 1,336 | 0 to 4 | 0.227 to 0.380 |
+| ff | 52 of 52 | none | 1,184 to 1,340 | 5 to 7 | 0.207 to 0.419 |
 
-Run: `make sweep` (`benches/sweep.py`, 13.7 minutes beside one other run, log `build/sweep-d1.log`), model, on the committed parameter sets of this release and the pump code table above. Every lock point lies between the check levels of its corner, so none of them came from the fallback, whose lock lies below the slow level.
+Run: `make sweep` (`benches/sweep.py`, 12.0 minutes beside the end of a CI run, log `build/sweep-park32.log`), model, on the committed parameter sets of this release (the doubled line, the new receiver and the filtered V-to-I), the pump code table above and the park of 32 logic cycles. Every lock point lies between the check levels of its corner (the highest, 0.419 V at ff, 1 mV inside the fast level), so none of them came from the fallback, whose lock lies below the slow level.
 
 ## Loop at 2.4 GHz, transistors
 
@@ -294,7 +294,7 @@ The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line 
 | Room at the slow check level (%) |  | 5.71 | 2.58 | 9.13 |
 | Bench time, stock ngspice (CPU minutes) |  | 6.73 | 6.50 | 6.96 |
 
-The figures come from the line bench of the CI run on a clean clone of 85424cb (transistors, the doubled element). The drift study of the check levels' guard (`make drift`) was made on the line before the noise pass and was not run again; its rooms above stand. No frequency of 1.6, 2.0 or 2.4 GHz takes the fallback at any corner. Each band's range, fast and slow end of the control range (ps, line bench runs above):
+The figures come from the line bench of the CI run on a clean clone of f533a67 (transistors, the doubled element). The drift study of the check levels' guard (`make drift`) was made on the line before the noise pass and was not run again; its rooms above stand. No frequency of 1.6, 2.0 or 2.4 GHz takes the fallback at any corner. Each band's range, fast and slow end of the control range (ps, line bench runs above):
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -310,7 +310,7 @@ Overlap of each adjacent pair between the check levels, band k at its slow level
 | ss | 9.1 | 11.7 | 15.0 | 20.5 | 18.6 | 19.8 | 21.3 |
 | ff | 33.2 | 36.0 | 40.5 | 45.8 | 44.6 | 45.8 | 48.0 |
 
-The line is laid out against the range, the spread of the dies and the layout together. Coverage asks band 0 at ss with every wire load doubled to sit at least 6% faster than T/16 at 2.4 GHz at its fast check level (at most 24.5 ps) and band 7 at ff at least 6% slower than T/16 at 1.6 GHz at its slow check level (at least 41.4 ps): they are 23.49 ps (design run `build/dev/line-ss-lineB-wire`, the line bench at ss with 0.3 fF) and 44.72 ps (CI run on a clean clone of 85424cb), transistors. Tiling asks each band at its slow check level to be at least 6% slower than the next band at its fast check level, at every corner and with 0.15 and 0.3 fF. With binary band capacitors the two fastest bands overlap least, so band 0's range between the check levels sets the design. The V-to-I steers more of its current with `vctrl` than before (six copies of its fixed share and nine of the steered tail, against nine and six), the check levels moved out to 0.25 and 0.57 vdd, and the band steps are 1.01, 1.97 and 3.61 fF on a fixed load of 1.10 fF, which takes band 0 at ss from 1.20 to 1.30 to 1.
+The line is laid out against the range, the spread of the dies and the layout together. Coverage asks band 0 at ss with every wire load doubled to sit at least 6% faster than T/16 at 2.4 GHz at its fast check level (at most 24.5 ps) and band 7 at ff at least 6% slower than T/16 at 1.6 GHz at its slow check level (at least 41.4 ps): they are 23.49 ps (design run `build/dev/line-ss-lineB-wire`, the line bench at ss with 0.3 fF) and 44.72 ps (CI run on a clean clone of f533a67), transistors. Tiling asks each band at its slow check level to be at least 6% slower than the next band at its fast check level, at every corner and with 0.15 and 0.3 fF. With binary band capacitors the two fastest bands overlap least, so band 0's range between the check levels sets the design. The V-to-I steers more of its current with `vctrl` than before (six copies of its fixed share and nine of the steered tail, against nine and six), the check levels moved out to 0.25 and 0.57 vdd, and the band steps are 1.01, 1.97 and 3.61 fF on a fixed load of 1.10 fF, which takes band 0 at ss from 1.20 to 1.30 to 1.
 
 The short line now carries a set and a reset input on tap 0, against the reference dummy's output, as the whole line does. Without that pair element 1 ran 1.3 ps fast at tt, and the short line 2.2% faster than the whole line; with it the short line runs within 0.17% of the whole line at tt, ss and ff (per-element delays of a held whole line against the short line, `build/dev/shortline-h4`, transistors).
 
@@ -342,7 +342,7 @@ The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the
 | Decks run / decks that took a stepping / hazards |  | 162 / 6 / 0 | 156 / 3 / 0 | 173 / 6 / 0 | 108 / 3 / 0 |
 | Bench time, stock ngspice (CPU minutes) |  | 17.34 | 16.00 | 22.12 | 14.31 |
 
-Runs: the mismatch bench inside the CI run on a clean clone of commit 85424cb (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors, the doubled element, the new receiver and the filtered V-to-I, with a band's later levels started from the saved state of a settled level (Design review, D8); every level used moved by under 0.02 ps over its last period. Each seed's row gives its band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%). Against the line before the noise pass (3.48, 3.58 and 3.28 ps at tt, ss and ff, CI run on a clean clone of d4093d1) the worst spacing error fell by a fifth, from the elements' doubled instances and the wider receiver, while the spacing with no draws rose to about 0.4 ps.
+Runs: the mismatch bench inside the CI run on a clean clone of commit f533a67 (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors, the doubled element, the new receiver and the filtered V-to-I, with a band's later levels started from the saved state of a settled level (Design review, D8); every level used moved by under 0.02 ps over its last period. Each seed's row gives its band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%). Against the line before the noise pass (3.48, 3.58 and 3.28 ps at tt, ss and ff, CI run on a clean clone of d4093d1) the worst spacing error fell by a fifth, from the elements' doubled instances and the wider receiver, while the spacing with no draws rose to about 0.4 ps.
 
 | Seed | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|
@@ -378,7 +378,7 @@ The rising and falling delay of one element, with only the elements drawn (`make
 
 ## Every wire load doubled
 
-No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the doubled element the line bench ran at tt, ss and ff (design runs named below) and the mismatch bench runs at ss in CI (CI run on a clean clone of 85424cb), for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`).
+No analog block is drawn on ASAP7, so this study stands in for layout: the benches run with every local net's wire load at 0.3 fF instead of 0.15 fF (`make wire CORNER=...`, that is `signoff sim signoff/dactap.toml BENCH --corner CORNER --at cwire=3e-16`), transistors. On the doubled element the line bench ran at tt, ss and ff (design runs named below) and the mismatch bench runs at ss in CI (CI run on a clean clone of f533a67), for the rows `double_wire_banded` and `double_wire_guarded` and the stretch rows `double_wire_spacing` and `double_wire_duty`. The mismatch bench at tt and ff and the loop bench at every corner were not run again with 0.3 fF on this release (pending row `wire_study_rerun`).
 
 | Figure | tt, 0.15 / 0.3 fF | ss, 0.15 / 0.3 fF | ff, 0.15 / 0.3 fF |
 |---|---|---|---|
@@ -389,7 +389,7 @@ No analog block is drawn on ASAP7, so this study stands in for layout: the bench
 | Band 0 at its fast check level (ps) | 16.50 / 17.89 | 21.71 / 23.49 | 12.99 / 14.08 |
 | Band and margin around T/16 at 2.4 GHz (ps) | 3, 1.97 / 2, 3.72 | 1, 1.39 / 0, 3.65 | 6, 2.71 / 5, 4.03 |
 
-On the doubled element the 0.15 fF figures are the line bench's of the CI run on a clean clone of 85424cb, and the 0.3 fF figures are design runs of the same bench (`build/dev/line-CORNER-lineB-w2`, and `line-ss-lineB-wire` through `signoff sim`, which gave the same figures at ss), transistors. With every wire load doubled the fast end slows by about 9% at ss, less than on the single element, because the doubled element's own capacitance outweighs the wire more. The bands tile between the check levels by 10.7% or more with 0.3 fF, and band 0 at ss reaches 23.49 ps at its fast check level, 9.8% faster than T/16 at 2.4 GHz. The mismatch bench at ss with 0.3 fF is in the section on the phases under mismatch: all ten dies lock in band 0 inside their guard.
+On the doubled element the 0.15 fF figures are the line bench's of the CI run on a clean clone of f533a67, and the 0.3 fF figures are design runs of the same bench (`build/dev/line-CORNER-lineB-w2`, and `line-ss-lineB-wire` through `signoff sim`, which gave the same figures at ss), transistors. With every wire load doubled the fast end slows by about 9% at ss, less than on the single element, because the doubled element's own capacitance outweighs the wire more. The bands tile between the check levels by 10.7% or more with 0.3 fF, and band 0 at ss reaches 23.49 ps at its fast check level, 9.8% faster than T/16 at 2.4 GHz. The mismatch bench at ss with 0.3 fF is in the section on the phases under mismatch: all ten dies lock in band 0 inside their guard.
 
 ## Random jitter, estimate
 
@@ -397,20 +397,26 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 | Source | Budget (fs) | tt (fs) | ss (fs) | ff (fs) |
 |---|---|---|---|---|
-| Line, thermal | 300 | 324 (39%) | 435 (46%) | 259 (24%) |
-| Line, flicker | 150 | 6 (0%) | 6 (0%) | 4 (0%) |
-| V-to-I and bias (`vpb`) | 200 | 333 (41%) | 311 (24%) | 407 (58%) |
-| Pump (`vctrl`) | 150 | 118 (5%) | 206 (10%) | 169 (10%) |
-| Receiver and reference path | 150 | 200 (15%) | 286 (20%) | 152 (8%) |
-| Total, summed in squares (limit 500) | 440 | 519 | 640 | 533 |
-| Loop gain G and bandwidth (MHz) at the lock point | | 0.136, 52 | 0.243, 93 | 0.159, 61 |
-| Bench time, stock ngspice (CPU minutes) | | 3.84 | 3.19 | 3.14 |
+| Line, thermal | 310 | 228 (43%) | 304 (54%) | 166 (29%) |
+| Line, flicker | 50 | 4 (0%) | 5 (0%) | 3 (0%) |
+| V-to-I and bias (`vpb`) | 150 | 223 (41%) | 193 (22%) | 228 (54%) |
+| Pump (`vctrl`) | 150 | 118 (11%) | 174 (18%) | 115 (14%) |
+| Receiver and reference path | 120 | 74 (4%) | 103 (6%) | 54 (3%) |
+| of which the receiver's shared stages, at every frequency | | 29 | 41 | 22 |
+| of which the line gate and the line's input dummy, under the high-pass | | 61 | 84 | 44 |
+| of which the reference gate and the detector's dummies, under the low-pass | | 30 | 44 | 23 |
+| Total, summed in squares (limit 500, design target 440) | 397 | **348** | **413** | **310** |
+| Band, pump code, `vctrl` (V) at the lock point | | 3, 1, 0.391 | 1, 2, 0.383 | 6, 1, 0.392 |
+| Loop gain G and bandwidth (MHz) at the lock point | | 0.135, 51 | 0.163, 62 | 0.155, 59 |
+| Bench time, stock ngspice (CPU minutes) | | 4.27 | 4.23 | 4.36 |
 
-Runs: the jitter bench of the CI run on a clean clone of d4093d1 (`build/signoff/dactap/spec/jitter/CORNER` in that clone), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance. The same bench at tt alone on the machine, as a design run (`build/dev/jitter-tt-u`), gave the same figures in 2.50 CPU minutes: the CI run's minutes are inflated by the eight benches that share the machine. The jitter bench keeps every device instance, since its noise sources are the instances; with identical parallel fins merged its noise deck stopped on a singular matrix (design run `build/dev/jitter-tt-m`). The figure misses the specification's 500 fs at every corner (by 19 fs at tt and 33 fs at ff, where the loop's bandwidth at the lock point came down from 123 to 61 MHz with the pump code table by bandwidth, so the loop's high-pass takes less of the line's own noise: 519 fs there in the release before), and stands on the pending list. The line before the second pass gave 679 fs at tt (`build/dev/jitter-tt-h1`, the first pass of the bench, with 534 fs from `vpb`), so the second pass of the line took it down by a quarter, mostly in the V-to-I, whose copies on the reference's gate line are now degenerated. The largest terms are the V-to-I's noise on `vpb` and the line's own thermal noise. A 1 pF filter on the V-to-I's reference nodes cut the `vpb` term to 210 fs at tt (design run `build/dev/vtoi-me/jt`) but slowed the reference's start from 0.9 to about 19 ns, and was not kept.
+Runs: the jitter bench of the CI run on a clean clone of f533a67 (`build/signoff/dactap/spec/jitter/CORNER` in that clone), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance, and the budgets are those of the plan's timing budget. The estimate meets the specification's 500 fs at every corner and the design target of 440 fs, with 87 fs of room at the worst corner (ss). Two terms sit over their budgets: the V-to-I's noise on `vpb`, 193 to 228 fs against 150, and the pump at ss, 174 fs against 150, where band 1 runs at code 2 (the pump is the next pass's). The line's thermal term is inside its 310 fs at every corner (304 fs at ss) and the receiver and reference path inside its 120 fs (103 fs at ss).
+
+The release candidate's 519, 640 and 533 fs at tt, ss and ff (CI run on a clean clone of d4093d1) came down by three steps of this pass, each a design run of this bench at ss: the doubled element took the line's thermal term from 435 to about 300 fs, the receiver at about four times its fins with each of its sources counted through its own transfer took that term from 286 to about 105 fs, and 0.5 pF on each of the V-to-I's reference gate lines took the `vpb` term from 326 to 218 fs (`build/dev/jitter-ss-half`; 193 fs in the CI run above, with the parameter sets made again). The filter slows the reference's start (34.3, 45.7 and 18.0 ns at tt, ss and ff against 0.9, 3.6 and 0.7 ns without it, V-to-I start bench); the start control's release waits longer than that (see the V-to-I block note). The jitter bench keeps the receiver's and V-to-I's device instances as drawn and merges only the line's identical parallel fins, whose noise ngspice adds as the instances'.
 
 ![Estimated phase noise by source at tt](img/phase_noise.png)
 
-The plot above is made by `tools/plots.py --jitter` from the tt design run `build/signoff/a4-jitter-tt` of the release before (518.2 fs in all, against 519.4 fs now); it was not drawn again.
+The plot above is made by `tools/plots.py --jitter` from the tt jitter run of the CI run on a clean clone of f533a67 (an estimate, 348 fs in all).
 
 ## Start control
 
@@ -449,7 +455,7 @@ Block figures come from each block's own bench on its transistor schematic; the 
 | Block | Figure at tt | Source |
 |---|---|---|
 | dactap_bias | 10.07 uA reference, 15.0 uW, starts in 9.0 ns | bias bench |
-| dactap_vtoi | element current 69.5 uA at 0.15 V to 138.1 uA at 0.55 V, 641 uW, with the doubled line's load | V-to-I bench, `build/dev/vtoi-tb2-tt` (before the reference filter, which leaves the DC current as it is) |
+| dactap_vtoi | element current 69.5 uA at 0.15 V to 138.1 uA at 0.55 V, 641 uW, with the doubled line's load; pole from `vctrl` 2375 MHz, `vpb` follows vdd at 100 MHz within 0.30 of the ripple (0.29 and 0.26 at ss and ff) | V-to-I bench, `build/dev/vtoi-tt` (the stage as committed, with its reference filter) |
 | dactap_pfd | gain 1.03, pulse 26.8 ps, no dead zone at +-5 ps, 12.9 uW | PFD bench |
 | dactap_cp | 117.9 uA up and down at 0.35 V (code 2); pulse cap 64.9 ps up and 66.0 ps down (83.5 and 53.6 ps up at ss and ff); 223 uW pulsing at 2.4 GHz | pump bench, `build/dev/cp-c1-CORNER` |
 | dactap_startctl | enables within 21 ps of the falling clock edge, 1.7 uW | start-control bench |
