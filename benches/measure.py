@@ -56,6 +56,20 @@ def pair_errors(ref_edges, fb_edges, period):
     return errors
 
 
+def first_gap(edges, period):
+    """Time of the first edge after which the next comes more than 1.5 periods later, the
+    edge before a missing pulse; infinity when no pulse is missing."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("a gap needs at least two edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must be finite and increase strictly")
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    gaps = np.nonzero(np.diff(edges) > 1.5 * period)[0]
+    return float(edges[gaps[0]]) if gaps.size else math.inf
+
+
 def settled(values, count):
     """The last count values, which must exist."""
     values = np.asarray(values, dtype=float)

@@ -362,3 +362,26 @@ def test_tail_cycles_fail_on_no_decay_or_garbled_input():
         measure.tail_cycles(np.array([20e-12, 1e-12, 0.01e-12]), 20e-12, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.tail_cycles(0.5e-12 + np.linspace(0, 1e-12, 30), 20e-12, 0.5e-12)
+
+
+# first_gap
+def test_first_gap_finds_the_edge_before_a_missing_pulse():
+    edges = 50 * PS + PERIOD * np.array([0, 1, 2, 3, 5, 6, 8, 9], dtype=float)
+    assert measure.first_gap(edges, PERIOD) == pytest.approx(50 * PS + 3 * PERIOD, abs=1e-18)
+
+
+def test_first_gap_is_infinite_without_a_missing_pulse():
+    edges = PERIOD * np.arange(10, dtype=float)
+    assert measure.first_gap(edges, PERIOD) == math.inf
+    # a period twice as long reads every other edge as a full cycle, not a gap
+    assert measure.first_gap(edges[::2], 2 * PERIOD) == math.inf
+    # and half the period reads each one as a gap
+    assert measure.first_gap(edges, PERIOD / 2) == 0.0
+
+
+@pytest.mark.parametrize("edges, period", [
+    ([], PERIOD), ([1e-9], PERIOD), ([2e-9, 1e-9, 3e-9], PERIOD),
+    ([1e-9, float("nan"), 3e-9], PERIOD), ([1e-9, 2e-9], 0.0)])
+def test_first_gap_fails_on_a_garbled_input(edges, period):
+    with pytest.raises(MeasureError):
+        measure.first_gap(edges, period)

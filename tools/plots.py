@@ -48,13 +48,17 @@ def lock_transient(folder, out):
     """Phase error after release, transistor loop and model from the same start."""
     vdd = model_fit.load_inputs(folder / "fit_inputs.json")[0]
     waves = spicedata.read_wrdata(folder / "loop.txt", loop_bench.WAVES)
-    times, errors = loop_bench.phase_errors(measure.crossings(*waves["refd"], vdd / 2),
-                                            measure.crossings(*waves["fb"], vdd / 2),
-                                            loop_bench.START_TIME)
+    # the typical corner's run deletes input pulses after its window; the plot ends before them
+    ref_edges = measure.crossings(*waves["refd"], vdd / 2)
+    fb_edges = measure.crossings(*waves["fb"], vdd / 2)
+    stop = measure.first_gap(ref_edges, loop_bench.PERIOD) + loop_bench.PERIOD / 2
+    times, errors = loop_bench.phase_errors(ref_edges[ref_edges < stop],
+                                            fb_edges[fb_edges < stop], loop_bench.START_TIME)
     model_times, model_errors = loop_bench.phase_errors(
         *loop_bench.read_model_edges(folder / "model" / "edges.txt"), loop_bench.START_TIME)
     count = errors.size
     time, vctrl = waves["vctrl"]
+    time, vctrl = time[time < stop], vctrl[time < stop]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
     top.plot(times * 1e9, errors * 1e12, marker=".", markersize=3, label="transistors")

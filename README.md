@@ -14,21 +14,25 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 8d98b8c (`.ci/run`, 33 minutes on eight cores, nothing else running) ended in SIGNOFF OPEN: 29 of the specification's 31 rows were met, the other two (the estimated random jitter and the element current's spread) are on the pending list, and its four planted faults were all caught. Its benches took 176.8 CPU minutes and every child, faults included, 204.4 CPU minutes, 4.4 over the plan's 200 (the pending row `ci_budget` gives the breakdown). The CI run on a clean clone of 59aa0e3, which changes only documents, ended the same way in 37 minutes with 222.4 CPU minutes for every child, with nothing else running either time; the run on a clean clone of 2c8553e, with crossing runs sharing the cores, took 218.8. Every analog figure below is the same as in the CI run on a clean clone of f754d87, whose circuits are those of this release; the CI runs of 2c8553e and 8d98b8c printed the same values.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 12c1e8e (`.ci/run`, 35 minutes on eight cores, nothing else running) ended in SIGNOFF OPEN: 30 of its 32 rows were met, the other two (the element current's spread, and the static error at every lock point, whose bench is not built yet) are on the pending list, and its four planted faults were all caught. Its benches took 176.6 CPU minutes and every child, faults included, 205.3 CPU minutes, against the 150 that CI must stay under (pending row `ci_budget`). The CI run on a clean clone of f533a67, whose analog design is the same and whose logic parked for 16 instead of 32 cycles, printed the same figures for every transistor bench in 201.2 CPU minutes.
 
-**Loop at 2.4 GHz** (loop bench of that CI run; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
+**Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of 12c1e8e; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 0 |
-| Loop bandwidth at that lock point, model (MHz) | about 50 | 52.1 | 92.6 | 60.8 |
-| Start error, transistors / model run from it (ps) |  | +20.36 / +20.36 | +20.23 / +20.23 | +18.55 / +18.55 |
+| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 6, 1 |
+| Loop bandwidth at that lock point, model (MHz) | about 50 | 51.5 | 62.1 | 59.2 |
+| Start error, transistors / model run from it (ps) |  | +19.85 / +19.85 | +19.74 / +19.75 | +19.65 / +19.65 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.32 | 1.83 | 1.69 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.002 | 0.002 | 0.001 |
-| Power (mW) | at most 6 at tt | 3.26 | 2.43 | 3.85 |
-| Model against transistors, settling from the same start (%) | at most 20 | 8.5 | 8.9 | 0.2 |
-| One and two missing input pulses: largest move of tap 16 (ps) / least wrap spacing (ps) / cycles until back in the window | at most 26 / at least 0 / at most 10 | 7.30 / 45.13 / 5 | | |
+| Static phase error (ps) | at most 4 | 0.33 | 2.17 | 0.25 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.005 | 0.006 |
+| Power (mW) | at most 6 at tt | 5.33 | 4.07 | 6.86 |
+| Model against transistors, settling from the same start (%) | at most 20 | 9.7 | 14.5 | 19.2 |
+| One and two missing input pulses: largest move of tap 16 (ps) / least wrap spacing (ps) / cycles until back in the window | at most 26 / at least 0 / at most 10 | 7.36 / 45.06 / 5 | | |
+
+The doubled line and the receiver at four times its fins raised the power at tt from 3.26 to 5.33 mW, 11% inside its limit. The model settles within 19.2% of the transistors at ff, inside the 20% limit by less than a percentage point: on the doubled line the model settles in 4.20 ns there and the transistors in 3.53 ns (in the release candidate 0.2%).
+
+**Random jitter, estimate** (jitter bench of the CI run on a clean clone of 12c1e8e, from simulated sensitivities and device noise, not a noise simulation): 348, 413 and 310 fs at tt, ss and ff against 500 fs and the design target of 440 fs. By source at tt / ss / ff against the plan's budget: the line's thermal noise 228 / 304 / 166 fs (budget 310), its flicker noise 4 / 5 / 3 (50), the V-to-I and bias through `vpb` 223 / 193 / 228 (150, over it), the pump 118 / 174 / 115 (150, over it at ss), the receiver and reference path 74 / 103 / 54 (120). The release candidate gave 519, 640 and 533 fs.
 
 **Line and bands** (line bench of the CI run on a clean clone of f533a67; with every wire load doubled, design runs `build/dev/line-CORNER-lineB-w2`):
 
@@ -51,17 +55,15 @@ Every figure below names the run that made it, and all come from the transistor 
 
 On ten other seeds (`make mismatch-seeds CORNER=ss`, `build/dev/mismatch-ss-seeds`) the ss figures are 3.02 ps and 0.89%, every die banded and guarded, with no stepping hazard.
 
-**Model with the logic** (model bench of that CI run; model): lock from reset in 1,276, 1,272 and 1,128 input cycles at 1.6 GHz and 1,256, 1,268 and 1,280 at 2.4 GHz at tt, ss and ff, against 2,000. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 52.7, 50.2 and 52.1 MHz at tt, 86.9, 61.7 and 92.6 MHz at ss, and 104.2, 63.1 and 60.8 MHz at ff: six of nine inside 35 to 70 MHz, the other three on the pending list with their reasons. `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every set (`build/sweep-d1.log` of the design run on the committed sets). The logic bench (`make logic`, and the logic bench of that CI run) passes every case at every set, the die between two bands and the missing input pulses included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
+**Model with the logic** (model bench of the CI run on a clean clone of 12c1e8e; model): lock from reset in 1,320, 1,336 and 1,192 input cycles at 1.6 GHz and 1,320, 1,320 and 1,332 at 2.4 GHz at tt, ss and ff, against 2,000, with the park of 32 logic cycles that covers the filtered V-to-I's start. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 28.7, 54.4 and 51.5 MHz at tt, 82.1, 50.5 and 62.1 MHz at ss, and 103.5, 77.1 and 59.2 MHz at ff: five of nine inside 35 to 70 MHz, the other four on the pending list with their reasons (`loop_gain_least`). `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set (`build/sweep-park32.log`, model, 1,184 to 1,344 cycles from 1.6 to 2.4 GHz). The logic bench of that CI run passes every case at every set, the die between two bands and the missing input pulses included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 
-**Logic through the stock flow** (flow bench of the CI runs on clean clones of 2c8553e and 8d98b8c, the same figures; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.328 ns (slow library), worst hold slack 0.015 ns (fast library); 799 cells, 83.1 um2.
+**Logic through the stock flow** (flow bench of the CI run on a clean clone of 12c1e8e; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.338 ns (slow library), worst hold slack 0.015 ns (fast library); 802 cells, 83.7 um2.
 
-**Corner crossings** (`make crossings`, outside CI, transistors and the model fitted at each crossing): at fast and hot at 0.665 V the start, line, model and loop benches meet every row (static phase error 0.69 ps, model against transistors 2.3%), and so do they at ss with the passives at -15% except the line's overlap between the check levels (4.79% against its 6% design target); at slow and cold (-40 C) several decks find no operating point, and at ff with the passives at +15% the fits' pulse deck finds none, so the model and loop benches stop there. The datasheet has the table; the misses are on the pending list.
-
-**Random jitter, estimate** (jitter bench of that CI run, from simulated sensitivities and device noise): 519, 640 and 533 fs at tt, ss and ff against 500 fs, led by the V-to-I's noise on `vpb` and the line's own thermal noise.
+**Corner crossings** (`make crossings`, outside CI, transistors and the model fitted at each crossing): at fast and hot at 0.665 V the start, line, model and loop benches meet every row (static phase error 0.69 ps, model against transistors 2.3%), and so do they at ss with the passives at -15% except the line's overlap between the check levels (4.79% against its 6% design target); at slow and cold (-40 C) several decks find no operating point, and at ff with the passives at +15% the fits' pulse deck finds none, so the model and loop benches stop there. The datasheet has the table; the misses are on the pending list. The crossings ran on the line before the noise pass (single element, the earlier receiver and V-to-I) and were not run again on this release.
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the random jitter, the element current's spread, the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss), the pump's balance near the ends of the control range, the loop's bandwidth at three of nine lock points, the study with every wire load doubled not run again at tt and ff, the stretch row on supply ripple, and the CI run's CPU minutes. Every part of the specification is built.
+What is not met stands in `signoff/pending`, which CI prints: the element current's spread, the static error at every lock point (its bench is the next pass's), the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss), the pump's balance near the ends of the control range, the loop's bandwidth at four of nine lock points, the study with every wire load doubled not run again at tt and ff, the stretch row on supply ripple (9.83 ps at ss against 3 ps), and the CI run's CPU minutes. The estimated random jitter is met at every corner. Every part of the specification is built but the balance bench.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet.
 
@@ -71,21 +73,21 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the main job at the typical corner: the model bench, then the whole loop on transistors until settled, and prints its figures (two runs in parallel, the nominal supply and the stretch row's supply ripple; about 25 and 9 CPU minutes at tt on the stock ngspice). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Runs the main job at the typical corner: the model bench, then the whole loop on transistors until settled, and prints its figures (two runs in parallel, the nominal supply and the stretch row's supply ripple; about 27 and 12 CPU minutes on the stock ngspice). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make test` | Passes the tests of the project's own measurements and fits (seconds). |
-| `make model` | Block fits and the model with the logic at one corner (about 5 CPU minutes). |
+| `make model` | Block fits and the model with the logic at one corner (about 6 CPU minutes). |
 | `make line` | The line bench at one corner: every band over the control range, the search's band and margin at 1.6, 2.0 and 2.4 GHz, and a supply step (about 3 CPU minutes). |
-| `make jitter` | The jitter bench at one corner: charge kicks and `vpb` steps on a short line at the model's 2.4 GHz lock point, `.noise` of its nodes, of `vpb` under the line's gates and of the pump, and the estimated random jitter by source (about 3 CPU minutes). |
-| `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 13 to 18 CPU minutes). |
-| `make mismatch-seeds` | The mismatch bench on ten other seeds (11 to 20) at one corner, into `build/dev/mismatch-CORNER-seeds` (about 17 CPU minutes at ss). |
+| `make jitter` | The jitter bench at one corner: charge kicks and `vpb` steps on a short line at the model's 2.4 GHz lock point, `.noise` of its nodes, of `vpb` under the line's gates and of the pump, and the estimated random jitter by source (about 4 CPU minutes). |
+| `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 8 to 11 CPU minutes). |
+| `make mismatch-seeds` | The mismatch bench on ten other seeds (11 to 20) at one corner, into `build/dev/mismatch-CORNER-seeds` (13.4 CPU minutes at ss). |
 | `make classes` | The mismatch bench with one device class drawn at a time (receiver, MCBL, phgen, tapbuf), ten seeds each, at one corner (about 70 CPU minutes). |
 | `make elements` | The rising and falling delay spread of one element over ten seeds, at one corner (about 17 CPU minutes). |
 | `make drift` | The short line with the supply 5% up and down and a 30 C step at every corner, for the check levels' guard. |
 | `make wire` | The line, mismatch and loop benches with every wire load doubled, at one corner. |
 | `make logic` | The logic's unit bench and reset test, then, if the unit bench passes, the logic around the committed parameter sets (about 9 minutes). |
-| `make flow` | The logic through the stock OpenROAD flow on asap7 (`flow/config.mk`, `flow/constraint.sdc`), then the routed design timed at the slow and fast libraries with a 5% derate (about 4.5 CPU minutes). |
+| `make flow` | The logic through the stock OpenROAD flow on asap7 (`flow/config.mk`, `flow/constraint.sdc`), then the routed design timed at the slow and fast libraries with a 5% derate (about 3.5 CPU minutes). |
 | `make crossings` | Outside CI: every block bench and the start, line, model and loop benches at slow and cold, fast and hot at low supply, and the passives at -15% at ss and +15% at ff (`JOBS=4` runs at once; about 150 CPU minutes); summary in `build/crossings/summary.md`. |
-| `make sweep` | The model from reset at 1.5 to 2.5 GHz in 1% steps at every parameter set (about 14 minutes). |
+| `make sweep` | The model from reset at 1.5 to 2.5 GHz in 1% steps at every parameter set (about 12 minutes). |
 | `make params` | Remakes the committed parameter sets `model/params/*.sv` from model bench runs at tt, ss and ff. |
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
 | `make bench-start` | Start control, PFD and line ends against line delays from 0.3 T to 2.5 T. |

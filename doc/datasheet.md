@@ -116,17 +116,17 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,276 | 1,272 | 1,128 |
-| Lock from reset at 2.0 GHz (input cycles) |  | 1,280 | 1,268 | 1,120 |
-| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,256 | 1,268 | 1,280 |
-| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 6, 0, 0.316, 0.207 | 3, 1, 0.273, 0.341 | 7, 0, 0.238, 0.409 |
-| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 0, 0.319, 0.158 | 2, 1, 0.333, 0.194 | 7, 0, 0.331, 0.198 |
-| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 1, 0.387, 0.136 | 1, 2, 0.327, 0.243 | 5, 0, 0.332, 0.159 |
-| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 52.7, 50.2, 52.1 | 86.9, 61.7, 92.6 | 104.2, 63.1, 60.8 |
-| Delay fit, rms / worst error an element (ps) | | 0.003 / 0.010 | 0.007 / 0.022 | 0.008 / 0.030 |
-| Bench time, stock ngspice (CPU minutes) | | 5.02 | 4.87 | 5.23 |
+| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,320 | 1,336 | 1,192 |
+| Lock from reset at 2.0 GHz (input cycles) |  | 1,344 | 1,320 | 1,184 |
+| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,320 | 1,320 | 1,332 |
+| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 7, 0, 0.381, 0.113 | 3, 1, 0.287, 0.322 | 7, 0, 0.228, 0.406 |
+| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 0, 0.310, 0.171 | 2, 1, 0.361, 0.159 | 7, 0, 0.313, 0.242 |
+| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 1, 0.390, 0.135 | 1, 2, 0.383, 0.163 | 6, 1, 0.391, 0.155 |
+| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 28.7, 54.4, 51.5 | 82.1, 50.5, 62.1 | 103.5, 77.1, 59.2 |
+| Delay fit, rms / worst error an element (ps) | | 0.003 / 0.012 | 0.012 / 0.049 | 0.007 / 0.018 |
+| Bench time, stock ngspice (CPU minutes) | | 5.77 | 5.73 | 5.91 |
 
-Runs: the model bench inside the CI run on a clean clone of commit d4093d1 (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks. Every lock point has the band, code and G of the model bench runs that made the committed parameter sets and the pump code table (`build/signoff/p6-CORNER`, Pump code table). The lock time is about 1,270 cycles at every corner and frequency but 1.6 and 2.0 GHz at ff, close to the plan's budget of about 1,230. G lies between 0.14 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 50 to 104 MHz; three of the nine lie outside the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
+Runs: the model bench inside the CI run on a clean clone of commit 12c1e8e (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks. Every lock point has the band, code and G of the pump code table's prediction above. The lock time is 1,320 to 1,344 cycles at every corner and frequency but 1.6 and 2.0 GHz at ff (1,192 and 1,184), against the plan's budget of about 1,230: the park of 32 logic cycles, which covers the filtered V-to-I's start, adds 64 input cycles to the 16-cycle park's lock times (the CI run on a clean clone of f533a67 printed 1,256 to 1,280 and 1,120 to 1,128 from the same fits). G lies between 0.11 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 29 to 104 MHz; four of the nine lie outside the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
 
 ### Frequency sweep
 
@@ -146,28 +146,28 @@ The loop bench presets the band and pump code that the model's search chose at i
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 5, 0 |
-| Loop bandwidth at the lock point, model (MHz) |  | 52.1 | 92.6 | 60.8 |
-| Band margin around T/16, short line (ps) |  | 1.99 | 2.40 | 4.10 |
-| Start error, transistors / model run from it (ps) |  | +20.36 / +20.36 | +20.23 / +20.23 | +18.55 / +18.55 |
-| Cycles run; settled by the test at cycle, transistors / model |  | 127; 44 / 50 | 92; 43 / 34 | 120; 46 / 48 |
+| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 6, 1 |
+| Loop bandwidth at the lock point, model (MHz) |  | 51.5 | 62.1 | 59.2 |
+| Band margin around T/16, short line (ps) |  | 1.98 | 1.39 | 2.71 |
+| Start error, transistors / model run from it (ps) |  | +19.85 / +19.85 | +19.74 / +19.75 | +19.65 / +19.65 |
+| Cycles run; settled by the test at cycle, transistors / model |  | 127; 43 / 50 | 114; 53 / 45 | 118; 39 / 47 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.32 | 1.83 | 1.69 |
-| Static phase error, model (ps) |  | -0.56 | -2.45 | -0.87 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.002 | 0.002 | 0.001 |
-| Power (mW) | at most 6 at tt | 3.26 | 2.43 | 3.85 |
-| Settling to 10% of the step, transistors / model (ns) |  | 4.46 / 4.84 | 2.91 / 2.66 | 4.81 / 4.82 |
-| Model against transistors, settling (%) | at most 20 | 8.5 | 8.9 | 0.2 |
-| Time constant of the last tenth, transistors / model (cycles) |  | 4.78 / 6.18 | 5.51 / 2.96 | 5.55 / 5.50 |
-| Worst spacing error in lock, no mismatch (ps) |  | 0.29 | 1.74 | 1.19 |
-| Lock `vctrl` (V) |  | 0.382 | 0.324 | 0.328 |
-| Bench time, stock ngspice (CPU minutes) |  | 24.79 | 17.30 | 21.77 |
+| Static phase error (ps) | at most 4 | 0.33 | 2.17 | 0.25 |
+| Static phase error, model (ps) |  | -0.55 | -2.72 | -0.76 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.005 | 0.006 |
+| Power (mW) | at most 6 at tt | 5.33 | 4.07 | 6.86 |
+| Settling to 10% of the step, transistors / model (ns) |  | 4.50 / 4.94 | 4.89 / 4.18 | 3.53 / 4.20 |
+| Model against transistors, settling (%) | at most 20 | 9.7 | 14.5 | 19.2 |
+| Time constant of the last tenth, transistors / model (cycles) |  | 4.11 / 6.25 | 6.92 / 5.29 | 3.85 / 5.60 |
+| Worst spacing error in lock, no mismatch (ps) |  | 0.28 | 1.92 | 0.34 |
+| Lock `vctrl` (V) |  | 0.383 | 0.378 | 0.385 |
+| Bench time, stock ngspice (CPU minutes) |  | 27.16 | 20.46 | 22.75 |
 
-Runs: the loop bench inside the CI run on a clean clone of commit d4093d1 (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier; on the line's bench deck at tt the delays came out the same to the femtosecond in 22 s against 45 s, and the merged tt loop run gave the figures of the unmerged one (design runs `build/dev/loop-tt-m1` against `build/signoff/p6-loop-tt`). The model settles within 10% of the transistors at every corner from the same start. The tail's time constant is counted from the first cycle within a tenth of the step; at ss the transistors' is about twice the model's, from the pump's replica bias (Design review, D5). The settling time runs from the first compare until the error stays within 10% of the step around its own final mean. The static phase error is that of the detector's inputs, the outputs of the two load dummies; at ss and ff it is the pump's balance at the lock point's code (Pump balance). With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.21 ps in the same CI run (9.35 CPU minutes), so that stretch row is still missed.
+Runs: the loop bench inside the CI run on a clean clone of commit 12c1e8e (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench; the CI run on a clean clone of f533a67 printed the same transistor figures. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier. The static phase error at ss is 2.17 ps, where band 1 runs at code 2 and the pump balances about 2 ps off zero skew (Pump balance). The model settles within 10% of the transistors at tt, 14.5% at ss and 19.2% at ff, inside the 20% limit there by less than a percentage point: at ff the transistors settle in 3.53 ns and the model in 4.20 ns, with tail time constants of 3.85 and 5.60 cycles (0.2% in the release candidate, on the single element at band 5, code 0). Why the model's tail at ff is slower on the doubled line was not found in this pass; the pump's charge fit at code 1 and the line's slope at the lock point are the first suspects. The doubled line and the receiver at four times its fins raised the power at tt from 3.26 to 5.33 mW, 11% inside the limit. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 9.83 ps in the same CI run (11.72 CPU minutes), against 8.21 ps in the release candidate, so that stretch row is still missed. The V-to-I is not the path: in its block bench `vpb` follows vdd at 100 MHz within 0.29 of the ripple at ss, so the element current stays put, and the 16-element line moves by -0.164 ps/mV with the supply at ss (line bench).
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
-The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 32d1e97 (band 3, code 1, as now), with the model run from the transistors' first compare; it was not drawn again from the run of d4093d1.
+The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 12c1e8e (band 3, code 1), with the model run from the transistors' first compare; it ends before the run's missing input pulses.
 
 ## Missing input pulses
 
@@ -175,15 +175,15 @@ When an input pulse is missing, the detector holds `dn` from the feedback edge t
 
 | Case (model) | tt | ss | ff |
 |---|---|---|---|
-| One missing pulse at 1.6 GHz: tap 16 move / least wrap spacing (ps) | 9.8 / 71.1 | 21.3 / 61.9 | clock loss flagged |
-| One missing pulse at 2.0 GHz | 7.7 / 57.4 | 13.3 / 52.3 | 8.1 / 56.0 |
-| One missing pulse at 2.4 GHz | 7.5 / 45.8 | 17.5 / 38.4 | 6.6 / 46.9 |
-| Two missing pulses at 2.4 GHz | 7.6 / 45.7 | 18.3 / 37.6 | clock loss flagged |
+| One missing pulse at 1.6 GHz: tap 16 move / least wrap spacing (ps) | 5.5 / 74.0 | 20.5 / 62.3 | clock loss flagged |
+| One missing pulse at 2.0 GHz | 8.3 / 56.9 | 11.2 / 53.9 | 9.9 / 54.2 |
+| One missing pulse at 2.4 GHz | 7.5 / 45.8 | 12.2 / 43.4 | 7.0 / 46.5 |
+| Two missing pulses at 2.4 GHz | 7.5 / 45.8 | 12.7 / 42.9 | clock loss flagged |
 | Cycles until the error is back in the lock window, worst | 0 | 4 | 3 |
 
-Run: `make logic` (case `missing_pulses` at every committed parameter set, `build/logic-p7.log`), model. The limit on the tap 16 move is T/16: 26.0, 31.3 and 39.1 ps at 2.4, 2.0 and 1.6 GHz. Without the cap the same cases moved tap 16 by 113 to 161 ps at 2.4 GHz and ph7 fired after the next ph0 at every set (Design failures).
+Run: `make logic` on this release's committed sets and the park of 32 cycles (case `missing_pulses` at every committed parameter set, `build/logic-park32.log`; the logic bench of the CI run on a clean clone of 12c1e8e printed the same lines), model. The limit on the tap 16 move is T/16: 26.0, 31.3 and 39.1 ps at 2.4, 2.0 and 1.6 GHz. Without the cap the same cases moved tap 16 by 113 to 161 ps at 2.4 GHz and ph7 fired after the next ph0 at every set (Design failures).
 
-On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the design run `signoff sim signoff/dactap.toml loop --corner tt` (folder `build/signoff/p6-loop-tt`, transistors) one missing pulse moved tap 16 by 7.30 ps and two by 7.07 ps, the least wrap spacing was 45.65 and 45.13 ps, `inwin` fell for one compare and `ckok` stayed high, and `inwin` held again 3 and 5 cycles after the event. The loop bench of the CI run on a clean clone of d4093d1, on the netlist with merged fins, printed the same rows: 7.30 ps, 45.13 ps and 5 cycles. The model gives 7.5 ps at the same lock point. At ss the same events in the design run `benches/dactap_bench.py loop --dev ss --missing` (folder `build/dev/loop-ss-p7`, transistors, band 1 at code 2) moved tap 16 by 14.62 and 15.07 ps, with least wrap spacings of 40.90 and 40.20 ps, `ckok` high, and `inwin` held again after 4 and 5 cycles; the model gives 17.5 and 18.3 ps there.
+On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the loop bench of the CI run on a clean clone of 12c1e8e (transistors, band 3 at code 1) one missing pulse moved tap 16 by 7.36 ps and two by 7.13 ps, the least wrap spacing was 45.52 and 45.06 ps, `ckok` stayed high, and `inwin` held again 3 and 5 cycles after the event. The model gives 7.5 ps at the same lock point. The design run at ss on the line before the noise pass (`benches/dactap_bench.py loop --dev ss --missing`, folder `build/dev/loop-ss-p7`, transistors, band 1 at code 2) moved tap 16 by 14.62 and 15.07 ps, with least wrap spacings of 40.90 and 40.20 ps; it was not run again on the doubled line, where the model gives 12.2 and 12.7 ps.
 
 ## Real-number model
 
@@ -204,31 +204,32 @@ The model has one SystemVerilog module a block in `model/`, wired as the transis
 
 The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, three compares at +10, -10 and 0 ps of skew, each run from its own operating point), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump at code 2 and park delivers 15 to 30% more charge per picosecond of skew than its DC currents over the corners, and it balances a picosecond or two off zero skew near mid-range, which the DC currents do not show (Pump balance). Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
 
-Fitted parameters, model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`), which also made the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, on the netlist of this release (commit 32d1e97's circuits and benches):
+Fitted parameters, the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, made by `make params` on this release's netlist (the doubled line, the new receiver and the filtered V-to-I); `model/fit.py` run on the fit inputs of the model bench in the CI run on a clean clone of 12c1e8e writes the same files, digit for digit but the source line, and the delay fit's errors are that run's:
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| T0, band 0 / band 7 (ps) | 3.61 / 1.76 | 3.83 / -0.34 | 3.13 / 2.34 |
-| Q, band 0 / band 7 (ps) | 12.91 / 40.14 | 16.97 / 60.20 | 10.47 / 27.81 |
-| P, band 0 / band 7 (ps) | 0.24 / -1.01 | 0.53 / -2.93 | 0.08 / -0.37 |
-| n at 0.15 V / at vdd - 0.15 V | 0.643 / 1.132 | 0.747 / 1.102 | 0.556 / 1.154 |
-| Delay fit, rms / worst error (ps) | 0.003 / 0.011 | 0.008 / 0.025 | 0.008 / 0.031 |
-| VTOI_TAU (ps) | 92.7 | 141.8 | 58.2 |
+| T0, band 0 / band 7 (ps) | 2.99 / 1.59 | 3.05 / 0.64 | 2.70 / 2.35 |
+| Q, band 0 / band 7 (ps) | 14.03 / 39.40 | 19.13 / 57.41 | 10.75 / 26.68 |
+| P, band 0 / band 7 (ps) | 0.08 / -0.88 | 0.28 / -1.72 | -0.01 / -0.20 |
+| n at 0.15 V / at vdd - 0.15 V | 0.645 / 1.132 | 0.748 / 1.101 | 0.557 / 1.153 |
+| Delay fit, rms / worst error (ps) | 0.003 / 0.012 | 0.012 / 0.049 | 0.007 / 0.018 |
+| VTOI_TAU (ps) | 91.3 | 137.0 | 59.5 |
 | C_CTRL (fF) | 206.1 | 236.1 | 176.1 |
-| Up current at park from the charge per compare, codes 0 to 3 (uA) | 48.7 / 96.5 / 144.8 / 192.1 | 49.7 / 99.1 / 148.8 / 197.5 | 46.2 / 89.6 / 133.5 / 176.9 |
-| Down current at park from the charge per compare, code 2 (uA) | 144.8 | 141.6 | 137.7 |
+| Up current at park from the charge per compare, codes 0 to 3 (uA) | 48.6 / 96.2 / 144.2 / 191.2 | 49.3 / 98.2 / 147.4 / 195.5 | 46.3 / 89.6 / 133.3 / 176.3 |
+| Down current at park from the charge per compare, code 2 (uA) | 143.9 | 140.5 | 136.3 |
 | Park / fast / slow level (V) | 0.3494 / 0.3985 / 0.1760 | 0.3278 / 0.3761 / 0.1658 | 0.3694 / 0.4198 / 0.1857 |
 | Park / fast / slow resistance (kohm) | 5.10 / 5.04 / 4.76 | 6.26 / 6.02 / 5.63 | 4.19 / 4.20 / 3.99 |
+| Pump pulse cap, up / down (ps) | 65.6 / 67.0 | 82.0 / 87.7 | 55.2 / 54.3 |
 | BIAS_ON (ns) | 5.78 | 9.08 | 2.14 |
-| INBUF_DELAY (ps) | 18.60 | 23.63 | 15.02 |
-| PHGEN_DELAY / TAPBUF_DELAY (ps) | 10.93 / 15.59 | 13.33 / 23.95 | 8.48 / 10.59 |
-| PFD_RESET_DELAY (ps) | 26.80 | 36.25 | 20.63 |
-| WINDOW (ps) | 35.26 | 50.66 | 26.82 |
+| INBUF_DELAY (ps) | 14.95 | 18.69 | 12.33 |
+| PHGEN_DELAY / TAPBUF_DELAY (ps) | 11.01 / 15.59 | 13.48 / 23.95 | 8.58 / 10.59 |
+| PFD_RESET_DELAY (ps) | 27.32 | 36.92 | 21.11 |
+| WINDOW (ps) | 35.65 | 49.83 | 27.10 |
 | CKOK_FALL / CKOK_RISE (ps) | 1191 / 70 | 1629 / 95 | 849 / 48 |
-| RELEASE_DELAY / ARM_DELAY (ps) | 22.0 / 20.6 | 27.5 / 25.8 | 18.2 / 17.0 |
+| RELEASE_DELAY / ARM_DELAY (ps) | 27.8 / 27.3 | 35.7 / 35.3 | 22.7 / 22.2 |
 | DIV_DELAY (ps) | 62.7 | 85.7 | 47.3 |
 
-The negative T0 of band 7 at ss is a fitted term that carries part of the band's curve together with its negative P; the element delay itself is positive everywhere in the range.
+The negative P of band 7 and of band 0 at ff is a fitted term that carries part of the band's curve together with T0; the element delay itself is positive everywhere in the range.
 
 ## Logic bench
 
@@ -248,11 +249,11 @@ The logic bench (`make logic`, bench `logic` in CI) closes the logic around the 
 | Frequency step from 1.6 to 2.4 GHz while locked | tt, ss, ff | loss of lock, sticky bit, restart from park and lock at 2.4 GHz |
 | Start timeout in manual band 0 at 1.6 GHz | tt, ss, ff | loss of lock 375 logic cycles after the release, and a restart |
 
-The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.843 and 1.735 GHz), band 1 at ss (1.880 and 1.801 GHz) and band 3 at ff (1.898 and 1.754 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. The line between two bands locks in 1,408, 1,400 and 1,408 cycles at tt, ss and ff, at 0.164 V at tt and ss and 0.165 V at ff (logic bench of the CI run on a clean clone of d4093d1).
+The bench picks band k from each set's own equations, as the band whose lock case lies nearest the middle of the range: band 2 at tt (1.830 and 1.723 GHz), band 1 at ss (1.793 and 1.717 GHz) and band 3 at ff (1.932 and 1.784 GHz). The slowing is a test hook of the logic testbench (`+slow_above`, `+slow_scale`) and leaves the model itself alone. The line between two bands locks in 1,472, 1,464 and 1,472 cycles at tt, ss and ff (logic bench of the CI run on a clean clone of 12c1e8e).
 
 The start time-out ran in manual band 7 at 2.4 GHz on the line before this release. On the line of this release band 7's fast end at ff lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, claimed lock in the model, so the case now starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period at every set. A manual band whose reach comes near two periods can lock there; the band search never chooses one, because its band's fast end lies between 0.7 and 1 period.
 
-Run: the logic bench of the CI run on a clean clone of d4093d1 on the committed sets of this release (model, 8.26 bench minutes with other runs sharing the cores): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser, applied to a copy of the tree on the parameter sets before this release, raised `failures` to 8 (the clock stop case at every set and the unit bench's clock loss case), and in the CI run of d4093d1 to 14 (the missing-pulse cases as well). The bench now runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes: on a patched copy of this release the fault stops the bench after the unit bench, in under a second, with `failures = 2` and no `no_band_flagged`, and CI runs it again. The clock-lost bit became a flip-flop with an asynchronous set in this release, so that the kit's cells can map it (see Logic through the stock flow); the logic bench of the CI run on a clean clone of 2c8553e ran on it with the same result (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, 9.11 bench minutes).
+Run: the logic bench of the CI run on a clean clone of 12c1e8e on the committed sets of this release and the park of 32 cycles (model, 8.70 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser stops the bench after the unit bench on a patched copy, with `failures = 2` and no `no_band_flagged`, and the CI run of 12c1e8e caught it. The bench runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes. The clock-lost bit is a flip-flop with an asynchronous set, so that the kit's cells can map it (see Logic through the stock flow).
 
 ## Logic through the stock flow
 
@@ -260,22 +261,22 @@ Run: the logic bench of the CI run on a clean clone of d4093d1 on the committed 
 
 The constraints are in ps and fF: `ck4` at 600 MHz (1,667 ps, the input's 2.4 GHz divided by four) with 20 ps of uncertainty; the register port and the controls to the analog blocks with 30% of the period outside the block on each side; `late`, `inwin`, `ckok` and `rst_n` false paths into their synchronisers. The clock-lost bit's asynchronous set from `ckok` is timed as a recovery and removal check against `ck4`.
 
-| Figure | Limit | Flow design run (`build/signoff/flow-dev`) | CI runs on clean clones of 2c8553e and 8d98b8c |
+| Figure | Limit | CI run on a clean clone of 12c1e8e | CI runs on clean clones of 2c8553e and 8d98b8c (16-cycle park) |
 |---|---|---|---|
 | Violations after detailed routing (shorts, spacing, antenna nets) | 0 | 0 | 0 |
-| Worst setup slack, slow / fast library, 5% derate (ns) | at least 0 | 0.328 / 0.498 | 0.328 / 0.498 |
-| Worst hold slack, slow / fast library, 5% derate (ns) | at least 0 | 0.053 / 0.015 | 0.053 / 0.015 |
+| Worst setup slack, slow / fast library, 5% derate (ns) | at least 0 | 0.338 / 0.501 | 0.328 / 0.498 |
+| Worst hold slack, slow / fast library, 5% derate (ns) | at least 0 | 0.052 / 0.015 | 0.053 / 0.015 |
 | Slew, capacitance and fanout violators, slow / fast | | 0 / 0 | |
 
-The routed block (flow design run `build/dev/flow`): 799 cells of 83.1 um2 in a 17.3 by 17.3 um die at 48% use, 68 flip-flops, 92 repair buffers (56 of them inserted for hold), a clock tree of 16 cells with 27.7 ps of setup skew, 104 uW at the flow's slow corner. The bench took 4.1 CPU minutes in the CI run on a clean clone of 8d98b8c, most of it in detailed routing (one core), and its planted fault 3.9. The figure below is the flow's own picture of the routed design, made small by `tools/plots.py --flow build/dev/flow`.
+The routed block (flow bench of the CI run on a clean clone of 12c1e8e): 802 cells of 83.7 um2 at 47% use of the die, 56 of them hold buffers, a clock tree with 27.8 ps of setup skew, 108 uW at the flow's slow corner. The flip-flop count and the die's size were read from the earlier flow design run (`build/dev/flow`: 68 flip-flops, 17.3 by 17.3 um) and not again. The bench took 3.42 CPU minutes in that CI run. The figure below is the flow's own picture of the routed design of that run, made small by `tools/plots.py --flow`.
 
 ![dactap_ctrl routed](img/routed_logic.png)
 
-The planted layout fault (`tests/faults/flow_fast_corner_slow_library.patch`) gives the flow's fast repair corner the slow library's files, a slip of copying the line above: the flow then repairs hold against the slow library alone, and the routed logic misses hold at the fast one by 7.7 ps (`hold_slack_ns = -0.0077` on a patched copy, by hand and in the CI runs on clean clones of 2c8553e and 8d98b8c), which CI catches on `logic_hold_slack`.
+The planted layout fault (`tests/faults/flow_fast_corner_slow_library.patch`) gives the flow's fast repair corner the slow library's files, a slip of copying the line above: the flow then repairs hold against the slow library alone, and the routed logic misses hold at the fast one by 9.2 ps (`hold_slack_ns = -0.0092` in the CI run on a clean clone of 12c1e8e; -7.7 ps with the 16-cycle park in the runs of 2c8553e and 8d98b8c), which CI catches on `logic_hold_slack`.
 
 ## Element delay and band search
 
-The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line (dummy, four elements, dummy load, with the tap loads of the phase generators on taps 0, 2 and 4 as in the whole line) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V and band 4 at nine, then steps the supply by 20 mV in band 2 at mid-range. It fits the model's delay terms to the table, applies the band search's decisions with its fallback to the curves at the check levels that the pump's dividers give (an operating point of the pump), and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz, each band's range between the check levels and the overlap of adjacent bands there. The sweep starts settled: the operating point of bias and V-to-I and the cells' quiescent latches are held for the whole deck's operating point, so no hold is spent on the bias's start. Each `vctrl` point runs on its own from its operating point and steps only the bands, two periods each with the second edge read. The figures below come from the line bench of the CI run on a clean clone of d4093d1 (`build/signoff/dactap/spec/line/CORNER` in that clone), on the transistor schematics of this release with identical parallel fins merged, with other runs sharing the cores; the drift row comes from the drift study named below.
+The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line (dummy, four elements, dummy load, with the tap loads of the phase generators on taps 0, 2 and 4 as in the whole line) over every band with `vctrl` at five points from 0.15 V to vdd - 0.15 V and band 4 at nine, then steps the supply by 20 mV in band 2 at mid-range. It fits the model's delay terms to the table, applies the band search's decisions with its fallback to the curves at the check levels that the pump's dividers give (an operating point of the pump), and prints the chosen band and its margin around T/16 at 1.6, 2.0 and 2.4 GHz, each band's range between the check levels and the overlap of adjacent bands there. The sweep starts settled: the operating point of bias and V-to-I and the cells' quiescent latches are held for the whole deck's operating point, so no hold is spent on the bias's start. Each `vctrl` point runs on its own from its operating point and steps only the bands, two periods each with the second edge read. The figures below come from the line bench of the CI runs on clean clones of f533a67 and 12c1e8e, which printed the same figures (`build/signoff/dactap/spec/line/CORNER` in those clones), on the transistor schematics of this release with identical parallel fins merged.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -292,7 +293,7 @@ The line bench (`make line CORNER=...`, bench `line` in CI) sweeps a short line 
 | Line delay against supply (ps/mV, 16 elements) |  | -0.085 | -0.164 | -0.047 |
 | Room at the fast check level (%) |  | 6.73 | 5.24 | 8.16 |
 | Room at the slow check level (%) |  | 5.71 | 2.58 | 9.13 |
-| Bench time, stock ngspice (CPU minutes) |  | 6.73 | 6.50 | 6.96 |
+| Bench time, stock ngspice (CPU minutes), CI run of 12c1e8e |  | 3.11 | 2.98 | 3.19 |
 
 The figures come from the line bench of the CI run on a clean clone of f533a67 (transistors, the doubled element). The drift study of the check levels' guard (`make drift`) was made on the line before the noise pass and was not run again; its rooms above stand. No frequency of 1.6, 2.0 or 2.4 GHz takes the fallback at any corner. Each band's range, fast and slow end of the control range (ps, line bench runs above):
 
@@ -318,11 +319,11 @@ The check levels sit inside the control range by a drift guard: a lock point nex
 
 ![Element delay against vctrl at every corner, line bench](img/tuning_corners.png)
 
-The plot above is made by `tools/plots.py --line` from the three line bench runs named above.
+The plot above is made by `tools/plots.py --line` from the three line bench runs of the CI run on a clean clone of 12c1e8e, whose figures are those of the run of f533a67 named above.
 
 ![Element delay by band at tt, short line on transistors and the fitted model](img/tuning_curves.png)
 
-The plot above is made by `tools/plots.py` from the short-line sweep and the model fit inside the tt loop bench of the CI run on a clean clone of 32d1e97.
+The plot above is made by `tools/plots.py` from the short-line sweep and the model fit inside the tt loop bench of the CI run on a clean clone of 12c1e8e.
 
 ## Phases under mismatch
 
@@ -340,9 +341,9 @@ The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the
 | Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
 | Levels run; last-period movement of the levels used (ps) |  | 22; 0.0191 | 22; 0.0104 | 24; 0.0191 | 22; 0.0111 |
 | Decks run / decks that took a stepping / hazards |  | 162 / 6 / 0 | 156 / 3 / 0 | 173 / 6 / 0 | 108 / 3 / 0 |
-| Bench time, stock ngspice (CPU minutes) |  | 17.34 | 16.00 | 22.12 | 14.31 |
+| Bench time, stock ngspice (CPU minutes), CI run of 12c1e8e |  | 8.91 | 8.19 | 11.29 | 7.27 |
 
-Runs: the mismatch bench inside the CI run on a clean clone of commit f533a67 (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors, the doubled element, the new receiver and the filtered V-to-I, with a band's later levels started from the saved state of a settled level (Design review, D8); every level used moved by under 0.02 ps over its last period. Each seed's row gives its band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%). Against the line before the noise pass (3.48, 3.58 and 3.28 ps at tt, ss and ff, CI run on a clean clone of d4093d1) the worst spacing error fell by a fifth, from the elements' doubled instances and the wider receiver, while the spacing with no draws rose to about 0.4 ps.
+Runs: the mismatch bench inside the CI runs on clean clones of commits f533a67 and 12c1e8e, which printed the same figures (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors, the doubled element, the new receiver and the filtered V-to-I, with a band's later levels started from the saved state of a settled level (Design review, D8); every level used moved by under 0.02 ps over its last period. Each seed's row gives its band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%). Against the line before the noise pass (3.48, 3.58 and 3.28 ps at tt, ss and ff, CI run on a clean clone of d4093d1) the worst spacing error fell by a fifth, from the elements' doubled instances and the wider receiver, while the spacing with no draws rose to about 0.4 ps.
 
 | Seed | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|
@@ -361,7 +362,7 @@ The nominal line locks in band 3 at tt, 1 at ss and 6 at ff; dies that read late
 
 ![Spacing and duty error of every phase over ten seeds at ss](img/mismatch_seeds.png)
 
-The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 32d1e97, whose every seed's band and worst spacing and duty errors are those of the run of d4093d1 within 0.01 ps and 0.01%; the black line is the run with no draws. It was not drawn again.
+The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 12c1e8e, whose figures are those of the run of f533a67; the black line is the run with no draws.
 
 One device class drawn at a time (`make classes`, ten seeds, the other classes without draws, run `build/dev/mismatch-tt-classes` at tt on the line before this release, transistors, 81.5 CPU minutes, not run again):
 
@@ -420,7 +421,7 @@ The plot above is made by `tools/plots.py --jitter` from the tt jitter run of th
 
 ## Start control
 
-The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. The phase detector takes the outputs of the two load dummies, as in the core. Every `late` flag and every first pump pulse is right (`start_errors = 0`, transistors) at tt, ss and ff in the CI run on a clean clone of d4093d1 (1.75, 1.75 and 1.77 CPU minutes with merged fins, steps of up to 2 ps). The planted start-control fault (the reference enabled on the release) gives `start_errors = 8` at tt on a patched copy, and CI catches it.
+The start bench (`make bench-start`) sets the line delay between the dummy element and element 16 to 0.3, 0.9, 1.1, 1.9 and 2.5 T with an ideal bench delay, and runs two trials at each, the second after a flush with edges still in the line. The phase detector takes the outputs of the two load dummies, as in the core. Every `late` flag and every first pump pulse is right (`start_errors = 0`, transistors) at tt, ss and ff in the CI run on a clean clone of 12c1e8e (2.41, 2.60 and 2.27 CPU minutes with merged fins, steps of up to 2 ps). The planted start-control fault (the reference enabled on the release) gives `start_errors = 8` at tt, ss and ff on the patched copy of that CI run, which catches it.
 
 
 ## Corner crossings
@@ -446,11 +447,11 @@ Outside CI, `make crossings` (`tools/crossings.py`) runs every block bench and t
 | Loop: static phase error (ps, at most 4) | | | | | 0.69 | 2.18 | |
 | Loop: power (mW) / model against transistors (%) | | | | | 3.07 / 2.3 | 2.81 / 9.0 | |
 
-The sign-off corners' own line, model and loop figures are in the sections above. Where a crossing shows no figure the bench stopped. Slow and cold: the operating points of the start control, the receiver and the phgen, of the start bench, of the line bench's pull deck and of the model fits' pump deck fail by every stepping method, so the model and loop benches stop in their fits. Passives at +15% at ff: the fits' pulse deck fails its operating point at code 0, so the model and loop benches stop. Passives at -15% at ss: every row is met except the line's overlap between the check levels, 4.79% against the 6% design target. Each is on the pending list with what was tried (`crossing_ss_cold`, `crossing_ff_passives_high`, `crossing_ss_passives_low_guard`), and `doc/failures.md` keeps them. The loop bench's missing-pulse events run only at tt, so those three rows give no value at the crossings, by design of the bench.
+The sign-off corners' own line, model and loop figures are in the sections above. These crossings ran on the line before the noise pass (single element, the earlier receiver and V-to-I) and were not run again on this release; the block figures at tt, ss and ff in the table are of that run too. Where a crossing shows no figure the bench stopped. Slow and cold: the operating points of the start control, the receiver and the phgen, of the start bench, of the line bench's pull deck and of the model fits' pump deck fail by every stepping method, so the model and loop benches stop in their fits. Passives at +15% at ff: the fits' pulse deck fails its operating point at code 0, so the model and loop benches stop. Passives at -15% at ss: every row is met except the line's overlap between the check levels, 4.79% against the 6% design target. Each is on the pending list with what was tried (`crossing_ss_cold`, `crossing_ff_passives_high`, `crossing_ss_passives_low_guard`), and `doc/failures.md` keeps them. The loop bench's missing-pulse events run only at tt, so those three rows give no value at the crossings, by design of the bench.
 
 ## Blocks
 
-Block figures come from each block's own bench on its transistor schematic; the block notes in `doc/blocks/` hold the full tables and what was not run. The rows of the V-to-I, the phgen and the tapbuf come from their block benches run again on this release's cells at tt (`make crossings` with `--only tt,ss,ff`, `build/crossings/tt/BLOCK`); the other rows come from their benches on earlier runs and agree with that run's figures where it prints the same ones (PFD pulse 26.8 ps, pump 223 uW, `ckok` falling 1.19 ns after the clock stops, receiver 18.98 ps, divider 6.36 uW).
+Block figures come from each block's own bench on its transistor schematic; the block notes in `doc/blocks/` hold the full tables and what was not run. The V-to-I's row comes from its block bench on the stage as committed (`make block-vtoi`, `build/dev/vtoi-tt`) and the receiver's from its bench on the wider receiver (`build/dev/inbuf-tt3`); the rows of the phgen and the tapbuf come from their block benches run on the cells before the noise pass at tt (`make crossings` with `--only tt,ss,ff`, `build/crossings/tt/BLOCK`); the other rows come from their benches on earlier runs and agree with that run's figures where it prints the same ones (PFD pulse 26.8 ps, pump 223 uW, `ckok` falling 1.19 ns after the clock stops, receiver 18.98 ps, divider 6.36 uW).
 
 | Block | Figure at tt | Source |
 |---|---|---|
@@ -467,4 +468,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-Every part of the specification is built. The estimated random jitter misses its row at every corner, the element current spreads from die to die by 7 to 10% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at three of its nine lock points, and the mismatch and loop benches were not run again with every wire load doubled at tt and ff. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target. The CI run on a clean clone of 8d98b8c, with nothing else running, took 204.4 CPU minutes for every child, faults included, against the plan's 200, and the run on a clean clone of 59aa0e3 (documents only changed) 222.4; the flow and its fault added 8.0 of them. Each of these stands on the pending list, `signoff/pending`, which CI prints. The one-class-at-a-time and element-spread runs of the mismatch section come from the line before the second pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
+The balance bench of the row `static_error_every_lock` is not built: the static phase error is judged only at the loop run's lock point. Every other part of the specification is built. The element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at four of its nine lock points, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the stretch row on supply ripple reads 9.83 ps at ss against 3 ps. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target; the crossings were not run again on the doubled line. The CI run on a clean clone of 12c1e8e, with nothing else running, took 205.3 CPU minutes for every child, faults included, against the 150 that CI must stay under. Each of these stands on the pending list, `signoff/pending`, which CI prints. The estimated random jitter meets its row at every corner, but two of its terms exceed their budgets: the V-to-I's `vpb` term (193 to 228 fs against 150) and the pump's at ss (174 fs against 150). The model settles within 19.2% of the transistors at ff, under a point inside its 20% limit, for a reason not yet found. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The one-class-at-a-time and element-spread runs of the mismatch section, the drift study, and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
