@@ -80,7 +80,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make jitter` | The jitter bench at one corner: charge kicks and `vpb` steps on a short line at the model's 2.4 GHz lock point, `.noise` of its nodes, of `vpb` under the line's gates and of the pump, and the estimated random jitter by source (about 4 CPU minutes). |
 | `make mismatch` | The mismatch bench at one corner: ten seeds of threshold draws, spacing and duty in lock (about 8 to 11 CPU minutes). |
 | `make mismatch-seeds` | The mismatch bench on ten other seeds (11 to 20) at one corner, into `build/dev/mismatch-CORNER-seeds` (13.4 CPU minutes at ss). |
-| `make classes` | The mismatch bench with one device class drawn at a time (receiver, MCBL, phgen, tapbuf), ten seeds each, at one corner (about 70 CPU minutes). |
+| `make classes` | The mismatch bench with one device class drawn at a time (receiver, MCBL, phgen, tapbuf), ten seeds each, at one corner (37 CPU minutes at tt). |
 | `make elements` | The rising and falling delay spread of one element over ten seeds, at one corner (about 17 CPU minutes). |
 | `make drift` | The short line with the supply 5% up and down and a 30 C step at every corner, for the check levels' guard. |
 | `make wire` | The line, mismatch and loop benches with every wire load doubled, at one corner. |

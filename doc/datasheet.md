@@ -364,16 +364,16 @@ The nominal line locks in band 3 at tt, 1 at ss and 6 at ff; dies that read late
 
 The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 12c1e8e, whose figures are those of the run of f533a67; the black line is the run with no draws.
 
-One device class drawn at a time (`make classes`, ten seeds, the other classes without draws, run `build/dev/mismatch-tt-classes` at tt on the line before this release, transistors, 81.5 CPU minutes, not run again):
+One device class drawn at a time (`make classes CORNER=tt`, ten seeds, the other classes without draws, design run `build/dev/mismatch-tt-classes` on this release, transistors, 37.2 CPU minutes, log `build/classes-tt.log`), beside the same run on the line before the noise pass:
 
-| Class drawn | Spacing error, worst (ps) | Duty error, worst (%) | First cut, spacing (ps) |
-|---|---|---|---|
-| Receiver | 0.91 | 0.16 | |
-| MCBL elements | 1.82 | 0.65 | 1.2 to 3.3 |
-| Phase generators | 2.02 | 0.43 | 2.5 to 3.5 |
-| Phase buffers | 0.99 | 0.34 | 1.6 to 1.8 |
+| Class drawn | Spacing error, worst (ps) | Duty error, worst (%) | Before the noise pass, spacing / duty | First cut, spacing (ps) |
+|---|---|---|---|---|
+| Receiver | 0.31 | 0.16 | 0.91 / 0.16 | |
+| MCBL elements | 1.51 | 0.55 | 1.82 / 0.65 | 1.2 to 3.3 |
+| Phase generators | 2.13 | 0.44 | 2.02 / 0.43 | 2.5 to 3.5 |
+| Phase buffers | 1.08 | 0.39 | 0.99 / 0.34 | 1.6 to 1.8 |
 
-The first cut's figures are those of the design review (C9). The phase generators still lead, then the elements; their sum in quadrature, 3.0 ps, lies near the 3.5 ps worst of the run with every class drawn.
+The first cut's figures are those of the design review (C9). The receiver at four times its fins took its share from 0.91 to 0.31 ps, and the doubled element the line's from 1.82 to 1.51 ps, a smaller step than the 1.29 ps that twice the area alone would predict; the worst of ten seeds is a coarse figure and the difference was not studied further. The phase generators, which this pass left as they were, now lead. The sum in quadrature, 2.84 ps, lies near the 2.57 ps worst of the run with every class drawn at tt.
 
 The rising and falling delay of one element, with only the elements drawn (`make elements`, ten seeds, 160 elements, run `build/dev/mismatch-tt-elements14` at tt on the line before this release, transistors, not run again): rising sigma 0.76 ps, falling sigma 1.02 ps, sigma of their difference 1.15 ps, mean difference -1.43 ps (17.4 CPU minutes). Every phase is set and reset by rising edges, so the falling spread does not reach the duty cycle (R6).
 
@@ -468,4 +468,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-The balance bench of the row `static_error_every_lock` is not built: the static phase error is judged only at the loop run's lock point. Every other part of the specification is built. The element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at four of its nine lock points, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the stretch row on supply ripple reads 9.83 ps at ss against 3 ps. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target; the crossings were not run again on the doubled line. The CI run on a clean clone of 12c1e8e, with nothing else running, took 205.3 CPU minutes for every child, faults included, against the 150 that CI must stay under. Each of these stands on the pending list, `signoff/pending`, which CI prints. The estimated random jitter meets its row at every corner, but two of its terms exceed their budgets: the V-to-I's `vpb` term (193 to 228 fs against 150) and the pump's at ss (174 fs against 150). The model settles within 19.2% of the transistors at ff, under a point inside its 20% limit, for a reason not yet found. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The one-class-at-a-time and element-spread runs of the mismatch section, the drift study, and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
+The balance bench of the row `static_error_every_lock` is not built: the static phase error is judged only at the loop run's lock point. Every other part of the specification is built. The element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at four of its nine lock points, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the stretch row on supply ripple reads 9.83 ps at ss against 3 ps. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target; the crossings were not run again on the doubled line. The CI run on a clean clone of 12c1e8e, with nothing else running, took 205.3 CPU minutes for every child, faults included, against the 150 that CI must stay under. Each of these stands on the pending list, `signoff/pending`, which CI prints. The estimated random jitter meets its row at every corner, but two of its terms exceed their budgets: the V-to-I's `vpb` term (193 to 228 fs against 150) and the pump's at ss (174 fs against 150). The model settles within 19.2% of the transistors at ff, under a point inside its 20% limit, for a reason not yet found. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study, and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
