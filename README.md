@@ -53,7 +53,7 @@ The doubled line and the receiver at four times its fins raised the power at tt 
 | Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
 
-On ten other seeds (`make mismatch-seeds CORNER=ss`, `build/dev/mismatch-ss-seeds`) the ss figures are 3.02 ps and 0.89%, every die banded and guarded, with no stepping hazard.
+On ten other seeds (`make mismatch-seeds CORNER=ss`, `build/dev/mismatch-ss-seeds`) the ss figures are 3.02 ps and 0.89%, every die banded and guarded, with no stepping hazard. With one device class drawn at a time at tt (`make classes`, design run `build/dev/mismatch-tt-classes`) the spacing error is 0.31 ps from the receiver, 1.51 ps from the elements, 2.13 ps from the phase generators and 1.08 ps from the buffers, against 0.91, 1.82, 2.02 and 0.99 ps before the noise pass.
 
 **Model with the logic** (model bench of the CI run on a clean clone of 12c1e8e; model): lock from reset in 1,320, 1,336 and 1,192 input cycles at 1.6 GHz and 1,320, 1,320 and 1,332 at 2.4 GHz at tt, ss and ff, against 2,000, with the park of 32 logic cycles that covers the filtered V-to-I's start. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 28.7, 54.4 and 51.5 MHz at tt, 82.1, 50.5 and 62.1 MHz at ss, and 103.5, 77.1 and 59.2 MHz at ff: five of nine inside 35 to 70 MHz, the other four on the pending list with their reasons (`loop_gain_least`). `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set (`build/sweep-park32.log`, model, 1,184 to 1,344 cycles from 1.6 to 2.4 GHz). The logic bench of that CI run passes every case at every set, the die between two bands and the missing input pulses included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
 
