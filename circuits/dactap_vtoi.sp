@@ -171,7 +171,7 @@ Ccp pg vdd {100f*cfac}
 * Every share copies pg, nf or vtap, so their noise reached all 400 line units through vpb. 0.5 pF
 * on each took the vpb term of the jitter estimate at ss from 326 to 218 fs. The reference amplifier
 * slews these a few microamperes at a time, so the stage now starts in about 46 ns at ss instead of
-* 3.6 ns, inside the logic's park of 64 logic cycles (107 ns at 2.4 GHz).
+* 3.6 ns; the logic's park of 32 logic cycles (53.3 ns at 2.4 GHz) covers that start.
 Cfpg pg vdd {0.5p*cfac}
 Cfnf nf vss {0.5p*cfac}
 Cfvtap vtap vss {0.5p*cfac}

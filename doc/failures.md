@@ -155,5 +155,5 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The `vpb` term of the jitter estimate stayed at 326 fs at ss with the doubled line | The V-to-I's reference current reaches every share through the gate lines `pg`, `nf` and `vtap`; a capacitor on `vpb` itself (100 to 500 fF to vdd) cut the term by at most 7% (`build/dev/jitter-ss-cap200`, `jitter-ss-cap500`). | 0.5 pF on each of the three gate lines: 218 fs at ss (`build/dev/jitter-ss-half`), 212 fs with 1 pF (`jitter-ss-filt`). The stage then starts in about 46 ns at ss against 3.6 ns (87 ns with 1 pF; `vtoi-start-ss-half`, `vtoi-start-ss2`); see the next entry for the park that must cover it. |
 | The filtered V-to-I's current came within 2% of its value 34.3, 45.7 and 18.0 ns after the supply at tt, ss and ff (V-to-I start bench, `build/dev/vtoi_start-CORNER`), while the logic's park of 16 `ck4` cycles lasts 26.7 ns at 2.4 GHz and 32 ns at 2.0 GHz, so the band search's first trial at 2.4 GHz (40 ns after enable) could compare a line still a few percent slow at ss | The park was sized in the plan for the bias and `vctrl` alone, before the reference filter; no transistor bench runs the start from enable through the search. | The park lasts 32 `ck4` cycles: 53.3 ns at 2.4 GHz, 16% past the start at ss, and 80 ns at 1.6 GHz; lock from reset takes 64 input cycles more (model bench in CI). |
 | `tools/plots.py` stopped on the tt loop run of the CI run on a clean clone of 12c1e8e with "an edge pair lies more than half a period apart", so the lock transient could not be drawn again | The tt run deletes input pulses after its measuring window, and the plot paired every edge of the run; the plot of the release before came from a run without them. | The plot ends at the reference edge before the first missing pulse (`measure.first_gap`, with tests of a known gap, none, a period twice and half as long, and garbled edges). |
-| The logic bench's frequency step at 1.6 GHz failed its own premise at ff on the new parameter sets: band 7 reaches the new period (`make logic`, `build/logic.log` of that design run) | The case steps the input from 1.6 to 2.4 GHz to take the locked band out of reach, and band 7 of the doubled line at ff reaches 416.7 ps at the top of the control range. | The step goes to 2.5 GHz, out of band 7's reach at every set; the case then loses lock in 24 cycles and relocks in 1,264 to 1,276 at tt, ss and ff. |
+| The logic bench's frequency step at 1.6 GHz failed its own premise at ff on the new parameter sets: band 7 reaches the new period (`make logic`, `build/logic.log` of that design run) | The case steps the input from 1.6 to 2.4 GHz to take the locked band out of reach, and band 7 of the doubled line at ff reaches 416.7 ps at the top of the control range. | The step goes to 2.5 GHz, out of band 7's reach at every set; the case then loses lock in 24 cycles and relocks in 1,264 to 1,276 at tt, ss and ff (with the park of 16 logic cycles of that run). |
 | The model bench at ff on the doubled line took band 6 at 2.4 GHz at code 0, G = 0.076 (29 MHz), and its transistor loop run went to 180 cycles | The pump code table is kept by band, and the doubled line moved the 2.4 GHz lock at ff from band 5 to band 6. | Band 6 takes code 1 (`tools/pump_table.py --locks --fix 1=2 7=0`): G = 0.150, 57 MHz; band 7 keeps code 0, and four of the nine lock points stay outside 35 to 70 MHz (pending row `loop_gain_least`). |

@@ -20,7 +20,7 @@ The follower's current is `vpb` over 1.5 kohm. When vdd steps, `vpb` follows and
 
 A 100 fF capacitor from `rep` to vdd sets the dominant pole of the replica loop. No capacitor is placed on `vpb`, because it would call for a larger one on `rep` and slow the `vctrl`-to-`vpb` response.
 
-Each share copies the reference through one of three gate lines: `pg` for every PMOS copy, `nf` for the fixed share's sinks and `vtap` for the steering pair's reference side. Their noise reaches all 400 units of the line at once through `vpb`, so each line carries 0.5 pF (times `cfac`), `pg` to vdd and the other two to vss. In the jitter bench at ss this took the `vpb` term from 326 to 218 fs (design runs `build/dev/jitter-ss-split` and `jitter-ss-half`, transistors, the doubled line). A capacitor on `vpb` itself did little, 7% with 500 fF, because the follower holds `vpb` at a low impedance. The `vctrl` path does not pass these nodes, so the pole from `vctrl` to the element current is unchanged. The reference amplifier slews the filter a few microamperes at a time, so the stage starts more slowly than before, well inside the 64 logic cycles of park (107 ns at 2.4 GHz, 160 ns at 1.6 GHz), as the table below shows.
+Each share copies the reference through one of three gate lines: `pg` for every PMOS copy, `nf` for the fixed share's sinks and `vtap` for the steering pair's reference side. Their noise reaches all 400 units of the line at once through `vpb`, so each line carries 0.5 pF (times `cfac`), `pg` to vdd and the other two to vss. In the jitter bench at ss this took the `vpb` term from 326 to 218 fs (design runs `build/dev/jitter-ss-split` and `jitter-ss-half`, transistors, the doubled line). A capacitor on `vpb` itself did little, 7% with 500 fF, because the follower holds `vpb` at a low impedance. The `vctrl` path does not pass these nodes; the pole from `vctrl` to the element current measured with the filter is in the Results table. The reference amplifier slews the filter a few microamperes at a time, so the stage starts more slowly than before (Start, below). The logic's park of 16 logic cycles, 26.7 ns at 2.4 GHz, ended before that start at ss, so it now lasts 32 logic cycles: 53.3 ns at 2.4 GHz and 80 ns at 1.6 GHz.
 
 ## Ports
 
@@ -119,6 +119,6 @@ The runs are `build/dev/vtoi_start-CORNER` (transistors); those without the filt
 
 ## What was not run
 
-No mismatch run, `.noise` analysis, loop run, crossing corners (slow and cold, fast and hot at low supply, passives against transistors) or run with the full line was done for this block. The supply step was run on the short line, not as a 100 MHz ripple in the loop. The amplifier and the transconductors use l=20n to l=40n, and their flicker noise has not been estimated. The jitter budget of the model bench was not run again with the new element current profile. The design targets of the review for this stage (element current spread at most 2%, `vpb` noise term at most 150 fs) are not met by this stage: the spread is 6.8 to 10.4% in the mismatch bench, and the `vpb` term 218 fs at ss in the jitter bench with the filter. Two designs with one amplifier forcing a shifted copy of `vctrl` across a resistor were tried and not kept; the design failures record them.
+No mismatch run, `.noise` analysis, loop run, crossing corners (slow and cold, fast and hot at low supply, passives against transistors) or run with the full line was done for this block. The supply step was run on the short line, not as a 100 MHz ripple in the loop. The amplifier and the transconductors use l=20n to l=40n, and their flicker noise has not been estimated. The jitter budget of the model bench was not run again with the new element current profile. The design targets of the review for this stage (element current spread at most 2%, `vpb` noise term at most 150 fs) are not met by this stage: the spread is 6.8 to 10.4% in the mismatch bench, and the `vpb` term 193 to 228 fs in the jitter bench with the filter (CI run on a clean clone of 12c1e8e, an estimate). Two designs with one amplifier forcing a shifted copy of `vctrl` across a resistor were tried and not kept; the design failures record them.
 
 The operating points of the testbench pass singular-matrix warnings inside gmin stepping at the gate-only next-element load (`Nnx1`, `Nnx2`, whose drain, source and bulk all sit on vss) and at `vbn`, at every corner, and then complete.
