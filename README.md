@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 12c1e8e (`.ci/run`, 35 minutes on eight cores, nothing else running) ended in SIGNOFF OPEN: 30 of its 32 rows were met, the other two (the element current's spread, and the static error at every lock point, whose bench is not built yet) are on the pending list, and its four planted faults were all caught. Its benches took 176.6 CPU minutes and every child, faults included, 205.3 CPU minutes, against the 150 that CI must stay under (pending row `ci_budget`). The CI run on a clean clone of f533a67, whose analog design is the same and whose logic parked for 16 instead of 32 cycles, printed the same figures for every transistor bench in 201.2 CPU minutes. The CI run on a clean clone of c40925c, which changed only documents, the plot tool and its tests, ended the same way with the same figures in 39 minutes and 221.6 CPU minutes, nothing else running either time.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 12c1e8e (`.ci/run`, 35 minutes on eight cores, nothing else running) ended in SIGNOFF OPEN: 30 of its 32 rows were met, the other two (the element current's spread, and the static error at every lock point, whose bench is not built yet) are on the pending list, and its four planted faults were all caught. Its benches took 176.6 CPU minutes and every child, faults included, 205.3 CPU minutes, against the 150 that CI must stay under (pending row `ci_budget`). The CI run on a clean clone of f533a67, whose analog design is the same and whose logic parked for 16 instead of 32 cycles, printed the same figures for every transistor bench in 201.2 CPU minutes. The CI runs on clean clones of c40925c and 08740a2, which changed only documents, a netlist comment, the plot tool and its tests, ended the same way with the same figures in 39 and 44 minutes and 221.6 and 247.9 CPU minutes, with nothing else running each time: the machine moves the same run's CPU minutes by a fifth.
 
 **Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of 12c1e8e; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 

@@ -468,4 +468,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-The balance bench of the row `static_error_every_lock` is not built: the static phase error is judged only at the loop run's lock point. Every other part of the specification is built. The element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at four of its nine lock points, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the stretch row on supply ripple reads 9.83 ps at ss against 3 ps. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target; the crossings were not run again on the doubled line. The CI run on a clean clone of 12c1e8e, with nothing else running, took 205.3 CPU minutes for every child, faults included, and the run on a clean clone of c40925c (documents, the plot tool and its tests changed; the same figures) 221.6, against the 150 that CI must stay under. Each of these stands on the pending list, `signoff/pending`, which CI prints. The estimated random jitter meets its row at every corner, but two of its terms exceed their budgets: the V-to-I's `vpb` term (193 to 228 fs against 150) and the pump's at ss (174 fs against 150). The model settles within 19.2% of the transistors at ff, under a point inside its 20% limit, for a reason not yet found. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study, and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
+The balance bench of the row `static_error_every_lock` is not built: the static phase error is judged only at the loop run's lock point. Every other part of the specification is built. The element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at four of its nine lock points, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the stretch row on supply ripple reads 9.83 ps at ss against 3 ps. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target; the crossings were not run again on the doubled line. The CI run on a clean clone of 12c1e8e, with nothing else running, took 205.3 CPU minutes for every child, faults included, and the runs on clean clones of c40925c and 08740a2 (documents, a netlist comment, the plot tool and its tests changed; the same figures) 221.6 and 247.9, against the 150 that CI must stay under. Each of these stands on the pending list, `signoff/pending`, which CI prints. The estimated random jitter meets its row at every corner, but two of its terms exceed their budgets: the V-to-I's `vpb` term (193 to 228 fs against 150) and the pump's at ss (174 fs against 150). The model settles within 19.2% of the transistors at ff, under a point inside its 20% limit, for a reason not yet found. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study, and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
