@@ -5,7 +5,7 @@ BLOCKS = bias vtoi vtoi_start pfd cp startctl lockdet inbuf phgen tapbuf div4
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
-.PHONY: venv loop model line jitter mismatch mismatch-seeds logic flow crossings sweep drift classes elements wire test signoff pending \
+.PHONY: venv loop model line jitter balance mismatch mismatch-seeds logic flow crossings sweep drift classes elements wire test signoff pending \
 	plots params bench-loop bench-start \
 	$(addprefix block-,$(BLOCKS))
 
@@ -32,6 +32,11 @@ line: venv
 # Estimated random jitter at 2.4 GHz at one corner
 jitter: venv
 	signoff sim $(CONFIG) jitter --corner $(CORNER)
+
+# Static phase error of the detector and pump over the control range, nominal and ten dies,
+# at one corner
+balance: venv
+	signoff sim $(CONFIG) balance --corner $(CORNER)
 
 # Spacing and duty over ten seeds at one corner
 mismatch: venv

@@ -101,6 +101,15 @@ def jitter(args):
     bench.jitter(run, args.dev or runs.process_name())
 
 
+def balance(args):
+    import balance as bench
+    # the detector and pump take draws on every instance, so only the cells around them merge
+    run = open_run(args, "balance", "balance", merged=bench.MERGED_CELLS)
+    seeds = args.seeds or bench.SEEDS
+    for name, value in bench.balance_bench(run, args.dev or runs.process_name(), seeds).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def logic(args):
     import logic_bench
     logic_bench.logic(args.dev)
@@ -135,6 +144,7 @@ def deck(args):
 
 
 BENCHES = {"model": model, "loop": loop, "line": line, "mismatch": mismatch, "jitter": jitter,
+           "balance": balance,
            "logic": logic, "flow": flow, "deck": deck}
 
 
@@ -167,8 +177,8 @@ def main():
         parser.error("deck needs the path of a deck")
     if args.spread_group and not args.spread_only:
         parser.error("--spread-group goes with --spread-only")
-    if args.seeds and (args.bench != "mismatch" or args.spread_only):
-        parser.error("--seeds goes with mismatch, and not with --spread-only")
+    if args.seeds and (args.bench not in ("mismatch", "balance") or args.spread_only):
+        parser.error("--seeds goes with mismatch or balance, and not with --spread-only")
     started = time.time()
     cpu_started = cpu_seconds()
     try:

@@ -366,10 +366,13 @@ def loop(run, missing=False):
         figures["model_phase_offset_ps"] = model_errors[-SETTLED_CYCLES:].mean() * 1e12
         figures["model_settled_cycle"] = model_settled
         figures["settle_error_pct"] = abs(model_settle - transistor_settle) / transistor_settle * 100
-        # time constant of the tail after the first tenth of the step, to show a slow pole
+        # time constant of the tail after the first tenth of the step, to show a slow pole; a
+        # tail too short to fit is printed as its bound
         for prefix, series in (("", errors), ("model_", model_errors)):
             final = float(series[-SETTLED_CYCLES:].mean())
-            figures[f"{prefix}tail_cycles"] = measure.tail_cycles(series, series[0] - final, final)
+            tail, bounded = measure.tail_or_bound(series, series[0] - final, final)
+            figures[f"{prefix}tail_cycles"] = tail
+            figures[f"{prefix}tail_bounded"] = int(bounded)
     if starts:
         figures |= missing_events(waves, run.vdd, starts)
 

@@ -275,3 +275,22 @@ def tail_cycles(errors, step, final, upper=0.1, floor=0.1e-12):
     if not slope < 0:
         raise MeasureError("the error's tail does not decay")
     return float(-1 / slope)
+
+
+def tail_or_bound(errors, step, final, upper=0.1, floor=0.1e-12):
+    """tail_cycles, and False; or, for a tail that crosses from upper of the step to floor in
+    fewer than three cycles, the time constant that would take exactly that many cycles, an
+    upper bound, and True."""
+    errors = np.asarray(errors, dtype=float)
+    try:
+        return tail_cycles(errors, step, final, upper, floor), False
+    except MeasureError as error:
+        if "too few to fit" not in str(error):
+            raise
+    deviation = np.abs(errors - final)
+    inside = np.nonzero(deviation < upper * abs(step))[0]
+    below = np.nonzero(deviation[inside[0]:] < floor)[0]
+    if below.size == 0:
+        raise MeasureError("the tail never comes below its floor")
+    cycles = max(int(below[0]), 1)
+    return float(cycles / math.log(upper * abs(step) / floor)), True

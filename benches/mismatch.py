@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import balance
 import draws
 import icarus
 import jitter
@@ -134,7 +135,7 @@ SPREAD_INSTANCES = {"dactap_bias": "Xbias", "dactap_vtoi": "Xvtoi"}
 MERGED_CELLS = ("dactap_inbuf", "dactap_mcbl", "dactap_phgen", "dactap_tapbuf")
 
 TAPS = [f"t{k}" for k in range(16)]
-WAVES = ["t16", "refd"] + [f"ph{k}" for k in range(PHASES)] + TAPS
+WAVES = ["t16", "refd", "fb", "fbr"] + [f"ph{k}" for k in range(PHASES)] + TAPS
 BIAS_NODES = r"(?:xbias|xvtoi)\.\S+|vbn|vpb"
 
 
@@ -376,6 +377,24 @@ def window_figures(edges, falls, start, stop, first=None):
             rises, duty = cycle
             return error, measure.spacings(rises, PERIOD), duty
     raise PhasesUnread("no whole cycle of the eight phases in order in the hold")
+
+
+def path_share(edges, start, stop):
+    """(t(fb) - t(t16)) - (t(fbr) - t(refd)) at the last line edge of the hold whose dummy edge
+    follows inside it: how much later element 16's dummy fires than the reference dummy's load.
+    The detector balances fb - fbr, so a balance b at its pins locks t16 - refd at b less this."""
+    line_edges = edges["t16"][(edges["t16"] > start) & (edges["t16"] < stop)]
+    for line_edge in line_edges[::-1]:
+        fb = edges["fb"][(edges["fb"] > line_edge) & (edges["fb"] < line_edge + PERIOD / 2)]
+        if fb.size == 0 or edges["refd"].size == 0:
+            continue
+        refd = edges["refd"][np.argmin(np.abs(edges["refd"] - line_edge))]
+        fbr = edges["fbr"][(edges["fbr"] > refd) & (edges["fbr"] < refd + PERIOD / 2)]
+        if fbr.size == 0:
+            continue
+        return float((fb[0] - line_edge) - (fbr[0] - refd))
+    raise measure.MeasureError(f"no line edge in the hold from {start:.3e} s with both "
+                               "dummies' edges after it")
 
 
 def lock_errors(edges, start, stop):
@@ -761,7 +780,7 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None, curv
             path.write_text(parallel.merge(path.read_text()))
     drawer = draws.Drawer(library, seed, cells, merged=MERGED_CELLS)
     curve = BiasCurve(sub, drawer) if curve is None else curve
-    first_waves, movements, levels, kept = [], [], [], []
+    first_waves, movements, levels, kept, paths = [], [], [], [], []
 
     def run_level(vctrl, hold, start):
         index = len(kept) + 1
@@ -778,6 +797,8 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None, curv
             raise Unsettled(f"{name} level{index} at {vctrl:.5f} V, {hold.name} hold: "
                             f"{unsettled}") from None
         kept[-1] = KeptState(kept_values(text, nets), curve.state(vctrl), error)
+        edges = {net: measure.crossings(*waves[net], run.vdd / 2) for net in ("t16", "refd", "fb", "fbr")}
+        paths.append((error, path_share(edges, 0.0, hold.stop)))
         if not first_waves:
             first_waves.append((waves, hold))
         return error, spacing, duty, moved
@@ -819,7 +840,8 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None, curv
     rise, fall = element_delays(waves, run.vdd, hold)
     return {"vctrl": vctrl, "vpb": curve.vpb(vctrl), "spacing": spacing, "duty": duty,
             "slopes": slopes, "devices": drawer.count(), "rise": rise, "fall": fall,
-            "levels": len(kept), "movement": max(movements), "state": level_start(kept, None)}
+            "levels": len(kept), "movement": max(movements), "state": level_start(kept, None),
+            "path": min(paths, key=lambda pair: abs(pair[0]))[1]}
 
 
 def element_delays(waves, vdd, hold=COLD):
@@ -1292,6 +1314,36 @@ def print_steppings():
         print(f"{name} = {value}")
 
 
+def own_locks(run, dies, slopes):
+    """Each die at its own lock: the detector and pump drawn for the die balance at its pins at
+    the lock's band, pump code and vctrl (balance bench's deck), which moves the lock error
+    t16 - refd to that balance less the die's path share; spacing and duty follow with the die's
+    sensitivities, or the nominal line's where the die has too few levels for its own.
+
+    dies holds (seed, kept lock, band); seed None is the nominal die.
+    """
+    table = balance.code_table((runs.ROOT / "rtl" / "dactap_ctrl.sv").read_text())
+
+    def one(die):
+        seed, found, band = die
+        point = balance.Point(table[band], band, found["vctrl"], found["vpb"], PERIOD)
+        folder = balance.die_run(run, seed, "balance-")
+        at_pins, _ = balance.run_point(folder, balance.AT_PINS, point, False)
+        error = at_pins - found["path"]
+        if abs(error) > CORRECTABLE:
+            raise measure.MeasureError(f"{die_name(seed)}: its own lock lies {error * 1e12:+.2f} ps "
+                                       f"from zero error, past the {CORRECTABLE * 1e12:.0f} ps "
+                                       "that the sensitivities correct")
+        own = found["slopes"] or slopes
+        return {"vctrl": found["vctrl"], "error": error, "at_pins": at_pins,
+                "path": found["path"], "code": point.code,
+                "spacing": found["spacing"] + error * own["spacing"],
+                "duty": found["duty"] + error * own["duty"]}
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(one, dies))
+
+
 def mismatch(run, corner, seeds=SEEDS):
     band, centre = model_lock(run, corner)
     run.log(f"model lock at 2.4 GHz: band {band}, vctrl {centre:.4f} V; "
@@ -1303,14 +1355,25 @@ def mismatch(run, corner, seeds=SEEDS):
                      bracket_for=model_bracket(line_model, run.vdd))
     current_figures = found["beside"]
     nominal, verdicts, start = found["nominal"], found["verdicts"], found["start"]
-    kept = kept_results(verdicts)
+    zero_kept = kept_results(verdicts)
 
-    # keep each seed's phases beside the run for the datasheet's plots
+    # every die at its own lock, the detector's and pump's balance there
+    reference = nominal["kept"] if nominal["kept"] is not None else None
+    if reference is None or reference["slopes"] is None:
+        raise measure.MeasureError("the nominal line has no lock with sensitivities, so the dies "
+                                   "cannot be moved to their own locks")
+    dies = [(seed, verdict["kept"], verdict["kept_band"])
+            for seed, verdict in zip((None,) + tuple(seeds), [nominal, *verdicts])
+            if verdict["kept"] is not None]
+    owned = dict(zip([die[0] for die in dies], own_locks(run, dies, reference["slopes"])))
+    kept = [owned[seed] for seed, verdict in zip(seeds, verdicts) if verdict["kept"] is not None]
+
+    # keep each seed's phases at its own lock beside the run for the datasheet's plots
     (run.folder / "seeds.json").write_text(json.dumps(
-        {str(seed): {"vctrl": verdict["kept"]["vctrl"], "spacing": list(verdict["kept"]["spacing"]),
-                     "duty": list(verdict["kept"]["duty"])}
-         for seed, verdict in zip((0,) + tuple(seeds), [nominal, *verdicts])
-         if verdict["kept"] is not None}))
+        {str(0 if seed is None else seed): {"vctrl": found["vctrl"], "error": found["error"],
+                                            "spacing": list(found["spacing"]),
+                                            "duty": list(found["duty"])}
+         for seed, found in owned.items()}))
 
     # the search's verdicts
     if nominal["band"] is not None:
@@ -1334,21 +1397,20 @@ def mismatch(run, corner, seeds=SEEDS):
     for name, value in {**lock_spread(start_locks(verdicts, start)), **current_figures}.items():
         print(f"{name} = {value:.6g}")
 
-    # phases where they were measured
-    if nominal["kept"] is not None:
-        print(f"nominal_vctrl_v = {nominal['kept']['vctrl']:.4f}")
-        print(f"nominal_spacing_error_ps = {errors(nominal['kept'])[0] * 1e12:.3f}")
-        print(f"nominal_duty_error_pct = {errors(nominal['kept'])[1] * 100:.3f}")
+    # phases at each die's own lock
+    for seed, found in owned.items():
+        name = "nominal" if seed is None else f"seed{seed:02d}"
+        spacing_error, duty_error = errors(found)
+        print(f"{name}_vctrl_v = {found['vctrl']:.4f}")
+        print(f"{name}_lock_error_ps = {found['error'] * 1e12:.3f}")
+        print(f"{name}_wrap_ps = {found['spacing'][-1] * 1e12:.3f}")
+        print(f"{name}_spacing_error_ps = {spacing_error * 1e12:.3f}")
+        print(f"{name}_duty_error_pct = {duty_error * 100:.3f}")
     for seed, verdict in zip(seeds, verdicts):
         if verdict["band"] is not None:
             print(f"seed{seed:02d}_band = {verdict['band']}")
         print(f"seed{seed:02d}_outside_guard = {int(verdict['outside_guard'])}")
         print(f"seed{seed:02d}_no_band = {int(verdict['no_band'])}")
-        if verdict["kept"] is not None:
-            seed_spacing, seed_duty = errors(verdict["kept"])
-            print(f"seed{seed:02d}_vctrl_v = {verdict['kept']['vctrl']:.4f}")
-            print(f"seed{seed:02d}_spacing_error_ps = {seed_spacing * 1e12:.3f}")
-            print(f"seed{seed:02d}_duty_error_pct = {seed_duty * 100:.3f}")
     if not kept:
         run.log("no die locks in a band the search asked about: no spacing or duty")
         return
@@ -1356,6 +1418,10 @@ def mismatch(run, corner, seeds=SEEDS):
         print(f"worst_spacing_{k}_ps = "
               f"{max(abs(r['spacing'][k] - PERIOD / PHASES) for r in kept) * 1e12:.3f}")
         print(f"worst_duty_{k}_pct = {max(abs(r['duty'][k] - 0.5) for r in kept) * 100:.3f}")
+    print(f"lock_error_worst_ps = {balance.worst(r['error'] for r in kept) * 1e12:.3f}")
+    zero_spacing, zero_duty = worst(zero_kept)
+    print(f"spacing_error_zero_error_ps = {zero_spacing * 1e12:.3f}")
+    print(f"duty_error_zero_error_pct = {zero_duty * 100:.3f}")
     spacing_error, duty_error = worst(kept)
     print(f"spacing_error_ps = {spacing_error * 1e12:.3f}")
     print(f"duty_error_pct = {duty_error * 100:.3f}")

@@ -385,3 +385,22 @@ def test_first_gap_is_infinite_without_a_missing_pulse():
 def test_first_gap_fails_on_a_garbled_input(edges, period):
     with pytest.raises(MeasureError):
         measure.first_gap(edges, period)
+
+
+def test_a_tail_too_short_to_fit_gives_its_bound():
+    # 20 ps step, within 2 ps at cycle 3, below 0.1 ps at cycle 4
+    errors = np.array([20, 9, 4, 1.5, 0.05, 0.01, 0.0, 0.0]) * 1e-12
+    tail, bounded = measure.tail_or_bound(errors, 20e-12, 0.0)
+    assert bounded
+    assert tail == pytest.approx(1 / np.log(20), rel=1e-9)
+    cycles = np.arange(60)
+    errors = 20e-12 * np.exp(-cycles / 4.0) + 0.5e-12
+    tail, bounded = measure.tail_or_bound(errors, 20e-12, 0.5e-12)
+    assert not bounded and tail == pytest.approx(4.0, rel=1e-6)
+
+
+def test_a_tail_bound_needs_a_tail_below_its_floor():
+    with pytest.raises(measure.MeasureError):
+        measure.tail_or_bound(np.array([20, 1.5, 1.0, 1.5]) * 1e-12, 20e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_or_bound(np.full(30, 1e-12), 20e-12, 0.0)

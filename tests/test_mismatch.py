@@ -1191,3 +1191,22 @@ def test_the_seed_option_takes_a_range_or_a_list_and_fails_on_anything_else():
     for text in ("11-", "eleven", "20-11", "0-3", "3,3", "11-20-30", ""):
         with pytest.raises(argparse.ArgumentTypeError):
             dactap_bench.seed_list(text)
+
+
+def test_the_path_share_is_the_dummies_delay_difference():
+    edges, _ = hold_edges(0.0, error=1.5 * PS)
+    edges["fb"] = edges["t16"] + 27.0 * PS
+    edges["fbr"] = edges["refd"] + 25.8 * PS
+    assert mismatch.path_share(edges, 0.0, mismatch.COLD.stop) == pytest.approx(1.2 * PS, abs=1e-16)
+    edges["fb"], edges["fbr"] = edges["t16"] + 25.8 * PS, edges["refd"] + 27.0 * PS
+    assert mismatch.path_share(edges, 0.0, mismatch.COLD.stop) == pytest.approx(-1.2 * PS, abs=1e-16)
+
+
+def test_the_path_share_skips_a_last_edge_whose_dummy_is_cut_off():
+    edges, _ = hold_edges(0.0)
+    edges["fb"] = edges["t16"][:-1] + 27.0 * PS
+    edges["fbr"] = edges["refd"] + 26.0 * PS
+    assert mismatch.path_share(edges, 0.0, mismatch.COLD.stop) == pytest.approx(1.0 * PS, abs=1e-16)
+    edges["fb"] = np.array([])
+    with pytest.raises(MeasureError):
+        mismatch.path_share(edges, 0.0, mismatch.COLD.stop)

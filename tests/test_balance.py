@@ -1,0 +1,210 @@
+"""Tests of the balance bench's measurements."""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import balance  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+VDD = 0.7
+PERIOD = 1 / 2.4e9
+CASES = ROOT / "tests" / "cases"
+
+
+def ramp_wave(time, rises, ramp=10 * PS):
+    """A wave whose half-swing rising crossings sit exactly on rises, falling half a period on."""
+    points = [(time[0], 0.0)]
+    for rise in rises:
+        fall = rise + PERIOD / 2
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD),
+                   (fall - ramp / 2, VDD), (fall + ramp / 2, 0.0)]
+    points.append((time[-1], 0.0))
+    times, values = zip(*points)
+    return time, np.interp(time, times, values)
+
+
+def compare_run(zero=3.2 * PS, gain=80e-6, step=5 * PS, first=balance.FIRST_EDGE):
+    """A run whose k-th compare has skew (k - 1.5) step and charge gain (skew - zero), delivered
+    as a 20 ps pulse after the reference edge."""
+    time = np.arange(0, first + 4 * PERIOD, 0.25 * PS)
+    refs = first + PERIOD * np.arange(balance.COMPARES)
+    skews = (np.arange(balance.COMPARES) - 1.5) * step
+    current = np.full_like(time, 2e-9)
+    for ref, skew in zip(refs, skews):
+        pulse = (time >= ref + 30 * PS) & (time < ref + 50 * PS)
+        current[pulse] += gain * (skew - zero) / (20 * PS)
+    waves = {"i": (time, current), "fbr": ramp_wave(time, refs), "fb": ramp_wave(time, refs + skews)}
+    return waves, skews[balance.WARM:]
+
+
+def test_compares_known_answer():
+    waves, skews = compare_run()
+    found, charges = balance.compares(waves, VDD, PERIOD)
+    assert np.allclose(found, skews, atol=0.01 * PS)
+    idle = 2e-9 * PERIOD
+    expected = 80e-6 * (skews - 3.2 * PS) + idle
+    assert np.allclose(charges, expected, rtol=0, atol=1e-4 * 80e-6 * PS)
+
+
+def test_compares_swapped_inputs_flip_the_skew():
+    waves, skews = compare_run()
+    found, _ = balance.compares(waves, VDD, PERIOD, reference="fb", line="fbr")
+    assert np.allclose(found, -skews, atol=0.01 * PS)
+
+
+def test_compares_missing_edge_fails():
+    waves, _ = compare_run()
+    time, value = waves["fb"]
+    waves["fb"] = (time, np.where(time > balance.FIRST_EDGE + 2.6 * PERIOD, 0.0, value))
+    with pytest.raises(MeasureError):
+        balance.compares(waves, VDD, PERIOD)
+
+
+def test_compares_short_run_fails():
+    waves, _ = compare_run()
+    cut = {name: (time[time < balance.FIRST_EDGE + 3.2 * PERIOD],
+                  value[time < balance.FIRST_EDGE + 3.2 * PERIOD])
+           for name, (time, value) in waves.items()}
+    with pytest.raises(MeasureError):
+        balance.compares(cut, VDD, PERIOD)
+
+
+def test_balance_known_answer():
+    skews = np.array([-5, 0, 5]) * PS
+    zero, gain = balance.balance(skews, 80e-6 * (skews - 3.2 * PS))
+    assert zero == pytest.approx(3.2 * PS, abs=0.001 * PS)
+    assert gain == pytest.approx(80e-6, rel=1e-6)
+
+
+def test_balance_from_the_run():
+    waves, _ = compare_run(zero=-2.1 * PS, gain=120e-6)
+    zero, gain = balance.balance(*balance.compares(waves, VDD, PERIOD))
+    # the idle current moves the zero by its charge over the gain
+    assert zero == pytest.approx(-2.1 * PS - 2e-9 * PERIOD / 120e-6, abs=0.01 * PS)
+    assert gain == pytest.approx(120e-6, rel=1e-3)
+
+
+def test_balance_falling_charge_fails():
+    skews = np.array([-5, 0, 5]) * PS
+    with pytest.raises(MeasureError):
+        balance.balance(skews, -80e-6 * skews)
+
+
+def test_balance_outside_the_span_gives_its_estimate():
+    skews = np.array([-5, 0, 5]) * PS
+    with pytest.raises(balance.OutsideSpan) as outside:
+        balance.balance(skews, 80e-6 * (skews - 11 * PS))
+    assert outside.value.estimate == pytest.approx(11 * PS, abs=0.001 * PS)
+
+
+def test_balance_bent_curve_fails():
+    skews = np.array([-5, 0, 5]) * PS
+    charges = 80e-6 * skews
+    charges[1] += 0.2 * 80e-6 * 5 * PS
+    with pytest.raises(MeasureError):
+        balance.balance(skews, charges)
+
+
+def test_balance_garbled_input_fails():
+    skews = np.array([-5, 0, 5]) * PS
+    with pytest.raises(MeasureError):
+        balance.balance(skews, np.array([1e-16, np.nan, 2e-16]))
+    with pytest.raises(MeasureError):
+        balance.balance(skews[:2], 80e-6 * skews[:2])
+    with pytest.raises(MeasureError):
+        balance.balance(skews[::-1], 80e-6 * skews[::-1])
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert balance.worst([0.5 * PS, -2.0 * PS, 1.5 * PS]) == pytest.approx(-2.0 * PS)
+    assert balance.worst([1.5 * PS, -2.0 * PS, 0.5 * PS][::-1]) == pytest.approx(-2.0 * PS)
+    assert balance.worst([3.0 * PS, -2.0 * PS]) == pytest.approx(3.0 * PS)
+    assert balance.worst([-2.0 * PS, 3.0 * PS]) == pytest.approx(3.0 * PS)
+    with pytest.raises(MeasureError):
+        balance.worst([])
+    with pytest.raises(MeasureError):
+        balance.worst([1.0, np.nan])
+
+
+def test_die_errors_interpolate_the_offset():
+    grid = np.array([0.15, 0.25, 0.35, 0.45, 0.55])
+    nominal = np.array([1, 0, 0, 0, -1]) * PS
+    errors = balance.die_errors(grid, nominal, [0.15, 0.55], [0.4 * PS, 0.8 * PS])
+    assert np.allclose(errors, np.array([1.4, 0.5, 0.6, 0.7, -0.2]) * PS)
+    with pytest.raises(MeasureError):
+        balance.die_errors(grid, nominal, [0.15, 0.45], [0.4 * PS, 0.8 * PS])
+    with pytest.raises(MeasureError):
+        balance.die_errors(grid, nominal, [0.15], [0.4 * PS])
+
+
+def test_vctrl_grid_steps():
+    tt = balance.vctrl_grid(0.7)
+    assert tt[0] == pytest.approx(0.15) and tt[-1] == pytest.approx(0.55) and tt.size == 9
+    for vdd in (0.665, 0.735):
+        grid = balance.vctrl_grid(vdd)
+        assert grid[-1] == pytest.approx(vdd - 0.15)
+        assert np.max(np.diff(grid)) <= 0.05 + 1e-12
+        assert np.max(np.diff(grid)) > 0.04
+    with pytest.raises(MeasureError):
+        balance.vctrl_grid(0.3)
+
+
+def test_code_table_reads_the_logic():
+    table = balance.code_table((ROOT / "rtl" / "dactap_ctrl.sv").read_text())
+    assert len(table) == 8 and set(table) <= {0, 1, 2, 3}
+    text = ("localparam logic [15:0] ICP_OF_BAND = {\n 2'd3, 2'd1, 2'd0, 2'd0,\n"
+            " 2'd1, 2'd1, 2'd2, 2'd0\n};")
+    assert balance.code_table(text) == [0, 2, 1, 1, 0, 0, 1, 3]
+    with pytest.raises(MeasureError):
+        balance.code_table("no table here")
+    with pytest.raises(MeasureError):
+        balance.code_table("ICP_OF_BAND = { 2'd1, 2'd2 }")
+
+
+def test_served_bands_and_codes():
+    # band k runs 16 elements of (20 + 5 k) ps less 10 ps per volt above 0.15 V
+    def delay(band, vctrl):
+        return (20 + 5 * band - 10 * (vctrl - 0.15)) * PS
+
+    served = balance.served_bands(delay, 0.15, 0.55)
+    # 1.6 to 2.4 GHz is 26.0 to 39.1 ps an element; band 1 reaches 25 ps and band 5 41 ps
+    assert served == [2, 3, 4]
+    table = [2, 2, 1, 1, 0, 0, 1, 0]
+    assert balance.assigned_codes(table, served) == {0: 4, 1: 2}
+    assert balance.assigned_codes(table, [3, 2]) == {1: 3}
+    with pytest.raises(MeasureError):
+        balance.served_bands(lambda band, vctrl: 1e-9, 0.15, 0.55)
+
+
+def test_deck_text_sets_the_point():
+    source = (ROOT / "benches" / "balance_pins_tb.sp").read_text()
+    text, stop = balance.deck_text(source, 0.25, 0.0812, 1, 3, PERIOD, -7.5 * PS)
+    assert ".param vc=0.25000 vpb=0.081200 code=1 band=3 period=416.6667p skew0=-7.5000p" in text
+    assert stop == pytest.approx(balance.FIRST_EDGE + 3.75 * PERIOD)
+    assert f"tran 1p {stop:.6e} 0 2p" in text
+    with pytest.raises(MeasureError):
+        balance.deck_text(source.replace(".param vc=", ".param vcx="), 0.25, 0.08, 1, 3,
+                          PERIOD, 0.0)
+
+
+def test_drawn_cells_keep_their_names():
+    cells = (".subckt dactap_pfd a b vdd vss\nN1 a b vss vss nmos_lvt l=20n nfin=1\n.ends dactap_pfd\n"
+             ".subckt dactap_cp a vdd vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n"
+             "N2 a a vdd vdd pmos_lvt l=20n nfin=1\n.ends dactap_cp\n"
+             ".subckt dactap_mcbl a vdd vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n.ends dactap_mcbl\n")
+    drawn = balance.drawn_cells(cells, 3)
+    assert drawn.count("delvtrand=") == 3
+    assert ".subckt dactap_cp a vdd vss" in drawn and ".ends dactap_cp" in drawn
+    assert "dactap_mcbl a vdd vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n" in drawn
+    assert balance.drawn_cells(cells, 3) == drawn
+    assert balance.drawn_cells(cells, 4) != drawn
+    with pytest.raises(MeasureError):
+        balance.drawn_cells(cells.replace("dactap_pfd", "dactap_other"), 3)
