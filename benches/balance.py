@@ -9,6 +9,7 @@ import numpy as np
 import draws
 import jitter
 import measure
+import parallel
 import runs
 import spicedata
 
@@ -18,6 +19,9 @@ SEEDS = tuple(range(1, 11))
 DRAWN = {"dactap_pfd": "Xpfd", "dactap_cp": "Xcp"}
 WORKERS = 2
 MERGED_CELLS = ("dactap_bias", "dactap_vtoi", "dactap_mcbl", "dactap_phgen")
+# A die's pump runs each group of identical parallel instances as one with the mean of their
+# draws, to first order the same die; the nominal die merges the detector and pump as well.
+MERGED_DRAWS = ("dactap_cp",)
 
 # vctrl from CONTROL_MARGIN to vdd - CONTROL_MARGIN in steps of at most GRID_STEP
 CONTROL_MARGIN = 0.15
@@ -221,13 +225,15 @@ def vpb_levels(run, grid):
 
 def drawn_cells(cells_text, seed):
     """The cells with the detector and pump replaced by copies drawn for seed, under their own
-    names, so the plain decks run the die unchanged."""
+    names, so the plain decks run the die unchanged. The pump's identical parallel instances run
+    as one with the mean of their draws (MERGED_DRAWS)."""
     library = draws.subcircuits(cells_text)
     for cell, instance in DRAWN.items():
         if cell not in library:
             raise BalanceError(f"the netlist has no {cell}")
         ports, body = library[cell]
-        name, text, _ = draws.drawn_copy(cell, ports, body, seed, instance)
+        name, text, _ = draws.drawn_copy(cell, ports, body, seed, instance,
+                                         merged=cell in MERGED_DRAWS)
         text = text.replace(f".subckt {name} ", f".subckt {cell} ").replace(f".ends {name}", f".ends {cell}")
         pattern = re.compile(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends\b[^\n]*\n", re.S | re.M | re.I)
         cells_text, count = pattern.subn(lambda _: text, cells_text)
@@ -282,8 +288,10 @@ def die_run(run, seed, prefix=""):
     child = run.child(prefix + ("nominal" if seed is None else f"seed{seed:02d}"))
     for include in (PUMP_INCLUDE,):
         (child.folder / include).write_text((HERE / include).read_text())
-    if seed is not None:
-        cells = child.folder / "cells.spice"
+    cells = child.folder / "cells.spice"
+    if seed is None:
+        cells.write_text(parallel.merge(cells.read_text(), list(DRAWN)))
+    else:
         cells.write_text(drawn_cells(cells.read_text(), seed))
     return child
 

@@ -45,7 +45,9 @@ def model(args):
 
 def loop(args):
     import loop_bench
-    loop_bench.loop(open_run(args, "loop", "loop"), missing=args.missing)
+    if args.frequency != "2g4" and not args.dev:
+        raise SystemExit("loop: --frequency is for design runs (--dev)")
+    loop_bench.loop(open_run(args, "loop", "loop"), missing=args.missing, frequency=args.frequency)
 
 
 def line(args):
@@ -156,6 +158,8 @@ def main():
     parser.add_argument("--behavioural", metavar="LEAVES",
                         help="comma-separated leaves replaced by behavioural stand-ins")
     parser.add_argument("--tag", default="", help="suffix of the design run folder")
+    parser.add_argument("--frequency", default="2g4", choices=["2g4", "2g0", "1g6"],
+                        help="loop: the model's lock frequency the design run takes")
     parser.add_argument("--missing", action="store_true",
                         help="loop: the missing-pulse events at any corner")
     parser.add_argument("--classes", type=int, metavar="SEEDS",

@@ -206,6 +206,8 @@ def case_line(name, corner, values, failed):
               if key in values]
     if "locked" in values and not values["locked"]:
         cycles.append("no lock")
+    if "static_error_ps" in values:
+        cycles.append(f"static error {values['static_error_ps']:+.2f} ps at {values['vctrl']:.4f} V")
     for event in ("one", "two"):
         if f"{event}_excursion_ps" in values:
             cycles.append(f"{event} missing: tap 16 {values[f'{event}_excursion_ps']:.1f} ps, "

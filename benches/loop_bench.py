@@ -301,13 +301,27 @@ def settling(times, errors):
     return measure.settling_time(times, errors, times[0], errors[0], tail=SETTLED_CYCLES)
 
 
-def loop(run, missing=False):
+# input frequencies of the model bench's lock runs that a design run of the loop may take
+FREQUENCIES = {"2g4": 2.4e9, "2g0": 2.0e9, "1g6": 1.6e9}
+
+
+def set_frequency(key):
+    """Run the loop at another of the model bench's lock frequencies (design runs)."""
+    global FREQUENCY, PERIOD
+    if key not in FREQUENCIES:
+        raise measure.MeasureError(f"no lock frequency {key}")
+    FREQUENCY = FREQUENCIES[key]
+    PERIOD = 1 / FREQUENCY
+
+
+def loop(run, missing=False, frequency="2g4"):
+    set_frequency(frequency)
     fit, line_figures, params, results, model_figures = model_bench.model(run)
     for name, value in model_figures.items():
         print(f"model_{name} = {value:.6g}")
-    if not results["2g4"]["locked"]:
-        raise measure.MeasureError("the model's search found no lock at 2.4 GHz")
-    band, code = int(results["2g4"]["band"]), int(results["2g4"]["icp"])
+    if not results[frequency]["locked"]:
+        raise measure.MeasureError(f"the model's search found no lock at {frequency}")
+    band, code = int(results[frequency]["band"]), int(results[frequency]["icp"])
 
     # The ripple run needs no step: it starts at the model's lock and is measured once the
     # small difference between the model's lock and the transistors' has settled.
@@ -321,7 +335,7 @@ def loop(run, missing=False):
         cycles = model_settled + slack + SETTLED_CYCLES + 2
         run.log(f"model settles by the test at cycle {model_settled}; running {cycles} cycles")
     else:
-        vctrl = float(results["2g4"]["vctrl"])
+        vctrl = float(results[frequency]["vctrl"])
         cycles = RIPPLE_LEAD + SETTLED_CYCLES + 2
         run.log(f"supply ripple: band {band}, pump code {code}, from the model's lock at "
                 f"{vctrl:.4f} V; running {cycles} cycles")

@@ -641,6 +641,7 @@ module dactap_logic_tb;
       check(held, $sformatf("lock not held for %0d cycles", HOLD_CYCLES));
       result("held", held);
       lock_point();
+      result("static_error_ps", last_error);
       check(band == code, $sformatf("locked in band %0d", band));
       check(vctrl >= VLO && vctrl < SLOW_V,
             $sformatf("vctrl %.4f V not between the control range and the slow level", vctrl));
