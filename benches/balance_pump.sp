@@ -24,7 +24,7 @@ Vclr clr 0 0
 * detector and pump
 Xpfd fbr fb clr up upb dn dnb vdd 0 dactap_pfd
 Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd 0 dactap_cp
-Cctrl vctrl 0 {0.2p*cfac}
+Cctrl vctrl 0 {0.35p*cfac}
 
 * start control and lock detector gates on up and dn
 Nsup vdd up 0 0 nmos_lvt l=20n nfin=1

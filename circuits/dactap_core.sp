@@ -15,9 +15,9 @@ Xpfd refd fb clr up upb dn dnb vdd vss dactap_pfd
 Xcp up upb dn dnb vbn i0 i1 pump_en park fast slow vctrl vdd vss dactap_cp
 
 * control capacitor, the loop's single pole
-* 0.2 pF with the pump code table keeps the gain per cycle near 0.2 at 2.4 GHz, so the
-* loop settles within the run length that the transistor loop run can afford.
-Cctrl vctrl vss {0.2p*cfac}
+* 0.35 pF keeps the pump's noise term near 150 fs at a fixed gain per cycle, because that
+* term falls with the capacitor and not with the current; the pump currents scale with it.
+Cctrl vctrl vss {0.35p*cfac}
 
 * start, lock and clock presence
 Xsc ck start up dn en_line en_ref clr late vdd vss dactap_startctl
