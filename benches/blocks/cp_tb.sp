@@ -5,6 +5,7 @@ dactap charge pump testbench
 * test settings, changed by alterparam in the control block
 .param code=2 holdmv=350 upon=0 dnon=0 uppulse=0 dnpulse=0 enable=1 parkon=0 faston=0 slowon=0
 .param period=416.667p tpulse=2n upflat=15p dnflat=15p trelease=1n ical=0 rcut=1e12
+.param vbpidle=0.3 rhold=1e12
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -45,7 +46,7 @@ Vholdctl holdctl 0 pulse(1 0 {trelease} 10p 10p 1 2)
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * control capacitor and v-to-i input
-Cctrl vctrl 0 {0.3p*cfac}
+Cctrl vctrl 0 {0.35p*cfac}
 Cvtoi vctrl 0 {1f*cfac}
 
 * known 40 ps charge into vctrl, to check the charge measurement
@@ -61,6 +62,12 @@ Rcutup cutupsrc xcp.upd {rcut}
 Vcutdn cutdnsrc 0 {vdd}
 Rcutdn cutdnsrc xcp.dnbd {rcut}
 
+* vbp held at its idle level for the static currents
+* The pump's servo sets vbp while both switches face the dummy, and a held up or dn leaves the
+* dummy with one side's current alone, which would run vbp to a rail.
+Vvbp vbpsrc 0 {vbpidle}
+Rvbp vbpsrc xcp.vbp {rhold}
+
 .options method=trap
 
 .control
@@ -74,10 +81,18 @@ foreach code 0 1 2 3
     alterparam holdmv = $mv
     alterparam upon = 0
     alterparam dnon = 0
+    alterparam rhold = 1e12
     reset
     op
     let idle = i(vhold)
     set idlevalue = "$&idle"
+    let vbpnow = v(xcp.vbp)
+    alterparam vbpidle = $&vbpnow
+    alterparam rhold = 1
+    if $mv = 350
+      let power = -i(vdd) * v(vdd) * 1e6
+      echo "power_c{$code}_idle_uw = $&power"
+    end
     alterparam upon = 1
     reset
     op
@@ -106,7 +121,8 @@ end
 echo "mismatch_pct = $worst"
 alterparam dnon = 0
 alterparam rcut = 1e12
-if $upstatic < 50 | $dnstatic < 50
+alterparam rhold = 1e12
+if $upstatic < 75 | $dnstatic < 75
   echo "error: static currents at code 2 and 0.35 V of $upstatic and $dnstatic uA"
 end
 
