@@ -187,10 +187,10 @@ def die_errors(grid, nominal, die_points, die_offsets):
 
 
 # decks and runs
-def deck_text(source, vc, vpb, code, band, period, skew0):
+def deck_text(source, vc, vpb, code, band, period, skew0, dskew=SKEW_STEP):
     """The plain deck with the point's .param values and its stop time."""
     params = (f".param vc={vc:.5f} vpb={vpb:.6f} code={code} band={band} "
-              f"period={period * 1e12:.4f}p skew0={skew0 * 1e12:.4f}p dskew={SKEW_STEP * 1e12:g}p")
+              f"period={period * 1e12:.4f}p skew0={skew0 * 1e12:.4f}p dskew={dskew * 1e12:g}p")
     text, count = PARAM_LINE.subn(params, source)
     # vc goes into the deck with five decimals, as the vpb points do
     stop = FIRST_EDGE + (COMPARES - 0.25) * period

@@ -3,6 +3,7 @@
 import argparse
 import re
 import resource
+import sys
 
 import numpy as np
 
@@ -10,7 +11,7 @@ import measure
 import runs
 import spicedata
 from measure import MeasureError
-from runs import DECK_HEAD, MAX_STEP
+from runs import DECK_HEAD
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
@@ -52,10 +53,6 @@ STOP_CYCLES = 12
 MIN_STOP = 5e-9
 WINDOW_BRACKET = 3e-12
 TIMING_WAVES = ["ck", "refd", "fb", "up", "dn", "inwin", "ckok", "en_line", "en_ref", "late", "ck4"]
-# gate loads as the core hangs them on each net: name, nmos fins, pmos fins
-TIMING_LOADS = [("up", 4, 2), ("upb", 4, 2), ("dn", 2, 4), ("dnb", 2, 4),
-                ("refd", 16, 0), ("fb", 18, 2), ("lin", 16, 0), ("refx", 16, 0),
-                ("inwin", 1, 1), ("ckok", 1, 1), ("late", 1, 1)]
 
 
 def vctrl_grid(vdd):
@@ -303,156 +300,61 @@ def pump(run):
 
 
 # pump charge per compare, driven by the detector
-# Each code and grid point runs from its own operating point, because the replica amplifier on
-# vbp takes many periods to follow a step of vctrl; the first compare of each run is discarded.
-PULSE_SKEWS = np.array([0, 10, -10, 0]) * PS
-PULSE_WARM = 1
-PULSE_WAVES = ["i", "refd", "fb"]
-# The detector's latches at rest with both inputs low, as a share of vdd. At ff its operating
-# point at full supply fails by every stepping method unless they are held for it; .ic without
-# uic holds them for the operating point alone.
-PFD_REST = {"uy": 1, "dy": 1, "uz": 0, "dz": 0, "rst": 0}
-# The ends of the pump's cap chains at rest, held for the operating point too: at ff, code 3
-# and 0.15 V the operating point failed by every stepping method without them.
-PUMP_REST = {"upd": 0, "dnbd": 1}
+# The balance bench's plain deck at the detector's pins runs each code and grid point from its
+# own operating point, because the replica amplifier on vbp takes many periods to follow a step
+# of vctrl; its first compare is dropped. Skews -10, 0 and +10 ps are kept.
+PULSE_FIRST_SKEW = -20 * PS
+PULSE_SKEW_STEP = 10 * PS
+PINS_WAVES = ["i", "fbr", "fb"]
 
 
-def pulse_rises():
-    return FIRST_EDGE + PERIOD * np.arange(PULSE_SKEWS.size)
+def pins_run(run, name, vctrl, code, period, skew0, dskew):
+    """Skews and charges of the kept compares of one run of the plain deck at the pins."""
+    import balance
 
-
-def pulse_stop():
-    return float(pulse_rises()[-1] + 0.75 * PERIOD)
-
-
-def pulse_name(code, index):
-    return f"pulse_{code}_{index}.txt"
-
-
-def pulse_deck(vdd, rises=None, skews=PULSE_SKEWS, runs_at=None, stop=None,
-               title="dactap pump charge per compare"):
-    """Detector and pump with vctrl held at each grid point, at each code, over a few compares,
-    or at the (code, vctrl, file) of runs_at.
-
-    The detector's inputs come through line elements as in the timing deck, and its outputs
-    drive only the pump.
-    """
-    grid = vctrl_grid(vdd)
-    rises = pulse_rises() if rises is None else rises
-    if runs_at is None:
-        runs_at = [(code, point, pulse_name(code, index)) for code in range(CODES)
-                   for index, point in enumerate(grid)]
-    high = PERIOD / 2 - EDGE
-    lines = [title, DECK_HEAD,
-             "Vdd vdd 0 {vdd}",
-             "Xbias vdd vbn vdd 0 dactap_bias",
-             f"Vref refr 0 pwl({pulse_text(rises, high, EDGE, vdd)})",
-             "Rref refr refin 50",
-             f"Vfb fbr 0 pwl({pulse_text(rises + skews, high, EDGE, vdd)})",
-             "Rfb fbr fbin 50",
-             f"Vpb vpb 0 {VPB}",
-             "Xdr refin refd vpb 0 0 0 vdd 0 dactap_mcbl",
-             "Xdf fbin fb vpb 0 0 0 vdd 0 dactap_mcbl",
-             "Vclr clr 0 0",
-             "Xpfd refd fb clr up upb dn dnb vdd 0 dactap_pfd",
-             "Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd 0 dactap_cp",
-             f"Cctrl vctrl 0 {control_capacitor(CORE.read_text())}",
-             f"Vc hold 0 dc {runs_at[0][1]:.6g}",
-             "Rhold hold vctrl 1"]
-    lines += [f"V{name} {name} 0 dc {level * vdd:.6g}"
-              for name, level in {"en": 1, "park": 0, "fast": 0, "slow": 0, "i0": 0, "i1": 0}.items()]
-    lines += [f".ic v(xpfd.{node})={share * vdd:.6g}" for node, share in PFD_REST.items()]
-    lines += [f".ic v(xcp.{node})={share * vdd:.6g}" for node, share in PUMP_REST.items()]
-    lines += [".control", "save vc#branch refd fb"]
-    stop = pulse_stop() if stop is None else stop
-    code_now = None
-    for code, point, name in runs_at:
-        if code != code_now:
-            lines += set_levels(code_levels(code), vdd)
-            code_now = code
-        lines += [f"alter vc dc = {point:.6g}",
-                  f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
-                  f"wrdata {name} i(vc) v(refd) v(fb)"]
-    lines += ["let reached = time[length(time)-1]",
-              'echo "reached = $&reached"',
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def compare_charges(waves, vdd, rises=None, spacing=PERIOD, lead=0.25):
-    """Pin skew t(fb) - t(ref) and charge into vctrl of every compare after the warm-up.
-
-    Each compare's window runs lead of a spacing ahead of its reference edge to the rest of
-    the spacing after it, so the windows tile the run and take the pump's idle current as well.
-    """
-    rises = pulse_rises() if rises is None else rises
-    time, current = (np.asarray(values, dtype=float) for values in waves["i"])
-    ref = measure.crossings(*waves["refd"], vdd / 2)
-    fb = measure.crossings(*waves["fb"], vdd / 2)
-    skews, charges = [], []
-    for rise in rises[PULSE_WARM:]:
-        start, stop = rise - lead * spacing, rise + (1 - lead) * spacing
-        if time[0] > start or time[-1] < stop - 1e-15:
-            raise MeasureError(f"the run does not cover the compare at {rise:.4e} s")
-        ref_edge = ref[(ref >= start) & (ref < stop)]
-        fb_edge = fb[(fb >= start) & (fb < stop)]
-        if ref_edge.size != 1 or fb_edge.size != 1:
-            raise MeasureError(f"{ref_edge.size} ref and {fb_edge.size} fb edges in the compare "
-                               f"at {rise:.4e} s")
-        inside = (time >= start) & (time <= stop)
-        skews.append(fb_edge[0] - ref_edge[0])
-        # i(vc) runs from vctrl into the holding source, so it is the charge the pump delivers
-        charges.append(np.trapezoid(current[inside], time[inside]))
-    return np.array(skews), np.array(charges)
+    (run.folder / balance.PUMP_INCLUDE).write_text((runs.HERE / balance.PUMP_INCLUDE).read_text())
+    source = (runs.HERE / balance.AT_PINS).read_text()
+    text, stop = balance.deck_text(source, vctrl, VPB, code, 0, period, skew0, dskew)
+    text = text.replace("wrdata balance.txt", f"wrdata {name}.txt")
+    (run.folder / f"{name}.txt").unlink(missing_ok=True)
+    run.simulate(name, text, stop, stepped_singular=True)
+    waves = spicedata.read_wrdata(run.folder / f"{name}.txt", PINS_WAVES)
+    return balance.compares(waves, run.vdd, period)
 
 
 # Long compares for the pump's pulse caps, at the preset code and mid-range, two periods apart
-# so that a down pulse 250 ps long does not reach back into the compare before it
-CAP_SKEWS = np.array([0, 250, -250]) * PS
+# so that a down pulse 250 ps long does not reach back into the compare before it. Each side
+# runs at a fixed skew and keeps its last compare.
+CAP_SKEWS = np.array([250, -250]) * PS
 CAP_SPACING = 2 * PERIOD
-CAP_FILE = "pulse_cap.txt"
-
-
-def cap_rises():
-    return FIRST_EDGE + CAP_SPACING * np.arange(CAP_SKEWS.size)
-
-
-def cap_stop():
-    return float(cap_rises()[-1] + 0.5 * CAP_SPACING)
 
 
 def pump_caps(run):
     """Pin skews and charges of a long up compare and a long down compare."""
-    vdd = run.vdd
-    (run.folder / CAP_FILE).unlink(missing_ok=True)
-    middle = vctrl_grid(vdd)[VCTRL_POINTS // 2]
+    middle = vctrl_grid(run.vdd)[VCTRL_POINTS // 2]
     run.log(f"caps: code {PRESET_CODE} at {middle:.3f} V, skews "
-            + " ".join(f"{value * 1e12:+.0f}" for value in CAP_SKEWS[PULSE_WARM:]) + " ps")
-    deck = pulse_deck(vdd, cap_rises(), CAP_SKEWS, [(PRESET_CODE, middle, CAP_FILE)],
-                      cap_stop(), "dactap pump long compares")
-    run.simulate("caps", deck, cap_stop(), stepped_singular=True)
-    waves = spicedata.read_wrdata(run.folder / CAP_FILE, PULSE_WAVES)
-    return compare_charges(waves, vdd, cap_rises(), CAP_SPACING, lead=0.5)
+            + " ".join(f"{value * 1e12:+.0f}" for value in CAP_SKEWS) + " ps")
+    skews, charges = [], []
+    for side, skew in zip(("up", "down"), CAP_SKEWS):
+        found, charge = pins_run(run, f"cap_{side}", middle, PRESET_CODE, CAP_SPACING, skew, 0.0)
+        skews.append(found[-1])
+        charges.append(charge[-1])
+    return np.array(skews), np.array(charges)
 
 
 def pump_pulses(run):
     """Pin skews and charges of every compare, by code and grid point."""
-    vdd = run.vdd
-    grid = vctrl_grid(vdd)
-    for code in range(CODES):
-        for index in range(grid.size):
-            (run.folder / pulse_name(code, index)).unlink(missing_ok=True)
+    grid = vctrl_grid(run.vdd)
     run.log(f"pulses: {CODES} codes x {grid.size} points, skews "
-            + " ".join(f"{value * 1e12:+.0f}" for value in PULSE_SKEWS[PULSE_WARM:]) + " ps")
-    # With the latches held, gmin stepping passes a singular matrix at a latch device of the
-    # detector in some runs and then completes; the stepping must complete every time.
-    run.simulate("pulses", pulse_deck(vdd), pulse_stop(), stepped_singular=True)
-    skews = np.zeros((CODES, grid.size, PULSE_SKEWS.size - PULSE_WARM))
+            + " ".join(f"{(PULSE_FIRST_SKEW + step * PULSE_SKEW_STEP) * 1e12:+.0f}"
+                       for step in (1, 2, 3)) + " ps")
+    skews = np.zeros((CODES, grid.size, 3))
     charges = np.zeros_like(skews)
     for code in range(CODES):
-        for index in range(grid.size):
-            waves = spicedata.read_wrdata(run.folder / pulse_name(code, index), PULSE_WAVES)
-            skews[code, index], charges[code, index] = compare_charges(waves, vdd)
+        for index, point in enumerate(grid):
+            skews[code, index], charges[code, index] = pins_run(
+                run, f"pulse_{code}_{index}", point, code, PERIOD, PULSE_FIRST_SKEW,
+                PULSE_SKEW_STEP)
     return skews, charges
 
 
@@ -572,51 +474,42 @@ def steps_text(steps, vdd):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
-def gate_load(node, nmos, pmos):
-    """Gates with their drains across the supply, so they carry a channel and a Miller term."""
-    lines = [f"Nl{node}n vdd {node} 0 0 nmos_lvt l=20n nfin={nmos}"]
-    if pmos:
-        lines.append(f"Nl{node}p 0 {node} vdd vdd pmos_lvt l=20n nfin={pmos}")
-    return lines
+TIMING_DECK = "fit_timing_tb.sp"
+TIMING_PARAMS = re.compile(r"^\.param release=\S+", re.MULTILINE)
+TIMING_TRAN = re.compile(r"^tran 1p \S+ 0 2p$", re.MULTILINE)
+
+
+# A file source does not hold its last level past the end of its table, so each table ends on a
+# line that holds it far past any run.
+TABLE_HOLD = 1.0
+
+
+def edge_table(points):
+    """PWL points "t v t v ..." as the lines "t v" of a file source's table."""
+    words = points.split()
+    if not words or len(words) % 2:
+        raise MeasureError("an edge table needs time and level pairs")
+    lines = [f"{words[index]} {words[index + 1]}\n" for index in range(0, len(words), 2)]
+    return "".join(lines) + f"{TABLE_HOLD:.6e} {words[-1]}\n"
+
+
+def timing_sources(vdd, plan):
+    """Edge tables of the clock, the detector's inputs and the start request, by file name."""
+    high = PERIOD / 2 - EDGE
+    return {"timing_ck.txt": edge_table(pulse_text(plan["ck_rises"], high, EDGE, vdd)),
+            "timing_ref.txt": edge_table(pulse_text(plan["ref_rises"], high, EDGE, vdd)),
+            "timing_fb.txt": edge_table(pulse_text(plan["fb_rises"], high, EDGE, vdd)),
+            "timing_start.txt": edge_table(steps_text(plan["start"], vdd))}
 
 
 def timing_deck(vdd, plan):
-    release = plan["divider_release"]
-    lines = ["dactap detector and start timing fit", DECK_HEAD,
-             "* Ramp the supply from zero, because the detector finds its operating point at",
-             "* full supply only by gmin stepping at ff.",
-             f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd:.6g})",
-             f"Vck ckr 0 pwl({pulse_text(plan['ck_rises'], PERIOD / 2 - EDGE, EDGE, vdd)})",
-             "Rck ckr ck 50",
-             f"Vref refr 0 pwl({pulse_text(plan['ref_rises'], PERIOD / 2 - EDGE, EDGE, vdd)})",
-             "Rref refr refin 50",
-             f"Vfb fbr 0 pwl({pulse_text(plan['fb_rises'], PERIOD / 2 - EDGE, EDGE, vdd)})",
-             "Rfb fbr fbin 50",
-             f"Vstart startr 0 pwl({steps_text(plan['start'], vdd)})",
-             "Rstart startr start 1k",
-             f"Vdivrst divr 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd:.6g} {release:.6e} {vdd:.6g} "
-             f"{release + EDGE:.6e} 0)",
-             "Rdivrst divr div_rst 1k",
-             f"Vpb vpb 0 {VPB}",
-             "Xin ck en_line en_ref lin refx vdd 0 dactap_inbuf",
-             "Xdr refin refd vpb 0 0 0 vdd 0 dactap_mcbl",
-             "Xdf fbin fb vpb 0 0 0 vdd 0 dactap_mcbl",
-             "Xpfd refd fb clr up upb dn dnb vdd 0 dactap_pfd",
-             "Xsc ck start up dn en_line en_ref clr late vdd 0 dactap_startctl",
-             "Xld ck refd up dn inwin ckok vdd 0 dactap_lockdet",
-             "Xdiv ck div_rst ck4 vdd 0 dactap_div4",
-             "Cck4 ck4 0 10f",
-             "* load outputs as the pump, next elements, phase generators and logic do"]
-    for node, nmos, pmos in TIMING_LOADS:
-        lines += gate_load(node, nmos, pmos)
-    lines += [".control",
-              "save " + " ".join(TIMING_WAVES),
-              f"tran 1p {plan['stop']:.6e} 0 {MAX_STEP:.0e}",
-              "wrdata timing.txt " + " ".join(f"v({name})" for name in TIMING_WAVES),
-              "let reached = time[length(time)-1]",
-              'echo "reached = $&reached"',
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """The plain timing deck with the divider's release and the run's stop set."""
+    text = (runs.HERE / TIMING_DECK).read_text()
+    text, count = TIMING_PARAMS.subn(f".param release={plan['divider_release']:.6e}", text)
+    text, tran = TIMING_TRAN.subn(f"tran 1p {plan['stop']:.6e} 0 2p", text)
+    if count != 1 or tran != 1:
+        raise MeasureError("the timing deck has no single release .param line or tran line")
+    return text
 
 
 def pfd_cycles(windows, ref, fb, up_rise, up_fall, dn_rise, dn_fall):
@@ -809,6 +702,8 @@ def timing(run):
     run.log(f"timing: {SKEWS.size} skews x {CYCLES_PER_SKEW} cycles, two releases and a "
             f"{STOP_CYCLES}-cycle ck stop, {plan['stop'] * 1e9:.1f} ns at "
             f"{FREQUENCY / 1e9:.1f} GHz")
+    for name, table in timing_sources(vdd, plan).items():
+        (run.folder / name).write_text(table)
     run.simulate("timing", timing_deck(vdd, plan), plan["stop"])
     waves = spicedata.read_wrdata(run.folder / "timing.txt", TIMING_WAVES)
     figures, cycles = timing_analysis(waves, vdd, plan)
@@ -840,6 +735,8 @@ def main():
     parser.add_argument("--dev", metavar="CORNER", required=True, help="corner of the design run")
     parser.add_argument("--tag", default="", help="suffix of the run folder")
     args = parser.parse_args()
+    # the pulse runs share the balance bench's plain deck, whose module reads the model's fit
+    sys.path.insert(0, str(runs.ROOT / "model"))
     run = runs.dev_run("fit", args.dev, args.tag)
     for name, deck in (("pump", pump), ("timing", timing)):
         before = child_cpu()

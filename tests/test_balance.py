@@ -190,6 +190,8 @@ def test_deck_text_sets_the_point():
     assert ".param vc=0.25000 vpb=0.081200 code=1 band=3 period=416.6667p skew0=-7.5000p" in text
     assert stop == pytest.approx(balance.FIRST_EDGE + 3.75 * PERIOD)
     assert f"tran 1p {stop:.6e} 0 2p" in text
+    text, _ = balance.deck_text(source, 0.35, 0.1, 2, 0, 2 * PERIOD, 250 * PS, 0.0)
+    assert "period=833.3333p skew0=250.0000p dskew=0p" in text
     with pytest.raises(MeasureError):
         balance.deck_text(source.replace(".param vc=", ".param vcx="), 0.25, 0.08, 1, 3,
                           PERIOD, 0.0)

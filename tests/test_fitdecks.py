@@ -6,7 +6,9 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import fitdecks  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -386,9 +388,8 @@ def test_decks_echo_how_far_they_ran():
 
 
 def test_transient_decks_keep_exactly_the_vectors_they_write():
-    print("reading the save and wrdata lines of the timing and pulse decks")
-    for deck, saved in ((fitdecks.timing_deck(VDD, fitdecks.timing_plan()), fitdecks.TIMING_WAVES),
-                        (fitdecks.pulse_deck(VDD), ["vc#branch", "refd", "fb"])):
+    print("reading the save and wrdata lines of the timing deck")
+    for deck, saved in ((fitdecks.timing_deck(VDD, fitdecks.timing_plan()), fitdecks.TIMING_WAVES),):
         lines = deck.splitlines()
         saves = [index for index, text_line in enumerate(lines) if text_line.startswith("save ")]
         assert len(saves) == 1 and lines[saves[0]].split()[1:] == saved
@@ -558,84 +559,72 @@ def test_step_time_constant_rejects_unsettled_and_garbled():
 
 
 # pump charge per compare
-def pulse_waves(skews, charges, cut=None, rises=None, stop=None):
-    """Held-source current with one square pulse of the given charge after each reference edge,
-    and reference and detector inputs with the given skews."""
-    rises = fitdecks.pulse_rises() if rises is None else rises
-    stop = fitdecks.pulse_stop() if stop is None else stop
-    time = np.arange(0, stop + 1 * PS, 0.25 * PS)
+class FakeRun:
+    vdd = VDD
+
+    def log(self, message):
+        print(message)
+
+
+def fixed_skew_waves(skew, charge, spacing, first=0.3e-9, compares=4):
+    """Held-source current with one 20 ps pulse of the given charge after each reference edge,
+    and detector inputs spacing apart with the line edge skew after the reference."""
+    time = np.arange(0, first + compares * spacing, 0.25 * PS)
+    refs = first + spacing * np.arange(compares)
     current = np.zeros_like(time)
-    for rise, charge in zip(rises, charges):
-        inside = (time >= rise + 10 * PS) & (time < rise + 30 * PS)
-        current[inside] = charge / (20 * PS)
-    ref = logic_wave(time, rises, rises + PERIOD / 2)
-    fb = logic_wave(time, rises + skews, rises + skews + PERIOD / 2)
-    if cut is not None:
-        keep = time < cut
-        return {"i": (time[keep], current[keep]), "refd": (ref[0][keep], ref[1][keep]),
-                "fb": (fb[0][keep], fb[1][keep])}
-    return {"i": (time, current), "refd": ref, "fb": fb}
+    for ref in refs:
+        current[(time >= ref + 10 * PS) & (time < ref + 30 * PS)] = charge / (20 * PS)
+    ref = logic_wave(time, refs, refs + spacing / 2)
+    line = logic_wave(time, refs + skew, refs + skew + spacing / 2)
+    return {"i": (time, current), "fbr": ref, "fb": line}
 
 
-def test_compare_charges_known_answer_after_the_warm_up():
-    skews = np.array([0, 10, -10, 0]) * PS
-    charges = np.array([5, 0.9, -0.9, -0.03]) * 1e-15
-    found_skews, found_charges = fitdecks.compare_charges(pulse_waves(skews, charges), VDD)
-    assert found_skews == pytest.approx(skews[1:], abs=0.01 * PS)
-    assert found_charges == pytest.approx(charges[1:], rel=1e-3, abs=1e-19)
-
-
-def test_compare_charges_swapped_inputs_read_the_skew_negative():
-    skews = np.array([0, 10, -10, 0]) * PS
-    waves = pulse_waves(skews, np.zeros(4))
-    waves["refd"], waves["fb"] = waves["fb"], waves["refd"]
-    found_skews, _ = fitdecks.compare_charges(waves, VDD)
-    assert found_skews == pytest.approx(-skews[1:], abs=0.01 * PS)
-
-
-def test_compare_charges_cut_run_or_missing_edge_fails():
-    skews = np.array([0, 10, -10, 0]) * PS
+def test_long_compares_at_a_fixed_skew_read_either_sign():
+    import balance
+    for skew, charge in zip(fitdecks.CAP_SKEWS, (6.0e-15, -6.5e-15)):
+        waves = fixed_skew_waves(skew, charge, fitdecks.CAP_SPACING)
+        found, charges = balance.compares(waves, VDD, fitdecks.CAP_SPACING)
+        assert found == pytest.approx(np.full(3, skew), abs=0.01 * PS)
+        assert charges == pytest.approx(np.full(3, charge), rel=1e-3)
+    print("a window of one period cannot hold a down edge 250 ps early")
+    waves = fixed_skew_waves(fitdecks.CAP_SKEWS[1], -6.5e-15, fitdecks.CAP_SPACING)
     with pytest.raises(MeasureError):
-        fitdecks.compare_charges(pulse_waves(skews, np.zeros(4), cut=fitdecks.pulse_rises()[-1]), VDD)
-    waves = pulse_waves(skews, np.zeros(4))
-    time, value = waves["fb"]
-    waves["fb"] = (time, np.where(time > fitdecks.pulse_rises()[2] - PERIOD / 8, 0.0, value))
-    with pytest.raises(MeasureError):
-        fitdecks.compare_charges(waves, VDD)
+        balance.compares(waves, VDD, PERIOD)
 
 
-def test_long_compares_read_both_signs_in_their_wide_windows():
-    skews = fitdecks.CAP_SKEWS
-    charges = np.array([0.1, 6.0, -6.5]) * 1e-15
-    waves = pulse_waves(skews, charges, rises=fitdecks.cap_rises(), stop=fitdecks.cap_stop())
-    found_skews, found_charges = fitdecks.compare_charges(waves, VDD, fitdecks.cap_rises(),
-                                                          fitdecks.CAP_SPACING, lead=0.5)
-    assert found_skews == pytest.approx(skews[1:], abs=0.01 * PS)
-    assert found_charges == pytest.approx(charges[1:], rel=1e-3)
-    print("the compare windows of the short skews cannot hold a down edge 250 ps early")
-    with pytest.raises(MeasureError):
-        fitdecks.compare_charges(waves, VDD, fitdecks.cap_rises())
+def test_pump_caps_keep_the_last_compare_of_each_side(monkeypatch):
+    calls = []
+
+    def pins_run(run, name, vctrl, code, period, skew0, dskew):
+        calls.append((name, code, period, skew0, dskew))
+        sign = 1 if skew0 > 0 else -1
+        return np.array([1.0, 2.0, 3.0]) * sign * PS, np.array([4.0, 5.0, 6.0]) * sign * 1e-15
+
+    monkeypatch.setattr(fitdecks, "pins_run", pins_run)
+    skews, charges = fitdecks.pump_caps(FakeRun())
+    assert skews == pytest.approx([3 * PS, -3 * PS])
+    assert charges == pytest.approx([6e-15, -6e-15])
+    assert [call[3] for call in calls] == pytest.approx([250 * PS, -250 * PS])
+    assert all(call[1] == fitdecks.PRESET_CODE and call[2] == fitdecks.CAP_SPACING
+               and call[4] == 0 for call in calls)
 
 
-def test_cap_deck_runs_once_at_the_preset_code_with_the_long_skews():
-    middle = fitdecks.vctrl_grid(VDD)[fitdecks.VCTRL_POINTS // 2]
-    deck = fitdecks.pulse_deck(VDD, fitdecks.cap_rises(), fitdecks.CAP_SKEWS,
-                               [(fitdecks.PRESET_CODE, middle, fitdecks.CAP_FILE)],
-                               fitdecks.cap_stop(), "dactap pump long compares")
-    assert deck.count("\ntran ") == 1 and fitdecks.CAP_FILE in deck
-    assert f"tran 1p {fitdecks.cap_stop():.6e}" in deck
-    assert deck.startswith("dactap pump long compares")
+def test_pump_pulses_fill_every_code_and_point(monkeypatch):
+    calls = []
 
+    def pins_run(run, name, vctrl, code, period, skew0, dskew):
+        calls.append((code, vctrl, skew0, dskew))
+        skews = skew0 + dskew * np.arange(1, 4)
+        return skews, (code + 1) * 1e-6 * (skews + vctrl * PS)
 
-def test_pulse_deck_runs_every_code_and_point_from_its_own_operating_point():
-    deck = fitdecks.pulse_deck(VDD)
-    assert deck.count("\ntran ") == fitdecks.CODES * fitdecks.VCTRL_POINTS
-    assert "uic" not in deck
-    assert ".ic v(xpfd.uy)=0.7" in deck and ".ic v(xpfd.rst)=0" in deck
-    assert ".ic v(xcp.upd)=0" in deck and ".ic v(xcp.dnbd)=0.7" in deck
-    assert all(fitdecks.pulse_name(code, index) in deck for code in range(fitdecks.CODES)
-               for index in range(fitdecks.VCTRL_POINTS))
-    assert 'echo "reached = $&reached"' in deck and deck.rstrip().endswith(".end")
+    monkeypatch.setattr(fitdecks, "pins_run", pins_run)
+    skews, charges = fitdecks.pump_pulses(FakeRun())
+    grid = fitdecks.vctrl_grid(VDD)
+    assert skews.shape == charges.shape == (fitdecks.CODES, grid.size, 3)
+    assert skews[2, 1] == pytest.approx(np.array([-10, 0, 10]) * PS)
+    assert charges[3, 4] == pytest.approx(4e-6 * (skews[3, 4] + grid[4] * PS))
+    assert charges[0, 0] == pytest.approx(1e-6 * (skews[0, 0] + grid[0] * PS))
+    assert len(calls) == fitdecks.CODES * grid.size
 
 
 def test_pump_deck_holds_the_cap_chains_idle():
@@ -643,3 +632,24 @@ def test_pump_deck_holds_the_cap_chains_idle():
     deck = fitdecks.pump_deck(VDD).splitlines()
     assert "Rcapu capu xcp.upd 1" in deck and "Vcapu capu 0 0" in deck
     assert "Rcapd capd xcp.dnbd 1" in deck and "Vcapd capd 0 {vdd}" in deck
+
+
+def test_edge_table_holds_its_last_level():
+    table = fitdecks.edge_table("0 0 1e-9 0 1.02e-9 0.7")
+    assert table.splitlines() == ["0 0", "1e-9 0", "1.02e-9 0.7", "1.000000e+00 0.7"]
+    with pytest.raises(MeasureError):
+        fitdecks.edge_table("0 0 1e-9")
+    with pytest.raises(MeasureError):
+        fitdecks.edge_table("")
+
+
+def test_timing_deck_sets_the_release_and_the_stop():
+    plan = fitdecks.timing_plan()
+    deck = fitdecks.timing_deck(VDD, plan)
+    assert f".param release={plan['divider_release']:.6e} " in deck
+    assert f"tran 1p {plan['stop']:.6e} 0 2p" in deck
+    sources = fitdecks.timing_sources(VDD, plan)
+    assert sorted(sources) == ["timing_ck.txt", "timing_fb.txt", "timing_ref.txt", "timing_start.txt"]
+    assert all(f'file="{name}"' in deck for name in sources)
+    rises = [float(line.split()[0]) for line in sources["timing_fb.txt"].splitlines()[1::4]]
+    assert rises[:3] == pytest.approx(plan["fb_rises"][:3], abs=1e-15)
