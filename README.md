@@ -94,6 +94,8 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make plots` | Redraws the datasheet's plots from the tt loop run of `make loop` (installs matplotlib into the environment). |
 | `make block-NAME` | One block's own bench (`NAME` is bias, vtoi, vtoi_start, pfd, cp, startctl, lockdet, inbuf, phgen, tapbuf or div4). |
 
+The balance bench and the model fits' pump charge and detector timing runs are plain ngspice decks under `benches/` (`balance_tb.sp`, `balance_pins_tb.sp` with `balance_pump.sp`, and `fit_timing_tb.sp`). The scripts only set their `.param` line and stop time, write the timing deck's edge tables, search and analyse. To run one by hand, run its bench once, then go to the run folder, which holds the corner's `header.spice`, `cells.spice` and the point's deck, and run it with `ngspice -b`, for example `cd build/dev/fit-tt && ngspice -b pulse_2_2.sp` after `build/venv/bin/python benches/fitdecks.py --dev tt`.
+
 CI runs `.ci/run`, which installs what the project uses, runs `make test`, runs `signoff run` whole, prints each bench run's CPU minutes (its own and those of the simulators it waited for) with their sum, and prints `signoff/pending`.
 
 ## Layout of the project
