@@ -79,9 +79,11 @@ JOBS ?= 4
 crossings: venv
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
-# Model from reset, 1.5 to 2.5 GHz in 1% steps, at every committed parameter set
+# Model from reset, 1.5 to 2.5 GHz in 1% steps, at every committed parameter set, with the
+# loop's bandwidth and missing-pulse guard at each lock point
+SWEEP_JOBS ?= 3
 sweep: venv
-	$(PYTHON) benches/sweep.py
+	$(PYTHON) benches/sweep.py --jobs $(SWEEP_JOBS)
 
 # Measurement tests
 test: venv

@@ -54,7 +54,8 @@ THROUGH_LINE = "balance_tb.sp"
 AT_PINS = "balance_pins_tb.sp"
 PARAM_LINE = re.compile(r"^\.param vc=.*$", re.MULTILINE)
 TRAN_LINE = re.compile(r"^tran 1p \S+ 0 2p$", re.MULTILINE)
-CODE_TABLE = re.compile(r"ICP_OF_BAND = \{([^}]*)\}", re.S)
+CODE_TABLE = re.compile(r"ICP_(BELOW_PARK|ABOVE_PARK|OUTSIDE_GUARD) = \{([^}]*)\}", re.S)
+TABLES = ("below_park", "above_park", "outside_guard")
 
 
 class BalanceError(measure.MeasureError):
@@ -70,15 +71,21 @@ def vctrl_grid(vdd):
     return np.linspace(CONTROL_MARGIN, vdd - CONTROL_MARGIN, steps + 1)
 
 
-def code_table(rtl_text):
-    """The logic's pump code of each band, band 0 first."""
-    found = CODE_TABLE.findall(rtl_text)
-    if len(found) != 1:
-        raise BalanceError("the logic holds no single ICP_OF_BAND table")
-    codes = [int(value) for value in re.findall(r"2'd(\d)", found[0])]
-    if len(codes) != 8:
-        raise BalanceError(f"ICP_OF_BAND holds {len(codes)} codes, not 8")
-    return codes[::-1]
+def code_tables(rtl_text):
+    """The logic's pump code of each band below park, above park and outside the guard, band 0
+    first."""
+    tables = {}
+    for name, body in CODE_TABLE.findall(rtl_text):
+        if name.lower() in tables:
+            raise BalanceError(f"the logic holds two ICP_{name} tables")
+        codes = [int(value) for value in re.findall(r"2'd(\d)", body)]
+        if len(codes) != 8:
+            raise BalanceError(f"ICP_{name} holds {len(codes)} codes, not 8")
+        tables[name.lower()] = codes[::-1]
+    missing = [f"ICP_{name.upper()}" for name in TABLES if name not in tables]
+    if missing:
+        raise BalanceError("the logic holds no " + ", ".join(missing))
+    return tables
 
 
 def served_bands(line_delay, vlo, vhi, points=41):
@@ -93,11 +100,12 @@ def served_bands(line_delay, vlo, vhi, points=41):
     return served
 
 
-def assigned_codes(table, served):
-    """Each pump code the table gives a served band, with the lowest such band."""
+def assigned_codes(tables, served):
+    """Each pump code that a table gives a served band, with the lowest such band."""
     codes = {}
     for band in served:
-        codes.setdefault(table[band], band)
+        for table in tables:
+            codes.setdefault(table[band], band)
     return dict(sorted(codes.items()))
 
 
@@ -304,9 +312,9 @@ def plan(run, corner):
     def delay(band, value):
         return jitter.element_delay(band, value, params)
 
-    table = code_table((runs.ROOT / "rtl" / "dactap_ctrl.sv").read_text())
+    tables = code_tables((runs.ROOT / "rtl" / "dactap_ctrl.sv").read_text())
     served = served_bands(delay, grid[0], grid[-1])
-    codes = assigned_codes(table, served)
+    codes = assigned_codes(tables.values(), served)
     vpb = vpb_levels(run, grid)
     points = {code: [Point(code, band, value, vpb[round(value, 6)],
                            ELEMENTS * delay(band, value)) for value in grid]

@@ -101,10 +101,14 @@ def read_params(path):
             "t0": [value * 1e-12 for value in tables["band_intrinsic"]],
             "q": [value * 1e-12 for value in tables["band_charge"]],
             "p": [value * 1e-12 for value in tables["band_quadratic"]]}
+    # pulse caps in seconds and the pull levels, None where a set holds none
+    caps = {f"cap_{side}": reals[f"pump_cap_{side}"] * 1e-12 if f"pump_cap_{side}" in reals
+            else None for side in ("up", "dn")}
+    levels = {f"{name}_v": reals.get(f"{name}_v") for name in ("park", "fast", "slow")}
     return {"vmid": reals["vmid"], "vlo": reals["vlo"], "vhi": reals["vhi"], "line": line,
             "c_ctrl": reals["c_ctrl"], "up": pumps["up"], "dn": pumps["dn"],
             "pfd_reset": reals["pfd_reset_delay"] * 1e-12,
-            "receiver": reals.get("inbuf_delay", 0.0) * 1e-12}
+            "receiver": reals.get("inbuf_delay", 0.0) * 1e-12, **caps, **levels}
 
 
 def element_delay(band, vctrl, params):
@@ -514,12 +518,12 @@ def pump_density(current_density, duty, current):
     return np.asarray(current_density, dtype=float) * duty * PERIOD ** 2 / current ** 2
 
 
-def loop_bandwidth(current, slope, capacitance):
+def loop_bandwidth(current, slope, capacitance, frequency=FREQUENCY):
     """G = Icp Kdl / C per reference cycle and the bandwidth G fin / 2 pi."""
     gain = current * abs(slope) / capacitance
     if not 0 < gain < 1:
         raise measure.MeasureError(f"loop gain {gain:.3f} outside 0 to 1")
-    return gain, gain * FREQUENCY / (2 * math.pi)
+    return gain, gain * frequency / (2 * math.pi)
 
 
 # Terms of the random jitter row and their budgets in fs; the total sums them in squares.

@@ -37,14 +37,27 @@ module dactap_ctrl (
   localparam int TRIALS     = 4;
   localparam int LATE_VOTES = 2;
 
-  // Pump code per band, from tools/pump_table.py --locks --fix 1=2 7=0 over the model bench runs
-  // of every corner: the code that puts most of the band's lock points at 1.6, 2.0 and 2.4 GHz
-  // inside 35 to 70 MHz of bandwidth. Band 1 keeps code 2: at code 1 the pump balances 10 ps
-  // off at ss near the slow end of the range, and a die between bands 1 and 2 then locked past
-  // the slow level. Band 7 keeps code 0, where tt at 1.6 GHz wants code 1 and ff at 1.6 GHz
-  // would then run at G = 0.84. Icarus takes no array parameter, so the table is one vector
+  // Pump code by band and by the side of park that the search leaves the lock on, from
+  // tools/pump_parts.py over the committed parameter sets. The line's slope below park is two
+  // to three times that above it, so one code a band cannot hold the bandwidth inside 35 to
+  // 70 MHz. A lock lies above park only after the centre move; a later move to another band
+  // puts it below park again. Icarus takes no array parameter, so each table is one vector
   // with band 0 in the lowest bits.
-  localparam logic [15:0] ICP_OF_BAND = {
+  localparam logic [15:0] ICP_BELOW_PARK = {
+    2'd0, 2'd0, 2'd0, 2'd0,   // bands 7 to 4
+    2'd0, 2'd0, 2'd0, 2'd0    // bands 3 to 0
+  };
+  localparam logic [15:0] ICP_ABOVE_PARK = {
+    2'd1, 2'd1, 2'd1, 2'd1,   // bands 7 to 4
+    2'd1, 2'd1, 2'd1, 2'd1    // bands 3 to 0
+  };
+
+  // A start between two bands locks below the slow level, where the pump's balance at code 0
+  // lies up to 19 ps off at ss, so these starts keep the codes of the old band table. At code 0
+  // the logic bench's die between bands 1 and 2 at ss locked 6 mV past the slow level, and the
+  // one between bands 3 and 4 at ff did not lock within 2000 cycles; band 1 keeps code 2, as
+  // at code 1 the ss die also locked past the slow level.
+  localparam logic [15:0] ICP_OUTSIDE_GUARD = {
     2'd0, 2'd1, 2'd0, 2'd0,   // bands 7 to 4
     2'd1, 2'd1, 2'd2, 2'd2    // bands 3 to 0
   };
@@ -183,6 +196,7 @@ module dactap_ctrl (
   logic [2:0]              kept_band;
   logic                    moved_up;
   logic                    moved_down;
+  logic                    above_park;
   logic [COUNT_BITS-1:0]   count;
   logic                    no_band;
   logic                    outside_guard;
@@ -197,6 +211,7 @@ module dactap_ctrl (
   logic [2:0]              kept_band_next;
   logic                    moved_up_next;
   logic                    moved_down_next;
+  logic                    above_park_next;
   logic [COUNT_BITS-1:0]   count_next;
   logic                    no_band_next;
   logic                    outside_guard_next;
@@ -236,6 +251,7 @@ module dactap_ctrl (
     kept_band_next     = kept_band;
     moved_up_next      = moved_up;
     moved_down_next    = moved_down;
+    above_park_next    = above_park;
     count_next         = count;
     no_band_next       = no_band;
     outside_guard_next = outside_guard;
@@ -309,7 +325,10 @@ module dactap_ctrl (
         if (decision_end && state == STATE_CHECK) begin
           case (check)
             CHECK_CENTRE: begin
-              if (!decision_late) kept_band_next = kept_band + 1'b1;
+              if (!decision_late) begin
+                kept_band_next  = kept_band + 1'b1;
+                above_park_next = 1'b1;
+              end
               check_next     = CHECK_SLOW;
               begin_decision = 1'b1;
               settle_first   = 1'b1;
@@ -328,9 +347,10 @@ module dactap_ctrl (
                 state_next = STATE_NO_BAND;
               end else begin
                 // move up, the slow pull stays on with no settle
-                kept_band_next = kept_band + 1'b1;
-                moved_up_next  = 1'b1;
-                begin_decision = 1'b1;
+                kept_band_next  = kept_band + 1'b1;
+                moved_up_next   = 1'b1;
+                above_park_next = 1'b0;
+                begin_decision  = 1'b1;
               end
             default:
               if (!decision_late) begin
@@ -346,6 +366,7 @@ module dactap_ctrl (
               end else begin
                 kept_band_next  = kept_band - 1'b1;
                 moved_down_next = 1'b1;
+                above_park_next = 1'b0;
                 check_next      = CHECK_SLOW;
                 begin_decision  = 1'b1;
                 settle_first    = 1'b1;
@@ -418,6 +439,7 @@ module dactap_ctrl (
       timer_next         = '0;
       moved_up_next      = 1'b0;
       moved_down_next    = 1'b0;
+      above_park_next    = 1'b0;
       no_band_next       = 1'b0;
       outside_guard_next = 1'b0;
     end
@@ -475,7 +497,10 @@ module dactap_ctrl (
 
     // latch the pump code on entry to start
     if (state_next == STATE_START && state != STATE_START)
-      icp_next = manual_pump ? icp_setting : ICP_OF_BAND[{band_next, 1'b0} +: 2];
+      icp_next = manual_pump ? icp_setting
+               : outside_guard_next ? ICP_OUTSIDE_GUARD[{band_next, 1'b0} +: 2]
+               : above_park_next ? ICP_ABOVE_PARK[{band_next, 1'b0} +: 2]
+               : ICP_BELOW_PARK[{band_next, 1'b0} +: 2];
   end
 
   // register the sequencer
@@ -491,6 +516,7 @@ module dactap_ctrl (
       kept_band     <= 3'd0;
       moved_up      <= 1'b0;
       moved_down    <= 1'b0;
+      above_park    <= 1'b0;
       count         <= '0;
       no_band       <= 1'b0;
       outside_guard <= 1'b0;
@@ -511,6 +537,7 @@ module dactap_ctrl (
       kept_band     <= kept_band_next;
       moved_up      <= moved_up_next;
       moved_down    <= moved_down_next;
+      above_park    <= above_park_next;
       count         <= count_next;
       no_band       <= no_band_next;
       outside_guard <= outside_guard_next;

@@ -157,16 +157,28 @@ def test_vctrl_grid_steps():
         balance.vctrl_grid(0.3)
 
 
-def test_code_table_reads_the_logic():
-    table = balance.code_table((ROOT / "rtl" / "dactap_ctrl.sv").read_text())
-    assert len(table) == 8 and set(table) <= {0, 1, 2, 3}
-    text = ("localparam logic [15:0] ICP_OF_BAND = {\n 2'd3, 2'd1, 2'd0, 2'd0,\n"
-            " 2'd1, 2'd1, 2'd2, 2'd0\n};")
-    assert balance.code_table(text) == [0, 2, 1, 1, 0, 0, 1, 3]
+def test_code_tables_read_the_logic():
+    tables = balance.code_tables((ROOT / "rtl" / "dactap_ctrl.sv").read_text())
+    assert sorted(tables) == sorted(balance.TABLES)
+    assert all(len(table) == 8 and set(table) <= {0, 1, 2, 3} for table in tables.values())
+    text = ("localparam logic [15:0] ICP_BELOW_PARK = {\n 2'd3, 2'd1, 2'd0, 2'd0,\n"
+            " 2'd1, 2'd1, 2'd2, 2'd0\n};\n"
+            "localparam logic [15:0] ICP_ABOVE_PARK = {\n 2'd1, 2'd1, 2'd1, 2'd1,\n"
+            " 2'd2, 2'd2, 2'd3, 2'd3\n};\n"
+            "localparam logic [15:0] ICP_OUTSIDE_GUARD = {\n 2'd0, 2'd0, 2'd0, 2'd0,\n"
+            " 2'd0, 2'd1, 2'd2, 2'd3\n};")
+    assert balance.code_tables(text) == {"below_park": [0, 2, 1, 1, 0, 0, 1, 3],
+                                         "above_park": [3, 3, 2, 2, 1, 1, 1, 1],
+                                         "outside_guard": [3, 2, 1, 0, 0, 0, 0, 0]}
     with pytest.raises(MeasureError):
-        balance.code_table("no table here")
+        balance.code_tables("no table here")
     with pytest.raises(MeasureError):
-        balance.code_table("ICP_OF_BAND = { 2'd1, 2'd2 }")
+        balance.code_tables(text.split("localparam logic [15:0] ICP_ABOVE")[0])
+    with pytest.raises(MeasureError):
+        balance.code_tables(text.replace("2'd3, 2'd3", "2'd3"))
+    with pytest.raises(MeasureError):
+        balance.code_tables(text + text.split("\n")[0] + "\n 2'd0, 2'd0, 2'd0, 2'd0,\n"
+                            " 2'd0, 2'd0, 2'd0, 2'd0\n};")
 
 
 def test_served_bands_and_codes():
@@ -177,9 +189,10 @@ def test_served_bands_and_codes():
     served = balance.served_bands(delay, 0.15, 0.55)
     # 1.6 to 2.4 GHz is 26.0 to 39.1 ps an element; band 1 reaches 25 ps and band 5 41 ps
     assert served == [2, 3, 4]
-    table = [2, 2, 1, 1, 0, 0, 1, 0]
-    assert balance.assigned_codes(table, served) == {0: 4, 1: 2}
-    assert balance.assigned_codes(table, [3, 2]) == {1: 3}
+    below, above = [2, 2, 1, 1, 0, 0, 1, 0], [3, 3, 3, 2, 1, 1, 1, 1]
+    assert balance.assigned_codes([below], served) == {0: 4, 1: 2}
+    assert balance.assigned_codes([below], [3, 2]) == {1: 3}
+    assert balance.assigned_codes([below, above], served) == {0: 4, 1: 2, 2: 3, 3: 2}
     with pytest.raises(MeasureError):
         balance.served_bands(lambda band, vctrl: 1e-9, 0.15, 0.55)
 

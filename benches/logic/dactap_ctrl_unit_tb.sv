@@ -243,12 +243,20 @@ module dactap_ctrl_unit_tb;
     watch      = 1'b1;
   endtask
 
+  // pump code of the logic's tables for a band, a side of park and the guard
+  function automatic logic [1:0] table_code(input logic [2:0] code, input bit above,
+                                            input bit outside);
+    if (outside) return dut.ICP_OUTSIDE_GUARD[{code, 1'b0} +: 2];
+    return above ? dut.ICP_ABOVE_PARK[{code, 1'b0} +: 2] : dut.ICP_BELOW_PARK[{code, 1'b0} +: 2];
+  endfunction
+
   // run a search to start or to no band
   task automatic search_case(input string name, input real period, input real fast_scale,
                              input real slow_scale, input int trigger, input real step,
                              input int expect_band, input string expect_trail,
                              input int noisy = -1, input logic [3:0] pattern = 4'b0000,
-                             input string expect_widths = "", input bit expect_guard = 1'b0);
+                             input string expect_widths = "", input bit expect_guard = 1'b0,
+                             input bit expect_above = 1'b0);
     int         cycles;
     logic [7:0] status;
     begin_case();
@@ -267,7 +275,8 @@ module dactap_ctrl_unit_tb;
       if (expect_widths != "")
         expect_true(widths == expect_widths, {"start widths ", widths});
       expect_true(band == expect_band[2:0], $sformatf("band %0d", band));
-      expect_true(icp == dut.ICP_OF_BAND[{band, 1'b0} +: 2], $sformatf("icp %0d", icp));
+      expect_true(icp == table_code(band, expect_above, expect_guard),
+                  $sformatf("icp %0d, %s park", icp, expect_above ? "above" : "below"));
       read_register(ADDR_STATUS, status);
       expect_true(status[GUARD_BIT] == expect_guard && !status[NO_BAND_BIT],
                   $sformatf("outside guard %b, no band %b", status[GUARD_BIT],
@@ -305,7 +314,11 @@ module dactap_ctrl_unit_tb;
     // searches and edge checks
     search_case("search_middle", 178.0, 0.9, 1.15, DRIFT_NONE, 0.0, 3, "4p 2p 3p 4f 3s 3f",
                 -1, 4'b0000, decision_widths(3, 3, 11, 11, 11, 16));
-    search_case("centring_move", 195.0, 0.9, 1.15, DRIFT_NONE, 0.0, 4, "4p 2p 3p 4f 4s 4f");
+    // The centre move leaves the lock above park, where the line is flatter, so band 4 takes
+    // its code from the upper table. A move after it (fast_check_down, tie_reads_late) puts
+    // the lock below park again.
+    search_case("centring_move", 195.0, 0.9, 1.15, DRIFT_NONE, 0.0, 4, "4p 2p 3p 4f 4s 4f",
+                -1, 4'b0000, "", 1'b0, 1'b1);
     search_case("slow_check_up", 178.0, 0.9, 1.15, DRIFT_SLOW_ON, -30.0, 4,
                 "4p 2p 3p 4f 3s 4s 4f");
     search_case("fast_check_down", 195.0, 0.9, 1.15, DRIFT_SLOW_OFF, 30.0, 3,
@@ -459,7 +472,7 @@ module dactap_ctrl_unit_tb;
     write_register(ADDR_PUMP, 8'h01);
     expect_true(state_now() == PARK && !locked && !pump_en && park, "pump write parks");
     wait_state(TRACK, 2000, cycles);
-    expect_true(icp == dut.ICP_OF_BAND[{band, 1'b0} +: 2], "table code kept");
+    expect_true(icp == table_code(band, 1'b0, 1'b0), "table code kept");
     end_case("code_writes", "both writes restarted at park");
 
     // start from the registers in manual mode

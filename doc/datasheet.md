@@ -44,22 +44,23 @@ Registers are 8 bits wide, written on the rising edge of `ck4` with `we` high an
 
 ## Pump code table
 
-The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point, and the loop's bandwidth is about G fin / 2 pi. The logic sets the pump code from the band. The control capacitor is 0.2 pF times cfac.
+The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point, and the loop's bandwidth is about G fin / 2 pi. The control capacitor is 0.2 pF times cfac. The line's slope below park is two to three times that above it, so the logic sets the pump code from the band and from the side of park on which the search leaves the lock: above park after the centre move (the next band up is early at its fast level), below park otherwise, a move to another band at the edge checks included. A start between two bands, whose lock lies below the slow level, keeps the codes of the earlier band table, on which the logic bench's dies between bands lock: at code 0 the die between bands 1 and 2 at ss locked 6 mV past the slow level and the one between bands 3 and 4 at ff did not lock.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Pump code | 2 | 2 | 1 | 1 | 0 | 0 | 1 | 0 |
-| Pump current, DC (uA) | 120 | 120 | 80 | 80 | 40 | 40 | 80 | 40 |
+| Below park | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Above park | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Outside the guard | 2 | 2 | 1 | 1 | 0 | 0 | 1 | 0 |
 
-The codes come from `tools/pump_table.py --locks --fix 1=2 7=0`, which takes for each band the code that puts most of its lock points at 1.6, 2.0 and 2.4 GHz over the three corners inside 35 to 70 MHz, and a band with no lock point the code of its nearest neighbour. Band 1 keeps code 2 by hand, and band 7 keeps code 0: tt at 1.6 GHz would take code 1 there, which would put ff at 1.6 GHz at G = 0.84. At code 1 the pump balances 10 ps off at ss near the slow end of the range (Pump balance), and the logic bench's die between bands 1 and 2 at ss then locked 0.8 mV past the slow level, inside the guard it should lie outside of (`make logic`, model). The lock points and fits are those of the model bench runs `signoff sim signoff/dactap.toml model --corner tt` (and ss, ff; folders `build/signoff/params-CORNER`, which also made the committed parameter sets of the doubled line), model. Icp in G is the pump's charge per compare per picosecond of skew (Real-number model).
+The first two rows come from `tools/pump_parts.py`, which reads the committed parameter sets, predicts the search's band and side at every step of `make sweep` from 1.6 to 2.4 GHz from the line's delay at the park and fast levels, and takes for each band and side the code whose worst lock point lies least outside 35 to 70 MHz, then the one whose worst point lies nearest the middle of that range; a band with no lock point takes the code of its nearest band on the same side. Once the parameter sets are made again, the tool prints the two tables to copy into `rtl/dactap_ctrl.sv`. The choice rests on the worst point of each band and side, so it moves only when a point crosses a range end.
 
-| Lock point | tt | ss | ff |
+| Lock point (sweep) | tt | ss | ff |
 |---|---|---|---|
-| 1.6 GHz: band, code, G, bandwidth | 7, 0, 0.113, 29 MHz | 3, 1, 0.322, 82 MHz | 7, 0, 0.406, 103 MHz |
-| 2.0 GHz: band, code, G, bandwidth | 4, 0, 0.171, 54 MHz | 2, 1, 0.159, 50 MHz | 7, 0, 0.242, 77 MHz |
-| 2.4 GHz: band, code, G, bandwidth | 3, 1, 0.135, 51 MHz | 1, 2, 0.163, 62 MHz | 6, 1, 0.150, 57 MHz |
+| 1.6 GHz: band, code, G, bandwidth | 7, 1, 0.228, 58 MHz | 3, 0, 0.160, 41 MHz | 7, 0, 0.406, 103 MHz |
+| 2.01 GHz: band, code, G, bandwidth | 4, 0, 0.165, 53 MHz | 2, 1, 0.149, 48 MHz | 7, 0, 0.234, 75 MHz |
+| 2.4 GHz: band, code, G, bandwidth | 3, 1, 0.135, 51 MHz | 1, 1, 0.112, 43 MHz | 6, 1, 0.155, 59 MHz |
 
-Five of the nine lock points lie inside 35 to 70 MHz. The 1.6 GHz lock points lie near the slow check level of the slowest bands, where the line's slope is two to three times that at mid-range, so at ss and ff they run at 82 and 103 MHz, while band 7 at tt, on the same code 0 as at ff, runs at 29 MHz; ff at 2.0 GHz in band 7 runs at 77 MHz. A code kept by band cannot hold all of them, and a pump current that follows the lock point is the next step (pending row `loop_gain_least`).
+From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at 39 steps at tt, 36 at ss and 15 at ff (`make sweep`, model, log `build/sweep-icp.log`). Two causes hold the rest outside, and no code choice mends either. Code 1 carries twice the current of code 0, as wide a step as the range, so a lock point where code 0 gives 35 MHz has no margin on either code; such points lie within about 10 mV of park, just above it at tt and ff (72 to 77 MHz on code 1) and just below it at ss (32 to 35 MHz on code 0), and no trial of the search falls there. At ff from 1.6 to 2.03 GHz the lock lies deep below park in band 7, where code 0, the lowest, gives 71 to 104 MHz; holding 70 MHz there takes about two thirds of code 0's current. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.58 of T/16 (ff at 1.665 GHz). Pending row `loop_gain_least`.
 
 Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the same fits, `tools/pump_table.py --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
 
@@ -126,19 +127,19 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 | Delay fit, rms / worst error an element (ps) | | 0.003 / 0.012 | 0.012 / 0.049 | 0.007 / 0.018 |
 | Bench time, stock ngspice (CPU minutes) | | 5.77 | 5.73 | 5.91 |
 
-Runs: the model bench inside the CI run on a clean clone of commit 12c1e8e (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks. Every lock point has the band, code and G of the pump code table's prediction above. The lock time is 1,320 to 1,344 cycles at every corner and frequency but 1.6 and 2.0 GHz at ff (1,192 and 1,184), against the plan's budget of about 1,230: the park of 32 logic cycles, which covers the filtered V-to-I's start, adds 64 input cycles to the 16-cycle park's lock times (the CI run on a clean clone of f533a67 printed 1,256 to 1,280 and 1,120 to 1,128 from the same fits). G lies between 0.11 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 29 to 104 MHz; four of the nine lie outside the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
+Runs: the model bench inside the CI run on a clean clone of commit 12c1e8e (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks. Every lock point has the band, code and G that the earlier band table predicted (one code a band: 2, 2, 1, 1, 0, 0, 1, 0 for bands 0 to 7); with the codes by side of park, ss at 2.4 GHz takes code 1 in band 1 instead of code 2 (Frequency sweep). The lock time is 1,320 to 1,344 cycles at every corner and frequency but 1.6 and 2.0 GHz at ff (1,192 and 1,184), against the plan's budget of about 1,230: the park of 32 logic cycles, which covers the filtered V-to-I's start, adds 64 input cycles to the 16-cycle park's lock times (the CI run on a clean clone of f533a67 printed 1,256 to 1,280 and 1,120 to 1,128 from the same fits). G lies between 0.11 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 29 to 104 MHz; four of the nine lie outside the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
 
 ### Frequency sweep
 
-`make sweep` runs the model with the logic from reset at every frequency from 1.5 to 2.5 GHz in 1% steps (52 frequencies) at each committed parameter set, and holds lock for 500 cycles after it is claimed.
+`make sweep` runs the model with the logic from reset at every frequency from 1.5 to 2.5 GHz in 1% steps through 1.6 GHz, and at 2.4 GHz itself (52 frequencies), at each committed parameter set, and holds lock for 500 cycles after it is claimed. At each lock point it prints G, the bandwidth and the missing-pulse guard (G times the longer pump pulse cap, as a share of T/16) from the run's band, code and `vctrl` and the set's parameters, and it fails where a step from 1.6 to 2.4 GHz lies outside 35 to 70 MHz or past the guard.
 
-| Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) |
-|---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,320 to 1,344 | 2 to 7 | 0.285 to 0.395 |
-| ss | 52 of 52 | none | 1,320 to 1,336 | 0 to 4 | 0.227 to 0.380 |
-| ff | 52 of 52 | none | 1,184 to 1,340 | 5 to 7 | 0.207 to 0.419 |
+| Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) | Bandwidth, 1.6 to 2.4 GHz | Worst guard |
+|---|---|---|---|---|---|---|---|
+| tt | 52 of 52 | none | 1,320 to 1,344 | 2 to 7 | 0.290 to 0.394 | 37.8 to 74.4 MHz | 0.50 |
+| ss | 52 of 52 | none | 1,320 to 1,352 | 0 to 4 | 0.231 to 0.379 | 32.0 to 61.6 MHz | 0.54 |
+| ff | 52 of 52 | none | 1,184 to 1,344 | 5 to 7 | 0.208 to 0.416 | 42.0 to 104.4 MHz | 0.58 |
 
-Run: `make sweep` (`benches/sweep.py`, 12.0 minutes beside the end of a CI run, log `build/sweep-park32.log`), model, on the committed parameter sets of this release (the doubled line, the new receiver and the filtered V-to-I), the pump code table above and the park of 32 logic cycles. Every lock point lies between the check levels of its corner (the highest, 0.419 V at ff, 1 mV inside the fast level), so none of them came from the fallback, whose lock lies below the slow level.
+Run: `make sweep` (`benches/sweep.py --jobs 2`, 9 minutes, log `build/sweep-icp.log`, tables `build/sweep/CORNER.csv`), model, on the committed parameter sets and the pump code tables above. The sweep fails on the bandwidth at 3 steps at tt (1.715, 1.895 and 2.114 GHz), 6 at ss (1.665 to 1.682, 1.914 to 1.933 and 2.267 to 2.289 GHz) and 27 at ff (1.600 to 2.032, 2.178 and 2.359 GHz), for the reasons in Pump code table.
 
 ## Loop at 2.4 GHz, transistors
 

@@ -157,3 +157,4 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | `tools/plots.py` stopped on the tt loop run of the CI run on a clean clone of 12c1e8e with "an edge pair lies more than half a period apart", so the lock transient could not be drawn again | The tt run deletes input pulses after its measuring window, and the plot paired every edge of the run; the plot of the release before came from a run without them. | The plot ends at the reference edge before the first missing pulse (`measure.first_gap`, with tests of a known gap, none, a period twice and half as long, and garbled edges). |
 | The logic bench's frequency step at 1.6 GHz failed its own premise at ff on the new parameter sets: band 7 reaches the new period (`make logic`, `build/logic.log` of that design run) | The case steps the input from 1.6 to 2.4 GHz to take the locked band out of reach, and band 7 of the doubled line at ff reaches 416.7 ps at the top of the control range. | The step goes to 2.5 GHz, out of band 7's reach at every set; the case then loses lock in 24 cycles and relocks in 1,264 to 1,276 at tt, ss and ff (with the park of 16 logic cycles of that run). |
 | The model bench at ff on the doubled line took band 6 at 2.4 GHz at code 0, G = 0.076 (29 MHz), and its transistor loop run went to 180 cycles | The pump code table is kept by band, and the doubled line moved the 2.4 GHz lock at ff from band 5 to band 6. | Band 6 takes code 1 (`tools/pump_table.py --locks --fix 1=2 7=0`): G = 0.150, 57 MHz; band 7 keeps code 0, and four of the nine lock points stay outside 35 to 70 MHz (pending row `loop_gain_least`). |
+| With one pump code a band, the model's bandwidth ran from 29 MHz (tt, 1.6 GHz, band 7, code 0) to 103 MHz (ff, 1.6 GHz, band 7, code 0) | A band locks anywhere between its check levels, and the line's slope below park is two to three times that above it. | The code follows the band and the side of park that the search leaves the lock on (`tools/pump_parts.py`); `make sweep` now judges the bandwidth and the missing-pulse guard at each step. Taking the codes for dies between bands from the same tables made the logic bench fail `between_b1` at ss (lock 6 mV past the slow level, static error -13.2 ps on code 0) and `between_b3` at ff (no lock in 2000 cycles), so starts outside the guard keep the earlier band table; the logic bench then passes. 9 of the 84 steps at tt and ss and 27 of the 42 at ff stay outside 35 to 70 MHz (pending row `loop_gain_least`). |
