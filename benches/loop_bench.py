@@ -301,8 +301,9 @@ def settling(times, errors):
     return measure.settling_time(times, errors, times[0], errors[0], tail=SETTLED_CYCLES)
 
 
-# input frequencies of the model bench's lock runs that a design run of the loop may take
-FREQUENCIES = {"2g4": 2.4e9, "2g0": 2.0e9, "1g6": 1.6e9}
+# input frequencies that a design run of the loop may take: the model bench's lock runs, and
+# one between them where a band locks near its slow level
+FREQUENCIES = {"2g4": 2.4e9, "2g0": 2.0e9, "1g6": 1.6e9, "2g17": 2.17e9}
 
 
 def set_frequency(key):
@@ -316,7 +317,8 @@ def set_frequency(key):
 
 def loop(run, missing=False, frequency="2g4"):
     set_frequency(frequency)
-    fit, line_figures, params, results, model_figures = model_bench.model(run)
+    extra = None if frequency in model_bench.FREQUENCIES else {frequency: FREQUENCY}
+    fit, line_figures, params, results, model_figures = model_bench.model(run, extra)
     for name, value in model_figures.items():
         print(f"model_{name} = {value:.6g}")
     if not results[frequency]["locked"]:

@@ -42,11 +42,11 @@ def fit_corner(run):
     return fit, line_figures, params
 
 
-def lock_runs(run, fit, params):
+def lock_runs(run, fit, params, frequencies=FREQUENCIES):
     """Lock from reset at each frequency, model and logic together."""
     binary = icarus.compile_top(run.folder / "model", params, TOP, "lock")
     results = {}
-    for name, frequency in FREQUENCIES.items():
+    for name, frequency in frequencies.items():
         values = icarus.run(binary, run.folder / "model",
                             [f"period={1e12 / frequency:.4f}", f"cycles={LOCK_LIMIT}"],
                             f"lock_{name}")
@@ -79,7 +79,11 @@ def report(fit, results):
     return figures
 
 
-def model(run):
+def model(run, extra=None):
+    """Fits, lock runs and figures; extra adds lock runs (name: frequency) that no row judges."""
     fit, line_figures, params = fit_corner(run)
     results = lock_runs(run, fit, params)
-    return fit, line_figures, params, results, report(fit, results)
+    figures = report(fit, results)
+    if extra:
+        results.update(lock_runs(run, fit, params, extra))
+    return fit, line_figures, params, results, figures
