@@ -19,9 +19,9 @@ SEEDS = tuple(range(1, 11))
 DRAWN = {"dactap_pfd": "Xpfd", "dactap_cp": "Xcp"}
 WORKERS = 2
 MERGED_CELLS = ("dactap_bias", "dactap_vtoi", "dactap_mcbl", "dactap_phgen")
-# A die's pump runs each group of identical parallel instances as one with the mean of their
-# draws, to first order the same die; the nominal die merges the detector and pump as well.
-MERGED_DRAWS = ("dactap_cp",)
+# A die's detector and pump run each group of identical parallel instances as one with the mean
+# of their draws, to first order the same die; the nominal die merges them as well.
+MERGED_DRAWS = ("dactap_cp", "dactap_pfd")
 
 # vctrl from CONTROL_MARGIN to vdd - CONTROL_MARGIN in steps of at most GRID_STEP
 CONTROL_MARGIN = 0.15
@@ -31,22 +31,25 @@ GRID_STEP = 0.05
 FASTEST = 1 / 2.4e9
 SLOWEST = 1 / 1.6e9
 
-# Four compares a run, skews 5 ps apart; the first compare runs from the operating point and is
+# Four compares a run, skews 2.5 ps apart; the first compare runs from the operating point and is
 # dropped. The balance must lie inside the span of the three kept, or the run is taken again
 # centred on the last estimate, at most RETRIES times.
 COMPARES = 4
 WARM = 1
-SKEW_STEP = 5e-12
+SKEW_STEP = 2.5e-12
 FIRST_EDGE = 300e-12
 RETRIES = 2
 
-# The straight line through a run's charges must miss none of them by more than this share of
-# the charge that one skew step moves.
-LINEARITY = 0.1
+# The charge per skew of each step of a run may differ by at most this factor. At ff the pump
+# delivers about a third more charge per picosecond where up is the longer pulse than where
+# down is, a kink at the balance itself, so the zero is read between the two compares that
+# straddle it rather than from one straight line.
+GAIN_SPREAD = 2.0
 
 # The paths' share (through the line's ends less at the pins) is taken at the ends and middle
 # of the range, and a die's offset from the nominal die at the ends; where the two ends of a die
-# differ by more than DIE_AGREEMENT the die runs over the whole grid.
+# differ by more than DIE_AGREEMENT the die runs at the middle of the range as well, and where
+# the middle lies more than DIE_AGREEMENT off the line between the ends, over the whole grid.
 DIE_AGREEMENT = 0.5e-12
 
 PUMP_INCLUDE = "balance_pump.sp"
@@ -86,6 +89,19 @@ def code_tables(rtl_text):
     if missing:
         raise BalanceError("the logic holds no " + ", ".join(missing))
     return tables
+
+
+def lock_code(tables, band, vctrl, levels):
+    """The pump code that the logic gives a lock at vctrl in band: the table outside the guard
+    below the slow level (a start between bands), above park after the centre move, and below
+    park otherwise."""
+    if levels.get("park_v") is None or levels.get("slow_v") is None:
+        raise BalanceError("the parameter set holds no park or slow level")
+    if vctrl < levels["slow_v"]:
+        return tables["outside_guard"][band]
+    if vctrl > levels["park_v"]:
+        return tables["above_park"][band]
+    return tables["below_park"][band]
 
 
 def served_bands(line_delay, vlo, vhi, points=41):
@@ -138,10 +154,12 @@ def compares(waves, vdd, period, reference="fbr", line="fb", first=FIRST_EDGE, c
 
 
 def balance(skews, charges):
-    """Skew of no net charge, and the charge per second of skew, from a straight line.
+    """Skew of no net charge, between the two compares that straddle it, and the charge per
+    second of skew over the run.
 
-    A later line edge lengthens up, so the charge must rise with the skew; the zero must lie
-    inside the skews run, and the line must pass every point within LINEARITY of a step.
+    A later line edge lengthens up, so the charge must rise from compare to compare, and the
+    charge per skew of no step may differ from another's by more than GAIN_SPREAD; the zero
+    must lie inside the skews run, or the straight line through the run estimates it.
     """
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -152,15 +170,16 @@ def balance(skews, charges):
     if np.any(np.diff(skews) <= 0):
         raise BalanceError("the skews do not rise from compare to compare")
     gain, intercept = np.polyfit(skews, charges, 1)
-    if not gain > 0:
-        raise BalanceError(f"the charge falls as the line edge comes later (gain {gain:.3e} A)")
-    residual = np.max(np.abs(charges - (gain * skews + intercept)))
-    step = gain * np.min(np.diff(skews))
-    if residual > LINEARITY * step:
-        raise BalanceError(f"the charges miss a straight line by {residual / step:.2f} of a step")
-    zero = -intercept / gain
-    if not skews[0] <= zero <= skews[-1]:
-        raise OutsideSpan(zero)
+    slopes = np.diff(charges) / np.diff(skews)
+    if not (gain > 0 and np.all(slopes > 0)):
+        raise BalanceError("the charge falls as the line edge comes later (charge per skew "
+                           + ", ".join(f"{value:.3e}" for value in slopes) + " A)")
+    if slopes.max() > GAIN_SPREAD * slopes.min():
+        raise BalanceError(f"the charge per skew runs from {slopes.min():.3e} to "
+                           f"{slopes.max():.3e} A, more than {GAIN_SPREAD:g}-fold")
+    if not charges[0] <= 0 <= charges[-1]:
+        raise OutsideSpan(-intercept / gain)
+    zero = np.interp(0.0, charges, skews)
     return float(zero), float(gain)
 
 
@@ -260,6 +279,20 @@ class Point:
         return f"c{self.code}-{self.vc * 1000:.0f}mv"
 
 
+def simulate_point(run, name, text, stop):
+    """One run of a point; where the operating point fails by gmin and source stepping from zero
+    (noopiter), the run is taken again with Newton's own iterations first. At ff the deck through
+    the line's ends at code 0 and the top of the range needed it."""
+    try:
+        return run.simulate(name, text, stop, stepped_singular=True)
+    except spicedata.SpiceDataError:
+        if " noopiter" not in text:
+            raise
+        run.log(f"{name}: taken again without noopiter")
+        return run.simulate(f"{name}-newton", text.replace(" noopiter", ""), stop,
+                            stepped_singular=True)
+
+
 def run_point(run, deck, point, through_line):
     """Static error t(t16) - t(refd) (through the line's ends) or t(fb) - t(fbr) (at the pins)
     at the balance, and the gain, taking the run again once if the balance lies outside it."""
@@ -272,7 +305,7 @@ def run_point(run, deck, point, through_line):
         name = f"{'line' if through_line else 'pins'}-{point.tag()}-{attempt}"
         text = text.replace("wrdata balance.txt", f"wrdata {name}.txt")
         (run.folder / f"{name}.txt").unlink(missing_ok=True)
-        run.simulate(name, text, stop, stepped_singular=True)
+        simulate_point(run, name, text, stop)
         if through_line:
             waves = spicedata.read_wrdata(run.folder / f"{name}.txt",
                                           ["i", "refd", "t16", "fbr", "fb"])
@@ -342,18 +375,35 @@ def balance_bench(run, corner, seeds=SEEDS):
              for rows in points.values() for point in (rows[0], rows[-1])]
     results = execute(jobs)
 
-    # a die whose offset from the nominal die moves over the range runs over the whole grid
-    more = []
+    # a die whose offset from the nominal die moves over the range runs at the middle, and one
+    # whose offset bends there over the whole grid
+    def offset(seed, point):
+        return results[(seed, False, point.tag())][0] - results[(None, False, point.tag())][0]
+
+    middles = []
     for seed in seeds:
         for rows in points.values():
-            offsets = [results[(seed, False, point.tag())][0]
-                       - results[(None, False, point.tag())][0] for point in (rows[0], rows[-1])]
-            if abs(offsets[1] - offsets[0]) > DIE_AGREEMENT:
-                run.log(f"seed {seed} at code {rows[0].code}: offset {offsets[0] * 1e12:+.2f} "
-                        f"and {offsets[1] * 1e12:+.2f} ps at the ends, so every point runs")
-                more += [(dies[seed], AT_PINS, point, False, seed) for point in rows[1:-1]]
+            ends = [offset(seed, rows[0]), offset(seed, rows[-1])]
+            if abs(ends[1] - ends[0]) > DIE_AGREEMENT:
+                run.log(f"seed {seed} at code {rows[0].code}: offset {ends[0] * 1e12:+.2f} "
+                        f"and {ends[1] * 1e12:+.2f} ps at the ends, so the middle runs")
+                middles.append((seed, rows))
+    more = [(dies[seed], AT_PINS, rows[len(rows) // 2], False, seed) for seed, rows in middles]
     results.update(execute(more))
     jobs += more
+    rest = []
+    for seed, rows in middles:
+        middle = rows[len(rows) // 2]
+        line = np.interp(middle.vc, [rows[0].vc, rows[-1].vc],
+                         [offset(seed, rows[0]), offset(seed, rows[-1])])
+        if abs(offset(seed, middle) - line) > DIE_AGREEMENT:
+            run.log(f"seed {seed} at code {rows[0].code}: offset "
+                    f"{offset(seed, middle) * 1e12:+.2f} ps at the middle against "
+                    f"{line * 1e12:+.2f} between the ends, so every point runs")
+            rest += [(dies[seed], AT_PINS, point, False, seed) for point in rows[1:-1]
+                     if point is not middle]
+    results.update(execute(rest))
+    jobs += rest
 
     table = []
     figures = {"nominal": [], "dies": []}

@@ -8,7 +8,7 @@ dactap detector and pump balance at the detector's pins
 .options method=trap abstol=1e-10 noopiter
 
 * point, set by the balance bench
-.param vc=0.35 vpb=0.0945 code=2 band=1 period=416.667p skew0=-7.5p dskew=5p
+.param vc=0.35 vpb=0.0945 code=2 band=1 period=416.667p skew0=-5p dskew=2.5p
 .param tfirst=300p tedge=20p
 .include balance_pump.sp
 

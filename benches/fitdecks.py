@@ -37,10 +37,12 @@ BIAS_HOLD = 2e-9
 BIAS_LOAD_FINS = 39
 
 # timing deck
-# Each side steps by 2.5 ps from 2 to 16 ps and the two sides interleave, so a window that
-# lies 2 to 16 ps above the reset width is bracketed within 3 ps whatever the detector's offset.
-SKEWS = np.array([40, 20, 14.5, 12, 9.5, 7, 4.5, 2, 0,
-                  -3.25, -5.75, -8.25, -10.75, -13.25, -15.75, -20, -40]) * PS
+# Each side steps by 2.5 ps from 2 to 23.5 ps and the two sides interleave, so a window that
+# lies 2 to 23.5 ps above the reset width is bracketed within 3 ps whatever the detector's
+# offset; the detector's aligned pulse at ss is 26 ps against a window of 34 ps.
+SKEWS = np.array([40, 22, 19.5, 17, 14.5, 12, 9.5, 7, 4.5, 2, 0,
+                  -3.25, -5.75, -8.25, -10.75, -13.25, -15.75, -18.25, -20.75, -23.25,
+                  -40]) * PS
 CYCLES_PER_SKEW = 2
 SECOND_SKEW = -20 * PS
 FIRST_EDGE = 0.3e-9
@@ -101,6 +103,13 @@ def pump_deck(vdd):
               "Xcp up upb dn dnb vbn i0 i1 en park fast slow vctrl vdd 0 dactap_cp",
               *CAP_IDLE,
               f"Cctrl vctrl 0 {control_capacitor(CORE.read_text())}",
+              "* The pump's servo sets vbp while both switches face the dummy; a held up or dn",
+              "* leaves the dummy one side's current alone and would run vbp to a rail, so vbp",
+              "* is held at its idle level at mid-range while up or dn is held (1 ohm, 1 Tohm",
+              "* otherwise). The DC currents are only logged: the model takes its currents from",
+              "* the charge per compare.",
+              "Vvbp vbph 0 0",
+              "Rvbp vbph xcp.vbp 1e12",
               "* vctrl held through 1 ohm, or left on 1 Tohm for the pulls",
               f"Vc hold 0 dc {grid[2]:.6g} ac 1",
               "Rhold hold vctrl 1",
@@ -109,14 +118,22 @@ def pump_deck(vdd):
 
     # sweep idle, up and down at every code
     lines += set_levels({"en": 1, "park": 0, "fast": 0, "slow": 0}, vdd)
+    middle = grid[VCTRL_POINTS // 2]
     for code in range(CODES):
         lines += set_levels(code_levels(code), vdd)
+        lines += set_levels(IDLE, vdd) + [
+            "alter rvbp = 1e12", f"alter vc dc = {middle:.6g}", "op",
+            "let vbp_idle = v(xcp.vbp)", "set vbp_held = $&vbp_idle",
+            "alter vvbp dc = $vbp_held"]
         for state in STATES:
-            lines += set_levels(state, vdd) + [sweep, "wrdata pump.txt i(vc)"]
+            hold = "alter rvbp = 1e12" if state == IDLE else "alter rvbp = 1"
+            lines += set_levels(state, vdd) + [hold, sweep, "wrdata pump.txt i(vc)"]
+        lines.append("alter rvbp = 1e12")
     lines += ["op", "let vbn_final = v(vbn)", 'echo "vbn_final = $&vbn_final"']
 
-    # hold each pull open, then at two points
-    lines += set_levels(IDLE | {"en": 0} | code_levels(PRESET_CODE), vdd)
+    # hold each pull open, then at two points; the disabled pump's servo stays held, since at
+    # ff the servo's loop left the operating point of the slow pull without a solution
+    lines += set_levels(IDLE | {"en": 0} | code_levels(PRESET_CODE), vdd) + ["alter rvbp = 1"]
     # The two points straddle the open level itself, wherever the divider put it.
     for name in PULLS:
         lines += [f"alter v{name} dc = {vdd:.6g}", "alter rhold = 1e12", "op",
@@ -136,7 +153,7 @@ def pump_deck(vdd):
                   f"alter v{name} dc = 0"]
 
     # measure the capacitance, pump idle
-    lines += set_levels({"en": 1}, vdd)
+    lines += set_levels({"en": 1}, vdd) + ["alter rvbp = 1e12"]
     for index, point in enumerate(grid):
         lines += [f"alter vc dc = {point:.6g}",
                   f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",

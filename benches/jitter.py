@@ -692,14 +692,29 @@ def vpb_noise_deck(vctrl, band, loads):
     return "\n".join(lines) + "\n"
 
 
-def pump_noise_deck(code, vctrl):
-    """Both pump currents on into vctrl, held at the lock point, as in the detector's reset."""
+def pump_noise_deck(code, vctrl, vdd):
+    """Both pump currents on into vctrl, held at the lock point, as in the detector's reset.
+
+    The pump's servo balances its source and sink on the dummy node between pulses and leaves
+    vbp on its compensation capacitor while a pulse lasts; with both currents held on vctrl the
+    dummy carries neither and the servo would run vbp to a rail. So an operating point with both
+    off gives vbp's idle level, and vbp is held there (through 1 ohm, noiseless) while both are
+    on: the servo's own noise is not counted.
+    """
     body = ["Vdd vdd 0 {vdd}", "Xbias vdd vbn vdd 0 dactap_bias",
             f"Vi0 i0 0 dc {{{code & 1}*vdd}} ac 1", f"Vi1 i1 0 {{{(code >> 1) & 1}*vdd}}",
-            "Xcp vdd 0 vdd 0 vbn i0 i1 vdd 0 0 0 vctrl vdd 0 dactap_cp",
+            "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+            "Vvbp vbph 0 0", "Rvbp vbph xcp.vbp 1e12",
+            "Xcp up upb dn dnb vbn i0 i1 vdd 0 0 0 vctrl vdd 0 dactap_cp",
             *fitdecks.CAP_IDLE]
-    return noise_deck("pump noise", body, ["vctrl"], "vi0", [("vctrl", {"vhvctrl": vctrl})],
+    text = noise_deck("pump noise", body, ["vctrl"], "vi0", [("vctrl", {"vhvctrl": vctrl})],
                       "pump", probes=False)
+    first_noise = text.index("\nnoise ")
+    idle = ["op", "let vbp_idle = v(xcp.vbp)", "set vbp_held = $&vbp_idle",
+            "alter vvbp dc = $vbp_held", "alter rvbp = 1",
+            f"alter vup dc = {vdd:.6g}", "alter vupb dc = 0",
+            f"alter vdn dc = {vdd:.6g}", "alter vdnb dc = 0"]
+    return text[:first_noise] + "\n" + "\n".join(idle) + text[first_noise:]
 
 
 def node_curves(spectra, gamma, offsets):
@@ -768,7 +783,7 @@ def common_nodes(run, vctrl, band, code, loads):
     against vctrl."""
     run.simulate("vpb_noise", vpb_noise_deck(vctrl, band, loads), None)
     frequency, vpb = spicedata.read_wrdata(run.folder / "vpb_0.txt", ["noise"])["noise"]
-    run.simulate("pump_noise", pump_noise_deck(code, vctrl), None)
+    run.simulate("pump_noise", pump_noise_deck(code, vctrl, run.vdd), None)
     pump = read_spectra(run.folder, "pump", {"vctrl": 1})["vctrl"][1][0]
     step = 0.01
     low = bias_point(run, vctrl - step, "bias_low")["vpb"]

@@ -180,9 +180,15 @@ WAVES = ["ck", "refd", "fb"] + [f"ph{k}" for k in range(8)] + ["inwin", "ckok", 
 
 
 def phase_errors(ref_edges, fb_edges, release):
-    """Per-cycle error t(fb) - t(ref) of the PFD inputs after release, and the edge times."""
+    """Per-cycle error t(fb) - t(ref) of the PFD inputs after release, and the edge times.
+
+    A feedback edge more than half a period before the first reference edge after release
+    still belongs to a reference edge before release: a line faster than the period at
+    release delivers it, and it is dropped so that each pair meets its own edges."""
     ref_edges = np.asarray(ref_edges)[np.asarray(ref_edges) > release]
     fb_edges = np.asarray(fb_edges)[np.asarray(fb_edges) > release]
+    if ref_edges.size:
+        fb_edges = fb_edges[fb_edges >= ref_edges[0] - PERIOD / 2]
     errors = measure.pair_errors(ref_edges, fb_edges, PERIOD)
     return ref_edges[:errors.size], errors
 

@@ -114,6 +114,13 @@ END_SNAP = 0.02
 # 0.15 ps and duties within 0.034% of it. Two runs a millivolt apart already differ by up to
 # 0.08 ps in one spacing, so a smaller size would buy little.
 CORRECTABLE = 2e-12
+# A die's own lock, its balance at the pins less its path share, moves its phases from the
+# zero-error lock by its sensitivities over at most the static error row's 4 ps. The phases
+# follow the line's whole delay: a lock error e moves each spacing by about e/8 and the wrap
+# by -7e/8, and the elements' own slopes differ by the current spread (about 10%), so over
+# 4 ps the straight line is out by about 0.05 ps in a spacing. A die further off fails the
+# bench, as it fails that row.
+OWN_LOCK_RANGE = 4e-12
 # vpb is solved for by bias points from a first step of VPB_STEP to within VPB_TOLERANCE, about
 # 0.01 ps of lock error; vctrl goes into the decks with 10 uV steps.
 VPB_STEP = 5e-3
@@ -129,10 +136,11 @@ SPREAD_INSTANCES = {"dactap_bias": "Xbias", "dactap_vtoi": "Xvtoi"}
 # A die's identical parallel fins in the edge path run as one instance with the mean of their
 # draws, to first order the same die. At ss on ten seeds this matched the split netlist within
 # 0.5 mV of lock, 0.13 ps of each die's worst spacing and 0.03% of its duty, at two thirds of the
-# run time. The bias, V-to-I and detector keep every instance: with the V-to-I merged too, its
+# run time. The bias and V-to-I keep every instance: with the V-to-I merged too, its
 # weak-inversion groups lost the second-order share of their draws, eight locks moved by 4.6 to
-# 22.4 mV and two dies went to another band.
-MERGED_CELLS = ("dactap_inbuf", "dactap_mcbl", "dactap_phgen", "dactap_tapbuf")
+# 22.4 mV and two dies went to another band. The detector's single-fin instances are merged
+# as the balance bench merges them.
+MERGED_CELLS = ("dactap_inbuf", "dactap_mcbl", "dactap_phgen", "dactap_tapbuf", "dactap_pfd")
 
 TAPS = [f"t{k}" for k in range(16)]
 WAVES = ["t16", "refd", "fb", "fbr"] + [f"ph{k}" for k in range(PHASES)] + TAPS
@@ -1314,25 +1322,27 @@ def print_steppings():
         print(f"{name} = {value}")
 
 
-def own_locks(run, dies, slopes):
+def own_locks(run, dies, slopes, levels):
     """Each die at its own lock: the detector and pump drawn for the die balance at its pins at
     the lock's band, pump code and vctrl (balance bench's deck), which moves the lock error
     t16 - refd to that balance less the die's path share; spacing and duty follow with the die's
     sensitivities, or the nominal line's where the die has too few levels for its own.
 
-    dies holds (seed, kept lock, band); seed None is the nominal die.
+    dies holds (seed, kept lock, band); seed None is the nominal die. levels holds the park and
+    slow levels that set the pump code's table.
     """
-    table = balance.code_table((runs.ROOT / "rtl" / "dactap_ctrl.sv").read_text())
+    tables = balance.code_tables((runs.ROOT / "rtl" / "dactap_ctrl.sv").read_text())
 
     def one(die):
         seed, found, band = die
-        point = balance.Point(table[band], band, found["vctrl"], found["vpb"], PERIOD)
+        code = balance.lock_code(tables, band, found["vctrl"], levels)
+        point = balance.Point(code, band, found["vctrl"], found["vpb"], PERIOD)
         folder = balance.die_run(run, seed, "balance-")
         at_pins, _ = balance.run_point(folder, balance.AT_PINS, point, False)
         error = at_pins - found["path"]
-        if abs(error) > CORRECTABLE:
+        if abs(error) > OWN_LOCK_RANGE:
             raise measure.MeasureError(f"{die_name(seed)}: its own lock lies {error * 1e12:+.2f} ps "
-                                       f"from zero error, past the {CORRECTABLE * 1e12:.0f} ps "
+                                       f"from zero error, past the {OWN_LOCK_RANGE * 1e12:.0f} ps "
                                        "that the sensitivities correct")
         own = found["slopes"] or slopes
         return {"vctrl": found["vctrl"], "error": error, "at_pins": at_pins,
@@ -1349,7 +1359,8 @@ def mismatch(run, corner, seeds=SEEDS):
     run.log(f"model lock at 2.4 GHz: band {band}, vctrl {centre:.4f} V; "
             f"seeds {', '.join(str(seed) for seed in seeds)}, "
             f"delvtrand sigma {draws.SIGMA * 1e3:.0f} mV")
-    line_model = jitter.read_params(runs.ROOT / "model" / "params" / f"{corner}.sv")["line"]
+    model_params = jitter.read_params(runs.ROOT / "model" / "params" / f"{corner}.sv")
+    line_model = model_params["line"]
     found = seeds_of(run, band, centre, DRAWN, seeds,
                      beside=lambda undrawn: spread(run.child("spread"), undrawn=undrawn),
                      bracket_for=model_bracket(line_model, run.vdd))
@@ -1365,7 +1376,8 @@ def mismatch(run, corner, seeds=SEEDS):
     dies = [(seed, verdict["kept"], verdict["kept_band"])
             for seed, verdict in zip((None,) + tuple(seeds), [nominal, *verdicts])
             if verdict["kept"] is not None]
-    owned = dict(zip([die[0] for die in dies], own_locks(run, dies, reference["slopes"])))
+    owned = dict(zip([die[0] for die in dies],
+                     own_locks(run, dies, reference["slopes"], model_params)))
     kept = [owned[seed] for seed, verdict in zip(seeds, verdicts) if verdict["kept"] is not None]
 
     # keep each seed's phases at its own lock beside the run for the datasheet's plots

@@ -102,12 +102,13 @@ def read_steppings(text, stepped_singular=False):
 
     A stepping that completes is fine. With stepped_singular, a singular matrix inside a gmin
     stepping is a hazard where that stepping, or a later one for the same point, completes,
-    and so is a gmin stepping that fails where a later stepping completes the same point. A
-    singular matrix anywhere else, a stepping that fails with none completed after it, and a
-    log that ends inside a stepping all fail.
+    and so is a gmin stepping that fails where a later stepping completes the same point, and
+    a singular matrix of Newton's own iterations where a stepping after it completes the point.
+    A singular matrix with no stepping completed after it, a stepping that fails with none
+    completed after it, and a log that ends inside a stepping all fail.
     """
     started, hazards = 0, []
-    kind, singular, failed = None, [], None
+    kind, singular, failed, direct = None, [], None, []
     for line in text.splitlines():
         lower = line.lower()
         if "stepping" in lower and "starting" in lower:
@@ -117,6 +118,8 @@ def read_steppings(text, stepped_singular=False):
             if kind is None:
                 raise SpiceDataError("ngspice completed a stepping it never started")
             hazards += [f"{kind} stepping passed '{matrix}' and completed" for matrix in singular]
+            hazards += [f"'{matrix}' before a {kind} stepping that completed" for matrix in direct]
+            direct = []
             if failed is not None:
                 hazards.append(f"'{failed}', then {kind} stepping completed")
             kind, singular, failed = None, [], None
@@ -126,11 +129,13 @@ def read_steppings(text, stepped_singular=False):
             failed = this if failed is None else f"{failed}; {this}"
             kind, singular = None, []
         if "singular matrix" in lower:
-            if not (stepped_singular and kind == "gmin"):
+            if not stepped_singular or kind == "source":
                 raise SpiceDataError("ngspice reported: " + line.strip())
-            singular.append(line.strip())
+            (singular if kind == "gmin" else direct).append(line.strip())
     if kind is not None:
         raise SpiceDataError(f"the log ends inside a {kind} stepping")
+    if direct:
+        raise SpiceDataError(f"ngspice reported: {direct[0]}, and no stepping completed after it")
     if failed is not None:
         raise SpiceDataError(f"ngspice reported: {failed}, and no later stepping completed")
     return Steppings(started, hazards)

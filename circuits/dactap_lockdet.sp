@@ -32,16 +32,12 @@ Npd5 d5 d4 vdd vdd pmos_lvt l=20n nfin=1
 Nnd5 d5 d4 vss vss nmos_lvt l=20n nfin=1
 Npd6 d6 d5 vdd vdd pmos_lvt l=20n nfin=1
 Nnd6 d6 d5 vss vss nmos_lvt l=20n nfin=1
-Npd7 d7 d6 vdd vdd pmos_lvt l=20n nfin=1
-Nnd7 d7 d6 vss vss nmos_lvt l=20n nfin=1
-Npd8 d8 d7 vdd vdd pmos_lvt l=20n nfin=1
-Nnd8 d8 d7 vss vss nmos_lvt l=20n nfin=1
 
 * stretch the clock pulse
 * These two stages are fast on the leading edge and slow on the trailing
 * edge. The clock stays high long enough to write the slave for a 20 ps pulse.
-Npd9 d9 d8 vdd vdd pmos_lvt l=20n nfin=1
-Nnd9 d9 d8 vss vss nmos_lvt l=20n nfin=2
+Npd9 d9 d6 vdd vdd pmos_lvt l=20n nfin=1
+Nnd9 d9 d6 vss vss nmos_lvt l=20n nfin=2
 Npd10 d10 d9 vdd vdd pmos_lvt l=20n nfin=2
 Nnd10 d10 d9 vss vss nmos_lvt l=20n nfin=1
 
@@ -51,10 +47,14 @@ Nnd11 clkb d10 vss vss nmos_lvt l=20n nfin=2
 Npd12 clk clkb vdd vdd pmos_lvt l=20n nfin=1
 Nnd12 clk clkb vss vss nmos_lvt l=20n nfin=1
 
-* trim loads, set the window to 34 ps at tt
+* trim loads, set the window to 27 ps at tt (24 ps with both pulses)
+* Six stages and 0.15 fF put the window both pulses see 4 to 8 ps over the
+* PFD's aligned pulse at every corner: a static error of 4 ps reads in, and
+* a lock pinned at a rail 3% short of the period reads out. 0.3 fF lost
+* 20 ps pulses at ss.
 * Capacitors, not gates tied across vss, which leave the model's internal node singular at the operating point.
-Ctr4 d4 vss {0.1f*cfac}
-Ctr6 d6 vss {0.1f*cfac}
+Ctr4 d4 vss {0.15f*cfac}
+Ctr6 d6 vss {0.15f*cfac}
 
 * master data
 * A separate inverter feeds the master, because the open master on d2 made
@@ -131,8 +131,6 @@ Cwd3 d3 vss {cwire}
 Cwd4 d4 vss {cwire}
 Cwd5 d5 vss {cwire}
 Cwd6 d6 vss {cwire}
-Cwd7 d7 vss {cwire}
-Cwd8 d8 vss {cwire}
 Cwd9 d9 vss {cwire}
 Cwd10 d10 vss {cwire}
 Cwclkb clkb vss {cwire}

@@ -44,22 +44,22 @@ module dactap_ctrl (
   // puts it below park again. Icarus takes no array parameter, so each table is one vector
   // with band 0 in the lowest bits.
   localparam logic [15:0] ICP_BELOW_PARK = {
-    2'd0, 2'd0, 2'd0, 2'd0,   // bands 7 to 4
-    2'd0, 2'd0, 2'd0, 2'd0    // bands 3 to 0
+    2'd0, 2'd1, 2'd1, 2'd1,   // bands 7 to 4
+    2'd1, 2'd2, 2'd2, 2'd2    // bands 3 to 0
   };
   localparam logic [15:0] ICP_ABOVE_PARK = {
-    2'd1, 2'd1, 2'd1, 2'd1,   // bands 7 to 4
-    2'd1, 2'd1, 2'd1, 2'd1    // bands 3 to 0
+    2'd2, 2'd2, 2'd2, 2'd2,   // bands 7 to 4
+    2'd3, 2'd3, 2'd3, 2'd3    // bands 3 to 0
   };
 
-  // A start between two bands locks below the slow level, where the pump's balance at code 0
-  // lies up to 19 ps off at ss, so these starts keep the codes of the old band table. At code 0
-  // the logic bench's die between bands 1 and 2 at ss locked 6 mV past the slow level, and the
-  // one between bands 3 and 4 at ff did not lock within 2000 cycles; band 1 keeps code 2, as
-  // at code 1 the ss die also locked past the slow level.
+  // A start between two bands locks below the slow level, where the line is steepest. These
+  // starts take the gain per cycle of the earlier band table (0.2 pF with 40, 80 and 120 uA),
+  // at the nearest code: with that table's code 0 the old pump's die between bands 1 and 2 at
+  // ss locked 6 mV past the slow level, and the one between bands 3 and 4 at ff did not lock
+  // within 2000 cycles.
   localparam logic [15:0] ICP_OUTSIDE_GUARD = {
-    2'd0, 2'd1, 2'd0, 2'd0,   // bands 7 to 4
-    2'd1, 2'd1, 2'd2, 2'd2    // bands 3 to 0
+    2'd1, 2'd3, 2'd1, 2'd1,   // bands 7 to 4
+    2'd3, 2'd3, 2'd3, 2'd3    // bands 3 to 0
   };
 
   // preset codes

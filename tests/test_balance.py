@@ -106,11 +106,30 @@ def test_balance_outside_the_span_gives_its_estimate():
 
 
 def test_balance_bent_curve_fails():
+    # charge per skew of 120 and 40 uA, three-fold, in both orders
     skews = np.array([-5, 0, 5]) * PS
     charges = 80e-6 * skews
-    charges[1] += 0.2 * 80e-6 * 5 * PS
+    charges[1] += 0.5 * 80e-6 * 5 * PS
     with pytest.raises(MeasureError):
         balance.balance(skews, charges)
+    charges = 80e-6 * skews
+    charges[1] -= 0.5 * 80e-6 * 5 * PS
+    with pytest.raises(MeasureError):
+        balance.balance(skews, charges)
+
+
+def test_balance_kink_reads_the_zero_between_its_compares():
+    # 100 uA a second of skew above the middle compare and 75 uA below it, zero at +1 ps; the
+    # straight line through the three would put it at +0.90 ps
+    skews = np.array([-2.5, 0, 2.5]) * PS
+    charges = np.where(skews > 0, 100e-6 * (skews - 1 * PS), 75e-6 * skews - 100e-18)
+    zero, gain = balance.balance(skews, charges)
+    assert zero == pytest.approx(1 * PS, abs=0.001 * PS)
+    assert gain == pytest.approx(np.polyfit(skews, charges, 1)[0], rel=1e-9)
+    # the same below the middle compare
+    charges = np.where(skews < 0, 100e-6 * (skews + 1 * PS), 75e-6 * skews + 100e-18)
+    zero, _ = balance.balance(skews, charges)
+    assert zero == pytest.approx(-1 * PS, abs=0.001 * PS)
 
 
 def test_balance_garbled_input_fails():
@@ -181,6 +200,21 @@ def test_code_tables_read_the_logic():
                             " 2'd0, 2'd0, 2'd0, 2'd0\n};")
 
 
+def test_lock_code_by_side_of_park():
+    tables = {"below_park": [0, 1, 2, 3, 0, 1, 2, 3], "above_park": [3, 2, 1, 0, 3, 2, 1, 0],
+              "outside_guard": [1, 1, 1, 1, 2, 2, 2, 2]}
+    levels = {"park_v": 0.35, "slow_v": 0.18}
+    assert balance.lock_code(tables, 1, 0.30, levels) == 1
+    assert balance.lock_code(tables, 1, 0.40, levels) == 2
+    assert balance.lock_code(tables, 2, 0.40, levels) == 1
+    assert balance.lock_code(tables, 5, 0.15, levels) == 2
+    assert balance.lock_code(tables, 5, 0.20, levels) == 1
+    with pytest.raises(MeasureError):
+        balance.lock_code(tables, 1, 0.30, {"park_v": None, "slow_v": 0.18})
+    with pytest.raises(MeasureError):
+        balance.lock_code(tables, 1, 0.30, {"park_v": 0.35})
+
+
 def test_served_bands_and_codes():
     # band k runs 16 elements of (20 + 5 k) ps less 10 ps per volt above 0.15 V
     def delay(band, vctrl):
@@ -223,3 +257,37 @@ def test_drawn_cells_keep_their_names():
     assert balance.drawn_cells(cells, 4) != drawn
     with pytest.raises(MeasureError):
         balance.drawn_cells(cells.replace("dactap_pfd", "dactap_other"), 3)
+
+
+class FakeRun:
+    """Runs that fail wherever the deck holds one of the failing words."""
+
+    def __init__(self, failing):
+        self.failing, self.decks, self.lines = failing, [], []
+
+    def simulate(self, name, text, stop, stepped_singular=False):
+        self.decks.append((name, text))
+        if any(word in text for word in self.failing):
+            raise balance.spicedata.SpiceDataError(f"ngspice exited 1 on {name}")
+        return "ok"
+
+    def log(self, line):
+        self.lines.append(line)
+
+
+def test_simulate_point_takes_a_failed_point_again_without_noopiter():
+    run = FakeRun(["noopiter"])
+    assert balance.simulate_point(run, "p", ".options noopiter\n", 1e-9) == "ok"
+    assert [name for name, _ in run.decks] == ["p", "p-newton"]
+    assert "noopiter" not in run.decks[1][1]
+    # a deck that passes runs once
+    run = FakeRun([])
+    balance.simulate_point(run, "p", ".options noopiter\n", 1e-9)
+    assert len(run.decks) == 1
+
+
+def test_simulate_point_fails_when_both_runs_fail():
+    with pytest.raises(balance.spicedata.SpiceDataError):
+        balance.simulate_point(FakeRun([".options"]), "p", ".options noopiter\n", 1e-9)
+    with pytest.raises(balance.spicedata.SpiceDataError):
+        balance.simulate_point(FakeRun([".options"]), "p", ".options\n", 1e-9)

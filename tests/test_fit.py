@@ -473,6 +473,21 @@ def test_phase_errors_pair_after_release():
     assert np.allclose(errors, -3 * PS)
 
 
+def test_phase_errors_drop_a_feedback_edge_of_an_earlier_reference():
+    period = loop_bench.PERIOD
+    ref = 1.0e-9 + np.arange(6) * period
+    early = ref[0] - 0.7 * period
+    # a feedback edge of the reference edge before release, then edges 4 ps late
+    times, errors = loop_bench.phase_errors(ref, np.r_[early, ref + 4 * PS], 0.2e-9)
+    assert times[0] == pytest.approx(ref[0]) and np.allclose(errors, 4 * PS)
+    # edges 4 ps early keep their sign and their first pair
+    times, errors = loop_bench.phase_errors(ref, np.r_[early, ref - 4 * PS], 0.2e-9)
+    assert errors.size == 6 and np.allclose(errors, -4 * PS)
+    # a feedback edge missing after release still fails, not shifted into a pass
+    with pytest.raises(MeasureError):
+        loop_bench.phase_errors(ref, ref[1:] + 0.6 * period, 0.2e-9)
+
+
 def test_bias_point_deck_drives_every_static_input():
     deck = loop_bench.bias_point_deck(0.3, 2)
     for name in ("bias_en", "pump_en", "park", "fast", "slow", "i0", "i1", "up", "dn"):

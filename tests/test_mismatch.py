@@ -1210,3 +1210,33 @@ def test_the_path_share_skips_a_last_edge_whose_dummy_is_cut_off():
     edges["fb"] = np.array([])
     with pytest.raises(MeasureError):
         mismatch.path_share(edges, 0.0, mismatch.COLD.stop)
+
+
+# each die at its own lock
+def own_lock_case(monkeypatch, at_pins):
+    import balance
+    monkeypatch.setattr(balance, "lock_code", lambda tables, band, vctrl, levels: 2)
+    monkeypatch.setattr(balance, "die_run", lambda run, seed, prefix: seed)
+    monkeypatch.setattr(balance, "run_point",
+                        lambda folder, deck, point, through_line: (at_pins[folder], 1.0))
+    slopes = {"spacing": 0.5, "duty": -0.1}
+    found = {"vctrl": 0.33, "vpb": 0.3, "path": -0.2e-12, "spacing": 2.0e-12, "duty": 0.01,
+             "slopes": None}
+    return mismatch.own_locks(None, [(None, found, 1), (3, dict(found, slopes=slopes), 1)],
+                              {"spacing": 0.25, "duty": 0.2}, {})
+
+
+def test_own_lock_moves_each_die_by_its_balance_with_its_own_or_the_nominal_slopes(monkeypatch):
+    nominal, die = own_lock_case(monkeypatch, {None: 1.3e-12, 3: -3.2e-12})
+    # the error is the balance at the pins less the path share, in both signs
+    assert nominal["error"] == pytest.approx(1.5e-12) and die["error"] == pytest.approx(-3.0e-12)
+    # the nominal die has no slopes of its own and takes the reference's
+    assert nominal["spacing"] == pytest.approx(2.0e-12 + 1.5e-12 * 0.25)
+    assert die["spacing"] == pytest.approx(2.0e-12 - 3.0e-12 * 0.5)
+    assert die["duty"] == pytest.approx(0.01 + 3.0e-12 * 0.1) and die["code"] == 2
+
+
+@pytest.mark.parametrize("at_pins", [4.5e-12, -4.5e-12])
+def test_own_lock_past_the_static_error_limit_fails(monkeypatch, at_pins):
+    with pytest.raises(MeasureError):
+        own_lock_case(monkeypatch, {None: 0.0, 3: at_pins})

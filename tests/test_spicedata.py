@@ -113,6 +113,37 @@ def test_a_singular_matrix_in_a_stepping_that_fails_or_outside_one_fails():
         spicedata.check_log(unfinished, 1.8625e-9, stepped_singular=True)
 
 
+NEWTON_SINGULAR = """\
+reached = 1.8206E-09
+Warning: singular matrix:  check nodes n.xcp.nuc5n#t and xcp.upd
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_a_singular_matrix_of_newton_that_a_later_stepping_completes_is_a_hazard():
+    found = spicedata.check_log(NEWTON_SINGULAR, 1.8206e-9, stepped_singular=True)
+    assert found.started == 1 and len(found.hazards) == 1
+    assert "xcp.upd" in found.hazards[0] and "gmin stepping that completed" in found.hazards[0]
+    with pytest.raises(SpiceDataError):
+        spicedata.check_log(NEWTON_SINGULAR, 1.8206e-9)
+    # the stepping after it fails, or none follows, or it comes after the last completion
+    failed = NEWTON_SINGULAR.replace("Note: Dynamic gmin stepping completed",
+                                     "Warning: Dynamic gmin stepping failed")
+    after = NEWTON_SINGULAR + "Warning: singular matrix:  check node x\n"
+    for text in (failed, NEWTON_SINGULAR.split("Note: Starting")[0], after):
+        with pytest.raises(SpiceDataError):
+            spicedata.check_log(text, 1.8206e-9, stepped_singular=True)
+
+
+def test_a_singular_matrix_inside_a_source_stepping_fails():
+    text = "Note: Starting source stepping\nWarning: singular matrix:  check node x\n" \
+           "Note: Source stepping completed\n"
+    with pytest.raises(SpiceDataError):
+        spicedata.read_steppings(text, True)
+
+
 # steppings of an operating point
 def test_a_stepping_that_passes_a_singular_matrix_and_completes_is_a_reported_hazard():
     text = (CASES / "log_stepped_singular.txt").read_text()

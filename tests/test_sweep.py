@@ -50,10 +50,11 @@ def test_guard_takes_the_longer_cap_either_way():
 
 
 def test_loop_figures_of_a_committed_set():
-    print("loop figures: tt at 1.6 GHz, band 7, code 0, 0.381 V, near 29 MHz")
+    # code 0 is 47 uA on 0.35 pF since the pump's balance pass (29 MHz with 40 uA on 0.2 pF)
+    print("loop figures: tt at 1.6 GHz, band 7, code 0, 0.381 V, near 18 MHz")
     params = jitter.read_params(ROOT / "model" / "params" / "tt.sv")
     figures = sweep.loop_figures(params, 7.0, 0.0, 0.380877, 1.6e9)
-    assert 25e6 < figures["bandwidth"] < 33e6
+    assert 16e6 < figures["bandwidth"] < 21e6
     assert 0 < figures["guard"] < 1
 
 

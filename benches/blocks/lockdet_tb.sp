@@ -121,7 +121,7 @@ foreach name window_up_ps window_dn_ps window_both_ps
   if kind = 1
     let aup = 0
   end
-  let low = 20e-12
+  let low = 12e-12
   let high = 60e-12
   let step = 0
   while step < 8

@@ -95,31 +95,31 @@ package dactap_params;
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 1.761396e-13;
+  localparam real C_CTRL = 3.040652e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 5.517295e+01;
-  localparam real PUMP_CAP_DN = 5.434491e+01;
+  localparam real PUMP_CAP_UP = 5.077821e+01;
+  localparam real PUMP_CAP_DN = 5.487474e+01;
   localparam real PARK_V = 3.693670e-01;
-  localparam real PARK_R = 4.187854e+03;
+  localparam real PARK_R = 4.187850e+03;
   localparam real FAST_V = 4.198470e-01;
   localparam real FAST_R = 4.197712e+03;
   localparam real SLOW_V = 1.856850e-01;
   localparam real SLOW_R = 3.987565e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.623326e-05 : power == 1 ? 2.296616e-05 : -4.262134e-04;
-      2'd1: return power == 0 ? 8.953309e-05 : power == 1 ? 4.191474e-05 : -6.346085e-04;
-      2'd2: return power == 0 ? 1.331146e-04 : power == 1 ? 7.584395e-05 : -9.245771e-04;
-      2'd3: return power == 0 ? 1.761294e-04 : power == 1 ? 9.644241e-05 : -1.171857e-03;
+      2'd0: return power == 0 ? 5.094156e-05 : power == 1 ? 8.408924e-06 : -1.825100e-04;
+      2'd1: return power == 0 ? 8.745185e-05 : power == 1 ? 1.950085e-05 : -3.002781e-04;
+      2'd2: return power == 0 ? 1.083728e-04 : power == 1 ? 3.171391e-05 : -3.199367e-04;
+      2'd3: return power == 0 ? 1.387733e-04 : power == 1 ? 5.023709e-05 : -2.489898e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.466363e-05 : power == 1 ? 2.028870e-06 : -3.159098e-04;
-      2'd1: return power == 0 ? 9.008938e-05 : power == 1 ? 8.280002e-07 : -5.333955e-04;
-      2'd2: return power == 0 ? 1.363118e-04 : power == 1 ? 1.021091e-05 : -8.675631e-04;
-      2'd3: return power == 0 ? 1.812036e-04 : power == 1 ? 2.174632e-05 : -1.140125e-03;
+      2'd0: return power == 0 ? 5.540632e-05 : power == 1 ? 8.955483e-06 : -1.284136e-04;
+      2'd1: return power == 0 ? 9.296037e-05 : power == 1 ? 2.110641e-05 : -1.918480e-04;
+      2'd2: return power == 0 ? 1.132845e-04 : power == 1 ? 2.935927e-05 : -1.639545e-04;
+      2'd3: return power == 0 ? 1.419079e-04 : power == 1 ? 4.584568e-05 : -1.304181e-06;
       default: return 0.0;
     endcase
   endfunction
@@ -129,13 +129,13 @@ package dactap_params;
   localparam real INBUF_DELAY = 1.233096e+01;
   localparam real PHGEN_DELAY = 8.583285e+00;
   localparam real TAPBUF_DELAY = 1.058954e+01;
-  localparam real PFD_DELAY_UP = 9.663928e+00;
-  localparam real PFD_DELAY_DN = 1.033607e+01;
-  localparam real PFD_RESET_DELAY = 2.111289e+01;
-  localparam real WINDOW = 2.709984e+01;
-  localparam real CKOK_FALL = 8.493070e+02;
-  localparam real CKOK_RISE = 4.845104e+01;
-  localparam real RELEASE_DELAY = 2.273733e+01;
-  localparam real ARM_DELAY = 2.219608e+01;
-  localparam real DIV_DELAY = 4.728351e+01;
+  localparam real PFD_DELAY_UP = 9.856480e+00;
+  localparam real PFD_DELAY_DN = 1.014352e+01;
+  localparam real PFD_RESET_DELAY = 1.586398e+01;
+  localparam real WINDOW = 1.943118e+01;
+  localparam real CKOK_FALL = 8.492389e+02;
+  localparam real CKOK_RISE = 4.843250e+01;
+  localparam real RELEASE_DELAY = 2.274293e+01;
+  localparam real ARM_DELAY = 2.222107e+01;
+  localparam real DIV_DELAY = 4.730647e+01;
 endpackage

@@ -95,31 +95,31 @@ package dactap_params;
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 2.361436e-13;
+  localparam real C_CTRL = 4.084018e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 8.200527e+01;
-  localparam real PUMP_CAP_DN = 8.773909e+01;
+  localparam real PUMP_CAP_UP = 1.003660e+02;
+  localparam real PUMP_CAP_DN = 9.459050e+01;
   localparam real PARK_V = 3.278080e-01;
-  localparam real PARK_R = 6.256679e+03;
+  localparam real PARK_R = 6.256632e+03;
   localparam real FAST_V = 3.760890e-01;
-  localparam real FAST_R = 6.023066e+03;
-  localparam real SLOW_V = 1.658230e-01;
-  localparam real SLOW_R = 5.627031e+03;
+  localparam real FAST_R = 6.022928e+03;
+  localparam real SLOW_V = 1.658260e-01;
+  localparam real SLOW_R = 5.626696e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.918818e-05 : power == 1 ? -3.111277e-05 : -4.031142e-04;
-      2'd1: return power == 0 ? 9.817829e-05 : power == 1 ? 3.619796e-08 : -5.789535e-04;
-      2'd2: return power == 0 ? 1.476231e-04 : power == 1 ? 5.422327e-05 : -7.562620e-04;
-      2'd3: return power == 0 ? 1.960804e-04 : power == 1 ? 1.115670e-04 : -8.580799e-04;
+      2'd0: return power == 0 ? 5.053217e-05 : power == 1 ? 1.640932e-05 : -1.065309e-04;
+      2'd1: return power == 0 ? 8.342855e-05 : power == 1 ? 3.619370e-05 : -2.009140e-04;
+      2'd2: return power == 0 ? 1.038116e-04 : power == 1 ? 5.240187e-05 : -2.721702e-04;
+      2'd3: return power == 0 ? 1.381543e-04 : power == 1 ? 7.581408e-05 : -4.171637e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.693370e-05 : power == 1 ? 3.509803e-05 : -3.306818e-04;
-      2'd1: return power == 0 ? 9.430646e-05 : power == 1 ? 4.153876e-05 : -6.798668e-04;
-      2'd2: return power == 0 ? 1.407696e-04 : power == 1 ? 4.896540e-05 : -1.028600e-03;
-      2'd3: return power == 0 ? 1.850343e-04 : power == 1 ? 6.252695e-05 : -1.295723e-03;
+      2'd0: return power == 0 ? 5.050949e-05 : power == 1 ? 2.853883e-05 : -9.448777e-05;
+      2'd1: return power == 0 ? 8.360781e-05 : power == 1 ? 4.407535e-05 : -2.096039e-04;
+      2'd2: return power == 0 ? 1.038005e-04 : power == 1 ? 5.450505e-05 : -2.901792e-04;
+      2'd3: return power == 0 ? 1.384420e-04 : power == 1 ? 7.443890e-05 : -4.540763e-04;
       default: return 0.0;
     endcase
   endfunction
@@ -129,13 +129,13 @@ package dactap_params;
   localparam real INBUF_DELAY = 1.869421e+01;
   localparam real PHGEN_DELAY = 1.348277e+01;
   localparam real TAPBUF_DELAY = 2.395085e+01;
-  localparam real PFD_DELAY_UP = 9.666797e+00;
-  localparam real PFD_DELAY_DN = 1.033320e+01;
-  localparam real PFD_RESET_DELAY = 3.691771e+01;
-  localparam real WINDOW = 4.983412e+01;
-  localparam real CKOK_FALL = 1.629063e+03;
-  localparam real CKOK_RISE = 9.541470e+01;
-  localparam real RELEASE_DELAY = 3.568404e+01;
-  localparam real ARM_DELAY = 3.530120e+01;
-  localparam real DIV_DELAY = 8.568360e+01;
+  localparam real PFD_DELAY_UP = 9.847930e+00;
+  localparam real PFD_DELAY_DN = 1.015207e+01;
+  localparam real PFD_RESET_DELAY = 2.652863e+01;
+  localparam real WINDOW = 3.847708e+01;
+  localparam real CKOK_FALL = 1.629036e+03;
+  localparam real CKOK_RISE = 9.539723e+01;
+  localparam real RELEASE_DELAY = 3.573329e+01;
+  localparam real ARM_DELAY = 3.534302e+01;
+  localparam real DIV_DELAY = 8.572187e+01;
 endpackage

@@ -95,31 +95,31 @@ package dactap_params;
   endfunction
 
   // pump and control node
-  localparam real C_CTRL = 2.060681e-13;
+  localparam real C_CTRL = 3.561929e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 6.555683e+01;
-  localparam real PUMP_CAP_DN = 6.701039e+01;
+  localparam real PUMP_CAP_UP = 6.946469e+01;
+  localparam real PUMP_CAP_DN = 6.757789e+01;
   localparam real PARK_V = 3.494250e-01;
-  localparam real PARK_R = 5.098508e+03;
+  localparam real PARK_R = 5.098503e+03;
   localparam real FAST_V = 3.984840e-01;
   localparam real FAST_R = 5.037535e+03;
   localparam real SLOW_V = 1.759790e-01;
-  localparam real SLOW_R = 4.758198e+03;
+  localparam real SLOW_R = 4.758189e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.854464e-05 : power == 1 ? -1.114521e-05 : -3.390819e-04;
-      2'd1: return power == 0 ? 9.618236e-05 : power == 1 ? 8.410161e-06 : -5.710000e-04;
-      2'd2: return power == 0 ? 1.441787e-04 : power == 1 ? 4.897841e-05 : -8.141329e-04;
-      2'd3: return power == 0 ? 1.912252e-04 : power == 1 ? 8.244236e-05 : -9.881210e-04;
+      2'd0: return power == 0 ? 5.093367e-05 : power == 1 ? 6.238397e-06 : -1.216021e-04;
+      2'd1: return power == 0 ? 8.782396e-05 : power == 1 ? 1.817988e-05 : -2.658561e-04;
+      2'd2: return power == 0 ? 1.113212e-04 : power == 1 ? 3.029862e-05 : -3.664035e-04;
+      2'd3: return power == 0 ? 1.508571e-04 : power == 1 ? 4.667081e-05 : -5.414258e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.698364e-05 : power == 1 ? 1.935855e-05 : -2.106210e-04;
-      2'd1: return power == 0 ? 9.547387e-05 : power == 1 ? 3.137966e-05 : -5.197131e-04;
-      2'd2: return power == 0 ? 1.439373e-04 : power == 1 ? 4.063471e-05 : -8.563844e-04;
-      2'd3: return power == 0 ? 1.906919e-04 : power == 1 ? 5.012052e-05 : -1.129508e-03;
+      2'd0: return power == 0 ? 5.401871e-05 : power == 1 ? 1.623935e-05 : -9.424477e-05;
+      2'd1: return power == 0 ? 9.292458e-05 : power == 1 ? 2.670842e-05 : -2.460498e-04;
+      2'd2: return power == 0 ? 1.169450e-04 : power == 1 ? 3.260625e-05 : -3.455622e-04;
+      2'd3: return power == 0 ? 1.569017e-04 : power == 1 ? 4.441295e-05 : -4.989158e-04;
       default: return 0.0;
     endcase
   endfunction
@@ -129,13 +129,13 @@ package dactap_params;
   localparam real INBUF_DELAY = 1.495204e+01;
   localparam real PHGEN_DELAY = 1.100599e+01;
   localparam real TAPBUF_DELAY = 1.559077e+01;
-  localparam real PFD_DELAY_UP = 9.680828e+00;
-  localparam real PFD_DELAY_DN = 1.031917e+01;
-  localparam real PFD_RESET_DELAY = 2.731603e+01;
-  localparam real WINDOW = 3.565324e+01;
-  localparam real CKOK_FALL = 1.190840e+03;
-  localparam real CKOK_RISE = 6.960822e+01;
-  localparam real RELEASE_DELAY = 2.783860e+01;
-  localparam real ARM_DELAY = 2.726694e+01;
-  localparam real DIV_DELAY = 6.274415e+01;
+  localparam real PFD_DELAY_UP = 9.861547e+00;
+  localparam real PFD_DELAY_DN = 1.013845e+01;
+  localparam real PFD_RESET_DELAY = 1.998564e+01;
+  localparam real WINDOW = 2.717157e+01;
+  localparam real CKOK_FALL = 1.190813e+03;
+  localparam real CKOK_RISE = 6.955875e+01;
+  localparam real RELEASE_DELAY = 2.787065e+01;
+  localparam real ARM_DELAY = 2.732115e+01;
+  localparam real DIV_DELAY = 6.279412e+01;
 endpackage

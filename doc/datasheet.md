@@ -44,60 +44,60 @@ Registers are 8 bits wide, written on the rising edge of `ck4` with `we` high an
 
 ## Pump code table
 
-The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point, and the loop's bandwidth is about G fin / 2 pi. The control capacitor is 0.2 pF times cfac. The line's slope below park is two to three times that above it, so the logic sets the pump code from the band and from the side of park on which the search leaves the lock: above park after the centre move (the next band up is early at its fast level), below park otherwise, a move to another band at the edge checks included. A start between two bands, whose lock lies below the slow level, keeps the codes of the earlier band table, on which the logic bench's dies between bands lock: at code 0 the die between bands 1 and 2 at ss locked 6 mV past the slow level and the one between bands 3 and 4 at ff did not lock.
+The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point, and the loop's bandwidth is about G fin / 2 pi. The control capacitor is 0.35 pF times cfac, and the pump's codes 0 to 3 give 47, 76, 94 and 123 uA (16, 26, 32 and 42 units of 2.9 uA; block `dactap_cp`). The line's slope below park is two to three times that above it, so the logic sets the pump code from the band and from the side of park on which the search leaves the lock: above park after the centre move (the next band up is early at its fast level), below park otherwise, a move to another band at the edge checks included. A start between two bands, whose lock lies below the slow level where the line is steepest, takes the gain per cycle of the earlier band table (0.2 pF with 40, 80 and 120 uA) at the nearest code.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Below park | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Above park | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| Outside the guard | 2 | 2 | 1 | 1 | 0 | 0 | 1 | 0 |
+| Below park | 2 | 2 | 2 | 1 | 1 | 1 | 1 | 0 |
+| Above park | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 |
+| Outside the guard | 3 | 3 | 3 | 3 | 1 | 1 | 3 | 1 |
 
-The first two rows come from `tools/pump_parts.py`, which reads the committed parameter sets, predicts the search's band and side at every step of `make sweep` from 1.6 to 2.4 GHz from the line's delay at the park and fast levels, and takes for each band and side the code whose worst lock point lies least outside 35 to 70 MHz, then the one whose worst point lies nearest the middle of that range; a band with no lock point takes the code of its nearest band on the same side. Once the parameter sets are made again, the tool prints the two tables to copy into `rtl/dactap_ctrl.sv`. The choice rests on the worst point of each band and side, so it moves only when a point crosses a range end.
+The first two rows come from `tools/pump_parts.py`, which reads the committed parameter sets, predicts the search's band and side at every step of `make sweep` from 1.6 to 2.4 GHz from the line's delay at the park and fast levels, and takes for each band and side the code whose worst lock point lies least outside 35 to 70 MHz, then the one whose worst point lies nearest the middle of that range; a band with no lock point takes the code of its nearest band on the same side. Once the parameter sets are made again, the tool prints the two tables to copy into `rtl/dactap_ctrl.sv`.
 
 | Lock point (sweep) | tt | ss | ff |
 |---|---|---|---|
-| 1.6 GHz: band, code, G, bandwidth | 7, 1, 0.228, 58 MHz | 3, 0, 0.160, 41 MHz | 7, 0, 0.406, 103 MHz |
-| 2.01 GHz: band, code, G, bandwidth | 4, 0, 0.165, 53 MHz | 2, 1, 0.149, 48 MHz | 7, 0, 0.234, 75 MHz |
-| 2.4 GHz: band, code, G, bandwidth | 3, 1, 0.135, 51 MHz | 1, 1, 0.112, 43 MHz | 6, 1, 0.155, 59 MHz |
+| 1.6 GHz: band, code, G, bandwidth | 7, 2, 0.162, 41 MHz | 3, 1, 0.164, 42 MHz | 7, 0, 0.316, 80 MHz |
+| 2.01 GHz: band, code, G, bandwidth | 4, 1, 0.187, 60 MHz | 2, 3, 0.130, 42 MHz | 7, 0, 0.166, 53 MHz |
+| 2.4 GHz: band, code, G, bandwidth | 3, 3, 0.130, 50 MHz | 1, 3, 0.098, 38 MHz | 6, 2, 0.116, 44 MHz |
 
-From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at 39 steps at tt, 36 at ss and 15 at ff (`make sweep`, model, log `build/sweep-icp.log`). Two causes hold the rest outside, and no code choice mends either. Code 1 carries twice the current of code 0, as wide a step as the range, so a lock point where code 0 gives 35 MHz has no margin on either code; such points lie within about 10 mV of park, just above it at tt and ff (72 to 77 MHz on code 1) and just below it at ss (32 to 35 MHz on code 0), and no trial of the search falls there. At ff from 1.6 to 2.03 GHz the lock lies deep below park in band 7, where code 0, the lowest, gives 71 to 104 MHz; holding 70 MHz there takes about two thirds of code 0's current. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.58 of T/16 (ff at 1.665 GHz). Pending row `loop_gain_least`.
+From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at all 42 steps at tt, 41 at ss and 24 at ff (`make sweep` on the committed parameter sets, model, log `build/sweep.log` of that design run). The step outside at ss is 1.682 GHz in band 3 below park on code 1 (33.1 MHz); code 2 there would give 41 MHz, but band 3 below park at tt, 2.20 to 2.31 GHz, reads 44 to 62 MHz on code 1 and would reach 76 MHz on code 2, and the table holds one code per band and side for every die. At ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 80 down to 30 MHz: 1.6 to 1.84 GHz lie above 70 MHz (71 to 80 MHz), 2.135 and 2.157 GHz below 35 MHz (33.4 and 29.7 MHz), and 2.267 GHz, in band 6 below park on code 1, reads 70.65 MHz (the tool's prediction from the check levels alone gave 69.6 MHz). A ratio of 2.7 over one cell of the table is wider than the range's 2, so no code of one cell holds it; a search trial between the slow level and park, which tells the two halves of a band below park apart, is the next step. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.61 of T/16 (ss at 2.03 GHz). Pending row `loop_gain_least`.
 
-Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the same fits, `tools/pump_table.py --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
+Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the parameter sets of the design runs `signoff sim signoff/dactap.toml model --corner CORNER --out build/signoff/params-CORNER`, `tools/pump_table.py --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
 
 | Band | Code | tt (MHz) | ss (MHz) | ff (MHz) |
 |---|---|---|---|---|
-| 0 | 0 | 70 to 22 | 42 to 21 | 80 to 22 |
-| 0 | 1 | 137 to 44 | 85 to 42 | 173 to 44 |
-| 0 | 2 | 201 to 67 | 125 to 63 | 253 to 67 |
-| 0 | 3 | 267 to 89 | 165 to 84 | 337 to 88 |
-| 1 | 0 | 73 to 23 | 44 to 22 | 84 to 23 |
-| 1 | 1 | 143 to 47 | 89 to 44 | 180 to 46 |
-| 1 | 2 | 209 to 70 | 131 to 66 | 263 to 69 |
-| 1 | 3 | 277 to 93 | 173 to 88 | 350 to 91 |
-| 2 | 0 | 74 to 24 | 45 to 22 | 84 to 24 |
-| 2 | 1 | 145 to 48 | 90 to 45 | 182 to 48 |
-| 2 | 2 | 213 to 72 | 132 to 68 | 266 to 72 |
-| 2 | 3 | 283 to 96 | 174 to 90 | 355 to 95 |
-| 3 | 0 | 75 to 24 | 46 to 22 | 86 to 24 |
-| 3 | 1 | 147 to 49 | 92 to 45 | 185 to 48 |
-| 3 | 2 | 215 to 74 | 135 to 69 | 270 to 73 |
-| 3 | 3 | 286 to 98 | 178 to 91 | 360 to 97 |
-| 4 | 0 | 75 to 24 | 45 to 23 | 86 to 25 |
-| 4 | 1 | 147 to 49 | 90 to 46 | 185 to 49 |
-| 4 | 2 | 215 to 74 | 132 to 69 | 271 to 74 |
-| 4 | 3 | 285 to 99 | 175 to 92 | 361 to 98 |
-| 5 | 0 | 76 to 25 | 45 to 23 | 87 to 25 |
-| 5 | 1 | 148 to 50 | 90 to 46 | 186 to 50 |
-| 5 | 2 | 216 to 75 | 132 to 70 | 272 to 75 |
-| 5 | 3 | 287 to 100 | 174 to 93 | 363 to 99 |
-| 6 | 0 | 75 to 25 | 45 to 23 | 87 to 25 |
-| 6 | 1 | 147 to 50 | 91 to 46 | 187 to 50 |
-| 6 | 2 | 215 to 76 | 133 to 69 | 273 to 76 |
-| 6 | 3 | 285 to 101 | 176 to 92 | 365 to 100 |
-| 7 | 0 | 75 to 25 | 44 to 23 | 87 to 26 |
-| 7 | 1 | 147 to 51 | 89 to 46 | 188 to 51 |
-| 7 | 2 | 215 to 76 | 131 to 70 | 274 to 76 |
-| 7 | 3 | 285 to 102 | 173 to 93 | 366 to 101 |
+| 0 | 0 | 50 to 14 | 29 to 13 | 70 to 15 |
+| 0 | 1 | 82 to 24 | 46 to 21 | 118 to 26 |
+| 0 | 2 | 103 to 31 | 57 to 27 | 147 to 32 |
+| 0 | 3 | 136 to 42 | 74 to 36 | 192 to 41 |
+| 1 | 0 | 51 to 15 | 30 to 14 | 73 to 16 |
+| 1 | 1 | 86 to 26 | 49 to 22 | 123 to 27 |
+| 1 | 2 | 106 to 32 | 60 to 28 | 152 to 33 |
+| 1 | 3 | 142 to 44 | 78 to 37 | 199 to 42 |
+| 2 | 0 | 52 to 15 | 30 to 14 | 74 to 16 |
+| 2 | 1 | 87 to 26 | 49 to 23 | 124 to 28 |
+| 2 | 2 | 109 to 33 | 60 to 29 | 154 to 34 |
+| 2 | 3 | 144 to 45 | 78 to 38 | 202 to 44 |
+| 3 | 0 | 53 to 16 | 31 to 14 | 75 to 17 |
+| 3 | 1 | 88 to 27 | 50 to 23 | 126 to 28 |
+| 3 | 2 | 110 to 34 | 61 to 29 | 157 to 35 |
+| 3 | 3 | 146 to 46 | 80 to 39 | 205 to 45 |
+| 4 | 0 | 53 to 16 | 30 to 14 | 75 to 17 |
+| 4 | 1 | 88 to 27 | 49 to 23 | 126 to 29 |
+| 4 | 2 | 110 to 34 | 60 to 29 | 157 to 36 |
+| 4 | 3 | 146 to 46 | 79 to 39 | 205 to 45 |
+| 5 | 0 | 53 to 16 | 30 to 14 | 75 to 17 |
+| 5 | 1 | 89 to 27 | 49 to 24 | 127 to 29 |
+| 5 | 2 | 110 to 35 | 60 to 30 | 158 to 36 |
+| 5 | 3 | 147 to 47 | 78 to 39 | 207 to 46 |
+| 6 | 0 | 53 to 16 | 31 to 14 | 76 to 17 |
+| 6 | 1 | 88 to 28 | 50 to 23 | 128 to 30 |
+| 6 | 2 | 110 to 35 | 61 to 29 | 158 to 36 |
+| 6 | 3 | 146 to 47 | 79 to 39 | 208 to 46 |
+| 7 | 0 | 53 to 16 | 30 to 14 | 76 to 17 |
+| 7 | 1 | 88 to 28 | 49 to 24 | 128 to 30 |
+| 7 | 2 | 110 to 35 | 59 to 29 | 159 to 37 |
+| 7 | 3 | 146 to 47 | 78 to 39 | 208 to 47 |
 
 ### Pump balance
 

@@ -158,3 +158,21 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The logic bench's frequency step at 1.6 GHz failed its own premise at ff on the new parameter sets: band 7 reaches the new period (`make logic`, `build/logic.log` of that design run) | The case steps the input from 1.6 to 2.4 GHz to take the locked band out of reach, and band 7 of the doubled line at ff reaches 416.7 ps at the top of the control range. | The step goes to 2.5 GHz, out of band 7's reach at every set; the case then loses lock in 24 cycles and relocks in 1,264 to 1,276 at tt, ss and ff (with the park of 16 logic cycles of that run). |
 | The model bench at ff on the doubled line took band 6 at 2.4 GHz at code 0, G = 0.076 (29 MHz), and its transistor loop run went to 180 cycles | The pump code table is kept by band, and the doubled line moved the 2.4 GHz lock at ff from band 5 to band 6. | Band 6 takes code 1 (`tools/pump_table.py --locks --fix 1=2 7=0`): G = 0.150, 57 MHz; band 7 keeps code 0, and four of the nine lock points stay outside 35 to 70 MHz (pending row `loop_gain_least`). |
 | With one pump code a band, the model's bandwidth ran from 29 MHz (tt, 1.6 GHz, band 7, code 0) to 103 MHz (ff, 1.6 GHz, band 7, code 0) | A band locks anywhere between its check levels, and the line's slope below park is two to three times that above it. | The code follows the band and the side of park that the search leaves the lock on (`tools/pump_parts.py`); `make sweep` now judges the bandwidth and the missing-pulse guard at each step. Taking the codes for dies between bands from the same tables made the logic bench fail `between_b1` at ss (lock 6 mV past the slow level, static error -13.2 ps on code 0) and `between_b3` at ff (no lock in 2000 cycles), so starts outside the guard keep the earlier band table; the logic bench then passes. 9 of the 84 steps at tt and ss and 27 of the 42 at ff stay outside 35 to 70 MHz (pending row `loop_gain_least`). |
+
+## Pump balance at every lock point
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Driven by the detector with `vctrl` held, the release candidate's pump balanced from -17.2 to +17.8 ps at code 0 over the control range at ss, and ten dies drawn on the detector and pump from -51 to +192 ps (balance bench, design runs at tt and ss of the previous pass; at tt -3.3 to +11.0 ps at code 0) | The sources were set by a quarter-scale replica, whose own mismatch moved every die's balance; the complements across the dummy-side switches, gated from the other side, widened `up` at the top of the range and `dn` at the bottom by the gates' overlap; and the switches of 32 fins at 40 uA shared their channel charge with `vctrl`. | The servo compares the pump's own dummy node with `vctrl` and trims `vbp`, so the same sources and sinks balance while both face the dummy; one device type a side, the same on `vctrl` and on the dummy; sources, sinks, switches and the servo's pairs as repeated single instances. Nominal die at ss within 1.8 ps over the range, one die within 3.1 ps (`build/dev/balance-ss-h7`, earlier code weights). |
+| With that pump the ten dies at ss reached -6.2 ps (seed 10) and -5.7 ps (seed 3) while the nominal die stayed within 1.2 ps (`build/dev/balance-ss-new`) | The detector: with the pump alone drawn, seed 10 moved the balance by 0.01 ps, with the detector alone by -4.8 ps (design runs at code 3 and 0.15 V). Its devices of two and three fins were whole instances, each with one 20 mV draw. | Every l=20n device of the detector is three times its first size, as single-fin instances: the ten dies' worst at ss is 3.12 ps (`build/dev/balance-ss-pfd3`), inside the 4 ps limit but not the 1.0 ps design target. The sensitivities of each device group at ss, code 2 and 0.33 V (20 mV on all of a group's fins, design runs) give a linear estimate of 0.83 ps one sigma for the die's offset, of which the two input stacks (`Nunc`, `Ndnc`) carry 0.53 ps; four times their fins again would take the estimate to about 0.6 ps. Not done in this pass. |
+| The model fits' pump deck found no operating point at ff with `up` or `dn` held, then at the slow pull's upper point | The pump's servo balances its sources and sinks on the dummy node; with one side held on `vctrl`, the dummy carries the other side alone and the servo runs `vbp` to a rail. | The deck holds `vbp` at its idle level at mid-range while a side is held, and through the pulls; its DC currents are only logged, the model's currents come from the charge per compare. |
+| The model fits stopped at tt and ss on "window not bracketed" (in up to 34.98 ps, out from 39.05 ps at tt) | The detector at three times its size gives an aligned pulse of 19.6, 26.1 and 15.4 ps at tt, ss and ff (block bench) against 24.5, 33.0 and 18.9 ps, while the lock detector's window stayed at 34.3, 47.1 and 25.7 ps, so the window's edge lay past the skews of the timing deck. | The timing deck's skews reach 23.5 ps on each side (21 skews against 17). Two retunes of the lock detector were tried and not kept: six delay stages put the window 2.8 ps over the pulse at tt (`build/dev/lockdet-tt` of that run), and six stages with 0.3 fF trims lost 20 ps pulses at ss (`inwin_stuck` 2). Open: with both pulses present the window now reads a lock up to about 12, 17 and 8 ps off at tt, ss and ff. |
+| With that window the logic bench's die beyond band 1's reach at ss (3% past its slow end) locked at the end of the control range instead of setting no band | The window lay 22 ps over the detector's aligned pulse at ss (model fit, 48.9 against 26.7 ps), wider than the error of a lock pinned 3% short of the period. | Six delay stages with 0.15 fF trims: the fits read the window 7.0, 11.8 and 3.4 ps over the pulse at tt, ss and ff; `make logic` passes every case, `beyond_range_b1` at ss included (no band after 375 logic cycles); block bench at tt, ss and ff in `doc/blocks/lockdet.md`. 0.2 fF lost 20 ps pulses at ss again (`inwin_stuck` 2). The margin at ff, 3.4 ps, is the smallest, against a worst static error of 2.55 ps at ff (balance bench). |
+| The balance bench stopped at ff on the nominal die at code 0 and 0.585 V: no operating point from zero (noopiter), and in the retry with Newton's own iterations first a singular matrix at `n.xcp.nuc5n#t` and `xcp.upd` | In the retry, Newton's direct iteration met the singular matrix and ngspice went on to gmin stepping, which completed; the log reader failed any singular matrix outside a gmin stepping. | The reader takes a singular matrix of Newton's own iterations as a reported hazard where a stepping after it completes the point, and still fails one with no completed stepping after it, or inside a source stepping (tests in `tests/test_spicedata.py`); the ff run then gives 2.55 ps worst (`make balance CORNER=ff`). |
+| The loop bench's design runs at 1.6 GHz at ss and ff stopped on "an edge pair lies more than half a period apart" | At release the line was faster than the period, so the first feedback edge after release belonged to the reference edge before it and paired with the next one. | A feedback edge more than half a period before the first reference edge after release is dropped (`loop_bench.phase_errors`, with tests of a dropped edge in both signs and of a missing edge that still fails). |
+
+| The balance bench stopped at ff on its straight-line check, the charges missing a line by 0.11 of a step at code 1 and 0.39 V | The pump's charge per picosecond of skew is 102 uA where `up` is the longer pulse and 75 uA where `dn` is (2.5 ps steps), a kink at the balance itself; the detector at its first size gives the same kink (97 and 75 uA). | The bench reads the zero between the two compares that straddle it and requires the charge per skew of every step within a factor of two; the skews are 2.5 ps apart. |
+| The mismatch bench's own-lock step called a function that the pump code by side of park had removed, so it would have stopped in CI | The merge of the code tables changed the balance bench's reader and not its caller. | The pump code of a die's lock comes from its band and its `vctrl` against the park and slow levels (`balance.lock_code`, with tests). |
+| A pump current proportional to the element current, the usual way to make G follow the line's slope, would spread the bandwidth from 22 to 94 MHz over the corners (model analysis on the committed parameter sets) | The line's delay is t0 + q/I, so its slope per volt goes as I'/I, and a pump current following I leaves G as I'/I times I/I0. | Not used; the code weights were searched instead. |
+| With code weights of 16, 26, 32 and 42 units the model's bandwidth lies inside 35 to 70 MHz at 42, 41 and 25 of the 42 steps from 1.6 to 2.4 GHz at tt, ss and ff on the new pump's fits (`tools/pump_parts.py`), against 124 of 126 predicted on the earlier fits with the currents scaled | The transistor pump delivers 15 to 30% more charge per picosecond of skew than its DC currents; and at ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 80 down to 30 MHz, a ratio that no code of one table cell holds. | Open (`loop_gain_least`): a search trial between the slow level and park, to tell the two halves of a band below park apart, is the next step. With the lock detector's new window the sweep on the remade parameter sets gives 42, 41 and 24 of 42 (`make sweep`, model, `build/sweep.log`). |
+| The detector and start timing deck, made a plain deck whose sources read edge tables, could not keep a source's last level after its last edge | An XSPICE file source does not hold its last level past the end of its table. | Each edge table ends with a line that holds the level at 1 s, far past any run. |

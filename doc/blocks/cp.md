@@ -1,10 +1,12 @@
 # Charge pump (dactap_cp)
 
-`dactap_cp` drives the control capacitor on `vctrl`. A PMOS source and an NMOS sink run all the time. Each is steered either to `vctrl` or to a dummy node, and a unity-gain buffer holds the dummy node at `vctrl`. The sources therefore stay at the same drain voltage whichever way they point, and no charge is shared when they switch.
+`dactap_cp` drives the control capacitor on `vctrl`. A PMOS source and an NMOS sink run all the time. Each is steered either to `vctrl` or to a dummy node, and a servo holds the dummy node at `vctrl` by trimming the sources' gate `vbp`. Between pulses both the source and the sink face the dummy node, so the servo balances the pump's own source against its own sink at the present `vctrl`; no replica branch is needed, and no replica's mismatch enters. During a compare both switch to `vctrl` at the same drain voltage, so no charge is shared.
 
-The sinks mirror `vbn` in units of nmos_lvt l=40n nfin=2 (10 uA each), and the code bits switch the gates of two extra groups, so the pump gives 40 uA times (code + 1), with code = 2 i1 + i0. The sources are set by a quarter-scale replica of one steered branch. An amplifier drives the source gate (`vbp`) until the replica's middle node sits at `vctrl`, so the up current equals the down current at whatever `vctrl` and code you use. One of the amplifier's two PMOS pairs sees its inputs directly and the other sees them shifted down by a source follower, which keeps the loop working across the whole control range at 0.7 V.
+The sinks mirror `vbn` in units of one nmos_lvt fin of l=80n, 2.9 uA each (0.59 of the bias reference's 5 uA a fin). Sixteen units always run, and the code bits add ten (i0) and sixteen (i1), so codes 0 to 3 give 16, 26, 32 and 42 units: 47, 76, 94 and 123 uA. The sources repeat the same groups in units of two pmos_lvt fins of l=40n. The weights were searched on the model so that, with the control capacitor of 0.35 pF, the loop's bandwidth stays inside 35 to 70 MHz at each band and side of park (see the datasheet's Pump code table); the currents scale with the capacitor, which was 0.2 pF with 40 uA times (code + 1).
 
-The steering switches are driven by gates that combine `up`, `upb`, `dn` and `dnb` with enables derived from `en` and the pulse cap. With `en` low, both currents go to the dummy node and `vctrl` holds. The switch drivers are skewed so that each switch pair makes before it breaks. Each dummy-side switch has a complementary device across it (an NMOS beside the source's PMOS switch and a PMOS beside the sink's NMOS switch, 32 fins each, gated by the other switch's gate), so that the source's and sink's drain nodes follow the dummy at either end of the range. Without them the source's drain node sat 129 mV above `vctrl` at 0.15 V and the sink's 124 mV below it at 0.55 V (tt), and every pulse began by dumping that step into `vctrl`: driven by the detector, the pump at code 0 balanced anywhere from -18 to +25 ps of skew over the range, against -2.8 to +7.1 ps with them (charge deck of the model bench, `build/dev/cpx-tt-*` and `build/signoff/params-tt`).
+The steering switches are one device type a side (PMOS for the source, NMOS for the sink), the same on `vctrl` and on the dummy, sixteen instances of two fins each. The release candidate had an NMOS across each dummy-side PMOS switch and a PMOS across each dummy-side NMOS switch, gated from the other side; their gates' overlap widened `up` at the top of the range and `dn` at the bottom, about 10 ps of static error at either end at ss. The gate drivers make each switch pair before it breaks, and each switch gate rises and falls at about the same rate, so the pulse a switch passes does not grow or shrink with `vctrl`.
+
+The servo has a PMOS pair for the lower half of the range and an NMOS pair for the upper half, folded onto one mirror load; each pair turns itself off at its end of the range. Each input device is 64 single-fin instances. A zero (4 kohm and 0.4 pF) on `vbp` keeps the two integrators, the dummy node's 0.2 pF and `vbp`, stable from code 0 to code 3. With `en` low, both currents go to the dummy node and `vctrl` holds.
 
 Each path also has a pulse cap. A missing input edge leaves `up` or `dn` high for a whole period, and one such pulse would move the line by G times the period, more than a phase spacing. The cap stops any `up` or `dn` pulse that outlasts about 65 ps at tt. A buffered copy of `up` runs through a chain of five inverters, and once it has come through while `up` is still high, the source's dummy-side gate steers the source back to the dummy node and, one inverter later, the vctrl-side gate opens its switch. The pair therefore still makes before it breaks. The source then stays on the dummy node exactly as at idle until `up` falls. The down path mirrors the up path device for device. The cut needs a buffered copy of `upb` (or `dn`) to show that the pulse is still on, so a pulse that ends before the cap is never touched, and the detector's normal pulses give the same charge as without the cap (see Results). A missing edge then moves tap 16 by at most G times the cap.
 
@@ -23,19 +25,19 @@ Because a held `up` or `dn` is cut, a DC operating point with `up` or `dn` high 
 | dn | in | Down pulse from the PFD, active high, 6 gate fins |
 | dnb | in | Complement of `dn`, 6 gate fins |
 | vbn | in | Bias from dactap_bias (gate of its l=40n nfin=2 reference at 10 uA) |
-| i0, i1 | in | Pump code, 40 uA times (2 i1 + i0 + 1) |
+| i0, i1 | in | Pump code 2 i1 + i0: 47, 76, 94 and 123 uA |
 | en | in | Pump enable, low sends both currents to the dummy node |
 | park | in | Pulls `vctrl` to 0.5 vdd |
 | fast | in | Pulls `vctrl` to 0.57 vdd, the fast check and start level |
 | slow | in | Pulls `vctrl` to 0.25 vdd, the slow check level |
-| vctrl | out | Control voltage, on the 0.2 pF capacitor in dactap_core |
+| vctrl | out | Control voltage, on the 0.35 pF capacitor in dactap_core |
 | vdd, vss | supply | 0.7 V supply and ground |
 
 ## Interface notes
 
-`vbn` carries the gates of 15 fins of l=40n directly, and up to 30 more through the code switches (35 fins at code 2, 45 at code 3). The block draws no DC current from `vbn`. Each of `up`, `upb`, `dn` and `dnb` loads the PFD with 6 gate fins, 4 in the steering gates and 2 in the cap's input buffer (one nmos and one pmos fin). The buffers sit on all four inputs, so `up` and `dn` still see equal loads and so do `upb` and `dnb`. `en` carries 10 gate fins. The pump's effective up and down windows match only if the PFD delivers `up` with `upb` and `dn` with `dnb` as aligned complements.
+`vbn` carries the gates of 16 sink fins of l=80n and two servo tail fins of l=40n directly, and up to 26 more sink fins through the code switches (10 at code 1, 16 at code 2, 26 at code 3). The block draws no DC current from `vbn`. Each of `up`, `upb`, `dn` and `dnb` loads the PFD with 8 gate fins: 6 in the steering gates and 2 in the cap's input buffer (one nmos and one pmos fin). The buffers sit on all four inputs, so `up` and `dn` still see equal loads and so do `upb` and `dnb`. `en` carries 10 gate fins. The pump's effective up and down windows match only if the PFD delivers `up` with `upb` and `dn` with `dnb` as aligned complements.
 
-The dummy buffer's two pairs run on tails of 24 fins (about 120 uA each). In the first cut the tails were 2 fins, the buffer could source only about 6 uA for a 20 mV error at ss and 0.25 V, and in the loop at ss the dummy node sagged 50 mV below `vctrl` during acquisition, so each switch to `vctrl` shared the drain nodes' charge and the loop settled four times slower than its pump current predicts. With the wider tails a DC check at ss (`build/dev/cpdyn/buf_new.sp`) gives 22 uA of source and 12 uA of sink for a 20 mV error at 0.25 V, and a short loop deck at ss keeps the dummy node within about 15 mV. Above 0.45 V at ss the source capability falls to a few microamperes, because the PMOS pair runs out of headroom. During long one-sided pulses the dummy node still drifts, and it recovers within a few nanoseconds once the pulses align. The replica loop has a 0.5 pF capacitor on `vbp` and follows `vctrl` slowly, so allow some tens of nanoseconds after a pull or a code change before you rely on matched currents.
+The servo replaces the release candidate's dummy buffer, whose two pairs ran on 120 uA tails. The servo holds the dummy node through the sources alone, so a long one-sided pulse (a compare during acquisition, or a held `up` or `dn`) leaves the dummy node with one side's current and moves it; the servo then moves `vbp` and recovers once the pulses align. A DC operating point with `up` or `dn` held therefore runs `vbp` to a rail: to measure the static currents, hold `vbp` at its idle level through 1 ohm, as the testbench and the model fits' pump deck do. No AC or step analysis of the servo alone was made; how fast the loop's error settles after acquisition is read from the transistor loop runs (datasheet).
 
 ## Results
 

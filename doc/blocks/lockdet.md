@@ -8,9 +8,9 @@ The up and dn pulses are combined into one pulse by an OR gate. Its leading edge
 
 Because the PFD pulses always end together after its reset, the OR is as wide as the wider pulse. One flip-flop therefore serves both up and dn.
 
-W is made of gate delays, like the PFD's reset path, so W and the PFD's aligned pulse width move together over corners. At tt, W is 34 ps, which is the 25 ps aligned width plus about 9 ps. With a PFD whose width follows the gate delay, a 4 ps phase error reads in window at every corner.
+W is made of gate delays, like the PFD's reset path, so W and the PFD's aligned pulse width move together over corners. Six inverters and two 0.15 fF trims set W to 27.0 ps at tt for one pulse (`window_up_ps`), 7.4 ps over the PFD's aligned pulse of 19.6 ps (PFD block bench). The model fits, which drive the block with the PFD itself, read the window at 27.2, 38.5 and 19.4 ps at tt, ss and ff against aligned pulses of 20.1, 26.7 and 16.0 ps (timing decks of `signoff sim signoff/dactap.toml model --corner CORNER --out build/signoff/params-CORNER`, transistors): a lock reads in window up to 7.0, 11.8 and 3.4 ps off.
 
-When up and dn rise within a few picoseconds of each other, the OR gate switches faster and W is about 3 ps shorter (`window_both_ps`). This is the case near lock, where it still leaves 6 ps of margin over a 25 ps aligned pulse at tt.
+When up and dn rise within a few picoseconds of each other, the OR gate switches faster and W is 3 to 4.5 ps shorter (`window_both_ps`).
 
 ## Clock presence
 
@@ -34,36 +34,34 @@ Both outputs are full-swing CMOS and are driven by minimum inverters, sized for 
 
 ## Results
 
-The figures below come from the transistor schematic on `benches/blocks/lockdet_tb.sp`. The testbench drives `ref`, `ck`, `up` and `dn` through 150 ohm with 15 ps edges and loads each output with an inverter of 2 gate fins. Pulse widths are taken at half swing. Each `inwin` case is run twice, once after two 60 ps pulses and once after two 20 ps pulses, and 1 is printed only where both runs read in window. `inwin_stuck` counts the cases where the two runs disagree, that is, where the result followed the preset. The window is found by bisection from the out-of-window state.
+The figures below come from the transistor schematic on `benches/blocks/lockdet_tb.sp` (`make block-lockdet CORNER=tt`, ss and ff; run folders `build/dev/lockdet-CORNER`). The testbench drives `ref`, `ck`, `up` and `dn` through 150 ohm with 15 ps edges and loads each output with an inverter of 2 gate fins. Pulse widths are taken at half swing. Each `inwin` case is run twice, once after two 60 ps pulses and once after two 20 ps pulses, and 1 is printed only where both runs read in window. `inwin_stuck` counts the cases where the two runs disagree, that is, where the result followed the preset. The window is found by bisection from the out-of-window state, from 12 to 60 ps; the tt and ss runs bisected from 20 ps, which their windows lie above.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| inwin_up20, inwin_dn20, inwin_both20 | 1 | 1 | 1 |
-| inwin_up30, inwin_dn30, inwin_both30 | 1 | 1 | 0 |
-| inwin_up40, inwin_dn40, inwin_both40 | 0 | 1 | 0 |
+| inwin_up20, inwin_dn20, inwin_both20 | 1 | 1 | 0 |
+| inwin_up30, inwin_dn30, inwin_both30 | 0 | 1 | 0 |
+| inwin_up40, inwin_dn40, inwin_both40 | 0 | 0 | 0 |
 | inwin_up60, inwin_dn60, inwin_both60 | 0 | 0 | 0 |
 | inwin_stuck | 0 | 0 | 0 |
-| window_up_ps | 34.3 | 47.1 | 25.7 |
-| window_dn_ps | 34.3 | 47.1 | 25.7 |
-| window_both_ps | 31.3 | 42.7 | 23.5 |
+| window_up_ps | 27.0 | 38.4 | 19.4 |
+| window_dn_ps | 27.0 | 38.4 | 19.4 |
+| window_both_ps | 23.8 | 34.0 | 14.9 |
 | ckok_min_running (1.6 GHz) | 1.000 | 1.000 | 1.000 |
-| ckok_fall_ns, stopped low (1.6 GHz) | 1.58 | 2.17 | 1.13 |
-| ckok_fall_ns, stopped high (1.6 GHz) | 1.51 | 2.05 | 1.08 |
-| ckok_rise_ns (1.6 GHz) | 0.061 | 0.077 | 0.045 |
+| ckok_fall_ns, stopped low (1.6 GHz) | 1.19 | 1.63 | 0.85 |
+| ckok_fall_ns, stopped high (1.6 GHz) | 1.14 | 1.54 | 0.81 |
+| ckok_rise_ns (1.6 GHz) | 0.066 | 0.089 | 0.047 |
 | ckok_min_running_2g4 | 1.000 | 1.000 | 1.000 |
-| ckok_fall_ns_2g4 | 1.58 | 2.17 | 1.13 |
-| ckok_rise_ns_2g4 | 0.060 | 0.076 | 0.045 |
-| power_uw (2.4 GHz, 30 ps pulses) | 13.8 | 11.5 | 17.1 |
+| ckok_fall_ns_2g4 | 1.19 | 1.63 | 0.85 |
+| ckok_rise_ns_2g4 | 0.066 | 0.088 | 0.047 |
+| power_uw (2.4 GHz, 30 ps pulses) | 14.8 | 12.3 | 18.0 |
 
-The table above was made with the trim loads as gates tied across vss and 200 kohm presence resistors. Those gates left the model's internal node singular at the whole loop's operating point, so they were replaced by 0.1 fF capacitors. The block bench at tt after that change gives `window_up_ps` and `window_dn_ps` of 34.9 ps and `window_both_ps` of 32.0 ps, with every `inwin` case as in the tt column. The ss and ff columns were not run again.
+The same bench with 0.1 fF trims at ss (`build/dev/lockdet-ss-trim01`) gives 36.0 and 31.6 ps, with 0.2 fF (not kept) 40.7 and 36.3 ps and `inwin_stuck` 2: the 20 ps pulses at ss no longer clocked the flip-flop.
 
-With the presence resistors at 150 kohm, the block bench at tt (`make block-lockdet`) gives `ckok_fall_ns` of 1.19 ns stopped low and 1.14 ns stopped high, `ckok_rise_ns` of 0.066 ns, `ckok_min_running` of 1.000 at 1.6 and 2.4 GHz, every `inwin` case and window as in the line above, and 15.2 uW. At ss and ff the block bench was not run again; the model bench's timing deck (`signoff sim signoff/dactap.toml model --corner ss`, and ff) gives a fall of 1.63 ns at ss and 0.85 ns at ff after a stop at 2.4 GHz.
-
-The 40 ps case reads in window at ss and the 30 ps case out of window at ff, because W follows the gate delay. The PFD's aligned width is expected to move the same way. For a 4 ps error to read in and a 10 ps error to read out, the aligned width must lie between `window_up_ps` minus 10 ps and `window_both_ps` minus 4 ps. That is 24 to 27 ps at tt, 37 to 39 ps at ss and 16 to 19 ps at ff. If the PFD is only 1.33 times slower at ss (33 ps), a 10 ps error still reads in at ss, and errors beyond about 14 ps read out.
+`window_both_ps` at ff, 14.9 ps, lies below the PFD's aligned pulse of 15.4 ps from the PFD block bench; the block bench's square 15 ps edges are not the PFD's own, and the fit above, with the PFD driving the block, reads the window 3.4 ps over the pulse at ff. That margin at ff is the smallest of the three corners and is what the balance bench's static error at ff must stay under.
 
 ## Device count
 
-The block contains 70 transistors, 2 resistors, 2 capacitors and 36 wire loads.
+The block contains 64 transistors, 2 resistors, 4 capacitors and 34 wire loads.
 
 ## Design failures
 
@@ -72,9 +70,10 @@ The block contains 70 transistors, 2 resistors, 2 capacitors and 36 wire loads.
 | The window depended on the previous result by 6 ps. | A transmission gate into the slave let the slave's feedback drive the master back during the clock skew. | The slave is fed by a clocked inverter from the master node. |
 | A 20 ps pulse left `inwin` stuck at ss. | The open master loaded the delay line at d2, so short pulses died halfway down the line. | The master has its own data inverter, and two skewed stages stretch the clock pulse. |
 | up alone gave a window 3.5 ps longer than dn alone. | The single pull-down stack left its inner node hanging on the output for one input only. | The pull-down is split into two stacks in opposite order. |
+| With the PFD at three times its size the window lay 16, 22 and 11 ps over the aligned pulse at tt, ss and ff (model fits), and the logic bench's die beyond band 1's reach at ss locked at the end of the control range instead of finding no band. | Eight delay stages were sized for the PFD's earlier 25 ps pulse. | Six stages with 0.15 fF trims (7.0, 11.8 and 3.4 ps over the pulse). |
 
 The dummy trim loads produce a singular-matrix warning on their thermal node during gmin stepping at the operating point. The operating point still converges, and the transient runs to its stop time.
 
 ## Not run
 
-Mismatch, the crossings of slow with cold and fast with hot, doubled wire loads and a PFD-driven case were not run. The phase-error thresholds above assume a PFD whose width follows the gate delay and were not simulated with the PFD itself.
+Mismatch, the crossings of slow with cold and fast with hot and doubled wire loads were not run on this block bench. The block bench has no PFD-driven case; the PFD drives the block only in the model fits' timing deck, whose windows are quoted above.

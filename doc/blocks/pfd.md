@@ -1,16 +1,18 @@
 # Phase detector (dactap_pfd)
 
-The phase detector compares the reference clock `ref` with the 16th tap `fb` and drives the charge pump with `up`, `dn` and their complements. It contains two dynamic edge-triggered flip-flops with D tied high, one clocked by `ref` and one by `fb`. When both are set, a NAND of `up` and `dn` raises the common reset `rst`, which clears both. The reset loop closes through the outputs themselves, so each output reaches full swing before it is cleared and there is no dead zone. At zero phase error you get an `up` and a `dn` pulse of about 25 ps at tt in every cycle.
+The phase detector compares the reference clock `ref` with the 16th tap `fb` and drives the charge pump with `up`, `dn` and their complements. It contains two dynamic edge-triggered flip-flops with D tied high, one clocked by `ref` and one by `fb`. When both are set, a NAND of `up` and `dn` raises the common reset `rst`, which clears both. The reset loop closes through the outputs themselves, so each output reaches full swing before it is cleared and there is no dead zone. At zero phase error you get an `up` and a `dn` pulse of about 20 ps at tt in every cycle.
 
-Each flip-flop has a precharged node (`ux`, `dx`) and an evaluation node (`uy`, `dy`). A weak keeper holds the evaluation node at the rail while the input rests low. The complementary outputs have matched timing because both pass two stages. `upb` is driven through two inverters, and `up` through a transmission gate and one inverter. The transmission gate has one nmos fin and two pmos fins, which aligns both crossings.
+Each flip-flop has a precharged node (`ux`, `dx`) and an evaluation node (`uy`, `dy`). A weak keeper holds the evaluation node at the rail while the input rests low. The complementary outputs have matched timing because both pass two stages. `upb` is driven through two inverters, and `up` through a transmission gate and one inverter. The transmission gate has one nmos fin and two pmos fins for every three, which aligns both crossings.
+
+Every l=20n device is three times its first size, as single-fin instances (271 transistors, 21 wire loads), so that a die's threshold draws (20 mV a fin) average over the fins. With the devices of two and three fins of the first cut as whole instances, ten dies at ss moved the static phase error by up to 4.8 ps at one point of the balance bench, with the pump balanced; split at the same size by up to 2.5 ps, and at three times the size by up to 1.3 ps. The two input stacks carry the largest share of what is left (design runs; datasheet, Pump balance).
 
 ## Ports
 
 | Port | Direction | Function | Load presented |
 |---|---|---|---|
-| ref | input | Reference clock, rising edges set `up` | 4 gate fins (2 pmos, 2 nmos) |
-| fb | input | Feedback clock (16th tap), rising edges set `dn` | 4 gate fins (2 pmos, 2 nmos) |
-| clr | input | Holds both flip-flops cleared while high | 4 gate fins (2 pmos, 2 nmos) |
+| ref | input | Reference clock, rising edges set `up` | 12 gate fins (6 pmos, 6 nmos) |
+| fb | input | Feedback clock (16th tap), rising edges set `dn` | 12 gate fins (6 pmos, 6 nmos) |
+| clr | input | Holds both flip-flops cleared while high | 12 gate fins (6 pmos, 6 nmos) |
 | up | output | High from a `ref` edge until reset | drives 8 external fins |
 | upb | output | Complement of `up`, matched timing | drives 4 external fins |
 | dn | output | High from an `fb` edge until reset | drives 8 external fins |
@@ -43,28 +45,28 @@ The run takes about 30 s of CPU time. The deck exits with an error when the tran
 
 ## Results
 
-The figures come from the transistor schematic on this testbench, at 2.4 GHz.
+The figures come from the transistor schematic on this testbench, at 2.4 GHz, with every device at three times its first size (`make block-pfd CORNER=tt`, ss and ff; runs `build/dev/pfd-CORNER`). The first cut's figures are in brackets.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| updn_ps_m20 (ps) | -20.59 | -20.72 | -20.55 |
-| updn_ps_m5 (ps) | -5.28 | -5.30 | -5.30 |
-| updn_ps_z (ps) | 0.02 | 0.06 | 0.00 |
-| updn_ps_p5 (ps) | 5.20 | 5.33 | 5.19 |
-| updn_ps_p20 (ps) | 20.54 | 20.68 | 20.50 |
-| pulse_ps (ps) | 24.5 | 33.0 | 18.9 |
-| skew_up_ps (ps) | 0.73 | 1.33 | 0.48 |
-| skew_dn_ps (ps) | 0.75 | 1.27 | 0.50 |
-| power_uw (uW) | 11.8 | 10.0 | 15.0 |
+| updn_ps_m20 (ps) | -20.44 (-20.59) | -20.51 (-20.72) | -20.41 (-20.55) |
+| updn_ps_m5 (ps) | -5.30 (-5.28) | -5.31 (-5.30) | -5.31 (-5.30) |
+| updn_ps_z (ps) | 0.03 (0.02) | 0.08 (0.06) | 0.01 (0.00) |
+| updn_ps_p5 (ps) | 5.16 (5.20) | 5.27 (5.33) | 5.19 (5.19) |
+| updn_ps_p20 (ps) | 20.44 (20.54) | 20.64 (20.68) | 20.38 (20.50) |
+| pulse_ps (ps) | 19.6 (24.5) | 26.1 (33.0) | 15.4 (18.9) |
+| skew_up_ps (ps) | 0.54 (0.73) | 1.06 (1.33) | 0.27 (0.48) |
+| skew_dn_ps (ps) | 0.49 (0.75) | 0.98 (1.27) | 0.20 (0.50) |
+| power_uw (uW) | 24.3 (11.8) | 21.0 (10.0) | 30.6 (15.0) |
 | clr_hold_ok | 1 | 1 | 1 |
 | first_edge_ok | 1 | 1 | 1 |
-| first_updn_ps (ps) | 30.6 | 31.0 | 30.5 |
+| first_updn_ps (ps) | 30.5 (30.6) | 30.7 (31.0) | 30.4 (30.5) |
 
-The gain from offset to width difference is 1.03 at every corner, and the ±5 ps points show no dead zone. The skew is the largest difference between the crossings of an output and its complement over every offset and cycle. Power is the mean supply power at zero offset.
+The gain from offset to width difference lies between 1.02 and 1.06 at every corner, and the ±5 ps points show no dead zone. The skew is the largest difference between the crossings of an output and its complement over every offset and cycle. Power is the mean supply power at zero offset.
 
-The table above was made before the weak pull-down keepers on `uy` and `dy` were added (see Design notes). The block bench at tt after that change gives 26.8 ps of pulse width, a width difference of -20.38, -5.20, 0.02, 5.14 and 20.34 ps at the five offsets, skews of 1.23 and 1.24 ps, 12.9 uW, and `clr_hold_ok` and `first_edge_ok` of 1. The ss and ff columns were not run again.
+The bracketed figures were made at the first size before the weak pull-down keepers on `uy` and `dy` were added (see Design notes). The block bench at tt after that change gives 26.8 ps of pulse width, a width difference of -20.38, -5.20, 0.02, 5.14 and 20.34 ps at the five offsets, skews of 1.23 and 1.24 ps, 12.9 uW, and `clr_hold_ok` and `first_edge_ok` of 1. The ss and ff columns were not run again.
 
-The block contains 42 transistors and 21 wire-load capacitors.
+The block contains 271 single-fin transistors, the four keepers at l=40n and the rest at l=20n, and 21 wire-load capacitors.
 
 ## Design notes
 
