@@ -41,6 +41,10 @@ The servo replaces the release candidate's dummy buffer, whose two pairs ran on 
 
 ## Results
 
+The block bench has not given figures for this pump. Run at tt, ss and ff on this pass (`make block-cp CORNER=CORNER`, `build/dev/cp-CORNER`), it found no operating point for the DC points with `up` or `dn` held at tt (gmin and source stepping failed, "timestep too small" at `vbn`), left those currents empty, and was stopped after 33 CPU minutes a corner with its transients unfinished. The bench's DC points predate the servo, which runs `vbp` to a rail with one side held; they need the idle-level hold of `vbp` that the model fits' pump deck uses. The pump's figures of this pass come from the balance bench (charge per compare against skew, `vctrl`, code and die; datasheet, Pump balance) and from the model fits. Pending row `cp_block_bench`.
+
+Everything below in this section is the release candidate's pump (replica amplifier on a quarter-scale branch, 40 uA times code + 1, 0.3 pF on the bench), kept as the record of that design.
+
 All figures come from the transistor schematic in the testbench `benches/blocks/cp_tb.sp`, in the runs `build/dev/cp-c1-tt`, `build/dev/cp-c1-ss` and `build/dev/cp-c1-ff`. The same bench on the circuit without the cap is in `build/dev/cp-c0-tt` and `build/dev/cp-c0-ss`. The bench stands in for dactap_bias with 10 uA into a diode-connected nmos_lvt l=40n nfin=2, drives every input through 150 ohm with 15 ps edges, and loads `vctrl` with 0.3 pF and 1 fF (both times cfac). Static currents are taken with `vctrl` held by a source, with `up` or `dn` held high and the chain ends held idle, minus the idle current. Up and down current at code 2 (uA):
 
 | vctrl | tt up | tt down | ss up | ss down | ff up | ff down |
@@ -111,4 +115,4 @@ The block contains 170 transistors, 6 resistors, 2 design capacitors and 82 wire
 
 ## Not run
 
-Mismatch (`delvtrand`) was not run, so the figures above carry no random offset of the replica amplifier, the followers, the mirrors or the cap's chains. The crossing corners (slow and cold, fast and hot at low supply) were not run. No AC or step analysis of the replica loop or the dummy buffer was made. The cap was not run in the loop: no transistor bench with a deleted reference edge (PFD, pump, lock detector, line and control capacitor) was run, so the tap-16 excursion of a missing edge is inferred from G times the cap rather than simulated. The cap was not run with the doubled wire load. The circuit without the cap was not run at ff in the full bench. Noise was not run.
+On this pump the balance bench draws every device of the pump and detector for ten seeds at each corner; the block bench's figures above, of the release candidate's pump, carry no random offset of the replica amplifier, the followers, the mirrors or the cap's chains. The crossing corners (slow and cold, fast and hot at low supply) were not run. No AC or step analysis of the replica loop or the dummy buffer, or of this pump's servo, was made. The cap was not run in the loop: no transistor bench with a deleted reference edge (PFD, pump, lock detector, line and control capacitor) was run, so the tap-16 excursion of a missing edge is inferred from G times the cap rather than simulated. The cap was not run with the doubled wire load. The circuit without the cap was not run at ff in the full bench. Noise was not run.
