@@ -63,7 +63,7 @@ On ten other seeds (`make mismatch-seeds CORNER=ss`, `build/dev/mismatch-ss-seed
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the element current's spread, the static error at every lock point (its bench is the next pass's), the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss), the pump's balance near the ends of the control range, the loop's bandwidth at four of nine lock points, the study with every wire load doubled not run again at tt and ff, the stretch row on supply ripple (9.83 ps at ss against 3 ps), and the CI run's CPU minutes. The estimated random jitter is met at every corner. Every part of the specification is built but the balance bench.
+What is not met stands in `signoff/pending`, which CI prints: the element current's spread, the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss), the loop's bandwidth at one sweep step at ss and eighteen at ff, the study with every wire load doubled not run again at tt and ff, the stretch row on supply ripple, the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner), the model's static error against the transistors' at 1.6 GHz, the pump's block bench on the new pump, and the CI run's CPU minutes. The estimated random jitter is met at every corner. The corner crossings on this release and the release pass of the README and datasheet are the next issue's.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet.
 
