@@ -699,13 +699,17 @@ def pump_noise_deck(code, vctrl, vdd):
     vbp on its compensation capacitor while a pulse lasts; with both currents held on vctrl the
     dummy carries neither and the servo would run vbp to a rail. So an operating point with both
     off gives vbp's idle level, and vbp is held there (through 1 ohm, noiseless) while both are
-    on: the servo's own noise is not counted.
+    on: the servo's own noise is not counted. With both currents on vctrl nothing drives the
+    dummy node at DC, and at tt and ff the operating point found none (CI run on a clean clone
+    of 8f2cb6d); 1 Gohm to vctrl defines it, and its noise current, 4 kT / R, is about a
+    millionth of the pump's.
     """
     body = ["Vdd vdd 0 {vdd}", "Xbias vdd vbn vdd 0 dactap_bias",
             f"Vi0 i0 0 dc {{{code & 1}*vdd}} ac 1", f"Vi1 i1 0 {{{(code >> 1) & 1}*vdd}}",
             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
             "Vvbp vbph 0 0", "Rvbp vbph xcp.vbp 1e12",
             "Xcp up upb dn dnb vbn i0 i1 vdd 0 0 0 vctrl vdd 0 dactap_cp",
+            "Rdummy xcp.dummy vctrl 1e9",
             *fitdecks.CAP_IDLE]
     text = noise_deck("pump noise", body, ["vctrl"], "vi0", [("vctrl", {"vhvctrl": vctrl})],
                       "pump", probes=False)

@@ -1018,7 +1018,7 @@ def seeds_of(run, band, centre, cells, seeds=SEEDS, beside=None, bracket_for=Non
     with ThreadPoolExecutor(max_workers=1) as pool:
         other = pool.submit(beside, undrawn) if beside else None
         # the pump is not drawn, so its check levels are the nominal ones
-        levels = line_bench.pull_levels(run.child("nominal"))
+        levels = pull_levels(run.child("nominal"))
         run.log(f"check levels: slow {levels['slow']:.4f} V, fast {levels['fast']:.4f} V")
         nominal_lock = die_locks(run, library, None, cells, (band, centre, NOMINAL_SPAN, None),
                                  bracket_for=bracket_for, undrawn=undrawn)
@@ -1320,6 +1320,16 @@ def print_steppings():
         runs.log("mismatch", f"stepping hazard: {hazard}")
     for name, value in STEPPINGS.figures().items():
         print(f"{name} = {value}")
+
+
+def pull_levels(run):
+    """The pulls' open levels on the nominal netlist with its identical parallel fins merged,
+    as in the line bench: the same circuit, whose unmerged pump found no operating point at ff
+    (CI run on a clean clone of 8f2cb6d)."""
+    for include in ("cells.spice", "parents.spice"):
+        path = run.folder / include
+        path.write_text(parallel.merge(path.read_text()))
+    return line_bench.pull_levels(run)
 
 
 def own_locks(run, dies, slopes, levels):

@@ -514,7 +514,7 @@ def fake_bench(monkeypatch, locks):
                 "duty": np.full(8, 0.5), "slopes": SLOPES}
     monkeypatch.setattr(mismatch, "seed_run", seed_run)
     monkeypatch.setattr(mismatch, "netlist_library", lambda run: "")
-    monkeypatch.setattr(mismatch.line_bench, "pull_levels", lambda run: LEVELS)
+    monkeypatch.setattr(mismatch, "pull_levels", lambda run: LEVELS)
     return calls
 
 
@@ -1240,3 +1240,17 @@ def test_own_lock_moves_each_die_by_its_balance_with_its_own_or_the_nominal_slop
 def test_own_lock_past_the_static_error_limit_fails(monkeypatch, at_pins):
     with pytest.raises(MeasureError):
         own_lock_case(monkeypatch, {None: 0.0, 3: at_pins})
+
+
+def test_pull_levels_run_on_the_merged_nominal_netlist(tmp_path, monkeypatch):
+    class Run:
+        folder = tmp_path
+    twin = ".subckt a d g vss\nN1 d g vss vss nmos_lvt l=20n nfin=1\nN2 d g vss vss nmos_lvt l=20n nfin=1\n.ends\n"
+    (tmp_path / "cells.spice").write_text(twin)
+    (tmp_path / "parents.spice").write_text(twin)
+    seen = {}
+    monkeypatch.setattr(mismatch.line_bench, "pull_levels",
+                        lambda run: seen.setdefault("cells", (run.folder / "cells.spice").read_text()))
+    mismatch.pull_levels(Run())
+    assert "m=2" in seen["cells"] and "N2 " not in seen["cells"]
+    assert "m=2" in (tmp_path / "parents.spice").read_text()

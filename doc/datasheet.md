@@ -101,15 +101,25 @@ Bandwidth in MHz at the slow and the fast check level of each band, at the input
 
 ### Pump balance
 
-Driven by the detector, the pump delivers no net charge at a small skew that depends on `vctrl`, and the loop locks at that skew: it is the static phase error that the pump adds. The table gives it in ps (t(fb) - t(ref)) at the five points of the control range from 0.15 V to vdd - 0.15 V, from the model's charge-fitted currents and detector of the same model bench runs (`tools/pump_table.py --balance`).
+Driven by the detector, the pump delivers no net charge at a small skew that depends on `vctrl` and code, and the loop locks at that skew: it is the static phase error. The balance bench (bench `balance` in CI at every corner, `benches/balance.py` on the plain decks `benches/balance_tb.sp` and `benches/balance_pins_tb.sp`) runs the detector and pump on transistors, fed through the reference dummy and the line's last element with their loads, with `vctrl` held at each point from 0.15 V to vdd - 0.15 V in steps of at most 50 mV, at every pump code that the code table assigns at the corner. Four compares a run with skews 2.5 ps apart, the first dropped, give the charge per compare against skew, and the zero is read between the two compares that straddle it. The share of the line's ends (through the line less at the detector's pins) is taken at the ends and middle of the range. The ten seeds draw every device of the pump and detector; each die runs at the two ends of the range, and at the middle and then the whole grid where its offset from the nominal die moves by more than 0.5 ps. The row `static_error_every_lock` (at most 4 ps) takes the worst magnitude over all of these.
 
-| Corner | Code 0 | Code 1 | Code 2 | Code 3 |
-|---|---|---|---|---|
-| tt | -4.5 / -0.2 / -0.9 / -2.4 / +10.0 | -2.1 / -1.3 / -0.4 / -0.7 / +1.9 | -0.6 / -0.9 / -0.4 / -1.0 / -1.5 | -0.3 / -0.9 / -0.6 / -1.1 / -3.0 |
-| ss | -18.8 / -3.9 / -1.7 / -1.3 / +18.1 | -10.0 / -3.4 / -1.9 / -2.3 / +0.2 | -6.6 / -2.8 / -2.4 / -3.7 / -5.8 | -5.4 / -2.9 / -2.8 / -4.6 / -8.9 |
-| ff | +4.9 / +3.7 / -1.2 / -5.1 / +0.9 | +5.2 / +1.3 / -0.3 / -1.7 / -1.4 | +5.5 / +1.0 / +0.0 / -0.9 / -2.5 | +4.9 / +0.5 / +0.1 / -0.2 / -2.5 |
+Static phase error of the nominal die, input to tap 16 (ps), at each `vctrl` point from the bottom of the control range to its top, and the worst die of the ten with its seed and `vctrl`:
 
-The static phase error row (at most 4 ps) is judged at the 2.4 GHz lock points, which lie near the middle of the range. Near the ends of the range at ss the pump alone would exceed it, so a lock point there, at another frequency or on a die far from nominal, is not yet covered (pending row `pump_balance_range_ends`).
+| Corner, code (band that first takes it) | Nominal die, 0.15 V to vdd - 0.15 V | Worst die |
+|---|---|---|
+| tt, 0 (7) | +0.21 -0.27 -0.09 -0.02 -0.05 +0.17 +0.66 +1.17 +1.43 | +2.52, seed 8, 0.55 V |
+| tt, 1 (3) | +0.28 +0.03 +0.16 +0.25 +0.20 +0.26 +0.49 +0.78 +0.96 | +2.04, seed 2, 0.55 V |
+| tt, 2 (1) | +0.43 +0.30 +0.41 +0.46 +0.35 +0.29 +0.35 +0.48 +0.55 | +1.78, seed 2, 0.15 V |
+| tt, 3 (1) | +0.47 +0.41 +0.49 +0.51 +0.41 +0.30 +0.28 +0.32 +0.35 | +1.90, seed 2, 0.15 V |
+| ss, 1 (3) | -1.52 -1.36 -1.20 -1.09 -0.97 -0.83 -0.65 -0.42 -0.13 | -3.07, seed 9, 0.15 V |
+| ss, 2 (0) | -1.05 -0.93 -0.86 -0.87 -0.91 -0.94 -0.90 -0.77 -0.55 | -2.64, seed 9, 0.15 V |
+| ss, 3 (0) | -0.97 -0.83 -0.76 -0.80 -0.89 -0.98 -0.99 -0.89 -0.69 | -2.53, seed 9, 0.15 V |
+| ff, 0 (7) | +1.53 +0.89 +0.38 +0.61 +0.78 +0.57 +0.52 +0.59 +1.14 +1.36 | +2.55, seed 4, 0.15 V |
+| ff, 1 (3) | +1.32 +0.90 +0.54 +0.75 +0.88 +0.85 +0.74 +0.65 +0.99 +1.16 | +2.38, seed 2, 0.15 V |
+| ff, 2 (2) | +1.32 +0.96 +0.63 +0.81 +0.88 +0.86 +0.74 +0.62 +0.88 +1.02 | +2.26, seed 2, 0.15 V |
+| ff, 3 (2) | +1.30 +0.99 +0.67 +0.80 +0.87 +0.90 +0.78 +0.67 +0.88 +1.00 | +2.33, seed 2, 0.15 V |
+
+The grid has nine points at tt (0.15 to 0.55 V) and ss (0.15 to 0.515 V) and ten at ff (0.15 to 0.585 V). Code 0 is not assigned at ss, where band 7 serves no frequency of the range. Worst magnitude: 2.52, 3.07 and 2.55 ps at tt, ss and ff, inside the row's 4 ps at every corner and outside the 1.0 ps design target (pending row `static_error_target`); the nominal die stays within 1.43, 1.52 and 1.53 ps. Runs: design runs of this pass with the committed circuits (`signoff sim signoff/dactap.toml balance --corner CORNER --out build/dev/balance-CORNER`, transistors, 10.2, 8.8 and 12.0 CPU minutes); the CI run printed the same figures (Runs, below). The release candidate's pump, driven the same way, balanced from -17.2 to +17.8 ps at code 0 at ss, and its dies from -51 to +192 ps.
 
 ## Lock from reset, model with the logic
 

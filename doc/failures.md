@@ -169,6 +169,7 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The model fits stopped at tt and ss on "window not bracketed" (in up to 34.98 ps, out from 39.05 ps at tt) | The detector at three times its size gives an aligned pulse of 19.6, 26.1 and 15.4 ps at tt, ss and ff (block bench) against 24.5, 33.0 and 18.9 ps, while the lock detector's window stayed at 34.3, 47.1 and 25.7 ps, so the window's edge lay past the skews of the timing deck. | The timing deck's skews reach 23.5 ps on each side (21 skews against 17). Two retunes of the lock detector were tried and not kept: six delay stages put the window 2.8 ps over the pulse at tt (`build/dev/lockdet-tt` of that run), and six stages with 0.3 fF trims lost 20 ps pulses at ss (`inwin_stuck` 2). Open: with both pulses present the window now reads a lock up to about 12, 17 and 8 ps off at tt, ss and ff. |
 | With that window the logic bench's die beyond band 1's reach at ss (3% past its slow end) locked at the end of the control range instead of setting no band | The window lay 22 ps over the detector's aligned pulse at ss (model fit, 48.9 against 26.7 ps), wider than the error of a lock pinned 3% short of the period. | Six delay stages with 0.15 fF trims: the fits read the window 7.0, 11.8 and 3.4 ps over the pulse at tt, ss and ff; `make logic` passes every case, `beyond_range_b1` at ss included (no band after 375 logic cycles); block bench at tt, ss and ff in `doc/blocks/lockdet.md`. 0.2 fF lost 20 ps pulses at ss again (`inwin_stuck` 2). The margin at ff, 3.4 ps, is the smallest, against a worst static error of 2.55 ps at ff (balance bench). |
 | The balance bench stopped at ff on the nominal die at code 0 and 0.585 V: no operating point from zero (noopiter), and in the retry with Newton's own iterations first a singular matrix at `n.xcp.nuc5n#t` and `xcp.upd` | In the retry, Newton's direct iteration met the singular matrix and ngspice went on to gmin stepping, which completed; the log reader failed any singular matrix outside a gmin stepping. | The reader takes a singular matrix of Newton's own iterations as a reported hazard where a stepping after it completes the point, and still fails one with no completed stepping after it, or inside a source stepping (tests in `tests/test_spicedata.py`); the ff run then gives 2.55 ps worst (`make balance CORNER=ff`). |
+| The mismatch bench at ss stopped on "seed 1: its own lock lies -2.04 ps from zero error, past the 2 ps that the sensitivities correct" (`make mismatch CORNER=ss`) | The own-lock step reused the 2 ps within which a line level is corrected to zero error, while the dies' balances reach about 2 ps at ss. | The own lock moves a die by its sensitivities over at most the static error row's 4 ps: the phases follow the line's whole delay (the wrap moves by -7/8 of the error), and the elements' slopes differ by about 10%, so a spacing is out by about 0.05 ps at 4 ps (tests of both signs and of a die past 4 ps); at ss the worst spacing is then 3.52 ps at seed 1 (`build/dev/mismatch-ss-own`). |
 | The loop bench's design runs at 1.6 GHz at ss and ff stopped on "an edge pair lies more than half a period apart" | At release the line was faster than the period, so the first feedback edge after release belonged to the reference edge before it and paired with the next one. | A feedback edge more than half a period before the first reference edge after release is dropped (`loop_bench.phase_errors`, with tests of a dropped edge in both signs and of a missing edge that still fails). |
 
 | The balance bench stopped at ff on its straight-line check, the charges missing a line by 0.11 of a step at code 1 and 0.39 V | The pump's charge per picosecond of skew is 102 uA where `up` is the longer pulse and 75 uA where `dn` is (2.5 ps steps), a kink at the balance itself; the detector at its first size gives the same kink (97 and 75 uA). | The bench reads the zero between the two compares that straddle it and requires the charge per skew of every step within a factor of two; the skews are 2.5 ps apart. |
@@ -176,3 +177,4 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | A pump current proportional to the element current, the usual way to make G follow the line's slope, would spread the bandwidth from 22 to 94 MHz over the corners (model analysis on the committed parameter sets) | The line's delay is t0 + q/I, so its slope per volt goes as I'/I, and a pump current following I leaves G as I'/I times I/I0. | Not used; the code weights were searched instead. |
 | With code weights of 16, 26, 32 and 42 units the model's bandwidth lies inside 35 to 70 MHz at 42, 41 and 25 of the 42 steps from 1.6 to 2.4 GHz at tt, ss and ff on the new pump's fits (`tools/pump_parts.py`), against 124 of 126 predicted on the earlier fits with the currents scaled | The transistor pump delivers 15 to 30% more charge per picosecond of skew than its DC currents; and at ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 80 down to 30 MHz, a ratio that no code of one table cell holds. | Open (`loop_gain_least`): a search trial between the slow level and park, to tell the two halves of a band below park apart, is the next step. With the lock detector's new window the sweep on the remade parameter sets gives 42, 41 and 24 of 42 (`make sweep`, model, `build/sweep.log`). |
 | The detector and start timing deck, made a plain deck whose sources read edge tables, could not keep a source's last level after its last edge | An XSPICE file source does not hold its last level past the end of its table. | Each edge table ends with a line that holds the level at 1 s, far past any run. |
+| The CI run on a clean clone of 8f2cb6d ended SIGNOFF FAIL: the jitter bench's pump noise deck found no operating point at tt and ff, the mismatch bench's pull levels found none at ff after 921 s, and the planted start-control fault went uncounted | With both pump currents held on `vctrl` nothing drove the pump's dummy node at DC. The mismatch bench ran the pulls on the unmerged nominal netlist, whose 16-instance pump at ff failed every stepping, while the line bench's identical deck on the merged netlist converged in 9 s. The faulted copy's start bench at ff stopped at 23.6 ps (timestep too small) with the detector at three times its size. | 1 Gohm from the dummy node to `vctrl` in the noise deck (its noise current about a millionth of the pump's); the mismatch bench's pulls run on the merged nominal netlist, the same circuit (test of the merge). The start bench's convergence under the fault at ff is open (pending row for the fault). |
