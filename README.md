@@ -14,23 +14,22 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. The CI run on a clean clone of commit 12c1e8e (`.ci/run`, 35 minutes on eight cores, nothing else running) ended in SIGNOFF OPEN: 30 of its 32 rows were met, the other two (the element current's spread, and the static error at every lock point, whose bench is not built yet) are on the pending list, and its four planted faults were all caught. Its benches took 176.6 CPU minutes and every child, faults included, 205.3 CPU minutes, against the 150 that CI must stay under (pending row `ci_budget`). The CI run on a clean clone of f533a67, whose analog design is the same and whose logic parked for 16 instead of 32 cycles, printed the same figures for every transistor bench in 201.2 CPU minutes. The CI runs on clean clones of c40925c and 08740a2, which changed only documents, a netlist comment, the plot tool and its tests, ended the same way with the same figures in 39 and 44 minutes and 221.6 and 247.9 CPU minutes, with nothing else running each time: the machine moves the same run's CPU minutes by a fifth.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the pump's balance at every lock point) has two CI runs on clean clones: 8f2cb6d, which ended in SIGNOFF FAIL (the jitter bench's pump noise deck and the mismatch bench's pull levels found no operating point at ff, and the planted start-control fault went uncounted), and 796500c, which mends the first two and lists the rest on the pending list (below). The loop, model, balance, line and start benches are the same in both.
 
-**Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of 12c1e8e; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
+**Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of 8f2cb6d; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 6, 1 |
-| Loop bandwidth at that lock point, model (MHz) | about 50 | 51.5 | 62.1 | 59.2 |
-| Start error, transistors / model run from it (ps) |  | +19.85 / +19.85 | +19.74 / +19.75 | +19.65 / +19.65 |
+| Band and pump code, the model's choice |  | 3, 3 | 1, 3 | 6, 2 |
+| Loop bandwidth at that lock point, model (MHz) | 35 to 70, design target | 49.6 | 37.6 | 44.3 |
+| Start error, transistors / model run from it (ps) |  | +19.73 / +19.73 | +19.73 / +19.73 | +19.54 / +19.54 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.33 | 2.17 | 0.25 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.005 | 0.006 |
-| Power (mW) | at most 6 at tt | 5.33 | 4.07 | 6.86 |
-| Model against transistors, settling from the same start (%) | at most 20 | 9.7 | 14.5 | 19.2 |
-| One and two missing input pulses: largest move of tap 16 (ps) / least wrap spacing (ps) / cycles until back in the window | at most 26 / at least 0 / at most 10 | 7.36 / 45.06 / 5 | | |
+| Static phase error, transistors / model (ps) | at most 4 | -0.04 / +0.52 | -1.16 / -0.27 | +0.64 / +0.43 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.007 | 0.012 |
+| Power (mW) | at most 6 at tt | 5.28 | 3.98 | 6.76 |
+| Model against transistors, settling from the same start (%) | at most 20 | 9.6 | 17.4 | 16.0 |
 
-The doubled line and the receiver at four times its fins raised the power at tt from 3.26 to 5.33 mW, 11% inside its limit. The model settles within 19.2% of the transistors at ff, inside the 20% limit by less than a percentage point: on the doubled line the model settles in 4.20 ns there and the transistors in 3.53 ns (in the release candidate 0.2%).
+**Static phase error at every lock point** (balance bench of the CI run on a clean clone of 8f2cb6d: detector and pump on transistors, fed through the reference dummy and the line's last element, `vctrl` held from 0.15 V to vdd - 0.15 V at every pump code the code table assigns, the nominal die and ten seeds with every device of the pump and detector drawn): worst 2.52, 3.07 and 2.55 ps at tt, ss and ff against 4 ps (design target 1.0 ps, missed), the nominal die within 1.43, 1.52 and 1.53 ps. At 1.6 GHz the transistor loop locks at -1.21 ps at ss and +0.55 ps at ff (design runs `build/dev/loop-ss-1g6`, `build/dev/loop-ff-1g6`).
 
 **Random jitter, estimate** (jitter bench of the CI run on a clean clone of 12c1e8e, from simulated sensitivities and device noise, not a noise simulation): 348, 413 and 310 fs at tt, ss and ff against 500 fs and the design target of 440 fs. By source at tt / ss / ff against the plan's budget: the line's thermal noise 228 / 304 / 166 fs (budget 310), its flicker noise 4 / 5 / 3 (50), the V-to-I and bias through `vpb` 223 / 193 / 228 (150, over it), the pump 118 / 174 / 115 (150, over it at ss), the receiver and reference path 74 / 103 / 54 (120). The release candidate gave 519, 640 and 533 fs.
 
@@ -55,11 +54,11 @@ The doubled line and the receiver at four times its fins raised the power at tt 
 
 On ten other seeds (`make mismatch-seeds CORNER=ss`, `build/dev/mismatch-ss-seeds`) the ss figures are 3.02 ps and 0.89%, every die banded and guarded, with no stepping hazard. With one device class drawn at a time at tt (`make classes`, design run `build/dev/mismatch-tt-classes`) the spacing error is 0.31 ps from the receiver, 1.51 ps from the elements, 2.13 ps from the phase generators and 1.08 ps from the buffers, against 0.91, 1.82, 2.02 and 0.99 ps before the noise pass.
 
-**Model with the logic** (model bench of the CI run on a clean clone of 12c1e8e; model): lock from reset in 1,320, 1,336 and 1,192 input cycles at 1.6 GHz and 1,320, 1,320 and 1,332 at 2.4 GHz at tt, ss and ff, against 2,000, with the park of 32 logic cycles that covers the filtered V-to-I's start. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 28.7, 54.4 and 51.5 MHz at tt, 82.1, 50.5 and 62.1 MHz at ss, and 103.5, 77.1 and 59.2 MHz at ff: five of nine inside 35 to 70 MHz, the other four on the pending list with their reasons (`loop_gain_least`). `make sweep` locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set (`build/sweep-park32.log`, model, 1,184 to 1,344 cycles from 1.6 to 2.4 GHz). The logic bench of that CI run passes every case at every set, the die between two bands and the missing input pulses included (`failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`).
+**Model with the logic** (model bench of the CI run on a clean clone of 8f2cb6d; model): lock from reset in 1,332, 1,340 and 1,196 input cycles at 1.6 GHz and 1,320, 1,320 and 1,336 at 2.4 GHz at tt, ss and ff, against 2,000. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 41.2, 61.8 and 49.6 MHz at tt, 41.9, 43.7 and 37.6 MHz at ss, and 80.5, 54.7 and 44.3 MHz at ff. `make sweep` (design run of this pass, `build/sweep.log`, model) locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set, and from 1.6 to 2.4 GHz the bandwidth lies inside 35 to 70 MHz at 42, 41 and 24 of the 42 steps at tt, ss and ff (pending row `loop_gain_least`); the missing-pulse guard holds at every step. The logic bench (`make logic`, design run of this pass, model) passes every case at every set, the dies between two bands and beyond a band's reach included, with the static error of a die between bands at +1.02, -0.45 and +1.57 ps.
 
 **Logic through the stock flow** (flow bench of the CI run on a clean clone of 12c1e8e; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.338 ns (slow library), worst hold slack 0.015 ns (fast library); 802 cells, 83.7 um2.
 
-**Corner crossings** (`make crossings`, outside CI, transistors and the model fitted at each crossing): at fast and hot at 0.665 V the start, line, model and loop benches meet every row (static phase error 0.69 ps, model against transistors 2.3%), and so do they at ss with the passives at -15% except the line's overlap between the check levels (4.79% against its 6% design target); at slow and cold (-40 C) several decks find no operating point, and at ff with the passives at +15% the fits' pulse deck finds none, so the model and loop benches stop there. The datasheet has the table; the misses are on the pending list. The crossings ran on the line before the noise pass (single element, the earlier receiver and V-to-I) and were not run again on this release.
+**Corner crossings** (`make crossings`, outside CI, transistors and the model fitted at each crossing): at fast and hot at 0.665 V the start, line, model and loop benches meet every row (static phase error 0.69 ps, model against transistors 2.3%), and so do they at ss with the passives at -15% except the line's overlap between the check levels (4.79% against its 6% design target); at slow and cold (-40 C) several decks find no operating point, and at ff with the passives at +15% the fits' pulse deck finds none, so the model and loop benches stop there. The datasheet has the table; the misses are on the pending list. The crossings ran on the line before the noise pass (single element, the earlier receiver and V-to-I) and were not run again on this release, whose pump, detector and lock detector are new.
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 

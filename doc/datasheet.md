@@ -127,29 +127,29 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,320 | 1,336 | 1,192 |
-| Lock from reset at 2.0 GHz (input cycles) |  | 1,344 | 1,320 | 1,184 |
-| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,320 | 1,320 | 1,332 |
-| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 7, 0, 0.381, 0.113 | 3, 1, 0.287, 0.322 | 7, 0, 0.228, 0.406 |
-| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 0, 0.310, 0.171 | 2, 1, 0.361, 0.159 | 7, 0, 0.313, 0.242 |
-| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 1, 0.390, 0.135 | 1, 2, 0.383, 0.163 | 6, 1, 0.391, 0.155 |
-| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 28.7, 54.4, 51.5 | 82.1, 50.5, 62.1 | 103.5, 77.1, 59.2 |
+| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,332 | 1,340 | 1,196 |
+| Lock from reset at 2.0 GHz (input cycles) |  | 1,340 | 1,320 | 1,192 |
+| Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,320 | 1,320 | 1,336 |
+| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 7, 2, 0.377, 0.162 | 3, 1, 0.284, 0.164 | 7, 0, 0.228, 0.316 |
+| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.306, 0.194 | 2, 3, 0.357, 0.137 | 7, 0, 0.311, 0.172 |
+| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 3, 0.387, 0.130 | 1, 3, 0.374, 0.098 | 6, 2, 0.388, 0.116 |
+| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 41.2, 61.8, 49.6 | 41.9, 43.7, 37.6 | 80.5, 54.7, 44.3 |
 | Delay fit, rms / worst error an element (ps) | | 0.003 / 0.012 | 0.012 / 0.049 | 0.007 / 0.018 |
-| Bench time, stock ngspice (CPU minutes) | | 5.77 | 5.73 | 5.91 |
+| Bench time, stock ngspice (CPU minutes) | | 7.19 | 7.38 | 7.91 |
 
-Runs: the model bench inside the CI run on a clean clone of commit 12c1e8e (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks. Every lock point has the band, code and G that the earlier band table predicted (one code a band: 2, 2, 1, 1, 0, 0, 1, 0 for bands 0 to 7); with the codes by side of park, ss at 2.4 GHz takes code 1 in band 1 instead of code 2 (Frequency sweep). The lock time is 1,320 to 1,344 cycles at every corner and frequency but 1.6 and 2.0 GHz at ff (1,192 and 1,184), against the plan's budget of about 1,230: the park of 32 logic cycles, which covers the filtered V-to-I's start, adds 64 input cycles to the 16-cycle park's lock times (the CI run on a clean clone of f533a67 printed 1,256 to 1,280 and 1,120 to 1,128 from the same fits). G lies between 0.11 and 0.41 at these lock points, a loop bandwidth (G fin / 2 pi) of 29 to 104 MHz; four of the nine lie outside the 35 to 70 MHz aimed at (pending row `loop_gain_least`).
+Runs: the model bench inside the CI run on a clean clone of commit 8f2cb6d (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks; the committed parameter sets were made from the same decks (design runs `build/signoff/params-CORNER`) and give the same lock points. The pump codes follow the band and side of park (Pump code table). Eight of the nine lock points lie inside 35 to 70 MHz; ff at 1.6 GHz, band 7 below park on code 0, gives 80.5 MHz (pending row `loop_gain_least`).
 
 ### Frequency sweep
 
 `make sweep` runs the model with the logic from reset at every frequency from 1.5 to 2.5 GHz in 1% steps through 1.6 GHz, and at 2.4 GHz itself (52 frequencies), at each committed parameter set, and holds lock for 500 cycles after it is claimed. At each lock point it prints G, the bandwidth and the missing-pulse guard (G times the longer pump pulse cap, as a share of T/16) from the run's band, code and `vctrl` and the set's parameters, and it fails where a step from 1.6 to 2.4 GHz lies outside 35 to 70 MHz or past the guard.
 
-| Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) | Bandwidth, 1.6 to 2.4 GHz | Worst guard |
+| Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) | Bandwidth, 1.6 to 2.4 GHz | Worst guard, 1.6 to 2.4 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,320 to 1,344 | 2 to 7 | 0.290 to 0.394 | 37.8 to 74.4 MHz | 0.50 |
-| ss | 52 of 52 | none | 1,320 to 1,352 | 0 to 4 | 0.231 to 0.379 | 32.0 to 61.6 MHz | 0.54 |
-| ff | 52 of 52 | none | 1,184 to 1,344 | 5 to 7 | 0.208 to 0.416 | 42.0 to 104.4 MHz | 0.58 |
+| tt | 52 of 52 | none | 1,320 to 1,340 | 2 to 7 | 0.285 to 0.391 | 37.2 to 67.2 MHz | 0.47 |
+| ss | 52 of 52 | none | 1,320 to 1,340 | 0 to 4 | 0.219 to 0.375 | 33.1 to 60.8 MHz | 0.61 |
+| ff | 52 of 52 | none | 1,192 to 1,344 | 5 to 7 | 0.209 to 0.411 | 30.7 to 80.5 MHz | 0.44 |
 
-Run: `make sweep` (`benches/sweep.py --jobs 2`, 9 minutes, log `build/sweep-icp.log`, tables `build/sweep/CORNER.csv`), model, on the committed parameter sets and the pump code tables above. The sweep fails on the bandwidth at 3 steps at tt (1.715, 1.895 and 2.114 GHz), 6 at ss (1.665 to 1.682, 1.914 to 1.933 and 2.267 to 2.289 GHz) and 27 at ff (1.600 to 2.032, 2.178 and 2.359 GHz), for the reasons in Pump code table.
+Run: `make sweep` (`benches/sweep.py --jobs 3`, 5.6 minutes, design run of this pass, log `build/sweep.log`, tables `build/sweep/CORNER.csv`), model, on the committed parameter sets and the pump code tables above. Every step from 1.6 to 2.4 GHz lies inside 35 to 70 MHz at tt; the sweep fails on the bandwidth at 1 step at ss (1.682 GHz) and 18 at ff (1.600 to 1.839, 2.135 to 2.157 and 2.267 GHz), for the reasons in Pump code table. The missing-pulse guard holds at every step.
 
 ## Loop at 2.4 GHz, transistors
 
@@ -157,28 +157,38 @@ The loop bench presets the band and pump code that the model's search chose at i
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band and pump code, the model's choice |  | 3, 1 | 1, 2 | 6, 1 |
-| Loop bandwidth at the lock point, model (MHz) |  | 51.5 | 62.1 | 59.2 |
+| Band and pump code, the model's choice |  | 3, 3 | 1, 3 | 6, 2 |
+| Loop bandwidth at the lock point, model (MHz) |  | 49.6 | 37.6 | 44.3 |
 | Band margin around T/16, short line (ps) |  | 1.98 | 1.39 | 2.71 |
-| Start error, transistors / model run from it (ps) |  | +19.85 / +19.85 | +19.74 / +19.75 | +19.65 / +19.65 |
-| Cycles run; settled by the test at cycle, transistors / model |  | 127; 43 / 50 | 114; 53 / 45 | 118; 39 / 47 |
+| Start error, transistors / model run from it (ps) |  | +19.73 / +19.73 | +19.73 / +19.73 | +19.54 / +19.54 |
+| Cycles run; settled by the test at cycle, transistors / model |  | 133; 46 / 53 | 152; 55 / 64 | 138; 58 / 57 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | 0.33 | 2.17 | 0.25 |
-| Static phase error, model (ps) |  | -0.55 | -2.72 | -0.76 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.005 | 0.006 |
-| Power (mW) | at most 6 at tt | 5.33 | 4.07 | 6.86 |
-| Settling to 10% of the step, transistors / model (ns) |  | 4.50 / 4.94 | 4.89 / 4.18 | 3.53 / 4.20 |
-| Model against transistors, settling (%) | at most 20 | 9.7 | 14.5 | 19.2 |
-| Time constant of the last tenth, transistors / model (cycles) |  | 4.11 / 6.25 | 6.92 / 5.29 | 3.85 / 5.60 |
-| Worst spacing error in lock, no mismatch (ps) |  | 0.28 | 1.92 | 0.34 |
-| Lock `vctrl` (V) |  | 0.383 | 0.378 | 0.385 |
-| Bench time, stock ngspice (CPU minutes) |  | 27.16 | 20.46 | 22.75 |
+| Static phase error (ps) | at most 4 | -0.04 | -1.16 | +0.64 |
+| Static phase error, model (ps) |  | +0.52 | -0.27 | +0.43 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.007 | 0.012 |
+| Power (mW) | at most 6 at tt | 5.28 | 3.98 | 6.76 |
+| Settling to 10% of the step, transistors / model (ns) |  | 4.88 / 5.35 | 6.32 / 7.42 | 5.00 / 5.81 |
+| Model against transistors, settling (%) | at most 20 | 9.6 | 17.4 | 16.0 |
+| Time constant of the last tenth, transistors / model (cycles) |  | 4.61 / 6.78 | 6.23 / 9.04 | 10.85 / 7.90 |
+| Worst spacing error in lock, no mismatch (ps) |  | 0.29 | 1.01 | 0.35 |
+| Lock `vctrl` (V) |  | 0.384 | 0.374 | 0.384 |
+| Bench time, stock ngspice (CPU minutes) |  | 33.70 | 30.34 | 30.77 |
 
-Runs: the loop bench inside the CI run on a clean clone of commit 12c1e8e (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench; the CI run on a clean clone of f533a67 printed the same transistor figures. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier. The static phase error at ss is 2.17 ps, where band 1 runs at code 2 and the pump balances about 2 ps off zero skew (Pump balance). The model settles within 10% of the transistors at tt, 14.5% at ss and 19.2% at ff, inside the 20% limit there by less than a percentage point: at ff the transistors settle in 3.53 ns and the model in 4.20 ns, with tail time constants of 3.85 and 5.60 cycles (0.2% in the release candidate, on the single element at band 5, code 0). Why the model's tail at ff is slower on the doubled line was not found in this pass; the pump's charge fit at code 1 and the line's slope at the lock point are the first suspects. The doubled line and the receiver at four times its fins raised the power at tt from 3.26 to 5.33 mW, 11% inside the limit. With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 9.83 ps in the same CI run (11.72 CPU minutes), against 8.21 ps in the release candidate, so that stretch row is still missed. The V-to-I is not the path: in its block bench `vpb` follows vdd at 100 MHz within 0.29 of the ripple at ss, so the element current stays put, and the 16-element line moves by -0.164 ps/mV with the supply at ss (line bench).
+Runs: the loop bench inside the CI run on a clean clone of commit 8f2cb6d (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench; the pump is the servo pump with 0.35 pF and the detector is at three times its first size. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier. The model's static error lies 0.56, 0.89 and 0.21 ps from the transistors' at tt, ss and ff, inside 0.5 ps at ff alone (pending row `model_static_error_agreement`). With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.74 ps in the same CI run (13.15 CPU minutes), against 9.83 ps on the release before, so that stretch row is still missed.
+
+Recorded design runs of the same bench at other frequencies (transistors; `build/venv/bin/python benches/dactap_bench.py loop --dev CORNER --frequency F --tag=-F`, run folders `build/dev/loop-CORNER-F`):
+
+| Run | Band, code | Static phase error, transistors / model (ps) | Worst spacing error in lock, no mismatch (ps) | Settled at cycle; tail time constant, transistors / model (cycles) | Model against transistors, settling (%) |
+|---|---|---|---|---|---|
+| ss, 1.6 GHz | 3, 1 | -1.21 / -0.38 | 1.36 (wrap 79.48 against 78.13 ps) | 39; 3.15 / 5.13 | 21.7 |
+| ff, 1.6 GHz | 7, 0 | +0.55 / +1.58 | 0.23 (wrap 78.15 ps) | 29; 1.47 / 2.52 | 30.1 |
+| ss, 2.17 GHz | 1, 2 | -1.05 / -0.36 | 1.05 | 40; 3.53 / 5.52 | 23.1 |
+
+The model settles 22 to 30% off the transistors at these points, outside the 20% that the row `model_agreement` holds at 2.4 GHz; these are design runs, which no row judges. At 2.17 GHz at ss the release candidate's transistor loop drifted from -1.70 to -2.16 ps over some 30 cycles after its fast settling; with the servo pump its tail time constant is 3.5 cycles.
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
-The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 12c1e8e (band 3, code 1), with the model run from the transistors' first compare; it ends before the run's missing input pulses.
+The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 12c1e8e (band 3, code 1), with the model run from the transistors' first compare; it ends before the run's missing input pulses. It shows the release before this pass (replica pump, 0.2 pF, the detector at its first size) and was not drawn again.
 
 ## Missing input pulses
 
@@ -479,4 +489,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-The balance bench of the row `static_error_every_lock` is not built: the static phase error is judged only at the loop run's lock point. Every other part of the specification is built. The element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at, the pump's balance exceeds the static error row near the ends of the control range at ss, the loop's bandwidth lies outside 35 to 70 MHz at four of its nine lock points, the mismatch and loop benches were not run again with every wire load doubled at tt and ff, and the stretch row on supply ripple reads 9.83 ps at ss against 3 ps. At the crossings, slow and cold and the passives at +15% at ff stop the model and loop benches on operating points that do not converge, and the passives at -15% at ss take the line's overlap between the check levels below its design target; the crossings were not run again on the doubled line. The CI run on a clean clone of 12c1e8e, with nothing else running, took 205.3 CPU minutes for every child, faults included, and the runs on clean clones of c40925c and 08740a2 (documents, a netlist comment, the plot tool and its tests changed; the same figures) 221.6 and 247.9, against the 150 that CI must stay under. Each of these stands on the pending list, `signoff/pending`, which CI prints. The estimated random jitter meets its row at every corner, but two of its terms exceed their budgets: the V-to-I's `vpb` term (193 to 228 fs against 150) and the pump's at ss (174 fs against 150). The model settles within 19.2% of the transistors at ff, under a point inside its 20% limit, for a reason not yet found. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study, and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again on this release. The PFD's block bench still loads its outputs with the pump's input load before the cap (4 gate fins a pin, now 6); the model's fit and every loop run load it with the pump as it is. The design review's finding D12 (the static phase error at 1.6 GHz at ff) has no covering run on this release.
+Every part of the specification is built; the corner crossings were not run again on the doubled line or on this pass's pump, detector and lock detector, and the README and datasheet have not had their release pass. The row `static_error_every_lock` is met at every corner (balance bench, 2.52, 3.07 and 2.55 ps), outside the 1.0 ps design target. On the pending list, `signoff/pending`, which CI prints: the mismatch bench at ff stops on its nominal line's first level (timestep too small), so the rows on spacing, duty and every die's band give no value at ff while met at tt and ss; the planted start-control fault is caught at tt and ss but its faulted start bench stops at ff, so the fault is not counted; the element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at; the loop's bandwidth lies outside 35 to 70 MHz at one sweep step at ss and eighteen at ff; the model's static error lies within 0.5 ps of the transistors' at ff alone; the pump's jitter term is 190 to 238 fs against the 150 fs aimed at (the total meets its row); the pump's block bench gives no figures on the servo pump; the stretch row on supply ripple reads 8.74 ps at ss against 3 ps; the mismatch and loop benches were not run again with every wire load doubled at tt and ff; slow and cold and the passives at +15% at ff stop the model and loop benches, and the passives at -15% at ss take the line's overlap below its design target (crossings of the earlier line); and the CI run takes about 300 CPU minutes against 150. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again. The lock transient plot shows the release before this pass.
