@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the pump's balance at every lock point) has two CI runs on clean clones: 8f2cb6d, which ended in SIGNOFF FAIL (the jitter bench's pump noise deck and the mismatch bench's pull levels found no operating point at ff, and the planted start-control fault went uncounted), and 796500c, which mends the first two and lists the rest on the pending list (below). The loop, model, balance, line and start benches are the same in both.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the pump's balance at every lock point) has two CI runs on clean clones: 8f2cb6d, which ended in SIGNOFF FAIL (the jitter bench's pump noise deck and the mismatch bench's pull levels found no operating point at ff, and the planted start-control fault went uncounted), and 796500c, which mends the first two and ended in SIGNOFF OPEN (48 minutes on eight cores, 301.1 CPU minutes for every child, faults included, against 150; nothing else running): 27 of its 32 rows met, the other five and the start-control fault on the pending list (below), and three of its four planted faults caught. The loop, model, balance, line and start benches are the same in both.
 
 **Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of 8f2cb6d; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
@@ -31,7 +31,7 @@ Every figure below names the run that made it, and all come from the transistor 
 
 **Static phase error at every lock point** (balance bench of the CI run on a clean clone of 8f2cb6d: detector and pump on transistors, fed through the reference dummy and the line's last element, `vctrl` held from 0.15 V to vdd - 0.15 V at every pump code the code table assigns, the nominal die and ten seeds with every device of the pump and detector drawn): worst 2.52, 3.07 and 2.55 ps at tt, ss and ff against 4 ps (design target 1.0 ps, missed), the nominal die within 1.43, 1.52 and 1.53 ps. At 1.6 GHz the transistor loop locks at -1.21 ps at ss and +0.55 ps at ff (design runs `build/dev/loop-ss-1g6`, `build/dev/loop-ff-1g6`).
 
-**Random jitter, estimate** (jitter bench of the CI run on a clean clone of 12c1e8e, from simulated sensitivities and device noise, not a noise simulation): 348, 413 and 310 fs at tt, ss and ff against 500 fs and the design target of 440 fs. By source at tt / ss / ff against the plan's budget: the line's thermal noise 228 / 304 / 166 fs (budget 310), its flicker noise 4 / 5 / 3 (50), the V-to-I and bias through `vpb` 223 / 193 / 228 (150, over it), the pump 118 / 174 / 115 (150, over it at ss), the receiver and reference path 74 / 103 / 54 (120). The release candidate gave 519, 640 and 533 fs.
+**Random jitter, estimate** (jitter bench of the CI run on a clean clone of 796500c, from simulated sensitivities and device noise, not a noise simulation): 402, 432 and 380 fs at tt, ss and ff against 500 fs and the design target of 440 fs. By source at tt / ss / ff against the plan's budget: the line's thermal noise 229 / 312 / 169 fs (budget 310, just over it at ss), its flicker noise 4 / 5 / 3 (50), the V-to-I and bias through `vpb` 225 / 207 / 237 (150, over it), the pump 230 / 190 / 238 (150, over it: its codes at 2.4 GHz carry 94 and 123 uA onto 0.35 pF; pending row `pump_jitter_term`), the receiver and reference path 74 / 101 / 54 (120). The release before this pass gave 348, 413 and 310 fs with the pump at 118, 174 and 115 fs.
 
 **Line and bands** (line bench of the CI run on a clean clone of f533a67; with every wire load doubled, design runs `build/dev/line-CORNER-lineB-w2`):
 
@@ -43,26 +43,26 @@ Every figure below names the run that made it, and all come from the transistor 
 | Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 21.1 / 22.6 | 9.1 / 10.7 | 33.2 / 35.0 |
 | Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.97 | 1, 1.39 | 6, 2.71 |
 
-**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of f533a67, ten seeds of 20 mV threshold draws on every device instance, each die's lock from a settled level corrected in `vpb`):
+**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of 796500c, ten seeds of 20 mV threshold draws on every device instance, each die at its own lock: its drawn detector and pump balanced at its lock point and code):
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.57 | 2.89 | 2.52 | 2.86 (stretch) |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.81 | 1.21 | 0.80 | 1.25 (stretch) |
-| Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.38 | 3.52 | no figure | 3.94 (stretch) |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.73 | 1.03 | no figure | 1.15 (stretch) |
+| Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | no figure | 0 / 0 |
+| Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | no figure | 6.8 |
 
-On ten other seeds (`make mismatch-seeds CORNER=ss`, `build/dev/mismatch-ss-seeds`) the ss figures are 3.02 ps and 0.89%, every die banded and guarded, with no stepping hazard. With one device class drawn at a time at tt (`make classes`, design run `build/dev/mismatch-tt-classes`) the spacing error is 0.31 ps from the receiver, 1.51 ps from the elements, 2.13 ps from the phase generators and 1.08 ps from the buffers, against 0.91, 1.82, 2.02 and 0.99 ps before the noise pass.
+At ff the bench stops on its nominal line's first level (a transient time step too small), so those rows give no value there and stand on the pending list. The dies at ss lock between -3.28 and +0.95 ps, and the worst spacing, 3.52 ps, is seed 1's wrap at a lock 2.04 ps early. With one device class drawn at a time at tt, on the release before this pass (`make classes`, design run `build/dev/mismatch-tt-classes`), the spacing error is 0.31 ps from the receiver, 1.51 ps from the elements, 2.13 ps from the phase generators and 1.08 ps from the buffers.
 
 **Model with the logic** (model bench of the CI run on a clean clone of 8f2cb6d; model): lock from reset in 1,332, 1,340 and 1,196 input cycles at 1.6 GHz and 1,320, 1,320 and 1,336 at 2.4 GHz at tt, ss and ff, against 2,000. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 41.2, 61.8 and 49.6 MHz at tt, 41.9, 43.7 and 37.6 MHz at ss, and 80.5, 54.7 and 44.3 MHz at ff. `make sweep` (design run of this pass, `build/sweep.log`, model) locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set, and from 1.6 to 2.4 GHz the bandwidth lies inside 35 to 70 MHz at 42, 41 and 24 of the 42 steps at tt, ss and ff (pending row `loop_gain_least`); the missing-pulse guard holds at every step. The logic bench (`make logic`, design run of this pass, model) passes every case at every set, the dies between two bands and beyond a band's reach included, with the static error of a die between bands at +1.02, -0.45 and +1.57 ps.
 
-**Logic through the stock flow** (flow bench of the CI run on a clean clone of 12c1e8e; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.338 ns (slow library), worst hold slack 0.015 ns (fast library); 802 cells, 83.7 um2.
+**Logic through the stock flow** (flow bench of the CI run on a clean clone of 796500c; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.324 ns (slow library), worst hold slack 0.015 ns (fast library).
 
 **Corner crossings** (`make crossings`, outside CI, transistors and the model fitted at each crossing): at fast and hot at 0.665 V the start, line, model and loop benches meet every row (static phase error 0.69 ps, model against transistors 2.3%), and so do they at ss with the passives at -15% except the line's overlap between the check levels (4.79% against its 6% design target); at slow and cold (-40 C) several decks find no operating point, and at ff with the passives at +15% the fits' pulse deck finds none, so the model and loop benches stop there. The datasheet has the table; the misses are on the pending list. The crossings ran on the line before the noise pass (single element, the earlier receiver and V-to-I) and were not run again on this release, whose pump, detector and lock detector are new.
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the element current's spread, the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss), the loop's bandwidth at one sweep step at ss and eighteen at ff, the study with every wire load doubled not run again at tt and ff, the stretch row on supply ripple, the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner), the model's static error against the transistors' at 1.6 GHz, the pump's block bench on the new pump, and the CI run's CPU minutes. The estimated random jitter is met at every corner. The corner crossings on this release and the release pass of the README and datasheet are the next issue's.
+What is not met stands in `signoff/pending`, which CI prints: the mismatch bench at ff, which stops on its first level, so the rows on spacing, duty and every die's band give no value there; the planted start-control fault, whose faulted start bench stops at ff; the element current's spread; the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss); the loop's bandwidth at one sweep step at ss and eighteen at ff; the study with every wire load doubled not run again at tt and ff; the stretch row on supply ripple; the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner); the model's static error against the transistors'; the pump's jitter term; the pump's block bench on the new pump; and the CI run's CPU minutes (301.1 on a clean clone of 796500c, against 150). The estimated random jitter is met at every corner. The corner crossings on this release and the release pass of the README and datasheet are the next issue's.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet.
 

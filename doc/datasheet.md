@@ -274,7 +274,7 @@ The bench picks band k from each set's own equations, as the band whose lock cas
 
 The start time-out ran in manual band 7 at 2.4 GHz on the line before this release. On the line of this release band 7's fast end at ff lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, claimed lock in the model, so the case now starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period at every set. A manual band whose reach comes near two periods can lock there; the band search never chooses one, because its band's fast end lies between 0.7 and 1 period.
 
-Run: the logic bench of the CI run on a clean clone of 12c1e8e on the committed sets of this release and the park of 32 cycles (model, 8.70 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure. On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser stops the bench after the unit bench on a patched copy, with `failures = 2` and no `no_band_flagged`, and the CI run of 12c1e8e caught it. The bench runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes. The clock-lost bit is a flip-flop with an asynchronous set, so that the kit's cells can map it (see Logic through the stock flow).
+Run: the logic bench of the CI run on a clean clone of 796500c on the committed sets of this release (model, 11.69 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure; the dies between two bands lock at a static error of +1.02, -0.45 and +1.57 ps at tt, ss and ff (`make logic`, design run of this pass). With the lock detector's window of eight stages, 22 ps over the detector's pulse at ss, the case beyond band 1's reach at ss locked at the end of the control range instead of setting no band; the window of six stages mends it (Design failures). On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser stops the bench after the unit bench on a patched copy, with `failures = 2` and no `no_band_flagged`, and the CI run of 12c1e8e caught it. The bench runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes. The clock-lost bit is a flip-flop with an asynchronous set, so that the kit's cells can map it (see Logic through the stock flow).
 
 ## Logic through the stock flow
 
@@ -282,12 +282,12 @@ Run: the logic bench of the CI run on a clean clone of 12c1e8e on the committed 
 
 The constraints are in ps and fF: `ck4` at 600 MHz (1,667 ps, the input's 2.4 GHz divided by four) with 20 ps of uncertainty; the register port and the controls to the analog blocks with 30% of the period outside the block on each side; `late`, `inwin`, `ckok` and `rst_n` false paths into their synchronisers. The clock-lost bit's asynchronous set from `ckok` is timed as a recovery and removal check against `ck4`.
 
-| Figure | Limit | CI run on a clean clone of 12c1e8e | CI runs on clean clones of 2c8553e and 8d98b8c (16-cycle park) |
-|---|---|---|---|
-| Violations after detailed routing (shorts, spacing, antenna nets) | 0 | 0 | 0 |
-| Worst setup slack, slow / fast library, 5% derate (ns) | at least 0 | 0.338 / 0.501 | 0.328 / 0.498 |
-| Worst hold slack, slow / fast library, 5% derate (ns) | at least 0 | 0.052 / 0.015 | 0.053 / 0.015 |
-| Slew, capacitance and fanout violators, slow / fast | | 0 / 0 | |
+| Figure | Limit | CI run on a clean clone of 796500c (pump codes by band and side of park) | CI run on a clean clone of 12c1e8e | CI runs on clean clones of 2c8553e and 8d98b8c (16-cycle park) |
+|---|---|---|---|---|
+| Violations after detailed routing (shorts, spacing, antenna nets) | 0 | 0 | 0 | 0 |
+| Worst setup slack, slow / fast library, 5% derate (ns) | at least 0 | 0.324 / 0.491 | 0.338 / 0.501 | 0.328 / 0.498 |
+| Worst hold slack, slow / fast library, 5% derate (ns) | at least 0 | 0.054 / 0.015 | 0.052 / 0.015 | 0.053 / 0.015 |
+| Slew, capacitance and fanout violators, slow / fast | | 0 / 0 | 0 / 0 | |
 
 The routed block (flow bench of the CI run on a clean clone of 12c1e8e): 802 cells of 83.7 um2 at 47% use of the die, 56 of them hold buffers, a clock tree with 27.8 ps of setup skew, 108 uW at the flow's slow corner. The flip-flop count and the die's size were read from the earlier flow design run (`build/dev/flow`: 68 flip-flops, 17.3 by 17.3 um) and not again. The bench took 3.42 CPU minutes in that CI run. The figure below is the flow's own picture of the routed design of that run, made small by `tools/plots.py --flow`.
 
@@ -350,40 +350,43 @@ The plot above is made by `tools/plots.py` from the short-line sweep and the mod
 
 The mismatch bench (`make mismatch CORNER=...`, bench `mismatch` in CI) runs the receiver, bias, V-to-I, the whole delay line with its phase generators and buffers, the phase detector's inputs and the eight sampler models at 2.4 GHz, starting in the band that the model's search chooses. Each of ten fixed seeds (1 to 10) draws `delvtrand` on every device instance from a seeded generator with 20 mV sigma. In the receiver, the line, the phase generators and the buffers, each group of identical parallel fins runs as one instance with a multiplier and the mean of its instances' draws, which to first order is the same die: at ss on the doubled line it matched the split netlist within 0.5 mV of each die's lock, 0.13 ps of its worst spacing and 0.03% of its duty, at 17.4 against 26.4 CPU minutes (`build/dev/mismatch-ss-merge2` against `mismatch-ss-lineB1`, transistors). Bias, V-to-I and detector keep every instance, because the V-to-I's groups run in weak inversion, where the mean of the draws drops a second-order share of them (merged, eight locks moved by up to 22 mV). Each die's bias points start from its own or the undrawn die's nearest solution by `.nodeset` and run Newton before any stepping. A gmin stepping that passes a singular matrix and completes is counted as a hazard (`stepping_hazards`, with `decks_stepped` and `decks_run`), and one that fails stops the bench. `make mismatch-seeds CORNER=ss` runs the same bench on seeds 11 to 20: on this release at ss it gives a spacing error of 3.02 ps, a duty error of 0.89%, every die banded and inside its guard, 3 of 159 decks stepped with no hazard (`build/dev/mismatch-ss-seeds`, transistors, 13.4 CPU minutes). `vctrl` is held at one level a transient for 4.5 periods. Every node of bias and V-to-I is held at its bias point at that level through a switch until 40 ps, before the first clock edge, because under `uic` the models' internal nodes start at 0 V and would knock the V-to-I off its point for about twelve periods. The lock error is read at every line edge of the hold (tap 16 against the reference dummy's output), and a level whose lock error still moves by more than 0.02 ps over its last period fails the bench; the largest movement of the levels used is printed as `residual_movement_ps`. The phases are read in the last whole cycle after two periods. The nominal line brackets its lock, then takes one more level where `vpb` meets the straight line between the bracket, and its sensitivities at lock (d(error)/d(`vpb`) and the change of each spacing and duty per picosecond of error) are the slopes at zero error of the parabola through its three levels nearest the lock. Each die starts where its own `vpb` equals the nominal line's `vpb` at lock, and the level nearest its lock, once within 2 ps, is corrected to zero error with those sensitivities; the line sees `vctrl` only through `vpb`, whose sensitivity spreads by 4% over the dies while that to `vctrl` spreads threefold with their V-to-I. A die that the search moves to another band starts there from the nominal line's lock in that band. Each die is then judged as the band search with its fallback would judge it: a lock below the slow check level reads early there and moves the die up one band, a lock above the fast level reads late and moves it down, and the checks repeat in the new band, whose own lock is searched only when a check asks for it. A die whose next band reads the other way lies between two bands: the search starts it in the lower band, whose lock lies below its slow level, and it counts as outside its guard. A move past band 0 or band 7, or a fallback band with no lock in the control range, gives no band. The phases are those at each die's lock in its band. The bench also draws bias and V-to-I alone for 24 dies (seeds 1 to 24) and reads the element current, one element's first-stage sources into vdd/2, at five `vctrl` points (`current_spread_pct`, the worst over the points of the standard deviation over dies).
 
+Each die is then moved to its own lock. The die's detector and pump, drawn for its seed, run the balance bench's deck at the detector's pins at the die's lock `vctrl`, band and pump code; that balance, less the share of the line's ends, is the static phase error at which the die locks, and the die's phases are moved there from its zero-error lock by its own sensitivities (the nominal line's where the die has too few levels), over at most the static error row's 4 ps. The wrap spacing (ph7 to the next ph0) carries about -7/8 of the lock error.
+
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Start band / nominal line's band and lock `vctrl` (V) |  | 3 / 3, 0.384 | 1 / 1, 0.370 | 6 / 6, 0.385 | 0 / 0, 0.265 |
-| Spacing and duty error with no draws (ps, %) |  | 0.45, 0.17 | 0.39, 0.29 | 0.42, 0.23 | 0.42, 0.35 |
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.57 | 2.89 | 2.52 | 2.86 |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.81 | 1.21 | 0.80 | 1.25 |
-| Dies with no band | 0 | 0 | 0 | 0 | 0 |
-| Dies outside their band's guard | 0 | 0 | 0 | 0 | 0 |
-| Dies' lock `vctrl` in the start band, least to most (V); sigma (mV) |  | 0.331 to 0.523; 63 | 0.311 to 0.496; 58 | 0.340 to 0.569; 81 | 0.225 to 0.361; 44 |
-| Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
-| Levels run; last-period movement of the levels used (ps) |  | 22; 0.0191 | 22; 0.0104 | 24; 0.0191 | 22; 0.0111 |
-| Decks run / decks that took a stepping / hazards |  | 162 / 6 / 0 | 156 / 3 / 0 | 173 / 6 / 0 | 108 / 3 / 0 |
-| Bench time, stock ngspice (CPU minutes), CI run of 12c1e8e |  | 8.91 | 8.19 | 11.29 | 7.27 |
+| Start band / nominal line's band and lock `vctrl` (V) |  | 3 / 3, 0.384 | 1 / 1, 0.370 | no figure | 0 / 0, 0.265 |
+| Spacing error, worst over phases and seeds, each die at its own lock (ps) | at most 4 | 2.38 | 3.52 | no figure | 3.94 (stretch) |
+| Duty error, worst over phases and seeds, each die at its own lock (%) | at most 2 | 0.73 | 1.03 | no figure | 1.15 (stretch) |
+| Dies with no band / outside their band's guard | 0 / 0 | 0 / 0 | 0 / 0 | no figure | 0 / 0 |
+| Dies' lock `vctrl`, least to most (V) |  | 0.331 to 0.523 | 0.311 to 0.496 | | 0.225 to 0.361 |
+| Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | no figure | 6.8 |
+| Levels run; last-period movement of the levels used (ps) |  | 22; 0.0184 | 22; 0.0108 | | 22; 0.0150 |
+| Decks run / decks that took a stepping / hazards |  | 161 / 6 / 0 | 156 / 3 / 0 | | 108 / 3 / 0 |
+| Bench time, stock ngspice (CPU minutes) |  | 13.17 | 11.94 | | 11.14 |
 
-Runs: the mismatch bench inside the CI runs on clean clones of commits f533a67 and 12c1e8e, which printed the same figures (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors, the doubled element, the new receiver and the filtered V-to-I, with a band's later levels started from the saved state of a settled level (Design review, D8); every level used moved by under 0.02 ps over its last period. Each seed's row gives its band, lock `vctrl` (V), worst spacing error (ps) and worst duty error (%). Against the line before the noise pass (3.48, 3.58 and 3.28 ps at tt, ss and ff, CI run on a clean clone of d4093d1) the worst spacing error fell by a fifth, from the elements' doubled instances and the wider receiver, while the spacing with no draws rose to about 0.4 ps.
+Runs: the mismatch bench inside the CI run on a clean clone of commit 796500c (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors. At ff the bench stops on its nominal line's first level in band 6, a transient that finds no step at 0.578 ns (timestep too small at `ck`), so it gives no figure there; the rows on spacing, duty and every die's band stand on the pending list for it, met at tt and ss. The release before this pass, each die at zero error, read 2.57, 2.89 and 2.52 ps and 0.81, 1.21 and 0.80% at tt, ss and ff (CI runs on clean clones of f533a67 and 12c1e8e).
 
-| Seed | tt | ss | ff | ss, 0.3 fF |
-|---|---|---|---|---|
-| 1 | 2, 0.325, 1.85, 0.81 | 0, 0.252, 2.03, 1.21 | 5, 0.384, 1.81, 0.63 | 0, 0.303, 2.00, 1.25 |
-| 2 | 3, 0.350, 0.66, 0.38 | 1, 0.333, 1.40, 0.70 | 6, 0.364, 0.80, 0.51 | 0, 0.245, 1.27, 0.80 |
-| 3 | 3, 0.345, 1.65, 0.53 | 1, 0.336, 2.10, 0.96 | 6, 0.340, 1.57, 0.48 | 0, 0.240, 2.13, 1.02 |
-| 4 | 3, 0.339, 2.04, 0.54 | 1, 0.329, 2.30, 0.74 | 6, 0.351, 1.95, 0.51 | 0, 0.240, 2.33, 0.80 |
-| 5 | 2, 0.366, 2.50, 0.52 | 0, 0.290, 2.89, 0.95 | 4, 0.333, 2.20, 0.59 | 0, 0.361, 2.86, 1.05 |
-| 6 | 2, 0.274, 1.22, 0.53 | 0, 0.213, 1.28, 0.51 | 6, 0.400, 1.03, 0.50 | 0, 0.271, 1.41, 0.53 |
-| 7 | 2, 0.287, 1.32, 0.43 | 0, 0.223, 1.75, 0.87 | 6, 0.399, 1.16, 0.47 | 0, 0.276, 1.78, 0.97 |
-| 8 | 3, 0.389, 1.67, 0.66 | 1, 0.365, 2.19, 0.53 | 6, 0.410, 1.57, 0.75 | 0, 0.269, 2.32, 0.59 |
-| 9 | 2, 0.340, 2.57, 0.78 | 0, 0.267, 2.65, 0.68 | 5, 0.392, 2.52, 0.80 | 0, 0.330, 2.83, 0.60 |
-| 10 | 3, 0.331, 1.01, 0.46 | 1, 0.311, 1.27, 0.57 | 6, 0.354, 1.08, 0.47 | 0, 0.225, 1.07, 0.58 |
+Each die's lock error (ps), wrap spacing (ps), worst spacing error (ps) and worst duty error (%) at its own lock:
 
-The nominal line locks in band 3 at tt, 1 at ss and 6 at ff; dies that read late at their band's fast level or early at its slow level move to the next band as the search would, and every die at tt, ss and ff, and at ss with 0.3 fF, has a band and locks inside its guard.
+| Die | tt | ss | ss, 0.3 fF |
+|---|---|---|---|
+| nominal | +0.12, 52.32, 0.43, 0.16 | -0.99, 53.00, 0.91, 0.41 | -1.02, 53.14, 1.05, 0.47 |
+| 1 | -0.66, 54.38, 2.30, 0.73 | -2.04, 55.60, 3.52, 0.96 | -2.40, 56.02, 3.94, 0.95 |
+| 2 | +1.46, 50.23, 1.85, 0.48 | +0.78, 49.99, 2.09, 0.78 | +0.58, 50.29, 1.79, 0.87 |
+| 3 | +0.56, 51.59, 1.57, 0.60 | -0.29, 52.09, 2.12, 0.93 | -0.40, 52.39, 2.18, 0.97 |
+| 4 | +1.25, 50.41, 2.22, 0.69 | +0.95, 50.14, 2.42, 0.62 | +0.94, 50.33, 2.45, 0.69 |
+| 5 | +1.18, 50.61, 2.38, 0.50 | +0.41, 50.67, 2.84, 0.90 | -0.18, 51.10, 2.88, 1.07 |
+| 6 | -0.87, 54.05, 1.96, 0.63 | -2.02, 55.12, 3.03, 0.76 | -2.19, 55.40, 3.31, 0.79 |
+| 7 | +0.31, 52.21, 1.29, 0.47 | -1.32, 53.43, 1.93, 1.02 | -1.54, 53.67, 1.98, 1.15 |
+| 8 | +0.17, 52.52, 1.69, 0.64 | -0.62, 52.94, 2.24, 0.50 | -0.74, 53.30, 2.42, 0.52 |
+| 9 | -1.33, 50.66, 2.03, 0.62 | -2.54, 51.76, 2.33, 0.53 | -2.64, 52.03, 2.52, 0.71 |
+| 10 | -1.95, 53.76, 1.68, 0.70 | -3.27, 54.54, 2.45, 0.97 | -3.42, 54.83, 2.75, 0.99 |
+
+The worst spacing at ss, 3.52 ps, is seed 1's wrap (55.61 ps against 52.08 ps), locked 2.04 ps early of its zero-error lock, against 2.03 ps for the same die at zero error; at ss with every wire load doubled seed 1 reads 3.94 ps, 0.06 ps inside the stretch row. The ss dies lock between -3.28 and +0.95 ps, so the wrap spacing at ss carries up to 2.9 ps of the static error on top of the mismatch part.
 
 ![Spacing and duty error of every phase over ten seeds at ss](img/mismatch_seeds.png)
 
-The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 12c1e8e, whose figures are those of the run of f533a67; the black line is the run with no draws.
+The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 12c1e8e, whose figures are those of the run of f533a67; the black line is the run with no draws. It shows the release before this pass, each die at zero error, and was not drawn again.
 
 One device class drawn at a time (`make classes CORNER=tt`, ten seeds, the other classes without draws, design run `build/dev/mismatch-tt-classes` on this release, transistors, 37.2 CPU minutes, log `build/classes-tt.log`), beside the same run on the line before the noise pass:
 
@@ -419,26 +422,26 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 | Source | Budget (fs) | tt (fs) | ss (fs) | ff (fs) |
 |---|---|---|---|---|
-| Line, thermal | 310 | 228 (43%) | 304 (54%) | 166 (29%) |
+| Line, thermal | 310 | 229 (33%) | 312 (52%) | 169 (20%) |
 | Line, flicker | 50 | 4 (0%) | 5 (0%) | 3 (0%) |
-| V-to-I and bias (`vpb`) | 150 | 223 (41%) | 193 (22%) | 228 (54%) |
-| Pump (`vctrl`) | 150 | 118 (11%) | 174 (18%) | 115 (14%) |
-| Receiver and reference path | 120 | 74 (4%) | 103 (6%) | 54 (3%) |
+| V-to-I and bias (`vpb`) | 150 | 225 (31%) | 207 (23%) | 237 (39%) |
+| Pump (`vctrl`) | 150 | 230 (33%) | 190 (19%) | 238 (39%) |
+| Receiver and reference path | 120 | 74 (3%) | 101 (5%) | 54 (2%) |
 | of which the receiver's shared stages, at every frequency | | 29 | 41 | 22 |
-| of which the line gate and the line's input dummy, under the high-pass | | 61 | 84 | 44 |
-| of which the reference gate and the detector's dummies, under the low-pass | | 30 | 44 | 23 |
-| Total, summed in squares (limit 500, design target 440) | 397 | **348** | **413** | **310** |
-| Band, pump code, `vctrl` (V) at the lock point | | 3, 1, 0.391 | 1, 2, 0.383 | 6, 1, 0.392 |
-| Loop gain G and bandwidth (MHz) at the lock point | | 0.135, 51 | 0.163, 62 | 0.155, 59 |
-| Bench time, stock ngspice (CPU minutes) | | 4.27 | 4.23 | 4.36 |
+| of which the line gate and the line's input dummy, under the high-pass | | 61 | 86 | 45 |
+| of which the reference gate and the detector's dummies, under the low-pass | | 29 | 35 | 20 |
+| Total, summed in squares (limit 500, design target 440) | 397 | **402** | **432** | **380** |
+| Band, pump code, `vctrl` (V) at the lock point | | 3, 3, 0.387 | 1, 3, 0.375 | 6, 2, 0.388 |
+| Loop gain G and bandwidth (MHz) at the lock point | | 0.130, 50 | 0.098, 38 | 0.116, 44 |
+| Bench time, stock ngspice (CPU minutes) | | 6.56 | 5.94 | 6.12 |
 
-Runs: the jitter bench of the CI run on a clean clone of f533a67 (`build/signoff/dactap/spec/jitter/CORNER` in that clone), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance, and the budgets are those of the plan's timing budget. The estimate meets the specification's 500 fs at every corner and the design target of 440 fs, with 87 fs of room at the worst corner (ss). Two terms sit over their budgets: the V-to-I's noise on `vpb`, 193 to 228 fs against 150, and the pump at ss, 174 fs against 150, where band 1 runs at code 2 (the pump is the next pass's). The line's thermal term is inside its 310 fs at every corner (304 fs at ss) and the receiver and reference path inside its 120 fs (103 fs at ss).
+Runs: the jitter bench of the CI run on a clean clone of 796500c (`build/signoff/dactap/spec/jitter/CORNER` in that clone), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance, and the budgets are those of the plan's timing budget. The estimate meets the specification's 500 fs at every corner and the design target of 440 fs, with 8 fs of room at ss. The pump's term rose from 118, 174 and 115 fs on the release before to 230, 190 and 238 fs: the 2.4 GHz lock points now take codes 3, 3 and 2 (123 and 94 uA) onto 0.35 pF where the replica pump took codes 1, 2 and 1 (80 to 120 uA) onto 0.2 pF, and the servo pump's noise was not budgeted against the new capacitor (pending row `pump_jitter_term`). The V-to-I's term stays over its 150 fs budget (207 to 237 fs), and the line's thermal term is at its budget at ss (312 against 310 fs). The pump noise deck holds `vbp` at its idle level and defines the dummy node with 1 Gohm to `vctrl` while both currents sit on `vctrl` (its noise current about a millionth of the pump's); without that resistor the deck found no operating point at tt and ff in the CI run on a clean clone of 8f2cb6d.
 
-The release candidate's 519, 640 and 533 fs at tt, ss and ff (CI run on a clean clone of d4093d1) came down by three steps of this pass, each a design run of this bench at ss: the doubled element took the line's thermal term from 435 to about 300 fs, the receiver at about four times its fins with each of its sources counted through its own transfer took that term from 286 to about 105 fs, and 0.5 pF on each of the V-to-I's reference gate lines took the `vpb` term from 326 to 218 fs (`build/dev/jitter-ss-half`; 193 fs in the CI run above, with the parameter sets made again). The filter slows the reference's start (34.3, 45.7 and 18.0 ns at tt, ss and ff against 0.9, 3.6 and 0.7 ns without it, V-to-I start bench); the start control's release waits longer than that (see the V-to-I block note). The jitter bench keeps the receiver's and V-to-I's device instances as drawn and merges only the line's identical parallel fins, whose noise ngspice adds as the instances'.
+The release candidate's 519, 640 and 533 fs at tt, ss and ff (CI run on a clean clone of d4093d1) came down by three steps of this pass, each a design run of this bench at ss: the doubled element took the line's thermal term from 435 to about 300 fs, the receiver at about four times its fins with each of its sources counted through its own transfer took that term from 286 to about 105 fs, and 0.5 pF on each of the V-to-I's reference gate lines took the `vpb` term from 326 to 218 fs (`build/dev/jitter-ss-half`; 193 fs in the CI run on a clean clone of f533a67, with the parameter sets made again). The filter slows the reference's start (34.3, 45.7 and 18.0 ns at tt, ss and ff against 0.9, 3.6 and 0.7 ns without it, V-to-I start bench); the start control's release waits longer than that (see the V-to-I block note). The jitter bench keeps the receiver's and V-to-I's device instances as drawn and merges only the line's identical parallel fins, whose noise ngspice adds as the instances'.
 
 ![Estimated phase noise by source at tt](img/phase_noise.png)
 
-The plot above is made by `tools/plots.py --jitter` from the tt jitter run of the CI run on a clean clone of f533a67 (an estimate, 348 fs in all).
+The plot above is made by `tools/plots.py --jitter` from the tt jitter run of the CI run on a clean clone of f533a67 (an estimate, 348 fs in all), on the release before this pass; it was not drawn again.
 
 ## Start control
 
@@ -489,4 +492,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-Every part of the specification is built; the corner crossings were not run again on the doubled line or on this pass's pump, detector and lock detector, and the README and datasheet have not had their release pass. The row `static_error_every_lock` is met at every corner (balance bench, 2.52, 3.07 and 2.55 ps), outside the 1.0 ps design target. On the pending list, `signoff/pending`, which CI prints: the mismatch bench at ff stops on its nominal line's first level (timestep too small), so the rows on spacing, duty and every die's band give no value at ff while met at tt and ss; the planted start-control fault is caught at tt and ss but its faulted start bench stops at ff, so the fault is not counted; the element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at; the loop's bandwidth lies outside 35 to 70 MHz at one sweep step at ss and eighteen at ff; the model's static error lies within 0.5 ps of the transistors' at ff alone; the pump's jitter term is 190 to 238 fs against the 150 fs aimed at (the total meets its row); the pump's block bench gives no figures on the servo pump; the stretch row on supply ripple reads 8.74 ps at ss against 3 ps; the mismatch and loop benches were not run again with every wire load doubled at tt and ff; slow and cold and the passives at +15% at ff stop the model and loop benches, and the passives at -15% at ss take the line's overlap below its design target (crossings of the earlier line); and the CI run takes about 300 CPU minutes against 150. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again. The lock transient plot shows the release before this pass.
+Every part of the specification is built; the corner crossings were not run again on the doubled line or on this pass's pump, detector and lock detector, and the README and datasheet have not had their release pass. The row `static_error_every_lock` is met at every corner (balance bench, 2.52, 3.07 and 2.55 ps), outside the 1.0 ps design target. On the pending list, `signoff/pending`, which CI prints: the mismatch bench at ff stops on its nominal line's first level (timestep too small), so the rows on spacing, duty and every die's band give no value at ff while met at tt and ss; the planted start-control fault is caught at tt and ss but its faulted start bench stops at ff, so the fault is not counted; the element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at; the loop's bandwidth lies outside 35 to 70 MHz at one sweep step at ss and eighteen at ff; the model's static error lies within 0.5 ps of the transistors' at ff alone; the pump's jitter term is 190 to 238 fs against the 150 fs aimed at (the total meets its row); the pump's block bench gives no figures on the servo pump; the stretch row on supply ripple reads 8.74 ps at ss against 3 ps; the mismatch and loop benches were not run again with every wire load doubled at tt and ff; slow and cold and the passives at +15% at ff stop the model and loop benches, and the passives at -15% at ss take the line's overlap below its design target (crossings of the earlier line); and the CI run on a clean clone of 796500c took 301.1 CPU minutes against 150. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again. The lock transient plot shows the release before this pass.
