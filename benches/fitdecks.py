@@ -88,6 +88,14 @@ CAP_IDLE = ["Vcapu capu 0 0", "Rcapu capu xcp.upd 1",
             "Vcapd capd 0 {vdd}", "Rcapd capd xcp.dnbd 1"]
 
 
+# The pump's servo sets vbp from its dummy node; decks that hold up or dn, or leave the dummy
+# undriven, hold vbp at its idle level: VBP_HOLD sits on 1 Tohm until HOLD_VBP_IDLE has read
+# that level from an operating point, and 'alter rvbp = 1' then holds it.
+VBP_HOLD = ["Vvbp vbph 0 0", "Rvbp vbph xcp.vbp 1e12"]
+HOLD_VBP_IDLE = ["op", "let vbp_idle = v(xcp.vbp)", "set vbp_held = $&vbp_idle",
+                 "alter vvbp dc = $vbp_held"]
+
+
 def pump_deck(vdd):
     grid = vctrl_grid(vdd)
     step = grid[1] - grid[0]
@@ -108,8 +116,7 @@ def pump_deck(vdd):
               "* is held at its idle level at mid-range while up or dn is held (1 ohm, 1 Tohm",
               "* otherwise). The DC currents are only logged: the model takes its currents from",
               "* the charge per compare.",
-              "Vvbp vbph 0 0",
-              "Rvbp vbph xcp.vbp 1e12",
+              *VBP_HOLD,
               "* vctrl held through 1 ohm, or left on 1 Tohm for the pulls",
               f"Vc hold 0 dc {grid[2]:.6g} ac 1",
               "Rhold hold vctrl 1",
@@ -122,9 +129,7 @@ def pump_deck(vdd):
     for code in range(CODES):
         lines += set_levels(code_levels(code), vdd)
         lines += set_levels(IDLE, vdd) + [
-            "alter rvbp = 1e12", f"alter vc dc = {middle:.6g}", "op",
-            "let vbp_idle = v(xcp.vbp)", "set vbp_held = $&vbp_idle",
-            "alter vvbp dc = $vbp_held"]
+            "alter rvbp = 1e12", f"alter vc dc = {middle:.6g}", *HOLD_VBP_IDLE]
         for state in STATES:
             hold = "alter rvbp = 1e12" if state == IDLE else "alter rvbp = 1"
             lines += set_levels(state, vdd) + [hold, sweep, "wrdata pump.txt i(vc)"]

@@ -707,15 +707,14 @@ def pump_noise_deck(code, vctrl, vdd):
     body = ["Vdd vdd 0 {vdd}", "Xbias vdd vbn vdd 0 dactap_bias",
             f"Vi0 i0 0 dc {{{code & 1}*vdd}} ac 1", f"Vi1 i1 0 {{{(code >> 1) & 1}*vdd}}",
             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-            "Vvbp vbph 0 0", "Rvbp vbph xcp.vbp 1e12",
+            *fitdecks.VBP_HOLD,
             "Xcp up upb dn dnb vbn i0 i1 vdd 0 0 0 vctrl vdd 0 dactap_cp",
             "Rdummy xcp.dummy vctrl 1e9",
             *fitdecks.CAP_IDLE]
     text = noise_deck("pump noise", body, ["vctrl"], "vi0", [("vctrl", {"vhvctrl": vctrl})],
                       "pump", probes=False)
     first_noise = text.index("\nnoise ")
-    idle = ["op", "let vbp_idle = v(xcp.vbp)", "set vbp_held = $&vbp_idle",
-            "alter vvbp dc = $vbp_held", "alter rvbp = 1",
+    idle = [*fitdecks.HOLD_VBP_IDLE, "alter rvbp = 1",
             f"alter vup dc = {vdd:.6g}", "alter vupb dc = 0",
             f"alter vdn dc = {vdd:.6g}", "alter vdnb dc = 0"]
     return text[:first_noise] + "\n" + "\n".join(idle) + text[first_noise:]

@@ -783,9 +783,7 @@ def seed_run(run, library, seed, cells, band, centre, span, reference=None, curv
     if seed is None:
         # With no draws, identical parallel fins run as one instance with a multiplier, as in
         # the nominal benches; the nets, and so the kept states, are the same.
-        for include in ("cells.spice", "parents.spice"):
-            path = sub.folder / include
-            path.write_text(parallel.merge(path.read_text()))
+        merge_folder(sub)
     drawer = draws.Drawer(library, seed, cells, merged=MERGED_CELLS)
     curve = BiasCurve(sub, drawer) if curve is None else curve
     first_waves, movements, levels, kept, paths = [], [], [], [], []
@@ -1322,13 +1320,19 @@ def print_steppings():
         print(f"{name} = {value}")
 
 
+def merge_folder(run):
+    """Each group of identical parallel fins in a run folder's cells and parents as one
+    instance with a multiplier, as in the nominal benches."""
+    for include in ("cells.spice", "parents.spice"):
+        path = run.folder / include
+        path.write_text(parallel.merge(path.read_text()))
+
+
 def pull_levels(run):
     """The pulls' open levels on the nominal netlist with its identical parallel fins merged,
     as in the line bench: the same circuit, whose unmerged pump found no operating point at ff
     (CI run on a clean clone of 8f2cb6d)."""
-    for include in ("cells.spice", "parents.spice"):
-        path = run.folder / include
-        path.write_text(parallel.merge(path.read_text()))
+    merge_folder(run)
     return line_bench.pull_levels(run)
 
 
