@@ -178,6 +178,10 @@ def instances(drawer, band):
     lines += drawer.expand("dactap_vcdl", mapping)
     lines.append(drawer.instance("Xpfd", ["fbr", "fb", "0", "up", "upb", "dn", "dnb", "vdd", "0"],
                                  "dactap_pfd"))
+    # The detector drives the pump's switch gates, 0.4 fF on each output as in the start
+    # bench. Unloaded, its reset at ff switched so fast that the transient of the nominal
+    # line's first level found no step at 0.578 ns.
+    lines += [f"C{name} {name} 0 0.4f" for name in ("up", "upb", "dn", "dnb")]
     lines += [drawer.instance(f"Xs{k}", [f"ph{k}", "vdd", "0"], "dactap_sampler")
               for k in range(PHASES)]
     bands = [f"Vb{bit} b{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(3)]

@@ -19,7 +19,11 @@ Rstart startr start 1k
 
 * receiver, dummy elements and element 16 as in the core; the detector takes the outputs of
 * the two load dummies
-Vpb vpb 0 0.1
+* vpb comes from the V-to-I's follower, about 400 ohm (60 fins at some 70 uA beside its 1.5 kohm).
+* Held by an ideal source, the element gates' current had no defined path in the faulted start
+* control's copy at ff, and its first transient found no step at 23.6 ps.
+Vpb vpbs 0 0.1
+Rpb vpbs vpb 400
 Xin ck en_line en_ref lin ref vdd 0 dactap_inbuf
 Xdl lin l0 vpb 0 0 0 vdd 0 dactap_mcbl
 Xdr ref refd vpb 0 0 0 vdd 0 dactap_mcbl
