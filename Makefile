@@ -96,13 +96,14 @@ signoff: venv
 pending:
 	@cat signoff/pending
 
-# Committed parameter sets of the logic bench, from model bench runs at each corner. The sim's
+# Committed parameter sets of the logic, mismatch, jitter and loop benches, each with the block
+# figures it was fitted from, from model bench runs at each corner. The sim's
 # verdict is not the point here (rows such as random jitter stay open); the fit reads its inputs.
 params: venv
 	for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/params-$$corner; \
 	  $(PYTHON) model/fit.py build/signoff/params-$$corner/spec/model/$$corner/model/fit_inputs.json \
-	    --out model/params/$$corner.sv \
+	    --out model/params/$$corner.sv --keep model/params/$$corner.inputs.json \
 	    --source "signoff sim $(CONFIG) model --corner $$corner" || exit 1; \
 	done
 

@@ -324,7 +324,7 @@ def set_frequency(key):
 def loop(run, missing=False, frequency="2g4"):
     set_frequency(frequency)
     extra = None if frequency in model_bench.FREQUENCIES else {frequency: FREQUENCY}
-    fit, line_figures, params, results, model_figures = model_bench.model(run, extra)
+    fit, line_figures, params, results, model_figures = model_bench.model(run, extra, committed=True)
     for name, value in model_figures.items():
         print(f"model_{name} = {value:.6g}")
     if not results[frequency]["locked"]:

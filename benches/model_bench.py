@@ -1,5 +1,9 @@
 """Model bench: block fits at one corner, then the model with the logic."""
 
+import json
+import pathlib
+import re
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,6 +18,37 @@ import fit as model_fit
 FREQUENCIES = {"1g6": 1.6e9, "2g0": 2.0e9, "2g4": 2.4e9}
 LOCK_LIMIT = 6000
 TOP = runs.HERE / "model" / "dactap_model_tb.sv"
+# The committed parameter sets, each beside the block figures it was fitted from (make params)
+PARAMS = runs.ROOT / "model" / "params"
+
+
+class StaleSet(model_fit.FitError):
+    """A committed parameter set that its own block figures no longer give."""
+
+
+def conditions(header):
+    """What the block fits depend on in a run's header: the models by file name, temperature,
+    supply and passives. Options, the seed and the supply ripple, an input of the loop's
+    transient alone, are left out."""
+    kept = []
+    for line in header.splitlines():
+        line = line.strip()
+        lower = line.lower()
+        if not line or line.startswith("*") or lower.startswith(".option") \
+                or re.match(r"\.param\s+vripple\s*=", lower):
+            continue
+        if lower.startswith(".include") or lower.startswith(".lib"):
+            words = line.split()
+            line = f"{words[0].lower()} {pathlib.Path(words[1].strip(chr(34) + chr(39))).name}" \
+                + "".join(f" {word}" for word in words[2:])
+        kept.append(line)
+    return kept
+
+
+def package_numbers(text):
+    """The numbers of a parameter package, its comments left out."""
+    body = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("//"))
+    return [float(value) for value in re.findall(r"[-+]?\d+\.\d+e[-+]\d+", body)]
 
 
 def fit_corner(run):
@@ -30,7 +65,8 @@ def fit_corner(run):
         sweep = pool.submit(line.characterise, run)
         pump, timing = pool.submit(blocks).result()
         line_figures = sweep.result()
-    model_fit.save_inputs(run.folder / "fit_inputs.json", run.vdd, line_figures, pump, timing)
+    model_fit.save_inputs(run.folder / "fit_inputs.json", run.vdd, line_figures, pump, timing,
+                          conditions((run.folder / "header.spice").read_text()))
     fit = model_fit.fit_all(run.vdd, line_figures, pump, timing)
     params = run.folder / "dactap_params.sv"
     params.write_text(model_fit.render(fit, f"the model bench run in {run.folder.name}"))
@@ -40,6 +76,40 @@ def fit_corner(run):
             f"uA and down {fit['i_dn'][code, middle] * 1e6:.1f} uA from the charge of each compare, "
             f"{pump['i_up'][code, middle] * 1e6:.1f} and {pump['i_dn'][code, middle] * 1e6:.1f} uA DC")
     return fit, line_figures, params
+
+
+def committed_set(run):
+    """The committed parameter set made at the run's conditions, fitted again from the block
+    figures kept beside it, or None where there is none (crossings, doubled wires). A set that
+    its own figures no longer give fails the run."""
+    wanted = conditions((run.folder / "header.spice").read_text())
+    for inputs in sorted(PARAMS.glob("*.inputs.json")):
+        if json.loads(inputs.read_text()).get("conditions") != wanted:
+            continue
+        vdd, line_figures, pump, timing = model_fit.load_inputs(inputs)
+        fit = model_fit.fit_all(vdd, line_figures, pump, timing)
+        params = PARAMS / inputs.name.replace(".inputs.json", ".sv")
+        if package_numbers(model_fit.render(fit, "")) != package_numbers(params.read_text()):
+            raise StaleSet(f"{params.name} is not the set that {inputs.name} gives; make params")
+        shutil.copy(inputs, run.folder / "fit_inputs.json")
+        run.log(f"committed parameter set {params.name}, its block figures fitted again")
+        return fit, line_figures, params
+    return None
+
+
+def set_agreement(run, fresh):
+    """1 where the fresh fit gives the committed set of the run's conditions to 1e-4 in every
+    number, 0 where it differs, None where no committed set was made at these conditions."""
+    wanted = conditions((run.folder / "header.spice").read_text())
+    for inputs in sorted(PARAMS.glob("*.inputs.json")):
+        if json.loads(inputs.read_text()).get("conditions") == wanted:
+            params = PARAMS / inputs.name.replace(".inputs.json", ".sv")
+            a, b = package_numbers(fresh.read_text()), package_numbers(params.read_text())
+            same = len(a) == len(b) and np.allclose(a, b, rtol=1e-4, atol=0)
+            run.log(f"fresh fit {'gives' if same else 'differs from'} the committed set {params.name}")
+            return int(same)
+    run.log("no committed parameter set was made at these conditions")
+    return None
 
 
 def lock_runs(run, fit, params, frequencies=FREQUENCIES):
@@ -79,11 +149,21 @@ def report(fit, results):
     return figures
 
 
-def model(run, extra=None):
-    """Fits, lock runs and figures; extra adds lock runs (name: frequency) that no row judges."""
-    fit, line_figures, params = fit_corner(run)
+def model(run, extra=None, committed=False):
+    """Fits, lock runs and figures; extra adds lock runs (name: frequency) that no row judges.
+
+    With committed, the committed parameter set of the run's conditions stands in for the fits
+    where there is one (the loop bench); the model bench always fits, and says whether its fit
+    gives the committed set.
+    """
+    found = committed_set(run) if committed else None
+    fit, line_figures, params = found or fit_corner(run)
     results = lock_runs(run, fit, params)
     figures = report(fit, results)
+    if not committed:
+        agreement = set_agreement(run, params)
+        if agreement is not None:
+            figures["committed_set_current"] = agreement
     if extra:
         results.update(lock_runs(run, fit, params, extra))
     return fit, line_figures, params, results, figures

@@ -87,7 +87,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make flow` | The logic through the stock OpenROAD flow on asap7 (`flow/config.mk`, `flow/constraint.sdc`), then the routed design timed at the slow and fast libraries with a 5% derate (about 3.5 CPU minutes). |
 | `make crossings` | Outside CI: every block bench and the start, line, model and loop benches at slow and cold, fast and hot at low supply, and the passives at -15% at ss and +15% at ff (`JOBS=4` runs at once; about 150 CPU minutes); summary in `build/crossings/summary.md`. |
 | `make sweep` | The model from reset at 1.5 to 2.5 GHz in 1% steps at every parameter set, with G, the bandwidth and the missing-pulse guard at each lock point (about 6 minutes on three workers). |
-| `make params` | Remakes the committed parameter sets `model/params/*.sv` from model bench runs at tt, ss and ff. |
+| `make params` | Remakes the committed parameter sets `model/params/*.sv` from model bench runs at tt, ss and ff, and keeps beside each the block figures it was fitted from and the conditions they were simulated at (`model/params/*.inputs.json`), from which the loop bench fits the set again instead of simulating the blocks. |
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
 | `make bench-start` | Start control, PFD and line ends against line delays from 0.3 T to 2.5 T. |
 | `make plots` | Redraws the datasheet's plots from the tt loop run of `make loop` (installs matplotlib into the environment). |
