@@ -51,6 +51,10 @@ GAIN_SPREAD = 2.0
 # differ by more than DIE_AGREEMENT the die runs at the middle of the range as well, and where
 # the middle lies more than DIE_AGREEMENT off the line between the ends, over the whole grid.
 DIE_AGREEMENT = 0.5e-12
+# A die runs first at the lowest and the highest assigned code. Where its offsets at the two
+# codes agree within DIE_AGREEMENT at both ends of the range, the offset of its detector and pump
+# is shown not to move with the code, and each code between takes the offsets of both outer
+# codes, each judged; where they differ, the die runs at every code.
 
 PUMP_INCLUDE = "balance_pump.sp"
 THROUGH_LINE = "balance_tb.sp"
@@ -199,6 +203,23 @@ def worst(errors):
     return float(values[np.argmax(np.abs(values))])
 
 
+def outer_codes(codes):
+    """The lowest and the highest of the assigned codes, at which every die runs first."""
+    codes = sorted(set(codes))
+    if not codes:
+        raise BalanceError("no pump code is assigned")
+    return [codes[0]] if len(codes) == 1 else [codes[0], codes[-1]]
+
+
+def codes_agree(low_ends, high_ends, agreement=DIE_AGREEMENT):
+    """Whether a die's offsets at the lowest and highest code agree at both ends of the range."""
+    low, high = np.asarray(low_ends, dtype=float), np.asarray(high_ends, dtype=float)
+    if low.shape != (2,) or high.shape != (2,) or not np.all(np.isfinite(low)) \
+            or not np.all(np.isfinite(high)):
+        raise BalanceError("a die's offsets at the outer codes need two finite ends each")
+    return bool(np.all(np.abs(high - low) <= agreement))
+
+
 def die_errors(grid, nominal, die_points, die_offsets):
     """A die's static error over the grid: the nominal die's, plus the die's own offset from it
     interpolated between the points where the die ran."""
@@ -214,13 +235,13 @@ def die_errors(grid, nominal, die_points, die_offsets):
 
 
 # decks and runs
-def deck_text(source, vc, vpb, code, band, period, skew0, dskew=SKEW_STEP):
-    """The plain deck with the point's .param values and its stop time."""
+def deck_text(source, vc, vpb, code, band, period, skew0, dskew=SKEW_STEP, compares=COMPARES):
+    """The plain deck with the point's .param values and its stop time after its compares."""
     params = (f".param vc={vc:.5f} vpb={vpb:.6f} code={code} band={band} "
               f"period={period * 1e12:.4f}p skew0={skew0 * 1e12:.4f}p dskew={dskew * 1e12:g}p")
     text, count = PARAM_LINE.subn(params, source)
     # vc goes into the deck with five decimals, as the vpb points do
-    stop = FIRST_EDGE + (COMPARES - 0.25) * period
+    stop = FIRST_EDGE + (compares - 0.25) * period
     text, tran = TRAN_LINE.subn(f"tran 1p {stop:.6e} 0 2p", text)
     if count != 1 or tran != 1:
         raise BalanceError("the deck has no single point .param line or tran line")
@@ -370,19 +391,35 @@ def balance_bench(run, corner, seeds=SEEDS):
     jobs = [(nominal, AT_PINS, point, False, None) for rows in points.values() for point in rows]
     jobs += [(nominal, THROUGH_LINE, point, True, None)
              for rows in points.values() for point in ends_and_middle(rows)]
-    # dies at the pins at the ends of the range
+    # dies at the pins at the ends of the range, at the outer codes
+    outer = outer_codes(points)
     jobs += [(dies[seed], AT_PINS, point, False, seed) for seed in seeds
-             for rows in points.values() for point in (rows[0], rows[-1])]
+             for code in outer for point in (points[code][0], points[code][-1])]
     results = execute(jobs)
 
-    # a die whose offset from the nominal die moves over the range runs at the middle, and one
-    # whose offset bends there over the whole grid
     def offset(seed, point):
         return results[(seed, False, point.tag())][0] - results[(None, False, point.tag())][0]
 
+    # a die whose offsets at the outer codes differ runs at the codes between them too
+    inner = [code for code in points if code not in outer]
+    own_codes = {seed: list(outer) for seed in seeds}
+    for seed in seeds if inner else ():
+        ends = [[offset(seed, points[code][0]), offset(seed, points[code][-1])] for code in outer]
+        if not codes_agree(*ends):
+            run.log(f"seed {seed}: offsets {ends[0][0] * 1e12:+.2f}, {ends[0][1] * 1e12:+.2f} ps "
+                    f"at code {outer[0]} and {ends[1][0] * 1e12:+.2f}, {ends[1][1] * 1e12:+.2f} "
+                    f"ps at code {outer[1]}, so codes {inner} run too")
+            own_codes[seed] += inner
+    more = [(dies[seed], AT_PINS, point, False, seed) for seed in seeds for code in inner
+            if code in own_codes[seed] for point in (points[code][0], points[code][-1])]
+    results.update(execute(more))
+    jobs += more
+
+    # a die whose offset from the nominal die moves over the range runs at the middle, and one
+    # whose offset bends there over the whole grid
     middles = []
     for seed in seeds:
-        for rows in points.values():
+        for rows in (points[code] for code in own_codes[seed]):
             ends = [offset(seed, rows[0]), offset(seed, rows[-1])]
             if abs(ends[1] - ends[0]) > DIE_AGREEMENT:
                 run.log(f"seed {seed} at code {rows[0].code}: offset {ends[0] * 1e12:+.2f} "
@@ -420,16 +457,19 @@ def balance_bench(run, corner, seeds=SEEDS):
             table.append(("nominal", code, point.band, point.vc, nominal_errors[index],
                           path[index], gain))
         for seed in seeds:
-            ran = [point for point in rows if (seed, False, point.tag()) in results]
-            offsets = [results[(seed, False, point.tag())][0]
-                       - results[(None, False, point.tag())][0] for point in ran]
-            errors = die_errors(grid, nominal_errors, [point.vc for point in ran], offsets)
-            figures["dies"] += list(errors)
-            for point, offset in zip(ran, offsets):
-                index = rows.index(point)
-                gain = results[(seed, False, point.tag())][1]
-                table.append((f"seed {seed}", code, point.band, point.vc, errors[index],
-                              offset, gain))
+            # a code the die did not run takes the offsets of each outer code in turn
+            for source in ([code] if code in own_codes[seed] else outer):
+                ran = [point for point in points[source]
+                       if (seed, False, point.tag()) in results]
+                offsets = [offset(seed, point) for point in ran]
+                errors = die_errors(grid, nominal_errors, [point.vc for point in ran], offsets)
+                figures["dies"] += list(errors)
+                label = f"seed {seed}" + ("" if source == code else f" (c{source})")
+                for point, value in zip(ran, offsets):
+                    index = [row.vc for row in rows].index(point.vc)
+                    gain = results[(seed, False, point.tag())][1]
+                    table.append((label, code, rows[index].band, point.vc, errors[index],
+                                  value, gain))
     log_table(run, table)
     return {"static_error_worst_ps": abs(worst(figures["nominal"] + figures["dies"])) * 1e12,
             "static_error_nominal_worst_ps": worst(figures["nominal"]) * 1e12,
@@ -459,7 +499,7 @@ def execute(jobs):
 
 
 def log_table(run, table):
-    run.log("die       code band vctrl(V) error(ps) path/offset(ps) gain(uA)")
+    run.log("die            code band vctrl(V) error(ps) path/offset(ps) gain(uA)")
     for die, code, band, vc, error, share, gain in table:
-        run.log(f"{die:<9} {code:>4} {band:>4} {vc:8.4f} {error * 1e12:+9.3f} "
+        run.log(f"{die:<14} {code:>4} {band:>4} {vc:8.4f} {error * 1e12:+9.3f} "
                 f"{share * 1e12:+15.3f} {gain * 1e6:8.1f}")

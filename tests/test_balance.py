@@ -291,3 +291,118 @@ def test_simulate_point_fails_when_both_runs_fail():
         balance.simulate_point(FakeRun([".options"]), "p", ".options noopiter\n", 1e-9)
     with pytest.raises(balance.spicedata.SpiceDataError):
         balance.simulate_point(FakeRun([".options"]), "p", ".options\n", 1e-9)
+
+
+# dies at the outer codes
+def test_outer_codes_take_the_lowest_and_highest():
+    assert balance.outer_codes([2, 0, 3, 1]) == [0, 3]
+    assert balance.outer_codes({3: 1, 1: 5}) == [1, 3]
+    assert balance.outer_codes([2]) == [2]
+    with pytest.raises(MeasureError):
+        balance.outer_codes([])
+
+
+def test_codes_agree_within_the_agreement_in_both_orders():
+    assert balance.codes_agree([0.1 * PS, -1.0 * PS], [0.5 * PS, -0.7 * PS])
+    assert not balance.codes_agree([0.1 * PS, -1.0 * PS], [0.1 * PS, -0.4 * PS])
+    assert not balance.codes_agree([0.1 * PS, -0.4 * PS], [0.1 * PS, -1.0 * PS])
+    assert not balance.codes_agree([0.7 * PS, 0.0], [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        balance.codes_agree([0.1 * PS, float("nan")], [0.1 * PS, 0.1 * PS])
+    with pytest.raises(MeasureError):
+        balance.codes_agree([0.1 * PS], [0.1 * PS, 0.1 * PS])
+
+
+def fake_bench(monkeypatch, tmp_path, die_offset, code_step=0.0):
+    """The bench on a grid of three points and codes 0 to 3, with runs that give the nominal
+    die vc ps (and code_step ps a code) at the pins and 0.2 ps more through the line's ends,
+    and a die die_offset more."""
+    grid = np.array([0.15, 0.25, 0.35])
+    points = {code: [balance.Point(code, band, value, 0.1, PERIOD) for value in grid]
+              for code, band in {0: 7, 1: 5, 2: 3, 3: 1}.items()}
+    monkeypatch.setattr(balance, "plan", lambda run, corner: (grid, points))
+
+    class Folder:
+        def __init__(self, seed):
+            self.folder = tmp_path / str(seed)
+
+    monkeypatch.setattr(balance, "die_run", lambda run, seed, prefix="": Folder(seed))
+    ran = []
+
+    def execute(jobs):
+        out = {}
+        for _, _, point, through, seed in jobs:
+            ran.append((seed, point.code, round(point.vc, 3), through))
+            value = (point.vc + code_step * point.code) * PS + (0.2 * PS if through else 0.0)
+            if seed is not None:
+                value += die_offset(seed, point.code, point.vc)
+            out[(seed, through, point.tag())] = (value, 50e-6)
+        return out
+
+    monkeypatch.setattr(balance, "execute", execute)
+
+    class Run:
+        def log(self, message):
+            print(message)
+
+    return balance.balance_bench(Run(), "tt", seeds=(1, 2)), ran
+
+
+def die_codes(ran, seed):
+    return sorted({code for die, code, _, _ in ran if die == seed})
+
+
+def test_dies_that_agree_run_at_the_outer_codes_alone(monkeypatch, tmp_path):
+    figures, ran = fake_bench(monkeypatch, tmp_path,
+                              lambda seed, code, vc: {1: 1.0, 2: -2.0}[seed] * PS)
+    assert die_codes(ran, 1) == [0, 3] and die_codes(ran, 2) == [0, 3]
+    # nominal 12 points at the pins and 12 through the ends, each die 2 codes at 2 ends
+    assert figures["balance_points"] == 32
+    # seed 2 at 0.15 V: 0.15 + 0.2 - 2.0
+    assert figures["static_error_worst_ps"] == pytest.approx(1.65)
+    assert figures["static_error_dies_worst_ps"] == pytest.approx(-1.65)
+
+
+def test_a_die_whose_offset_moves_with_code_runs_every_code(monkeypatch, tmp_path):
+    # seed 1 moves by 0.8 ps from code 0 to code 3, and reads 3 ps off at code 1
+    def moving(seed, code, vc):
+        if seed == 1:
+            return {0: 0.0, 1: 3.0, 2: 0.4, 3: 0.8}[code] * PS
+        return 0.1 * PS
+
+    figures, ran = fake_bench(monkeypatch, tmp_path, moving)
+    assert die_codes(ran, 1) == [0, 1, 2, 3] and die_codes(ran, 2) == [0, 3]
+    assert figures["balance_points"] == 36
+    # seed 1 at code 1 and 0.35 V: 0.35 + 0.2 + 3.0
+    assert figures["static_error_worst_ps"] == pytest.approx(3.55)
+
+
+def test_the_other_die_moving_is_caught_as_well(monkeypatch, tmp_path):
+    def moving(seed, code, vc):
+        if seed == 2:
+            return {0: 0.0, 1: -3.0, 2: -0.4, 3: -0.8}[code] * PS
+        return 0.1 * PS
+
+    figures, ran = fake_bench(monkeypatch, tmp_path, moving)
+    assert die_codes(ran, 2) == [0, 1, 2, 3] and die_codes(ran, 1) == [0, 3]
+    # seed 2 at code 1 and 0.15 V: 0.15 + 0.2 - 3.0
+    assert figures["static_error_worst_ps"] == pytest.approx(2.65)
+    assert figures["static_error_dies_worst_ps"] == pytest.approx(-2.65)
+
+
+def test_a_code_between_takes_the_offsets_of_both_outer_codes(monkeypatch, tmp_path):
+    # offsets agree within 0.5 ps (0.45 at code 0, none at code 3); the nominal die reads 0.1 ps
+    # more a code, so the worst lies at code 2 with code 0's offset: 0.35 + 0.2 + 0.2 + 0.45,
+    # where code 0 alone gives 1.0 and code 2 with code 3's offset 0.75
+    figures, ran = fake_bench(monkeypatch, tmp_path,
+                              lambda seed, code, vc: (0.45 if code == 0 else 0.0) * PS, 0.1)
+    assert die_codes(ran, 1) == [0, 3]
+    assert figures["static_error_worst_ps"] == pytest.approx(1.2)
+
+
+def test_deck_text_stops_after_its_compares():
+    source = (ROOT / "benches" / "balance_pins_tb.sp").read_text()
+    _, stop = balance.deck_text(source, 0.25, 0.08, 1, 3, PERIOD, 0.0, 0.0, 3)
+    assert stop == pytest.approx(balance.FIRST_EDGE + 2.75 * PERIOD)
+    _, stop = balance.deck_text(source, 0.25, 0.08, 1, 3, PERIOD, 0.0, 0.0)
+    assert stop == pytest.approx(balance.FIRST_EDGE + 3.75 * PERIOD)
