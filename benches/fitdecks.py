@@ -322,26 +322,32 @@ def pump(run):
 
 
 # pump charge per compare, driven by the detector
-# The balance bench's plain deck at the detector's pins runs each code and grid point from its
-# own operating point, because the replica amplifier on vbp takes many periods to follow a step
-# of vctrl; its first compare is dropped. Skews -10, 0 and +10 ps are kept.
-PULSE_FIRST_SKEW = -20 * PS
-PULSE_SKEW_STEP = 10 * PS
+# The balance bench's plain deck at the detector's pins runs each code, grid point and skew from
+# its own operating point, a train of equal compares whose last is kept, as in lock. A compare
+# remembers the ones before it: after a 10 ps step of skew about 0.45 of the change is still
+# missing a compare later, so skews stepped within one run put the balance at ss, code 3 and
+# 0.3745 V at -0.38 ps, where trains of equal compares put it at -1.10 ps and the transistor loop
+# at 2.4 GHz locks at -1.16 ps (design runs build/dev/pinscheck-ss). From the operating point the
+# third compare of a train lies within 0.1% of the train's end.
+PULSE_SKEWS = np.array([-10, 0, 10]) * PS
+PULSE_COMPARES = 3
 PINS_WAVES = ["i", "fbr", "fb"]
 
 
-def pins_run(run, name, vctrl, code, period, skew0, dskew):
-    """Skews and charges of the kept compares of one run of the plain deck at the pins."""
+def pins_run(run, name, vctrl, code, period, skew0, dskew, count=None):
+    """Skews and charges of the kept compares of one run of the plain deck at the pins, count
+    compares in all (the balance bench's number where None)."""
     import balance
 
+    count = balance.COMPARES if count is None else count
     (run.folder / balance.PUMP_INCLUDE).write_text((runs.HERE / balance.PUMP_INCLUDE).read_text())
     source = (runs.HERE / balance.AT_PINS).read_text()
-    text, stop = balance.deck_text(source, vctrl, VPB, code, 0, period, skew0, dskew)
+    text, stop = balance.deck_text(source, vctrl, VPB, code, 0, period, skew0, dskew, count)
     text = text.replace("wrdata balance.txt", f"wrdata {name}.txt")
     (run.folder / f"{name}.txt").unlink(missing_ok=True)
     run.simulate(name, text, stop, stepped_singular=True)
     waves = spicedata.read_wrdata(run.folder / f"{name}.txt", PINS_WAVES)
-    return balance.compares(waves, run.vdd, period)
+    return balance.compares(waves, run.vdd, period, count=count)
 
 
 # Long compares for the pump's pulse caps, at the preset code and mid-range, two periods apart
@@ -365,18 +371,19 @@ def pump_caps(run):
 
 
 def pump_pulses(run):
-    """Pin skews and charges of every compare, by code and grid point."""
+    """Pin skew and charge of the last of a train of equal compares at each skew, by code and
+    grid point."""
     grid = vctrl_grid(run.vdd)
-    run.log(f"pulses: {CODES} codes x {grid.size} points, skews "
-            + " ".join(f"{(PULSE_FIRST_SKEW + step * PULSE_SKEW_STEP) * 1e12:+.0f}"
-                       for step in (1, 2, 3)) + " ps")
-    skews = np.zeros((CODES, grid.size, 3))
+    run.log(f"pulses: {CODES} codes x {grid.size} points, trains of {PULSE_COMPARES} compares "
+            "at " + " ".join(f"{skew * 1e12:+.0f}" for skew in PULSE_SKEWS) + " ps")
+    skews = np.zeros((CODES, grid.size, PULSE_SKEWS.size))
     charges = np.zeros_like(skews)
     for code in range(CODES):
         for index, point in enumerate(grid):
-            skews[code, index], charges[code, index] = pins_run(
-                run, f"pulse_{code}_{index}", point, code, PERIOD, PULSE_FIRST_SKEW,
-                PULSE_SKEW_STEP)
+            for step, skew in enumerate(PULSE_SKEWS):
+                found, charge = pins_run(run, f"pulse_{code}_{index}_{step}", point, code,
+                                         PERIOD, skew, 0.0, PULSE_COMPARES)
+                skews[code, index, step], charges[code, index, step] = found[-1], charge[-1]
     return skews, charges
 
 

@@ -609,13 +609,16 @@ def test_pump_caps_keep_the_last_compare_of_each_side(monkeypatch):
                and call[4] == 0 for call in calls)
 
 
-def test_pump_pulses_fill_every_code_and_point(monkeypatch):
+def test_pump_pulses_keep_the_last_of_a_train_at_each_skew(monkeypatch):
     calls = []
 
-    def pins_run(run, name, vctrl, code, period, skew0, dskew):
-        calls.append((code, vctrl, skew0, dskew))
-        skews = skew0 + dskew * np.arange(1, 4)
-        return skews, (code + 1) * 1e-6 * (skews + vctrl * PS)
+    def pins_run(run, name, vctrl, code, period, skew0, dskew, count=None):
+        calls.append((code, vctrl, skew0, dskew, count))
+        skews = np.full(count - 1, skew0)
+        # the first kept compare still carries the operating point before it
+        charges = (code + 1) * 1e-6 * (skews + vctrl * PS)
+        charges[0] += 1e-15
+        return skews, charges
 
     monkeypatch.setattr(fitdecks, "pins_run", pins_run)
     skews, charges = fitdecks.pump_pulses(FakeRun())
@@ -624,7 +627,8 @@ def test_pump_pulses_fill_every_code_and_point(monkeypatch):
     assert skews[2, 1] == pytest.approx(np.array([-10, 0, 10]) * PS)
     assert charges[3, 4] == pytest.approx(4e-6 * (skews[3, 4] + grid[4] * PS))
     assert charges[0, 0] == pytest.approx(1e-6 * (skews[0, 0] + grid[0] * PS))
-    assert len(calls) == fitdecks.CODES * grid.size
+    assert len(calls) == fitdecks.CODES * grid.size * 3
+    assert all(call[3] == 0 and call[4] == fitdecks.PULSE_COMPARES for call in calls)
 
 
 def test_pump_deck_holds_the_cap_chains_idle():

@@ -97,8 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 3.040652e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 5.077821e+01;
-  localparam real PUMP_CAP_DN = 5.487474e+01;
+  localparam real PUMP_CAP_UP = 5.238012e+01;
+  localparam real PUMP_CAP_DN = 5.598129e+01;
   localparam real PARK_V = 3.693670e-01;
   localparam real PARK_R = 4.187850e+03;
   localparam real FAST_V = 4.198470e-01;
@@ -107,19 +107,19 @@ package dactap_params;
   localparam real SLOW_R = 3.987565e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.094156e-05 : power == 1 ? 8.408924e-06 : -1.825100e-04;
-      2'd1: return power == 0 ? 8.745185e-05 : power == 1 ? 1.950085e-05 : -3.002781e-04;
-      2'd2: return power == 0 ? 1.083728e-04 : power == 1 ? 3.171391e-05 : -3.199367e-04;
-      2'd3: return power == 0 ? 1.387733e-04 : power == 1 ? 5.023709e-05 : -2.489898e-04;
+      2'd0: return power == 0 ? 5.293849e-05 : power == 1 ? 1.224955e-05 : -1.326708e-04;
+      2'd1: return power == 0 ? 8.447665e-05 : power == 1 ? 2.535705e-05 : -1.171617e-04;
+      2'd2: return power == 0 ? 1.024053e-04 : power == 1 ? 3.708976e-05 : -8.390980e-05;
+      2'd3: return power == 0 ? 1.302296e-04 : power == 1 ? 5.111073e-05 : -1.505362e-05;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.540632e-05 : power == 1 ? 8.955483e-06 : -1.284136e-04;
-      2'd1: return power == 0 ? 9.296037e-05 : power == 1 ? 2.110641e-05 : -1.918480e-04;
-      2'd2: return power == 0 ? 1.132845e-04 : power == 1 ? 2.935927e-05 : -1.639545e-04;
-      2'd3: return power == 0 ? 1.419079e-04 : power == 1 ? 4.584568e-05 : -1.304181e-06;
+      2'd0: return power == 0 ? 5.518047e-05 : power == 1 ? 1.091010e-05 : -6.787573e-05;
+      2'd1: return power == 0 ? 8.891356e-05 : power == 1 ? 2.203658e-05 : -6.250466e-05;
+      2'd2: return power == 0 ? 1.080684e-04 : power == 1 ? 2.801031e-05 : -3.804834e-05;
+      2'd3: return power == 0 ? 1.384235e-04 : power == 1 ? 3.835461e-05 : 2.248756e-05;
       default: return 0.0;
     endcase
   endfunction

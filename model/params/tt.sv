@@ -97,8 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 3.561929e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 6.946469e+01;
-  localparam real PUMP_CAP_DN = 6.757789e+01;
+  localparam real PUMP_CAP_UP = 6.812329e+01;
+  localparam real PUMP_CAP_DN = 6.885756e+01;
   localparam real PARK_V = 3.494250e-01;
   localparam real PARK_R = 5.098503e+03;
   localparam real FAST_V = 3.984840e-01;
@@ -107,19 +107,19 @@ package dactap_params;
   localparam real SLOW_R = 4.758189e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.093367e-05 : power == 1 ? 6.238397e-06 : -1.216021e-04;
-      2'd1: return power == 0 ? 8.782396e-05 : power == 1 ? 1.817988e-05 : -2.658561e-04;
-      2'd2: return power == 0 ? 1.113212e-04 : power == 1 ? 3.029862e-05 : -3.664035e-04;
-      2'd3: return power == 0 ? 1.508571e-04 : power == 1 ? 4.667081e-05 : -5.414258e-04;
+      2'd0: return power == 0 ? 5.540688e-05 : power == 1 ? 7.947709e-06 : -1.439105e-04;
+      2'd1: return power == 0 ? 9.171259e-05 : power == 1 ? 2.203399e-05 : -2.098087e-04;
+      2'd2: return power == 0 ? 1.133137e-04 : power == 1 ? 3.523941e-05 : -2.413533e-04;
+      2'd3: return power == 0 ? 1.474767e-04 : power == 1 ? 5.335573e-05 : -2.773714e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.401871e-05 : power == 1 ? 1.623935e-05 : -9.424477e-05;
-      2'd1: return power == 0 ? 9.292458e-05 : power == 1 ? 2.670842e-05 : -2.460498e-04;
-      2'd2: return power == 0 ? 1.169450e-04 : power == 1 ? 3.260625e-05 : -3.455622e-04;
-      2'd3: return power == 0 ? 1.569017e-04 : power == 1 ? 4.441295e-05 : -4.989158e-04;
+      2'd0: return power == 0 ? 5.645159e-05 : power == 1 ? 1.778256e-05 : -9.155776e-05;
+      2'd1: return power == 0 ? 9.350535e-05 : power == 1 ? 2.925498e-05 : -1.673754e-04;
+      2'd2: return power == 0 ? 1.152667e-04 : power == 1 ? 3.543259e-05 : -2.073726e-04;
+      2'd3: return power == 0 ? 1.503237e-04 : power == 1 ? 4.790735e-05 : -2.557107e-04;
       default: return 0.0;
     endcase
   endfunction
