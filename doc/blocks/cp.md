@@ -37,11 +37,38 @@ Because a held `up` or `dn` is cut, a DC operating point with `up` or `dn` high 
 
 `vbn` carries the gates of 16 sink fins of l=80n and two servo tail fins of l=40n directly, and up to 26 more sink fins through the code switches (10 at code 1, 16 at code 2, 26 at code 3). The block draws no DC current from `vbn`. Each of `up`, `upb`, `dn` and `dnb` loads the PFD with 8 gate fins: 6 in the steering gates and 2 in the cap's input buffer (one nmos and one pmos fin). The buffers sit on all four inputs, so `up` and `dn` still see equal loads and so do `upb` and `dnb`. `en` carries 10 gate fins. The pump's effective up and down windows match only if the PFD delivers `up` with `upb` and `dn` with `dnb` as aligned complements.
 
-The servo replaces the release candidate's dummy buffer, whose two pairs ran on 120 uA tails. The servo holds the dummy node through the sources alone, so a long one-sided pulse (a compare during acquisition, or a held `up` or `dn`) leaves the dummy node with one side's current and moves it; the servo then moves `vbp` and recovers once the pulses align. A DC operating point with `up` or `dn` held therefore runs `vbp` to a rail: to measure the static currents, hold `vbp` at its idle level through 1 ohm, as the testbench and the model fits' pump deck do. No AC or step analysis of the servo alone was made; how fast the loop's error settles after acquisition is read from the transistor loop runs (datasheet).
+The servo replaces the release candidate's dummy buffer, whose two pairs ran on 120 uA tails. The servo holds the dummy node through the sources alone, so a long one-sided pulse (a compare during acquisition, or a held `up` or `dn`) leaves the dummy node with one side's current and moves it; the servo then moves `vbp` and recovers once the pulses align. A DC operating point with `up` or `dn` held therefore runs `vbp` to a rail: to measure the static currents, hold `vbp` at its idle level through 1 ohm, as the testbench and the model fits' pump deck do. The testbench also holds the dummy node at `vctrl` through 1 ohm, because without that hold no operating point was found. No AC or step analysis of the servo alone was made; how fast the loop's error settles after acquisition is read from the transistor loop runs (datasheet).
 
 ## Results
 
-The block bench has not given figures for this pump. Run at tt, ss and ff on this pass (`make block-cp CORNER=CORNER`, `build/dev/cp-CORNER`), it found no operating point for the DC points with `up` or `dn` held at tt (gmin and source stepping failed, "timestep too small" at `vbn`), left those currents empty, and was stopped after 33 CPU minutes a corner with its transients unfinished. The bench's DC points predate the servo, which runs `vbp` to a rail with one side held; they need the idle-level hold of `vbp` that the model fits' pump deck uses. The pump's figures of this pass come from the balance bench (charge per compare against skew, `vctrl`, code and die; datasheet, Pump balance) and from the model fits. Pending row `cp_block_bench`.
+All figures in this table come from the transistor schematic in the testbench `benches/blocks/cp_tb.sp` at tt, run from the repository root as `build/venv/bin/python tools/simrun.py benches/blocks/cp_tb.sp --dir build/dev/cp-tt-servo --corner tt --cells dactap_cp`, in `build/dev/cp-tt-servo` (`run.log`). The run took 630 CPU seconds on one thread. ss and ff were not run on this pump.
+
+| Figure | tt |
+|---|---|
+| up / down at code 2, 0.15 V (uA) | 81.97 / 81.97 |
+| up / down at code 2, 0.35 V (uA) | 94.30 / 94.28 |
+| up / down at code 2, 0.55 V (uA) | 96.24 / 96.29 |
+| up at 0.35 V, codes 0 to 3 (uA) | 47.40, 76.77, 94.30, 123.37 |
+| mismatch_pct (worst over codes and the three points) | 0.075 |
+| idle power at 0.35 V, codes 0 to 3 (uW) | 52.6, 73.1, 85.4, 105.7 |
+| power_uw (code 2, 0.35 V, pulsing) | 104.0 |
+| drift_150mv_uv / drift_350mv_uv / drift_550mv_uv | 223.9 / 255.9 / 367.4 |
+| equivalent offset at 0.15 / 0.35 / 0.55 V (ps) | 0.96 / 0.95 / 1.34 |
+| check_up_ps / check_dn_ps | 40.002 / 40.003 |
+| pass 20 / 30 / 40 / 50 / 60 ps, up (ps) | 17.20 / 27.89 / 38.17 / 48.33 / 58.45 |
+| pass 20 / 30 / 40 / 50 / 60 ps, down (ps) | 15.92 / 26.89 / 37.31 / 47.57 / 57.77 |
+| cap_up_ps / cap_dn_ps | 74.6 / 74.5 |
+| park_v (V) / park_ns | 0.3494 / 8.3 |
+| fast_v (V) / fast_ns | 0.3985 / 8.6 |
+| slow_v (V) / slow_ns | 0.1760 / 8.8 |
+
+The bench prints every static current as `i_up_cK_MMMmv_ua` and `i_dn_cK_MMMmv_ua` and the idle power as `power_cK_idle_uw`. The up and down currents agree within 0.08% at every code and point, because `vbp` is held at the level the servo set at that very point. The idle power stays inside the plan's 150 uW at every code.
+
+The cap reads 74.6 ps at tt, not the 65 ps given above. In a 400 ps `up` pulse run with 2 ps steps, the chain's output crosses half supply 53 ps after `up` and the vctrl-side gate opens 96 ps after `up`, and the equivalent width is 74.6 ps as in the bench. If the cap grows 1.29 times from tt to ss as stated above, it would be about 96 ps at ss, above the 90 ps bound. This was not run.
+
+The static currents are taken as for the release candidate, with three holds through 1 ohm: the chain ends at their idle levels, `vbp` at the level that the servo sets at that code and `vctrl` with both inputs idle, and the dummy node at `vctrl`. Without the dummy hold, a held `up` or `dn` runs the dummy node to a rail, and no operating point was found by any stepping method. The dummy node sits near `vctrl` during a pulse, and its hold carries only the other side's current, so the current into `vctrl` is unchanged. The locked-like runs and the drift window (100 cycles) are as for the release candidate. Over 100 cycles the drift of single cycles scatters between about 210 and 360 uV at 0.35 V, and shorter windows read up to 8% higher, so the full window is kept. The single pulses now come at 0.8 ns instead of 2 ns, with the same 0.5 ns baseline and 2.1 ns integration, because each run starts from its operating point with `vctrl` held.
+
+Every run with pulses limits the time step to 10 ps. The nodes of the cap's chains hold far less charge than ngspice's default charge tolerance, so the step control does not see their edges, and with 20 ps or 50 ps steps the step after the first pulse failed (timestep too small). The single-pulse and check runs also set the charge tolerance to 1e-18 C, which put a 40 ps pulse within 0.01 ps of a run with 1 ps steps (0.35 ps off without it). The bench takes about 10.5 CPU minutes, against 5 aimed at. Each time point costs about 20 ms, because the bench runs the cell's single-fin instances one by one (about 1100 transistors), and the three 100-cycle runs take about 6.5 of those minutes. The release candidate's 1 ps step would take well over an hour.
 
 Everything below in this section is the release candidate's pump (replica amplifier on a quarter-scale branch, 40 uA times code + 1, 0.3 pF on the bench), kept as the record of that design.
 
@@ -115,4 +142,4 @@ The block contains 170 transistors, 6 resistors, 2 design capacitors and 82 wire
 
 ## Not run
 
-On this pump the balance bench draws every device of the pump and detector for ten seeds at each corner; the block bench's figures above, of the release candidate's pump, carry no random offset of the replica amplifier, the followers, the mirrors or the cap's chains. The crossing corners (slow and cold, fast and hot at low supply) were not run. No AC or step analysis of the replica loop or the dummy buffer, or of this pump's servo, was made. The cap was not run in the loop: no transistor bench with a deleted reference edge (PFD, pump, lock detector, line and control capacitor) was run, so the tap-16 excursion of a missing edge is inferred from G times the cap rather than simulated. The cap was not run with the doubled wire load. The circuit without the cap was not run at ff in the full bench. Noise was not run.
+On this pump the balance bench draws every device of the pump and detector for ten seeds at each corner; the block bench's figures above, of the release candidate's pump, carry no random offset of the replica amplifier, the followers, the mirrors or the cap's chains. The crossing corners (slow and cold, fast and hot at low supply) were not run. The servo pump's block bench was run at tt only, so its ss and ff figures are missing, including the cap at ss. No AC or step analysis of the replica loop or the dummy buffer, or of this pump's servo, was made. The cap runs in the loop only in the loop bench's missing-pulse events at tt (datasheet, Missing input pulses); at ss and ff the tap-16 excursion of a missing edge is inferred from G times the fitted cap. The cap was not run with the doubled wire load. The circuit without the cap was not run at ff in the full bench. Noise was not run.
