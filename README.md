@@ -72,7 +72,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the main job at the typical corner: the model bench, then the whole loop on transistors until settled, and prints its figures (two runs in parallel, the nominal supply and the stretch row's supply ripple; about 27 and 12 CPU minutes on the stock ngspice). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Runs the main job at the typical corner: the model's lock runs on the committed parameter set of the corner (fitted again from its kept block figures; the blocks are simulated only at conditions with no committed set), then the whole loop on transistors until settled, and prints its figures (two runs in parallel, the nominal supply and the stretch row's supply ripple). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make test` | Passes the tests of the project's own measurements and fits (seconds). |
 | `make model` | Block fits and the model with the logic at one corner (about 6 CPU minutes). |
 | `make line` | The line bench at one corner: every band over the control range, the search's band and margin at 1.6, 2.0 and 2.4 GHz, and a supply step (about 3 CPU minutes). |

@@ -56,11 +56,11 @@ The first two rows come from `tools/pump_parts.py`, which reads the committed pa
 
 | Lock point (sweep) | tt | ss | ff |
 |---|---|---|---|
-| 1.6 GHz: band, code, G, bandwidth | 7, 2, 0.162, 41 MHz | 3, 1, 0.164, 42 MHz | 7, 0, 0.316, 80 MHz |
-| 2.01 GHz: band, code, G, bandwidth | 4, 1, 0.187, 60 MHz | 2, 3, 0.130, 42 MHz | 7, 0, 0.166, 53 MHz |
-| 2.4 GHz: band, code, G, bandwidth | 3, 3, 0.130, 50 MHz | 1, 3, 0.098, 38 MHz | 6, 2, 0.116, 44 MHz |
+| 1.6 GHz: band, code, G, bandwidth | 7, 2, 0.160, 41 MHz | 3, 1, 0.177, 45 MHz | 7, 0, 0.326, 83 MHz |
+| 2.01 GHz: band, code, G, bandwidth | 4, 1, 0.190, 61 MHz | 2, 3, 0.136, 44 MHz | 7, 0, 0.167, 53 MHz |
+| 2.4 GHz: band, code, G, bandwidth | 3, 3, 0.125, 48 MHz | 1, 3, 0.103, 39 MHz | 6, 2, 0.111, 42 MHz |
 
-From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at all 42 steps at tt, 41 at ss and 24 at ff (`make sweep` on the committed parameter sets, model, log `build/sweep.log` of that design run). The step outside at ss is 1.682 GHz in band 3 below park on code 1 (33.1 MHz); code 2 there would give 41 MHz, but band 3 below park at tt, 2.20 to 2.31 GHz, reads 44 to 62 MHz on code 1 and would reach 76 MHz on code 2, and the table holds one code per band and side for every die. At ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 80 down to 30 MHz: 1.6 to 1.84 GHz lie above 70 MHz (71 to 80 MHz), 2.135 and 2.157 GHz below 35 MHz (33.4 and 29.7 MHz), and 2.267 GHz, in band 6 below park on code 1, reads 70.65 MHz (the tool's prediction from the check levels alone gave 69.6 MHz). A ratio of 2.7 over one cell of the table is wider than the range's 2, so no code of one cell holds it; a search trial between the slow level and park, which tells the two halves of a band below park apart, is the next step. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.61 of T/16 (ss at 2.03 GHz). Pending row `loop_gain_least`.
+From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at all 42 steps at tt and ss and at 24 at ff (`make sweep` on the parameter sets of this release, whose charge deck runs trains of equal compares, model, log `build/sweep.log` of that design run). At ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 83 down to 31 MHz: 1.6 to 1.858 GHz lie above 70 MHz (70.8 to 82.9 MHz), and 2.135 and 2.157 GHz below 35 MHz (34.3 and 30.6 MHz). A ratio of 2.7 over one cell of the table is wider than the range's 2, so no code of one cell holds it; a search trial between the slow level and park, which tells the two halves of a band below park apart, is the next step. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.61 of T/16 (ss at 2.03 GHz). On the sets fitted from stepped compares the same sweep gave 42, 41 and 24 steps, the step outside at ss being 1.682 GHz in band 3 below park on code 1 (33.1 MHz, now 35.4 MHz). Pending row `loop_gain_least`.
 
 Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the parameter sets of the design runs `signoff sim signoff/dactap.toml model --corner CORNER --out build/signoff/params-CORNER`, `tools/pump_table.py --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
 
@@ -101,7 +101,7 @@ Bandwidth in MHz at the slow and the fast check level of each band, at the input
 
 ### Pump balance
 
-Driven by the detector, the pump delivers no net charge at a small skew that depends on `vctrl` and code, and the loop locks at that skew: it is the static phase error. The balance bench (bench `balance` in CI at every corner, `benches/balance.py` on the plain decks `benches/balance_tb.sp` and `benches/balance_pins_tb.sp`) runs the detector and pump on transistors, fed through the reference dummy and the line's last element with their loads, with `vctrl` held at each point from 0.15 V to vdd - 0.15 V in steps of at most 50 mV, at every pump code that the code table assigns at the corner. Four compares a run with skews 2.5 ps apart, the first dropped, give the charge per compare against skew, and the zero is read between the two compares that straddle it. The share of the line's ends (through the line less at the detector's pins) is taken at the ends and middle of the range. The ten seeds draw every device of the pump and detector; each die runs at the two ends of the range, and at the middle and then the whole grid where its offset from the nominal die moves by more than 0.5 ps. The row `static_error_every_lock` (at most 4 ps) takes the worst magnitude over all of these.
+Driven by the detector, the pump delivers no net charge at a small skew that depends on `vctrl` and code, and the loop locks at that skew: it is the static phase error. The balance bench (bench `balance` in CI at every corner, `benches/balance.py` on the plain decks `benches/balance_tb.sp` and `benches/balance_pins_tb.sp`) runs the detector and pump on transistors, fed through the reference dummy and the line's last element with their loads, with `vctrl` held at each point from 0.15 V to vdd - 0.15 V in steps of at most 50 mV, at every pump code that the code table assigns at the corner. Four compares a run with skews 2.5 ps apart, the first dropped, give the charge per compare against skew, and the zero is read between the two compares that straddle it. The share of the line's ends (through the line less at the detector's pins) is taken at the ends and middle of the range. The ten seeds draw every device of the pump and detector; each die runs at the two ends of the range at the lowest and the highest assigned code, at the codes between as well where its offsets at those two codes differ by more than 0.5 ps at either end (elsewhere each code between is judged with the offsets of both outer codes), and at the middle and then the whole grid where its offset from the nominal die moves by more than 0.5 ps over the range. The row `static_error_every_lock` (at most 4 ps) takes the worst magnitude over all of these.
 
 Static phase error of the nominal die, input to tap 16 (ps), at each `vctrl` point from the bottom of the control range to its top, and the worst die of the ten with its seed and `vctrl`:
 
@@ -145,11 +145,11 @@ Runs: the model bench inside the CI run on a clean clone of commit 8f2cb6d (`.ci
 
 | Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) | Bandwidth, 1.6 to 2.4 GHz | Worst guard, 1.6 to 2.4 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,320 to 1,340 | 2 to 7 | 0.285 to 0.391 | 37.2 to 67.2 MHz | 0.47 |
-| ss | 52 of 52 | none | 1,320 to 1,340 | 0 to 4 | 0.219 to 0.375 | 33.1 to 60.8 MHz | 0.61 |
-| ff | 52 of 52 | none | 1,192 to 1,344 | 5 to 7 | 0.209 to 0.411 | 30.7 to 80.5 MHz | 0.44 |
+| tt | 52 of 52 | none | 1,320 to 1,340 | 2 to 7 | 0.286 to 0.392 | 36.9 to 67.4 MHz | 0.47 |
+| ss | 52 of 52 | none | 1,320 to 1,340 | 0 to 4 | 0.220 to 0.377 | 35.4 to 65.0 MHz | 0.61 |
+| ff | 52 of 52 | none | 1,192 to 1,344 | 5 to 7 | 0.209 to 0.411 | 30.6 to 82.9 MHz | 0.47 |
 
-Run: `make sweep` (`benches/sweep.py --jobs 3`, 5.6 minutes, design run of this pass, log `build/sweep.log`, tables `build/sweep/CORNER.csv`), model, on the committed parameter sets and the pump code tables above. Every step from 1.6 to 2.4 GHz lies inside 35 to 70 MHz at tt; the sweep fails on the bandwidth at 1 step at ss (1.682 GHz) and 18 at ff (1.600 to 1.839, 2.135 to 2.157 and 2.267 GHz), for the reasons in Pump code table. The missing-pulse guard holds at every step.
+Run: `make sweep` (`benches/sweep.py --jobs 3`, 5.5 minutes, design run of this pass on the parameter sets whose charge deck runs trains of equal compares, log `build/sweep.log`, tables `build/sweep/CORNER.csv`), model, on the committed parameter sets and the pump code tables above. Every step from 1.6 to 2.4 GHz lies inside 35 to 70 MHz at tt and ss; at ff the sweep fails on the bandwidth at 18 steps (1.600 to 1.858 and 2.135 to 2.157 GHz), for the reasons in Pump code table. The missing-pulse guard holds at every step.
 
 ## Loop at 2.4 GHz, transistors
 
@@ -180,7 +180,7 @@ Recorded design runs of the same bench at other frequencies (transistors; `build
 
 | Run | Band, code | Static phase error, transistors / model (ps) | Worst spacing error in lock, no mismatch (ps) | Settled at cycle; tail time constant, transistors / model (cycles) | Model against transistors, settling (%) |
 |---|---|---|---|---|---|
-| ss, 1.6 GHz | 3, 1 | -1.21 / -0.38 | 1.36 (wrap 79.48 against 78.13 ps) | 39; 3.15 / 5.13 | 21.7 |
+| ss, 1.6 GHz | 3, 1 | -1.21 / -1.11 | 1.36 (wrap 79.48 against 78.13 ps) | 39; 3.16 / 4.76 | 12.2 |
 | ff, 1.6 GHz | 7, 0 | +0.55 / +1.58 | 0.23 (wrap 78.15 ps) | 29; 1.47 / 2.52 | 30.1 |
 | ss, 2.17 GHz | 1, 2 | -1.05 / -0.36 | 1.05 | 40; 3.53 / 5.52 | 23.1 |
 
@@ -223,7 +223,7 @@ The model has one SystemVerilog module a block in `model/`, wired as the transis
 | dactap_lockdet_model | inwin samples the OR of up and dn WINDOW after its leading edge; ckok falls CKOK_FALL after the last ck edge and rises CKOK_RISE after a returning one |
 | dactap_div4_model | ck4 = ck / 4, DIV_DELAY after the ck edge |
 
-The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, three compares at +10, -10 and 0 ps of skew, each run from its own operating point), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump at code 2 and park delivers 15 to 30% more charge per picosecond of skew than its DC currents over the corners, and it balances a picosecond or two off zero skew near mid-range, which the DC currents do not show (Pump balance). Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
+The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, at -10, 0 and +10 ps of skew, each skew a train of three equal compares from its own operating point whose last is kept, because a compare's charge depends on the one before it), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump at code 2 and park delivers 15 to 30% more charge per picosecond of skew than its DC currents over the corners, and it balances a picosecond or two off zero skew near mid-range, which the DC currents do not show (Pump balance). Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
 
 Fitted parameters, the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, made by `make params` on this release's netlist (the doubled line, the new receiver and the filtered V-to-I); `model/fit.py` run on the fit inputs of the model bench in the CI run on a clean clone of 12c1e8e writes the same files, digit for digit but the source line, and the delay fit's errors are that run's:
 
@@ -274,7 +274,7 @@ The bench picks band k from each set's own equations, as the band whose lock cas
 
 The start time-out ran in manual band 7 at 2.4 GHz on the line before this release. On the line of this release band 7's fast end at ff lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, claimed lock in the model, so the case now starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period at every set. A manual band whose reach comes near two periods can lock there; the band search never chooses one, because its band's fast end lies between 0.7 and 1 period.
 
-Run: the logic bench of the CI run on a clean clone of 796500c on the committed sets of this release (model, 11.69 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure; the dies between two bands lock at a static error of +1.02, -0.45 and +1.57 ps at tt, ss and ff (`make logic`, design run of this pass). With the lock detector's window of eight stages, 22 ps over the detector's pulse at ss, the case beyond band 1's reach at ss locked at the end of the control range instead of setting no band; the window of six stages mends it (Design failures). On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser stops the bench after the unit bench on a patched copy, with `failures = 2` and no `no_band_flagged`, and the CI run of 12c1e8e caught it. The bench runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes. The clock-lost bit is a flip-flop with an asynchronous set, so that the kit's cells can map it (see Logic through the stock flow).
+Run: the logic bench of the CI run on a clean clone of 796500c on the committed sets of this release (model, 11.69 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure; the dies between two bands lock at a static error of +0.45, -0.96 and +1.34 ps at tt, ss and ff (`make logic`, design run of this pass on the sets whose charge deck runs trains of equal compares; +1.02, -0.45 and +1.57 ps on the sets before). With the lock detector's window of eight stages, 22 ps over the detector's pulse at ss, the case beyond band 1's reach at ss locked at the end of the control range instead of setting no band; the window of six stages mends it (Design failures). On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser stops the bench after the unit bench on a patched copy, with `failures = 2` and no `no_band_flagged`, and the CI run of 12c1e8e caught it. The bench runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes. The clock-lost bit is a flip-flop with an asynchronous set, so that the kit's cells can map it (see Logic through the stock flow).
 
 ## Logic through the stock flow
 
