@@ -181,8 +181,8 @@ Recorded design runs of the same bench at other frequencies (transistors; `build
 | Run | Band, code | Static phase error, transistors / model (ps) | Worst spacing error in lock, no mismatch (ps) | Settled at cycle; tail time constant, transistors / model (cycles) | Model against transistors, settling (%) |
 |---|---|---|---|---|---|
 | ss, 1.6 GHz | 3, 1 | -1.21 / -1.11 | 1.36 (wrap 79.48 against 78.13 ps) | 39; 3.16 / 4.76 | 12.2 |
-| ff, 1.6 GHz | 7, 0 | +0.55 / +1.58 | 0.23 (wrap 78.15 ps) | 29; 1.47 / 2.52 | 30.1 |
-| ss, 2.17 GHz | 1, 2 | -1.05 / -0.36 | 1.05 | 40; 3.53 / 5.52 | 23.1 |
+| ff, 1.6 GHz | 7, 0 | +0.55 / +0.92 | 0.23 (wrap 78.15 ps) | 29; 1.47 / 2.36 | 24.5 |
+| ss, 2.17 GHz, sets before this pass's charge deck | 1, 2 | -1.05 / -0.36 | 1.05 | 40; 3.53 / 5.52 | 23.1 |
 
 The model settles 22 to 30% off the transistors at these points, outside the 20% that the row `model_agreement` holds at 2.4 GHz; these are design runs, which no row judges. At 2.17 GHz at ss the release candidate's transistor loop drifted from -1.70 to -2.16 ps over some 30 cycles after its fast settling; with the servo pump its tail time constant is 3.5 cycles.
 
