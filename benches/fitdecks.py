@@ -322,15 +322,17 @@ def pump(run):
 
 
 # pump charge per compare, driven by the detector
-# The balance bench's plain deck at the detector's pins runs each code, grid point and skew from
-# its own operating point, a train of equal compares whose last is kept, as in lock. A compare
-# remembers the ones before it: after a 10 ps step of skew about 0.45 of the change is still
-# missing a compare later, so skews stepped within one run put the balance at ss, code 3 and
-# 0.3745 V at -0.38 ps, where trains of equal compares put it at -1.10 ps and the transistor loop
-# at 2.4 GHz locks at -1.16 ps (design runs build/dev/pinscheck-ss). From the operating point the
-# third compare of a train lies within 0.1% of the train's end.
-PULSE_SKEWS = np.array([-10, 0, 10]) * PS
-PULSE_COMPARES = 3
+# The balance bench's plain deck at the detector's pins runs each code and grid point from its
+# own operating point. A compare remembers the ones before it: after a 10 ps step of skew about
+# 0.45 of the change is still missing a compare later. The gain comes from a run whose skews step
+# by 10 ps a compare, as they move while the loop settles, and the balance from a train of equal
+# compares at zero skew, as in lock. Stepped alone, the balance at ss, code 3 and 0.3745 V read
+# -0.38 ps, where the train reads -1.10 ps and the transistor loop locks at -1.16 ps (design runs
+# build/dev/pinscheck-ss); with trains alone, the model settled 23% slower than the transistors
+# at ff (CI run on a clean clone of f47f2bb).
+PULSE_FIRST_SKEW = -20 * PS
+PULSE_SKEW_STEP = 10 * PS
+PULSE_TRAIN = 3
 PINS_WAVES = ["i", "fbr", "fb"]
 
 
@@ -371,19 +373,22 @@ def pump_caps(run):
 
 
 def pump_pulses(run):
-    """Pin skew and charge of the last of a train of equal compares at each skew, by code and
-    grid point."""
+    """Pin skews and charges of the compares at -10, 0 and +10 ps, by code and grid point: the
+    outer two from the stepped run, the middle one the last of a train at zero skew."""
     grid = vctrl_grid(run.vdd)
-    run.log(f"pulses: {CODES} codes x {grid.size} points, trains of {PULSE_COMPARES} compares "
-            "at " + " ".join(f"{skew * 1e12:+.0f}" for skew in PULSE_SKEWS) + " ps")
-    skews = np.zeros((CODES, grid.size, PULSE_SKEWS.size))
+    run.log(f"pulses: {CODES} codes x {grid.size} points, skews "
+            + " ".join(f"{(PULSE_FIRST_SKEW + step * PULSE_SKEW_STEP) * 1e12:+.0f}"
+                       for step in (1, 2, 3)) + f" ps, and a train of {PULSE_TRAIN} at 0 ps")
+    skews = np.zeros((CODES, grid.size, 3))
     charges = np.zeros_like(skews)
     for code in range(CODES):
         for index, point in enumerate(grid):
-            for step, skew in enumerate(PULSE_SKEWS):
-                found, charge = pins_run(run, f"pulse_{code}_{index}_{step}", point, code,
-                                         PERIOD, skew, 0.0, PULSE_COMPARES)
-                skews[code, index, step], charges[code, index, step] = found[-1], charge[-1]
+            skews[code, index], charges[code, index] = pins_run(
+                run, f"pulse_{code}_{index}", point, code, PERIOD, PULSE_FIRST_SKEW,
+                PULSE_SKEW_STEP)
+            found, charge = pins_run(run, f"train_{code}_{index}", point, code, PERIOD, 0.0, 0.0,
+                                     PULSE_TRAIN)
+            skews[code, index, 1], charges[code, index, 1] = found[-1], charge[-1]
     return skews, charges
 
 

@@ -5,7 +5,10 @@ dactap start control, first compare against line delay
 
 .include header.spice
 .include cells.spice
-.options method=trap
+* Gear integration: with trap the first trial at ff found no step, at 1.18 ns on the product with
+* vpb through 400 ohm and at 23.6 ps on the faulted start control with vpb held ideal; Gear runs
+* both to their end, at the cost of trap, where steps of at most 1 ps took 1.7 times as long.
+.options method=gear
 .param period=416.667p dline=1.1 tele=22p
 
 * supply and input clock
@@ -20,8 +23,6 @@ Rstart startr start 1k
 * receiver, dummy elements and element 16 as in the core; the detector takes the outputs of
 * the two load dummies
 * vpb comes from the V-to-I's follower, about 400 ohm (60 fins at some 70 uA beside its 1.5 kohm).
-* Held by an ideal source, the element gates' current had no defined path in the faulted start
-* control's copy at ff, and its first transient found no step at 23.6 ps.
 Vpb vpbs 0 0.1
 Rpb vpbs vpb 400
 Xin ck en_line en_ref lin ref vdd 0 dactap_inbuf

@@ -609,26 +609,31 @@ def test_pump_caps_keep_the_last_compare_of_each_side(monkeypatch):
                and call[4] == 0 for call in calls)
 
 
-def test_pump_pulses_keep_the_last_of_a_train_at_each_skew(monkeypatch):
+def test_pump_pulses_take_the_outer_compares_stepped_and_the_middle_from_a_train(monkeypatch):
     calls = []
 
     def pins_run(run, name, vctrl, code, period, skew0, dskew, count=None):
-        calls.append((code, vctrl, skew0, dskew, count))
-        skews = np.full(count - 1, skew0)
-        # the first kept compare still carries the operating point before it
-        charges = (code + 1) * 1e-6 * (skews + vctrl * PS)
-        charges[0] += 1e-15
-        return skews, charges
+        calls.append((name, code, vctrl, skew0, dskew, count))
+        if dskew == 0:
+            # a train at skew0: its last compare reads 1 fC more than the stepped run's
+            skews = np.full(count - 1, skew0)
+            return skews, (code + 1) * 1e-6 * (skews + vctrl * PS) + 1e-15
+        skews = skew0 + dskew * np.arange(1, 4)
+        return skews, (code + 1) * 1e-6 * (skews + vctrl * PS)
 
     monkeypatch.setattr(fitdecks, "pins_run", pins_run)
     skews, charges = fitdecks.pump_pulses(FakeRun())
     grid = fitdecks.vctrl_grid(VDD)
     assert skews.shape == charges.shape == (fitdecks.CODES, grid.size, 3)
     assert skews[2, 1] == pytest.approx(np.array([-10, 0, 10]) * PS)
-    assert charges[3, 4] == pytest.approx(4e-6 * (skews[3, 4] + grid[4] * PS))
-    assert charges[0, 0] == pytest.approx(1e-6 * (skews[0, 0] + grid[0] * PS))
-    assert len(calls) == fitdecks.CODES * grid.size * 3
-    assert all(call[3] == 0 and call[4] == fitdecks.PULSE_COMPARES for call in calls)
+    assert charges[3, 4, 0] == pytest.approx(4e-6 * (-10 * PS + grid[4] * PS))
+    assert charges[3, 4, 2] == pytest.approx(4e-6 * (10 * PS + grid[4] * PS))
+    assert charges[3, 4, 1] == pytest.approx(4e-6 * grid[4] * PS + 1e-15)
+    assert charges[0, 0, 1] == pytest.approx(1e-6 * grid[0] * PS + 1e-15)
+    assert len(calls) == 2 * fitdecks.CODES * grid.size
+    trains = [call for call in calls if call[4] == 0]
+    assert len(trains) == fitdecks.CODES * grid.size
+    assert all(call[3] == 0 and call[5] == fitdecks.PULSE_TRAIN for call in trains)
 
 
 def test_pump_deck_holds_the_cap_chains_idle():

@@ -97,8 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 3.040652e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 5.238012e+01;
-  localparam real PUMP_CAP_DN = 5.598129e+01;
+  localparam real PUMP_CAP_UP = 5.106310e+01;
+  localparam real PUMP_CAP_DN = 5.458309e+01;
   localparam real PARK_V = 3.693670e-01;
   localparam real PARK_R = 4.187850e+03;
   localparam real FAST_V = 4.198470e-01;
@@ -107,19 +107,19 @@ package dactap_params;
   localparam real SLOW_R = 3.987565e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.293849e-05 : power == 1 ? 1.224955e-05 : -1.326708e-04;
-      2'd1: return power == 0 ? 8.447665e-05 : power == 1 ? 2.535705e-05 : -1.171617e-04;
-      2'd2: return power == 0 ? 1.024053e-04 : power == 1 ? 3.708976e-05 : -8.390980e-05;
-      2'd3: return power == 0 ? 1.302296e-04 : power == 1 ? 5.111073e-05 : -1.505362e-05;
+      2'd0: return power == 0 ? 5.202903e-05 : power == 1 ? 9.350332e-06 : -1.872264e-04;
+      2'd1: return power == 0 ? 8.794182e-05 : power == 1 ? 2.192332e-05 : -2.727959e-04;
+      2'd2: return power == 0 ? 1.079591e-04 : power == 1 ? 3.499816e-05 : -2.648670e-04;
+      2'd3: return power == 0 ? 1.362633e-04 : power == 1 ? 5.427159e-05 : -1.457854e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.518047e-05 : power == 1 ? 1.091010e-05 : -6.787573e-05;
-      2'd1: return power == 0 ? 8.891356e-05 : power == 1 ? 2.203658e-05 : -6.250466e-05;
-      2'd2: return power == 0 ? 1.080684e-04 : power == 1 ? 2.801031e-05 : -3.804834e-05;
-      2'd3: return power == 0 ? 1.384235e-04 : power == 1 ? 3.835461e-05 : 2.248756e-05;
+      2'd0: return power == 0 ? 5.425456e-05 : power == 1 ? 7.958422e-06 : -1.234184e-04;
+      2'd1: return power == 0 ? 9.244143e-05 : power == 1 ? 1.854072e-05 : -2.209549e-04;
+      2'd2: return power == 0 ? 1.137227e-04 : power == 1 ? 2.588087e-05 : -2.222798e-04;
+      2'd3: return power == 0 ? 1.445664e-04 : power == 1 ? 4.157267e-05 : -1.106097e-04;
       default: return 0.0;
     endcase
   endfunction

@@ -97,8 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 4.084018e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 9.347544e+01;
-  localparam real PUMP_CAP_DN = 9.150355e+01;
+  localparam real PUMP_CAP_UP = 9.842650e+01;
+  localparam real PUMP_CAP_DN = 9.657060e+01;
   localparam real PARK_V = 3.278080e-01;
   localparam real PARK_R = 6.256632e+03;
   localparam real FAST_V = 3.760890e-01;
@@ -107,19 +107,19 @@ package dactap_params;
   localparam real SLOW_R = 5.626696e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.487764e-05 : power == 1 ? 1.626178e-05 : -1.793684e-04;
-      2'd1: return power == 0 ? 9.144809e-05 : power == 1 ? 3.653041e-05 : -3.199602e-04;
-      2'd2: return power == 0 ? 1.136146e-04 : power == 1 ? 5.217413e-05 : -4.159236e-04;
-      2'd3: return power == 0 ? 1.498334e-04 : power == 1 ? 7.425849e-05 : -5.863832e-04;
+      2'd0: return power == 0 ? 5.110869e-05 : power == 1 ? 1.609966e-05 : -1.186969e-04;
+      2'd1: return power == 0 ? 8.466089e-05 : power == 1 ? 3.587361e-05 : -2.232059e-04;
+      2'd2: return power == 0 ? 1.054424e-04 : power == 1 ? 5.202980e-05 : -3.012513e-04;
+      2'd3: return power == 0 ? 1.404174e-04 : power == 1 ? 7.512319e-05 : -4.581421e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.370895e-05 : power == 1 ? 2.903191e-05 : -1.429254e-04;
-      2'd1: return power == 0 ? 8.916316e-05 : power == 1 ? 4.507986e-05 : -2.837769e-04;
-      2'd2: return power == 0 ? 1.103333e-04 : power == 1 ? 5.504646e-05 : -3.752605e-04;
-      2'd3: return power == 0 ? 1.455609e-04 : power == 1 ? 7.429854e-05 : -5.402383e-04;
+      2'd0: return power == 0 ? 4.989679e-05 : power == 1 ? 2.886793e-05 : -8.155839e-05;
+      2'd1: return power == 0 ? 8.229815e-05 : power == 1 ? 4.441553e-05 : -1.859134e-04;
+      2'd2: return power == 0 ? 1.020674e-04 : power == 1 ? 5.490047e-05 : -2.592735e-04;
+      2'd3: return power == 0 ? 1.360369e-04 : power == 1 ? 7.517315e-05 : -4.105269e-04;
       default: return 0.0;
     endcase
   endfunction

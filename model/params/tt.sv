@@ -97,8 +97,8 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 3.561929e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 6.812329e+01;
-  localparam real PUMP_CAP_DN = 6.885756e+01;
+  localparam real PUMP_CAP_UP = 6.814827e+01;
+  localparam real PUMP_CAP_DN = 6.888311e+01;
   localparam real PARK_V = 3.494250e-01;
   localparam real PARK_R = 5.098503e+03;
   localparam real FAST_V = 3.984840e-01;
@@ -107,19 +107,19 @@ package dactap_params;
   localparam real SLOW_R = 4.758189e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.540688e-05 : power == 1 ? 7.947709e-06 : -1.439105e-04;
-      2'd1: return power == 0 ? 9.171259e-05 : power == 1 ? 2.203399e-05 : -2.098087e-04;
-      2'd2: return power == 0 ? 1.133137e-04 : power == 1 ? 3.523941e-05 : -2.413533e-04;
-      2'd3: return power == 0 ? 1.474767e-04 : power == 1 ? 5.335573e-05 : -2.773714e-04;
+      2'd0: return power == 0 ? 5.194888e-05 : power == 1 ? 6.330041e-06 : -1.338217e-04;
+      2'd1: return power == 0 ? 8.944734e-05 : power == 1 ? 1.883708e-05 : -2.764077e-04;
+      2'd2: return power == 0 ? 1.131072e-04 : power == 1 ? 3.135274e-05 : -3.719118e-04;
+      2'd3: return power == 0 ? 1.523786e-04 : power == 1 ? 4.825624e-05 : -5.295910e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.645159e-05 : power == 1 ? 1.778256e-05 : -9.155776e-05;
-      2'd1: return power == 0 ? 9.350535e-05 : power == 1 ? 2.925498e-05 : -1.673754e-04;
-      2'd2: return power == 0 ? 1.152667e-04 : power == 1 ? 3.543259e-05 : -2.073726e-04;
-      2'd3: return power == 0 ? 1.503237e-04 : power == 1 ? 4.790735e-05 : -2.557107e-04;
+      2'd0: return power == 0 ? 5.294567e-05 : power == 1 ? 1.614248e-05 : -8.132910e-05;
+      2'd1: return power == 0 ? 9.120872e-05 : power == 1 ? 2.601378e-05 : -2.348971e-04;
+      2'd2: return power == 0 ? 1.150573e-04 : power == 1 ? 3.149207e-05 : -3.397401e-04;
+      2'd3: return power == 0 ? 1.552935e-04 : power == 1 ? 4.273720e-05 : -5.114248e-04;
       default: return 0.0;
     endcase
   endfunction
