@@ -14,24 +14,24 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the pump's balance at every lock point) has two CI runs on clean clones: 8f2cb6d, which ended in SIGNOFF FAIL (the jitter bench's pump noise deck and the mismatch bench's pull levels found no operating point at ff, and the planted start-control fault went uncounted), and 796500c, which mends the first two and ended in SIGNOFF OPEN (48 minutes on eight cores, 301.1 CPU minutes for every child, faults included, against 150; nothing else running): 27 of its 32 rows met, the other five and the start-control fault on the pending list (below), and three of its four planted faults caught. The loop, model, balance, line and start benches are the same in both.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the pump's balance at every lock point) was closed by the CI run on a clean clone of e4d85ac, which ended in SIGNOFF OPEN (42 minutes on eight cores, 268.0 CPU minutes for every child, faults included, against 150; nothing else running): 31 of its 32 rows met, the element current's spread on the pending list, and all four planted faults caught. The run before it, on f47f2bb, ended in SIGNOFF FAIL: the model settled 23.3% off the transistors at ff on fits from trains of equal compares, and the product's start bench stopped at ff (Design failures).
 
-**Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of 8f2cb6d; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
+**Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of e4d85ac; the model on the committed parameter set of each corner; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Band and pump code, the model's choice |  | 3, 3 | 1, 3 | 6, 2 |
-| Loop bandwidth at that lock point, model (MHz) | 35 to 70, design target | 49.6 | 37.6 | 44.3 |
+| Loop bandwidth at that lock point, model (MHz) | 35 to 70, design target | 49.0 | 36.7 | 44.5 |
 | Start error, transistors / model run from it (ps) |  | +19.73 / +19.73 | +19.73 / +19.73 | +19.54 / +19.54 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error, transistors / model (ps) | at most 4 | -0.04 / +0.52 | -1.16 / -0.27 | +0.64 / +0.43 |
+| Static phase error, transistors / model (ps) | at most 4 | -0.04 / +0.08 | -1.16 / -1.12 | +0.64 / +0.53 |
 | Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.007 | 0.012 |
 | Power (mW) | at most 6 at tt | 5.28 | 3.98 | 6.76 |
-| Model against transistors, settling from the same start (%) | at most 20 | 9.6 | 17.4 | 16.0 |
+| Model against transistors, settling from the same start (%) | at most 20 | 10.6 | 19.4 | 16.3 |
 
-**Static phase error at every lock point** (balance bench of the CI run on a clean clone of 8f2cb6d: detector and pump on transistors, fed through the reference dummy and the line's last element, `vctrl` held from 0.15 V to vdd - 0.15 V at every pump code the code table assigns, the nominal die and ten seeds with every device of the pump and detector drawn): worst 2.52, 3.07 and 2.55 ps at tt, ss and ff against 4 ps (design target 1.0 ps, missed), the nominal die within 1.43, 1.52 and 1.53 ps. At 1.6 GHz the transistor loop locks at -1.21 ps at ss and +0.55 ps at ff (design runs `build/dev/loop-ss-1g6`, `build/dev/loop-ff-1g6`).
+**Static phase error at every lock point** (balance bench of the CI run on a clean clone of e4d85ac: detector and pump on transistors, fed through the reference dummy and the line's last element, `vctrl` held from 0.15 V to vdd - 0.15 V at every pump code the code table assigns, the nominal die and ten seeds with every device of the pump and detector drawn): worst 2.52, 3.07 and 2.55 ps at tt, ss and ff against 4 ps (design target 1.0 ps, missed), the nominal die within 1.43, 1.52 and 1.53 ps. At 1.6 GHz the transistor loop locks at -1.21 ps at ss and +0.55 ps at ff (design runs `build/dev/loop-ss-1g6`, `build/dev/loop-ff-1g6`), where the model, run again from their first compares on the committed sets, reads -1.20 and +0.95 ps.
 
-**Random jitter, estimate** (jitter bench of the CI run on a clean clone of 796500c, from simulated sensitivities and device noise, not a noise simulation): 402, 432 and 380 fs at tt, ss and ff against 500 fs and the design target of 440 fs. By source at tt / ss / ff against the plan's budget: the line's thermal noise 229 / 312 / 169 fs (budget 310, just over it at ss), its flicker noise 4 / 5 / 3 (50), the V-to-I and bias through `vpb` 225 / 207 / 237 (150, over it), the pump 230 / 190 / 238 (150, over it: its codes at 2.4 GHz carry 94 and 123 uA onto 0.35 pF; pending row `pump_jitter_term`), the receiver and reference path 74 / 101 / 54 (120). The release before this pass gave 348, 413 and 310 fs with the pump at 118, 174 and 115 fs.
+**Random jitter, estimate** (jitter bench of the CI run on a clean clone of e4d85ac, from simulated sensitivities and device noise, not a noise simulation): 402, 429 and 380 fs at tt, ss and ff against 500 fs and the design target of 440 fs. By source at tt / ss / ff against the plan's budget: the line's thermal noise 229 / 312 / 169 fs (budget 310, just over it at ss), its flicker noise 4 / 5 / 3 (50), the V-to-I and bias through `vpb` 225 / 207 / 237 (150, over it), the pump 229 / 189 / 238 (150, over it: its codes at 2.4 GHz carry 94 and 123 uA onto 0.35 pF; pending row `pump_jitter_term`), the receiver and reference path 74 / 101 / 54 (120). The release before this pass gave 348, 413 and 310 fs with the pump at 118, 174 and 115 fs.
 
 **Line and bands** (line bench of the CI run on a clean clone of f533a67; with every wire load doubled, design runs `build/dev/line-CORNER-lineB-w2`):
 
@@ -43,18 +43,18 @@ Every figure below names the run that made it, and all come from the transistor 
 | Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 21.1 / 22.6 | 9.1 / 10.7 | 33.2 / 35.0 |
 | Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.97 | 1, 1.39 | 6, 2.71 |
 
-**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of 796500c, ten seeds of 20 mV threshold draws on every device instance, each die at its own lock: its drawn detector and pump balanced at its lock point and code):
+**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of e4d85ac, ten seeds of 20 mV threshold draws on every device instance, each die at its own lock: its drawn detector and pump balanced at its lock point and code):
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.38 | 3.52 | no figure | 3.94 (stretch) |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.73 | 1.03 | no figure | 1.15 (stretch) |
-| Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | no figure | 0 / 0 |
-| Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | no figure | 6.8 |
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.38 | 3.52 | 2.11 | 3.94 (stretch) |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.73 | 1.03 | 0.72 | 1.15 (stretch) |
+| Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
 
-At ff the bench stops on its nominal line's first level (a transient time step too small), so those rows give no value there and stand on the pending list. The dies at ss lock between -3.28 and +0.95 ps, and the worst spacing, 3.52 ps, is seed 1's wrap at a lock 2.04 ps early. With one device class drawn at a time at tt, on the release before this pass (`make classes`, design run `build/dev/mismatch-tt-classes`), the spacing error is 0.31 ps from the receiver, 1.51 ps from the elements, 2.13 ps from the phase generators and 1.08 ps from the buffers.
+The detector's outputs carry the pump's gate load in this bench; unloaded, the ff run stopped on its nominal line's first level in the run before this release (Design failures). The dies at ss lock between -3.28 and +0.95 ps, and the worst spacing, 3.52 ps, is seed 1's wrap at a lock 2.04 ps early. With one device class drawn at a time at tt, on the release before this pass (`make classes`, design run `build/dev/mismatch-tt-classes`), the spacing error is 0.31 ps from the receiver, 1.51 ps from the elements, 2.13 ps from the phase generators and 1.08 ps from the buffers.
 
-**Model with the logic** (model bench of the CI run on a clean clone of 8f2cb6d; model): lock from reset in 1,332, 1,340 and 1,196 input cycles at 1.6 GHz and 1,320, 1,320 and 1,336 at 2.4 GHz at tt, ss and ff, against 2,000. The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 41.2, 61.8 and 49.6 MHz at tt, 41.9, 43.7 and 37.6 MHz at ss, and 80.5, 54.7 and 44.3 MHz at ff. `make sweep` (design run of this pass, `build/sweep.log`, model) locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set, and from 1.6 to 2.4 GHz the bandwidth lies inside 35 to 70 MHz at 42, 41 and 24 of the 42 steps at tt, ss and ff (pending row `loop_gain_least`); the missing-pulse guard holds at every step. The logic bench (`make logic`, design run of this pass, model) passes every case at every set, the dies between two bands and beyond a band's reach included, with the static error of a die between bands at +1.02, -0.45 and +1.57 ps.
+**Model with the logic** (model bench of the CI run on a clean clone of e4d85ac; model): lock from reset in 1,332, 1,340 and 1,200 input cycles at 1.6 GHz and 1,320, 1,320 and 1,336 at 2.4 GHz at tt, ss and ff, against 2,000; the fresh fits give the committed parameter sets (`committed_set_current`). The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 40.7, 61.2 and 49.0 MHz at tt, 41.6, 42.9 and 36.7 MHz at ss, and 80.3, 54.2 and 44.5 MHz at ff. `make sweep` (design run of this pass, `build/sweep.log`, model) locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set, and from 1.6 to 2.4 GHz the bandwidth lies inside 35 to 70 MHz at 42, 40 and 24 of the 42 steps at tt, ss and ff (pending row `loop_gain_least`); the missing-pulse guard holds at every step. The logic bench of the same CI run passes every case at every set, the dies between two bands and beyond a band's reach included, with the static error of a die between bands at +0.46, -1.01 and +1.34 ps.
 
 **Logic through the stock flow** (flow bench of the CI run on a clean clone of 796500c; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.324 ns (slow library), worst hold slack 0.015 ns (fast library).
 
@@ -62,7 +62,7 @@ At ff the bench stops on its nominal line's first level (a transient time step t
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the mismatch bench at ff, which stops on its first level, so the rows on spacing, duty and every die's band give no value there; the planted start-control fault, whose faulted start bench stops at ff; the element current's spread; the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss); the loop's bandwidth at one sweep step at ss and eighteen at ff; the study with every wire load doubled not run again at tt and ff; the stretch row on supply ripple; the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner); the model's static error against the transistors'; the pump's jitter term; the pump's block bench on the new pump; and the CI run's CPU minutes (301.1 on a clean clone of 796500c, against 150). The estimated random jitter is met at every corner. The corner crossings on this release and the release pass of the README and datasheet are the next issue's.
+What is not met stands in `signoff/pending`, which CI prints: the element current's spread; the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss); the loop's bandwidth at two sweep steps at ss and eighteen at ff; the study with every wire load doubled not run again at tt and ff; the stretch row on supply ripple; the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner); the pump's jitter term; the pump's block bench at ss and ff; and the CI run's CPU minutes (268.0 on a clean clone of e4d85ac, against 150). The estimated random jitter is met at every corner, and the model's static error lies within 0.12 ps of the transistors' at every corner. The corner crossings on this release and the release pass of the README and datasheet are the next issue's.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet.
 

@@ -56,11 +56,11 @@ The first two rows come from `tools/pump_parts.py`, which reads the committed pa
 
 | Lock point (sweep) | tt | ss | ff |
 |---|---|---|---|
-| 1.6 GHz: band, code, G, bandwidth | 7, 2, 0.160, 41 MHz | 3, 1, 0.177, 45 MHz | 7, 0, 0.326, 83 MHz |
-| 2.01 GHz: band, code, G, bandwidth | 4, 1, 0.190, 61 MHz | 2, 3, 0.136, 44 MHz | 7, 0, 0.167, 53 MHz |
-| 2.4 GHz: band, code, G, bandwidth | 3, 3, 0.125, 48 MHz | 1, 3, 0.103, 39 MHz | 6, 2, 0.111, 42 MHz |
+| 1.6 GHz: band, code, G, bandwidth | 7, 2, 0.160, 41 MHz | 3, 1, 0.163, 42 MHz | 7, 0, 0.316, 80 MHz |
+| 2.01 GHz: band, code, G, bandwidth | 4, 1, 0.185, 59 MHz | 2, 3, 0.127, 41 MHz | 7, 0, 0.164, 53 MHz |
+| 2.4 GHz: band, code, G, bandwidth | 3, 3, 0.128, 49 MHz | 1, 3, 0.096, 37 MHz | 6, 2, 0.117, 44 MHz |
 
-From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at all 42 steps at tt and ss and at 24 at ff (`make sweep` on the parameter sets of this release, whose charge deck runs trains of equal compares, model, log `build/sweep.log` of that design run). At ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 83 down to 31 MHz: 1.6 to 1.858 GHz lie above 70 MHz (70.8 to 82.9 MHz), and 2.135 and 2.157 GHz below 35 MHz (34.3 and 30.6 MHz). A ratio of 2.7 over one cell of the table is wider than the range's 2, so no code of one cell holds it; a search trial between the slow level and park, which tells the two halves of a band below park apart, is the next step. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.61 of T/16 (ss at 2.03 GHz). On the sets fitted from stepped compares the same sweep gave 42, 41 and 24 steps, the step outside at ss being 1.682 GHz in band 3 below park on code 1 (33.1 MHz, now 35.4 MHz). Pending row `loop_gain_least`.
+From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at 42 steps at tt, 40 at ss and 24 at ff (`make sweep` on the committed parameter sets of this release, model, log `build/sweep.log` of that design run). The steps outside at ss are 1.665 and 1.682 GHz in band 3 below park on code 1 (34.8 and 32.7 MHz); code 2 there would lie inside, but band 3 below park at tt, 2.20 to 2.31 GHz, would then pass 70 MHz, and the table holds one code per band and side for every die. At ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 80 down to 30 MHz: 1.6 to 1.839 GHz lie above 70 MHz (70.7 to 80.3 MHz), 2.135 and 2.157 GHz below 35 MHz (33.7 and 30.1 MHz), and 2.267 GHz, in band 6 below park on code 1, reads 70.4 MHz. A ratio of 2.7 over one cell of the table is wider than the range's 2, so no code of one cell holds it; a search trial between the slow level and park, which tells the two halves of a band below park apart, is the next step. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.60 of T/16 (ss at 2.03 GHz). The sets fitted from trains of equal compares alone gave 42, 42 and 24 steps, with a higher gain at ss, but the model then settled 23% off the transistors at ff (Design failures). Pending row `loop_gain_least`.
 
 Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the parameter sets of the design runs `signoff sim signoff/dactap.toml model --corner CORNER --out build/signoff/params-CORNER`, `tools/pump_table.py --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
 
@@ -119,7 +119,7 @@ Static phase error of the nominal die, input to tap 16 (ps), at each `vctrl` poi
 | ff, 2 (2) | +1.32 +0.96 +0.63 +0.81 +0.88 +0.86 +0.74 +0.62 +0.88 +1.02 | +2.26, seed 2, 0.15 V |
 | ff, 3 (2) | +1.30 +0.99 +0.67 +0.80 +0.87 +0.90 +0.78 +0.67 +0.88 +1.00 | +2.33, seed 2, 0.15 V |
 
-The grid has nine points at tt (0.15 to 0.55 V) and ss (0.15 to 0.515 V) and ten at ff (0.15 to 0.585 V). Code 0 is not assigned at ss, where band 7 serves no frequency of the range. Worst magnitude: 2.52, 3.07 and 2.55 ps at tt, ss and ff, inside the row's 4 ps at every corner and outside the 1.0 ps design target (pending row `static_error_target`); the nominal die stays within 1.43, 1.52 and 1.53 ps. Runs: design runs of this pass with the committed circuits (`signoff sim signoff/dactap.toml balance --corner CORNER --out build/dev/balance-CORNER`, transistors, 10.2, 8.8 and 12.0 CPU minutes); the CI run printed the same figures (Runs, below). The release candidate's pump, driven the same way, balanced from -17.2 to +17.8 ps at code 0 at ss, and its dies from -51 to +192 ps.
+The grid has nine points at tt (0.15 to 0.55 V) and ss (0.15 to 0.515 V) and ten at ff (0.15 to 0.585 V). Code 0 is not assigned at ss, where band 7 serves no frequency of the range. Worst magnitude: 2.52, 3.07 and 2.55 ps at tt, ss and ff, inside the row's 4 ps at every corner and outside the 1.0 ps design target (pending row `static_error_target`); the nominal die stays within 1.43, 1.52 and 1.53 ps. Runs: the balance bench of the CI run on a clean clone of e4d85ac (transistors, 7.90, 6.35 and 9.84 CPU minutes, 93, 80 and 126 points at tt, ss and ff), where each die runs at the outer codes first; the design runs with every die at every code (`build/dev/balance-CORNER`, 10.2, 8.8 and 12.0 CPU minutes) gave the same worst figures. A compare remembers the ones before it, so the bench's 2.5 ps steps of skew read the balance about 0.1 ps off a train of equal compares, as in lock (ss, code 3, 0.3745 V: -1.01 against -1.10 ps, design runs `build/dev/pinscheck-ss`); that bias is left in the figures. The release candidate's pump, driven the same way, balanced from -17.2 to +17.8 ps at code 0 at ss, and its dies from -51 to +192 ps.
 
 ## Lock from reset, model with the logic
 
@@ -127,17 +127,17 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,332 | 1,340 | 1,196 |
+| Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,332 | 1,340 | 1,200 |
 | Lock from reset at 2.0 GHz (input cycles) |  | 1,340 | 1,320 | 1,192 |
 | Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,320 | 1,320 | 1,336 |
-| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 7, 2, 0.377, 0.162 | 3, 1, 0.284, 0.164 | 7, 0, 0.228, 0.316 |
-| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.306, 0.194 | 2, 3, 0.357, 0.137 | 7, 0, 0.311, 0.172 |
-| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 3, 0.387, 0.130 | 1, 3, 0.374, 0.098 | 6, 2, 0.388, 0.116 |
-| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 41.2, 61.8, 49.6 | 41.9, 43.7, 37.6 | 80.5, 54.7, 44.3 |
+| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 7, 2, 0.379, 0.160 | 3, 1, 0.285, 0.163 | 7, 0, 0.228, 0.316 |
+| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.307, 0.192 | 2, 3, 0.359, 0.135 | 7, 0, 0.312, 0.170 |
+| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 3, 0.388, 0.128 | 1, 3, 0.377, 0.096 | 6, 2, 0.387, 0.116 |
+| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 40.7, 61.2, 49.0 | 41.6, 42.9, 36.7 | 80.3, 54.2, 44.5 |
 | Delay fit, rms / worst error an element (ps) | | 0.003 / 0.012 | 0.012 / 0.049 | 0.007 / 0.018 |
-| Bench time, stock ngspice (CPU minutes) | | 7.19 | 7.38 | 7.91 |
+| Bench time, stock ngspice (CPU minutes) | | 8.08 | 7.22 | 8.11 |
 
-Runs: the model bench inside the CI run on a clean clone of commit 8f2cb6d (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks; the committed parameter sets were made from the same decks (design runs `build/signoff/params-CORNER`) and give the same lock points. The pump codes follow the band and side of park (Pump code table). Eight of the nine lock points lie inside 35 to 70 MHz; ff at 1.6 GHz, band 7 below park on code 0, gives 80.5 MHz (pending row `loop_gain_least`).
+Runs: the model bench inside the CI run on a clean clone of commit e4d85ac (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks, which give the committed parameter sets (`committed_set_current = 1` at every corner; the sets and their block figures come from design runs `build/signoff/params-CORNER` of the same decks). The pump codes follow the band and side of park (Pump code table). Eight of the nine lock points lie inside 35 to 70 MHz; ff at 1.6 GHz, band 7 below park on code 0, gives 80.3 MHz (pending row `loop_gain_least`).
 
 ### Frequency sweep
 
@@ -145,11 +145,11 @@ Runs: the model bench inside the CI run on a clean clone of commit 8f2cb6d (`.ci
 
 | Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) | Bandwidth, 1.6 to 2.4 GHz | Worst guard, 1.6 to 2.4 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,320 to 1,340 | 2 to 7 | 0.286 to 0.392 | 36.9 to 67.4 MHz | 0.47 |
-| ss | 52 of 52 | none | 1,320 to 1,340 | 0 to 4 | 0.220 to 0.377 | 35.4 to 65.0 MHz | 0.61 |
-| ff | 52 of 52 | none | 1,192 to 1,344 | 5 to 7 | 0.209 to 0.411 | 30.6 to 82.9 MHz | 0.47 |
+| tt | 52 of 52 | none | 1,320 to 1,344 | 2 to 7 | 0.286 to 0.392 | 36.7 to 66.4 MHz | 0.46 |
+| ss | 52 of 52 | none | 1,320 to 1,340 | 0 to 4 | 0.220 to 0.378 | 32.7 to 60.6 MHz | 0.60 |
+| ff | 52 of 52 | none | 1,192 to 1,344 | 5 to 7 | 0.209 to 0.411 | 30.1 to 80.3 MHz | 0.44 |
 
-Run: `make sweep` (`benches/sweep.py --jobs 3`, 5.5 minutes, design run of this pass on the parameter sets whose charge deck runs trains of equal compares, log `build/sweep.log`, tables `build/sweep/CORNER.csv`), model, on the committed parameter sets and the pump code tables above. Every step from 1.6 to 2.4 GHz lies inside 35 to 70 MHz at tt and ss; at ff the sweep fails on the bandwidth at 18 steps (1.600 to 1.858 and 2.135 to 2.157 GHz), for the reasons in Pump code table. The missing-pulse guard holds at every step.
+Run: `make sweep` (`benches/sweep.py --jobs 3`, 5.1 minutes, design run of this pass on the committed parameter sets, log `build/sweep.log`, tables `build/sweep/CORNER.csv`), model, and the pump code tables above. Every step from 1.6 to 2.4 GHz lies inside 35 to 70 MHz at tt; the sweep fails on the bandwidth at 2 steps at ss (1.665 and 1.682 GHz) and 18 at ff (1.600 to 1.839, 2.135 to 2.157 and 2.267 GHz), for the reasons in Pump code table. The missing-pulse guard holds at every step.
 
 ## Loop at 2.4 GHz, transistors
 
@@ -158,33 +158,33 @@ The loop bench presets the band and pump code that the model's search chose at i
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Band and pump code, the model's choice |  | 3, 3 | 1, 3 | 6, 2 |
-| Loop bandwidth at the lock point, model (MHz) |  | 49.6 | 37.6 | 44.3 |
+| Loop bandwidth at the lock point, model (MHz) |  | 49.0 | 36.7 | 44.5 |
 | Band margin around T/16, short line (ps) |  | 1.98 | 1.39 | 2.71 |
 | Start error, transistors / model run from it (ps) |  | +19.73 / +19.73 | +19.73 / +19.73 | +19.54 / +19.54 |
-| Cycles run; settled by the test at cycle, transistors / model |  | 133; 46 / 53 | 152; 55 / 64 | 138; 58 / 57 |
+| Cycles run; settled by the test at cycle, transistors / model |  | 133; 46 / 53 | 154; 55 / 65 | 138; 58 / 57 |
 | Locked | 1 | 1 | 1 | 1 |
 | Static phase error (ps) | at most 4 | -0.04 | -1.16 | +0.64 |
-| Static phase error, model (ps) |  | +0.52 | -0.27 | +0.43 |
+| Static phase error, model (ps) |  | +0.08 | -1.12 | +0.53 |
 | Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.007 | 0.012 |
 | Power (mW) | at most 6 at tt | 5.28 | 3.98 | 6.76 |
-| Settling to 10% of the step, transistors / model (ns) |  | 4.88 / 5.35 | 6.32 / 7.42 | 5.00 / 5.81 |
-| Model against transistors, settling (%) | at most 20 | 9.6 | 17.4 | 16.0 |
-| Time constant of the last tenth, transistors / model (cycles) |  | 4.61 / 6.78 | 6.23 / 9.04 | 10.85 / 7.90 |
+| Settling to 10% of the step, transistors / model (ns) |  | 4.88 / 5.40 | 6.32 / 7.54 | 5.00 / 5.82 |
+| Model against transistors, settling (%) | at most 20 | 10.6 | 19.4 | 16.3 |
+| Time constant of the last tenth, transistors / model (cycles) |  | 4.61 / 6.84 | 6.23 / 9.33 | 10.85 / 7.85 |
 | Worst spacing error in lock, no mismatch (ps) |  | 0.29 | 1.01 | 0.35 |
 | Lock `vctrl` (V) |  | 0.384 | 0.374 | 0.384 |
-| Bench time, stock ngspice (CPU minutes) |  | 33.70 | 30.34 | 30.77 |
+| Bench time, stock ngspice (CPU minutes) |  | 27.63 | 23.87 | 23.71 |
 
-Runs: the loop bench inside the CI run on a clean clone of commit 8f2cb6d (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench; the pump is the servo pump with 0.35 pF and the detector is at three times its first size. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier. The model's static error lies 0.56, 0.89 and 0.21 ps from the transistors' at tt, ss and ff, inside 0.5 ps at ff alone (pending row `model_static_error_agreement`). With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.74 ps in the same CI run (13.15 CPU minutes), against 9.83 ps on the release before, so that stretch row is still missed.
+Runs: the loop bench inside the CI run on a clean clone of commit e4d85ac (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench, on the committed parameter set of the corner, fitted again from the block figures kept beside it instead of simulating the blocks (the model bench fits them afresh and shows that the fit gives the committed set); the pump is the servo pump with 0.35 pF and the detector is at three times its first size. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier. The model's static error lies 0.12, 0.04 and 0.11 ps from the transistors' at tt, ss and ff; on fits from stepped compares alone it lay 0.56, 0.89 and 0.21 ps off (CI run on a clean clone of 8f2cb6d), and on trains alone the model settled 23.3% off at ff (CI run on a clean clone of f47f2bb; Design failures). With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.76 ps in the same CI run (6.66 CPU minutes), against 9.83 ps on the release before, so that stretch row is still missed.
 
 Recorded design runs of the same bench at other frequencies (transistors; `build/venv/bin/python benches/dactap_bench.py loop --dev CORNER --frequency F --tag=-F`, run folders `build/dev/loop-CORNER-F`):
 
 | Run | Band, code | Static phase error, transistors / model (ps) | Worst spacing error in lock, no mismatch (ps) | Settled at cycle; tail time constant, transistors / model (cycles) | Model against transistors, settling (%) |
 |---|---|---|---|---|---|
-| ss, 1.6 GHz | 3, 1 | -1.21 / -1.11 | 1.36 (wrap 79.48 against 78.13 ps) | 39; 3.16 / 4.76 | 12.2 |
-| ff, 1.6 GHz | 7, 0 | +0.55 / +0.92 | 0.23 (wrap 78.15 ps) | 29; 1.47 / 2.36 | 24.5 |
+| ss, 1.6 GHz | 3, 1 | -1.21 / -1.20 | 1.36 (wrap 79.48 against 78.13 ps) | 39; 3.16 / 5.26 | 23.0 |
+| ff, 1.6 GHz | 7, 0 | +0.55 / +0.95 | 0.23 (wrap 78.15 ps) | 29; 1.47 / 2.44 | 29.5 |
 | ss, 2.17 GHz, sets before this pass's charge deck | 1, 2 | -1.05 / -0.36 | 1.05 | 40; 3.53 / 5.52 | 23.1 |
 
-The model settles 22 to 30% off the transistors at these points, outside the 20% that the row `model_agreement` holds at 2.4 GHz; these are design runs, which no row judges. At 2.17 GHz at ss the release candidate's transistor loop drifted from -1.70 to -2.16 ps over some 30 cycles after its fast settling; with the servo pump its tail time constant is 3.5 cycles.
+The transistor figures at 1.6 GHz come from the design runs `build/dev/loop-ss-1g6` and `loop-ff-1g6` of this pass; their model figures come from the model run again on the committed sets of this release (the gain from stepped compares, the balance from a train) from the same transistors' first compares, outside the bench (Icarus, `loop_bench.model_step`). The model settles 23 to 30% off the transistors at these points, outside the 20% that the row `model_agreement` holds at 2.4 GHz; these are design runs, which no row judges. At 2.17 GHz at ss the release candidate's transistor loop drifted from -1.70 to -2.16 ps over some 30 cycles after its fast settling; with the servo pump its tail time constant is 3.5 cycles.
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
@@ -223,7 +223,7 @@ The model has one SystemVerilog module a block in `model/`, wired as the transis
 | dactap_lockdet_model | inwin samples the OR of up and dn WINDOW after its leading edge; ckok falls CKOK_FALL after the last ck edge and rises CKOK_RISE after a returning one |
 | dactap_div4_model | ck4 = ck / 4, DIV_DELAY after the ck edge |
 
-The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, at -10, 0 and +10 ps of skew, each skew a train of three equal compares from its own operating point whose last is kept, because a compare's charge depends on the one before it), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump at code 2 and park delivers 15 to 30% more charge per picosecond of skew than its DC currents over the corners, and it balances a picosecond or two off zero skew near mid-range, which the DC currents do not show (Pump balance). Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
+The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, at -10, 0 and +10 ps of skew in one run whose skew steps each compare, as it moves while the loop settles, and at 0 ps again as a train of three equal compares from its own operating point, as in lock, whose last gives the middle charge, because a compare's charge depends on the ones before it), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump at code 2 and park delivers 15 to 30% more charge per picosecond of skew than its DC currents over the corners, and it balances a picosecond or two off zero skew near mid-range, which the DC currents do not show (Pump balance). Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
 
 Fitted parameters, the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, made by `make params` on this release's netlist (the doubled line, the new receiver and the filtered V-to-I); `model/fit.py` run on the fit inputs of the model bench in the CI run on a clean clone of 12c1e8e writes the same files, digit for digit but the source line, and the delay fit's errors are that run's:
 
@@ -274,7 +274,7 @@ The bench picks band k from each set's own equations, as the band whose lock cas
 
 The start time-out ran in manual band 7 at 2.4 GHz on the line before this release. On the line of this release band 7's fast end at ff lies within the lock window of one period at 2.4 GHz (418.6 against 416.7 ps), and manual band 6 at ss, whose fast end is 1.81 periods, claimed lock in the model, so the case now starts in manual band 0 at 1.6 GHz, whose slow end lies short of the period at every set. A manual band whose reach comes near two periods can lock there; the band search never chooses one, because its band's fast end lies between 0.7 and 1 period.
 
-Run: the logic bench of the CI run on a clean clone of 796500c on the committed sets of this release (model, 11.69 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure; the dies between two bands lock at a static error of +0.45, -0.96 and +1.34 ps at tt, ss and ff (`make logic`, design run of this pass on the sets whose charge deck runs trains of equal compares; +1.02, -0.45 and +1.57 ps on the sets before). With the lock detector's window of eight stages, 22 ps over the detector's pulse at ss, the case beyond band 1's reach at ss locked at the end of the control range instead of setting no band; the window of six stages mends it (Design failures). On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser stops the bench after the unit bench on a patched copy, with `failures = 2` and no `no_band_flagged`, and the CI run of 12c1e8e caught it. The bench runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes. The clock-lost bit is a flip-flop with an asynchronous set, so that the kit's cells can map it (see Logic through the stock flow).
+Run: the logic bench of the CI run on a clean clone of e4d85ac on the committed sets of this release (model, 10.37 bench minutes): `failures = 0`, `no_band_flagged = 1`, `reset_unknowns = 0`, every case passing at every set and 23 unit cases with no failure; the dies between two bands lock at a static error of +0.46, -1.01 and +1.34 ps at tt, ss and ff (the same CI run; +1.02, -0.45 and +1.57 ps on the sets fitted from stepped compares alone). With the lock detector's window of eight stages, 22 ps over the detector's pulse at ss, the case beyond band 1's reach at ss locked at the end of the control range instead of setting no band; the window of six stages mends it (Design failures). On the parameter sets fitted to the pump before its complementary dummy-side switches, the drift case at tt (band 6, code 0) lost lock and the case between bands 1 and 2 at ss locked 1 mV above the slow level, because the pump then balanced about 11 ps off zero skew where the drift ends (Pump balance, Design failures). The planted fault that sets the clock-lost bit through the `ck4` synchroniser stops the bench after the unit bench on a patched copy, with `failures = 2` and no `no_band_flagged`, and the CI run of 12c1e8e caught it. The bench runs the logic's unit bench and reset test first, and the cases around the model only if the unit bench passes. The clock-lost bit is a flip-flop with an asynchronous set, so that the kit's cells can map it (see Logic through the stock flow).
 
 ## Logic through the stock flow
 
@@ -354,17 +354,17 @@ Each die is then moved to its own lock. The die's detector and pump, drawn for i
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Start band / nominal line's band and lock `vctrl` (V) |  | 3 / 3, 0.384 | 1 / 1, 0.370 | no figure | 0 / 0, 0.265 |
-| Spacing error, worst over phases and seeds, each die at its own lock (ps) | at most 4 | 2.38 | 3.52 | no figure | 3.94 (stretch) |
-| Duty error, worst over phases and seeds, each die at its own lock (%) | at most 2 | 0.73 | 1.03 | no figure | 1.15 (stretch) |
-| Dies with no band / outside their band's guard | 0 / 0 | 0 / 0 | 0 / 0 | no figure | 0 / 0 |
-| Dies' lock `vctrl`, least to most (V) |  | 0.331 to 0.523 | 0.311 to 0.496 | | 0.225 to 0.361 |
-| Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | no figure | 6.8 |
-| Levels run; last-period movement of the levels used (ps) |  | 22; 0.0184 | 22; 0.0108 | | 22; 0.0150 |
-| Decks run / decks that took a stepping / hazards |  | 161 / 6 / 0 | 156 / 3 / 0 | | 108 / 3 / 0 |
-| Bench time, stock ngspice (CPU minutes) |  | 13.17 | 11.94 | | 11.14 |
+| Start band / nominal line's band and lock `vctrl` (V) |  | 3 / 3, 0.384 | 1 / 1, 0.370 | 6 / 6, 0.385 | 0 / 0, 0.265 |
+| Spacing error, worst over phases and seeds, each die at its own lock (ps) | at most 4 | 2.38 | 3.52 | 2.11 | 3.94 (stretch) |
+| Duty error, worst over phases and seeds, each die at its own lock (%) | at most 2 | 0.73 | 1.03 | 0.72 | 1.15 (stretch) |
+| Dies with no band / outside their band's guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Dies' lock `vctrl`, least to most (V) |  | 0.331 to 0.523 | 0.311 to 0.496 | 0.340 to 0.569 | 0.225 to 0.361 |
+| Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
+| Levels run; last-period movement of the levels used (ps) |  | 22; 0.0185 | 22; 0.0106 | 24; 0.0192 | 22; 0.0128 |
+| Decks run / decks that took a stepping / hazards |  | 162 / 6 / 0 | 156 / 3 / 0 | 172 / 6 / 0 | 108 / 3 / 0 |
+| Bench time, stock ngspice (CPU minutes) |  | 12.01 | 11.36 | 15.24 | 10.27 |
 
-Runs: the mismatch bench inside the CI run on a clean clone of commit 796500c (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors. At ff the bench stops on its nominal line's first level in band 6, a transient that finds no step at 0.578 ns (timestep too small at `ck`), so it gives no figure there; the rows on spacing, duty and every die's band stand on the pending list for it, met at tt and ss. The release before this pass, each die at zero error, read 2.57, 2.89 and 2.52 ps and 0.81, 1.21 and 0.80% at tt, ss and ff (CI runs on clean clones of f533a67 and 12c1e8e).
+Runs: the mismatch bench inside the CI run on a clean clone of commit e4d85ac (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors. The detector's outputs carry the pump's switch gates, 0.4 fF each as in the start bench; with them unloaded the ff run of the CI run on 796500c stopped on its nominal line's first level (Design failures). Each die's own lock error comes from the balance bench's deck at the pins, whose 2.5 ps steps of skew leave a bias of about 0.1 ps (Pump balance). The release before this pass, each die at zero error, read 2.57, 2.89 and 2.52 ps and 0.81, 1.21 and 0.80% at tt, ss and ff (CI runs on clean clones of f533a67 and 12c1e8e).
 
 Each die's lock error (ps), wrap spacing (ps), worst spacing error (ps) and worst duty error (%) at its own lock:
 
@@ -435,7 +435,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 | Loop gain G and bandwidth (MHz) at the lock point | | 0.130, 50 | 0.098, 38 | 0.116, 44 |
 | Bench time, stock ngspice (CPU minutes) | | 6.56 | 5.94 | 6.12 |
 
-Runs: the jitter bench of the CI run on a clean clone of 796500c (`build/signoff/dactap/spec/jitter/CORNER` in that clone), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance, and the budgets are those of the plan's timing budget. The estimate meets the specification's 500 fs at every corner and the design target of 440 fs, with 8 fs of room at ss. The pump's term rose from 118, 174 and 115 fs on the release before to 230, 190 and 238 fs: the 2.4 GHz lock points now take codes 3, 3 and 2 (123 and 94 uA) onto 0.35 pF where the replica pump took codes 1, 2 and 1 (80 to 120 uA) onto 0.2 pF, and the servo pump's noise was not budgeted against the new capacitor (pending row `pump_jitter_term`). The V-to-I's term stays over its 150 fs budget (207 to 237 fs), and the line's thermal term is at its budget at ss (312 against 310 fs). The pump noise deck holds `vbp` at its idle level and defines the dummy node with 1 Gohm to `vctrl` while both currents sit on `vctrl` (its noise current about a millionth of the pump's); without that resistor the deck found no operating point at tt and ff in the CI run on a clean clone of 8f2cb6d.
+Runs: the table is the jitter bench of the CI run on a clean clone of 796500c; the CI run on a clean clone of e4d85ac, whose committed sets set the loop's gain from the new charge fits, gave 401.5, 428.7 and 379.9 fs in all at tt, ss and ff, with the pump's term at 228.8, 188.7 and 238.3 fs and the other terms as in the table within a few femtoseconds (`build/signoff/dactap/spec/jitter/CORNER` in those clones), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance, and the budgets are those of the plan's timing budget. The estimate meets the specification's 500 fs at every corner and the design target of 440 fs, with 8 fs of room at ss. The pump's term rose from 118, 174 and 115 fs on the release before to 230, 190 and 238 fs: the 2.4 GHz lock points now take codes 3, 3 and 2 (123 and 94 uA) onto 0.35 pF where the replica pump took codes 1, 2 and 1 (80 to 120 uA) onto 0.2 pF, and the servo pump's noise was not budgeted against the new capacitor (pending row `pump_jitter_term`). The V-to-I's term stays over its 150 fs budget (207 to 237 fs), and the line's thermal term is at its budget at ss (312 against 310 fs). The pump noise deck holds `vbp` at its idle level and defines the dummy node with 1 Gohm to `vctrl` while both currents sit on `vctrl` (its noise current about a millionth of the pump's); without that resistor the deck found no operating point at tt and ff in the CI run on a clean clone of 8f2cb6d.
 
 The release candidate's 519, 640 and 533 fs at tt, ss and ff (CI run on a clean clone of d4093d1) came down by three steps of this pass, each a design run of this bench at ss: the doubled element took the line's thermal term from 435 to about 300 fs, the receiver at about four times its fins with each of its sources counted through its own transfer took that term from 286 to about 105 fs, and 0.5 pF on each of the V-to-I's reference gate lines took the `vpb` term from 326 to 218 fs (`build/dev/jitter-ss-half`; 193 fs in the CI run on a clean clone of f533a67, with the parameter sets made again). The filter slows the reference's start (34.3, 45.7 and 18.0 ns at tt, ss and ff against 0.9, 3.6 and 0.7 ns without it, V-to-I start bench); the start control's release waits longer than that (see the V-to-I block note). The jitter bench keeps the receiver's and V-to-I's device instances as drawn and merges only the line's identical parallel fins, whose noise ngspice adds as the instances'.
 
@@ -492,4 +492,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-Every part of the specification is built; the corner crossings were not run again on the doubled line or on this pass's pump, detector and lock detector, and the README and datasheet have not had their release pass. The row `static_error_every_lock` is met at every corner (balance bench, 2.52, 3.07 and 2.55 ps), outside the 1.0 ps design target. On the pending list, `signoff/pending`, which CI prints: the mismatch bench at ff stops on its nominal line's first level (timestep too small), so the rows on spacing, duty and every die's band give no value at ff while met at tt and ss; the planted start-control fault is caught at tt and ss but its faulted start bench stops at ff, so the fault is not counted; the element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at; the loop's bandwidth lies outside 35 to 70 MHz at one sweep step at ss and eighteen at ff; the model's static error lies within 0.5 ps of the transistors' at ff alone; the pump's jitter term is 190 to 238 fs against the 150 fs aimed at (the total meets its row); the pump's block bench gives no figures on the servo pump; the stretch row on supply ripple reads 8.74 ps at ss against 3 ps; the mismatch and loop benches were not run again with every wire load doubled at tt and ff; slow and cold and the passives at +15% at ff stop the model and loop benches, and the passives at -15% at ss take the line's overlap below its design target (crossings of the earlier line); and the CI run on a clean clone of 796500c took 301.1 CPU minutes against 150. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again. The lock transient plot shows the release before this pass.
+Every part of the specification is built; the corner crossings were not run again on the doubled line or on this pass's pump, detector and lock detector, and the README and datasheet have not had their release pass. The CI run on a clean clone of e4d85ac ended in SIGNOFF OPEN with 31 of 32 rows met and all four planted faults caught. The row `static_error_every_lock` is met at every corner (balance bench, 2.52, 3.07 and 2.55 ps), outside the 1.0 ps design target, and the model's static error lies within 0.12 ps of the transistors' at every corner. On the pending list, `signoff/pending`, which CI prints: the element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at; the loop's bandwidth lies outside 35 to 70 MHz at two sweep steps at ss and eighteen at ff; the pump's jitter term is 189 to 238 fs against the 150 fs aimed at (the total meets its row); the pump's block bench runs at tt alone, and its cap reads 74.6 ps there against the 65 ps of its description; the stretch row on supply ripple reads 8.76 ps at ss against 3 ps; the mismatch and loop benches were not run again with every wire load doubled at tt and ff; slow and cold and the passives at +15% at ff stop the model and loop benches, and the passives at -15% at ss take the line's overlap below its design target (crossings of the earlier line); and the CI run took 268.0 CPU minutes against 150. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again. The lock transient plot shows the release before this pass.

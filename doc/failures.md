@@ -174,9 +174,11 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The balance bench stopped at ff on its straight-line check, the charges missing a line by 0.11 of a step at code 1 and 0.39 V | The pump's charge per picosecond of skew is 102 uA where `up` is the longer pulse and 75 uA where `dn` is (2.5 ps steps), a kink at the balance itself; the detector at its first size gives the same kink (97 and 75 uA). | The bench reads the zero between the two compares that straddle it and requires the charge per skew of every step within a factor of two; the skews are 2.5 ps apart. |
 | The mismatch bench's own-lock step called a function that the pump code by side of park had removed, so it would have stopped in CI | The merge of the code tables changed the balance bench's reader and not its caller. | The pump code of a die's lock comes from its band and its `vctrl` against the park and slow levels (`balance.lock_code`, with tests). |
 | A pump current proportional to the element current, the usual way to make G follow the line's slope, would spread the bandwidth from 22 to 94 MHz over the corners (model analysis on the committed parameter sets) | The line's delay is t0 + q/I, so its slope per volt goes as I'/I, and a pump current following I leaves G as I'/I times I/I0. | Not used; the code weights were searched instead. |
-| With code weights of 16, 26, 32 and 42 units the model's bandwidth lies inside 35 to 70 MHz at 42, 41 and 25 of the 42 steps from 1.6 to 2.4 GHz at tt, ss and ff on the new pump's fits (`tools/pump_parts.py`), against 124 of 126 predicted on the earlier fits with the currents scaled | The transistor pump delivers 15 to 30% more charge per picosecond of skew than its DC currents; and at ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 80 down to 30 MHz, a ratio that no code of one table cell holds. | Open (`loop_gain_least`): a search trial between the slow level and park, to tell the two halves of a band below park apart, is the next step. With the lock detector's new window the sweep on the remade parameter sets gives 42, 41 and 24 of 42 (`make sweep`, model, `build/sweep.log`). |
+| With code weights of 16, 26, 32 and 42 units the model's bandwidth lies inside 35 to 70 MHz at 42, 41 and 25 of the 42 steps from 1.6 to 2.4 GHz at tt, ss and ff on the new pump's fits (`tools/pump_parts.py`), against 124 of 126 predicted on the earlier fits with the currents scaled | The transistor pump delivers 15 to 30% more charge per picosecond of skew than its DC currents; and at ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 80 down to 30 MHz, a ratio that no code of one table cell holds. | Open (`loop_gain_least`): a search trial between the slow level and park, to tell the two halves of a band below park apart, is the next step. With the lock detector's new window the sweep on the remade parameter sets gives 42, 41 and 24 of 42 (`make sweep`, model, `build/sweep.log`), and on the sets whose balance comes from a train of equal compares 42, 40 and 24. |
 | The detector and start timing deck, made a plain deck whose sources read edge tables, could not keep a source's last level after its last edge | An XSPICE file source does not hold its last level past the end of its table. | Each edge table ends with a line that holds the level at 1 s, far past any run. |
 | The CI run on a clean clone of 8f2cb6d ended SIGNOFF FAIL: the jitter bench's pump noise deck found no operating point at tt and ff, the mismatch bench's pull levels found none at ff after 921 s, and the planted start-control fault went uncounted | With both pump currents held on `vctrl` nothing drove the pump's dummy node at DC. The mismatch bench ran the pulls on the unmerged nominal netlist, whose 16-instance pump at ff failed every stepping, while the line bench's identical deck on the merged netlist converged in 9 s. The faulted copy's start bench at ff stopped at 23.6 ps (timestep too small) with the detector at three times its size. | 1 Gohm from the dummy node to `vctrl` in the noise deck (its noise current about a millionth of the pump's); the mismatch bench's pulls run on the merged nominal netlist, the same circuit (test of the merge). The start bench's convergence under the fault at ff is open (pending row for the fault). |
 | With the detector at three times its size the mismatch bench at ff stopped on its nominal line's first level in band 6, the transient finding no step at 0.578 ns (timestep too small at `ck`; CI run on a clean clone of 796500c, `build/dev/mismatch-ff`) | In that deck the detector's outputs drove nothing: the same deck without the detector ran to its end, and so did it with Gear integration, with `gmin` at 1e-10 or with steps of at most 0.5 ps (scratch copies of the level deck). The collapse came as `dn` rose and reset the detector, its outputs loaded by wire alone. | Each detector output carries the pump's switch gates, 0.4 fF as in the start bench; the level deck then runs to its end at ff. |
-| The planted start-control fault's start bench at ff stopped at 23.6 ps of its first trial (timestep too small at `vpb#branch`), so the fault went uncounted there (CI runs on clean clones of 8f2cb6d and 796500c) | `vpb` was held by an ideal source, so the current through it, the element gates' alone, had nothing to define it: the step collapsed on that branch while every node stayed within picovolts of the last point, with trap and with Gear; `gmin` at 1e-10 stopped at 244 ps and steps of at most 0.5 ps at 16.5 ps (scratch copies of the faulted deck). | `vpb` comes through 400 ohm, the V-to-I follower's output (60 fins at some 70 uA beside its 1.5 kohm); the faulted copy's start bench at ff then runs every trial and reads 8 wrong compares (design run `signoff sim ... start --corner ff` on a patched copy). |
-| The model's static phase error lay 0.56, 0.89 and 0.21 ps from the transistors' at tt, ss and ff at 2.4 GHz, and 0.83 and 1.03 ps at 1.6 GHz at ss and ff (pending row `model_static_error_agreement`) | A compare's charge depends on the compare before it, and the fits' charge deck stepped its skews by 10 ps within one run. At ss, code 3 and 0.3745 V (the ss loop's lock point) the stepped run put the balance at -0.38 ps, the balance bench's 2.5 ps steps at -1.01 ps, and trains of equal compares, as in lock, at -1.10 ps; the transistor loop there locks at -1.16 ps (design runs `build/dev/pinscheck-ss`). From the operating point the second and third compare of a train agree within 0.0001 fC at 0 ps, but after a 10 ps step about 0.45 of the change is still missing one compare later, so each skew run twice in a row within one run read 0.13 fC at 0 ps against the train's 0.17 fC. The share of the line's ends, the first suspect, is under 0.03 ps at ss (balance bench). | The fits run each code, point and skew from its own operating point as a train of three equal compares and keep the last; the model bench then takes 9.1 CPU minutes at tt against 6.2. The balance bench and the mismatch bench's own locks keep their 2.5 ps steps, whose bias of about 0.1 ps is left in their figures. |
+| The planted start-control fault's start bench at ff stopped at 23.6 ps of its first trial (timestep too small at `vpb#branch`), so the fault went uncounted there (CI runs on clean clones of 8f2cb6d and 796500c) | `vpb` was held by an ideal source, so the current through it, the element gates' alone, had nothing to define it: the step collapsed on that branch while every node stayed within picovolts of the last point, with trap and with Gear; `gmin` at 1e-10 stopped at 244 ps and steps of at most 0.5 ps at 16.5 ps (scratch copies of the faulted deck). | `vpb` comes through 400 ohm, the V-to-I follower's output (60 fins at some 70 uA beside its 1.5 kohm); the faulted copy's start bench at ff then runs every trial and reads 8 wrong compares (design run `signoff sim ... start --corner ff` on a patched copy). The product's own start bench was not run at ff with that change, and see the entry below. |
+| The model's static phase error lay 0.56, 0.89 and 0.21 ps from the transistors' at tt, ss and ff at 2.4 GHz, and 0.83 and 1.03 ps at 1.6 GHz at ss and ff (pending row `model_static_error_agreement`) | A compare's charge depends on the compare before it, and the fits' charge deck stepped its skews by 10 ps within one run. At ss, code 3 and 0.3745 V (the ss loop's lock point) the stepped run put the balance at -0.38 ps, the balance bench's 2.5 ps steps at -1.01 ps, and trains of equal compares, as in lock, at -1.10 ps; the transistor loop there locks at -1.16 ps (design runs `build/dev/pinscheck-ss`). From the operating point the second and third compare of a train agree within 0.0001 fC at 0 ps, but after a 10 ps step about 0.45 of the change is still missing one compare later, so each skew run twice in a row within one run read 0.13 fC at 0 ps against the train's 0.17 fC. The share of the line's ends, the first suspect, is under 0.03 ps at ss (balance bench). | The fits take the balance from a train of three equal compares at zero skew, each from its own operating point, and the gain from the stepped run (next entry). The balance bench and the mismatch bench's own locks keep their 2.5 ps steps, whose bias of about 0.1 ps is left in their figures. |
+| Fitted from trains of equal compares at every skew, the model's static error came within 0.12 ps of the transistors' at every corner, but it settled 14.7, 10.8 and 23.3% off them at tt, ss and ff, past the row `model_agreement`'s 20% at ff (CI run on a clean clone of f47f2bb, SIGNOFF FAIL) | While the loop settles the skew moves from compare to compare, so the charge of each compare carries the step from the one before it, which the stepped run of the fits measures and the trains do not; at ff the trains gave currents about 5% lower at mid-range than the stepped run. | The gain from the stepped run and the balance from a train at zero skew: the model then settles 10.6, 19.4 and 16.3% off, with static errors 0.12, 0.04 and 0.11 ps from the transistors', against the same CI run's transistor runs (model runs from their first compares). |
+| In the same CI run the product's start bench at ff stopped in its first trial at 1.18 ns (timestep too small), so `start_compare` gave no value there and the start-control fault could catch nothing | The change of `vpb` to 400 ohm was run on the faulted copy at ff alone. | Gear integration in the start bench: it runs the product (no wrong compare) and the faulted copy (8 wrong compares) at ff to their end at trap's cost; trap with steps of at most 1 ps also ran both but took 1.7 times as long, and a 20 fF load on `vpb` did not help the product (scratch copies of the deck). |
