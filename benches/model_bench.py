@@ -78,38 +78,45 @@ def fit_corner(run):
     return fit, line_figures, params
 
 
+def matching_set(run):
+    """The kept block figures and the committed parameter set made at the run's conditions, or
+    None where no set was made there."""
+    wanted = conditions((run.folder / "header.spice").read_text())
+    for inputs in sorted(PARAMS.glob("*.inputs.json")):
+        if json.loads(inputs.read_text()).get("conditions") == wanted:
+            return inputs, PARAMS / inputs.name.replace(".inputs.json", ".sv")
+    return None
+
+
 def committed_set(run):
     """The committed parameter set made at the run's conditions, fitted again from the block
     figures kept beside it, or None where there is none (crossings, doubled wires). A set that
     its own figures no longer give fails the run."""
-    wanted = conditions((run.folder / "header.spice").read_text())
-    for inputs in sorted(PARAMS.glob("*.inputs.json")):
-        if json.loads(inputs.read_text()).get("conditions") != wanted:
-            continue
-        vdd, line_figures, pump, timing = model_fit.load_inputs(inputs)
-        fit = model_fit.fit_all(vdd, line_figures, pump, timing)
-        params = PARAMS / inputs.name.replace(".inputs.json", ".sv")
-        if package_numbers(model_fit.render(fit, "")) != package_numbers(params.read_text()):
-            raise StaleSet(f"{params.name} is not the set that {inputs.name} gives; make params")
-        shutil.copy(inputs, run.folder / "fit_inputs.json")
-        run.log(f"committed parameter set {params.name}, its block figures fitted again")
-        return fit, line_figures, params
-    return None
+    found = matching_set(run)
+    if found is None:
+        return None
+    inputs, params = found
+    vdd, line_figures, pump, timing = model_fit.load_inputs(inputs)
+    fit = model_fit.fit_all(vdd, line_figures, pump, timing)
+    if package_numbers(model_fit.render(fit, "")) != package_numbers(params.read_text()):
+        raise StaleSet(f"{params.name} is not the set that {inputs.name} gives; make params")
+    shutil.copy(inputs, run.folder / "fit_inputs.json")
+    run.log(f"committed parameter set {params.name}, its block figures fitted again")
+    return fit, line_figures, params
 
 
 def set_agreement(run, fresh):
     """1 where the fresh fit gives the committed set of the run's conditions to 1e-4 in every
     number, 0 where it differs, None where no committed set was made at these conditions."""
-    wanted = conditions((run.folder / "header.spice").read_text())
-    for inputs in sorted(PARAMS.glob("*.inputs.json")):
-        if json.loads(inputs.read_text()).get("conditions") == wanted:
-            params = PARAMS / inputs.name.replace(".inputs.json", ".sv")
-            a, b = package_numbers(fresh.read_text()), package_numbers(params.read_text())
-            same = len(a) == len(b) and np.allclose(a, b, rtol=1e-4, atol=0)
-            run.log(f"fresh fit {'gives' if same else 'differs from'} the committed set {params.name}")
-            return int(same)
-    run.log("no committed parameter set was made at these conditions")
-    return None
+    found = matching_set(run)
+    if found is None:
+        run.log("no committed parameter set was made at these conditions")
+        return None
+    params = found[1]
+    a, b = package_numbers(fresh.read_text()), package_numbers(params.read_text())
+    same = len(a) == len(b) and np.allclose(a, b, rtol=1e-4, atol=0)
+    run.log(f"fresh fit {'gives' if same else 'differs from'} the committed set {params.name}")
+    return int(same)
 
 
 def lock_runs(run, fit, params, frequencies=FREQUENCIES):
