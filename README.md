@@ -62,7 +62,7 @@ The detector's outputs carry the pump's gate load in this bench; unloaded, the f
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the element current's spread; the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss); the loop's bandwidth at two sweep steps at ss and eighteen at ff; the study with every wire load doubled not run again at tt and ff; the stretch row on supply ripple; the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner); the pump's jitter term; the pump's block bench at ss and ff; and the CI run's CPU minutes (268.0 on a clean clone of e4d85ac, against 150). The estimated random jitter is met at every corner, and the model's static error lies within 0.12 ps of the transistors' at every corner. The corner crossings on this release and the release pass of the README and datasheet are the next issue's.
+What is not met stands in `signoff/pending`, which CI prints: the element current's spread; the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss); the loop's bandwidth at two sweep steps at ss and eighteen at ff; the study with every wire load doubled not run again at tt and ff; the stretch row on supply ripple; the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner); the pump's jitter term; the pump's block bench at ss and ff; and the CI run's CPU minutes (268.0 on a clean clone of e4d85ac and 245.1 on bfd0fc4, which differs from it by a refactor alone, against 150). The estimated random jitter is met at every corner, and the model's static error lies within 0.12 ps of the transistors' at every corner. The corner crossings on this release and the release pass of the README and datasheet are the next issue's.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet.
 

@@ -492,4 +492,4 @@ Block figures come from each block's own bench on its transistor schematic; the 
 
 ## Not yet covered
 
-Every part of the specification is built; the corner crossings were not run again on the doubled line or on this pass's pump, detector and lock detector, and the README and datasheet have not had their release pass. The CI run on a clean clone of e4d85ac ended in SIGNOFF OPEN with 31 of 32 rows met and all four planted faults caught. The row `static_error_every_lock` is met at every corner (balance bench, 2.52, 3.07 and 2.55 ps), outside the 1.0 ps design target, and the model's static error lies within 0.12 ps of the transistors' at every corner. On the pending list, `signoff/pending`, which CI prints: the element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at; the loop's bandwidth lies outside 35 to 70 MHz at two sweep steps at ss and eighteen at ff; the pump's jitter term is 189 to 238 fs against the 150 fs aimed at (the total meets its row); the pump's block bench runs at tt alone, and its cap reads 74.6 ps there against the 65 ps of its description; the stretch row on supply ripple reads 8.76 ps at ss against 3 ps; the mismatch and loop benches were not run again with every wire load doubled at tt and ff; slow and cold and the passives at +15% at ff stop the model and loop benches, and the passives at -15% at ss take the line's overlap below its design target (crossings of the earlier line); and the CI run took 268.0 CPU minutes against 150. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again. The lock transient plot shows the release before this pass.
+Every part of the specification is built; the corner crossings were not run again on the doubled line or on this pass's pump, detector and lock detector, and the README and datasheet have not had their release pass. The CI run on a clean clone of e4d85ac ended in SIGNOFF OPEN with 31 of 32 rows met and all four planted faults caught. The row `static_error_every_lock` is met at every corner (balance bench, 2.52, 3.07 and 2.55 ps), outside the 1.0 ps design target, and the model's static error lies within 0.12 ps of the transistors' at every corner. On the pending list, `signoff/pending`, which CI prints: the element current spreads from die to die by 6.8 to 10.4% against the 2% aimed at; the loop's bandwidth lies outside 35 to 70 MHz at two sweep steps at ss and eighteen at ff; the pump's jitter term is 189 to 238 fs against the 150 fs aimed at (the total meets its row); the pump's block bench runs at tt alone, and its cap reads 74.6 ps there against the 65 ps of its description; the stretch row on supply ripple reads 8.76 ps at ss against 3 ps; the mismatch and loop benches were not run again with every wire load doubled at tt and ff; slow and cold and the passives at +15% at ff stop the model and loop benches, and the passives at -15% at ss take the line's overlap below its design target (crossings of the earlier line); and the CI runs took 268.0 CPU minutes (e4d85ac) and 245.1 (bfd0fc4, a refactor later) against 150. The park of 32 logic cycles was sized by comparing the V-to-I start bench with the logic's sequence; no transistor bench runs the start from enable through the search. The element-spread run of the mismatch section, the drift study and the missing-pulse run at ss on transistors come from the line before the noise pass and were not run again. The lock transient plot shows the release before this pass.
