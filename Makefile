@@ -120,5 +120,5 @@ $(addprefix block-,$(BLOCKS)): block-%: venv
 # Datasheet plots from a loop bench run folder; matplotlib goes into the same environment
 RUN ?= build/signoff/dactap.sim.loop/spec/loop/tt/loop
 plots: venv
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	$(PYTHON) tools/plots.py $(RUN)

@@ -158,7 +158,8 @@ def main():
     parser.add_argument("--behavioural", metavar="LEAVES",
                         help="comma-separated leaves replaced by behavioural stand-ins")
     parser.add_argument("--tag", default="", help="suffix of the design run folder")
-    parser.add_argument("--frequency", default="2g4", choices=["2g4", "2g0", "1g6", "2g17"],
+    parser.add_argument("--frequency", default="2g4",
+                        choices=["2g4", "2g0", "1g6", "2g17", "1g87", "2g29"],
                         help="loop: the model's lock frequency the design run takes")
     parser.add_argument("--missing", action="store_true",
                         help="loop: the missing-pulse events at any corner")

@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -11,7 +12,9 @@ import model_bench
 import runs
 import spicedata
 
-import fit as model_fit
+sys.path.insert(0, str(runs.ROOT / "model"))
+
+import fit as model_fit  # noqa: E402
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
@@ -49,7 +52,7 @@ def ripple_free(params):
     return params["vripple"] == 0
 
 
-def preset_vctrl(fit, band, errors=(START_ERROR, -START_ERROR)):
+def preset_vctrl(fit, band, errors=(START_ERROR, -START_ERROR), period=PERIOD):
     """vctrl for a line delay of T plus the first of errors that the band can reach, and that
     error."""
     grid = np.linspace(fit["vlo"], fit["vhi"], 401)
@@ -57,17 +60,17 @@ def preset_vctrl(fit, band, errors=(START_ERROR, -START_ERROR)):
     if np.any(np.diff(delay) >= 0):
         raise measure.MeasureError("line delay does not fall with vctrl")
     for error in errors:
-        target = PERIOD + error
+        target = period + error
         if delay[-1] <= target <= delay[0]:
             return float(np.interp(target, delay[::-1], grid[::-1])), error
     raise measure.MeasureError("no start error of " + ", ".join(
         f"{error * 1e12:+.2f}" for error in errors) + " ps is in the band's reach")
 
 
-def band_margin(line_figures, band):
+def band_margin(line_figures, band, period=PERIOD):
     """Margin of the band's measured range around T/16, transistors."""
     delays = line_figures["delay"][band]
-    target = PERIOD / ELEMENTS
+    target = period / ELEMENTS
     return float(min(target - delays[-1], delays[0] - target))
 
 
@@ -106,18 +109,18 @@ def bias_point(run, vctrl, code):
     return spicedata.read_node_voltages(text, INNER, ("xcore.vbn", "xcore.vpb"))
 
 
-def clock_source(stop_time, skipped=()):
+def clock_source(stop_time, skipped=(), period=PERIOD):
     """The input clock's source: a pulse train, or a PWL with the cycles in skipped held low."""
     if not skipped:
         return (f"pulse(0 {{vdd}} {CLOCK_START * 1e12:.0f}p {CLOCK_EDGE * 1e12:.0f}p "
-                f"{CLOCK_EDGE * 1e12:.0f}p {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})")
+                f"{CLOCK_EDGE * 1e12:.0f}p {period / 2 - CLOCK_EDGE:.6e} {period:.6e})")
     points = ["0 0"]
-    for cycle in range(math.ceil((stop_time - CLOCK_START) / PERIOD)):
+    for cycle in range(math.ceil((stop_time - CLOCK_START) / period)):
         if cycle in skipped:
             continue
-        rise = CLOCK_START + cycle * PERIOD
+        rise = CLOCK_START + cycle * period
         points += [f"{rise:.6e} 0", f"{rise + CLOCK_EDGE:.6e} {{vdd}}",
-                   f"{rise + PERIOD / 2:.6e} {{vdd}}", f"{rise + PERIOD / 2 + CLOCK_EDGE:.6e} 0"]
+                   f"{rise + period / 2:.6e} {{vdd}}", f"{rise + period / 2 + CLOCK_EDGE:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -131,11 +134,11 @@ def skipped_cycles(first, counts=MISSING_COUNTS, watch=MISSING_WATCH):
     return skipped, starts
 
 
-def loop_deck(band, code, vctrl, stop_time, start_state, vdd, skipped=()):
+def loop_deck(band, code, vctrl, stop_time, start_state, vdd, skipped=(), period=PERIOD):
     phases = " ".join(f"ph{k}" for k in range(8))
     lines = ["dactap loop", runs.DECK_HEAD,
              "Vdd vdd 0 dc {vdd} sin({vdd} {vripple} 100meg)",
-             f"Vck ckr 0 {clock_source(stop_time, skipped)}",
+             f"Vck ckr 0 {clock_source(stop_time, skipped, period)}",
              "Rck ckr ck 50",
              f"Vstart startr 0 pwl(0 0 {START_TIME:.4e} 0 {START_TIME + 20e-12:.4e} {{vdd}})",
              "Rstart startr start 1k",
@@ -179,7 +182,7 @@ def deck_band(deck):
 WAVES = ["ck", "refd", "fb"] + [f"ph{k}" for k in range(8)] + ["inwin", "ckok", "vctrl", "ivdd"]
 
 
-def phase_errors(ref_edges, fb_edges, release):
+def phase_errors(ref_edges, fb_edges, release, period=PERIOD):
     """Per-cycle error t(fb) - t(ref) of the PFD inputs after release, and the edge times.
 
     A feedback edge more than half a period before the first reference edge after release
@@ -188,12 +191,12 @@ def phase_errors(ref_edges, fb_edges, release):
     ref_edges = np.asarray(ref_edges)[np.asarray(ref_edges) > release]
     fb_edges = np.asarray(fb_edges)[np.asarray(fb_edges) > release]
     if ref_edges.size:
-        fb_edges = fb_edges[fb_edges >= ref_edges[0] - PERIOD / 2]
-    errors = measure.pair_errors(ref_edges, fb_edges, PERIOD)
+        fb_edges = fb_edges[fb_edges >= ref_edges[0] - period / 2]
+    errors = measure.pair_errors(ref_edges, fb_edges, period)
     return ref_edges[:errors.size], errors
 
 
-def analyse(waves, vdd, settled_at=None, stop=math.inf):
+def analyse(waves, vdd, settled_at=None, stop=math.inf, period=PERIOD):
     """Loop figures over the SETTLED_CYCLES cycles after the settling test holds, or after
     settled_at, from the compares before stop."""
     level = vdd / 2
@@ -201,7 +204,7 @@ def analyse(waves, vdd, settled_at=None, stop=math.inf):
     ref_edges = measure.crossings(*waves["refd"], level)
     fb_edges = measure.crossings(*waves["fb"], level)
     times, errors = phase_errors(ref_edges[ref_edges < stop], fb_edges[fb_edges < stop],
-                                 START_TIME)
+                                 START_TIME, period)
     count = errors.size
     settle_test = int(settled_at is None)
     if settle_test:
@@ -224,7 +227,7 @@ def analyse(waves, vdd, settled_at=None, stop=math.inf):
 
     ph3_edges = measure.crossings(*waves["ph3"], level)
     ph3_edges = ph3_edges[(ph3_edges >= window[0]) & (ph3_edges <= window[1])]
-    delays = measure.edge_delays(ck_edges, ph3_edges, PERIOD)
+    delays = measure.edge_delays(ck_edges, ph3_edges, period)
     figures["dj_tap8_ps"] = measure.peak_to_peak(delays) * 1e12
 
     figures["power_mw"] = measure.mean_power(*waves["ivdd"], vdd, *window) * 1e3
@@ -232,14 +235,15 @@ def analyse(waves, vdd, settled_at=None, stop=math.inf):
     phase_edges = [measure.crossings(*waves[f"ph{k}"], level) for k in range(8)]
     first = phase_edges[0][(phase_edges[0] >= window[0]) & (phase_edges[0] <= window[1])][-2]
     one_cycle = [first] + [edges[edges > first][0] for edges in phase_edges[1:]]
-    for k, value in enumerate(measure.spacings(one_cycle, PERIOD)):
+    for k, value in enumerate(measure.spacings(one_cycle, period)):
         figures[f"spacing_{k}_ps"] = value * 1e12
-    figures["loop_spacing_error_ps"] = measure.spacing_error(one_cycle, PERIOD) * 1e12
+    figures["loop_spacing_error_ps"] = measure.spacing_error(one_cycle, period) * 1e12
     figures["vctrl_final_v"] = float(np.interp(window[1], *waves["vctrl"]))
     return figures, times, errors
 
 
-def missing_events(waves, vdd, starts, counts=MISSING_COUNTS, watch=MISSING_WATCH):
+def missing_events(waves, vdd, starts, counts=MISSING_COUNTS, watch=MISSING_WATCH,
+                   period=PERIOD):
     """Figures of each missing-pulse event: the excursion of tap 16 from its error before the
     event, the least wrap spacing, whether inwin and ckok fell, and the cycles until inwin
     holds again. starts are the input cycles of the first missing pulse of each event."""
@@ -250,17 +254,17 @@ def missing_events(waves, vdd, starts, counts=MISSING_COUNTS, watch=MISSING_WATC
     ph7 = measure.crossings(*waves["ph7"], level)
     figures = {}
     for name, start, count in zip(("one", "two"), starts, counts):
-        begin = CLOCK_START + start * PERIOD
-        end = begin + (count + watch) * PERIOD
-        times, errors = measure.nearest_errors(ref_edges[(ref_edges > begin - 4 * PERIOD)
+        begin = CLOCK_START + start * period
+        end = begin + (count + watch) * period
+        times, errors = measure.nearest_errors(ref_edges[(ref_edges > begin - 4 * period)
                                                          & (ref_edges < end)],
-                                               fb_edges, PERIOD)
+                                               fb_edges, period)
         before, after = errors[times < begin], errors[times >= begin]
         if before.size < 2 or after.size < watch // 2:
             raise measure.MeasureError(f"{before.size} compares before and {after.size} after "
                                        f"the {name}-pulse event")
         figures[f"{name}_excursion_ps"] = float(np.max(np.abs(after - before.mean()))) * 1e12
-        figures[f"{name}_least_wrap_ps"] = measure.least_wrap(ph0, ph7, begin - 2 * PERIOD,
+        figures[f"{name}_least_wrap_ps"] = measure.least_wrap(ph0, ph7, begin - 2 * period,
                                                               end) * 1e12
         for signal in ("inwin", "ckok"):
             time_axis, value = waves[signal]
@@ -272,7 +276,7 @@ def missing_events(waves, vdd, starts, counts=MISSING_COUNTS, watch=MISSING_WATC
                                        "event")
         rises = measure.crossings(inwin_time, inwin, level)
         rises = rises[(rises > begin) & (rises < end)]
-        figures[f"{name}_back_cycles"] = (math.ceil((rises[-1] - begin) / PERIOD)
+        figures[f"{name}_back_cycles"] = (math.ceil((rises[-1] - begin) / period)
                                           if rises.size else 0)
     figures["missing_excursion_ps"] = max(figures["one_excursion_ps"],
                                           figures["two_excursion_ps"])
@@ -292,38 +296,61 @@ def read_model_edges(path):
     return np.array(rising["r"]), np.array(rising["f"])
 
 
-def model_step(run, params, band, code, vctrl):
+def model_step(run, params, band, code, vctrl, period=PERIOD):
     """The model from the transistor run's start: preset codes and vctrl, release at 1 ns."""
     folder = run.folder / "model"
     binary = icarus.compile_top(folder, params, model_bench.TOP, "step")
-    icarus.run(binary, folder, [f"period={PERIOD * 1e12:.4f}", f"cycles={MODEL_CYCLES}", "preset",
+    icarus.run(binary, folder, [f"period={period * 1e12:.4f}", f"cycles={MODEL_CYCLES}", "preset",
                                 f"band={band}", f"icp={code}", f"vctrl={vctrl:.6f}",
                                 f"release={START_TIME * 1e12:.1f}"], "step")
     ref_edges, fb_edges = read_model_edges(folder / "edges.txt")
-    return phase_errors(ref_edges, fb_edges, START_TIME)
+    return phase_errors(ref_edges, fb_edges, START_TIME, period)
 
 
 def settling(times, errors):
     return measure.settling_time(times, errors, times[0], errors[0], tail=SETTLED_CYCLES)
 
 
-# input frequencies that a design run of the loop may take: the model bench's lock runs, and
-# one between them where a band locks near its slow level
-FREQUENCIES = {"2g4": 2.4e9, "2g0": 2.0e9, "1g6": 1.6e9, "2g17": 2.17e9}
+def tail_gain(tail, frequency):
+    """Gain per reference cycle G = 1 - exp(-1 / tau) of a first-order loop whose error decays
+    with a time constant of tau cycles, and its bandwidth G fin / 2 pi."""
+    if not (math.isfinite(tail) and tail > 0 and frequency > 0):
+        raise measure.MeasureError(f"a tail of {tail} cycles at {frequency} Hz has no gain")
+    gain = 1 - math.exp(-1 / tail)
+    return gain, gain * frequency / (2 * math.pi)
 
 
-def set_frequency(key):
-    """Run the loop at another of the model bench's lock frequencies (design runs)."""
-    global FREQUENCY, PERIOD
-    if key not in FREQUENCIES:
-        raise measure.MeasureError(f"no lock frequency {key}")
-    FREQUENCY = FREQUENCIES[key]
-    PERIOD = 1 / FREQUENCY
+def tail_figures(errors, model_errors, frequency):
+    """Each tail's time constant, G and bandwidth, the transistors' and the model's, and their
+    agreement |model - transistors| / transistors where both tails were fitted; a tail too
+    short to fit is printed as its bound and gives no agreement."""
+    figures = {}
+    for prefix, series in (("", errors), ("model_", model_errors)):
+        final = float(series[-SETTLED_CYCLES:].mean())
+        tail, bounded = measure.tail_or_bound(series, series[0] - final, final)
+        gain, bandwidth = tail_gain(tail, frequency)
+        figures[f"{prefix}tail_cycles"] = tail
+        figures[f"{prefix}tail_bounded"] = int(bounded)
+        figures[f"{prefix}tail_g"] = gain
+        figures[f"{prefix}tail_bandwidth_mhz"] = bandwidth / 1e6
+    if not (figures["tail_bounded"] or figures["model_tail_bounded"]):
+        figures["tail_agreement_pct"] = (abs(figures["model_tail_cycles"] - figures["tail_cycles"])
+                                         / figures["tail_cycles"] * 100)
+    return figures
+
+
+# input frequencies that a design run of the loop may take: the model bench's lock runs, one
+# where a band locks near its slow level, and two more between 1.6 and 2.4 GHz
+FREQUENCIES = {"2g4": 2.4e9, "2g0": 2.0e9, "1g6": 1.6e9, "2g17": 2.17e9, "1g87": 1.87e9,
+               "2g29": 2.29e9}
 
 
 def loop(run, missing=False, frequency="2g4"):
-    set_frequency(frequency)
-    extra = None if frequency in model_bench.FREQUENCIES else {frequency: FREQUENCY}
+    if frequency not in FREQUENCIES:
+        raise measure.MeasureError(f"no lock frequency {frequency}")
+    period = 1 / FREQUENCIES[frequency]
+    extra = (None if frequency in model_bench.FREQUENCIES
+             else {frequency: FREQUENCIES[frequency]})
     fit, line_figures, params, results, model_figures = model_bench.model(run, extra, committed=True)
     for name, value in model_figures.items():
         print(f"model_{name} = {value:.6g}")
@@ -334,10 +361,10 @@ def loop(run, missing=False, frequency="2g4"):
     # The ripple run needs no step: it starts at the model's lock and is measured once the
     # small difference between the model's lock and the transistors' has settled.
     if ripple_free(run.params):
-        vctrl, error = preset_vctrl(fit, band)
+        vctrl, error = preset_vctrl(fit, band, period=period)
         run.log(f"model chose band {band}, pump code {code}; vctrl {vctrl:.4f} V for "
                 f"{error * 1e12:+.0f} ps")
-        model_times, model_errors = model_step(run, params, band, code, vctrl)
+        model_times, model_errors = model_step(run, params, band, code, vctrl, period)
         model_settled = measure.settled_index(model_errors, SETTLE_WINDOW)
         slack = max(SLACK_LEAST, math.ceil(SLACK_SHARE * model_settled))
         cycles = model_settled + slack + SETTLED_CYCLES + 2
@@ -348,19 +375,20 @@ def loop(run, missing=False, frequency="2g4"):
         run.log(f"supply ripple: band {band}, pump code {code}, from the model's lock at "
                 f"{vctrl:.4f} V; running {cycles} cycles")
 
-    stop_time = START_TIME + cycles * PERIOD
+    stop_time = START_TIME + cycles * period
     skipped, starts = (), ()
     events_from = math.inf
     if ripple_free(run.params) and (missing or runs.corner_name() in MISSING_CORNERS):
-        first = math.ceil((stop_time - CLOCK_START) / PERIOD) + MISSING_LEAD
+        first = math.ceil((stop_time - CLOCK_START) / period) + MISSING_LEAD
         skipped, starts = skipped_cycles(first)
-        events_from = CLOCK_START + first * PERIOD
+        events_from = CLOCK_START + first * period
         stop_time = CLOCK_START + (first + sum(MISSING_COUNTS) + len(MISSING_COUNTS)
-                                   * MISSING_WATCH) * PERIOD
+                                   * MISSING_WATCH) * period
         run.log(f"missing pulses: input cycles {' '.join(map(str, skipped))} held low, "
                 f"{MISSING_WATCH} cycles watched after each event")
-    deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code), run.vdd, skipped)
-    check = int(deck_band(deck) == band and band_margin(line_figures, band) > 0)
+    deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code), run.vdd, skipped,
+                     period)
+    check = int(deck_band(deck) == band and band_margin(line_figures, band, period) > 0)
     print(f"preset_band_check = {check}")
     if not check:
         raise measure.MeasureError(f"the loop deck's band {deck_band(deck)} is not the model's "
@@ -372,13 +400,13 @@ def loop(run, missing=False, frequency="2g4"):
     # window then starts RIPPLE_LEAD cycles after the release, untested, and the settling
     # comparison, which ripple never lets stay within 10% of a step, is left out.
     if not ripple_free(run.params):
-        figures, _, _ = analyse(waves, run.vdd, RIPPLE_LEAD)
+        figures, _, _ = analyse(waves, run.vdd, RIPPLE_LEAD, period=period)
     else:
-        figures, times, errors = analyse(waves, run.vdd, stop=events_from)
+        figures, times, errors = analyse(waves, run.vdd, stop=events_from, period=period)
         # The model runs again from the transistors' first compare, so both settle from the
         # same error.
-        model_vctrl, _ = preset_vctrl(fit, band, (float(errors[0]),))
-        model_times, model_errors = model_step(run, params, band, code, model_vctrl)
+        model_vctrl, _ = preset_vctrl(fit, band, (float(errors[0]),), period)
+        model_times, model_errors = model_step(run, params, band, code, model_vctrl, period)
         model_times, model_errors = model_times[:errors.size], model_errors[:errors.size]
         transistor_settle = settling(times, errors)
         model_settle = settling(model_times, model_errors)
@@ -388,18 +416,13 @@ def loop(run, missing=False, frequency="2g4"):
         figures["model_phase_offset_ps"] = model_errors[-SETTLED_CYCLES:].mean() * 1e12
         figures["model_settled_cycle"] = model_settled
         figures["settle_error_pct"] = abs(model_settle - transistor_settle) / transistor_settle * 100
-        # time constant of the tail after the first tenth of the step, to show a slow pole; a
-        # tail too short to fit is printed as its bound
-        for prefix, series in (("", errors), ("model_", model_errors)):
-            final = float(series[-SETTLED_CYCLES:].mean())
-            tail, bounded = measure.tail_or_bound(series, series[0] - final, final)
-            figures[f"{prefix}tail_cycles"] = tail
-            figures[f"{prefix}tail_bounded"] = int(bounded)
+        # the tail after the first tenth of the step gives the loop's gain near balance
+        figures |= tail_figures(errors, model_errors, FREQUENCIES[frequency])
     if starts:
-        figures |= missing_events(waves, run.vdd, starts)
+        figures |= missing_events(waves, run.vdd, starts, period=period)
 
     print(f"band = {band}")
-    print(f"band_margin_ps = {band_margin(line_figures, band) * 1e12:.3f}")
+    print(f"band_margin_ps = {band_margin(line_figures, band, period) * 1e12:.3f}")
     print(f"icp = {code}")
     print(f"vctrl_start_v = {vctrl:.4f}")
     for name, value in figures.items():

@@ -4,6 +4,7 @@ import json
 import pathlib
 import re
 import shutil
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -13,7 +14,9 @@ import icarus
 import line
 import runs
 
-import fit as model_fit
+sys.path.insert(0, str(runs.ROOT / "model"))
+
+import fit as model_fit  # noqa: E402
 
 FREQUENCIES = {"1g6": 1.6e9, "2g0": 2.0e9, "2g4": 2.4e9}
 LOCK_LIMIT = 6000
@@ -43,12 +46,6 @@ def conditions(header):
                 + "".join(f" {word}" for word in words[2:])
         kept.append(line)
     return kept
-
-
-def package_numbers(text):
-    """The numbers of a parameter package, its comments left out."""
-    body = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("//"))
-    return [float(value) for value in re.findall(r"[-+]?\d+\.\d+e[-+]\d+", body)]
 
 
 def fit_corner(run):
@@ -98,24 +95,26 @@ def committed_set(run):
     inputs, params = found
     vdd, line_figures, pump, timing = model_fit.load_inputs(inputs)
     fit = model_fit.fit_all(vdd, line_figures, pump, timing)
-    if package_numbers(model_fit.render(fit, "")) != package_numbers(params.read_text()):
-        raise StaleSet(f"{params.name} is not the set that {inputs.name} gives; make params")
+    same, where = model_fit.sets_agree(model_fit.render(fit, ""), params.read_text())
+    if not same:
+        raise StaleSet(f"{params.name} is not the set that {inputs.name} gives ({where}); "
+                       "make params")
     shutil.copy(inputs, run.folder / "fit_inputs.json")
     run.log(f"committed parameter set {params.name}, its block figures fitted again")
     return fit, line_figures, params
 
 
 def set_agreement(run, fresh):
-    """1 where the fresh fit gives the committed set of the run's conditions to 1e-4 in every
-    number, 0 where it differs, None where no committed set was made at these conditions."""
+    """1 where the fresh fit gives the committed set of the run's conditions within the sets'
+    tolerance, 0 where it differs, None where no committed set was made at these conditions."""
     found = matching_set(run)
     if found is None:
         run.log("no committed parameter set was made at these conditions")
         return None
     params = found[1]
-    a, b = package_numbers(fresh.read_text()), package_numbers(params.read_text())
-    same = len(a) == len(b) and np.allclose(a, b, rtol=1e-4, atol=0)
-    run.log(f"fresh fit {'gives' if same else 'differs from'} the committed set {params.name}")
+    same, where = model_fit.sets_agree(fresh.read_text(), params.read_text())
+    run.log(f"fresh fit {'gives' if same else 'differs from'} the committed set {params.name}"
+            + (f" ({where})" if where else ""))
     return int(same)
 
 

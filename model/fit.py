@@ -4,6 +4,7 @@
 import argparse
 import json
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -353,6 +354,69 @@ def render(fit, source):
               f"  localparam real DIV_DELAY = {real(fit['div_delay'] * PS)};",
               "endpackage"]
     return "\n".join(lines) + "\n"
+
+
+# A set agrees with another where every number lies within SET_RTOL of its twin, or within
+# SET_FLOOR of the largest magnitude of its parameter. The floor lets a term that is zero by
+# construction (the shape band's quadratic) differ in float noise from one numpy to the next.
+SET_RTOL = 1e-4
+SET_FLOOR = 1e-6
+PACKAGE_LOCALPARAM = re.compile(r"^\s*localparam\s+(?:real|int)\s+(\w+)\s*=\s*(\S+);\s*$")
+PACKAGE_FUNCTION = re.compile(r"^\s*function\s+automatic\s+real\s+(\w+)\(")
+PACKAGE_CASE = re.compile(r"^\s*(\S+):\s*return\s+(.*);\s*$")
+PACKAGE_NUMBER = re.compile(r"[-+]?\d+\.\d+e[-+]\d+")
+
+
+def package_values(text):
+    """Every number of a parameter package by its parameter: a localparam's name, or a table's
+    function name with the power of a pump coefficient ("up_coef[1]")."""
+    values, function = {}, None
+    for number, text_line in enumerate(text.splitlines(), 1):
+        stripped = text_line.strip()
+        if not stripped or stripped.startswith("//"):
+            continue
+        found = PACKAGE_LOCALPARAM.match(text_line)
+        if found:
+            values[found.group(1)] = [float(found.group(2))]
+            continue
+        found = PACKAGE_FUNCTION.match(text_line)
+        if found:
+            function = found.group(1)
+            continue
+        found = PACKAGE_CASE.match(text_line)
+        if found and found.group(1) != "default":
+            if function is None:
+                raise FitError(f"line {number}: a table entry outside a function")
+            numbers = PACKAGE_NUMBER.findall(found.group(2))
+            if not numbers:
+                raise FitError(f"line {number}: a table entry with no number")
+            for power, value in enumerate(numbers):
+                key = function if len(numbers) == 1 else f"{function}[{power}]"
+                values.setdefault(key, []).append(float(value))
+            continue
+        if stripped.startswith("endfunction"):
+            function = None
+    if not values:
+        raise FitError("no parameters in the package")
+    return values
+
+
+def sets_agree(first, second, rtol=SET_RTOL, floor=SET_FLOOR):
+    """Whether two parameter packages (text) hold the same parameters with the same numbers
+    within rtol, or within floor of each parameter's largest magnitude; the parameter and the
+    largest difference where they differ."""
+    a, b = package_values(first), package_values(second)
+    if a.keys() != b.keys():
+        return False, "parameters " + ", ".join(sorted(a.keys() ^ b.keys()))
+    for key in a:
+        x, y = np.array(a[key]), np.array(b[key])
+        if x.shape != y.shape:
+            return False, f"{key} has {x.size} and {y.size} values"
+        scale = max(float(np.max(np.abs(x))), float(np.max(np.abs(y))))
+        bound = rtol * np.maximum(np.abs(x), np.abs(y)) + floor * scale
+        if np.any(np.abs(x - y) > bound):
+            return False, f"{key} by {float(np.max(np.abs(x - y))):.3e}"
+    return True, ""
 
 
 def to_json(value):
