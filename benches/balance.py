@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import draws
-import jitter
 import measure
+import modelset
 import parallel
 import runs
 import spicedata
@@ -361,10 +361,10 @@ def die_run(run, seed, prefix=""):
 def plan(run, corner):
     """Grid, vpb at each point, and the band and period of each assigned code."""
     grid = vctrl_grid(run.vdd)
-    params = jitter.read_params(runs.ROOT / "model" / "params" / f"{corner}.sv")
+    params = modelset.read_params(runs.ROOT / "model" / "params" / f"{corner}.sv")
 
     def delay(band, value):
-        return jitter.element_delay(band, value, params)
+        return modelset.element_delay(band, value, params)
 
     tables = code_tables((runs.ROOT / "rtl" / "dactap_ctrl.sv").read_text())
     served = served_bands(delay, grid[0], grid[-1])

@@ -10,15 +10,16 @@ import numpy as np
 import balance
 import draws
 import icarus
-import jitter
 import line
 import line_bench
 import measure
 import model_bench
+import modelset
 import parallel
 import runs
-from model_bench import model_fit
 import spicedata
+
+import fit as model_fit
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
@@ -1377,7 +1378,7 @@ def mismatch(run, corner, seeds=SEEDS):
     run.log(f"model lock at 2.4 GHz: band {band}, vctrl {centre:.4f} V; "
             f"seeds {', '.join(str(seed) for seed in seeds)}, "
             f"delvtrand sigma {draws.SIGMA * 1e3:.0f} mV")
-    model_params = jitter.read_params(runs.ROOT / "model" / "params" / f"{corner}.sv")
+    model_params = modelset.read_params(runs.ROOT / "model" / "params" / f"{corner}.sv")
     line_model = model_params["line"]
     found = seeds_of(run, band, centre, DRAWN, seeds,
                      beside=lambda undrawn: spread(run.child("spread"), undrawn=undrawn),

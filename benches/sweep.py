@@ -16,9 +16,9 @@ sys.path[:0] = [str(HERE), str(ROOT / "model")]
 import numpy as np  # noqa: E402
 
 import icarus  # noqa: E402
-import jitter  # noqa: E402
 import logic_bench  # noqa: E402
 import measure  # noqa: E402
+import modelset  # noqa: E402
 
 FIRST = 1.5e9
 LAST = 2.5e9
@@ -77,9 +77,9 @@ def loop_figures(params, band, code, vctrl, frequency):
         raise SweepError("the parameter set holds no pump pulse caps")
 
     # G and bandwidth as the jitter bench takes them
-    slope = jitter.line_slope(band, vctrl, params)
-    current = float(np.mean(jitter.pump_current(vctrl, code, params)))
-    gain, bandwidth = jitter.loop_bandwidth(current, slope, params["c_ctrl"], frequency)
+    slope = modelset.line_slope(band, vctrl, params)
+    current = float(np.mean(modelset.pump_current(vctrl, code, params)))
+    gain, bandwidth = modelset.loop_bandwidth(current, slope, params["c_ctrl"], frequency)
 
     guard = gain * max(caps) / (GUARD_SPAN / frequency)
     return {"gain": gain, "bandwidth": bandwidth, "guard": guard}
@@ -217,7 +217,7 @@ def main():
 
     # read every set before the first run
     try:
-        params = {corner: jitter.read_params(logic_bench.PARAMETER_SETS[corner])
+        params = {corner: modelset.read_params(logic_bench.PARAMETER_SETS[corner])
                   for corner in args.sets}
     except measure.MeasureError as error:
         print(f"sweep: {error}", file=sys.stderr)

@@ -104,15 +104,6 @@ def test_flicker_integral():
     assert close(value, 1e-30 * math.log(1e5), 1e-4)
 
 
-def test_loop_bandwidth():
-    print("loop: G = Icp Kdl / C and G fin / 2 pi")
-    gain, bandwidth = jitter.loop_bandwidth(120e-6, -350e-12, 0.2e-12)
-    assert close(gain, 0.21, 1e-9)
-    assert close(bandwidth, 0.21 * 2.4e9 / (2 * math.pi), 1e-9)
-    with pytest.raises(MeasureError):
-        jitter.loop_bandwidth(120e-6, -350e-12, 0.02e-12)
-
-
 def test_pump_density():
     print("pump: S duty T^2 / Icp^2")
     value = jitter.pump_density(np.array([4e-22]), 0.06, 100e-6)
@@ -372,29 +363,6 @@ def test_cycle_delays():
     assert np.allclose(jitter.cycle_delays(clock, tap, 4), 140e-12)
     with pytest.raises(MeasureError):
         jitter.cycle_delays(clock, tap[:3], 4)
-
-
-# committed parameter set
-def test_read_params():
-    print("parameters: the loop's figures from a parameter set")
-    params = jitter.read_params(CASES / "jitter_params_good.sv")
-    assert close(params["c_ctrl"], 2.060550e-13, 1e-9)
-    assert close(params["pfd_reset"], 26.80298e-12, 1e-9)
-    up, down = jitter.pump_current(params["vmid"], 2, params)
-    assert close(up, 1.196025e-4, 1e-9) and close(down, 1.195596e-4, 1e-9)
-    # at the knot at 0.35 V the drive is 1, so band 3 is T0 + Q + P of its row
-    assert close(jitter.element_delay(3, 0.35, params), (3.037612 + 23.58187 + 0.2217921) * 1e-12, 1e-6)
-    assert jitter.element_delay(3, 0.30, params) > jitter.element_delay(3, 0.40, params)
-    slope = jitter.line_slope(2, 0.32, params)
-    assert -1e-9 < slope < -1e-10
-
-
-def test_read_params_refuses_incomplete_set(tmp_path):
-    print("parameters: a set without a pump table or a missing file fails")
-    with pytest.raises(MeasureError):
-        jitter.read_params(CASES / "jitter_params_no_pump.sv")
-    with pytest.raises(MeasureError):
-        jitter.read_params(tmp_path / "nokit.sv")
 
 
 def test_noise_deck_reads_the_right_plot():

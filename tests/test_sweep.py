@@ -9,7 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model"), str(ROOT / "tools")]
 
-import jitter  # noqa: E402
+import modelset  # noqa: E402
 import sweep  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -52,7 +52,7 @@ def test_guard_takes_the_longer_cap_either_way():
 def test_loop_figures_of_a_committed_set():
     # code 0 is 47 uA on 0.35 pF since the pump's balance pass (29 MHz with 40 uA on 0.2 pF)
     print("loop figures: tt at 1.6 GHz, band 7, code 0, 0.381 V, near 18 MHz")
-    params = jitter.read_params(ROOT / "model" / "params" / "tt.sv")
+    params = modelset.read_params(ROOT / "model" / "params" / "tt.sv")
     figures = sweep.loop_figures(params, 7.0, 0.0, 0.380877, 1.6e9)
     assert 16e6 < figures["bandwidth"] < 21e6
     assert 0 < figures["guard"] < 1
@@ -97,7 +97,7 @@ def test_garbled_lock_points_fail(band, code, vctrl, frequency):
 def test_missing_caps_or_run_lines_fail():
     print("loop figures: a set without pulse caps or a run without vctrl fails")
     with pytest.raises(MeasureError):
-        sweep.loop_figures(jitter.read_params(CASES / "jitter_params_good.sv"), 3, 1, 0.35, 2e9)
+        sweep.loop_figures(modelset.read_params(CASES / "jitter_params_good.sv"), 3, 1, 0.35, 2e9)
     with pytest.raises(MeasureError):
         sweep.loop_figures(straight_set(cap_dn=None), 3, 1, 0.35, 2e9)
     with pytest.raises(MeasureError):

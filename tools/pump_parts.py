@@ -9,8 +9,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
-import jitter  # noqa: E402
 import logic_bench  # noqa: E402
+import modelset  # noqa: E402
 import sweep  # noqa: E402
 
 SIDES = ("below", "above")
@@ -18,7 +18,7 @@ CODES = range(4)
 
 
 def line_delay(params, band, vctrl):
-    return jitter.ELEMENTS * jitter.element_delay(band, vctrl, params)
+    return modelset.ELEMENTS * modelset.element_delay(band, vctrl, params)
 
 
 def search(params, period):
@@ -125,7 +125,7 @@ def main():
     parser.add_argument("sets", nargs="*", default=list(logic_bench.PARAMETER_SETS),
                         help="parameter sets by corner (default: all)")
     args = parser.parse_args()
-    sets = {corner: jitter.read_params(logic_bench.PARAMETER_SETS[corner])
+    sets = {corner: modelset.read_params(logic_bench.PARAMETER_SETS[corner])
             for corner in args.sets}
     missing = [corner for corner, params in sets.items()
                if params["park_v"] is None or params["fast_v"] is None]
