@@ -315,7 +315,8 @@ def pump(run):
             f"down {down * 1e6:.1f} uA")
     run.log(f"pump: c_ctrl {figures['c_ctrl'] * 1e15:.1f} fF, park {figures['park_v']:.4f} V "
             f"({figures['park_r'] / 1e3:.2f} kohm), bias on {figures['bias_on'] * 1e9:.2f} ns")
-    figures["pulse_skew"], figures["pulse_charge"] = pump_pulses(run)
+    (figures["pulse_skew"], figures["pulse_charge"], figures["near_skew"],
+     figures["near_charge"]) = pump_pulses(run)
     figures["cap_skew"], figures["cap_charge"] = pump_caps(run)
     figures["vtoi_tau"] = vtoi_step(run)
     return figures
@@ -324,16 +325,29 @@ def pump(run):
 # pump charge per compare, driven by the detector
 # The balance bench's plain deck at the detector's pins runs each code and grid point from its
 # own operating point. A compare remembers the ones before it: after a 10 ps step of skew about
-# 0.45 of the change is still missing a compare later. The gain comes from a run whose skews step
-# by 10 ps a compare, as they move while the loop settles, and the balance from a train of equal
-# compares at zero skew, as in lock. Stepped alone, the balance at ss, code 3 and 0.3745 V read
-# -0.38 ps, where the train reads -1.10 ps and the transistor loop locks at -1.16 ps (design runs
-# build/dev/pinscheck-ss); with trains alone, the model settled 23% slower than the transistors
-# at ff (CI run on a clean clone of f47f2bb).
-PULSE_FIRST_SKEW = -20 * PS
-PULSE_SKEW_STEP = 10 * PS
+# 0.45 of the change is still missing a compare later. The gain beyond balance comes from
+# compares whose skews step by 10 ps, as they move while the loop settles, and the balance from a
+# train of equal compares at zero skew, as in lock. Stepped alone, the balance at ss, code 3 and
+# 0.3745 V read -0.38 ps, where the train reads -1.10 ps and the transistor loop locks at -1.16 ps
+# (design runs build/dev/pinscheck-ss); with trains alone, the model settled 23% slower than the
+# transistors at ff (CI run on a clean clone of f47f2bb).
 PULSE_TRAIN = 3
 PINS_WAVES = ["i", "fbr", "fb"]
+
+# The small-signal gain near balance comes from a second train, at NEAR_SKEW, against the train
+# at zero skew: the balance of the nominal die lies between -1.5 and +0.5 ps at every code, so
+# both trains sit within about 3 ps of it. The near train opens the stepped run's deck, ahead of
+# its steps, so that it starts from the operating point as the zero train does. At ss, code 3
+# and 0.3775 V the trains read 0.152 fC/ps within 2 ps of balance against 0.139 fC/ps over the
+# steps of 10 ps; at tt and ff the two agree within 1% (design runs build/dev/exp-*-c*).
+NEAR_SKEW = -2 * PS
+PULSE_SKEWS = np.array([-2, -2, -2, -20, -10, 0, 10]) * PS
+# compares kept of the pulse deck, counted after the warm one: the near train's last, then the
+# steps at -10 and +10 ps
+NEAR_KEPT = 1
+STEP_KEPT = (3, 5)
+PULSE_DECK = "fit_pulse_tb.sp"
+PULSE_TABLE = "pulse_fb.txt"
 
 
 def pins_run(run, name, vctrl, code, period, skew0, dskew, count=None):
@@ -350,6 +364,34 @@ def pins_run(run, name, vctrl, code, period, skew0, dskew, count=None):
     run.simulate(name, text, stop, stepped_singular=True)
     waves = spicedata.read_wrdata(run.folder / f"{name}.txt", PINS_WAVES)
     return balance.compares(waves, run.vdd, period, count=count)
+
+
+def pulse_edges(skews, period, vdd):
+    """Edge table of the line's input for compares at skews after the reference's edges."""
+    import balance
+
+    rises = balance.FIRST_EDGE + period * np.arange(len(skews)) + np.asarray(skews, dtype=float)
+    return edge_table(pulse_text(rises, period / 2 - EDGE, EDGE, vdd))
+
+
+def pulse_run(run, name, vctrl, code, period, skews=PULSE_SKEWS):
+    """Skews and charges of every compare after the warm one of one run of the pulse deck."""
+    import balance
+
+    (run.folder / balance.PUMP_INCLUDE).write_text((runs.HERE / balance.PUMP_INCLUDE).read_text())
+    table = name + ".fb.txt"
+    (run.folder / table).write_text(pulse_edges(skews, period, run.vdd))
+    source = (runs.HERE / PULSE_DECK).read_text().replace(PULSE_TABLE, table)
+    text, stop = balance.deck_text(source, vctrl, VPB, code, 0, period, 0.0, 0.0, len(skews))
+    text = text.replace("wrdata pulse.txt", f"wrdata {name}.txt")
+    (run.folder / f"{name}.txt").unlink(missing_ok=True)
+    run.simulate(name, text, stop, stepped_singular=True)
+    waves = spicedata.read_wrdata(run.folder / f"{name}.txt", PINS_WAVES)
+    found, charges = balance.compares(waves, run.vdd, period, count=len(skews))
+    wanted = np.asarray(skews, dtype=float)[balance.WARM:]
+    if found.size != wanted.size or np.max(np.abs(found - wanted)) > 0.1 * PS:
+        raise MeasureError(f"{name}: the compares' skews are not the table's")
+    return found, charges
 
 
 # Long compares for the pump's pulse caps, at the preset code and mid-range, two periods apart
@@ -373,23 +415,28 @@ def pump_caps(run):
 
 
 def pump_pulses(run):
-    """Pin skews and charges of the compares at -10, 0 and +10 ps, by code and grid point: the
-    outer two from the stepped run, the middle one the last of a train at zero skew."""
+    """Pin skews and charges by code and grid point: the compares at -10, 0 and +10 ps, the
+    outer two stepped and the middle one the last of a train at zero skew, and the last of a
+    train at NEAR_SKEW."""
     grid = vctrl_grid(run.vdd)
-    run.log(f"pulses: {CODES} codes x {grid.size} points, skews "
-            + " ".join(f"{(PULSE_FIRST_SKEW + step * PULSE_SKEW_STEP) * 1e12:+.0f}"
-                       for step in (1, 2, 3)) + f" ps, and a train of {PULSE_TRAIN} at 0 ps")
+    run.log(f"pulses: {CODES} codes x {grid.size} points, a train of {PULSE_TRAIN - 1} at "
+            f"{NEAR_SKEW * 1e12:+.0f} ps, then skews " + " ".join(
+                f"{value * 1e12:+.0f}" for value in PULSE_SKEWS[PULSE_TRAIN:])
+            + f" ps, and a train of {PULSE_TRAIN} at 0 ps")
     skews = np.zeros((CODES, grid.size, 3))
     charges = np.zeros_like(skews)
+    near_skews = np.zeros((CODES, grid.size))
+    near_charges = np.zeros_like(near_skews)
     for code in range(CODES):
         for index, point in enumerate(grid):
-            skews[code, index], charges[code, index] = pins_run(
-                run, f"pulse_{code}_{index}", point, code, PERIOD, PULSE_FIRST_SKEW,
-                PULSE_SKEW_STEP)
+            found, charge = pulse_run(run, f"pulse_{code}_{index}", point, code, PERIOD)
+            skews[code, index, [0, 2]] = found[list(STEP_KEPT)]
+            charges[code, index, [0, 2]] = charge[list(STEP_KEPT)]
+            near_skews[code, index], near_charges[code, index] = found[NEAR_KEPT], charge[NEAR_KEPT]
             found, charge = pins_run(run, f"train_{code}_{index}", point, code, PERIOD, 0.0, 0.0,
                                      PULSE_TRAIN)
             skews[code, index, 1], charges[code, index, 1] = found[-1], charge[-1]
-    return skews, charges
+    return skews, charges, near_skews, near_charges
 
 
 # V-to-I step with the whole line's gates on vpb

@@ -893,7 +893,8 @@ def estimate(found):
     frequency = grid()
     slope = modelset.line_slope(band, vctrl, params)
     current = float(np.mean(modelset.pump_current(vctrl, code, params)))
-    gain, bandwidth = modelset.loop_bandwidth(current, slope, params["c_ctrl"])
+    gain, bandwidth = modelset.loop_bandwidth(modelset.near_gain(vctrl, code, params), slope,
+                                              params["c_ctrl"])
     line_white = sum(node["variance"] for node in element.values())
     line_flicker = sum(node["gain"] ** 2 for node in element.values())
     missing = [node for node in SHARED_NODES + GATE_NODES if node not in receiver]

@@ -29,7 +29,7 @@ def read_params(path):
                   for name in ("drive_knot", "drive_level", "drive_slope", "band_intrinsic",
                                "band_charge", "band_quadratic")) if block}
     pumps = {}
-    for direction in ("up", "dn"):
+    for direction in ("up", "dn", "near"):
         block = re.search(rf"function automatic real {direction}_coef.*?endfunction", text, re.S)
         if not block:
             raise measure.MeasureError(f"{path.name}: no {direction}_coef table")
@@ -58,6 +58,7 @@ def read_params(path):
     levels = {f"{name}_v": reals.get(f"{name}_v") for name in ("park", "fast", "slow")}
     return {"vmid": reals["vmid"], "vlo": reals["vlo"], "vhi": reals["vhi"], "line": line,
             "c_ctrl": reals["c_ctrl"], "up": pumps["up"], "dn": pumps["dn"],
+            "near": pumps["near"],
             "pfd_reset": reals["pfd_reset_delay"] * 1e-12,
             "receiver": reals.get("inbuf_delay", 0.0) * 1e-12, **caps, **levels}
 
@@ -78,8 +79,16 @@ def pump_current(vctrl, code, params):
             for coefficients in (params["up"][code], params["dn"][code])]
 
 
+def near_gain(vctrl, code, params):
+    """The pump's small-signal charge per second of skew near balance, A."""
+    x = vctrl - params["vmid"]
+    coefficients = params["near"][code]
+    return coefficients[0] + coefficients[1] * x + coefficients[2] * x * x
+
+
 def loop_bandwidth(current, slope, capacitance, frequency=FREQUENCY):
-    """G = Icp Kdl / C per reference cycle and the bandwidth G fin / 2 pi."""
+    """G = Kq Kdl / C per reference cycle and the bandwidth G fin / 2 pi, with Kq the pump's
+    charge per second of skew near balance."""
     gain = current * abs(slope) / capacitance
     if not 0 < gain < 1:
         raise measure.MeasureError(f"loop gain {gain:.3f} outside 0 to 1")

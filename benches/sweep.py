@@ -78,8 +78,8 @@ def loop_figures(params, band, code, vctrl, frequency):
 
     # G and bandwidth as the jitter bench takes them
     slope = modelset.line_slope(band, vctrl, params)
-    current = float(np.mean(modelset.pump_current(vctrl, code, params)))
-    gain, bandwidth = modelset.loop_bandwidth(current, slope, params["c_ctrl"], frequency)
+    gain, bandwidth = modelset.loop_bandwidth(modelset.near_gain(vctrl, code, params), slope,
+                                              params["c_ctrl"], frequency)
 
     guard = gain * max(caps) / (GUARD_SPAN / frequency)
     return {"gain": gain, "bandwidth": bandwidth, "guard": guard}

@@ -17,6 +17,8 @@ RAIL_MARGIN = 0.1
 PFD_DELAY = 10e-12
 # pump code of the long compares that measure the pulse caps
 PRESET_CODE = 2
+# Lag from balance over which the pump's charge follows its small-signal gain
+NEAR_SPAN = 3e-12
 # Points a band's delay is checked on for falling with vctrl between the knots
 MONOTONE_POINTS = 401
 
@@ -236,16 +238,44 @@ def pulse_caps(skew, charge, offset, reset, i_up, i_dn):
     return float(cap_up), float(cap_dn)
 
 
-def loop_gain(band, vctrl, code, fit):
-    """Loop gain per reference cycle, G = Icp Kdl / C, at a lock point.
+def near_gain(skew, charge, near_skew, near_charge, offset, reset, i_up, i_dn):
+    """Small-signal charge per second of skew near balance, from the last compares of two
+    trains: one at zero skew and one at near_skew. Both must lie within NEAR_SPAN and a
+    picosecond of the balance that the stepped currents give."""
+    values = np.array([skew, charge, near_skew, near_charge], dtype=float)
+    if not np.all(np.isfinite(values)) or skew == near_skew:
+        raise FitError("the near-balance trains need two finite compares at different skews")
+    balance = offset + stepped_balance(i_up, i_dn, reset)
+    for value in (skew, near_skew):
+        if abs(value - balance) > NEAR_SPAN + 1e-12:
+            raise FitError(f"a near-balance train at {value * 1e12:+.2f} ps lies more than "
+                           f"{(NEAR_SPAN + 1e-12) * 1e12:.0f} ps from the balance at "
+                           f"{balance * 1e12:+.2f} ps")
+    gain = (charge - near_charge) / (skew - near_skew)
+    if not gain > 0:
+        raise FitError(f"the charge near balance falls with skew ({gain:.3e} A)")
+    return float(gain)
 
-    Kdl is the line's delay per volt, 16 times the element's slope, and Icp the
-    mean of up and down currents at that vctrl and code.
+
+def stepped_balance(i_up, i_dn, reset):
+    """Lag of the detector's dn after its up at which the stepped currents give no charge:
+    i_up (reset + max(lag, 0)) = i_dn (reset + max(-lag, 0))."""
+    if not (i_up > 0 and i_dn > 0):
+        raise FitError("the balance needs positive pump currents")
+    if i_up >= i_dn:
+        return float(-(i_up - i_dn) * reset / i_dn)
+    return float((i_dn - i_up) * reset / i_up)
+
+
+def loop_gain(band, vctrl, code, fit):
+    """Loop gain per reference cycle, G = Kq Kdl / C, at a lock point.
+
+    Kdl is the line's delay per volt, 16 times the element's slope, and Kq the pump's
+    small-signal charge per second of skew near balance at that vctrl and code.
     """
     step = 1e-3
     slope = (element_delay(band, vctrl - step, fit) - element_delay(band, vctrl + step, fit)) / (2 * step)
-    current = 0.5 * (pump_current(vctrl, fit["up"][code], fit["vmid"])
-                     + pump_current(vctrl, fit["dn"][code], fit["vmid"]))
+    current = pump_current(vctrl, fit["near"][code], fit["vmid"])
     return float(ELEMENTS * slope * current / fit["c_ctrl"])
 
 
@@ -282,6 +312,20 @@ def fit_all(vdd, line, pump, timing):
         fit["i_up"][PRESET_CODE, middle], fit["i_dn"][PRESET_CODE, middle])
     fit["up"] = [fit_quadratic(grid, fit["i_up"][code], vmid) for code in range(4)]
     fit["dn"] = [fit_quadratic(grid, fit["i_dn"][code], vmid) for code in range(4)]
+    near_skews = np.asarray(pump["near_skew"], dtype=float)
+    near_charges = np.asarray(pump["near_charge"], dtype=float)
+    if near_skews.shape != (4, grid.size) or near_charges.shape != near_skews.shape:
+        raise FitError(f"near-balance figures of shape {near_skews.shape} for 4 codes and "
+                       f"{grid.size} points")
+    # the zero train is the middle compare by skew
+    middle_compare = np.argsort(skews, axis=2)[:, :, 1]
+    fit["i_near"] = np.array([[near_gain(skews[code, index, middle_compare[code, index]],
+                                         charges[code, index, middle_compare[code, index]],
+                                         near_skews[code, index], near_charges[code, index],
+                                         offset, fit["pfd_reset"], fit["i_up"][code, index],
+                                         fit["i_dn"][code, index])
+                               for index in range(grid.size)] for code in range(4)])
+    fit["near"] = [fit_quadratic(grid, fit["i_near"][code], vmid) for code in range(4)]
     for key in ("window", "ckok_fall", "ckok_rise", "release_delay", "arm_delay", "div_delay"):
         fit[key] = float(timing[key])
     for key in ("pfd_reset", "window", "ckok_fall", "ckok_rise", "receiver", "phgen", "tapbuf",
@@ -326,11 +370,12 @@ def render(fit, source):
               f"  localparam real C_CTRL = {real(fit['c_ctrl'])};",
               f"  localparam real RAIL_MARGIN = {real(RAIL_MARGIN)};",
               f"  localparam real PUMP_CAP_UP = {real(fit['cap_up'] * PS)};",
-              f"  localparam real PUMP_CAP_DN = {real(fit['cap_dn'] * PS)};"]
+              f"  localparam real PUMP_CAP_DN = {real(fit['cap_dn'] * PS)};",
+              f"  localparam real NEAR_SPAN = {real(NEAR_SPAN * PS)};"]
     for name in ("park", "fast", "slow"):
         lines.append(f"  localparam real {name.upper()}_V = {real(fit[name + '_v'])};")
         lines.append(f"  localparam real {name.upper()}_R = {real(fit[name + '_r'])};")
-    for direction in ("up", "dn"):
+    for direction in ("up", "dn", "near"):
         lines += [f"  function automatic real {direction}_coef(input logic [1:0] code, input int power);",
                   "    case (code)"]
         for code in range(4):
@@ -452,7 +497,8 @@ def load_inputs(path):
         if key in line:
             line[key] = np.array(line[key])
     pump = dict(data["pump"])
-    for key in ("grid", "i_up", "i_dn", "pulse_skew", "pulse_charge", "cap_skew", "cap_charge"):
+    for key in ("grid", "i_up", "i_dn", "pulse_skew", "pulse_charge", "near_skew", "near_charge",
+                "cap_skew", "cap_charge"):
         if key not in pump:
             raise FitError(f"{path} has no pump {key}")
         pump[key] = np.array(pump[key])

@@ -161,10 +161,12 @@ def test_monotone_slopes_keep_the_curve_between_its_points():
 
 # loop gain
 def test_loop_gain_known_answer():
-    result = dict(TRUE, up=[[40e-6 * (code + 1), 0, 0] for code in range(4)],
-                  dn=[[40e-6 * (code + 1), 0, 0] for code in range(4)], c_ctrl=0.2e-12)
+    print("the gain takes the charge per skew near balance, not the stepped currents")
+    result = dict(TRUE, up=[[30e-6 * (code + 1), 0, 0] for code in range(4)],
+                  dn=[[50e-6 * (code + 1), 0, 0] for code in range(4)],
+                  near=[[45e-6 * (code + 1), 0, 0] for code in range(4)], c_ctrl=0.2e-12)
     # G = 16 Q K1 I / C at mid-range, where the truth's slope is K1 exactly
-    expected = 16 * TRUE["q"][2] * 1.0 * 120e-6 / 0.2e-12
+    expected = 16 * TRUE["q"][2] * 1.0 * 135e-6 / 0.2e-12
     assert fit.loop_gain(2, VMID, 2, result) == pytest.approx(expected, rel=1e-3)
     assert fit.loop_gain(2, VMID, 0, result) == pytest.approx(expected / 3, rel=1e-3)
 
@@ -262,6 +264,48 @@ def test_pulse_caps_fail_on_an_uncapped_pump_or_bad_compares():
         fit.pulse_caps(CAP_SKEWS[:1], measured[:1], OFFSET, RESET, 90e-6, 95e-6)
 
 
+# The near-balance train sits at -2 ps, and the truth's charge per second of skew near balance is
+# 1.2 times the mean of its stepped currents.
+NEAR_SKEW = -2 * PS
+NEAR_RATIO = 1.2
+
+
+def near_charge(i_up, i_dn, ratio=NEAR_RATIO):
+    zero = charges(i_up, i_dn)[2]
+    return zero - ratio * 0.5 * (i_up + i_dn) * (SKEWS[2] - NEAR_SKEW)
+
+
+def test_stepped_balance_known_answer_on_either_side():
+    assert fit.stepped_balance(40e-6, 42e-6, RESET) == pytest.approx(2 / 40 * RESET)
+    assert fit.stepped_balance(42e-6, 40e-6, RESET) == pytest.approx(-2 / 40 * RESET)
+    up, dn = fit.detector_widths(OFFSET + fit.stepped_balance(42e-6, 40e-6, RESET), OFFSET, RESET)
+    assert 42e-6 * up - 40e-6 * dn == pytest.approx(0, abs=1e-24)
+    with pytest.raises(fit.FitError):
+        fit.stepped_balance(0.0, 40e-6, RESET)
+
+
+def test_near_gain_known_answer_in_either_order():
+    zero, near = charges(40e-6, 42e-6)[2], near_charge(40e-6, 42e-6)
+    gain = fit.near_gain(SKEWS[2], zero, NEAR_SKEW, near, OFFSET, RESET, 40e-6, 42e-6)
+    assert gain == pytest.approx(1.2 * 41e-6, rel=1e-9)
+    assert fit.near_gain(NEAR_SKEW, near, SKEWS[2], zero, OFFSET, RESET, 40e-6, 42e-6) \
+        == pytest.approx(gain, rel=1e-12)
+
+
+def test_near_gain_fails_far_from_balance_or_on_bad_trains():
+    zero, near = charges(40e-6, 42e-6)[2], near_charge(40e-6, 42e-6)
+    print("a train 8 ps from the balance at +0.53 ps is not near it")
+    with pytest.raises(fit.FitError):
+        fit.near_gain(SKEWS[2], zero, -8 * PS, near, OFFSET, RESET, 40e-6, 42e-6)
+    with pytest.raises(fit.FitError):
+        fit.near_gain(SKEWS[2], zero, NEAR_SKEW, np.nan, OFFSET, RESET, 40e-6, 42e-6)
+    with pytest.raises(fit.FitError):
+        fit.near_gain(SKEWS[2], zero, SKEWS[2], near, OFFSET, RESET, 40e-6, 42e-6)
+    print("swapped charges: the charge falls as the line edge comes later")
+    with pytest.raises(fit.FitError):
+        fit.near_gain(SKEWS[2], near, NEAR_SKEW, zero, OFFSET, RESET, 40e-6, 42e-6)
+
+
 def inputs(truth=TRUE):
     band, vctrl, delay = shape(truth)
     line = {"vctrl": GRID, "delay": table(truth), "shape_band": band, "shape_vctrl": vctrl,
@@ -273,6 +317,9 @@ def inputs(truth=TRUE):
             "pulse_skew": np.tile(SKEWS, (4, 5, 1)),
             "pulse_charge": np.array([[charges(40e-6 * code, 42e-6 * code)] * 5
                                       for code in range(1, 5)]),
+            "near_skew": np.full((4, 5), NEAR_SKEW),
+            "near_charge": np.array([[near_charge(40e-6 * code, 42e-6 * code)] * 5
+                                     for code in range(1, 5)]),
             "cap_skew": CAP_SKEWS, "cap_charge": capped_charges(120e-6, 126e-6, 55 * PS, 60 * PS)}
     timing = {"pfd_reset": 27 * PS, "pfd_offset": -0.8 * PS, "window": 35 * PS,
               "ckok_fall": 1.2e-9, "ckok_rise": 70 * PS, "release_delay": 22 * PS,
@@ -286,9 +333,13 @@ def test_fit_all_splits_the_pfd_offset_and_renders_every_parameter():
     assert result["pfd_reset"] == pytest.approx(26.6 * PS)
     assert result["up"][1] == pytest.approx([80e-6, 0, 0], abs=1e-12)
     assert result["dn"][3] == pytest.approx([168e-6, 0, 0], abs=1e-12)
+    assert result["near"][1] == pytest.approx([1.2 * 82e-6, 0, 0], abs=1e-12)
+    assert fit.loop_gain(3, VMID, 1, result) == pytest.approx(
+        16 * (fit.element_delay(3, VMID - 1e-3, result) - fit.element_delay(3, VMID + 1e-3, result))
+        / 2e-3 * 1.2 * 82e-6 / 0.2e-12, rel=1e-6)
     text = fit.render(result, "a test")
     for name in ("DRIVE_KNOTS", "drive_level", "drive_slope", "band_intrinsic", "band_quadratic",
-                 "C_CTRL", "SLOW_R", "WINDOW", "CKOK_FALL",
+                 "C_CTRL", "SLOW_R", "WINDOW", "CKOK_FALL", "near_coef", "NEAR_SPAN",
                  "PFD_RESET_DELAY", "DIV_DELAY", "band_charge", "up_coef", "dn_coef"):
         assert name in text
     assert "RELEASE_DELAY = 2.200000e+01" in text

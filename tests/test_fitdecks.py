@@ -612,28 +612,62 @@ def test_pump_caps_keep_the_last_compare_of_each_side(monkeypatch):
 def test_pump_pulses_take_the_outer_compares_stepped_and_the_middle_from_a_train(monkeypatch):
     calls = []
 
+    def charge(code, vctrl, skews):
+        return (code + 1) * 1e-6 * (np.asarray(skews) + vctrl * PS)
+
     def pins_run(run, name, vctrl, code, period, skew0, dskew, count=None):
-        calls.append((name, code, vctrl, skew0, dskew, count))
-        if dskew == 0:
-            # a train at skew0: its last compare reads 1 fC more than the stepped run's
-            skews = np.full(count - 1, skew0)
-            return skews, (code + 1) * 1e-6 * (skews + vctrl * PS) + 1e-15
-        skews = skew0 + dskew * np.arange(1, 4)
-        return skews, (code + 1) * 1e-6 * (skews + vctrl * PS)
+        calls.append(("train", name, code, vctrl, skew0, dskew, count))
+        # a train at skew0: its last compare reads 1 fC more than the stepped compares
+        skews = np.full(count - 1, skew0)
+        return skews, charge(code, vctrl, skews) + 1e-15
+
+    def pulse_run(run, name, vctrl, code, period, skews=fitdecks.PULSE_SKEWS):
+        calls.append(("pulse", name, code, vctrl))
+        found = np.asarray(skews)[1:]
+        values = charge(code, vctrl, found)
+        # the near train's last compare reads 0.5 fC less than the line through the others
+        values[fitdecks.NEAR_KEPT] -= 0.5e-15
+        return found, values
 
     monkeypatch.setattr(fitdecks, "pins_run", pins_run)
-    skews, charges = fitdecks.pump_pulses(FakeRun())
+    monkeypatch.setattr(fitdecks, "pulse_run", pulse_run)
+    skews, charges, near_skews, near_charges = fitdecks.pump_pulses(FakeRun())
     grid = fitdecks.vctrl_grid(VDD)
     assert skews.shape == charges.shape == (fitdecks.CODES, grid.size, 3)
+    assert near_skews.shape == near_charges.shape == (fitdecks.CODES, grid.size)
     assert skews[2, 1] == pytest.approx(np.array([-10, 0, 10]) * PS)
     assert charges[3, 4, 0] == pytest.approx(4e-6 * (-10 * PS + grid[4] * PS))
     assert charges[3, 4, 2] == pytest.approx(4e-6 * (10 * PS + grid[4] * PS))
     assert charges[3, 4, 1] == pytest.approx(4e-6 * grid[4] * PS + 1e-15)
     assert charges[0, 0, 1] == pytest.approx(1e-6 * grid[0] * PS + 1e-15)
+    assert near_skews[1, 2] == pytest.approx(-2 * PS)
+    assert near_charges[1, 2] == pytest.approx(2e-6 * (-2 * PS + grid[2] * PS) - 0.5e-15)
     assert len(calls) == 2 * fitdecks.CODES * grid.size
-    trains = [call for call in calls if call[4] == 0]
+    trains = [call for call in calls if call[0] == "train"]
     assert len(trains) == fitdecks.CODES * grid.size
-    assert all(call[3] == 0 and call[5] == fitdecks.PULSE_TRAIN for call in trains)
+    assert all(call[4] == 0 and call[5] == 0 and call[6] == fitdecks.PULSE_TRAIN for call in trains)
+
+
+def test_pulse_skews_open_with_the_near_train_and_keep_the_steps():
+    kept = np.asarray(fitdecks.PULSE_SKEWS)[1:]
+    assert kept[fitdecks.NEAR_KEPT] == pytest.approx(fitdecks.NEAR_SKEW)
+    assert np.all(np.asarray(fitdecks.PULSE_SKEWS)[:fitdecks.NEAR_KEPT + 2] == fitdecks.NEAR_SKEW)
+    assert kept[list(fitdecks.STEP_KEPT)] == pytest.approx(np.array([-10, 10]) * PS)
+
+
+def test_pulse_edges_rise_at_each_compare_skew_after_the_reference():
+    import balance
+    period = fitdecks.PERIOD
+    skews = np.array([-2, -2, 5]) * PS
+    table = fitdecks.pulse_edges(skews, period, VDD)
+    points = [tuple(float(word) for word in line.split()) for line in table.splitlines()]
+    rises = [points[index][0] for index in range(1, len(points) - 1, 4)]
+    assert rises == pytest.approx(balance.FIRST_EDGE + period * np.arange(3) + skews)
+    # each rise reaches the supply one edge later and the table ends held low
+    assert points[2] == pytest.approx((rises[0] + fitdecks.EDGE, VDD))
+    assert points[-1][1] == 0
+    with pytest.raises(MeasureError):
+        fitdecks.pulse_edges(np.array([0, -period]) , period, VDD)
 
 
 def test_pump_deck_holds_the_cap_chains_idle():

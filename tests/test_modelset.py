@@ -32,12 +32,21 @@ def test_read_params():
     assert modelset.element_delay(3, 0.30, params) > modelset.element_delay(3, 0.40, params)
     slope = modelset.line_slope(2, 0.32, params)
     assert -1e-9 < slope < -1e-10
+    # the near-balance gain of this set is the mean of its up and down currents
+    assert close(modelset.near_gain(params["vmid"], 2, params), 1.195810e-4, 1e-9)
+    assert close(modelset.near_gain(params["vmid"] + 0.1, 3, params),
+                 1.587776e-4 + 6.069946e-05 * 0.1 - 2.650845e-04 * 0.01, 1e-9)
 
 
 def test_read_params_refuses_incomplete_set(tmp_path):
-    print("parameters: a set without a pump table or a missing file fails")
+    print("parameters: a set without a pump table, without the near-balance table or a missing "
+          "file fails")
     with pytest.raises(MeasureError):
         modelset.read_params(CASES / "jitter_params_no_pump.sv")
+    text = (CASES / "jitter_params_good.sv").read_text()
+    (tmp_path / "no_near.sv").write_text(text.replace("near_coef", "far_coef"))
+    with pytest.raises(MeasureError):
+        modelset.read_params(tmp_path / "no_near.sv")
     with pytest.raises(MeasureError):
         modelset.read_params(tmp_path / "nokit.sv")
 

@@ -23,19 +23,21 @@ def close(value, expected, tolerance=1e-3):
 
 def straight_set(cap_up=60 * PS, cap_dn=70 * PS):
     """Drive 1 + 2 (v - 0.35), element delay 10 ps / drive in every band, pump up 100 uA and
-    down 80 uA at every code, 0.2 pF."""
+    down 80 uA at every code with 95 uA of charge per second of skew near balance, 0.2 pF."""
     knots = [0.15 + 0.05 * k for k in range(9)]
     return {"vmid": 0.35, "vlo": 0.15, "vhi": 0.55, "c_ctrl": 0.2e-12,
             "line": {"knots": knots, "levels": [1 + 2 * (v - 0.35) for v in knots],
                      "slopes": [2.0] * 9, "t0": [0.0] * 8, "q": [10 * PS] * 8, "p": [0.0] * 8},
             "up": [[100e-6, 0.0, 0.0]] * 4, "dn": [[80e-6, 0.0, 0.0]] * 4,
+            "near": [[95e-6, 0.0, 0.0]] * 4,
             "cap_up": cap_up, "cap_dn": cap_dn}
 
 
 def test_loop_figures_known_answer():
-    print("loop figures: Kdl = 16 x -20 ps/V, Icp 90 uA, 0.2 pF at 2 GHz")
+    print("loop figures: Kdl = 16 x -20 ps/V, 95 uA near balance (not the mean of up and down), "
+          "0.2 pF at 2 GHz")
     figures = sweep.loop_figures(straight_set(), 3, 1, 0.35, 2e9)
-    gain = 90e-6 * 320 * PS / 0.2e-12
+    gain = 95e-6 * 320 * PS / 0.2e-12
     assert close(figures["gain"], gain)
     assert close(figures["bandwidth"], gain * 2e9 / (2 * math.pi))
     # the longer cap, 70 ps, against T/16 = 31.25 ps

@@ -97,8 +97,9 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 3.040652e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 5.106310e+01;
-  localparam real PUMP_CAP_DN = 5.458309e+01;
+  localparam real PUMP_CAP_UP = 5.126701e+01;
+  localparam real PUMP_CAP_DN = 5.479989e+01;
+  localparam real NEAR_SPAN = 3.000000e+00;
   localparam real PARK_V = 3.693670e-01;
   localparam real PARK_R = 4.187850e+03;
   localparam real FAST_V = 4.198470e-01;
@@ -107,19 +108,28 @@ package dactap_params;
   localparam real SLOW_R = 3.987565e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.202903e-05 : power == 1 ? 9.350332e-06 : -1.872264e-04;
-      2'd1: return power == 0 ? 8.794182e-05 : power == 1 ? 2.192332e-05 : -2.727959e-04;
-      2'd2: return power == 0 ? 1.079591e-04 : power == 1 ? 3.499816e-05 : -2.648670e-04;
-      2'd3: return power == 0 ? 1.362633e-04 : power == 1 ? 5.427159e-05 : -1.457854e-04;
+      2'd0: return power == 0 ? 5.169426e-05 : power == 1 ? 9.911871e-06 : -1.728777e-04;
+      2'd1: return power == 0 ? 8.716843e-05 : power == 1 ? 2.237719e-05 : -2.541764e-04;
+      2'd2: return power == 0 ? 1.070823e-04 : power == 1 ? 3.528157e-05 : -2.498393e-04;
+      2'd3: return power == 0 ? 1.351937e-04 : power == 1 ? 5.479020e-05 : -1.346903e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.425456e-05 : power == 1 ? 7.958422e-06 : -1.234184e-04;
-      2'd1: return power == 0 ? 9.244143e-05 : power == 1 ? 1.854072e-05 : -2.209549e-04;
-      2'd2: return power == 0 ? 1.137227e-04 : power == 1 ? 2.588087e-05 : -2.222798e-04;
-      2'd3: return power == 0 ? 1.445664e-04 : power == 1 ? 4.157267e-05 : -1.106097e-04;
+      2'd0: return power == 0 ? 5.391373e-05 : power == 1 ? 8.530122e-06 : -1.088101e-04;
+      2'd1: return power == 0 ? 9.165404e-05 : power == 1 ? 1.900281e-05 : -2.019984e-04;
+      2'd2: return power == 0 ? 1.128300e-04 : power == 1 ? 2.616940e-05 : -2.069801e-04;
+      2'd3: return power == 0 ? 1.434775e-04 : power == 1 ? 4.210066e-05 : -9.931383e-05;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real near_coef(input logic [1:0] code, input int power);
+    case (code)
+      2'd0: return power == 0 ? 6.346198e-05 : power == 1 ? 2.022541e-05 : -3.022706e-04;
+      2'd1: return power == 0 ? 9.698946e-05 : power == 1 ? 3.191519e-05 : -2.848211e-04;
+      2'd2: return power == 0 ? 1.154702e-04 : power == 1 ? 3.182339e-05 : -2.543497e-04;
+      2'd3: return power == 0 ? 1.444297e-04 : power == 1 ? 2.746810e-05 : -2.127916e-04;
       default: return 0.0;
     endcase
   endfunction

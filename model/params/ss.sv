@@ -97,8 +97,9 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 4.084018e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 9.842650e+01;
-  localparam real PUMP_CAP_DN = 9.657060e+01;
+  localparam real PUMP_CAP_UP = 9.786978e+01;
+  localparam real PUMP_CAP_DN = 9.599927e+01;
+  localparam real NEAR_SPAN = 3.000000e+00;
   localparam real PARK_V = 3.278080e-01;
   localparam real PARK_R = 6.256632e+03;
   localparam real FAST_V = 3.760890e-01;
@@ -107,19 +108,28 @@ package dactap_params;
   localparam real SLOW_R = 5.626696e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.110869e-05 : power == 1 ? 1.609966e-05 : -1.186969e-04;
-      2'd1: return power == 0 ? 8.466089e-05 : power == 1 ? 3.587361e-05 : -2.232059e-04;
-      2'd2: return power == 0 ? 1.054424e-04 : power == 1 ? 5.202980e-05 : -3.012513e-04;
-      2'd3: return power == 0 ? 1.404174e-04 : power == 1 ? 7.512319e-05 : -4.581421e-04;
+      2'd0: return power == 0 ? 5.132995e-05 : power == 1 ? 1.601935e-05 : -1.257245e-04;
+      2'd1: return power == 0 ? 8.535008e-05 : power == 1 ? 3.610610e-05 : -2.382790e-04;
+      2'd2: return power == 0 ? 1.063184e-04 : power == 1 ? 5.195392e-05 : -3.193075e-04;
+      2'd3: return power == 0 ? 1.414324e-04 : power == 1 ? 7.457629e-05 : -4.772708e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 4.989679e-05 : power == 1 ? 2.886793e-05 : -8.155839e-05;
-      2'd1: return power == 0 ? 8.229815e-05 : power == 1 ? 4.441553e-05 : -1.859134e-04;
-      2'd2: return power == 0 ? 1.020674e-04 : power == 1 ? 5.490047e-05 : -2.592735e-04;
-      2'd3: return power == 0 ? 1.360369e-04 : power == 1 ? 7.517315e-05 : -4.105269e-04;
+      2'd0: return power == 0 ? 5.012058e-05 : power == 1 ? 2.878670e-05 : -8.866650e-05;
+      2'd1: return power == 0 ? 8.299524e-05 : power == 1 ? 4.465069e-05 : -2.011593e-04;
+      2'd2: return power == 0 ? 1.029534e-04 : power == 1 ? 5.482373e-05 : -2.775368e-04;
+      2'd3: return power == 0 ? 1.370636e-04 : power == 1 ? 7.461998e-05 : -4.298749e-04;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real near_coef(input logic [1:0] code, input int power);
+    case (code)
+      2'd0: return power == 0 ? 5.544829e-05 : power == 1 ? 2.210258e-05 : -1.518214e-04;
+      2'd1: return power == 0 ? 9.273088e-05 : power == 1 ? 4.134765e-05 : -2.902973e-04;
+      2'd2: return power == 0 ? 1.151074e-04 : power == 1 ? 5.497624e-05 : -3.811997e-04;
+      2'd3: return power == 0 ? 1.521238e-04 : power == 1 ? 7.808599e-05 : -5.449384e-04;
       default: return 0.0;
     endcase
   endfunction

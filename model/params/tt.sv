@@ -97,8 +97,9 @@ package dactap_params;
   // pump and control node
   localparam real C_CTRL = 3.561929e-13;
   localparam real RAIL_MARGIN = 1.000000e-01;
-  localparam real PUMP_CAP_UP = 6.814827e+01;
-  localparam real PUMP_CAP_DN = 6.888311e+01;
+  localparam real PUMP_CAP_UP = 6.839289e+01;
+  localparam real PUMP_CAP_DN = 6.913332e+01;
+  localparam real NEAR_SPAN = 3.000000e+00;
   localparam real PARK_V = 3.494250e-01;
   localparam real PARK_R = 5.098503e+03;
   localparam real FAST_V = 3.984840e-01;
@@ -107,19 +108,28 @@ package dactap_params;
   localparam real SLOW_R = 4.758189e+03;
   function automatic real up_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.194888e-05 : power == 1 ? 6.330041e-06 : -1.338217e-04;
-      2'd1: return power == 0 ? 8.944734e-05 : power == 1 ? 1.883708e-05 : -2.764077e-04;
-      2'd2: return power == 0 ? 1.131072e-04 : power == 1 ? 3.135274e-05 : -3.719118e-04;
-      2'd3: return power == 0 ? 1.523786e-04 : power == 1 ? 4.825624e-05 : -5.295910e-04;
+      2'd0: return power == 0 ? 5.209998e-05 : power == 1 ? 6.285643e-06 : -1.332919e-04;
+      2'd1: return power == 0 ? 8.921112e-05 : power == 1 ? 1.860999e-05 : -2.642636e-04;
+      2'd2: return power == 0 ? 1.125028e-04 : power == 1 ? 3.075979e-05 : -3.527876e-04;
+      2'd3: return power == 0 ? 1.512450e-04 : power == 1 ? 4.748960e-05 : -5.037260e-04;
       default: return 0.0;
     endcase
   endfunction
   function automatic real dn_coef(input logic [1:0] code, input int power);
     case (code)
-      2'd0: return power == 0 ? 5.294567e-05 : power == 1 ? 1.614248e-05 : -8.132910e-05;
-      2'd1: return power == 0 ? 9.120872e-05 : power == 1 ? 2.601378e-05 : -2.348971e-04;
-      2'd2: return power == 0 ? 1.150573e-04 : power == 1 ? 3.149207e-05 : -3.397401e-04;
-      2'd3: return power == 0 ? 1.552935e-04 : power == 1 ? 4.273720e-05 : -5.114248e-04;
+      2'd0: return power == 0 ? 5.309886e-05 : power == 1 ? 1.609747e-05 : -8.079202e-05;
+      2'd1: return power == 0 ? 9.096923e-05 : power == 1 ? 2.578354e-05 : -2.225848e-04;
+      2'd2: return power == 0 ? 1.144446e-04 : power == 1 ? 3.089090e-05 : -3.203509e-04;
+      2'd3: return power == 0 ? 1.541442e-04 : power == 1 ? 4.195994e-05 : -4.852014e-04;
+      default: return 0.0;
+    endcase
+  endfunction
+  function automatic real near_coef(input logic [1:0] code, input int power);
+    case (code)
+      2'd0: return power == 0 ? 5.691765e-05 : power == 1 ? 1.756605e-05 : -1.408513e-04;
+      2'd1: return power == 0 ? 9.545837e-05 : power == 1 ? 3.126210e-05 : -1.998173e-04;
+      2'd2: return power == 0 ? 1.183507e-04 : power == 1 ? 3.956515e-05 : -2.375487e-04;
+      2'd3: return power == 0 ? 1.553636e-04 : power == 1 ? 5.102601e-05 : -3.031059e-04;
       default: return 0.0;
     endcase
   endfunction
