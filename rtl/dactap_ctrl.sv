@@ -45,7 +45,7 @@ module dactap_ctrl (
   // with band 0 in the lowest bits.
   localparam logic [15:0] ICP_BELOW_PARK = {
     2'd0, 2'd1, 2'd1, 2'd1,   // bands 7 to 4
-    2'd1, 2'd2, 2'd2, 2'd2    // bands 3 to 0
+    2'd1, 2'd1, 2'd1, 2'd1    // bands 3 to 0
   };
   localparam logic [15:0] ICP_ABOVE_PARK = {
     2'd2, 2'd2, 2'd2, 2'd2,   // bands 7 to 4
