@@ -25,13 +25,28 @@ START_ERROR = 20e-12
 SETTLED_CYCLES = 24
 SETTLE_WINDOW = 10
 START_TIME = 1.0e-9
-# The transistor run is the model's settling by the test, a slack for a transistor loop
-# that settles later, and the measuring window. The slack is as long again as the model's
-# settling, so a transistor loop that takes up to twice as long is still measured, and at least
-# SLACK_LEAST cycles. A slack of the decay part of the test alone (the cycles past its first two
-# windows) ended the ss run four cycles short once the pump code of band 0 went to 3.
-SLACK_SHARE = 1.0
+# The transistor run is the pre-roll in lock, the model's settling by the test after the step,
+# a slack for a transistor loop that settles later, and the measuring window. Started off lock,
+# the transistors' tail carried the bias's drift after release, and a slack as long again as the
+# model's settling was needed; stepped after the pre-roll they settled by the test at cycles 49,
+# 56 and 53 after the step at tt, ss and ff against the model's 52, 61 and 55 (design runs
+# build/dev/preroll-CORNER), so a quarter of the model's settling, at least SLACK_LEAST cycles,
+# is the slack. The bench still fails if the transistor loop has not settled by then.
+SLACK_SHARE = 0.25
 SLACK_LEAST = 6
+# The loop starts at the model's lock and runs PREROLL_CYCLES in lock before a charge into
+# vctrl steps its line 20 ps slower than the period. Started off lock instead, from the operating
+# point of bias, V-to-I and pump, the bias and the V-to-I's filtered reference were kicked when
+# the line and pump began to switch at release and relaxed over some 25 ns (0.6 ps of line delay
+# at ss with vctrl held, design run build/dev/exp-drift-ss), which sped the error's tail by a
+# third at tt and ss against the model. In lock the error has moved by less than 0.05 ps over the
+# ten cycles before cycle 48 at tt and ss (design runs build/dev/preroll-CORNER); at ff it still
+# rises by about 0.006 ps a cycle there. The step is one pulse of current of STEP_WIDTH between
+# two compares, whose charge is the fitted control capacitance times the change of vctrl.
+PREROLL_CYCLES = 48
+STEP_WIDTH = 20e-12
+STEP_PHASE = 0.6
+STEP_COMPARES = 3
 # The ripple run starts at the model's lock, a few picoseconds from the transistors' (its first
 # compare read -3.7 ps at ss in CI). At ss, where the row is judged, G is about 0.24 at the
 # lock, so that difference falls to about 0.04 ps within these cycles.
@@ -134,7 +149,16 @@ def skipped_cycles(first, counts=MISSING_COUNTS, watch=MISSING_WATCH):
     return skipped, starts
 
 
-def loop_deck(band, code, vctrl, stop_time, start_state, vdd, skipped=(), period=PERIOD):
+def step_source(time, charge, width=STEP_WIDTH):
+    """One pulse of current into vctrl that moves charge onto it within width from time."""
+    if not (width > 2e-12 and time > 0 and math.isfinite(charge)):
+        raise measure.MeasureError("a step needs a time, a finite charge and a width over 2 ps")
+    return (f"Istep 0 vctrl pulse(0 {charge / width:.6e} {time:.6e} 1p 1p {width - 1e-12:.6e} "
+            f"{10 * time:.6e})")
+
+
+def loop_deck(band, code, vctrl, stop_time, start_state, vdd, skipped=(), period=PERIOD,
+              step=None):
     phases = " ".join(f"ph{k}" for k in range(8))
     lines = ["dactap loop", runs.DECK_HEAD,
              "Vdd vdd 0 dc {vdd} sin({vdd} {vripple} 100meg)",
@@ -150,6 +174,8 @@ def loop_deck(band, code, vctrl, stop_time, start_state, vdd, skipped=(), period
     lines += [f"Xcore ck start bias_en pump_en park fast slow i0 i1 b0 b1 b2 div_rst {phases}"
               " ck4 late inwin ckok vctrl vdd 0 dactap_core",
               "Cck4 ck4 0 10f"]
+    if step is not None:
+        lines.append(step_source(*step))
     lines += [f"Xs{k} ph{k} vdd 0 dactap_sampler" for k in range(8)]
     # Start from the bias point of the analog blocks with every other node at zero: the whole
     # loop's own operating point does not converge at every corner. The supply takes an initial
@@ -196,15 +222,15 @@ def phase_errors(ref_edges, fb_edges, release, period=PERIOD):
     return ref_edges[:errors.size], errors
 
 
-def analyse(waves, vdd, settled_at=None, stop=math.inf, period=PERIOD):
+def analyse(waves, vdd, settled_at=None, stop=math.inf, period=PERIOD, release=START_TIME):
     """Loop figures over the SETTLED_CYCLES cycles after the settling test holds, or after
-    settled_at, from the compares before stop."""
+    settled_at, from the compares after release and before stop."""
     level = vdd / 2
     ck_edges = measure.crossings(*waves["ck"], level)
     ref_edges = measure.crossings(*waves["refd"], level)
     fb_edges = measure.crossings(*waves["fb"], level)
     times, errors = phase_errors(ref_edges[ref_edges < stop], fb_edges[fb_edges < stop],
-                                 START_TIME, period)
+                                 release, period)
     count = errors.size
     settle_test = int(settled_at is None)
     if settle_test:
@@ -339,6 +365,53 @@ def tail_figures(errors, model_errors, frequency):
     return figures
 
 
+def step_start(times, errors, step_time, offset, count=STEP_COMPARES):
+    """Release time of the step response: half a period before the compare, among the first
+    count after step_time, that lies furthest from the lock offset. The line carries edges in
+    flight when vctrl steps, so the first compare after the step sees only part of it."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    after = np.flatnonzero(times > step_time)[:count]
+    if after.size < count:
+        raise measure.MeasureError(f"{after.size} compares after the step, {count} needed")
+    peak = after[int(np.argmax(np.abs(errors[after] - offset)))]
+    spacing = float(np.median(np.diff(times)))
+    return float(times[peak] - spacing / 2)
+
+
+def step_figures(run, waves, fit, params, band, code, period, step_time, events_from,
+                 model_settled, frequency):
+    """Figures of the step run: the lock before the step, the settling after it, and the model
+    run again from the transistors' first full compare after it."""
+    before, times, errors = analyse(waves, run.vdd, PREROLL_CYCLES - SETTLED_CYCLES, step_time,
+                                    period)
+    offset = before["phase_offset_ps"] * 1e-12
+    level = run.vdd / 2
+    ref_edges = measure.crossings(*waves["refd"], level)
+    fb_edges = measure.crossings(*waves["fb"], level)
+    all_times, all_errors = phase_errors(ref_edges[ref_edges < events_from],
+                                         fb_edges[fb_edges < events_from], START_TIME, period)
+    release = step_start(all_times, all_errors, step_time, offset)
+    figures, times, errors = analyse(waves, run.vdd, stop=events_from, period=period,
+                                     release=release)
+    figures["preroll_offset_ps"] = before["phase_offset_ps"]
+    # The model runs again from the transistors' first full compare after the step, so both
+    # settle from the same error.
+    model_vctrl, _ = preset_vctrl(fit, band, (float(errors[0]),), period)
+    model_times, model_errors = model_step(run, params, band, code, model_vctrl, period)
+    model_times, model_errors = model_times[:errors.size], model_errors[:errors.size]
+    transistor_settle = settling(times, errors)
+    model_settle = settling(model_times, model_errors)
+    figures["settle_ns"] = transistor_settle * 1e9
+    figures["model_settle_ns"] = model_settle * 1e9
+    figures["model_start_error_ps"] = model_errors[0] * 1e12
+    figures["model_phase_offset_ps"] = model_errors[-SETTLED_CYCLES:].mean() * 1e12
+    figures["model_settled_cycle"] = model_settled
+    figures["settle_error_pct"] = abs(model_settle - transistor_settle) / transistor_settle * 100
+    # the tail after the first tenth of the step gives the loop's gain near balance
+    figures |= tail_figures(errors, model_errors, frequency)
+    return figures
+
+
 # input frequencies that a design run of the loop may take: the model bench's lock runs, one
 # where a band locks near its slow level, and two more between 1.6 and 2.4 GHz
 FREQUENCIES = {"2g4": 2.4e9, "2g0": 2.0e9, "1g6": 1.6e9, "2g17": 2.17e9, "1g87": 1.87e9,
@@ -358,19 +431,24 @@ def loop(run, missing=False, frequency="2g4"):
         raise measure.MeasureError(f"the model's search found no lock at {frequency}")
     band, code = int(results[frequency]["band"]), int(results[frequency]["icp"])
 
-    # The ripple run needs no step: it starts at the model's lock and is measured once the
-    # small difference between the model's lock and the transistors' has settled.
+    # Both runs start at the model's lock. The step run holds it PREROLL_CYCLES before its step;
+    # the ripple run needs no step and is measured once the small difference between the
+    # model's lock and the transistors' has settled.
+    vctrl = float(results[frequency]["vctrl"])
+    step = None
     if ripple_free(run.params):
-        vctrl, error = preset_vctrl(fit, band, period=period)
-        run.log(f"model chose band {band}, pump code {code}; vctrl {vctrl:.4f} V for "
-                f"{error * 1e12:+.0f} ps")
-        model_times, model_errors = model_step(run, params, band, code, vctrl, period)
+        step_vctrl, error = preset_vctrl(fit, band, period=period)
+        step_time = START_TIME + (PREROLL_CYCLES + STEP_PHASE) * period
+        step = (step_time, fit["c_ctrl"] * (step_vctrl - vctrl))
+        run.log(f"model chose band {band}, pump code {code}; lock at {vctrl:.4f} V, then "
+                f"{step[1] * 1e15:+.2f} fC at {step_time * 1e9:.3f} ns for {step_vctrl:.4f} V "
+                f"({error * 1e12:+.0f} ps)")
+        model_times, model_errors = model_step(run, params, band, code, step_vctrl, period)
         model_settled = measure.settled_index(model_errors, SETTLE_WINDOW)
         slack = max(SLACK_LEAST, math.ceil(SLACK_SHARE * model_settled))
-        cycles = model_settled + slack + SETTLED_CYCLES + 2
+        cycles = PREROLL_CYCLES + model_settled + slack + SETTLED_CYCLES + 2
         run.log(f"model settles by the test at cycle {model_settled}; running {cycles} cycles")
     else:
-        vctrl = float(results[frequency]["vctrl"])
         cycles = RIPPLE_LEAD + SETTLED_CYCLES + 2
         run.log(f"supply ripple: band {band}, pump code {code}, from the model's lock at "
                 f"{vctrl:.4f} V; running {cycles} cycles")
@@ -387,7 +465,7 @@ def loop(run, missing=False, frequency="2g4"):
         run.log(f"missing pulses: input cycles {' '.join(map(str, skipped))} held low, "
                 f"{MISSING_WATCH} cycles watched after each event")
     deck = loop_deck(band, code, vctrl, stop_time, bias_point(run, vctrl, code), run.vdd, skipped,
-                     period)
+                     period, step)
     check = int(deck_band(deck) == band and band_margin(line_figures, band, period) > 0)
     print(f"preset_band_check = {check}")
     if not check:
@@ -402,22 +480,8 @@ def loop(run, missing=False, frequency="2g4"):
     if not ripple_free(run.params):
         figures, _, _ = analyse(waves, run.vdd, RIPPLE_LEAD, period=period)
     else:
-        figures, times, errors = analyse(waves, run.vdd, stop=events_from, period=period)
-        # The model runs again from the transistors' first compare, so both settle from the
-        # same error.
-        model_vctrl, _ = preset_vctrl(fit, band, (float(errors[0]),), period)
-        model_times, model_errors = model_step(run, params, band, code, model_vctrl, period)
-        model_times, model_errors = model_times[:errors.size], model_errors[:errors.size]
-        transistor_settle = settling(times, errors)
-        model_settle = settling(model_times, model_errors)
-        figures["settle_ns"] = transistor_settle * 1e9
-        figures["model_settle_ns"] = model_settle * 1e9
-        figures["model_start_error_ps"] = model_errors[0] * 1e12
-        figures["model_phase_offset_ps"] = model_errors[-SETTLED_CYCLES:].mean() * 1e12
-        figures["model_settled_cycle"] = model_settled
-        figures["settle_error_pct"] = abs(model_settle - transistor_settle) / transistor_settle * 100
-        # the tail after the first tenth of the step gives the loop's gain near balance
-        figures |= tail_figures(errors, model_errors, FREQUENCIES[frequency])
+        figures = step_figures(run, waves, fit, params, band, code, period, step[0],
+                               events_from, model_settled, FREQUENCIES[frequency])
     if starts:
         figures |= missing_events(waves, run.vdd, starts, period=period)
 

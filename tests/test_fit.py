@@ -417,6 +417,45 @@ def test_loop_deck_starts_the_supply_at_its_level():
     assert ".ic v(vdd)=0.6650" in deck.splitlines()
 
 
+def test_step_source_moves_its_charge_in_one_pulse_of_either_sign():
+    print("a step of -24 fC over 20 ps is one pulse of -1.2 mA from 26.25 ns")
+    line = loop_bench.step_source(26.25e-9, -24e-15)
+    words = line.split()
+    assert words[:3] == ["Istep", "0", "vctrl"]
+    fields = line[line.index("(") + 1:line.rindex(")")].split()
+    assert float(fields[1]) == pytest.approx(-1.2e-3)
+    assert float(fields[2]) == pytest.approx(26.25e-9)
+    # the flat top plus one edge carries the charge; the period keeps it to one pulse
+    assert float(fields[1]) * (float(fields[5]) + 1e-12) == pytest.approx(-24e-15)
+    assert float(fields[6]) > 10e-9 + 26.25e-9
+    assert float(loop_bench.step_source(26.25e-9, 24e-15).split("(")[1].split()[1]) > 0
+    for bad in ((0.0, 1e-15), (1e-9, float("nan"))):
+        with pytest.raises(MeasureError):
+            loop_bench.step_source(*bad)
+    deck = loop_bench.loop_deck(5, 2, 0.3, 40e-9, {}, 0.665, step=(26.25e-9, -24e-15))
+    assert sum(text_line.startswith("Istep 0 vctrl") for text_line in deck.splitlines()) == 1
+    assert "Istep" not in loop_bench.loop_deck(5, 2, 0.3, 40e-9, {}, 0.665)
+
+
+def test_step_start_takes_the_first_full_compare_of_either_sign():
+    period = loop_bench.PERIOD
+    times = 1e-9 + period * np.arange(12)
+    print("a step between compares 4 and 5: compares 5 and 6 see part of it, 7 reads furthest")
+    errors = np.array([-1.1] * 5 + [0.3, 18.0, 19.4, 17.3, 14.7, 12.0, 9.7]) * PS
+    step = (times[4] + times[5]) / 2
+    release = loop_bench.step_start(times, errors, step, -1.1 * PS)
+    assert release == pytest.approx(times[7] - period / 2)
+    # the peak one compare sooner, and a step of the other sign
+    errors = np.array([-1.1] * 5 + [0.3, 19.4, 18.0, 17.3, 14.7, 12.0, 9.7]) * PS
+    assert loop_bench.step_start(times, errors, step, -1.1 * PS) == pytest.approx(
+        times[6] - period / 2)
+    errors = np.array([-1.1] * 5 + [-2.0, -21.0, -20.2, -17.3, -14.7, -12.0, -9.7]) * PS
+    assert loop_bench.step_start(times, errors, step, -1.1 * PS) == pytest.approx(
+        times[6] - period / 2)
+    with pytest.raises(MeasureError):
+        loop_bench.step_start(times, errors, times[-2], -1.1 * PS)
+
+
 def clock_rises(source, vdd=0.7):
     """Rising crossings of a deck's clock source text."""
     import measure

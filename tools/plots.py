@@ -45,7 +45,7 @@ def tuning_curves(folder, out):
 
 
 def lock_transient(folder, out):
-    """Phase error after release, transistor loop and model from the same start."""
+    """Phase error in lock and after the step, transistor loop and model from the same error."""
     vdd = model_fit.load_inputs(folder / "fit_inputs.json")[0]
     waves = spicedata.read_wrdata(folder / "loop.txt", loop_bench.WAVES)
     # the typical corner's run deletes input pulses after its window; the plot ends before them
@@ -56,7 +56,12 @@ def lock_transient(folder, out):
                                             fb_edges[fb_edges < stop], loop_bench.START_TIME)
     model_times, model_errors = loop_bench.phase_errors(
         *loop_bench.read_model_edges(folder / "model" / "edges.txt"), loop_bench.START_TIME)
-    count = errors.size
+    # the model runs from the transistors' first compare after the step
+    step = loop_bench.START_TIME + (loop_bench.PREROLL_CYCLES + loop_bench.STEP_PHASE) \
+        * loop_bench.PERIOD
+    after = times > step
+    count = int(np.count_nonzero(after))
+    model_times = model_times + times[after][0] - model_times[0]
     time, vctrl = waves["vctrl"]
     time, vctrl = time[time < stop], vctrl[time < stop]
 
@@ -66,7 +71,7 @@ def lock_transient(folder, out):
              label="model")
     top.axhspan(-4, 4, color="green", alpha=0.15)
     top.set_ylabel("phase error (ps)")
-    top.set_title("Lock from a 20 ps start error at 2.4 GHz", fontsize=10)
+    top.set_title("Step of 20 ps in lock at 2.4 GHz", fontsize=10)
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
     bottom.plot(time * 1e9, vctrl, linewidth=0.8)

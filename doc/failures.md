@@ -182,3 +182,11 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The model's static phase error lay 0.56, 0.89 and 0.21 ps from the transistors' at tt, ss and ff at 2.4 GHz, and 0.83 and 1.03 ps at 1.6 GHz at ss and ff (pending row `model_static_error_agreement`) | A compare's charge depends on the compare before it, and the fits' charge deck stepped its skews by 10 ps within one run. At ss, code 3 and 0.3745 V (the ss loop's lock point) the stepped run put the balance at -0.38 ps, the balance bench's 2.5 ps steps at -1.01 ps, and trains of equal compares, as in lock, at -1.10 ps; the transistor loop there locks at -1.16 ps (design runs `build/dev/pinscheck-ss`). From the operating point the second and third compare of a train agree within 0.0001 fC at 0 ps, but after a 10 ps step about 0.45 of the change is still missing one compare later, so each skew run twice in a row within one run read 0.13 fC at 0 ps against the train's 0.17 fC. The share of the line's ends, the first suspect, is under 0.03 ps at ss (balance bench). | The fits take the balance from a train of three equal compares at zero skew, each from its own operating point, and the gain from the stepped run (next entry). The balance bench and the mismatch bench's own locks keep their 2.5 ps steps, whose bias of about 0.1 ps is left in their figures. |
 | Fitted from trains of equal compares at every skew, the model's static error came within 0.12 ps of the transistors' at every corner, but it settled 14.7, 10.8 and 23.3% off them at tt, ss and ff, past the row `model_agreement`'s 20% at ff (CI run on a clean clone of f47f2bb, SIGNOFF FAIL) | While the loop settles the skew moves from compare to compare, so the charge of each compare carries the step from the one before it, which the stepped run of the fits measures and the trains do not; at ff the trains gave currents about 5% lower at mid-range than the stepped run. | The gain from the stepped run and the balance from a train at zero skew: the model then settles 10.6, 19.4 and 16.3% off, with static errors 0.12, 0.04 and 0.11 ps from the transistors', against the same CI run's transistor runs (model runs from their first compares). |
 | In the same CI run the product's start bench at ff stopped in its first trial at 1.18 ns (timestep too small), so `start_compare` gave no value there and the start-control fault could catch nothing | The change of `vpb` to 400 ohm was run on the faulted copy at ff alone. | Gear integration in the start bench: it runs the product (no wrong compare) and the faulted copy (8 wrong compares) at ff to their end at trap's cost; trap with steps of at most 1 ps also ran both but took 1.7 times as long, and a 20 fF load on `vpb` did not help the product (scratch copies of the deck). |
+
+## Loop gain in lock and CI on a clean machine
+
+| Failure | Cause | Fix |
+|---|---|---|
+| On a clean clone with an empty HOME and a PATH of system directories only, CI ended in SIGNOFF FAIL: the loop bench at ff stopped on "ff.sv is not the set that ff.inputs.json gives", and the model bench printed `committed_set_current = 0` at ff, which no row judged | `python3` was the system's 3.13 and pip took the newest numpy that suits it. The fit gave the shape band's quadratic term, which is zero by construction, as -1.94e-14 ps against the committed -1.62e-14, and the sets were compared to seven digits. | Every Python package pinned to one version (`requirements.txt`; the plots' packages in `requirements-plots.txt`). The committed and fresh sets are compared parameter by parameter within 1e-4, or within 1e-6 of each parameter's largest magnitude, so a zero term in float noise agrees and a moved delay or current does not. `committed_set_current` is a row at every corner. Under 3.13 and 3.11, numpy 2.4.6 fits the committed block figures to the committed sets digit for digit at tt, ss and ff. |
+| The transistor loop's tail ran 1.4 to 1.6 times as fast as the model's at tt and ss and 0.74 times as fast at ff (time constants 4.61, 6.23 and 10.85 cycles against 6.84, 9.33 and 7.85, CI run on a clean clone of 6435df0) | Not the pump's charge near balance alone. Trains of equal compares at the pins within 2 ps of balance read 0.154, 0.152 and 0.11 fC/ps at tt, ss and ff at the 2.4 GHz lock points, against 0.153, 0.139 and 0.109 fC/ps over the fits' steps of 10 ps, so only at ss is the gain near balance higher, by 9% (design runs `build/dev/exp-CORNER-c*`). With `vctrl` forced through 1 ohm at the ss lock point, steps of +4 and -8 mV moved the error by 0.30 and 0.28 ps/mV, the line's slope that the fit gives (0.28 ps/mV), and the pump delivered 0.155 fC/ps there (`build/dev/exp-force-ss`). Together these give G = 0.11 at ss, while the tail read 0.148. With `vctrl` held at the lock point from the bias point, the error drifted by -0.6 ps over 25 ns and was still moving (`build/dev/exp-drift-ss`): when the line and the pump start to switch at release, `vbn` falls by 2.5 mV, the V-to-I's filtered reference moves by about 1 mV, and both relax over tens of nanoseconds. The loop bench started off lock at release, so its tail carried that drift, which sped the approach from above at ss. | The fits add the gain near balance (next entry), and the loop bench starts at the model's lock, runs 60 cycles in lock, and then steps the line 20 ps slower by one pulse of charge into `vctrl`, so the drift has relaxed before the step. |
+| The model's loop gain near balance was the stepped gain of compares 10 ps apart | The fits took the gain from the steps at -10 and +10 ps alone. | The fits' pulse deck opens with a train at -2 ps, and its last compare against the train at zero skew gives the small-signal charge per second of skew at every code and grid point. The model's pump takes it within 3 ps of balance and the stepped currents beyond, and the loop gain of the fit, the sweep, the code table and the jitter bench take it. The model's G at the 2.4 GHz lock points went from 0.128, 0.096 and 0.116 to 0.130, 0.106 and 0.121 at tt, ss and ff (model benches of `make params`). |
