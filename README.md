@@ -68,7 +68,7 @@ Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at 
 
 ## Set-up and use
 
-You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK_ROOT/asap7`, Icarus Verilog 13, the stock OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Python 3 with its `venv` module, GNU make, and `signoff`, the project's sign-off command. `signoff` is a tool the project needs: it builds nothing, but runs every bench at the typical, slow and fast corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. The Makefile installs the project's Python packages (`requirements.txt`) into a virtual environment under `build/venv` on first use, so a fresh clone needs no other step.
+You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK_ROOT/asap7`, Icarus Verilog 13, the stock OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Python 3 with its `venv` module, GNU make, and `signoff`, the project's sign-off command. `signoff` is a tool the project needs: it builds nothing, but runs every bench at the typical, slow and fast corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. The Makefile installs the project's Python packages (`requirements.txt`, every package pinned to one version; the plots' packages in `requirements-plots.txt`) into a virtual environment under `build/venv` on first use, so a fresh clone needs no other step. The committed parameter sets are fitted again by the loop bench and compared with a fresh fit by the model bench, so the fit must give the same numbers on every machine: numpy 2.4.6 under Python 3.11 and under the system's 3.13 fits the committed block figures to the committed sets digit for digit at tt, ss and ff, and the sets are compared within 1e-4, or 1e-6 of each parameter's largest magnitude, so that a term that is zero by construction may differ in float noise.
 
 | Command | What it does |
 |---|---|
@@ -95,7 +95,11 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 
 The balance bench and the model fits' pump charge and detector timing runs are plain ngspice decks under `benches/` (`balance_tb.sp`, `balance_pins_tb.sp` with `balance_pump.sp`, and `fit_timing_tb.sp`). The scripts only set their `.param` line and stop time, write the timing deck's edge tables, search and analyse. To run one by hand, run its bench once, then go to the run folder, which holds the corner's `header.spice`, `cells.spice` and the point's deck, and run it with `ngspice -b`, for example `cd build/dev/fit-tt && ngspice -b pulse_2_2.sp` after `build/venv/bin/python benches/fitdecks.py --dev tt`.
 
-CI runs `.ci/run`, which installs what the project uses, runs `make test`, runs `signoff run` whole, prints each bench run's CPU minutes (its own and those of the simulators it waited for) with their sum, and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what the project uses, runs `make test`, runs `signoff run` whole, prints each bench run's CPU minutes (its own and those of the simulators it waited for) with their sum, the CPU minutes of every child against the budget of 150, and `signoff/pending`. It must pass on a clean clone with an empty HOME and a PATH of system directories only, as a new machine has it:
+
+```
+d=$(mktemp -d) && git clone -q . $d/main && cp -r ../shared $d/shared && (cd $d/main && env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT="$PDK_ROOT" HOME=$(mktemp -d) CI=true bash .ci/run < /dev/null)
+```
 
 ## Layout of the project
 

@@ -44,60 +44,60 @@ Registers are 8 bits wide, written on the rising edge of `ck4` with `we` high an
 
 ## Pump code table
 
-The gain per reference cycle is G = Icp Kdl / C, with Kdl the line's delay per volt at the lock point, and the loop's bandwidth is about G fin / 2 pi. The control capacitor is 0.35 pF times cfac, and the pump's codes 0 to 3 give 47, 76, 94 and 123 uA (16, 26, 32 and 42 units of 2.9 uA; block `dactap_cp`). The line's slope below park is two to three times that above it, so the logic sets the pump code from the band and from the side of park on which the search leaves the lock: above park after the centre move (the next band up is early at its fast level), below park otherwise, a move to another band at the edge checks included. A start between two bands, whose lock lies below the slow level where the line is steepest, takes the gain per cycle of the earlier band table (0.2 pF with 40, 80 and 120 uA) at the nearest code.
+The gain per reference cycle is G = Kq Kdl / C, with Kdl the line's delay per volt at the lock point and Kq the pump's charge per second of skew near balance, and the loop's bandwidth is about G fin / 2 pi. The control capacitor is 0.35 pF times cfac, and the pump's codes 0 to 3 give 47, 76, 94 and 123 uA (16, 26, 32 and 42 units of 2.9 uA; block `dactap_cp`). Near balance the pump delivers more charge per picosecond than its steps of 10 ps show at ss (0.152 against 0.139 fC/ps at code 3 and 0.3775 V), and the same within 1% at tt and ff, so the model's pump and the table take the gain from trains of equal compares at -2 and 0 ps (Real-number model). The line's slope below park is two to three times that above it, so the logic sets the pump code from the band and from the side of park on which the search leaves the lock: above park after the centre move (the next band up is early at its fast level), below park otherwise, a move to another band at the edge checks included. A start between two bands, whose lock lies below the slow level where the line is steepest, takes the gain per cycle of the earlier band table (0.2 pF with 40, 80 and 120 uA) at the nearest code.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Below park | 2 | 2 | 2 | 1 | 1 | 1 | 1 | 0 |
+| Below park | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 |
 | Above park | 3 | 3 | 3 | 3 | 2 | 2 | 2 | 2 |
 | Outside the guard | 3 | 3 | 3 | 3 | 1 | 1 | 3 | 1 |
 
-The first two rows come from `tools/pump_parts.py`, which reads the committed parameter sets, predicts the search's band and side at every step of `make sweep` from 1.6 to 2.4 GHz from the line's delay at the park and fast levels, and takes for each band and side the code whose worst lock point lies least outside 35 to 70 MHz, then the one whose worst point lies nearest the middle of that range; a band with no lock point takes the code of its nearest band on the same side. Once the parameter sets are made again, the tool prints the two tables to copy into `rtl/dactap_ctrl.sv`.
+The first two rows come from `tools/pump_parts.py`, which reads the committed parameter sets, predicts the search's band and side at every step of `make sweep` from 1.6 to 2.4 GHz from the line's delay at the park and fast levels, and takes for each band and side the code whose worst lock point lies least outside 35 to 70 MHz, then the one whose worst point lies nearest the middle of that range; a band with no lock point takes the code of its nearest band on the same side. Once the parameter sets are made again, the tool prints the two tables to copy into `rtl/dactap_ctrl.sv`. On the sets with the gain near balance it moved bands 0 to 2 below park from code 2 to code 1.
 
 | Lock point (sweep) | tt | ss | ff |
 |---|---|---|---|
-| 1.6 GHz: band, code, G, bandwidth | 7, 2, 0.160, 41 MHz | 3, 1, 0.163, 42 MHz | 7, 0, 0.316, 80 MHz |
-| 2.01 GHz: band, code, G, bandwidth | 4, 1, 0.185, 59 MHz | 2, 3, 0.127, 41 MHz | 7, 0, 0.164, 53 MHz |
-| 2.4 GHz: band, code, G, bandwidth | 3, 3, 0.128, 49 MHz | 1, 3, 0.096, 37 MHz | 6, 2, 0.117, 44 MHz |
+| 1.6 GHz: band, code, G, bandwidth | 7, 2, 0.166, 42 MHz | 3, 1, 0.182, 46 MHz | 7, 0, 0.353, 90 MHz |
+| 2.01 GHz: band, code, G, bandwidth | 4, 1, 0.196, 63 MHz | 2, 3, 0.140, 45 MHz | 7, 0, 0.194, 62 MHz |
+| 2.4 GHz: band, code, G, bandwidth | 3, 3, 0.130, 50 MHz | 1, 3, 0.106, 40 MHz | 6, 2, 0.121, 46 MHz |
 
-From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at 42 steps at tt, 40 at ss and 24 at ff (`make sweep` on the committed parameter sets of this release, model, log `build/sweep.log` of that design run). The steps outside at ss are 1.665 and 1.682 GHz in band 3 below park on code 1 (34.8 and 32.7 MHz); code 2 there would lie inside, but band 3 below park at tt, 2.20 to 2.31 GHz, would then pass 70 MHz, and the table holds one code per band and side for every die. At ff band 7 below park serves 1.6 to 2.16 GHz, over which code 0 gives 80 down to 30 MHz: 1.6 to 1.839 GHz lie above 70 MHz (70.7 to 80.3 MHz), 2.135 and 2.157 GHz below 35 MHz (33.7 and 30.1 MHz), and 2.267 GHz, in band 6 below park on code 1, reads 70.4 MHz. A ratio of 2.7 over one cell of the table is wider than the range's 2, so no code of one cell holds it; a search trial between the slow level and park, which tells the two halves of a band below park apart, is the next step. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.60 of T/16 (ss at 2.03 GHz). The sets fitted from trains of equal compares alone gave 42, 42 and 24 steps, with a higher gain at ss, but the model then settled 23% off the transistors at ff (Design failures). Pending row `loop_gain_least`.
+From 1.6 to 2.4 GHz (42 steps of the sweep) the bandwidth lies inside 35 to 70 MHz at 42 steps at tt (38.2 to 69.2 MHz), 42 at ss (36.3 to 57.3 MHz) and 20 at ff (`make sweep` on the committed parameter sets and the code table of this release, model, log `build/sweep-near.log` of that design run). At ff band 7 below park serves 1.6 to 2.16 GHz on code 0, the lowest, over which the bandwidth runs from 90 down to 35 MHz: 1.600 to 1.952 GHz lie above 70 MHz (70.2 to 89.9 MHz), and 2.267 GHz, in band 6 below park on code 1, reads 74.6 MHz. A ratio of 2.5 over one cell of the table is wider than the range's 2, so no code of one cell holds it; a search trial between the slow level and park, which tells the two halves of a band below park apart, or a lower code 0 is the next step. The missing-pulse guard holds everywhere: one missing edge moves tap 16 by at most 0.56 of T/16 (ss at 1.95 GHz). Before this release's gain near balance the same sweep gave 42, 40 and 24 steps. Pending row `loop_gain_least`.
 
-Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the parameter sets of the design runs `signoff sim signoff/dactap.toml model --corner CORNER --out build/signoff/params-CORNER`, `tools/pump_table.py --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
+Bandwidth in MHz at the slow and the fast check level of each band, at the input frequency that the band locks to there, by pump code and corner (model, the committed parameter sets of this release, `tools/pump_table.py CORNER=model/params/CORNER.inputs.json ... --bandwidth`). It depends little on the band and falls about threefold from the slow check level to the fast one.
 
 | Band | Code | tt (MHz) | ss (MHz) | ff (MHz) |
 |---|---|---|---|---|
-| 0 | 0 | 50 to 14 | 29 to 13 | 70 to 15 |
-| 0 | 1 | 82 to 24 | 46 to 21 | 118 to 26 |
-| 0 | 2 | 103 to 31 | 57 to 27 | 147 to 32 |
-| 0 | 3 | 136 to 42 | 74 to 36 | 192 to 41 |
-| 1 | 0 | 51 to 15 | 30 to 14 | 73 to 16 |
-| 1 | 1 | 86 to 26 | 49 to 22 | 123 to 27 |
-| 1 | 2 | 106 to 32 | 60 to 28 | 152 to 33 |
-| 1 | 3 | 142 to 44 | 78 to 37 | 199 to 42 |
-| 2 | 0 | 52 to 15 | 30 to 14 | 74 to 16 |
-| 2 | 1 | 87 to 26 | 49 to 23 | 124 to 28 |
-| 2 | 2 | 109 to 33 | 60 to 29 | 154 to 34 |
-| 2 | 3 | 144 to 45 | 78 to 38 | 202 to 44 |
-| 3 | 0 | 53 to 16 | 31 to 14 | 75 to 17 |
-| 3 | 1 | 88 to 27 | 50 to 23 | 126 to 28 |
-| 3 | 2 | 110 to 34 | 61 to 29 | 157 to 35 |
-| 3 | 3 | 146 to 46 | 80 to 39 | 205 to 45 |
-| 4 | 0 | 53 to 16 | 30 to 14 | 75 to 17 |
-| 4 | 1 | 88 to 27 | 49 to 23 | 126 to 29 |
-| 4 | 2 | 110 to 34 | 60 to 29 | 157 to 36 |
-| 4 | 3 | 146 to 46 | 79 to 39 | 205 to 45 |
-| 5 | 0 | 53 to 16 | 30 to 14 | 75 to 17 |
-| 5 | 1 | 89 to 27 | 49 to 24 | 127 to 29 |
-| 5 | 2 | 110 to 35 | 60 to 30 | 158 to 36 |
-| 5 | 3 | 147 to 47 | 78 to 39 | 207 to 46 |
-| 6 | 0 | 53 to 16 | 31 to 14 | 76 to 17 |
-| 6 | 1 | 88 to 28 | 50 to 23 | 128 to 30 |
-| 6 | 2 | 110 to 35 | 61 to 29 | 158 to 36 |
-| 6 | 3 | 146 to 47 | 79 to 39 | 208 to 46 |
-| 7 | 0 | 53 to 16 | 30 to 14 | 76 to 17 |
-| 7 | 1 | 88 to 28 | 49 to 24 | 128 to 30 |
-| 7 | 2 | 110 to 35 | 59 to 29 | 159 to 37 |
-| 7 | 3 | 146 to 47 | 78 to 39 | 208 to 47 |
+| 0 | 0 | 52 to 15 | 31 to 14 | 75 to 18 |
+| 0 | 1 | 88 to 26 | 51 to 24 | 123 to 28 |
+| 0 | 2 | 109 to 32 | 62 to 30 | 153 to 33 |
+| 0 | 3 | 144 to 42 | 81 to 39 | 200 to 42 |
+| 1 | 0 | 54 to 16 | 33 to 15 | 78 to 19 |
+| 1 | 1 | 91 to 27 | 53 to 25 | 128 to 29 |
+| 1 | 2 | 113 to 34 | 65 to 31 | 158 to 34 |
+| 1 | 3 | 149 to 44 | 85 to 41 | 207 to 43 |
+| 2 | 0 | 55 to 17 | 33 to 15 | 79 to 20 |
+| 2 | 1 | 93 to 28 | 54 to 26 | 129 to 30 |
+| 2 | 2 | 116 to 35 | 66 to 32 | 160 to 36 |
+| 2 | 3 | 152 to 46 | 85 to 42 | 210 to 45 |
+| 3 | 0 | 56 to 17 | 33 to 15 | 80 to 20 |
+| 3 | 1 | 94 to 28 | 55 to 26 | 132 to 31 |
+| 3 | 2 | 117 to 35 | 67 to 32 | 163 to 37 |
+| 3 | 3 | 154 to 46 | 87 to 42 | 213 to 46 |
+| 4 | 0 | 56 to 17 | 33 to 15 | 80 to 20 |
+| 4 | 1 | 94 to 29 | 54 to 26 | 132 to 31 |
+| 4 | 2 | 117 to 36 | 66 to 32 | 163 to 37 |
+| 4 | 3 | 154 to 47 | 86 to 43 | 213 to 46 |
+| 5 | 0 | 56 to 17 | 33 to 16 | 81 to 21 |
+| 5 | 1 | 95 to 29 | 54 to 26 | 133 to 32 |
+| 5 | 2 | 118 to 36 | 66 to 33 | 164 to 37 |
+| 5 | 3 | 155 to 47 | 85 to 43 | 215 to 47 |
+| 6 | 0 | 56 to 17 | 33 to 16 | 81 to 21 |
+| 6 | 1 | 94 to 29 | 54 to 26 | 133 to 32 |
+| 6 | 2 | 117 to 36 | 66 to 32 | 165 to 38 |
+| 6 | 3 | 154 to 48 | 86 to 43 | 216 to 47 |
+| 7 | 0 | 56 to 18 | 32 to 16 | 81 to 21 |
+| 7 | 1 | 94 to 30 | 53 to 26 | 134 to 32 |
+| 7 | 2 | 117 to 37 | 65 to 33 | 165 to 38 |
+| 7 | 3 | 154 to 48 | 85 to 43 | 216 to 48 |
 
 ### Pump balance
 
@@ -218,14 +218,14 @@ The model has one SystemVerilog module a block in `model/`, wired as the transis
 | dactap_inbuf_model | lin = ck and en_line, ref = ck and en_ref, each after INBUF_DELAY |
 | dactap_phgen_model, dactap_tapbuf_model | rising set and reset after PHGEN_DELAY, then TAPBUF_DELAY |
 | dactap_pfd_model | up rises PFD_DELAY_UP after ref and dn PFD_DELAY_DN after fb; both fall PFD_RESET_DELAY after the later one; clr holds both reset |
-| dactap_cp_model | C dv/dt = Iup(v, code) up - Idn(v, code) dn while enabled, each a quadratic in x per code that falls to zero over 0.1 V at the rails, fitted to the charge the transistor pump delivers per compare; a pull takes v to its level with time constant R C |
+| dactap_cp_model | C dv/dt = Iup(v, code) up - Idn(v, code) dn while enabled, each a quadratic in x per code that falls to zero over 0.1 V at the rails, fitted to the charge the transistor pump delivers per compare; within NEAR_SPAN (3 ps) of the lag lb at which these balance, a compare's charge is Inear(v, code) (l - lb) instead, Inear the small-signal charge per second of skew near balance, by a difference added to v when the compare's later pulse falls; a pull takes v to its level with time constant R C |
 | dactap_startctl_model | line opens RELEASE_DELAY after the first falling ck edge with start high, reference ARM_DELAY after the next; the first PFD pulse after the first rising ck edge sets late when it is up |
 | dactap_lockdet_model | inwin samples the OR of up and dn WINDOW after its leading edge; ckok falls CKOK_FALL after the last ck edge and rises CKOK_RISE after a returning one |
 | dactap_div4_model | ck4 = ck / 4, DIV_DELAY after the ck edge |
 
-The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points, at -10, 0 and +10 ps of skew in one run whose skew steps each compare, as it moves while the loop settles, and at 0 ps again as a train of three equal compares from its own operating point, as in lock, whose last gives the middle charge, because a compare's charge depends on the ones before it), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Driven by the detector, the pump at code 2 and park delivers 15 to 30% more charge per picosecond of skew than its DC currents over the corners, and it balances a picosecond or two off zero skew near mid-range, which the DC currents do not show (Pump balance). Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
+The fit script `model/fit.py` writes the parameter package from three block simulations that the model bench makes at its corner through the sign-off netlist: the short-line sweep (every band at five `vctrl` points and band 4 at nine, with the receiver and one phase path), the pump deck (DC currents at every code and five points, pull levels and resistances, the capacitance on `vctrl` from an AC point, and a 10 mV step of `vctrl` into the V-to-I with the gates of all 20 elements on `vpb`) with the bias start in a deck of its own, the charge deck (the detector driving the pump with `vctrl` held at every code and five points: one run of `benches/fit_pulse_tb.sp`, whose line input follows an edge table, holds a train of three equal compares at -2 ps and then compares at -20, -10, 0 and +10 ps, stepping as the skew moves while the loop settles, and a run of `balance_pins_tb.sp` holds a train of three at 0 ps from its own operating point, as in lock, whose last gives the middle charge, because a compare's charge depends on the ones before it), and the timing deck (PFD pulse widths against 17 input skews, the lock window, `ckok`, the start-control enables and the divider). Band 4's nine points set the shape n(v), with slopes cut back so that the cubic never overshoots, and each band then takes its own T0, Q and P by least squares. Against short-line sweeps of nine and 17 points on transistors the fit is within 0.12% at tt and ss and 0.30% at ff (bands 0 and 1 at ff, whose curves ripple by 0.2 to 0.3% above 0.42 V), where the quartic through five points it replaced was off by up to 0.83%, 0.62% and 1.28% (`build/dev/fit-h6`). The V-to-I's time constant is the area above its normalised step response. The pump's currents in the model are not its DC currents: they are the up and down currents that give, at the model detector's pulse widths, the charge the transistor pump delivers in the compare nearest zero skew and the change of charge between the outer two. Near balance the model takes the charge per second of skew between the last compares of the trains at -2 and 0 ps (Inear), which sets the loop's gain in lock; the fit fails where either train lies more than 4 ps from the balance of the stepped currents. Driven by the detector, the pump at code 2 and park delivers 15 to 30% more charge per picosecond of skew than its DC currents over the corners, and it balances a picosecond or two off zero skew near mid-range, which the DC currents do not show (Pump balance). Fitted on DC currents, the model settled 37% slower than the transistors at tt on this line, because it balanced at -0.7 ps where the transistors balance at +1.1 ps. The pump's effective capacitance is the 0.2 pF capacitor plus the gate and junction loads on `vctrl`. The absolute PFD delay (10 ps) is not fitted; only the difference of its two paths is.
 
-Fitted parameters, the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, made by `make params` on this release's netlist (the doubled line, the new receiver and the filtered V-to-I); `model/fit.py` run on the fit inputs of the model bench in the CI run on a clean clone of 12c1e8e writes the same files, digit for digit but the source line, and the delay fit's errors are that run's:
+Fitted parameters, the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`, made by `make params` on this release's netlist with the gain near balance (design runs `signoff sim signoff/dactap.toml model --corner CORNER --out build/signoff/params-CORNER`); the model bench at every corner fits the blocks afresh and holds its fit to these sets (row `committed_set_current`):
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
@@ -235,20 +235,21 @@ Fitted parameters, the committed sets `model/params/tt.sv`, `ss.sv` and `ff.sv`,
 | n at 0.15 V / at vdd - 0.15 V | 0.645 / 1.132 | 0.748 / 1.101 | 0.557 / 1.153 |
 | Delay fit, rms / worst error (ps) | 0.003 / 0.012 | 0.012 / 0.049 | 0.007 / 0.018 |
 | VTOI_TAU (ps) | 91.3 | 137.0 | 59.5 |
-| C_CTRL (fF) | 206.1 | 236.1 | 176.1 |
-| Up current at park from the charge per compare, codes 0 to 3 (uA) | 48.6 / 96.2 / 144.2 / 191.2 | 49.3 / 98.2 / 147.4 / 195.5 | 46.3 / 89.6 / 133.3 / 176.3 |
-| Down current at park from the charge per compare, code 2 (uA) | 143.9 | 140.5 | 136.3 |
+| C_CTRL (fF) | 356.2 | 408.4 | 304.1 |
+| Up current at park from the stepped compares, codes 0 to 3 (uA) | 52.1 / 89.2 / 112.5 / 151.2 | 51.3 / 85.2 / 106.1 / 141.1 | 51.7 / 87.2 / 107.1 / 135.3 |
+| Down current at park from the stepped compares, codes 0 to 3 (uA) | 53.1 / 91.0 / 114.4 / 154.1 | 50.0 / 82.8 / 102.7 / 136.7 | 53.9 / 91.7 / 112.9 / 143.6 |
+| Charge per second of skew near balance at park, codes 0 to 3 (uA) | 56.9 / 95.4 / 118.3 / 155.3 | 55.3 / 92.5 / 114.8 / 151.7 | 63.5 / 97.0 / 115.5 / 144.5 |
 | Park / fast / slow level (V) | 0.3494 / 0.3985 / 0.1760 | 0.3278 / 0.3761 / 0.1658 | 0.3694 / 0.4198 / 0.1857 |
 | Park / fast / slow resistance (kohm) | 5.10 / 5.04 / 4.76 | 6.26 / 6.02 / 5.63 | 4.19 / 4.20 / 3.99 |
-| Pump pulse cap, up / down (ps) | 65.6 / 67.0 | 82.0 / 87.7 | 55.2 / 54.3 |
+| Pump pulse cap, up / down (ps) | 68.4 / 69.1 | 97.9 / 96.0 | 51.3 / 54.8 |
 | BIAS_ON (ns) | 5.78 | 9.08 | 2.14 |
 | INBUF_DELAY (ps) | 14.95 | 18.69 | 12.33 |
 | PHGEN_DELAY / TAPBUF_DELAY (ps) | 11.01 / 15.59 | 13.48 / 23.95 | 8.58 / 10.59 |
-| PFD_RESET_DELAY (ps) | 27.32 | 36.92 | 21.11 |
-| WINDOW (ps) | 35.65 | 49.83 | 27.10 |
+| PFD_RESET_DELAY (ps) | 19.99 | 26.53 | 15.86 |
+| WINDOW (ps) | 27.17 | 38.48 | 19.43 |
 | CKOK_FALL / CKOK_RISE (ps) | 1191 / 70 | 1629 / 95 | 849 / 48 |
-| RELEASE_DELAY / ARM_DELAY (ps) | 27.8 / 27.3 | 35.7 / 35.3 | 22.7 / 22.2 |
-| DIV_DELAY (ps) | 62.7 | 85.7 | 47.3 |
+| RELEASE_DELAY / ARM_DELAY (ps) | 27.9 / 27.3 | 35.7 / 35.3 | 22.7 / 22.2 |
+| DIV_DELAY (ps) | 62.8 | 85.7 | 47.3 |
 
 The negative P of band 7 and of band 0 at ff is a fitted term that carries part of the band's curve together with T0; the element delay itself is positive everywhere in the range.
 
