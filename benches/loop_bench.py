@@ -382,14 +382,17 @@ def step_figures(run, waves, fit, params, band, code, period, step_time, events_
                  model_settled, frequency):
     """Figures of the step run: the lock before the step, the settling after it, and the model
     run again from the transistors' first full compare after it."""
-    before, times, errors = analyse(waves, run.vdd, PREROLL_CYCLES - SETTLED_CYCLES, step_time,
-                                    period)
-    offset = before["phase_offset_ps"] * 1e-12
     level = run.vdd / 2
     ref_edges = measure.crossings(*waves["refd"], level)
     fb_edges = measure.crossings(*waves["fb"], level)
     all_times, all_errors = phase_errors(ref_edges[ref_edges < events_from],
                                          fb_edges[fb_edges < events_from], START_TIME, period)
+    # the lock before the step: the last SETTLED_CYCLES compares of the pre-roll
+    held = int(np.count_nonzero(all_times < step_time))
+    if held < SETTLED_CYCLES + 2:
+        raise measure.MeasureError(f"{held} compares before the step, too few for its window")
+    before, _, _ = analyse(waves, run.vdd, held - SETTLED_CYCLES - 1, step_time, period)
+    offset = before["phase_offset_ps"] * 1e-12
     release = step_start(all_times, all_errors, step_time, offset)
     figures, times, errors = analyse(waves, run.vdd, stop=events_from, period=period,
                                      release=release)
