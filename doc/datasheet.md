@@ -153,7 +153,7 @@ Run: `make sweep` (`benches/sweep.py --jobs 3`, 5.1 minutes, design run of this 
 
 ## Loop at 2.4 GHz, transistors
 
-The loop bench presets the band and pump code that the model's search chose at its corner, asserts that the loop deck sets that band and that the band holds T/16 on the short line (`preset_band_check`), sets `vctrl` for a line 20 ps slower than a period, and runs the whole loop on transistors. The model's settling sets the run length: the cycles at which the model settles by the test, a slack as long again as the model's settling (at least 6 cycles), so a transistor loop that settles up to twice as slowly is still measured, and the 24-cycle measuring window (one period of the 100 MHz ripple). The bench fails if the transistor loop has not settled by then. After the transistor run the model runs again from the transistors' own first compare, so that both settle from the same error (`start_error_ps`, `model_start_error_ps`). Under supply ripple the mean error keeps drifting by tenths of a picosecond each ripple period, so the settling test cannot hold within a run. The ripple run therefore needs no step: it starts at the model's lock point, runs 42 cycles, measures the 24 cycles after the first 16, prints `settle_test = 0`, and leaves out the settling comparison.
+The loop bench presets the band and pump code that the model's search chose at its corner, asserts that the loop deck sets that band and that the band holds T/16 on the short line (`preset_band_check`), and runs the whole loop on transistors from the model's lock point for 48 cycles in lock. One pulse of charge into `vctrl` (the fitted control capacitance times the step of `vctrl` for a line 20 ps slower than a period, over 20 ps between two compares) then steps the error by about 20 ps. The pre-roll is there because the bias and the V-to-I's filtered reference are kicked when the line and the pump begin to switch at release and relax over some 25 ns: started off lock at release, as in earlier releases, the transistors' tail carried that drift and ran up to 1.6 times as fast as the model's (Design failures). The step response starts at the compare furthest from the lock offset among the first three after the step, because the line holds an edge in flight when `vctrl` steps. The model's settling sets the run length: the pre-roll, the cycles at which the model settles by the test, a slack of a quarter of that (at least 6 cycles), and the 24-cycle measuring window (one period of the 100 MHz ripple). The bench fails if the transistor loop has not settled by then. After the transistor run the model runs again from the transistors' own first full compare after the step, so that both settle from the same error (`start_error_ps`, `model_start_error_ps`). The tail of each error, from a tenth of the step down to 0.1 ps, gives a time constant tau in cycles, the gain per cycle G = 1 - exp(-1/tau) and the bandwidth G fin / 2 pi, for the transistors and for the model (row `tail_agreement`, at most 20%). Under supply ripple the mean error keeps drifting by tenths of a picosecond each ripple period, so the settling test cannot hold within a run. The ripple run therefore needs no step: it starts at the model's lock point, runs 42 cycles, measures the 24 cycles after the first 16, prints `settle_test = 0`, and leaves out the settling comparison.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -176,15 +176,16 @@ The loop bench presets the band and pump code that the model's search chose at i
 
 Runs: the loop bench inside the CI run on a clean clone of commit e4d85ac (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench, on the committed parameter set of the corner, fitted again from the block figures kept beside it instead of simulating the blocks (the model bench fits them afresh and shows that the fit gives the committed set); the pump is the servo pump with 0.35 pF and the detector is at three times its first size. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier. The model's static error lies 0.12, 0.04 and 0.11 ps from the transistors' at tt, ss and ff; on fits from stepped compares alone it lay 0.56, 0.89 and 0.21 ps off (CI run on a clean clone of 8f2cb6d), and on trains alone the model settled 23.3% off at ff (CI run on a clean clone of f47f2bb; Design failures). With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.76 ps in the same CI run (6.66 CPU minutes), against 9.83 ps on the release before, so that stretch row is still missed.
 
-Recorded design runs of the same bench at other frequencies (transistors; `build/venv/bin/python benches/dactap_bench.py loop --dev CORNER --frequency F --tag=-F`, run folders `build/dev/loop-CORNER-F`):
+Recorded design runs of the same bench at other frequencies (transistors; `build/venv/bin/python benches/dactap_bench.py loop --dev CORNER --frequency F --tag=-F`, run folders `build/dev/loop-CORNER-F`, on the committed parameter sets and the code table of this release). The runs' own analysis stopped on the pre-roll's window, one compare short (Design failures); their figures below were read again from the same waves with the bench's mended code (`loop_bench.step_figures`), without simulating again:
 
-| Run | Band, code | Static phase error, transistors / model (ps) | Worst spacing error in lock, no mismatch (ps) | Settled at cycle; tail time constant, transistors / model (cycles) | Model against transistors, settling (%) |
-|---|---|---|---|---|---|
-| ss, 1.6 GHz | 3, 1 | -1.21 / -1.20 | 1.36 (wrap 79.48 against 78.13 ps) | 39; 3.16 / 5.26 | 23.0 |
-| ff, 1.6 GHz | 7, 0 | +0.55 / +0.95 | 0.23 (wrap 78.15 ps) | 29; 1.47 / 2.44 | 29.5 |
-| ss, 2.17 GHz, sets before this pass's charge deck | 1, 2 | -1.05 / -0.36 | 1.05 | 40; 3.53 / 5.52 | 23.1 |
+| Run | Band, code | Static phase error, transistors / model (ps) | Worst spacing error in lock, no mismatch (ps) | Settling, transistors / model (ns); agreement | Tail time constant, transistors / model (cycles); agreement | Bandwidth from the tail, transistors / model (MHz) |
+|---|---|---|---|---|---|---|
+| ss, 1.6 GHz | 3, 1 | -1.17 / -1.19 | 1.33 | 6.03 / 6.95; 15.1% | 3.89 / 4.53; 16.7% | 57.8 / 50.4 |
+| ff, 1.6 GHz | 7, 0 | +0.56 / +0.95 | 0.23 | 3.44 / 3.32; 3.5% | 1.50 / 1.93; 29.1% | 124.0 / 102.8 |
+| ss, 1.87 GHz | 2, 1 | -1.09 / -1.17 | 1.17 | 6.45 / 7.35; 14.1% | 5.00 / 5.75; 15.1% | 54.0 / 47.5 |
+| ss, 2.29 GHz | 1, 1 | -1.00 / -1.09 | 0.99 | 7.43 / 8.70; 17.0% | 7.47 / 8.84; 18.3% | 45.7 / 39.0 |
 
-The transistor figures at 1.6 GHz come from the design runs `build/dev/loop-ss-1g6` and `loop-ff-1g6` of this pass; their model figures come from the model run again on the committed sets of this release (the gain from stepped compares, the balance from a train) from the same transistors' first compares, outside the bench (Icarus, `loop_bench.model_step`). The model settles 23 to 30% off the transistors at these points, outside the 20% that the row `model_agreement` holds at 2.4 GHz; these are design runs, which no row judges. At 2.17 GHz at ss the release candidate's transistor loop drifted from -1.70 to -2.16 ps over some 30 cycles after its fast settling; with the servo pump its tail time constant is 3.5 cycles.
+Every recorded run settles within 20% of the model, where the runs of the release before, started off lock, missed it by 23.0 and 29.5% at 1.6 GHz at ss and ff. The tail at ff and 1.6 GHz falls from a tenth of the step to 0.1 ps in about five cycles (G near 0.49 on transistors), and there the model's tail lies 29% off; no row judges these design runs. That lock point's bandwidth, 124 MHz on transistors and 90 MHz in the model, is outside 35 to 70 MHz (pending row `loop_gain_least`). The experiments behind the pre-roll are design runs too: the lock point at ss with `vctrl` forced through 1 ohm and stepped (`build/dev/exp-force-ss`) and held (`build/dev/exp-drift-ss`), trains of equal compares at the pins (`build/dev/exp-CORNER-c*`), and the loop stepped after 60 cycles in lock at 2.4 GHz at each corner (`build/dev/preroll-CORNER`).
 
 ![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
 
