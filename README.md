@@ -14,24 +14,28 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the pump's balance at every lock point) was closed by the CI run on a clean clone of e4d85ac, which ended in SIGNOFF OPEN (42 minutes on eight cores, 268.0 CPU minutes for every child, faults included, against 150; nothing else running): 31 of its 32 rows met, the element current's spread on the pending list, and all four planted faults caught. The run before it, on f47f2bb, ended in SIGNOFF FAIL: the model settled 23.3% off the transistors at ff on fits from trains of equal compares, and the product's start bench stopped at ff (Design failures).
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the loop's gain in lock, and a CI that passes on any clean machine) was closed by the CI run on a clean clone of 8b309bd with an empty HOME and a PATH of system directories only, as a new machine has it (the system's Python 3.13). It ended in SIGNOFF OPEN after 37 minutes on eight cores, with 224.2 CPU minutes for every child, faults included, against 150 and nothing else running: 34 of its 35 rows met, the element current's spread on the pending list, and all four planted faults caught.
 
-**Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of e4d85ac; the model on the committed parameter set of each corner; the model's band and pump code, `vctrl` set for a line 20 ps slower than a period, the whole loop on transistors until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first compare):
+**Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of 8b309bd; the model on the committed parameter set of each corner; the model's band and pump code, the whole loop on transistors from the model's lock point for 48 cycles in lock, then one pulse of charge into `vctrl` that steps the line 20 ps slower than a period, run until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first full compare after the step):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Band and pump code, the model's choice |  | 3, 3 | 1, 3 | 6, 2 |
-| Loop bandwidth at that lock point, model (MHz) | 35 to 70, design target | 49.0 | 36.7 | 44.5 |
-| Start error, transistors / model run from it (ps) |  | +19.73 / +19.73 | +19.73 / +19.73 | +19.54 / +19.54 |
+| Start error after the step, transistors / model run from it (ps) |  | +19.68 / +19.69 | +19.30 / +19.30 | +20.22 / +20.21 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error, transistors / model (ps) | at most 4 | -0.04 / +0.08 | -1.16 / -1.12 | +0.64 / +0.53 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.007 | 0.012 |
-| Power (mW) | at most 6 at tt | 5.28 | 3.98 | 6.76 |
-| Model against transistors, settling from the same start (%) | at most 20 | 10.6 | 19.4 | 16.3 |
+| Static phase error, transistors / model (ps) | at most 4 | +0.00 / +0.08 | -1.11 / -1.11 | +0.69 / +0.53 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.003 | 0.002 | 0.009 |
+| Power (mW) | at most 6 at tt | 5.28 | 3.97 | 6.76 |
+| Model against transistors, settling from the same start (%) | at most 20 | 5.9 | 15.0 | 7.7 |
+| Tail time constant, transistors / model (cycles) |  | 5.69 / 6.64 | 7.04 / 8.20 | 7.58 / 7.22 |
+| Loop bandwidth from the tail, transistors / model (MHz) | 35 to 70, design target | 61.6 / 53.4 | 50.6 / 43.9 | 47.2 / 49.4 |
+| Model against transistors, tail time constant (%) | at most 20 | 16.7 | 16.4 | 4.7 |
 
-**Static phase error at every lock point** (balance bench of the CI run on a clean clone of e4d85ac: detector and pump on transistors, fed through the reference dummy and the line's last element, `vctrl` held from 0.15 V to vdd - 0.15 V at every pump code the code table assigns, the nominal die and ten seeds with every device of the pump and detector drawn): worst 2.52, 3.07 and 2.55 ps at tt, ss and ff against 4 ps (design target 1.0 ps, missed), the nominal die within 1.43, 1.52 and 1.53 ps. At 1.6 GHz the transistor loop locks at -1.21 ps at ss and +0.55 ps at ff (design runs `build/dev/loop-ss-1g6`, `build/dev/loop-ff-1g6`), where the model, run again from their first compares on the committed sets, reads -1.20 and +0.95 ps.
+The loop used to start off lock at release, and its tail then ran up to 1.6 times as fast as the model's at tt and ss (4.61 and 6.23 against 6.84 and 9.33 cycles, CI run on a clean clone of 6435df0): the bias and the V-to-I's filtered reference are kicked when the line and the pump begin to switch and relax over some 25 ns, and that drift sped the transistors' approach. The pump's gain near balance, which the fits now take from trains of equal compares at -2 and 0 ps, is 9% over its stepped gain at ss and the same within 1% at tt and ff (design runs, Design failures). At 1.6 GHz at ss and ff and at 1.87 and 2.29 GHz at ss (recorded design runs `build/dev/loop-CORNER-F`, transistors) the model settles within 15.1, 3.5, 14.1 and 17.0% of the transistors and its tail within 16.7, 29.1, 15.1 and 18.3%; the transistors' bandwidth there is 57.8, 124.0, 54.0 and 45.7 MHz, ff at 1.6 GHz outside 35 to 70 MHz (datasheet).
 
-**Random jitter, estimate** (jitter bench of the CI run on a clean clone of e4d85ac, from simulated sensitivities and device noise, not a noise simulation): 402, 429 and 380 fs at tt, ss and ff against 500 fs and the design target of 440 fs. By source at tt / ss / ff against the plan's budget: the line's thermal noise 229 / 312 / 169 fs (budget 310, just over it at ss), its flicker noise 4 / 5 / 3 (50), the V-to-I and bias through `vpb` 225 / 207 / 237 (150, over it), the pump 229 / 189 / 238 (150, over it: its codes at 2.4 GHz carry 94 and 123 uA onto 0.35 pF; pending row `pump_jitter_term`), the receiver and reference path 74 / 101 / 54 (120). The release before this pass gave 348, 413 and 310 fs with the pump at 118, 174 and 115 fs.
+**Static phase error at every lock point** (balance bench of the CI run on a clean clone of 8b309bd: detector and pump on transistors, fed through the reference dummy and the line's last element, `vctrl` held from 0.15 V to vdd - 0.15 V at every pump code the code table assigns, the nominal die and ten seeds with every device of the pump and detector drawn): worst 2.52, 2.92 and 2.55 ps at tt, ss and ff against 4 ps (design target 1.0 ps, missed), the nominal die within 1.43, 1.35 and 1.53 ps. Every fixed-seed die at its own lock in the mismatch bench of the same run lies within -1.95, -3.13 and +2.01 ps (row `static_error_each_die`, -4 to +4 ps).
+
+**Random jitter, estimate** (jitter bench of the CI run on a clean clone of 8b309bd, from simulated sensitivities and device noise, not a noise simulation): 403, 430 and 383 fs at tt, ss and ff against 500 fs and the design target of 440 fs. By source at tt / ss / ff against the plan's budget: the line's thermal noise 229 / 310 / 169 fs (budget 310), its flicker noise 4 / 5 / 3 (50), the V-to-I and bias through `vpb` 225 / 203 / 236 (150, over it), the pump 232 / 193 / 244 (150, over it: its codes at 2.4 GHz carry 94 and 123 uA onto 0.35 pF; pending row `pump_jitter_term`), the receiver and reference path 74 / 101 / 54 (120).
 
 **Line and bands** (line bench of the CI run on a clean clone of f533a67; with every wire load doubled, design runs `build/dev/line-CORNER-lineB-w2`):
 
@@ -43,26 +47,27 @@ Every figure below names the run that made it, and all come from the transistor 
 | Least overlap between the check levels, 0.15 / 0.3 fF (%) | at least 6, design target | 21.1 / 22.6 | 9.1 / 10.7 | 33.2 / 35.0 |
 | Band and margin around T/16 at 2.4 GHz (ps) | | 3, 1.97 | 1, 1.39 | 6, 2.71 |
 
-**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of e4d85ac, ten seeds of 20 mV threshold draws on every device instance, each die at its own lock: its drawn detector and pump balanced at its lock point and code):
+**Phases and dies under mismatch** (mismatch bench of the CI run on a clean clone of 8b309bd, ten seeds of 20 mV threshold draws on every device instance, each die at its own lock: its drawn detector and pump balanced at its lock point and code):
 
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
-| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.38 | 3.52 | 2.11 | 3.94 (stretch) |
-| Duty error, worst over phases and seeds (%) | at most 2 | 0.73 | 1.03 | 0.72 | 1.15 (stretch) |
+| Spacing error, worst over phases and seeds (ps) | at most 4 | 2.38 | 3.64 | 2.11 | 3.91 (stretch) |
+| Duty error, worst over phases and seeds (%) | at most 2 | 0.72 | 1.06 | 0.72 | 1.17 (stretch) |
+| Lock error of every die at its own lock, signed worst (ps) | -4 to +4 | -1.95 | -3.13 | +2.01 | -3.53 |
 | Dies with no band / outside their guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Element current spread over 24 dies, one sigma (%) | at most 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
 
-The detector's outputs carry the pump's gate load in this bench; unloaded, the ff run stopped on its nominal line's first level in the run before this release (Design failures). The dies at ss lock between -3.28 and +0.95 ps, and the worst spacing, 3.52 ps, is seed 1's wrap at a lock 2.04 ps early. With one device class drawn at a time at tt, on the release before this pass (`make classes`, design run `build/dev/mismatch-tt-classes`), the spacing error is 0.31 ps from the receiver, 1.51 ps from the elements, 2.13 ps from the phase generators and 1.08 ps from the buffers.
+With one device class drawn at a time at tt, on the release before the pump's balance pass (`make classes`, design run `build/dev/mismatch-tt-classes`), the spacing error is 0.31 ps from the receiver, 1.51 ps from the elements, 2.13 ps from the phase generators and 1.08 ps from the buffers.
 
-**Model with the logic** (model bench of the CI run on a clean clone of e4d85ac; model): lock from reset in 1,332, 1,340 and 1,200 input cycles at 1.6 GHz and 1,320, 1,320 and 1,336 at 2.4 GHz at tt, ss and ff, against 2,000; the fresh fits give the committed parameter sets (`committed_set_current`). The loop's bandwidth at the lock points of 1.6, 2.0 and 2.4 GHz is 40.7, 61.2 and 49.0 MHz at tt, 41.6, 42.9 and 36.7 MHz at ss, and 80.3, 54.2 and 44.5 MHz at ff. `make sweep` (design run of this pass, `build/sweep.log`, model) locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set, and from 1.6 to 2.4 GHz the bandwidth lies inside 35 to 70 MHz at 42, 40 and 24 of the 42 steps at tt, ss and ff (pending row `loop_gain_least`); the missing-pulse guard holds at every step. The logic bench of the same CI run passes every case at every set, the dies between two bands and beyond a band's reach included, with the static error of a die between bands at +0.46, -1.01 and +1.34 ps.
+**Model with the logic** (model bench of the CI run on a clean clone of 8b309bd; model): lock from reset in 1,332, 1,340 and 1,200 input cycles at 1.6 GHz and 1,320, 1,320 and 1,336 at 2.4 GHz at tt, ss and ff, against 2,000; the fresh fits give the committed parameter sets within the sets' tolerance at every corner (row `committed_set_current`). The loop's bandwidth, with the pump's gain near balance, at the lock points of 1.6, 2.0 and 2.4 GHz is 42.3, 64.5 and 49.7 MHz at tt, 46.2, 47.2 and 40.3 MHz at ss, and 89.9, 63.8 and 46.4 MHz at ff. `make sweep` (design run of this pass, `build/sweep-near.log`, model) locks at every frequency from 1.5 to 2.5 GHz in 1% steps at every committed set, and from 1.6 to 2.4 GHz the bandwidth lies inside 35 to 70 MHz at 42, 42 and 20 of the 42 steps at tt, ss and ff with the code table made again from the gain near balance (pending row `loop_gain_least`); the missing-pulse guard holds at every step. The logic bench of the same CI run passes every case at every set, the dies between two bands and beyond a band's reach included.
 
-**Logic through the stock flow** (flow bench of the CI run on a clean clone of 796500c; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.324 ns (slow library), worst hold slack 0.015 ns (fast library).
+**Logic through the stock flow** (flow bench of the CI run on a clean clone of 8b309bd; `dactap_ctrl` through the stock OpenROAD flow on asap7 at `ck4` of 600 MHz, then timed routed at the slow and fast libraries with a 5% derate): no violation after detailed routing, worst setup slack 0.357 ns (slow library), worst hold slack 0.013 ns (fast library).
 
 **Corner crossings** (`make crossings`, outside CI, transistors and the model fitted at each crossing): at fast and hot at 0.665 V the start, line, model and loop benches meet every row (static phase error 0.69 ps, model against transistors 2.3%), and so do they at ss with the passives at -15% except the line's overlap between the check levels (4.79% against its 6% design target); at slow and cold (-40 C) several decks find no operating point, and at ff with the passives at +15% the fits' pulse deck finds none, so the model and loop benches stop there. The datasheet has the table; the misses are on the pending list. The crossings ran on the line before the noise pass (single element, the earlier receiver and V-to-I) and were not run again on this release, whose pump, detector and lock detector are new.
 
 The dactap datasheet, in the doc folder, has the logic, the model's equations and fitted parameters, the band ranges and their overlap between the check levels, the drift study, the study with every wire load doubled, the jitter budget by source, the plots and the block figures, and says what was not run again.
 
-What is not met stands in `signoff/pending`, which CI prints: the element current's spread; the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss); the loop's bandwidth at two sweep steps at ss and eighteen at ff; the study with every wire load doubled not run again at tt and ff; the stretch row on supply ripple; the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner); the pump's jitter term; the pump's block bench at ss and ff; and the CI run's CPU minutes (268.0 on a clean clone of e4d85ac and 245.1 on bfd0fc4, which differs from it by a refactor alone, against 150). The estimated random jitter is met at every corner, and the model's static error lies within 0.12 ps of the transistors' at every corner. The corner crossings on this release and the release pass of the README and datasheet are the next issue's.
+What is not met stands in `signoff/pending`, which CI prints: the element current's spread; the crossings that stop or miss (slow and cold, the passives at +15% at ff, the line's overlap with the passives at -15% at ss); the loop's bandwidth at 22 sweep steps at ff; the study with every wire load doubled not run again at tt and ff; the stretch row on supply ripple; the 1.0 ps design target of the static phase error (the row's 4 ps is met at every corner); the pump's jitter term; the pump's block bench at ss and ff; and the CI run's CPU minutes (224.2 on the clean clone of 8b309bd against 150). The estimated random jitter is met at every corner, and the model's static error lies within 0.16 ps of the transistors' at every corner. Every die's static error with the lock window, then the corner crossings on this release and the release pass of the README and datasheet, are the next issues'.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: the rows on the pending list are unmet.
 

@@ -108,18 +108,18 @@ Static phase error of the nominal die, input to tap 16 (ps), at each `vctrl` poi
 | Corner, code (band that first takes it) | Nominal die, 0.15 V to vdd - 0.15 V | Worst die |
 |---|---|---|
 | tt, 0 (7) | +0.21 -0.27 -0.09 -0.02 -0.05 +0.17 +0.66 +1.17 +1.43 | +2.52, seed 8, 0.55 V |
-| tt, 1 (3) | +0.28 +0.03 +0.16 +0.25 +0.20 +0.26 +0.49 +0.78 +0.96 | +2.04, seed 2, 0.55 V |
-| tt, 2 (1) | +0.43 +0.30 +0.41 +0.46 +0.35 +0.29 +0.35 +0.48 +0.55 | +1.78, seed 2, 0.15 V |
+| tt, 1 (1) | +0.33 +0.13 +0.31 +0.40 +0.35 +0.40 +0.61 +0.85 +0.94 | +2.07, seed 2, 0.55 V |
+| tt, 2 (4) | +0.35 +0.16 +0.23 +0.28 +0.18 +0.10 +0.16 +0.33 +0.47 | +1.78, seed 2, 0.15 V |
 | tt, 3 (1) | +0.47 +0.41 +0.49 +0.51 +0.41 +0.30 +0.28 +0.32 +0.35 | +1.90, seed 2, 0.15 V |
-| ss, 1 (3) | -1.52 -1.36 -1.20 -1.09 -0.97 -0.83 -0.65 -0.42 -0.13 | -3.07, seed 9, 0.15 V |
-| ss, 2 (0) | -1.05 -0.93 -0.86 -0.87 -0.91 -0.94 -0.90 -0.77 -0.55 | -2.64, seed 9, 0.15 V |
+| ss, 1 (0) | -1.25 -1.12 -0.99 -0.90 -0.80 -0.69 -0.54 -0.34 -0.09 | -2.82, seed 9, 0.15 V |
+| ss, 2 (4) | -1.35 -1.21 -1.12 -1.12 -1.14 -1.14 -1.06 -0.88 -0.62 | -2.92, seed 9, 0.15 V |
 | ss, 3 (0) | -0.97 -0.83 -0.76 -0.80 -0.89 -0.98 -0.99 -0.89 -0.69 | -2.53, seed 9, 0.15 V |
 | ff, 0 (7) | +1.53 +0.89 +0.38 +0.61 +0.78 +0.57 +0.52 +0.59 +1.14 +1.36 | +2.55, seed 4, 0.15 V |
-| ff, 1 (3) | +1.32 +0.90 +0.54 +0.75 +0.88 +0.85 +0.74 +0.65 +0.99 +1.16 | +2.38, seed 2, 0.15 V |
-| ff, 2 (2) | +1.32 +0.96 +0.63 +0.81 +0.88 +0.86 +0.74 +0.62 +0.88 +1.02 | +2.26, seed 2, 0.15 V |
+| ff, 1 (2) | +1.32 +0.89 +0.55 +0.77 +0.89 +0.83 +0.77 +0.70 +1.06 +1.22 | +2.35, seed 2, 0.15 V |
+| ff, 2 (4) | +1.22 +0.77 +0.32 +0.39 +0.38 +0.30 +0.27 +0.25 +0.65 +0.94 | +2.25, seed 2, 0.15 V |
 | ff, 3 (2) | +1.30 +0.99 +0.67 +0.80 +0.87 +0.90 +0.78 +0.67 +0.88 +1.00 | +2.33, seed 2, 0.15 V |
 
-The grid has nine points at tt (0.15 to 0.55 V) and ss (0.15 to 0.515 V) and ten at ff (0.15 to 0.585 V). Code 0 is not assigned at ss, where band 7 serves no frequency of the range. Worst magnitude: 2.52, 3.07 and 2.55 ps at tt, ss and ff, inside the row's 4 ps at every corner and outside the 1.0 ps design target (pending row `static_error_target`); the nominal die stays within 1.43, 1.52 and 1.53 ps. Runs: the balance bench of the CI run on a clean clone of e4d85ac (transistors, 7.90, 6.35 and 9.84 CPU minutes, 93, 80 and 126 points at tt, ss and ff), where each die runs at the outer codes first; the design runs with every die at every code (`build/dev/balance-CORNER`, 10.2, 8.8 and 12.0 CPU minutes) gave the same worst figures. A compare remembers the ones before it, so the bench's 2.5 ps steps of skew read the balance about 0.1 ps off a train of equal compares, as in lock (ss, code 3, 0.3745 V: -1.01 against -1.10 ps, design runs `build/dev/pinscheck-ss`); that bias is left in the figures. The release candidate's pump, driven the same way, balanced from -17.2 to +17.8 ps at code 0 at ss, and its dies from -51 to +192 ps.
+The grid has nine points at tt (0.15 to 0.55 V) and ss (0.15 to 0.515 V) and ten at ff (0.15 to 0.585 V). With this release's code table every code from 1 to 3 is assigned at ss, and code 0 is not, because band 7 serves no frequency of the range there. Worst magnitude: 2.52, 2.92 and 2.55 ps at tt, ss and ff, inside the row's 4 ps at every corner and outside the 1.0 ps design target (pending row `static_error_target`); the nominal die stays within 1.43, 1.35 and 1.53 ps. Runs: the balance bench of the CI run on a clean clone of 8b309bd (transistors, 6.57, 4.85 and 7.58 CPU minutes, 93, 76 and 126 points at tt, ss and ff), where each die runs at the outer codes first. A compare remembers the ones before it, so the bench's 2.5 ps steps of skew read the balance about 0.1 ps off a train of equal compares, as in lock (ss, code 3, 0.3745 V: -1.01 against -1.10 ps, design runs `build/dev/pinscheck-ss`); that bias is left in the figures. The release candidate's pump, driven the same way, balanced from -17.2 to +17.8 ps at code 0 at ss, and its dies from -51 to +192 ps.
 
 ## Lock from reset, model with the logic
 
@@ -130,14 +130,15 @@ The model bench runs the model with the logic from reset at 1.6, 2.0 and 2.4 GHz
 | Lock from reset at 1.6 GHz (input cycles) | at most 2,000 | 1,332 | 1,340 | 1,200 |
 | Lock from reset at 2.0 GHz (input cycles) |  | 1,340 | 1,320 | 1,192 |
 | Lock from reset at 2.4 GHz (input cycles) | at most 2,000 | 1,320 | 1,320 | 1,336 |
-| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 7, 2, 0.379, 0.160 | 3, 1, 0.285, 0.163 | 7, 0, 0.228, 0.316 |
-| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.307, 0.192 | 2, 3, 0.359, 0.135 | 7, 0, 0.312, 0.170 |
-| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 3, 0.388, 0.128 | 1, 3, 0.377, 0.096 | 6, 2, 0.387, 0.116 |
-| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 40.7, 61.2, 49.0 | 41.6, 42.9, 36.7 | 80.3, 54.2, 44.5 |
+| Band, pump code, lock vctrl (V) and G at 1.6 GHz | | 7, 2, 0.379, 0.166 | 3, 1, 0.285, 0.182 | 7, 0, 0.228, 0.353 |
+| Band, pump code, lock vctrl (V) and G at 2.0 GHz | | 4, 1, 0.307, 0.203 | 2, 3, 0.359, 0.148 | 7, 0, 0.312, 0.200 |
+| Band, pump code, lock vctrl (V) and G at 2.4 GHz | | 3, 3, 0.388, 0.130 | 1, 3, 0.377, 0.106 | 6, 2, 0.387, 0.121 |
+| Loop bandwidth at 1.6, 2.0 and 2.4 GHz (MHz) | 35 to 70, design target | 42.3, 64.5, 49.7 | 46.2, 47.2, 40.3 | 89.9, 63.8, 46.4 |
+| Fresh fit gives the committed set (`committed_set_current`) | 1 | 1 | 1 | 1 |
 | Delay fit, rms / worst error an element (ps) | | 0.003 / 0.012 | 0.012 / 0.049 | 0.007 / 0.018 |
-| Bench time, stock ngspice (CPU minutes) | | 8.08 | 7.22 | 8.11 |
+| Bench time, stock ngspice (CPU minutes) | | 6.29 | 6.67 | 7.05 |
 
-Runs: the model bench inside the CI run on a clean clone of commit e4d85ac (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks, which give the committed parameter sets (`committed_set_current = 1` at every corner; the sets and their block figures come from design runs `build/signoff/params-CORNER` of the same decks). The pump codes follow the band and side of park (Pump code table). Eight of the nine lock points lie inside 35 to 70 MHz; ff at 1.6 GHz, band 7 below park on code 0, gives 80.3 MHz (pending row `loop_gain_least`).
+Runs: the model bench inside the CI run on a clean clone of commit 8b309bd with an empty HOME and a PATH of system directories only (`.ci/run`, `build/signoff/dactap/spec/model/CORNER` in that clone), model, on fits of that run's transistor decks, which give the committed parameter sets within the sets' tolerance (row `committed_set_current`; the sets and their block figures come from design runs `build/signoff/params-CORNER` of the same decks). The G and bandwidth here take the pump's gain near balance. The pump codes follow the band and side of park (Pump code table). Eight of the nine lock points lie inside 35 to 70 MHz; ff at 1.6 GHz, band 7 below park on code 0, gives 89.9 MHz (pending row `loop_gain_least`).
 
 ### Frequency sweep
 
@@ -145,11 +146,11 @@ Runs: the model bench inside the CI run on a clean clone of commit e4d85ac (`.ci
 
 | Set | Locked | No band | Lock cycles, 1.6 to 2.4 GHz | Bands used | Lock vctrl (V) | Bandwidth, 1.6 to 2.4 GHz | Worst guard, 1.6 to 2.4 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 52 of 52 | none | 1,320 to 1,344 | 2 to 7 | 0.286 to 0.392 | 36.7 to 66.4 MHz | 0.46 |
-| ss | 52 of 52 | none | 1,320 to 1,340 | 0 to 4 | 0.220 to 0.378 | 32.7 to 60.6 MHz | 0.60 |
-| ff | 52 of 52 | none | 1,192 to 1,344 | 5 to 7 | 0.209 to 0.411 | 30.1 to 80.3 MHz | 0.44 |
+| tt | 52 of 52 | none | 1,320 to 1,344 | 2 to 7 | 0.286 to 0.392 | 38.2 to 69.2 MHz | 0.48 |
+| ss | 52 of 52 | none | 1,320 to 1,344 | 0 to 4 | 0.220 to 0.378 | 36.3 to 57.3 MHz | 0.56 |
+| ff | 52 of 52 | none | 1,192 to 1,344 | 5 to 7 | 0.209 to 0.411 | 35.9 to 89.9 MHz | 0.50 |
 
-Run: `make sweep` (`benches/sweep.py --jobs 3`, 5.1 minutes, design run of this pass on the committed parameter sets, log `build/sweep.log`, tables `build/sweep/CORNER.csv`), model, and the pump code tables above. Every step from 1.6 to 2.4 GHz lies inside 35 to 70 MHz at tt; the sweep fails on the bandwidth at 2 steps at ss (1.665 and 1.682 GHz) and 18 at ff (1.600 to 1.839, 2.135 to 2.157 and 2.267 GHz), for the reasons in Pump code table. The missing-pulse guard holds at every step.
+Run: `make sweep` (`benches/sweep.py --jobs 3`, 4.8 minutes, design run of this pass on the committed parameter sets with the gain near balance and the code table of this release, log `build/sweep-near.log`, tables `build/sweep/CORNER.csv`), model. Every frequency locks and holds lock at every set. Every step from 1.6 to 2.4 GHz lies inside 35 to 70 MHz at tt and ss; the sweep fails on the bandwidth at 22 steps at ff (1.600 to 1.952 GHz and 2.267 GHz), for the reasons in Pump code table. The missing-pulse guard holds at every step.
 
 ## Loop at 2.4 GHz, transistors
 
@@ -158,23 +159,27 @@ The loop bench presets the band and pump code that the model's search chose at i
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Band and pump code, the model's choice |  | 3, 3 | 1, 3 | 6, 2 |
-| Loop bandwidth at the lock point, model (MHz) |  | 49.0 | 36.7 | 44.5 |
+| Loop bandwidth at the lock point, model (MHz) |  | 49.7 | 40.3 | 46.4 |
 | Band margin around T/16, short line (ps) |  | 1.98 | 1.39 | 2.71 |
-| Start error, transistors / model run from it (ps) |  | +19.73 / +19.73 | +19.73 / +19.73 | +19.54 / +19.54 |
-| Cycles run; settled by the test at cycle, transistors / model |  | 133; 46 / 53 | 154; 55 / 65 | 138; 58 / 57 |
+| Lock offset before the step, transistors (ps) |  | -0.08 | -1.19 | +0.47 |
+| Start error after the step, transistors / model run from it (ps) |  | +19.68 / +19.69 | +19.30 / +19.30 | +20.22 / +20.21 |
+| Cycles after the step; settled by the test at cycle, transistors / model |  | 92; 49 / 52 | 100; 56 / 61 | 93; 53 / 55 |
 | Locked | 1 | 1 | 1 | 1 |
-| Static phase error (ps) | at most 4 | -0.04 | -1.16 | +0.64 |
-| Static phase error, model (ps) |  | +0.08 | -1.12 | +0.53 |
-| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.009 | 0.007 | 0.012 |
-| Power (mW) | at most 6 at tt | 5.28 | 3.98 | 6.76 |
-| Settling to 10% of the step, transistors / model (ns) |  | 4.88 / 5.40 | 6.32 / 7.54 | 5.00 / 5.82 |
-| Model against transistors, settling (%) | at most 20 | 10.6 | 19.4 | 16.3 |
-| Time constant of the last tenth, transistors / model (cycles) |  | 4.61 / 6.84 | 6.23 / 9.33 | 10.85 / 7.85 |
-| Worst spacing error in lock, no mismatch (ps) |  | 0.29 | 1.01 | 0.35 |
+| Static phase error (ps) | at most 4 | +0.00 | -1.11 | +0.69 |
+| Static phase error, model (ps) |  | +0.08 | -1.11 | +0.53 |
+| Ripple jitter at the 8th tap, peak to peak (ps) | at most 1 | 0.003 | 0.002 | 0.009 |
+| Power (mW) | at most 6 at tt | 5.28 | 3.97 | 6.76 |
+| Settling to 10% of the step, transistors / model (ns) |  | 5.06 / 5.36 | 6.23 / 7.16 | 5.17 / 5.58 |
+| Model against transistors, settling (%) | at most 20 | 5.9 | 15.0 | 7.7 |
+| Tail time constant, transistors / model (cycles) |  | 5.69 / 6.64 | 7.04 / 8.20 | 7.58 / 7.22 |
+| G from the tail, transistors / model |  | 0.161 / 0.140 | 0.132 / 0.115 | 0.124 / 0.129 |
+| Bandwidth from the tail, transistors / model (MHz) | 35 to 70, design target | 61.6 / 53.4 | 50.6 / 43.9 | 47.2 / 49.4 |
+| Model against transistors, tail time constant (%) | at most 20 | 16.7 | 16.4 | 4.7 |
+| Worst spacing error in lock, no mismatch (ps) |  | 0.28 | 0.97 | 0.36 |
 | Lock `vctrl` (V) |  | 0.384 | 0.374 | 0.384 |
-| Bench time, stock ngspice (CPU minutes) |  | 27.63 | 23.87 | 23.71 |
+| Bench time, stock ngspice (CPU minutes) |  | 24.02 | 19.74 | 20.33 |
 
-Runs: the loop bench inside the CI run on a clean clone of commit e4d85ac (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first compare inside the same bench, on the committed parameter set of the corner, fitted again from the block figures kept beside it instead of simulating the blocks (the model bench fits them afresh and shows that the fit gives the committed set); the pump is the servo pump with 0.35 pF and the detector is at three times its first size. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier. The model's static error lies 0.12, 0.04 and 0.11 ps from the transistors' at tt, ss and ff; on fits from stepped compares alone it lay 0.56, 0.89 and 0.21 ps off (CI run on a clean clone of 8f2cb6d), and on trains alone the model settled 23.3% off at ff (CI run on a clean clone of f47f2bb; Design failures). With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.76 ps in the same CI run (6.66 CPU minutes), against 9.83 ps on the release before, so that stretch row is still missed.
+Runs: the loop bench inside the CI run on a clean clone of commit 8b309bd with an empty HOME and a PATH of system directories only (`.ci/run`, `build/signoff/dactap/spec/loop/CORNER` in that clone), transistors on the stock ngspice with time steps of up to 2 ps, the model rows from the model run again from the transistors' first full compare after the step inside the same bench, on the committed parameter set of the corner, fitted again from the block figures kept beside it instead of simulating the blocks (the model bench fits them afresh and the row `committed_set_current` holds its fit to the committed set); the pump is the servo pump with 0.35 pF and the detector is at three times its first size. The tt run also deletes input pulses after its measuring window (Missing input pulses), which its cycles and minutes include. Every deck without draws or device noise (the loop, model, line and start benches, and the mismatch bench's nominal line) simulates each group of identical parallel fins as one instance with a multiplier. The model's static error lies 0.08, 0.00 and 0.16 ps from the transistors' at tt, ss and ff. In the CI run on a clean clone of 6435df0, started off lock at release, the transistors' tails read 4.61, 6.23 and 10.85 cycles against the model's 6.84, 9.33 and 7.85 (Design failures). With 20 mV of supply ripple at 100 MHz (the stretch row, limit 3 ps, run at ss in CI from the model's lock point) the ripple jitter at the 8th tap is 8.76 ps in the same CI run (5.67 CPU minutes), so that stretch row is still missed.
 
 Recorded design runs of the same bench at other frequencies (transistors; `build/venv/bin/python benches/dactap_bench.py loop --dev CORNER --frequency F --tag=-F`, run folders `build/dev/loop-CORNER-F`, on the committed parameter sets and the code table of this release). The runs' own analysis stopped on the pre-roll's window, one compare short (Design failures); their figures below were read again from the same waves with the bench's mended code (`loop_bench.step_figures`), without simulating again:
 
@@ -187,9 +192,9 @@ Recorded design runs of the same bench at other frequencies (transistors; `build
 
 Every recorded run settles within 20% of the model, where the runs of the release before, started off lock, missed it by 23.0 and 29.5% at 1.6 GHz at ss and ff. The tail at ff and 1.6 GHz falls from a tenth of the step to 0.1 ps in about five cycles (G near 0.49 on transistors), and there the model's tail lies 29% off; no row judges these design runs. That lock point's bandwidth, 124 MHz on transistors and 90 MHz in the model, is outside 35 to 70 MHz (pending row `loop_gain_least`). The experiments behind the pre-roll are design runs too: the lock point at ss with `vctrl` forced through 1 ohm and stepped (`build/dev/exp-force-ss`) and held (`build/dev/exp-drift-ss`), trains of equal compares at the pins (`build/dev/exp-CORNER-c*`), and the loop stepped after 60 cycles in lock at 2.4 GHz at each corner (`build/dev/preroll-CORNER`).
 
-![Lock from a 20 ps start error at tt, transistors and model](img/lock_transient.png)
+![A step of 20 ps in lock at tt, transistors and model](img/lock_transient.png)
 
-The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 12c1e8e (band 3, code 1), with the model run from the transistors' first compare; it ends before the run's missing input pulses. It shows the release before this pass (replica pump, 0.2 pF, the detector at its first size) and was not drawn again.
+The plot above is made by `tools/plots.py` from the tt loop bench of the CI run on a clean clone of 8b309bd (band 3, code 3, transistors), with the model run from the transistors' first full compare after the step; it ends before the run's missing input pulses. The fall of `vctrl` over the first 20 ns, with the error held near zero, is the loop following the bias's and the V-to-I's drift after release.
 
 ## Missing input pulses
 
@@ -197,15 +202,15 @@ When an input pulse is missing, the detector holds `dn` from the feedback edge t
 
 | Case (model) | tt | ss | ff |
 |---|---|---|---|
-| One missing pulse at 1.6 GHz: tap 16 move / least wrap spacing (ps) | 5.5 / 74.0 | 20.5 / 62.3 | clock loss flagged |
-| One missing pulse at 2.0 GHz | 8.3 / 56.9 | 11.2 / 53.9 | 9.9 / 54.2 |
-| One missing pulse at 2.4 GHz | 7.5 / 45.8 | 12.2 / 43.4 | 7.0 / 46.5 |
-| Two missing pulses at 2.4 GHz | 7.5 / 45.8 | 12.7 / 42.9 | clock loss flagged |
-| Cycles until the error is back in the lock window, worst | 0 | 4 | 3 |
+| One missing pulse at 1.6 GHz: tap 16 move / least wrap spacing (ps) | 9.6 / 69.5 | 13.2 / 67.4 | clock loss flagged |
+| One missing pulse at 2.0 GHz | 11.5 / 52.2 | 11.7 / 53.1 | 8.0 / 55.0 |
+| One missing pulse at 2.4 GHz | 8.1 / 44.8 | 8.3 / 45.6 | 5.8 / 46.4 |
+| Two missing pulses at 2.4 GHz | 8.2 / 44.7 | 8.7 / 45.3 | clock loss flagged |
+| Cycles until the error is back in the lock window, worst | 4 | 4 | 6 |
 
-Run: `make logic` on this release's committed sets and the park of 32 cycles (case `missing_pulses` at every committed parameter set, `build/logic-park32.log`; the logic bench of the CI run on a clean clone of 12c1e8e printed the same lines), model. The limit on the tap 16 move is T/16: 26.0, 31.3 and 39.1 ps at 2.4, 2.0 and 1.6 GHz. Without the cap the same cases moved tap 16 by 113 to 161 ps at 2.4 GHz and ph7 fired after the next ph0 at every set (Design failures).
+Run: the logic bench of the CI run on a clean clone of 8b309bd (cases `missing_1g6`, `missing_2g0` and `missing_2g4` at every committed parameter set of this release, with the pump's gain near balance and this release's code table), model. The limit on the tap 16 move is T/16: 26.0, 31.3 and 39.1 ps at 2.4, 2.0 and 1.6 GHz. Without the cap the same cases moved tap 16 by 113 to 161 ps at 2.4 GHz and ph7 fired after the next ph0 at every set (Design failures).
 
-On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the loop bench of the CI run on a clean clone of 12c1e8e (transistors, band 3 at code 1) one missing pulse moved tap 16 by 7.36 ps and two by 7.13 ps, the least wrap spacing was 45.52 and 45.06 ps, `ckok` stayed high, and `inwin` held again 3 and 5 cycles after the event. The model gives 7.5 ps at the same lock point. The design run at ss on the line before the noise pass (`benches/dactap_bench.py loop --dev ss --missing`, folder `build/dev/loop-ss-p7`, transistors, band 1 at code 2) moved tap 16 by 14.62 and 15.07 ps, with least wrap spacings of 40.90 and 40.20 ps; it was not run again on the doubled line, where the model gives 12.2 and 12.7 ps.
+On transistors the loop bench's run at tt deletes input pulses after its measuring window: one pulse, 14 cycles watched, then two in a row, 14 cycles watched (rows `missing_pulse_excursion`, at most 26 ps, `missing_pulse_order`, at least 0 ps, and `missing_pulse_recovery`, at most 10 cycles). In the loop bench of the CI run on a clean clone of 8b309bd (transistors, band 3 at code 3) one missing pulse moved tap 16 by 8.24 ps and two by 7.77 ps, the least wrap spacing was 45.16 and 44.59 ps, `ckok` stayed high, and `inwin` held again 4 and 5 cycles after the event. The model gives 8.1 ps at the same lock point (logic bench of the same CI run). The design run at ss on the line before the noise pass (`benches/dactap_bench.py loop --dev ss --missing`, folder `build/dev/loop-ss-p7`, transistors, band 1 at code 2) moved tap 16 by 14.62 and 15.07 ps, with least wrap spacings of 40.90 and 40.20 ps; it was not run again on the doubled line, where the model gives 12.2 and 12.7 ps.
 
 ## Real-number model
 
@@ -346,7 +351,7 @@ The plot above is made by `tools/plots.py --line` from the three line bench runs
 
 ![Element delay by band at tt, short line on transistors and the fitted model](img/tuning_curves.png)
 
-The plot above is made by `tools/plots.py` from the short-line sweep and the model fit inside the tt loop bench of the CI run on a clean clone of 12c1e8e.
+The plot above is made by `tools/plots.py` from the short-line sweep kept with the committed tt set, fitted again inside the tt loop bench of the CI run on a clean clone of 8b309bd.
 
 ## Phases under mismatch
 
@@ -357,14 +362,17 @@ Each die is then moved to its own lock. The die's detector and pump, drawn for i
 | Figure | Limit | tt | ss | ff | ss, 0.3 fF |
 |---|---|---|---|---|---|
 | Start band / nominal line's band and lock `vctrl` (V) |  | 3 / 3, 0.384 | 1 / 1, 0.370 | 6 / 6, 0.385 | 0 / 0, 0.265 |
-| Spacing error, worst over phases and seeds, each die at its own lock (ps) | at most 4 | 2.38 | 3.52 | 2.11 | 3.94 (stretch) |
-| Duty error, worst over phases and seeds, each die at its own lock (%) | at most 2 | 0.73 | 1.03 | 0.72 | 1.15 (stretch) |
+| Spacing error, worst over phases and seeds, each die at its own lock (ps) | at most 4 | 2.38 | 3.64 | 2.11 | 3.91 (stretch) |
+| Duty error, worst over phases and seeds, each die at its own lock (%) | at most 2 | 0.72 | 1.06 | 0.72 | 1.17 (stretch) |
+| Lock error of every die at its own lock, signed worst (ps) | -4 to +4 | -1.95 | -3.13 | +2.01 | -3.53 |
 | Dies with no band / outside their band's guard | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Dies' lock `vctrl`, least to most (V) |  | 0.331 to 0.523 | 0.311 to 0.496 | 0.340 to 0.569 | 0.225 to 0.361 |
 | Element current spread over 24 dies, worst over five `vctrl` points (%) | 2, design target | 8.8 | 6.8 | 10.4 | 6.8 |
 | Levels run; last-period movement of the levels used (ps) |  | 22; 0.0185 | 22; 0.0106 | 24; 0.0192 | 22; 0.0128 |
 | Decks run / decks that took a stepping / hazards |  | 162 / 6 / 0 | 156 / 3 / 0 | 172 / 6 / 0 | 108 / 3 / 0 |
-| Bench time, stock ngspice (CPU minutes) |  | 12.01 | 11.36 | 15.24 | 10.27 |
+| Bench time, stock ngspice (CPU minutes) |  | 10.13 | 9.45 | 12.84 | 8.29 |
+
+The table above comes from the mismatch bench inside the CI run on a clean clone of commit 8b309bd with an empty HOME and a PATH of system directories only (transistors). Each die's pump code at its own lock follows this release's code table, so the spacing and lock errors at ss moved from 3.52 and -3.28 ps in the run on e4d85ac to 3.64 and -3.13 ps. The paragraph and the table of dies below are from the CI run on e4d85ac and were not made again.
 
 Runs: the mismatch bench inside the CI run on a clean clone of commit e4d85ac (`.ci/run`, `build/signoff/dactap/spec/mismatch/CORNER` in that clone), transistors. The detector's outputs carry the pump's switch gates, 0.4 fF each as in the start bench; with them unloaded the ff run of the CI run on 796500c stopped on its nominal line's first level (Design failures). Each die's own lock error comes from the balance bench's deck at the pins, whose 2.5 ps steps of skew leave a bias of about 0.1 ps (Pump balance). The release before this pass, each die at zero error, read 2.57, 2.89 and 2.52 ps and 0.81, 1.21 and 0.80% at tt, ss and ff (CI runs on clean clones of f533a67 and 12c1e8e).
 
@@ -388,7 +396,7 @@ The worst spacing at ss, 3.52 ps, is seed 1's wrap (55.61 ps against 52.08 ps), 
 
 ![Spacing and duty error of every phase over ten seeds at ss](img/mismatch_seeds.png)
 
-The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 12c1e8e, whose figures are those of the run of f533a67; the black line is the run with no draws. It shows the release before this pass, each die at zero error, and was not drawn again.
+The plot above is made by `tools/plots.py --mismatch` from the ss mismatch bench of the CI run on a clean clone of 8b309bd (transistors), each die at its own lock; the black line is the run with no draws.
 
 One device class drawn at a time (`make classes CORNER=tt`, ten seeds, the other classes without draws, design run `build/dev/mismatch-tt-classes` on this release, transistors, 37.2 CPU minutes, log `build/classes-tt.log`), beside the same run on the line before the noise pass:
 
@@ -424,26 +432,26 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 | Source | Budget (fs) | tt (fs) | ss (fs) | ff (fs) |
 |---|---|---|---|---|
-| Line, thermal | 310 | 229 (33%) | 312 (52%) | 169 (20%) |
+| Line, thermal | 310 | 229 (32%) | 310 (52%) | 169 (19%) |
 | Line, flicker | 50 | 4 (0%) | 5 (0%) | 3 (0%) |
-| V-to-I and bias (`vpb`) | 150 | 225 (31%) | 207 (23%) | 237 (39%) |
-| Pump (`vctrl`) | 150 | 230 (33%) | 190 (19%) | 238 (39%) |
-| Receiver and reference path | 120 | 74 (3%) | 101 (5%) | 54 (2%) |
+| V-to-I and bias (`vpb`) | 150 | 225 (31%) | 203 (22%) | 236 (38%) |
+| Pump (`vctrl`) | 150 | 232 (33%) | 193 (20%) | 244 (41%) |
+| Receiver and reference path | 120 | 74 (3%) | 101 (6%) | 54 (2%) |
 | of which the receiver's shared stages, at every frequency | | 29 | 41 | 22 |
-| of which the line gate and the line's input dummy, under the high-pass | | 61 | 86 | 45 |
-| of which the reference gate and the detector's dummies, under the low-pass | | 29 | 35 | 20 |
-| Total, summed in squares (limit 500, design target 440) | 397 | **402** | **432** | **380** |
-| Band, pump code, `vctrl` (V) at the lock point | | 3, 3, 0.387 | 1, 3, 0.375 | 6, 2, 0.388 |
-| Loop gain G and bandwidth (MHz) at the lock point | | 0.130, 50 | 0.098, 38 | 0.116, 44 |
-| Bench time, stock ngspice (CPU minutes) | | 6.56 | 5.94 | 6.12 |
+| of which the line gate and the line's input dummy, under the high-pass | | 61 | 85 | 45 |
+| of which the reference gate and the detector's dummies, under the low-pass | | 29 | 36 | 21 |
+| Total, summed in squares (limit 500, design target 440) | 397 | **403** | **430** | **383** |
+| Band and pump code at the lock point | | 3, 3 | 1, 3 | 6, 2 |
+| Loop bandwidth at the lock point, gain near balance (MHz) | | 49.7 | 40.3 | 46.4 |
+| Bench time, stock ngspice (CPU minutes) | | 4.48 | 4.31 | 4.40 |
 
-Runs: the table is the jitter bench of the CI run on a clean clone of 796500c; the CI run on a clean clone of e4d85ac, whose committed sets set the loop's gain from the new charge fits, gave 401.5, 428.7 and 379.9 fs in all at tt, ss and ff, with the pump's term at 228.8, 188.7 and 238.3 fs and the other terms as in the table within a few femtoseconds (`build/signoff/dactap/spec/jitter/CORNER` in those clones), transistors for the sensitivities and device noise, the committed parameter set for the loop's gain; the shares in parentheses are shares of the variance, and the budgets are those of the plan's timing budget. The estimate meets the specification's 500 fs at every corner and the design target of 440 fs, with 8 fs of room at ss. The pump's term rose from 118, 174 and 115 fs on the release before to 230, 190 and 238 fs: the 2.4 GHz lock points now take codes 3, 3 and 2 (123 and 94 uA) onto 0.35 pF where the replica pump took codes 1, 2 and 1 (80 to 120 uA) onto 0.2 pF, and the servo pump's noise was not budgeted against the new capacitor (pending row `pump_jitter_term`). The V-to-I's term stays over its 150 fs budget (207 to 237 fs), and the line's thermal term is at its budget at ss (312 against 310 fs). The pump noise deck holds `vbp` at its idle level and defines the dummy node with 1 Gohm to `vctrl` while both currents sit on `vctrl` (its noise current about a millionth of the pump's); without that resistor the deck found no operating point at tt and ff in the CI run on a clean clone of 8f2cb6d.
+Runs: the jitter bench of the CI run on a clean clone of 8b309bd with an empty HOME and a PATH of system directories only, an estimate from simulated sensitivities and device noise. The loop's gain in its transfer is the pump's gain near balance of this release's committed sets; the CI run on a clean clone of e4d85ac, whose sets took the stepped gain, gave 401.5, 428.7 and 379.9 fs in all at tt, ss and ff, with the pump's term at 228.8, 188.7 and 238.3 fs. The pump's term is over its 150 fs budget at every corner (pending row `pump_jitter_term`), and the total meets the row's 500 fs and the design target of 440 fs at every corner.
 
 The release candidate's 519, 640 and 533 fs at tt, ss and ff (CI run on a clean clone of d4093d1) came down by three steps of this pass, each a design run of this bench at ss: the doubled element took the line's thermal term from 435 to about 300 fs, the receiver at about four times its fins with each of its sources counted through its own transfer took that term from 286 to about 105 fs, and 0.5 pF on each of the V-to-I's reference gate lines took the `vpb` term from 326 to 218 fs (`build/dev/jitter-ss-half`; 193 fs in the CI run on a clean clone of f533a67, with the parameter sets made again). The filter slows the reference's start (34.3, 45.7 and 18.0 ns at tt, ss and ff against 0.9, 3.6 and 0.7 ns without it, V-to-I start bench); the start control's release waits longer than that (see the V-to-I block note). The jitter bench keeps the receiver's and V-to-I's device instances as drawn and merges only the line's identical parallel fins, whose noise ngspice adds as the instances'.
 
 ![Estimated phase noise by source at tt](img/phase_noise.png)
 
-The plot above is made by `tools/plots.py --jitter` from the tt jitter run of the CI run on a clean clone of f533a67 (an estimate, 348 fs in all), on the release before this pass; it was not drawn again.
+The plot above is made by `tools/plots.py --jitter` from the tt jitter run of the CI run on a clean clone of 8b309bd (an estimate from simulated sensitivities and device noise, 403 fs in all).
 
 ## Start control
 
