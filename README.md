@@ -77,7 +77,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the main job at the typical corner: the model's lock runs on the committed parameter set of the corner (fitted again from its kept block figures; the blocks are simulated only at conditions with no committed set), then the whole loop on transistors until settled, and prints its figures (two runs in parallel, the nominal supply and the stretch row's supply ripple). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Runs the main job at the typical corner: the model's lock runs on the committed parameter set of the corner (fitted again from its kept block figures; the blocks are simulated only at conditions with no committed set), then the whole loop on transistors from the model's lock, 48 cycles in lock, a step of 20 ps and its settling, and prints its figures beside the model's from the same start (two runs in parallel, the nominal supply and the stretch row's supply ripple). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make test` | Passes the tests of the project's own measurements and fits (seconds). |
 | `make model` | Block fits and the model with the logic at one corner (about 6 CPU minutes). |
 | `make line` | The line bench at one corner: every band over the control range, the search's band and margin at 1.6, 2.0 and 2.4 GHz, and a supply step (about 3 CPU minutes). |
@@ -95,10 +95,10 @@ You need the tools of this machine: ngspice 45 with the ASAP7 models under `$PDK
 | `make params` | Remakes the committed parameter sets `model/params/*.sv` from model bench runs at tt, ss and ff, and keeps beside each the block figures it was fitted from and the conditions they were simulated at (`model/params/*.inputs.json`), from which the loop bench fits the set again instead of simulating the blocks. |
 | `make signoff` | Runs `signoff run signoff/dactap.toml`, every bench at every corner. |
 | `make bench-start` | Start control, PFD and line ends against line delays from 0.3 T to 2.5 T. |
-| `make plots` | Redraws the datasheet's plots from the tt loop run of `make loop` (installs matplotlib into the environment). |
+| `make plots` | Redraws the datasheet's plots from the tt loop run of `make loop` (installs the pinned packages of `requirements-plots.txt` into the environment). |
 | `make block-NAME` | One block's own bench (`NAME` is bias, vtoi, vtoi_start, pfd, cp, startctl, lockdet, inbuf, phgen, tapbuf or div4). |
 
-The balance bench and the model fits' pump charge and detector timing runs are plain ngspice decks under `benches/` (`balance_tb.sp`, `balance_pins_tb.sp` with `balance_pump.sp`, and `fit_timing_tb.sp`). The scripts only set their `.param` line and stop time, write the timing deck's edge tables, search and analyse. To run one by hand, run its bench once, then go to the run folder, which holds the corner's `header.spice`, `cells.spice` and the point's deck, and run it with `ngspice -b`, for example `cd build/dev/fit-tt && ngspice -b pulse_2_2.sp` after `build/venv/bin/python benches/fitdecks.py --dev tt`.
+The balance bench and the model fits' pump charge and detector timing runs are plain ngspice decks under `benches/` (`balance_tb.sp`, `balance_pins_tb.sp` with `balance_pump.sp`, `fit_pulse_tb.sp` with the same pump file, and `fit_timing_tb.sp`). The scripts only set their `.param` line and stop time, write the edge tables of the pulse and timing decks, search and analyse. To run one by hand, run its bench once, then go to the run folder, which holds the corner's `header.spice`, `cells.spice` and the point's deck, and run it with `ngspice -b`, for example `cd build/dev/fit-tt && ngspice -b pulse_2_2.sp` after `build/venv/bin/python benches/fitdecks.py --dev tt`.
 
 CI runs `.ci/run`, which installs what the project uses, runs `make test`, runs `signoff run` whole, prints each bench run's CPU minutes (its own and those of the simulators it waited for) with their sum, the CPU minutes of every child against the budget of 150, and `signoff/pending`. It must pass on a clean clone with an empty HOME and a PATH of system directories only, as a new machine has it:
 
