@@ -191,3 +191,4 @@ The loop was first closed with every leaf replaced by its behavioural stand-in (
 | The transistor loop's tail ran 1.4 to 1.6 times as fast as the model's at tt and ss and 0.74 times as fast at ff (time constants 4.61, 6.23 and 10.85 cycles against 6.84, 9.33 and 7.85, CI run on a clean clone of 6435df0) | Not the pump's charge near balance alone. Trains of equal compares at the pins within 2 ps of balance read 0.154, 0.152 and 0.11 fC/ps at tt, ss and ff at the 2.4 GHz lock points, against 0.153, 0.139 and 0.109 fC/ps over the fits' steps of 10 ps, so only at ss is the gain near balance higher, by 9% (design runs `build/dev/exp-CORNER-c*`). With `vctrl` forced through 1 ohm at the ss lock point, steps of +4 and -8 mV moved the error by 0.30 and 0.28 ps/mV, the line's slope that the fit gives (0.28 ps/mV), and the pump delivered 0.155 fC/ps there (`build/dev/exp-force-ss`). Together these give G = 0.11 at ss, while the tail read 0.148. With `vctrl` held at the lock point from the bias point, the error drifted by -0.6 ps over 25 ns and was still moving (`build/dev/exp-drift-ss`): when the line and the pump start to switch at release, `vbn` falls by 2.5 mV, the V-to-I's filtered reference moves by about 1 mV, and both relax over tens of nanoseconds. The loop bench started off lock at release, so its tail carried that drift, which sped the approach from above at ss. | The fits add the gain near balance (next entry), and the loop bench starts at the model's lock, runs 60 cycles in lock, and then steps the line 20 ps slower by one pulse of charge into `vctrl`, so the drift has relaxed before the step. |
 | The model's loop gain near balance was the stepped gain of compares 10 ps apart | The fits took the gain from the steps at -10 and +10 ps alone. | The fits' pulse deck opens with a train at -2 ps, and its last compare against the train at zero skew gives the small-signal charge per second of skew at every code and grid point. The model's pump takes it within 3 ps of balance and the stepped currents beyond, and the loop gain of the fit, the sweep, the code table and the jitter bench take it. The model's G at the 2.4 GHz lock points went from 0.128, 0.096 and 0.116 to 0.130, 0.106 and 0.121 at tt, ss and ff (model benches of `make params`). |
 | Stepped after 60 cycles in lock, the transistor loop's tail came within 16, 15 and 5% of the model's at tt, ss and ff (5.71 against 6.64, 7.11 against 8.19 and 7.61 against 7.22 cycles, design runs `build/dev/preroll-CORNER` read from the first full compare after the step), while the runs' own reading, with the model run from the first compare after the step, gave settling times of 10.57 against 6.42 ns at tt, 18.90 against 13.78 ns at ss and 9.98 against 6.46 ns at ff | The first compare after the step carries only part of it: the line holds an edge in flight when `vctrl` steps, so the compare after the step read +2.25 ps at tt and +0.33 ps at ss, and the model, run from that compare's error, started from almost no step. | The step response starts at the compare furthest from the lock offset among the first three after the step (`loop_bench.step_start`, with tests of either sign and of a later peak). At tt the line's slope in the loop near lock stays 0.34 to 0.35 ps/mV against the fit's 0.30 at band 3 and 0.384 V, at the knee of the V-to-I's steered share, which the 16% that remains reflects. |
+| With the gain near balance the model's bandwidth at ff and 1.6 GHz rose from 80 to 90 MHz, and `make sweep` held 35 to 70 MHz at 42, 42 and 20 of the 42 steps at tt, ss and ff (`build/sweep-near.log`); the transistor loop at ff and 1.6 GHz runs at 124 MHz (design run `build/dev/loop-ff-1g6`) | Band 7 below park at ff serves 1.6 to 2.16 GHz on code 0, the lowest code, over which its gain falls 2.5-fold; the higher gain near balance moves that whole span up. | The code table made again from the corrected sets (`tools/pump_parts.py`: code 1 for bands 0 to 3 below park), which brought ss inside at every step; ff stays open (`loop_gain_least`), with a search trial between the slow level and park, or a code 0 below 47 uA, as the next step. |
