@@ -14,7 +14,7 @@ dactap is a delay-locked loop that gives an eight-way time-interleaved ADC its e
 
 ## Results
 
-Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the loop's gain in lock, and a CI that passes on any clean machine) was closed by the CI run on a clean clone of 8b309bd with an empty HOME and a PATH of system directories only, as a new machine has it (the system's Python 3.13). It ended in SIGNOFF OPEN after 37 minutes on eight cores, with 224.2 CPU minutes for every child, faults included, against 150 and nothing else running: 34 of its 35 rows met, the element current's spread on the pending list, and all four planted faults caught.
+Every figure below names the run that made it, and all come from the transistor schematics of this release on the stock ngspice, except where a row says model or estimate. This release's pass (the loop's gain in lock, and a CI that passes on any clean machine) was closed by the CI run on a clean clone of 8b309bd with an empty HOME and a PATH of system directories only, as a new machine has it (the system's Python 3.13). It ended in SIGNOFF OPEN after 37 minutes on eight cores, with 224.2 CPU minutes for every child, faults included, against 150 and nothing else running: 34 of its 35 rows met, the element current's spread on the pending list, and all four planted faults caught. The CI run on a clean clone of c3d85d0 (the same code, documents aside) in the developers' own environment, whose `python3` is a version manager's 3.11.7, ended the same way (SIGNOFF OPEN, 34 of 35 rows, four faults caught, `committed_set_current = 1` at every corner, every loop figure the same to the printed digit) in 41 minutes and 247.2 CPU minutes, while plots were drawn and documents edited beside it.
 
 **Loop at 2.4 GHz** (loop bench of the CI run on a clean clone of 8b309bd; the model on the committed parameter set of each corner; the model's band and pump code, the whole loop on transistors from the model's lock point for 48 cycles in lock, then one pulse of charge into `vctrl` that steps the line 20 ps slower than a period, run until the error has settled by its test, then 24 cycles measured; the model run again from the transistors' first full compare after the step):
 
