@@ -350,20 +350,28 @@ PULSE_DECK = "fit_pulse_tb.sp"
 PULSE_TABLE = "pulse_fb.txt"
 
 
+def deck_at_pins(run, name, source, data, vctrl, code, period, skew0, dskew, count):
+    """Skews and charges of the compares after the warm one of a plain deck at the detector's
+    pins, run with the point's .param line, its data file renamed after the run."""
+    import balance
+
+    (run.folder / balance.PUMP_INCLUDE).write_text((runs.HERE / balance.PUMP_INCLUDE).read_text())
+    text, stop = balance.deck_text(source, vctrl, VPB, code, 0, period, skew0, dskew, count)
+    text = text.replace(f"wrdata {data}", f"wrdata {name}.txt")
+    (run.folder / f"{name}.txt").unlink(missing_ok=True)
+    run.simulate(name, text, stop, stepped_singular=True)
+    waves = spicedata.read_wrdata(run.folder / f"{name}.txt", PINS_WAVES)
+    return balance.compares(waves, run.vdd, period, count=count)
+
+
 def pins_run(run, name, vctrl, code, period, skew0, dskew, count=None):
     """Skews and charges of the kept compares of one run of the plain deck at the pins, count
     compares in all (the balance bench's number where None)."""
     import balance
 
     count = balance.COMPARES if count is None else count
-    (run.folder / balance.PUMP_INCLUDE).write_text((runs.HERE / balance.PUMP_INCLUDE).read_text())
     source = (runs.HERE / balance.AT_PINS).read_text()
-    text, stop = balance.deck_text(source, vctrl, VPB, code, 0, period, skew0, dskew, count)
-    text = text.replace("wrdata balance.txt", f"wrdata {name}.txt")
-    (run.folder / f"{name}.txt").unlink(missing_ok=True)
-    run.simulate(name, text, stop, stepped_singular=True)
-    waves = spicedata.read_wrdata(run.folder / f"{name}.txt", PINS_WAVES)
-    return balance.compares(waves, run.vdd, period, count=count)
+    return deck_at_pins(run, name, source, "balance.txt", vctrl, code, period, skew0, dskew, count)
 
 
 def pulse_edges(skews, period, vdd):
@@ -378,16 +386,11 @@ def pulse_run(run, name, vctrl, code, period, skews=PULSE_SKEWS):
     """Skews and charges of every compare after the warm one of one run of the pulse deck."""
     import balance
 
-    (run.folder / balance.PUMP_INCLUDE).write_text((runs.HERE / balance.PUMP_INCLUDE).read_text())
     table = name + ".fb.txt"
     (run.folder / table).write_text(pulse_edges(skews, period, run.vdd))
     source = (runs.HERE / PULSE_DECK).read_text().replace(PULSE_TABLE, table)
-    text, stop = balance.deck_text(source, vctrl, VPB, code, 0, period, 0.0, 0.0, len(skews))
-    text = text.replace("wrdata pulse.txt", f"wrdata {name}.txt")
-    (run.folder / f"{name}.txt").unlink(missing_ok=True)
-    run.simulate(name, text, stop, stepped_singular=True)
-    waves = spicedata.read_wrdata(run.folder / f"{name}.txt", PINS_WAVES)
-    found, charges = balance.compares(waves, run.vdd, period, count=len(skews))
+    found, charges = deck_at_pins(run, name, source, "pulse.txt", vctrl, code, period, 0.0, 0.0,
+                                  len(skews))
     wanted = np.asarray(skews, dtype=float)[balance.WARM:]
     if found.size != wanted.size or np.max(np.abs(found - wanted)) > 0.1 * PS:
         raise MeasureError(f"{name}: the compares' skews are not the table's")
